@@ -1,0 +1,87 @@
+# apex-drift build and flow
+
+CXX ?= g++
+CXXFLAGS ?= -O2 -g
+CXXFLAGS += -std=c++17 -Wall -Wextra -Isrc -I/usr/include/eigen3 -MMD -MP
+LDLIBS = -ltomlplusplus -lboost_filesystem -lcrypto -lpthread
+
+PACKAGES = g++ make pkg-config libeigen3-dev libboost-dev libboost-math-dev \
+           libboost-filesystem-dev libtomlplusplus-dev libgtest-dev libssl-dev patch
+TOOLS = ngspice sta yosys signoff
+
+CELLS = sky130_fd_sc_hd__inv_4
+ALL_CELLS = sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 \
+            sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1
+JOBS ?= $(shell nproc)
+
+LIBRARY_SOURCES = $(filter-out src/main.cpp,$(wildcard src/*/*.cpp))
+LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
+TEST_SOURCES = $(wildcard tests/unit/*.cpp)
+TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
+
+.PHONY: all deps run check test library netlists bench-runner clean
+
+all: build/bin/apex-drift build/bin/unit_tests
+
+# install what is missing
+deps:
+	@missing=""; for p in $(PACKAGES); do \
+	  dpkg-query -W -f='$${Status}' $$p 2>/dev/null | grep -q 'install ok installed' || missing="$$missing $$p"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "deps: installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "deps: $$t is not on PATH; it comes with the machine, not from a package" >&2; exit 1; }; done
+	@test -n "$$PDK_ROOT" && test -d "$$PDK_ROOT/sky130A" || { echo "deps: PDK_ROOT must name the folder that holds sky130A" >&2; exit 1; }
+	@mkdir -p build && touch build/deps.stamp
+
+build/deps.stamp:
+	$(MAKE) deps
+
+build/obj/%.o: %.cpp | build/deps.stamp
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+build/obj/libapex.a: $(LIBRARY_OBJECTS)
+	@rm -f $@
+	ar rcs $@ $^
+
+build/bin/apex-drift: build/obj/src/main.o build/obj/libapex.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(LDLIBS)
+
+build/bin/unit_tests: $(TEST_OBJECTS) build/obj/libapex.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -o $@ $^ -lgtest -lgtest_main $(LDLIBS)
+
+# extracted netlists, copied as signoff writes them
+netlists: $(ALL_CELLS:%=build/netlist/tt/%.spice)
+
+build/netlist/tt/%.spice: signoff/apex-drift.toml | build/deps.stamp
+	@mkdir -p build/extracted-tmp/$* $(dir $@)
+	signoff extract signoff/apex-drift.toml $* --to build/extracted-tmp/$*
+	cp build/extracted-tmp/$*/$*.spice $@
+
+# characterized library
+library: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
+	build/bin/apex-drift characterize --corner tt --cells $(subst $(eval) ,$(comma),$(CELLS)) --jobs $(JOBS)
+
+run: library
+	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
+
+test: all
+	build/bin/unit_tests
+
+check: all
+	bash tests/check.sh
+
+bench-runner: build/bin/apex-drift build/netlist/tt/sky130_fd_sc_hd__inv_4.spice
+	bash tests/bench_runner.sh
+
+clean:
+	rm -rf build/obj build/bin
+
+comma := ,
+
+-include $(LIBRARY_OBJECTS:.o=.d) $(TEST_OBJECTS:.o=.d) build/obj/src/main.d

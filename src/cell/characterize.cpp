@@ -1,0 +1,273 @@
+// Cell characterization
+#include "cell/characterize.h"
+
+#include "cell/truth.h"
+#include "common/error.h"
+#include "liberty/lef.h"
+#include "spice/fields.h"
+
+#include <toml++/toml.h>
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+namespace apex::cell {
+
+namespace {
+
+std::string axis_text(const std::vector<double>& values, double scale) {
+    std::string out;
+    for (double value : values)
+        out += (out.empty() ? "" : " ") + spice::number(value * scale);
+    return out;
+}
+
+std::vector<double> read_axis(const toml::table& table, const char* key, const std::string& file) {
+    auto array = table[key].as_array();
+    if (array == nullptr || array->empty())
+        throw InputError(file + ": '" + key + "' must be a list of numbers");
+    std::vector<double> values;
+    for (const auto& node : *array) {
+        auto value = node.value<double>();
+        if (!value)
+            throw InputError(file + ":" + std::to_string(node.source().begin.line) + ": '" + key +
+                             "' holds a value that is not a number");
+        if (!values.empty() && *value <= values.back())
+            throw InputError(file + ":" + std::to_string(node.source().begin.line) + ": '" + key +
+                             "' must rise strictly");
+        values.push_back(*value);
+    }
+    return values;
+}
+
+// Side input sources for one side state
+std::string side_sources(const SideState& state, double vdd) {
+    std::string out;
+    for (const auto& [pin, level] : state)
+        out += "Vside_" + node_of(pin) + " " + node_of(pin) + " 0 " + spice::number(level ? vdd : 0.0) + "\n";
+    return out;
+}
+
+std::string point(const std::string& name, std::size_t i, std::size_t j) {
+    return name + "_" + std::to_string(i) + "_" + std::to_string(j);
+}
+
+struct ArcDeck {
+    std::size_t group;
+    SideState state;
+};
+
+}  // namespace
+
+Grid cell_grid(const liberty::KitHeader& header, const std::string& cell) {
+    const liberty::CellAxes* axes = header.find_cell(cell);
+    if (axes == nullptr)
+        throw InputError("kit header has no axes for " + cell);
+    Grid grid{axes->template_name, axes->index_1, axes->index_2};
+
+    // Refined grid where grid refinement has written one
+    std::filesystem::path file = std::filesystem::path("tests/cases/grids") / (cell + ".toml");
+    if (std::filesystem::exists(file)) {
+        toml::table table;
+        try {
+            table = toml::parse_file(file.string());
+        } catch (const toml::parse_error& error) {
+            throw InputError(file.string() + ":" + std::to_string(error.source().begin.line) + ": " +
+                             std::string(error.description()));
+        }
+        grid.slews_ns = read_axis(table, "input_transition_ns", file.string());
+        grid.loads_pf = read_axis(table, "output_load_pf", file.string());
+    }
+    return grid;
+}
+
+std::vector<CellRecord> characterize(const Settings& settings, const liberty::KitHeader& header,
+                                     const std::vector<std::string>& cells, spice::Runner& runner) {
+    std::vector<CellRecord> records;
+    std::vector<std::filesystem::path> paths;
+    for (const auto& cell : cells) {
+        paths.push_back(settings.netlist(cell));
+        records.push_back({});
+        records.back().netlist = read_netlist(paths.back(), cell);
+    }
+
+    // Truth tables and leakage, one DC deck a cell
+    std::vector<spice::Job> truth_jobs;
+    for (std::size_t c = 0; c < cells.size(); ++c)
+        truth_jobs.push_back(truth_job(settings, records[c].netlist, paths[c]));
+    auto truth_results = runner.run(truth_jobs);
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        auto& record = records[c];
+        auto truth = read_truth(record.netlist, truth_results[c], settings.vdd);
+        record.truth = truth.table;
+        record.leakage_nw = truth.leakage_nw;
+        record.function = liberty_function(record.truth);
+        record.groups = arc_groups(record.truth);
+        record.decks = 1;
+        if (record.groups.empty())
+            throw RunError("cell " + cells[c] + " has no input that switches its output");
+    }
+
+    // One table deck per arc group and side state
+    std::vector<spice::Job> jobs;
+    std::vector<std::pair<std::size_t, ArcDeck>> owners;
+    std::vector<Grid> grids;
+    double vdd = settings.vdd;
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        auto& record = records[c];
+        grids.push_back(cell_grid(header, cells[c]));
+        const Grid& grid = grids.back();
+        std::string ports;
+        for (const auto& port : record.netlist.ports)
+            ports += (ports.empty() ? "" : " ") + node_of(port);
+
+        for (std::size_t g = 0; g < record.groups.size(); ++g) {
+            const ArcGroup& group = record.groups[g];
+            bool positive = group.sense == Sense::positive_unate;
+            for (std::size_t s = 0; s < group.side_states.size(); ++s) {
+                const SideState& state = group.side_states[s];
+                spice::Job job;
+                std::string when = when_text(state);
+                job.name = cells[c] + "." + group.related_pin + "." + (positive ? "pos" : "neg") + "." +
+                           std::to_string(s);
+                job.template_name = "arc_table.sp";
+                job.fields = spice::simulation_fields(settings);
+                job.fields["CELL"] = cells[c];
+                job.fields["ARC"] = group.related_pin + " to " + record.netlist.outputs[0] + " " +
+                                    sense_name(group.sense) + (when.empty() ? "" : " when " + when);
+                job.fields["NETLIST"] = std::filesystem::absolute(paths[c]).string();
+                job.fields["PORTS"] = ports;
+                job.fields["SIDE_SOURCES"] = side_sources(state, vdd);
+                job.fields["PIN"] = node_of(group.related_pin);
+                job.fields["OUT"] = node_of(record.netlist.outputs[0]);
+                job.fields["SLEWS"] = axis_text(grid.slews_ns, 1e-9);
+                job.fields["LOADS"] = axis_text(grid.loads_pf, 1e-12);
+                job.fields["STOP_SCALE"] = "1";
+                job.fields["SETTLE_BASE"] = "100e-12";
+                job.fields["SETTLE_PER_FARAD"] = "24e3";
+                job.fields["V50"] = spice::number(vdd * header.thresholds.output_rise / 100.0);
+                job.fields["V20"] = spice::number(vdd * header.thresholds.slew_lower_rise / 100.0);
+                job.fields["V80"] = spice::number(vdd * header.thresholds.slew_upper_rise / 100.0);
+                job.fields["EDGE1"] = positive ? "rise" : "fall";
+                job.fields["EDGE2"] = positive ? "fall" : "rise";
+                job.fields["SETTLE1"] = spice::number(positive ? 0.98 * vdd : 0.02 * vdd);
+                job.fields["SETTLE2"] = spice::number(positive ? 0.02 * vdd : 0.98 * vdd);
+                job.stop_field = "STOP_SCALE";
+                for (std::size_t i = 0; i < grid.slews_ns.size(); ++i)
+                    for (std::size_t j = 0; j < grid.loads_pf.size(); ++j)
+                        for (const char* name : {"delay1", "delay2", "transition1", "transition2", "charge1", "charge2"})
+                            job.measures.push_back(point(name, i, j));
+                jobs.push_back(job);
+                owners.push_back({c, ArcDeck{g, state}});
+                ++record.decks;
+            }
+        }
+    }
+    auto results = runner.run(jobs);
+
+    // Assemble each cell's model
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        auto& record = records[c];
+        const Grid& grid = grids[c];
+        std::size_t rows = grid.slews_ns.size(), columns = grid.loads_pf.size();
+        liberty::CellModel& model = record.model;
+        model.name = cells[c];
+        model.area = liberty::lef_area(settings.kit_lef(), cells[c]);
+        model.pg_pins = liberty::sky130_hd_pg_pins();
+
+        // Leakage per input vector
+        double total = 0;
+        for (unsigned vector = 0; vector < record.leakage_nw.size(); ++vector) {
+            SideState state;
+            for (std::size_t k = 0; k < record.truth.inputs.size(); ++k)
+                state[record.truth.inputs[k]] = (vector >> k) & 1u;
+            model.leakage_power.push_back({record.leakage_nw[vector], when_text(state)});
+            total += record.leakage_nw[vector];
+        }
+        model.cell_leakage_power = total / record.leakage_nw.size();
+
+        liberty::OutputPin output;
+        output.name = record.netlist.outputs[0];
+        output.function = record.function;
+        output.max_capacitance = grid.loads_pf.back();
+
+        // Pin charge at the middle input transition and the lightest load
+        std::map<std::string, std::pair<double, double>> charges;
+        std::size_t charge_row = rows / 2;
+
+        for (std::size_t g = 0; g < record.groups.size(); ++g) {
+            const ArcGroup& group = record.groups[g];
+            bool positive = group.sense == Sense::positive_unate;
+            liberty::Table2 empty{grid.slews_ns, grid.loads_pf,
+                                  std::vector<std::vector<double>>(rows, std::vector<double>(columns, 0.0))};
+            liberty::Table2 rise_delay = empty, fall_delay = empty, rise_transition = empty, fall_transition = empty;
+            std::vector<std::vector<bool>> rise_set(rows, std::vector<bool>(columns, false));
+            std::vector<std::vector<bool>> fall_set = rise_set;
+
+            for (std::size_t k = 0; k < jobs.size(); ++k) {
+                if (owners[k].first != c || owners[k].second.group != g)
+                    continue;
+                const spice::Result& result = results[k];
+                for (std::size_t i = 0; i < rows; ++i) {
+                    for (std::size_t j = 0; j < columns; ++j) {
+                        // Edge 1 follows the input's rise, edge 2 its fall
+                        double delay1 = result.at(point("delay1", i, j)) * 1e9;
+                        double delay2 = result.at(point("delay2", i, j)) * 1e9;
+                        double transition1 = result.at(point("transition1", i, j)) * 1e9;
+                        double transition2 = result.at(point("transition2", i, j)) * 1e9;
+                        double out_rise_delay = positive ? delay1 : delay2;
+                        double out_fall_delay = positive ? delay2 : delay1;
+                        double out_rise_transition = positive ? transition1 : transition2;
+                        double out_fall_transition = positive ? transition2 : transition1;
+
+                        // Keep the slowest side state, with its own transition
+                        if (!rise_set[i][j] || out_rise_delay > rise_delay.values[i][j]) {
+                            rise_delay.values[i][j] = out_rise_delay;
+                            rise_transition.values[i][j] = out_rise_transition;
+                            rise_set[i][j] = true;
+                        }
+                        if (!fall_set[i][j] || out_fall_delay > fall_delay.values[i][j]) {
+                            fall_delay.values[i][j] = out_fall_delay;
+                            fall_transition.values[i][j] = out_fall_transition;
+                            fall_set[i][j] = true;
+                        }
+                    }
+                }
+
+                // Charge into the pin over each swing, largest over side states
+                double rise_charge = std::fabs(result.at(point("charge1", charge_row, 0)));
+                double fall_charge = std::fabs(result.at(point("charge2", charge_row, 0)));
+                auto& pin = charges[group.related_pin];
+                pin.first = std::max(pin.first, rise_charge);
+                pin.second = std::max(pin.second, fall_charge);
+            }
+
+            liberty::TimingArc arc;
+            arc.related_pin = group.related_pin;
+            arc.timing_sense = sense_name(group.sense);
+            arc.cell_rise = liberty::TimingTable{grid.template_name, rise_delay};
+            arc.cell_fall = liberty::TimingTable{grid.template_name, fall_delay};
+            arc.rise_transition = liberty::TimingTable{grid.template_name, rise_transition};
+            arc.fall_transition = liberty::TimingTable{grid.template_name, fall_transition};
+            output.timing.push_back(arc);
+        }
+
+        for (const auto& input : record.netlist.inputs) {
+            liberty::InputPin pin;
+            pin.name = input;
+            auto found = charges.find(input);
+            if (found == charges.end())
+                throw RunError("cell " + cells[c] + " input " + input + " switches no arc");
+            pin.rise_capacitance = found->second.first / vdd * 1e12;
+            pin.fall_capacitance = found->second.second / vdd * 1e12;
+            pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+            pin.max_transition = grid.slews_ns.back();
+            model.inputs.push_back(pin);
+        }
+        model.outputs.push_back(output);
+    }
+    return records;
+}
+
+}  // namespace apex::cell

@@ -1,0 +1,31 @@
+// Extracted cell netlists
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace apex::cell {
+
+struct Transistor {
+    std::string name, drain, gate, source, bulk, model;
+    double width = 0, length = 0;   // um
+};
+
+struct CellNetlist {
+    std::string name;
+    std::vector<std::string> ports;     // subcircuit order
+    std::vector<std::string> inputs;    // ports that reach only gates, in port order
+    std::vector<std::string> outputs;   // ports that reach a drain or source
+    std::vector<Transistor> transistors;
+
+    bool is_supply(const std::string& port) const;
+};
+
+// Read the flat subcircuit that signoff extract writes
+CellNetlist read_netlist(const std::filesystem::path& path, const std::string& cell);
+
+// Node that a testbench ties to a port
+std::string node_of(const std::string& port);
+
+}  // namespace apex::cell

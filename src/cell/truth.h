@@ -1,0 +1,21 @@
+// Truth table and leakage from one DC deck
+#pragma once
+
+#include "cell/logic.h"
+#include "cell/netlist.h"
+#include "common/settings.h"
+#include "spice/runner.h"
+
+namespace apex::cell {
+
+struct TruthResult {
+    TruthTable table;
+    std::vector<double> leakage_nw;   // supply power per input vector
+};
+
+spice::Job truth_job(const Settings& settings, const CellNetlist& netlist, const std::filesystem::path& path);
+
+// Levels within 10 % of a rail give 0 or 1; anything between is an error naming the vector
+TruthResult read_truth(const CellNetlist& netlist, const spice::Result& result, double vdd);
+
+}  // namespace apex::cell

@@ -1,0 +1,241 @@
+// ngspice runner
+#include "spice/runner.h"
+
+#include "common/error.h"
+#include "common/files.h"
+#include "spice/cache.h"
+#include "spice/expand.h"
+
+#include <boost/process.hpp>
+
+#include <cstdlib>
+#include <mutex>
+#include <sstream>
+#include <thread>
+#include <unistd.h>
+
+namespace bp = boost::process;
+
+namespace apex::spice {
+
+namespace {
+
+std::atomic<int> next_worker{0};
+
+std::filesystem::path ngspice_path() {
+    auto path = bp::search_path("ngspice");
+    if (path.empty())
+        throw InputError("ngspice is not on PATH");
+    return std::filesystem::path(path.string());
+}
+
+std::string join_lines(const std::vector<std::string>& lines, std::size_t most) {
+    std::string out;
+    for (std::size_t i = 0; i < lines.size() && i < most; ++i)
+        out += "\n  " + lines[i];
+    if (lines.size() > most)
+        out += "\n  (" + std::to_string(lines.size() - most) + " more)";
+    return out;
+}
+
+}  // namespace
+
+const std::string& ngspice_version() {
+    static const std::string version = [] {
+        bp::ipstream out;
+        bp::child child(ngspice_path().string(), "--version", bp::std_out > out, bp::std_err > bp::null,
+                        bp::std_in < bp::null);
+        std::string line, found;
+        while (std::getline(out, line))
+            if (found.empty() && line.find("ngspice-") != std::string::npos)
+                found = line;
+        child.wait();
+        if (found.empty())
+            throw RunError("ngspice --version printed no version line");
+        return found;
+    }();
+    return version;
+}
+
+Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
+    workers_ = options_.jobs > 0 ? options_.jobs : static_cast<int>(std::thread::hardware_concurrency());
+    if (workers_ < 1)
+        workers_ = 1;
+}
+
+std::string Runner::spiceinit_text() const {
+    std::string text = "* run folder settings\nset num_threads=1\n";
+    for (const auto& line : options_.spiceinit)
+        text += line + "\n";
+    return text;
+}
+
+std::string Runner::key(const std::string& deck, const std::filesystem::path& folder) const {
+    std::string text = expand_for_key(deck, folder);
+    std::string init = spiceinit_text();
+    text += "\n* spiceinit\n" + init;
+
+    // Hash every file that .spiceinit loads
+    std::istringstream lines(init);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string command, file;
+        words >> command >> file;
+        if ((command == "osdi" || command == "pre_osdi" || command == "source" || command == "codemodel") &&
+            !file.empty()) {
+            std::filesystem::path path(file);
+            if (path.is_relative())
+                path = folder / path;
+            text += "* loads " + file + " " + sha256_hex(read_file(path)) + "\n";
+        }
+    }
+    text += "* " + ngspice_version() + "\n";
+    return sha256_hex(text);
+}
+
+std::vector<Result> Runner::run(const std::vector<Job>& jobs) {
+    std::vector<Result> results(jobs.size());
+    std::atomic<std::size_t> next{0};
+    std::mutex failure_mutex;
+    std::string failure;
+    bool input_failure = false;
+    int count = std::min<int>(workers_, static_cast<int>(jobs.size()));
+
+    auto work = [&](int worker) {
+        auto folder = options_.runs_root / (std::to_string(::getpid()) + "-" + std::to_string(worker));
+        std::filesystem::create_directories(folder);
+        write_atomic(folder / ".spiceinit", spiceinit_text());
+        while (true) {
+            std::size_t index = next++;
+            if (index >= jobs.size())
+                return;
+            {
+                std::lock_guard<std::mutex> lock(failure_mutex);
+                if (!failure.empty())
+                    return;
+            }
+            try {
+                results[index] = run_job(jobs[index], std::filesystem::absolute(folder));
+            } catch (const InputError& error) {
+                std::lock_guard<std::mutex> lock(failure_mutex);
+                if (failure.empty()) {
+                    failure = error.what();
+                    input_failure = true;
+                }
+            } catch (const std::exception& error) {
+                std::lock_guard<std::mutex> lock(failure_mutex);
+                if (failure.empty())
+                    failure = error.what();
+            }
+        }
+    };
+
+    std::vector<std::thread> threads;
+    for (int i = 0; i < count; ++i)
+        threads.emplace_back(work, next_worker++);
+    for (auto& thread : threads)
+        thread.join();
+    if (!failure.empty()) {
+        if (input_failure)
+            throw InputError(failure);
+        throw RunError(failure);
+    }
+    return results;
+}
+
+Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
+    Cache cache(options_.cache_dir);
+    std::string text = load_template(job.template_name);
+    Fields fields = job.fields;
+
+    for (int attempt = 0; attempt < 2; ++attempt) {
+        std::string deck = fill_template(text, fields, job.template_name);
+        std::string deck_key = key(deck, folder);
+        if (options_.use_cache) {
+            if (auto hit = cache.get(deck_key)) {
+                ++cache_hits_;
+                hit->retries = attempt;
+                return *hit;
+            }
+        }
+
+        bool missed = false;
+        Result result = simulate(job, deck, folder, missed);
+        if (!missed) {
+            result.retries = attempt;
+            if (options_.use_cache)
+                cache.put(deck_key, result);
+            return result;
+        }
+
+        // Retry once with a four times longer stop time
+        if (attempt == 0 && !job.stop_field.empty()) {
+            auto found = fields.find(job.stop_field);
+            if (found == fields.end())
+                throw InputError("job " + job.name + " names stop field " + job.stop_field + " that it does not set");
+            fields[job.stop_field] = number(4.0 * std::strtod(found->second.c_str(), nullptr));
+            ++retries_;
+            continue;
+        }
+        break;
+    }
+    throw RunError("deck " + (folder / (job.name + ".sp")).string() + " found no crossing after " +
+                   (job.stop_field.empty() ? "its only run" : "its retry") + "; log " +
+                   (folder / (job.name + ".log")).string());
+}
+
+Result Runner::simulate(const Job& job, const std::string& deck, const std::filesystem::path& folder,
+                        bool& missed) {
+    auto deck_path = folder / (job.name + ".sp");
+    auto log_path = folder / (job.name + ".log");
+    for (const auto& sweep : job.sweeps)
+        std::filesystem::remove(folder / sweep);
+    write_atomic(deck_path, deck);
+
+    ++simulations_;
+    int status = 0;
+    try {
+        bp::child child(ngspice_path().string(), "-b", deck_path.filename().string(), bp::start_dir(folder.string()),
+                        (bp::std_out & bp::std_err) > log_path.string(), bp::std_in < bp::null);
+        child.wait();
+        status = child.exit_code();
+    } catch (const bp::process_error& error) {
+        throw RunError("cannot start ngspice for " + deck_path.string() + ": " + error.what());
+    }
+
+    std::string where = "deck " + deck_path.string() + ", log " + log_path.string();
+    std::string log = read_file(log_path);
+    LogReport report = parse_log(log);
+
+    if (!report.no_crossing.empty()) {
+        missed = true;
+        return {};
+    }
+    if (status != 0)
+        throw RunError("ngspice exited with " + std::to_string(status) + " (" + where + ")" +
+                       join_lines(report.errors, 5));
+    if (!report.errors.empty())
+        throw RunError("ngspice reported errors (" + where + ")" + join_lines(report.errors, 5));
+
+    Result result;
+    std::vector<std::string> missing;
+    for (const auto& name : job.measures) {
+        auto found = report.measures.find(name);
+        if (found == report.measures.end())
+            missing.push_back(name);
+        else
+            result.measures[name] = found->second;
+    }
+    if (!missing.empty())
+        throw RunError("measures missing or failed (" + where + ")" + join_lines(missing, 5));
+    for (const auto& name : job.sweeps) {
+        auto path = folder / name;
+        if (!std::filesystem::exists(path))
+            throw RunError("wrdata file " + name + " was not written (" + where + ")");
+        result.sweeps[name] = parse_wrdata(read_file(path), path.string());
+    }
+    return result;
+}
+
+}  // namespace apex::spice
