@@ -12,14 +12,13 @@ TOOLS = ngspice sta yosys signoff
 CELLS = sky130_fd_sc_hd__inv_4
 ALL_CELLS = sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 \
             sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1
-JOBS ?= $(shell nproc)
 
 LIBRARY_SOURCES = $(filter-out src/main.cpp,$(wildcard src/*/*.cpp))
 LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library netlists bench-runner clean
+.PHONY: all deps run check test library samples netlists bench-runner clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -65,7 +64,11 @@ build/netlist/tt/%.spice: signoff/apex-drift.toml | build/deps.stamp
 
 # characterized library
 library: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
-	build/bin/apex-drift characterize --corner tt --cells $(subst $(eval) ,$(comma),$(CELLS)) --jobs $(JOBS)
+	build/bin/apex-drift characterize --corner tt --cells $(subst $(eval) ,$(comma),$(CELLS))$(if $(JOBS), --jobs $(JOBS))
+
+# committed sample that [[rebuilt]] holds against a fresh build
+samples: library
+	cp build/lib/tt_025C_1v80.lib lib/tt_025C_1v80.lib
 
 run: library
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"

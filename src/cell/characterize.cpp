@@ -60,6 +60,42 @@ struct ArcDeck {
 
 }  // namespace
 
+EdgeTables slowest(const std::vector<EdgeTables>& states) {
+    if (states.empty())
+        throw RunError("an arc group has no side state to take its tables from");
+    EdgeTables kept = states.front();
+    for (std::size_t s = 1; s < states.size(); ++s) {
+        const EdgeTables& state = states[s];
+        if (state.delay.values.size() != kept.delay.values.size())
+            throw RunError("side states of one arc group have different grids");
+        for (std::size_t i = 0; i < kept.delay.values.size(); ++i) {
+            for (std::size_t j = 0; j < kept.delay.values[i].size(); ++j) {
+                if (state.delay.values[i][j] > kept.delay.values[i][j]) {
+                    kept.delay.values[i][j] = state.delay.values[i][j];
+                    kept.transition.values[i][j] = state.transition.values[i][j];
+                }
+            }
+        }
+    }
+    return kept;
+}
+
+PinCapacitance pin_capacitance(const std::vector<std::pair<double, double>>& charges, double swing) {
+    if (charges.empty())
+        throw RunError("a pin has no charge measured");
+    if (!(swing > 0))
+        throw RunError("pin capacitance needs a positive swing");
+
+    // Largest charge over side states; the source delivers the rising charge and takes back the falling one
+    PinCapacitance capacitance;
+    for (const auto& [rise, fall] : charges) {
+        capacitance.rise = std::max(capacitance.rise, std::fabs(rise) / swing * 1e12);
+        capacitance.fall = std::max(capacitance.fall, std::fabs(fall) / swing * 1e12);
+    }
+    capacitance.mean = 0.5 * (capacitance.rise + capacitance.fall);
+    return capacitance;
+}
+
 Grid cell_grid(const liberty::KitHeader& header, const std::string& cell) {
     const liberty::CellAxes* axes = header.find_cell(cell);
     if (axes == nullptr)
@@ -193,22 +229,20 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
         output.max_capacitance = grid.loads_pf.back();
 
         // Pin charge at the middle input transition and the lightest load
-        std::map<std::string, std::pair<double, double>> charges;
+        std::map<std::string, std::vector<std::pair<double, double>>> charges;
         std::size_t charge_row = rows / 2;
 
         for (std::size_t g = 0; g < record.groups.size(); ++g) {
             const ArcGroup& group = record.groups[g];
             bool positive = group.sense == Sense::positive_unate;
-            liberty::Table2 empty{grid.slews_ns, grid.loads_pf,
-                                  std::vector<std::vector<double>>(rows, std::vector<double>(columns, 0.0))};
-            liberty::Table2 rise_delay = empty, fall_delay = empty, rise_transition = empty, fall_transition = empty;
-            std::vector<std::vector<bool>> rise_set(rows, std::vector<bool>(columns, false));
-            std::vector<std::vector<bool>> fall_set = rise_set;
-
+            std::vector<EdgeTables> rises, falls;
             for (std::size_t k = 0; k < jobs.size(); ++k) {
                 if (owners[k].first != c || owners[k].second.group != g)
                     continue;
                 const spice::Result& result = results[k];
+                liberty::Table2 empty{grid.slews_ns, grid.loads_pf,
+                                      std::vector<std::vector<double>>(rows, std::vector<double>(columns, 0.0))};
+                EdgeTables rise{empty, empty}, fall{empty, empty};
                 for (std::size_t i = 0; i < rows; ++i) {
                     for (std::size_t j = 0; j < columns; ++j) {
                         // Edge 1 follows the input's rise, edge 2 its fall
@@ -216,40 +250,28 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
                         double delay2 = result.at(point("delay2", i, j)) * 1e9;
                         double transition1 = result.at(point("transition1", i, j)) * 1e9;
                         double transition2 = result.at(point("transition2", i, j)) * 1e9;
-                        double out_rise_delay = positive ? delay1 : delay2;
-                        double out_fall_delay = positive ? delay2 : delay1;
-                        double out_rise_transition = positive ? transition1 : transition2;
-                        double out_fall_transition = positive ? transition2 : transition1;
-
-                        // Keep the slowest side state, with its own transition
-                        if (!rise_set[i][j] || out_rise_delay > rise_delay.values[i][j]) {
-                            rise_delay.values[i][j] = out_rise_delay;
-                            rise_transition.values[i][j] = out_rise_transition;
-                            rise_set[i][j] = true;
-                        }
-                        if (!fall_set[i][j] || out_fall_delay > fall_delay.values[i][j]) {
-                            fall_delay.values[i][j] = out_fall_delay;
-                            fall_transition.values[i][j] = out_fall_transition;
-                            fall_set[i][j] = true;
-                        }
+                        rise.delay.values[i][j] = positive ? delay1 : delay2;
+                        fall.delay.values[i][j] = positive ? delay2 : delay1;
+                        rise.transition.values[i][j] = positive ? transition1 : transition2;
+                        fall.transition.values[i][j] = positive ? transition2 : transition1;
                     }
                 }
+                rises.push_back(rise);
+                falls.push_back(fall);
 
-                // Charge into the pin over each swing, largest over side states
-                double rise_charge = std::fabs(result.at(point("charge1", charge_row, 0)));
-                double fall_charge = std::fabs(result.at(point("charge2", charge_row, 0)));
-                auto& pin = charges[group.related_pin];
-                pin.first = std::max(pin.first, rise_charge);
-                pin.second = std::max(pin.second, fall_charge);
+                // Charge into the pin over each swing
+                charges[group.related_pin].push_back(
+                    {result.at(point("charge1", charge_row, 0)), result.at(point("charge2", charge_row, 0))});
             }
 
+            EdgeTables rise = slowest(rises), fall = slowest(falls);
             liberty::TimingArc arc;
             arc.related_pin = group.related_pin;
             arc.timing_sense = sense_name(group.sense);
-            arc.cell_rise = liberty::TimingTable{grid.template_name, rise_delay};
-            arc.cell_fall = liberty::TimingTable{grid.template_name, fall_delay};
-            arc.rise_transition = liberty::TimingTable{grid.template_name, rise_transition};
-            arc.fall_transition = liberty::TimingTable{grid.template_name, fall_transition};
+            arc.cell_rise = liberty::TimingTable{grid.template_name, rise.delay};
+            arc.cell_fall = liberty::TimingTable{grid.template_name, fall.delay};
+            arc.rise_transition = liberty::TimingTable{grid.template_name, rise.transition};
+            arc.fall_transition = liberty::TimingTable{grid.template_name, fall.transition};
             output.timing.push_back(arc);
         }
 
@@ -259,9 +281,10 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
             auto found = charges.find(input);
             if (found == charges.end())
                 throw RunError("cell " + cells[c] + " input " + input + " switches no arc");
-            pin.rise_capacitance = found->second.first / vdd * 1e12;
-            pin.fall_capacitance = found->second.second / vdd * 1e12;
-            pin.capacitance = 0.5 * (pin.rise_capacitance + pin.fall_capacitance);
+            PinCapacitance capacitance = pin_capacitance(found->second, vdd);
+            pin.rise_capacitance = capacitance.rise;
+            pin.fall_capacitance = capacitance.fall;
+            pin.capacitance = capacitance.mean;
             pin.max_transition = grid.slews_ns.back();
             model.inputs.push_back(pin);
         }

@@ -23,6 +23,20 @@ struct Grid {
 // The kit's axes, or the refined grid of tests/cases/grids/CELL.toml where it exists
 Grid cell_grid(const liberty::KitHeader& header, const std::string& cell);
 
+// One output edge's delay and transition tables
+struct EdgeTables {
+    liberty::Table2 delay, transition;
+};
+
+// Per point, the side state with the larger delay, with its own transition
+EdgeTables slowest(const std::vector<EdgeTables>& states);
+
+// Pin capacitance in pF from the charge (C) of each side state over the rising and the falling swing
+struct PinCapacitance {
+    double rise = 0, fall = 0, mean = 0;
+};
+PinCapacitance pin_capacitance(const std::vector<std::pair<double, double>>& charges, double swing);
+
 // Everything measured on one cell
 struct CellRecord {
     CellNetlist netlist;

@@ -39,7 +39,12 @@ void write_atomic(const std::filesystem::path& path, const std::string& text) {
             throw RunError("cannot write " + temporary.string());
         }
     }
-    std::filesystem::rename(temporary, path);
+    std::error_code error;
+    std::filesystem::rename(temporary, path, error);
+    if (error) {
+        std::filesystem::remove(temporary);
+        throw RunError("cannot rename " + temporary.string() + " to " + path.string() + ": " + error.message());
+    }
 }
 
 std::string sha256_hex(const std::string& bytes) {

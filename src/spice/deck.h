@@ -18,7 +18,7 @@ std::string load_template(const std::string& name);
 // Replace every {{NAME}}; a field without a value, or a value that no field takes, is an error
 std::string fill_template(const std::string& text, const Fields& fields, const std::string& name);
 
-// Format a number for a deck with enough digits to round-trip
+// Format a number for a deck with 12 significant digits
 std::string number(double value);
 
 }  // namespace apex::spice

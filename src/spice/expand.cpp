@@ -8,8 +8,11 @@
 #include <cctype>
 #include <map>
 #include <mutex>
+#include <optional>
 #include <sstream>
 #include <vector>
+
+#include <sys/stat.h>
 
 namespace apex::spice {
 
@@ -58,48 +61,94 @@ std::filesystem::path resolve(const std::string& name, const std::filesystem::pa
     throw InputError("model or netlist file " + name + " is missing (included from " + including_dir.string() + ")");
 }
 
+// A file or .lib section: the hash of its own lines, and what it loads in order
+struct Node {
+    std::string local_hash;
+    std::vector<std::pair<std::string, std::string>> children;   // name as written, section or empty
+};
+
+// Signature that changes on any write: size, modification and status-change times, inode
+std::string signature(const std::filesystem::path& path) {
+    struct stat status {};
+    if (::stat(path.c_str(), &status) != 0)
+        throw InputError("cannot read " + path.string());
+    std::ostringstream out;
+    out << status.st_dev << ":" << status.st_ino << ":" << status.st_size << ":" << status.st_mtim.tv_sec << "."
+        << status.st_mtim.tv_nsec << ":" << status.st_ctim.tv_sec << "." << status.st_ctim.tv_nsec;
+    return out.str();
+}
+
 class Expander {
 public:
     explicit Expander(std::filesystem::path run_folder) : run_folder_(std::move(run_folder)) {}
 
-    // Expand text that came from a file in folder dir
-    std::string expand(const std::string& text, const std::filesystem::path& dir) {
-        std::istringstream in(text);
-        std::string line;
+    // Text of the deck with each load replaced by the hash of what it loads
+    std::string expand_deck(const std::string& deck) {
+        Node node = parse(deck);
         std::string out;
+        std::size_t child = 0;
+        std::istringstream in(deck);
+        std::string line;
         while (std::getline(in, line)) {
-            std::string trimmed = line;
-            trimmed.erase(0, trimmed.find_first_not_of(" \t"));
-            std::string head = lower(trimmed.substr(0, trimmed.find_first_of(" \t")));
-            if (head == ".include" || head == ".inc") {
-                auto parts = words(trimmed);
-                if (parts.size() < 2)
-                    throw InputError("an .include without a file in " + dir.string());
-                auto path = resolve(parts[1], dir, run_folder_);
-                out += "* include " + file_hash(path, "") + "\n";
+            if (load_of(line)) {
+                const auto& [name, section] = node.children[child++];
+                out += "* " + std::string(section.empty() ? "include " : "lib ") +
+                       composite(resolve(name, run_folder_, run_folder_), section) + "\n";
                 continue;
             }
-            if (head == ".lib") {
-                auto parts = words(trimmed);
-                if (parts.size() >= 3) {
-                    auto path = resolve(parts[1], dir, run_folder_);
-                    out += "* lib " + file_hash(path, lower(parts[2])) + "\n";
-                    continue;
-                }
-            }
-            out += line;
-            out += '\n';
+            out += line + "\n";
         }
         return out;
     }
 
 private:
-    // SHA-256 of a file's expansion (whole file, or one .lib section)
-    std::string file_hash(const std::filesystem::path& path, const std::string& section) {
-        // Key on size and write time too, so a file edited within this process is read again
-        std::string key = std::filesystem::weakly_canonical(path).string() + "\n" + section + "\n" +
-                          std::to_string(std::filesystem::file_size(path)) + "\n" +
-                          std::to_string(std::filesystem::last_write_time(path).time_since_epoch().count());
+    // Name and section of an .include or .lib line that loads a file
+    static std::optional<std::pair<std::string, std::string>> load_of(const std::string& line) {
+        std::string trimmed = line;
+        trimmed.erase(0, trimmed.find_first_not_of(" \t"));
+        std::string head = lower(trimmed.substr(0, trimmed.find_first_of(" \t")));
+        if (head != ".include" && head != ".inc" && head != ".lib")
+            return std::nullopt;
+        auto parts = words(trimmed);
+        if (head == ".lib") {
+            if (parts.size() < 3)
+                return std::nullopt;
+            return std::make_pair(parts[1], lower(parts[2]));
+        }
+        if (parts.size() < 2)
+            throw InputError("an .include without a file: " + line);
+        return std::make_pair(parts[1], std::string());
+    }
+
+    static Node parse(const std::string& text) {
+        Node node;
+        std::string own;
+        std::istringstream in(text);
+        std::string line;
+        while (std::getline(in, line)) {
+            if (auto load = load_of(line)) {
+                node.children.push_back(*load);
+                own += "* load\n";
+                continue;
+            }
+            own += line + "\n";
+        }
+        node.local_hash = sha256_hex(own);
+        return node;
+    }
+
+    // Hash of a file or section with everything it loads, recomputed from memoized nodes
+    std::string composite(const std::filesystem::path& path, const std::string& section) {
+        Node node = node_of(path, section);
+        std::string text = node.local_hash;
+        for (const auto& [name, child_section] : node.children)
+            text += "\n" + composite(resolve(name, path.parent_path(), run_folder_), child_section);
+        return sha256_hex(text);
+    }
+
+    // Nodes are memoized by a signature that any write changes
+    static Node node_of(const std::filesystem::path& path, const std::string& section) {
+        std::string key = std::filesystem::weakly_canonical(path).string() + "\n" + section + "\n" + signature(path);
         {
             std::lock_guard<std::mutex> lock(memo_mutex());
             auto found = memo().find(key);
@@ -109,10 +158,10 @@ private:
         std::string text = read_file(path);
         if (!section.empty())
             text = lib_section(text, section, path);
-        std::string hash = sha256_hex(expand(text, path.parent_path()));
+        Node node = parse(text);
         std::lock_guard<std::mutex> lock(memo_mutex());
-        memo()[key] = hash;
-        return hash;
+        memo()[key] = node;
+        return node;
     }
 
     static std::string lib_section(const std::string& text, const std::string& section,
@@ -136,8 +185,8 @@ private:
         throw InputError("section " + section + " is missing from " + path.string());
     }
 
-    static std::map<std::string, std::string>& memo() {
-        static std::map<std::string, std::string> table;
+    static std::map<std::string, Node>& memo() {
+        static std::map<std::string, Node> table;
         return table;
     }
     static std::mutex& memo_mutex() {
@@ -152,7 +201,7 @@ private:
 
 std::string expand_for_key(const std::string& deck, const std::filesystem::path& run_folder) {
     Expander expander(run_folder);
-    return expander.expand(deck, run_folder);
+    return expander.expand_deck(deck);
 }
 
 }  // namespace apex::spice

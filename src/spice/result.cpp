@@ -3,6 +3,7 @@
 
 #include "common/error.h"
 
+#include <algorithm>
 #include <cstdlib>
 #include <regex>
 #include <sstream>
@@ -36,8 +37,10 @@ LogReport parse_log(const std::string& log) {
     static const std::regex failed_measure(R"(^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$)", std::regex::icase);
     static const std::regex crossing_error(R"(^Error: measure\s+(\w+)\s.*out of interval)", std::regex::icase);
     static const std::regex error_line(R"((^|\s)(error|fatal)\b)", std::regex::icase);
+    static const std::regex ignored_line(R"(ignored!\s*$)", std::regex::icase);
 
     LogReport report;
+    std::vector<std::string> failed;
     std::istringstream in(log);
     std::string line;
     std::smatch match;
@@ -48,12 +51,19 @@ LogReport parse_log(const std::string& log) {
             report.measures[match[1]] = std::strtod(match[2].str().c_str(), nullptr);
         } else if (std::regex_match(line, match, empty_line)) {
             report.empty.push_back(match[1]);
-        } else if (std::regex_search(line, match, crossing_error) || std::regex_match(line, match, failed_measure)) {
+        } else if (std::regex_search(line, match, crossing_error)) {
             report.no_crossing.push_back(match[1]);
-        } else if (std::regex_search(line, error_line)) {
+        } else if (std::regex_match(line, match, failed_measure)) {
+            failed.push_back(match[1]);
+        } else if (std::regex_search(line, error_line) || std::regex_search(line, ignored_line)) {
             report.errors.push_back(line);
         }
     }
+
+    // A failed measure is a missed crossing only where ngspice said its trigger or target was out of interval
+    for (const auto& name : failed)
+        if (std::find(report.no_crossing.begin(), report.no_crossing.end(), name) == report.no_crossing.end())
+            report.errors.push_back("measure " + name + " failed");
     return report;
 }
 

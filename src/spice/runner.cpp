@@ -38,6 +38,15 @@ std::string join_lines(const std::vector<std::string>& lines, std::size_t most) 
     return out;
 }
 
+// A SPICE number times factor, keeping its scale suffix ("2n" gives "8n")
+std::string scaled(const std::string& text, double factor, const std::string& job) {
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str())
+        throw InputError("job " + job + " has a stop field '" + text + "' that is not a number");
+    return number(value * factor) + std::string(end);
+}
+
 }  // namespace
 
 const std::string& ngspice_version() {
@@ -61,6 +70,9 @@ Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
     workers_ = options_.jobs > 0 ? options_.jobs : static_cast<int>(std::thread::hardware_concurrency());
     if (workers_ < 1)
         workers_ = 1;
+
+    // Worker numbers are unique in the process, so two runners never share a folder
+    first_worker_ = next_worker.fetch_add(workers_);
 }
 
 std::string Runner::spiceinit_text() const {
@@ -104,8 +116,15 @@ std::vector<Result> Runner::run(const std::vector<Job>& jobs) {
 
     auto work = [&](int worker) {
         auto folder = options_.runs_root / (std::to_string(::getpid()) + "-" + std::to_string(worker));
-        std::filesystem::create_directories(folder);
-        write_atomic(folder / ".spiceinit", spiceinit_text());
+        try {
+            std::filesystem::create_directories(folder);
+            write_atomic(folder / ".spiceinit", spiceinit_text());
+        } catch (const std::exception& error) {
+            std::lock_guard<std::mutex> lock(failure_mutex);
+            if (failure.empty())
+                failure = "cannot prepare run folder " + folder.string() + ": " + error.what();
+            return;
+        }
         while (true) {
             std::size_t index = next++;
             if (index >= jobs.size())
@@ -133,7 +152,7 @@ std::vector<Result> Runner::run(const std::vector<Job>& jobs) {
 
     std::vector<std::thread> threads;
     for (int i = 0; i < count; ++i)
-        threads.emplace_back(work, next_worker++);
+        threads.emplace_back(work, first_worker_ + i);
     for (auto& thread : threads)
         thread.join();
     if (!failure.empty()) {
@@ -148,10 +167,13 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
     Cache cache(options_.cache_dir);
     std::string text = load_template(job.template_name);
     Fields fields = job.fields;
+    std::string first_key;
 
     for (int attempt = 0; attempt < 2; ++attempt) {
         std::string deck = fill_template(text, fields, job.template_name);
         std::string deck_key = key(deck, folder);
+        if (attempt == 0)
+            first_key = deck_key;
         if (options_.use_cache) {
             if (auto hit = cache.get(deck_key)) {
                 ++cache_hits_;
@@ -164,8 +186,13 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
         Result result = simulate(job, deck, folder, missed);
         if (!missed) {
             result.retries = attempt;
-            if (options_.use_cache)
+
+            // A retried result stands for the first deck too, so the next run skips the short attempt
+            if (options_.use_cache) {
                 cache.put(deck_key, result);
+                if (attempt > 0)
+                    cache.put(first_key, result);
+            }
             return result;
         }
 
@@ -174,7 +201,7 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
             auto found = fields.find(job.stop_field);
             if (found == fields.end())
                 throw InputError("job " + job.name + " names stop field " + job.stop_field + " that it does not set");
-            fields[job.stop_field] = number(4.0 * std::strtod(found->second.c_str(), nullptr));
+            fields[job.stop_field] = scaled(found->second, 4.0, job.name);
             ++retries_;
             continue;
         }

@@ -52,6 +52,7 @@ private:
 
     RunnerOptions options_;
     int workers_ = 1;
+    int first_worker_ = 0;
     std::atomic<int> simulations_{0};
     std::atomic<int> cache_hits_{0};
     std::atomic<int> retries_{0};

@@ -1,0 +1,2 @@
+* Shared load
+.param cload=1p

@@ -1,0 +1,70 @@
+#!/usr/bin/env bash
+# make check: unit tests, library, sign-off and the pending list
+set -u
+cd "$(dirname "$0")/.."
+mkdir -p build/check
+passed=0
+failed=0
+
+record() {
+    if [ "$2" -eq 0 ]; then
+        passed=$((passed + 1))
+        echo "check: $1 passed"
+    else
+        failed=$((failed + 1))
+        echo "check: $1 FAILED"
+    fi
+}
+
+# extracted netlists
+echo "check: extracting netlists"
+make --no-print-directory netlists > build/check/netlists.log 2>&1
+record netlists $?
+
+# unit tests, counted one by one
+echo "check: unit tests"
+build/bin/unit_tests > build/check/unit.log 2>&1
+status=$?
+grep -E '^\[ +(OK|FAILED) +\]|^\[ RUN|^\[==========\]' build/check/unit.log | grep -v '^\[ RUN' | grep -vE 'listed below|FAILED TEST'
+unit_passed=$(sed -n 's/^\[  PASSED  \] \([0-9]*\) tests\?\..*/\1/p' build/check/unit.log | tail -1)
+unit_failed=$(sed -n 's/^\[  FAILED  \] \([0-9]*\) tests\?, listed below.*/\1/p' build/check/unit.log | tail -1)
+if [ -z "$unit_passed" ]; then
+    echo "check: the unit test binary ended without a summary (exit $status); see build/check/unit.log"
+    failed=$((failed + 1))
+else
+    passed=$((passed + unit_passed))
+    failed=$((failed + ${unit_failed:-0}))
+    if [ "$status" -ne 0 ] && [ -z "$unit_failed" ]; then
+        echo "check: the unit test binary exited $status with no failed test named"
+        failed=$((failed + 1))
+    fi
+fi
+
+# library
+echo "check: characterizing the library"
+make --no-print-directory library 2>&1 | tee build/check/library.log | grep '^characterize:'
+record library "${PIPESTATUS[0]}"
+
+# sign-off, whole
+echo "check: signoff run signoff/apex-drift.toml"
+signoff run signoff/apex-drift.toml > build/check/signoff.log 2>&1
+status=$?
+cat build/check/signoff.log
+verdict=$(tail -n 1 build/check/signoff.log)
+case "$verdict" in
+    "SIGNOFF PASS"* | "SIGNOFF OPEN"*) record signoff 0 ;;
+    *) echo "check: signoff ended '$verdict' (exit $status)"; record signoff 1 ;;
+esac
+
+# pending list
+echo "check: signoff/pending, every figure not yet met"
+if [ -f signoff/pending ]; then
+    cat signoff/pending
+    record pending 0
+else
+    echo "check: signoff/pending is missing"
+    record pending 1
+fi
+
+echo "check: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]

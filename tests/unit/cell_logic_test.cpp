@@ -1,0 +1,149 @@
+// Truth tables, functions, arc groups and table assembly
+#include "cell/characterize.h"
+#include "cell/logic.h"
+#include "cell/truth.h"
+#include "common/error.h"
+#include "common/settings.h"
+
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <filesystem>
+
+namespace {
+
+using namespace apex;
+using namespace apex::cell;
+
+TruthTable table_of(const std::vector<std::string>& inputs, const std::string& function) {
+    TruthTable table{inputs, "Y", {}};
+    for (unsigned vector = 0; vector < (1u << inputs.size()); ++vector) {
+        std::map<std::string, int> values;
+        for (std::size_t k = 0; k < inputs.size(); ++k)
+            values[inputs[k]] = (vector >> k) & 1u;
+        table.values.push_back(evaluate(function, values));
+    }
+    return table;
+}
+
+std::string groups_text(const std::vector<ArcGroup>& groups) {
+    std::string out;
+    for (const auto& group : groups) {
+        out += group.related_pin + (group.sense == Sense::positive_unate ? "+" : "-");
+        for (const auto& state : group.side_states)
+            out += "[" + when_text(state) + "]";
+        out += " ";
+    }
+    return out;
+}
+
+liberty::Table2 square(double a, double b, double c, double d) {
+    return {{0.1, 0.2}, {0.01, 0.02}, {{a, b}, {c, d}}};
+}
+
+}  // namespace
+
+TEST(CellLogic, EvaluateLibertySyntax) {
+    std::printf("function syntax: ! ' & * space | + ^ and parentheses\n");
+    std::map<std::string, int> values = {{"A", 1}, {"B", 0}, {"C", 1}};
+    EXPECT_TRUE(evaluate("A&!B", values));
+    EXPECT_TRUE(evaluate("A B'", values));
+    EXPECT_TRUE(evaluate("A*C", values));
+    EXPECT_FALSE(evaluate("!(A|B)", values));
+    EXPECT_TRUE(evaluate("A^B", values));
+    EXPECT_FALSE(evaluate("A^C", values));
+    EXPECT_TRUE(evaluate("B+C", values));
+    EXPECT_TRUE(evaluate("1", values));
+    EXPECT_THROW(evaluate("A&", values), InputError);
+    EXPECT_THROW(evaluate("A&D", values), InputError);
+    EXPECT_THROW(evaluate("(A", values), InputError);
+}
+
+TEST(CellLogic, FunctionIsMinimalAndEquivalent) {
+    std::printf("sum of products from truth tables\n");
+    EXPECT_EQ(liberty_function(table_of({"A"}, "!A")), "(!A)");
+    EXPECT_EQ(liberty_function(table_of({"A", "B"}, "A^B")), "(!A&B) | (A&!B)");
+    EXPECT_EQ(liberty_function(table_of({"A", "B", "C"}, "!(A|B|C)")), "(!A&!B&!C)");
+    EXPECT_EQ(liberty_function(table_of({"A"}, "0")), "0");
+    EXPECT_EQ(liberty_function(table_of({"A"}, "1")), "1");
+    TruthTable short_table{{"A", "B"}, "Y", {0, 1, 1}};
+    EXPECT_THROW(liberty_function(short_table), InputError);
+}
+
+TEST(CellLogic, ArcGroupsAndSideStates) {
+    std::printf("arc groups of a mux and an and-or-invert from their functions\n");
+    EXPECT_EQ(groups_text(arc_groups(table_of({"A0", "A1", "S"}, "!((A0&!S)|(A1&S))"))),
+              "A0-[!A1&!S][A1&!S] A1-[!A0&S][A0&S] S+[A0&!A1] S-[!A0&A1] ");
+    EXPECT_EQ(groups_text(arc_groups(table_of({"A1", "A2", "B1"}, "!((A1&A2)|B1)"))),
+              "A1-[A2&!B1] A2-[A1&!B1] B1-[!A1&!A2][A1&!A2][!A1&A2] ");
+}
+
+TEST(CellLogic, SlowestSideStateInBothOrders) {
+    std::printf("slowest side state per point, with its own transition\n");
+    EdgeTables first{square(1, 5, 3, 2), square(10, 50, 30, 20)};
+    EdgeTables second{square(2, 4, 3.5, 1), square(11, 41, 31, 11)};
+    for (int order = 0; order < 2; ++order) {
+        auto kept = order == 0 ? slowest({first, second}) : slowest({second, first});
+        EXPECT_EQ(kept.delay.values, (std::vector<std::vector<double>>{{2, 5}, {3.5, 2}})) << "order " << order;
+        EXPECT_EQ(kept.transition.values, (std::vector<std::vector<double>>{{11, 50}, {31, 20}})) << "order " << order;
+    }
+    EXPECT_THROW(slowest({}), RunError);
+}
+
+TEST(CellLogic, PinCapacitanceFromChargeInBothOrders) {
+    std::printf("charge over swing: 17.28 fC over 1.8 V is 9.6 fF\n");
+    std::vector<std::pair<double, double>> charges = {{17.28e-15, -16.2e-15}, {-16.2e-15, 18.0e-15}};
+    for (int order = 0; order < 2; ++order) {
+        if (order == 1)
+            std::swap(charges[0], charges[1]);
+        auto capacitance = pin_capacitance(charges, 1.8);
+        EXPECT_NEAR(capacitance.rise, 0.0096, 1e-12);
+        EXPECT_NEAR(capacitance.fall, 0.0100, 1e-12);
+        EXPECT_NEAR(capacitance.mean, 0.0098, 1e-12);
+    }
+    EXPECT_THROW(pin_capacitance({}, 1.8), RunError);
+    EXPECT_THROW(pin_capacitance(charges, 0.0), RunError);
+}
+
+TEST(CellTruth, FiveCellsMatchTheirFunctions) {
+    struct Expected {
+        std::string cell, function, groups;
+    };
+    const std::vector<Expected> cells = {
+        {"sky130_fd_sc_hd__inv_4", "!A", "A-[] "},
+        {"sky130_fd_sc_hd__nor3_1", "!(A|B|C)", "A-[!B&!C] B-[!A&!C] C-[!A&!B] "},
+        {"sky130_fd_sc_hd__a21oi_2", "!((A1&A2)|B1)", "A1-[A2&!B1] A2-[A1&!B1] B1-[!A1&!A2][A1&!A2][!A1&A2] "},
+        {"sky130_fd_sc_hd__mux2i_1", "!((A0&!S)|(A1&S))",
+         "A0-[!A1&!S][A1&!S] A1-[!A0&S][A0&S] S+[A0&!A1] S-[!A0&A1] "},
+        {"sky130_fd_sc_hd__xor2_1", "A^B", "A+[!B] A-[B] B+[!A] B-[A] "},
+    };
+
+    Settings settings;
+    std::vector<spice::Job> jobs;
+    std::vector<CellNetlist> netlists;
+    for (const auto& expected : cells) {
+        auto path = settings.netlist(expected.cell);
+        netlists.push_back(read_netlist(path, expected.cell));
+        jobs.push_back(truth_job(settings, netlists.back(), path));
+    }
+    spice::RunnerOptions options;
+    spice::Runner runner(options);
+    auto results = runner.run(jobs);
+
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        auto truth = read_truth(netlists[c], results[c], settings.vdd);
+        std::string function = liberty_function(truth.table);
+        std::printf("  %s: %s = %s\n", cells[c].cell.c_str(), truth.table.output.c_str(), function.c_str());
+
+        // Every vector against the function written here and the one derived
+        for (unsigned vector = 0; vector < truth.table.values.size(); ++vector) {
+            std::map<std::string, int> values;
+            for (std::size_t k = 0; k < truth.table.inputs.size(); ++k)
+                values[truth.table.inputs[k]] = (vector >> k) & 1u;
+            EXPECT_EQ(truth.table.at(vector), evaluate(cells[c].function, values)) << cells[c].cell << " " << vector;
+            EXPECT_EQ(evaluate(function, values), evaluate(cells[c].function, values)) << cells[c].cell;
+        }
+        EXPECT_EQ(groups_text(arc_groups(truth.table)), cells[c].groups) << cells[c].cell;
+        EXPECT_EQ(truth.leakage_nw.size(), truth.table.values.size());
+    }
+}

@@ -1,0 +1,151 @@
+// Bad input at the command line
+#include "common/files.h"
+
+#include <gtest/gtest.h>
+
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sys/wait.h>
+#include <unistd.h>
+
+namespace {
+
+namespace fs = std::filesystem;
+
+struct Outcome {
+    int status = -1;
+    std::string errors;
+};
+
+fs::path binary() {
+    fs::path path = fs::absolute("build/bin/apex-drift");
+    if (!fs::exists(path))
+        ADD_FAILURE() << "build/bin/apex-drift is missing; run the tests from the project root after make";
+    return path;
+}
+
+// A fresh empty folder to run in, so that anything written shows
+fs::path fresh_folder(const std::string& name) {
+    fs::path folder = fs::temp_directory_path() / ("apex-drift-cli-" + std::to_string(::getpid()) + "-" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+Outcome run(const fs::path& folder, const std::string& environment, const std::string& arguments) {
+    std::string command = "cd '" + folder.string() + "' && env " + environment + " '" + binary().string() + "' " +
+                          arguments + " > stdout.txt 2> stderr.txt";
+    int raw = std::system(command.c_str());
+    Outcome outcome;
+    outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    outcome.errors = apex::read_file(folder / "stderr.txt");
+    fs::remove(folder / "stdout.txt");
+    fs::remove(folder / "stderr.txt");
+    return outcome;
+}
+
+// Only the files that the test put there
+void expect_nothing_written(const fs::path& folder, std::size_t placed) {
+    std::size_t count = 0;
+    for (auto it = fs::recursive_directory_iterator(folder); it != fs::recursive_directory_iterator(); ++it)
+        ++count;
+    EXPECT_EQ(count, placed) << "something was written in " << folder;
+}
+
+std::string pdk_root() {
+    const char* root = std::getenv("PDK_ROOT");
+    if (root == nullptr || *root == '\0')
+        ADD_FAILURE() << "PDK_ROOT is not set for the tests";
+    return root == nullptr ? "" : root;
+}
+
+}  // namespace
+
+TEST(CliBadInput, PdkRootUnset) {
+    std::printf("PDK_ROOT unset: exit 2 naming it\n");
+    auto folder = fresh_folder("pdk");
+    auto outcome = run(folder, "-u PDK_ROOT", "characterize --cells inv_4 --out lib.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("PDK_ROOT"), std::string::npos) << outcome.errors;
+    expect_nothing_written(folder, 0);
+}
+
+TEST(CliBadInput, MissingModelFile) {
+    std::printf("model entry missing: exit 2 naming the file\n");
+    auto folder = fresh_folder("model");
+    auto outcome = run(folder, "PDK_ROOT=" + folder.string(), "characterize --cells inv_4 --out lib.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("continuous/sky130.lib.spice is missing"), std::string::npos) << outcome.errors;
+    expect_nothing_written(folder, 0);
+}
+
+TEST(CliBadInput, MissingNetlist) {
+    std::printf("cell netlist missing: exit 2 naming the file\n");
+    auto folder = fresh_folder("netlist");
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "characterize --cells inv_4 --out lib.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("build/netlist/tt/sky130_fd_sc_hd__inv_4.spice is missing"), std::string::npos)
+        << outcome.errors;
+    expect_nothing_written(folder, 0);
+}
+
+TEST(CliBadInput, UnknownCell) {
+    std::printf("unknown cell: exit 2 listing the known cells\n");
+    auto folder = fresh_folder("cell");
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "characterize --cells nand9_9 --out lib.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("unknown cell 'sky130_fd_sc_hd__nand9_9'"), std::string::npos) << outcome.errors;
+    EXPECT_NE(outcome.errors.find("sky130_fd_sc_hd__xor2_1"), std::string::npos) << outcome.errors;
+    expect_nothing_written(folder, 0);
+}
+
+TEST(CliBadInput, UnknownKit) {
+    std::printf("made-up kit nokit: exit 2 listing the known kits\n");
+    auto folder = fresh_folder("kit");
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "characterize --kit nokit --out lib.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("unknown kit 'nokit'; the known kits are sky130hd"), std::string::npos)
+        << outcome.errors;
+    expect_nothing_written(folder, 0);
+}
+
+TEST(CliBadInput, TemperatureOutOfRange) {
+    std::printf("temperature 126 C and -41 C: exit 2\n");
+    auto folder = fresh_folder("temp");
+    for (const char* temp : {"126", "-41"}) {
+        auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), std::string("characterize --temp ") + temp);
+        EXPECT_EQ(outcome.status, 2) << temp;
+        EXPECT_NE(outcome.errors.find("outside -40 C to 125 C"), std::string::npos) << outcome.errors;
+    }
+    expect_nothing_written(folder, 0);
+}
+
+TEST(CliBadInput, GarbledSettingsGiveTheLine) {
+    std::printf("garbled settings file: exit 2 with its line\n");
+    auto folder = fresh_folder("settings");
+    std::ofstream(folder / "bad.toml") << "corner = \"tt\"\ntemp = = 25\n";
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "characterize --settings bad.toml");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("bad.toml:2:"), std::string::npos) << outcome.errors;
+    std::ofstream(folder / "bad.toml") << "corner = \"tt\"\nspeed = 3\n";
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "characterize --settings bad.toml");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("bad.toml:2: unknown key 'speed'"), std::string::npos) << outcome.errors;
+    expect_nothing_written(folder, 1);
+}
+
+TEST(CliBadInput, GarbledLibertyHeaderGivesTheLine) {
+    std::printf("garbled Liberty header: exit 2 with its line\n");
+    auto folder = fresh_folder("liberty");
+    std::ofstream(folder / "bad.lib") << "library (x) {\n  time_unit : \"1ns\";\n  delay_model : ) ;\n}\n";
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "header --lib bad.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("bad.lib:3:"), std::string::npos) << outcome.errors;
+    std::ofstream(folder / "bad.lib") << "library (x) {\n  time_unit : \"1ns\";\n";
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "header --lib bad.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("bad.lib:2:"), std::string::npos) << outcome.errors;
+    expect_nothing_written(folder, 1);
+}
