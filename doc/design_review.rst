@@ -1,0 +1,150 @@
+Design review
+=============
+
+This table holds every failing case found in the design of apex-drift, with its severity, the fix and the test
+or run that covers it. Cases 1 to 12 come from the review of the plan before any code was written. Cases 13 to 15
+come from a second reading of the plan and were checked with short numeric probes, as the notes below say. A case
+whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
+cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - The noise sigma taken from the median of successive differences grows with defects faster than the 1 ms
+       sampling period (2.3 times the true sigma at the nominal bias of Table I). In the 50 s window that moves
+       the noise range by about two lower-mode steps and puts the recovered count 14 % low against a width of
+       4.6 %.
+     - high
+     - Sigma comes from the Gaussian core of the differences, clipped at three sigmas and iterated until it
+       settles.
+     - Not built. The fit stage must add a unit test that holds the estimate within 5 % of the generator's sigma
+       for every default law (``todo:mcf:fit``).
+   * - 2
+     - A length-doubled baseline cannot be caught when the patch changes code that the baseline and the watch
+       share, because the watch then reruns at 0.30 um too and agrees with the rewritten baseline.
+     - high
+     - The fault's build writes the baseline with the patch, reverts it and rebuilds, so the watch runs at the
+       true length.
+     - Not built. The regression stage adds the ``baseline_length_doubled`` fault, caught by
+       ``spec:regress_identical`` (``todo:fault:baseline_length_doubled``).
+   * - 3
+     - CI overruns 60 minutes on 2 cores once grid refinement, a model load per one-transient deck, MCF per corner
+       and unrebuilt fault copies are counted (56 to 90 minutes).
+     - high
+     - One deck per table with a ``.control`` loop, sensitivities on the kit's 7x7 points for conducting groups
+       only, small guard benches for fault copies, heavy benches that print what ``make`` wrote, and every bench
+       row limited to tt.
+     - The table deck loops over all 49 points in one ngspice run (``decks/arc_table.sp``). The CI time is
+       measured by every CI run; the stage that characterizes all five cells redoes the time budget.
+   * - 4
+     - A trace generator that simulates every state change makes about 4.8e10 changes over the 18 cases, several
+       CPU minutes for a 2 minute stage.
+     - high
+     - States are drawn only at the sampling instants with the exact flip probability, and one standardized
+       noise-range table serves each window.
+     - Not built. The trace stage adds a unit test of the flip law against an event simulation of one defect and
+       ``make bench-mcf`` (``todo:mcf:traces``).
+   * - 5
+     - The aged sigma bound of 5 % or 2 ps cannot fail at most points, because inv_4's sigma is 0.15 ps to 18 ps.
+       A table sigma of zero or twice the truth passes, and so would a wrong symmetry group in xor2_1 or mux2i_1.
+     - high
+     - Validation points include the last interval of both axes, the figure \|sigma_table/sigma_direct - 1\| is
+       held to 0.1 wherever sigma_direct is at least 0.2 ps, and arc classes that never exceed 2 ps are named.
+     - Not built. The derate stage adds ``derate.sigma_ratio_error`` and ``derate.sigma_error_over_bound``
+       (``todo:derate:validation``).
+   * - 6
+     - A cache key without ``.spiceinit`` and the files it loads misses a new ``.osdi`` of the second kit, so the
+       watch would report no change from the cache.
+     - medium
+     - The key covers the deck with every ``.include`` and ``.lib`` section expanded, the ``.spiceinit`` text, the
+       hash of each file that it loads and the ngspice version line.
+     - ``SpiceCache.ChangedModelFileMisses``, ``SpiceCache.ChangedSpiceinitMisses``,
+       ``SpiceCache.RunnerHitsThenMissesAfterModelEdit`` and ``SpiceCache.SameSizeEditMisses``.
+   * - 7
+     - Writing refined tables under the kit's seven index values makes an 8x7 table that OpenSTA rejects, or the
+       added row is dropped.
+     - medium
+     - Only thresholds, units, operating conditions and template names are copied from the kit. Every table
+       writes its own ``index_1`` and ``index_2``.
+     - ``LibertyWriter.EightBySevenTablesReadByOpenStaAndYosys`` and the ``liberty`` check of ``signoff run``.
+   * - 8
+     - A hand-trace error with a lone max of 0.001 nA prints about 1.5e-13 nA on a correct build, which
+       ``signoff`` reads as a missing unit prefix.
+     - medium
+     - The figure is the hand trace's MCF itself, bounded within 0.01 nA of the hand value.
+     - Not built. The trace stage adds ``spec:mcf_hand_trace`` and its fault (``todo:mcf:traces``).
+   * - 9
+     - Benches run once per corner and side by side from the project root, so two processes would share worker
+       folders and their decks collide on a cache miss.
+     - medium
+     - Run folders are ``build/runs/PID-WORKER``, worker numbers are unique within a process, and every bench row
+       sets ``corners = ["tt"]``.
+     - ``SpiceRunner.TwoProcessesSideBySide``.
+   * - 10
+     - A first landing without characterization fails ``signoff`` outright, because the locked tt corner names a
+       library that is missing or empty.
+     - medium
+     - The first landing characterizes inv_4, and tt_aged is added only with the derate.
+     - The library step of ``make check`` and the ``liberty``, ``logic``, ``arcs`` and ``reference`` checks of
+       ``signoff run`` on inv_4.
+   * - 11
+     - Sigma tables from 50 vectors in CI and from 200 in a full run differ by about 10 %, which breaks
+       ``[[rebuilt]]`` against the committed aged library.
+     - medium
+     - Sigma tables always use the same 200 vectors through the sensitivities. Only the validation decks use 50
+       in CI.
+     - Not built. The derate stage adds ``[[rebuilt]]`` on the committed aged library (``todo:derate:sigma``).
+   * - 12
+     - A start value of K of exactly 0 or 1 makes the logit infinite and the fit crash, which ``signoff`` counts as
+       no catch.
+     - low
+     - Start values of K are clipped to 0.02 to 0.98, while K of 0 or 1 stays a legal input.
+     - Not built. The fit stage adds a unit test that fits a law with K = 0 (``todo:mcf:fit``).
+   * - 13
+     - No row checks the fitted shifts that age the cells. A fit that writes every shift twice too large still
+       recovers the right window counts, and the aged tables, Monte Carlo vectors and paths all use the same wrong
+       law, so every row passes with twice the true ageing. A wrong N0 passes the same way.
+     - high
+     - A row compares the mean shift m_k in the aged netlist of nfet_01v8 and pfet_01v8_hvt with N0 times the mean
+       shift of the true input law, bounded well inside a factor of 2.
+     - Not built. The rule stands in ``todo:derate:fitted-shift``.
+   * - 14
+     - The 0.01 s window holds 10 samples. Three fast defects with equal steps are all occupied in a sample with
+       probability 1/8, so 26 % of traces never show that state. The mean of max minus min is 2.47 steps against
+       the 3 that the full step sum assumes, 18 % low, while W at a mean count of 3 and 500 devices is about 7 %.
+       More devices do not help.
+     - high
+     - The fit's model takes the max minus min of simulated occupancy and noise at the window's sampling
+       instants, with the generator's activation and dwell rules, in place of the full step sum.
+     - Not built. The rule stands in ``todo:mcf:fit:window-sampling``.
+   * - 15
+     - In CI, sigma_direct comes from the first 50 vectors and sigma_table from all 200. For normal data their
+       ratio scatters by about 8.7 %, so a perfect table misses the 10 % bound at about one point in four, and a
+       table that is 15 % wrong can pass where the noise cancels.
+     - high
+     - For the comparison only, the table sigma is recomputed from the stored sensitivities with the same first S
+       vectors as the direct runs. The library keeps its 200-vector tables and both bounds stay.
+     - Not built. The rule stands in ``todo:derate:sigma-same-vectors``.
+
+Notes on cases 13 to 15
+-----------------------
+
+Case 13 holds by reading the plan. No stage of the plan compares the fitted law or N0 with the true law, and the
+parts that use them all read the same fitted file.
+
+Case 14 was checked with a NumPy probe of 200,000 windows of 10 samples with three independent fair states
+(seed 20211). It gave a mean of 2.469 steps and 26.3 % of windows that never showed all three occupied. The
+width 1.96·sqrt(2/3)/sqrt(500) is 7.2 %.
+
+Case 15 was checked with a NumPy probe of 20,000 sets of 200 standard normal samples. The standard deviation of
+the ratio of the 50-sample sigma to the 200-sample sigma was 8.7 %, and 24.9 % of sets lay more than 10 % from 1.
+
+Neither probe is committed, because the parts that they concern are not built. The stages that build those parts
+must turn each case into a test of their own.

@@ -1,0 +1,93 @@
+# apex-drift
+
+apex-drift is a C++17 regression bench for defect-centric variability on the sky130 process. It runs the maximum
+current fluctuation (MCF) method on six sky130_fd_pr devices, derates five sky130_fd_sc_hd cells with the fitted
+threshold shifts into fresh and aged Liberty, and watches how the results move when the model files, the ngspice
+options, the corner or the temperature change. Every number comes from the bench's own ngspice runs.
+
+The bench drives ngspice 45 in batch mode with decks filled from the templates in `decks/`, reads what `.measure`
+and `echo` print, and caches each run under the SHA-256 of its deck with every model file expanded. The design is
+in `doc/design_review.rst` and the sign-off configuration in `signoff/`.
+
+## Running it
+
+On a fresh machine you need one of two commands, run from the project root. Each installs the Debian packages
+that are missing (with `apt-get`, as root) before it builds.
+
+| Command | What it does |
+| --- | --- |
+| `make run` | characterizes the default cells and prints where the library (`build/lib/tt_025C_1v80.lib`) and its report (`build/lib/report.md`) are |
+| `make check` | builds, runs the unit tests, writes the library afresh, runs `signoff run signoff/apex-drift.toml`, prints `signoff/pending` and ends with `check: N passed, N failed` |
+
+`$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys` and
+`signoff` on the `PATH`. These come with the machine, not from a package, and `make deps` stops with a message
+if one is missing.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command, a tool that the bench needs and does not contain. `make check`
+runs it whole, and its last line is the verdict. Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`, the one list of what is not built or not met yet.
+CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+`signoff/apex-drift.limits.toml` is a locked copy of the specification's limits and must not be edited.
+`signoff/apex-drift.toml` includes it and adds the bench's simulation options and the committed Liberty sample.
+
+## Results
+
+| Cell | Corner | Kit median error of delays and slews | Verdict |
+| --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 2.17 % (bound 10 %) | liberty, logic, arcs and reference pass; SIGNOFF OPEN with the other four cells pending |
+
+These figures come from `make check` on commit 8f0e0f4 (the `reference` and `arcs` checks of
+`signoff run signoff/apex-drift.toml`). The other four cells are not characterized yet.
+
+## Commands
+
+| Command | Purpose |
+| --- | --- |
+| `apex-drift characterize --cells inv_4,nor3_1 --corner tt` | write the Liberty library of the chosen cells |
+| `apex-drift truth CELL` | print a cell's function and its arc groups with their side states |
+| `apex-drift header` | print what is read from the kit's tt Liberty header |
+| `make netlists` | copy `signoff extract` netlists to `build/netlist/tt/` |
+| `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
+| `make bench-runner` | time the inv_4 decks raw through ngspice against the bench with an empty cache |
+
+Every command takes `--settings FILE`, a TOML file with any of the keys below, and the options `--kit`,
+`--corner`, `--temp`, `--model-entry`, `--jobs` and `--no-cache` over it.
+
+| Key | Default | Meaning |
+| --- | --- | --- |
+| `kit` | `sky130hd` | process kit |
+| `model_entry` | `continuous` | `continuous` loads `combined/continuous/sky130.lib.spice`, `combined` loads `combined/sky130.lib.spice` |
+| `corner` | `tt` | tt, ss, ff, sf or fs |
+| `temp` | 25 | temperature in C, from -40 to 125 |
+| `vdd` | 1.8 | supply in V |
+| `reltol`, `gmin`, `method` | 1e-4, 1e-15, trap | ngspice options written into every deck |
+| `jobs` | nproc | ngspice workers, one thread each |
+| `cache` | `build/cache` | run cache, also set by `$APEX_DRIFT_CACHE` |
+
+A gmin of 1e-15 is the default because 1e-12 puts a conductance across every junction that dominates the
+leakage of a cell. For inv_4 with its input low, the `arcs` check of `signoff run` reported 13.78 pW at a gmin of
+1e-12 and 0.83 pW at 1e-15. `signoff/apex-drift.toml` passes the
+same options to `signoff`.
+
+Bad input exits 2 with a message that names the problem and writes nothing. A failed ngspice run exits 1 and
+names the deck and its log in `build/runs/PID-WORKER/`.
+
+## Characterization
+
+The function of a cell comes from its own extracted netlist. A DC deck applies every input vector and gives the
+truth table, the Liberty function, the arc groups (related pin and timing sense) with their side states, and the
+leakage of each vector as the power drawn from VPWR and VPB. One deck per arc group and side state sweeps the grid
+in a `.control` loop. Each point is one transient with a straight ramp up and down, whose 20 % to 80 % time is
+the index value. Delay is taken between the 50 % points, transition between 20 % and 80 %, and pin capacitance is
+the charge into the pin over the swing at the middle input transition and the lightest load. A table holds the
+slowest side state at every point. A measure that finds no crossing gets one retry with a four times longer stop
+time.
+
+## Tests
+
+`make check` is the test command. The unit tests (GoogleTest, `tests/unit/`) cover the runner and its cache, the
+Liberty reader, writer and lookup, the truth tables of all five cells, the two model entries, and bad input at
+the command line. `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere.
