@@ -147,3 +147,40 @@ TEST(CellTruth, FiveCellsMatchTheirFunctions) {
         EXPECT_EQ(truth.leakage_nw.size(), truth.table.values.size());
     }
 }
+
+TEST(CellTruth, LevelsJustInsideAndPastTheRailLimits) {
+    std::printf("output levels: within 10 %% of a rail read as 0 or 1, just past it fail\n");
+    CellNetlist netlist;
+    netlist.name = "test_cell";
+    netlist.inputs = {"A"};
+    netlist.outputs = {"Y"};
+    auto result_with = [](double low, double high) {
+        spice::Result result;
+        result.measures = {{"level_0", low}, {"supply_0", 1e-12}, {"level_1", high}, {"supply_1", 2e-12}};
+        return result;
+    };
+    auto truth = read_truth(netlist, result_with(0.179, 1.621), 1.8);
+    EXPECT_EQ(truth.table.values, (std::vector<int>{0, 1}));
+    EXPECT_NEAR(truth.leakage_nw[1], 2e-12 * 1.8 * 1e9, 1e-15);
+    EXPECT_THROW(read_truth(netlist, result_with(0.181, 1.7), 1.8), RunError);
+    EXPECT_THROW(read_truth(netlist, result_with(0.1, 1.619), 1.8), RunError);
+    spice::Result missing;
+    missing.measures = {{"level_0", 0.0}, {"supply_0", 0.0}};
+    EXPECT_THROW(read_truth(netlist, missing, 1.8), RunError);
+}
+
+TEST(CellSettings, TemperatureLimitsAreLegal) {
+    std::printf("temperatures -40 C and 125 C are legal, -40.1 C and 125.1 C are not\n");
+    Settings settings;
+    settings.temp = -40;
+    EXPECT_NO_THROW(validate(settings));
+    settings.temp = 125;
+    EXPECT_NO_THROW(validate(settings));
+    settings.temp = -40.1;
+    EXPECT_THROW(validate(settings), InputError);
+    settings.temp = 125.1;
+    EXPECT_THROW(validate(settings), InputError);
+    settings.temp = 25;
+    settings.corner = "nocorner";
+    EXPECT_THROW(validate(settings), InputError);
+}

@@ -256,3 +256,11 @@ TEST(SpiceWrdata, HeaderOnlyThrows) {
     report("an empty file is a RunError too");
     EXPECT_THROW(parse_wrdata("", "step.txt"), RunError);
 }
+
+TEST(SpiceLog, IgnoredInstanceLineIsAnError) {
+    report("an instance line that ngspice ignores with a warning is an error");
+    std::string log = "Warning: r1 in out is not a valid resistor instance line, ignored!\n";
+    LogReport result = apex::spice::parse_log(log);
+    ASSERT_EQ(result.errors.size(), 1u);
+    EXPECT_TRUE(result.no_crossing.empty());
+}
