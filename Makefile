@@ -73,7 +73,7 @@ samples: library
 run: library
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
 
-test: all
+test: all netlists
 	build/bin/unit_tests
 
 check: all

@@ -168,6 +168,7 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
     std::string text = load_template(job.template_name);
     Fields fields = job.fields;
     std::string first_key;
+    std::vector<std::string> missed;
 
     for (int attempt = 0; attempt < 2; ++attempt) {
         std::string deck = fill_template(text, fields, job.template_name);
@@ -182,9 +183,9 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
             }
         }
 
-        bool missed = false;
+        missed.clear();
         Result result = simulate(job, deck, folder, missed);
-        if (!missed) {
+        if (missed.empty()) {
             result.retries = attempt;
 
             // A retried result stands for the first deck too, so the next run skips the short attempt
@@ -209,11 +210,11 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
     }
     throw RunError("deck " + (folder / (job.name + ".sp")).string() + " found no crossing after " +
                    (job.stop_field.empty() ? "its only run" : "its retry") + "; log " +
-                   (folder / (job.name + ".log")).string());
+                   (folder / (job.name + ".log")).string() + join_lines(missed, 5));
 }
 
 Result Runner::simulate(const Job& job, const std::string& deck, const std::filesystem::path& folder,
-                        bool& missed) {
+                        std::vector<std::string>& missed) {
     auto deck_path = folder / (job.name + ".sp");
     auto log_path = folder / (job.name + ".log");
     for (const auto& sweep : job.sweeps)
@@ -236,7 +237,7 @@ Result Runner::simulate(const Job& job, const std::string& deck, const std::file
     LogReport report = parse_log(log);
 
     if (!report.no_crossing.empty()) {
-        missed = true;
+        missed = report.no_crossing;
         return {};
     }
     if (status != 0)

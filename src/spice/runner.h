@@ -48,7 +48,8 @@ public:
 
 private:
     Result run_job(const Job& job, const std::filesystem::path& folder);
-    Result simulate(const Job& job, const std::string& deck, const std::filesystem::path& folder, bool& missed);
+    Result simulate(const Job& job, const std::string& deck, const std::filesystem::path& folder,
+                    std::vector<std::string>& missed);
 
     RunnerOptions options_;
     int workers_ = 1;
