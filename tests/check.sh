@@ -47,7 +47,7 @@ record library "${PIPESTATUS[0]}"
 
 # sign-off, whole
 echo "check: signoff run signoff/apex-drift.toml"
-signoff run signoff/apex-drift.toml > build/check/signoff.log 2>&1
+signoff run signoff/apex-drift.toml -v > build/check/signoff.log 2>&1
 status=$?
 cat build/check/signoff.log
 verdict=$(tail -n 1 build/check/signoff.log)
