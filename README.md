@@ -39,8 +39,9 @@ CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 | --- | --- | --- | --- |
 | sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 2.17 % (bound 10 %) | liberty, logic, arcs and reference pass; SIGNOFF OPEN with the other four cells pending |
 
-These figures come from `make check` on commit 8f0e0f4 (the `reference` and `arcs` checks of
-`signoff run signoff/apex-drift.toml`). The other four cells are not characterized yet.
+These figures come from `make check` on a clean clone of commit b4562b1 (the figure
+`kit_median_error_tt_extracted_pct = 2.1699` of `signoff run signoff/apex-drift.toml -v`, the median of 196
+entries). The other four cells are not characterized yet.
 
 ## Commands
 
