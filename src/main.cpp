@@ -178,9 +178,11 @@ int command_characterize(const Arguments& arguments) {
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     // Short report beside the library
+    std::string version = spice::ngspice_version();
+    version.erase(0, version.find_first_not_of("* "));
     std::ostringstream report;
     report << "# Characterization at " << settings.corner_name() << "\n\n"
-           << "Written by `" << arguments.line << "` with ngspice (" << spice::ngspice_version() << ").\n\n"
+           << "Written by `" << arguments.line << "` with " << version << ".\n\n"
            << "| Cell | Function | Arc groups | Decks |\n| --- | --- | --- | --- |\n";
     for (const auto& record : records) {
         std::string groups;
