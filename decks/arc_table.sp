@@ -4,7 +4,7 @@
 .temp {{TEMP}}
 .option reltol={{RELTOL}} gmin={{GMIN}} method={{METHOD}}
 
-.param vdd={{VDD}} slew=10p load=1f half=1n
+.param vdd={{VDD}} slew=10p load=1f start=0 end={{VDD}}
 .param t1=20p
 .param tramp='slew/0.6'
 
@@ -17,8 +17,8 @@ Vvnb vnb 0 0
 * side inputs held in this side state
 {{SIDE_SOURCES}}
 
-* straight ramp up then down; 20 % to 80 % takes slew
-Vpin {{PIN}} 0 pwl(0 0 't1' 0 't1+tramp' 'vdd' 't1+half' 'vdd' 't1+half+tramp' 0)
+* straight ramp from start to end; 20 % to 80 % takes slew
+Vpin {{PIN}} 0 pwl(0 'start' 't1' 'start' 't1+tramp' 'end')
 Cload {{OUT}} 0 'load'
 Xdut {{PORTS}} {{CELL}}
 
@@ -32,43 +32,46 @@ while i < length(slews)
     let s = slews[i]
     let c = loads[j]
 
-    * half period: both ramps and a settling allowance that grows with the load
-    let half = {{STOP_SCALE}} * (2*s/0.6 + {{SETTLE_BASE}} + {{SETTLE_PER_FARAD}}*c)
-    let t1 = 20e-12
-    let t2 = t1 + half
-    let tstop = t2 + half
-    let tmax = tstop/1000
+    * edge time scale sets the step; only the stop time stretches on a retry
+    let span = 2*s/0.6 + {{SETTLE_BASE}} + {{SETTLE_PER_FARAD}}*c
+    let tstop = 20e-12 + {{STOP_SCALE}} * span
+    let tmax = span/500
     alterparam slew = $&s
     alterparam load = $&c
-    alterparam half = $&half
+
+    * edge 1: input rises from its DC low state
+    alterparam start = 0
+    alterparam end = {{VDD}}
     reset
     tran $&tmax $&tstop 0 $&tmax
-
-    * first edge: input rises
-    meas tran in1 when v({{PIN}})={{V50}} rise=1
-    meas tran out1 when v({{OUT}})={{V50}} {{EDGE1}}=1
-    meas tran lo1 when v({{OUT}})={{V20}} {{EDGE1}}=1
-    meas tran hi1 when v({{OUT}})={{V80}} {{EDGE1}}=1
-    meas tran settled1 when v({{OUT}})={{SETTLE1}} {{EDGE1}}=1 from=$&t1 to=$&t2
-    meas tran q1 integ i(vpin) from=0 to=$&t2
-
-    * second edge: input falls
-    meas tran in2 when v({{PIN}})={{V50}} fall=1
-    meas tran out2 when v({{OUT}})={{V50}} {{EDGE2}}=1
-    meas tran lo2 when v({{OUT}})={{V20}} {{EDGE2}}=1
-    meas tran hi2 when v({{OUT}})={{V80}} {{EDGE2}}=1
-    meas tran settled2 when v({{OUT}})={{SETTLE2}} {{EDGE2}}=1 from=$&t2 to=$&tstop
-    meas tran q2 integ i(vpin) from=$&t2 to=$&tstop
-
+    meas tran in1 when v({{PIN}})={{IN1}} rise=1
+    meas tran out1 when v({{OUT}})={{OUT1}} {{EDGE1}}=1
+    meas tran lo1 when v({{OUT}})={{LO1}} {{EDGE1}}=1
+    meas tran hi1 when v({{OUT}})={{HI1}} {{EDGE1}}=1
+    meas tran settled1 when v({{OUT}})={{SETTLE1}} {{EDGE1}}=1
+    meas tran q1 integ i(vpin) from=0 to=$&tstop
     let delay1 = out1 - in1
-    let delay2 = out2 - in2
     let transition1 = abs(hi1 - lo1)
-    let transition2 = abs(hi2 - lo2)
     echo "delay1_{$&i}_{$&j} = $&delay1"
-    echo "delay2_{$&i}_{$&j} = $&delay2"
     echo "transition1_{$&i}_{$&j} = $&transition1"
-    echo "transition2_{$&i}_{$&j} = $&transition2"
     echo "charge1_{$&i}_{$&j} = $&q1"
+    destroy all
+
+    * edge 2: input falls from its DC high state
+    alterparam start = {{VDD}}
+    alterparam end = 0
+    reset
+    tran $&tmax $&tstop 0 $&tmax
+    meas tran in2 when v({{PIN}})={{IN2}} fall=1
+    meas tran out2 when v({{OUT}})={{OUT2}} {{EDGE2}}=1
+    meas tran lo2 when v({{OUT}})={{LO2}} {{EDGE2}}=1
+    meas tran hi2 when v({{OUT}})={{HI2}} {{EDGE2}}=1
+    meas tran settled2 when v({{OUT}})={{SETTLE2}} {{EDGE2}}=1
+    meas tran q2 integ i(vpin) from=0 to=$&tstop
+    let delay2 = out2 - in2
+    let transition2 = abs(hi2 - lo2)
+    echo "delay2_{$&i}_{$&j} = $&delay2"
+    echo "transition2_{$&i}_{$&j} = $&transition2"
     echo "charge2_{$&i}_{$&j} = $&q2"
     destroy all
     let j = j + 1

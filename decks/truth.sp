@@ -1,4 +1,4 @@
-* {{CELL}}: output level and supply current for every input vector
+* {{CELL}}: output level, supply current and output resistance for every input vector
 .lib "{{MODEL_LIB}}" {{CORNER}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -12,6 +12,8 @@ Vvnb vnb 0 0
 
 * inputs, set per vector below
 {{INPUT_SOURCES}}
+* test current into the output, set per vector below
+Itest 0 {{OUT}} dc 0
 Xdut {{PORTS}} {{CELL}}
 
 .control

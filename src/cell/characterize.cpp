@@ -25,8 +25,8 @@ std::string axis_text(const std::vector<double>& values, double scale) {
 
 std::vector<double> read_axis(const toml::table& table, const char* key, const std::string& file) {
     auto array = table[key].as_array();
-    if (array == nullptr || array->empty())
-        throw InputError(file + ": '" + key + "' must be a list of numbers");
+    if (array == nullptr || array->size() < 2)
+        throw InputError(file + ": '" + key + "' must be a list of at least two numbers");
     std::vector<double> values;
     for (const auto& node : *array) {
         auto value = node.value<double>();
@@ -80,6 +80,17 @@ EdgeTables slowest(const std::vector<EdgeTables>& states) {
     return kept;
 }
 
+Settle settle_allowance(double output_resistance) {
+    if (!(output_resistance > 0))
+        throw RunError("settling allowance needs a positive output resistance");
+
+    // 24 small-signal time constants cover the 2 % settle with room for the slower large-signal swing;
+    // 5 fF stands for the cell's own output capacitance
+    constexpr double time_constants = 24;
+    constexpr double own_capacitance = 5e-15;
+    return {100e-12 + time_constants * output_resistance * own_capacitance, time_constants * output_resistance};
+}
+
 PinCapacitance pin_capacitance(const std::vector<std::pair<double, double>>& charges, double swing) {
     if (charges.empty())
         throw RunError("a pin has no charge measured");
@@ -96,14 +107,74 @@ PinCapacitance pin_capacitance(const std::vector<std::pair<double, double>>& cha
     return capacitance;
 }
 
-Grid cell_grid(const liberty::KitHeader& header, const std::string& cell) {
+spice::Job table_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
+                     const std::filesystem::path& netlist, const Grid& grid, const ArcGroup& group,
+                     const SideState& state, const std::string& name) {
+    double vdd = settings.vdd;
+    bool positive = group.sense == Sense::positive_unate;
+    const liberty::Thresholds& thresholds = header.thresholds;
+    std::string when = when_text(state);
+    std::string ports;
+    for (const auto& port : record.netlist.ports)
+        ports += (ports.empty() ? "" : " ") + node_of(port);
+
+    spice::Job job;
+    job.name = name;
+    job.template_name = "arc_table.sp";
+    job.fields = spice::simulation_fields(settings);
+    job.fields["CELL"] = record.netlist.name;
+    job.fields["ARC"] = group.related_pin + " to " + record.netlist.outputs[0] + " " + sense_name(group.sense) +
+                        (when.empty() ? "" : " when " + when);
+    job.fields["NETLIST"] = std::filesystem::absolute(netlist).string();
+    job.fields["PORTS"] = ports;
+    job.fields["SIDE_SOURCES"] = side_sources(state, vdd);
+    job.fields["PIN"] = node_of(group.related_pin);
+    job.fields["OUT"] = node_of(record.netlist.outputs[0]);
+    job.fields["SLEWS"] = axis_text(grid.slews_ns, 1e-9);
+    job.fields["LOADS"] = axis_text(grid.loads_pf, 1e-12);
+
+    // Settling allowance from the weaker of the side state's two output levels
+    double resistance = std::max(record.output_resistance.at(vector_of(record.truth, state, group.related_pin, 0)),
+                                 record.output_resistance.at(vector_of(record.truth, state, group.related_pin, 1)));
+    Settle settle = settle_allowance(resistance);
+    job.fields["STOP_SCALE"] = "1";
+    job.fields["SETTLE_BASE"] = spice::number(settle.base);
+    job.fields["SETTLE_PER_FARAD"] = spice::number(settle.per_farad);
+    job.stop_field = "STOP_SCALE";
+
+    // Thresholds of each edge: edge 1 follows the input's rise, edge 2 its fall
+    auto level = [&](double percent) { return spice::number(vdd * percent / 100.0); };
+    bool rise1 = positive;
+    job.fields["IN1"] = level(thresholds.input_rise);
+    job.fields["IN2"] = level(thresholds.input_fall);
+    job.fields["EDGE1"] = rise1 ? "rise" : "fall";
+    job.fields["EDGE2"] = rise1 ? "fall" : "rise";
+    job.fields["OUT1"] = level(rise1 ? thresholds.output_rise : thresholds.output_fall);
+    job.fields["OUT2"] = level(rise1 ? thresholds.output_fall : thresholds.output_rise);
+    job.fields["LO1"] = level(rise1 ? thresholds.slew_lower_rise : thresholds.slew_lower_fall);
+    job.fields["HI1"] = level(rise1 ? thresholds.slew_upper_rise : thresholds.slew_upper_fall);
+    job.fields["LO2"] = level(rise1 ? thresholds.slew_lower_fall : thresholds.slew_lower_rise);
+    job.fields["HI2"] = level(rise1 ? thresholds.slew_upper_fall : thresholds.slew_upper_rise);
+    job.fields["SETTLE1"] = spice::number(rise1 ? 0.98 * vdd : 0.02 * vdd);
+    job.fields["SETTLE2"] = spice::number(rise1 ? 0.02 * vdd : 0.98 * vdd);
+
+    for (std::size_t i = 0; i < grid.slews_ns.size(); ++i)
+        for (std::size_t j = 0; j < grid.loads_pf.size(); ++j)
+            for (const char* measure : {"delay1", "delay2", "transition1", "transition2", "charge1", "charge2"})
+                job.measures.push_back(point(measure, i, j));
+    return job;
+}
+
+Grid cell_grid(const liberty::KitHeader& header, const std::string& cell, const std::filesystem::path& folder) {
     const liberty::CellAxes* axes = header.find_cell(cell);
     if (axes == nullptr)
         throw InputError("kit header has no axes for " + cell);
     Grid grid{axes->template_name, axes->index_1, axes->index_2};
+    if (grid.slews_ns.size() < 2 || grid.loads_pf.size() < 2)
+        throw InputError("kit axes of " + cell + " hold fewer than two points");
 
     // Refined grid where grid refinement has written one
-    std::filesystem::path file = std::filesystem::path("tests/cases/grids") / (cell + ".toml");
+    std::filesystem::path file = folder / (cell + ".toml");
     if (std::filesystem::exists(file)) {
         toml::table table;
         try {
@@ -138,6 +209,7 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
         auto truth = read_truth(record.netlist, truth_results[c], settings.vdd);
         record.truth = truth.table;
         record.leakage_nw = truth.leakage_nw;
+        record.output_resistance = truth.output_resistance;
         record.function = liberty_function(record.truth);
         record.groups = arc_groups(record.truth);
         record.decks = 1;
@@ -154,46 +226,15 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
         auto& record = records[c];
         grids.push_back(cell_grid(header, cells[c]));
         const Grid& grid = grids.back();
-        std::string ports;
-        for (const auto& port : record.netlist.ports)
-            ports += (ports.empty() ? "" : " ") + node_of(port);
 
         for (std::size_t g = 0; g < record.groups.size(); ++g) {
             const ArcGroup& group = record.groups[g];
             bool positive = group.sense == Sense::positive_unate;
             for (std::size_t s = 0; s < group.side_states.size(); ++s) {
                 const SideState& state = group.side_states[s];
-                spice::Job job;
-                std::string when = when_text(state);
-                job.name = cells[c] + "." + group.related_pin + "." + (positive ? "pos" : "neg") + "." +
-                           std::to_string(s);
-                job.template_name = "arc_table.sp";
-                job.fields = spice::simulation_fields(settings);
-                job.fields["CELL"] = cells[c];
-                job.fields["ARC"] = group.related_pin + " to " + record.netlist.outputs[0] + " " +
-                                    sense_name(group.sense) + (when.empty() ? "" : " when " + when);
-                job.fields["NETLIST"] = std::filesystem::absolute(paths[c]).string();
-                job.fields["PORTS"] = ports;
-                job.fields["SIDE_SOURCES"] = side_sources(state, vdd);
-                job.fields["PIN"] = node_of(group.related_pin);
-                job.fields["OUT"] = node_of(record.netlist.outputs[0]);
-                job.fields["SLEWS"] = axis_text(grid.slews_ns, 1e-9);
-                job.fields["LOADS"] = axis_text(grid.loads_pf, 1e-12);
-                job.fields["STOP_SCALE"] = "1";
-                job.fields["SETTLE_BASE"] = "100e-12";
-                job.fields["SETTLE_PER_FARAD"] = "24e3";
-                job.fields["V50"] = spice::number(vdd * header.thresholds.output_rise / 100.0);
-                job.fields["V20"] = spice::number(vdd * header.thresholds.slew_lower_rise / 100.0);
-                job.fields["V80"] = spice::number(vdd * header.thresholds.slew_upper_rise / 100.0);
-                job.fields["EDGE1"] = positive ? "rise" : "fall";
-                job.fields["EDGE2"] = positive ? "fall" : "rise";
-                job.fields["SETTLE1"] = spice::number(positive ? 0.98 * vdd : 0.02 * vdd);
-                job.fields["SETTLE2"] = spice::number(positive ? 0.02 * vdd : 0.98 * vdd);
-                job.stop_field = "STOP_SCALE";
-                for (std::size_t i = 0; i < grid.slews_ns.size(); ++i)
-                    for (std::size_t j = 0; j < grid.loads_pf.size(); ++j)
-                        for (const char* name : {"delay1", "delay2", "transition1", "transition2", "charge1", "charge2"})
-                            job.measures.push_back(point(name, i, j));
+                std::string name = cells[c] + "." + group.related_pin + "." + (positive ? "pos" : "neg") + "." +
+                                   std::to_string(s);
+                spice::Job job = table_job(settings, header, record, paths[c], grid, group, state, name);
                 jobs.push_back(job);
                 owners.push_back({c, ArcDeck{g, state}});
                 ++record.decks;

@@ -20,8 +20,16 @@ struct Grid {
     std::vector<double> loads_pf;
 };
 
-// The kit's axes, or the refined grid of tests/cases/grids/CELL.toml where it exists
-Grid cell_grid(const liberty::KitHeader& header, const std::string& cell);
+struct CellRecord;
+
+// The kit's axes, or the refined grid of FOLDER/CELL.toml where it exists
+Grid cell_grid(const liberty::KitHeader& header, const std::string& cell,
+               const std::filesystem::path& folder = "tests/cases/grids");
+
+// Table deck of one arc group in one side state
+spice::Job table_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
+                     const std::filesystem::path& netlist, const Grid& grid, const ArcGroup& group,
+                     const SideState& state, const std::string& name);
 
 // One output edge's delay and transition tables
 struct EdgeTables {
@@ -37,11 +45,19 @@ struct PinCapacitance {
 };
 PinCapacitance pin_capacitance(const std::vector<std::pair<double, double>>& charges, double swing);
 
+// Settling allowance of a table point: base + per_farad * load, from the larger output resistance of the
+// side state's two vectors
+struct Settle {
+    double base = 0, per_farad = 0;
+};
+Settle settle_allowance(double output_resistance);
+
 // Everything measured on one cell
 struct CellRecord {
     CellNetlist netlist;
     TruthTable truth;
     std::vector<double> leakage_nw;
+    std::vector<double> output_resistance;
     std::string function;
     std::vector<ArcGroup> groups;
     liberty::CellModel model;

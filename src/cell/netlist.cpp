@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cstdlib>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -21,10 +22,23 @@ std::string upper(std::string text) {
     return text;
 }
 
+// Size in um; a bare number is already in um (the kit's scale is 1e-6), a suffixed one is in metres
 double size_value(const std::vector<std::string>& words, const std::string& key) {
-    for (const auto& word : words)
-        if (word.rfind(key + "=", 0) == 0)
-            return std::strtod(word.c_str() + key.size() + 1, nullptr);
+    static const std::map<std::string, double> suffixes = {
+        {"", 1.0}, {"m", 1e3}, {"u", 1.0}, {"n", 1e-3}, {"p", 1e-6}, {"f", 1e-9}};
+    for (const auto& word : words) {
+        if (word.rfind(key + "=", 0) != 0)
+            continue;
+        const char* start = word.c_str() + key.size() + 1;
+        char* end = nullptr;
+        double value = std::strtod(start, &end);
+        std::string suffix(end);
+        std::transform(suffix.begin(), suffix.end(), suffix.begin(), [](unsigned char c) { return std::tolower(c); });
+        auto found = suffixes.find(suffix);
+        if (end == start || found == suffixes.end())
+            throw InputError("cannot read size " + word);
+        return value * found->second;
+    }
     return 0;
 }
 

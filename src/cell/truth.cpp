@@ -25,6 +25,7 @@ spice::Job truth_job(const Settings& settings, const CellNetlist& netlist, const
     for (const auto& input : netlist.inputs)
         sources += "Vin_" + node_of(input) + " " + node_of(input) + " 0 dc 0\n";
     job.fields["INPUT_SOURCES"] = sources;
+    job.fields["OUT"] = node_of(netlist.outputs[0]);
 
     // One operating point per vector, inputs set by alter
     std::string vectors;
@@ -34,14 +35,23 @@ spice::Job truth_job(const Settings& settings, const CellNetlist& netlist, const
         for (std::size_t k = 0; k < netlist.inputs.size(); ++k)
             vectors += "alter vin_" + node_of(netlist.inputs[k]) + " dc = " +
                        spice::number(((vector >> k) & 1u) ? settings.vdd : 0.0) + "\n";
+        vectors += "alter itest dc = 0\n";
         vectors += "op\n";
         vectors += "let level = v(" + node_of(netlist.outputs[0]) + ")\n";
         vectors += "let supply = -i(vvpwr) - i(vvpb)\n";
         vectors += "echo \"level_" + index + " = $&level\"\n";
         vectors += "echo \"supply_" + index + " = $&supply\"\n";
+        vectors += "set held = \"$&level\"\n";
+
+        // Second point with the test current; the first point's plot is gone by then, so its level is kept in a variable
+        vectors += "alter itest dc = " + spice::number(test_current) + "\n";
+        vectors += "op\n";
+        vectors += "let shift = abs(v(" + node_of(netlist.outputs[0]) + ") - $held)\n";
+        vectors += "echo \"shift_" + index + " = $&shift\"\n";
         vectors += "destroy all\n";
         job.measures.push_back("level_" + index);
         job.measures.push_back("supply_" + index);
+        job.measures.push_back("shift_" + index);
     }
     job.fields["VECTORS"] = vectors;
     return job;
@@ -67,6 +77,12 @@ TruthResult read_truth(const CellNetlist& netlist, const spice::Result& result, 
 
         // Current drawn from VPWR and VPB in A, to power in nW
         truth.leakage_nw.push_back(result.at("supply_" + index) * vdd * 1e9);
+
+        double resistance = result.at("shift_" + index) / test_current;
+        if (!(resistance > 0))
+            throw RunError("cell " + netlist.name + " output " + netlist.outputs[0] + " did not move under " +
+                           "the test current for input vector " + index);
+        truth.output_resistance.push_back(resistance);
     }
     return truth;
 }

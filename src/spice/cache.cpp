@@ -63,6 +63,9 @@ std::optional<Result> Cache::get(const std::string& key) const {
                     if (!(in >> value))
                         return std::nullopt;
             result.sweeps[name] = std::move(sweep);
+        } else if (kind == "retries") {
+            if (!(in >> result.retries))
+                return std::nullopt;
         } else if (kind == "end") {
             complete = true;
             break;
@@ -78,6 +81,7 @@ std::optional<Result> Cache::get(const std::string& key) const {
 
 void Cache::put(const std::string& key, const Result& result) const {
     std::ostringstream out;
+    out << "retries " << result.retries << "\n";
     for (const auto& [name, value] : result.measures)
         out << "measure " << name << " " << exact(value) << "\n";
     for (const auto& [name, sweep] : result.sweeps) {

@@ -22,6 +22,8 @@ namespace {
 
 std::atomic<int> next_worker{0};
 
+constexpr double retry_factor = 4.0;
+
 std::filesystem::path ngspice_path() {
     auto path = bp::search_path("ngspice");
     if (path.empty())
@@ -106,6 +108,13 @@ std::string Runner::key(const std::string& deck, const std::filesystem::path& fo
     return sha256_hex(text);
 }
 
+std::string Runner::cache_key(const Job& job, const std::string& deck, const std::filesystem::path& folder) const {
+    // The retry rule is part of what a cached result stands for
+    if (job.stop_field.empty())
+        return key(deck, folder);
+    return key(deck + "\n* retry " + job.stop_field + " x" + number(retry_factor) + "\n", folder);
+}
+
 std::vector<Result> Runner::run(const std::vector<Job>& jobs) {
     std::vector<Result> results(jobs.size());
     std::atomic<std::size_t> next{0};
@@ -172,13 +181,14 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
 
     for (int attempt = 0; attempt < 2; ++attempt) {
         std::string deck = fill_template(text, fields, job.template_name);
-        std::string deck_key = key(deck, folder);
+        std::string deck_key = cache_key(job, deck, folder);
         if (attempt == 0)
             first_key = deck_key;
         if (options_.use_cache) {
             if (auto hit = cache.get(deck_key)) {
                 ++cache_hits_;
-                hit->retries = attempt;
+                hit->retries += attempt;
+                retries_ += hit->retries - attempt;
                 return *hit;
             }
         }
@@ -202,7 +212,7 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
             auto found = fields.find(job.stop_field);
             if (found == fields.end())
                 throw InputError("job " + job.name + " names stop field " + job.stop_field + " that it does not set");
-            fields[job.stop_field] = scaled(found->second, 4.0, job.name);
+            fields[job.stop_field] = scaled(found->second, retry_factor, job.name);
             ++retries_;
             continue;
         }

@@ -46,6 +46,9 @@ public:
     // SHA-256 key of a filled deck as it would run in folder
     std::string key(const std::string& deck, const std::filesystem::path& folder) const;
 
+    // Cache key of a job's filled deck: the deck's key with the job's retry rule
+    std::string cache_key(const Job& job, const std::string& deck, const std::filesystem::path& folder) const;
+
 private:
     Result run_job(const Job& job, const std::filesystem::path& folder);
     Result simulate(const Job& job, const std::string& deck, const std::filesystem::path& folder,

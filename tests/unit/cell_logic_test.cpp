@@ -154,19 +154,33 @@ TEST(CellTruth, LevelsJustInsideAndPastTheRailLimits) {
     netlist.name = "test_cell";
     netlist.inputs = {"A"};
     netlist.outputs = {"Y"};
-    auto result_with = [](double low, double high) {
+    auto result_with = [](double low, double high, double shift = 1e-3) {
         spice::Result result;
-        result.measures = {{"level_0", low}, {"supply_0", 1e-12}, {"level_1", high}, {"supply_1", 2e-12}};
+        result.measures = {{"level_0", low},  {"supply_0", 1e-12}, {"shift_0", 2e-3},
+                           {"level_1", high}, {"supply_1", 2e-12}, {"shift_1", shift}};
         return result;
     };
     auto truth = read_truth(netlist, result_with(0.179, 1.621), 1.8);
     EXPECT_EQ(truth.table.values, (std::vector<int>{0, 1}));
     EXPECT_NEAR(truth.leakage_nw[1], 2e-12 * 1.8 * 1e9, 1e-15);
+
+    // 2 mV under 1 uA is 2 kohm
+    EXPECT_NEAR(truth.output_resistance[0], 2000.0, 1e-9);
+    EXPECT_NEAR(truth.output_resistance[1], 1000.0, 1e-9);
     EXPECT_THROW(read_truth(netlist, result_with(0.181, 1.7), 1.8), RunError);
     EXPECT_THROW(read_truth(netlist, result_with(0.1, 1.619), 1.8), RunError);
+    EXPECT_THROW(read_truth(netlist, result_with(0.1, 1.7, 0.0), 1.8), RunError);
     spice::Result missing;
     missing.measures = {{"level_0", 0.0}, {"supply_0", 0.0}};
     EXPECT_THROW(read_truth(netlist, missing, 1.8), RunError);
+}
+
+TEST(CellTruth, SettleAllowanceFromOutputResistance) {
+    std::printf("settling allowance: 24 time constants of the output resistance\n");
+    auto settle = settle_allowance(1000.0);
+    EXPECT_NEAR(settle.per_farad, 24e3, 1e-9);
+    EXPECT_NEAR(settle.base, 100e-12 + 24 * 1000.0 * 5e-15, 1e-24);
+    EXPECT_THROW(settle_allowance(0.0), RunError);
 }
 
 TEST(CellSettings, TemperatureLimitsAreLegal) {

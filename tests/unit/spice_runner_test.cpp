@@ -351,7 +351,7 @@ TEST_F(SpiceCache, TruncatedEntryIsMiss) {
     Runner runner(options());
     Job job = rc_job("step", "0.5");
     std::string deck = fill_template(load_template(job.template_name), job.fields, job.template_name);
-    std::string run_key = runner.key(deck, root_ / "runs");
+    std::string run_key = runner.cache_key(job, deck, root_ / "runs");
     cache.put(run_key, result);
     fs::path run_entry;
     for (const auto& path : files_under(root_ / "cache"))
@@ -442,12 +442,13 @@ TEST_F(SpiceRunner, LateCrossingSucceedsOnRetry) {
     report("the retried result is cached under the retried deck and the first one");
     EXPECT_EQ(cache_files(), 2u);
 
-    report("a second run takes the retried result from the cache without simulating");
+    report("a second run takes the retried result from the cache without simulating, and still counts the retry");
     Runner again(options());
     auto cached = again.run({rc_job("late", "0.5", "1.5e-9")});
     EXPECT_EQ(again.cache_hits(), 1);
     EXPECT_EQ(again.simulations(), 0);
-    EXPECT_EQ(again.retries(), 0);
+    EXPECT_EQ(again.retries(), 1);
+    EXPECT_EQ(cached[0].retries, 1);
     EXPECT_TRUE(cached[0].from_cache);
     EXPECT_EQ(cached[0].measures, results[0].measures);
 }

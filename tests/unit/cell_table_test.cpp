@@ -1,0 +1,76 @@
+// Table decks and grids
+#include "cell/characterize.h"
+#include "cell/truth.h"
+#include "common/error.h"
+#include "liberty/header.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <unistd.h>
+
+namespace {
+
+using namespace apex;
+using namespace apex::cell;
+
+const std::string inv_4 = "sky130_fd_sc_hd__inv_4";
+
+}  // namespace
+
+TEST(CellTable, RetryScaleLeavesNumbersAlone) {
+    std::printf("inv_4 on a 2x2 grid at stop scale 1 and 4: equal within 0.1 %% or 0.05 ps\n");
+    Settings settings;
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
+    auto path = settings.netlist(inv_4);
+
+    CellRecord record;
+    record.netlist = read_netlist(path, inv_4);
+    spice::RunnerOptions options;
+    options.use_cache = false;
+    spice::Runner runner(options);
+    auto truth = read_truth(record.netlist, runner.run({truth_job(settings, record.netlist, path)})[0], settings.vdd);
+    record.truth = truth.table;
+    record.output_resistance = truth.output_resistance;
+    auto group = arc_groups(record.truth).at(0);
+
+    Grid grid{"del_1_7_7", {0.0531329, 0.282311}, {0.00520193, 0.0541202}};
+    auto normal = table_job(settings, header, record, path, grid, group, group.side_states.at(0), "retry_scale.1");
+    auto stretched = normal;
+    stretched.name = "retry_scale.4";
+    stretched.fields["STOP_SCALE"] = "4";
+    auto results = runner.run({normal, stretched});
+
+    for (const auto& [name, value] : results[0].measures) {
+        if (name.rfind("charge", 0) == 0)
+            continue;
+        double other = results[1].at(name);
+        std::printf("  %-16s %.4f ps and %.4f ps\n", name.c_str(), value * 1e12, other * 1e12);
+        EXPECT_LE(std::fabs(value - other), std::max(1e-3 * std::fabs(value), 0.05e-12)) << name;
+    }
+}
+
+TEST(CellTable, GridFileNeedsTwoRisingPointsPerAxis) {
+    std::printf("grid file: one point or a falling axis is refused, two rising points are read\n");
+    Settings settings;
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
+    auto folder = std::filesystem::temp_directory_path() / ("apex-drift-grid-" + std::to_string(::getpid()));
+    std::filesystem::create_directories(folder);
+    auto file = folder / (inv_4 + ".toml");
+
+    std::ofstream(file) << "input_transition_ns = [0.01]\noutput_load_pf = [0.001, 0.01]\n";
+    EXPECT_THROW(cell_grid(header, inv_4, folder), InputError);
+    std::ofstream(file) << "input_transition_ns = [0.01, 0.005]\noutput_load_pf = [0.001, 0.01]\n";
+    EXPECT_THROW(cell_grid(header, inv_4, folder), InputError);
+    std::ofstream(file) << "input_transition_ns = [0.01, 0.02]\noutput_load_pf = [0.001, 0.01]\n";
+    auto grid = cell_grid(header, inv_4, folder);
+    EXPECT_EQ(grid.slews_ns, (std::vector<double>{0.01, 0.02}));
+    EXPECT_EQ(grid.loads_pf, (std::vector<double>{0.001, 0.01}));
+
+    std::printf("no grid file: the kit's seven points\n");
+    std::filesystem::remove(file);
+    EXPECT_EQ(cell_grid(header, inv_4, folder).slews_ns.size(), 7u);
+    std::filesystem::remove_all(folder);
+}
