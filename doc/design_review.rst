@@ -3,7 +3,9 @@ Design review
 
 This table holds every failing case found in the design of apex-drift, with its severity, the fix and the test
 or run that covers it. Cases 1 to 12 come from the review of the plan before any code was written. Cases 13 to 15
-come from a second reading of the plan and were checked with short numeric probes, as the notes below say. A case
+come from a second reading of the plan and were checked with short numeric probes, as the notes below say. Cases
+16 to 23 come from a review of the first landing against its requirements and the plan, with short ngspice runs
+of its decks on the extracted netlists. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -132,6 +134,65 @@ cover it.
      - For the comparison only, the table sigma is recomputed from the stored sensitivities with the same first S
        vectors as the direct runs. The library keeps its 200-vector tables and both bounds stay.
      - Not built. The rule stands in ``todo:derate:sigma-same-vectors``.
+
+   * - 16
+     - The plan's table deck takes both edges from one transient, so the second edge starts from wherever the first
+       left the cell. In a stacked cell the inner nodes still drift after the output settles. On nor3_1 (A, with B
+       and C low, 10 ps and 0.5 fF) cell_rise was 126.3 ps after the ×4 settling allowance and 137.2 ps from the
+       DC state, 8 % short, while the output's own settle check passed.
+     - high
+     - Each edge is its own transient that starts from the DC state of its input level, in the same ``.control``
+       loop, so the model load is still paid once per table.
+     - ``decks/arc_table.sp`` and the ``arcs`` check of ``signoff run`` on inv_4. A run of all five cells through
+       this deck, outside CI and not committed, passed ``arcs`` on 156 of 156 items.
+   * - 17
+     - The step limit was a fixed share of the stop time, so the one retry also coarsened the step. On inv_4, 28 of
+       49 delays moved past the watch's 0.1 % or 0.05 ps between the first run and the retry, by up to 3.8 ps,
+       purely from the step.
+     - high
+     - The step limit comes from the edge's own time scale, which the retry leaves alone. Only the stop time
+       stretches.
+     - ``CellTable.RetryScaleLeavesNumbersAlone``.
+   * - 18
+     - The settling allowance (100 ps and 24 ns/pF) was fitted to inv_4. nor3_1, mux2i_1, xor2_1 and a21oi_2
+       missed it at some or all points and would retry every time, doubling their cost.
+     - medium
+     - The truth deck measures each vector's small-signal output resistance with a 1 uA test current (0.35 kohm to
+       12.4 kohm over the five cells), and the allowance is 24 time constants of the weaker output level, on the
+       load and on 5 fF of the cell's own.
+     - ``CellTruth.SettleAllowanceFromOutputResistance`` and ``CellTruth.LevelsJustInsideAndPastTheRailLimits``.
+       The run of all five cells outside CI needed no retry.
+   * - 19
+     - The cache key cannot read the second kit's ``.spiceinit``. Its ``osdi`` line is quoted and holds
+       ``$PDK_ROOT``, its models are found through ``sourcepath``, and ngspice looks in the run folder and the
+       source path before the including file's folder, where the key looks in the other order.
+     - medium
+     - Not built. The key must strip quotes, expand variables, read ``sourcepath`` and follow ngspice's search
+       order, tested on the kit's own ``.spiceinit``.
+     - Not built. The rule stands in ``todo:sg13g2``.
+   * - 20
+     - Supply and well names are sky130's (VPWR, VGND, VPB, VNB), so an sg13g2 cell reads as having three outputs.
+       Sizes with a suffix (``w=740.00n``) were read as plain micrometres.
+     - medium
+     - Sizes now honour their suffix. The supply names must come from the kit.
+     - Suffixes: ``src/cell/netlist.cpp``. Supply names are not built; the rule stands in ``todo:sg13g2``.
+   * - 21
+     - A retried result was cached under the short deck's key with no record of the retry, so later runs reported
+       no retry, and a change of the retry factor would have kept the old results.
+     - low
+     - The entry keeps its retry count, a hit adds it to the run's count, and the key holds the retry rule.
+     - ``SpiceRunner.LateCrossingSucceedsOnRetry``.
+   * - 22
+     - A grid axis with one value makes ``compose`` build a scalar, which the table deck cannot index.
+     - low
+     - Every axis needs at least two rising values.
+     - ``CellTable.GridFileNeedsTwoRisingPointsPerAxis``.
+   * - 23
+     - The memo of expanded model files is keyed on inode, size and the modification and change times. A kernel with
+       a coarse change time could keep a stale entry for a same-size edit made within one tick, inside one process.
+     - low
+     - None yet. On this machine 2,000 same-size writes all changed the signature.
+     - ``SpiceCache.SameSizeEditMisses`` on this machine only.
 
 Notes on cases 13 to 15
 -----------------------

@@ -79,13 +79,18 @@ names the deck and its log in `build/runs/PID-WORKER/`.
 ## Characterization
 
 The function of a cell comes from its own extracted netlist. A DC deck applies every input vector and gives the
-truth table, the Liberty function, the arc groups (related pin and timing sense) with their side states, and the
-leakage of each vector as the power drawn from VPWR and VPB. One deck per arc group and side state sweeps the grid
-in a `.control` loop. Each point is one transient with a straight ramp up and down, whose 20 % to 80 % time is
-the index value. Delay is taken between the 50 % points, transition between 20 % and 80 %, and pin capacitance is
-the charge into the pin over the swing at the middle input transition and the lightest load. A table holds the
-slowest side state at every point. A measure that finds no crossing gets one retry with a four times longer stop
-time.
+truth table, the Liberty function, the arc groups (related pin and timing sense) with their side states, the
+leakage of each vector as the power drawn from VPWR and VPB, and the output's small-signal resistance under a
+1 uA test current.
+
+One deck per arc group and side state sweeps the grid in a `.control` loop, so the models load once per table.
+Each point takes two transients, one for each input edge, and each starts from the DC state of its input level.
+The input is a straight ramp whose 20 % to 80 % time is the index value. Delay is taken between the 50 % points,
+transition between 20 % and 80 %, and pin capacitance is the charge into the pin over the swing at the middle
+input transition and the lightest load. The output must settle within 2 % of its rail before the transient
+ends. The stop time allows 24 time constants of the output resistance on the load, and a measure that finds no
+crossing gets one retry with a four times longer stop time and the same step limit. A table holds the slowest side
+state at every point, with that state's own transition.
 
 ## Tests
 
