@@ -37,10 +37,10 @@ CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 | Cell | Corner | Kit median error of delays and slews | Verdict |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 2.17 % (bound 10 %) | liberty, logic, arcs and reference pass; SIGNOFF OPEN with the other four cells pending |
+| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 2.14 % (bound 10 %) | liberty, logic, arcs and reference pass; SIGNOFF OPEN with the other four cells pending |
 
-These figures come from `make check` on a clean clone of commit b4562b1 (the figure
-`kit_median_error_tt_extracted_pct = 2.1699` of `signoff run signoff/apex-drift.toml -v`, the median of 196
+These figures come from `make check` on a clean clone of commit 491413d (the figure
+`kit_median_error_tt_extracted_pct = 2.1358` of `signoff run signoff/apex-drift.toml -v`, the median of 196
 entries). The other four cells are not characterized yet.
 
 ## Commands
