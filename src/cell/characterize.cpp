@@ -53,11 +53,6 @@ std::string point(const std::string& name, std::size_t i, std::size_t j) {
     return name + "_" + std::to_string(i) + "_" + std::to_string(j);
 }
 
-struct ArcDeck {
-    std::size_t group;
-    SideState state;
-};
-
 }  // namespace
 
 EdgeTables slowest(const std::vector<EdgeTables>& states) {
@@ -219,7 +214,7 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
 
     // One table deck per arc group and side state
     std::vector<spice::Job> jobs;
-    std::vector<std::pair<std::size_t, ArcDeck>> owners;
+    std::vector<std::pair<std::size_t, std::size_t>> owners;   // cell and arc group of each deck
     std::vector<Grid> grids;
     double vdd = settings.vdd;
     for (std::size_t c = 0; c < cells.size(); ++c) {
@@ -236,7 +231,7 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
                                    std::to_string(s);
                 spice::Job job = table_job(settings, header, record, paths[c], grid, group, state, name);
                 jobs.push_back(job);
-                owners.push_back({c, ArcDeck{g, state}});
+                owners.push_back({c, g});
                 ++record.decks;
             }
         }
@@ -278,7 +273,7 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
             bool positive = group.sense == Sense::positive_unate;
             std::vector<EdgeTables> rises, falls;
             for (std::size_t k = 0; k < jobs.size(); ++k) {
-                if (owners[k].first != c || owners[k].second.group != g)
+                if (owners[k].first != c || owners[k].second != g)
                     continue;
                 const spice::Result& result = results[k];
                 liberty::Table2 empty{grid.slews_ns, grid.loads_pf,

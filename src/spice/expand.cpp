@@ -84,16 +84,13 @@ public:
 
     // Text of the deck with each load replaced by the hash of what it loads
     std::string expand_deck(const std::string& deck) {
-        Node node = parse(deck);
         std::string out;
-        std::size_t child = 0;
         std::istringstream in(deck);
         std::string line;
         while (std::getline(in, line)) {
-            if (load_of(line)) {
-                const auto& [name, section] = node.children[child++];
-                out += "* " + std::string(section.empty() ? "include " : "lib ") +
-                       composite(resolve(name, run_folder_, run_folder_), section) + "\n";
+            if (auto load = load_of(line)) {
+                out += "* " + std::string(load->second.empty() ? "include " : "lib ") +
+                       composite(resolve(load->first, run_folder_, run_folder_), load->second) + "\n";
                 continue;
             }
             out += line + "\n";

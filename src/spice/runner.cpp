@@ -187,8 +187,12 @@ Result Runner::run_job(const Job& job, const std::filesystem::path& folder) {
         if (options_.use_cache) {
             if (auto hit = cache.get(deck_key)) {
                 ++cache_hits_;
-                hit->retries += attempt;
-                retries_ += hit->retries - attempt;
+
+                // A first-deck hit brings the retry it stands for; a retried-deck hit was counted above
+                if (attempt == 0)
+                    retries_ += hit->retries;
+                else
+                    hit->retries = attempt;
                 return *hit;
             }
         }

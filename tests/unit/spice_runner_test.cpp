@@ -451,6 +451,22 @@ TEST_F(SpiceRunner, LateCrossingSucceedsOnRetry) {
     EXPECT_EQ(cached[0].retries, 1);
     EXPECT_TRUE(cached[0].from_cache);
     EXPECT_EQ(cached[0].measures, results[0].measures);
+
+    report("with only the retried deck cached, the retry is counted once");
+    Job late = rc_job("late", "0.5", "1.5e-9");
+    std::string first_deck = fill_template(load_template(late.template_name), late.fields, late.template_name);
+    std::string first_key = again.cache_key(late, first_deck, root_ / "runs");
+    std::size_t removed = 0;
+    for (const auto& path : files_under(root_ / "cache"))
+        if (contains(path.filename().string(), first_key))
+            removed += fs::remove(path) ? 1 : 0;
+    ASSERT_EQ(removed, 1u);
+    Runner third(options());
+    auto retried = third.run({late});
+    EXPECT_EQ(third.cache_hits(), 1);
+    EXPECT_EQ(third.simulations(), 1);
+    EXPECT_EQ(third.retries(), 1);
+    EXPECT_EQ(retried[0].retries, 1);
 }
 
 TEST_F(SpiceRunner, RetryKeepsStopUnits) {
