@@ -1,4 +1,4 @@
-* {{CELL}} arc {{ARC}}: delay, transition and pin charge over the grid
+* {{CELL}} arc {{ARC}}: delay, transition and pin charge at a list of table points
 .lib "{{MODEL_LIB}}" {{CORNER}}
 .include "{{NETLIST}}"
 .temp {{TEMP}}
@@ -23,14 +23,14 @@ Cload {{OUT}} 0 'load'
 Xdut {{PORTS}} {{CELL}}
 
 .control
-compose slews values {{SLEWS}}
-compose loads values {{LOADS}}
-let i = 0
-while i < length(slews)
-  let j = 0
-  while j < length(loads)
-    let s = slews[i]
-    let c = loads[j]
+* point k is input transition slews[k+1] and output load loads[k+1]; the leading 0 keeps a one-point list a
+* vector, which ngspice can index
+compose slews values 0 {{SLEWS}}
+compose loads values 0 {{LOADS}}
+let k = 0
+while k < length(slews) - 1
+    let s = slews[k+1]
+    let c = loads[k+1]
 
     * edge time scale sets the step; only the stop time stretches on a retry
     let span = 2*s/0.6 + {{SETTLE_BASE}} + {{SETTLE_PER_FARAD}}*c
@@ -52,9 +52,9 @@ while i < length(slews)
     meas tran q1 integ i(vpin) from=0 to=$&tstop
     let delay1 = out1 - in1
     let transition1 = abs(hi1 - lo1)
-    echo "delay1_{$&i}_{$&j} = $&delay1"
-    echo "transition1_{$&i}_{$&j} = $&transition1"
-    echo "charge1_{$&i}_{$&j} = $&q1"
+    echo "delay1_{$&k} = $&delay1"
+    echo "transition1_{$&k} = $&transition1"
+    echo "charge1_{$&k} = $&q1"
     destroy all
 
     * edge 2: input falls from its DC high state
@@ -70,13 +70,11 @@ while i < length(slews)
     meas tran q2 integ i(vpin) from=0 to=$&tstop
     let delay2 = out2 - in2
     let transition2 = abs(hi2 - lo2)
-    echo "delay2_{$&i}_{$&j} = $&delay2"
-    echo "transition2_{$&i}_{$&j} = $&transition2"
-    echo "charge2_{$&i}_{$&j} = $&q2"
+    echo "delay2_{$&k} = $&delay2"
+    echo "transition2_{$&k} = $&transition2"
+    echo "charge2_{$&k} = $&q2"
     destroy all
-    let j = j + 1
-  end
-  let i = i + 1
+    let k = k + 1
 end
 .endc
 .end

@@ -49,11 +49,56 @@ std::string side_sources(const SideState& state, double vdd) {
     return out;
 }
 
-std::string point(const std::string& name, std::size_t i, std::size_t j) {
-    return name + "_" + std::to_string(i) + "_" + std::to_string(j);
+std::string point(const std::string& name, std::size_t k) {
+    return name + "_" + std::to_string(k);
 }
 
 }  // namespace
+
+std::vector<Point> grid_points(const Grid& grid) {
+    std::vector<Point> points;
+    for (double slew : grid.slews_ns)
+        for (double load : grid.loads_pf)
+            points.push_back({slew, load});
+    return points;
+}
+
+Edge slowest(const std::vector<Edge>& states) {
+    if (states.empty())
+        throw RunError("an arc group has no side state to take its values from");
+    Edge kept = states.front();
+    for (std::size_t s = 1; s < states.size(); ++s)
+        if (states[s].delay > kept.delay)
+            kept = states[s];
+    return kept;
+}
+
+const std::vector<std::string>& table_names() {
+    static const std::vector<std::string> names = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+    return names;
+}
+
+double table_value(const ArcValues& values, const std::string& table) {
+    if (table == "cell_rise")
+        return values.rise.delay;
+    if (table == "cell_fall")
+        return values.fall.delay;
+    if (table == "rise_transition")
+        return values.rise.transition;
+    if (table == "fall_transition")
+        return values.fall.transition;
+    throw RunError("no table named " + table);
+}
+
+ArcValues output_edges(const StateValues& values, Sense sense) {
+    Edge first{values.delay1 * 1e9, values.transition1 * 1e9};
+    Edge second{values.delay2 * 1e9, values.transition2 * 1e9};
+    if (sense == Sense::positive_unate)
+        return {first, second};
+    if (sense == Sense::negative_unate)
+        return {second, first};
+    throw RunError("an arc group must be positive or negative unate");
+}
 
 EdgeTables slowest(const std::vector<EdgeTables>& states) {
     if (states.empty())
@@ -103,8 +148,10 @@ PinCapacitance pin_capacitance(const std::vector<std::pair<double, double>>& cha
 }
 
 spice::Job table_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
-                     const std::filesystem::path& netlist, const Grid& grid, const ArcGroup& group,
-                     const SideState& state, const std::string& name) {
+                     const std::vector<Point>& points, const ArcGroup& group, const SideState& state,
+                     const std::string& name) {
+    if (points.empty())
+        throw RunError("a table deck of " + record.netlist.name + " has no point");
     double vdd = settings.vdd;
     bool positive = group.sense == Sense::positive_unate;
     const liberty::Thresholds& thresholds = header.thresholds;
@@ -120,13 +167,18 @@ spice::Job table_job(const Settings& settings, const liberty::KitHeader& header,
     job.fields["CELL"] = record.netlist.name;
     job.fields["ARC"] = group.related_pin + " to " + record.netlist.outputs[0] + " " + sense_name(group.sense) +
                         (when.empty() ? "" : " when " + when);
-    job.fields["NETLIST"] = std::filesystem::absolute(netlist).string();
+    job.fields["NETLIST"] = std::filesystem::absolute(record.netlist_path).string();
     job.fields["PORTS"] = ports;
     job.fields["SIDE_SOURCES"] = side_sources(state, vdd);
     job.fields["PIN"] = node_of(group.related_pin);
     job.fields["OUT"] = node_of(record.netlist.outputs[0]);
-    job.fields["SLEWS"] = axis_text(grid.slews_ns, 1e-9);
-    job.fields["LOADS"] = axis_text(grid.loads_pf, 1e-12);
+    std::vector<double> slews, loads;
+    for (const Point& p : points) {
+        slews.push_back(p.slew_ns);
+        loads.push_back(p.load_pf);
+    }
+    job.fields["SLEWS"] = axis_text(slews, 1e-9);
+    job.fields["LOADS"] = axis_text(loads, 1e-12);
 
     // Settling allowance from the weaker of the side state's two output levels
     double resistance = std::max(record.output_resistance.at(vector_of(record.truth, state, group.related_pin, 0)),
@@ -153,10 +205,9 @@ spice::Job table_job(const Settings& settings, const liberty::KitHeader& header,
     job.fields["SETTLE1"] = spice::number(rise1 ? 0.98 * vdd : 0.02 * vdd);
     job.fields["SETTLE2"] = spice::number(rise1 ? 0.02 * vdd : 0.98 * vdd);
 
-    for (std::size_t i = 0; i < grid.slews_ns.size(); ++i)
-        for (std::size_t j = 0; j < grid.loads_pf.size(); ++j)
-            for (const char* measure : {"delay1", "delay2", "transition1", "transition2", "charge1", "charge2"})
-                job.measures.push_back(point(measure, i, j));
+    for (std::size_t k = 0; k < points.size(); ++k)
+        for (const char* measure : {"delay1", "delay2", "transition1", "transition2", "charge1", "charge2"})
+            job.measures.push_back(point(measure, k));
     return job;
 }
 
@@ -184,20 +235,19 @@ Grid cell_grid(const liberty::KitHeader& header, const std::string& cell, const 
     return grid;
 }
 
-std::vector<CellRecord> characterize(const Settings& settings, const liberty::KitHeader& header,
-                                     const std::vector<std::string>& cells, spice::Runner& runner) {
+std::vector<CellRecord> prepare_cells(const Settings& settings, const std::vector<std::string>& cells,
+                                      spice::Runner& runner) {
     std::vector<CellRecord> records;
-    std::vector<std::filesystem::path> paths;
     for (const auto& cell : cells) {
-        paths.push_back(settings.netlist(cell));
         records.push_back({});
-        records.back().netlist = read_netlist(paths.back(), cell);
+        records.back().netlist_path = settings.netlist(cell);
+        records.back().netlist = read_netlist(records.back().netlist_path, cell);
     }
 
     // Truth tables and leakage, one DC deck a cell
     std::vector<spice::Job> truth_jobs;
-    for (std::size_t c = 0; c < cells.size(); ++c)
-        truth_jobs.push_back(truth_job(settings, records[c].netlist, paths[c]));
+    for (const auto& record : records)
+        truth_jobs.push_back(truth_job(settings, record.netlist, record.netlist_path));
     auto truth_results = runner.run(truth_jobs);
     for (std::size_t c = 0; c < cells.size(); ++c) {
         auto& record = records[c];
@@ -211,37 +261,117 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
         if (record.groups.empty())
             throw RunError("cell " + cells[c] + " has no input that switches its output");
     }
+    return records;
+}
 
-    // One table deck per arc group and side state
+std::vector<std::vector<GroupPoints>> run_points(const Settings& settings, const liberty::KitHeader& header,
+                                                 const std::vector<CellRecord>& records,
+                                                 const std::vector<PointRequest>& requests, spice::Runner& runner,
+                                                 std::size_t chunk, const std::string& tag) {
+    // One deck per arc group, side state and chunk of points
+    struct Owner {
+        std::size_t request, group, state, first;
+    };
     std::vector<spice::Job> jobs;
-    std::vector<std::pair<std::size_t, std::size_t>> owners;   // cell and arc group of each deck
-    std::vector<Grid> grids;
-    double vdd = settings.vdd;
-    for (std::size_t c = 0; c < cells.size(); ++c) {
-        auto& record = records[c];
-        grids.push_back(cell_grid(header, cells[c]));
-        const Grid& grid = grids.back();
-
+    std::vector<Owner> owners;
+    for (std::size_t r = 0; r < requests.size(); ++r) {
+        const PointRequest& request = requests[r];
+        const CellRecord& record = records.at(request.cell);
+        std::size_t size = chunk == 0 ? request.points.size() : chunk;
+        if (request.group >= static_cast<int>(record.groups.size()))
+            throw RunError("a point request names arc group " + std::to_string(request.group) + " of " +
+                           record.netlist.name + ", which has " + std::to_string(record.groups.size()));
         for (std::size_t g = 0; g < record.groups.size(); ++g) {
+            if (request.group >= 0 && static_cast<std::size_t>(request.group) != g)
+                continue;
             const ArcGroup& group = record.groups[g];
             bool positive = group.sense == Sense::positive_unate;
             for (std::size_t s = 0; s < group.side_states.size(); ++s) {
-                const SideState& state = group.side_states[s];
-                std::string name = cells[c] + "." + group.related_pin + "." + (positive ? "pos" : "neg") + "." +
-                                   std::to_string(s);
-                spice::Job job = table_job(settings, header, record, paths[c], grid, group, state, name);
-                jobs.push_back(job);
-                owners.push_back({c, g});
-                ++record.decks;
+                for (std::size_t first = 0; first < request.points.size(); first += size) {
+                    std::size_t last = std::min(first + size, request.points.size());
+                    std::vector<Point> part(request.points.begin() + first, request.points.begin() + last);
+                    std::string name = record.netlist.name + "." + tag + "." + std::to_string(r) + "." +
+                                       group.related_pin + "." + (positive ? "pos" : "neg") + "." +
+                                       std::to_string(s) + "." + std::to_string(first);
+                    jobs.push_back(table_job(settings, header, record, part, group, group.side_states[s], name));
+                    owners.push_back({r, g, s, first});
+                }
             }
         }
     }
     auto results = runner.run(jobs);
 
+    std::vector<std::vector<GroupPoints>> out(requests.size());
+    for (std::size_t r = 0; r < requests.size(); ++r) {
+        const CellRecord& record = records.at(requests[r].cell);
+        std::size_t count = requests[r].points.size();
+        for (std::size_t g = 0; g < record.groups.size(); ++g) {
+            bool wanted = requests[r].group < 0 || static_cast<std::size_t>(requests[r].group) == g;
+            std::size_t states = wanted ? record.groups[g].side_states.size() : 0;
+            out[r].push_back({std::vector<std::vector<StateValues>>(states, std::vector<StateValues>(count)), {}});
+        }
+    }
+    for (std::size_t k = 0; k < jobs.size(); ++k) {
+        const Owner& owner = owners[k];
+        auto& states = out[owner.request][owner.group].states[owner.state];
+        std::size_t size = requests[owner.request].points.size();
+        std::size_t last = chunk == 0 ? size : std::min(owner.first + chunk, size);
+        for (std::size_t p = owner.first; p < last; ++p) {
+            std::size_t local = p - owner.first;
+            StateValues& values = states[p];
+            values.delay1 = results[k].at(point("delay1", local));
+            values.delay2 = results[k].at(point("delay2", local));
+            values.transition1 = results[k].at(point("transition1", local));
+            values.transition2 = results[k].at(point("transition2", local));
+            values.charge1 = results[k].at(point("charge1", local));
+            values.charge2 = results[k].at(point("charge2", local));
+        }
+    }
+
+    // Slowest side state per point and output edge
+    for (std::size_t r = 0; r < requests.size(); ++r) {
+        const CellRecord& record = records.at(requests[r].cell);
+        for (std::size_t g = 0; g < record.groups.size(); ++g) {
+            GroupPoints& group = out[r][g];
+            if (group.states.empty())
+                continue;
+            for (std::size_t p = 0; p < requests[r].points.size(); ++p) {
+                std::vector<Edge> rises, falls;
+                for (const auto& state : group.states) {
+                    ArcValues edges = output_edges(state[p], record.groups[g].sense);
+                    rises.push_back(edges.rise);
+                    falls.push_back(edges.fall);
+                }
+                group.slowest.push_back({slowest(rises), slowest(falls)});
+            }
+        }
+    }
+    return out;
+}
+
+std::vector<CellRecord> characterize(const Settings& settings, const liberty::KitHeader& header,
+                                     const std::vector<std::string>& cells, spice::Runner& runner,
+                                     const std::filesystem::path& grids) {
+    auto records = prepare_cells(settings, cells, runner);
+
+    // Table decks per arc group and side state over the cell's grid, 24 points a deck so that a refined grid
+    // spreads over the workers; each deck still loads the models once for 48 transients
+    constexpr std::size_t chunk = 24;
+    std::vector<PointRequest> requests;
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        records[c].grid = cell_grid(header, cells[c], grids);
+        requests.push_back({c, grid_points(records[c].grid)});
+        std::size_t parts = (requests.back().points.size() + chunk - 1) / chunk;
+        for (const auto& group : records[c].groups)
+            records[c].decks += static_cast<int>(group.side_states.size() * parts);
+    }
+    auto measured = run_points(settings, header, records, requests, runner, chunk, "table");
+
     // Assemble each cell's model
+    double vdd = settings.vdd;
     for (std::size_t c = 0; c < cells.size(); ++c) {
         auto& record = records[c];
-        const Grid& grid = grids[c];
+        const Grid& grid = record.grid;
         std::size_t rows = grid.slews_ns.size(), columns = grid.loads_pf.size();
         liberty::CellModel& model = record.model;
         model.name = cells[c];
@@ -266,41 +396,28 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
 
         // Pin charge at the middle input transition and the lightest load
         std::map<std::string, std::vector<std::pair<double, double>>> charges;
-        std::size_t charge_row = rows / 2;
+        std::size_t charge_point = (rows / 2) * columns;
 
         for (std::size_t g = 0; g < record.groups.size(); ++g) {
             const ArcGroup& group = record.groups[g];
-            bool positive = group.sense == Sense::positive_unate;
-            std::vector<EdgeTables> rises, falls;
-            for (std::size_t k = 0; k < jobs.size(); ++k) {
-                if (owners[k].first != c || owners[k].second != g)
-                    continue;
-                const spice::Result& result = results[k];
-                liberty::Table2 empty{grid.slews_ns, grid.loads_pf,
-                                      std::vector<std::vector<double>>(rows, std::vector<double>(columns, 0.0))};
-                EdgeTables rise{empty, empty}, fall{empty, empty};
-                for (std::size_t i = 0; i < rows; ++i) {
-                    for (std::size_t j = 0; j < columns; ++j) {
-                        // Edge 1 follows the input's rise, edge 2 its fall
-                        double delay1 = result.at(point("delay1", i, j)) * 1e9;
-                        double delay2 = result.at(point("delay2", i, j)) * 1e9;
-                        double transition1 = result.at(point("transition1", i, j)) * 1e9;
-                        double transition2 = result.at(point("transition2", i, j)) * 1e9;
-                        rise.delay.values[i][j] = positive ? delay1 : delay2;
-                        fall.delay.values[i][j] = positive ? delay2 : delay1;
-                        rise.transition.values[i][j] = positive ? transition1 : transition2;
-                        fall.transition.values[i][j] = positive ? transition2 : transition1;
-                    }
+            const GroupPoints& values = measured[c][g];
+            liberty::Table2 empty{grid.slews_ns, grid.loads_pf,
+                                  std::vector<std::vector<double>>(rows, std::vector<double>(columns, 0.0))};
+            EdgeTables rise{empty, empty}, fall{empty, empty};
+            for (std::size_t i = 0; i < rows; ++i) {
+                for (std::size_t j = 0; j < columns; ++j) {
+                    const ArcValues& kept = values.slowest[i * columns + j];
+                    rise.delay.values[i][j] = kept.rise.delay;
+                    fall.delay.values[i][j] = kept.fall.delay;
+                    rise.transition.values[i][j] = kept.rise.transition;
+                    fall.transition.values[i][j] = kept.fall.transition;
                 }
-                rises.push_back(rise);
-                falls.push_back(fall);
-
-                // Charge into the pin over each swing
-                charges[group.related_pin].push_back(
-                    {result.at(point("charge1", charge_row, 0)), result.at(point("charge2", charge_row, 0))});
             }
 
-            EdgeTables rise = slowest(rises), fall = slowest(falls);
+            // Charge into the pin over each swing, every side state
+            for (const auto& state : values.states)
+                charges[group.related_pin].push_back({state[charge_point].charge1, state[charge_point].charge2});
+
             liberty::TimingArc arc;
             arc.related_pin = group.related_pin;
             arc.timing_sense = sense_name(group.sense);

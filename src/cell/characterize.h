@@ -20,16 +20,32 @@ struct Grid {
     std::vector<double> loads_pf;
 };
 
+// One table point: input transition (ns) and output load (pF)
+struct Point {
+    double slew_ns = 0, load_pf = 0;
+};
+
+// The grid's points, row by row: point i * loads + j is slews[i] and loads[j]
+std::vector<Point> grid_points(const Grid& grid);
+
 struct CellRecord;
 
 // The kit's axes, or the refined grid of FOLDER/CELL.toml where it exists
 Grid cell_grid(const liberty::KitHeader& header, const std::string& cell,
                const std::filesystem::path& folder = "tests/cases/grids");
 
-// Table deck of one arc group in one side state
+// Table deck of one arc group in one side state at a list of points
 spice::Job table_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
-                     const std::filesystem::path& netlist, const Grid& grid, const ArcGroup& group,
-                     const SideState& state, const std::string& name);
+                     const std::vector<Point>& points, const ArcGroup& group, const SideState& state,
+                     const std::string& name);
+
+// One output edge's delay and transition at one point (ns)
+struct Edge {
+    double delay = 0, transition = 0;
+};
+
+// The side state with the larger delay, with its own transition
+Edge slowest(const std::vector<Edge>& states);
 
 // One output edge's delay and transition tables
 struct EdgeTables {
@@ -38,6 +54,45 @@ struct EdgeTables {
 
 // Per point, the side state with the larger delay, with its own transition
 EdgeTables slowest(const std::vector<EdgeTables>& states);
+
+// The four tables of an arc group at one point (ns), each edge from its slowest side state
+struct ArcValues {
+    Edge rise, fall;
+};
+
+// Liberty's names of the four tables, and the value of each at a point
+const std::vector<std::string>& table_names();
+double table_value(const ArcValues& values, const std::string& table);
+
+// What one side state's deck measured at one point, edges in the deck's order (SI units)
+struct StateValues {
+    double delay1 = 0, delay2 = 0, transition1 = 0, transition2 = 0, charge1 = 0, charge2 = 0;
+};
+
+// Output edges of a side state's measurement: edge 1 follows the input's rise, so it is the output's rise
+// for a positive-unate group and its fall for a negative-unate one
+ArcValues output_edges(const StateValues& values, Sense sense);
+
+// One arc group at a list of points
+struct GroupPoints {
+    std::vector<std::vector<StateValues>> states;  // [side state][point]
+    std::vector<ArcValues> slowest;                 // [point]
+};
+
+// Points at which to simulate every arc group and side state of one cell
+struct PointRequest {
+    std::size_t cell = 0;  // index into the records
+    std::vector<Point> points;
+    int group = -1;        // one arc group of the cell, or -1 for every one
+};
+
+// Simulate each request's points, in decks of at most chunk points a side state (0: one deck a side state).
+// Deck names start with the cell's name and carry tag. Result: [request][arc group]; a group
+// that a request leaves out has no values.
+std::vector<std::vector<GroupPoints>> run_points(const Settings& settings, const liberty::KitHeader& header,
+                                                 const std::vector<CellRecord>& records,
+                                                 const std::vector<PointRequest>& requests, spice::Runner& runner,
+                                                 std::size_t chunk, const std::string& tag);
 
 // Pin capacitance in pF from the charge (C) of each side state over the rising and the falling swing
 struct PinCapacitance {
@@ -55,12 +110,14 @@ Settle settle_allowance(double output_resistance);
 // Everything measured on one cell
 struct CellRecord {
     CellNetlist netlist;
+    std::filesystem::path netlist_path;
     TruthTable truth;
     std::vector<double> leakage_nw;
     std::vector<double> output_resistance;
     std::string function;
     std::vector<ArcGroup> groups;
     liberty::CellModel model;
+    Grid grid;
     int decks = 0;
 };
 
@@ -68,8 +125,13 @@ struct CharacterizeStats {
     int simulations = 0, cache_hits = 0, retries = 0;
 };
 
-// Characterize cells at the settings' corner; netlists come from build/netlist/CORNER/
+// Read each cell's netlist and run its truth deck: function, arc groups, leakage and output resistance
+std::vector<CellRecord> prepare_cells(const Settings& settings, const std::vector<std::string>& cells,
+                                      spice::Runner& runner);
+
+// Characterize cells at the settings' corner on their grids; netlists come from build/netlist/CORNER/
 std::vector<CellRecord> characterize(const Settings& settings, const liberty::KitHeader& header,
-                                     const std::vector<std::string>& cells, spice::Runner& runner);
+                                     const std::vector<std::string>& cells, spice::Runner& runner,
+                                     const std::filesystem::path& grids = "tests/cases/grids");
 
 }  // namespace apex::cell

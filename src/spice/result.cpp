@@ -34,6 +34,7 @@ LogReport parse_log(const std::string& log) {
     static const std::regex value_line(
         R"(^\s*([A-Za-z_][A-Za-z0-9_.:\[\]]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$)");
     static const std::regex empty_line(R"(^\s*([A-Za-z_][A-Za-z0-9_.:\[\]]*)\s*=\s*$)");
+    static const std::regex other_line(R"(^\s*([A-Za-z_][A-Za-z0-9_.:\[\]]*)\s*=\s*\S.*$)");
     static const std::regex failed_measure(R"(^\s*meas\w*\s+\w+\s+(\w+)\s.*failed!\s*$)", std::regex::icase);
     static const std::regex crossing_error(R"(^Error: measure\s+(\w+)\s.*out of interval)", std::regex::icase);
     static const std::regex error_line(R"((^|\s)(error|fatal)\b)", std::regex::icase);
@@ -51,6 +52,8 @@ LogReport parse_log(const std::string& log) {
             report.measures[match[1]] = std::strtod(match[2].str().c_str(), nullptr);
         } else if (std::regex_match(line, match, empty_line)) {
             report.empty.push_back(match[1]);
+        } else if (std::regex_match(line, match, other_line)) {
+            report.unparsed[match[1]] = line;
         } else if (std::regex_search(line, match, crossing_error)) {
             report.no_crossing.push_back(match[1]);
         } else if (std::regex_match(line, match, failed_measure)) {

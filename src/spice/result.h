@@ -30,6 +30,7 @@ struct LogReport {
     std::vector<std::string> errors;         // ngspice error lines other than a missed crossing
     std::vector<std::string> no_crossing;    // measures that found no crossing
     std::vector<std::string> empty;          // names printed with no value
+    std::map<std::string, std::string> unparsed;  // names printed with a value that is not a number, and the line
 };
 
 // Read the "name = value" lines that .measure and echo print, and the error lines

@@ -264,7 +264,10 @@ Result Runner::simulate(const Job& job, const std::string& deck, const std::file
     std::vector<std::string> missing;
     for (const auto& name : job.measures) {
         auto found = report.measures.find(name);
-        if (found == report.measures.end())
+        auto unparsed = report.unparsed.find(name);
+        if (found == report.measures.end() && unparsed != report.unparsed.end())
+            missing.push_back(name + " printed as '" + unparsed->second + "', which is not a number");
+        else if (found == report.measures.end())
             missing.push_back(name);
         else
             result.measures[name] = found->second;

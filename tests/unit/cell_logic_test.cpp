@@ -87,7 +87,8 @@ TEST(CellLogic, SlowestSideStateInBothOrders) {
         EXPECT_EQ(kept.delay.values, (std::vector<std::vector<double>>{{2, 5}, {3.5, 2}})) << "order " << order;
         EXPECT_EQ(kept.transition.values, (std::vector<std::vector<double>>{{11, 50}, {31, 20}})) << "order " << order;
     }
-    EXPECT_THROW(slowest({}), RunError);
+    EXPECT_THROW(slowest(std::vector<EdgeTables>{}), RunError);
+    EXPECT_THROW(slowest(std::vector<Edge>{}), RunError);
 }
 
 TEST(CellLogic, PinCapacitanceFromChargeInBothOrders) {

@@ -28,6 +28,7 @@ TEST(CellTable, RetryScaleLeavesNumbersAlone) {
 
     CellRecord record;
     record.netlist = read_netlist(path, inv_4);
+    record.netlist_path = path;
     spice::RunnerOptions options;
     options.use_cache = false;
     spice::Runner runner(options);
@@ -37,7 +38,7 @@ TEST(CellTable, RetryScaleLeavesNumbersAlone) {
     auto group = arc_groups(record.truth).at(0);
 
     Grid grid{"del_1_7_7", {0.0531329, 0.282311}, {0.00520193, 0.0541202}};
-    auto normal = table_job(settings, header, record, path, grid, group, group.side_states.at(0), "retry_scale.1");
+    auto normal = table_job(settings, header, record, grid_points(grid), group, group.side_states.at(0), "retry_scale.1");
     auto stretched = normal;
     stretched.name = "retry_scale.4";
     stretched.fields["STOP_SCALE"] = "4";

@@ -73,7 +73,7 @@ protected:
         fs::create_directories(root_);
 
         // Copy the test decks and the corner library
-        for (const char* name : {"rc_step.sp", "bad_syntax.sp", "unknown_cell.sp"})
+        for (const char* name : {"rc_step.sp", "bad_syntax.sp", "unknown_cell.sp", "garbled_value.sp"})
             write_text(root_ / "decks" / name, read_file(cases / name));
         for (const char* name : {"models.lib", "parts.inc"})
             write_text(root_ / "models" / name, read_file(cases / name));
@@ -495,6 +495,19 @@ TEST_F(SpiceRunner, UnprintedMeasureIsNamed) {
         EXPECT_TRUE(contains(message, "tsettle")) << message;
         EXPECT_FALSE(contains(message, "tcross")) << message;
         EXPECT_TRUE(contains(message, (run_folder_of("step.sp") / "step.log").string())) << message;
+    }
+    EXPECT_EQ(cache_files(), 0u);
+}
+
+TEST_F(SpiceRunner, UnparsedValueLineIsNamed) {
+    report("a measure printed with a value that is not a number throws RunError quoting the line");
+    Runner runner(options());
+    try {
+        runner.run({plain_job("garbled", "garbled_value.sp")});
+        ADD_FAILURE() << "no RunError";
+    } catch (const RunError& error) {
+        std::string message = error.what();
+        EXPECT_TRUE(contains(message, "tcross printed as 'tcross = 1.2.3x', which is not a number")) << message;
     }
     EXPECT_EQ(cache_files(), 0u);
 }
