@@ -18,7 +18,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library samples netlists bench-runner clean
+.PHONY: all deps run check test library grids samples netlists bench-runner clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -62,9 +62,14 @@ build/netlist/tt/%.spice: signoff/apex-drift.toml | build/deps.stamp
 	signoff extract signoff/apex-drift.toml $* --to build/extracted-tmp/$*
 	cp build/extracted-tmp/$*/$*.spice $@
 
-# characterized library
+# characterized library, then its tables against direct runs at unseen points
 library: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 	build/bin/apex-drift characterize --corner tt --cells $(subst $(eval) ,$(comma),$(CELLS))$(if $(JOBS), --jobs $(JOBS))
+	build/bin/apex-drift unseen --corner tt$(if $(JOBS), --jobs $(JOBS))
+
+# refined grids of the characterized cells, written to tests/cases/grids/
+grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
+	for cell in $(CELLS); do build/bin/apex-drift grid $$cell --corner tt$(if $(JOBS), --jobs $(JOBS)) || exit 1; done
 
 # committed sample that [[rebuilt]] holds against a fresh build
 samples: library

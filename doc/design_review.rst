@@ -5,7 +5,8 @@ This table holds every failing case found in the design of apex-drift, with its 
 or run that covers it. Cases 1 to 12 come from the review of the plan before any code was written. Cases 13 to 15
 come from a second reading of the plan and were checked with short numeric probes, as the notes below say. Cases
 16 to 23 come from a review of the first landing against its requirements and the plan, with short ngspice runs
-of its decks on the extracted netlists. A case
+of its decks on the extracted netlists. Case 24 is a miss of the first landing that a probe of off-grid points
+found. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -183,16 +184,31 @@ cover it.
      - The entry keeps its retry count, a hit adds it to the run's count, and the key holds the retry rule.
      - ``SpiceRunner.LateCrossingSucceedsOnRetry``.
    * - 22
-     - A grid axis with one value makes ``compose`` build a scalar, which the table deck cannot index.
+     - A list with one value makes ``compose`` build a scalar, which the table deck cannot index.
      - low
-     - Every axis needs at least two rising values.
-     - ``CellTable.GridFileNeedsTwoRisingPointsPerAxis``.
+     - The deck composes a leading 0 before its points and skips it. A grid file still needs two rising values on
+       each axis.
+     - ``CellTable.GridFileNeedsTwoRisingPointsPerAxis``. The refinement and the unseen-point check run decks of
+       one point.
    * - 23
      - The memo of expanded model files is keyed on inode, size and the modification and change times. A kernel with
        a coarse change time could keep a stale entry for a same-size edit made within one tick, inside one process.
      - low
      - None yet. On this machine 2,000 same-size writes all changed the signature.
      - ``SpiceCache.SameSizeEditMisses`` on this machine only.
+
+   * - 24
+     - On the kit's 7x7 axes, inv_4's ``cell_fall`` bends between 0.2823 ns and 0.6507 ns of input transition and
+       between 6.6 fF and 15.6 fF of load. A probe of 48 random points found three that missed 5 % or 2 ps, the
+       worst at 0.444 ns and 11.61 fF by 1.40 times the bound. ``signoff``'s ``arcs`` check passed, because it
+       simulates one point between grid points per table and that point lay elsewhere.
+     - high
+     - ``apex-drift grid`` refines each cell's axes until bilinear interpolation is within 2.5 % or 1 ps of every
+       simulated midpoint and cell centre (inv_4 now has 13 by 15 points). The ``fresh_unseen`` bench checks the
+       written tables at points that no step simulated, with the three probe points added to inv_4's, and CI
+       fails when its row ``fresh_unseen_error`` misses.
+     - ``UnseenCheck.KitAxesMissAndTheWorstIsNamed`` finds 1.42 times the bound at 0.444 ns and 11.61 fF on the kit's
+       axes. ``signoff`` row ``fresh_unseen_error`` on the refined grid.
 
 Notes on cases 13 to 15
 -----------------------

@@ -1,11 +1,14 @@
 // apex-drift command line
 #include "cell/characterize.h"
+#include "cell/grid.h"
 #include "cell/truth.h"
+#include "cell/unseen.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "common/settings.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
+#include "spice/deck.h"
 #include "spice/runner.h"
 
 #include <chrono>
@@ -26,6 +29,8 @@ const char* usage =
     "\n"
     "commands:\n"
     "  characterize   write the Liberty library of the chosen cells at one corner\n"
+    "  grid CELL      refine a cell's table grid and write tests/cases/grids/CELL.toml\n"
+    "  unseen         check the written tables at unseen points against direct runs\n"
     "  truth          print a cell's function and arc groups\n"
     "  header         print what is read from the kit's tt Liberty header\n"
     "\n"
@@ -39,7 +44,7 @@ const char* usage =
     "  --jobs N              ngspice workers (default nproc)\n"
     "  --no-cache            simulate every deck again\n"
     "  --out FILE            library to write\n"
-    "  --lib FILE            Liberty file for header\n";
+    "  --lib FILE            Liberty file for header and unseen\n";
 
 struct Arguments {
     std::string command;
@@ -200,13 +205,98 @@ int command_characterize(const Arguments& arguments) {
            << "| workers | " << runner.workers() << " |\n";
     char wall[32];
     std::snprintf(wall, sizeof wall, "%.1f", seconds);
-    report << "| wall time (s) | " << wall << " |\n";
+    report << "| wall time (s) | " << wall << " |\n\n"
+           << "## Unseen points\n\nNot checked yet: `apex-drift unseen` writes this section.\n";
     auto report_path = out.parent_path() / "report.md";
     write_atomic(report_path, report.str());
 
     std::printf("characterize: %d ngspice runs, %d cache hits, %d retries, %.1f s\n", runner.simulations(),
                 runner.cache_hits(), runner.retries(), seconds);
     std::printf("characterize: library %s, report %s\n", out.string().c_str(), report_path.string().c_str());
+    return 0;
+}
+
+int command_grid(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    if (arguments.positional.size() != 1)
+        throw InputError("grid takes one cell name");
+    Arguments named = arguments;
+    named.options["--cells"] = arguments.positional[0];
+    auto cells = cell_list(named);
+    settings.model_lib();
+    settings.netlist(cells[0]);
+    auto header = liberty::read_kit_header(settings.kit_liberty(), cells);
+    std::filesystem::path out = "tests/cases/grids/" + cells[0] + ".toml";
+    if (auto found = arguments.options.find("--out"); found != arguments.options.end())
+        out = found->second;
+
+    spice::Runner runner(runner_options(settings));
+    auto records = cell::prepare_cells(settings, cells, runner);
+    auto refined = cell::refine_grid(settings, header, records, 0, runner);
+
+    std::string version = spice::ngspice_version();
+    version.erase(0, version.find_first_not_of("* "));
+    version = version.substr(0, version.find(" :"));
+    std::string conditions = version + ", corner " + settings.corner + ", " + spice::number(settings.temp) +
+                             " C, model entry " + settings.model_entry + ", reltol " +
+                             spice::number(settings.reltol) + ", gmin " + spice::number(settings.gmin) +
+                             ", method " + settings.method;
+    write_atomic(out, cell::grid_file_text(cells[0], refined, arguments.line, conditions));
+
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    for (std::size_t r = 0; r < refined.rounds.size(); ++r) {
+        const auto& round = refined.rounds[r];
+        std::printf("grid: round %zu: %zu x %zu, %zu test points, %zu simulated, %zu misses, worst %.3g\n", r + 1,
+                    round.slews, round.loads, round.tests, round.simulated, round.misses, round.worst);
+    }
+    std::printf("grid: %s %zu x %zu after %zu rounds, %d transients, %d ngspice runs, %d cache hits, %.1f s\n",
+                cells[0].c_str(), refined.grid.slews_ns.size(), refined.grid.loads_pf.size(), refined.rounds.size(),
+                refined.transients, runner.simulations(), runner.cache_hits(), seconds);
+    std::printf("grid: wrote %s\n", out.string().c_str());
+    return 0;
+}
+
+// Replace the report's unseen-point section, or add it
+void write_report_section(const std::filesystem::path& report, const std::string& section) {
+    std::string text;
+    if (std::filesystem::exists(report))
+        text = read_file(report);
+    auto at = text.find("## Unseen points");
+    if (at != std::string::npos)
+        text.erase(at);
+    if (!text.empty() && text.back() != '\n')
+        text += "\n";
+    write_atomic(report, text + section);
+}
+
+int command_unseen(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    settings.model_lib();
+    std::filesystem::path lib = "build/lib/" + settings.corner_name() + ".lib";
+    if (auto found = arguments.options.find("--lib"); found != arguments.options.end())
+        lib = found->second;
+    if (!std::filesystem::exists(lib))
+        throw InputError("library " + lib.string() + " does not exist; make library writes it");
+    auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
+
+    spice::Runner runner(runner_options(settings));
+    auto result = cell::check_unseen(settings, header, lib, runner);
+    auto folder = lib.parent_path();
+    write_atomic(folder / "unseen.csv", cell::unseen_csv(result, arguments.line));
+    write_report_section(folder / "report.md", cell::unseen_section(result, arguments.line));
+
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    const auto& w = result.worst;
+    std::printf("unseen: %zu comparisons in %zu arc groups, %d transients, %d ngspice runs, %d cache hits, %.1f s\n",
+                result.entries.size(), result.groups.size(), result.transients, runner.simulations(),
+                runner.cache_hits(), seconds);
+    std::printf("unseen: worst point: cell %s, arc %s, table %s, transition %.4g ns, load %.4g pF, table %.2f ps, "
+                "direct %.2f ps\n",
+                w.cell.c_str(), w.arc.c_str(), w.table.c_str(), w.point.slew_ns, w.point.load_pf, w.table_ns * 1e3,
+                w.direct_ns * 1e3);
+    std::printf("error_over_bound = %.4f\n", w.ratio);
     return 0;
 }
 
@@ -265,6 +355,10 @@ int main(int argc, char** argv) {
         Arguments arguments = parse_arguments(argc, argv);
         if (arguments.command == "characterize")
             return command_characterize(arguments);
+        if (arguments.command == "grid")
+            return command_grid(arguments);
+        if (arguments.command == "unseen")
+            return command_unseen(arguments);
         if (arguments.command == "truth")
             return command_truth(arguments);
         if (arguments.command == "header")

@@ -149,3 +149,18 @@ TEST(CliBadInput, GarbledLibertyHeaderGivesTheLine) {
     EXPECT_NE(outcome.errors.find("bad.lib:2:"), std::string::npos) << outcome.errors;
     expect_nothing_written(folder, 1);
 }
+
+TEST(CliBadInput, GridAndUnseenRefuseBadInput) {
+    std::printf("grid with no cell or an unknown one, and unseen with no library: exit 2, nothing written\n");
+    auto folder = fresh_folder("grid");
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "grid");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("grid takes one cell name"), std::string::npos) << outcome.errors;
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "grid nand9_9");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("unknown cell"), std::string::npos) << outcome.errors;
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "unseen --lib none.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("library none.lib does not exist"), std::string::npos) << outcome.errors;
+    expect_nothing_written(folder, 0);
+}

@@ -1,0 +1,89 @@
+// Timing tables of a written library, read back for checks
+#include "liberty/library.h"
+
+#include "common/error.h"
+#include "liberty/parser.h"
+
+#include <cmath>
+
+namespace apex::liberty {
+
+namespace {
+
+const char* table_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+
+std::vector<double> numbers_of(const Attribute& attribute, const std::string& file) {
+    std::vector<double> numbers;
+    for (const auto& value : attribute.values)
+        for (double number : parse_number_list(value.text, file + ":" + std::to_string(value.line)))
+            numbers.push_back(number);
+    return numbers;
+}
+
+Table2 read_table(const Group& group, const std::string& file) {
+    std::string where = file + ":" + std::to_string(group.line);
+    const Attribute* index_1 = group.attribute("index_1");
+    const Attribute* index_2 = group.attribute("index_2");
+    const Attribute* values = group.attribute("values");
+    if (!index_1 || !index_2 || !values)
+        throw InputError(where + ": " + group.name + " needs its own index_1, index_2 and values");
+
+    Table2 table;
+    table.index_1 = numbers_of(*index_1, file);
+    table.index_2 = numbers_of(*index_2, file);
+    for (const auto& row : values->values)
+        table.values.push_back(parse_number_list(row.text, file + ":" + std::to_string(row.line)));
+    std::string problem = table.problem();
+    if (!problem.empty())
+        throw InputError(where + ": " + group.name + ": " + problem);
+    for (const auto& row : table.values)
+        for (double value : row)
+            if (!std::isfinite(value))
+                throw InputError(where + ": " + group.name + " holds a value that is not a finite number");
+    return table;
+}
+
+}  // namespace
+
+std::vector<LibraryCell> read_library_arcs(const std::filesystem::path& path) {
+    if (!std::filesystem::exists(path))
+        throw InputError("library " + path.string() + " does not exist");
+    ParseOptions options;
+    options.skip_arguments.clear();
+    Group library = parse_liberty_file(path, options);
+    std::string file = path.string();
+
+    std::vector<LibraryCell> cells;
+    for (const Group* cell : library.groups_named("cell")) {
+        LibraryCell read;
+        read.name = cell->argument();
+        for (const Group* pin : cell->groups_named("pin")) {
+            for (const Group* timing : pin->groups_named("timing")) {
+                LibraryArc arc;
+                arc.output = pin->argument();
+                const Attribute* related = timing->attribute("related_pin");
+                const Attribute* sense = timing->attribute("timing_sense");
+                if (!related || !sense)
+                    throw InputError(file + ":" + std::to_string(timing->line) +
+                                     ": timing group needs related_pin and timing_sense");
+                arc.related_pin = related->text();
+                arc.timing_sense = sense->text();
+                for (const char* kind : table_kinds) {
+                    auto groups = timing->groups_named(kind);
+                    if (groups.size() != 1)
+                        throw InputError(file + ":" + std::to_string(timing->line) + ": timing group of " +
+                                         read.name + " pin " + arc.output + " from " + arc.related_pin + " has " +
+                                         std::to_string(groups.size()) + " " + kind + " tables");
+                    arc.tables[kind] = read_table(*groups.front(), file);
+                }
+                read.arcs.push_back(arc);
+            }
+        }
+        cells.push_back(read);
+    }
+    if (cells.empty())
+        throw InputError(file + ": the library holds no cell");
+    return cells;
+}
+
+}  // namespace apex::liberty

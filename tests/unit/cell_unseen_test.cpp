@@ -1,0 +1,193 @@
+// Unseen-point check: bound, worst point, interpolation, draws, library reading and the miss on the kit's axes
+#include "cell/unseen.h"
+#include "common/error.h"
+#include "liberty/header.h"
+#include "liberty/library.h"
+#include "liberty/writer.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <unistd.h>
+
+namespace {
+
+using namespace apex;
+using namespace apex::cell;
+
+const std::string inv_4 = "sky130_fd_sc_hd__inv_4";
+
+std::filesystem::path temporary_folder(const std::string& name) {
+    auto folder = std::filesystem::temp_directory_path() / ("apex-drift-" + name + "-" + std::to_string(::getpid()));
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
+UnseenEntry entry(const std::string& table, double ratio) {
+    UnseenEntry e;
+    e.cell = inv_4;
+    e.arc = "A negative_unate";
+    e.table = table;
+    e.ratio = ratio;
+    return e;
+}
+
+// A small library around one timing group, with table text that a test may garble
+std::string small_library(const std::string& fall_values) {
+    std::string table_rise = "index_1 (\"0.01, 0.1\"); index_2 (\"0.001, 0.01\"); values (\"0.01, 0.02\", \"0.03, 0.04\");";
+    std::string table_fall = "index_1 (\"0.01, 0.1\"); index_2 (\"0.001, 0.01\"); values (" + fall_values + ");";
+    return "library (small) {\n"
+           "  cell (" + inv_4 + ") {\n"
+           "    pin (Y) {\n"
+           "      direction : output;\n"
+           "      timing () {\n"
+           "        related_pin : \"A\";\n"
+           "        timing_sense : negative_unate;\n"
+           "        cell_rise (t) { " + table_rise + " }\n"
+           "        cell_fall (t) {\n          " + table_fall + "\n        }\n"
+           "        rise_transition (t) { " + table_rise + " }\n"
+           "        fall_transition (t) { " + table_rise + " }\n"
+           "      }\n"
+           "    }\n"
+           "  }\n"
+           "}\n";
+}
+
+}  // namespace
+
+TEST(UnseenCheck, BoundJustPastAndJustInside) {
+    std::printf("5 %% or 2 ps: 1.01 of the bound fails and 0.99 passes, above and below the direct value\n");
+    // 5 % of 0.1 ns is 5 ps
+    EXPECT_NEAR(error_over_bound(0.10505, 0.1), 1.01, 1e-9);
+    EXPECT_NEAR(error_over_bound(0.09495, 0.1), 1.01, 1e-9);
+    EXPECT_NEAR(error_over_bound(0.10495, 0.1), 0.99, 1e-9);
+    EXPECT_GT(error_over_bound(0.10505, 0.1), 1.0);
+    EXPECT_LE(error_over_bound(0.10495, 0.1), 1.0);
+
+    std::printf("at 30 ps 5 %% is 1.5 ps, so the 2 ps floor governs; at 40 ps both are 2 ps\n");
+    EXPECT_NEAR(error_over_bound(0.03202, 0.03), 1.01, 1e-9);
+    EXPECT_NEAR(error_over_bound(0.02798, 0.03), 1.01, 1e-9);
+    EXPECT_NEAR(error_over_bound(0.03198, 0.03), 0.99, 1e-9);
+    EXPECT_NEAR(error_over_bound(0.04202, 0.04), 1.01, 1e-9);
+    EXPECT_NEAR(error_over_bound(0.04198, 0.04), 0.99, 1e-9);
+
+    EXPECT_THROW(error_over_bound(std::nan(""), 0.03), RunError);
+    EXPECT_THROW(error_over_bound(0.03, -INFINITY), RunError);
+}
+
+TEST(UnseenCheck, WorstEntryInBothOrders) {
+    std::printf("the worst point is picked with unequal errors in both orders, the first of equals\n");
+    std::vector<UnseenEntry> entries = {entry("cell_rise", 0.4), entry("cell_fall", 1.3), entry("fall_transition", 0.2)};
+    EXPECT_EQ(worst_entry(entries).table, "cell_fall");
+    std::swap(entries[0], entries[1]);
+    EXPECT_EQ(worst_entry(entries).table, "cell_fall");
+    std::reverse(entries.begin(), entries.end());
+    EXPECT_EQ(worst_entry(entries).table, "cell_fall");
+    EXPECT_EQ(worst_entry({entry("cell_rise", 0.7), entry("cell_fall", 0.7)}).table, "cell_rise");
+    EXPECT_THROW(worst_entry({}), RunError);
+}
+
+TEST(UnseenCheck, TableValueInTheLastIntervalByHand) {
+    std::printf("the check's lookup at (0.4 ns, 8 fF), in the last interval of both axes of a 3 x 3 table\n");
+    liberty::Table2 table{{0.1, 0.2, 0.5},
+                          {0.001, 0.004, 0.01},
+                          {{0.011, 0.017, 0.029}, {0.023, 0.30, 0.45}, {0.061, 0.52, 0.81}}};
+    // fractions: (0.4 - 0.2) / 0.3 = 2/3 along index_1, (0.008 - 0.004) / 0.006 = 2/3 along index_2
+    // (1/3)(1/3) 0.30 + (1/3)(2/3) 0.45 + (2/3)(1/3) 0.52 + (2/3)(2/3) 0.81 = 5.48 / 9
+    EXPECT_NEAR(table_at(table, {0.4, 0.008}), 5.48 / 9, 1e-12);
+    // the same point with its axes swapped reads another cell of the table
+    EXPECT_GT(std::fabs(table_at(table, {0.008, 0.4}) - 5.48 / 9), 0.1);
+}
+
+TEST(UnseenCheck, PointsAvoidTheGridAndTheTestedPoints) {
+    std::printf("13 points from a fixed seed, off both axes, the last in the last interval of both\n");
+    std::vector<double> slews = {0.01, 0.05, 0.2, 1.5}, loads = {0.0005, 0.005, 0.05, 0.5};
+    auto points = unseen_points(slews, loads, 12, 7, {});
+    ASSERT_EQ(points.size(), 13u);
+    for (const auto& p : points) {
+        EXPECT_GT(p.slew_ns, slews.front());
+        EXPECT_LT(p.slew_ns, slews.back());
+        EXPECT_GT(p.load_pf, loads.front());
+        EXPECT_LT(p.load_pf, loads.back());
+        for (double s : slews)
+            EXPECT_NE(p.slew_ns, s);
+        for (double l : loads)
+            EXPECT_NE(p.load_pf, l);
+    }
+    EXPECT_GT(points.back().slew_ns, 0.2);
+    EXPECT_GT(points.back().load_pf, 0.05);
+
+    std::printf("the same seed draws the same points; another seed others\n");
+    auto again = unseen_points(slews, loads, 12, 7, {});
+    EXPECT_EQ(again.front().slew_ns, points.front().slew_ns);
+    EXPECT_NE(unseen_points(slews, loads, 12, 8, {}).front().slew_ns, points.front().slew_ns);
+    EXPECT_NE(arc_seed(7, inv_4, "A", "negative_unate"), arc_seed(7, inv_4, "B", "negative_unate"));
+
+    std::printf("a tested point that the draw would give is skipped\n");
+    auto avoided = unseen_points(slews, loads, 12, 7, {points.front()});
+    EXPECT_NE(avoided.front().slew_ns, points.front().slew_ns);
+    for (const auto& p : avoided)
+        EXPECT_FALSE(p.slew_ns == points.front().slew_ns && p.load_pf == points.front().load_pf);
+
+    EXPECT_THROW(unseen_points({0.01}, loads, 12, 7, {}), RunError);
+    EXPECT_THROW(unseen_points({0.0, 0.1}, loads, 12, 7, {}), RunError);
+}
+
+TEST(UnseenCheck, MissingOrGarbledLibraryFails) {
+    std::printf("a missing library, a short row, a word among the values and a missing table each fail\n");
+    auto folder = temporary_folder("unseen-lib");
+    EXPECT_THROW(liberty::read_library_arcs(folder / "none.lib"), InputError);
+
+    auto file = folder / "small.lib";
+    std::ofstream(file) << small_library("\"0.05, 0.06\", \"0.07, 0.08\"");
+    auto cells = liberty::read_library_arcs(file);
+    ASSERT_EQ(cells.size(), 1u);
+    ASSERT_EQ(cells[0].arcs.size(), 1u);
+    EXPECT_DOUBLE_EQ(cells[0].arcs[0].tables.at("cell_fall").values[1][0], 0.07);
+
+    std::ofstream(file) << small_library("\"0.05, 0.06\", \"0.07\"");
+    try {
+        liberty::read_library_arcs(file);
+        ADD_FAILURE() << "no InputError";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("small.lib:9"), std::string::npos) << error.what();
+    }
+    std::ofstream(file) << small_library("\"0.05, 0.06\", \"0.07, fast\"");
+    EXPECT_THROW(liberty::read_library_arcs(file), InputError);
+    std::string text = small_library("\"0.05, 0.06\", \"0.07, 0.08\"");
+    text.replace(text.find("cell_fall"), 9, "cell_fail");
+    std::ofstream(file) << text;
+    EXPECT_THROW(liberty::read_library_arcs(file), InputError);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(UnseenCheck, KitAxesMissAndTheWorstIsNamed) {
+    std::printf("inv_4 on the kit's 7 x 7 axes: the check finds the cell_fall miss of the repair issue\n");
+    Settings settings;
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
+    auto folder = temporary_folder("unseen-kit-axes");
+    spice::Runner runner;
+
+    // Characterize with no grid file, so on the kit's axes
+    auto records = characterize(settings, header, {inv_4}, runner, folder / "grids");
+    liberty::LibraryModel library;
+    library.header = header;
+    library.generator = "unit test";
+    library.name = "kit_axes";
+    library.cells.push_back(records[0].model);
+    liberty::write_liberty_file(folder / "kit_axes.lib", library);
+
+    auto result = check_unseen(settings, header, folder / "kit_axes.lib", runner, {}, folder / "grids");
+    const auto& w = result.worst;
+    std::printf("  worst %.3f: %s at %.4g ns, %.4g pF, table %.2f ps, direct %.2f ps\n", w.ratio, w.table.c_str(),
+                w.point.slew_ns, w.point.load_pf, w.table_ns * 1e3, w.direct_ns * 1e3);
+    EXPECT_GT(w.ratio, 1.0);
+    EXPECT_EQ(w.table, "cell_fall");
+    EXPECT_EQ(result.groups.size(), 1u);
+    EXPECT_EQ(result.groups[0].rounds, 0);
+    EXPECT_EQ(result.groups[0].slews, 7u);
+    std::filesystem::remove_all(folder);
+}

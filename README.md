@@ -16,7 +16,7 @@ that are missing (with `apt-get`, as root) before it builds.
 
 | Command | What it does |
 | --- | --- |
-| `make run` | characterizes the default cells and prints where the library (`build/lib/tt_025C_1v80.lib`) and its report (`build/lib/report.md`) are |
+| `make run` | characterizes the default cells, checks their tables at unseen points and prints where the library (`build/lib/tt_025C_1v80.lib`) and its report (`build/lib/report.md`) are |
 | `make check` | builds, runs the unit tests, writes the library afresh, runs `signoff run signoff/apex-drift.toml`, prints `signoff/pending` and ends with `check: N passed, N failed` |
 
 `$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys` and
@@ -31,7 +31,9 @@ means that everything that failed stands in `signoff/pending`, the one list of w
 CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 `signoff/apex-drift.limits.toml` is a locked copy of the specification's limits and must not be edited.
-`signoff/apex-drift.toml` includes it and adds the bench's simulation options and the committed Liberty sample.
+`signoff/apex-drift.toml` includes it and adds the bench's simulation options, the committed Liberty sample and
+the `fresh_unseen` bench with its row `fresh_unseen_error`. That row is an accuracy gate, so a miss fails CI and
+never stands in `signoff/pending`.
 
 ## Results
 
@@ -48,9 +50,12 @@ entries). The other four cells are not characterized yet.
 | Command | Purpose |
 | --- | --- |
 | `apex-drift characterize --cells inv_4,nor3_1 --corner tt` | write the Liberty library of the chosen cells |
+| `apex-drift grid CELL` | refine the cell's table grid and write `tests/cases/grids/CELL.toml` |
+| `apex-drift unseen` | check the written tables at unseen points against direct runs (`--lib FILE`, default `build/lib/tt_025C_1v80.lib`) |
 | `apex-drift truth CELL` | print a cell's function and its arc groups with their side states |
 | `apex-drift header` | print what is read from the kit's tt Liberty header |
 | `make netlists` | copy `signoff extract` netlists to `build/netlist/tt/` |
+| `make grids` | refine the grids of the characterized cells |
 | `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
 | `make bench-runner` | time the inv_4 decks raw through ngspice against the bench with an empty cache |
 
@@ -83,8 +88,8 @@ truth table, the Liberty function, the arc groups (related pin and timing sense)
 leakage of each vector as the power drawn from VPWR and VPB, and the output's small-signal resistance under a
 1 uA test current.
 
-One deck per arc group and side state sweeps the grid in a `.control` loop, so the models load once per table.
-Each point takes two transients, one for each input edge, and each starts from the DC state of its input level.
+Each arc group and side state is simulated over a list of table points in a `.control` loop, 24 points to a deck,
+so the models load once for 48 transients and a large grid spreads over the workers. Each point takes two transients, one for each input edge, and each starts from the DC state of its input level.
 The input is a straight ramp whose 20 % to 80 % time is the index value. Delay is taken between the 50 % points,
 transition between 20 % and 80 %, and pin capacitance is the charge into the pin over the swing at the middle
 input transition and the lightest load. The output must settle within 2 % of its rail before the transient
@@ -92,8 +97,32 @@ ends. The stop time allows 24 time constants of the output resistance on the loa
 crossing gets one retry with a four times longer stop time and the same step limit. A table holds the slowest side
 state at every point, with that state's own transition.
 
+## Grids and unseen points
+
+The kit's seven index values per axis are too coarse for the bound of 5 % or 2 ps between points, so each cell
+reads its axes from `tests/cases/grids/CELL.toml`, which `apex-drift grid CELL` writes. The refinement starts
+from the kit's tt axes. Each round simulates the midpoint of every interval on both axes and the centre of every
+grid cell, and compares them with bilinear interpolation of all four tables of every arc group. An interval whose
+midpoint misses 2.5 % or 1 ps, half the bound, is split at that midpoint. A centre that misses alone splits the
+axis whose neighbouring midpoints miss by more. After six rounds, or past 16 points on an axis, a miss that still
+stands is an error that names the cell, arc, table and point, and no file is written. The file records the rounds
+and every off-grid point that the refinement simulated.
+
+`apex-drift unseen` then checks the written library. For every cell and arc group it draws 12 points uniformly in
+log transition and log load over the whole grid and one in the last interval of both axes, from a fixed seed and
+the arc's name. No point lies on a grid value of either axis or on a point that the refinement simulated. Fixed
+extra points of a cell come from `tests/cases/unseen/CELL.toml`. Each point is simulated with the table deck,
+and the error of each of the four tables is |table - direct| over 5 % of direct or 2 ps, whichever is larger.
+The command prints the worst as `error_over_bound` with its point, writes every comparison to
+`build/lib/unseen.csv` and adds a section per arc group to `build/lib/report.md`. `make library` runs it after
+characterization, so the `fresh_unseen` bench of `signoff` finds its decks in the cache.
+
+| Cell | Grid | Rounds | Transients of the refinement | Unseen points | Worst error over bound |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | 13 x 15 | 4 | 1,450 | 16 | 0.339 (rise_transition at 0.042 ns and 7.2 fF) |
+
 ## Tests
 
 `make check` is the test command. The unit tests (GoogleTest, `tests/unit/`) cover the runner and its cache, the
-Liberty reader, writer and lookup, the truth tables of all five cells, the two model entries, and bad input at
-the command line. `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere.
+Liberty reader, writer and lookup, the truth tables of all five cells, the two model entries, the grid
+refinement, the unseen-point check (including its miss on the kit's axes), and bad input at the command line. `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere.
