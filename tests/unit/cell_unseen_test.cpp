@@ -189,5 +189,16 @@ TEST(UnseenCheck, KitAxesMissAndTheWorstIsNamed) {
     EXPECT_EQ(result.groups.size(), 1u);
     EXPECT_EQ(result.groups[0].rounds, 0);
     EXPECT_EQ(result.groups[0].slews, 7u);
+
+    std::printf("the direct run at 0.444 ns and 11.61 fF against the repair issue's own ngspice probe, 68.71 ps\n");
+    bool found = false;
+    for (const auto& e : result.entries) {
+        if (e.table == "cell_fall" && e.point.slew_ns == 0.444 && e.point.load_pf == 0.01161) {
+            found = true;
+            std::printf("  direct %.2f ps\n", e.direct_ns * 1e3);
+            EXPECT_NEAR(e.direct_ns, 0.06871, 0.0005);
+        }
+    }
+    EXPECT_TRUE(found) << "the probe point of tests/cases/unseen was not checked";
     std::filesystem::remove_all(folder);
 }
