@@ -233,6 +233,10 @@ Result Runner::simulate(const Job& job, const std::string& deck, const std::file
     auto log_path = folder / (job.name + ".log");
     for (const auto& sweep : job.sweeps)
         std::filesystem::remove(folder / sweep);
+
+    // Remove the old log first: the redirect opens it without truncation, so a shorter log would keep the old
+    // one's tail, and its stale measures would be read as this run's
+    std::filesystem::remove(log_path);
     write_atomic(deck_path, deck);
 
     ++simulations_;

@@ -73,7 +73,7 @@ protected:
         fs::create_directories(root_);
 
         // Copy the test decks and the corner library
-        for (const char* name : {"rc_step.sp", "bad_syntax.sp", "unknown_cell.sp", "garbled_value.sp"})
+        for (const char* name : {"rc_step.sp", "bad_syntax.sp", "unknown_cell.sp", "garbled_value.sp", "echo_values.sp"})
             write_text(root_ / "decks" / name, read_file(cases / name));
         for (const char* name : {"models.lib", "parts.inc"})
             write_text(root_ / "models" / name, read_file(cases / name));
@@ -510,6 +510,28 @@ TEST_F(SpiceRunner, UnparsedValueLineIsNamed) {
         EXPECT_TRUE(contains(message, "tcross printed as 'tcross = 1.2.3x', which is not a number")) << message;
     }
     EXPECT_EQ(cache_files(), 0u);
+}
+
+TEST_F(SpiceRunner, ShorterLogLeavesNoStaleLines) {
+    report("a deck rerun under the same name with a shorter log reads none of the old log's lines");
+    auto opts = options();
+    opts.use_cache = false;
+    Runner runner(opts);
+    Job long_job = plain_job("same", "echo_values.sp");
+    std::string lines = "echo \"tcross = 1\"\n";
+    for (int k = 0; k < 40; ++k)
+        lines += "echo \"padding_" + std::to_string(k) + " = " + std::to_string(k) + "\"\n";
+    long_job.fields["LINES"] = lines + "echo \"tlate = 7\"\n";
+    long_job.measures = {"tcross", "tlate"};
+    EXPECT_EQ(runner.run({long_job})[0].at("tlate"), 7.0);
+
+    Job short_job = plain_job("same", "echo_values.sp");
+    short_job.fields["LINES"] = "echo \"tcross = 2\"\n";
+    short_job.measures = {"tcross"};
+    auto result = runner.run({short_job})[0];
+    EXPECT_EQ(result.at("tcross"), 2.0);
+    short_job.measures = {"tcross", "tlate"};
+    EXPECT_THROW(runner.run({short_job}), RunError);
 }
 
 TEST_F(SpiceRunner, UnwritableRunsRootThrows) {
