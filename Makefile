@@ -65,7 +65,7 @@ build/netlist/tt/%.spice: signoff/apex-drift.toml | build/deps.stamp
 # characterized library, then its tables against direct runs at unseen points
 library: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 	build/bin/apex-drift characterize --corner tt --cells $(subst $(eval) ,$(comma),$(CELLS))$(if $(JOBS), --jobs $(JOBS))
-	build/bin/apex-drift unseen --corner tt$(if $(JOBS), --jobs $(JOBS))
+	build/bin/apex-drift unseen --corner tt --gate$(if $(JOBS), --jobs $(JOBS))
 
 # refined grids of the characterized cells, written to tests/cases/grids/
 grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)

@@ -43,6 +43,8 @@ const char* usage =
     "  --cells LIST          comma-separated cell names, or all\n"
     "  --jobs N              ngspice workers (default nproc)\n"
     "  --no-cache            simulate every deck again\n"
+    "  --kit-axes            characterize on the kit's axes, not the refined grids\n"
+    "  --gate                unseen: exit 1 when the worst error is over the bound\n"
     "  --out FILE            library to write\n"
     "  --lib FILE            Liberty file for header and unseen\n";
 
@@ -65,7 +67,7 @@ Arguments parse_arguments(int argc, char** argv) {
     arguments.command = argv[1];
     for (int i = 2; i < argc; ++i) {
         std::string word = argv[i];
-        if (word == "--no-cache") {
+        if (word == "--no-cache" || word == "--kit-axes" || word == "--gate") {
             arguments.options[word] = "1";
         } else if (word.rfind("--", 0) == 0) {
             bool known = false;
@@ -170,7 +172,10 @@ int command_characterize(const Arguments& arguments) {
                 settings.model_entry.c_str());
 
     spice::Runner runner(runner_options(settings));
-    auto records = cell::characterize(settings, header, cells, runner);
+    std::filesystem::path grids = arguments.options.count("--kit-axes") ? "" : "tests/cases/grids";
+    for (const auto& cell : cells)
+        cell::cell_grid(header, cell, grids);
+    auto records = cell::characterize(settings, header, cells, runner, grids);
 
     liberty::LibraryModel library;
     library.header = header;
@@ -297,6 +302,10 @@ int command_unseen(const Arguments& arguments) {
                 w.cell.c_str(), w.arc.c_str(), w.table.c_str(), w.point.slew_ns, w.point.load_pf, w.table_ns * 1e3,
                 w.direct_ns * 1e3);
     std::printf("error_over_bound = %.4f\n", w.ratio);
+    if (arguments.options.count("--gate") && w.ratio > 1) {
+        std::fprintf(stderr, "apex-drift: unseen points miss the bound of 5 %% or 2 ps by %.4f times\n", w.ratio);
+        return 1;
+    }
     return 0;
 }
 

@@ -60,11 +60,9 @@ esac
 echo "check: signoff/pending, every figure not yet met"
 if [ -f signoff/pending ]; then
     cat signoff/pending
-    record pending 0
-else
-    echo "check: signoff/pending is missing"
-    record pending 1
 fi
+bash tests/check_pending.sh signoff/pending
+record pending $?
 
 echo "check: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

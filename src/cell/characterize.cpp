@@ -100,26 +100,6 @@ ArcValues output_edges(const StateValues& values, Sense sense) {
     throw RunError("an arc group must be positive or negative unate");
 }
 
-EdgeTables slowest(const std::vector<EdgeTables>& states) {
-    if (states.empty())
-        throw RunError("an arc group has no side state to take its tables from");
-    EdgeTables kept = states.front();
-    for (std::size_t s = 1; s < states.size(); ++s) {
-        const EdgeTables& state = states[s];
-        if (state.delay.values.size() != kept.delay.values.size())
-            throw RunError("side states of one arc group have different grids");
-        for (std::size_t i = 0; i < kept.delay.values.size(); ++i) {
-            for (std::size_t j = 0; j < kept.delay.values[i].size(); ++j) {
-                if (state.delay.values[i][j] > kept.delay.values[i][j]) {
-                    kept.delay.values[i][j] = state.delay.values[i][j];
-                    kept.transition.values[i][j] = state.transition.values[i][j];
-                }
-            }
-        }
-    }
-    return kept;
-}
-
 Settle settle_allowance(double output_resistance) {
     if (!(output_resistance > 0))
         throw RunError("settling allowance needs a positive output resistance");
@@ -219,19 +199,26 @@ Grid cell_grid(const liberty::KitHeader& header, const std::string& cell, const 
     if (grid.slews_ns.size() < 2 || grid.loads_pf.size() < 2)
         throw InputError("kit axes of " + cell + " hold fewer than two points");
 
-    // Refined grid where grid refinement has written one
+    if (folder.empty())
+        return grid;
+
+    // Refined grid that apex-drift grid wrote
     std::filesystem::path file = folder / (cell + ".toml");
-    if (std::filesystem::exists(file)) {
-        toml::table table;
-        try {
-            table = toml::parse_file(file.string());
-        } catch (const toml::parse_error& error) {
-            throw InputError(file.string() + ":" + std::to_string(error.source().begin.line) + ": " +
-                             std::string(error.description()));
-        }
-        grid.slews_ns = read_axis(table, "input_transition_ns", file.string());
-        grid.loads_pf = read_axis(table, "output_load_pf", file.string());
+    if (!std::filesystem::exists(file))
+        throw InputError("no refined grid " + file.string() + " for " + cell + "; `apex-drift grid " + cell +
+                         "` writes it");
+    toml::table table;
+    try {
+        table = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw InputError(file.string() + ":" + std::to_string(error.source().begin.line) + ": " +
+                         std::string(error.description()));
     }
+    auto named = table["cell"].value<std::string>();
+    if (!named || *named != cell)
+        throw InputError(file.string() + ": 'cell' must name " + cell);
+    grid.slews_ns = read_axis(table, "input_transition_ns", file.string());
+    grid.loads_pf = read_axis(table, "output_load_pf", file.string());
     return grid;
 }
 
@@ -394,23 +381,29 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
         output.function = record.function;
         output.max_capacitance = grid.loads_pf.back();
 
-        // Pin charge at the middle input transition and the lightest load
+        // Pin charge at the kit's middle input transition, so a refined grid keeps the point, and the lightest load
         std::map<std::string, std::vector<std::pair<double, double>>> charges;
-        std::size_t charge_point = (rows / 2) * columns;
+        const liberty::CellAxes* kit = header.find_cell(cells[c]);
+        double kit_middle = kit->index_1.at(kit->index_1.size() / 2);
+        std::size_t charge_row = 0;
+        for (std::size_t i = 1; i < rows; ++i)
+            if (std::fabs(grid.slews_ns[i] - kit_middle) < std::fabs(grid.slews_ns[charge_row] - kit_middle))
+                charge_row = i;
+        std::size_t charge_point = charge_row * columns;
 
         for (std::size_t g = 0; g < record.groups.size(); ++g) {
             const ArcGroup& group = record.groups[g];
             const GroupPoints& values = measured[c][g];
             liberty::Table2 empty{grid.slews_ns, grid.loads_pf,
                                   std::vector<std::vector<double>>(rows, std::vector<double>(columns, 0.0))};
-            EdgeTables rise{empty, empty}, fall{empty, empty};
+            liberty::Table2 rise_delay = empty, fall_delay = empty, rise_transition = empty, fall_transition = empty;
             for (std::size_t i = 0; i < rows; ++i) {
                 for (std::size_t j = 0; j < columns; ++j) {
                     const ArcValues& kept = values.slowest[i * columns + j];
-                    rise.delay.values[i][j] = kept.rise.delay;
-                    fall.delay.values[i][j] = kept.fall.delay;
-                    rise.transition.values[i][j] = kept.rise.transition;
-                    fall.transition.values[i][j] = kept.fall.transition;
+                    rise_delay.values[i][j] = kept.rise.delay;
+                    fall_delay.values[i][j] = kept.fall.delay;
+                    rise_transition.values[i][j] = kept.rise.transition;
+                    fall_transition.values[i][j] = kept.fall.transition;
                 }
             }
 
@@ -421,10 +414,10 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
             liberty::TimingArc arc;
             arc.related_pin = group.related_pin;
             arc.timing_sense = sense_name(group.sense);
-            arc.cell_rise = liberty::TimingTable{grid.template_name, rise.delay};
-            arc.cell_fall = liberty::TimingTable{grid.template_name, fall.delay};
-            arc.rise_transition = liberty::TimingTable{grid.template_name, rise.transition};
-            arc.fall_transition = liberty::TimingTable{grid.template_name, fall.transition};
+            arc.cell_rise = liberty::TimingTable{grid.template_name, rise_delay};
+            arc.cell_fall = liberty::TimingTable{grid.template_name, fall_delay};
+            arc.rise_transition = liberty::TimingTable{grid.template_name, rise_transition};
+            arc.fall_transition = liberty::TimingTable{grid.template_name, fall_transition};
             output.timing.push_back(arc);
         }
 

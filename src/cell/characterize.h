@@ -30,7 +30,7 @@ std::vector<Point> grid_points(const Grid& grid);
 
 struct CellRecord;
 
-// The kit's axes, or the refined grid of FOLDER/CELL.toml where it exists
+// The refined grid of FOLDER/CELL.toml, which must exist, or the kit's axes where folder is empty
 Grid cell_grid(const liberty::KitHeader& header, const std::string& cell,
                const std::filesystem::path& folder = "tests/cases/grids");
 
@@ -46,14 +46,6 @@ struct Edge {
 
 // The side state with the larger delay, with its own transition
 Edge slowest(const std::vector<Edge>& states);
-
-// One output edge's delay and transition tables
-struct EdgeTables {
-    liberty::Table2 delay, transition;
-};
-
-// Per point, the side state with the larger delay, with its own transition
-EdgeTables slowest(const std::vector<EdgeTables>& states);
 
 // The four tables of an arc group at one point (ns), each edge from its slowest side state
 struct ArcValues {
@@ -129,7 +121,8 @@ struct CharacterizeStats {
 std::vector<CellRecord> prepare_cells(const Settings& settings, const std::vector<std::string>& cells,
                                       spice::Runner& runner);
 
-// Characterize cells at the settings' corner on their grids; netlists come from build/netlist/CORNER/
+// Characterize cells at the settings' corner on their refined grids from grids, or on the kit's axes where grids
+// is empty; netlists come from build/netlist/CORNER/
 std::vector<CellRecord> characterize(const Settings& settings, const liberty::KitHeader& header,
                                      const std::vector<std::string>& cells, spice::Runner& runner,
                                      const std::filesystem::path& grids = "tests/cases/grids");

@@ -339,6 +339,9 @@ GridRecord read_grid_record(const std::string& cell, const std::filesystem::path
         throw InputError(file.string() + ":" + std::to_string(error.source().begin.line) + ": " +
                          std::string(error.description()));
     }
+    auto named = table["cell"].value<std::string>();
+    if (!named || *named != cell)
+        throw InputError(file.string() + ": 'cell' must name " + cell);
     auto rounds = table["rounds"].value<int64_t>();
     if (!rounds || *rounds < 1)
         throw InputError(file.string() + ": 'rounds' must be a whole number of at least 1");
@@ -347,6 +350,18 @@ GridRecord read_grid_record(const std::string& cell, const std::filesystem::path
     record.refined = true;
     record.rounds = static_cast<int>(*rounds);
     record.tested = read_points(table, "tested", file.string());
+    for (const auto& [key, axis] : {std::pair{"input_transition_ns", &record.slews_ns},
+                                    std::pair{"output_load_pf", &record.loads_pf}}) {
+        auto array = table[key].as_array();
+        if (array == nullptr || array->size() < 2)
+            throw InputError(file.string() + ": '" + key + "' must be a list of at least two numbers");
+        for (const auto& node : *array) {
+            auto value = node.value<double>();
+            if (!value)
+                throw InputError(file.string() + ": '" + key + "' holds a value that is not a number");
+            axis->push_back(*value);
+        }
+    }
     return record;
 }
 

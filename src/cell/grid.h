@@ -85,6 +85,7 @@ std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, 
 struct GridRecord {
     bool refined = false;  // false: no grid file, the kit's axes
     int rounds = 0;
+    std::vector<double> slews_ns, loads_pf;
     std::vector<Point> tested;
 };
 GridRecord read_grid_record(const std::string& cell, const std::filesystem::path& folder = "tests/cases/grids");

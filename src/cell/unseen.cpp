@@ -41,10 +41,6 @@ bool same(double a, double b) {
     return std::fabs(a - b) <= 1e-9 * std::max(std::fabs(a), std::fabs(b));
 }
 
-double log_uniform(Stream& stream, double low, double high) {
-    return std::exp(std::log(low) + stream.uniform() * (std::log(high) - std::log(low)));
-}
-
 }  // namespace
 
 double error_over_bound(double table_ns, double direct_ns, const UnseenLimits& limits) {
@@ -94,20 +90,39 @@ std::vector<Point> unseen_points(const std::vector<double>& slews_ns, const std:
                             [&](const Point& q) { return same(q.slew_ns, p.slew_ns) && same(q.load_pf, p.load_pf); });
     };
 
+    // Latin hypercube in log transition and log load: each axis's range cut into count strata, one point each
     Stream stream{seed};
+    auto permutation = [&]() {
+        std::vector<std::size_t> order(count);
+        for (std::size_t k = 0; k < count; ++k)
+            order[k] = k;
+        for (std::size_t k = count; k > 1; --k)
+            std::swap(order[k - 1], order[stream.next() % k]);
+        return order;
+    };
+    auto slew_strata = permutation();
+    auto load_strata = permutation();
+    auto draw = [&](double low, double high, std::size_t stratum, std::size_t strata) {
+        double share = (static_cast<double>(stratum) + stream.uniform()) / static_cast<double>(strata);
+        return std::exp(std::log(low) + share * (std::log(high) - std::log(low)));
+    };
+
     std::vector<Point> points;
     std::size_t last_slew = slews_ns.size() - 1, last_load = loads_pf.size() - 1;
     for (std::size_t k = 0; k <= count; ++k) {
         bool last_interval = k == count;
-        double slew_low = last_interval ? slews_ns[last_slew - 1] : slews_ns.front();
-        double load_low = last_interval ? loads_pf[last_load - 1] : loads_pf.front();
         Point p;
         int draws = 0;
         do {
             if (++draws > 1000)
                 throw RunError("unseen points: 1000 draws found no point off the grid and the tested points");
-            p.slew_ns = log_uniform(stream, slew_low, slews_ns[last_slew]);
-            p.load_pf = log_uniform(stream, load_low, loads_pf[last_load]);
+            if (last_interval) {
+                p.slew_ns = draw(slews_ns[last_slew - 1], slews_ns[last_slew], 0, 1);
+                p.load_pf = draw(loads_pf[last_load - 1], loads_pf[last_load], 0, 1);
+            } else {
+                p.slew_ns = draw(slews_ns.front(), slews_ns.back(), slew_strata[k], count);
+                p.load_pf = draw(loads_pf.front(), loads_pf.back(), load_strata[k], count);
+            }
         } while (!usable(p));
         points.push_back(p);
     }
@@ -180,6 +195,22 @@ UnseenResult check_unseen(const Settings& settings, const liberty::KitHeader& he
                 throw RunError("library holds arc " + arc.related_pin + " " + arc.timing_sense + " of " +
                                cell.name + " twice");
             found[group] = true;
+
+            // A refined cell's tables must sit on its grid file's axes, or the file's records do not apply
+            if (grid.refined) {
+                auto same_axis = [](const std::vector<double>& a, const std::vector<double>& b) {
+                    if (a.size() != b.size())
+                        return false;
+                    for (std::size_t k = 0; k < a.size(); ++k)
+                        if (!same(a[k], b[k]))
+                            return false;
+                    return true;
+                };
+                for (const auto& [name, table] : arc.tables)
+                    if (!same_axis(table.index_1, grid.slews_ns) || !same_axis(table.index_2, grid.loads_pf))
+                        throw RunError("library table " + name + " of " + cell.name + " arc " + arc.related_pin +
+                                       " is not on the axes of its grid file; characterize it again");
+            }
 
             const liberty::Table2& axes = arc.tables.at("cell_rise");
             auto points = unseen_points(axes.index_1, axes.index_2, limits.count,

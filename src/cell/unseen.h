@@ -13,7 +13,7 @@ namespace apex::cell {
 
 // The specification's bound, 5 % or 2 ps whichever is larger, and the fixed draw
 struct UnseenLimits {
-    std::size_t count = 12;        // drawn points an arc group, besides the one in the last interval
+    std::size_t count = 48;        // drawn points an arc group, besides the one in the last interval
     std::uint64_t seed = 2026;     // base of every arc group's stream
     double fraction = 0.05;
     double floor_ns = 0.002;
@@ -35,8 +35,8 @@ struct UnseenEntry {
 // The entry with the largest ratio, the first of equals; no entry is a RunError
 const UnseenEntry& worst_entry(const std::vector<UnseenEntry>& entries);
 
-// count points drawn uniformly in log transition and log load over the whole axes, then one in the last interval
-// of both. None lies on an axis value of either axis (within 1e-9 relative) or on an avoided point.
+// count points over the whole axes as a Latin hypercube in log transition and log load, then one in the last
+// interval of both. None lies on an axis value of either axis (within 1e-9 relative) or on an avoided point.
 std::vector<Point> unseen_points(const std::vector<double>& slews_ns, const std::vector<double>& loads_pf,
                                  std::size_t count, std::uint64_t seed, const std::vector<Point>& avoid);
 

@@ -148,20 +148,24 @@ TEST(GridRefine, GridRecordNeedsRoundsAndTestedPoints) {
     auto file = std::filesystem::path(folder) / (inv_4 + ".toml");
     EXPECT_FALSE(read_grid_record(inv_4, folder).refined);
 
-    std::ofstream(file) << "rounds = 2\ntested = [[0.05, 0.002], [0.1, 0.004]]\n";
+    std::string head = "cell = \"" + inv_4 + "\"\ninput_transition_ns = [0.01, 0.1]\noutput_load_pf = [0.001, 0.01]\n";
+    std::ofstream(file) << head << "rounds = 2\ntested = [[0.05, 0.002], [0.1, 0.004]]\n";
     auto record = read_grid_record(inv_4, folder);
     EXPECT_TRUE(record.refined);
     EXPECT_EQ(record.rounds, 2);
     ASSERT_EQ(record.tested.size(), 2u);
     EXPECT_DOUBLE_EQ(record.tested[1].load_pf, 0.004);
+    EXPECT_EQ(record.loads_pf, (std::vector<double>{0.001, 0.01}));
 
-    std::ofstream(file) << "rounds = 2\n";
+    std::ofstream(file) << head << "rounds = 2\n";
     EXPECT_THROW(read_grid_record(inv_4, folder), InputError);
-    std::ofstream(file) << "rounds = 2\ntested = [[0.05]]\n";
+    std::ofstream(file) << head << "rounds = 2\ntested = [[0.05]]\n";
     EXPECT_THROW(read_grid_record(inv_4, folder), InputError);
-    std::ofstream(file) << "rounds = 2\ntested = [[0.05, \"x\"]]\n";
+    std::ofstream(file) << head << "rounds = 2\ntested = [[0.05, \"x\"]]\n";
     EXPECT_THROW(read_grid_record(inv_4, folder), InputError);
-    std::ofstream(file) << "rounds = 0\ntested = []\n";
+    std::ofstream(file) << head << "rounds = 0\ntested = []\n";
+    EXPECT_THROW(read_grid_record(inv_4, folder), InputError);
+    std::ofstream(file) << "rounds = 2\ntested = []\n";
     EXPECT_THROW(read_grid_record(inv_4, folder), InputError);
     std::ofstream(file) << "rounds = = 2\n";
     EXPECT_THROW(read_grid_record(inv_4, folder), InputError);

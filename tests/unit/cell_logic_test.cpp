@@ -7,6 +7,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 
@@ -35,10 +36,6 @@ std::string groups_text(const std::vector<ArcGroup>& groups) {
         out += " ";
     }
     return out;
-}
-
-liberty::Table2 square(double a, double b, double c, double d) {
-    return {{0.1, 0.2}, {0.01, 0.02}, {{a, b}, {c, d}}};
 }
 
 }  // namespace
@@ -79,15 +76,21 @@ TEST(CellLogic, ArcGroupsAndSideStates) {
 }
 
 TEST(CellLogic, SlowestSideStateInBothOrders) {
-    std::printf("slowest side state per point, with its own transition\n");
-    EdgeTables first{square(1, 5, 3, 2), square(10, 50, 30, 20)};
-    EdgeTables second{square(2, 4, 3.5, 1), square(11, 41, 31, 11)};
-    for (int order = 0; order < 2; ++order) {
-        auto kept = order == 0 ? slowest({first, second}) : slowest({second, first});
-        EXPECT_EQ(kept.delay.values, (std::vector<std::vector<double>>{{2, 5}, {3.5, 2}})) << "order " << order;
-        EXPECT_EQ(kept.transition.values, (std::vector<std::vector<double>>{{11, 50}, {31, 20}})) << "order " << order;
-    }
-    EXPECT_THROW(slowest(std::vector<EdgeTables>{}), RunError);
+    std::printf("slowest side state by delay, with its own transition, in every order of three states\n");
+    // the slowest state has the smallest transition, so a mix-up of the two shows
+    std::vector<Edge> states = {{0.050, 0.030}, {0.062, 0.021}, {0.041, 0.044}};
+    std::vector<std::size_t> order = {0, 1, 2};
+    do {
+        std::vector<Edge> arranged;
+        for (std::size_t k : order)
+            arranged.push_back(states[k]);
+        Edge kept = slowest(arranged);
+        EXPECT_DOUBLE_EQ(kept.delay, 0.062);
+        EXPECT_DOUBLE_EQ(kept.transition, 0.021);
+    } while (std::next_permutation(order.begin(), order.end()));
+
+    std::printf("equal delays keep the first state\n");
+    EXPECT_DOUBLE_EQ(slowest({{0.05, 0.03}, {0.05, 0.04}}).transition, 0.03);
     EXPECT_THROW(slowest(std::vector<Edge>{}), RunError);
 }
 

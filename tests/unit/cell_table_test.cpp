@@ -53,7 +53,7 @@ TEST(CellTable, RetryScaleLeavesNumbersAlone) {
     }
 }
 
-TEST(CellTable, GridFileNeedsTwoRisingPointsPerAxis) {
+TEST(CellTable, GridFileMustExistNameItsCellAndRise) {
     std::printf("grid file: one point or a falling axis is refused, two rising points are read\n");
     Settings settings;
     auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
@@ -61,17 +61,24 @@ TEST(CellTable, GridFileNeedsTwoRisingPointsPerAxis) {
     std::filesystem::create_directories(folder);
     auto file = folder / (inv_4 + ".toml");
 
-    std::ofstream(file) << "input_transition_ns = [0.01]\noutput_load_pf = [0.001, 0.01]\n";
+    std::string named = "cell = \"" + inv_4 + "\"\n";
+    std::ofstream(file) << named << "input_transition_ns = [0.01]\noutput_load_pf = [0.001, 0.01]\n";
     EXPECT_THROW(cell_grid(header, inv_4, folder), InputError);
-    std::ofstream(file) << "input_transition_ns = [0.01, 0.005]\noutput_load_pf = [0.001, 0.01]\n";
+    std::ofstream(file) << named << "input_transition_ns = [0.01, 0.005]\noutput_load_pf = [0.001, 0.01]\n";
     EXPECT_THROW(cell_grid(header, inv_4, folder), InputError);
-    std::ofstream(file) << "input_transition_ns = [0.01, 0.02]\noutput_load_pf = [0.001, 0.01]\n";
+    std::ofstream(file) << named << "input_transition_ns = [0.01, 0.02]\noutput_load_pf = [0.001, 0.01]\n";
     auto grid = cell_grid(header, inv_4, folder);
     EXPECT_EQ(grid.slews_ns, (std::vector<double>{0.01, 0.02}));
     EXPECT_EQ(grid.loads_pf, (std::vector<double>{0.001, 0.01}));
 
-    std::printf("no grid file: the kit's seven points\n");
+    std::printf("a grid file of another cell is refused\n");
+    std::ofstream(file) << "cell = \"sky130_fd_sc_hd__nor3_1\"\ninput_transition_ns = [0.01, 0.02]\n"
+                        << "output_load_pf = [0.001, 0.01]\n";
+    EXPECT_THROW(cell_grid(header, inv_4, folder), InputError);
+
+    std::printf("no grid file is refused; an empty folder name asks for the kit's seven points\n");
     std::filesystem::remove(file);
-    EXPECT_EQ(cell_grid(header, inv_4, folder).slews_ns.size(), 7u);
+    EXPECT_THROW(cell_grid(header, inv_4, folder), InputError);
+    EXPECT_EQ(cell_grid(header, inv_4, "").slews_ns.size(), 7u);
     std::filesystem::remove_all(folder);
 }

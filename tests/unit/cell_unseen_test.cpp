@@ -103,7 +103,8 @@ TEST(UnseenCheck, TableValueInTheLastIntervalByHand) {
 }
 
 TEST(UnseenCheck, PointsAvoidTheGridAndTheTestedPoints) {
-    std::printf("13 points from a fixed seed, off both axes, the last in the last interval of both\n");
+    std::printf("13 points from a fixed seed, off both axes, one in each log stratum of each axis, the last in the\n"
+                "last interval of both\n");
     std::vector<double> slews = {0.01, 0.05, 0.2, 1.5}, loads = {0.0005, 0.005, 0.05, 0.5};
     auto points = unseen_points(slews, loads, 12, 7, {});
     ASSERT_EQ(points.size(), 13u);
@@ -119,6 +120,15 @@ TEST(UnseenCheck, PointsAvoidTheGridAndTheTestedPoints) {
     }
     EXPECT_GT(points.back().slew_ns, 0.2);
     EXPECT_GT(points.back().load_pf, 0.05);
+    std::vector<int> slew_strata(12, 0), load_strata(12, 0);
+    for (std::size_t k = 0; k < 12; ++k) {
+        double slew_share = std::log(points[k].slew_ns / slews.front()) / std::log(slews.back() / slews.front());
+        double load_share = std::log(points[k].load_pf / loads.front()) / std::log(loads.back() / loads.front());
+        ++slew_strata.at(static_cast<std::size_t>(slew_share * 12));
+        ++load_strata.at(static_cast<std::size_t>(load_share * 12));
+    }
+    EXPECT_EQ(slew_strata, std::vector<int>(12, 1));
+    EXPECT_EQ(load_strata, std::vector<int>(12, 1));
 
     std::printf("the same seed draws the same points; another seed others\n");
     auto again = unseen_points(slews, loads, 12, 7, {});
@@ -171,8 +181,8 @@ TEST(UnseenCheck, KitAxesMissAndTheWorstIsNamed) {
     auto folder = temporary_folder("unseen-kit-axes");
     spice::Runner runner;
 
-    // Characterize with no grid file, so on the kit's axes
-    auto records = characterize(settings, header, {inv_4}, runner, folder / "grids");
+    // Characterize on the kit's axes
+    auto records = characterize(settings, header, {inv_4}, runner, "");
     liberty::LibraryModel library;
     library.header = header;
     library.generator = "unit test";
@@ -180,6 +190,14 @@ TEST(UnseenCheck, KitAxesMissAndTheWorstIsNamed) {
     library.cells.push_back(records[0].model);
     liberty::write_liberty_file(folder / "kit_axes.lib", library);
 
+    std::printf("the drawn points alone, with no fixed probe point\n");
+    auto drawn = check_unseen(settings, header, folder / "kit_axes.lib", runner, {}, folder / "grids", folder / "none");
+    std::printf("  worst %.3f: %s at %.4g ns, %.4g pF\n", drawn.worst.ratio, drawn.worst.table.c_str(),
+                drawn.worst.point.slew_ns, drawn.worst.point.load_pf);
+    EXPECT_GT(drawn.worst.ratio, 1.0);
+    EXPECT_EQ(drawn.groups.at(0).points, 49u);
+
+    std::printf("with the repair issue's three probe points\n");
     auto result = check_unseen(settings, header, folder / "kit_axes.lib", runner, {}, folder / "grids");
     const auto& w = result.worst;
     std::printf("  worst %.3f: %s at %.4g ns, %.4g pF, table %.2f ps, direct %.2f ps\n", w.ratio, w.table.c_str(),
@@ -200,5 +218,14 @@ TEST(UnseenCheck, KitAxesMissAndTheWorstIsNamed) {
         }
     }
     EXPECT_TRUE(found) << "the probe point of tests/cases/unseen was not checked";
+
+    std::printf("the kit-axes library against inv_4's refined grid file is refused\n");
+    try {
+        check_unseen(settings, header, folder / "kit_axes.lib", runner, {}, "tests/cases/grids");
+        ADD_FAILURE() << "no RunError";
+    } catch (const RunError& error) {
+        EXPECT_NE(std::string(error.what()).find("not on the axes of its grid file"), std::string::npos)
+            << error.what();
+    }
     std::filesystem::remove_all(folder);
 }

@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cctype>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -163,4 +164,64 @@ TEST(CliBadInput, GridAndUnseenRefuseBadInput) {
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("library none.lib does not exist"), std::string::npos) << outcome.errors;
     expect_nothing_written(folder, 0);
+}
+
+TEST(CliBadInput, AccuracyGateMayNotStandPending) {
+    std::printf("pending list: an unseen-point or reference row fails, a todo row passes, a missing list fails\n");
+    auto folder = fresh_folder("pending");
+    auto script = fs::absolute("tests/check_pending.sh").string();
+    auto status_of = [&](const std::string& rows) {
+        std::ofstream(folder / "pending") << rows;
+        int raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' > /dev/null").c_str());
+        return WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    };
+    EXPECT_EQ(status_of("todo:paths     timed paths are not built\n"), 0);
+    EXPECT_EQ(status_of("todo:paths     not built\napex-drift:spec:fresh_unseen_error   1.2 times\n"), 1);
+    EXPECT_EQ(status_of("apex-drift:reference:tt   median 11 %\n"), 1);
+    EXPECT_EQ(status_of("*:spec:paths_error   4 %\n"), 1);
+    fs::remove(folder / "pending");
+    int raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' > /dev/null").c_str());
+    EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);
+    fs::remove_all(folder);
+}
+
+TEST(CliBadInput, UnseenGateExitsOneOnAMiss) {
+    std::printf("unseen --gate on the committed sample with cell_fall 6 %% high: exit 1, the figure and point printed\n");
+    auto folder = fresh_folder("gate");
+    std::string text = apex::read_file("lib/tt_025C_1v80.lib");
+
+    // Scale every value of the cell_fall table by 1.06
+    auto table = text.find("cell_fall (");
+    ASSERT_NE(table, std::string::npos);
+    auto start = text.find("values (", table);
+    auto end = text.find(");", start);
+    ASSERT_NE(end, std::string::npos);
+    std::string scaled;
+    for (std::size_t k = start; k < end;) {
+        char c = text[k];
+        if (std::isdigit(static_cast<unsigned char>(c))) {
+            std::size_t used = 0;
+            double value = std::stod(text.substr(k, 32), &used);
+            char number[32];
+            std::snprintf(number, sizeof number, "%.9g", value * 1.06);
+            scaled += number;
+            k += used;
+        } else {
+            scaled += c;
+            ++k;
+        }
+    }
+    text.replace(start, end - start, scaled);
+    std::ofstream(folder / "scaled.lib") << text;
+
+    std::string command = "'" + binary().string() + "' unseen --gate --lib '" + (folder / "scaled.lib").string() +
+                          "' > '" + (folder / "out.txt").string() + "' 2> '" + (folder / "err.txt").string() + "'";
+    int raw = std::system(command.c_str());
+    EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);
+    std::string out = apex::read_file(folder / "out.txt");
+    std::string errors = apex::read_file(folder / "err.txt");
+    EXPECT_NE(out.find("table cell_fall"), std::string::npos) << out;
+    EXPECT_NE(out.find("error_over_bound = "), std::string::npos) << out;
+    EXPECT_NE(errors.find("miss the bound"), std::string::npos) << errors;
+    fs::remove_all(folder);
 }

@@ -51,7 +51,7 @@ entries). The other four cells are not characterized yet.
 | --- | --- |
 | `apex-drift characterize --cells inv_4,nor3_1 --corner tt` | write the Liberty library of the chosen cells |
 | `apex-drift grid CELL` | refine the cell's table grid and write `tests/cases/grids/CELL.toml` |
-| `apex-drift unseen` | check the written tables at unseen points against direct runs (`--lib FILE`, default `build/lib/tt_025C_1v80.lib`) |
+| `apex-drift unseen` | check the written tables at unseen points against direct runs (`--lib FILE`, default `build/lib/tt_025C_1v80.lib`; `--gate` exits 1 on a miss) |
 | `apex-drift truth CELL` | print a cell's function and its arc groups with their side states |
 | `apex-drift header` | print what is read from the kit's tt Liberty header |
 | `make netlists` | copy `signoff extract` netlists to `build/netlist/tt/` |
@@ -108,18 +108,23 @@ axis whose neighbouring midpoints miss by more. After six rounds, or past 16 poi
 stands is an error that names the cell, arc, table and point, and no file is written. The file records the rounds
 and every off-grid point that the refinement simulated.
 
-`apex-drift unseen` then checks the written library. For every cell and arc group it draws 12 points uniformly in
-log transition and log load over the whole grid and one in the last interval of both axes, from a fixed seed and
-the arc's name. No point lies on a grid value of either axis or on a point that the refinement simulated. Fixed
-extra points of a cell come from `tests/cases/unseen/CELL.toml`. Each point is simulated with the table deck,
-and the error of each of the four tables is |table - direct| over 5 % of direct or 2 ps, whichever is larger.
-The command prints the worst as `error_over_bound` with its point, writes every comparison to
-`build/lib/unseen.csv` and adds a section per arc group to `build/lib/report.md`. `make library` runs it after
-characterization, so the `fresh_unseen` bench of `signoff` finds its decks in the cache.
+`apex-drift unseen` then checks the written library. For every cell and arc group it draws 48 points as a Latin
+hypercube in log transition and log load over the whole grid, so each axis's range holds one point in each of 48
+strata, and one more in the last interval of both axes. The draw is fixed by a base seed and the arc's name. No
+point lies on a grid value of either axis or on a point that the refinement simulated, and a library whose axes
+differ from its grid file is refused. Fixed extra points of a cell come from `tests/cases/unseen/CELL.toml`.
+Each point is simulated with the table deck, and the error of each of the four tables is |table - direct| over
+5 % of direct or 2 ps, whichever is larger. The command prints the worst as `error_over_bound` with its point,
+writes every comparison to `build/lib/unseen.csv` and adds a section per arc group to `build/lib/report.md`.
+`make library` runs it with `--gate` after characterization, so it stops there when the bound is missed, and the
+`fresh_unseen` bench of `signoff` then finds its decks in the cache.
+
+`characterize` stops with exit 2 when a cell has no grid file. `--kit-axes` characterizes on the kit's axes
+instead, which the tests use to show the miss that refinement removes.
 
 | Cell | Grid | Rounds | Transients of the refinement | Unseen points | Worst error over bound |
 | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | 13 x 15 | 4 | 1,450 | 16 | 0.339 (rise_transition at 0.042 ns and 7.2 fF) |
+| sky130_fd_sc_hd__inv_4 | 13 x 15 | 4 | 1,450 | 52 | 0.333 (cell_fall at 0.399 ns and 20.9 fF) |
 
 ## Tests
 
