@@ -6,7 +6,8 @@ or run that covers it. Cases 1 to 12 come from the review of the plan before any
 come from a second reading of the plan and were checked with short numeric probes, as the notes below say. Cases
 16 to 23 come from a review of the first landing against its requirements and the plan, with short ngspice runs
 of its decks on the extracted netlists. Case 24 is a miss of the first landing that a probe of off-grid points
-found. A case
+found. Cases 25 to 32 come from a review of the grid refinement and the unseen-point check against their
+requirements, with short ngspice probes, and from a probe of the check's draw over 40 seeds. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -188,7 +189,7 @@ cover it.
      - low
      - The deck composes a leading 0 before its points and skips it. A grid file still needs two rising values on
        each axis.
-     - ``CellTable.GridFileNeedsTwoRisingPointsPerAxis``. The refinement and the unseen-point check run decks of
+     - ``CellTable.GridFileMustExistNameItsCellAndRise``. The refinement and the unseen-point check run decks of
        one point.
    * - 23
      - The memo of expanded model files is keyed on inode, size and the modification and change times. A kernel with
@@ -210,6 +211,70 @@ cover it.
      - ``UnseenCheck.KitAxesMissAndTheWorstIsNamed`` finds 1.42 times the bound at 0.444 ns and 11.61 fF on the kit's
        axes. ``signoff`` row ``fresh_unseen_error`` on the refined grid.
 
+   * - 25
+     - The unseen-point check drew 12 points an arc group. With its fixed seed it passed inv_4 on the kit's 7x7
+       axes at 0.946, although 41 of 804 comparisons of a dense 200-point run on that library miss (worst 2.97).
+       Only the three probe points caught the miss.
+     - high
+     - 48 points an arc group as a Latin hypercube in log transition and log load, one point in each of 48
+       strata of each axis, and one more in the last interval of both axes.
+     - ``UnseenCheck.KitAxesMissAndTheWorstIsNamed`` finds 1.96 times the bound from the drawn points alone.
+       A probe of 40 seeds on the kit-axes library, listed below.
+   * - 26
+     - ``apex-drift unseen`` exited 0 on a miss, so ``make library`` passed and ``make samples`` could copy a
+       failing library. Only the ``signoff`` row gated it, and a pending row could have held that row open.
+     - medium
+     - ``make library`` runs the check with ``--gate``, which exits 1 on a miss. ``tests/check_pending.sh``
+       fails CI when ``signoff/pending`` holds a row for an accuracy gate (the kit median, unseen points, timed
+       paths).
+     - ``CliBadInput.UnseenGateExitsOneOnAMiss``, ``CliBadInput.AccuracyGateMayNotStandPending``.
+   * - 27
+     - ``characterize`` fell back to the kit's axes when a cell had no grid file, so a new cell could land
+       unrefined. The check took its refinement records from the grid file without asking whether the library
+       was built on it.
+     - medium
+     - A cell with no grid file stops ``characterize`` with exit 2 unless ``--kit-axes`` is given. The grid file
+       must name its cell, and the check refuses a library whose tables are not on the file's axes.
+     - ``CellTable.GridFileMustExistNameItsCellAndRise``, ``GridRefine.GridRecordNeedsRoundsAndTestedPoints``,
+       ``UnseenCheck.KitAxesMissAndTheWorstIsNamed``.
+   * - 28
+     - The side-state choice of the new point code had no test in both orders, and the table form that the test
+       covered was no longer called.
+     - low
+     - The table form is gone. The point form is tested in every order of three states, with the slowest state
+       holding the smallest transition.
+     - ``CellLogic.SlowestSideStateInBothOrders``.
+   * - 29
+     - The transition follows the side state with the largest delay. On a21oi_2's B1 arc, at the kit's 49 points,
+       the fall delays of the three states differ by about 0.2 ps while their fall transitions differ by up to
+       45 % (7.1 ps against 10.3 ps at 10 ps and 0.5 fF). A swap of the slowest state between grid points would
+       step the transition table, and refinement would stop at its cap.
+     - low
+     - Open. The state A1=1, A2=0 is slowest at all 49 points today.
+     - Not covered. The row ``apex-drift:liberty:sky130_fd_sc_hd__a21oi_2/tt/present`` in ``signoff/pending``
+       holds the rule for the stage that characterizes a21oi_2.
+   * - 30
+     - Refinement compares midpoints and cell centres only, so an error that changes sign inside an interval
+       could pass it.
+     - low
+     - The unseen-point check samples inside the intervals. A dense run of 400 points on inv_4's refined
+       library gave a worst of 0.402.
+     - ``signoff`` row ``fresh_unseen_error``.
+   * - 31
+     - Pin charge was taken at the middle row of whatever grid was in use, so refinement moved it from 0.122 ns to
+       0.282 ns.
+     - low
+     - The charge is taken at the transition of the grid nearest the kit's middle index value.
+     - ``signoff`` check ``arcs`` (pin capacitance within a factor of 1.35).
+   * - 32
+     - The runner's output redirect opens the log without truncation. A deck run again under the same name in the
+       same folder with a shorter log kept the old log's tail, and its stale measures were read and cached as the
+       new run's. A probe of 40 seeds in one process gave worst errors up to 190 times the bound where clean runs
+       gave 2.5.
+     - high
+     - The runner removes the old log before each run.
+     - ``SpiceRunner.ShorterLogLeavesNoStaleLines``.
+
 Notes on cases 13 to 15
 -----------------------
 
@@ -225,3 +290,13 @@ the ratio of the 50-sample sigma to the 200-sample sigma was 8.7 %, and 24.9 % o
 
 Neither probe is committed, because the parts that they concern are not built. The stages that build those parts
 must turn each case into a test of their own.
+
+Notes on cases 25 and 32
+------------------------
+
+The draw of case 25 was probed with a short C++ program, which is not committed, linked against the bench's
+library. It characterized inv_4 on the kit's 7x7 axes and ran the check with no fixed probe points for seeds
+1 to 40 in one process, each from an empty cache. Before the fix of case 32, seeds 7 to 11, 14, 16 and 18 of a
+second pass gave worst errors from 6.5 to 190.8 times the bound, where the first pass had given 1.4 to 3.1. A
+cache entry of seed 29 held 104.8 ps for a point whose deck gives 238.7 ps in 24 separate runs. After the fix,
+every seed found the miss, with worst errors from 1.35 to 3.25 and a median of 2.05.
