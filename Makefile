@@ -18,7 +18,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library grids samples netlists bench-runner clean
+.PHONY: all deps run check test library grids idvg reports samples netlists bench-runner clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -67,6 +67,15 @@ library: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 	build/bin/apex-drift characterize --corner tt --cells $(subst $(eval) ,$(comma),$(CELLS))$(if $(JOBS), --jobs $(JOBS))
 	build/bin/apex-drift unseen --corner tt --gate$(if $(JOBS), --jobs $(JOBS))
 
+# Id-Vg tables of the six devices at tt
+idvg: build/bin/apex-drift
+	build/bin/apex-drift idvg --corner tt$(if $(JOBS), --jobs $(JOBS))
+
+# committed short reports, refreshed from the last build
+reports: idvg
+	mkdir -p reports
+	cp build/idvg/report.md reports/idvg_tt.md
+
 # refined grids of the characterized cells, written to tests/cases/grids/
 grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 	for cell in $(CELLS); do build/bin/apex-drift grid $$cell --corner tt$(if $(JOBS), --jobs $(JOBS)) || exit 1; done
@@ -75,8 +84,9 @@ grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 samples: library
 	cp build/lib/tt_025C_1v80.lib lib/tt_025C_1v80.lib
 
-run: library
+run: library idvg
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
+	@echo "run: Id-Vg tables build/idvg/tt/, report build/idvg/report.md"
 
 test: all netlists
 	build/bin/unit_tests

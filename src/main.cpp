@@ -6,6 +6,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "common/settings.h"
+#include "device/idvg.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
 #include "spice/deck.h"
@@ -32,6 +33,9 @@ const char* usage =
     "  grid CELL      refine a cell's table grid and write tests/cases/grids/CELL.toml\n"
     "  unseen         check the written tables at unseen points against direct runs\n"
     "  truth          print a cell's function and arc groups\n"
+    "  idvg           sweep the six devices' Id-Vg tables into build/idvg/CORNER/\n"
+    "  delta-id DEV   print the current step of a threshold shift (--bias V, --shift V)\n"
+    "  mcf-guards     check the shift-to-current mapping against direct runs\n"
     "  header         print what is read from the kit's tt Liberty header\n"
     "\n"
     "options:\n"
@@ -46,7 +50,9 @@ const char* usage =
     "  --kit-axes            characterize on the kit's axes, not the refined grids\n"
     "  --gate                unseen: exit 1 when the worst error is over the bound\n"
     "  --out FILE            library to write\n"
-    "  --lib FILE            Liberty file for header and unseen\n";
+    "  --lib FILE            Liberty file for header and unseen\n"
+    "  --devices LIST        idvg: comma-separated device names (default: all six)\n"
+    "  --bias V, --shift V   delta-id: sensing |Vgs| and threshold shift\n";
 
 struct Arguments {
     std::string command;
@@ -56,8 +62,9 @@ struct Arguments {
 };
 
 Arguments parse_arguments(int argc, char** argv) {
-    static const std::vector<std::string> with_value = {"--settings", "--kit", "--corner", "--temp", "--model-entry",
-                                                        "--cells",    "--jobs", "--out",   "--lib"};
+    static const std::vector<std::string> with_value = {"--settings", "--kit",  "--corner", "--temp",
+                                                        "--model-entry", "--cells", "--jobs", "--out",
+                                                        "--lib", "--devices", "--bias", "--shift"};
     Arguments arguments;
     arguments.line = "apex-drift";
     for (int i = 1; i < argc; ++i)
@@ -309,6 +316,149 @@ int command_unseen(const Arguments& arguments) {
     return 0;
 }
 
+std::vector<const device::Device*> device_list(const Arguments& arguments) {
+    std::vector<const device::Device*> list;
+    auto found = arguments.options.find("--devices");
+    if (found == arguments.options.end()) {
+        for (const auto& known : device::devices())
+            list.push_back(&known);
+        return list;
+    }
+    std::istringstream in(found->second);
+    for (std::string name; std::getline(in, name, ',');) {
+        if (name.rfind("sky130_fd_pr__", 0) != 0)
+            name = "sky130_fd_pr__" + name;
+        list.push_back(&device::find_device(name));
+    }
+    if (list.empty())
+        throw InputError("--devices names no device");
+    return list;
+}
+
+// The commit that a report comes from, or "unknown" outside a git checkout
+std::string source_commit() {
+    FILE* pipe = ::popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
+    if (pipe == nullptr)
+        return "unknown";
+    char line[128] = {0};
+    std::string text = std::fgets(line, sizeof line, pipe) ? line : "";
+    ::pclose(pipe);
+    while (!text.empty() && (text.back() == '\n' || text.back() == ' '))
+        text.pop_back();
+    return text.empty() ? "unknown" : text;
+}
+
+int command_idvg(const Arguments& arguments) {
+    Settings settings = settings_from(arguments);
+    auto list = device_list(arguments);
+    settings.model_lib();
+
+    std::vector<spice::Job> jobs;
+    for (const auto* known : list)
+        jobs.push_back(device::idvg_job(settings, *known));
+    spice::Runner runner(runner_options(settings));
+    auto results = runner.run(jobs);
+
+    auto folder = device::idvg_folder(settings);
+    std::string version = spice::ngspice_version();
+    version.erase(0, version.find_first_not_of("* "));
+    version = version.substr(0, version.find(" :"));
+    std::ostringstream report;
+    report << "# Id-Vg tables at " << settings.corner << ", " << spice::number(settings.temp) << " C\n\n"
+           << "Written by `" << arguments.line << "` at commit " << source_commit() << " with " << version
+           << ". Each table sweeps |Vg| from 0 to the nominal |Vgs| in 1 mV steps at |Vds| = 0.1 V. Vth is "
+           << "extrapolated to zero current along the tangent at the point of maximum gm. Currents are in uA "
+           << "and gm in uS.\n\n"
+           << "| Device | W/L (um) | Vth (V) | Bias | Vg (V) | Id | gm | gm at Vdd |\n"
+           << "| --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    for (std::size_t k = 0; k < list.size(); ++k) {
+        const auto& known = *list[k];
+        auto table = device::idvg_table(results[k], known);
+        write_atomic(folder / (known.name + ".csv"), device::idvg_csv(table, arguments.line));
+        device::IdvgCurve curve(table);
+        auto threshold = device::extract_threshold(table);
+        double gm_vdd = curve.gm(known.nominal_vgs);
+        for (const auto& bias : device::sensing_biases(threshold, known)) {
+            char row[400];
+            std::snprintf(row, sizeof row, "| %s | %g/%g | %.4f | %s | %.4f | %.4f | %.3f | %.3f |\n",
+                          known.name.c_str(), known.width_um, known.length_um, threshold.vth, bias.name.c_str(),
+                          bias.vg, curve.current(bias.vg) * 1e6, curve.gm(bias.vg) * 1e6, gm_vdd * 1e6);
+            report << row;
+        }
+        std::printf("idvg: %s Vth %.4f V, gm max %.3f uS at %.3f V\n", known.name.c_str(), threshold.vth,
+                    threshold.max_gm * 1e6, threshold.vg_at_max_gm);
+    }
+    write_atomic("build/idvg/report.md", report.str());
+    std::printf("idvg: %zu tables in %s, report build/idvg/report.md\n", list.size(), folder.string().c_str());
+    return 0;
+}
+
+int command_delta_id(const Arguments& arguments) {
+    Settings settings = settings_from(arguments);
+    if (arguments.positional.size() != 1)
+        throw InputError("delta-id takes one device name");
+    std::string name = arguments.positional[0];
+    if (name.rfind("sky130_fd_pr__", 0) != 0)
+        name = "sky130_fd_pr__" + name;
+    const auto& known = device::find_device(name);
+    auto bias = arguments.options.find("--bias");
+    auto shift = arguments.options.find("--shift");
+    if (bias == arguments.options.end() || shift == arguments.options.end())
+        throw InputError("delta-id needs --bias V and --shift V");
+    double vs = number_option("--bias", bias->second);
+    double dv = number_option("--shift", shift->second);
+    if (vs > known.nominal_vgs)
+        throw InputError("sensing bias " + bias->second + " V of " + known.name + " lies above its nominal " +
+                         spice::number(known.nominal_vgs) + " V");
+    auto table = device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known);
+    device::IdvgCurve curve(table);
+    std::printf("%s at %g V: Id %.6g A, gm %.6g S, a shift of %g V takes %.6g A\n", known.name.c_str(), vs,
+                curve.current(vs), curve.gm(vs), dv, device::delta_id(curve, known, vs, dv));
+    return 0;
+}
+
+int command_mcf_guards(const Arguments& arguments) {
+    Settings settings = settings_from(arguments);
+    settings.model_lib();
+    constexpr double shift = 0.010;
+
+    // Table side: biases and steps from the tables that make wrote
+    std::vector<device::GuardPoint> points;
+    std::vector<device::IdvgCurve> curves;
+    for (const auto& known : device::devices()) {
+        auto table = device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known);
+        device::IdvgCurve curve(table);
+        for (const auto& bias : device::sensing_biases(device::extract_threshold(table), known)) {
+            device::GuardPoint point;
+            point.device = known.name;
+            point.bias = bias.name;
+            point.vs = bias.vg;
+            point.table_delta = device::delta_id(curve, known, bias.vg, shift);
+            point.has_gm = bias.name == "midpoint";
+            if (point.has_gm)
+                point.table_gm = curve.gm(bias.vg);
+            points.push_back(point);
+        }
+    }
+
+    // Direct side: one operating point of every circuit
+    spice::Runner runner(runner_options(settings));
+    auto results = runner.run({device::guard_job(settings, points, shift)});
+    device::read_guard_result(results[0], points);
+
+    for (const auto& point : points) {
+        std::printf("mcf-guards: %s %s at %.4f V: a 10 mV shift takes %.6g A from the table, %.6g A direct\n",
+                    point.device.c_str(), point.bias.c_str(), point.vs, point.table_delta, point.direct_delta);
+        std::printf("delta_id_vs_direct_pct = %.6g\n", device::percent_error(point.table_delta, point.direct_delta));
+        if (point.has_gm) {
+            std::printf("mcf-guards: %s %s gm %.6g S from the table, %.6g S direct\n", point.device.c_str(),
+                        point.bias.c_str(), point.table_gm, point.direct_gm);
+            std::printf("gm_vs_direct_pct = %.6g\n", device::percent_error(point.table_gm, point.direct_gm));
+        }
+    }
+    return 0;
+}
+
 int command_truth(const Arguments& arguments) {
     Settings settings = settings_from(arguments);
     if (arguments.positional.size() != 1)
@@ -368,6 +518,12 @@ int main(int argc, char** argv) {
             return command_grid(arguments);
         if (arguments.command == "unseen")
             return command_unseen(arguments);
+        if (arguments.command == "idvg")
+            return command_idvg(arguments);
+        if (arguments.command == "delta-id")
+            return command_delta_id(arguments);
+        if (arguments.command == "mcf-guards")
+            return command_mcf_guards(arguments);
         if (arguments.command == "truth")
             return command_truth(arguments);
         if (arguments.command == "header")

@@ -45,6 +45,11 @@ echo "check: characterizing the library"
 make --no-print-directory library 2>&1 | tee build/check/library.log | grep '^characterize:'
 record library "${PIPESTATUS[0]}"
 
+# Id-Vg tables
+echo "check: sweeping the Id-Vg tables"
+make --no-print-directory idvg 2>&1 | tee build/check/idvg.log | grep '^idvg:'
+record idvg "${PIPESTATUS[0]}"
+
 # sign-off, whole
 echo "check: signoff run signoff/apex-drift.toml"
 signoff run signoff/apex-drift.toml -v > build/check/signoff.log 2>&1

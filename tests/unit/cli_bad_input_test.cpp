@@ -225,3 +225,18 @@ TEST(CliBadInput, UnseenGateExitsOneOnAMiss) {
     EXPECT_NE(errors.find("miss the bound"), std::string::npos) << errors;
     fs::remove_all(folder);
 }
+
+TEST(CliBadInput, UnknownDeviceAndBiasAboveNominal) {
+    std::printf("idvg with an unknown device lists the six; delta-id above the nominal bias exits 2\n");
+    auto folder = fresh_folder("device");
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "idvg --devices nofet_01v8");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("unknown device 'sky130_fd_pr__nofet_01v8'"), std::string::npos) << outcome.errors;
+    EXPECT_NE(outcome.errors.find("sky130_fd_pr__nfet_g5v0d10v5"), std::string::npos) << outcome.errors;
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "delta-id nfet_01v8 --bias 1.9 --shift 0.01");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("lies above its nominal 1.8 V"), std::string::npos) << outcome.errors;
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "idvg --temp 126");
+    EXPECT_EQ(outcome.status, 2);
+    expect_nothing_written(folder, 0);
+}

@@ -54,9 +54,13 @@ entries). The other four cells are not characterized yet.
 | `apex-drift unseen` | check the written tables at unseen points against direct runs (`--lib FILE`, default `build/lib/tt_025C_1v80.lib`; `--gate` exits 1 on a miss) |
 | `apex-drift truth CELL` | print a cell's function and its arc groups with their side states |
 | `apex-drift header` | print what is read from the kit's tt Liberty header |
+| `apex-drift idvg --corner tt` | sweep the Id-Vg tables of the six devices into `build/idvg/CORNER/` (`--devices LIST` for some) |
+| `apex-drift delta-id DEVICE --bias V --shift V` | print the current step that a threshold shift takes at a sensing bias, from the table |
+| `apex-drift mcf-guards` | print the mapping's figures against direct runs, as the `mcf_guards` bench does |
 | `make netlists` | copy `signoff extract` netlists to `build/netlist/tt/` |
 | `make grids` | refine the grids of the characterized cells |
 | `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
+| `make reports` | refresh the committed short report `reports/idvg_tt.md` |
 | `make bench-runner` | time the inv_4 decks raw through ngspice against the bench with an empty cache |
 
 Every command takes `--settings FILE`, a TOML file with any of the keys below, and the options `--kit`,
@@ -125,6 +129,37 @@ instead, which the tests use to show the miss that refinement removes.
 | Cell | Grid | Rounds | Transients of the refinement | Unseen points | Worst error over bound |
 | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__inv_4 | 13 x 15 | 4 | 1,450 | 52 | 0.333 (cell_fall at 0.399 ns and 20.9 fF) |
+
+## Id-Vg tables
+
+The MCF step turns each threshold shift into a drain-current step through an Id-Vg table of its device. `apex-drift
+idvg` sweeps |Vg| of each device from 0 to its nominal |Vgs| in 1 mV steps at |Vds| = 0.1 V, with source and bulk
+at ground, and writes `build/idvg/CORNER/DEVICE.csv` (gate voltage and drain current magnitudes). The corner,
+temperature and the ngspice options come from the settings.
+
+| Device | W (um) | L (um) | Nominal \|Vgs\| (V) |
+| --- | --- | --- | --- |
+| sky130_fd_pr__nfet_01v8 | 0.65 | 0.15 | 1.8 |
+| sky130_fd_pr__nfet_01v8_lvt | 0.42 | 0.15 | 1.8 |
+| sky130_fd_pr__pfet_01v8 | 0.42 | 0.15 | 1.8 |
+| sky130_fd_pr__pfet_01v8_hvt | 1.00 | 0.15 | 1.8 |
+| sky130_fd_pr__pfet_01v8_lvt | 0.42 | 0.35 | 1.8 |
+| sky130_fd_pr__nfet_g5v0d10v5 | 0.42 | 0.50 | 5.0 |
+
+Vth is extrapolated to zero current along the tangent at the point of maximum gm, with gm taken by central
+differences on the table. The three sensing biases are Vth + 0.1 V (near_threshold), the nominal |Vgs| (nominal)
+and their midpoint. Between table points the current and gm come from a monotone cubic (Boost's PCHIP) whose end
+slopes use the three end points, so gm at Vdd carries no half-step bias. A shift ΔV at sensing bias Vs takes
+ΔId = |Id|(Vs) − |Id|(Vs − ΔV), on magnitudes for both polarities. A bias above the nominal |Vgs| is refused.
+
+A shift enters a netlist as a voltage source in series with the gate. For an nfet it lowers the gate drive by ΔV,
+and for a pfet it raises the gate voltage by ΔV, so |Id| falls for both. The `mcf_guards` bench compares, for every
+device and bias, ΔId from the table at ΔV = 10 mV with a direct operating point through such a source
+(`delta_id_vs_direct_pct`), and gm at the midpoint bias with two operating points a millivolt apart
+(`gm_vs_direct_pct`). Both must stay within 1 %. The planted fault `tests/faults/idvg_at_vdd.patch` reads the
+table at the nominal |Vgs| instead of the sensing bias, and `signoff` must see the row `mcf_table_vs_direct`
+fail with it. `build/idvg/report.md` lists Vth, the biases, Id and gm at each bias and gm at Vdd for every
+device, and `reports/idvg_tt.md` is a committed copy.
 
 ## Tests
 
