@@ -1,5 +1,8 @@
 # apex-drift build and flow
 
+# build and simulate with every core unless told otherwise
+MAKEFLAGS += --jobs=$(shell nproc)
+
 CXX ?= g++
 CXXFLAGS ?= -O2 -g
 CXXFLAGS += -std=c++17 -Wall -Wextra -Isrc -I/usr/include/eigen3 -MMD -MP

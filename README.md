@@ -37,13 +37,14 @@ never stands in `signoff/pending`.
 
 ## Results
 
-| Cell | Corner | Kit median error of delays and slews | Verdict |
-| --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 2.14 % (bound 10 %) | liberty, logic, arcs and reference pass; SIGNOFF OPEN with the other four cells pending |
+| Cell | Corner | Kit median error of delays and slews | Worst unseen-point error | Verdict |
+| --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 2.96 % (bound 10 %) | 0.333 of the bound (at most 1) | liberty, logic, arcs, reference and `fresh_unseen_error` pass; SIGNOFF OPEN with the other four cells pending |
 
-These figures come from `make check` on a clean clone of commit 491413d (the figure
-`kit_median_error_tt_extracted_pct = 2.1358` of `signoff run signoff/apex-drift.toml -v`, the median of 196
-entries). The other four cells are not characterized yet.
+These figures come from `make check` on a clean clone of commit b5a3f23, on the refined 13 x 15 grid (the figures
+`kit_median_error_tt_extracted_pct = 2.9587` and `spec.fresh_unseen_error = 0.3333` of `signoff run
+signoff/apex-drift.toml -v`). On the kit's 7 x 7 axes the same cell gave a kit median of 2.14 % and missed the
+unseen-point bound. The other four cells are not characterized yet.
 
 ## Commands
 
