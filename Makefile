@@ -21,7 +21,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library grids idvg reports samples netlists bench-runner clean
+.PHONY: all deps run check test library grids idvg mcf reports samples netlists bench-runner bench-mcf clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -74,6 +74,10 @@ library: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 idvg: build/bin/apex-drift
 	build/bin/apex-drift idvg --corner tt$(if $(JOBS), --jobs $(JOBS))
 
+# defect traces and their MCF per window, from the tt tables
+mcf: idvg
+	build/bin/apex-drift mcf --corner tt$(if $(JOBS), --jobs $(JOBS))
+
 # committed short reports, refreshed from the last build
 reports: idvg
 	mkdir -p reports
@@ -87,9 +91,10 @@ grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 samples: library
 	cp build/lib/tt_025C_1v80.lib lib/tt_025C_1v80.lib
 
-run: library idvg
+run: library mcf
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
 	@echo "run: Id-Vg tables build/idvg/tt/, report build/idvg/report.md"
+	@echo "run: MCF samples build/mcf/tt/, report build/mcf/report.md"
 
 test: all netlists
 	build/bin/unit_tests
@@ -99,6 +104,9 @@ check: all
 
 bench-runner: build/bin/apex-drift build/netlist/tt/sky130_fd_sc_hd__inv_4.spice
 	bash tests/bench_runner.sh
+
+bench-mcf: idvg
+	bash tests/bench_mcf.sh
 
 clean:
 	rm -rf build/obj build/bin

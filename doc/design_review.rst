@@ -7,7 +7,8 @@ come from a second reading of the plan and were checked with short numeric probe
 16 to 23 come from a review of the first landing against its requirements and the plan, with short ngspice runs
 of its decks on the extracted netlists. Case 24 is a miss of the first landing that a probe of off-grid points
 found. Cases 25 to 32 come from a review of the grid refinement and the unseen-point check against their
-requirements, with short ngspice probes, and from a probe of the check's draw over 40 seeds. A case
+requirements, with short ngspice probes, and from a probe of the check's draw over 40 seeds. Cases 33 to 38 come
+from a review of the Id-Vg tables and the mapping against their requirements, with mutations and ngspice probes. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -53,8 +54,9 @@ cover it.
      - high
      - States are drawn only at the sampling instants with the exact flip probability, and one standardized
        noise-range table serves each window.
-     - Not built. The trace stage adds a unit test of the flip law against an event simulation of one defect and
-       ``make bench-mcf`` (``todo:mcf:traces``).
+     - ``DefectTraces.FlipLawAgainstAnEventSimulation``. ``make bench-mcf`` took a median of 26.2 s for the 18
+       cases on one core. The noise-range table belongs to the fit's model, which is not built
+       (``todo:mcf:fit``).
    * - 5
      - The aged sigma bound of 5 % or 2 ps cannot fail at most points, because inv_4's sigma is 0.15 ps to 18 ps.
        A table sigma of zero or twice the truth passes, and so would a wrong symmetry group in xor2_1 or mux2i_1.
@@ -83,7 +85,8 @@ cover it.
        ``signoff`` reads as a missing unit prefix.
      - medium
      - The figure is the hand trace's MCF itself, bounded within 0.01 nA of the hand value.
-     - Not built. The trace stage adds ``spec:mcf_hand_trace`` and its fault (``todo:mcf:traces``).
+     - ``signoff`` row ``mcf_hand_trace`` passes at 9.25 nA, and the fault ``mcf_final_minus_initial`` makes it
+       read 0.25 nA and fail.
    * - 9
      - Benches run once per corner and side by side from the project root, so two processes would share worker
        folders and their decks collide on a cache miss.
@@ -274,6 +277,44 @@ cover it.
      - high
      - The runner removes the old log before each run.
      - ``SpiceRunner.ShorterLogLeavesNoStaleLines``.
+
+   * - 33
+     - The guard could not see a wrong device size, |Vds|, nominal |Vgs| or polarity, because the table and the
+       direct runs read them from the same place. With nfet_01v8 at W = 0.42, pfet_01v8_lvt at L = 0.5 and
+       |Vds| = 0.9 V, every guard figure stayed under 4e-5 %.
+     - high
+     - A unit test holds the six devices and their deck fields to literal values, and one table point of an nfet and
+       a pfet is compared with an operating point written by hand. The report takes its wording from the constants.
+     - ``DeviceIdvg.SixDevicesAndTheirSweeps``, ``DeviceIdvg.TablePointAgainstAHandWrittenDeck``.
+   * - 34
+     - A table from another temperature or other ngspice options passed the guard: tables made at 27 C gave at most
+       0.78 % at 25 C. The folder is named by the corner alone.
+     - medium
+     - Each table records its corner, temperature, model entry, options, |Vds|, step and size, and is refused under
+       other settings. The guard also compares the table's own |Id| with a plain operating point.
+     - ``DeviceIdvg.MissingOrGarbledTableFileFails``, ``signoff`` row ``mcf_id_vs_direct``.
+   * - 35
+     - A table with a dropped row or 20 mV steps was read and used, and passed the guard at 0.15 %.
+     - medium
+     - The reader requires every 1 mV point from 0 to the nominal |Vgs|.
+     - ``DeviceIdvg.MissingOrGarbledTableFileFails``.
+   * - 36
+     - Id at each bias and gm at Vdd in the report were never compared with a simulation, and gm at Vdd depends on
+       the end slope of the interpolation.
+     - low
+     - The guard compares |Id| at every bias and gm at the nominal bias too.
+     - ``signoff`` rows ``mcf_id_vs_direct`` and ``mcf_gm_vs_direct``.
+   * - 37
+     - The limit tests tried 126 C and 1.9 V only, not values just past the limits, and never showed that the limits
+       themselves are accepted.
+     - low
+     - The tests try -40.001 C, 125.001 C and 1.801 V, and run at -40 C, 125 C and 1.8 V.
+     - ``CliBadInput.UnknownDeviceAndBiasAboveNominal``.
+   * - 38
+     - A run of some devices rewrote the report with those devices alone, beside tables from an older run.
+     - low
+     - Only a run of all six writes the report. The recorded conditions cover the mixed settings.
+     - ``CliBadInput.UnknownDeviceAndBiasAboveNominal``.
 
 Notes on cases 13 to 15
 -----------------------

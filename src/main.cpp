@@ -6,17 +6,23 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "common/settings.h"
+#include "defect/cases.h"
+#include "defect/traces.h"
 #include "device/idvg.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
 #include "spice/deck.h"
 #include "spice/runner.h"
 
+#include <atomic>
 #include <chrono>
+#include <thread>
+#include <sys/resource.h>
 #include <cstdio>
 #include <cstdlib>
 #include <iostream>
 #include <map>
+#include <mutex>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -35,7 +41,8 @@ const char* usage =
     "  truth          print a cell's function and arc groups\n"
     "  idvg           sweep the six devices' Id-Vg tables into build/idvg/CORNER/\n"
     "  delta-id DEV   print the current step of a threshold shift (--bias V, --shift V)\n"
-    "  mcf-guards     check the shift-to-current mapping against direct runs\n"
+    "  mcf            draw the defect traces of every case and their MCF per window into build/mcf/\n"
+    "  mcf-guards     check the MCF step's parts: hand trace, shift law, mapping against direct runs\n"
     "  header         print what is read from the kit's tt Liberty header\n"
     "\n"
     "options:\n"
@@ -52,7 +59,8 @@ const char* usage =
     "  --out FILE            library to write\n"
     "  --lib FILE            Liberty file for header and unseen\n"
     "  --devices LIST        idvg: comma-separated device names (default: all six)\n"
-    "  --bias V, --shift V   delta-id: sensing |Vgs| and threshold shift\n";
+    "  --bias V, --shift V   delta-id: sensing |Vgs| and threshold shift\n"
+    "  --cases FILE          mcf: case file (default tests/cases/mcf/default.toml)\n";
 
 struct Arguments {
     std::string command;
@@ -64,7 +72,7 @@ struct Arguments {
 Arguments parse_arguments(int argc, char** argv) {
     static const std::vector<std::string> with_value = {"--settings", "--kit",  "--corner", "--temp",
                                                         "--model-entry", "--cells", "--jobs", "--out",
-                                                        "--lib", "--devices", "--bias", "--shift"};
+                                                        "--lib", "--devices", "--bias", "--shift", "--cases"};
     Arguments arguments;
     arguments.line = "apex-drift";
     for (int i = 1; i < argc; ++i)
@@ -366,7 +374,8 @@ int command_idvg(const Arguments& arguments) {
     std::ostringstream report;
     report << "# Id-Vg tables at " << settings.corner << ", " << spice::number(settings.temp) << " C\n\n"
            << "Written by `" << arguments.line << "` at commit " << source_commit() << " with " << version
-           << ". Each table sweeps |Vg| from 0 to the nominal |Vgs| in 1 mV steps at |Vds| = 0.1 V. Vth is "
+           << ". Each table sweeps |Vg| from 0 to the nominal |Vgs| in " << spice::number(device::idvg_step * 1e3)
+           << " mV steps at |Vds| = " << spice::number(device::idvg_vds) << " V. Vth is "
            << "extrapolated to zero current along the tangent at the point of maximum gm. Currents are in uA "
            << "and gm in uS.\n\n"
            << "| Device | W/L (um) | Vth (V) | Bias | Vg (V) | Id | gm | gm at Vdd |\n"
@@ -374,7 +383,8 @@ int command_idvg(const Arguments& arguments) {
     for (std::size_t k = 0; k < list.size(); ++k) {
         const auto& known = *list[k];
         auto table = device::idvg_table(results[k], known);
-        write_atomic(folder / (known.name + ".csv"), device::idvg_csv(table, arguments.line));
+        write_atomic(folder / (known.name + ".csv"),
+                     device::idvg_csv(table, arguments.line, device::idvg_conditions(settings, known)));
         device::IdvgCurve curve(table);
         auto threshold = device::extract_threshold(table);
         double gm_vdd = curve.gm(known.nominal_vgs);
@@ -388,8 +398,14 @@ int command_idvg(const Arguments& arguments) {
         std::printf("idvg: %s Vth %.4f V, gm max %.3f uS at %.3f V\n", known.name.c_str(), threshold.vth,
                     threshold.max_gm * 1e6, threshold.vg_at_max_gm);
     }
-    write_atomic("build/idvg/report.md", report.str());
-    std::printf("idvg: %zu tables in %s, report build/idvg/report.md\n", list.size(), folder.string().c_str());
+    // A partial run leaves the report of the last full one alone
+    if (list.size() == device::devices().size()) {
+        write_atomic("build/idvg/report.md", report.str());
+        std::printf("idvg: %zu tables in %s, report build/idvg/report.md\n", list.size(), folder.string().c_str());
+    } else {
+        std::printf("idvg: %zu of %zu tables in %s; the report is written by a run of all six\n", list.size(),
+                    device::devices().size(), folder.string().c_str());
+    }
     return 0;
 }
 
@@ -410,10 +426,110 @@ int command_delta_id(const Arguments& arguments) {
     if (vs > known.nominal_vgs)
         throw InputError("sensing bias " + bias->second + " V of " + known.name + " lies above its nominal " +
                          spice::number(known.nominal_vgs) + " V");
-    auto table = device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known);
+    auto table = device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known, settings);
     device::IdvgCurve curve(table);
     std::printf("%s at %g V: Id %.6g A, gm %.6g S, a shift of %g V takes %.6g A\n", known.name.c_str(), vs,
                 curve.current(vs), curve.gm(vs), dv, device::delta_id(curve, known, vs, dv));
+    return 0;
+}
+
+std::filesystem::path cases_file(const Arguments& arguments) {
+    auto found = arguments.options.find("--cases");
+    return found == arguments.options.end() ? std::filesystem::path("tests/cases/mcf/default.toml")
+                                            : std::filesystem::path(found->second);
+}
+
+int command_mcf(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    auto mcf = defect::read_mcf_cases(cases_file(arguments));
+
+    // Read every table before any trace is drawn
+    std::vector<device::IdvgTable> tables;
+    for (const auto& entry : mcf.cases) {
+        const auto& known = device::find_device(entry.device);
+        tables.push_back(device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known, settings));
+    }
+
+    // Cases on a pool of threads; each case's streams are its own, so the order does not matter
+    std::vector<defect::CaseResult> results(mcf.cases.size());
+    std::atomic<std::size_t> next{0};
+    std::string failure;
+    std::mutex failure_mutex;
+    int workers = settings.jobs > 0 ? settings.jobs : static_cast<int>(std::thread::hardware_concurrency());
+    std::vector<std::thread> pool;
+    for (int w = 0; w < std::max(1, workers); ++w) {
+        pool.emplace_back([&] {
+            for (std::size_t c = next++; c < mcf.cases.size(); c = next++) {
+                try {
+                    results[c] = defect::run_case(mcf, mcf.cases[c], tables[c]);
+                } catch (const std::exception& error) {
+                    std::lock_guard<std::mutex> lock(failure_mutex);
+                    if (failure.empty())
+                        failure = mcf.cases[c].device + " " + mcf.cases[c].bias + ": " + error.what();
+                }
+            }
+        });
+    }
+    for (auto& thread : pool)
+        thread.join();
+    if (!failure.empty())
+        throw RunError(failure);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    // Samples per case, and the report with the equation 4 gap
+    auto folder = std::filesystem::path("build/mcf") / settings.corner;
+    std::ostringstream report;
+    report << "# MCF traces at " << settings.corner << "\n\n"
+           << "Written by `" << arguments.line << "` at commit " << source_commit() << ". Each case draws "
+           << mcf.devices << " devices sampled every " << spice::number(mcf.sampling_s * 1e3)
+           << " ms. The gap is the mean over devices of the summed steps of the defects active by the window's "
+           << "end (equation 4 of the first document without its noise term) less the MCF. Currents are in nA.\n\n"
+           << "| Device | Bias | Vs (V) | Window (s) | Mean active, equation 6 | Mean active, drawn | Mean step sum "
+              "| Mean MCF | Gap |\n"
+           << "| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    for (const auto& result : results) {
+        const auto& entry = result.entry;
+        std::ostringstream csv;
+        csv << "# Generated by `" << arguments.line << "`: " << entry.device << " at " << entry.bias
+            << ", MCF samples per device and window\ninstance,window_s,mcf_a,active,step_sum_a\n";
+        for (std::size_t w = 0; w < mcf.windows_s.size(); ++w) {
+            double active = 0, steps = 0, mcf_sum = 0;
+            for (std::size_t i = 0; i < result.instances.size(); ++i) {
+                const auto& window = result.instances[i][w];
+                active += window.active;
+                steps += window.step_sum_a;
+                mcf_sum += window.mcf_a;
+            }
+            double n = static_cast<double>(result.instances.size());
+            char row[512];
+            std::snprintf(row, sizeof row, "| %s | %s | %.4f | %g | %.3f | %.3f | %.4f | %.4f | %.4f |\n",
+                          entry.device.c_str(), entry.bias.c_str(), result.sensing.vs, mcf.windows_s[w],
+                          entry.count.mean_active(mcf.windows_s[w]), active / n, steps / n * 1e9,
+                          mcf_sum / n * 1e9, (steps - mcf_sum) / n * 1e9);
+            report << row;
+            std::printf("mcf: %s %s window %g s: mean active %.3f, step sum %.4f nA, MCF %.4f nA, gap %.4f nA\n",
+                        entry.device.c_str(), entry.bias.c_str(), mcf.windows_s[w], active / n, steps / n * 1e9,
+                        mcf_sum / n * 1e9, (steps - mcf_sum) / n * 1e9);
+        }
+        for (std::size_t i = 0; i < result.instances.size(); ++i) {
+            for (std::size_t w = 0; w < mcf.windows_s.size(); ++w) {
+                const auto& window = result.instances[i][w];
+                char row[160];
+                std::snprintf(row, sizeof row, "%zu,%g,%.9e,%u,%.9e\n", i, mcf.windows_s[w], window.mcf_a,
+                              window.active, window.step_sum_a);
+                csv << row;
+            }
+        }
+        write_atomic(folder / (entry.device + "." + entry.bias + ".csv"), csv.str());
+    }
+    write_atomic("build/mcf/report.md", report.str());
+
+    struct rusage usage {};
+    ::getrusage(RUSAGE_SELF, &usage);
+    std::printf("mcf: %zu cases of %zu devices in %.2f s on %d thread(s), peak memory %.1f MB\n", mcf.cases.size(),
+                mcf.devices, seconds, std::max(1, workers), usage.ru_maxrss / 1024.0);
+    std::printf("mcf: samples in %s, report build/mcf/report.md\n", folder.string().c_str());
     return 0;
 }
 
@@ -422,19 +538,39 @@ int command_mcf_guards(const Arguments& arguments) {
     settings.model_lib();
     constexpr double shift = 0.010;
 
+    // Hand trace: MCF over the whole trace, in nA
+    auto hand = defect::read_hand_trace("tests/cases/mcf/hand_trace.csv");
+    auto hand_mcf = defect::mcf_at(hand.i_na, {hand.i_na.size() - 1}).front();
+    std::printf("mcf-guards: hand trace CMAXC %.4f nA, CMINC %.4f nA\n", hand_mcf.cmaxc, hand_mcf.cminc);
+    std::printf("hand_trace_mcf_na = %.6f\n", hand_mcf.mcf);
+
+    // Shift law: 100,000 draws of the first default case against equation 5
+    auto mcf = defect::read_mcf_cases(cases_file(arguments));
+    const auto& law = mcf.cases.front().shift;
+    auto engine = defect::stream(mcf.seed, "guards/amplitude");
+    std::vector<double> draws(100000);
+    for (auto& draw : draws)
+        draw = law.sample(engine);
+    double distance = defect::ks_distance(draws, law);
+    double critical = defect::ks_critical(draws.size(), 0.001);
+    std::printf("mcf-guards: shift law of %s at %s: Kolmogorov-Smirnov distance %.6f, critical %.6f at 0.001\n",
+                mcf.cases.front().device.c_str(), mcf.cases.front().bias.c_str(), distance, critical);
+    std::printf("amplitude_ks_over_critical = %.6f\n", distance / critical);
+
     // Table side: biases and steps from the tables that make wrote
     std::vector<device::GuardPoint> points;
     std::vector<device::IdvgCurve> curves;
     for (const auto& known : device::devices()) {
-        auto table = device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known);
+        auto table = device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known, settings);
         device::IdvgCurve curve(table);
         for (const auto& bias : device::sensing_biases(device::extract_threshold(table), known)) {
             device::GuardPoint point;
             point.device = known.name;
             point.bias = bias.name;
             point.vs = bias.vg;
+            point.table_id = curve.current(bias.vg);
             point.table_delta = device::delta_id(curve, known, bias.vg, shift);
-            point.has_gm = bias.name == "midpoint";
+            point.has_gm = bias.name != "near_threshold";
             if (point.has_gm)
                 point.table_gm = curve.gm(bias.vg);
             points.push_back(point);
@@ -450,6 +586,9 @@ int command_mcf_guards(const Arguments& arguments) {
         std::printf("mcf-guards: %s %s at %.4f V: a 10 mV shift takes %.6g A from the table, %.6g A direct\n",
                     point.device.c_str(), point.bias.c_str(), point.vs, point.table_delta, point.direct_delta);
         std::printf("delta_id_vs_direct_pct = %.6g\n", device::percent_error(point.table_delta, point.direct_delta));
+        std::printf("mcf-guards: %s %s |Id| %.6g A from the table, %.6g A direct\n", point.device.c_str(),
+                    point.bias.c_str(), point.table_id, point.direct_id);
+        std::printf("id_vs_direct_pct = %.6g\n", device::percent_error(point.table_id, point.direct_id));
         if (point.has_gm) {
             std::printf("mcf-guards: %s %s gm %.6g S from the table, %.6g S direct\n", point.device.c_str(),
                         point.bias.c_str(), point.table_gm, point.direct_gm);
@@ -522,6 +661,8 @@ int main(int argc, char** argv) {
             return command_idvg(arguments);
         if (arguments.command == "delta-id")
             return command_delta_id(arguments);
+        if (arguments.command == "mcf")
+            return command_mcf(arguments);
         if (arguments.command == "mcf-guards")
             return command_mcf_guards(arguments);
         if (arguments.command == "truth")

@@ -50,6 +50,11 @@ echo "check: sweeping the Id-Vg tables"
 make --no-print-directory idvg 2>&1 | tee build/check/idvg.log | grep '^idvg:'
 record idvg "${PIPESTATUS[0]}"
 
+# defect traces and MCF
+echo "check: drawing the MCF traces"
+make --no-print-directory mcf 2>&1 | tee build/check/mcf.log | grep -E '^mcf: [0-9]+ cases|^mcf: samples'
+record mcf "${PIPESTATUS[0]}"
+
 # sign-off, whole
 echo "check: signoff run signoff/apex-drift.toml"
 signoff run signoff/apex-drift.toml -v > build/check/signoff.log 2>&1

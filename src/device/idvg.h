@@ -13,6 +13,10 @@
 
 namespace apex::device {
 
+// Sweep of every table: |Vds| and the |Vg| step, in volts
+constexpr double idvg_vds = 0.1;
+constexpr double idvg_step = 1e-3;
+
 // Gate voltage and drain current magnitudes, gate rising in equal steps from 0
 struct IdvgTable {
     std::string device;
@@ -61,9 +65,14 @@ std::string gate_series_source(const std::string& name, const std::string& outer
 spice::Job idvg_job(const Settings& settings, const Device& device);
 IdvgTable idvg_table(const spice::Result& result, const Device& device);
 
-// CSV of a table (vg_v,id_a), headed by a comment naming its generator; a missing or garbled file is an InputError
-std::string idvg_csv(const IdvgTable& table, const std::string& command);
-IdvgTable read_idvg_csv(const std::filesystem::path& path, const Device& device);
+// What a table depends on besides its deck: corner, temperature, model entry, options, bias and size
+std::string idvg_conditions(const Settings& settings, const Device& device);
+
+// CSV of a table (vg_v,id_a), headed by comments naming its generator and its conditions. A missing or garbled
+// file, one made under other conditions than these settings give, or one that is not the full 1 mV sweep is an
+// InputError.
+std::string idvg_csv(const IdvgTable& table, const std::string& command, const std::string& conditions);
+IdvgTable read_idvg_csv(const std::filesystem::path& path, const Device& device, const Settings& settings);
 
 // Folder of a corner's tables: build/idvg/CORNER
 std::filesystem::path idvg_folder(const Settings& settings);
@@ -72,12 +81,13 @@ std::filesystem::path idvg_folder(const Settings& settings);
 
 namespace apex::device {
 
-// Direct runs that check the mapping: per device and bias, |Id| with and without a gate-series source of dv,
-// and at one bias per device |Id| a millivolt either side
+// Direct runs that check the table and the mapping: per device and bias, |Id| with and without a gate-series
+// source of dv, and where has_gm is set |Id| a millivolt either side
 struct GuardPoint {
     std::string device, bias;
     double vs = 0;
-    double table_delta = 0, direct_delta = 0;   // A
+    double table_id = 0, direct_id = 0;          // A
+    double table_delta = 0, direct_delta = 0;    // A
     bool has_gm = false;
     double table_gm = 0, direct_gm = 0;          // S
 };

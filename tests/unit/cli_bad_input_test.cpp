@@ -233,10 +233,33 @@ TEST(CliBadInput, UnknownDeviceAndBiasAboveNominal) {
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("unknown device 'sky130_fd_pr__nofet_01v8'"), std::string::npos) << outcome.errors;
     EXPECT_NE(outcome.errors.find("sky130_fd_pr__nfet_g5v0d10v5"), std::string::npos) << outcome.errors;
-    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "delta-id nfet_01v8 --bias 1.9 --shift 0.01");
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "delta-id nfet_01v8 --bias 1.801 --shift 0.01");
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("lies above its nominal 1.8 V"), std::string::npos) << outcome.errors;
-    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "idvg --temp 126");
+
+    std::printf("exactly 1.8 V passes the bias check and stops only at the missing table\n");
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "delta-id nfet_01v8 --bias 1.8 --shift 0.01");
     EXPECT_EQ(outcome.status, 2);
+    EXPECT_EQ(outcome.errors.find("lies above"), std::string::npos) << outcome.errors;
+    EXPECT_NE(outcome.errors.find("is missing"), std::string::npos) << outcome.errors;
+
+    std::printf("temperatures just past -40 C and 125 C exit 2\n");
+    for (const char* temp : {"-40.001", "125.001"}) {
+        outcome = run(folder, "PDK_ROOT=" + pdk_root(), std::string("idvg --temp ") + temp);
+        EXPECT_EQ(outcome.status, 2) << temp;
+        EXPECT_NE(outcome.errors.find("temp"), std::string::npos) << outcome.errors;
+    }
     expect_nothing_written(folder, 0);
+
+    std::printf("-40 C and 125 C run\n");
+    auto decks = fs::absolute("decks").string();
+    for (const char* temp : {"-40", "125"}) {
+        outcome = run(folder, "PDK_ROOT=" + pdk_root() + " APEX_DRIFT_DECKS=" + decks,
+                      std::string("idvg --devices nfet_01v8 --no-cache --temp ") + temp);
+        EXPECT_EQ(outcome.status, 0) << temp << ": " << outcome.errors;
+    }
+    std::printf("a run of one device writes its table and leaves the report alone\n");
+    EXPECT_TRUE(fs::exists(folder / "build/idvg/tt/sky130_fd_pr__nfet_01v8.csv"));
+    EXPECT_FALSE(fs::exists(folder / "build/idvg/report.md"));
+    fs::remove_all(folder);
 }

@@ -151,41 +151,127 @@ TEST(DeviceIdvg, GateSeriesSourceSenseOnAnNfetAndAPfet) {
     }
 }
 
+TEST(DeviceIdvg, SixDevicesAndTheirSweeps) {
+    std::printf("the six devices with their sizes and nominal |Vgs|, and the sweep fields of their decks\n");
+    struct Expected {
+        const char* name;
+        double width, length, nominal;
+        bool pmos;
+    };
+    const Expected expected[] = {
+        {"sky130_fd_pr__nfet_01v8", 0.65, 0.15, 1.8, false},   {"sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.15, 1.8, false},
+        {"sky130_fd_pr__pfet_01v8", 0.42, 0.15, 1.8, true},    {"sky130_fd_pr__pfet_01v8_hvt", 1.00, 0.15, 1.8, true},
+        {"sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35, 1.8, true}, {"sky130_fd_pr__nfet_g5v0d10v5", 0.42, 0.50, 5.0, false},
+    };
+    ASSERT_EQ(devices().size(), 6u);
+    Settings settings;
+    for (std::size_t k = 0; k < 6; ++k) {
+        const Device& device = devices()[k];
+        EXPECT_EQ(device.name, expected[k].name);
+        EXPECT_EQ(device.width_um, expected[k].width);
+        EXPECT_EQ(device.length_um, expected[k].length);
+        EXPECT_EQ(device.nominal_vgs, expected[k].nominal);
+        EXPECT_EQ(device.pmos, expected[k].pmos);
+        auto job = idvg_job(settings, device);
+        std::string sign = expected[k].pmos ? "-" : "";
+        EXPECT_EQ(job.fields.at("VD"), sign + "0.1") << device.name;
+        EXPECT_EQ(job.fields.at("VG_INCREMENT"), sign + "0.001") << device.name;
+        EXPECT_EQ(job.fields.at("VG_END"), sign + (expected[k].nominal == 5.0 ? "5" : "1.8")) << device.name;
+        EXPECT_EQ(job.fields.at("W"), expected[k].width == 1.0 ? "1" : spice::number(expected[k].width));
+        EXPECT_EQ(job.fields.at("L"), spice::number(expected[k].length));
+    }
+}
+
+TEST(DeviceIdvg, TablePointAgainstAHandWrittenDeck) {
+    std::printf("nfet_01v8 and pfet_01v8_hvt at |Vg| = 1 V: the swept table against an operating point written by hand\n");
+    Settings settings;
+    spice::RunnerOptions options;
+    options.use_cache = false;
+    spice::Runner runner(options);
+    std::vector<spice::Job> jobs = {idvg_job(settings, find_device("sky130_fd_pr__nfet_01v8")),
+                                    idvg_job(settings, find_device("sky130_fd_pr__pfet_01v8_hvt"))};
+    spice::Job hand;
+    hand.name = "hand_point";
+    hand.template_name = "device_bias.sp";
+    hand.fields = spice::simulation_fields(settings);
+    hand.fields.erase("VDD");
+    hand.fields["TITLE"] = "two devices by hand";
+    hand.fields["DEVICES"] = "Vdn dn 0 0.1\nVgn gn 0 1.0\nXn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+                             "Vdp dp 0 -0.1\nVgp gp 0 -1.0\nXp dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15\n";
+    hand.fields["POINTS"] = "op\nlet idn = abs(i(vdn))\nprint idn\nlet idp = abs(i(vdp))\nprint idp\n";
+    hand.measures = {"idn", "idp"};
+    jobs.push_back(hand);
+    auto results = runner.run(jobs);
+    auto nfet = idvg_table(results[0], find_device("sky130_fd_pr__nfet_01v8"));
+    auto pfet = idvg_table(results[1], find_device("sky130_fd_pr__pfet_01v8_hvt"));
+    ASSERT_EQ(nfet.vg[1000], 1.0);
+    std::printf("  nfet %.6g A and %.6g A, pfet %.6g A and %.6g A\n", nfet.id[1000], results[2].at("idn"),
+                pfet.id[1000], results[2].at("idp"));
+    EXPECT_NEAR(nfet.id[1000], results[2].at("idn"), 1e-6 * results[2].at("idn"));
+    EXPECT_NEAR(pfet.id[1000], results[2].at("idp"), 1e-6 * results[2].at("idp"));
+}
+
 TEST(DeviceIdvg, MissingOrGarbledTableFileFails) {
     std::printf("table files: a good one reads back; missing, headless, garbled and short ones are refused\n");
     const Device& device = find_device("sky130_fd_pr__nfet_01v8");
+    Settings settings;
     auto folder = temporary_folder("idvg-csv");
     auto file = folder / "t.csv";
-    EXPECT_THROW(read_idvg_csv(file, device), InputError);
+    EXPECT_THROW(read_idvg_csv(file, device, settings), InputError);
 
     IdvgTable table{device.name, {}, {}};
     for (int k = 0; k <= 1800; ++k) {
         table.vg.push_back(k * 1e-3);
         table.id.push_back(1e-9 + 1e-5 * table.vg.back() * table.vg.back());
     }
-    write_atomic(file, idvg_csv(table, "unit test"));
-    auto back = read_idvg_csv(file, device);
+    write_atomic(file, idvg_csv(table, "unit test", idvg_conditions(settings, device)));
+    auto back = read_idvg_csv(file, device, settings);
     ASSERT_EQ(back.vg.size(), 1801u);
     EXPECT_NEAR(back.id[900], table.id[900], 1e-12 * table.id[900]);
 
     std::string good = read_file(file);
     auto write = [&](const std::string& text) { std::ofstream(file, std::ios::trunc) << text; };
     write(good.substr(good.find("0.000000")));
-    EXPECT_THROW(read_idvg_csv(file, device), InputError);
+    EXPECT_THROW(read_idvg_csv(file, device, settings), InputError);
     std::string garbled = good;
     garbled.replace(garbled.find("0.500000,"), 9, "0.5OOOOO,");
     write(garbled);
     try {
-        read_idvg_csv(file, device);
+        read_idvg_csv(file, device, settings);
         ADD_FAILURE() << "no InputError";
     } catch (const InputError& error) {
-        EXPECT_NE(std::string(error.what()).find("t.csv:503"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("t.csv:504"), std::string::npos) << error.what();
     }
     write(good.substr(0, good.find("1.000000,")));
-    EXPECT_THROW(read_idvg_csv(file, device), InputError);
+    EXPECT_THROW(read_idvg_csv(file, device, settings), InputError);
     std::string extra = good;
     extra.replace(extra.find("0.500000,"), 9, "0.500000,1,");
     write(extra);
-    EXPECT_THROW(read_idvg_csv(file, device), InputError);
+    EXPECT_THROW(read_idvg_csv(file, device, settings), InputError);
+
+    std::printf("a dropped row, a 20 mV table and a table of another temperature or size are refused\n");
+    std::string dropped = good;
+    auto row = dropped.find("0.500000,");
+    dropped.erase(row, dropped.find('\n', row) + 1 - row);
+    write(dropped);
+    EXPECT_THROW(read_idvg_csv(file, device, settings), InputError);
+    IdvgTable coarse{device.name, {}, {}};
+    for (int k = 0; k <= 90; ++k) {
+        coarse.vg.push_back(k * 0.02);
+        coarse.id.push_back(1e-9 + 1e-5 * coarse.vg.back() * coarse.vg.back());
+    }
+    write_atomic(file, idvg_csv(coarse, "unit test", idvg_conditions(settings, device)));
+    EXPECT_THROW(read_idvg_csv(file, device, settings), InputError);
+    Settings warmer = settings;
+    warmer.temp = 27;
+    write_atomic(file, idvg_csv(table, "unit test", idvg_conditions(warmer, device)));
+    try {
+        read_idvg_csv(file, device, settings);
+        ADD_FAILURE() << "no InputError";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("temp=27"), std::string::npos) << error.what();
+    }
+    write_atomic(file, idvg_csv(table, "unit test", idvg_conditions(settings, find_device("sky130_fd_pr__nfet_01v8_lvt"))));
+    EXPECT_THROW(read_idvg_csv(file, device, settings), InputError);
     std::filesystem::remove_all(folder);
 }

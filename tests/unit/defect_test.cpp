@@ -1,0 +1,296 @@
+// Defect laws, traces and MCF
+#include "common/error.h"
+#include "defect/cases.h"
+#include "defect/laws.h"
+#include "defect/mcf.h"
+#include "defect/traces.h"
+
+#include <gtest/gtest.h>
+
+#include <boost/random/exponential_distribution.hpp>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <unistd.h>
+
+namespace {
+
+using namespace apex;
+using namespace apex::defect;
+
+std::filesystem::path temporary_folder(const std::string& name) {
+    auto folder = std::filesystem::temp_directory_path() / ("apex-drift-" + name + "-" + std::to_string(::getpid()));
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
+// A smooth Id-Vg table in the shape of a short-channel nfet: square law with mobility loss above threshold
+device::IdvgTable synthetic_table() {
+    device::IdvgTable table{"sky130_fd_pr__nfet_01v8", {}, {}};
+    for (int k = 0; k <= 1800; ++k) {
+        double vg = k * 1e-3;
+        double overdrive = 0.05 * std::log1p(std::exp((vg - 0.6) / 0.05));
+        table.vg.push_back(vg);
+        table.id.push_back(1e-4 * overdrive * overdrive / (1 + 2 * overdrive) + 1e-12);
+    }
+    return table;
+}
+
+std::vector<double> mcf_values(const std::vector<double>& trace) {
+    std::vector<std::size_t> ends;
+    for (std::size_t k = 0; k < trace.size(); ++k)
+        ends.push_back(k);
+    std::vector<double> out;
+    for (const auto& extremes : mcf_at(trace, ends))
+        out.push_back(extremes.mcf);
+    return out;
+}
+
+}  // namespace
+
+TEST(DefectMcf, EquationsOneToThreeOnHandTraces) {
+    std::printf("CMAXC, CMINC and MCF after every sample of short traces, equal and unequal extremes both ways\n");
+    auto extremes = mcf_at({2, 5, 1, 5, 3}, {0, 1, 2, 3, 4});
+    EXPECT_EQ(extremes[4].cmaxc, 5);
+    EXPECT_EQ(extremes[4].cminc, 1);
+    EXPECT_EQ(extremes[4].mcf, 4);
+    EXPECT_EQ(mcf_values({2, 5, 1, 5, 3}), (std::vector<double>{0, 3, 4, 4, 4}));
+
+    // unequal extremes, the maximum first and then the minimum first
+    EXPECT_EQ(mcf_values({3, 7, 4, 0.5}), (std::vector<double>{0, 4, 4, 6.5}));
+    EXPECT_EQ(mcf_values({3, 0.5, 4, 7}), (std::vector<double>{0, 2.5, 3.5, 6.5}));
+    // equal minima in both places
+    EXPECT_EQ(mcf_values({1, 4, 1, 2}), (std::vector<double>{0, 3, 3, 3}));
+    EXPECT_EQ(mcf_values({4, 1, 4, 1}), (std::vector<double>{0, 3, 3, 3}));
+
+    std::printf("MCF is not the last sample less the first\n");
+    EXPECT_EQ(mcf_at({3, 7, 4, 3.5}, {3})[0].mcf, 4);
+
+    EXPECT_THROW(mcf_at({}, {0}), RunError);
+    EXPECT_THROW(mcf_at({1, 2}, {2}), RunError);
+    EXPECT_THROW(mcf_at({1, 2, 3}, {2, 1}), RunError);
+}
+
+TEST(DefectMcf, HandTraceFile) {
+    std::printf("the committed hand trace gives 9.25 nA; a missing or garbled trace is refused\n");
+    auto hand = read_hand_trace("tests/cases/mcf/hand_trace.csv");
+    ASSERT_EQ(hand.i_na.size(), 11u);
+    EXPECT_NEAR(mcf_at(hand.i_na, {10})[0].mcf, 9.25, 1e-12);
+
+    auto folder = temporary_folder("hand-trace");
+    EXPECT_THROW(read_hand_trace(folder / "none.csv"), InputError);
+    std::ofstream(folder / "bad.csv") << "t_s,i_na\n0,1\n0.001,one\n";
+    try {
+        read_hand_trace(folder / "bad.csv");
+        ADD_FAILURE() << "no InputError";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("bad.csv:3"), std::string::npos) << error.what();
+    }
+    std::ofstream(folder / "bad.csv") << "t_s,i_na\n0.001,1\n0.001,2\n";
+    EXPECT_THROW(read_hand_trace(folder / "bad.csv"), InputError);
+    std::ofstream(folder / "bad.csv") << "time,current\n0,1\n";
+    EXPECT_THROW(read_hand_trace(folder / "bad.csv"), InputError);
+    std::filesystem::remove_all(folder);
+}
+
+TEST(DefectLaws, ShiftAndCountLawsByHand) {
+    std::printf("equation 5 at the lower mode's median and equation 6 at 10^mu_N, by hand\n");
+    ShiftLaw law{0.8, -2.823909, 0.1, -2.073909, 0.25};
+    // 0.8 * 0.5 + 0.2 * Phi(-3) = 0.4 + 0.2 * 0.0013499
+    EXPECT_NEAR(law.cdf(std::pow(10.0, -2.823909)), 0.40027, 1e-5);
+    EXPECT_EQ(law.cdf(0.0), 0.0);
+    CountLaw count{10.37, 0.78, 1.84};
+    EXPECT_NEAR(count.mean_active(std::pow(10.0, 0.78)), 10.37 / 2, 1e-12);
+    // log10(50) = 1.69897, (1.69897 - 0.78) / 1.84 = 0.49944, Phi = 0.69128
+    EXPECT_NEAR(count.mean_active(50), 10.37 * 0.69128, 1e-3);
+
+    std::printf("K = 0 and K = 1 are legal and draw from one mode only\n");
+    auto engine = stream(1, "test");
+    ShiftLaw lower_only{1.0, -3, 0.1, -1, 0.1}, upper_only{0.0, -3, 0.1, -1, 0.1};
+    lower_only.validate("test");
+    upper_only.validate("test");
+    for (int k = 0; k < 1000; ++k) {
+        EXPECT_LT(lower_only.sample(engine), 1e-2);
+        EXPECT_GT(upper_only.sample(engine), 1e-2);
+    }
+
+    std::printf("K past 0 to 1, a sigma of 0 or less and a negative count are refused\n");
+    EXPECT_THROW((ShiftLaw{1.01, -3, 0.1, -2, 0.2}.validate("test")), InputError);
+    EXPECT_THROW((ShiftLaw{-0.01, -3, 0.1, -2, 0.2}.validate("test")), InputError);
+    EXPECT_THROW((ShiftLaw{0.5, -3, 0.0, -2, 0.2}.validate("test")), InputError);
+    EXPECT_THROW((ShiftLaw{0.5, -3, 0.1, -2, -0.2}.validate("test")), InputError);
+    EXPECT_THROW((CountLaw{-0.1, 1, 1}.validate("test")), InputError);
+    EXPECT_THROW((CountLaw{10, 1, 0}.validate("test")), InputError);
+    EXPECT_THROW(poisson(engine, -1.0), InputError);
+    EXPECT_EQ(poisson(engine, 0.0), 0u);
+}
+
+TEST(DefectLaws, KolmogorovSmirnovByHand) {
+    std::printf("KS distance of hand samples in both orders, and the critical value at 0.001 for 100,000\n");
+    ShiftLaw law{1.0, -3, 0.1, -1, 0.1};
+    EXPECT_NEAR(ks_distance({1e-3}, law), 0.5, 1e-12);
+    // cdf values Phi(-1) = 0.158655 and Phi(1) = 0.841345; the largest gap is 0.841345 - 0.5
+    double low = std::pow(10.0, -3.1), high = std::pow(10.0, -2.9);
+    EXPECT_NEAR(ks_distance({low, high}, law), 0.341345, 1e-6);
+    EXPECT_NEAR(ks_distance({high, low}, law), 0.341345, 1e-6);
+    // sqrt(-ln(0.0005) / 2) / sqrt(100000)
+    EXPECT_NEAR(ks_critical(100000, 0.001), 0.0061648, 1e-7);
+    EXPECT_THROW(ks_distance({}, law), RunError);
+    EXPECT_THROW(ks_critical(0, 0.001), RunError);
+    EXPECT_THROW(ks_critical(10, 1.0), RunError);
+
+    std::printf("draws of the law pass; draws with K forced to 0 fail by far\n");
+    ShiftLaw real{0.8, -2.823909, 0.1, -2.073909, 0.25}, upper{0.0, -2.823909, 0.1, -2.073909, 0.25};
+    auto engine = stream(20211, "guards/amplitude");
+    std::vector<double> good(100000), bad(100000);
+    for (auto& x : good)
+        x = real.sample(engine);
+    for (auto& x : bad)
+        x = upper.sample(engine);
+    EXPECT_LT(ks_distance(good, real) / ks_critical(good.size(), 0.001), 1.0);
+    EXPECT_GT(ks_distance(bad, real) / ks_critical(bad.size(), 0.001), 10.0);
+}
+
+TEST(DefectTraces, FlipLawAgainstAnEventSimulation) {
+    std::printf("one defect, tau = 3 samples: sampled changes against exponential dwells between the same instants\n");
+    const double dt = 1e-3, tau = 3e-3;
+    const std::size_t samples = 200001;
+    Defect defect{1e-3, 1e-8, 0.4e-3, tau, false};
+
+    // generator: changes per step after activation, and two steps apart
+    auto engine = stream(5, "flip-law");
+    auto states = occupancy(defect, dt, samples, engine);
+    double differ = 0, differ_two = 0;
+    for (std::size_t k = 2; k < samples; ++k) {
+        differ += states[k] != states[k - 1];
+        differ_two += states[k] != states[k - 2];
+    }
+    differ /= samples - 2;
+    differ_two /= samples - 2;
+
+    // event simulation: exponential dwells of mean tau from the change at activation
+    auto events = stream(6, "flip-law-events");
+    boost::random::exponential_distribution<double> dwell(1 / tau);
+    std::vector<std::uint8_t> exact(samples, 0);
+    bool state = !defect.occupied;
+    double next = defect.activation_s + dwell(events);
+    for (std::size_t k = 1; k < samples; ++k) {
+        double t = k * dt;
+        while (next <= t) {
+            state = !state;
+            next += dwell(events);
+        }
+        exact[k] = state;
+    }
+    double exact_differ = 0, exact_two = 0;
+    for (std::size_t k = 2; k < samples; ++k) {
+        exact_differ += exact[k] != exact[k - 1];
+        exact_two += exact[k] != exact[k - 2];
+    }
+    exact_differ /= samples - 2;
+    exact_two /= samples - 2;
+
+    double p = flip_probability(dt, tau), p_two = flip_probability(2 * dt, tau);
+    double sigma = std::sqrt(p * (1 - p) / samples);
+    std::printf("  one step: law %.5f, generator %.5f, events %.5f; two steps: law %.5f, generator %.5f, events %.5f\n",
+                p, differ, exact_differ, p_two, differ_two, exact_two);
+    EXPECT_NEAR(p, 0.5 * (1 - std::exp(-2.0 / 3.0)), 1e-12);
+    EXPECT_NEAR(differ, p, 5 * sigma);
+    EXPECT_NEAR(exact_differ, p, 5 * sigma);
+    EXPECT_NEAR(differ_two, p_two, 5 * sigma);
+    EXPECT_NEAR(exact_two, p_two, 5 * sigma);
+
+    std::printf("the first sample after activation, 0.6 ms after it, over 20,000 defects\n");
+    double first_changed = 0, first_exact = 0;
+    for (int d = 0; d < 20000; ++d) {
+        auto own = stream(7, "first/" + std::to_string(d));
+        auto list = changes(defect, dt, 3, own);
+        first_changed += !list.empty() && list.front() == 1;
+
+        // the sample shows the change at activation when an even count of dwells ends before it
+        int count = 0;
+        for (double t = defect.activation_s + dwell(events); t <= dt; t += dwell(events))
+            ++count;
+        first_exact += count % 2 == 0;
+    }
+    double expected = 1 - flip_probability(0.6e-3, tau);
+    double spread = std::sqrt(expected * (1 - expected) / 20000);
+    std::printf("  law %.4f, generator %.4f, events %.4f\n", expected, first_changed / 20000, first_exact / 20000);
+    EXPECT_NEAR(first_changed / 20000, expected, 5 * spread);
+    EXPECT_NEAR(first_exact / 20000, expected, 5 * spread);
+    EXPECT_THROW(flip_probability(dt, 0.0), RunError);
+}
+
+TEST(DefectTraces, InstanceAloneEqualsItselfWithinItsCase) {
+    std::printf("instance 2 drawn alone equals instance 2 of a 3-device and of a 5-device case\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    settings.windows_s = {0.01, 0.1, 1};
+    const McfCase* found = nullptr;
+    for (const auto& entry : settings.cases)
+        if (entry.device == "sky130_fd_pr__nfet_01v8" && entry.bias == "nominal")
+            found = &entry;
+    ASSERT_NE(found, nullptr);
+    const McfCase entry = *found;
+    auto table = synthetic_table();
+    device::IdvgCurve curve(table);
+    auto sensing = sensing_of(entry, table, curve);
+    auto alone = window_results(settings, draw_instance(settings, entry, curve, sensing, 2));
+    for (std::size_t devices : {3u, 5u}) {
+        settings.devices = devices;
+        auto whole = run_case(settings, entry, table);
+        ASSERT_EQ(whole.instances.size(), devices);
+        for (std::size_t w = 0; w < alone.size(); ++w) {
+            EXPECT_EQ(whole.instances[2][w].mcf_a, alone[w].mcf_a);
+            EXPECT_EQ(whole.instances[2][w].active, alone[w].active);
+        }
+    }
+    std::printf("another seed gives another trace\n");
+    settings.seed += 1;
+    auto other = window_results(settings, draw_instance(settings, entry, curve, sensing, 2));
+    EXPECT_NE(other.back().mcf_a, alone.back().mcf_a);
+}
+
+TEST(DefectCases, MissingOrGarbledCaseFileFails) {
+    std::printf("the default case file reads 18 cases; missing, garbled and out-of-range files are refused\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    EXPECT_EQ(settings.cases.size(), 18u);
+    EXPECT_EQ(settings.window_ends(), (std::vector<std::size_t>{10, 100, 1000, 10000, 50000}));
+
+    auto folder = temporary_folder("mcf-cases");
+    EXPECT_THROW(read_mcf_cases(folder / "none.toml"), InputError);
+    std::string head = "devices = 5\nwindows_s = [0.01, 0.1]\nsampling_s = 0.001\nseed = 1\n";
+    std::string entry = "[[case]]\ndevice = \"sky130_fd_pr__pfet_01v8\"\nbias = \"nominal\"\nK = 0.8\nmu_l = -2.8\n"
+                        "sigma_l = 0.1\nmu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\n"
+                        "noise_share = 0.2\n";
+    auto file = folder / "cases.toml";
+    auto refused = [&](const std::string& text, const std::string& part) {
+        std::ofstream(file, std::ios::trunc) << text;
+        try {
+            read_mcf_cases(file);
+            ADD_FAILURE() << "no InputError for " << part;
+        } catch (const InputError& error) {
+            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+        }
+    };
+    std::ofstream(file, std::ios::trunc) << head << entry;
+    EXPECT_EQ(read_mcf_cases(file).cases.size(), 1u);
+
+    auto with = [&](const std::string& from, const std::string& to) {
+        std::string text = head + entry;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+    refused(with("K = 0.8", "K = 1.2"), "K must lie from 0 to 1");
+    refused(with("sigma_l = 0.1", "sigma_l = 0"), "sigma_l must be above 0");
+    refused(with("N0 = 10", "N0 = -1"), "N0 must not be negative");
+    refused(with("bias = \"nominal\"", "bias = \"high\""), "bias 'high'");
+    refused(with("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nofet"), "unknown device");
+    refused(with("mu_N = 0.78", "mu_n = 0.78"), "unknown key 'mu_n'");
+    refused(with("windows_s = [0.01, 0.1]", "windows_s = [0.0105]"), "whole number of sampling periods");
+    refused(with("windows_s = [0.01, 0.1]", "windows_s = [0.1, 0.01]"), "windows must rise");
+    refused(head + entry + entry, "a second case");
+    refused(with("K = 0.8", "K = = 0.8"), "cases.toml:");
+    std::filesystem::remove_all(folder);
+}

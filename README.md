@@ -57,11 +57,13 @@ unseen-point bound. The other four cells are not characterized yet.
 | `apex-drift header` | print what is read from the kit's tt Liberty header |
 | `apex-drift idvg --corner tt` | sweep the Id-Vg tables of the six devices into `build/idvg/CORNER/` (`--devices LIST` for some) |
 | `apex-drift delta-id DEVICE --bias V --shift V` | print the current step that a threshold shift takes at a sensing bias, from the table |
-| `apex-drift mcf-guards` | print the mapping's figures against direct runs, as the `mcf_guards` bench does |
+| `apex-drift mcf --corner tt` | draw the defect traces of every case and write their MCF per window to `build/mcf/CORNER/` (`--cases FILE`) |
+| `apex-drift mcf-guards` | print the MCF step's guard figures, as the `mcf_guards` bench does |
 | `make netlists` | copy `signoff extract` netlists to `build/netlist/tt/` |
 | `make grids` | refine the grids of the characterized cells |
 | `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
 | `make reports` | refresh the committed short report `reports/idvg_tt.md` |
+| `make bench-mcf` | time the MCF stage on one core, median of three runs, with its peak memory |
 | `make bench-runner` | time the inv_4 decks raw through ngspice against the bench with an empty cache |
 
 Every command takes `--settings FILE`, a TOML file with any of the keys below, and the options `--kit`,
@@ -154,13 +156,46 @@ slopes use the three end points, so gm at Vdd carries no half-step bias. A shift
 ΔId = |Id|(Vs) − |Id|(Vs − ΔV), on magnitudes for both polarities. A bias above the nominal |Vgs| is refused.
 
 A shift enters a netlist as a voltage source in series with the gate. For an nfet it lowers the gate drive by ΔV,
-and for a pfet it raises the gate voltage by ΔV, so |Id| falls for both. The `mcf_guards` bench compares, for every
-device and bias, ΔId from the table at ΔV = 10 mV with a direct operating point through such a source
-(`delta_id_vs_direct_pct`), and gm at the midpoint bias with two operating points a millivolt apart
-(`gm_vs_direct_pct`). Both must stay within 1 %. The planted fault `tests/faults/idvg_at_vdd.patch` reads the
-table at the nominal |Vgs| instead of the sensing bias, and `signoff` must see the row `mcf_table_vs_direct`
-fail with it. `build/idvg/report.md` lists Vth, the biases, Id and gm at each bias and gm at Vdd for every
-device, and `reports/idvg_tt.md` is a committed copy.
+and for a pfet it raises the gate voltage by ΔV, so |Id| falls for both.
+
+The `mcf_guards` bench checks the tables against direct operating points of every device and bias. It compares
+ΔId from the table at ΔV = 10 mV with a run through such a source (`delta_id_vs_direct_pct`), gm at the midpoint
+and nominal biases with two runs a millivolt apart (`gm_vs_direct_pct`), and the table's own |Id| with a plain run
+(`id_vs_direct_pct`). All three must stay within 1 %. A table records the corner, temperature, model entry,
+options, |Vds|, step and size that made it, and it is refused under other settings or when a row is missing. The
+planted fault `tests/faults/idvg_at_vdd.patch` reads the table at the nominal |Vgs| instead of the sensing bias,
+and `signoff` must see the row `mcf_table_vs_direct` fail with it.
+
+`build/idvg/report.md` lists Vth, the biases, Id and gm at each bias and gm at Vdd for every device. A run of some
+devices (`--devices`) leaves it alone. `reports/idvg_tt.md` is a committed copy, which `make reports` refreshes.
+
+## Defect traces and MCF
+
+`apex-drift mcf` draws the drain-current traces of use case 1 from the true laws in `tests/cases/mcf/default.toml`,
+one case per device and sensing bias. The file cites the source of every value. Each case draws 500 device
+instances. An instance gets a Poisson count of defects with mean N0, and each defect a threshold shift from
+equation 5 of the first document, an activation time 10^(μN + σN z) with z standard normal, and a start state
+that is occupied with probability one half. A defect changes state at its activation and then with exponential
+dwells of mean a/10. Its state is drawn only at the 1 ms sampling instants, with the exact probability
+(1 − e^(−2Δt/τ))/2 of a differing state between two samples, so a fast defect costs no more than one draw a
+sample. The trace is |Id| at the sensing bias less the steps of the occupied defects, each step mapped through
+the Id-Vg table, plus Gaussian noise of 0.2 times the step of the lower mode's median shift. CMAXC, CMINC and MCF
+follow equations 1 to 3 at the end of the 0.01, 0.1, 1, 10 and 50 s windows. Every random stream is seeded from
+the base seed and its stage, device, bias and instance, so an instance is the same alone or within its case.
+
+The samples (MCF, active count and summed steps per instance and window) go to `build/mcf/CORNER/` and never to git.
+`build/mcf/report.md` gives, for every case and window, the mean active count from equation 6 and as drawn, the
+mean summed step, the mean MCF and their difference, the gap that equation 4 leaves out. A window holds far
+fewer samples than needed to see every active defect in both states, and the noise adds to the range, so the
+gap is large near threshold.
+
+The `mcf_guards` bench also prints the MCF of `tests/cases/mcf/hand_trace.csv` (`hand_trace_mcf_na`, 9.25 nA by
+hand, held within 0.01 nA) and the Kolmogorov–Smirnov distance of 100,000 drawn shifts from equation 5 over its
+critical value at α = 0.001 (`amplitude_ks_over_critical`, at most 1). The planted faults
+`tests/faults/mcf_final_minus_initial.patch` and `tests/faults/amplitude_k_zero.patch` must make those rows fail.
+
+`make bench-mcf` timed all 18 cases on one core at a median of 26.2 s (runs of 29.6, 24.4 and 26.2 s) with a peak
+memory of 10.8 MB, against a goal of 60 s.
 
 ## Tests
 
