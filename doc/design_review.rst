@@ -8,7 +8,9 @@ come from a second reading of the plan and were checked with short numeric probe
 of its decks on the extracted netlists. Case 24 is a miss of the first landing that a probe of off-grid points
 found. Cases 25 to 32 come from a review of the grid refinement and the unseen-point check against their
 requirements, with short ngspice probes, and from a probe of the check's draw over 40 seeds. Cases 33 to 38 come
-from a review of the Id-Vg tables and the mapping against their requirements, with mutations and ngspice probes. A case
+from a review of the Id-Vg tables and the mapping against their requirements, with mutations and ngspice probes.
+Cases 39 to 45 come from a review of the defect traces and the MCF metric, with planted faults and event
+simulations. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -315,6 +317,52 @@ cover it.
      - low
      - Only a run of all six writes the report. The recorded conditions cover the mixed settings.
      - ``CliBadInput.UnknownDeviceAndBiasAboveNominal``.
+
+   * - 39
+     - Nothing checked the noise sigma, the activation law or the equation 4 gap. A doubled noise and an activation
+       time of e^x instead of 10^x passed every test.
+     - medium
+     - Unit tests hold the noise to 0.2 gm 10^μl, the mean MCF of 11 noise-only samples to 3.173 sigma, the
+       drawn active counts to equation 6 over 4,000 devices, and a single fast defect's gap to 0.
+     - ``DefectTraces.NoiseActiveCountAndGapByHand``.
+   * - 40
+     - The README said that the gap comes from windows too short to see every defect in both states. With the
+       noise set to 0 the gaps fell from as low as -59 nA to between 0 and +2.7 nA, so the noise range makes most
+       of it.
+     - medium
+     - The report splits the gap into a defect part, from the trace without noise, and a noise part, and the README
+       says which dominates.
+     - ``build/mcf/report.md`` of ``make check``.
+   * - 41
+     - The shift-law guard drew from and compared with the same case-file entry, so a wrong value in the file or
+       its reader could not show.
+     - medium
+     - The guard's reference cdf takes the default law's constants. A unit test holds all 18 entries to Table I and
+       to those constants.
+     - ``DefectCases.DefaultsHoldTableOneAndTheDefaultLaw``, ``signoff`` row ``mcf_amplitude_law``.
+   * - 42
+     - The 0.01 s window spans 11 samples, not the 10 that the plan's probe used (2.54 steps for three fast equal
+       defects, not 2.47).
+     - low
+     - The README and the report state w / dt + 1 samples. The fit's model uses the same count.
+     - Not covered by a test of its own yet; the fit stage must hold its model's sample count to the generator's.
+   * - 43
+     - An instance's later defects drew their state changes from the stream of its shifts, so a change of the
+       window list changed every defect after the first.
+     - low
+     - Each defect's changes come from a stream of its own.
+     - ``DefectTraces.DefectsDoNotDependOnTheWindows``.
+   * - 44
+     - The flip-law test covered one activation time only.
+     - low
+     - Activation on a sample, before the first sample with a dwell far below the sampling period, and past the
+       trace are tested too.
+     - ``DefectTraces.FlipLawAtTheEdgesOfActivation``.
+   * - 45
+     - An input error inside a case's thread exited 1, not 2.
+     - low
+     - The worker keeps the kind of error.
+     - Not covered by a test: every input error of a case is raised before the threads start today.
 
 Notes on cases 13 to 15
 -----------------------

@@ -36,6 +36,11 @@ double number(const toml::table& table, const char* key, const std::string& file
 
 }  // namespace
 
+ShiftLaw default_shift_law(bool pmos) {
+    double lower = std::log10(1.5e-3) + (pmos ? 0.0 : std::log10(1.1 / 3.2));
+    return ShiftLaw{0.8, lower, 0.1, lower + 0.75, 0.25};
+}
+
 std::vector<std::size_t> McfSettings::window_ends() const {
     std::vector<std::size_t> ends;
     for (double window : windows_s)

@@ -28,6 +28,10 @@ struct McfSettings {
     std::vector<std::size_t> window_ends() const;
 };
 
+// The default shift law: K = 0.8, a lower mode at 1.5 mV, an upper mode 10^0.75 higher, sigmas 0.1 and 0.25,
+// and nMOS shifts scaled by 1.1/3.2
+ShiftLaw default_shift_law(bool pmos);
+
 // Read a case file; a missing file, an unknown key, device or bias, a bad value or a repeated case is an
 // InputError naming the file and line
 McfSettings read_mcf_cases(const std::filesystem::path& path);

@@ -2,6 +2,7 @@
 #include "defect/traces.h"
 
 #include "common/error.h"
+#include "defect/measure.h"
 
 #include <algorithm>
 #include <cmath>
@@ -113,33 +114,39 @@ Instance draw_instance(const McfSettings& settings, const McfCase& entry, const 
         defect.tau_s = defect.activation_s / 10;
         defect.occupied = uniform(engine) < 0.5;
 
-        // An occupied defect lowers |Id| by its step; record where that starts and stops
+        // An occupied defect lowers |Id| by its step; record where that starts and stops. Its changes come from
+        // a stream of its own, so that a longer or shorter trace leaves the later defects as they are.
         bool state = defect.occupied;
         if (state)
             trapped += defect.step_a;
-        for (std::size_t change : changes(defect, dt, samples, engine)) {
+        Engine own = stream(settings.seed, stream_name("changes", entry, instance) + "/" + std::to_string(d));
+        for (std::size_t change : changes(defect, dt, samples, own)) {
             delta[change] += state ? defect.step_a : -defect.step_a;
             state = !state;
         }
         out.defects.push_back(defect);
     }
 
-    // Trace: |Id| less the trapped steps, plus noise from its own stream
+    // Trace: |Id| less the trapped steps, plus noise from its own stream; the trace without noise beside it
     Engine noise = stream(settings.seed, stream_name("noise", entry, instance));
     out.trace_a.resize(samples);
+    out.clean_a.resize(samples);
     for (std::size_t k = 0; k < samples; ++k) {
         trapped -= delta[k];
-        out.trace_a[k] = sensing.current_a - trapped + sensing.noise_a * normal(noise);
+        out.clean_a[k] = sensing.current_a - trapped;
+        out.trace_a[k] = out.clean_a[k] + sensing.noise_a * normal(noise);
     }
     return out;
 }
 
 std::vector<WindowResult> window_results(const McfSettings& settings, const Instance& instance) {
     auto extremes = mcf_at(instance.trace_a, settings.window_ends());
+    auto clean = mcf_at(instance.clean_a, settings.window_ends());
     std::vector<WindowResult> out;
     for (std::size_t w = 0; w < settings.windows_s.size(); ++w) {
         WindowResult result;
         result.mcf_a = extremes[w].mcf;
+        result.clean_mcf_a = clean[w].mcf;
         for (const auto& defect : instance.defects) {
             if (defect.activation_s <= settings.windows_s[w]) {
                 ++result.active;
@@ -151,14 +158,23 @@ std::vector<WindowResult> window_results(const McfSettings& settings, const Inst
     return out;
 }
 
+TraceReading read_trace(const Instance& instance) {
+    TraceReading reading;
+    reading.noise_a = noise_sigma(instance.trace_a);
+    reading.two_level_step_a = two_level_step(instance.trace_a, reading.noise_a).value_or(0.0);
+    return reading;
+}
+
 CaseResult run_case(const McfSettings& settings, const McfCase& entry, const device::IdvgTable& table) {
     device::IdvgCurve curve(table);
     CaseResult result;
     result.entry = entry;
     result.sensing = sensing_of(entry, table, curve);
-    for (std::size_t instance = 0; instance < settings.devices; ++instance)
-        result.instances.push_back(window_results(settings, draw_instance(settings, entry, curve, result.sensing,
-                                                                          instance)));
+    for (std::size_t instance = 0; instance < settings.devices; ++instance) {
+        auto drawn = draw_instance(settings, entry, curve, result.sensing, instance);
+        result.instances.push_back(window_results(settings, drawn));
+        result.readings.push_back(read_trace(drawn));
+    }
     return result;
 }
 

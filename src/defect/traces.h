@@ -36,29 +36,38 @@ struct Sensing {
 };
 Sensing sensing_of(const McfCase& entry, const device::IdvgTable& table, const device::IdvgCurve& curve);
 
-// One device instance: its defects and its trace
+// One device instance: its defects, its trace and the same trace without noise
 struct Instance {
     std::vector<Defect> defects;
-    std::vector<double> trace_a;
+    std::vector<double> trace_a, clean_a;
 };
 
-// Streams are named traces/defects and traces/noise with the device, bias and instance, so an instance is the
-// same whether it is drawn alone or within its case
+// Streams are named traces/defects, traces/changes (one a defect) and traces/noise with the device, bias and
+// instance, so an instance is the same whether it is drawn alone or within its case
 Instance draw_instance(const McfSettings& settings, const McfCase& entry, const device::IdvgCurve& curve,
                        const Sensing& sensing, std::size_t instance);
 
-// Per window of one instance: MCF, the count of defects active by the window's end and the sum of their steps
+// Per window of one instance: MCF, the MCF of the trace without noise, the count of defects active by the
+// window's end and the sum of their steps
 struct WindowResult {
-    double mcf_a = 0, step_sum_a = 0;
+    double mcf_a = 0, clean_mcf_a = 0, step_sum_a = 0;
     unsigned active = 0;
 };
 std::vector<WindowResult> window_results(const McfSettings& settings, const Instance& instance);
+
+// What the fit may read from an instance's whole trace: its noise and, when it shows exactly two levels, their step
+struct TraceReading {
+    double noise_a = 0;
+    double two_level_step_a = 0;  // 0: not a two-level trace
+};
+TraceReading read_trace(const Instance& instance);
 
 // Every instance of a case
 struct CaseResult {
     McfCase entry;
     Sensing sensing;
     std::vector<std::vector<WindowResult>> instances;  // [instance][window]
+    std::vector<TraceReading> readings;               // [instance]
 };
 CaseResult run_case(const McfSettings& settings, const McfCase& entry, const device::IdvgTable& table);
 

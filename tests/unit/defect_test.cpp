@@ -294,3 +294,155 @@ TEST(DefectCases, MissingOrGarbledCaseFileFails) {
     refused(with("K = 0.8", "K = = 0.8"), "cases.toml:");
     std::filesystem::remove_all(folder);
 }
+
+TEST(DefectCases, DefaultsHoldTableOneAndTheDefaultLaw) {
+    std::printf("the 18 default cases: Table I rows by bias, the default shift law by polarity, 500 devices\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    EXPECT_EQ(settings.devices, 500u);
+    EXPECT_EQ(settings.seed, 20211u);
+    EXPECT_EQ(settings.sampling_s, 0.001);
+    EXPECT_EQ(settings.windows_s, (std::vector<double>{0.01, 0.1, 1, 10, 50}));
+    struct Row {
+        const char* bias;
+        double n0, mu, sigma;
+    };
+    const Row rows[] = {{"near_threshold", 9.77, 4.14, 2.93}, {"midpoint", 9.85, 1.59, 2.14}, {"nominal", 10.37, 0.78, 1.84}};
+    // pMOS lower mode log10(1.5e-3) = -2.823909; nMOS lower by log10(3.2/1.1) = 0.463757
+    EXPECT_NEAR(default_shift_law(true).mu_lower, -2.823909, 1e-6);
+    EXPECT_NEAR(default_shift_law(false).mu_lower, -3.287666, 1e-6);
+    EXPECT_NEAR(default_shift_law(false).mu_upper, -2.537666, 1e-6);
+    for (const auto& entry : settings.cases) {
+        bool pmos = device::find_device(entry.device).pmos;
+        auto law = default_shift_law(pmos);
+        EXPECT_EQ(entry.shift.k, 0.8) << entry.device;
+        EXPECT_NEAR(entry.shift.mu_lower, law.mu_lower, 1e-6) << entry.device;
+        EXPECT_NEAR(entry.shift.mu_upper, law.mu_upper, 1e-6) << entry.device;
+        EXPECT_EQ(entry.shift.sigma_lower, 0.1);
+        EXPECT_EQ(entry.shift.sigma_upper, 0.25);
+        EXPECT_EQ(entry.noise_share, 0.2);
+        int found = 0;
+        for (const auto& row : rows) {
+            if (entry.bias == row.bias) {
+                ++found;
+                EXPECT_EQ(entry.count.n0, row.n0);
+                EXPECT_EQ(entry.count.mu_n, row.mu);
+                EXPECT_EQ(entry.count.sigma_n, row.sigma);
+            }
+        }
+        EXPECT_EQ(found, 1) << entry.bias;
+    }
+}
+
+TEST(DefectTraces, NoiseActiveCountAndGapByHand) {
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    settings.windows_s = {0.01, 0.1, 1};
+    McfCase entry = settings.cases[2];  // nfet_01v8 at nominal
+    ASSERT_EQ(entry.device, "sky130_fd_pr__nfet_01v8");
+    ASSERT_EQ(entry.bias, "nominal");
+    auto table = synthetic_table();
+    device::IdvgCurve curve(table);
+
+    std::printf("noise sigma is 0.2 gm 10^mu_l at the sensing bias, within 1 %%\n");
+    auto sensing = sensing_of(entry, table, curve);
+    EXPECT_NEAR(sensing.noise_a, 0.2 * curve.gm(sensing.vs) * std::pow(10.0, entry.shift.mu_lower),
+                0.01 * sensing.noise_a);
+
+    std::printf("with N0 = 0, the mean MCF of 11 samples is 3.173 sigma, the mean range of 11 normals\n");
+    McfCase quiet = entry;
+    quiet.count.n0 = 0;
+    double range = 0;
+    for (std::size_t i = 0; i < 4000; ++i)
+        range += window_results(settings, draw_instance(settings, quiet, curve, sensing, i))[0].mcf_a;
+    EXPECT_NEAR(range / 4000 / sensing.noise_a, 3.173, 0.05);
+
+    std::printf("over 4000 devices the drawn active count of each window is within 5 sigma of equation 6\n");
+    std::vector<double> active(settings.windows_s.size(), 0.0);
+    for (std::size_t i = 0; i < 4000; ++i) {
+        auto results = window_results(settings, draw_instance(settings, entry, curve, sensing, i));
+        for (std::size_t w = 0; w < results.size(); ++w)
+            active[w] += results[w].active;
+    }
+    for (std::size_t w = 0; w < active.size(); ++w) {
+        double mean = entry.count.mean_active(settings.windows_s[w]);
+        EXPECT_NEAR(active[w] / 4000, mean, 5 * std::sqrt(mean / 4000)) << settings.windows_s[w];
+    }
+
+    std::printf("one fast defect with no noise: its step is the MCF once active, and it counts only once active\n");
+    McfCase single = entry;
+    single.noise_share = 0;
+    single.count = CountLaw{1.0, -2.0, 0.3};  // active near 10 ms, dwell near 1 ms
+    sensing = sensing_of(single, table, curve);
+    int checked = 0;
+    for (std::size_t i = 0; i < 200 && checked < 5; ++i) {
+        auto instance = draw_instance(settings, single, curve, sensing, i);
+        if (instance.defects.size() != 1)
+            continue;
+        const Defect& defect = instance.defects[0];
+        auto results = window_results(settings, instance);
+        for (std::size_t w = 0; w < results.size(); ++w) {
+            if (defect.activation_s > settings.windows_s[w]) {
+                EXPECT_EQ(results[w].active, 0u);
+                EXPECT_EQ(results[w].step_sum_a, 0.0);
+            } else {
+                EXPECT_EQ(results[w].active, 1u);
+                EXPECT_EQ(results[w].step_sum_a, defect.step_a);
+            }
+        }
+        // at 1 s the fast defect has shown both states
+        EXPECT_NEAR(results.back().step_sum_a - results.back().mcf_a, 0.0, 1e-6 * defect.step_a);
+        double lowest = *std::min_element(instance.trace_a.begin(), instance.trace_a.end());
+        EXPECT_NEAR(lowest, sensing.current_a - defect.step_a, 1e-6 * defect.step_a);
+        ++checked;
+    }
+    EXPECT_EQ(checked, 5);
+}
+
+TEST(DefectTraces, FlipLawAtTheEdgesOfActivation) {
+    std::printf("activation before the first sample, on a sample, past the trace, and a dwell far below a sample\n");
+    const double dt = 1e-3;
+    auto share_changed_at = [&](const Defect& defect, std::size_t index, std::size_t samples) {
+        int changed = 0;
+        for (int d = 0; d < 20000; ++d) {
+            auto engine = stream(9, "edges/" + std::to_string(d));
+            auto list = changes(defect, dt, samples, engine);
+            changed += !list.empty() && list.front() == index;
+        }
+        return changed / 20000.0;
+    };
+    double spread = 5 * std::sqrt(0.25 / 20000);
+
+    // a on a sample: the change at that very sample always shows
+    EXPECT_NEAR(share_changed_at(Defect{1e-3, 1e-8, 2e-3, 2e-4, false}, 2, 5), 1.0, 1e-12);
+    // dwell of 0.1 us: the first sample after activation shows the change half the time
+    EXPECT_NEAR(share_changed_at(Defect{1e-3, 1e-8, 0.5e-3, 1e-7, false}, 1, 5), 0.5, spread);
+
+    std::printf("past the trace there is no change; far below a sample every step flips half the time\n");
+    auto engine = stream(9, "edges/late");
+    EXPECT_TRUE(changes(Defect{1e-3, 1e-8, 100.0, 10.0, true}, dt, 1000, engine).empty());
+    auto states = occupancy(Defect{1e-3, 1e-8, 1e-6, 1e-7, false}, dt, 100001, engine);
+    double differ = 0;
+    for (std::size_t k = 2; k < states.size(); ++k)
+        differ += states[k] != states[k - 1];
+    EXPECT_NEAR(differ / (states.size() - 2), 0.5, 5 * std::sqrt(0.25 / 100000));
+}
+
+TEST(DefectTraces, DefectsDoNotDependOnTheWindows) {
+    std::printf("an instance drawn for a 10 ms trace has the defects and first samples of the 50 s one\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    McfCase entry = settings.cases[2];
+    auto table = synthetic_table();
+    device::IdvgCurve curve(table);
+    auto sensing = sensing_of(entry, table, curve);
+    settings.windows_s = {0.01, 1};
+    auto longer = draw_instance(settings, entry, curve, sensing, 7);
+    settings.windows_s = {0.01};
+    auto shorter = draw_instance(settings, entry, curve, sensing, 7);
+    ASSERT_EQ(longer.defects.size(), shorter.defects.size());
+    ASSERT_GT(longer.defects.size(), 2u);
+    for (std::size_t d = 0; d < longer.defects.size(); ++d) {
+        EXPECT_EQ(longer.defects[d].shift_v, shorter.defects[d].shift_v);
+        EXPECT_EQ(longer.defects[d].activation_s, shorter.defects[d].activation_s);
+    }
+    for (std::size_t k = 0; k < shorter.trace_a.size(); ++k)
+        EXPECT_EQ(longer.trace_a[k], shorter.trace_a[k]) << k;
+}

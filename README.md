@@ -183,15 +183,19 @@ the Id-Vg table, plus Gaussian noise of 0.2 times the step of the lower mode's m
 follow equations 1 to 3 at the end of the 0.01, 0.1, 1, 10 and 50 s windows. Every random stream is seeded from
 the base seed and its stage, device, bias and instance, so an instance is the same alone or within its case.
 
-The samples (MCF, active count and summed steps per instance and window) go to `build/mcf/CORNER/` and never to git.
-`build/mcf/report.md` gives, for every case and window, the mean active count from equation 6 and as drawn, the
-mean summed step, the mean MCF and their difference, the gap that equation 4 leaves out. A window holds far
-fewer samples than needed to see every active defect in both states, and the noise adds to the range, so the
-gap is large near threshold.
+A window of w seconds spans w / dt + 1 samples, so the 0.01 s window holds 11. The samples (MCF, active count and
+summed steps per instance and window) go to `build/mcf/CORNER/` and never to git, beside each device's noise
+estimate and two-level step, which the fit reads. `build/mcf/report.md` gives, for every case and window, the
+mean active count from equation 6 and as drawn, the mean summed step, the mean MCF and their difference, the gap
+that equation 4 leaves out. The gap is split into a defect part (the summed step less the MCF of the same trace
+without noise) and a noise part. In the run of `make check` the noise part dominates and is negative, because the
+noise widens the range. The defect part is small and positive: a defect that stays in one state through a short
+window adds its step to the sum but not to the range.
 
 The `mcf_guards` bench also prints the MCF of `tests/cases/mcf/hand_trace.csv` (`hand_trace_mcf_na`, 9.25 nA by
-hand, held within 0.01 nA) and the Kolmogorov–Smirnov distance of 100,000 drawn shifts from equation 5 over its
-critical value at α = 0.001 (`amplitude_ks_over_critical`, at most 1). The planted faults
+hand, held within 0.01 nA) and the Kolmogorov–Smirnov distance of 100,000 shifts drawn with the first case's law
+from equation 5 with the default constants, over its critical value at α = 0.001 (`amplitude_ks_over_critical`, at
+most 1). A wrong value in the case file therefore fails it as a wrong sampler would. The planted faults
 `tests/faults/mcf_final_minus_initial.patch` and `tests/faults/amplitude_k_zero.patch` must make those rows fail.
 
 `make bench-mcf` timed all 18 cases on one core at a median of 26.2 s (runs of 29.6, 24.4 and 26.2 s) with a peak
