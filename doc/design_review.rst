@@ -10,7 +10,7 @@ found. Cases 25 to 32 come from a review of the grid refinement and the unseen-p
 requirements, with short ngspice probes, and from a probe of the check's draw over 40 seeds. Cases 33 to 38 come
 from a review of the Id-Vg tables and the mapping against their requirements, with mutations and ngspice probes.
 Cases 39 to 45 come from a review of the defect traces and the MCF metric, with planted faults and event
-simulations. A case
+simulations. Case 46 was found while building the noise estimate of the fit. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -30,9 +30,11 @@ cover it.
        4.6 %.
      - high
      - Sigma comes from the Gaussian core of the differences, clipped at three sigmas and iterated until it
-       settles.
-     - Not built. The fit stage must add a unit test that holds the estimate within 5 % of the generator's sigma
-       for every default law (``todo:mcf:fit``).
+       settles. The clipping alone does not settle on the core where a defect faster than the sampling period puts
+       a step in most differences, so each device is estimated on its own, starting from the lowest quarter of its
+       differences, and a case takes the tenth percentile of its devices (case 46).
+     - ``DefectFit.NoiseSigmaOfEveryDefaultLaw`` (worst 4.3 % on the synthetic tables). On the tt tables the
+       ``mcf`` stage printed errors of -0.3 % to +3.2 %.
    * - 2
      - A length-doubled baseline cannot be caught when the patch changes code that the baseline and the watch
        share, because the watch then reruns at 0.30 um too and agrees with the rewritten baseline.
@@ -363,6 +365,16 @@ cover it.
      - low
      - The worker keeps the kind of error.
      - Not covered by a test: every input error of a case is raised before the threads start today.
+
+   * - 46
+     - Clipping at three sigmas, iterated from the median of the absolute differences, settled at up to 24 times the
+       drawn sigma on single devices (45 nA against 1.86 nA for pfet_01v8 at nominal), because a fast defect's
+       steps fill about half the differences and form a core of their own. Half the devices at nominal carry such a
+       defect, so the median over devices fails too.
+     - high
+     - Each device's iteration starts from the lowest quarter of its absolute differences, and the case takes the
+       tenth percentile over its devices, which all share the noise.
+     - ``DefectFit.NoiseSigmaOfEveryDefaultLaw``.
 
 Notes on cases 13 to 15
 -----------------------

@@ -68,6 +68,7 @@ struct CaseResult {
     Sensing sensing;
     std::vector<std::vector<WindowResult>> instances;  // [instance][window]
     std::vector<TraceReading> readings;               // [instance]
+    std::vector<double> widths;                       // [window] resampled width at the case's devices
 };
 CaseResult run_case(const McfSettings& settings, const McfCase& entry, const device::IdvgTable& table);
 

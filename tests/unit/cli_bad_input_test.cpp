@@ -263,3 +263,22 @@ TEST(CliBadInput, UnknownDeviceAndBiasAboveNominal) {
     EXPECT_FALSE(fs::exists(folder / "build/idvg/report.md"));
     fs::remove_all(folder);
 }
+
+TEST(CliBadInput, McfFiguresNeedTheirFile) {
+    std::printf("mcf-figures with no width file, and with a garbled one: exit 2 naming it\n");
+    auto folder = fresh_folder("mcf-figures");
+    fs::create_directories(folder / "tests/cases/mcf");
+    fs::copy_file("tests/cases/mcf/default.toml", folder / "tests/cases/mcf/default.toml");
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("build/mcf/width.csv is missing"), std::string::npos) << outcome.errors;
+    fs::create_directories(folder / "build/mcf");
+    std::ofstream(folder / "build/mcf/width.csv") << "case,window_s,true_count,devices,width\nreference,0,10,40,abc\n";
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures");
+    EXPECT_EQ(outcome.status, 2);
+    std::ofstream(folder / "build/mcf/width.csv") << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n";
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("0 case rows"), std::string::npos) << outcome.errors;
+    fs::remove_all(folder);
+}

@@ -3,7 +3,9 @@
 #include "defect/cases.h"
 #include "defect/laws.h"
 #include "defect/mcf.h"
+#include "defect/measure.h"
 #include "defect/traces.h"
+#include "defect/width.h"
 
 #include <gtest/gtest.h>
 
@@ -27,9 +29,10 @@ std::filesystem::path temporary_folder(const std::string& name) {
 }
 
 // A smooth Id-Vg table in the shape of a short-channel nfet: square law with mobility loss above threshold
-device::IdvgTable synthetic_table() {
-    device::IdvgTable table{"sky130_fd_pr__nfet_01v8", {}, {}};
-    for (int k = 0; k <= 1800; ++k) {
+device::IdvgTable synthetic_table(const std::string& name = "sky130_fd_pr__nfet_01v8", double nominal = 1.8) {
+    device::IdvgTable table{name, {}, {}};
+    int points = static_cast<int>(std::lround(nominal / 1e-3));
+    for (int k = 0; k <= points; ++k) {
         double vg = k * 1e-3;
         double overdrive = 0.05 * std::log1p(std::exp((vg - 0.6) / 0.05));
         table.vg.push_back(vg);
@@ -445,4 +448,37 @@ TEST(DefectTraces, DefectsDoNotDependOnTheWindows) {
     }
     for (std::size_t k = 0; k < shorter.trace_a.size(); ++k)
         EXPECT_EQ(longer.trace_a[k], shorter.trace_a[k]) << k;
+}
+
+TEST(DefectFit, NoiseSigmaOfEveryDefaultLaw) {
+    std::printf("the noise read from 60 whole traces of every default case, within 5 %% of the drawn sigma\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    for (const auto& entry : settings.cases) {
+        const auto& known = device::find_device(entry.device);
+        auto table = synthetic_table(known.name, known.nominal_vgs);
+        device::IdvgCurve curve(table);
+        auto sensing = sensing_of(entry, table, curve);
+        std::vector<double> estimates;
+        for (std::size_t i = 0; i < 60; ++i)
+            estimates.push_back(read_trace(draw_instance(settings, entry, curve, sensing, i)).noise_a);
+        double estimate = case_noise_sigma(estimates);
+        std::printf("  %s %s: drawn %.4g A, read %.4g A\n", entry.device.c_str(), entry.bias.c_str(), sensing.noise_a,
+                    estimate);
+        EXPECT_NEAR(estimate, sensing.noise_a, 0.05 * sensing.noise_a) << entry.device << " " << entry.bias;
+    }
+    EXPECT_THROW(noise_sigma({1.0, 2.0}), RunError);
+    EXPECT_THROW(case_noise_sigma({}), RunError);
+}
+
+TEST(DefectFit, ResampledWidthAgainstTheClosedForm) {
+    std::printf("the resampled width against 1.96 sqrt(2 / (Nt X)) at Nt = 10 for 40 and 1000 devices\n");
+    for (std::size_t devices : {40u, 1000u}) {
+        double width = resampled_width(10, devices, 1000, 20211);
+        double closed = 1.96 * std::sqrt(2.0 / (10.0 * static_cast<double>(devices)));
+        std::printf("  %zu devices: resampled %.2f %%, closed form %.2f %%\n", devices, width * 100, closed * 100);
+        EXPECT_NEAR(width, closed, 0.01);
+    }
+    EXPECT_THROW(resampled_width(0, 40, 1000, 1), RunError);
+    EXPECT_THROW(resampled_width(10, 0, 1000, 1), RunError);
+    EXPECT_THROW(resampled_width(10, 40, 10, 1), RunError);
 }

@@ -59,6 +59,7 @@ unseen-point bound. The other four cells are not characterized yet.
 | `apex-drift delta-id DEVICE --bias V --shift V` | print the current step that a threshold shift takes at a sensing bias, from the table |
 | `apex-drift mcf --corner tt` | draw the defect traces of every case and write their MCF per window to `build/mcf/CORNER/` (`--cases FILE`) |
 | `apex-drift mcf-guards` | print the MCF step's guard figures, as the `mcf_guards` bench does |
+| `apex-drift mcf-figures` | print the MCF stage's figures from `build/mcf/`, as the `mcf` bench does |
 | `make netlists` | copy `signoff extract` netlists to `build/netlist/tt/` |
 | `make grids` | refine the grids of the characterized cells |
 | `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
@@ -197,6 +198,16 @@ hand, held within 0.01 nA) and the Kolmogorov–Smirnov distance of 100,000 shif
 from equation 5 with the default constants, over its critical value at α = 0.001 (`amplitude_ks_over_critical`, at
 most 1). A wrong value in the case file therefore fails it as a wrong sampler would. The planted faults
 `tests/faults/mcf_final_minus_initial.patch` and `tests/faults/amplitude_k_zero.patch` must make those rows fail.
+
+The stage also resamples the third document's width: over 1000 repeated tests of X devices, each with a Poisson
+count of mean Nt and exponential shifts, the width is the 95th percentile of |μ̂/μ − 1|. `build/mcf/width.csv`
+holds the reference point at X = 40 and Nt = 10, which the `mcf` bench prints as `width_40dut_nt10_pct` and the row
+`mcf_width_reproduced` holds between 13 % and 15 % (the document quotes ±14 %), and W at 500 devices and the true
+mean count of every case and window, against which the fit must hold its recovered counts. The fit itself is not
+built yet (`todo:mcf:fit` in `signoff/pending`). The noise sigma that it will use is read from each trace's
+successive differences, from their Gaussian core clipped at three sigmas and iterated until it settles, and a
+case takes the tenth percentile of its devices' estimates, because a device with a defect faster than the sampling
+period has steps in most of its differences.
 
 `make bench-mcf` timed all 18 cases on one core at a median of 26.2 s (runs of 29.6, 24.4 and 26.2 s) with a peak
 memory of 10.8 MB, against a goal of 60 s.
