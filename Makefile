@@ -9,7 +9,7 @@ CXXFLAGS += -std=c++17 -Wall -Wextra -Isrc -I/usr/include/eigen3 -MMD -MP
 LDLIBS = -ltomlplusplus -lboost_filesystem -lcrypto -lpthread
 
 PACKAGES = g++ make pkg-config libeigen3-dev libboost-dev libboost-math-dev \
-           libboost-filesystem-dev libtomlplusplus-dev libgtest-dev libssl-dev patch
+           libboost-filesystem-dev libtomlplusplus-dev libgtest-dev libssl-dev patch gnuplot-nox
 TOOLS = ngspice sta yosys signoff
 
 CELLS = sky130_fd_sc_hd__inv_4
@@ -21,7 +21,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library grids idvg mcf reports samples netlists bench-runner bench-mcf clean
+.PHONY: all deps run check test library grids idvg mcf fit reports samples netlists bench-runner bench-mcf bench-fit clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -78,10 +78,15 @@ idvg: build/bin/apex-drift
 mcf: idvg
 	build/bin/apex-drift mcf --corner tt$(if $(JOBS), --jobs $(JOBS))
 
+# fit of the MCF distributions, from what mcf wrote
+fit: mcf
+	build/bin/apex-drift fit --corner tt$(if $(JOBS), --jobs $(JOBS))
+
 # committed short reports, refreshed from the last build
-reports: idvg
+reports: fit
 	mkdir -p reports
 	cp build/idvg/report.md reports/idvg_tt.md
+	cp build/mcf/report.md reports/mcf_tt.md
 
 # refined grids of the characterized cells, written to tests/cases/grids/
 grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
@@ -91,10 +96,10 @@ grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 samples: library
 	cp build/lib/tt_025C_1v80.lib lib/tt_025C_1v80.lib
 
-run: library mcf
+run: library fit
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
 	@echo "run: Id-Vg tables build/idvg/tt/, report build/idvg/report.md"
-	@echo "run: MCF samples build/mcf/tt/, report build/mcf/report.md"
+	@echo "run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/"
 
 test: all netlists
 	build/bin/unit_tests
@@ -106,7 +111,10 @@ bench-runner: build/bin/apex-drift build/netlist/tt/sky130_fd_sc_hd__inv_4.spice
 	bash tests/bench_runner.sh
 
 bench-mcf: idvg
-	bash tests/bench_mcf.sh
+	bash tests/bench_one_core.sh mcf
+
+bench-fit: mcf
+	bash tests/bench_one_core.sh fit
 
 clean:
 	rm -rf build/obj build/bin

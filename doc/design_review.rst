@@ -10,7 +10,8 @@ found. Cases 25 to 32 come from a review of the grid refinement and the unseen-p
 requirements, with short ngspice probes, and from a probe of the check's draw over 40 seeds. Cases 33 to 38 come
 from a review of the Id-Vg tables and the mapping against their requirements, with mutations and ngspice probes.
 Cases 39 to 45 come from a review of the defect traces and the MCF metric, with planted faults and event
-simulations. Case 46 was found while building the noise estimate of the fit. A case
+simulations. Cases 46 to 50 were found while building the fit, with single-case runs of it, and cases 51 to 56
+come from a review of the fit with probes of its model against the generator. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -58,9 +59,8 @@ cover it.
      - high
      - States are drawn only at the sampling instants with the exact flip probability, and one standardized
        noise-range table serves each window.
-     - ``DefectTraces.FlipLawAgainstAnEventSimulation``. ``make bench-mcf`` took a median of 26.2 s for the 18
-       cases on one core. The noise-range table belongs to the fit's model, which is not built
-       (``todo:mcf:fit``).
+     - ``DefectTraces.FlipLawAgainstAnEventSimulation`` and ``make bench-mcf`` on one core. The fit's model takes
+       the noise of each set of occupied defects from the extremes of normals drawn once, in place of the table.
    * - 5
      - The aged sigma bound of 5 % or 2 ps cannot fail at most points, because inv_4's sigma is 0.15 ps to 18 ps.
        A table sigma of zero or twice the truth passes, and so would a wrong symmetry group in xor2_1 or mux2i_1.
@@ -117,7 +117,7 @@ cover it.
        no catch.
      - low
      - Start values of K are clipped to 0.02 to 0.98, while K of 0 or 1 stays a legal input.
-     - Not built. The fit stage adds a unit test that fits a law with K = 0 (``todo:mcf:fit``).
+     - ``DefectFit.RecoversASmallCaseDrawnByTheGenerator`` fits a law with K = 0.
    * - 13
      - No row checks the fitted shifts that age the cells. A fit that writes every shift twice too large still
        recovers the right window counts, and the aged tables, Monte Carlo vectors and paths all use the same wrong
@@ -134,7 +134,8 @@ cover it.
      - high
      - The fit's model takes the max minus min of simulated occupancy and noise at the window's sampling
        instants, with the generator's activation and dwell rules, in place of the full step sum.
-     - Not built. The rule stands in ``todo:mcf:fit:window-sampling``.
+     - ``DefectFit.ThreeFastEqualDefectsInTenSamples`` (2.47 steps within 0.05) and the fit's model, which is this
+       range.
    * - 15
      - In CI, sigma_direct comes from the first 50 vectors and sigma_table from all 200. For normal data their
        ratio scatters by about 8.7 %, so a perfect table misses the 10 % bound at about one point in four, and a
@@ -347,7 +348,8 @@ cover it.
        defects, not 2.47).
      - low
      - The README and the report state w / dt + 1 samples. The fit's model uses the same count.
-     - Not covered by a test of its own yet; the fit stage must hold its model's sample count to the generator's.
+     - The fit's model takes w / dt + 1 instants, as the generator does. ``DefectFit.ThreeFastEqualDefectsInTenSamples``
+       checks the model's range over 10 instants.
    * - 43
      - An instance's later defects drew their state changes from the stream of its shifts, so a change of the
        window list changed every defect after the first.
@@ -375,6 +377,74 @@ cover it.
      - Each device's iteration starts from the lowest quarter of its absolute differences, and the case takes the
        tenth percentile over its devices, which all share the noise.
      - ``DefectFit.NoiseSigmaOfEveryDefaultLaw``.
+
+   * - 47
+     - Eigen's numerical Jacobian steps each parameter by a share of its value. The model moves in jumps of single
+       draws, so a log count near zero saw no change at all and stayed at its start value (0.929 at 1 s for
+       pfet_01v8 at nominal, against a true 3.48).
+     - high
+     - The Jacobian is a forward difference with fixed steps: 0.05 in a log count, 0.2 in logit K and 0.03 in the
+       other parameters.
+     - ``DefectFit.RecoversASmallCaseDrawnByTheGenerator``.
+   * - 48
+     - Occupancy masks over all 32 slots of a draw ran into thousands of masks wherever fast defects sat in slots that
+       the count never includes, and one round of one case took 8 minutes.
+     - medium
+     - A draw keeps the slots that twice the round's count could include (at most 24).
+     - ``make bench-fit``.
+   * - 49
+     - Equation 6 fitted without bounds to counts that grow slowly over the windows gave N0 = 6e6 and μN = 59, and the
+       activation times drawn from it put most model defects below the sampling period.
+     - medium
+     - N0 is held between the largest count and 100 times it, μN within three decades of the windows and σN between
+       0.3 and 5.
+     - The fit's report gives the recovered equation 6 of every case.
+   * - 50
+     - With 1000 draws a window the fit stopped at counts 7 % to 25 % off on some cases (pfet_01v8_hvt at its
+       midpoint, 6.43 against 5.13 at 50 s, after 3 and after 5 rounds alike), while 2000 draws brought pfet_01v8
+       at nominal within 1 % to 3 % of every true count.
+     - medium
+     - The model takes 2000 draws a window, against the plan's 20,000, to keep the fit within the CI budget.
+     - ``signoff`` row ``mcf_n_within_width``; its misses stand in ``signoff/pending``.
+
+   * - 51
+     - Start values from the two levels of whole 50 s traces were mostly merged levels of several defects or upper-mode
+       steps (μl started at -2.58 against -3.29 for nfet_01v8 at nominal), the start counts came out about four
+       times low, and the fit stopped near them with the law bent to make up (K 0.95, σl 0.4).
+     - high
+     - Two levels are read from the first second of each trace. A round whose counts outgrow their planned slots is
+       planned again. The report gives each round's optimizer status.
+     - ``signoff`` row ``mcf_n_within_width``: 80 of 90 counts within W, against 65 before.
+   * - 52
+     - Even from the true values the 50 s counts land 5 % to 8 % off. With 1000 draws another model seed moved them by
+       3 %, and the case noise estimate, 2.6 % high, moves them by 3.7 %.
+     - medium
+     - 2000 draws. Fitting the noise sigma as a parameter and reporting the seed scatter are not built.
+     - The remaining misses stand in ``signoff/pending``.
+   * - 53
+     - The 50 s window held 12,595 masks a draw on average, and the run peaked at 6.6 GB on 8 threads.
+     - medium
+     - Slots bounded by half again the count, not twice it, and the noise extremes kept in single precision; the run
+       peaked at 1.9 GB. Pruning masks that can never be an extreme is not built.
+     - ``make bench-fit`` reports the peak memory.
+   * - 54
+     - Clamps and bounds were silent: the optimizer's status, equation 6 at a bound of μN (4.699 in four of six
+       near-threshold cases, where the truth is 4.14), the slot cap.
+     - medium
+     - The report's notes give every round's status, replans and a bound of equation 6.
+     - ``build/mcf/report.md``; a test that a forced bound shows is not built.
+   * - 55
+     - The recovery test allowed 25 %, wider than the bench's worst miss, and its K = 0 check held only 0 <= K <= 1.
+       The three-defect test runs the model without its planning and noise.
+     - medium
+     - The recovery test allows 15 %. A two-sample test of the planned model against generator samples is not built.
+     - ``DefectFit.RecoversASmallCaseDrawnByTheGenerator``.
+   * - 56
+     - ``fit`` writes ``build/mcf/fit.csv`` with no corner in its path, and ``mcf-figures`` checks only the header and
+       the row count of it, not its rows against the case file or its age against the samples.
+     - low
+     - Open.
+     - Not covered.
 
 Notes on cases 13 to 15
 -----------------------

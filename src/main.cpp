@@ -7,6 +7,7 @@
 #include "common/files.h"
 #include "common/settings.h"
 #include "defect/cases.h"
+#include "defect/fit.h"
 #include "defect/measure.h"
 #include "defect/traces.h"
 #include "defect/width.h"
@@ -22,10 +23,12 @@
 #include <sys/resource.h>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <iostream>
 #include <map>
 #include <mutex>
 #include <sstream>
+#include <tuple>
 #include <string>
 #include <vector>
 
@@ -44,7 +47,8 @@ const char* usage =
     "  idvg           sweep the six devices' Id-Vg tables into build/idvg/CORNER/\n"
     "  delta-id DEV   print the current step of a threshold shift (--bias V, --shift V)\n"
     "  mcf            draw the defect traces of every case and their MCF per window into build/mcf/\n"
-    "  mcf-figures    print the MCF stage's figures from what mcf wrote\n"
+    "  fit            fit the counts and the shift law back from the MCF samples of every case\n"
+    "  mcf-figures    print the MCF stage's figures from what mcf and fit wrote\n"
     "  mcf-guards     check the MCF step's parts: hand trace, shift law, mapping against direct runs\n"
     "  header         print what is read from the kit's tt Liberty header\n"
     "\n"
@@ -442,6 +446,39 @@ std::filesystem::path cases_file(const Arguments& arguments) {
                                             : std::filesystem::path(found->second);
 }
 
+// Run work(k) for k below count on a pool of threads; the first failure is thrown once all have stopped, an
+// input error as such
+void run_pool(std::size_t count, int jobs, const std::function<void(std::size_t)>& work,
+              const std::function<std::string(std::size_t)>& name_of) {
+    std::atomic<std::size_t> next{0};
+    std::string failure;
+    bool input_failure = false;
+    std::mutex failure_mutex;
+    int workers = jobs > 0 ? jobs : static_cast<int>(std::thread::hardware_concurrency());
+    std::vector<std::thread> pool;
+    for (int w = 0; w < std::max(1, workers); ++w) {
+        pool.emplace_back([&] {
+            for (std::size_t k = next++; k < count; k = next++) {
+                try {
+                    work(k);
+                } catch (const std::exception& error) {
+                    std::lock_guard<std::mutex> lock(failure_mutex);
+                    if (failure.empty()) {
+                        failure = name_of(k) + ": " + error.what();
+                        input_failure = dynamic_cast<const InputError*>(&error) != nullptr;
+                    }
+                }
+            }
+        });
+    }
+    for (auto& thread : pool)
+        thread.join();
+    if (!failure.empty() && input_failure)
+        throw InputError(failure);
+    if (!failure.empty())
+        throw RunError(failure);
+}
+
 int command_mcf(const Arguments& arguments) {
     auto start = std::chrono::steady_clock::now();
     Settings settings = settings_from(arguments);
@@ -456,38 +493,18 @@ int command_mcf(const Arguments& arguments) {
 
     // Cases on a pool of threads; each case's streams are its own, so the order does not matter
     std::vector<defect::CaseResult> results(mcf.cases.size());
-    std::atomic<std::size_t> next{0};
-    std::string failure;
-    bool input_failure = false;
-    std::mutex failure_mutex;
     int workers = settings.jobs > 0 ? settings.jobs : static_cast<int>(std::thread::hardware_concurrency());
-    std::vector<std::thread> pool;
-    for (int w = 0; w < std::max(1, workers); ++w) {
-        pool.emplace_back([&] {
-            for (std::size_t c = next++; c < mcf.cases.size(); c = next++) {
-                try {
-                    results[c] = defect::run_case(mcf, mcf.cases[c], tables[c]);
+    run_pool(
+        mcf.cases.size(), settings.jobs,
+        [&](std::size_t c) {
+            results[c] = defect::run_case(mcf, mcf.cases[c], tables[c]);
 
-                    // Width of the recovered count at the case's devices and true mean count of each window
-                    for (double window : mcf.windows_s)
-                        results[c].widths.push_back(defect::resampled_width(
-                            mcf.cases[c].count.mean_active(window), mcf.devices, 1000, mcf.seed));
-                } catch (const std::exception& error) {
-                    std::lock_guard<std::mutex> lock(failure_mutex);
-                    if (failure.empty()) {
-                        failure = mcf.cases[c].device + " " + mcf.cases[c].bias + ": " + error.what();
-                        input_failure = dynamic_cast<const InputError*>(&error) != nullptr;
-                    }
-                }
-            }
-        });
-    }
-    for (auto& thread : pool)
-        thread.join();
-    if (!failure.empty() && input_failure)
-        throw InputError(failure);
-    if (!failure.empty())
-        throw RunError(failure);
+            // Width of the recovered count at the case's devices and true mean count of each window
+            for (double window : mcf.windows_s)
+                results[c].widths.push_back(
+                    defect::resampled_width(mcf.cases[c].count.mean_active(window), mcf.devices, 1000, mcf.seed));
+        },
+        [&](std::size_t c) { return mcf.cases[c].device + " " + mcf.cases[c].bias; });
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     // Samples per case, and the report with the equation 4 gap
@@ -586,6 +603,153 @@ int command_mcf(const Arguments& arguments) {
     return 0;
 }
 
+// Plot of one case: the devices' MCF cdf and the fitted model's, every window
+void write_plot(const std::filesystem::path& folder, const std::string& name, const defect::FitInput& input,
+                const defect::FitResult& result) {
+    std::ostringstream data, script;
+    for (std::size_t w = 0; w < input.windows_s.size(); ++w) {
+        auto measured = input.mcf_a[w];
+        std::sort(measured.begin(), measured.end());
+        data << "# window " << input.windows_s[w] << " s: MCF (nA) and cdf of the devices\n";
+        for (std::size_t i = 0; i < measured.size(); ++i)
+            data << measured[i] * 1e9 << " " << (i + 0.5) / measured.size() << "\n";
+        data << "\n\n# window " << input.windows_s[w] << " s: MCF (nA) and cdf of the fitted model\n";
+        const auto& model = result.model_mcf_a[w];
+        for (std::size_t i = 0; i < model.size(); i += std::max<std::size_t>(1, model.size() / 400))
+            data << model[i] * 1e9 << " " << (i + 0.5) / model.size() << "\n";
+        data << "\n\n";
+    }
+    write_atomic(folder / (name + ".dat"), data.str());
+    script << "# Generated by apex-drift fit: MCF cdfs of " << name << " and the fitted model\n"
+           << "set terminal pngcairo size 900,600 noenhanced\nset output '" << (folder / (name + ".png")).string() << "'\n"
+           << "set logscale x\nset xlabel 'MCF (nA)'\nset ylabel 'cdf'\nset key left top\n"
+           << "set title '" << name << ": devices (points) and fitted model (lines)'\nplot ";
+    for (std::size_t w = 0; w < input.windows_s.size(); ++w) {
+        script << (w ? ", " : "") << "'" << (folder / (name + ".dat")).string() << "' index " << 2 * w
+               << " with points pt 7 ps 0.3 lc " << w + 1 << " title '" << input.windows_s[w] << " s', '"
+               << (folder / (name + ".dat")).string() << "' index " << 2 * w + 1 << " with lines lc " << w + 1
+               << " notitle";
+    }
+    script << "\n";
+    write_atomic(folder / (name + ".gp"), script.str());
+    int status = std::system(("gnuplot '" + (folder / (name + ".gp")).string() + "'").c_str());
+    if (status != 0)
+        throw RunError("gnuplot failed on " + (folder / (name + ".gp")).string() + " (exit " +
+                       std::to_string(status) + ")");
+}
+
+int command_fit(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    auto mcf = defect::read_mcf_cases(cases_file(arguments));
+    auto folder = std::filesystem::path("build/mcf") / settings.corner;
+
+    // Read every case's samples before any fit starts
+    std::vector<defect::FitInput> inputs;
+    for (const auto& entry : mcf.cases) {
+        const auto& known = device::find_device(entry.device);
+        auto table = device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known, settings);
+        inputs.push_back(defect::read_fit_input(folder, mcf, entry, table));
+    }
+
+    // Cases on a pool of threads
+    std::vector<defect::FitResult> results(inputs.size());
+    int workers = settings.jobs > 0 ? settings.jobs : static_cast<int>(std::thread::hardware_concurrency());
+    run_pool(
+        inputs.size(), settings.jobs, [&](std::size_t c) { results[c] = defect::fit_case(inputs[c]); },
+        [&](std::size_t c) { return inputs[c].device + " " + inputs[c].bias; });
+
+    // Acceptance: every recovered count against the true one, over the resampled width at the case's devices
+    std::ostringstream csv, laws, report, pending;
+    csv << "# Generated by `" << arguments.line << "`: recovered and true mean active counts\n"
+        << "device,bias,window_s,true_count,recovered_count,width,n_error_over_width\n";
+    laws << "# Generated by `" << arguments.line << "`: true and recovered laws\n"
+         << "device,bias,which,K,mu_l,sigma_l,mu_u,sigma_u,N0,mu_N,sigma_N,noise_a,distance\n";
+    report << "\n## Fit\n\nWritten by `" << arguments.line << "` at commit " << source_commit()
+           << ". Each case is fitted from its devices' MCF samples and trace readings alone; the true laws are read "
+           << "only for this comparison. The recovered count of a window must lie within the resampled width W "
+           << "(" << mcf.devices << " devices, the true mean count) of the true count.\n\n"
+           << "The shift-law parameters have no bound yet. No width has been measured for them, as the third "
+           << "document gives one for the mean only, so they are reported beside the true ones and not judged.\n\n"
+           << "| Device | Bias | Law | K | mu_l | sigma_l | mu_u | sigma_u | N0 | mu_N | sigma_N |\n"
+           << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    std::ostringstream counts;
+    counts << "\n| Device | Bias | Window (s) | True count | Recovered count | W (%) | Error over W |\n"
+           << "| --- | --- | --- | --- | --- | --- | --- |\n";
+    std::size_t misses = 0, values = 0;
+    char line[512];
+    for (std::size_t c = 0; c < inputs.size(); ++c) {
+        const auto& entry = mcf.cases[c];
+        const auto& result = results[c];
+        for (const auto& [which, shift, count] :
+             {std::tuple{"true", entry.shift, entry.count}, std::tuple{"recovered", result.shift, result.count}}) {
+            std::snprintf(line, sizeof line, "| %s | %s | %s | %.3f | %.3f | %.3f | %.3f | %.3f | %.2f | %.2f | %.2f |\n",
+                          entry.device.c_str(), entry.bias.c_str(), which, shift.k, shift.mu_lower,
+                          shift.sigma_lower, shift.mu_upper, shift.sigma_upper, count.n0, count.mu_n, count.sigma_n);
+            report << line;
+            std::snprintf(line, sizeof line, "%s,%s,%s,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g\n",
+                          entry.device.c_str(), entry.bias.c_str(), which, shift.k, shift.mu_lower,
+                          shift.sigma_lower, shift.mu_upper, shift.sigma_upper, count.n0, count.mu_n, count.sigma_n,
+                          result.noise_a, result.distance);
+            laws << line;
+        }
+        for (std::size_t w = 0; w < mcf.windows_s.size(); ++w) {
+            double truth = entry.count.mean_active(mcf.windows_s[w]);
+            double width = defect::resampled_width(truth, mcf.devices, 1000, mcf.seed);
+            double ratio = std::fabs(result.counts[w] / truth - 1) / width;
+            ++values;
+            std::snprintf(line, sizeof line, "%s,%s,%g,%.9g,%.9g,%.9g,%.9g\n", entry.device.c_str(),
+                          entry.bias.c_str(), mcf.windows_s[w], truth, result.counts[w], width, ratio);
+            csv << line;
+            std::snprintf(line, sizeof line, "| %s | %s | %g | %.3f | %.3f | %.2f | %.2f |\n", entry.device.c_str(),
+                          entry.bias.c_str(), mcf.windows_s[w], truth, result.counts[w], width * 100, ratio);
+            counts << line;
+            if (ratio > 1) {
+                ++misses;
+                std::string device = entry.device.substr(std::string("sky130_fd_pr__").size());
+                std::snprintf(line, sizeof line,
+                              "mcf:n:%s/%s/%gs    recovered count %.3f, true count %.3f, W %.2f %% (%.2f times W)\n",
+                              device.c_str(), entry.bias.c_str(), mcf.windows_s[w], result.counts[w], truth,
+                              width * 100, ratio);
+                pending << line;
+            }
+        }
+    }
+    report << counts.str() << "\n### Notes of the fit\n\n";
+    for (std::size_t c = 0; c < inputs.size(); ++c) {
+        report << "- " << inputs[c].device << " " << inputs[c].bias << ": noise " << results[c].noise_a * 1e9
+               << " nA, " << results[c].two_level_traces << " two-level traces, Cramér–von Mises distance "
+               << results[c].distance << ";";
+        for (const auto& note : results[c].notes)
+            report << " " << note << ";";
+        report << "\n";
+    }
+    write_atomic("build/mcf/fit.csv", csv.str());
+    write_atomic("build/mcf/fit_laws.csv", laws.str());
+    write_atomic("build/mcf/fit_pending", pending.str());
+    std::string text = std::filesystem::exists("build/mcf/report.md") ? read_file("build/mcf/report.md") : "";
+    auto at = text.find("\n## Fit");
+    if (at != std::string::npos)
+        text.erase(at);
+    write_atomic("build/mcf/report.md", text + report.str());
+
+    // Plots of every device at the nominal bias
+    auto plots = std::filesystem::path("build/mcf/plots");
+    std::filesystem::create_directories(plots);
+    for (std::size_t c = 0; c < inputs.size(); ++c)
+        if (inputs[c].bias == "nominal")
+            write_plot(plots, inputs[c].device.substr(std::string("sky130_fd_pr__").size()), inputs[c], results[c]);
+
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    struct rusage usage {};
+    ::getrusage(RUSAGE_SELF, &usage);
+    std::printf("fit: %zu cases in %.2f s on %d thread(s), peak memory %.1f MB\n", inputs.size(), seconds,
+                std::max(1, workers), usage.ru_maxrss / 1024.0);
+    std::printf("fit: %zu of %zu recovered counts lie within W; the misses are in build/mcf/fit_pending\n",
+                values - misses, values);
+    return 0;
+}
+
 int command_mcf_figures(const Arguments& arguments) {
     settings_from(arguments);
     auto mcf = defect::read_mcf_cases(cases_file(arguments));
@@ -629,6 +793,42 @@ int command_mcf_figures(const Arguments& arguments) {
     if (!reference || rows != mcf.cases.size() * mcf.windows_s.size())
         throw InputError(file.string() + ": " + std::to_string(rows) + " case rows" +
                          (reference ? "" : " and no reference row") + " where the case file needs " +
+                         std::to_string(mcf.cases.size() * mcf.windows_s.size()));
+
+    // Acceptance of every recovered count
+    std::filesystem::path fit = "build/mcf/fit.csv";
+    if (!std::filesystem::exists(fit))
+        throw InputError(fit.string() + " is missing; `apex-drift fit` writes it");
+    std::istringstream fit_in(read_file(fit));
+    number = 0;
+    header = false;
+    std::size_t values = 0;
+    while (std::getline(fit_in, row)) {
+        ++number;
+        std::string where = fit.string() + ":" + std::to_string(number);
+        if (row.empty() || row[0] == '#')
+            continue;
+        if (!header) {
+            if (row != "device,bias,window_s,true_count,recovered_count,width,n_error_over_width")
+                throw InputError(where + ": expected the header "
+                                         "device,bias,window_s,true_count,recovered_count,width,n_error_over_width");
+            header = true;
+            continue;
+        }
+        std::vector<std::string> fields;
+        std::istringstream parts(row);
+        for (std::string field; std::getline(parts, field, ',');)
+            fields.push_back(field);
+        if (fields.size() != 7)
+            throw InputError(where + ": expected seven fields");
+        double ratio = number_option("n_error_over_width", fields[6]);
+        std::printf("mcf: %s %s window %s s: recovered count %s, true count %s, W %s\n", fields[0].c_str(),
+                    fields[1].c_str(), fields[2].c_str(), fields[4].c_str(), fields[3].c_str(), fields[5].c_str());
+        std::printf("n_error_over_width = %.4f\n", ratio);
+        ++values;
+    }
+    if (values != mcf.cases.size() * mcf.windows_s.size())
+        throw InputError(fit.string() + ": " + std::to_string(values) + " recovered counts where the case file needs " +
                          std::to_string(mcf.cases.size() * mcf.windows_s.size()));
     return 0;
 }
@@ -765,6 +965,8 @@ int main(int argc, char** argv) {
             return command_delta_id(arguments);
         if (arguments.command == "mcf")
             return command_mcf(arguments);
+        if (arguments.command == "fit")
+            return command_fit(arguments);
         if (arguments.command == "mcf-figures")
             return command_mcf_figures(arguments);
         if (arguments.command == "mcf-guards")

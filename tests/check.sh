@@ -55,6 +55,11 @@ echo "check: drawing the MCF traces"
 make --no-print-directory mcf 2>&1 | tee build/check/mcf.log | grep -E '^mcf: [0-9]+ cases|^mcf: samples'
 record mcf "${PIPESTATUS[0]}"
 
+# fit of the MCF distributions
+echo "check: fitting the MCF distributions"
+make --no-print-directory fit 2>&1 | tee build/check/fit.log | grep -E '^fit:'
+record fit "${PIPESTATUS[0]}"
+
 # sign-off, whole
 echo "check: signoff run signoff/apex-drift.toml"
 signoff run signoff/apex-drift.toml -v > build/check/signoff.log 2>&1
@@ -71,7 +76,7 @@ echo "check: signoff/pending, every figure not yet met"
 if [ -f signoff/pending ]; then
     cat signoff/pending
 fi
-bash tests/check_pending.sh signoff/pending
+bash tests/check_pending.sh signoff/pending build/mcf/fit_pending
 record pending $?
 
 echo "check: $passed passed, $failed failed"

@@ -15,3 +15,20 @@ if [ -n "$gates" ]; then
     exit 1
 fi
 echo "pending: no accuracy gate stands in $file"
+
+# every miss of the fit stands by name, and no other
+misses=${2:-}
+if [ -n "$misses" ]; then
+    if [ ! -f "$misses" ]; then
+        echo "pending: $misses is missing; apex-drift fit writes it"
+        exit 1
+    fi
+    listed=$(awk '$1 ~ /^mcf:n:/ { print $1 }' "$file" | sort)
+    found=$(awk '$1 ~ /^mcf:n:/ { print $1 }' "$misses" | sort)
+    if [ "$listed" != "$found" ]; then
+        echo "pending: the mcf:n rows of $file differ from the misses in $misses:"
+        diff <(echo "$listed") <(echo "$found") | grep '^[<>]'
+        exit 1
+    fi
+    echo "pending: all $(echo "$found" | grep -c .) misses of the fit stand in $file"
+fi

@@ -11,31 +11,33 @@ namespace apex::defect {
 double noise_sigma(const std::vector<double>& trace) {
     if (trace.size() < 3)
         throw RunError("a noise estimate needs at least three samples");
-    std::vector<double> differences(trace.size() - 1);
-    for (std::size_t k = 1; k < trace.size(); ++k)
-        differences[k - 1] = trace[k] - trace[k - 1];
+    std::vector<double> squares(trace.size() - 1);
+    for (std::size_t k = 1; k < trace.size(); ++k) {
+        double difference = trace[k] - trace[k - 1];
+        squares[k - 1] = difference * difference;
+    }
 
-    // Start from below: the lowest quarter of the absolute differences holds few steps of a fast defect
-    std::vector<double> magnitudes(differences.size());
-    for (std::size_t k = 0; k < differences.size(); ++k)
-        magnitudes[k] = std::fabs(differences[k]);
-    std::nth_element(magnitudes.begin(), magnitudes.begin() + magnitudes.size() / 4, magnitudes.end());
-    double sigma = magnitudes[magnitudes.size() / 4] / 0.3186393639643752;
+    // Start from below: the lowest quarter of the absolute differences holds few steps of a fast defect. Every
+    // tenth difference serves for the start, which the iteration then refines over all of them.
+    std::vector<double> sample;
+    for (std::size_t k = 0; k < squares.size(); k += 10)
+        sample.push_back(squares[k]);
+    std::nth_element(sample.begin(), sample.begin() + sample.size() / 4, sample.end());
+    double sigma = std::sqrt(sample[sample.size() / 4]) / 0.3186393639643752;
     if (!(sigma > 0))
         return 0;
 
     // A normal clipped at three sigmas keeps 0.98658 of its sigma
     constexpr double clipped_share = 0.9865811;
     for (int round = 0; round < 50; ++round) {
-        double sum = 0, count = 0;
-        for (double d : differences) {
-            if (std::fabs(d) <= 3 * sigma) {
-                sum += d * d;
-                count += 1;
-            }
+        double limit = 9 * sigma * sigma, sum = 0, count = 0;
+        for (double square : squares) {
+            bool kept = square <= limit;
+            sum += kept ? square : 0.0;
+            count += kept ? 1.0 : 0.0;
         }
         double next = std::sqrt(sum / count) / clipped_share;
-        bool settled = std::fabs(next - sigma) <= 1e-6 * sigma;
+        bool settled = std::fabs(next - sigma) <= 1e-4 * sigma;
         sigma = next;
         if (settled)
             break;

@@ -161,7 +161,10 @@ std::vector<WindowResult> window_results(const McfSettings& settings, const Inst
 TraceReading read_trace(const Instance& instance) {
     TraceReading reading;
     reading.noise_a = noise_sigma(instance.trace_a);
-    reading.two_level_step_a = two_level_step(instance.trace_a, reading.noise_a).value_or(0.0);
+    // Two levels are read from the first second, before most defects are active and their levels merge
+    std::size_t early = std::min<std::size_t>(instance.trace_a.size(), 1001);
+    std::vector<double> start(instance.trace_a.begin(), instance.trace_a.begin() + early);
+    reading.two_level_step_a = two_level_step(start, reading.noise_a).value_or(0.0);
     return reading;
 }
 

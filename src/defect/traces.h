@@ -55,7 +55,8 @@ struct WindowResult {
 };
 std::vector<WindowResult> window_results(const McfSettings& settings, const Instance& instance);
 
-// What the fit may read from an instance's whole trace: its noise and, when it shows exactly two levels, their step
+// What the fit may read from an instance's trace: its noise over the whole trace and, when its first second shows
+// exactly two levels, their step
 struct TraceReading {
     double noise_a = 0;
     double two_level_step_a = 0;  // 0: not a two-level trace

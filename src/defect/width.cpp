@@ -4,6 +4,9 @@
 #include "common/error.h"
 #include "defect/laws.h"
 
+#include <boost/random/gamma_distribution.hpp>
+#include <boost/random/poisson_distribution.hpp>
+
 #include <algorithm>
 #include <cmath>
 #include <string>
@@ -18,14 +21,18 @@ double resampled_width(double nt, std::size_t x, std::size_t m, std::uint64_t se
     std::snprintf(name, sizeof name, "width/%.9g/%zu", nt, x);
     Engine engine = stream(seed, name);
 
-    // Each test: x devices, each the sum of a Poisson count of unit exponential shifts
+    // Each test: x devices with Poisson counts of unit exponential shifts; the shifts of all devices together sum
+    // to a gamma variate of the total count, which takes one draw instead of one a shift
+    boost::random::poisson_distribution<unsigned, double> count_law(nt);
     std::vector<double> errors;
     for (std::size_t test = 0; test < m; ++test) {
+        unsigned long count = 0;
+        for (std::size_t device = 0; device < x; ++device)
+            count += count_law(engine);
         double total = 0;
-        for (std::size_t device = 0; device < x; ++device) {
-            unsigned count = poisson(engine, nt);
-            for (unsigned k = 0; k < count; ++k)
-                total -= std::log1p(-uniform(engine));
+        if (count > 0) {
+            boost::random::gamma_distribution<double> shift_sum(static_cast<double>(count));
+            total = shift_sum(engine);
         }
         errors.push_back(std::fabs(total / static_cast<double>(x) / nt - 1));
     }

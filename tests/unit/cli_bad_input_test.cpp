@@ -182,6 +182,26 @@ TEST(CliBadInput, AccuracyGateMayNotStandPending) {
     fs::remove(folder / "pending");
     int raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' > /dev/null").c_str());
     EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);
+
+    std::printf("the fit's misses must stand by name, no more and no fewer\n");
+    auto with_misses = [&](const std::string& rows, const std::string& misses) {
+        std::ofstream(folder / "pending") << rows;
+        std::ofstream(folder / "misses") << misses;
+        int status = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' '" +
+                                  (folder / "misses").string() + "' > /dev/null")
+                                     .c_str());
+        return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    };
+    std::string a = "mcf:n:nfet_01v8/nominal/1s    recovered 3.9, true 3.5\n";
+    std::string b = "mcf:n:pfet_01v8/nominal/50s    recovered 6.5, true 7.2\n";
+    EXPECT_EQ(with_misses("todo:paths  not built\n" + a + b, b + a), 0);
+    EXPECT_EQ(with_misses("todo:paths  not built\n" + a, a + b), 1);
+    EXPECT_EQ(with_misses("todo:paths  not built\n" + a + b, a), 1);
+    std::ofstream(folder / "pending") << a;
+    fs::remove(folder / "misses");
+    raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' '" +
+                       (folder / "misses").string() + "' > /dev/null").c_str());
+    EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);
     fs::remove_all(folder);
 }
 
@@ -280,5 +300,28 @@ TEST(CliBadInput, McfFiguresNeedTheirFile) {
     outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures");
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("0 case rows"), std::string::npos) << outcome.errors;
+    fs::remove_all(folder);
+}
+
+TEST(CliBadInput, CaseFileWithUnknownDeviceOrNegativeWindow) {
+    std::printf("a case file with an unknown device or a negative window exits 2 for mcf and fit\n");
+    auto folder = fresh_folder("cases");
+    std::string head = "devices = 5\nwindows_s = [0.01, 0.1]\nsampling_s = 0.001\nseed = 1\n";
+    std::string entry = "[[case]]\ndevice = \"sky130_fd_pr__pfet_01v8\"\nbias = \"nominal\"\nK = 0.8\nmu_l = -2.8\n"
+                        "sigma_l = 0.1\nmu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\n"
+                        "noise_share = 0.2\n";
+    std::string unknown = entry;
+    unknown.replace(unknown.find("pfet_01v8"), 9, "nofet_01v8");
+    std::string negative = head;
+    negative.replace(negative.find("[0.01, 0.1]"), 11, "[-0.01, 0.1]");
+    for (const auto& [name, text] : {std::pair{"unknown.toml", head + unknown}, std::pair{"negative.toml", negative + entry}}) {
+        std::ofstream(folder / name) << text;
+        for (const char* command : {"mcf", "fit"}) {
+            auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), std::string(command) + " --cases " + name);
+            EXPECT_EQ(outcome.status, 2) << command << " " << name << ": " << outcome.errors;
+        }
+        fs::remove(folder / name);
+    }
+    expect_nothing_written(folder, 0);
     fs::remove_all(folder);
 }

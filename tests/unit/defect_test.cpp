@@ -1,6 +1,7 @@
 // Defect laws, traces and MCF
 #include "common/error.h"
 #include "defect/cases.h"
+#include "defect/fit.h"
 #include "defect/laws.h"
 #include "defect/mcf.h"
 #include "defect/measure.h"
@@ -481,4 +482,91 @@ TEST(DefectFit, ResampledWidthAgainstTheClosedForm) {
     EXPECT_THROW(resampled_width(0, 40, 1000, 1), RunError);
     EXPECT_THROW(resampled_width(10, 0, 1000, 1), RunError);
     EXPECT_THROW(resampled_width(10, 40, 10, 1), RunError);
+}
+
+TEST(DefectFit, DistanceCdfAndQuantilesByHand) {
+    std::printf("Cramer-von Mises on four points by hand: 1/48 + 0.0075 = 0.0283333\n");
+    EXPECT_NEAR(cramer_von_mises({0.1, 0.3, 0.6, 0.9}), 1.0 / 48 + 0.0075, 1e-12);
+    EXPECT_THROW(cramer_von_mises({}), RunError);
+
+    std::printf("model cdf between order statistics, and at and past both ends\n");
+    std::vector<double> model = {1, 2, 3, 4};
+    EXPECT_NEAR(model_cdf(model, 2.5), 0.5, 1e-12);
+    EXPECT_NEAR(model_cdf(model, 1.0), 0.125, 1e-12);
+    EXPECT_EQ(model_cdf(model, 0.5), 0.0);
+    EXPECT_EQ(model_cdf(model, 4.0), 1.0);
+    EXPECT_THROW(model_cdf({}, 1.0), RunError);
+
+    std::printf("Poisson quantiles at a mean of 1: cdf 0.3679 at 0 and 0.7358 at 1\n");
+    EXPECT_EQ(poisson_quantile(0.30, 1.0), 0u);
+    EXPECT_EQ(poisson_quantile(0.50, 1.0), 1u);
+    EXPECT_EQ(poisson_quantile(0.80, 1.0), 2u);
+    EXPECT_EQ(poisson_quantile(0.99, 0.0), 0u);
+
+    std::printf("window range: one instant of one level is no range; two single instants 3 apart are 3\n");
+    EXPECT_EQ(window_range({0.0}, {1}, {0.7}, {0.2}, 1.0), 0.0);
+    EXPECT_NEAR(window_range({0.0, -3.0}, {1, 1}, {0.5, 0.5}, {0.5, 0.5}, 1.0), 3.0, 1e-12);
+    EXPECT_THROW(window_range({}, {}, {}, {}, 1.0), RunError);
+}
+
+TEST(DefectFit, ThreeFastEqualDefectsInTenSamples) {
+    std::printf("model range of three fast equal defects over 10 samples with no noise: 2.47 steps\n");
+    double sum = 0;
+    const int draws = 20000;
+    for (int m = 0; m < draws; ++m) {
+        std::vector<Defect> defects(3, Defect{1e-3, 1.0, 1e-9, 1e-10, false});
+        std::vector<Engine> engines;
+        for (int d = 0; d < 3; ++d) {
+            auto start = stream(3, "three/" + std::to_string(m) + "/" + std::to_string(d));
+            defects[d].occupied = uniform(start) < 0.5;
+            engines.push_back(stream(4, "three/" + std::to_string(m) + "/" + std::to_string(d)));
+        }
+        sum += model_range(defects, 1e-3, 10, 0.0, engines, static_cast<std::uint64_t>(m));
+    }
+    std::printf("  mean %.4f steps\n", sum / draws);
+    EXPECT_NEAR(sum / draws, 2.47, 0.05);
+}
+
+TEST(DefectFit, RecoversASmallCaseDrawnByTheGenerator) {
+    std::printf("200 devices drawn by the generator, fitted back: counts within 15 %%, for K = 0.8 and K = 0\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    settings.devices = 200;
+    settings.windows_s = {0.1, 1, 10};
+    for (double k : {0.8, 0.0}) {
+        McfCase entry = settings.cases[8];  // pfet_01v8 at nominal
+        ASSERT_EQ(entry.device, "sky130_fd_pr__pfet_01v8");
+        entry.shift.k = k;
+        entry.count = CountLaw{6.0, 0.0, 1.5};
+        auto table = synthetic_table(entry.device, 1.8);
+        auto drawn = run_case(settings, entry, table);
+
+        FitInput input;
+        input.device = entry.device;
+        input.bias = entry.bias;
+        input.windows_s = settings.windows_s;
+        input.sampling_s = settings.sampling_s;
+        input.seed = settings.seed;
+        input.table = table;
+        input.mcf_a.assign(settings.windows_s.size(), {});
+        for (const auto& instance : drawn.instances)
+            for (std::size_t w = 0; w < instance.size(); ++w)
+                input.mcf_a[w].push_back(instance[w].mcf_a);
+        for (const auto& reading : drawn.readings) {
+            input.noise_a.push_back(reading.noise_a);
+            if (reading.two_level_step_a > 0)
+                input.two_level_steps_a.push_back(reading.two_level_step_a);
+        }
+        FitOptions options;
+        options.model_samples = 500;
+        options.outer_rounds = 2;
+        auto result = fit_case(input, options);
+        for (std::size_t w = 0; w < settings.windows_s.size(); ++w) {
+            double truth = entry.count.mean_active(settings.windows_s[w]);
+            std::printf("  K %.1f window %g s: true %.3f, recovered %.3f\n", k, settings.windows_s[w], truth,
+                        result.counts[w]);
+            EXPECT_NEAR(result.counts[w], truth, 0.15 * truth) << "K " << k << " window " << settings.windows_s[w];
+        }
+        EXPECT_GE(result.shift.k, 0.0);
+        EXPECT_LE(result.shift.k, 1.0);
+    }
 }

@@ -59,12 +59,13 @@ unseen-point bound. The other four cells are not characterized yet.
 | `apex-drift delta-id DEVICE --bias V --shift V` | print the current step that a threshold shift takes at a sensing bias, from the table |
 | `apex-drift mcf --corner tt` | draw the defect traces of every case and write their MCF per window to `build/mcf/CORNER/` (`--cases FILE`) |
 | `apex-drift mcf-guards` | print the MCF step's guard figures, as the `mcf_guards` bench does |
+| `apex-drift fit --corner tt` | fit the counts and the shift law back from `build/mcf/` and judge every count against W |
 | `apex-drift mcf-figures` | print the MCF stage's figures from `build/mcf/`, as the `mcf` bench does |
 | `make netlists` | copy `signoff extract` netlists to `build/netlist/tt/` |
 | `make grids` | refine the grids of the characterized cells |
 | `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
 | `make reports` | refresh the committed short report `reports/idvg_tt.md` |
-| `make bench-mcf` | time the MCF stage on one core, median of three runs, with its peak memory |
+| `make bench-mcf`, `make bench-fit` | time the MCF stage or the fit on one core, median of three runs, with its peak memory |
 | `make bench-runner` | time the inv_4 decks raw through ngspice against the bench with an empty cache |
 
 Every command takes `--settings FILE`, a TOML file with any of the keys below, and the options `--kit`,
@@ -203,14 +204,46 @@ The stage also resamples the third document's width: over 1000 repeated tests of
 count of mean Nt and exponential shifts, the width is the 95th percentile of |μ̂/μ − 1|. `build/mcf/width.csv`
 holds the reference point at X = 40 and Nt = 10, which the `mcf` bench prints as `width_40dut_nt10_pct` and the row
 `mcf_width_reproduced` holds between 13 % and 15 % (the document quotes ±14 %), and W at 500 devices and the true
-mean count of every case and window, against which the fit must hold its recovered counts. The fit itself is not
-built yet (`todo:mcf:fit` in `signoff/pending`). The noise sigma that it will use is read from each trace's
-successive differences, from their Gaussian core clipped at three sigmas and iterated until it settles, and a
-case takes the tenth percentile of its devices' estimates, because a device with a defect faster than the sampling
-period has steps in most of its differences.
+mean count of every case and window.
 
-`make bench-mcf` timed all 18 cases on one core at a median of 26.2 s (runs of 29.6, 24.4 and 26.2 s) with a peak
-memory of 10.8 MB, against a goal of 60 s.
+## Fit of the MCF distributions
+
+`apex-drift fit` recovers, for every device and bias, the mean active count of each window and one equation 5
+law shared by the windows, from the devices' MCF samples and trace readings alone. The true laws are read only to
+judge the result. The noise sigma comes from each trace's successive differences: their Gaussian core, clipped at
+three sigmas and iterated until it settles, starting from the lowest quarter of the differences. A case takes the
+tenth percentile of its devices' estimates, because a device with a defect faster than the sampling period has
+steps in most of its differences. Start values of the shift law come from the traces whose first second shows
+exactly two levels at least five noise sigmas apart, before most defects are active and their levels merge, and a
+start value of K is clipped to 0.02 to 0.98.
+
+The model of a window's MCF is the range, over the window's w / dt + 1 sampling instants, of the current of its
+active defects plus noise. A draw holds a Poisson count of defects, shifts from equation 5 mapped through the same
+Id-Vg table, activation times below the window's end from equation 6, and each defect's changes of state by the
+generator's own code. The noise enters through the largest and smallest normal of the instants that each set of
+occupied defects holds, drawn once. Each window takes 2000 draws with fixed random numbers, and a draw keeps the
+slots that half again the round's count could include, so that a round whose counts outgrow them is planned
+again. Levenberg–Marquardt
+(Eigen) minimizes the Cramér–von Mises distances summed over the windows, in log counts, logit K, the two μ and log
+sigmas, with a forward-difference Jacobian of fixed steps because the model moves in jumps of single draws.
+Equation 6 (N0, μN, σN) is then fitted to the recovered counts, and sets the activation times of the next of three
+rounds.
+
+Each recovered count is judged by `n_error_over_width` = |N̂/N − 1| / W, with N the true mean count and W the
+resampled width at 500 devices, and the row `mcf_n_within_width` holds all 90 values to at most 1. A miss stands
+in `signoff/pending` as `mcf:n:DEVICE/BIAS/WINDOW` with its numbers, and CI fails when that list and the run's
+misses (`build/mcf/fit_pending`) differ. The shift-law parameters have no bound, because no width has been
+measured for them. The report puts the true and recovered laws side by side in the layout of the first document's
+Table I, and `build/mcf/plots/` holds the devices' MCF cdfs with the fitted model for every device at the nominal
+bias. To see one, run `make fit` and open `build/mcf/plots/pfet_01v8.png`.
+
+In the run that `reports/mcf_tt.md` records, with its command and commit, 80 of the 90 recovered counts lie within
+W. The 10 misses, from 1.02 to 1.64 times W, all over-count or under-count the longer windows of nominal or
+midpoint biases, and stand in `signoff/pending`. The report's notes give each case's optimizer status and any
+bound that equation 6 reached.
+
+`make bench-mcf` timed all 18 cases on one core at a median of 43.4 s (runs of 47.7, 43.4 and 40.4 s) with a peak
+memory of 12 MB, against a goal of 60 s. `make bench-fit` times the fit the same way.
 
 ## Tests
 
