@@ -443,8 +443,9 @@ cover it.
      - ``fit`` writes ``build/mcf/fit.csv`` with no corner in its path, and ``mcf-figures`` checks only the header and
        the row count of it, not its rows against the case file or its age against the samples.
      - low
-     - Open.
-     - Not covered.
+     - ``mcf-figures`` takes every case and window of the case file exactly once and refuses a fit older than the
+       samples. The paths still carry no corner.
+     - ``CliBadInput.McfFiguresMatchTheFitToTheCaseFile``.
 
 Notes on cases 13 to 15
 -----------------------

@@ -26,6 +26,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <set>
 #include <mutex>
 #include <sstream>
 #include <tuple>
@@ -751,7 +752,7 @@ int command_fit(const Arguments& arguments) {
 }
 
 int command_mcf_figures(const Arguments& arguments) {
-    settings_from(arguments);
+    Settings settings = settings_from(arguments);
     auto mcf = defect::read_mcf_cases(cases_file(arguments));
     std::filesystem::path file = "build/mcf/width.csv";
     if (!std::filesystem::exists(file))
@@ -799,6 +800,21 @@ int command_mcf_figures(const Arguments& arguments) {
     std::filesystem::path fit = "build/mcf/fit.csv";
     if (!std::filesystem::exists(fit))
         throw InputError(fit.string() + " is missing; `apex-drift fit` writes it");
+    // The fit must be newer than the samples that it read
+    auto samples = std::filesystem::path("build/mcf") / settings.corner;
+    for (const auto& entry : mcf.cases) {
+        auto file = samples / (entry.device + "." + entry.bias + ".csv");
+        if (!std::filesystem::exists(file))
+            throw InputError(file.string() + " is missing; `apex-drift mcf` writes it");
+        if (std::filesystem::last_write_time(file) > std::filesystem::last_write_time(fit))
+            throw InputError(fit.string() + " is older than " + file.string() + "; run `apex-drift fit` again");
+    }
+
+    // One row for every case and window of the case file
+    std::set<std::string> wanted;
+    for (const auto& entry : mcf.cases)
+        for (double window : mcf.windows_s)
+            wanted.insert(entry.device + "," + entry.bias + "," + spice::number(window));
     std::istringstream fit_in(read_file(fit));
     number = 0;
     header = false;
@@ -821,15 +837,19 @@ int command_mcf_figures(const Arguments& arguments) {
             fields.push_back(field);
         if (fields.size() != 7)
             throw InputError(where + ": expected seven fields");
+        std::string key = fields[0] + "," + fields[1] + "," + spice::number(number_option("window", fields[2]));
+        if (wanted.erase(key) == 0)
+            throw InputError(where + ": " + fields[0] + " " + fields[1] + " window " + fields[2] +
+                             " s is not a case and window of the case file, or comes twice");
         double ratio = number_option("n_error_over_width", fields[6]);
         std::printf("mcf: %s %s window %s s: recovered count %s, true count %s, W %s\n", fields[0].c_str(),
                     fields[1].c_str(), fields[2].c_str(), fields[4].c_str(), fields[3].c_str(), fields[5].c_str());
         std::printf("n_error_over_width = %.4f\n", ratio);
         ++values;
     }
-    if (values != mcf.cases.size() * mcf.windows_s.size())
+    if (!wanted.empty())
         throw InputError(fit.string() + ": " + std::to_string(values) + " recovered counts where the case file needs " +
-                         std::to_string(mcf.cases.size() * mcf.windows_s.size()));
+                         std::to_string(mcf.cases.size() * mcf.windows_s.size()) + "; missing " + *wanted.begin());
     return 0;
 }
 

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cctype>
+#include <chrono>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -323,5 +324,40 @@ TEST(CliBadInput, CaseFileWithUnknownDeviceOrNegativeWindow) {
         fs::remove(folder / name);
     }
     expect_nothing_written(folder, 0);
+    fs::remove_all(folder);
+}
+
+TEST(CliBadInput, McfFiguresMatchTheFitToTheCaseFile) {
+    std::printf("mcf-figures: a fit with every case and window passes; a repeated row or an older fit exits 2\n");
+    auto folder = fresh_folder("mcf-fit");
+    std::ofstream(folder / "cases.toml")
+        << "devices = 5\nwindows_s = [0.01, 0.1]\nsampling_s = 0.001\nseed = 1\n[[case]]\n"
+           "device = \"sky130_fd_pr__pfet_01v8\"\nbias = \"nominal\"\nK = 0.8\nmu_l = -2.8\nsigma_l = 0.1\n"
+           "mu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\nnoise_share = 0.2\n";
+    fs::create_directories(folder / "build/mcf/tt");
+    std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
+    std::ofstream(folder / "build/mcf/width.csv")
+        << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n"
+           "sky130_fd_pr__pfet_01v8/nominal,0.01,0.678,5,0.5\nsky130_fd_pr__pfet_01v8/nominal,0.1,1.728,5,0.4\n";
+    std::string head = "device,bias,window_s,true_count,recovered_count,width,n_error_over_width\n";
+    std::string first = "sky130_fd_pr__pfet_01v8,nominal,0.01,0.678,0.7,0.5,0.06\n";
+    std::string second = "sky130_fd_pr__pfet_01v8,nominal,0.1,1.728,1.8,0.4,0.1\n";
+
+    std::ofstream(folder / "build/mcf/fit.csv") << head << second << first;
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
+    EXPECT_EQ(outcome.status, 0) << outcome.errors;
+
+    std::ofstream(folder / "build/mcf/fit.csv") << head << first << first;
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("comes twice"), std::string::npos) << outcome.errors;
+
+    std::ofstream(folder / "build/mcf/fit.csv") << head << first << second;
+    fs::last_write_time(folder / "build/mcf/fit.csv",
+                        fs::last_write_time(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") -
+                            std::chrono::hours(1));
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("is older than"), std::string::npos) << outcome.errors;
     fs::remove_all(folder);
 }
