@@ -437,8 +437,9 @@ cover it.
      - The recovery test allowed 25 %, wider than the bench's worst miss, and its K = 0 check held only 0 <= K <= 1.
        The three-defect test runs the model without its planning and noise.
      - medium
-     - The recovery test allows 15 %. A two-sample test of the planned model against generator samples is not built.
-     - ``DefectFit.RecoversASmallCaseDrawnByTheGenerator``.
+     - The recovery test allows 15 %. The planned model at the true laws is held to 1000 generator devices by a
+       two-sample Kolmogorov–Smirnov test at 0.001 in every window, and 30 % more defects must fail it.
+     - ``DefectFit.RecoversASmallCaseDrawnByTheGenerator``, ``DefectFit.PlannedModelMatchesTheGenerator``.
    * - 56
      - ``fit`` writes ``build/mcf/fit.csv`` with no corner in its path, and ``mcf-figures`` checks only the header and
        the row count of it, not its rows against the case file or its age against the samples.

@@ -182,6 +182,44 @@ struct Model {
     }
 };
 
+// Model of a case with its fixed random numbers and the devices' sorted samples
+void prepare_model(Model& model, const FitInput& input, const FitOptions& options, const device::Device& device,
+                   device::IdvgCurve& curve, double vs, double sigma) {
+    std::size_t windows = input.windows_s.size();
+    model.input = &input;
+    model.device = &device;
+    model.curve = &curve;
+    model.vs = vs;
+    model.sigma = sigma;
+    model.max_defects = options.max_defects;
+    model.draws.resize(windows);
+    for (std::size_t w = 0; w < windows; ++w) {
+        model.data.push_back(input.mcf_a[w]);
+        std::sort(model.data.back().begin(), model.data.back().end());
+        Engine engine = stream(input.seed, "fit/draws/" + input.device + "/" + input.bias + "/" + std::to_string(w));
+        for (std::size_t m = 0; m < options.model_samples; ++m) {
+            Draw draw;
+            draw.u_count = uniform(engine);
+            for (unsigned d = 0; d < options.max_defects; ++d) {
+                draw.z_shift.push_back(normal(engine));
+                draw.u_mode.push_back(uniform(engine));
+                draw.u_activation.push_back(uniform(engine));
+                draw.u_start.push_back(uniform(engine));
+            }
+            draw.noise_key = engine();
+            model.draws[w].push_back(std::move(draw));
+        }
+    }
+}
+
+// Sensing bias of a case's device from its table
+double sensing_bias(const FitInput& input, const device::Device& device) {
+    for (const auto& bias : device::sensing_biases(device::extract_threshold(input.table), device))
+        if (bias.name == input.bias)
+            return bias.vg;
+    throw InputError("no sensing bias named " + input.bias);
+}
+
 // Parameters of the fit: log counts, logit K, mu_l, log sigma_l, mu_u, log sigma_u
 struct Unpacked {
     std::vector<double> counts;
@@ -414,6 +452,17 @@ double model_range(const std::vector<Defect>& defects, double dt, std::size_t in
     return range_of_masks(masks, steps, static_cast<unsigned>(defects.size()), sigma);
 }
 
+std::vector<std::vector<double>> model_mcf(const FitInput& input, const std::vector<double>& counts,
+                                           const ShiftLaw& law, const CountLaw& activation, double sigma,
+                                           const FitOptions& options) {
+    const device::Device& device = device::find_device(input.device);
+    device::IdvgCurve curve(input.table);
+    Model model;
+    prepare_model(model, input, options, device, curve, sensing_bias(input, device), sigma);
+    model.plan(activation, counts);
+    return model.sample(counts, law);
+}
+
 CountLaw fit_count_law(const std::vector<double>& windows_s, const std::vector<double>& counts) {
     if (windows_s.size() != counts.size() || windows_s.size() < 3)
         throw RunError("equation 6 needs a count at three windows or more");
@@ -455,12 +504,7 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
 
     const device::Device& device = device::find_device(input.device);
     device::IdvgCurve curve(input.table);
-    double vs = 0;
-    for (const auto& bias : device::sensing_biases(device::extract_threshold(input.table), device))
-        if (bias.name == input.bias)
-            vs = bias.vg;
-    if (!(vs > 0))
-        throw InputError("no sensing bias named " + input.bias);
+    double vs = sensing_bias(input, device);
 
     FitResult result;
     result.noise_a = case_noise_sigma(input.noise_a);
@@ -485,30 +529,7 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
 
     // Model with fixed random numbers
     Model model;
-    model.input = &input;
-    model.device = &device;
-    model.curve = &curve;
-    model.vs = vs;
-    model.sigma = result.noise_a;
-    model.max_defects = options.max_defects;
-    model.draws.resize(windows);
-    for (std::size_t w = 0; w < windows; ++w) {
-        model.data.push_back(input.mcf_a[w]);
-        std::sort(model.data.back().begin(), model.data.back().end());
-        Engine engine = stream(input.seed, "fit/draws/" + input.device + "/" + input.bias + "/" + std::to_string(w));
-        for (std::size_t m = 0; m < options.model_samples; ++m) {
-            Draw draw;
-            draw.u_count = uniform(engine);
-            for (unsigned d = 0; d < options.max_defects; ++d) {
-                draw.z_shift.push_back(normal(engine));
-                draw.u_mode.push_back(uniform(engine));
-                draw.u_activation.push_back(uniform(engine));
-                draw.u_start.push_back(uniform(engine));
-            }
-            draw.noise_key = engine();
-            model.draws[w].push_back(std::move(draw));
-        }
-    }
+    prepare_model(model, input, options, device, curve, vs, result.noise_a);
 
     // Start counts from the mean MCF less the mean noise range, over the step of the start law's median shift
     double typical_step = device::delta_id(curve, device, vs, std::pow(10.0, start.mu_lower));

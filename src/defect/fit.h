@@ -74,6 +74,11 @@ FitResult fit_case(const FitInput& input, const FitOptions& options = {});
 double model_range(const std::vector<Defect>& defects, double dt, std::size_t instants, double sigma,
                    std::vector<Engine>& engines, std::uint64_t noise_key);
 
+// The fit's model of every window, sorted, at given counts, shift law, activation law and noise
+std::vector<std::vector<double>> model_mcf(const FitInput& input, const std::vector<double>& counts,
+                                           const ShiftLaw& law, const CountLaw& activation, double sigma,
+                                           const FitOptions& options = {});
+
 // Equation 6 fitted to mean active counts at the window ends
 CountLaw fit_count_law(const std::vector<double>& windows_s, const std::vector<double>& counts);
 

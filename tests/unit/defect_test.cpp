@@ -570,3 +570,52 @@ TEST(DefectFit, RecoversASmallCaseDrawnByTheGenerator) {
         EXPECT_LE(result.shift.k, 1.0);
     }
 }
+
+TEST(DefectFit, PlannedModelMatchesTheGenerator) {
+    std::printf("the fit's model at the true laws against 1000 generator devices, two-sample KS at 0.001, per window\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    settings.devices = 1000;
+    settings.windows_s = {0.01, 0.1, 1};
+    McfCase entry = settings.cases[8];  // pfet_01v8 at nominal
+    auto table = synthetic_table(entry.device, 1.8);
+    auto drawn = run_case(settings, entry, table);
+
+    FitInput input;
+    input.device = entry.device;
+    input.bias = entry.bias;
+    input.windows_s = settings.windows_s;
+    input.sampling_s = settings.sampling_s;
+    input.seed = settings.seed;
+    input.table = table;
+    input.mcf_a.assign(settings.windows_s.size(), {});
+    for (const auto& instance : drawn.instances)
+        for (std::size_t w = 0; w < instance.size(); ++w)
+            input.mcf_a[w].push_back(instance[w].mcf_a);
+    std::vector<double> counts;
+    for (double window : settings.windows_s)
+        counts.push_back(entry.count.mean_active(window));
+
+    auto two_sample = [](std::vector<double> a, const std::vector<double>& b) {
+        std::sort(a.begin(), a.end());
+        double distance = 0;
+        for (double x : a) {
+            double fa = static_cast<double>(std::upper_bound(a.begin(), a.end(), x) - a.begin()) / a.size();
+            double fb = static_cast<double>(std::upper_bound(b.begin(), b.end(), x) - b.begin()) / b.size();
+            distance = std::max(distance, std::fabs(fa - fb));
+        }
+        double n = static_cast<double>(a.size()), m = static_cast<double>(b.size());
+        return distance / (std::sqrt(-0.5 * std::log(0.0005)) * std::sqrt((n + m) / (n * m)));
+    };
+    auto model = model_mcf(input, counts, entry.shift, entry.count, drawn.sensing.noise_a);
+    for (std::size_t w = 0; w < settings.windows_s.size(); ++w) {
+        double ratio = two_sample(input.mcf_a[w], model[w]);
+        std::printf("  window %g s: KS over critical %.3f\n", settings.windows_s[w], ratio);
+        EXPECT_LT(ratio, 1.0) << settings.windows_s[w];
+    }
+
+    std::printf("the same model with 30 %% more defects fails at the longest window\n");
+    for (auto& count : counts)
+        count *= 1.3;
+    auto more = model_mcf(input, counts, entry.shift, entry.count, drawn.sensing.noise_a);
+    EXPECT_GT(two_sample(input.mcf_a.back(), more.back()), 1.0);
+}
