@@ -248,5 +248,11 @@ memory of 12 MB, against a goal of 60 s. `make bench-fit` times the fit the same
 ## Tests
 
 `make check` is the test command. The unit tests (GoogleTest, `tests/unit/`) cover the runner and its cache, the
-Liberty reader, writer and lookup, the truth tables of all five cells, the two model entries, the grid
-refinement, the unseen-point check (including its miss on the kit's axes), and bad input at the command line. `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere.
+Liberty reader, writer and lookup, the truth tables of all five cells, the two model entries, the grid refinement,
+the unseen-point check (including its miss on the kit's axes), the Id-Vg threshold, interpolation, mapping,
+gate-series sources and table files, the defect laws, the flip law against an event simulation, equations 1 to 3
+on hand traces, the case file and the seeds, the noise estimate of every default law, the resampled width against
+its closed form, the fit's distance, model and recovery of generator-drawn cases, and bad input at the command
+line. After the unit tests `make check` builds the library, the Id-Vg tables, the MCF samples and the fit, runs
+`signoff`, and fails when `signoff/pending` holds an accuracy gate or lists other fit misses than the run found.
+`tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere.
