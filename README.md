@@ -16,8 +16,8 @@ that are missing (with `apt-get`, as root) before it builds.
 
 | Command | What it does |
 | --- | --- |
-| `make run` | characterizes the default cells, checks their tables at unseen points and prints where the library (`build/lib/tt_025C_1v80.lib`) and its report (`build/lib/report.md`) are |
-| `make check` | builds, runs the unit tests, writes the library afresh, runs `signoff run signoff/apex-drift.toml`, prints `signoff/pending` and ends with `check: N passed, N failed` |
+| `make run` | characterizes the default cells and checks their tables at unseen points, sweeps the Id-Vg tables, draws the MCF traces and fits them, and prints where the library (`build/lib/tt_025C_1v80.lib`) and the reports are |
+| `make check` | builds, runs the unit tests, writes the library, the Id-Vg tables, the MCF samples and the fit afresh, runs `signoff run signoff/apex-drift.toml`, prints `signoff/pending` and ends with `check: N passed, N failed` |
 
 `$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys` and
 `signoff` on the `PATH`. These come with the machine, not from a package, and `make deps` stops with a message
@@ -46,6 +46,16 @@ These figures come from `make check` on a clean clone of commit b5a3f23, on the 
 signoff/apex-drift.toml -v`). On the kit's 7 x 7 axes the same cell gave a kit median of 2.14 % and missed the
 unseen-point bound. The other four cells are not characterized yet.
 
+| MCF figure | Value | Bound |
+| --- | --- | --- |
+| `mcf_guards.delta_id_vs_direct_pct`, worst of 18 | 1.3e-6 % | at most 1 % |
+| `mcf_guards.hand_trace_mcf_na` | 9.25 nA | 9.24 to 9.26 nA |
+| `mcf_guards.amplitude_ks_over_critical` | 0.679 | at most 1 |
+| `mcf.width_40dut_nt10_pct` | 13.95 % | 13 % to 15 % |
+| `mcf.n_error_over_width`, 90 values | 80 within W, worst 1.64 | at most 1; the 10 misses stand in `signoff/pending` |
+
+These come from `make check` on a clean clone of commit 8b1a4a6.
+
 ## Commands
 
 | Command | Purpose |
@@ -64,7 +74,7 @@ unseen-point bound. The other four cells are not characterized yet.
 | `make netlists` | copy `signoff extract` netlists to `build/netlist/tt/` |
 | `make grids` | refine the grids of the characterized cells |
 | `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
-| `make reports` | refresh the committed short report `reports/idvg_tt.md` |
+| `make reports` | refresh the committed short reports `reports/idvg_tt.md` and `reports/mcf_tt.md` |
 | `make bench-mcf`, `make bench-fit` | time the MCF stage or the fit on one core, median of three runs, with its peak memory |
 | `make bench-runner` | time the inv_4 decks raw through ngspice against the bench with an empty cache |
 
