@@ -12,7 +12,7 @@ PACKAGES = g++ make pkg-config libeigen3-dev libboost-dev libboost-math-dev \
            libboost-filesystem-dev libtomlplusplus-dev libgtest-dev libssl-dev patch gnuplot-nox
 TOOLS = ngspice sta yosys signoff
 
-CELLS = sky130_fd_sc_hd__inv_4
+CELLS = $(ALL_CELLS)
 ALL_CELLS = sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 \
             sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1
 

@@ -37,14 +37,20 @@ never stands in `signoff/pending`.
 
 ## Results
 
-| Cell | Corner | Kit median error of delays and slews | Worst unseen-point error | Verdict |
-| --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | tt_025C_1v80 | 2.96 % (bound 10 %) | 0.333 of the bound (at most 1) | liberty, logic, arcs, reference and `fresh_unseen_error` pass; SIGNOFF OPEN with the other four cells pending |
+| Cell | Grid | Kit median error of delays and slews | Worst unseen-point error over bound |
+| --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | 13 x 15 | 2.96 % | 0.333 |
+| sky130_fd_sc_hd__nor3_1 | 13 x 8 | 9.15 % | 0.406 |
+| sky130_fd_sc_hd__a21oi_2 | 13 x 12 | 3.80 % | 0.379 |
+| sky130_fd_sc_hd__mux2i_1 | 11 x 10 | 4.86 % | 0.379 |
+| sky130_fd_sc_hd__xor2_1 | 11 x 9 | 9.50 % | 0.479 |
+| all five | | 5.37 % (bound 10 %) | 0.479 (bound 1) |
 
-These figures come from `make check` on a clean clone of commit b5a3f23, on the refined 13 x 15 grid (the figures
-`kit_median_error_tt_extracted_pct = 2.9587` and `spec.fresh_unseen_error = 0.3333` of `signoff run
-signoff/apex-drift.toml -v`). On the kit's 7 x 7 axes the same cell gave a kit median of 2.14 % and missed the
-unseen-point bound. The other four cells are not characterized yet.
+These figures come from `make check` on a clean clone of commit CLEANCOMMIT at tt_025C_1v80. The kit medians per
+cell are taken from `signoff`'s per-entry comparison (`build/signoff/apex-drift/models/reference.tt.csv`), and the
+whole median is its figure `kit_median_error_tt_extracted_pct`. liberty, logic, arcs (150 of 150) and reference
+pass for all five cells. nor3_1 and xor2_1 lie closest to the kit bound. On the kit's 7 x 7 axes inv_4 gave a
+kit median of 2.14 % and missed the unseen-point bound.
 
 | MCF figure | Value | Bound |
 | --- | --- | --- |
@@ -141,9 +147,15 @@ writes every comparison to `build/lib/unseen.csv` and adds a section per arc gro
 `characterize` stops with exit 2 when a cell has no grid file. `--kit-axes` characterizes on the kit's axes
 instead, which the tests use to show the miss that refinement removes.
 
-| Cell | Grid | Rounds | Transients of the refinement | Unseen points | Worst error over bound |
-| --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | 13 x 15 | 4 | 1,450 | 52 | 0.333 (cell_fall at 0.399 ns and 20.9 fF) |
+| Cell | Grid | Rounds | Transients of the refinement | Arc groups | Unseen points a group | Worst error over bound |
+| --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | 13 x 15 | 4 | 1,450 | 1 | 52 | 0.333 (cell_fall at 0.399 ns and 20.9 fF) |
+| sky130_fd_sc_hd__nor3_1 | 13 x 8 | 3 | 2,250 | 3 | 49 | 0.406 (B, cell_fall at 1.30 ns and 36.4 fF) |
+| sky130_fd_sc_hd__a21oi_2 | 13 x 12 | 3 | 5,750 | 3 | 49 | 0.379 (A1, fall_transition at 37.7 ps and 1.0 fF) |
+| sky130_fd_sc_hd__mux2i_1 | 11 x 10 | 3 | 4,788 | 4 | 49 | 0.379 (A1, fall_transition at 36.8 ps and 0.6 fF) |
+| sky130_fd_sc_hd__xor2_1 | 11 x 9 | 3 | 2,856 | 4 | 49 | 0.479 (B negative, cell_fall at 1.23 ns and 45.1 fF) |
+
+The unseen-point check of all five cells runs 1,868 transients.
 
 ## Id-Vg tables
 
