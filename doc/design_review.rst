@@ -258,9 +258,11 @@ cover it.
        45 % (7.1 ps against 10.3 ps at 10 ps and 0.5 fF). A swap of the slowest state between grid points would
        step the transition table, and refinement would stop at its cap.
      - low
-     - Open. The state A1=1, A2=0 is slowest at all 49 points today.
-     - Not covered. The row ``apex-drift:liberty:sky130_fd_sc_hd__a21oi_2/tt/present`` in ``signoff/pending``
-       holds the rule for the stage that characterizes a21oi_2.
+     - The grid refinement of a21oi_2 converged in 3 rounds (13 x 12). A probe of its B1 decks on that grid, a short
+       program that is not committed, found the same side state slowest at all 156 points for both edges, with
+       the fall delays as little as 0.18 ps apart.
+     - ``signoff`` row ``fresh_unseen_error`` (B1 at 0.340 of the bound, the slowest state taken per point from
+       direct runs of all three) and ``signoff`` check ``arcs``.
    * - 30
      - Refinement compares midpoints and cell centres only, so an error that changes sign inside an interval
        could pass it.
