@@ -10,7 +10,7 @@ LDLIBS = -ltomlplusplus -lboost_filesystem -lcrypto -lpthread
 
 PACKAGES = g++ make pkg-config libeigen3-dev libboost-dev libboost-math-dev \
            libboost-filesystem-dev libtomlplusplus-dev libgtest-dev libssl-dev patch gnuplot-nox
-TOOLS = ngspice sta yosys signoff
+TOOLS = ngspice sta yosys yosys-abc signoff gnuplot
 
 CELLS = $(ALL_CELLS)
 ALL_CELLS = sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 \

@@ -11,7 +11,8 @@ requirements, with short ngspice probes, and from a probe of the check's draw ov
 from a review of the Id-Vg tables and the mapping against their requirements, with mutations and ngspice probes.
 Cases 39 to 45 come from a review of the defect traces and the MCF metric, with planted faults and event
 simulations. Cases 46 to 50 were found while building the fit, with single-case runs of it, and cases 51 to 56
-come from a review of the fit with probes of its model against the generator. A case
+come from a review of the fit with probes of its model against the generator. Case 57 was found in a first try of
+the Yosys mapping. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -449,6 +450,16 @@ cover it.
      - ``mcf-figures`` takes every case and window of the case file exactly once and refuses a fit older than the
        samples. The paths still carry no corner.
      - ``CliBadInput.McfFiguresMatchTheFitToTheCaseFile``.
+
+   * - 57
+     - A refined table kept the kit's template ``del_1_7_7`` while its own index held 13 values, and ABC's Liberty
+       reader asserts on that (``Scl_LibertyScanTable``), so Yosys's ``abc -liberty`` stopped with status 6.
+       OpenSTA and Yosys's ``read_liberty`` accepted it.
+     - medium
+     - Every refined size gets a template of its own in the kit's style (``del_1_13_15``), with placeholder indexes
+       as the kit writes them. Mapping an adder onto the five cells still crashes ABC (status 11), whose genlib
+       has no buffer and no two-input gate; that stands in ``todo:paths``.
+     - ``CellTable.RefinedGridsGetTemplatesOfTheirSize`` reads the sample with ABC.
 
 Notes on cases 13 to 15
 -----------------------

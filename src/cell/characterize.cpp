@@ -191,6 +191,47 @@ spice::Job table_job(const Settings& settings, const liberty::KitHeader& header,
     return job;
 }
 
+std::string sized_template_name(const std::string& base, std::size_t rows, std::size_t columns) {
+    // del_1_7_7 becomes del_1_13_15; a name without two trailing sizes gets them appended
+    std::string stem = base;
+    for (int part = 0; part < 2; ++part) {
+        auto cut = stem.find_last_of('_');
+        if (cut == std::string::npos || cut + 1 == stem.size() ||
+            stem.find_first_not_of("0123456789", cut + 1) != std::string::npos) {
+            stem = base;
+            break;
+        }
+        stem.erase(cut);
+    }
+    return stem + "_" + std::to_string(rows) + "_" + std::to_string(columns);
+}
+
+void add_sized_templates(liberty::KitHeader& header, const std::vector<CellRecord>& records) {
+    for (const auto& record : records) {
+        const std::string& name = record.grid.template_name;
+        bool known = false;
+        for (const auto& shape : header.templates)
+            known |= shape.name == name;
+        if (known)
+            continue;
+        const liberty::CellAxes* axes = header.find_cell(record.netlist.name);
+        const liberty::TableTemplate* base = nullptr;
+        for (const auto& shape : header.templates)
+            if (axes != nullptr && shape.name == axes->template_name)
+                base = &shape;
+        if (base == nullptr || base->variables.size() != 2)
+            throw RunError("no two-variable kit template to size for " + record.netlist.name);
+        liberty::TableTemplate sized = *base;
+        sized.name = name;
+        sized.indexes = {{}, {}};
+        for (std::size_t i = 1; i <= record.grid.slews_ns.size(); ++i)
+            sized.indexes[0].push_back(static_cast<double>(i));
+        for (std::size_t j = 1; j <= record.grid.loads_pf.size(); ++j)
+            sized.indexes[1].push_back(static_cast<double>(j));
+        header.templates.push_back(sized);
+    }
+}
+
 Grid cell_grid(const liberty::KitHeader& header, const std::string& cell, const std::filesystem::path& folder) {
     const liberty::CellAxes* axes = header.find_cell(cell);
     if (axes == nullptr)
@@ -219,6 +260,11 @@ Grid cell_grid(const liberty::KitHeader& header, const std::string& cell, const 
         throw InputError(file.string() + ": 'cell' must name " + cell);
     grid.slews_ns = read_axis(table, "input_transition_ns", file.string());
     grid.loads_pf = read_axis(table, "output_load_pf", file.string());
+
+    // A refined grid takes a template of its own size, named as the kit names its own, because ABC refuses a
+    // table whose index length differs from its template's
+    if (grid.slews_ns.size() != axes->index_1.size() || grid.loads_pf.size() != axes->index_2.size())
+        grid.template_name = sized_template_name(axes->template_name, grid.slews_ns.size(), grid.loads_pf.size());
     return grid;
 }
 

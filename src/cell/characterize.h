@@ -34,6 +34,12 @@ struct CellRecord;
 Grid cell_grid(const liberty::KitHeader& header, const std::string& cell,
                const std::filesystem::path& folder = "tests/cases/grids");
 
+// Template name of a refined grid's size, in the kit's style (del_1_7_7 to del_1_13_15)
+std::string sized_template_name(const std::string& base, std::size_t rows, std::size_t columns);
+
+// Add to the header a template for every refined grid size of the records, the kit's own with placeholder indexes
+void add_sized_templates(liberty::KitHeader& header, const std::vector<CellRecord>& records);
+
 // Table deck of one arc group in one side state at a list of points
 spice::Job table_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
                      const std::vector<Point>& points, const ArcGroup& group, const SideState& state,

@@ -82,3 +82,22 @@ TEST(CellTable, GridFileMustExistNameItsCellAndRise) {
     EXPECT_EQ(cell_grid(header, inv_4, "").slews_ns.size(), 7u);
     std::filesystem::remove_all(folder);
 }
+
+TEST(CellTable, RefinedGridsGetTemplatesOfTheirSize) {
+    std::printf("template names of refined sizes, and ABC reading the sample library with them\n");
+    EXPECT_EQ(sized_template_name("del_1_7_7", 13, 15), "del_1_13_15");
+    EXPECT_EQ(sized_template_name("delay", 13, 15), "delay_13_15");
+    EXPECT_EQ(sized_template_name("del_x_7", 9, 8), "del_x_7_9_8");
+
+    // ABC asserts on a table whose index length differs from its template's
+    std::string command = "yosys-abc -c 'read_lib -w lib/tt_025C_1v80.lib' 2>&1";
+    FILE* pipe = ::popen(command.c_str(), "r");
+    ASSERT_NE(pipe, nullptr);
+    std::string output;
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        output += buffer;
+    int status = ::pclose(pipe);
+    EXPECT_EQ(status, 0) << output;
+    EXPECT_NE(output.find("has 5 cells (0 skipped"), std::string::npos) << output;
+}

@@ -131,7 +131,9 @@ grid cell, and compares them with bilinear interpolation of all four tables of e
 midpoint misses 2.5 % or 1 ps, half the bound, is split at that midpoint. A centre that misses alone splits the
 axis whose neighbouring midpoints miss by more. After six rounds, or past 16 points on an axis, a miss that still
 stands is an error that names the cell, arc, table and point, and no file is written. The file records the rounds
-and every off-grid point that the refinement simulated.
+and every off-grid point that the refinement simulated. The library gives each refined size a table template of
+its own, named in the kit's style (`del_1_13_15`), because ABC refuses a table whose index is longer than its
+template's.
 
 `apex-drift unseen` then checks the written library. For every cell and arc group it draws 48 points as a Latin
 hypercube in log transition and log load over the whole grid, so each axis's range holds one point in each of 48
