@@ -46,7 +46,7 @@ never stands in `signoff/pending`.
 | sky130_fd_sc_hd__xor2_1 | 11 x 9 | 9.50 % | 0.479 |
 | all five | | 5.37 % (bound 10 %) | 0.479 (bound 1) |
 
-These figures come from `make check` on a clean clone of commit CLEANCOMMIT at tt_025C_1v80. The kit medians per
+These figures come from `make check` on a clean clone of commit c0b49a4 at tt_025C_1v80. The kit medians per
 cell are taken from `signoff`'s per-entry comparison (`build/signoff/apex-drift/models/reference.tt.csv`), and the
 whole median is its figure `kit_median_error_tt_extracted_pct`. liberty, logic, arcs (150 of 150) and reference
 pass for all five cells. nor3_1 and xor2_1 lie closest to the kit bound. On the kit's 7 x 7 axes inv_4 gave a
