@@ -3,12 +3,14 @@
 #include "cell/truth.h"
 #include "common/error.h"
 #include "liberty/header.h"
+#include "liberty/library.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <set>
 #include <unistd.h>
 
 namespace {
@@ -100,4 +102,27 @@ TEST(CellTable, RefinedGridsGetTemplatesOfTheirSize) {
     int status = ::pclose(pipe);
     EXPECT_EQ(status, 0) << output;
     EXPECT_NE(output.find("has 5 cells (0 skipped"), std::string::npos) << output;
+}
+
+TEST(CellTable, SampleHoldsTheArcGroupsOfTheTruthDecks) {
+    std::printf("the committed sample holds, for each of the five cells, exactly the arc groups its truth deck finds\n");
+    Settings settings;
+    auto cells = liberty::read_library_arcs("lib/tt_025C_1v80.lib");
+    ASSERT_EQ(cells.size(), known_cells().size());
+    spice::Runner runner;
+    auto records = prepare_cells(settings, known_cells(), runner);
+    for (std::size_t c = 0; c < records.size(); ++c) {
+        std::set<std::string> truth, written;
+        for (const auto& group : records[c].groups)
+            truth.insert(group.related_pin + " " + sense_name(group.sense));
+        for (const auto& cell : cells)
+            if (cell.name == records[c].netlist.name)
+                for (const auto& arc : cell.arcs)
+                    written.insert(arc.related_pin + " " + arc.timing_sense);
+        std::string list;
+        for (const auto& name : truth)
+            list += " [" + name + "]";
+        std::printf("  %s:%s\n", records[c].netlist.name.c_str(), list.c_str());
+        EXPECT_EQ(written, truth) << records[c].netlist.name;
+    }
 }
