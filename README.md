@@ -267,7 +267,9 @@ midpoint biases, and stand in `signoff/pending`. The report's notes give each ca
 bound that equation 6 reached.
 
 `make bench-mcf` timed all 18 cases on one core at a median of 43.4 s (runs of 47.7, 43.4 and 40.4 s) with a peak
-memory of 12 MB, against a goal of 60 s. `make bench-fit` times the fit the same way.
+memory of 12 MB, against a goal of 60 s. `make bench-fit` timed the fit of all 18 cases on one core at a median of
+1437 s (runs of 1357, 1465 and 1437 s, while other jobs used the remaining cores) with a peak memory of 484 MB.
+On 8 threads the fit takes about 280 s and peaks near 2 GB.
 
 ## Tests
 
