@@ -6,7 +6,7 @@
 #include "liberty/lef.h"
 #include "spice/fields.h"
 
-#include <toml++/toml.h>
+#include "common/toml_file.h"
 
 #include <algorithm>
 #include <cmath>
@@ -21,24 +21,6 @@ std::string axis_text(const std::vector<double>& values, double scale) {
     for (double value : values)
         out += (out.empty() ? "" : " ") + spice::number(value * scale);
     return out;
-}
-
-std::vector<double> read_axis(const toml::table& table, const char* key, const std::string& file) {
-    auto array = table[key].as_array();
-    if (array == nullptr || array->size() < 2)
-        throw InputError(file + ": '" + key + "' must be a list of at least two numbers");
-    std::vector<double> values;
-    for (const auto& node : *array) {
-        auto value = node.value<double>();
-        if (!value)
-            throw InputError(file + ":" + std::to_string(node.source().begin.line) + ": '" + key +
-                             "' holds a value that is not a number");
-        if (!values.empty() && *value <= values.back())
-            throw InputError(file + ":" + std::to_string(node.source().begin.line) + ": '" + key +
-                             "' must rise strictly");
-        values.push_back(*value);
-    }
-    return values;
 }
 
 // Side input sources for one side state
@@ -248,18 +230,12 @@ Grid cell_grid(const liberty::KitHeader& header, const std::string& cell, const 
     if (!std::filesystem::exists(file))
         throw InputError("no refined grid " + file.string() + " for " + cell + "; `apex-drift grid " + cell +
                          "` writes it");
-    toml::table table;
-    try {
-        table = toml::parse_file(file.string());
-    } catch (const toml::parse_error& error) {
-        throw InputError(file.string() + ":" + std::to_string(error.source().begin.line) + ": " +
-                         std::string(error.description()));
-    }
+    toml::table table = parse_toml_file(file);
     auto named = table["cell"].value<std::string>();
     if (!named || *named != cell)
         throw InputError(file.string() + ": 'cell' must name " + cell);
-    grid.slews_ns = read_axis(table, "input_transition_ns", file.string());
-    grid.loads_pf = read_axis(table, "output_load_pf", file.string());
+    grid.slews_ns = read_rising_list(table, "input_transition_ns", file.string());
+    grid.loads_pf = read_rising_list(table, "output_load_pf", file.string());
 
     // A refined grid takes a template of its own size, named as the kit names its own, because ABC refuses a
     // table whose index length differs from its template's

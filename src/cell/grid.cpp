@@ -4,7 +4,7 @@
 #include "common/error.h"
 #include "liberty/table.h"
 
-#include <toml++/toml.h>
+#include "common/toml_file.h"
 
 #include <algorithm>
 #include <cmath>
@@ -45,29 +45,14 @@ std::map<std::string, liberty::Table2> tables_of(const Grid& grid, const std::ve
     return tables;
 }
 
-std::vector<Point> read_points(const toml::table& table, const char* key, const std::string& file) {
+}  // namespace
+
+std::vector<Point> points_of(const std::vector<std::pair<double, double>>& pairs) {
     std::vector<Point> points;
-    auto node = table[key];
-    if (!node)
-        return points;
-    auto array = node.as_array();
-    if (array == nullptr)
-        throw InputError(file + ": '" + key + "' must be a list of [transition_ns, load_pf] pairs");
-    for (const auto& item : *array) {
-        auto pair = item.as_array();
-        std::string where = file + ":" + std::to_string(item.source().begin.line);
-        if (pair == nullptr || pair->size() != 2)
-            throw InputError(where + ": '" + key + "' holds an entry that is not a [transition_ns, load_pf] pair");
-        auto slew = (*pair)[0].value<double>();
-        auto load = (*pair)[1].value<double>();
-        if (!slew || !load || !(*slew > 0) || !(*load > 0))
-            throw InputError(where + ": '" + key + "' holds a pair that is not two positive numbers");
-        points.push_back({*slew, *load});
-    }
+    for (const auto& [slew, load] : pairs)
+        points.push_back({slew, load});
     return points;
 }
-
-}  // namespace
 
 double error_over(double interpolated, double simulated, double fraction, double floor_ns) {
     if (!std::isfinite(interpolated) || !std::isfinite(simulated))
@@ -332,13 +317,7 @@ GridRecord read_grid_record(const std::string& cell, const std::filesystem::path
     std::filesystem::path file = folder / (cell + ".toml");
     if (!std::filesystem::exists(file))
         return record;
-    toml::table table;
-    try {
-        table = toml::parse_file(file.string());
-    } catch (const toml::parse_error& error) {
-        throw InputError(file.string() + ":" + std::to_string(error.source().begin.line) + ": " +
-                         std::string(error.description()));
-    }
+    toml::table table = parse_toml_file(file);
     auto named = table["cell"].value<std::string>();
     if (!named || *named != cell)
         throw InputError(file.string() + ": 'cell' must name " + cell);
@@ -349,19 +328,9 @@ GridRecord read_grid_record(const std::string& cell, const std::filesystem::path
         throw InputError(file.string() + ": 'tested' is missing");
     record.refined = true;
     record.rounds = static_cast<int>(*rounds);
-    record.tested = read_points(table, "tested", file.string());
-    for (const auto& [key, axis] : {std::pair{"input_transition_ns", &record.slews_ns},
-                                    std::pair{"output_load_pf", &record.loads_pf}}) {
-        auto array = table[key].as_array();
-        if (array == nullptr || array->size() < 2)
-            throw InputError(file.string() + ": '" + key + "' must be a list of at least two numbers");
-        for (const auto& node : *array) {
-            auto value = node.value<double>();
-            if (!value)
-                throw InputError(file.string() + ": '" + key + "' holds a value that is not a number");
-            axis->push_back(*value);
-        }
-    }
+    record.tested = points_of(read_positive_pairs(table, "tested", file.string(), "[transition_ns, load_pf]"));
+    record.slews_ns = read_rising_list(table, "input_transition_ns", file.string());
+    record.loads_pf = read_rising_list(table, "output_load_pf", file.string());
     return record;
 }
 

@@ -81,6 +81,9 @@ RefinedGrid refine_grid(const Settings& settings, const liberty::KitHeader& head
 std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, const std::string& command,
                            const std::string& conditions);
 
+// Points from [transition_ns, load_pf] pairs
+std::vector<Point> points_of(const std::vector<std::pair<double, double>>& pairs);
+
 // Refinement facts that a grid file records beside its axes
 struct GridRecord {
     bool refined = false;  // false: no grid file, the kit's axes

@@ -5,7 +5,7 @@
 #include "common/error.h"
 #include "liberty/library.h"
 
-#include <toml++/toml.h>
+#include "common/toml_file.h"
 
 #include <algorithm>
 #include <cmath>
@@ -130,31 +130,13 @@ std::vector<Point> unseen_points(const std::vector<double>& slews_ns, const std:
 }
 
 std::vector<Point> probe_points(const std::string& cell, const std::filesystem::path& folder) {
-    std::vector<Point> points;
     std::filesystem::path file = folder / (cell + ".toml");
     if (!std::filesystem::exists(file))
-        return points;
-    toml::table table;
-    try {
-        table = toml::parse_file(file.string());
-    } catch (const toml::parse_error& error) {
-        throw InputError(file.string() + ":" + std::to_string(error.source().begin.line) + ": " +
-                         std::string(error.description()));
-    }
-    auto array = table["points"].as_array();
-    if (array == nullptr || array->empty())
+        return {};
+    auto points = points_of(
+        read_positive_pairs(parse_toml_file(file), "points", file.string(), "[transition_ns, load_pf]"));
+    if (points.empty())
         throw InputError(file.string() + ": 'points' must be a list of [transition_ns, load_pf] pairs");
-    for (const auto& item : *array) {
-        auto pair = item.as_array();
-        std::string where = file.string() + ":" + std::to_string(item.source().begin.line);
-        if (pair == nullptr || pair->size() != 2)
-            throw InputError(where + ": a point must be a [transition_ns, load_pf] pair");
-        auto slew = (*pair)[0].value<double>();
-        auto load = (*pair)[1].value<double>();
-        if (!slew || !load || !(*slew > 0) || !(*load > 0))
-            throw InputError(where + ": a point must be two positive numbers");
-        points.push_back({*slew, *load});
-    }
     return points;
 }
 

@@ -2,8 +2,8 @@
 #include "common/settings.h"
 
 #include "common/error.h"
+#include "common/toml_file.h"
 
-#include <toml++/toml.h>
 
 #include <algorithm>
 #include <cmath>
@@ -99,16 +99,7 @@ std::string Settings::corner_name() const {
 
 Settings load_settings(const std::filesystem::path& file) {
     Settings settings;
-    toml::table table;
-    try {
-        table = toml::parse_file(file.string());
-    } catch (const toml::parse_error& error) {
-        std::ostringstream message;
-        message << file.string() << ":" << error.source().begin.line << ": " << error.description();
-        throw InputError(message.str());
-    } catch (const std::exception& error) {
-        throw InputError("cannot read settings " + file.string() + ": " + error.what());
-    }
+    toml::table table = parse_toml_file(file);
 
     static const std::vector<std::string> keys = {"kit",    "model_entry", "corner", "temp",  "vdd",
                                                   "reltol", "gmin",        "method", "jobs", "cache"};

@@ -4,7 +4,7 @@
 #include "common/error.h"
 #include "device/devices.h"
 
-#include <toml++/toml.h>
+#include "common/toml_file.h"
 
 #include <cmath>
 #include <set>
@@ -52,13 +52,7 @@ McfSettings read_mcf_cases(const std::filesystem::path& path) {
     std::string file = path.string();
     if (!std::filesystem::exists(path))
         throw InputError("case file " + file + " is missing");
-    toml::table root;
-    try {
-        root = toml::parse_file(file);
-    } catch (const toml::parse_error& error) {
-        throw InputError(file + ":" + std::to_string(error.source().begin.line) + ": " +
-                         std::string(error.description()));
-    }
+    toml::table root = parse_toml_file(path);
     known_keys(root, {"devices", "windows_s", "sampling_s", "seed", "case"}, file);
 
     McfSettings settings;
