@@ -1,20 +1,29 @@
-// Two-column CSV files of numbers
+// CSV files of numbers
 #include "common/csv.h"
 
 #include "common/error.h"
 #include "common/files.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
 
 namespace apex {
 
-TwoColumns read_two_columns(const std::filesystem::path& path, const std::string& header) {
+std::vector<double> NumberRows::column(std::size_t index) const {
+    std::vector<double> out;
+    for (const auto& row : rows)
+        out.push_back(row.at(index));
+    return out;
+}
+
+NumberRows read_number_rows(const std::filesystem::path& path, const std::string& header) {
     if (!std::filesystem::exists(path))
         throw InputError(path.string() + " is missing");
+    std::size_t count = static_cast<std::size_t>(std::count(header.begin(), header.end(), ',')) + 1;
     std::istringstream in(read_file(path));
-    TwoColumns out;
+    NumberRows out;
     std::string line;
     int number = 0;
     bool seen_header = false;
@@ -33,24 +42,25 @@ TwoColumns read_two_columns(const std::filesystem::path& path, const std::string
             seen_header = true;
             continue;
         }
-        auto comma = line.find(',');
-        if (comma == std::string::npos || line.find(',', comma + 1) != std::string::npos)
-            throw InputError(where + ": expected two numbers separated by a comma");
-        std::string fields[2] = {line.substr(0, comma), line.substr(comma + 1)};
-        double values[2];
-        for (int f = 0; f < 2; ++f) {
+
+        // Every field a finite number, and as many as the header names
+        std::vector<double> row;
+        std::istringstream fields(line);
+        for (std::string field; std::getline(fields, field, ',');) {
             char* end = nullptr;
-            values[f] = std::strtod(fields[f].c_str(), &end);
-            if (fields[f].empty() || end != fields[f].c_str() + fields[f].size() || !std::isfinite(values[f]))
-                throw InputError(where + ": cannot read '" + fields[f] + "' as a number");
+            double value = std::strtod(field.c_str(), &end);
+            if (field.empty() || end != field.c_str() + field.size() || !std::isfinite(value))
+                throw InputError(where + ": cannot read '" + field + "' as a number");
+            row.push_back(value);
         }
-        out.first.push_back(values[0]);
-        out.second.push_back(values[1]);
+        if (row.size() != count || line.back() == ',')
+            throw InputError(where + ": expected " + std::to_string(count) + " numbers separated by commas");
+        out.rows.push_back(std::move(row));
         out.lines.push_back(number);
     }
     if (!seen_header)
         throw InputError(path.string() + ": no header " + header);
-    if (out.first.empty())
+    if (out.rows.empty())
         throw InputError(path.string() + ": no row under the header");
     return out;
 }

@@ -2,7 +2,7 @@
 #include "defect/fit.h"
 
 #include "common/error.h"
-#include "common/files.h"
+#include "common/csv.h"
 #include "defect/measure.h"
 
 #include <Eigen/Dense>
@@ -14,7 +14,6 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
-#include <sstream>
 #include <unordered_map>
 
 namespace apex::defect {
@@ -321,45 +320,6 @@ struct CountResiduals {
     }
 };
 
-// The second and third columns of an instance-indexed file
-std::vector<std::pair<double, double>> read_two_columns_of_three(const std::filesystem::path& path,
-                                                                 const std::string& header) {
-    if (!std::filesystem::exists(path))
-        throw InputError(path.string() + " is missing; `apex-drift mcf` writes it");
-    std::istringstream in(read_file(path));
-    std::vector<std::pair<double, double>> out;
-    std::string line;
-    int number = 0;
-    bool seen = false;
-    while (std::getline(in, line)) {
-        ++number;
-        std::string where = path.string() + ":" + std::to_string(number);
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!seen) {
-            if (line != header)
-                throw InputError(where + ": expected the header " + header);
-            seen = true;
-            continue;
-        }
-        std::istringstream fields(line);
-        std::string first, second, third;
-        if (!std::getline(fields, first, ',') || !std::getline(fields, second, ',') || !std::getline(fields, third))
-            throw InputError(where + ": expected three fields");
-        char* end_second = nullptr;
-        char* end_third = nullptr;
-        double a = std::strtod(second.c_str(), &end_second);
-        double b = std::strtod(third.c_str(), &end_third);
-        if (*end_second != '\0' || *end_third != '\0' || second.empty() || third.empty() || !std::isfinite(a) ||
-            !std::isfinite(b) || static_cast<std::size_t>(std::atoll(first.c_str())) != out.size())
-            throw InputError(where + ": expected the next instance and two numbers");
-        out.push_back({a, b});
-    }
-    if (!seen)
-        throw InputError(path.string() + ": no header " + header);
-    return out;
-}
-
 // Shift whose current step at vs is step, by bisection on the monotone table
 double shift_of_step(const device::IdvgCurve& curve, const device::Device& device, double vs, double step) {
     double low = 1e-7, high = vs - curve.low();
@@ -630,38 +590,17 @@ FitInput read_fit_input(const std::filesystem::path& folder, const McfSettings& 
     auto samples = folder / (entry.device + "." + entry.bias + ".csv");
     if (!std::filesystem::exists(samples))
         throw InputError(samples.string() + " is missing; `apex-drift mcf` writes it");
-    std::istringstream in(read_file(samples));
-    std::string line;
-    int number = 0;
-    bool header = false;
-    while (std::getline(in, line)) {
-        ++number;
-        std::string where = samples.string() + ":" + std::to_string(number);
-        if (line.empty() || line[0] == '#')
-            continue;
-        if (!header) {
-            if (line != "instance,window_s,mcf_a,active,step_sum_a")
-                throw InputError(where + ": expected the header instance,window_s,mcf_a,active,step_sum_a");
-            header = true;
-            continue;
-        }
-        std::istringstream fields(line);
-        std::string instance, window, mcf;
-        if (!std::getline(fields, instance, ',') || !std::getline(fields, window, ',') ||
-            !std::getline(fields, mcf, ','))
-            throw InputError(where + ": expected instance, window and MCF");
-        char* end = nullptr;
-        double window_s = std::strtod(window.c_str(), &end);
-        if (end == window.c_str() || *end != '\0')
-            throw InputError(where + ": cannot read the window '" + window + "'");
-        double value = std::strtod(mcf.c_str(), &end);
-        if (end == mcf.c_str() || *end != '\0' || !std::isfinite(value) || value < 0)
-            throw InputError(where + ": cannot read the MCF '" + mcf + "'");
+    auto sample_rows = read_number_rows(samples, "instance,window_s,mcf_a,active,step_sum_a");
+    for (std::size_t r = 0; r < sample_rows.rows.size(); ++r) {
+        double window_s = sample_rows.rows[r][1], value = sample_rows.rows[r][2];
+        std::string where = samples.string() + ":" + std::to_string(sample_rows.lines[r]);
+        if (value < 0)
+            throw InputError(where + ": an MCF below 0");
         std::size_t w = 0;
         while (w < settings.windows_s.size() && std::fabs(settings.windows_s[w] - window_s) > 1e-9 * window_s)
             ++w;
         if (w == settings.windows_s.size())
-            throw InputError(where + ": window " + window + " s is not one of the case file's");
+            throw InputError(where + ": window " + std::to_string(window_s) + " s is not one of the case file's");
         input.mcf_a[w].push_back(value);
     }
     for (std::size_t w = 0; w < settings.windows_s.size(); ++w)
@@ -670,16 +609,21 @@ FitInput read_fit_input(const std::filesystem::path& folder, const McfSettings& 
                              std::to_string(settings.windows_s[w]) + " s where the case file has " +
                              std::to_string(settings.devices) + " devices");
 
-    // Noise and two-level steps of every trace
-    auto readings = read_two_columns_of_three(folder / (entry.device + "." + entry.bias + ".traces.csv"),
-                                              "instance,noise_a,two_level_step_a");
-    if (readings.size() != settings.devices)
+    // Noise and two-level steps of every trace, one row a device in order
+    auto traces = folder / (entry.device + "." + entry.bias + ".traces.csv");
+    if (!std::filesystem::exists(traces))
+        throw InputError(traces.string() + " is missing; `apex-drift mcf` writes it");
+    auto readings = read_number_rows(traces, "instance,noise_a,two_level_step_a");
+    if (readings.rows.size() != settings.devices)
         throw InputError("trace readings of " + entry.device + " " + entry.bias + " hold " +
-                         std::to_string(readings.size()) + " devices, not " + std::to_string(settings.devices));
-    for (const auto& [noise, step] : readings) {
-        input.noise_a.push_back(noise);
-        if (step > 0)
-            input.two_level_steps_a.push_back(step);
+                         std::to_string(readings.rows.size()) + " devices, not " + std::to_string(settings.devices));
+    for (std::size_t r = 0; r < readings.rows.size(); ++r) {
+        if (readings.rows[r][0] != static_cast<double>(r))
+            throw InputError(traces.string() + ":" + std::to_string(readings.lines[r]) + ": expected device " +
+                             std::to_string(r));
+        input.noise_a.push_back(readings.rows[r][1]);
+        if (readings.rows[r][2] > 0)
+            input.two_level_steps_a.push_back(readings.rows[r][2]);
     }
     return input;
 }

@@ -33,11 +33,12 @@ std::vector<Extremes> mcf_at(const std::vector<double>& trace, const std::vector
 }
 
 HandTrace read_hand_trace(const std::filesystem::path& path) {
-    auto columns = read_two_columns(path, "t_s,i_na");
-    for (std::size_t k = 1; k < columns.first.size(); ++k)
-        if (!(columns.first[k] > columns.first[k - 1]))
+    auto columns = read_number_rows(path, "t_s,i_na");
+    HandTrace trace{columns.column(0), columns.column(1)};
+    for (std::size_t k = 1; k < trace.t_s.size(); ++k)
+        if (!(trace.t_s[k] > trace.t_s[k - 1]))
             throw InputError(path.string() + ":" + std::to_string(columns.lines[k]) + ": times must rise");
-    return {columns.first, columns.second};
+    return trace;
 }
 
 }  // namespace apex::defect

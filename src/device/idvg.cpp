@@ -193,8 +193,8 @@ std::string idvg_csv(const IdvgTable& table, const std::string& command, const s
 IdvgTable read_idvg_csv(const std::filesystem::path& path, const Device& device, const Settings& settings) {
     if (!std::filesystem::exists(path))
         throw InputError("Id-Vg table " + path.string() + " is missing; `apex-drift idvg` writes it");
-    auto columns = read_two_columns(path, "vg_v,id_a");
-    IdvgTable table{device.name, columns.first, columns.second};
+    auto columns = read_number_rows(path, "vg_v,id_a");
+    IdvgTable table{device.name, columns.column(0), columns.column(1)};
     std::string conditions;
     const std::string prefix = "# conditions: ";
     for (const auto& comment : columns.comments)

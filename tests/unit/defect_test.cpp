@@ -42,6 +42,28 @@ device::IdvgTable synthetic_table(const std::string& name = "sky130_fd_pr__nfet_
     return table;
 }
 
+// What the fit reads of a case drawn in memory, as the MCF stage would have written it
+FitInput fit_input_of(const McfSettings& settings, const McfCase& entry, const device::IdvgTable& table,
+                      const CaseResult& drawn) {
+    FitInput input;
+    input.device = entry.device;
+    input.bias = entry.bias;
+    input.windows_s = settings.windows_s;
+    input.sampling_s = settings.sampling_s;
+    input.seed = settings.seed;
+    input.table = table;
+    input.mcf_a.assign(settings.windows_s.size(), {});
+    for (const auto& instance : drawn.instances)
+        for (std::size_t w = 0; w < instance.size(); ++w)
+            input.mcf_a[w].push_back(instance[w].mcf_a);
+    for (const auto& reading : drawn.readings) {
+        input.noise_a.push_back(reading.noise_a);
+        if (reading.two_level_step_a > 0)
+            input.two_level_steps_a.push_back(reading.two_level_step_a);
+    }
+    return input;
+}
+
 std::vector<double> mcf_values(const std::vector<double>& trace) {
     std::vector<std::size_t> ends;
     for (std::size_t k = 0; k < trace.size(); ++k)
@@ -540,22 +562,7 @@ TEST(DefectFit, RecoversASmallCaseDrawnByTheGenerator) {
         auto table = synthetic_table(entry.device, 1.8);
         auto drawn = run_case(settings, entry, table);
 
-        FitInput input;
-        input.device = entry.device;
-        input.bias = entry.bias;
-        input.windows_s = settings.windows_s;
-        input.sampling_s = settings.sampling_s;
-        input.seed = settings.seed;
-        input.table = table;
-        input.mcf_a.assign(settings.windows_s.size(), {});
-        for (const auto& instance : drawn.instances)
-            for (std::size_t w = 0; w < instance.size(); ++w)
-                input.mcf_a[w].push_back(instance[w].mcf_a);
-        for (const auto& reading : drawn.readings) {
-            input.noise_a.push_back(reading.noise_a);
-            if (reading.two_level_step_a > 0)
-                input.two_level_steps_a.push_back(reading.two_level_step_a);
-        }
+        auto input = fit_input_of(settings, entry, table, drawn);
         FitOptions options;
         options.model_samples = 500;
         options.outer_rounds = 2;
@@ -580,17 +587,7 @@ TEST(DefectFit, PlannedModelMatchesTheGenerator) {
     auto table = synthetic_table(entry.device, 1.8);
     auto drawn = run_case(settings, entry, table);
 
-    FitInput input;
-    input.device = entry.device;
-    input.bias = entry.bias;
-    input.windows_s = settings.windows_s;
-    input.sampling_s = settings.sampling_s;
-    input.seed = settings.seed;
-    input.table = table;
-    input.mcf_a.assign(settings.windows_s.size(), {});
-    for (const auto& instance : drawn.instances)
-        for (std::size_t w = 0; w < instance.size(); ++w)
-            input.mcf_a[w].push_back(instance[w].mcf_a);
+    auto input = fit_input_of(settings, entry, table, drawn);
     std::vector<double> counts;
     for (double window : settings.windows_s)
         counts.push_back(entry.count.mean_active(window));
