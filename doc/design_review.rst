@@ -292,8 +292,9 @@ cover it.
        |Vds| = 0.9 V, every guard figure stayed under 4e-5 %.
      - high
      - A unit test holds the six devices and their deck fields to literal values, and one table point of an nfet and
-       a pfet is compared with an operating point written by hand. The report takes its wording from the constants.
-     - ``DeviceIdvg.SixDevicesAndTheirSweeps``, ``DeviceIdvg.TablePointAgainstAHandWrittenDeck``.
+       a pfet is compared with an operating point of a deck with literal sizes. The report takes its wording from
+       the constants.
+     - ``DeviceIdvg.SixDevicesAndTheirSweeps``, ``DeviceIdvg.TablePointAgainstALiteralDeck``.
    * - 34
      - A table from another temperature or other ngspice options passed the guard: tables made at 27 C gave at most
        0.78 % at 25 C. The folder is named by the corner alone.

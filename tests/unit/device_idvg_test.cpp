@@ -182,25 +182,25 @@ TEST(DeviceIdvg, SixDevicesAndTheirSweeps) {
     }
 }
 
-TEST(DeviceIdvg, TablePointAgainstAHandWrittenDeck) {
-    std::printf("nfet_01v8 and pfet_01v8_hvt at |Vg| = 1 V: the swept table against an operating point written by hand\n");
+TEST(DeviceIdvg, TablePointAgainstALiteralDeck) {
+    std::printf("nfet_01v8 and pfet_01v8_hvt at |Vg| = 1 V: the swept table against an operating point of a deck with literal sizes\n");
     Settings settings;
     spice::RunnerOptions options;
     options.use_cache = false;
     spice::Runner runner(options);
     std::vector<spice::Job> jobs = {idvg_job(settings, find_device("sky130_fd_pr__nfet_01v8")),
                                     idvg_job(settings, find_device("sky130_fd_pr__pfet_01v8_hvt"))};
-    spice::Job hand;
-    hand.name = "hand_point";
-    hand.template_name = "device_bias.sp";
-    hand.fields = spice::simulation_fields(settings);
-    hand.fields.erase("VDD");
-    hand.fields["TITLE"] = "two devices by hand";
-    hand.fields["DEVICES"] = "Vdn dn 0 0.1\nVgn gn 0 1.0\nXn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    spice::Job literal;
+    literal.name = "literal_point";
+    literal.template_name = "device_bias.sp";
+    literal.fields = spice::simulation_fields(settings);
+    literal.fields.erase("VDD");
+    literal.fields["TITLE"] = "two devices with literal sizes";
+    literal.fields["DEVICES"] = "Vdn dn 0 0.1\nVgn gn 0 1.0\nXn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                              "Vdp dp 0 -0.1\nVgp gp 0 -1.0\nXp dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15\n";
-    hand.fields["POINTS"] = "op\nlet idn = abs(i(vdn))\nprint idn\nlet idp = abs(i(vdp))\nprint idp\n";
-    hand.measures = {"idn", "idp"};
-    jobs.push_back(hand);
+    literal.fields["POINTS"] = "op\nlet idn = abs(i(vdn))\nprint idn\nlet idp = abs(i(vdp))\nprint idp\n";
+    literal.measures = {"idn", "idp"};
+    jobs.push_back(literal);
     auto results = runner.run(jobs);
     auto nfet = idvg_table(results[0], find_device("sky130_fd_pr__nfet_01v8"));
     auto pfet = idvg_table(results[1], find_device("sky130_fd_pr__pfet_01v8_hvt"));
