@@ -21,7 +21,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library grids idvg mcf fit reports samples netlists bench-runner bench-mcf bench-fit clean
+.PHONY: all deps run check test library kit-report grids idvg mcf fit reports samples netlists bench-runner bench-mcf bench-fit clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -65,10 +65,14 @@ build/netlist/tt/%.spice: signoff/apex-drift.toml | build/deps.stamp
 	signoff extract signoff/apex-drift.toml $* --to build/extracted-tmp/$*
 	cp build/extracted-tmp/$*/$*.spice $@
 
-# characterized library, then its tables against direct runs at unseen points
+# characterized library, each cell judged against the kit and at unseen points, then the written tables checked again
 library: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 	build/bin/apex-drift characterize --corner tt --cells $(subst $(eval) ,$(comma),$(CELLS))$(if $(JOBS), --jobs $(JOBS))
 	build/bin/apex-drift unseen --corner tt --gate$(if $(JOBS), --jobs $(JOBS))
+
+# kit error by cell and arc class, from the comparison that signoff run wrote; a written cell over the bound fails
+kit-report: build/bin/apex-drift
+	build/bin/apex-drift kit-report --corner tt --gate
 
 # Id-Vg tables of the six devices at tt
 idvg: build/bin/apex-drift
@@ -82,11 +86,13 @@ mcf: idvg
 fit: mcf
 	build/bin/apex-drift fit --corner tt$(if $(JOBS), --jobs $(JOBS))
 
-# committed short reports, refreshed from the last build
-reports: fit
+# committed short reports, refreshed from the last make check
+reports:
 	mkdir -p reports
 	cp build/idvg/report.md reports/idvg_tt.md
 	cp build/mcf/report.md reports/mcf_tt.md
+	cp build/lib/report.md reports/library_tt.md
+	cp build/lib/kit_error.md reports/kit_error_tt.md
 
 # refined grids of the characterized cells, written to tests/cases/grids/
 grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)

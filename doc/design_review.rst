@@ -12,7 +12,8 @@ from a review of the Id-Vg tables and the mapping against their requirements, wi
 Cases 39 to 45 come from a review of the defect traces and the MCF metric, with planted faults and event
 simulations. Cases 46 to 50 were found while building the fit, with single-case runs of it, and cases 51 to 56
 come from a review of the fit with probes of its model against the generator. Case 57 was found in a first try of
-the Yosys mapping. A case
+the Yosys mapping. Cases 58 to 67 come from a review of the cells left out of the library, with a run of
+``signoff`` on a library with xor2_1 removed and garbled lists fed to the pending check. A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -461,6 +462,66 @@ cover it.
        as the kit writes them. Mapping an adder onto the five cells still crashes ABC (status 11), whose genlib
        has no buffer and no two-input gate; that stands in ``todo:paths``.
      - ``CellTable.RefinedGridsGetTemplatesOfTheirSize`` reads the sample with ABC.
+   * - 58
+     - A cell left out of the library could never get through CI. The ``[[rebuilt]]`` sample still held five cells,
+       and after ``make samples`` two unit tests that counted five cells in the sample failed.
+     - high
+     - The sample tests read the cells that the sample holds. A cell of the five that the sample lacks must stand
+       in ``signoff/pending`` as ``apex-drift:liberty:CELL/tt/present``, or its test fails.
+     - ``FiveCells/SampleArcGroups.HoldsExactlyTheGroupsOfTheTruthDeck`` (one case a cell) and
+       ``CellTable.RefinedGridsGetTemplatesOfTheirSize``.
+   * - 59
+     - The pending check read only the rows that matched its pattern, so a garbled list of cells left out (a colon
+       after the key, NUL bytes) compared as empty on both sides and passed.
+     - medium
+     - A non-blank line of a written list that is not a row of its kind fails, for the fit's misses as well.
+     - ``CliBadInput.AccuracyGateMayNotStandPending``.
+   * - 60
+     - The per-cell kit median was judged only inside ``characterize``. ``--keep-all`` wrote all cells and an empty
+       list, and a cell at 12 % beside four at 5 % would pass ``signoff``, whose bound is on the whole library.
+     - medium
+     - ``--keep-all`` writes no list, so the pending check fails for want of it. ``apex-drift kit-report --gate``
+       recomputes every written cell's median from ``signoff``'s per-entry CSV and fails CI on one over 10 %.
+     - ``KitError.CellThatMissesIsLeftOutOfTheLibrary`` and ``KitReport.CellsOverTheBoundInBothOrders``.
+   * - 61
+     - A failed ``characterize`` left the last run's library and list in place, so a later check in the same tree
+       judged stale files that agreed with each other. A run where every cell missed wrote no list.
+     - medium
+     - The library, its list and its candidate are removed before the cells are characterized. When every cell
+       misses, the list is written with every row and the command exits 1.
+     - ``KitError.CellThatMissesIsLeftOutOfTheLibrary`` (inv_4 alone on the kit's axes).
+   * - 62
+     - One list ``build/lib/left_out`` served every corner, so an aged run would overwrite the tt rows.
+     - low
+     - The list is named after its library (``build/lib/tt_025C_1v80.left_out``).
+     - ``KitError.CellThatMissesIsLeftOutOfTheLibrary``.
+   * - 63
+     - The pending check compared keys alone, so a row kept an old error after the build measured a new one.
+     - low
+     - Rows are compared whole, with white space collapsed.
+     - ``CliBadInput.AccuracyGateMayNotStandPending``.
+   * - 64
+     - The boundary test used 9.99 % and 10.01 %, so it could not tell "below 10 %" from "at most 10 %".
+     - low
+     - A case whose median is exactly 10 % in floating point (own 11, 22, 33, 44 against 10, 20, 30, 40) must be
+       written.
+     - ``KitError.KitMedianOfExactlyTheBoundIsWritten``.
+   * - 65
+     - Two kit arcs of one pin and sense were resolved silently to the last one.
+     - low
+     - A second match is an input error.
+     - ``KitError.ArcOfTheSameSenseInBothOrders``.
+   * - 66
+     - ``characterize`` booked the transients of its unseen-point judgement as table transients, which would skew
+       the CI time table.
+     - low
+     - The two counts are printed and reported apart.
+     - The ``characterize:`` lines of ``make check``.
+   * - 67
+     - The README still said that every cell passes and did not describe how a cell is left out.
+     - low
+     - The sign-off section describes the rule, the list and ``--keep-all``.
+     - Reading of the README.
 
 Notes on cases 13 to 15
 -----------------------

@@ -8,7 +8,7 @@ trap 'rm -rf "$work"' EXIT
 # bench, one worker, fresh cache
 echo "bench-runner: inv_4 through the bench, one worker, empty cache"
 start=$(date +%s.%N)
-APEX_DRIFT_CACHE="$work/cache" build/bin/apex-drift characterize --cells inv_4 --jobs 1 --out "$work/bench.lib" > "$work/bench.out"
+APEX_DRIFT_CACHE="$work/cache" build/bin/apex-drift characterize --cells inv_4 --keep-all --jobs 1 --out "$work/bench.lib" > "$work/bench.out"
 end=$(date +%s.%N)
 bench=$(awk -v a="$start" -v b="$end" 'BEGIN { print b - a }')
 

@@ -6,13 +6,17 @@ mkdir -p build/check
 passed=0
 failed=0
 
+# wall time of each step, printed with its result
+step_start=$SECONDS
 record() {
+    local seconds=$((SECONDS - step_start))
+    step_start=$SECONDS
     if [ "$2" -eq 0 ]; then
         passed=$((passed + 1))
-        echo "check: $1 passed"
+        echo "check: $1 passed in $seconds s"
     else
         failed=$((failed + 1))
-        echo "check: $1 FAILED"
+        echo "check: $1 FAILED in $seconds s"
     fi
 }
 
@@ -39,6 +43,9 @@ else
         failed=$((failed + 1))
     fi
 fi
+
+echo "check: unit tests took $((SECONDS - step_start)) s"
+step_start=$SECONDS
 
 # library
 echo "check: characterizing the library"
@@ -71,12 +78,17 @@ case "$verdict" in
     *) echo "check: signoff ended '$verdict' (exit $status)"; record signoff 1 ;;
 esac
 
+# kit error by cell and arc class
+echo "check: breaking the kit error down by cell and arc class"
+make --no-print-directory kit-report 2>&1 | tee build/check/kit-report.log | grep '^kit-report:'
+record kit-report "${PIPESTATUS[0]}"
+
 # pending list
 echo "check: signoff/pending, every figure not yet met"
 if [ -f signoff/pending ]; then
     cat signoff/pending
 fi
-bash tests/check_pending.sh signoff/pending build/mcf/fit_pending
+bash tests/check_pending.sh signoff/pending build/mcf/fit_pending build/lib/tt_025C_1v80.left_out
 record pending $?
 
 echo "check: $passed passed, $failed failed"

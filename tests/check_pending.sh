@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Accuracy gates in the pending list
+# Accuracy gates, the fit's misses and the cells left out, in the pending list
 set -u
 file=${1:-signoff/pending}
 if [ ! -f "$file" ]; then
@@ -16,19 +16,39 @@ if [ -n "$gates" ]; then
 fi
 echo "pending: no accuracy gate stands in $file"
 
-# every miss of the fit stands by name, and no other
-misses=${2:-}
-if [ -n "$misses" ]; then
-    if [ ! -f "$misses" ]; then
-        echo "pending: $misses is missing; apex-drift fit writes it"
-        exit 1
+# rows of one kind must be exactly those that a build step wrote, text and all; a line of the written file
+# that is not such a row means that the file is garbled
+same_rows() {
+    local pattern=$1 written=$2 what=$3 writer=$4
+    if [ ! -f "$written" ]; then
+        echo "pending: $written is missing; $writer writes it"
+        return 1
     fi
-    listed=$(awk '$1 ~ /^mcf:n:/ { print $1 }' "$file" | sort)
-    found=$(awk '$1 ~ /^mcf:n:/ { print $1 }' "$misses" | sort)
+    local stray
+    stray=$(awk -v p="$pattern" 'NF > 0 && $1 !~ p' "$written")
+    if [ -n "$stray" ]; then
+        echo "pending: $written holds lines that are not $what rows:"
+        echo "$stray" | head -5
+        return 1
+    fi
+    local listed found
+    listed=$(awk -v p="$pattern" '$1 ~ p { $1 = $1; print }' "$file" | sort)
+    found=$(awk -v p="$pattern" '$1 ~ p { $1 = $1; print }' "$written" | sort)
     if [ "$listed" != "$found" ]; then
-        echo "pending: the mcf:n rows of $file differ from the misses in $misses:"
+        echo "pending: the $what rows of $file differ from those in $written:"
         diff <(echo "$listed") <(echo "$found") | grep '^[<>]'
-        exit 1
+        return 1
     fi
-    echo "pending: all $(echo "$found" | grep -c .) misses of the fit stand in $file"
+    echo "pending: all $(echo "$found" | grep -c .) $what rows of $written stand in $file, with the same figures"
+}
+
+# every miss of the fit stands by name, and no other
+if [ -n "${2:-}" ]; then
+    same_rows '^mcf:n:' "$2" "mcf:n" "apex-drift fit" || exit 1
 fi
+
+# every cell left out of the library stands by name, and no other
+if [ -n "${3:-}" ]; then
+    same_rows '^[^:]+:liberty:[^/]+/[^/]+/present$' "$3" "cell present" "apex-drift characterize" || exit 1
+fi
+exit 0

@@ -150,6 +150,7 @@ spice::Job table_job(const Settings& settings, const liberty::KitHeader& header,
     job.fields["SETTLE_BASE"] = spice::number(settle.base);
     job.fields["SETTLE_PER_FARAD"] = spice::number(settle.per_farad);
     job.stop_field = "STOP_SCALE";
+    job.transients = static_cast<int>(2 * points.size());
 
     // Thresholds of each edge: edge 1 follows the input's rise, edge 2 its fall
     auto level = [&](double percent) { return spice::number(vdd * percent / 100.0); };

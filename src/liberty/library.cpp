@@ -4,6 +4,7 @@
 #include "common/error.h"
 #include "liberty/parser.h"
 
+#include <algorithm>
 #include <cmath>
 
 namespace apex::liberty {
@@ -43,13 +44,15 @@ Table2 read_table(const Group& group, const std::string& file) {
     return table;
 }
 
-}  // namespace
-
-std::vector<LibraryCell> read_library_arcs(const std::filesystem::path& path) {
+std::vector<LibraryCell> read_arcs(const std::filesystem::path& path, const std::set<std::string>* wanted) {
     if (!std::filesystem::exists(path))
         throw InputError("library " + path.string() + " does not exist");
     ParseOptions options;
     options.skip_arguments.clear();
+    if (wanted)
+        options.keep_group = [wanted](const Group& parent, const Group& header) {
+            return !(parent.name == "library" && header.name == "cell" && !wanted->count(header.argument()));
+        };
     Group library = parse_liberty_file(path, options);
     std::string file = path.string();
 
@@ -83,7 +86,21 @@ std::vector<LibraryCell> read_library_arcs(const std::filesystem::path& path) {
     }
     if (cells.empty())
         throw InputError(file + ": the library holds no cell");
+    if (wanted)
+        for (const auto& name : *wanted)
+            if (std::none_of(cells.begin(), cells.end(), [&](const LibraryCell& cell) { return cell.name == name; }))
+                throw InputError(file + ": the library has no cell " + name);
     return cells;
+}
+
+}  // namespace
+
+std::vector<LibraryCell> read_library_arcs(const std::filesystem::path& path) {
+    return read_arcs(path, nullptr);
+}
+
+std::vector<LibraryCell> read_library_arcs(const std::filesystem::path& path, const std::set<std::string>& cells) {
+    return read_arcs(path, &cells);
 }
 
 }  // namespace apex::liberty

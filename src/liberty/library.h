@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -24,5 +25,9 @@ struct LibraryCell {
 // Every cell's timing groups. A missing file, a table that is missing, empty, misshapen or holds a value that is
 // not a finite number is an InputError naming the file and line.
 std::vector<LibraryCell> read_library_arcs(const std::filesystem::path& path);
+
+// The named cells alone, in the library's order, as from a kit's library; a named cell that it lacks is an
+// InputError
+std::vector<LibraryCell> read_library_arcs(const std::filesystem::path& path, const std::set<std::string>& cells);
 
 }  // namespace apex::liberty

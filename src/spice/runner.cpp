@@ -240,6 +240,7 @@ Result Runner::simulate(const Job& job, const std::string& deck, const std::file
     write_atomic(deck_path, deck);
 
     ++simulations_;
+    transients_ += job.transients;
     int status = 0;
     try {
         bp::child child(ngspice_path().string(), "-b", deck_path.filename().string(), bp::start_dir(folder.string()),

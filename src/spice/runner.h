@@ -18,6 +18,7 @@ struct Job {
     std::vector<std::string> measures;     // names that the run must print with a value
     std::vector<std::string> sweeps;       // wrdata files that the run must write
     std::string stop_field;                // multiplied by 4 on the one retry after a missed crossing
+    int transients = 0;                    // transient analyses that one run of the deck makes
 };
 
 struct RunnerOptions {
@@ -38,6 +39,7 @@ public:
     int simulations() const { return simulations_; }
     int cache_hits() const { return cache_hits_; }
     int retries() const { return retries_; }
+    int transients() const { return transients_; }  // simulated, retries included, cache hits not
     int workers() const { return workers_; }
 
     // The .spiceinit text that every run folder holds
@@ -60,6 +62,7 @@ private:
     std::atomic<int> simulations_{0};
     std::atomic<int> cache_hits_{0};
     std::atomic<int> retries_{0};
+    std::atomic<int> transients_{0};
 };
 
 // The version line that `ngspice --version` prints

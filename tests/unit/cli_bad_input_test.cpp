@@ -203,6 +203,39 @@ TEST(CliBadInput, AccuracyGateMayNotStandPending) {
     raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' '" +
                        (folder / "misses").string() + "' > /dev/null").c_str());
     EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);
+
+    std::printf("the cells left out of the library must stand by name, no more and no fewer\n");
+    auto with_left_out = [&](const std::string& rows, const std::string& left_out) {
+        std::ofstream(folder / "pending") << rows;
+        std::ofstream(folder / "misses") << a;
+        std::ofstream(folder / "left_out") << left_out;
+        int status = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' '" +
+                                  (folder / "misses").string() + "' '" + (folder / "left_out").string() +
+                                  "' > /dev/null")
+                                     .c_str());
+        return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    };
+    std::string xor2 = "apex-drift:liberty:sky130_fd_sc_hd__xor2_1/tt/present    left out: kit median 10.4 %\n";
+    std::string nor3 = "apex-drift:liberty:sky130_fd_sc_hd__nor3_1/tt/present    left out: kit median 11.0 %\n";
+    EXPECT_EQ(with_left_out(a + nor3 + xor2, xor2 + nor3), 0);
+    EXPECT_EQ(with_left_out(a, ""), 0);
+    EXPECT_EQ(with_left_out(a + xor2, xor2 + nor3), 1);
+    EXPECT_EQ(with_left_out(a + xor2 + nor3, nor3), 1);
+    EXPECT_EQ(with_left_out(a + xor2, ""), 1);
+
+    std::printf("a left-out row with other figures, or a garbled list of cells left out, fails\n");
+    std::string xor2_later = "apex-drift:liberty:sky130_fd_sc_hd__xor2_1/tt/present    left out: kit median 14.0 %\n";
+    EXPECT_EQ(with_left_out(a + xor2, xor2_later), 1);
+    EXPECT_EQ(with_left_out(a + "apex-drift:liberty:sky130_fd_sc_hd__xor2_1/tt/present   left   out: kit median 10.4 %\n",
+                            xor2), 0);
+    EXPECT_EQ(with_left_out(a, "apex-drift:liberty:sky130_fd_sc_hd__xor2_1/tt/present: left out\n"), 1);
+    EXPECT_EQ(with_left_out(a, std::string("left out\0\0", 10)), 1);
+    std::ofstream(folder / "pending") << a;
+    fs::remove(folder / "left_out");
+    raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' '" +
+                       (folder / "misses").string() + "' '" + (folder / "left_out").string() + "' > /dev/null")
+                          .c_str());
+    EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);
     fs::remove_all(folder);
 }
 

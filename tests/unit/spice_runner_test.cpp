@@ -113,6 +113,7 @@ protected:
         job.fields = {{"MODELS", models().string()}, {"CORNER", corner}, {"STOP", stop}, {"LEVEL", level}};
         job.measures = {"tcross", "tend"};
         job.stop_field = "STOP";
+        job.transients = 1;
         return job;
     }
 
@@ -260,6 +261,7 @@ TEST_F(SpiceCache, RunnerHitsThenMissesAfterModelEdit) {
     auto second = runner.run(jobs);
     EXPECT_EQ(runner.simulations(), 1);
     EXPECT_EQ(runner.cache_hits(), 1);
+    EXPECT_EQ(runner.transients(), 1);
     EXPECT_TRUE(second[0].from_cache);
     EXPECT_EQ(second[0].measures, first[0].measures);
 
@@ -434,6 +436,7 @@ TEST_F(SpiceRunner, LateCrossingSucceedsOnRetry) {
     auto results = runner.run({rc_job("late", "0.5", "1.5e-9")});
     EXPECT_EQ(runner.retries(), 1);
     EXPECT_EQ(runner.simulations(), 2);
+    EXPECT_EQ(runner.transients(), 2);
     EXPECT_EQ(results[0].retries, 1);
     EXPECT_FALSE(results[0].from_cache);
     EXPECT_DOUBLE_EQ(results[0].at("tend"), 6e-9);
@@ -447,6 +450,7 @@ TEST_F(SpiceRunner, LateCrossingSucceedsOnRetry) {
     auto cached = again.run({rc_job("late", "0.5", "1.5e-9")});
     EXPECT_EQ(again.cache_hits(), 1);
     EXPECT_EQ(again.simulations(), 0);
+    EXPECT_EQ(again.transients(), 0);
     EXPECT_EQ(again.retries(), 1);
     EXPECT_EQ(cached[0].retries, 1);
     EXPECT_TRUE(cached[0].from_cache);
