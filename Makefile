@@ -21,7 +21,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library kit-report grids idvg mcf fit reports samples netlists bench-runner bench-mcf bench-fit clean
+.PHONY: all deps run check test library kit-report grids idvg mcf fit reports samples netlists paths paths-test bench-runner bench-mcf bench-fit clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -93,6 +93,7 @@ reports:
 	cp build/mcf/report.md reports/mcf_tt.md
 	cp build/lib/report.md reports/library_tt.md
 	cp build/lib/kit_error.md reports/kit_error_tt.md
+	cp build/paths/report.md reports/paths_tt.md
 
 # refined grids of the characterized cells, written to tests/cases/grids/
 grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
@@ -112,6 +113,14 @@ test: all netlists
 
 check: all
 	bash tests/check.sh
+
+# small design mapped onto the written library, or LIB=..., and its worst path
+paths:
+	bash tests/paths.sh $(LIB)
+
+# failure cases of the paths driver, on copies of the same library
+paths-test:
+	bash tests/paths_test.sh $(LIB)
 
 bench-runner: build/bin/apex-drift build/netlist/tt/sky130_fd_sc_hd__inv_4.spice
 	bash tests/bench_runner.sh

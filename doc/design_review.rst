@@ -13,7 +13,9 @@ Cases 39 to 45 come from a review of the defect traces and the MCF metric, with 
 simulations. Cases 46 to 50 were found while building the fit, with single-case runs of it, and cases 51 to 56
 come from a review of the fit with probes of its model against the generator. Case 57 was found in a first try of
 the Yosys mapping. Cases 58 to 67 come from a review of the cells left out of the library, with a run of
-``signoff`` on a library with xor2_1 removed and garbled lists fed to the pending check. A case
+``signoff`` on a library with xor2_1 removed and garbled lists fed to the pending check. Cases 68 to 70 were
+found while building the Yosys mapping, with ABC run on our library and on the kit's trimmed to the five cells.
+A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
 
@@ -459,8 +461,7 @@ cover it.
        OpenSTA and Yosys's ``read_liberty`` accepted it.
      - medium
      - Every refined size gets a template of its own in the kit's style (``del_1_13_15``), with placeholder indexes
-       as the kit writes them. Mapping an adder onto the five cells still crashes ABC (status 11), whose genlib
-       has no buffer and no two-input gate; that stands in ``todo:paths``.
+       as the kit writes them. Mapping an adder onto the five cells then crashed ABC with status 11 (case 68).
      - ``CellTable.RefinedGridsGetTemplatesOfTheirSize`` reads the sample with ABC.
    * - 58
      - A cell left out of the library could never get through CI. The ``[[rebuilt]]`` sample still held five cells,
@@ -522,6 +523,31 @@ cover it.
      - low
      - The sign-off section describes the rule, the list and ``--keep-all``.
      - Reading of the README.
+   * - 68
+     - ABC's ``&nf`` mapper crashed (status 11) mapping an adder onto the five cells, and on the kit's Liberty
+       trimmed to the same cells too. It needs a buffer and a two-input NAND or NOR, and no ABC mapper ties pins
+       of a wider cell. With a buffer alone it asserted in ``Nf_ManCutMatch``, and the classic ``map`` stopped
+       for want of an AND2 or NAND2 equivalent.
+     - high
+     - ABC reads a copy of the written library with two views of its cells, a two-input NOR or NAND from a NOR3,
+       A21OI or MUX2I with two pins tied and a buffer from two inv_4. ``techmap`` expands each view back into its
+       cells, so the netlist and OpenSTA see the written library alone. Only one two-input view is offered,
+       because with the MUX2I view beside the NOR3 one ABC built the adder from tied MUX2I cells.
+     - ``make paths`` and ``paths-test`` cases ``whole_library``, ``inverter_only`` and ``inverter_and_nor3``.
+   * - 69
+     - With ``TERM`` unset, as under ``env -i`` in CI, Yosys's ABC co-process hung for good once ``TMPDIR`` was
+       36 characters or longer.
+     - medium
+     - The driver gives Yosys a fresh ``TMPDIR`` from ``mktemp -d /tmp/paths.XXXXXX`` and stops Yosys and OpenSTA
+       after 300 s, which fails the step.
+     - ``make paths-test`` under ``env -i`` in a clean-clone CI run.
+   * - 70
+     - Yosys caches a Liberty file converted for ABC under ``TMPDIR``, keyed on its path and a one-second
+       modification time, so a library rewritten at the same path within a second could be served stale.
+     - low
+     - The fresh ``TMPDIR`` of every run holds no earlier cache.
+     - ``paths-test`` case ``rewritten_library`` maps the five cells, rewrites the same file with inv_4 and nor3_1
+       alone at once, and must map 48 instances of those two cells.
 
 Notes on cases 13 to 15
 -----------------------

@@ -52,6 +52,31 @@ echo "check: characterizing the library"
 make --no-print-directory library 2>&1 | tee build/check/library.log | grep '^characterize:'
 record library "${PIPESTATUS[0]}"
 
+# Yosys mapping and worst path on the written library
+echo "check: mapping adder4_parity onto the written library"
+make --no-print-directory paths 2>&1 | tee build/check/paths.log | grep '^paths:'
+record paths "${PIPESTATUS[0]}"
+
+# failure cases of the mapping driver, counted one by one
+echo "check: failure cases of the mapping driver"
+make --no-print-directory paths-test > build/check/paths-test.log 2>&1
+status=$?
+grep '^paths-test:' build/check/paths-test.log
+paths_passed=$(sed -n 's/^paths-test: \([0-9]*\) passed, \([0-9]*\) failed$/\1/p' build/check/paths-test.log)
+paths_failed=$(sed -n 's/^paths-test: \([0-9]*\) passed, \([0-9]*\) failed$/\2/p' build/check/paths-test.log)
+if [ -z "$paths_passed" ]; then
+    echo "check: the mapping driver's tests ended without a summary (exit $status)"
+    failed=$((failed + 1))
+else
+    passed=$((passed + paths_passed))
+    failed=$((failed + paths_failed))
+    if [ "$status" -ne 0 ] && [ "$paths_failed" -eq 0 ]; then
+        echo "check: the mapping driver's tests exited $status with no failed case"
+        failed=$((failed + 1))
+    fi
+fi
+step_start=$SECONDS
+
 # Id-Vg tables
 echo "check: sweeping the Id-Vg tables"
 make --no-print-directory idvg 2>&1 | tee build/check/idvg.log | grep '^idvg:'
