@@ -1,6 +1,7 @@
 // ngspice runner
 #include "spice/runner.h"
 
+#include "common/cores.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/cache.h"
@@ -69,7 +70,7 @@ const std::string& ngspice_version() {
 }
 
 Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
-    workers_ = options_.jobs > 0 ? options_.jobs : static_cast<int>(std::thread::hardware_concurrency());
+    workers_ = options_.jobs > 0 ? options_.jobs : usable_cores();
     if (workers_ < 1)
         workers_ = 1;
 

@@ -1,4 +1,5 @@
 // ngspice runner and cache tests
+#include "common/cores.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "spice/cache.h"
@@ -15,6 +16,7 @@
 #include <iostream>
 #include <map>
 #include <optional>
+#include <sched.h>
 #include <set>
 #include <sstream>
 #include <string>
@@ -671,4 +673,33 @@ TEST_F(SpiceRunner, TwoProcessesSideBySide) {
     EXPECT_EQ(cache_files(), 6u);
     for (const auto& path : files_under(root_ / "cache"))
         EXPECT_FALSE(contains(path.filename().string(), ".tmp.")) << path;
+}
+
+TEST(SpiceWorkers, DefaultCountFollowsTheAffinityMask) {
+    std::printf("the default worker count is what nproc prints, and 1 with the process pinned to one core\n");
+    std::string text;
+    FILE* pipe = ::popen("nproc", "r");
+    ASSERT_NE(pipe, nullptr);
+    char buffer[64];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        text += buffer;
+    ::pclose(pipe);
+    EXPECT_EQ(apex::usable_cores(), std::stoi(text));
+    EXPECT_EQ(Runner(RunnerOptions{}).workers(), apex::usable_cores());
+
+    // Pin to the first allowed core, then restore the mask
+    cpu_set_t saved, one;
+    ASSERT_EQ(sched_getaffinity(0, sizeof saved, &saved), 0);
+    CPU_ZERO(&one);
+    for (int cpu = 0; cpu < CPU_SETSIZE; ++cpu)
+        if (CPU_ISSET(cpu, &saved)) {
+            CPU_SET(cpu, &one);
+            break;
+        }
+    ASSERT_EQ(sched_setaffinity(0, sizeof one, &one), 0);
+    int pinned = apex::usable_cores();
+    int workers = Runner(RunnerOptions{}).workers();
+    ASSERT_EQ(sched_setaffinity(0, sizeof saved, &saved), 0);
+    EXPECT_EQ(pinned, 1);
+    EXPECT_EQ(workers, 1);
 }

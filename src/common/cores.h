@@ -1,0 +1,10 @@
+// Cores this process may run on
+#pragma once
+
+namespace apex {
+
+// CPUs in the process's affinity mask, as nproc counts them, so that taskset or a container's CPU set limits the
+// workers; at least 1
+int usable_cores();
+
+}  // namespace apex
