@@ -8,6 +8,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "common/settings.h"
+#include "common/text.h"
 #include "defect/cases.h"
 #include "defect/fit.h"
 #include "defect/measure.h"
@@ -911,10 +912,7 @@ int command_mcf_figures(const Arguments& arguments) {
             header = true;
             continue;
         }
-        std::vector<std::string> fields;
-        std::istringstream parts(row);
-        for (std::string field; std::getline(parts, field, ',');)
-            fields.push_back(field);
+        std::vector<std::string> fields = split_fields(row);
         if (fields.size() != 7)
             throw InputError(where + ": expected seven fields");
         std::string key = fields[0] + "," + fields[1] + "," + spice::number(number_option("window", fields[2]));

@@ -4,6 +4,7 @@
 #include "common/error.h"
 #include "liberty/table.h"
 
+#include "common/text.h"
 #include "common/toml_file.h"
 
 #include <algorithm>
@@ -16,12 +17,6 @@
 namespace apex::cell {
 
 namespace {
-
-std::string format(const char* pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 std::string arc_name(const ArcGroup& group) {
     return group.related_pin + " " + sense_name(group.sense);
@@ -69,7 +64,7 @@ double midpoint(double low, double high) {
     double scale = std::pow(10.0, std::floor(std::log10(middle)) - 3);
     double rounded = std::round(middle / scale) * scale;
     // Keep the shorter spelling only where it parses back to itself and stays inside the interval
-    double parsed = std::strtod(format("%.4g", rounded).c_str(), nullptr);
+    double parsed = std::strtod(formatted("%.4g", rounded).c_str(), nullptr);
     return parsed > low && parsed < high ? parsed : middle;
 }
 
@@ -187,11 +182,11 @@ RefinedGrid refine_grid(const Settings& settings, const liberty::KitHeader& head
 
     auto describe = [&](const Miss& miss, const std::string& what) {
         return "grid refinement of " + name + " " + what + ": arc " + arc_name(record.groups[miss.group]) +
-               ", table " + miss.table + ", transition " + format("%.6g", miss.at.point.slew_ns) + " ns, load " +
-               format("%.6g", miss.at.point.load_pf) + " pF: interpolated " + format("%.6g", miss.interpolated) +
-               " ns, simulated " + format("%.6g", miss.simulated) + " ns, " + format("%.3g", miss.ratio) +
-               " times the bound of " + format("%g", limits.fraction * 100) + " % or " +
-               format("%g", limits.floor_ns * 1000) + " ps";
+               ", table " + miss.table + ", transition " + formatted("%.6g", miss.at.point.slew_ns) + " ns, load " +
+               formatted("%.6g", miss.at.point.load_pf) + " pF: interpolated " + formatted("%.6g", miss.interpolated) +
+               " ns, simulated " + formatted("%.6g", miss.simulated) + " ns, " + formatted("%.3g", miss.ratio) +
+               " times the bound of " + formatted("%g", limits.fraction * 100) + " % or " +
+               formatted("%g", limits.floor_ns * 1000) + " ps";
     };
 
     for (int round = 1; round <= limits.rounds; ++round) {
@@ -291,7 +286,7 @@ std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, 
         const RefineRound& round = refined.rounds[r];
         out << "# round " << r + 1 << ": " << round.slews << " x " << round.loads << " grid, " << round.tests
             << " test points, " << round.simulated << " points simulated, " << round.misses
-            << " misses, worst error " << format("%.3g", round.worst) << " times the refinement's bound\n";
+            << " misses, worst error " << formatted("%.3g", round.worst) << " times the refinement's bound\n";
     }
     out << "cell = \"" << cell << "\"\n"
         << "rounds = " << refined.rounds.size() << "\n"
@@ -299,7 +294,7 @@ std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, 
     auto axis = [&](const char* key, const std::vector<double>& values) {
         out << key << " = [";
         for (std::size_t k = 0; k < values.size(); ++k)
-            out << (k ? ", " : "") << format("%.12g", values[k]);
+            out << (k ? ", " : "") << formatted("%.12g", values[k]);
         out << "]\n";
     };
     axis("input_transition_ns", refined.grid.slews_ns);
@@ -307,7 +302,7 @@ std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, 
     out << "\n# Off-grid points that the refinement simulated, [transition_ns, load_pf]; the unseen-point check\n"
         << "# keeps away from them\ntested = [\n";
     for (const auto& p : refined.tested)
-        out << "  [" << format("%.12g", p.slew_ns) << ", " << format("%.12g", p.load_pf) << "],\n";
+        out << "  [" << formatted("%.12g", p.slew_ns) << ", " << formatted("%.12g", p.load_pf) << "],\n";
     out << "]\n";
     return out.str();
 }

@@ -3,6 +3,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 
 #include <algorithm>
 #include <cmath>
@@ -14,12 +15,6 @@
 namespace apex::cell {
 
 namespace {
-
-std::string fixed(const char* pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
 
 const liberty::LibraryCell* find_cell(const std::vector<liberty::LibraryCell>& cells, const std::string& name) {
     for (const auto& cell : cells)
@@ -133,9 +128,9 @@ std::string left_out_rows(const std::vector<CellVerdict>& verdicts, const std::s
         if (verdict.written)
             continue;
         rows << "apex-drift:liberty:" << verdict.cell << "/" << corner << "/present    left out of the library: kit "
-             << "median " << fixed("%.2f", verdict.kit_median_pct) << " % (bound "
-             << fixed("%g", kit_median_bound_pct) << " %), worst unseen-point error "
-             << fixed("%.3f", verdict.unseen_worst) << " times the bound\n";
+             << "median " << formatted("%.2f", verdict.kit_median_pct) << " % (bound "
+             << formatted("%g", kit_median_bound_pct) << " %), worst unseen-point error "
+             << formatted("%.3f", verdict.unseen_worst) << " times the bound\n";
     }
     return rows.str();
 }
@@ -144,12 +139,12 @@ std::string verdict_section(const std::vector<CellVerdict>& verdicts) {
     std::ostringstream out;
     out << "## Cells written\n\n"
         << "A cell is written when the median error of its delays and slews against the kit's tables is at most "
-        << fixed("%g", kit_median_bound_pct) << " % and its worst unseen-point error is at most the bound.\n\n"
+        << formatted("%g", kit_median_bound_pct) << " % and its worst unseen-point error is at most the bound.\n\n"
         << "| Cell | Kit median (%) | Points | Worst unseen-point error over bound | Points | Written |\n"
         << "| --- | --- | --- | --- | --- | --- |\n";
     for (const auto& verdict : verdicts)
-        out << "| " << verdict.cell << " | " << fixed("%.2f", verdict.kit_median_pct) << " | " << verdict.kit_points
-            << " | " << fixed("%.3f", verdict.unseen_worst) << " | " << verdict.unseen_points << " | "
+        out << "| " << verdict.cell << " | " << formatted("%.2f", verdict.kit_median_pct) << " | " << verdict.kit_points
+            << " | " << formatted("%.3f", verdict.unseen_worst) << " | " << verdict.unseen_points << " | "
             << (verdict.written ? "yes" : "no, left out") << " |\n";
     return out.str();
 }
@@ -192,10 +187,7 @@ std::vector<ReferenceEntry> read_reference_csv(const std::filesystem::path& csv,
             continue;
 
         // Split the seven fields
-        std::vector<std::string> fields;
-        std::istringstream split(line);
-        for (std::string field; std::getline(split, field, ',');)
-            fields.push_back(field);
+        std::vector<std::string> fields = split_fields(line);
         if (fields.size() != 7)
             throw InputError(where + ": expected 7 fields, found " + std::to_string(fields.size()));
         ReferenceEntry entry;
@@ -239,7 +231,7 @@ std::vector<ReferenceEntry> read_reference_csv(const std::filesystem::path& csv,
         double written_ps = table->second.values[entry.row][entry.column] * 1e3;
         if (std::fabs(written_ps - entry.own_ps) > 0.01)
             throw InputError(where + ": own_ps " + fields[5] + " differs from the written " +
-                             fixed("%.4f", written_ps) + " ps");
+                             formatted("%.4f", written_ps) + " ps");
         entry.sense = arc->timing_sense;
         entry.slew_ns = table->second.index_1[entry.row];
         entry.load_pf = table->second.index_2[entry.column];
@@ -332,7 +324,7 @@ std::string kit_error_report(const std::vector<ReferenceEntry>& entries, const s
     for (const auto& entry : entries)
         all.push_back(entry.error_pct());
     auto point = [](const ReferenceEntry& entry) {
-        return fixed("%.4g", entry.slew_ns) + " ns, " + fixed("%.4g", entry.load_pf * 1e3) + " fF";
+        return formatted("%.4g", entry.slew_ns) + " ns, " + formatted("%.4g", entry.load_pf * 1e3) + " fF";
     };
 
     std::ostringstream out;
@@ -341,13 +333,14 @@ std::string kit_error_report(const std::vector<ReferenceEntry>& entries, const s
         << "` and the written library `" << library << "`. An entry is one point of the written grid, where the "
         << "kit's table is interpolated. Error is |own - kit| / |kit|, and the signed error (own - kit) / |kit| is "
         << "positive where the written table is slower than the kit's.\n\n"
-        << "The median over all " << entries.size() << " entries is " << fixed("%.2f", median(all)) << " %.\n\n"
+        << "The median over all " << entries.size() << " entries is " << formatted("%.2f", median(all)) << " %.\n\n"
         << "## Cells\n\n| Cell | Entries | Median (%) | Worst (%) | Worst entry |\n| --- | --- | --- | --- | --- |\n";
     for (const auto& cell : cell_errors(entries))
-        out << "| " << cell.cell << " | " << cell.count << " | " << fixed("%.2f", cell.median_pct) << " | "
-            << fixed("%.1f", cell.worst.error_pct()) << " | " << cell.worst.related_pin << " " << cell.worst.sense
-            << " " << cell.worst.table << " at " << point(cell.worst) << " (own " << fixed("%.2f", cell.worst.own_ps)
-            << " ps, kit " << fixed("%.2f", cell.worst.kit_ps) << " ps) |\n";
+        out << "| " << cell.cell << " | " << cell.count << " | " << formatted("%.2f", cell.median_pct) << " | "
+            << formatted("%.1f", cell.worst.error_pct()) << " | " << cell.worst.related_pin << " " << cell.worst.sense
+            << " " << cell.worst.table << " at " << point(cell.worst) << " (own "
+            << formatted("%.2f", cell.worst.own_ps) << " ps, kit " << formatted("%.2f", cell.worst.kit_ps)
+            << " ps) |\n";
 
     out << "\n## Arc classes\n\nThe four signed columns are medians over each half of the transition and load "
         << "axes (lower transition and lower load first).\n\n"
@@ -356,10 +349,11 @@ std::string kit_error_report(const std::vector<ReferenceEntry>& entries, const s
         << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
     for (const auto& error : class_errors(entries))
         out << "| " << error.cell << " | " << error.arc << " | " << error.table << " | "
-            << fixed("%.2f", error.median_pct) << " | " << fixed("%+.2f", error.signed_median_pct) << " | "
-            << fixed("%.1f", error.worst.error_pct()) << " | " << point(error.worst) << " | "
-            << fixed("%+.1f", error.quadrant_pct[0][0]) << " | " << fixed("%+.1f", error.quadrant_pct[1][0]) << " | "
-            << fixed("%+.1f", error.quadrant_pct[0][1]) << " | " << fixed("%+.1f", error.quadrant_pct[1][1])
+            << formatted("%.2f", error.median_pct) << " | " << formatted("%+.2f", error.signed_median_pct) << " | "
+            << formatted("%.1f", error.worst.error_pct()) << " | " << point(error.worst) << " | "
+            << formatted("%+.1f", error.quadrant_pct[0][0]) << " | " << formatted("%+.1f", error.quadrant_pct[1][0])
+            << " | " << formatted("%+.1f", error.quadrant_pct[0][1]) << " | "
+            << formatted("%+.1f", error.quadrant_pct[1][1])
             << " |\n";
     return out.str();
 }

@@ -79,8 +79,8 @@ TEST(KitError, KitTableInterpolatedOffGridAndInTheLastInterval) {
     const double kit[2][2] = {{0.028, 0.0441666667}, {0.0365, 0.0555555556}};
     for (const auto& entry : entries) {
         EXPECT_NEAR(entry.kit_ns, kit[entry.row][entry.column], 1e-9) << entry.table << entry.row << entry.column;
-        EXPECT_NEAR(entry.error_pct, std::fabs(own.values[entry.row][entry.column] / kit[entry.row][entry.column] - 1) * 100,
-                    1e-6);
+        double ratio = own.values[entry.row][entry.column] / kit[entry.row][entry.column];
+        EXPECT_NEAR(entry.error_pct, std::fabs(ratio - 1) * 100, 1e-6);
         EXPECT_EQ(entry.arc, "A negative_unate");
     }
 
@@ -91,7 +91,8 @@ TEST(KitError, KitTableInterpolatedOffGridAndInTheLastInterval) {
 
 TEST(KitError, ArcOfTheSameSenseInBothOrders) {
     std::printf("a two-sense pin compares each sense with the kit's arc of that sense, whichever comes first\n");
-    auto own = cell_of("test_cell", {arc_of("negative_unate", kit_table(1.04)), arc_of("positive_unate", kit_table(2.0))});
+    auto own = cell_of("test_cell",
+                       {arc_of("negative_unate", kit_table(1.04)), arc_of("positive_unate", kit_table(2.0))});
     std::vector<liberty::LibraryArc> kit_arcs = {arc_of("positive_unate", kit_table(2.0)),
                                                  arc_of("negative_unate", kit_table())};
     for (int order = 0; order < 2; ++order) {
@@ -215,7 +216,8 @@ TEST(KitError, RecordsOfTheCellsWrittenInOrder) {
 }
 
 TEST(KitError, CellThatMissesIsLeftOutOfTheLibrary) {
-    std::printf("characterize on the kit's axes: inv_4 misses the unseen-point bound and is left out, xor2_1 is written\n");
+    std::printf("characterize on the kit's axes: inv_4 misses the unseen-point bound and is left out, "
+                "xor2_1 is written\n");
     liberty::testing::ScratchFolder folder("left-out");
     std::string command = "build/bin/apex-drift characterize --cells inv_4,xor2_1 --kit-axes --out '" +
                           (folder.path / "kit_axes.lib").string() + "' > '" + (folder.path / "out.txt").string() +
