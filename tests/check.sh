@@ -44,6 +44,7 @@ else
     fi
 fi
 
+grep '^unit tests: ' build/check/unit.log | sed 's/^/check: /'
 echo "check: unit tests took $((SECONDS - step_start)) s"
 step_start=$SECONDS
 

@@ -22,6 +22,7 @@ namespace apex::spice {
 namespace {
 
 std::atomic<int> next_worker{0};
+std::atomic<int> all_transients{0};
 
 constexpr double retry_factor = 4.0;
 
@@ -51,6 +52,10 @@ std::string scaled(const std::string& text, double factor, const std::string& jo
 }
 
 }  // namespace
+
+int process_transients() {
+    return all_transients;
+}
 
 const std::string& ngspice_version() {
     static const std::string version = [] {
@@ -242,6 +247,7 @@ Result Runner::simulate(const Job& job, const std::string& deck, const std::file
 
     ++simulations_;
     transients_ += job.transients;
+    all_transients += job.transients;
     int status = 0;
     try {
         bp::child child(ngspice_path().string(), "-b", deck_path.filename().string(), bp::start_dir(folder.string()),

@@ -65,6 +65,9 @@ private:
     std::atomic<int> transients_{0};
 };
 
+// Transients simulated by every runner of this process
+int process_transients();
+
 // The version line that `ngspice --version` prints
 const std::string& ngspice_version();
 

@@ -703,3 +703,17 @@ TEST(SpiceWorkers, DefaultCountFollowsTheAffinityMask) {
     EXPECT_EQ(pinned, 1);
     EXPECT_EQ(workers, 1);
 }
+
+namespace {
+
+// Print what the whole test run simulated, for the CI time table
+class TransientTotal : public ::testing::Environment {
+public:
+    void TearDown() override {
+        std::printf("unit tests: %d transients simulated\n", apex::spice::process_transients());
+    }
+};
+
+const auto* transient_total = ::testing::AddGlobalTestEnvironment(new TransientTotal);
+
+}  // namespace
