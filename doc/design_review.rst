@@ -15,6 +15,7 @@ come from a review of the fit with probes of its model against the generator. Ca
 the Yosys mapping. Cases 58 to 67 come from a review of the cells left out of the library, with a run of
 ``signoff`` on a library with xor2_1 removed and garbled lists fed to the pending check. Cases 68 to 70 were
 found while building the Yosys mapping, with ABC run on our library and on the kit's trimmed to the five cells.
+Cases 71 to 79 come from a review of the mapping, with planted view faults and a SAT miter against the RTL.
 A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
@@ -533,21 +534,86 @@ cover it.
        A21OI or MUX2I with two pins tied and a buffer from two inv_4. ``techmap`` expands each view back into its
        cells, so the netlist and OpenSTA see the written library alone. Only one two-input view is offered,
        because with the MUX2I view beside the NOR3 one ABC built the adder from tied MUX2I cells.
-     - ``make paths`` and ``paths-test`` cases ``whole_library``, ``inverter_only`` and ``inverter_and_nor3``.
+     - ``make paths`` and ``paths-test`` cases ``whole_library``, ``inverter_only``, ``inverter_and_nor3``,
+       ``inverter_and_a21oi`` and ``inverter_and_mux2i``. The departure stands in ``signoff/pending`` as
+       ``todo:paths:abc-views``.
    * - 69
      - With ``TERM`` unset, as under ``env -i`` in CI, Yosys's ABC co-process hung for good once ``TMPDIR`` was
        36 characters or longer.
      - medium
-     - The driver gives Yosys a fresh ``TMPDIR`` from ``mktemp -d /tmp/paths.XXXXXX`` and stops Yosys and OpenSTA
-       after 300 s, which fails the step.
-     - ``make paths-test`` under ``env -i`` in a clean-clone CI run.
+     - The driver gives Yosys a fresh ``TMPDIR`` from ``mktemp -d /tmp/paths.XXXXXX`` and stops each tool after
+       ``PATHS_TIMEOUT`` (300 s), which fails the step.
+     - ``paths-test`` cases ``clean_environment`` (``env -i`` with no ``TERM``) and ``sta_timeout``.
    * - 70
      - Yosys caches a Liberty file converted for ABC under ``TMPDIR``, keyed on its path and a one-second
        modification time, so a library rewritten at the same path within a second could be served stale.
      - low
      - The fresh ``TMPDIR`` of every run holds no earlier cache.
-     - ``paths-test`` case ``rewritten_library`` maps the five cells, rewrites the same file with inv_4 and nor3_1
-       alone at once, and must map 48 instances of those two cells.
+     - ``paths-test`` case ``rewritten_library`` maps the five cells into one output folder, rewrites the same
+       file with inv_4 and nor3_1 alone at once, maps it into the same folder, and must use those two cells only
+       with no "using cached" line. The hazard itself was shown apart, with one shared ``TMPDIR`` and the
+       rewritten file dated 5 s back: Yosys used the cached library and ``check -assert`` failed.
+   * - 71
+     - Nothing checked the logic of the mapped netlist. A view tying a21oi_2's A2 to B1, or a NOR3 view whose
+       function was a NAND, mapped wrong logic and passed with a clean report.
+     - high
+     - Yosys proves the mapped netlist equivalent to the RTL (``miter -equiv``, ``sat -prove-asserts``) with the
+       cells modelled from the written library, and a failed or missing proof fails the step.
+     - ``paths-test`` cases ``mis_tied_view`` and ``nand_as_nor_view`` must fail; ``inverter_and_a21oi`` and
+       ``inverter_and_mux2i`` must prove.
+   * - 72
+     - ABC does not map onto the written library alone, and the pending row said only that the mapping runs.
+     - medium
+     - The departure has a row of its own, ``todo:paths:abc-views``, and the README says how OpenSTA times a tied
+       cell. ABC given the views as a second file failed on two-cell libraries.
+     - ``signoff/pending``.
+   * - 73
+     - The report listed only the cells that the library holds, so a cell left out vanished from it.
+     - medium
+     - The report lists all five cells, marks one that the library lacks, and counts the instances with tied
+       pins.
+     - ``paths-test`` cases ``without_xor2`` and ``tied_pins_counted``.
+   * - 74
+     - ``paths-test`` copied the built library, so a cell rightly left out made its cases fail, and it checked an
+       instance count that an ABC upgrade would change.
+     - medium
+     - The cases copy the committed sample, and they check the cells used and the proof, not counts.
+     - ``make paths-test``.
+   * - 75
+     - The cache case ran its two passes into different output folders, whose paths could never share a cache
+       entry, so it passed with the hazard of case 70 put back.
+     - medium
+     - Both passes go to one folder, the first must succeed, and the second log must hold no "using cached" line.
+     - ``paths-test`` case ``rewritten_library``.
+   * - 76
+     - Most failure paths had no test: a tool warning, a time-out, no path, no slack, a missing ``yosys`` or
+       ``yosys-abc``, a missing design file.
+     - medium
+     - Stub tools first on ``PATH`` and a settable ``PATHS_TIMEOUT`` give each its own case.
+     - ``paths-test`` cases ``sta_warning``, ``sta_timeout``, ``sta_without_slack``, ``sta_no_paths``,
+       ``yosys_warning``, ``missing_yosys``, ``missing_yosys_abc`` and ``missing_design_file``.
+   * - 77
+     - ``missing_sta`` cut ``PATH`` to ``/usr/bin:/bin`` and would fail wherever ``sta`` lies there.
+     - low
+     - The tool cases build a ``PATH`` of links to every tool that the driver needs, less the one under test.
+     - ``paths-test`` cases ``missing_sta``, ``missing_yosys`` and ``missing_yosys_abc``.
+   * - 78
+     - The driver removed its output folder whole after changing to the project root, so ``paths.sh X.lib
+       build/lib`` deleted the library it was given.
+     - low
+     - Arguments are made absolute first, and an output folder that is or holds the library, the cases or the
+       project root is refused.
+     - ``paths-test`` cases ``relative_arguments``, ``output_holds_library``, ``output_is_library_file``,
+       ``output_holds_cases``, ``output_is_repository_root`` and ``output_holds_repository``.
+   * - 79
+     - The log scan matched "warning" or "error" anywhere, so a folder name holding the word failed a good run,
+       and a failed run showed the tool's lines only in the log file. ``views.awk`` wrote a library with no header
+       from a file with no closing brace.
+     - low
+     - The scan matches lines that begin with the tool's message word, and each offending line is printed after
+       ``paths:``. ``views.awk`` refuses an empty file, a file with no cell and an unclosed cell or library.
+     - ``paths-test`` cases ``error_in_folder_name``, ``malformed_library``, ``views_without_cells`` and
+       ``views_without_closing_brace``.
 
 Notes on cases 13 to 15
 -----------------------

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Yosys mapping and OpenSTA worst path on a written library
 
-cases=tests/cases/paths
+cells="sky130_fd_sc_hd__inv_4 sky130_fd_sc_hd__nor3_1 sky130_fd_sc_hd__a21oi_2 sky130_fd_sc_hd__mux2i_1 sky130_fd_sc_hd__xor2_1"
 
 fail() {
     echo "paths: $*"
@@ -13,15 +13,47 @@ library_cells() {
     sed -n 's/^[[:space:]]*cell[[:space:]]*([[:space:]]*"\{0,1\}\([^")[:space:]]*\)"\{0,1\}[[:space:]]*).*/\1/p' "$1"
 }
 
-# count the instances of a Verilog netlist by cell type
+# count the instances of a Verilog netlist by cell type, and those with two pins on one net
+# Statements are split at semicolons, so an instance may span lines as write_verilog prints it.
 netlist_instances() {
     awk '
-        { sub(/\/\/.*/, "") }
-        $1 ~ /^(module|macromodule|endmodule|input|output|inout|wire|reg|tri|supply0|supply1|assign|parameter|localparam|genvar|integer|always|initial|function|task|begin|end)$/ { next }
-        match($0, /^[ \t]*(\\[^ \t]+|[A-Za-z_][A-Za-z0-9_$]*)[ \t]+(#[ \t]*\(.*\)[ \t]*)?(\\[^ \t]+|[A-Za-z_][A-Za-z0-9_$]*)[ \t]*\(/) {
-            count[$1]++
+        function statement(text,    words, type, pin, net, seen, tied) {
+            sub(/^[ \t]+/, "", text)
+            while (match(text, /^(endmodule|endgenerate|generate|end|else|begin([ \t]*:[ \t]*[A-Za-z_][A-Za-z0-9_$]*)?)([ \t]|$)/))
+                text = substr(text, RLENGTH + 1)
+            sub(/^[ \t]+/, "", text)
+            split(text, words, /[ \t(]+/)
+            if (words[1] ~ /^(module|macromodule|input|output|inout|wire|reg|tri|supply0|supply1|assign|parameter|localparam|genvar|integer|always|initial|function|task)$/)
+                return
+            if (!match(text, /^(\\[^ \t]+|[A-Za-z_][A-Za-z0-9_$]*)[ \t]+(#[ \t]*\(.*\)[ \t]*)?(\\[^ \t]+|[A-Za-z_][A-Za-z0-9_$]*)[ \t]*\(/))
+                return
+            type = words[1]
+            count[type]++
+            tied = 0
+            split("", seen)
+            while (match(text, /\.[A-Za-z_][A-Za-z0-9_$]*[ \t]*\([^()]*\)/)) {
+                pin = substr(text, RSTART, RLENGTH)
+                text = substr(text, RSTART + RLENGTH)
+                net = pin
+                sub(/^[^(]*\(/, "", net)
+                sub(/\)$/, "", net)
+                gsub(/[ \t]/, "", net)
+                if (net == "")
+                    continue
+                if (net in seen)
+                    tied = 1
+                seen[net] = 1
+            }
+            tied_count[type] += tied
         }
-        END { for (type in count) print type, count[type] }
+        { sub(/\/\/.*/, ""); buffer = buffer " " $0 }
+        {
+            while ((at = index(buffer, ";")) > 0) {
+                statement(substr(buffer, 1, at - 1))
+                buffer = substr(buffer, at + 1)
+            }
+        }
+        END { for (type in count) print type, count[type], tied_count[type] + 0 }
     ' "$1" | sort
 }
 
@@ -37,7 +69,7 @@ check_netlist() {
         echo "paths: $netlist instantiates no cell of $liberty"
         return 1
     fi
-    unknown=$(awk 'NR == FNR { known[$1] = 1; next } !($1 in known) { print "    " $1 " (" $2 ")" }' \
+    unknown=$(awk 'NR == FNR { known[$1] = 1; next } !($1 in known) { print "paths:     " $1 " (" $2 ")" }' \
         <(library_cells "$liberty") <(echo "$used"))
     if [ -n "$unknown" ]; then
         echo "paths: $netlist uses cells that $liberty does not define:"
@@ -46,40 +78,100 @@ check_netlist() {
     fi
 }
 
-# print every line of a tool log that holds a warning or an error
+# print the warning and error lines of a tool log
+# Only lines that open with the message word count, because file and folder names in a log can
+# hold the words themselves (Yosys prints "Warning:", OpenSTA "Warning 138:", ABC lines start "ABC: ").
+tool_lines() {
+    grep -i -E '^(ABC: )?(warning|warnings|error|errors)( [0-9]+)?:' "$1" | sed 's/^/paths:     /'
+}
+
+# fail on any warning or error in a tool log
 scan_log() {
     local tool=$1 log=$2 hits
-    hits=$(grep -n -i -E 'warning|error' "$log")
+    hits=$(tool_lines "$log")
     if [ -n "$hits" ]; then
         echo "paths: $tool printed warnings or errors ($log):"
-        echo "$hits" | sed 's/^/    /'
+        echo "$hits"
         return 1
     fi
 }
 
+# run a tool under the time-out, its output in a log
+# The kill after a further 5 s covers a tool that ignores the first signal.
+run_step() {
+    local tool=$1 log=$2 status
+    shift 2
+    timeout -k 5 "$limit" "$@" > "$log" 2>&1
+    status=$?
+    if [ "$status" -eq 124 ] || [ "$status" -eq 137 ]; then
+        tool_lines "$log"
+        fail "$tool did not finish within $limit s; see $log"
+    fi
+    return "$status"
+}
+
+# print a path from the repository root when it lies inside it
+shown() {
+    case $1 in
+        "$root"/*) echo "${1#"$root"/}" ;;
+        *) echo "$1" ;;
+    esac
+}
+
+# refuse an output folder whose removal would take the library, the repository or the cases with it
+check_output() {
+    local out=${1%/} liberty=$2 cases=$3 target
+    target=$(realpath -m -- "$liberty")
+    case $liberty/ in
+        "$out"/*) fail "output folder $1 holds the library $liberty; choose another folder" ;;
+    esac
+    case $target/ in
+        "$out"/*) fail "output folder $1 holds the library file $target; choose another folder" ;;
+    esac
+    case $root/ in
+        "$out"/*) fail "output folder $1 is the repository root or holds it; choose another folder" ;;
+    esac
+    case $cases/ in
+        "$out"/*) fail "output folder $1 holds the case files $cases; choose another folder" ;;
+    esac
+}
+
 main() {
     set -u
-    cd "$(dirname "${BASH_SOURCE[0]}")/.."
-    local liberty=${1:-build/lib/tt_025C_1v80.lib}
-    local out=${2:-build/paths}
-    local start tool file status scratch
+    local root liberty out cases limit start tool file status scratch proof_start proof_time
     start=$(date +%s.%N)
+
+    # resolve the arguments before leaving the caller's folder
+    root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd -P) || fail "cannot find the repository root"
+    liberty=${1:-$root/build/lib/tt_025C_1v80.lib}
+    out=${2:-$root/build/paths}
+    cases=${PATHS_CASES:-$root/tests/cases/paths}
+    liberty=$(realpath -m -- "$(dirname -- "$liberty")")/$(basename -- "$liberty")
+    out=$(realpath -m -- "$out")
+    cases=$(realpath -m -- "$cases")
+    check_output "$out" "$liberty" "$cases"
+    cd "$root" || fail "cannot enter $root"
+
+    # read the time-out
+    limit=${PATHS_TIMEOUT:-300}
+    [[ $limit =~ ^[0-9]+(\.[0-9]+)?$ ]] && awk -v limit="$limit" 'BEGIN { exit !(limit > 0) }' ||
+        fail "PATHS_TIMEOUT must be a positive number of seconds, not '$limit'"
 
     # check tools and inputs
     for tool in yosys yosys-abc sta; do
         command -v "$tool" > /dev/null || fail "$tool is not on PATH"
     done
     [ -f "$liberty" ] || fail "no Liberty file at $liberty"
-    for file in adder4_parity.v map.tcl sta.tcl views.awk views_map.v; do
+    for file in adder4_parity.v map.tcl prove.tcl sta.tcl views.awk views_map.v; do
         [ -f "$cases/$file" ] || fail "design file $cases/$file is missing"
     done
     rm -rf "$out"
-    mkdir -p "$out"
+    mkdir -p "$out" || fail "cannot make $out"
 
     # add the tied-pin views ABC maps onto
-    echo "paths: adding tied-pin views to $liberty for ABC"
+    echo "paths: adding tied-pin views to $(shown "$liberty") for ABC"
     if ! awk -f "$cases/views.awk" "$liberty" > "$out/mapping.lib" 2> "$out/views.log"; then
-        cat "$out/views.log"
+        sed 's/^/paths:     /' "$out/views.log"
         fail "no ABC views of $liberty"
     fi
 
@@ -91,11 +183,10 @@ main() {
     scratch=$(mktemp -d /tmp/paths.XXXXXX) || fail "cannot make a scratch folder in /tmp"
     trap "rm -rf '$scratch'" EXIT
     TMPDIR=$scratch PATHS_LIBERTY=$liberty PATHS_MAPPING=$out/mapping.lib PATHS_NETLIST=$out/adder4_parity.v \
-        timeout 300 yosys -c "$cases/map.tcl" > "$out/yosys.log" 2>&1
+        run_step Yosys "$out/yosys.log" yosys -c "$cases/map.tcl"
     status=$?
-    [ "$status" -ne 124 ] || fail "Yosys did not finish within 300 s; see $out/yosys.log"
     if [ "$status" -ne 0 ]; then
-        grep -E '^ERROR' "$out/yosys.log" | sort -u | sed 's/^/    /'
+        tool_lines "$out/yosys.log" | sort -u
         if grep -q 'ABC failed with status' "$out/yosys.log"; then
             fail "ABC crashed or failed; see $out/yosys.log"
         fi
@@ -106,12 +197,28 @@ main() {
     netlist_instances "$out/adder4_parity.v" > "$out/instances.txt"
     echo "paths: $(awk '{ total += $2 } END { print total }' "$out/instances.txt") instances of $(wc -l < "$out/instances.txt") cell types"
 
+    # prove the netlist equal to the RTL
+    echo "paths: proving the netlist equivalent to adder4_parity.v"
+    proof_start=$(date +%s.%N)
+    TMPDIR=$scratch PATHS_LIBERTY=$liberty PATHS_NETLIST=$out/adder4_parity.v \
+        run_step Yosys "$out/prove.log" yosys -c "$cases/prove.tcl"
+    status=$?
+    proof_time=$(awk -v start="$proof_start" -v end="$(date +%s.%N)" 'BEGIN { printf "%.1f", end - start }')
+    if grep -q 'model found: FAIL' "$out/prove.log"; then
+        tool_lines "$out/prove.log"
+        fail "the mapped netlist is not equivalent to adder4_parity.v; see the counterexample in $out/prove.log"
+    fi
+    scan_log Yosys "$out/prove.log" || exit 1
+    [ "$status" -eq 0 ] || fail "the Yosys proof exited $status; see $out/prove.log"
+    grep -q 'SAT proof finished - no model found: SUCCESS!' "$out/prove.log" ||
+        fail "the Yosys proof gave no result; see $out/prove.log"
+    echo "paths: proof passed in $proof_time s"
+
     # time the netlist with OpenSTA
     echo "paths: timing the netlist with OpenSTA"
     PATHS_LIBERTY=$liberty PATHS_NETLIST=$out/adder4_parity.v \
-        timeout 300 sta -no_init -exit "$cases/sta.tcl" > "$out/sta.log" 2>&1
+        run_step OpenSTA "$out/sta.log" sta -no_init -exit "$cases/sta.tcl"
     status=$?
-    [ "$status" -ne 124 ] || fail "OpenSTA did not finish within 300 s; see $out/sta.log"
     scan_log OpenSTA "$out/sta.log" || exit 1
     [ "$status" -eq 0 ] || fail "OpenSTA exited $status; see $out/sta.log"
     grep -q 'No paths found' "$out/sta.log" && fail "OpenSTA found no path; see $out/sta.log"
@@ -131,12 +238,34 @@ main() {
     {
         echo "# Yosys mapping of adder4_parity"
         echo
-        echo "Generated by \`tests/paths.sh\`. The 4-bit adder with sum parity in \`$cases/adder4_parity.v\` was mapped by Yosys and ABC onto the cells of \`$liberty\` and timed by OpenSTA against a 5 ns virtual clock. ABC was offered two views of those cells as well (a two-input NOR or NAND from the first of NOR3, A21OI and MUX2I with two pins tied, and a buffer from two inv_4), and Yosys expanded every view back into its cells before the netlist was written, so the netlist holds cells of the library alone."
+        echo "Generated by \`tests/paths.sh\`. The 4-bit adder with sum parity in \`$(shown "$cases")/adder4_parity.v\` was mapped by Yosys and ABC onto the cells of \`$(shown "$liberty")\` and timed by OpenSTA against a 5 ns virtual clock. ABC was offered two views of those cells as well (a two-input NOR or NAND from the first of NOR3, A21OI and MUX2I with two pins tied, and a buffer from two inv_4), and Yosys expanded every view back into its cells before the netlist was written, so the netlist holds cells of the library alone. A cell has tied pins when two of its pins connect to one net."
         echo
-        echo "| Cell | Instances |"
-        echo "|------|----------:|"
-        awk 'NR == FNR { count[$1] = $2; next } { print "| " $1 " | " count[$1] + 0 " |"; total += count[$1] }
-             END { print "| Total | " total + 0 " |" }' "$out/instances.txt" <(library_cells "$liberty")
+        echo "| Cell | Instances | With tied pins |"
+        echo "|------|----------:|---------------:|"
+        awk -v cells="$cells" '
+            NR == FNR { count[$1] = $2; tied[$1] = $3; next }
+            { present[$1] = 1 }
+            END {
+                listed = split(cells, names, " ")
+                for (i = 1; i <= listed; i++) {
+                    name = names[i]
+                    fixed[name] = 1
+                    if (name in present)
+                        print "| " name " | " count[name] + 0 " | " tied[name] + 0 " |"
+                    else
+                        print "| " name " | not in the library | |"
+                }
+                for (name in count)
+                    if (!(name in fixed))
+                        print "| " name " | " count[name] " | " tied[name] + 0 " |"
+                for (name in count) {
+                    total += count[name]
+                    total_tied += tied[name]
+                }
+                print "| Total | " total + 0 " | " total_tied + 0 " |"
+            }' "$out/instances.txt" <(library_cells "$liberty")
+        echo
+        echo "Yosys proved the netlist equivalent to the RTL with a SAT miter over every input in $proof_time s."
         echo
         echo "| Worst path | |"
         echo "|------------|---|"

@@ -4,6 +4,7 @@
 { all[NR] = $0 }
 /^}/ { closing = NR }
 /^    cell \(/ {
+    last_cell = NR
     match($0, /"[^"]*"/)
     cell = substr($0, RSTART + 1, RLENGTH - 2)
 }
@@ -24,7 +25,7 @@ function depth_change(text,    opened, closed) {
     return opened - closed
 }
 
-# print one cell again as a view with a pin dropped and a new function
+# add one cell again as a view with a pin dropped and a new function
 function emit(source, view, dropped, logic, sense, area_scale,    i, text, depth, skip_below, held, held_depth, keep) {
     if (!(source in line_count))
         return 0
@@ -64,7 +65,7 @@ function emit(source, view, dropped, logic, sense, area_scale,    i, text, depth
                 if (sense == "positive")
                     gsub(/negative_unate/, "positive_unate", held)
                 if (keep)
-                    print held
+                    views = views held "\n"
                 held = ""
             }
             continue
@@ -78,17 +79,25 @@ function emit(source, view, dropped, logic, sense, area_scale,    i, text, depth
         } else if (text ~ /^ *function *:/)
             text = quoted(text, logic)
         depth += depth_change(text)
-        print text
+        views = views text "\n"
     }
     return 1
 }
 
+function complain(message) {
+    print FILENAME ": " message > "/dev/stderr"
+    exit 1
+}
+
 END {
-    # copy the library without its title and closing brace
-    print "/* " FILENAME " with tied-pin views for ABC, expanded again by views_map.v */"
-    for (i = 1; i < closing; i++)
-        if (i > 1 || all[i] !~ /^\/\*.*\*\/$/)
-            print all[i]
+    if (NR == 0)
+        complain("the file is empty")
+    if (!last_cell)
+        complain("no cell group found")
+    if (cell != "")
+        complain("cell " cell " has no closing brace, so the file is cut short")
+    if (closing < last_cell)
+        complain("the library group has no closing brace, so the file is cut short")
 
     # add the views
     # The &nf mapper of ABC needs a buffer and a two-input NAND or NOR, and it never ties pins of a
@@ -104,10 +113,14 @@ END {
     if (!two_input)
         two_input = emit("sky130_fd_sc_hd__mux2i_1", "apex_nand2_from_mux2i_1", "A0", "(!A1) | (!S)", "negative", 1)
     buffer = emit("sky130_fd_sc_hd__inv_4", "apex_buf_from_inv_4", "", "(A)", "positive", 2)
-    print "}"
+    if (!buffer || !two_input)
+        complain("needs sky130_fd_sc_hd__inv_4 and one of sky130_fd_sc_hd__nor3_1, sky130_fd_sc_hd__a21oi_2 or sky130_fd_sc_hd__mux2i_1, because ABC maps only onto a library with an inverter, a buffer and a two-input NAND or NOR")
 
-    if (!buffer || !two_input) {
-        print "paths: " FILENAME " needs sky130_fd_sc_hd__inv_4 and one of sky130_fd_sc_hd__nor3_1, sky130_fd_sc_hd__a21oi_2 or sky130_fd_sc_hd__mux2i_1, because ABC maps only onto a library with an inverter, a buffer and a two-input NAND or NOR" > "/dev/stderr"
-        exit 1
-    }
+    # copy the library without its title and closing brace, then the views
+    print "/* " FILENAME " with tied-pin views for ABC, expanded again by views_map.v */"
+    for (i = 1; i < closing; i++)
+        if (i > 1 || all[i] !~ /^\/\*.*\*\/$/)
+            print all[i]
+    printf "%s", views
+    print "}"
 }

@@ -17,11 +17,11 @@ that are missing (with `apt-get`, as root) before it builds.
 | Command | What it does |
 | --- | --- |
 | `make run` | characterizes the five cells and checks their tables at unseen points, sweeps the Id-Vg tables, draws the MCF traces and fits them, and prints where the library (`build/lib/tt_025C_1v80.lib`) and the reports are |
-| `make check` | builds, runs the unit tests, writes the library, the Id-Vg tables, the MCF samples and the fit afresh, runs `signoff run signoff/apex-drift.toml`, prints `signoff/pending` and ends with `check: N passed, N failed` |
+| `make check` | builds, runs the unit tests, writes the library, maps a small design onto it, writes the Id-Vg tables, the MCF samples and the fit afresh, runs `signoff run signoff/apex-drift.toml`, breaks the kit error down, prints `signoff/pending` and ends with `check: N passed, N failed` |
 
-`$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys` and
-`signoff` on the `PATH`. These come with the machine, not from a package, and `make deps` stops with a message
-if one is missing.
+`$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys`,
+`yosys-abc` and `signoff` on the `PATH`. These come with the machine, not from a package, and `make deps` stops
+with a message if one is missing.
 
 ## Sign-off
 
@@ -83,7 +83,7 @@ These come from `make check` on a clean clone of commit 8b1a4a6.
 | `make grids` | refine the grids of the characterized cells |
 | `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
 | `make paths`, `make paths-test` | map `tests/cases/paths/adder4_parity.v` onto the written library (or `LIB=FILE`) and time it, or run the mapping driver's failure cases |
-| `make reports` | copy the short reports of the last `make check` to `reports/` (library, kit error, Id-Vg and MCF) |
+| `make reports` | copy the short reports of the last `make check` to `reports/` (library, kit error, mapping, Id-Vg and MCF) |
 | `make bench-mcf`, `make bench-fit` | time the MCF stage or the fit on one core, median of three runs, with its peak memory |
 | `make bench-runner` | time the inv_4 decks raw through ngspice against the bench with an empty cache |
 
@@ -184,36 +184,90 @@ After `signoff run`, `apex-drift kit-report --gate` reads `signoff`'s per-entry 
 pin, sense and table), and the signed median over each half of both axes. It fails when a written cell's median
 is over 10 %, which would mean that the judgement of `characterize` let the cell through.
 
+## Kit error
+
+`reports/kit_error_tt.md` breaks the kit error down by cell and arc class. Against the kit's tt tables the written
+tables are slow wherever the output is driven through two or three devices in series, and close where it is
+driven through one.
+
+| Cell | Kit median | Largest signed medians by table |
+| --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | 2.96 % | cell_rise +3.0 % |
+| sky130_fd_sc_hd__nor3_1 | 9.15 % | rise_transition +17.7 % to +18.1 %, cell_rise +14.7 % to +18.2 % (three PMOS in series) |
+| sky130_fd_sc_hd__a21oi_2 | 3.80 % | A1 cell_fall +11.5 % |
+| sky130_fd_sc_hd__mux2i_1 | 4.86 % | A0 and S rise tables +8 % |
+| sky130_fd_sc_hd__xor2_1 | 9.50 % | rise_transition +11.1 % to +12.2 %, cell_rise +7.6 % to +11.5 %, negative-unate cell_fall +7.9 % to +10.6 % |
+
+xor2_1's figure comes from its rise tables, whose pull-up runs through two pfet_01v8_hvt in series, and from the
+falls of its negative-unate arcs, which run through two nfet_01v8 in series. Its rise_transition is 10.9 % to
+12.4 % slow at every transition for loads of 6 fF and more, up to the heaviest load (77 fF), where the cell's own
+capacitance hardly counts, so the difference lies in the drive of the series devices and not in the load or the
+input edge. At the heaviest load the fall transitions of its negative-unate arcs are 12.7 % slow and those of its
+positive-unate arcs, through one NMOS, 3.5 %. inv_4, built from the same PMOS unstacked, is within 0.3 % at heavy
+load, and nor3_1 with three PMOS in series is 18 % slow. a21oi_2, a 2x cell with a two-high PMOS
+stack, is within about 1 % at heavy load, so stack depth alone does not set the error.
+
+The following was run to find the cause, with the `characterize --keep-all` of commit 1f357f2 on copies of the
+project, and compared with a script that is not committed.
+
+| Run | inv_4 | nor3_1 | xor2_1 | xor2_1 rise_transition at the heaviest load |
+| --- | --- | --- | --- | --- |
+| extracted netlist, model entry continuous (the product) | 2.96 % | 9.15 % | 9.50 % | +12.2 % |
+| the kit's schematic netlist | 5.21 % | 9.58 % | 8.79 % | +10.2 % |
+| extracted netlist without its wire capacitors | 4.03 % | 6.59 % | 6.29 % | not computed |
+| model entry combined | 2.96 % | 9.15 % | 9.50 % | +12.2 % |
+| the kit's older discrete models (`libs.tech/ngspice`) | 8.26 % | 7.88 % | 2.34 % | +0.6 % |
+
+Side state and sense grouping are ruled out by structure, because each of xor2_1's four arc groups has one side
+state and the kit's four timing groups carry no `when`. The extracted netlist sets the light-load end only, and
+the schematic netlist leaves the heavy-load deficit in place. The two model entries give the same tables,
+because the combined entry loads the same FET models. The older discrete models bring xor2_1 to 2.34 % but move
+inv_4 to 8.26 %, so neither model set on this machine matches all three cells, and the gap between the stacked
+cells and inv_4 at heavy load stays near 12 points (xor2_1) and 17.5 points (nor3_1). The likely cause is that
+the kit's tables give series stacks more drive than these models do. What in the kit's own characterization
+does so is not on this machine. The input waveform and the body effect were not varied.
+
 ## Yosys mapping
 
 `make paths` maps the 4-bit adder with sum parity of `tests/cases/paths/adder4_parity.v` onto the written
-library with Yosys (`read_liberty -lib`, `read_verilog`, `synth -noabc`, `abc -liberty`) and times it with
-OpenSTA (`read_liberty`, `read_verilog`, `link_design`, `report_checks`) against a 5 ns virtual clock, with the
-inputs driven by inv_4 and 5 fF on every output. A missing tool, a Yosys or OpenSTA line that holds "warning" or
-"error", a netlist that uses no cell or a cell that the library lacks, or a report with no path fails the step.
-The report `build/paths/report.md` gives the instances of each cell and the worst path.
+library with Yosys (`read_liberty -lib`, `read_verilog`, `synth -noabc`, `abc -liberty`), proves the mapped
+netlist equivalent to the RTL with a SAT miter over every input, and times it with OpenSTA (`read_liberty`,
+`read_verilog`, `link_design`, `report_checks`) against a 5 ns virtual clock, with the inputs driven by inv_4 and
+5 fF on every output. A missing tool or design file, a tool line that begins with a warning or error, a netlist
+that uses no cell or a cell that the library lacks, a failed proof, a report with no path or no slack, or a tool
+that runs past `PATHS_TIMEOUT` (300 s) fails the step. The report `build/paths/report.md` lists all five cells,
+with the instances of each, how many of them have tied pins, and the worst path. A cell that the library lacks is
+marked so.
 
 ABC's `&nf` mapper needs a buffer and a two-input NAND or NOR, and it never ties pins of a wider cell together, so
 on the five cells alone it crashes (status 11) before it maps anything. The kit's own Liberty trimmed to the same
 five cells crashes in the same way. `tests/cases/paths/views.awk` therefore adds two views of the written cells to
 the copy of the library that ABC reads: a two-input NOR or NAND from the first of nor3_1 (C tied to B), a21oi_2
 (A2 tied to A1) and mux2i_1 (A0 tied to S), and a buffer from two inv_4. `techmap` with `views_map.v` expands each
-view back into its cells, so the written netlist and OpenSTA see the library alone. Yosys runs with a short
-`TMPDIR` of its own, because with `TERM` unset it hangs once the path of its ABC script grows past 80 columns,
-and because it caches a Liberty file under `TMPDIR` by path and a one-second modification time.
+view back into its cells, so the written netlist, the proof and OpenSTA see the written library alone. This
+departs from mapping onto the written library alone and stands in `signoff/pending` as `todo:paths:abc-views`.
+Giving ABC the views as a second file (`abc -liberty LIB -liberty VIEWS`) maps the five cells but fails on a
+two-cell library, because ABC refuses a file with two cell classes. OpenSTA times a tied cell as if its tied
+inputs switched one at a time.
 
-`make paths-test` runs the driver's failure cases on copies in `build/paths-test/`: a missing, truncated or
-inverter-only library must fail, an inverter with nor3_1 must still map, a library rewritten at the same path must
-be read afresh, a missing `sta` must fail, and the netlist check must refuse a netlist with no cell or with a cell
-that the library lacks.
+Yosys runs with a short `TMPDIR` of its own, because with `TERM` unset it hangs once the path of its ABC script
+grows past 80 columns, and because it caches a Liberty file under `TMPDIR` by path and a one-second modification
+time.
 
-| Cell | Instances |
-| --- | --- |
-| sky130_fd_sc_hd__inv_4 | 6 |
-| sky130_fd_sc_hd__nor3_1 | 4 (C tied to B) |
-| sky130_fd_sc_hd__a21oi_2 | 4 |
-| sky130_fd_sc_hd__mux2i_1 | 0 |
-| sky130_fd_sc_hd__xor2_1 | 11 |
+`make paths-test` runs 36 cases of the driver on copies of the committed sample in `build/paths-test/`. They map
+and prove the sample and libraries of inv_4 with each of the three two-input views, and they require a failure
+for a missing, truncated or malformed library, for an inverter alone, for a mis-tied view or a NAND offered as a
+NOR, for a missing design file or tool, for stub tools that warn, time out or print no path or no slack, and for
+an output folder that holds the library, the cases or the repository. A library rewritten at the same path must
+be read afresh, and the driver must run under `env -i` with an empty `HOME`.
+
+| Cell | Instances | With tied pins |
+| --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | 6 | 0 |
+| sky130_fd_sc_hd__nor3_1 | 4 | 4 (C tied to B) |
+| sky130_fd_sc_hd__a21oi_2 | 4 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | 0 | 0 |
+| sky130_fd_sc_hd__xor2_1 | 11 | 0 |
 
 The worst path runs from `b[0]` to `parity` and arrives at 1.5391 ns. These figures come from `make paths` on the
 library of commit 1f357f2. The mapping uses no mux2i_1, so this path does not exercise its tables. Timed paths
