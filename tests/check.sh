@@ -27,7 +27,8 @@ record netlists $?
 
 # unit tests, counted one by one
 echo "check: unit tests"
-build/bin/unit_tests > build/check/unit.log 2>&1
+rm -f build/check/unit-transients.log
+APEX_DRIFT_TRANSIENT_LOG=$PWD/build/check/unit-transients.log build/bin/unit_tests > build/check/unit.log 2>&1
 status=$?
 grep -E '^\[ +(OK|FAILED) +\]|^\[ RUN|^\[==========\]' build/check/unit.log | grep -v '^\[ RUN' | grep -vE 'listed below|FAILED TEST'
 unit_passed=$(sed -n 's/^\[  PASSED  \] \([0-9]*\) tests\?\..*/\1/p' build/check/unit.log | tail -1)
@@ -44,7 +45,8 @@ else
     fi
 fi
 
-grep '^unit tests: ' build/check/unit.log | sed 's/^/check: /'
+awk '{ total += $2 } END { printf "check: unit tests simulated %d transients\n", total }' build/check/unit-transients.log 2>/dev/null ||
+    echo "check: unit tests simulated no transient"
 echo "check: unit tests took $((SECONDS - step_start)) s"
 step_start=$SECONDS
 

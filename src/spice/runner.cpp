@@ -9,7 +9,9 @@
 
 #include <boost/process.hpp>
 
+#include <cstdio>
 #include <cstdlib>
+#include <fcntl.h>
 #include <mutex>
 #include <sstream>
 #include <thread>
@@ -22,7 +24,6 @@ namespace apex::spice {
 namespace {
 
 std::atomic<int> next_worker{0};
-std::atomic<int> all_transients{0};
 
 constexpr double retry_factor = 4.0;
 
@@ -53,10 +54,6 @@ std::string scaled(const std::string& text, double factor, const std::string& jo
 
 }  // namespace
 
-int process_transients() {
-    return all_transients;
-}
-
 const std::string& ngspice_version() {
     static const std::string version = [] {
         bp::ipstream out;
@@ -81,6 +78,21 @@ Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
 
     // Worker numbers are unique in the process, so two runners never share a folder
     first_worker_ = next_worker.fetch_add(workers_);
+}
+
+Runner::~Runner() {
+    const char* log = std::getenv("APEX_DRIFT_TRANSIENT_LOG");
+    if (!log || !*log || transients_ == 0)
+        return;
+
+    // One short append per runner, which O_APPEND keeps whole when processes share the file
+    std::string line = "transients " + std::to_string(transients_.load()) + "\n";
+    int file = ::open(log, O_WRONLY | O_APPEND | O_CREAT, 0644);
+    bool whole = file >= 0 && ::write(file, line.data(), line.size()) == static_cast<ssize_t>(line.size());
+    if (file >= 0)
+        ::close(file);
+    if (!whole)
+        std::fprintf(stderr, "apex-drift: cannot append %d transients to %s\n", transients_.load(), log);
 }
 
 std::string Runner::spiceinit_text() const {
@@ -247,7 +259,6 @@ Result Runner::simulate(const Job& job, const std::string& deck, const std::file
 
     ++simulations_;
     transients_ += job.transients;
-    all_transients += job.transients;
     int status = 0;
     try {
         bp::child child(ngspice_path().string(), "-b", deck_path.filename().string(), bp::start_dir(folder.string()),

@@ -33,6 +33,12 @@ class Runner {
 public:
     explicit Runner(RunnerOptions options = {});
 
+    // Appends the transients it simulated to $APEX_DRIFT_TRANSIENT_LOG, when that is set, so that a test run
+    // can count those of its child processes too
+    ~Runner();
+    Runner(const Runner&) = delete;
+    Runner& operator=(const Runner&) = delete;
+
     // Run every job on the pool; the first failure is thrown after the pool drains
     std::vector<Result> run(const std::vector<Job>& jobs);
 
@@ -64,9 +70,6 @@ private:
     std::atomic<int> retries_{0};
     std::atomic<int> transients_{0};
 };
-
-// Transients simulated by every runner of this process
-int process_transients();
 
 // The version line that `ngspice --version` prints
 const std::string& ngspice_version();

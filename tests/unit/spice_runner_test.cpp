@@ -704,16 +704,22 @@ TEST(SpiceWorkers, DefaultCountFollowsTheAffinityMask) {
     EXPECT_EQ(workers, 1);
 }
 
-namespace {
-
-// Print what the whole test run simulated, for the CI time table
-class TransientTotal : public ::testing::Environment {
-public:
-    void TearDown() override {
-        std::printf("unit tests: %d transients simulated\n", apex::spice::process_transients());
+TEST_F(SpiceCache, TransientLogCountsWhatRunnersSimulated) {
+    report("each runner appends what it simulated to $APEX_DRIFT_TRANSIENT_LOG; a cache hit adds nothing");
+    fs::path log = root_ / "transients.log";
+    ::setenv("APEX_DRIFT_TRANSIENT_LOG", log.c_str(), 1);
+    {
+        Runner runner(options());
+        runner.run({rc_job("step", "0.5")});
     }
-};
-
-const auto* transient_total = ::testing::AddGlobalTestEnvironment(new TransientTotal);
-
-}  // namespace
+    {
+        Runner runner(options());
+        runner.run({rc_job("step", "0.5")});
+    }
+    {
+        Runner runner(options());
+        runner.run({rc_job("late", "0.5", "1.5e-9")});
+    }
+    ::unsetenv("APEX_DRIFT_TRANSIENT_LOG");
+    EXPECT_EQ(read_file(log), "transients 1\ntransients 2\n");
+}

@@ -388,11 +388,14 @@ On 8 threads the fit takes about 280 s and peaks near 2 GB.
 ## Tests
 
 `make check` is the test command. The unit tests (GoogleTest, `tests/unit/`) cover the runner and its cache, the
-Liberty reader, writer and lookup, the truth tables of all five cells, the two model entries, the grid refinement,
-the unseen-point check (including its miss on the kit's axes), the Id-Vg threshold, interpolation, mapping,
-gate-series sources and table files, the defect laws, the flip law against an event simulation, equations 1 to 3
-on hand traces, the case file and the seeds, the noise estimate of every default law, the resampled width against
-its closed form, the fit's distance, model and recovery of generator-drawn cases, and bad input at the command
-line. After the unit tests `make check` builds the library, the Id-Vg tables, the MCF samples and the fit, runs
-`signoff`, and fails when `signoff/pending` holds an accuracy gate or lists other fit misses than the run found.
-`tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere.
+Liberty reader, writer and lookup, the truth tables and arc groups of all five cells with xor2_1's side state per
+sense, the arc groups that the sample holds for each cell, the two model entries, the grid refinement, the
+unseen-point check (including its miss on the kit's axes), the kit median and the cells left out, the kit-error
+breakdown, the Id-Vg threshold, interpolation, mapping, gate-series sources and table files, the defect laws, the
+flip law against an event simulation, equations 1 to 3 on hand traces, the case file and the seeds, the noise
+estimate of every default law, the resampled width against its closed form, the fit's distance, model and
+recovery of generator-drawn cases, and bad input at the command line. After the unit tests `make check` builds
+the library, maps and proves the adder and runs the mapping driver's failure cases, builds the Id-Vg tables, the
+MCF samples and the fit, runs `signoff` and the kit-error breakdown, and fails when `signoff/pending` holds an
+accuracy gate or lists other fit misses or other cells left out than the run found. Each step prints its wall
+time. `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere.
