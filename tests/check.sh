@@ -78,6 +78,7 @@ else
         failed=$((failed + 1))
     fi
 fi
+echo "check: the mapping driver's cases took $((SECONDS - step_start)) s"
 step_start=$SECONDS
 
 # Id-Vg tables
