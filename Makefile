@@ -104,7 +104,9 @@ samples: library
 	cp build/lib/tt_025C_1v80.lib lib/tt_025C_1v80.lib
 
 run: library fit
+	$(MAKE) --no-print-directory paths
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
+	@echo "run: adder mapped onto it, report build/paths/report.md"
 	@echo "run: Id-Vg tables build/idvg/tt/, report build/idvg/report.md"
 	@echo "run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/"
 

@@ -16,7 +16,7 @@ that are missing (with `apt-get`, as root) before it builds.
 
 | Command | What it does |
 | --- | --- |
-| `make run` | characterizes the five cells and checks their tables at unseen points, sweeps the Id-Vg tables, draws the MCF traces and fits them, and prints where the library (`build/lib/tt_025C_1v80.lib`) and the reports are |
+| `make run` | characterizes the five cells, leaves out any that misses the kit median or the unseen-point bound, checks the written tables at unseen points, sweeps the Id-Vg tables, draws the MCF traces and fits them, maps the adder onto the library, and prints where the library (`build/lib/tt_025C_1v80.lib`) and the reports are |
 | `make check` | builds, runs the unit tests, writes the library, maps a small design onto it, writes the Id-Vg tables, the MCF samples and the fit afresh, runs `signoff run signoff/apex-drift.toml`, breaks the kit error down, prints `signoff/pending` and ends with `check: N passed, N failed` |
 
 `$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys`,
