@@ -16,6 +16,7 @@ the Yosys mapping. Cases 58 to 67 come from a review of the cells left out of th
 ``signoff`` on a library with xor2_1 removed and garbled lists fed to the pending check. Cases 68 to 70 were
 found while building the Yosys mapping, with ABC run on our library and on the kit's trimmed to the five cells.
 Cases 71 to 79 come from a review of the mapping, with planted view faults and a SAT miter against the RTL.
+Case 80 was found by a CI run.
 A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
@@ -614,6 +615,13 @@ cover it.
        ``paths:``. ``views.awk`` refuses an empty file, a file with no cell and an unclosed cell or library.
      - ``paths-test`` cases ``error_in_folder_name``, ``malformed_library``, ``views_without_cells`` and
        ``views_without_closing_brace``.
+   * - 80
+     - A rename in ``src/device/idvg.cpp`` left the planted fault ``idvg_at_vdd`` unable to apply, which only the
+       ``faults`` check of ``signoff`` found, after the fit, as a ``SIGNOFF FAIL``.
+     - medium
+     - The patch is taken again from the tree as it stands, and a unit test dry-runs every patch of
+       ``tests/faults/`` and checks its first words.
+     - ``CliBadInput.EveryPlantedFaultStillApplies``.
 
 Notes on cases 13 to 15
 -----------------------

@@ -394,3 +394,20 @@ TEST(CliBadInput, McfFiguresMatchTheFitToTheCaseFile) {
     EXPECT_NE(outcome.errors.find("is older than"), std::string::npos) << outcome.errors;
     fs::remove_all(folder);
 }
+
+TEST(CliBadInput, EveryPlantedFaultStillApplies) {
+    std::printf("every patch in tests/faults/ is marked a deliberate test bug and applies to the tree as it stands\n");
+    std::size_t patches = 0;
+    for (const auto& entry : fs::directory_iterator("tests/faults")) {
+        if (entry.path().extension() != ".patch")
+            continue;
+        ++patches;
+        std::string text = apex::read_file(entry.path());
+        EXPECT_EQ(text.rfind("Deliberate test bug", 0), 0u) << entry.path();
+        std::string command = "patch --dry-run --batch --silent -p1 < '" + entry.path().string() + "' > /dev/null 2>&1";
+        int raw = std::system(command.c_str());
+        EXPECT_TRUE(WIFEXITED(raw) && WEXITSTATUS(raw) == 0) << entry.path() << " no longer applies";
+        std::printf("  %s applies\n", entry.path().filename().c_str());
+    }
+    EXPECT_GE(patches, 3u);
+}
