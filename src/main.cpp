@@ -262,7 +262,12 @@ int command_characterize(const Arguments& arguments) {
             groups += (groups.empty() ? "" : ", ") + group.related_pin + " " + cell::sense_name(group.sense) + " (" +
                       std::to_string(group.side_states.size()) + " side state" +
                       (group.side_states.size() == 1 ? "" : "s") + ")";
-        report << "| " << record.netlist.name << " | " << record.function << " | " << groups << " | "
+
+        // Escape the function's ORs, which would split a Markdown table cell
+        std::string function;
+        for (char c : record.function)
+            function += c == '|' ? std::string("\\|") : std::string(1, c);
+        report << "| " << record.netlist.name << " | " << function << " | " << groups << " | "
                << record.decks << " |\n";
     }
     report << "\n| Run | Value |\n| --- | --- |\n"
