@@ -1,0 +1,123 @@
+CI time
+=======
+
+``.ci/run`` installs the missing Debian packages, builds the bench and runs ``make check``, which runs every step
+below in turn and prints the wall time of each. The ngspice workers, the fit's threads and ``make``'s jobs all
+take the number of cores in the process's affinity mask, so a run under ``taskset -c 0,1`` uses two cores
+throughout. The specification allows 60 minutes.
+
+Steps
+-----
+
+Both columns come from clean clones of commit b3b7c4e run with an empty ``HOME`` under ``env -i``, one on all
+8 cores of this machine and one under ``taskset -c 0,1``. Every package was already installed, so the first row
+holds only the check for them. A transient is one input edge at one table point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 10 10
+
+   * - Step
+     - Work
+     - 8 cores (s)
+     - 2 cores (s)
+   * - packages
+     - ``dpkg-query`` for each package, ``apt-get`` for the missing ones
+     - 1
+     - 0
+   * - build
+     - C++ build of the bench and the unit tests
+     - 78
+     - 224
+   * - netlists
+     - ``signoff extract`` of the five cells
+     - 4
+     - 7
+   * - unit tests
+     - 138 GoogleTest cases with 2,734 transients, among them inv_4 and xor2_1 on the kit's axes, whose runs also
+       fill the cache with every deck of the library's unseen-point check
+     - 133
+     - 269
+   * - library
+     - 4,686 table transients of the five cells; the judgement's 1,868 unseen-point transients come from the cache
+     - 91
+     - 318
+   * - paths
+     - Yosys and ABC mapping, SAT proof and OpenSTA
+     - 0
+     - 0
+   * - mapping cases
+     - 36 runs of the mapping driver
+     - 13
+     - 11
+   * - Id-Vg
+     - six DC sweeps in 1 mV steps
+     - 2
+     - 5
+   * - MCF
+     - 18 cases of 500 devices
+     - 8
+     - 20
+   * - fit
+     - three rounds of the model fit for every case
+     - 326
+     - 786
+   * - ``signoff run``
+     - its own simulations and the three planted faults
+     - 25
+     - 37
+   * - kit error and pending list
+     - no simulation
+     - 0
+     - 0
+   * - total
+     -
+     - 681
+     - 1,677
+
+The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2. The fit is the longest step on both, close
+to half of the run, and the unit tests and the table transients come next. On a fresh machine the packages add
+the time that ``apt-get`` takes to fetch and install them.
+
+Transients per second
+---------------------
+
+Each cell was characterized alone with ``characterize --keep-all --jobs 1`` from an empty cache, pinned to one
+core (``taskset -c 7``) while a two-core CI run held cores 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 15
+
+   * - Cell
+     - Transients
+     - Time (s)
+     - Transients per second
+   * - sky130_fd_sc_hd__inv_4
+     - 390
+     - 35.1
+     - 11.1
+   * - sky130_fd_sc_hd__nor3_1
+     - 624
+     - 53.3
+     - 11.7
+   * - sky130_fd_sc_hd__a21oi_2
+     - 1,560
+     - 203.0
+     - 7.7
+   * - sky130_fd_sc_hd__mux2i_1
+     - 1,320
+     - 176.4
+     - 7.5
+   * - sky130_fd_sc_hd__xor2_1
+     - 792
+     - 108.2
+     - 7.3
+   * - all five
+     - 4,686
+     - 576.0
+     - 8.1
+
+A larger cell runs fewer transients a second, because its extracted netlist holds more devices and
+capacitors. In the CI runs the same 4,686 transients ran at 14.8 a second on 2 workers (7.4 each) and at 52 a
+second on 8 workers (6.5 each).

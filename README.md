@@ -7,7 +7,7 @@ options, the corner or the temperature change. Every number comes from the bench
 
 The bench drives ngspice 45 in batch mode with decks filled from the templates in `decks/`, reads what `.measure`
 and `echo` print, and caches each run under the SHA-256 of its deck with every model file expanded. The design is
-in `doc/design_review.rst` and the sign-off configuration in `signoff/`.
+in `doc/design_review.rst`, the CI time table in `doc/ci_time.rst` and the sign-off configuration in `signoff/`.
 
 ## Running it
 
@@ -38,20 +38,21 @@ in `signoff/pending` by name with its errors until it passes (see "Cells left ou
 
 ## Results
 
-| Cell | Grid | Kit median error of delays and slews | Worst unseen-point error over bound |
-| --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | 13 x 15 | 2.96 % | 0.333 |
-| sky130_fd_sc_hd__nor3_1 | 13 x 8 | 9.15 % | 0.406 |
-| sky130_fd_sc_hd__a21oi_2 | 13 x 12 | 3.80 % | 0.379 |
-| sky130_fd_sc_hd__mux2i_1 | 11 x 10 | 4.86 % | 0.379 |
-| sky130_fd_sc_hd__xor2_1 | 11 x 9 | 9.50 % | 0.479 |
-| all five | | 5.37 % (bound 10 %) | 0.479 (bound 1) |
+| Cell | Grid | Kit median error of delays and slews | Worst unseen-point error over bound | Written |
+| --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | 13 x 15 | 2.96 % | 0.333 | yes |
+| sky130_fd_sc_hd__nor3_1 | 13 x 8 | 9.15 % | 0.406 | yes |
+| sky130_fd_sc_hd__a21oi_2 | 13 x 12 | 3.80 % | 0.379 | yes |
+| sky130_fd_sc_hd__mux2i_1 | 11 x 10 | 4.86 % | 0.379 | yes |
+| sky130_fd_sc_hd__xor2_1 | 11 x 9 | 9.50 % | 0.479 | yes |
+| all five | | 5.37 % (bound 10 %) | 0.479 (bound 1) | |
 
-These figures come from `make check` on a clean clone of commit c0b49a4 at tt_025C_1v80. The kit medians per
-cell are taken from `signoff`'s per-entry comparison (`build/signoff/apex-drift/models/reference.tt.csv`), and the
-whole median is its figure `kit_median_error_tt_extracted_pct`. liberty, logic, arcs (150 of 150) and reference
-pass for all five cells. nor3_1 and xor2_1 lie closest to the kit bound. On the kit's 7 x 7 axes inv_4 gave a
-kit median of 2.14 % and missed the unseen-point bound.
+These figures come from `make check` on a clean clone of commit b3b7c4e at tt_025C_1v80. The kit median and the
+unseen-point error of each cell are the figures by which `characterize` judged it, and `apex-drift kit-report`
+gave the same kit medians from `signoff`'s per-entry comparison. The whole median is `signoff`'s figure
+`kit_median_error_tt_extracted_pct`. liberty, logic, arcs (150 of 150) and reference pass for all five cells.
+nor3_1 and xor2_1 lie closest to the kit bound (see "Kit error"). On the kit's 7 x 7 axes inv_4 gave a kit
+median of 2.14 % and missed the unseen-point bound, so `characterize --kit-axes` leaves it out.
 
 | MCF figure | Value | Bound |
 | --- | --- | --- |
