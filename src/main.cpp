@@ -541,7 +541,7 @@ void run_pool(std::size_t count, int jobs, const std::function<void(std::size_t)
     std::string failure;
     bool input_failure = false;
     std::mutex failure_mutex;
-    int workers = jobs > 0 ? jobs : usable_cores();
+    int workers = worker_count(jobs);
     std::vector<std::thread> pool;
     for (int w = 0; w < std::max(1, workers); ++w) {
         pool.emplace_back([&] {
@@ -580,7 +580,7 @@ int command_mcf(const Arguments& arguments) {
 
     // Cases on a pool of threads; each case's streams are its own, so the order does not matter
     std::vector<defect::CaseResult> results(mcf.cases.size());
-    int workers = settings.jobs > 0 ? settings.jobs : usable_cores();
+    int workers = worker_count(settings.jobs);
     run_pool(
         mcf.cases.size(), settings.jobs,
         [&](std::size_t c) {
@@ -741,7 +741,7 @@ int command_fit(const Arguments& arguments) {
 
     // Cases on a pool of threads
     std::vector<defect::FitResult> results(inputs.size());
-    int workers = settings.jobs > 0 ? settings.jobs : usable_cores();
+    int workers = worker_count(settings.jobs);
     run_pool(
         inputs.size(), settings.jobs, [&](std::size_t c) { results[c] = defect::fit_case(inputs[c]); },
         [&](std::size_t c) { return inputs[c].device + " " + inputs[c].bias; });

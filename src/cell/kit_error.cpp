@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iterator>
 #include <limits>
 #include <map>
 #include <sstream>
@@ -90,15 +91,13 @@ std::vector<CellVerdict> judge_cells(const std::vector<liberty::LibraryCell>& ow
         verdict.kit_points = errors.size();
 
         // Worst unseen-point ratio of the cell
-        bool seen = false;
-        for (const auto& entry : unseen.entries)
-            if (entry.cell == cell.name) {
-                verdict.unseen_worst = seen ? std::max(verdict.unseen_worst, entry.ratio) : entry.ratio;
-                seen = true;
-                ++verdict.unseen_points;
-            }
-        if (!seen)
+        std::vector<UnseenEntry> mine;
+        std::copy_if(unseen.entries.begin(), unseen.entries.end(), std::back_inserter(mine),
+                     [&](const UnseenEntry& entry) { return entry.cell == cell.name; });
+        if (mine.empty())
             throw InputError("the unseen-point check holds no entry of " + cell.name);
+        verdict.unseen_worst = worst_entry(mine).ratio;
+        verdict.unseen_points = mine.size();
 
         verdict.written = verdict.kit_median_pct <= kit_median_bound_pct && verdict.unseen_worst <= 1.0;
         verdicts.push_back(verdict);

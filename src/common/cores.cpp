@@ -15,4 +15,8 @@ int usable_cores() {
     return online > 0 ? online : 1;
 }
 
+int worker_count(int requested) {
+    return requested > 0 ? requested : usable_cores();
+}
+
 }  // namespace apex

@@ -7,4 +7,7 @@ namespace apex {
 // workers; at least 1
 int usable_cores();
 
+// Workers for a requested count: the count itself, or every usable core when it is 0 or less
+int worker_count(int requested);
+
 }  // namespace apex

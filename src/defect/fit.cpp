@@ -575,8 +575,7 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
     return result;
 }
 
-FitInput read_fit_input(const std::filesystem::path& folder, const McfSettings& settings, const McfCase& entry,
-                        const device::IdvgTable& table) {
+FitInput fit_input_frame(const McfSettings& settings, const McfCase& entry, const device::IdvgTable& table) {
     FitInput input;
     input.device = entry.device;
     input.bias = entry.bias;
@@ -585,6 +584,12 @@ FitInput read_fit_input(const std::filesystem::path& folder, const McfSettings& 
     input.seed = settings.seed;
     input.table = table;
     input.mcf_a.assign(settings.windows_s.size(), {});
+    return input;
+}
+
+FitInput read_fit_input(const std::filesystem::path& folder, const McfSettings& settings, const McfCase& entry,
+                        const device::IdvgTable& table) {
+    FitInput input = fit_input_frame(settings, entry, table);
 
     // MCF samples: instance, window, MCF; the drawn truth in the other columns is not read
     auto samples = folder / (entry.device + "." + entry.bias + ".csv");

@@ -39,6 +39,9 @@ struct FitInput {
     std::vector<double> two_level_steps_a;    // steps of the two-level traces
 };
 
+// A case's input with its names, windows, sampling, seed and table, and one empty MCF list a window
+FitInput fit_input_frame(const McfSettings& settings, const McfCase& entry, const device::IdvgTable& table);
+
 // Read what the MCF stage wrote for a case: its MCF samples (only those columns) and its trace readings; a missing
 // or garbled file, or a window or device count that differs from the settings, is an InputError
 FitInput read_fit_input(const std::filesystem::path& folder, const McfSettings& settings, const McfCase& entry,

@@ -245,13 +245,18 @@ double percent_error(double value, double reference) {
     return std::fabs(value - reference) / std::fabs(reference) * 100;
 }
 
-spice::Job guard_job(const Settings& settings, const std::vector<GuardPoint>& points, double dv) {
+spice::Job device_bias_job(const Settings& settings, const std::string& name, const std::string& title) {
     spice::Job job;
-    job.name = "mcf_guards";
+    job.name = name;
     job.template_name = "device_bias.sp";
     job.fields = spice::simulation_fields(settings);
     job.fields.erase("VDD");
-    job.fields["TITLE"] = "Id-Vg mapping against direct runs";
+    job.fields["TITLE"] = title;
+    return job;
+}
+
+spice::Job guard_job(const Settings& settings, const std::vector<GuardPoint>& points, double dv) {
+    spice::Job job = device_bias_job(settings, "mcf_guards", "Id-Vg mapping against direct runs");
 
     // One isolated circuit per current: plain, shifted by a gate-series source, and a millivolt either side
     std::string circuits, prints;

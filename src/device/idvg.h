@@ -93,6 +93,9 @@ struct GuardPoint {
 };
 
 spice::Job guard_job(const Settings& settings, const std::vector<GuardPoint>& points, double dv);
+
+// A device_bias.sp job with the settings' simulation fields and a title; the caller adds DEVICES and the measures
+spice::Job device_bias_job(const Settings& settings, const std::string& name, const std::string& title);
 void read_guard_result(const spice::Result& result, std::vector<GuardPoint>& points);
 
 // |a - b| / |b| in percent; b of zero or a value that is not finite is a RunError

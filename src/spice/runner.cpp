@@ -72,9 +72,7 @@ const std::string& ngspice_version() {
 }
 
 Runner::Runner(RunnerOptions options) : options_(std::move(options)) {
-    workers_ = options_.jobs > 0 ? options_.jobs : usable_cores();
-    if (workers_ < 1)
-        workers_ = 1;
+    workers_ = worker_count(options_.jobs);
 
     // Worker numbers are unique in the process, so two runners never share a folder
     first_worker_ = next_worker.fetch_add(workers_);

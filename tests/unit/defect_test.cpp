@@ -45,14 +45,7 @@ device::IdvgTable synthetic_table(const std::string& name = "sky130_fd_pr__nfet_
 // What the fit reads of a case drawn in memory, as the MCF stage would have written it
 FitInput fit_input_of(const McfSettings& settings, const McfCase& entry, const device::IdvgTable& table,
                       const CaseResult& drawn) {
-    FitInput input;
-    input.device = entry.device;
-    input.bias = entry.bias;
-    input.windows_s = settings.windows_s;
-    input.sampling_s = settings.sampling_s;
-    input.seed = settings.seed;
-    input.table = table;
-    input.mcf_a.assign(settings.windows_s.size(), {});
+    FitInput input = fit_input_frame(settings, entry, table);
     for (const auto& instance : drawn.instances)
         for (std::size_t w = 0; w < instance.size(); ++w)
             input.mcf_a[w].push_back(instance[w].mcf_a);

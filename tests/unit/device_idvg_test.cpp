@@ -105,12 +105,7 @@ TEST(DeviceIdvg, GateSeriesSourceSenseOnAnNfetAndAPfet) {
     std::printf("a 50 mV gate-series source equals the gate moved by 50 mV: lower for the nfet, higher for the pfet\n");
     Settings settings;
     const double shift = 0.050, vg = 1.2;
-    spice::Job job;
-    job.name = "gate_series";
-    job.template_name = "device_bias.sp";
-    job.fields = spice::simulation_fields(settings);
-    job.fields.erase("VDD");
-    job.fields["TITLE"] = "gate-series source sense";
+    spice::Job job = device_bias_job(settings, "gate_series", "gate-series source sense");
     std::string circuits, prints;
     int index = 0;
     for (const char* name : {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}) {
@@ -190,12 +185,7 @@ TEST(DeviceIdvg, TablePointAgainstALiteralDeck) {
     spice::Runner runner(options);
     std::vector<spice::Job> jobs = {idvg_job(settings, find_device("sky130_fd_pr__nfet_01v8")),
                                     idvg_job(settings, find_device("sky130_fd_pr__pfet_01v8_hvt"))};
-    spice::Job literal;
-    literal.name = "literal_point";
-    literal.template_name = "device_bias.sp";
-    literal.fields = spice::simulation_fields(settings);
-    literal.fields.erase("VDD");
-    literal.fields["TITLE"] = "two devices with literal sizes";
+    spice::Job literal = device_bias_job(settings, "literal_point", "two devices with literal sizes");
     literal.fields["DEVICES"] = "Vdn dn 0 0.1\nVgn gn 0 1.0\nXn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
                              "Vdp dp 0 -0.1\nVgp gp 0 -1.0\nXp dp gp 0 0 sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15\n";
     literal.fields["POINTS"] = "op\nlet idn = abs(i(vdn))\nprint idn\nlet idp = abs(i(vdp))\nprint idp\n";
