@@ -20,6 +20,22 @@ record() {
     fi
 }
 
+# add a suite's own counts; a missing summary, or an exit status with no failure named, fails once more
+add_counts() {
+    local what=$1 status=$2 suite_passed=$3 suite_failed=${4:-0} log=$5
+    if [ -z "$suite_passed" ]; then
+        echo "check: $what ended without a summary (exit $status); see $log"
+        failed=$((failed + 1))
+        return
+    fi
+    passed=$((passed + suite_passed))
+    failed=$((failed + suite_failed))
+    if [ "$status" -ne 0 ] && [ "$suite_failed" -eq 0 ]; then
+        echo "check: $what exited $status with no failure named"
+        failed=$((failed + 1))
+    fi
+}
+
 # extracted netlists
 echo "check: extracting netlists"
 make --no-print-directory netlists > build/check/netlists.log 2>&1
@@ -33,17 +49,7 @@ status=$?
 grep -E '^\[ +(OK|FAILED) +\]|^\[ RUN|^\[==========\]' build/check/unit.log | grep -v '^\[ RUN' | grep -vE 'listed below|FAILED TEST'
 unit_passed=$(sed -n 's/^\[  PASSED  \] \([0-9]*\) tests\?\..*/\1/p' build/check/unit.log | tail -1)
 unit_failed=$(sed -n 's/^\[  FAILED  \] \([0-9]*\) tests\?, listed below.*/\1/p' build/check/unit.log | tail -1)
-if [ -z "$unit_passed" ]; then
-    echo "check: the unit test binary ended without a summary (exit $status); see build/check/unit.log"
-    failed=$((failed + 1))
-else
-    passed=$((passed + unit_passed))
-    failed=$((failed + ${unit_failed:-0}))
-    if [ "$status" -ne 0 ] && [ -z "$unit_failed" ]; then
-        echo "check: the unit test binary exited $status with no failed test named"
-        failed=$((failed + 1))
-    fi
-fi
+add_counts "the unit test binary" "$status" "$unit_passed" "$unit_failed" build/check/unit.log
 
 awk '{ total += $2 } END { printf "check: unit tests simulated %d transients\n", total }' build/check/unit-transients.log 2>/dev/null ||
     echo "check: unit tests simulated no transient"
@@ -67,17 +73,7 @@ status=$?
 grep '^paths-test:' build/check/paths-test.log
 paths_passed=$(sed -n 's/^paths-test: \([0-9]*\) passed, \([0-9]*\) failed$/\1/p' build/check/paths-test.log)
 paths_failed=$(sed -n 's/^paths-test: \([0-9]*\) passed, \([0-9]*\) failed$/\2/p' build/check/paths-test.log)
-if [ -z "$paths_passed" ]; then
-    echo "check: the mapping driver's tests ended without a summary (exit $status)"
-    failed=$((failed + 1))
-else
-    passed=$((passed + paths_passed))
-    failed=$((failed + paths_failed))
-    if [ "$status" -ne 0 ] && [ "$paths_failed" -eq 0 ]; then
-        echo "check: the mapping driver's tests exited $status with no failed case"
-        failed=$((failed + 1))
-    fi
-fi
+add_counts "the mapping driver's cases" "$status" "$paths_passed" "$paths_failed" build/check/paths-test.log
 echo "check: the mapping driver's cases took $((SECONDS - step_start)) s"
 step_start=$SECONDS
 
