@@ -30,11 +30,13 @@ runs it whole, and its last line is the verdict. Only a last line `SIGNOFF PASS`
 means that everything that failed stands in `signoff/pending`, the one list of what is not built or not met yet.
 CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-`signoff/apex-drift.limits.toml` is a locked copy of the specification's limits and must not be edited.
-`signoff/apex-drift.toml` includes it and adds the bench's simulation options, the committed Liberty sample and
-the `fresh_unseen` bench with its row `fresh_unseen_error`. That row is an accuracy gate, so a miss fails CI and
-never stands in `signoff/pending`. A cell whose own figures miss is left out of the library instead, and stands
-in `signoff/pending` by name with its errors until it passes (see "Cells left out").
+`signoff/apex-drift.limits.toml` is a locked copy of the specification's limits and must not be edited. It
+holds the kit, the tt corner, the five cells and the specification's rows of every stage that is built.
+`signoff/apex-drift.toml` includes it and adds the bench's simulation options, the committed Liberty sample, the
+benches that print the rows' figures and the planted faults. The row `fresh_unseen_error` of the `fresh_unseen`
+bench is an accuracy gate, so a miss fails CI and never stands in `signoff/pending`. A cell whose own figures
+miss is left out of the library instead, and stands in `signoff/pending` by name with its errors until it passes
+(see "Cells left out").
 
 ## Results
 
