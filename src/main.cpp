@@ -18,6 +18,7 @@
 #include "liberty/header.h"
 #include "liberty/library.h"
 #include "liberty/writer.h"
+#include "paths/timed.h"
 #include "spice/deck.h"
 #include "spice/runner.h"
 
@@ -56,6 +57,7 @@ const char* usage =
     "  fit            fit the counts and the shift law back from the MCF samples of every case\n"
     "  mcf-figures    print the MCF stage's figures from what mcf and fit wrote\n"
     "  mcf-guards     check the MCF step's parts: hand trace, shift law, mapping against direct runs\n"
+    "  paths          time the mapped design's worst paths with OpenSTA and with ngspice\n"
     "  header         print what is read from the kit's tt Liberty header\n"
     "\n"
     "options:\n"
@@ -69,13 +71,14 @@ const char* usage =
     "  --no-cache            simulate every deck again\n"
     "  --kit-axes            characterize on the kit's axes, not the refined grids\n"
     "  --keep-all            characterize: write every cell unjudged, and no list of cells left out\n"
-    "  --gate                unseen, kit-report: exit 1 when a figure is over its bound\n"
-    "  --out FILE            library to write\n"
+    "  --gate                unseen, kit-report, paths: exit 1 when a figure is over its bound\n"
+    "  --out FILE            library to write (paths: the folder of its report and decks' results)\n"
     "  --lib FILE            Liberty file for header, unseen and kit-report\n"
     "  --csv FILE            kit-report: signoff's reference CSV of the corner\n"
     "  --devices LIST        idvg: comma-separated device names (default: all six)\n"
     "  --bias V, --shift V   delta-id: sensing |Vgs| and threshold shift\n"
-    "  --cases FILE          mcf: case file (default tests/cases/mcf/default.toml)\n";
+    "  --cases FILE          mcf: case file (default tests/cases/mcf/default.toml)\n"
+    "  --design FILE         paths: the design's constraints (default tests/cases/paths/adder4_parity.toml)\n";
 
 struct Arguments {
     std::string command;
@@ -88,7 +91,7 @@ Arguments parse_arguments(int argc, char** argv) {
     static const std::vector<std::string> with_value = {"--settings", "--kit",  "--corner", "--temp",
                                                         "--model-entry", "--cells", "--jobs", "--out",
                                                         "--lib", "--devices", "--bias", "--shift", "--cases",
-                                                        "--csv"};
+                                                        "--csv", "--design"};
     Arguments arguments;
     arguments.line = "apex-drift";
     for (int i = 1; i < argc; ++i)
@@ -370,12 +373,13 @@ int command_grid(const Arguments& arguments) {
     return 0;
 }
 
-// Replace the report's unseen-point section, or add it
-void write_report_section(const std::filesystem::path& report, const std::string& section) {
+// Replace the report's section under heading, or add it
+void write_report_section(const std::filesystem::path& report, const std::string& heading,
+                          const std::string& section) {
     std::string text;
     if (std::filesystem::exists(report))
         text = read_file(report);
-    auto at = text.find("## Unseen points");
+    auto at = text.find(heading);
     if (at != std::string::npos)
         text.erase(at);
     if (!text.empty() && text.back() != '\n')
@@ -398,7 +402,7 @@ int command_unseen(const Arguments& arguments) {
     auto result = cell::check_unseen(settings, header, lib, runner);
     auto folder = lib.parent_path();
     write_atomic(folder / "unseen.csv", cell::unseen_csv(result, arguments.line));
-    write_report_section(folder / "report.md", cell::unseen_section(result, arguments.line));
+    write_report_section(folder / "report.md", "## Unseen points", cell::unseen_section(result, arguments.line));
 
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     const auto& w = result.worst;
@@ -413,6 +417,59 @@ int command_unseen(const Arguments& arguments) {
     std::printf("error_over_bound = %.4f\n", w.ratio);
     if (arguments.options.count("--gate") && w.ratio > 1) {
         std::fprintf(stderr, "apex-drift: unseen points miss the bound of 5 %% or 2 ps by %.4f times\n", w.ratio);
+        return 1;
+    }
+    return 0;
+}
+
+int command_paths(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    settings.model_lib();
+    std::filesystem::path lib = "build/lib/" + settings.corner_name() + ".lib";
+    if (auto found = arguments.options.find("--lib"); found != arguments.options.end())
+        lib = found->second;
+    std::filesystem::path design = "tests/cases/paths/adder4_parity.toml";
+    if (auto found = arguments.options.find("--design"); found != arguments.options.end())
+        design = found->second;
+    std::filesystem::path out = "build/paths/" + settings.corner;
+    if (auto found = arguments.options.find("--out"); found != arguments.options.end())
+        out = found->second;
+    if (!std::filesystem::exists(lib))
+        throw InputError("library " + lib.string() + " does not exist; make library writes it");
+    auto constraints = paths::read_constraints(design);
+    if (!std::filesystem::exists(constraints.netlist))
+        throw InputError("mapped netlist " + constraints.netlist.string() + " does not exist; make paths writes it");
+    auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
+
+    spice::Runner runner(runner_options(settings));
+    auto run = paths::time_paths(settings, header, lib, constraints, "sta/paths.tcl", out, runner);
+    write_atomic(out / "paths.csv", paths::paths_csv(run.paths, run.design, arguments.line));
+    write_report_section(constraints.netlist.parent_path() / "report.md", "## Timed paths against ngspice",
+                         paths::paths_section(run.paths, run.design, constraints, arguments.line));
+
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    for (std::size_t p = 0; p < run.paths.size(); ++p) {
+        const auto& timed = run.paths[p];
+        if (timed.timed)
+            std::printf("paths: %2zu %s %s to %s %s, %zu stages, STA %.4f ns, ngspice %.4f ns, error %.2f %%, %s\n",
+                        p + 1, timed.path.startpoint.c_str(), paths::edge_name(timed.path.start_edge),
+                        timed.path.endpoint.c_str(), paths::edge_name(timed.path.end_edge),
+                        timed.path.stages.size(), timed.sta, timed.spice, timed.error_pct,
+                        paths::rule_name(timed.choice.rule));
+        else
+            std::printf("paths: %2zu %s %s to %s %s is false: no vector sensitizes it\n", p + 1,
+                        timed.path.startpoint.c_str(), paths::edge_name(timed.path.start_edge),
+                        timed.path.endpoint.c_str(), paths::edge_name(timed.path.end_edge));
+    }
+    std::printf("paths: %d ngspice runs, %d cache hits, %d transients simulated, %.1f s\n", runner.simulations(),
+                runner.cache_hits(), runner.transients(), seconds);
+    const auto& worst = paths::worst_path(run.paths);
+    std::printf("error_pct = %.4f\n", worst.error_pct);
+    if (arguments.options.count("--gate") && !paths::within_path_bound(worst.error_pct)) {
+        std::fprintf(stderr, "apex-drift: the path from %s to %s misses the bound of %g %% at %.4f %%\n",
+                     worst.path.startpoint.c_str(), worst.path.endpoint.c_str(), paths::path_error_limit_pct,
+                     worst.error_pct);
         return 1;
     }
     return 0;
@@ -1080,6 +1137,8 @@ int main(int argc, char** argv) {
             return command_truth(arguments);
         if (arguments.command == "header")
             return command_header(arguments);
+        if (arguments.command == "paths")
+            return command_paths(arguments);
         if (arguments.command == "help" || arguments.command == "--help") {
             std::fputs(usage, stdout);
             return 0;

@@ -61,6 +61,12 @@ std::vector<LibraryCell> read_arcs(const std::filesystem::path& path, const std:
         LibraryCell read;
         read.name = cell->argument();
         for (const Group* pin : cell->groups_named("pin")) {
+            const Attribute* direction = pin->attribute("direction");
+            const Attribute* function = pin->attribute("function");
+            if (direction && direction->text() == "input")
+                read.inputs.push_back(pin->argument());
+            if (direction && direction->text() == "output" && function)
+                read.functions[pin->argument()] = function->text();
             for (const Group* timing : pin->groups_named("timing")) {
                 LibraryArc arc;
                 arc.output = pin->argument();

@@ -20,6 +20,8 @@ struct LibraryArc {
 struct LibraryCell {
     std::string name;
     std::vector<LibraryArc> arcs;
+    std::vector<std::string> inputs;                 // input pins in the library's order
+    std::map<std::string, std::string> functions;   // output pin to its function
 };
 
 // Every cell's timing groups. A missing file, a table that is missing, empty, misshapen or holds a value that is

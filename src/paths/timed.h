@@ -1,0 +1,100 @@
+// Timed paths: OpenSTA against ngspice runs of the whole mapped netlist
+#pragma once
+
+#include "cell/characterize.h"
+#include "common/settings.h"
+#include "liberty/header.h"
+#include "paths/design.h"
+#include "paths/sensitize.h"
+#include "paths/sta_report.h"
+#include "spice/runner.h"
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+namespace apex::paths {
+
+// The design's timing constraints, which STA and the decks share
+struct Constraints {
+    std::string top;
+    std::filesystem::path netlist;       // the mapped netlist
+    double input_transition = 0;         // ns, 20 % to 80 %, every input
+    double output_load = 0;              // pF, every output
+    std::size_t min_paths = 8;           // paths that STA must report
+};
+
+// A missing or garbled file, or a value out of range, is an InputError naming the file
+Constraints read_constraints(const std::filesystem::path& path);
+
+// Run OpenSTA on script with the library, netlist and constraints, writing report. A tool that is missing,
+// exits non-zero or prints a warning or error is a RunError naming log.
+void run_sta(const std::filesystem::path& script, const std::filesystem::path& library, const Constraints& constraints,
+             const std::filesystem::path& report, const std::filesystem::path& log);
+
+// Path error in percent: |STA - ngspice| / ngspice
+double path_error_pct(double sta_ns, double spice_ns);
+
+// The specification's bound on a timed path
+constexpr double path_error_limit_pct = 10.0;
+bool within_path_bound(double error_pct);
+
+// Cells of the path decks: each cell's extracted netlist and its file
+struct CellView {
+    cell::CellNetlist netlist;
+    std::filesystem::path path;
+};
+
+// Deck of one path: every instance of the design at transistor level, the inputs held at vector's levels
+// but the start, which ramps with the constraints' transition, and every output loaded
+spice::Job path_job(const Settings& settings, const liberty::Thresholds& thresholds, const Design& design,
+                    const std::map<std::string, CellView>& cells, const StaPath& path, unsigned vector,
+                    const Constraints& constraints, const std::string& name);
+
+// Delays from a path deck's result (ns): the whole path, and each stage from the net before it
+struct PathDelays {
+    double path = 0;
+    std::vector<double> stages;
+};
+
+// A net that ends away from its level by more than 2 % of the supply, or crossings out of order, is a RunError
+PathDelays path_delays(const spice::Result& result, const StaPath& path, double vdd, const std::string& deck);
+
+// The side state that each stage's table holds at the stage's point and output edge, from the table decks of
+// characterization run at that point in every side state of the stage's arc group
+std::vector<std::vector<cell::SideState>> table_side_states(const Settings& settings,
+                                                            const liberty::KitHeader& header,
+                                                            const std::vector<cell::CellRecord>& records,
+                                                            const std::vector<StaPath>& paths,
+                                                            spice::Runner& runner);
+
+struct TimedPath {
+    StaPath path;
+    VectorChoice choice;
+    std::vector<cell::SideState> table_states;
+    bool timed = false;
+    double sta = 0, spice = 0, error_pct = 0;  // ns, ns, %
+    std::vector<double> spice_stages;
+    std::string deck;
+};
+
+// The timed path with the largest error, the first of equals; no timed path is a RunError
+const TimedPath& worst_path(const std::vector<TimedPath>& paths);
+
+// Every step of the timed paths: STA into out/sta_paths.txt, the vector search and one deck a sensitized path
+struct PathsRun {
+    Design design;
+    std::vector<TimedPath> paths;
+    std::vector<StaPath> false_paths;  // longer than the timed path of their endpoint and edge
+};
+PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, const std::filesystem::path& library,
+                    const Constraints& constraints, const std::filesystem::path& script,
+                    const std::filesystem::path& out, spice::Runner& runner);
+
+// Report section and per-path CSV
+std::string paths_section(const std::vector<TimedPath>& paths, const Design& design, const Constraints& constraints,
+                          const std::string& command);
+std::string paths_csv(const std::vector<TimedPath>& paths, const Design& design, const std::string& command);
+
+}  // namespace apex::paths

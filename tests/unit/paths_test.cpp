@@ -1,0 +1,453 @@
+// Timed paths: STA report, netlist, vector search, bound, worst path and the two figures checked by hand
+#include "cell/characterize.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "liberty/header.h"
+#include "liberty/library.h"
+#include "paths/timed.h"
+#include "spice/runner.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <unistd.h>
+
+namespace {
+
+using namespace apex;
+using namespace apex::paths;
+
+const std::string sample = "lib/tt_025C_1v80.lib";
+
+std::filesystem::path scratch(const std::string& name) {
+    auto folder = std::filesystem::temp_directory_path() / ("apex-paths-" + name + "-" + std::to_string(::getpid()));
+    std::filesystem::remove_all(folder);
+    std::filesystem::create_directories(folder);
+    return folder;
+}
+
+// STA's report of three_gates on the committed sample, made once
+const std::filesystem::path& three_gates_report() {
+    static std::filesystem::path report;
+    if (report.empty()) {
+        auto folder = scratch("three-gates");
+        auto constraints = read_constraints("tests/cases/paths/three_gates.toml");
+        run_sta("sta/paths.tcl", sample, constraints, folder / "report.txt", folder / "sta.log");
+        report = folder / "report.txt";
+    }
+    return report;
+}
+
+Design three_gates() {
+    return read_design("tests/cases/paths/three_gates.v", "three_gates");
+}
+
+Logic sample_logic() {
+    return logic_of(liberty::read_library_arcs(sample));
+}
+
+TimedPath timed(const std::string& endpoint, double error_pct, bool was_timed = true) {
+    TimedPath path;
+    path.path.startpoint = "a";
+    path.path.endpoint = endpoint;
+    path.timed = was_timed;
+    path.error_pct = error_pct;
+    return path;
+}
+
+}  // namespace
+
+TEST(PathsBound, TenPercentPassesAndJustOverFails) {
+    std::printf("the bound is at most 10 %%: 10.00 passes, 10.01 fails\n");
+    EXPECT_TRUE(within_path_bound(10.00));
+    EXPECT_FALSE(within_path_bound(10.01));
+    EXPECT_TRUE(within_path_bound(0.0));
+
+    std::printf("the error is |STA - ngspice| / ngspice, slow or fast alike\n");
+    EXPECT_NEAR(path_error_pct(1.1, 1.0), 10.0, 1e-9);
+    EXPECT_NEAR(path_error_pct(0.9, 1.0), 10.0, 1e-9);
+    EXPECT_TRUE(within_path_bound(path_error_pct(1.1, 1.0)));
+    EXPECT_FALSE(within_path_bound(path_error_pct(1.1001, 1.0)));
+    EXPECT_FALSE(within_path_bound(path_error_pct(0.8999, 1.0)));
+    EXPECT_THROW(path_error_pct(1.0, 0.0), RunError);
+    EXPECT_THROW(path_error_pct(1.0, -0.5), RunError);
+    EXPECT_THROW(path_error_pct(std::nan(""), 1.0), RunError);
+}
+
+TEST(PathsWorst, SameWhicheverOrderTheErrorsComeIn) {
+    std::printf("unequal errors in both orders give the same worst path; a false path never counts\n");
+    std::vector<TimedPath> forward = {timed("y", 3.0), timed("z", 5.5), timed("w", 40.0, false), timed("v", 1.0)};
+    std::vector<TimedPath> backward(forward.rbegin(), forward.rend());
+    EXPECT_EQ(worst_path(forward).path.endpoint, "z");
+    EXPECT_EQ(worst_path(backward).path.endpoint, "z");
+    EXPECT_DOUBLE_EQ(worst_path(backward).error_pct, 5.5);
+
+    std::printf("equal errors: the first is kept\n");
+    std::vector<TimedPath> equal = {timed("y", 2.0), timed("z", 2.0)};
+    EXPECT_EQ(worst_path(equal).path.endpoint, "y");
+
+    std::printf("no timed path is an error, not a pass\n");
+    EXPECT_THROW(worst_path({timed("y", 0.0, false)}), RunError);
+    EXPECT_THROW(worst_path({}), RunError);
+}
+
+TEST(StaReport, ReadsEveryPathOfThreeGates) {
+    std::printf("OpenSTA on three_gates with the committed sample: paths, stages, edges and loads\n");
+    auto paths = read_sta_report(three_gates_report());
+    ASSERT_EQ(paths.size(), 12u);
+    const StaPath& first = paths[0];
+    EXPECT_EQ(first.startpoint, "a");
+    EXPECT_EQ(first.endpoint, "y");
+    EXPECT_EQ(first.start_edge, Edge::fall);
+    EXPECT_EQ(first.end_edge, Edge::rise);
+    EXPECT_DOUBLE_EQ(first.input_slew, 0.1);
+    ASSERT_EQ(first.stages.size(), 2u);
+    EXPECT_EQ(first.stages[0].instance, "u1");
+    EXPECT_EQ(first.stages[0].input_pin, "A");
+    EXPECT_EQ(first.stages[0].output_pin, "Y");
+    EXPECT_EQ(first.stages[0].output_edge, Edge::rise);
+    EXPECT_EQ(first.stages[1].cell, "sky130_fd_sc_hd__xor2_1");
+    EXPECT_DOUBLE_EQ(first.stages[1].load, 0.005);
+    EXPECT_DOUBLE_EQ(first.stages[1].input_slew, first.stages[0].output_slew);
+    EXPECT_NEAR(first.stages[0].delay + first.stages[1].delay, first.arrival, 2e-5);
+}
+
+TEST(StaReport, MissingEmptyOrGarbledReportFails) {
+    auto folder = scratch("garbled");
+    std::string text = read_file(three_gates_report());
+
+    std::printf("a missing and an empty report\n");
+    EXPECT_THROW(read_sta_report(folder / "none.txt"), InputError);
+    write_atomic(folder / "empty.txt", "\n  \n");
+    EXPECT_THROW(read_sta_report(folder / "empty.txt"), InputError);
+
+    // Replace the first line that holds what, and expect the file and line in the message
+    auto garbled = [&](const std::string& what, const std::string& by) {
+        auto at = text.find(what);
+        EXPECT_NE(at, std::string::npos) << what;
+        std::string copy = text;
+        copy.replace(at, what.size(), by);
+        try {
+            parse_sta_report(copy, "garbled.txt");
+        } catch (const InputError& error) {
+            std::printf("  '%s' -> %s\n", by.c_str(), error.what());
+            EXPECT_NE(std::string(error.what()).find("garbled.txt:"), std::string::npos);
+            return true;
+        }
+        return false;
+    };
+    std::printf("lines that the reader does not know, or that do not add up\n");
+    EXPECT_TRUE(garbled("u2/X (sky130_fd_sc_hd__xor2_1)", "u2 X sky130_fd_sc_hd__xor2_1"));
+    EXPECT_TRUE(garbled("Path Type: max", "Path Type: min"));
+    EXPECT_TRUE(garbled("data arrival time", "data arrival tme"));
+    EXPECT_TRUE(garbled("0.07091 ^ u1/Y", "0.07191 ^ u1/Y"));
+    EXPECT_TRUE(garbled("^ u1/Y", "u1/Y"));
+    EXPECT_TRUE(garbled("v u1/A", "^ u1/A"));
+    EXPECT_TRUE(garbled("a (in)", "b (in)"));
+    EXPECT_TRUE(garbled("Startpoint: a (input port", "Startpoint: a (register"));
+    EXPECT_TRUE(garbled("slack (MET)", "slack (UNKNOWN)"));
+
+    std::printf("a report cut inside a path\n");
+    std::string cut = text.substr(0, text.find("data arrival time"));
+    EXPECT_THROW(parse_sta_report(cut, "cut.txt"), InputError);
+    EXPECT_THROW(parse_sta_report("Warning: no paths\n", "warning.txt"), InputError);
+}
+
+TEST(PathsDesign, ReadsPortsInstancesAndAliases) {
+    std::printf("buses low bit first, assign aliases resolved to the port, constants kept\n");
+    std::string text = "module top (a, y, z);\n"
+                       "  input [1:0] a;\n  output y;\n  output z;\n  wire [1:0] inner;\n  wire n;\n"
+                       "  sky130_fd_sc_hd__inv_4 u1 (.A(a[1]), .Y(n));\n"
+                       "  sky130_fd_sc_hd__nor3_1 u2 (.A(inner[0]), .B(1'h0), .C(n), .Y(y));\n"
+                       "  sky130_fd_sc_hd__inv_4 u3 (.A(a[0]), .Y(z));\n"
+                       "  assign { inner[1], inner[0] } = { n, a[0] };\n"
+                       "endmodule\n";
+    Design design = parse_design(text, "top", "top.v");
+    EXPECT_EQ(design.inputs, (std::vector<std::string>{"a[0]", "a[1]"}));
+    EXPECT_EQ(design.outputs, (std::vector<std::string>{"y", "z"}));
+    ASSERT_EQ(design.instances.size(), 3u);
+    EXPECT_EQ(design.instances[1].pins.at("A"), "a[0]");
+    EXPECT_EQ(design.instances[1].pins.at("B"), constant_low);
+
+    std::printf("garbled statements, unknown nets and wrong widths fail with the line\n");
+    auto fails = [&](const std::string& from, const std::string& to) {
+        std::string copy = text;
+        copy.replace(copy.find(from), from.size(), to);
+        try {
+            parse_design(copy, "top", "top.v");
+        } catch (const InputError& error) {
+            std::printf("  %s\n", error.what());
+            return true;
+        }
+        return false;
+    };
+    EXPECT_TRUE(fails(".A(a[1])", ".A(a[2])"));
+    EXPECT_TRUE(fails(".A(a[1])", ".A(a)"));
+    EXPECT_TRUE(fails(".A(a[1])", ".A(missing)"));
+    EXPECT_TRUE(fails("  wire n;\n", "  always @(*) n = 1;\n"));
+    EXPECT_TRUE(fails("{ n, a[0] }", "{ n }"));
+    EXPECT_TRUE(fails("endmodule\n", ""));
+    EXPECT_TRUE(fails(".C(n)", ".C(n), .C(n)"));
+    EXPECT_THROW(parse_design(text, "other", "top.v"), InputError);
+    EXPECT_THROW(read_design("tests/cases/paths/none.v", "top"), InputError);
+}
+
+TEST(PathsDesign, StageThatTheNetlistLacksFails) {
+    std::printf("a path through an instance, pin or net that the netlist does not hold is refused\n");
+    auto paths = read_sta_report(three_gates_report());
+    Design design = three_gates();
+    EXPECT_EQ(path_nets(design, paths[0]), (std::vector<std::string>{"a", "n1", "y"}));
+
+    auto changed = [&](auto edit) {
+        StaPath path = paths[0];
+        edit(path);
+        try {
+            path_nets(design, path);
+        } catch (const InputError& error) {
+            std::printf("  %s\n", error.what());
+            return true;
+        }
+        return false;
+    };
+    EXPECT_TRUE(changed([](StaPath& p) { p.stages[1].instance = "u9"; }));
+    EXPECT_TRUE(changed([](StaPath& p) { p.stages[1].input_pin = "B"; }));
+    EXPECT_TRUE(changed([](StaPath& p) { p.stages[0].output_pin = "Q"; }));
+    EXPECT_TRUE(changed([](StaPath& p) { p.stages[0].cell = "sky130_fd_sc_hd__nor3_1"; }));
+    EXPECT_TRUE(changed([](StaPath& p) { p.endpoint = "z"; }));
+    EXPECT_TRUE(changed([](StaPath& p) { p.startpoint = "b"; }));
+}
+
+TEST(PathsSensitize, ThreeGatesByHand) {
+    auto paths = read_sta_report(three_gates_report());
+    Design design = three_gates();
+    Logic logic = sample_logic();
+
+    // a falls, u1 raises n1, and u2 passes it with B low: b = 0 and c free, so vectors (a, b, c) = 1 0 0 and
+    // 1 0 1 sensitize, and the lower is vector 1
+    std::printf("a fall to y rise: b low, c free; the lower of the two vectors is taken\n");
+    const StaPath& to_y = paths[0];
+    ASSERT_EQ(to_y.endpoint, "y");
+    std::vector<cell::SideState> states = {{}, {{"B", 0}}};
+    VectorChoice choice = choose_vector(design, logic, to_y, states);
+    EXPECT_EQ(choice.rule, Rule::every_stage);
+    EXPECT_EQ(choice.vector, 1u);
+    EXPECT_EQ(choice.sensitizing, 2u);
+    EXPECT_EQ(choice.matching, 2u);
+
+    std::printf("a table state that no sensitizing vector meets: the most stages, ties to the lowest vector\n");
+    choice = choose_vector(design, logic, to_y, {{}, {{"B", 1}}});
+    EXPECT_EQ(choice.rule, Rule::most_stages);
+    EXPECT_EQ(choice.vector, 1u);
+    EXPECT_EQ(choice.matching, 1u);
+
+    std::printf("z is !(a | !a | c), always low, so every path to it is false\n");
+    std::size_t false_paths = 0;
+    for (const auto& path : paths) {
+        if (path.endpoint != "z")
+            continue;
+        std::vector<cell::SideState> free(path.stages.size());
+        EXPECT_EQ(choose_vector(design, logic, path, free).rule, Rule::false_path);
+        ++false_paths;
+    }
+    EXPECT_EQ(false_paths, 6u);
+
+    std::printf("the evaluation itself: n1 = !a, y = n1 ^ b, z = 0 for all eight vectors\n");
+    Evaluator evaluator(design, logic);
+    for (unsigned vector = 0; vector < 8; ++vector) {
+        auto values = evaluator.values(vector);
+        int a = vector & 1u, b = (vector >> 1) & 1u;
+        EXPECT_EQ(values.at("n1"), 1 - a);
+        EXPECT_EQ(values.at("y"), (1 - a) ^ b);
+        EXPECT_EQ(values.at("z"), 0);
+    }
+}
+
+TEST(PathsSensitize, TableStateDecidesBetweenVectors) {
+    std::printf("two sensitizing vectors: the one in the table's side state wins, in either order of the inputs\n");
+    // Y = !(S ? A1 : A0) entered by A0 needs S low and leaves A1 free
+    std::string text = "module pick (a, p, s, y);\n  input a;\n  input p;\n  input s;\n  output y;\n"
+                       "  sky130_fd_sc_hd__mux2i_1 u1 (.A0(a), .A1(p), .S(s), .Y(y));\nendmodule\n";
+    Design design = parse_design(text, "pick", "pick.v");
+    Logic logic = sample_logic();
+    StaPath path;
+    path.startpoint = "a";
+    path.endpoint = "y";
+    path.start_edge = Edge::rise;
+    path.end_edge = Edge::fall;
+    StaStage stage;
+    stage.instance = "u1";
+    stage.cell = "sky130_fd_sc_hd__mux2i_1";
+    stage.input_pin = "A0";
+    stage.output_pin = "Y";
+    stage.input_edge = Edge::rise;
+    stage.output_edge = Edge::fall;
+    path.stages = {stage};
+
+    // vectors (a, p, s): a low, s low, p free: 0 and 2
+    VectorChoice low = choose_vector(design, logic, path, {{{"A1", 0}, {"S", 0}}});
+    VectorChoice high = choose_vector(design, logic, path, {{{"A1", 1}, {"S", 0}}});
+    EXPECT_EQ(low.sensitizing, 2u);
+    EXPECT_EQ(low.vector, 0u);
+    EXPECT_EQ(high.vector, 2u);
+    EXPECT_EQ(high.rule, Rule::every_stage);
+
+    std::string swapped = "module pick (p, a, s, y);\n  input p;\n  input a;\n  input s;\n  output y;\n"
+                          "  sky130_fd_sc_hd__mux2i_1 u1 (.A0(a), .A1(p), .S(s), .Y(y));\nendmodule\n";
+    Design reordered = parse_design(swapped, "pick", "pick.v");
+    EXPECT_EQ(choose_vector(reordered, logic, path, {{{"A1", 0}, {"S", 0}}}).vector, 0u);
+    EXPECT_EQ(choose_vector(reordered, logic, path, {{{"A1", 1}, {"S", 0}}}).vector, 1u);
+}
+
+TEST(PathsSensitize, TiedPinSwitchesWithThePath) {
+    std::printf("nor3_1 with C tied to B: C is no side input, and the path through B is sensitized\n");
+    std::string text = "module tied (a, b, y);\n  input a;\n  input b;\n  output y;\n"
+                       "  sky130_fd_sc_hd__nor3_1 u1 (.A(a), .B(b), .C(b), .Y(y));\nendmodule\n";
+    Design design = parse_design(text, "tied", "tied.v");
+    StaPath path;
+    path.startpoint = "b";
+    path.endpoint = "y";
+    path.start_edge = Edge::rise;
+    path.end_edge = Edge::fall;
+    StaStage stage;
+    stage.instance = "u1";
+    stage.cell = "sky130_fd_sc_hd__nor3_1";
+    stage.input_pin = "B";
+    stage.output_pin = "Y";
+    stage.input_edge = Edge::rise;
+    stage.output_edge = Edge::fall;
+    path.stages = {stage};
+    EXPECT_EQ(tied_pins(design, stage), std::vector<std::string>{"C"});
+    VectorChoice choice = choose_vector(design, sample_logic(), path, {{{"A", 0}, {"C", 0}}});
+    EXPECT_EQ(choice.rule, Rule::every_stage);
+    EXPECT_EQ(choice.vector, 0u);
+    EXPECT_EQ(choice.sensitizing, 1u);
+}
+
+TEST(PathsSta, ArrivalRecomputedFromTheWrittenTables) {
+    std::printf("the STA arrival of a to y, stage by stage from the sample's tables at the report's slews and loads\n");
+    auto paths = read_sta_report(three_gates_report());
+    auto cells = liberty::read_library_arcs(sample);
+    const StaPath& path = paths[0];
+
+    // Sum the delay tables of each stage's arc; with swapped tables the sum must miss by more than 1 %
+    auto arrival = [&](bool swap_edges) {
+        double total = 0;
+        for (const auto& stage : path.stages) {
+            std::string sense = stage.input_edge == stage.output_edge ? "positive_unate" : "negative_unate";
+            const liberty::LibraryArc* found = nullptr;
+            for (const auto& cell : cells)
+                if (cell.name == stage.cell)
+                    for (const auto& arc : cell.arcs)
+                        if (arc.related_pin == stage.input_pin && arc.timing_sense == sense)
+                            found = &arc;
+            EXPECT_NE(found, nullptr) << stage.cell << " " << stage.input_pin << " " << sense;
+            bool rise = (stage.output_edge == Edge::rise) != swap_edges;
+            double delay = found->tables.at(rise ? "cell_rise" : "cell_fall").lookup(stage.input_slew, stage.load);
+            double slew = found->tables.at(rise ? "rise_transition" : "fall_transition")
+                              .lookup(stage.input_slew, stage.load);
+            // STA carries the worst slew of every arc into a pin, so the path's own arc can only be faster,
+            // to the report's 1e-5 ns
+            if (!swap_edges) {
+                std::printf("  %s/%s: %.5f ns (STA %.5f), slew of this arc %.5f ns (STA's worst at the pin %.5f)\n",
+                            stage.instance.c_str(), stage.output_pin.c_str(), delay, stage.delay, slew,
+                            stage.output_slew);
+                EXPECT_LE(slew, stage.output_slew + 1e-5);
+            }
+            total += delay;
+        }
+        return total;
+    };
+    double hand = arrival(false);
+    std::printf("  sum %.5f ns against STA's %.5f ns\n", hand, path.arrival);
+    EXPECT_NEAR(hand, path.arrival, 0.01 * path.arrival);
+    double swapped = arrival(true);
+    std::printf("  with rise and fall tables swapped: %.5f ns\n", swapped);
+    EXPECT_GT(std::fabs(swapped - path.arrival), 0.01 * path.arrival);
+    EXPECT_GT(std::fabs(2 * hand - path.arrival), 0.01 * path.arrival);
+}
+
+TEST(PathsSpice, OneStagePathAgainstTheTableDeck) {
+    std::printf("one inv_4 timed by a path deck and by the characterization's table deck at the same point\n");
+    Settings settings;
+    const std::string inv_4 = "sky130_fd_sc_hd__inv_4";
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
+    spice::Runner runner;
+    auto records = cell::prepare_cells(settings, {inv_4}, runner);
+    Design design = read_design("tests/cases/paths/one_stage.v", "one_stage");
+    Constraints constraints{"one_stage", "tests/cases/paths/one_stage.v", 0.3, 0.05, 1};
+    std::map<std::string, CellView> views = {{inv_4, {records[0].netlist, records[0].netlist_path}}};
+
+    // Both edges of the input through the path deck
+    std::vector<spice::Job> jobs;
+    std::vector<StaPath> paths;
+    for (Edge input : {Edge::rise, Edge::fall}) {
+        StaPath path;
+        path.startpoint = "a";
+        path.endpoint = "y";
+        path.start_edge = input;
+        path.end_edge = input == Edge::rise ? Edge::fall : Edge::rise;
+        path.arrival = 0.3;
+        StaStage stage;
+        stage.instance = "u1";
+        stage.cell = inv_4;
+        stage.input_pin = "A";
+        stage.output_pin = "Y";
+        stage.input_edge = path.start_edge;
+        stage.output_edge = path.end_edge;
+        path.stages = {stage};
+        unsigned vector = input == Edge::rise ? 0u : 1u;
+        jobs.push_back(path_job(settings, header.thresholds, design, views, path, vector, constraints,
+                                std::string("one_stage.") + edge_name(input)));
+        paths.push_back(path);
+    }
+    const cell::ArcGroup& group = records[0].groups.at(0);
+    jobs.push_back(cell::table_job(settings, header, records[0], {{0.3, 0.05}}, group, group.side_states.at(0),
+                                   "one_stage.table"));
+    auto results = runner.run(jobs);
+    double fall = path_delays(results[0], paths[0], settings.vdd, "one_stage.rise").path;
+    double rise = path_delays(results[1], paths[1], settings.vdd, "one_stage.fall").path;
+
+    // Edge 1 of the table deck follows the input's rise, which lowers the inverter's output
+    double table_fall = results[2].at("delay1_0") * 1e9;
+    double table_rise = results[2].at("delay2_0") * 1e9;
+    std::printf("  output fall: path deck %.5f ns, table deck %.5f ns\n", fall, table_fall);
+    std::printf("  output rise: path deck %.5f ns, table deck %.5f ns\n", rise, table_rise);
+    EXPECT_NEAR(fall, table_fall, 0.01 * table_fall);
+    EXPECT_NEAR(rise, table_rise, 0.01 * table_rise);
+
+    std::printf("  a swapped edge or a factor of 2 misses by more than 1 %%\n");
+    EXPECT_GT(std::fabs(fall - table_rise), 0.01 * table_rise);
+    EXPECT_GT(std::fabs(rise - table_fall), 0.01 * table_fall);
+    EXPECT_GT(std::fabs(2 * fall - table_fall), 0.01 * table_fall);
+}
+
+TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
+    auto folder = scratch("constraints");
+    auto constraints = read_constraints("tests/cases/paths/adder4_parity.toml");
+    EXPECT_EQ(constraints.top, "adder4_parity");
+    EXPECT_GE(constraints.min_paths, 8u);
+
+    std::printf("a missing file, a missing key, a value out of range and an unknown key fail\n");
+    EXPECT_THROW(read_constraints(folder / "none.toml"), InputError);
+    std::string good = "top = \"t\"\nnetlist = \"t.v\"\ninput_transition_ns = 0.1\noutput_load_pf = 0.005\n"
+                       "min_paths = 8\n";
+    for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+             {"top = \"t\"\n", ""},
+             {"input_transition_ns = 0.1", "input_transition_ns = 0"},
+             {"input_transition_ns = 0.1", "input_transition_ns = \"fast\""},
+             {"output_load_pf = 0.005", "output_load_pf = -0.005"},
+             {"min_paths = 8", "min_paths = 0"},
+             {"min_paths = 8\n", "min_paths = 8\nmax_paths = 9\n"},
+             {"netlist = \"t.v\"", "netlist = \"t.v"}}) {
+        std::string text = good;
+        text.replace(text.find(from), from.size(), to);
+        write_atomic(folder / "bad.toml", text);
+        try {
+            read_constraints(folder / "bad.toml");
+            ADD_FAILURE() << "accepted: " << text;
+        } catch (const InputError& error) {
+            std::printf("  %s\n", error.what());
+        }
+    }
+}
