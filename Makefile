@@ -21,7 +21,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library kit-report grids idvg mcf fit reports samples netlists paths paths-test bench-runner bench-mcf bench-fit clean
+.PHONY: all deps run check test library kit-report grids idvg mcf fit reports samples netlists paths paths-test timed-paths bench-runner bench-mcf bench-fit clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -105,8 +105,9 @@ samples: library
 
 run: library fit
 	$(MAKE) --no-print-directory paths
+	$(MAKE) --no-print-directory timed-paths
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
-	@echo "run: adder mapped onto it, report build/paths/report.md"
+	@echo "run: adder mapped onto it and its paths timed against ngspice, report build/paths/report.md"
 	@echo "run: Id-Vg tables build/idvg/tt/, report build/idvg/report.md"
 	@echo "run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/"
 
@@ -119,6 +120,10 @@ check: all
 # small design mapped onto the written library, or LIB=..., and its worst path
 paths:
 	bash tests/paths.sh $(LIB)
+
+# worst path of each output edge timed by OpenSTA and by ngspice of the whole netlist; over 10 % fails
+timed-paths: build/bin/apex-drift
+	build/bin/apex-drift paths --corner tt --gate$(if $(JOBS), --jobs $(JOBS))
 
 # failure cases of the paths driver, on copies of the same library
 paths-test:

@@ -446,7 +446,7 @@ int command_paths(const Arguments& arguments) {
     auto run = paths::time_paths(settings, header, lib, constraints, "sta/paths.tcl", out, runner);
     write_atomic(out / "paths.csv", paths::paths_csv(run.paths, run.design, arguments.line));
     write_report_section(constraints.netlist.parent_path() / "report.md", "## Timed paths against ngspice",
-                         paths::paths_section(run.paths, run.design, constraints, arguments.line));
+                         paths::paths_section(run, constraints, arguments.line));
 
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     for (std::size_t p = 0; p < run.paths.size(); ++p) {
@@ -462,6 +462,7 @@ int command_paths(const Arguments& arguments) {
                         timed.path.startpoint.c_str(), paths::edge_name(timed.path.start_edge),
                         timed.path.endpoint.c_str(), paths::edge_name(timed.path.end_edge));
     }
+    std::printf("paths: %zu longer paths are false\n", run.false_paths.size());
     std::printf("paths: %d ngspice runs, %d cache hits, %d transients simulated, %.1f s\n", runner.simulations(),
                 runner.cache_hits(), runner.transients(), seconds);
     const auto& worst = paths::worst_path(run.paths);

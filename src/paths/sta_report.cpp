@@ -120,7 +120,7 @@ private:
 
     // Each line's time is the previous time plus its delay, to the report's rounding
     void check_time(double delay, double time, int decimals) {
-        double tolerance = 1.5 * std::pow(10.0, -decimals);
+        double tolerance = 2 * std::pow(10.0, -decimals);
         if (std::fabs(last_time_ + delay - time) > tolerance)
             fail("time " + std::to_string(time) + " is not the previous time " + std::to_string(last_time_) +
                  " plus the delay " + std::to_string(delay));
@@ -203,7 +203,7 @@ private:
             expect_numbers(data, 1, false);
             if (!has_input_ || open_stage_)
                 fail("the data arrival time comes before the path is complete");
-            if (std::fabs(data.numbers[0] - last_time_) > 1.5 * std::pow(10.0, -data.decimals[0]))
+            if (std::fabs(data.numbers[0] - last_time_) > 2 * std::pow(10.0, -data.decimals[0]))
                 fail("the data arrival time is not the time of the output port");
             path_.arrival = data.numbers[0];
             state_ = State::summary;

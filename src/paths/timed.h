@@ -52,13 +52,15 @@ spice::Job path_job(const Settings& settings, const liberty::Thresholds& thresho
                     const std::map<std::string, CellView>& cells, const StaPath& path, unsigned vector,
                     const Constraints& constraints, const std::string& name);
 
-// Delays from a path deck's result (ns): the whole path, and each stage from the net before it
+// Delays from a path deck's result (ns): the whole path, each stage from the net before it, and the slew of each
+// stage's output
 struct PathDelays {
     double path = 0;
-    std::vector<double> stages;
+    std::vector<double> stages, slews;
 };
 
-// A net that ends away from its level by more than 2 % of the supply, or crossings out of order, is a RunError
+// A path net that starts or ends away from its level by more than 2 % of the supply, or an endpoint that crosses
+// before the start, is a RunError
 PathDelays path_delays(const spice::Result& result, const StaPath& path, double vdd, const std::string& deck);
 
 // The side state that each stage's table holds at the stage's point and output edge, from the table decks of
@@ -75,7 +77,7 @@ struct TimedPath {
     std::vector<cell::SideState> table_states;
     bool timed = false;
     double sta = 0, spice = 0, error_pct = 0;  // ns, ns, %
-    std::vector<double> spice_stages;
+    std::vector<double> spice_stages, spice_slews;
     std::string deck;
 };
 
@@ -93,8 +95,7 @@ PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, 
                     const std::filesystem::path& out, spice::Runner& runner);
 
 // Report section and per-path CSV
-std::string paths_section(const std::vector<TimedPath>& paths, const Design& design, const Constraints& constraints,
-                          const std::string& command);
+std::string paths_section(const PathsRun& run, const Constraints& constraints, const std::string& command);
 std::string paths_csv(const std::vector<TimedPath>& paths, const Design& design, const std::string& command);
 
 }  // namespace apex::paths

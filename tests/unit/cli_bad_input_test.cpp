@@ -168,7 +168,8 @@ TEST(CliBadInput, GridAndUnseenRefuseBadInput) {
 }
 
 TEST(CliBadInput, AccuracyGateMayNotStandPending) {
-    std::printf("pending list: an unseen-point or reference row fails, a todo row passes, a missing list fails\n");
+    std::printf("pending list: an unseen-point, timed-path or reference row fails, a todo row passes, a missing list "
+                "fails\n");
     auto folder = fresh_folder("pending");
     auto script = fs::absolute("tests/check_pending.sh").string();
     auto status_of = [&](const std::string& rows) {
@@ -180,6 +181,7 @@ TEST(CliBadInput, AccuracyGateMayNotStandPending) {
     EXPECT_EQ(status_of("todo:paths     not built\napex-drift:spec:fresh_unseen_error   1.2 times\n"), 1);
     EXPECT_EQ(status_of("apex-drift:reference:tt   median 11 %\n"), 1);
     EXPECT_EQ(status_of("*:spec:paths_error   4 %\n"), 1);
+    EXPECT_EQ(status_of("todo:regress   not built\napex-drift:spec:timed_path_error   10.01 %\n"), 1);
     fs::remove(folder / "pending");
     int raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' > /dev/null").c_str());
     EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);

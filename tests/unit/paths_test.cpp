@@ -2,6 +2,7 @@
 #include "cell/characterize.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 #include "liberty/header.h"
 #include "liberty/library.h"
 #include "paths/timed.h"
@@ -449,5 +450,99 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
         } catch (const InputError& error) {
             std::printf("  %s\n", error.what());
         }
+    }
+}
+
+TEST(PathsSpice, StopTooShortIsRetriedOrFails) {
+    std::printf("a path deck stopped before its endpoint settles is run again four times as long, or fails\n");
+    Settings settings;
+    const std::string inv_4 = "sky130_fd_sc_hd__inv_4";
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
+    spice::Runner runner;
+    auto records = cell::prepare_cells(settings, {inv_4}, runner);
+    Design design = read_design("tests/cases/paths/one_stage.v", "one_stage");
+    Constraints constraints{"one_stage", "tests/cases/paths/one_stage.v", 0.3, 0.05, 1};
+    std::map<std::string, CellView> views = {{inv_4, {records[0].netlist, records[0].netlist_path}}};
+    StaPath path;
+    path.startpoint = "a";
+    path.endpoint = "y";
+    path.start_edge = Edge::rise;
+    path.end_edge = Edge::fall;
+    path.arrival = 0.3;
+    StaStage stage;
+    stage.instance = "u1";
+    stage.cell = inv_4;
+    stage.input_pin = "A";
+    stage.output_pin = "Y";
+    stage.input_edge = Edge::rise;
+    stage.output_edge = Edge::fall;
+    path.stages = {stage};
+    auto normal = path_job(settings, header.thresholds, design, views, path, 0, constraints, "stop.normal");
+
+    // 0.5 ns ends within the ramp, and 2 ns after the retry is long enough
+    auto retried = normal;
+    retried.name = "stop.retried";
+    retried.fields["STOP_BASE"] = "0.5e-9";
+    auto cut = normal;
+    cut.name = "stop.cut";
+    cut.fields["STOP_BASE"] = "0.05e-9";
+    auto results = runner.run({normal, retried});
+    double expected = path_delays(results[0], path, settings.vdd, "stop.normal").path;
+    double again = path_delays(results[1], path, settings.vdd, "stop.retried").path;
+    std::printf("  %.5f ns in full, %.5f ns after the retry\n", expected, again);
+    EXPECT_EQ(results[1].retries, 1);
+    EXPECT_NEAR(again, expected, 0.01 * expected);
+    EXPECT_THROW(runner.run({cut}), RunError);
+}
+
+TEST(PathsSpice, TiedNorPathStandsPendingWhenItMisses) {
+    std::printf("nor3_1 with C tied to B: STA times B alone, ngspice switches B and C together\n");
+    auto folder = scratch("tied");
+    auto constraints = read_constraints("tests/cases/paths/tied_nor.toml");
+    run_sta("sta/paths.tcl", sample, constraints, folder / "report.txt", folder / "sta.log");
+    auto paths = read_sta_report(folder / "report.txt");
+    Design design = read_design(constraints.netlist, constraints.top);
+
+    Settings settings;
+    const std::string nor3 = "sky130_fd_sc_hd__nor3_1";
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {nor3});
+    spice::Runner runner;
+    auto records = cell::prepare_cells(settings, {nor3}, runner);
+    std::map<std::string, CellView> views = {{nor3, {records[0].netlist, records[0].netlist_path}}};
+
+    // Every path from b, through whichever tied pin STA took
+    std::vector<spice::Job> jobs;
+    std::vector<StaPath> from_b;
+    for (const auto& path : paths) {
+        if (path.startpoint != "b")
+            continue;
+        ASSERT_EQ(tied_pins(design, path.stages[0]).size(), 1u);
+        auto choice = choose_vector(design, sample_logic(), path, {{{"A", 0}}});
+        ASSERT_NE(choice.rule, Rule::false_path);
+        jobs.push_back(path_job(settings, header.thresholds, design, views, path, choice.vector, constraints,
+                                "tied." + std::to_string(from_b.size())));
+        from_b.push_back(path);
+    }
+    ASSERT_FALSE(from_b.empty());
+    auto results = runner.run(jobs);
+    double worst = 0;
+    for (std::size_t k = 0; k < from_b.size(); ++k) {
+        double spice = path_delays(results[k], from_b[k], settings.vdd, jobs[k].name).path;
+        double error = path_error_pct(from_b[k].arrival, spice);
+        std::printf("  b %s through %s to y %s: STA %.5f ns, ngspice %.5f ns, error %.1f %%\n",
+                    edge_name(from_b[k].start_edge), from_b[k].stages[0].input_pin.c_str(),
+                    edge_name(from_b[k].end_edge), from_b[k].arrival, spice, error);
+        worst = std::max(worst, error);
+    }
+
+    // A miss must stand in the pending list by name with its figure
+    if (!within_path_bound(worst)) {
+        std::string pending = read_file("signoff/pending");
+        std::string figure = formatted("(%.1f %%)", worst);
+        auto row = pending.find("\npaths:tied_nor ");
+        ASSERT_NE(row, std::string::npos) << "a path through tied pins misses by " << worst
+                                          << " % and signoff/pending has no row paths:tied_nor";
+        std::string line = pending.substr(row + 1, pending.find('\n', row + 1) - row - 1);
+        EXPECT_NE(line.find(figure), std::string::npos) << "the row does not give the figure " << figure;
     }
 }
