@@ -16,7 +16,10 @@ the Yosys mapping. Cases 58 to 67 come from a review of the cells left out of th
 ``signoff`` on a library with xor2_1 removed and garbled lists fed to the pending check. Cases 68 to 70 were
 found while building the Yosys mapping, with ABC run on our library and on the kit's trimmed to the five cells.
 Cases 71 to 79 come from a review of the mapping, with planted view faults and a SAT miter against the RTL.
-Case 80 was found by a CI run.
+Case 80 was found by a CI run. Cases 81 to 85 are the third reading of the plan (timed paths, derate and
+regression watch), taken from the specification's own review. Cases 86 to 96 come from a review of the timed-path
+bench before it was built, with OpenSTA and whole-path ngspice probes on the mapped adder, and cases 97 to 99 were
+found while building it.
 A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
@@ -622,6 +625,153 @@ cover it.
      - The patch is taken again from the tree as it stands, and a unit test dry-runs every patch of
        ``tests/faults/`` and checks its first words.
      - ``CliBadInput.EveryPlantedFaultStillApplies``.
+
+   * - 81
+     - The CI table said 44 minutes on 2 cores, but the measured steps already took 28 (the fit 13.1 alone), a
+       whole-path transient takes 5 to 9 s on one core and a five-cell watch 2.1 minutes a pass. Summed from
+       measured rates, CI would reach 57 to 67 minutes on 2 cores.
+     - high
+     - The CI table comes from ``doc/ci_time.rst``. One vector a path is simulated, the watch stores 9 points a
+       table, the fit may not get slower, and each stage has a 2-core allotment (timed paths 2, aged library 9,
+       sigma 8, watch 3 minutes).
+     - Timed paths: the ``timed paths`` row of ``doc/ci_time.rst``, measured under ``taskset -c 0,1``. The other
+       stages are not built and measure themselves when they land (``todo:derate:aged``, ``todo:derate:sigma``,
+       ``todo:regress``).
+   * - 82
+     - Both sigma rows compared the direct sigma with a sigma recomputed in memory from the sensitivities, so a
+       writer that swapped ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` (13.0 ps against 3.0 ps on inv_4 at
+       1.075 ns and 0.369 pF) passed both rows and ``[[rebuilt]]``.
+     - high
+     - The table sigma is read back from the written library and scaled by sigma_S/sigma_200 from the
+       sensitivities.
+     - Not built. The rule stands in ``todo:derate:validation``, and the derate's second part must plant the swap
+       and catch it with ``aged_sigma_ratio_error``.
+   * - 83
+     - The fitted-over-true ratio of N0 times the mean shift spans 0.877 to 1.258 over six devices that share one
+       true law, so one row within 0.8 to 1.25 lies inside the fit's own scatter and would fail after a refit with
+       no fault present.
+     - medium
+     - Two rows: the netlist's shifts against the fitted law within 1 %, and the fitted law against the true law
+       within 0.67 to 1.5, which still catches a factor of 2.
+     - Not built. The rule stands in ``todo:derate:fitted-shift``.
+   * - 84
+     - ``signoff`` copies the project with its build, so a print-only watch bench in the copy of the
+       length-doubled fault reported the clean run's 0 and the fault went uncaught.
+     - medium
+     - The fault's build ends by running the watch target, which depends on the baseline file.
+     - Not built. The rule stands in ``todo:fault:baseline_length_doubled``.
+   * - 85
+     - The fitted laws had three names in the plan and the issues, so a later move would leave the derate reading
+       a stale file or none.
+     - medium
+     - One name, ``build/mcf/tt/fit_laws.csv``. The first derate part moves the fit's files there and updates
+       every reader.
+     - Not built. The rule stands in ``todo:derate:aged`` and ``todo:mcf:fit:review``.
+   * - 86
+     - OpenSTA's worst path of an output edge is often false on the mapped adder. a[0] and b[0] reach ``_24_``
+       through A2 and through B1, so no vector holds B1, and 9 of the 12 worst paths (among them the worst,
+       a[0] fall to parity rise at 1.5394 ns) are false. The gate would rest on 3 paths, two of them 2 stages long.
+     - high
+     - STA reports every path of each output edge (``-endpoint_path_count 5000``), the longest that a vector
+       sensitizes is timed, and the longer ones are named as false. Fewer than ``min_paths`` (8) timed paths fail
+       the run.
+     - ``make timed-paths``: 12 paths timed, both edges at all six outputs, 37 longer paths named false.
+       ``PathsSensitize.ThreeGatesByHand``.
+   * - 87
+     - The vector decides the figure. a[0] fall to carry_out fall (9 stages, STA 1.0775 ns) gives 1.0374 ns in
+       ngspice with a[1..3] = 1 and b[1..3] = 0, and 0.9662 ns (11.5 %) with a[1..3] = 0 and b[1..3] = 1, because
+       a21oi_2's B1 rise takes 136.8, 115.1 or 96.3 ps by side state. The rule had no tie rule, no bit order, and
+       compared tied pins too.
+     - high
+     - The vector with every stage in its table's side state is preferred, then the most stages; ties go to the
+       lowest vector, bit k being the k-th input bit in declaration order with each bus from bit 0. Tied pins are
+       left out of the comparison.
+     - ``PathsSensitize.TableStateDecidesBetweenVectors`` (both input orders) and
+       ``PathsSensitize.TiedPinSwitchesWithThePath``. ``make timed-paths`` chose a[1..3] = 1, b[1..3] = 0 for
+       this path and timed it at 3.86 %.
+   * - 88
+     - ``write_verilog`` ends the mapped adder with ``assign { carry[4], carry[0] } = { carry_out, carry_in }``,
+       which a reader that refuses assigns, or follows only two-net ones, cannot read.
+     - high
+     - Assigns alias nets bit by bit, concatenations included, to a port name where there is one.
+     - ``PathsDesign.ReadsPortsInstancesAndAliases`` and every ``make timed-paths`` run.
+   * - 89
+     - The design read the load from ``(net)`` lines, which carry no numbers, and did not list every line form of
+       OpenSTA 3.1.0's report.
+     - medium
+     - The load is the Cap of the driving pin's line. The reader knows the header, clock, external delay,
+       input port, cell pin, output port, required, arrival and slack lines, and ``No paths found.``; any other
+       line fails with its line number, and each line's time must be the last time plus its delay.
+     - ``StaReport.ReadsEveryPathOfThreeGates`` and ``StaReport.MissingEmptyOrGarbledReportFails``.
+   * - 90
+     - OpenSTA carries the worst slew of every arc into a pin, and pin capacitance is the largest of the side
+       states, so STA is slow on stages behind an xor2_1 or a tied pin, and a 20 % to 80 % slew that moves the
+       figure is not visible.
+     - medium
+     - Each stage's ngspice slew is printed beside STA's.
+     - The per-stage tables of ``reports/paths_tt.md``. ``PathsSta.ArrivalRecomputedFromTheWrittenTables``
+       requires the path's own arc to be no slower than STA's slew.
+   * - 91
+     - Paths through a tied pin are never timed on the adder, and the tied nor3_1 stage is far off on one edge:
+       with B and C rising together at 0.1 ns and 5 fF it falls in 46.3 ps where STA's B arc says 71.0 ps.
+     - medium
+     - The report counts the timed stages that enter through a tied pin (none on the adder). A one-cell design
+       times the tied path, and its miss stands pending as ``paths:tied_nor``.
+     - ``PathsSpice.TiedNorPathStandsPendingWhenItMisses`` (53.2 % through B, rising input).
+   * - 92
+     - The adder has no port-to-port path through inv_4 alone, so the one-stage comparison with the table deck
+       had nothing to run on.
+     - medium
+     - ``tests/cases/paths/one_stage.v`` holds one inv_4.
+     - ``PathsSpice.OneStagePathAgainstTheTableDeck`` (137.07 against 137.06 ps, and 246.34 against 246.33 ps).
+   * - 93
+     - A last crossing still returns a number when the stop time cuts the final edge off after a glitch, and a
+       miswired subcircuit port would still give crossings.
+     - low
+     - Every path net's first sample must hold the level that the vector gives before the edge and its last
+       sample the level after, within 2 % of the supply. The endpoint must reach 98 % or 2 % of its rail, or the
+       deck is run again four times as long.
+     - ``PathsSpice.StopTooShortIsRetriedOrFails``.
+   * - 94
+     - A whole-path transient takes 7.2 s on an idle core at a 1 ps step, and up to 12 s with two runs side by
+       side. Without ``num_threads=1`` two parallel runs took 65 s each.
+     - low
+     - The step is at most 2 ps (the ramp over 50), the stop time is twice STA's arrival with the ramp and
+       200 ps, and the runner's ``.spiceinit`` keeps one thread a run.
+     - The ``timed paths`` row of ``doc/ci_time.rst``.
+   * - 95
+     - Four digits leave a load in pF with two significant figures, so the recomputed arrival is 0.05 % to
+       0.16 % off, and the check reads the same tables as STA, so it catches a misread edge or number but not a
+       wrong table.
+     - low
+     - The report is read at six digits. A wrong table is the business of ``fresh_unseen_error`` and the
+       ``arcs`` check of ``signoff``.
+     - ``PathsSta.ArrivalRecomputedFromTheWrittenTables``, which also requires swapped tables and twice the
+       delay to miss by more than 1 %.
+   * - 96
+     - The specification's plan simulates up to 16 sensitizing vectors drawn with a fixed seed and keeps the
+       slowest, while the issue simulates one vector chosen by rule.
+     - low
+     - The bench follows the issue: one whole-path transient a path, because each takes 5 to 9 s on one core.
+     - The README's "Timed paths" section.
+   * - 97
+     - ``meas tran ... find v(net) at=$&tstop`` fails as out of interval when the last time point falls a
+       rounding short of the stop time, so a good deck failed after its retry.
+     - medium
+     - The first and last levels are the first and last samples of each vector.
+     - ``PathsSpice.OneStagePathAgainstTheTableDeck``.
+   * - 98
+     - 1.1 ns against 1.0 ns gives 10.000000000000009 %, so a path exactly at the bound failed in double
+       precision while the figure prints as 10.0000.
+     - low
+     - The bound is judged on the figure rounded to 1e-4 %, as it is printed.
+     - ``PathsBound.TenPercentPassesAndJustOverFails``.
+   * - 99
+     - ``-unique_paths_to_endpoint`` keeps one path of a pin sequence, so a sensitizable path that shares its pins
+       with a longer false one of other edges was never reported (a[0] fall to sum[1] rise).
+     - medium
+     - The option is not used; every path is reported.
+     - ``make timed-paths`` times a[0] fall to sum[1] rise.
 
 Notes on cases 13 to 15
 -----------------------
