@@ -387,15 +387,21 @@ void write_report_section(const std::filesystem::path& report, const std::string
     write_atomic(report, text + section);
 }
 
-int command_unseen(const Arguments& arguments) {
-    auto start = std::chrono::steady_clock::now();
-    Settings settings = settings_from(arguments);
-    settings.model_lib();
+// The written library of the corner, or --lib; it must exist
+std::filesystem::path written_library(const Arguments& arguments, const Settings& settings) {
     std::filesystem::path lib = "build/lib/" + settings.corner_name() + ".lib";
     if (auto found = arguments.options.find("--lib"); found != arguments.options.end())
         lib = found->second;
     if (!std::filesystem::exists(lib))
         throw InputError("library " + lib.string() + " does not exist; make library writes it");
+    return lib;
+}
+
+int command_unseen(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    settings.model_lib();
+    auto lib = written_library(arguments, settings);
     auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
 
     spice::Runner runner(runner_options(settings));
@@ -426,17 +432,13 @@ int command_paths(const Arguments& arguments) {
     auto start = std::chrono::steady_clock::now();
     Settings settings = settings_from(arguments);
     settings.model_lib();
-    std::filesystem::path lib = "build/lib/" + settings.corner_name() + ".lib";
-    if (auto found = arguments.options.find("--lib"); found != arguments.options.end())
-        lib = found->second;
+    auto lib = written_library(arguments, settings);
     std::filesystem::path design = "tests/cases/paths/adder4_parity.toml";
     if (auto found = arguments.options.find("--design"); found != arguments.options.end())
         design = found->second;
     std::filesystem::path out = "build/paths/" + settings.corner;
     if (auto found = arguments.options.find("--out"); found != arguments.options.end())
         out = found->second;
-    if (!std::filesystem::exists(lib))
-        throw InputError("library " + lib.string() + " does not exist; make library writes it");
     auto constraints = paths::read_constraints(design);
     if (!std::filesystem::exists(constraints.netlist))
         throw InputError("mapped netlist " + constraints.netlist.string() + " does not exist; make paths writes it");

@@ -20,6 +20,7 @@ using namespace apex;
 using namespace apex::paths;
 
 const std::string sample = "lib/tt_025C_1v80.lib";
+const std::string inv_4 = "sky130_fd_sc_hd__inv_4";
 
 std::filesystem::path scratch(const std::string& name) {
     auto folder = std::filesystem::temp_directory_path() / ("apex-paths-" + name + "-" + std::to_string(::getpid()));
@@ -47,6 +48,49 @@ Design three_gates() {
 Logic sample_logic() {
     return logic_of(liberty::read_library_arcs(sample));
 }
+
+// Run work and print the InputError that it throws; true when it threw one
+template <class Work>
+bool refused(Work work) {
+    try {
+        work();
+    } catch (const InputError& error) {
+        std::printf("  %s\n", error.what());
+        return true;
+    }
+    return false;
+}
+
+// A path through one instance u1 from input start to output end, with times left at zero but the arrival
+StaPath single_stage(const std::string& cell, const std::string& input_pin, const std::string& start, Edge input,
+                     Edge output, double arrival = 0) {
+    StaPath path;
+    path.startpoint = start;
+    path.endpoint = "y";
+    path.start_edge = input;
+    path.end_edge = output;
+    path.arrival = arrival;
+    StaStage stage;
+    stage.instance = "u1";
+    stage.cell = cell;
+    stage.input_pin = input_pin;
+    stage.output_pin = cell == "sky130_fd_sc_hd__xor2_1" ? "X" : "Y";
+    stage.input_edge = input;
+    stage.output_edge = output;
+    path.stages = {stage};
+    return path;
+}
+
+// One inv_4 between ports a and y at 0.3 ns and 50 fF, with what its path and table decks need
+struct OneStageBench {
+    Settings settings;
+    liberty::KitHeader header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
+    spice::Runner runner;
+    std::vector<cell::CellRecord> records = cell::prepare_cells(settings, {inv_4}, runner);
+    Design design = read_design("tests/cases/paths/one_stage.v", "one_stage");
+    Constraints constraints{"one_stage", "tests/cases/paths/one_stage.v", 0.3, 0.05, 1};
+    std::map<std::string, CellView> views = {{inv_4, {records[0].netlist, records[0].netlist_path}}};
+};
 
 TimedPath timed(const std::string& endpoint, double error_pct, bool was_timed = true) {
     TimedPath path;
@@ -96,7 +140,7 @@ TEST(PathsWorst, SameWhicheverOrderTheErrorsComeIn) {
 TEST(StaReport, ReadsEveryPathOfThreeGates) {
     std::printf("OpenSTA on three_gates with the committed sample: paths, stages, edges and loads\n");
     auto paths = read_sta_report(three_gates_report());
-    ASSERT_EQ(paths.size(), 12u);
+    ASSERT_EQ(paths.size(), 14u);
     const StaPath& first = paths[0];
     EXPECT_EQ(first.startpoint, "a");
     EXPECT_EQ(first.endpoint, "y");
@@ -129,20 +173,20 @@ TEST(StaReport, MissingEmptyOrGarbledReportFails) {
         EXPECT_NE(at, std::string::npos) << what;
         std::string copy = text;
         copy.replace(at, what.size(), by);
-        try {
-            parse_sta_report(copy, "garbled.txt");
-        } catch (const InputError& error) {
-            std::printf("  '%s' -> %s\n", by.c_str(), error.what());
-            EXPECT_NE(std::string(error.what()).find("garbled.txt:"), std::string::npos);
-            return true;
-        }
-        return false;
+        return refused([&] {
+            try {
+                parse_sta_report(copy, "garbled.txt");
+            } catch (const InputError& error) {
+                EXPECT_NE(std::string(error.what()).find("garbled.txt:"), std::string::npos);
+                throw;
+            }
+        });
     };
     std::printf("lines that the reader does not know, or that do not add up\n");
     EXPECT_TRUE(garbled("u2/X (sky130_fd_sc_hd__xor2_1)", "u2 X sky130_fd_sc_hd__xor2_1"));
     EXPECT_TRUE(garbled("Path Type: max", "Path Type: min"));
     EXPECT_TRUE(garbled("data arrival time", "data arrival tme"));
-    EXPECT_TRUE(garbled("0.07091 ^ u1/Y", "0.07191 ^ u1/Y"));
+    EXPECT_TRUE(garbled("0.070911 ^ u1/Y", "0.071911 ^ u1/Y"));
     EXPECT_TRUE(garbled("^ u1/Y", "u1/Y"));
     EXPECT_TRUE(garbled("v u1/A", "^ u1/A"));
     EXPECT_TRUE(garbled("a (in)", "b (in)"));
@@ -175,13 +219,7 @@ TEST(PathsDesign, ReadsPortsInstancesAndAliases) {
     auto fails = [&](const std::string& from, const std::string& to) {
         std::string copy = text;
         copy.replace(copy.find(from), from.size(), to);
-        try {
-            parse_design(copy, "top", "top.v");
-        } catch (const InputError& error) {
-            std::printf("  %s\n", error.what());
-            return true;
-        }
-        return false;
+        return refused([&] { parse_design(copy, "top", "top.v"); });
     };
     EXPECT_TRUE(fails(".A(a[1])", ".A(a[2])"));
     EXPECT_TRUE(fails(".A(a[1])", ".A(a)"));
@@ -203,13 +241,7 @@ TEST(PathsDesign, StageThatTheNetlistLacksFails) {
     auto changed = [&](auto edit) {
         StaPath path = paths[0];
         edit(path);
-        try {
-            path_nets(design, path);
-        } catch (const InputError& error) {
-            std::printf("  %s\n", error.what());
-            return true;
-        }
-        return false;
+        return refused([&] { path_nets(design, path); });
     };
     EXPECT_TRUE(changed([](StaPath& p) { p.stages[1].instance = "u9"; }));
     EXPECT_TRUE(changed([](StaPath& p) { p.stages[1].input_pin = "B"; }));
@@ -271,19 +303,7 @@ TEST(PathsSensitize, TableStateDecidesBetweenVectors) {
                        "  sky130_fd_sc_hd__mux2i_1 u1 (.A0(a), .A1(p), .S(s), .Y(y));\nendmodule\n";
     Design design = parse_design(text, "pick", "pick.v");
     Logic logic = sample_logic();
-    StaPath path;
-    path.startpoint = "a";
-    path.endpoint = "y";
-    path.start_edge = Edge::rise;
-    path.end_edge = Edge::fall;
-    StaStage stage;
-    stage.instance = "u1";
-    stage.cell = "sky130_fd_sc_hd__mux2i_1";
-    stage.input_pin = "A0";
-    stage.output_pin = "Y";
-    stage.input_edge = Edge::rise;
-    stage.output_edge = Edge::fall;
-    path.stages = {stage};
+    StaPath path = single_stage("sky130_fd_sc_hd__mux2i_1", "A0", "a", Edge::rise, Edge::fall);
 
     // vectors (a, p, s): a low, s low, p free: 0 and 2
     VectorChoice low = choose_vector(design, logic, path, {{{"A1", 0}, {"S", 0}}});
@@ -305,20 +325,8 @@ TEST(PathsSensitize, TiedPinSwitchesWithThePath) {
     std::string text = "module tied (a, b, y);\n  input a;\n  input b;\n  output y;\n"
                        "  sky130_fd_sc_hd__nor3_1 u1 (.A(a), .B(b), .C(b), .Y(y));\nendmodule\n";
     Design design = parse_design(text, "tied", "tied.v");
-    StaPath path;
-    path.startpoint = "b";
-    path.endpoint = "y";
-    path.start_edge = Edge::rise;
-    path.end_edge = Edge::fall;
-    StaStage stage;
-    stage.instance = "u1";
-    stage.cell = "sky130_fd_sc_hd__nor3_1";
-    stage.input_pin = "B";
-    stage.output_pin = "Y";
-    stage.input_edge = Edge::rise;
-    stage.output_edge = Edge::fall;
-    path.stages = {stage};
-    EXPECT_EQ(tied_pins(design, stage), std::vector<std::string>{"C"});
+    StaPath path = single_stage("sky130_fd_sc_hd__nor3_1", "B", "b", Edge::rise, Edge::fall);
+    EXPECT_EQ(tied_pins(design, path.stages[0]), std::vector<std::string>{"C"});
     VectorChoice choice = choose_vector(design, sample_logic(), path, {{{"A", 0}, {"C", 0}}});
     EXPECT_EQ(choice.rule, Rule::every_stage);
     EXPECT_EQ(choice.vector, 0u);
@@ -370,33 +378,14 @@ TEST(PathsSta, ArrivalRecomputedFromTheWrittenTables) {
 
 TEST(PathsSpice, OneStagePathAgainstTheTableDeck) {
     std::printf("one inv_4 timed by a path deck and by the characterization's table deck at the same point\n");
-    Settings settings;
-    const std::string inv_4 = "sky130_fd_sc_hd__inv_4";
-    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
-    spice::Runner runner;
-    auto records = cell::prepare_cells(settings, {inv_4}, runner);
-    Design design = read_design("tests/cases/paths/one_stage.v", "one_stage");
-    Constraints constraints{"one_stage", "tests/cases/paths/one_stage.v", 0.3, 0.05, 1};
-    std::map<std::string, CellView> views = {{inv_4, {records[0].netlist, records[0].netlist_path}}};
+    OneStageBench bench;
+    auto& [settings, header, runner, records, design, constraints, views] = bench;
 
     // Both edges of the input through the path deck
     std::vector<spice::Job> jobs;
     std::vector<StaPath> paths;
     for (Edge input : {Edge::rise, Edge::fall}) {
-        StaPath path;
-        path.startpoint = "a";
-        path.endpoint = "y";
-        path.start_edge = input;
-        path.end_edge = input == Edge::rise ? Edge::fall : Edge::rise;
-        path.arrival = 0.3;
-        StaStage stage;
-        stage.instance = "u1";
-        stage.cell = inv_4;
-        stage.input_pin = "A";
-        stage.output_pin = "Y";
-        stage.input_edge = path.start_edge;
-        stage.output_edge = path.end_edge;
-        path.stages = {stage};
+        StaPath path = single_stage(inv_4, "A", "a", input, input == Edge::rise ? Edge::fall : Edge::rise, 0.3);
         unsigned vector = input == Edge::rise ? 0u : 1u;
         jobs.push_back(path_job(settings, header.thresholds, design, views, path, vector, constraints,
                                 std::string("one_stage.") + edge_name(input)));
@@ -444,39 +433,15 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
         std::string text = good;
         text.replace(text.find(from), from.size(), to);
         write_atomic(folder / "bad.toml", text);
-        try {
-            read_constraints(folder / "bad.toml");
-            ADD_FAILURE() << "accepted: " << text;
-        } catch (const InputError& error) {
-            std::printf("  %s\n", error.what());
-        }
+        EXPECT_TRUE(refused([&] { read_constraints(folder / "bad.toml"); })) << "accepted: " << text;
     }
 }
 
 TEST(PathsSpice, StopTooShortIsRetriedOrFails) {
     std::printf("a path deck stopped before its endpoint settles is run again four times as long, or fails\n");
-    Settings settings;
-    const std::string inv_4 = "sky130_fd_sc_hd__inv_4";
-    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
-    spice::Runner runner;
-    auto records = cell::prepare_cells(settings, {inv_4}, runner);
-    Design design = read_design("tests/cases/paths/one_stage.v", "one_stage");
-    Constraints constraints{"one_stage", "tests/cases/paths/one_stage.v", 0.3, 0.05, 1};
-    std::map<std::string, CellView> views = {{inv_4, {records[0].netlist, records[0].netlist_path}}};
-    StaPath path;
-    path.startpoint = "a";
-    path.endpoint = "y";
-    path.start_edge = Edge::rise;
-    path.end_edge = Edge::fall;
-    path.arrival = 0.3;
-    StaStage stage;
-    stage.instance = "u1";
-    stage.cell = inv_4;
-    stage.input_pin = "A";
-    stage.output_pin = "Y";
-    stage.input_edge = Edge::rise;
-    stage.output_edge = Edge::fall;
-    path.stages = {stage};
+    OneStageBench bench;
+    auto& [settings, header, runner, records, design, constraints, views] = bench;
+    StaPath path = single_stage(inv_4, "A", "a", Edge::rise, Edge::fall, 0.3);
     auto normal = path_job(settings, header.thresholds, design, views, path, 0, constraints, "stop.normal");
 
     // 0.5 ns ends within the ramp, and 2 ns after the retry is long enough

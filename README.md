@@ -16,8 +16,8 @@ that are missing (with `apt-get`, as root) before it builds.
 
 | Command | What it does |
 | --- | --- |
-| `make run` | characterizes the five cells, leaves out any that misses the kit median or the unseen-point bound, checks the written tables at unseen points, sweeps the Id-Vg tables, draws the MCF traces and fits them, maps the adder onto the library, and prints where the library (`build/lib/tt_025C_1v80.lib`) and the reports are |
-| `make check` | builds, runs the unit tests, writes the library, maps a small design onto it, writes the Id-Vg tables, the MCF samples and the fit afresh, runs `signoff run signoff/apex-drift.toml`, breaks the kit error down, prints `signoff/pending` and ends with `check: N passed, N failed` |
+| `make run` | characterizes the five cells, leaves out any that misses the kit median or the unseen-point bound, checks the written tables at unseen points, sweeps the Id-Vg tables, draws the MCF traces and fits them, maps the adder onto the library, times its paths against ngspice, and prints where the library (`build/lib/tt_025C_1v80.lib`) and the reports are |
+| `make check` | builds, runs the unit tests, writes the library, maps a small design onto it and times its paths against ngspice, writes the Id-Vg tables, the MCF samples and the fit afresh, runs `signoff run signoff/apex-drift.toml`, breaks the kit error down, prints `signoff/pending` and ends with `check: N passed, N failed` |
 
 `$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys`,
 `yosys-abc` and `signoff` on the `PATH`. These come with the machine, not from a package, and `make deps` stops
@@ -86,7 +86,8 @@ These come from `make check` on a clean clone of commit 8b1a4a6.
 | `make grids` | refine the grids of the characterized cells |
 | `make samples` | refresh the committed sample `lib/tt_025C_1v80.lib` |
 | `make paths`, `make paths-test` | map `tests/cases/paths/adder4_parity.v` onto the written library (or `LIB=FILE`) and time it, or run the mapping driver's failure cases |
-| `make reports` | copy the short reports of the last `make check` to `reports/` (library, kit error, mapping, Id-Vg and MCF) |
+| `apex-drift paths` | time the mapped adder's longest sensitized path of each output edge with OpenSTA and with ngspice (`--lib FILE`, `--design FILE` for other constraints, `--gate` exits 1 over 10 %); `make timed-paths` runs it |
+| `make reports` | copy the short reports of the last `make check` to `reports/` (library, kit error, mapping and timed paths, Id-Vg and MCF) |
 | `make bench-mcf`, `make bench-fit` | time the MCF stage or the fit on one core, median of three runs, with its peak memory |
 | `make bench-runner` | time the inv_4 decks raw through ngspice against the bench with an empty cache |
 
@@ -273,8 +274,49 @@ be read afresh, and the driver must run under `env -i` with an empty `HOME`.
 | sky130_fd_sc_hd__xor2_1 | 11 | 0 |
 
 The worst path runs from `b[0]` to `parity` and arrives at 1.5391 ns. These figures come from `make paths` on the
-library of commit 1f357f2. The mapping uses no mux2i_1, so this path does not exercise its tables. Timed paths
-against ngspice are not built yet and stand in `signoff/pending` as `todo:paths`.
+library of commit 1f357f2. The mapping uses no mux2i_1, so this path does not exercise its tables. That path is
+false (see "Timed paths"), and the timed paths are judged against ngspice below.
+
+## Timed paths
+
+`make timed-paths` runs `apex-drift paths --corner tt --gate`, which times the mapped adder with OpenSTA and
+simulates the same paths with every cell at transistor level. The row `timed_path_error` of `signoff` holds the
+worst error to 10 %. It is an accuracy gate, so a miss fails CI and never stands in `signoff/pending`.
+
+The design's constraints are in `tests/cases/paths/adder4_parity.toml`: one input transition of 0.1 ns (20 % to
+80 %) on every input and 5 fF on every output. `sta/paths.tcl` reads the written library and the mapped netlist,
+sets the transition with `set_input_transition` and no driving cell, so that ngspice can apply the ramp of the
+characterization decks, and reports every path to each output with each edge, longest first. The report is read
+line by line, and a line of any form that the reader does not know fails the run with its line number.
+
+A path is sensitized when, with every other input held, the start input switches with the path's edge, every net
+of the path switches with its stage's edge, and every other input of each cell on the path holds. An input tied to
+the pin that the path enters by switches with it and is not held. The bench evaluates the netlist from the cells'
+Liberty functions over all 2^9 input vectors. For each output and edge it times the longest path that some vector
+sensitizes and names the longer ones as false. Among the sensitizing vectors it prefers one that gives every
+stage the side state that the stage's table holds at the stage's transition and load (the slowest one, found by
+running the table deck at that point in each side state), then the one with the most such stages. Ties go to the
+lowest vector, whose bit k is the k-th input bit in declaration order, each bus from bit 0. The report names the
+rule that chose each vector.
+
+One deck per path (`decks/path.sp`) instantiates the 25 cells from `build/netlist/tt/`, ties pins as the netlist
+ties them, holds the inputs at the vector's levels and ramps the start input from its DC level. The delay runs from
+the start's 50 % point to the last 50 % crossing of the endpoint in its edge, so a glitch before the final edge is
+passed. Each path net must start and end within 2 % of its levels, and the endpoint must reach 98 % or 2 % of its
+rail, or the deck runs once more four times as long. The report gives each stage's delay and 20 % to 80 % slew
+beside STA's. The error of a path is |STA − ngspice| / ngspice.
+
+PATHS_TABLE
+
+Two figures that `signoff` does not simulate are checked at one point each by the unit tests. The STA arrival of
+a two-stage path of `tests/cases/paths/three_gates.v` is recomputed from the written tables at the report's slews
+and loads within 1 %, and the delay of one inv_4 in a path deck (`tests/cases/paths/one_stage.v`) matches the table
+deck within 1 % on both edges. Swapped tables, a swapped edge or twice the delay miss by more than 1 % in both.
+
+OpenSTA carries the worst slew of every arc into a pin, and a pin's capacitance is the largest of its side states,
+so STA runs slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone, misses
+the bound by far when both rise together (`tests/cases/paths/tied_nor.v`, 53.2 %). It stands in `signoff/pending`
+as `paths:tied_nor`. No timed path of the adder crosses a tied pin, because every such path is false.
 
 ## Id-Vg tables
 
@@ -397,8 +439,10 @@ unseen-point check (including its miss on the kit's axes), the kit median and th
 breakdown, the Id-Vg threshold, interpolation, mapping, gate-series sources and table files, the defect laws, the
 flip law against an event simulation, equations 1 to 3 on hand traces, the case file and the seeds, the noise
 estimate of every default law, the resampled width against its closed form, the fit's distance, model and
-recovery of generator-drawn cases, and bad input at the command line. After the unit tests `make check` builds
-the library, maps and proves the adder and runs the mapping driver's failure cases, builds the Id-Vg tables, the
+recovery of generator-drawn cases, the STA report reader, the netlist reader, the vector search, the bound and
+the worst path of the timed paths, and bad input at the command line. After the unit tests `make check` builds
+the library, maps and proves the adder, times its paths against ngspice and runs the mapping driver's failure
+cases, builds the Id-Vg tables, the
 MCF samples and the fit, runs `signoff` and the kit-error breakdown, and fails when `signoff/pending` holds an
 accuracy gate or lists other fit misses or other cells left out than the run found. Each step prints its wall
 time. `tests/cases/` holds inputs that the project writes, `tests/fixtures/` files from elsewhere.
