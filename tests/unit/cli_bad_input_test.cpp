@@ -164,6 +164,18 @@ TEST(CliBadInput, GridAndUnseenRefuseBadInput) {
     outcome = run(folder, "PDK_ROOT=" + pdk_root(), "unseen --lib none.lib");
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("library none.lib does not exist"), std::string::npos) << outcome.errors;
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "paths --lib none.lib");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("library none.lib does not exist"), std::string::npos) << outcome.errors;
+    std::string sample = fs::absolute("lib/tt_025C_1v80.lib").string();
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "paths --lib " + sample + " --design none.toml");
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("none.toml"), std::string::npos) << outcome.errors;
+    std::string design = fs::absolute("tests/cases/paths/adder4_parity.toml").string();
+    outcome = run(folder, "PDK_ROOT=" + pdk_root(), "paths --lib " + sample + " --design " + design);
+    EXPECT_EQ(outcome.status, 2);
+    EXPECT_NE(outcome.errors.find("mapped netlist build/paths/adder4_parity.v does not exist"), std::string::npos)
+        << outcome.errors;
     expect_nothing_written(folder, 0);
 }
 

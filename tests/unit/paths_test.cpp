@@ -2,6 +2,7 @@
 #include "cell/characterize.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "common/settings.h"
 #include "common/text.h"
 #include "liberty/header.h"
 #include "liberty/library.h"
@@ -418,6 +419,11 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
     EXPECT_EQ(constraints.top, "adder4_parity");
     EXPECT_GE(constraints.min_paths, 8u);
 
+    std::printf("the ends of the ranges pass\n");
+    write_atomic(folder / "ends.toml", "top = \"t\"\nnetlist = \"t.v\"\ninput_transition_ns = 10\n"
+                                       "output_load_pf = 1\nmin_paths = 1\n");
+    EXPECT_NO_THROW(read_constraints(folder / "ends.toml"));
+
     std::printf("a missing file, a missing key, a value out of range and an unknown key fail\n");
     EXPECT_THROW(read_constraints(folder / "none.toml"), InputError);
     std::string good = "top = \"t\"\nnetlist = \"t.v\"\ninput_transition_ns = 0.1\noutput_load_pf = 0.005\n"
@@ -426,7 +432,9 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
              {"top = \"t\"\n", ""},
              {"input_transition_ns = 0.1", "input_transition_ns = 0"},
              {"input_transition_ns = 0.1", "input_transition_ns = \"fast\""},
+             {"input_transition_ns = 0.1", "input_transition_ns = 10.001"},
              {"output_load_pf = 0.005", "output_load_pf = -0.005"},
+             {"output_load_pf = 0.005", "output_load_pf = 1.001"},
              {"min_paths = 8", "min_paths = 0"},
              {"min_paths = 8\n", "min_paths = 8\nmax_paths = 9\n"},
              {"netlist = \"t.v\"", "netlist = \"t.v"}}) {
@@ -510,4 +518,40 @@ TEST(PathsSpice, TiedNorPathStandsPendingWhenItMisses) {
         std::string line = pending.substr(row + 1, pending.find('\n', row + 1) - row - 1);
         EXPECT_NE(line.find(figure), std::string::npos) << "the row does not give the figure " << figure;
     }
+}
+
+TEST(PathsRun, ThreeGatesEndToEnd) {
+    std::printf("three_gates on the committed sample: both edges at y timed, every path to z false\n");
+    Settings settings;
+    auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
+    spice::Runner runner;
+    auto folder = scratch("run");
+    auto constraints = read_constraints("tests/cases/paths/three_gates.toml");
+    auto run = time_paths(settings, header, sample, constraints, "sta/paths.tcl", folder, runner);
+    ASSERT_EQ(run.paths.size(), 2u);
+    for (const auto& timed : run.paths) {
+        std::printf("  %s %s to y %s: STA %.4f ns, ngspice %.4f ns, %.2f %%\n", timed.path.startpoint.c_str(),
+                    edge_name(timed.path.start_edge), edge_name(timed.path.end_edge), timed.sta, timed.spice,
+                    timed.error_pct);
+        EXPECT_EQ(timed.path.endpoint, "y");
+        EXPECT_TRUE(timed.timed);
+        EXPECT_TRUE(within_path_bound(timed.error_pct));
+    }
+    EXPECT_NE(run.paths[0].path.end_edge, run.paths[1].path.end_edge);
+    EXPECT_EQ(run.false_paths.size(), 6u);
+
+    std::printf("one path more than a vector sensitizes is asked for: the run fails\n");
+    constraints.min_paths = 3;
+    EXPECT_THROW(time_paths(settings, header, sample, constraints, "sta/paths.tcl", folder, runner), RunError);
+
+    std::printf("a library function that the cell's netlist does not compute fails the run\n");
+    constraints.min_paths = 2;
+    std::string text = read_file(sample);
+    const std::string function = "function : \"(!A)\";";
+    ASSERT_NE(text.find(function), std::string::npos);
+    text.replace(text.find(function), function.size(), "function : \"(A)\";");
+    write_atomic(folder / "wrong_function.lib", text);
+    EXPECT_THROW(time_paths(settings, header, folder / "wrong_function.lib", constraints, "sta/paths.tcl", folder,
+                            runner),
+                 RunError);
 }
