@@ -555,3 +555,25 @@ TEST(PathsRun, ThreeGatesEndToEnd) {
                             runner),
                  RunError);
 }
+
+TEST(PathsSpice, DelaysFromTheMeasures) {
+    std::printf("delays and slews from a deck's measures by hand, and nets off their levels refused\n");
+    StaPath path = single_stage(inv_4, "A", "a", Edge::rise, Edge::fall);
+    spice::Result result;
+    result.measures = {{"t_0", 0.1e-9}, {"t_1", 0.35e-9}, {"lo_1", 0.42e-9}, {"hi_1", 0.30e-9},
+                       {"u_1", 1.79}, {"v_1", 0.01}};
+    PathDelays delays = path_delays(result, path, 1.8, "hand");
+    EXPECT_NEAR(delays.path, 0.25, 1e-12);
+    EXPECT_NEAR(delays.stages.at(0), 0.25, 1e-12);
+    EXPECT_NEAR(delays.slews.at(0), 0.12, 1e-12);
+
+    for (const auto& [name, value] : std::vector<std::pair<std::string, double>>{
+             {"u_1", 1.75}, {"v_1", 0.04}, {"t_1", 0.05e-9}}) {
+        spice::Result changed = result;
+        changed.measures[name] = value;
+        EXPECT_THROW(path_delays(changed, path, 1.8, "hand"), RunError) << name << " = " << value;
+    }
+    spice::Result missing = result;
+    missing.measures.erase("v_1");
+    EXPECT_ANY_THROW(path_delays(missing, path, 1.8, "hand"));
+}
