@@ -428,6 +428,18 @@ int command_unseen(const Arguments& arguments) {
     return 0;
 }
 
+std::string source_commit() {
+    FILE* pipe = ::popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
+    if (pipe == nullptr)
+        return "unknown";
+    char line[128] = {0};
+    std::string text = std::fgets(line, sizeof line, pipe) ? line : "";
+    ::pclose(pipe);
+    while (!text.empty() && (text.back() == '\n' || text.back() == ' '))
+        text.pop_back();
+    return text.empty() ? "unknown" : text;
+}
+
 int command_paths(const Arguments& arguments) {
     auto start = std::chrono::steady_clock::now();
     Settings settings = settings_from(arguments);
@@ -448,7 +460,7 @@ int command_paths(const Arguments& arguments) {
     auto run = paths::time_paths(settings, header, lib, constraints, "sta/paths.tcl", out, runner);
     write_atomic(out / "paths.csv", paths::paths_csv(run.paths, run.design, arguments.line));
     write_report_section(constraints.netlist.parent_path() / "report.md", "## Timed paths against ngspice",
-                         paths::paths_section(run, constraints, arguments.line));
+                         paths::paths_section(run, constraints, arguments.line, source_commit()));
 
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     for (std::size_t p = 0; p < run.paths.size(); ++p) {
@@ -498,17 +510,6 @@ std::vector<const device::Device*> device_list(const Arguments& arguments) {
 }
 
 // The commit that a report comes from, or "unknown" outside a git checkout
-std::string source_commit() {
-    FILE* pipe = ::popen("git describe --always --dirty --abbrev=12 2>/dev/null", "r");
-    if (pipe == nullptr)
-        return "unknown";
-    char line[128] = {0};
-    std::string text = std::fgets(line, sizeof line, pipe) ? line : "";
-    ::pclose(pipe);
-    while (!text.empty() && (text.back() == '\n' || text.back() == ' '))
-        text.pop_back();
-    return text.empty() ? "unknown" : text;
-}
 
 int command_idvg(const Arguments& arguments) {
     Settings settings = settings_from(arguments);

@@ -95,7 +95,8 @@ PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, 
                     const std::filesystem::path& out, spice::Runner& runner);
 
 // Report section and per-path CSV
-std::string paths_section(const PathsRun& run, const Constraints& constraints, const std::string& command);
+std::string paths_section(const PathsRun& run, const Constraints& constraints, const std::string& command,
+                          const std::string& commit);
 std::string paths_csv(const std::vector<TimedPath>& paths, const Design& design, const std::string& command);
 
 }  // namespace apex::paths
