@@ -11,7 +11,8 @@ Steps
 
 Both columns come from clean clones of commit b3b7c4e run with an empty ``HOME`` under ``env -i``, one on all
 8 cores of this machine and one under ``taskset -c 0,1``. Every package was already installed, so the first row
-holds only the check for them. A transient is one input edge at one table point.
+holds only the check for them. A transient is one input edge at one table point. The timed-path row comes from
+later runs, which the paragraph below the table names, and the totals leave it out.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +47,11 @@ holds only the check for them. A transient is one input edge at one table point.
      - Yosys and ABC mapping, SAT proof and OpenSTA
      - 0
      - 0
+   * - timed paths
+     - OpenSTA, the vector search, the side-state decks at the stages' points and one whole-path transient for
+       each of the 12 timed paths (48 transients, 15 ngspice runs)
+     - 17
+     - 35
    * - mapping cases
      - 36 runs of the mapping driver
      - 13
@@ -74,6 +80,11 @@ holds only the check for them. A transient is one input edge at one table point.
      -
      - 681
      - 1,677
+
+The timed-path step was added after those runs. In a clean clone of commit fc5d3ba run under ``taskset -c 0,1``
+it took 35 s, within its allotment of 2 minutes, and the whole run took 1,109 s, with the fit at 466 s and the
+unit tests at 212 s. In a clean clone of commit 1476b5f on all 8 cores it took 17 s, and the whole run 450 s. The
+unit tests of the timed paths add 14 ngspice runs (15 transients) from an empty cache.
 
 The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2. The fit is the longest step on both, close
 to half of the run, and the unit tests and the table transients come next. On a fresh machine the packages add

@@ -66,6 +66,9 @@ median of 2.14 % and missed the unseen-point bound, so `characterize --kit-axes`
 
 These come from `make check` on a clean clone of commit 8b1a4a6.
 
+The worst of the 12 timed paths of the mapped adder is 3.86 % from ngspice, against the bound of 10 %
+(`timed_path_error`, from `make check` on a clean clone of commit 1476b5f; see "Timed paths").
+
 ## Commands
 
 | Command | Purpose |
@@ -306,7 +309,27 @@ passed. Each path net must start and end within 2 % of its levels, and the endpo
 rail, or the deck runs once more four times as long. The report gives each stage's delay and 20 % to 80 % slew
 beside STA's. The error of a path is |STA − ngspice| / ngspice.
 
-PATHS_TABLE
+| Start | End | Edges | Stages | STA (ns) | ngspice (ns) | Error |
+| --- | --- | --- | --- | --- | --- | --- |
+| b[0] | carry_out | rise to rise | 9 | 1.4386 | 1.4138 | 1.76 % |
+| a[0] | carry_out | fall to fall | 9 | 1.0775 | 1.0374 | 3.86 % |
+| b[0] | parity | rise to rise | 7 | 1.3857 | 1.3835 | 0.16 % |
+| b[0] | parity | rise to fall | 7 | 1.2892 | 1.2711 | 1.42 % |
+| a[0] | sum[0] | fall to rise | 2 | 0.5624 | 0.5667 | 0.75 % |
+| a[0] | sum[0] | fall to fall | 2 | 0.4446 | 0.4323 | 2.86 % |
+| a[0] | sum[1] | fall to rise | 3 | 0.6516 | 0.6532 | 0.23 % |
+| b[0] | sum[1] | rise to fall | 3 | 0.5778 | 0.5655 | 2.17 % |
+| b[0] | sum[2] | rise to rise | 5 | 0.9720 | 0.9615 | 1.09 % |
+| b[0] | sum[2] | rise to fall | 5 | 0.9107 | 0.8950 | 1.75 % |
+| b[0] | sum[3] | rise to rise | 7 | 1.3046 | 1.2927 | 0.92 % |
+| b[0] | sum[3] | rise to fall | 7 | 1.2433 | 1.2235 | 1.61 % |
+
+These figures come from `make check` on a clean clone of commit 1476b5f, and `reports/paths_tt.md` holds the
+run's report with every stage. Every path's vector put each stage in its table's side state. The 37 longer paths
+that no vector sensitizes are false, among them OpenSTA's worst, a[0] fall to parity rise at 1.5394 ns, because
+a[0] and b[0] reach `_24_` both through A2 and through B1. STA is slow on every path but two. On the 3.86 % path,
+21.6 ps of the 40.1 ps come from the a21oi_2 stages `_24_` and `_27_`, which STA enters with the worst slew of all
+the arcs into their input pin (95 ps and 77 ps, where ngspice gives 65 ps and 57 ps).
 
 Two figures that `signoff` does not simulate are checked at one point each by the unit tests. The STA arrival of
 a two-stage path of `tests/cases/paths/three_gates.v` is recomputed from the written tables at the report's slews
