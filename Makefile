@@ -121,7 +121,7 @@ check: all
 paths:
 	bash tests/paths.sh $(LIB)
 
-# worst path of each output edge timed by OpenSTA and by ngspice of the whole netlist; over 10 % fails
+# longest sensitized path of each output edge timed by OpenSTA and by ngspice of the whole netlist; over 10 % fails
 timed-paths: build/bin/apex-drift
 	build/bin/apex-drift paths --corner tt --gate$(if $(JOBS), --jobs $(JOBS))
 

@@ -1,4 +1,4 @@
-# Worst paths of a mapped design, one for each edge at each output
+# Every path of a mapped design to each output, by edge
 
 # read and link the design
 read_liberty $env(PATHS_LIBERTY)
@@ -14,7 +14,7 @@ set_input_delay 0 -clock virtual_clock [all_inputs]
 set_output_delay 0 -clock virtual_clock [all_outputs]
 set_load $env(PATHS_OUTPUT_LOAD) [all_outputs]
 
-# report the worst rising and the worst falling path to every output, in name order
+# report every rising and every falling path to each output, longest first, outputs in name order
 set outputs {}
 foreach port [all_outputs] {
     lappend outputs [get_full_name $port]

@@ -66,7 +66,7 @@ echo "check: mapping adder4_parity onto the written library"
 make --no-print-directory paths 2>&1 | tee build/check/paths.log | grep '^paths:'
 record paths "${PIPESTATUS[0]}"
 
-# worst paths of the mapped adder, OpenSTA against ngspice of the whole netlist
+# longest sensitized paths of the mapped adder, OpenSTA against ngspice of the whole netlist
 echo "check: timing the adder's paths against ngspice"
 make --no-print-directory timed-paths 2>&1 | tee build/check/timed-paths.log | grep -E '^paths:|^error_pct'
 record timed-paths "${PIPESTATUS[0]}"
