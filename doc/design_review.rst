@@ -753,8 +753,8 @@ cover it.
        slowest, while the issue simulates one vector chosen by rule.
      - low
      - The bench follows the issue: one whole-path transient a path, because each takes 5 to 9 s on one core.
-     - The README's "Timed paths" section. The shared architecture cannot be edited here, so the difference stands
-       in ``signoff/pending`` as ``doc:architecture:timed-paths``.
+     - The README's "Timed paths" section. The shared architecture now describes the rule that is built, so the
+       pending row ``doc:architecture:timed-paths`` was removed when the locked ``timed_path_error`` was adopted.
    * - 97
      - ``meas tran ... find v(net) at=$&tstop`` fails as out of interval when the last time point falls a
        rounding short of the stop time, so a good deck failed after its retry.
