@@ -90,17 +90,21 @@ count() {
     (source tests/paths.sh && netlist_instances "$1")
 }
 
-# run the driver, then check which cells the netlist uses and that the proof passed
+# run the driver, then check which cells the netlist uses, that the view's cell has a constant pin, and that the
+# proof passed
 mapped_with() {
-    local out=$1 cells=$2 tied=$3
+    local out=$1 cells=$2 constant=$3
     shift 3
     bash tests/paths.sh "$@" "$out" || return 1
-    awk -v cells="$cells" -v tied="$tied" '
+    awk -v cells="$cells" -v constant="$constant" '
         BEGIN { count = split(cells, names, " "); for (i = 1; i <= count; i++) allowed[names[i]] = 1 }
         !($1 in allowed) { print "paths-test: unexpected cell " $1; bad = 1 }
-        $1 == tied { tied_seen = $3 }
+        $1 == constant { constant_seen = $4 }
         END {
-            if (tied != "" && tied_seen + 0 == 0) { print "paths-test: no " tied " with tied pins"; bad = 1 }
+            if (constant != "" && constant_seen + 0 == 0) {
+                print "paths-test: no " constant " with a constant pin"
+                bad = 1
+            }
             exit bad
         }' "$out/instances.txt" || return 1
     grep -q 'SAT proof finished - no model found: SUCCESS!' "$out/prove.log" ||
@@ -134,6 +138,37 @@ stub() {
     mkdir -p "$work/stubs/$1"
     cat > "$work/stubs/$1/$2"
     chmod +x "$work/stubs/$1/$2"
+}
+
+# expand one view inside a top of its own and prove its output on each input vector
+# outputs gives Y for (first, second) = 00, 01, 10 and 11.
+view_truth() {
+    local name=$1 map=$2 view=$3 cell=$4 first=$5 second=$6 outputs=$7 folder=$work/view_truth/$1 vector
+    mkdir -p "$folder"
+    cat > "$folder/top.v" <<EOF
+module top (input P, input Q, output Y);
+  $view expanded (.$first(P), .$second(Q), .Y(Y));
+endmodule
+EOF
+    {
+        echo "read_liberty $source"
+        echo "read_verilog $folder/top.v"
+        echo "techmap -map $map"
+        echo "hierarchy -top top"
+        echo "select -assert-none t:apex_*"
+        echo "select -assert-count 1 t:$cell"
+        echo "flatten"
+        for vector in 0 1 2 3; do
+            echo "sat -set P $((vector >> 1)) -set Q $((vector & 1)) -prove Y ${outputs:vector:1} -verify"
+        done
+    } > "$folder/truth.ys"
+    echo "paths-test: $view expanded, Y over PQ = 00 01 10 11 must be ${outputs:0:1} ${outputs:1:1} ${outputs:2:1} ${outputs:3:1}"
+    yosys -s "$folder/truth.ys" > "$folder/yosys.log" 2>&1
+    local status=$? proved
+    proved=$(grep -c 'SAT proof finished - no model found: SUCCESS!' "$folder/yosys.log")
+    grep -E '^ERROR:|proof did fail' "$folder/yosys.log" | sed 's/^/paths-test:     /'
+    echo "paths-test: $proved of 4 vectors proved"
+    [ "$status" -eq 0 ] && [ "$proved" -eq 4 ]
 }
 
 if [ ! -f "$source" ]; then
@@ -199,12 +234,34 @@ expect without_xor2 pass "^\| $xor2 \| not in the library \|" "^\| $mux2i \| [0-
     bash -c 'bash tests/paths.sh "$1" "$2" && grep -c "^| sky130_fd_sc_hd__" "$2/report.md" | grep -x 5 && cat "$2/report.md"' \
     _ "$work/without_xor2/tt.lib" "$work/without_xor2/out"
 
-# fail the proof on a view expanded with a wrong tie
-cases_copy mis_tied views_map.v 's/\.A2(A1)/.A2(B1)/' &&
+# each constant-tied view, expanded, is its two-input function on every input vector
+expect view_nor2_from_nor3_1 pass "4 of 4 vectors proved" -- \
+    view_truth nor3_1 tests/cases/paths/views_map.v apex_nor2_from_nor3_1 "$nor3" A B 1000
+expect view_nor2_from_a21oi_2 pass "4 of 4 vectors proved" -- \
+    view_truth a21oi_2 tests/cases/paths/views_map.v apex_nor2_from_a21oi_2 "$a21oi" A1 B1 1000
+expect view_nand2_from_mux2i_1 pass "4 of 4 vectors proved" -- \
+    view_truth mux2i_1 tests/cases/paths/views_map.v apex_nand2_from_mux2i_1 "$mux2i" A1 S 1110
+
+# a view tied to the wrong constant fails its vectors
+cases_copy wrong_constant views_map.v "s/\\.C(1'b0)/.C(1'b1)/" &&
+    expect view_with_wrong_constant fail "proof did fail" "[0-3] of 4 vectors proved" -- \
+        view_truth wrong_constant "$work/wrong_constant/cases/views_map.v" apex_nor2_from_nor3_1 "$nor3" A B 1000 ||
+    record view_with_wrong_constant 1
+
+# fail the proof on a view tied to the wrong constant
+cases_copy mis_tied views_map.v "s/\\.C(1'b0)/.C(1'b1)/" &&
     expect mis_tied_view fail "^paths:     ERROR: Called with -verify and proof did fail" \
         "^paths: the mapped netlist is not equivalent" -- \
-        env PATHS_CASES="$work/mis_tied/cases" bash tests/paths.sh "$work/inverter_a21oi/tt.lib" "$work/mis_tied/out" ||
+        env PATHS_CASES="$work/mis_tied/cases" bash tests/paths.sh "$work/inverter_nor3/tt.lib" "$work/mis_tied/out" ||
     record mis_tied_view 1
+
+# a planted edit that matches nothing fails its case
+if cases_copy unchanged_edit views_map.v 's/\.C(B)/.C(A)/' > "$work/unchanged_edit.out" 2>&1; then
+    echo "paths-test: an edit that left views_map.v unchanged was accepted"
+    record unchanged_edit 1
+else
+    record unchanged_edit 0
+fi
 
 # fail the proof on a view whose function is wrong
 cases_copy nand_view views.awk 's/"apex_nor2_from_nor3_1", "C", "(!A&!B)"/"apex_nor2_from_nor3_1", "C", "(!A) | (!B)"/' &&
@@ -360,10 +417,21 @@ module tied (input a, input b, output y, output z);
   sky130_fd_sc_hd__inv_4 u2 (.A(m), .Y(y)); sky130_fd_sc_hd__inv_4 u3 (.A(n), .Y(z));
 endmodule
 EOF
+cat > "$work/constants.v" <<'EOF'
+module constants (input a, input b, output y, output z, output w);
+  wire n;
+  sky130_fd_sc_hd__nor3_1 u0 (.A(a), .B(b), .C(1'h0), .Y(n));
+  sky130_fd_sc_hd__a21oi_2 u1 (.A1(n), .A2(1'h1), .B1(1'b0), .Y(y));
+  sky130_fd_sc_hd__nor3_1 u2 (.A(a), .B(1'h0), .C(1'h0), .Y(z));
+  sky130_fd_sc_hd__nor3_1 u3 (.A(a), .B(b), .C(b), .Y(w));
+  sky130_fd_sc_hd__inv_4 u4 (.A(n), .Y());
+endmodule
+EOF
 expect netlist_with_library_cell pass -- check "$work/one_inverter.v" "$source"
 expect netlist_without_cells fail "instantiates no cell" -- check "$work/no_cell.v" "$source"
 expect netlist_with_foreign_cells fail "sky130_fd_sc_hd__nand2_1" -- check "$work/foreign_cell.v" "$source"
-expect tied_pins_counted pass "^$inv 2 0$" "^$nor3 2 1$" -- count "$work/tied.v"
+expect tied_pins_counted pass "^$inv 2 0 0$" "^$nor3 2 1 0$" -- count "$work/tied.v"
+expect constant_pins_counted pass "^$nor3 3 1 2$" "^$a21oi 1 0 1$" "^$inv 1 0 0$" -- count "$work/constants.v"
 
 echo "paths-test: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -171,6 +171,17 @@ std::vector<std::string> tied_pins(const Design& design, const StaStage& stage) 
     return tied;
 }
 
+std::map<std::string, int> constant_pins(const Design& design, const StaStage& stage) {
+    const Instance* instance = design.find(stage.instance);
+    if (!instance)
+        throw InputError("the netlist has no instance " + stage.instance);
+    std::map<std::string, int> constants;
+    for (const auto& [pin, net] : instance->pins)
+        if (net == constant_low || net == constant_high)
+            constants[pin] = net == constant_high ? 1 : 0;
+    return constants;
+}
+
 const char* rule_name(Rule rule) {
     switch (rule) {
     case Rule::every_stage:

@@ -46,6 +46,9 @@ std::vector<std::string> path_nets(const Design& design, const StaPath& path);
 // Inputs of a stage's cell that share the net of the pin the path enters by
 std::vector<std::string> tied_pins(const Design& design, const StaStage& stage);
 
+// Inputs of a stage's cell tied to a constant, with the level of each
+std::map<std::string, int> constant_pins(const Design& design, const StaStage& stage);
+
 enum class Rule { every_stage, most_stages, false_path };
 
 const char* rule_name(Rule rule);

@@ -530,15 +530,19 @@ std::string paths_section(const PathsRun& run, const Constraints& constraints, c
             << " %, against the bound of " << formatted("%g", path_error_limit_pct) << " %.\n";
     }
 
-    // Stages entered through a pin that shares its net with another input of the cell
-    std::size_t stages = 0, tied = 0;
-    for (const auto& timed : paths)
+    // Timed stages whose cell has a pin on a constant, and those entered through a pin tied to another input
+    std::size_t stages = 0, constant = 0, tied = 0;
+    for (const auto& timed : paths) {
+        if (!timed.timed)
+            continue;
         for (const auto& stage : timed.path.stages) {
             ++stages;
+            constant += constant_pins(design, stage).empty() ? 0 : 1;
             tied += tied_pins(design, stage).empty() ? 0 : 1;
         }
-    out << "\n" << tied << " of the " << stages << " timed stages enter a cell through a pin tied to another of its "
-        << "inputs.\n";
+    }
+    out << "\n" << constant << " of the " << stages << " timed stages are cells with an input tied to a constant, and "
+        << tied << " are entered through a pin tied to another input of their cell.\n";
 
     // Longer paths that no vector sensitizes
     if (!run.false_paths.empty()) {
@@ -572,8 +576,10 @@ std::string paths_section(const PathsRun& run, const Constraints& constraints, c
             std::string pins = stage.input_pin;
             for (const auto& pin : tied_pins(design, stage))
                 pins += "=" + pin;
-            out << "| " << stage.instance << " | " << stage.cell << " | " << pins << " to " << stage.output_pin
-                << " | " << edge_name(stage.input_edge) << " to " << edge_name(stage.output_edge) << " | "
+            pins += " to " + stage.output_pin;
+            for (const auto& [pin, level] : constant_pins(design, stage))
+                pins += ", " + pin + "=" + std::to_string(level);
+            out << "| " << stage.instance << " | " << stage.cell << " | " << pins << " | " << edge_name(stage.input_edge) << " to " << edge_name(stage.output_edge) << " | "
                 << formatted("%.5f", stage.load) << " | " << state_text(timed.table_states[k]) << " | "
                 << formatted("%.4f", stage.delay) << " | " << formatted("%.4f", timed.spice_stages[k]) << " | "
                 << formatted("%.4f", stage.output_slew) << " | " << formatted("%.4f", timed.spice_slews[k]) << " |\n";

@@ -1,5 +1,6 @@
 // Timed paths: STA report, netlist, vector search, bound, worst path and the two figures checked by hand
 #include "cell/characterize.h"
+#include "cell/netlist.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "common/settings.h"
@@ -7,12 +8,14 @@
 #include "liberty/header.h"
 #include "liberty/library.h"
 #include "paths/timed.h"
+#include "spice/deck.h"
 #include "spice/runner.h"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdio>
+#include <sstream>
 #include <unistd.h>
 
 namespace {
@@ -334,6 +337,23 @@ TEST(PathsSensitize, TiedPinSwitchesWithThePath) {
     EXPECT_EQ(choice.sensitizing, 1u);
 }
 
+TEST(PathsSensitize, ConstantPinsHoldTheirLevels) {
+    std::printf("a21oi_2 with A2 high and B1 low is an inverter from A1, and its constants are no side inputs\n");
+    std::string text = "module constants (a, y);\n  input a;\n  output y;\n"
+                       "  sky130_fd_sc_hd__a21oi_2 u1 (.A1(a), .A2(1'h1), .B1(1'h0), .Y(y));\nendmodule\n";
+    Design design = parse_design(text, "constants", "constants.v");
+    StaPath path = single_stage("sky130_fd_sc_hd__a21oi_2", "A1", "a", Edge::rise, Edge::fall);
+    EXPECT_EQ(constant_pins(design, path.stages[0]), (std::map<std::string, int>{{"A2", 1}, {"B1", 0}}));
+    EXPECT_TRUE(tied_pins(design, path.stages[0]).empty());
+    VectorChoice choice = choose_vector(design, sample_logic(), path, {{{"A2", 1}, {"B1", 0}}});
+    EXPECT_EQ(choice.rule, Rule::every_stage);
+    EXPECT_EQ(choice.sensitizing, 1u);
+
+    std::printf("a stage whose instance the netlist lacks fails\n");
+    path.stages[0].instance = "u9";
+    EXPECT_TRUE(refused([&] { constant_pins(design, path.stages[0]); }));
+}
+
 TEST(PathsSta, ArrivalRecomputedFromTheWrittenTables) {
     std::printf("the STA arrival of a to y, stage by stage from the sample's tables at the report's slews and loads\n");
     auto paths = read_sta_report(three_gates_report());
@@ -411,6 +431,39 @@ TEST(PathsSpice, OneStagePathAgainstTheTableDeck) {
     EXPECT_GT(std::fabs(fall - table_rise), 0.01 * table_rise);
     EXPECT_GT(std::fabs(rise - table_fall), 0.01 * table_fall);
     EXPECT_GT(std::fabs(2 * fall - table_fall), 0.01 * table_fall);
+}
+
+TEST(PathsSpice, ConstantPinsTieToTheRails) {
+    std::printf("a21oi_2 with A2 = 1'h1 and B1 = 1'h0: the path deck ties A2 to vpwr and B1 to vgnd\n");
+    const std::string a21oi_2 = "sky130_fd_sc_hd__a21oi_2";
+    Settings settings;
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {a21oi_2});
+    auto netlist = settings.netlist(a21oi_2);
+    std::map<std::string, CellView> views = {{a21oi_2, {cell::read_netlist(netlist, a21oi_2), netlist}}};
+    std::string text = "module constants (a, y);\n  input a;\n  output y;\n"
+                       "  sky130_fd_sc_hd__a21oi_2 u1 (.A1(a), .A2(1'h1), .B1(1'h0), .Y(y));\nendmodule\n";
+    Design design = parse_design(text, "constants", "constants.v");
+    Constraints constraints{"constants", "constants.v", 0.1, 0.005, 1};
+    StaPath path = single_stage(a21oi_2, "A1", "a", Edge::rise, Edge::fall, 0.1);
+    auto job = path_job(settings, header.thresholds, design, views, path, 0, constraints, "constants.rise");
+    std::string deck = spice::fill_template(spice::load_template(job.template_name), job.fields, job.name);
+
+    // Ports in the subcircuit's order: A1 A2 B1 VGND VNB VPB VPWR Y
+    std::string line, row;
+    std::istringstream rows(deck);
+    while (std::getline(rows, row))
+        if (row.rfind("Xu1 ", 0) == 0)
+            line = row;
+    std::printf("  %s\n", line.c_str());
+    EXPECT_EQ(line, "Xu1 n_a vpwr vgnd vgnd vnb vpb vpwr n_y " + a21oi_2);
+    EXPECT_EQ(deck.find("1'b"), std::string::npos);
+
+    std::printf("the deck runs, and y falls from the supply to ground as an inverter's output\n");
+    spice::Runner runner;
+    auto result = runner.run({job})[0];
+    PathDelays delays = path_delays(result, path, settings.vdd, job.name);
+    std::printf("  A1 rise to Y fall: %.4f ns\n", delays.path);
+    EXPECT_GT(delays.path, 0.0);
 }
 
 TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
@@ -554,6 +607,57 @@ TEST(PathsRun, ThreeGatesEndToEnd) {
     EXPECT_THROW(time_paths(settings, header, folder / "wrong_function.lib", constraints, "sta/paths.tcl", folder,
                             runner),
                  RunError);
+}
+
+TEST(PathsReport, CountsStagesWithConstantAndTiedPins) {
+    std::printf("a constant pin and a tied pin counted over the timed stages only, against a count by hand\n");
+    std::string text = "module mixed (a, b, y, z);\n  input a;\n  input b;\n  output y;\n  output z;\n  wire n1;\n"
+                       "  sky130_fd_sc_hd__nor3_1 u1 (.A(a), .B(b), .C(1'h0), .Y(n1));\n"
+                       "  sky130_fd_sc_hd__inv_4 u2 (.A(n1), .Y(y));\n"
+                       "  sky130_fd_sc_hd__nor3_1 u3 (.A(a), .B(b), .C(b), .Y(z));\nendmodule\n";
+    PathsRun run;
+    run.design = parse_design(text, "mixed", "mixed.v");
+
+    // a rise through u1 and u2, b rise through u3, and an untimed a fall through u1 and u2
+    auto stage = [](const std::string& instance, const std::string& cell, const std::string& in, Edge input,
+                    Edge output) {
+        StaStage made;
+        made.instance = instance;
+        made.cell = cell;
+        made.input_pin = in;
+        made.output_pin = "Y";
+        made.input_edge = input;
+        made.output_edge = output;
+        return made;
+    };
+    const std::string nor3_1 = "sky130_fd_sc_hd__nor3_1";
+    auto through_u1 = [&](Edge start, bool was_timed) {
+        TimedPath timed = ::timed("y", 2.0, was_timed);
+        Edge middle = start == Edge::rise ? Edge::fall : Edge::rise;
+        timed.path.start_edge = start;
+        timed.path.end_edge = start;
+        timed.path.stages = {stage("u1", nor3_1, "A", start, middle), stage("u2", inv_4, "A", middle, start)};
+        return timed;
+    };
+    TimedPath through_u3 = timed("z", 1.0);
+    through_u3.path.startpoint = "b";
+    through_u3.path.stages = {stage("u3", nor3_1, "B", Edge::rise, Edge::fall)};
+    run.paths = {through_u1(Edge::rise, true), through_u3, through_u1(Edge::fall, false)};
+    for (auto& timed : run.paths) {
+        std::size_t stages = timed.path.stages.size();
+        timed.table_states.assign(stages, {});
+        timed.spice_stages.assign(stages, 0.05);
+        timed.spice_slews.assign(stages, 0.05);
+    }
+
+    Constraints constraints{"mixed", "mixed.v", 0.1, 0.005, 1};
+    std::string report = paths_section(run, constraints, "hand", "none");
+    EXPECT_NE(report.find("1 of the 3 timed stages are cells with an input tied to a constant, and 1 are entered "
+                          "through a pin tied to another input of their cell."),
+              std::string::npos)
+        << report;
+    EXPECT_NE(report.find("| u1 | " + nor3_1 + " | A to Y, C=0 |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| u3 | " + nor3_1 + " | B=C to Y |"), std::string::npos) << report;
 }
 
 TEST(PathsSpice, DelaysFromTheMeasures) {

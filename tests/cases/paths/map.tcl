@@ -14,7 +14,7 @@ read_verilog $here/adder4_parity.v
 # Skip the ABC run inside synth, because its fixed script warns on a combinational design.
 synth -top adder4_parity -noabc
 
-# map onto the library with its tied-pin views
+# map onto the library with its constant-tied views
 # This is the default script without scorr and dretime, which only act on registers and warn without them.
 abc -liberty $mapping -script {+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put}
 

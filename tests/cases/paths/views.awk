@@ -1,4 +1,4 @@
-# Written library with tied-pin views for ABC
+# Written library with constant-tied views for ABC
 
 # keep every line and each cell on its own
 { all[NR] = $0 }
@@ -102,10 +102,10 @@ END {
     # add the views
     # The &nf mapper of ABC needs a buffer and a two-input NAND or NOR, and it never ties pins of a
     # wider cell together, so on the plain library it crashes (status 11) before it maps anything.
-    # Only the first two-input view that the library allows is added. Offered the MUX2I NAND2 next
-    # to the NOR3 NOR2, &nf built the adder from tied MUX2I cells, which OpenSTA timed slower than
-    # the mapping onto NOR3, A21OI and the inverter.
-    # MUX2I with A0 tied to S is negative unate in S, so its positive S arc is dropped.
+    # Only the first two-input view that the library allows is added. Offered the MUX2I NAND2 (then
+    # A0 tied to S) next to the NOR3 NOR2, &nf built the adder from MUX2I cells, which OpenSTA timed
+    # slower than the mapping onto NOR3, A21OI and the inverter.
+    # MUX2I with A0 low is negative unate in S, so its positive S arc is dropped.
     # The buffer carries the arcs of one inverter, so ABC sees it faster than the real pair.
     two_input = emit("sky130_fd_sc_hd__nor3_1", "apex_nor2_from_nor3_1", "C", "(!A&!B)", "negative", 1)
     if (!two_input)
@@ -117,7 +117,7 @@ END {
         complain("needs sky130_fd_sc_hd__inv_4 and one of sky130_fd_sc_hd__nor3_1, sky130_fd_sc_hd__a21oi_2 or sky130_fd_sc_hd__mux2i_1, because ABC maps only onto a library with an inverter, a buffer and a two-input NAND or NOR")
 
     # copy the library without its title and closing brace, then the views
-    print "/* " FILENAME " with tied-pin views for ABC, expanded again by views_map.v */"
+    print "/* " FILENAME " with constant-tied views for ABC, expanded again by views_map.v */"
     for (i = 1; i < closing; i++)
         if (i > 1 || all[i] !~ /^\/\*.*\*\/$/)
             print all[i]
