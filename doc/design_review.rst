@@ -19,7 +19,8 @@ Cases 71 to 79 come from a review of the mapping, with planted view faults and a
 Case 80 was found by a CI run. Cases 81 to 85 are the third reading of the plan (timed paths, derate and
 regression watch), taken from the specification's own review. Cases 86 to 96 come from a review of the timed-path
 bench before it was built, with OpenSTA and whole-path ngspice probes on the mapped adder, and cases 97 to 99 were
-found while building it.
+found while building it. Cases 100 to 104 are the fourth reading of the plan, taken from the specification's own
+review after a design that the bench had never run missed the timed-path bound at e2291b1.
 A case
 whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
 cover it.
@@ -295,9 +296,9 @@ cover it.
      - ``SpiceRunner.ShorterLogLeavesNoStaleLines``.
 
    * - 33
-     - The guard could not see a wrong device size, |Vds|, nominal |Vgs| or polarity, because the table and the
+     - The guard could not see a wrong device size, \|Vds\|, nominal \|Vgs\| or polarity, because the table and the
        direct runs read them from the same place. With nfet_01v8 at W = 0.42, pfet_01v8_lvt at L = 0.5 and
-       |Vds| = 0.9 V, every guard figure stayed under 4e-5 %.
+       \|Vds\| = 0.9 V, every guard figure stayed under 4e-5 %.
      - high
      - A unit test holds the six devices and their deck fields to literal values, and one table point of an nfet and
        a pfet is compared with an operating point of a deck with literal sizes. The report takes its wording from
@@ -307,19 +308,19 @@ cover it.
      - A table from another temperature or other ngspice options passed the guard: tables made at 27 C gave at most
        0.78 % at 25 C. The folder is named by the corner alone.
      - medium
-     - Each table records its corner, temperature, model entry, options, |Vds|, step and size, and is refused under
-       other settings. The guard also compares the table's own |Id| with a plain operating point.
+     - Each table records its corner, temperature, model entry, options, \|Vds\|, step and size, and is refused under
+       other settings. The guard also compares the table's own \|Id\| with a plain operating point.
      - ``DeviceIdvg.MissingOrGarbledTableFileFails``, ``signoff`` row ``mcf_id_vs_direct``.
    * - 35
      - A table with a dropped row or 20 mV steps was read and used, and passed the guard at 0.15 %.
      - medium
-     - The reader requires every 1 mV point from 0 to the nominal |Vgs|.
+     - The reader requires every 1 mV point from 0 to the nominal \|Vgs\|.
      - ``DeviceIdvg.MissingOrGarbledTableFileFails``.
    * - 36
      - Id at each bias and gm at Vdd in the report were never compared with a simulation, and gm at Vdd depends on
        the end slope of the interpolation.
      - low
-     - The guard compares |Id| at every bias and gm at the nominal bias too.
+     - The guard compares \|Id\| at every bias and gm at the nominal bias too.
      - ``signoff`` rows ``mcf_id_vs_direct`` and ``mcf_gm_vs_direct``.
    * - 37
      - The limit tests tried 126 C and 1.9 V only, not values just past the limits, and never showed that the limits
@@ -773,6 +774,50 @@ cover it.
      - medium
      - The option is not used; every path is reported.
      - ``make timed-paths`` times a[0] fall to sum[1] rise.
+   * - 100
+     - A pin charge taken over the input ramp to its end still holds the Miller charge. At the kit's middle slew
+       (0.1225 ns, a 0.204 ns ramp) a nor3_1 output has settled 0.102 ns after the input's 50 % point, before the
+       ramp ends, so such a rise capacitance equals the charge over the whole swing.
+     - high
+     - The window runs per edge from the start of the input ramp to the input's 50 % point, as CCS's first
+       receiver capacitance does.
+     - Not built. The rule stands in ``todo:cell:pin-capacitance``. The capacitance stage must integrate one
+       inv_4 deck's pin current over the window by hand within 1 %, and a swapped window must miss.
+   * - 101
+     - When the capacitance method is chosen by ``paths.error_pct`` on the designs that the same row judges, a
+       combination can pass at 9.8 % while a design that the bench never ran stays over 10 %.
+     - high
+     - The method is fixed first on single-stage checks (a library driver into the pin against the same driver
+       into the written capacitor), and the charge over the whole swing stays only as a reference column. The
+       path figures judge it afterwards, and the review times a design that the project does not hold.
+     - Not built. The rule stands in ``todo:cell:pin-capacitance``.
+   * - 102
+     - One path is timed per output edge, so a mux tree with one output gives at most two timed paths, and all
+       the evidence on mux2i_1 would rest on them.
+     - medium
+     - Each design has at least four outputs and ``min_paths`` of 8.
+     - Not built. The rule stands in ``todo:paths:designs``.
+   * - 103
+     - The aged timing of the first derate part names only the adder, and three designs at about 35 s each on 2
+       cores exceed the 2-minute allotment of the timed paths.
+     - medium
+     - The path bench times every design with every library that it is given, so the aged library times all
+       three. The timed paths are allotted 3 minutes on 2 cores, and the aged paths fall inside the derate's 9.
+     - Not built. The rule stands in ``todo:paths:designs`` and ``todo:derate:aged``, and the step is measured
+       under ``taskset -c 0,1`` into ``doc/ci_time.rst`` when it lands.
+   * - 104
+     - The changed lock fails ``signoff``'s lock check on every CI run until it is adopted. With constant-tied
+       views, four mapping-driver cases fail, because three require a cell with tied pins and one plants an
+       edit that no longer matches.
+     - high
+     - The lock is adopted with the project's own ``timed_path_error`` row dropped in the same commit. The views
+       tie each spare pin to its constant (nor3_1 C = 0, a21oi_2 A2 = 1, mux2i_1 A0 = 0), the three cases
+       require a cell with a constant pin, and ``mis_tied_view`` plants nor3_1 C = 1. Pin capacitance and the
+       three designs follow as separate stages.
+     - ``signoff lock`` and the ``lock`` check of every ``signoff run``. In ``make paths-test``:
+       ``inverter_and_nor3``, ``inverter_and_a21oi``, ``inverter_and_mux2i``, ``mis_tied_view``,
+       ``unchanged_edit``, the three ``view_*`` cases, which prove each expanded view on its four input vectors,
+       and ``view_with_wrong_constant``. ``PathsSpice.ConstantPinsTieToTheRails`` checks the deck text.
 
 Notes on cases 13 to 15
 -----------------------
