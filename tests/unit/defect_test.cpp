@@ -609,3 +609,51 @@ TEST(DefectFit, PlannedModelMatchesTheGenerator) {
     auto more = model_mcf(input, counts, entry.shift, entry.count, drawn.sensing.noise_a);
     EXPECT_GT(two_sample(input.mcf_a.back(), more.back()), 1.0);
 }
+
+TEST(DefectFit, StartLawSpreadsCloseModesByAFifthOfADecade) {
+    std::printf("40 two-level shifts from 1.5 mV: start mu_u raised to mu_l + 0.2 over 0.1 decade, kept over 0.6\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    settings.windows_s = {0.01, 0.1, 1};
+    McfCase entry = settings.cases[8];  // pfet_01v8 at nominal
+    ASSERT_EQ(entry.device, "sky130_fd_pr__pfet_01v8");
+    const auto& known = device::find_device(entry.device);
+    auto table = synthetic_table(entry.device, known.nominal_vgs);
+    device::IdvgCurve curve(table);
+
+    // Find the sensing bias the fit uses
+    double vs = 0;
+    for (const auto& bias : device::sensing_biases(device::extract_threshold(table), known))
+        if (bias.name == entry.bias)
+            vs = bias.vg;
+    ASSERT_GT(vs, 0.0);
+    double step = device::delta_id(curve, known, vs, 1.5e-3);
+
+    // Fit only the start values
+    FitOptions options;
+    options.model_samples = 20;
+    options.outer_rounds = 0;
+    auto start_of = [&](double decades) {
+        FitInput input = fit_input_frame(settings, entry, table);
+        for (std::size_t w = 0; w < input.mcf_a.size(); ++w)
+            for (int d = 0; d < 10; ++d)
+                input.mcf_a[w].push_back(step * (static_cast<double>(w) + 1 + 0.1 * d));
+        input.noise_a.assign(10, 0.2 * step);
+        for (int k = 0; k < 40; ++k)
+            input.two_level_steps_a.push_back(
+                device::delta_id(curve, known, vs, 1.5e-3 * std::pow(10.0, decades * k / 39)));
+        return fit_case(input, options).start_shift;
+    };
+
+    // Check both sides of the 0.2 decade limit
+    const double lowest = std::log10(1.5e-3);
+    auto close = start_of(0.1);
+    std::printf("  0.1 decade: mu_l %.6f, mu_u %.6f\n", close.mu_lower, close.mu_upper);
+    EXPECT_NEAR(close.mu_lower, lowest + 0.1 * 8 / 39, 1e-9);
+    EXPECT_EQ(close.mu_upper, close.mu_lower + 0.2);
+
+    auto wide = start_of(0.6);
+    std::printf("  0.6 decade: mu_l %.6f, mu_u %.6f\n", wide.mu_lower, wide.mu_upper);
+    EXPECT_NEAR(wide.mu_lower, lowest + 0.6 * 8 / 39, 1e-9);
+    EXPECT_NEAR(wide.mu_upper, lowest + 0.6 * 36 / 39, 1e-9);
+    EXPECT_GT(wide.mu_upper, wide.mu_lower + 0.2);
+}
