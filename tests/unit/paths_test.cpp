@@ -45,6 +45,13 @@ const std::filesystem::path& three_gates_report() {
     return report;
 }
 
+// One a21oi_2 with A2 high and B1 low, an inverter from A1
+Design constants_design() {
+    return parse_design("module constants (a, y);\n  input a;\n  output y;\n"
+                        "  sky130_fd_sc_hd__a21oi_2 u1 (.A1(a), .A2(1'h1), .B1(1'h0), .Y(y));\nendmodule\n",
+                        "constants", "constants.v");
+}
+
 Design three_gates() {
     return read_design("tests/cases/paths/three_gates.v", "three_gates");
 }
@@ -339,9 +346,7 @@ TEST(PathsSensitize, TiedPinSwitchesWithThePath) {
 
 TEST(PathsSensitize, ConstantPinsHoldTheirLevels) {
     std::printf("a21oi_2 with A2 high and B1 low is an inverter from A1, and its constants are no side inputs\n");
-    std::string text = "module constants (a, y);\n  input a;\n  output y;\n"
-                       "  sky130_fd_sc_hd__a21oi_2 u1 (.A1(a), .A2(1'h1), .B1(1'h0), .Y(y));\nendmodule\n";
-    Design design = parse_design(text, "constants", "constants.v");
+    Design design = constants_design();
     StaPath path = single_stage("sky130_fd_sc_hd__a21oi_2", "A1", "a", Edge::rise, Edge::fall);
     EXPECT_EQ(constant_pins(design, path.stages[0]), (std::map<std::string, int>{{"A2", 1}, {"B1", 0}}));
     EXPECT_TRUE(tied_pins(design, path.stages[0]).empty());
@@ -440,9 +445,7 @@ TEST(PathsSpice, ConstantPinsTieToTheRails) {
     auto header = liberty::read_kit_header(settings.kit_liberty(), {a21oi_2});
     auto netlist = settings.netlist(a21oi_2);
     std::map<std::string, CellView> views = {{a21oi_2, {cell::read_netlist(netlist, a21oi_2), netlist}}};
-    std::string text = "module constants (a, y);\n  input a;\n  output y;\n"
-                       "  sky130_fd_sc_hd__a21oi_2 u1 (.A1(a), .A2(1'h1), .B1(1'h0), .Y(y));\nendmodule\n";
-    Design design = parse_design(text, "constants", "constants.v");
+    Design design = constants_design();
     Constraints constraints{"constants", "constants.v", 0.1, 0.005, 1};
     StaPath path = single_stage(a21oi_2, "A1", "a", Edge::rise, Edge::fall, 0.1);
     auto job = path_job(settings, header.thresholds, design, views, path, 0, constraints, "constants.rise");
