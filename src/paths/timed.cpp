@@ -579,7 +579,8 @@ std::string paths_section(const PathsRun& run, const Constraints& constraints, c
             pins += " to " + stage.output_pin;
             for (const auto& [pin, level] : constant_pins(design, stage))
                 pins += ", " + pin + "=" + std::to_string(level);
-            out << "| " << stage.instance << " | " << stage.cell << " | " << pins << " | " << edge_name(stage.input_edge) << " to " << edge_name(stage.output_edge) << " | "
+            out << "| " << stage.instance << " | " << stage.cell << " | " << pins << " | " << edge_name(stage.input_edge)
+                << " to " << edge_name(stage.output_edge) << " | "
                 << formatted("%.5f", stage.load) << " | " << state_text(timed.table_states[k]) << " | "
                 << formatted("%.4f", stage.delay) << " | " << formatted("%.4f", timed.spice_stages[k]) << " | "
                 << formatted("%.4f", stage.output_slew) << " | " << formatted("%.4f", timed.spice_slews[k]) << " |\n";
