@@ -84,7 +84,9 @@ later runs, which the paragraph below the table names, and the totals leave it o
 The timed-path step was added after those runs. In a clean clone of commit fc5d3ba run under ``taskset -c 0,1``
 it took 35 s, within its allotment of 2 minutes, and the whole run took 1,109 s, with the fit at 466 s and the
 unit tests at 212 s. In a clean clone of commit 1476b5f on all 8 cores it took 17 s, and the whole run 450 s. The
-unit tests of the timed paths add 14 ngspice runs (15 transients) from an empty cache.
+unit tests of the timed paths add 14 ngspice runs (15 transients) from an empty cache. In a clean clone of commit
+646497a on all 8 cores, after the views were tied to constants, the timed paths took 27 s, the 42 mapping cases
+13 s, the 158 unit tests 153 s with 2,750 transients, and the steps of ``make check`` 564 s in all.
 
 The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2. The fit is the longest step on both, close
 to half of the run, and the unit tests and the table transients come next. On a fresh machine the packages add

@@ -66,8 +66,8 @@ median of 2.14 % and missed the unseen-point bound, so `characterize --kit-axes`
 
 These come from `make check` on a clean clone of commit 8b1a4a6.
 
-The worst of the 12 timed paths of the mapped adder is 3.86 % from ngspice, against the bound of 10 %
-(`timed_path_error`, from `make check` on a clean clone of commit 1476b5f; see "Timed paths").
+The worst of the 12 timed paths of the mapped adder is 3.51 % from ngspice, against the bound of 10 %
+(`timed_path_error`, from `make check` on a clean clone of commit 646497a; see "Timed paths").
 
 ## Commands
 
@@ -243,42 +243,50 @@ netlist equivalent to the RTL with a SAT miter over every input, and times it wi
 5 fF on every output. A missing tool or design file, a tool line that begins with a warning or error, a netlist
 that uses no cell or a cell that the library lacks, a failed proof, a report with no path or no slack, or a tool
 that runs past `PATHS_TIMEOUT` (300 s) fails the step. The report `build/paths/report.md` lists all five cells,
-with the instances of each, how many of them have tied pins, and the worst path. A cell that the library lacks is
-marked so.
+with the instances of each, how many of them have a pin tied to a constant and how many have two pins on one net,
+and the worst path. A cell that the library lacks is marked so.
 
 ABC's `&nf` mapper needs a buffer and a two-input NAND or NOR, and it never ties pins of a wider cell together, so
 on the five cells alone it crashes (status 11) before it maps anything. The kit's own Liberty trimmed to the same
 five cells crashes in the same way. `tests/cases/paths/views.awk` therefore adds two views of the written cells to
-the copy of the library that ABC reads: a two-input NOR or NAND from the first of nor3_1 (C tied to B), a21oi_2
-(A2 tied to A1) and mux2i_1 (A0 tied to S), and a buffer from two inv_4. `techmap` with `views_map.v` expands each
-view back into its cells, so the written netlist, the proof and OpenSTA see the written library alone. This
-departs from mapping onto the written library alone and stands in `signoff/pending` as `todo:paths:abc-views`.
-Giving ABC the views as a second file (`abc -liberty LIB -liberty VIEWS`) maps the five cells but fails on a
-two-cell library, because ABC refuses a file with two cell classes. OpenSTA times a tied cell as if its tied
-inputs switched one at a time.
+the copy of the library that ABC reads: a two-input NOR or NAND from the first of nor3_1 (C = 0), a21oi_2
+(A2 = 1) and mux2i_1 (A0 = 0), and a buffer from two inv_4. `techmap` with `views_map.v` expands each view back
+into its cells, so the written netlist, the proof and OpenSTA see the written library alone. This departs from
+mapping onto the written library alone and stands in `signoff/pending` as `todo:paths:abc-views`. Giving ABC the
+views as a second file (`abc -liberty LIB -liberty VIEWS`) maps the five cells but fails on a two-cell library,
+because ABC refuses a file with two cell classes.
+
+Each view ties its spare pin to the constant that leaves the two-input function, and Yosys writes the tie as
+`1'h0` or `1'h1`. A pin tied to another input would load that input's driver twice, and OpenSTA would time the
+two pins as if they switched one at a time. A constant tie also leaves the cell in the side state that its table
+holds for the remaining arcs.
 
 Yosys runs with a short `TMPDIR` of its own, because with `TERM` unset it hangs once the path of its ABC script
 grows past 80 columns, and because it caches a Liberty file under `TMPDIR` by path and a one-second modification
 time.
 
-`make paths-test` runs 36 cases of the driver on copies of the committed sample in `build/paths-test/`. They map
-and prove the sample and libraries of inv_4 with each of the three two-input views, and they require a failure
-for a missing, truncated or malformed library, for an inverter alone, for a mis-tied view or a NAND offered as a
-NOR, for a missing design file or tool, for stub tools that warn, time out or print no path or no slack, and for
-an output folder that holds the library, the cases or the repository. A library rewritten at the same path must
-be read afresh, and the driver must run under `env -i` with an empty `HOME`.
+`make paths-test` runs 42 cases of the driver on copies of the committed sample in `build/paths-test/`. They map
+and prove the sample and libraries of inv_4 with each of the three two-input views, where the view's cell must
+carry a constant pin. Each view, expanded alone, is proved against its two-input function on all four input
+vectors. The cases require a failure for a missing, truncated or malformed library, for an inverter alone, for a
+view tied to the wrong constant (nor3_1 C = 1, in the proof of the adder and in the view's own vectors), for a
+planted edit that leaves the file unchanged, for a NAND offered as a NOR, for a missing design file or tool, for
+stub tools that warn, time out or print no path or no slack, and for an output folder that holds the library, the
+cases or the repository. A library rewritten at the same path must be read afresh, and the driver must run under
+`env -i` with an empty `HOME`.
 
-| Cell | Instances | With tied pins |
-| --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | 6 | 0 |
-| sky130_fd_sc_hd__nor3_1 | 4 | 4 (C tied to B) |
-| sky130_fd_sc_hd__a21oi_2 | 4 | 0 |
-| sky130_fd_sc_hd__mux2i_1 | 0 | 0 |
-| sky130_fd_sc_hd__xor2_1 | 11 | 0 |
+| Cell | Instances | With a constant pin | With tied pins |
+| --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | 6 | 0 | 0 |
+| sky130_fd_sc_hd__nor3_1 | 4 | 4 (C = 0) | 0 |
+| sky130_fd_sc_hd__a21oi_2 | 4 | 0 | 0 |
+| sky130_fd_sc_hd__mux2i_1 | 0 | 0 | 0 |
+| sky130_fd_sc_hd__xor2_1 | 11 | 0 | 0 |
 
-The worst path runs from `b[0]` to `parity` and arrives at 1.5391 ns. These figures come from `make paths` on the
-library of commit 1f357f2. The mapping uses no mux2i_1, so this path does not exercise its tables. That path is
-false (see "Timed paths"), and the timed paths are judged against ngspice below.
+The worst path of this report runs from `b[0]` to `parity` and arrives at 1.5391 ns, with inv_4 driving every
+input. These figures come from `make paths` in `make check` on a clean clone of commit 646497a. The mapping uses
+no mux2i_1, so this path does not exercise its tables. That path is false (see "Timed paths"), and the timed paths
+are judged against ngspice below.
 
 ## Timed paths
 
@@ -302,8 +310,8 @@ running the table deck at that point in each side state), then the one with the 
 lowest vector, whose bit k is the k-th input bit in declaration order, each bus from bit 0. The report names the
 rule that chose each vector.
 
-One deck per path (`decks/path.sp`) instantiates the 25 cells from `build/netlist/tt/`, ties pins as the netlist
-ties them, holds the inputs at the vector's levels and ramps the start input from its DC level. The delay runs from
+One deck per path (`decks/path.sp`) instantiates the 25 cells from `build/netlist/tt/`, ties a pin on `1'h0` to
+`vgnd` and one on `1'h1` to `vpwr`, holds the inputs at the vector's levels and ramps the start input from its DC level. The delay runs from
 the start's 50 % point to the last 50 % crossing of the endpoint in its edge, so a glitch before the final edge is
 passed. Each path net must start and end within 2 % of its levels, and the endpoint must reach 98 % or 2 % of its
 rail, or the deck runs once more four times as long. The report gives each stage's delay and 20 % to 80 % slew
@@ -311,25 +319,25 @@ beside STA's. The error of a path is |STA − ngspice| / ngspice.
 
 | Start | End | Edges | Stages | STA (ns) | ngspice (ns) | Error |
 | --- | --- | --- | --- | --- | --- | --- |
-| b[0] | carry_out | rise to rise | 9 | 1.4386 | 1.4138 | 1.76 % |
-| a[0] | carry_out | fall to fall | 9 | 1.0775 | 1.0374 | 3.86 % |
-| b[0] | parity | rise to rise | 7 | 1.3857 | 1.3835 | 0.16 % |
-| b[0] | parity | rise to fall | 7 | 1.2892 | 1.2711 | 1.42 % |
-| a[0] | sum[0] | fall to rise | 2 | 0.5624 | 0.5667 | 0.75 % |
+| b[0] | carry_out | rise to rise | 9 | 1.4386 | 1.4085 | 2.14 % |
+| a[0] | carry_out | fall to fall | 9 | 1.0738 | 1.0374 | 3.51 % |
+| b[0] | parity | rise to rise | 7 | 1.3857 | 1.3801 | 0.41 % |
+| b[0] | parity | rise to fall | 7 | 1.2892 | 1.2677 | 1.70 % |
+| a[0] | sum[0] | fall to rise | 2 | 0.5624 | 0.5667 | 0.76 % |
 | a[0] | sum[0] | fall to fall | 2 | 0.4446 | 0.4323 | 2.86 % |
-| a[0] | sum[1] | fall to rise | 3 | 0.6516 | 0.6532 | 0.23 % |
-| b[0] | sum[1] | rise to fall | 3 | 0.5778 | 0.5655 | 2.17 % |
-| b[0] | sum[2] | rise to rise | 5 | 0.9720 | 0.9615 | 1.09 % |
-| b[0] | sum[2] | rise to fall | 5 | 0.9107 | 0.8950 | 1.75 % |
-| b[0] | sum[3] | rise to rise | 7 | 1.3046 | 1.2927 | 0.92 % |
-| b[0] | sum[3] | rise to fall | 7 | 1.2433 | 1.2235 | 1.61 % |
+| a[0] | sum[1] | fall to rise | 3 | 0.6516 | 0.6541 | 0.37 % |
+| b[0] | sum[1] | rise to fall | 3 | 0.5778 | 0.5648 | 2.30 % |
+| b[0] | sum[2] | rise to rise | 5 | 0.9720 | 0.9581 | 1.45 % |
+| b[0] | sum[2] | rise to fall | 5 | 0.9107 | 0.8913 | 2.17 % |
+| b[0] | sum[3] | rise to rise | 7 | 1.3046 | 1.2883 | 1.27 % |
+| b[0] | sum[3] | rise to fall | 7 | 1.2433 | 1.2189 | 2.00 % |
 
-These figures come from `make check` on a clean clone of commit 1476b5f, and `reports/paths_tt.md` holds the
-run's report with every stage. Every path's vector put each stage in its table's side state. The 37 longer paths
+These figures come from `make check` on a clean clone of commit 646497a, and `reports/paths_tt.md` holds the
+run's report with every stage. Every path's vector put each stage in its table's side state. The 34 longer paths
 that no vector sensitizes are false, among them OpenSTA's worst, a[0] fall to parity rise at 1.5394 ns, because
-a[0] and b[0] reach `_24_` both through A2 and through B1. STA is slow on every path but two. On the 3.86 % path,
-21.6 ps of the 40.1 ps come from the a21oi_2 stages `_24_` and `_27_`, which STA enters with the worst slew of all
-the arcs into their input pin (95 ps and 77 ps, where ngspice gives 65 ps and 57 ps).
+a[0] and b[0] reach `_24_` both through A2 and through B1. STA is slow on every path but two. On the 3.51 % path,
+17.7 ps of the 36.4 ps come from the a21oi_2 stages `_24_` and `_27_`, which STA enters with the worst slew of all
+the arcs into their input pin (95 ps and 68 ps, where ngspice gives 65 ps and 56 ps).
 
 Two figures that `signoff` does not simulate are checked at one point each by the unit tests. The STA arrival of
 a two-stage path of `tests/cases/paths/three_gates.v` is recomputed from the written tables at the report's slews
@@ -339,7 +347,8 @@ deck within 1 % on both edges. Swapped tables, a swapped edge or twice the delay
 OpenSTA carries the worst slew of every arc into a pin, and a pin's capacitance is the largest of its side states,
 so STA runs slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone, misses
 the bound by far when both rise together (`tests/cases/paths/tied_nor.v`, 53.2 %). It stands in `signoff/pending`
-as `paths:tied_nor`. No timed path of the adder crosses a tied pin, because every such path is false.
+as `paths:tied_nor`. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
+timed stages are nor3_1 cells with C = 0, and the report counts them.
 
 ## Id-Vg tables
 
@@ -462,8 +471,9 @@ unseen-point check (including its miss on the kit's axes), the kit median and th
 breakdown, the Id-Vg threshold, interpolation, mapping, gate-series sources and table files, the defect laws, the
 flip law against an event simulation, equations 1 to 3 on hand traces, the case file and the seeds, the noise
 estimate of every default law, the resampled width against its closed form, the fit's distance, model and
-recovery of generator-drawn cases, the STA report reader, the netlist reader, the vector search, the bound and
-the worst path of the timed paths, and bad input at the command line. After the unit tests `make check` builds
+recovery of generator-drawn cases and its start law, the STA report reader, the netlist reader, the vector
+search, constant pins in the path deck and the report, the bound and the worst path of the timed paths, and bad
+input at the command line. After the unit tests `make check` builds
 the library, maps and proves the adder, times its paths against ngspice and runs the mapping driver's failure
 cases, builds the Id-Vg tables, the
 MCF samples and the fit, runs `signoff` and the kit-error breakdown, and fails when `signoff/pending` holds an
