@@ -624,13 +624,8 @@ TEST(PathsReport, CountsStagesWithConstantAndTiedPins) {
     // a rise through u1 and u2, b rise through u3, and an untimed a fall through u1 and u2
     auto stage = [](const std::string& instance, const std::string& cell, const std::string& in, Edge input,
                     Edge output) {
-        StaStage made;
+        StaStage made = single_stage(cell, in, "a", input, output).stages[0];
         made.instance = instance;
-        made.cell = cell;
-        made.input_pin = in;
-        made.output_pin = "Y";
-        made.input_edge = input;
-        made.output_edge = output;
         return made;
     };
     const std::string nor3_1 = "sky130_fd_sc_hd__nor3_1";

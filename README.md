@@ -311,9 +311,9 @@ lowest vector, whose bit k is the k-th input bit in declaration order, each bus 
 rule that chose each vector.
 
 One deck per path (`decks/path.sp`) instantiates the 25 cells from `build/netlist/tt/`, ties a pin on `1'h0` to
-`vgnd` and one on `1'h1` to `vpwr`, holds the inputs at the vector's levels and ramps the start input from its DC level. The delay runs from
-the start's 50 % point to the last 50 % crossing of the endpoint in its edge, so a glitch before the final edge is
-passed. Each path net must start and end within 2 % of its levels, and the endpoint must reach 98 % or 2 % of its
+`vgnd` and one on `1'h1` to `vpwr`, holds the inputs at the vector's levels and ramps the start input from its DC
+level. The delay runs from the start's 50 % point to the last 50 % crossing of the endpoint in its edge, so a
+glitch before the final edge is passed. Each path net must start and end within 2 % of its levels, and the endpoint must reach 98 % or 2 % of its
 rail, or the deck runs once more four times as long. The report gives each stage's delay and 20 % to 80 % slew
 beside STA's. The error of a path is |STA − ngspice| / ngspice.
 
