@@ -50,11 +50,15 @@ while k < length(slews) - 1
     meas tran hi1 when v({{OUT}})={{HI1}} {{EDGE1}}=1
     meas tran settled1 when v({{OUT}})={{SETTLE1}} {{EDGE1}}=1
     meas tran q1 integ i(vpin) from=0 to=$&tstop
+    * charge from the ramp's start to the input's 50 % point, the load that a driver sees on its way there
+    meas tran mid1 when v({{PIN}})={{HALF}} rise=1
+    meas tran w1 integ i(vpin) from=20e-12 to=$&mid1
     let delay1 = out1 - in1
     let transition1 = abs(hi1 - lo1)
     echo "delay1_{$&k} = $&delay1"
     echo "transition1_{$&k} = $&transition1"
     echo "charge1_{$&k} = $&q1"
+    echo "window1_{$&k} = $&w1"
     destroy all
 
     * edge 2: input falls from its DC high state
@@ -68,11 +72,15 @@ while k < length(slews) - 1
     meas tran hi2 when v({{OUT}})={{HI2}} {{EDGE2}}=1
     meas tran settled2 when v({{OUT}})={{SETTLE2}} {{EDGE2}}=1
     meas tran q2 integ i(vpin) from=0 to=$&tstop
+    * charge up to the input's 50 % point
+    meas tran mid2 when v({{PIN}})={{HALF}} fall=1
+    meas tran w2 integ i(vpin) from=20e-12 to=$&mid2
     let delay2 = out2 - in2
     let transition2 = abs(hi2 - lo2)
     echo "delay2_{$&k} = $&delay2"
     echo "transition2_{$&k} = $&transition2"
     echo "charge2_{$&k} = $&q2"
+    echo "window2_{$&k} = $&w2"
     destroy all
     let k = k + 1
 end

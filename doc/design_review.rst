@@ -1,29 +1,29 @@
 Design review
 =============
 
-This table holds every failing case found in the design of apex-drift, with its severity, the fix and the test
-or run that covers it. Cases 1 to 12 come from the review of the plan before any code was written. Cases 13 to 15
-come from a second reading of the plan and were checked with short numeric probes, as the notes below say. Cases
-16 to 23 come from a review of the first landing against its requirements and the plan, with short ngspice runs
-of its decks on the extracted netlists. Case 24 is a miss of the first landing that a probe of off-grid points
-found. Cases 25 to 32 come from a review of the grid refinement and the unseen-point check against their
-requirements, with short ngspice probes, and from a probe of the check's draw over 40 seeds. Cases 33 to 38 come
-from a review of the Id-Vg tables and the mapping against their requirements, with mutations and ngspice probes.
-Cases 39 to 45 come from a review of the defect traces and the MCF metric, with planted faults and event
-simulations. Cases 46 to 50 were found while building the fit, with single-case runs of it, and cases 51 to 56
-come from a review of the fit with probes of its model against the generator. Case 57 was found in a first try of
-the Yosys mapping. Cases 58 to 67 come from a review of the cells left out of the library, with a run of
-``signoff`` on a library with xor2_1 removed and garbled lists fed to the pending check. Cases 68 to 70 were
-found while building the Yosys mapping, with ABC run on our library and on the kit's trimmed to the five cells.
-Cases 71 to 79 come from a review of the mapping, with planted view faults and a SAT miter against the RTL.
-Case 80 was found by a CI run. Cases 81 to 85 are the third reading of the plan (timed paths, derate and
-regression watch), taken from the specification's own review. Cases 86 to 96 come from a review of the timed-path
-bench before it was built, with OpenSTA and whole-path ngspice probes on the mapped adder, and cases 97 to 99 were
-found while building it. Cases 100 to 104 are the fourth reading of the plan, taken from the specification's own
-review after a design that the bench had never run missed the timed-path bound at e2291b1.
-A case
-whose part is not built yet has its rule in the part's row of ``signoff/pending`` and says here which stage must
-cover it.
+This table holds every failing case found in the design of apex-drift, with its severity, the fix and the test or
+run that covers it. Cases 1 to 12 come from the review of the plan before any code was written. Cases 13 to 15 come
+from a second reading of the plan and were checked with short numeric probes, as the notes below say. Cases 16 to
+23 come from a review of the first landing against its requirements and the plan, with short ngspice runs of its
+decks on the extracted netlists. Case 24 is a miss of the first landing that a probe of off-grid points found.
+Cases 25 to 32 come from a review of the grid refinement and the unseen-point check against their requirements,
+with short ngspice probes, and from a probe of the check's draw over 40 seeds. Cases 33 to 38 come from a review of
+the Id-Vg tables and the mapping against their requirements, with mutations and ngspice probes. Cases 39 to 45 come
+from a review of the defect traces and the MCF metric, with planted faults and event simulations. Cases 46 to 50
+were found while building the fit, with single-case runs of it, and cases 51 to 56 come from a review of the fit
+with probes of its model against the generator. Case 57 was found in a first try of the Yosys mapping. Cases 58 to
+67 come from a review of the cells left out of the library, with a run of ``signoff`` on a library with xor2_1
+removed and garbled lists fed to the pending check. Cases 68 to 70 were found while building the Yosys mapping,
+with ABC run on our library and on the kit's trimmed to the five cells. Cases 71 to 79 come from a review of the
+mapping, with planted view faults and a SAT miter against the RTL. Case 80 was found by a CI run. Cases 81 to 85
+are the third reading of the plan (timed paths, derate and regression watch), taken from the specification's own
+review. Cases 86 to 96 come from a review of the timed-path bench before it was built, with OpenSTA and whole-path
+ngspice probes on the mapped adder, and cases 97 to 99 were found while building it. Cases 100 to 104 are the
+fourth reading of the plan, taken from the specification's own review after a design that the bench had never run
+missed the timed-path bound at e2291b1. Cases 105 to 107 were found while building the pin capacitance methods and
+their single-stage checks, and cases 108 to 113 come from a review of that stage against its requirements, with
+ngspice probes of its decks and planted single-line faults. A case whose part is not built yet has its rule in the
+part's row of ``signoff/pending`` and says here which stage must cover it.
 
 .. list-table::
    :header-rows: 1
@@ -780,17 +780,31 @@ cover it.
        ramp ends, so such a rise capacitance equals the charge over the whole swing.
      - high
      - The window runs per edge from the start of the input ramp to the input's 50 % point, as CCS's first
-       receiver capacitance does.
-     - Not built. The rule stands in ``todo:cell:pin-capacitance``. The capacitance stage must integrate one
-       inv_4 deck's pin current over the window by hand within 1 %, and a swapped window must miss.
+       receiver capacitance does, over half the supply. It is taken at the kit's middle input transition with
+       the output on the grid's lightest load, and a pin keeps its largest side state.
+     - ``PinCapacitance.WindowOfInv4MatchesAHandIntegration`` integrates the pin current that the same inv_4
+       deck prints and gets 8.861 fF rise and 7.528 fF fall, where the deck gives 8.863 fF and 7.529 fF. The
+       swapped edge and the window to the ramp's end (9.59 fF and 9.50 fF) both miss by more than 1 %.
+       ``PinCapacitance.PlainCapacitorGivesTwoFemtofaradsByEachMethod`` gives 2 fF within 1 % on a made-up cell.
    * - 101
      - When the capacitance method is chosen by ``paths.error_pct`` on the designs that the same row judges, a
        combination can pass at 9.8 % while a design that the bench never ran stays over 10 %.
      - high
-     - The method is fixed first on single-stage checks (a library driver into the pin against the same driver
-       into the written capacitor), and the charge over the whole swing stays only as a reference column. The
-       path figures judge it afterwards, and the review times a design that the project does not hold.
-     - Not built. The rule stands in ``todo:cell:pin-capacitance``.
+     - The method is fixed first on single-stage checks, and the charge over the whole swing stays only as a
+       reference column. inv_4 and nor3_1, each through A, drive every pin state of the five cells at 0.0531 ns
+       and 0.2823 ns, with the pin's own output on the grid's lightest load and on the kit's middle load. Their
+       50 % delay into the pin is compared with their delay into each method's written capacitor, and the
+       method with the smaller worst error in size is written. Delay matching uses a21oi_2 through A1, which is
+       neither check driver, so that no check repeats a matching run. In the characterize run that
+       ``reports/library_tt.md`` records, the worst errors were +7.0 % for delay matching, +7.7 % for the window
+       and +13.0 % for the whole swing, so delay matching is written. Both worst cases are xor2_1's B in the
+       side state whose load is the smaller (case 107), so the margin of 0.7 % between the two comes from the
+       largest-state rule more than from the methods. The timed paths are regenerated afterwards, and the review
+       times a design that the project does not hold.
+     - The single-stage check table of ``reports/library_tt.md``, rewritten by every ``make library``.
+       ``PinCapacitance.ChecksKeepEachEdgeAndMethodInItsColumn`` plants distinct rise and fall values per
+       method on the 2 fF cell, and ``PinCapacitance.SampleWritesTheMatchedCapacitorOfEachEdge`` compares the
+       sample's inv_4 A with a second matching run (8.985 fF rise, 7.494 fF fall).
    * - 102
      - One path is timed per output edge, so a mux tree with one output gives at most two timed paths, and all
        the evidence on mux2i_1 would rest on them.
@@ -818,6 +832,75 @@ cover it.
        ``inverter_and_nor3``, ``inverter_and_a21oi``, ``inverter_and_mux2i``, ``mis_tied_view``,
        ``unchanged_edit``, the three ``view_*`` cases, which prove each expanded view on its four input vectors,
        and ``view_with_wrong_constant``. ``PathsSpice.ConstantPinsTieToTheRails`` checks the deck text.
+
+   * - 105
+     - ngspice replaces ``{$&k}`` in ``let`` and ``meas`` but not in an ``if`` condition, so a bisection that
+       compared ``cap_{$&k} - input`` in the condition read a vector that does not exist and failed every step.
+     - low
+     - The delay is put into a vector by ``let`` first, and the condition compares that vector.
+     - ``PinCapacitance.MatchingStopsByCountAndRefusesAPinOutsideItsBracket`` ends five halvings on a bracket
+       ratio of exactly 4 to the power 1/32.
+   * - 106
+     - ngspice refuses to index a vector of length 1, so the matching deck of inv_4, whose pin has one side
+       state, failed.
+     - low
+     - Every vector of the matching deck has one spare element.
+     - ``PinCapacitance.PlainCapacitorGivesTwoFemtofaradsByEachMethod`` matches a cell with one pin state.
+   * - 107
+     - One value per edge cannot serve every driver, nor every side state. A slower edge lets more Miller
+       charge in before its 50 % point. nor3_1 at 0.0531 ns into inv_4's A rising is 6.6 % fast against the pin
+       with the matched 8.985 fF, and 7.4 % fast with the window's 8.863 fF. xor2_1's B is 7.0 % slow in the
+       side state whose load is the smaller, because the larger state is written.
+     - medium
+     - None within a scalar capacitance. A receiver model with two capacitances, as CCS has, would carry the
+       first. The figures stand in the check table, and the timed paths judge their effect.
+     - The single-stage check table of ``reports/library_tt.md``.
+   * - 108
+     - Swapping the rise and fall window in the step that turns a table point into capacitance passed every
+       test and ``signoff``, because the hand integration only compared the deck with itself and ``signoff``
+       judges the mean.
+     - high
+     - The step is ``state_capacitance``, tested with unequal charges on both edges, and the sample's inv_4 A
+       is compared per edge with a second matching run.
+     - ``PinCapacitance.EachEdgeTakesItsOwnCharge`` and
+       ``PinCapacitance.SampleWritesTheMatchedCapacitorOfEachEdge``, which misses by over 16 % with the edges
+       swapped.
+   * - 109
+     - The first checks favoured delay matching. nor3_1 was both the matching driver and a check driver, so half
+       of matching's rows repeated the matching run, and every check put the pin's output on the lightest load,
+       where the Miller charge is largest. A probe with the output on 6.2 fF gave inv_4's A a worst error of
+       2.85 % for the window against 6.75 % for matching.
+     - medium
+     - Matching uses a21oi_2 through A1, and every check also runs with the output on the kit's middle load.
+       Each worst error is printed with its sign, driver, transition, edge, state and load.
+     - The single-stage check table of ``reports/library_tt.md``.
+   * - 110
+     - The window depends strongly on the input transition at which it is taken. inv_4's A rising gives 7.16 fF
+       at 0.01 ns, 8.86 fF at 0.1225 ns and 11.01 fF at 1.5 ns, and nothing showed it.
+     - medium
+     - The report gives every pin's window at the kit's first, middle and last transitions from the table
+       decks, at no extra cost. Matching is taken at the same middle transition.
+     - The window table of ``reports/library_tt.md``.
+   * - 111
+     - Matching's interpolation could run the wrong way (``share`` replaced by ``1 - share``) and pass, because
+       the test put the target halfway and the 2 fF test allows 1 % against a last bracket of 0.54 %.
+     - low
+     - The target is put a quarter of the way up the last bracket's delays.
+     - ``PinCapacitance.MatchingInterpolatesInLogCapacitance``.
+   * - 112
+     - Matching fell back to the bracket's middle when its end delays did not rise, hid a target outside the
+       last bracket by clamping, and never checked that the last bracket was the first one halved the set
+       number of times. A check did not require positive delays into the capacitors.
+     - low
+     - Each of these is a ``RunError`` naming the pin.
+     - ``PinCapacitance.MatchingInterpolatesInLogCapacitance`` feeds a case just past each limit.
+   * - 113
+     - A time step limit of a fifteenth of the input transition moved check delays by up to 2 % against one of
+       a three-hundredth (mux2i_1 at 0.2823 ns), which is larger than the margin between the methods.
+     - low
+     - The check deck limits the step to a fortieth of the transition, which stays within 0.25 % of a
+       three-hundredth on the inv_4 and mux2i_1 decks.
+     - A rerun of those two decks at both limits.
 
 Notes on cases 13 to 15
 -----------------------

@@ -286,6 +286,9 @@ int command_characterize(const Arguments& arguments) {
     report << "| wall time (s) | " << wall << " |\n\n";
     if (!verdicts.empty())
         report << cell::verdict_section(verdicts) << "\n";
+    report << cell::capacitance_section(
+                  records, liberty::read_library_arcs(kit_lib, std::set<std::string>(cells.begin(), cells.end())))
+           << "\n";
     report << "## Unseen points\n\n`apex-drift unseen` writes this section for the written library.\n";
     auto report_path = out.parent_path() / "report.md";
     write_atomic(report_path, report.str());

@@ -93,22 +93,6 @@ Settle settle_allowance(double output_resistance) {
     return {100e-12 + time_constants * output_resistance * own_capacitance, time_constants * output_resistance};
 }
 
-PinCapacitance pin_capacitance(const std::vector<std::pair<double, double>>& charges, double swing) {
-    if (charges.empty())
-        throw RunError("a pin has no charge measured");
-    if (!(swing > 0))
-        throw RunError("pin capacitance needs a positive swing");
-
-    // Largest charge over side states; the source delivers the rising charge and takes back the falling one
-    PinCapacitance capacitance;
-    for (const auto& [rise, fall] : charges) {
-        capacitance.rise = std::max(capacitance.rise, std::fabs(rise) / swing * 1e12);
-        capacitance.fall = std::max(capacitance.fall, std::fabs(fall) / swing * 1e12);
-    }
-    capacitance.mean = 0.5 * (capacitance.rise + capacitance.fall);
-    return capacitance;
-}
-
 spice::Job table_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
                      const std::vector<Point>& points, const ArcGroup& group, const SideState& state,
                      const std::string& name) {
@@ -167,9 +151,11 @@ spice::Job table_job(const Settings& settings, const liberty::KitHeader& header,
     job.fields["HI2"] = level(rise1 ? thresholds.slew_upper_fall : thresholds.slew_upper_rise);
     job.fields["SETTLE1"] = spice::number(rise1 ? 0.98 * vdd : 0.02 * vdd);
     job.fields["SETTLE2"] = spice::number(rise1 ? 0.02 * vdd : 0.98 * vdd);
+    job.fields["HALF"] = spice::number(vdd / 2);
 
     for (std::size_t k = 0; k < points.size(); ++k)
-        for (const char* measure : {"delay1", "delay2", "transition1", "transition2", "charge1", "charge2"})
+        for (const char* measure : {"delay1", "delay2", "transition1", "transition2", "charge1", "charge2", "window1",
+                                    "window2"})
             job.measures.push_back(point(measure, k));
     return job;
 }
@@ -335,6 +321,8 @@ std::vector<std::vector<GroupPoints>> run_points(const Settings& settings, const
             values.transition2 = results[k].at(point("transition2", local));
             values.charge1 = results[k].at(point("charge1", local));
             values.charge2 = results[k].at(point("charge2", local));
+            values.window1 = results[k].at(point("window1", local));
+            values.window2 = results[k].at(point("window2", local));
         }
     }
 
@@ -376,9 +364,9 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
             records[c].decks += static_cast<int>(group.side_states.size() * parts);
     }
     auto measured = run_points(settings, header, records, requests, runner, chunk, "table");
+    measure_pins(settings, header, records, measured, runner);
 
     // Assemble each cell's model
-    double vdd = settings.vdd;
     for (std::size_t c = 0; c < cells.size(); ++c) {
         auto& record = records[c];
         const Grid& grid = record.grid;
@@ -404,16 +392,6 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
         output.function = record.function;
         output.max_capacitance = grid.loads_pf.back();
 
-        // Pin charge at the kit's middle input transition, so a refined grid keeps the point, and the lightest load
-        std::map<std::string, std::vector<std::pair<double, double>>> charges;
-        const liberty::CellAxes* kit = header.find_cell(cells[c]);
-        double kit_middle = kit->index_1.at(kit->index_1.size() / 2);
-        std::size_t charge_row = 0;
-        for (std::size_t i = 1; i < rows; ++i)
-            if (std::fabs(grid.slews_ns[i] - kit_middle) < std::fabs(grid.slews_ns[charge_row] - kit_middle))
-                charge_row = i;
-        std::size_t charge_point = charge_row * columns;
-
         for (std::size_t g = 0; g < record.groups.size(); ++g) {
             const ArcGroup& group = record.groups[g];
             const GroupPoints& values = measured[c][g];
@@ -430,10 +408,6 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
                 }
             }
 
-            // Charge into the pin over each swing, every side state
-            for (const auto& state : values.states)
-                charges[group.related_pin].push_back({state[charge_point].charge1, state[charge_point].charge2});
-
             liberty::TimingArc arc;
             arc.related_pin = group.related_pin;
             arc.timing_sense = sense_name(group.sense);
@@ -445,12 +419,13 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
         }
 
         for (const auto& input : record.netlist.inputs) {
+            auto found = std::find_if(record.pins.begin(), record.pins.end(),
+                                      [&](const PinMethods& pin) { return pin.pin == input; });
+            if (found == record.pins.end())
+                throw RunError("cell " + cells[c] + " input " + input + " switches no arc");
+            const PinCapacitance& capacitance = found->methods.at(static_cast<std::size_t>(written_method));
             liberty::InputPin pin;
             pin.name = input;
-            auto found = charges.find(input);
-            if (found == charges.end())
-                throw RunError("cell " + cells[c] + " input " + input + " switches no arc");
-            PinCapacitance capacitance = pin_capacitance(found->second, vdd);
             pin.rise_capacitance = capacitance.rise;
             pin.fall_capacitance = capacitance.fall;
             pin.capacitance = capacitance.mean;

@@ -1,6 +1,7 @@
 // Cell characterization
 #pragma once
 
+#include "cell/capacitance.h"
 #include "cell/logic.h"
 #include "cell/netlist.h"
 #include "common/settings.h"
@@ -65,6 +66,7 @@ double table_value(const ArcValues& values, const std::string& table);
 // What one side state's deck measured at one point, edges in the deck's order (SI units)
 struct StateValues {
     double delay1 = 0, delay2 = 0, transition1 = 0, transition2 = 0, charge1 = 0, charge2 = 0;
+    double window1 = 0, window2 = 0;  // charge from the ramp's start to the input's 50 % point
 };
 
 // Output edges of a side state's measurement: edge 1 follows the input's rise, so it is the output's rise
@@ -92,12 +94,6 @@ std::vector<std::vector<GroupPoints>> run_points(const Settings& settings, const
                                                  const std::vector<PointRequest>& requests, spice::Runner& runner,
                                                  std::size_t chunk, const std::string& tag);
 
-// Pin capacitance in pF from the charge (C) of each side state over the rising and the falling swing
-struct PinCapacitance {
-    double rise = 0, fall = 0, mean = 0;
-};
-PinCapacitance pin_capacitance(const std::vector<std::pair<double, double>>& charges, double swing);
-
 // Settling allowance of a table point: base + per_farad * load, from the larger output resistance of the
 // side state's two vectors
 struct Settle {
@@ -117,6 +113,8 @@ struct CellRecord {
     liberty::CellModel model;
     Grid grid;
     int decks = 0;
+    std::vector<PinMethods> pins;   // input pins in netlist order
+    std::vector<CheckRow> checks;
 };
 
 struct CharacterizeStats {

@@ -63,8 +63,15 @@ std::vector<LibraryCell> read_arcs(const std::filesystem::path& path, const std:
         for (const Group* pin : cell->groups_named("pin")) {
             const Attribute* direction = pin->attribute("direction");
             const Attribute* function = pin->attribute("function");
-            if (direction && direction->text() == "input")
+            if (direction && direction->text() == "input") {
                 read.inputs.push_back(pin->argument());
+                InputCapacitance& capacitance = read.capacitance[pin->argument()];
+                for (auto [name, value] : {std::pair{"capacitance", &capacitance.capacitance},
+                                           std::pair{"rise_capacitance", &capacitance.rise},
+                                           std::pair{"fall_capacitance", &capacitance.fall}})
+                    if (const Attribute* attribute = pin->attribute(name))
+                        *value = attribute->number(file);
+            }
             if (direction && direction->text() == "output" && function)
                 read.functions[pin->argument()] = function->text();
             for (const Group* timing : pin->groups_named("timing")) {

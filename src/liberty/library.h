@@ -17,11 +17,17 @@ struct LibraryArc {
     std::map<std::string, Table2> tables;
 };
 
+// An input pin's capacitance (pF); an attribute that the pin lacks reads as 0
+struct InputCapacitance {
+    double capacitance = 0, rise = 0, fall = 0;
+};
+
 struct LibraryCell {
     std::string name;
     std::vector<LibraryArc> arcs;
     std::vector<std::string> inputs;                 // input pins in the library's order
     std::map<std::string, std::string> functions;   // output pin to its function
+    std::map<std::string, InputCapacitance> capacitance;  // input pin to its capacitance
 };
 
 // Every cell's timing groups. A missing file, a table that is missing, empty, misshapen or holds a value that is

@@ -40,7 +40,10 @@ liberty::LibraryArc arc_of(const std::string& sense, const liberty::Table2& tabl
 }
 
 liberty::LibraryCell cell_of(const std::string& name, std::vector<liberty::LibraryArc> arcs) {
-    return {name, std::move(arcs)};
+    liberty::LibraryCell cell;
+    cell.name = name;
+    cell.arcs = std::move(arcs);
+    return cell;
 }
 
 // Own tables equal to the kit's at its own points, times 1 + error
@@ -275,7 +278,7 @@ std::vector<liberty::LibraryCell> two_sense_library() {
             for (double& value : row)
                 value *= 2;
     }
-    return {{"cell_x", {positive, negative}}};
+    return {cell_of("cell_x", {positive, negative})};
 }
 
 std::filesystem::path write_csv(const liberty::testing::ScratchFolder& folder, const std::string& rows) {

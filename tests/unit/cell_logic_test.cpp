@@ -94,19 +94,24 @@ TEST(CellLogic, SlowestSideStateInBothOrders) {
     EXPECT_THROW(slowest(std::vector<Edge>{}), RunError);
 }
 
-TEST(CellLogic, PinCapacitanceFromChargeInBothOrders) {
-    std::printf("charge over swing: 17.28 fC over 1.8 V is 9.6 fF\n");
-    std::vector<std::pair<double, double>> charges = {{17.28e-15, -16.2e-15}, {-16.2e-15, 18.0e-15}};
+TEST(CellLogic, PinCapacitanceIsTheLargestOverStatesInBothOrders) {
+    std::printf("charge over swing: 17.28 fC over 1.8 V is 9.6 fF, and each edge keeps its own largest state\n");
+    EdgePair first = charge_capacitance(17.28e-15, -16.2e-15, 1.8);
+    EdgePair second = charge_capacitance(-16.2e-15, 18.0e-15, 1.8);
+    EXPECT_NEAR(first.rise, 0.0096, 1e-12);
+    EXPECT_NEAR(second.fall, 0.0100, 1e-12);
+    std::vector<EdgePair> states = {first, second};
     for (int order = 0; order < 2; ++order) {
         if (order == 1)
-            std::swap(charges[0], charges[1]);
-        auto capacitance = pin_capacitance(charges, 1.8);
+            std::swap(states[0], states[1]);
+        auto capacitance = largest_over_states(states);
         EXPECT_NEAR(capacitance.rise, 0.0096, 1e-12);
         EXPECT_NEAR(capacitance.fall, 0.0100, 1e-12);
         EXPECT_NEAR(capacitance.mean, 0.0098, 1e-12);
     }
-    EXPECT_THROW(pin_capacitance({}, 1.8), RunError);
-    EXPECT_THROW(pin_capacitance(charges, 0.0), RunError);
+    EXPECT_THROW(largest_over_states({}), RunError);
+    EXPECT_THROW(largest_over_states({{0.002, 0.0}}), RunError);
+    EXPECT_THROW(charge_capacitance(1e-15, 1e-15, 0.0), RunError);
 }
 
 TEST(CellTruth, FiveCellsMatchTheirFunctions) {

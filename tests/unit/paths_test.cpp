@@ -197,7 +197,15 @@ TEST(StaReport, MissingEmptyOrGarbledReportFails) {
     EXPECT_TRUE(garbled("u2/X (sky130_fd_sc_hd__xor2_1)", "u2 X sky130_fd_sc_hd__xor2_1"));
     EXPECT_TRUE(garbled("Path Type: max", "Path Type: min"));
     EXPECT_TRUE(garbled("data arrival time", "data arrival tme"));
-    EXPECT_TRUE(garbled("0.070911 ^ u1/Y", "0.071911 ^ u1/Y"));
+
+    // The arrival at u1/Y moved by 1 ps, so that the path no longer adds up
+    auto mark = text.find(" ^ u1/Y");
+    ASSERT_NE(mark, std::string::npos);
+    auto begin = text.find_last_of(" \t", mark - 1) + 1;
+    std::string arrival = text.substr(begin, mark - begin);
+    char moved[32];
+    std::snprintf(moved, sizeof moved, "%.6f", std::stod(arrival) + 0.001);
+    EXPECT_TRUE(garbled(arrival + " ^ u1/Y", std::string(moved) + " ^ u1/Y"));
     EXPECT_TRUE(garbled("^ u1/Y", "u1/Y"));
     EXPECT_TRUE(garbled("v u1/A", "^ u1/A"));
     EXPECT_TRUE(garbled("a (in)", "b (in)"));

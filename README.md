@@ -125,12 +125,21 @@ leakage of each vector as the power drawn from VPWR and VPB, and the output's sm
 
 Each arc group and side state is simulated over a list of table points in a `.control` loop, 24 points to a deck,
 so the models load once for 48 transients and a large grid spreads over the workers. Each point takes two transients, one for each input edge, and each starts from the DC state of its input level.
-The input is a straight ramp whose 20 % to 80 % time is the index value. Delay is taken between the 50 % points,
-transition between 20 % and 80 %, and pin capacitance is the charge into the pin over the swing at the middle
-input transition and the lightest load. The output must settle within 2 % of its rail before the transient
-ends. The stop time allows 24 time constants of the output resistance on the load, and a measure that finds no
-crossing gets one retry with a four times longer stop time and the same step limit. A table holds the slowest side
-state at every point, with that state's own transition.
+The input is a straight ramp whose 20 % to 80 % time is the index value. Delay is taken between the 50 % points and
+transition between 20 % and 80 %. The output must settle within 2 % of its rail before the transient ends. The
+stop time allows 24 time constants of the output resistance on the load, and a measure that finds no crossing gets
+one retry with a four times longer stop time and the same step limit. A table holds the slowest side state at
+every point, with that state's own transition.
+
+Pin capacitance is written per edge by delay matching: the capacitor that gives a21oi_2, driven through A1 by a
+ramp at the kit's middle input transition, the same 50 % delay into it as into the pin, with the pin's output on
+the grid's lightest load. A pin keeps the largest value over its side states, and `capacitance` is the mean of the
+two edges. The library report gives two other methods for every pin as well: the charge over the whole swing, and
+the window from the start of the input ramp to its 50 % point (the window of CCS's first receiver capacitance).
+Single-stage checks chose between the window and matching before any path was timed. inv_4 and nor3_1 drive
+every pin state at 0.0531 ns and 0.2823 ns, with the pin's output on the lightest and on the kit's middle load,
+and their delay into the written capacitor is compared with their delay into the pin. The method with the smaller
+worst error is written (see `reports/library_tt.md`).
 
 ## Grids and unseen points
 
