@@ -88,6 +88,12 @@ unit tests of the timed paths add 14 ngspice runs (15 transients) from an empty 
 646497a on all 8 cores, after the views were tied to constants, the timed paths took 27 s, the 42 mapping cases
 13 s, the 158 unit tests 153 s with 2,750 transients, and the steps of ``make check`` 564 s in all.
 
+Pin capacitance added five matching decks and five check decks to the library step, one of each per cell. In a
+clean clone of commit 542350a on all 8 cores the library took 87 s, the 168 unit tests 136 s with 2,790
+transients, the timed paths 17 s, and the steps of ``make check`` 547 s in all. The ten added decks of that commit,
+run alone from their filled files under ``taskset -c 0,1``, two at a time, took 17.7 s for matching and 33.3 s for
+the checks, 51.1 s together.
+
 The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2. The fit is the longest step on both, close
 to half of the run, and the unit tests and the table transients come next. On a fresh machine the packages add
 the time that ``apt-get`` takes to fetch and install them.

@@ -795,12 +795,13 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        and 0.2823 ns, with the pin's own output on the grid's lightest load and on the kit's middle load. Their
        50 % delay into the pin is compared with their delay into each method's written capacitor, and the
        method with the smaller worst error in size is written. Delay matching uses a21oi_2 through A1, which is
-       neither check driver, so that no check repeats a matching run. In the characterize run that
-       ``reports/library_tt.md`` records, the worst errors were +7.0 % for delay matching, +7.7 % for the window
+       neither check driver, so that no check repeats a matching run. In the clean-clone CI run of 542350a,
+       whose library report is ``reports/library_tt.md``, the worst errors were +7.0 % for delay matching, +7.7 % for the window
        and +13.0 % for the whole swing, so delay matching is written. Both worst cases are xor2_1's B in the
        side state whose load is the smaller (case 107), so the margin of 0.7 % between the two comes from the
-       largest-state rule more than from the methods. The timed paths are regenerated afterwards, and the review
-       times a design that the project does not hold.
+       largest-state rule more than from the methods. The timed paths were regenerated afterwards, and the
+       adder's worst path went from 3.51 % to 3.23 % (``reports/paths_tt.md``). The review times a design that
+       the project does not hold.
      - The single-stage check table of ``reports/library_tt.md``, rewritten by every ``make library``.
        ``PinCapacitance.ChecksKeepEachEdgeAndMethodInItsColumn`` plants distinct rise and fall values per
        method on the 2 fF cell, and ``PinCapacitance.SampleWritesTheMatchedCapacitorOfEachEdge`` compares the

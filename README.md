@@ -66,8 +66,8 @@ median of 2.14 % and missed the unseen-point bound, so `characterize --kit-axes`
 
 These come from `make check` on a clean clone of commit 8b1a4a6.
 
-The worst of the 12 timed paths of the mapped adder is 3.51 % from ngspice, against the bound of 10 %
-(`timed_path_error`, from `make check` on a clean clone of commit 646497a; see "Timed paths").
+The worst of the 12 timed paths of the mapped adder is 3.23 % from ngspice, against the bound of 10 %
+(`timed_path_error`, from `make check` on a clean clone of commit 542350a; see "Timed paths").
 
 ## Commands
 
@@ -136,10 +136,11 @@ ramp at the kit's middle input transition, the same 50 % delay into it as into t
 the grid's lightest load. A pin keeps the largest value over its side states, and `capacitance` is the mean of the
 two edges. The library report gives two other methods for every pin as well: the charge over the whole swing, and
 the window from the start of the input ramp to its 50 % point (the window of CCS's first receiver capacitance).
-Single-stage checks chose between the window and matching before any path was timed. inv_4 and nor3_1 drive
-every pin state at 0.0531 ns and 0.2823 ns, with the pin's output on the lightest and on the kit's middle load,
-and their delay into the written capacitor is compared with their delay into the pin. The method with the smaller
-worst error is written (see `reports/library_tt.md`).
+Single-stage checks choose between the window and matching, and the path figures play no part in the choice. inv_4
+and nor3_1 drive every pin state at 0.0531 ns and 0.2823 ns, with the pin's output on the lightest and on the kit's
+middle load, and their delay into the written capacitor is compared with their delay into the pin. The method with
+the smaller worst error is written: 7.0 % for matching against 7.7 % for the window and 13.0 % for the whole swing,
+in the clean-clone CI run of commit 542350a (`reports/library_tt.md`).
 
 ## Grids and unseen points
 
@@ -292,8 +293,8 @@ cases or the repository. A library rewritten at the same path must be read afres
 | sky130_fd_sc_hd__mux2i_1 | 0 | 0 | 0 |
 | sky130_fd_sc_hd__xor2_1 | 11 | 0 | 0 |
 
-The worst path of this report runs from `b[0]` to `parity` and arrives at 1.5391 ns, with inv_4 driving every
-input. These figures come from `make paths` in `make check` on a clean clone of commit 646497a. The mapping uses
+The worst path of this report runs from `b[0]` to `parity` and arrives at 1.4845 ns, with inv_4 driving every
+input. These figures come from `make paths` in `make check` on a clean clone of commit 542350a. The mapping uses
 no mux2i_1, so this path does not exercise its tables. That path is false (see "Timed paths"), and the timed paths
 are judged against ngspice below.
 
@@ -328,25 +329,26 @@ beside STA's. The error of a path is |STA − ngspice| / ngspice.
 
 | Start | End | Edges | Stages | STA (ns) | ngspice (ns) | Error |
 | --- | --- | --- | --- | --- | --- | --- |
-| b[0] | carry_out | rise to rise | 9 | 1.4386 | 1.4085 | 2.14 % |
-| a[0] | carry_out | fall to fall | 9 | 1.0738 | 1.0374 | 3.51 % |
-| b[0] | parity | rise to rise | 7 | 1.3857 | 1.3801 | 0.41 % |
-| b[0] | parity | rise to fall | 7 | 1.2892 | 1.2677 | 1.70 % |
-| a[0] | sum[0] | fall to rise | 2 | 0.5624 | 0.5667 | 0.76 % |
-| a[0] | sum[0] | fall to fall | 2 | 0.4446 | 0.4323 | 2.86 % |
-| a[0] | sum[1] | fall to rise | 3 | 0.6516 | 0.6541 | 0.37 % |
-| b[0] | sum[1] | rise to fall | 3 | 0.5778 | 0.5648 | 2.30 % |
-| b[0] | sum[2] | rise to rise | 5 | 0.9720 | 0.9581 | 1.45 % |
-| b[0] | sum[2] | rise to fall | 5 | 0.9107 | 0.8913 | 2.17 % |
-| b[0] | sum[3] | rise to rise | 7 | 1.3046 | 1.2883 | 1.27 % |
-| b[0] | sum[3] | rise to fall | 7 | 1.2433 | 1.2189 | 2.00 % |
+| b[0] | carry_out | rise to rise | 9 | 1.3630 | 1.4085 | 3.23 % |
+| a[0] | carry_out | fall to fall | 9 | 1.0273 | 1.0374 | 0.98 % |
+| b[0] | parity | rise to rise | 7 | 1.3559 | 1.3801 | 1.75 % |
+| b[0] | parity | rise to fall | 7 | 1.2599 | 1.2677 | 0.61 % |
+| a[0] | sum[0] | fall to rise | 2 | 0.5572 | 0.5667 | 1.67 % |
+| a[0] | sum[0] | fall to fall | 2 | 0.4360 | 0.4323 | 0.86 % |
+| a[0] | sum[1] | fall to rise | 3 | 0.6410 | 0.6541 | 2.00 % |
+| b[0] | sum[1] | rise to fall | 3 | 0.5652 | 0.5648 | 0.08 % |
+| b[0] | sum[2] | rise to rise | 5 | 0.9391 | 0.9581 | 1.98 % |
+| b[0] | sum[2] | rise to fall | 5 | 0.8770 | 0.8913 | 1.61 % |
+| b[0] | sum[3] | rise to rise | 7 | 1.2514 | 1.2883 | 2.86 % |
+| b[0] | sum[3] | rise to fall | 7 | 1.1893 | 1.2189 | 2.43 % |
 
-These figures come from `make check` on a clean clone of commit 646497a, and `reports/paths_tt.md` holds the
-run's report with every stage. Every path's vector put each stage in its table's side state. The 34 longer paths
-that no vector sensitizes are false, among them OpenSTA's worst, a[0] fall to parity rise at 1.5394 ns, because
-a[0] and b[0] reach `_24_` both through A2 and through B1. STA is slow on every path but two. On the 3.51 % path,
-17.7 ps of the 36.4 ps come from the a21oi_2 stages `_24_` and `_27_`, which STA enters with the worst slew of all
-the arcs into their input pin (95 ps and 68 ps, where ngspice gives 65 ps and 56 ps).
+These figures come from `make check` on a clean clone of commit 542350a, and `reports/paths_tt.md` holds the run's
+report with every stage. Every path's vector put each stage in its table's side state. The 31 longer paths that no
+vector sensitizes are false, among them OpenSTA's worst, a[0] fall to parity rise at 1.4858 ns, because a[0] and
+b[0] reach `_24_` both through A2 and through B1. STA is fast on ten of the 12 paths. On the 3.23 % path, 31.8 ps
+of the 45.5 ps come from the three nor3_1 stages. Their rising outputs are slow (0.264 to 0.267 ns in ngspice) and
+drive a21oi_2's B1. Such an edge lets more Miller charge into B1 before its 50 % point than the matching at the
+kit's middle transition holds (design review case 107), so STA's slew out of those stages is only 0.230 ns.
 
 Two figures that `signoff` does not simulate are checked at one point each by the unit tests. The STA arrival of
 a two-stage path of `tests/cases/paths/three_gates.v` is recomputed from the written tables at the report's slews

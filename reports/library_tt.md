@@ -4,21 +4,21 @@ Written by `apex-drift characterize --corner tt --cells sky130_fd_sc_hd__inv_4,s
 
 | Cell | Function | Arc groups | Decks |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | (!A) | A negative_unate (1 side state) | 10 |
-| sky130_fd_sc_hd__nor3_1 | (!A&!B&!C) | A negative_unate (1 side state), B negative_unate (1 side state), C negative_unate (1 side state) | 16 |
-| sky130_fd_sc_hd__a21oi_2 | (!A1&!B1) \| (!A2&!B1) | A1 negative_unate (1 side state), A2 negative_unate (1 side state), B1 negative_unate (3 side states) | 36 |
-| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 31 |
-| sky130_fd_sc_hd__xor2_1 | (!A&B) \| (A&!B) | A positive_unate (1 side state), A negative_unate (1 side state), B positive_unate (1 side state), B negative_unate (1 side state) | 21 |
+| sky130_fd_sc_hd__inv_4 | (!A) | A negative_unate (1 side state) | 12 |
+| sky130_fd_sc_hd__nor3_1 | (!A&!B&!C) | A negative_unate (1 side state), B negative_unate (1 side state), C negative_unate (1 side state) | 18 |
+| sky130_fd_sc_hd__a21oi_2 | (!A1&!B1) \| (!A2&!B1) | A1 negative_unate (1 side state), A2 negative_unate (1 side state), B1 negative_unate (3 side states) | 38 |
+| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 33 |
+| sky130_fd_sc_hd__xor2_1 | (!A&B) \| (A&!B) | A positive_unate (1 side state), A negative_unate (1 side state), B positive_unate (1 side state), B negative_unate (1 side state) | 23 |
 
 | Run | Value |
 | --- | --- |
-| ngspice runs | 109 |
-| transients simulated for the tables | 4686 |
+| ngspice runs | 115 |
+| transients simulated for the tables | 4746 |
 | transients simulated to judge the cells | 0 |
-| cache hits | 86 |
+| cache hits | 93 |
 | retries after a missed crossing | 0 |
 | workers | 8 |
-| wall time (s) | 112.8 |
+| wall time (s) | 86.6 |
 
 ## Cells written
 
@@ -31,6 +31,67 @@ A cell is written when the median error of its delays and slews against the kit'
 | sky130_fd_sc_hd__a21oi_2 | 3.80 | 1872 | 0.379 | 588 | yes |
 | sky130_fd_sc_hd__mux2i_1 | 4.86 | 1760 | 0.379 | 784 | yes |
 | sky130_fd_sc_hd__xor2_1 | 9.50 | 1584 | 0.479 | 784 | yes |
+
+## Pin capacitance
+
+`rise_capacitance` and `fall_capacitance` are written by the delay matching, the largest over the pin's side states, and `capacitance` is their mean. Each value is in fF as rise / fall. The whole swing is the charge from DC to DC over the supply. The window is the charge from the start of the input ramp to its 50 % point over half the supply. Both are taken at the kit's middle input transition with the output on the grid's lightest load. Delay matching is the capacitor that gives sky130_fd_sc_hd__a21oi_2 (through A1) at the same transition the same 50 % delay as the pin. The kit's shipped values are shown for comparison only.
+
+| Cell | Pin | Whole swing | Window | Delay matching | Written | Shipped |
+| --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | A | 9.600 / 9.600 | 8.863 / 7.529 | 8.985 / 7.493 | 8.985 / 7.493 | 9.408 / 8.600 |
+| sky130_fd_sc_hd__nor3_1 | A | 2.588 / 2.607 | 2.353 / 2.069 | 2.325 / 2.072 | 2.325 / 2.072 | 2.551 / 2.331 |
+| sky130_fd_sc_hd__nor3_1 | B | 2.717 / 2.736 | 2.330 / 2.077 | 2.262 / 2.059 | 2.262 / 2.059 | 2.530 / 2.231 |
+| sky130_fd_sc_hd__nor3_1 | C | 2.510 / 2.511 | 2.197 / 1.966 | 2.099 / 1.948 | 2.099 / 1.948 | 2.495 / 2.155 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | 4.648 / 4.692 | 4.303 / 3.763 | 4.250 / 3.748 | 4.250 / 3.748 | 4.606 / 4.279 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | 5.054 / 5.072 | 4.729 / 4.119 | 4.672 / 4.126 | 4.672 / 4.126 | 5.052 / 4.609 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | 4.821 / 4.821 | 4.435 / 3.829 | 4.322 / 3.797 | 4.322 / 3.797 | 4.707 / 4.119 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | 2.442 / 2.442 | 2.202 / 1.952 | 2.137 / 1.928 | 2.137 / 1.928 | 2.315 / 2.099 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | 2.679 / 2.698 | 2.314 / 2.069 | 2.246 / 2.038 | 2.246 / 2.038 | 2.364 / 2.155 |
+| sky130_fd_sc_hd__mux2i_1 | S | 4.964 / 4.953 | 4.544 / 3.966 | 4.486 / 3.962 | 4.486 / 3.962 | 4.829 / 4.476 |
+| sky130_fd_sc_hd__xor2_1 | A | 4.428 / 4.428 | 4.361 / 3.795 | 4.314 / 3.800 | 4.314 / 3.800 | 4.544 / 4.210 |
+| sky130_fd_sc_hd__xor2_1 | B | 4.323 / 4.380 | 4.573 / 3.959 | 4.509 / 3.946 | 4.509 / 3.946 | 4.509 / 4.170 |
+
+The window depends on the input transition, because a slower edge lets more Miller charge in before its 50 % point. The table gives it at the kit's first, middle and last transitions, with the output on the lightest load.
+
+| Cell | Pin | 0.01 ns | 0.122474 ns | 1.5 ns |
+| --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | A | 7.159 / 7.015 | 8.863 / 7.529 | 11.010 / 7.644 |
+| sky130_fd_sc_hd__nor3_1 | A | 2.191 / 1.970 | 2.353 / 2.069 | 2.580 / 2.114 |
+| sky130_fd_sc_hd__nor3_1 | B | 2.074 / 1.938 | 2.330 / 2.077 | 2.718 / 2.134 |
+| sky130_fd_sc_hd__nor3_1 | C | 1.938 / 1.836 | 2.197 / 1.966 | 2.639 / 1.997 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | 4.040 / 3.491 | 4.303 / 3.763 | 4.714 / 3.834 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | 4.371 / 3.993 | 4.729 / 4.119 | 5.221 / 4.204 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | 3.693 / 3.615 | 4.435 / 3.829 | 5.344 / 3.886 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | 1.965 / 1.799 | 2.202 / 1.952 | 2.547 / 1.994 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | 2.040 / 1.897 | 2.314 / 2.069 | 2.727 / 2.117 |
+| sky130_fd_sc_hd__mux2i_1 | S | 4.145 / 3.777 | 4.544 / 3.966 | 5.137 / 4.022 |
+| sky130_fd_sc_hd__xor2_1 | A | 4.036 / 3.637 | 4.361 / 3.795 | 4.604 / 3.855 |
+| sky130_fd_sc_hd__xor2_1 | B | 4.109 / 3.746 | 4.573 / 3.959 | 5.091 / 4.005 |
+
+### Single-stage checks
+
+Every pin in every side state is driven by sky130_fd_sc_hd__inv_4 (through A) and sky130_fd_sc_hd__nor3_1 (through A) at input transitions of 0.0531329 ns and 0.282311 ns, rising and falling, with the pin's own output on 0.0005 pF, 0.0167788 pF, 0.00510857 pF, 0.00800574 pF, 0.0058598 pF and 0.00620138 pF. Error is the driver's delay into the written capacitor against its delay into the pin, so a negative error makes STA fast. A row gives the largest error in size over drivers, transitions, loads, edges and side states.
+
+| Cell | Pin | Whole swing (%) | Window (%) | Delay matching (%) | Worst case of the written method |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | A | +13.0 | -7.4 | -6.6 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, output on 0.0005 pF: 352.793 ps against 377.863 ps |
+| sky130_fd_sc_hd__nor3_1 | A | +8.0 | +0.4 | -0.5 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, !B&!C, output on 0.0005 pF: 195.472 ps against 196.482 ps |
+| sky130_fd_sc_hd__nor3_1 | B | +10.0 | +0.8 | -1.2 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, !A&!C, output on 0.00510857 pF: 193.982 ps against 196.356 ps |
+| sky130_fd_sc_hd__nor3_1 | C | +8.5 | +1.1 | -1.7 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, !A&!B, output on 0.0005 pF: 190.088 ps against 193.38 ps |
+| sky130_fd_sc_hd__a21oi_2 | A1 | +9.9 | +1.0 | -1.2 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, A2&!B1, output on 0.0005 pF: 241.225 ps against 244.261 ps |
+| sky130_fd_sc_hd__a21oi_2 | A2 | +9.5 | -1.7 | -2.2 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, A1&!B1, output on 0.00800574 pF: 251.234 ps against 256.832 ps |
+| sky130_fd_sc_hd__a21oi_2 | B1 | +10.9 | +2.4 | -3.1 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, !A1&!A2, output on 0.0005 pF: 242.944 ps against 250.712 ps |
+| sky130_fd_sc_hd__mux2i_1 | A0 | +8.1 | +1.2 | -1.2 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, A1&!S, output on 0.0005 pF: 190.978 ps against 193.242 ps |
+| sky130_fd_sc_hd__mux2i_1 | A1 | +10.0 | +1.4 | -1.3 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, A0&S, output on 0.0005 pF: 193.595 ps against 196.192 ps |
+| sky130_fd_sc_hd__mux2i_1 | S | +10.1 | -1.4 | -1.9 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, !A0&A1, output on 0.0058598 pF: 246.823 ps against 251.699 ps |
+| sky130_fd_sc_hd__xor2_1 | A | +6.8 | -0.9 | -1.3 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, B, output on 0.00620138 pF: 242.745 ps against 246.036 ps |
+| sky130_fd_sc_hd__xor2_1 | B | +9.0 | +7.7 | +7.0 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, A, output on 0.00620138 pF: 247.359 ps against 231.105 ps |
+
+| Method | Worst error (%) | Where |
+| --- | --- | --- |
+| whole swing | +13.0 | A of sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__inv_4 at 0.282311 ns, falling, output on 0.0005 pF: 57.4475 ps against 50.8428 ps |
+| window to the input's 50 % point | +7.7 | B of sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, A, output on 0.00620138 pF: 248.883 ps against 231.105 ps |
+| delay matching | +7.0 | B of sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns, rising, A, output on 0.00620138 pF: 247.359 ps against 231.105 ps |
 
 ## Unseen points
 
