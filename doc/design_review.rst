@@ -22,8 +22,9 @@ ngspice probes on the mapped adder, and cases 97 to 99 were found while building
 fourth reading of the plan, taken from the specification's own review after a design that the bench had never run
 missed the timed-path bound at e2291b1. Cases 105 to 107 were found while building the pin capacitance methods and
 their single-stage checks, and cases 108 to 113 come from a review of that stage against its requirements, with
-ngspice probes of its decks and planted single-line faults. A case whose part is not built yet has its rule in the
-part's row of ``signoff/pending`` and says here which stage must cover it.
+ngspice probes of its decks and planted single-line faults. Case 114 was found by timing the two further designs of
+the timed-path issue before their scripts were built. A case whose part is not built yet has its rule in the part's
+row of ``signoff/pending`` and says here which stage must cover it.
 
 .. list-table::
    :header-rows: 1
@@ -902,6 +903,25 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - The check deck limits the step to a fortieth of the transition, which stays within 0.25 % of a
        three-hundredth on the inv_4 and mux2i_1 decks.
      - A rerun of those two decks at both limits.
+
+   * - 114
+     - A design of mostly nor3_1 and a21oi_2 misses the timed-path bound for reasons of the method, not of the
+       tables. ``tests/cases/paths/seg7_decoder.v`` (20 nor3_1, 3 a21oi_2, 7 inv_4) at 0.4 ns and 2 fF, on the
+       library of 542350a, times digit[1] rise to segments[6] fall at 0.5122 ns in STA against 0.4549 ns in
+       ngspice (12.60 %), under the path's only sensitizing vector. OpenSTA carries into ``_51_``'s B1 the
+       0.1096 ns slew of ``_50_``'s arc from B, whose net holds under that vector, where the path's own arc
+       from C gives 0.0517 ns. The path recomputed from the written tables with its own slews gives 0.4889 ns
+       (7.48 %). Most of the rest is ``_51_`` (a21oi_2 B1 rising), whose table holds the slowest side state
+       (A1 = 1, A2 = 0) at 0.1423 ns, where the vector's state takes 0.1006 ns in ngspice.
+       ``tests/cases/paths/rotate4.v`` (10 mux2i_1, 1 xor2_1) at 0.04 ns and 15 fF times all 8 paths within
+       3.32 %.
+     - high
+     - Each path is to be timed under the vector that ngspice simulates: with its own slews (the arcs from nets
+       that hold under the vector disabled in OpenSTA, or the path recomputed from the tables), and with one
+       timing group per side state under ``when``, so that the vector's state is timed. This changes the
+       library's structure and what the STA figure means, so it needs its own design and review before the
+       three designs can be gated.
+     - Not built. The rule and the figures stand in ``todo:paths:designs``.
 
 Notes on cases 13 to 15
 -----------------------
