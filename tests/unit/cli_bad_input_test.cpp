@@ -93,6 +93,21 @@ TEST(CliBadInput, MissingNetlist) {
     expect_nothing_written(folder, 0);
 }
 
+TEST(CliBadInput, NoOrUnknownCommandPrintsTheTable) {
+    std::printf("no command, an unknown command and an unknown option: exit 2 with the table of commands\n");
+    auto folder = fresh_folder("command");
+    for (const char* arguments : {"", "characterise", "characterize --cell inv_4"}) {
+        auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), arguments);
+        EXPECT_EQ(outcome.status, 2) << arguments;
+        for (const char* line : {"usage: apex-drift COMMAND [options]", "  characterize   write the Liberty library",
+                                 "  paths          time the mapped design", "  --design FILE "})
+            EXPECT_NE(outcome.errors.find(line), std::string::npos) << arguments << ": " << outcome.errors;
+    }
+    EXPECT_NE(run(folder, "", "").errors.find("no command given"), std::string::npos);
+    EXPECT_NE(run(folder, "", "characterise").errors.find("unknown command 'characterise'"), std::string::npos);
+    expect_nothing_written(folder, 0);
+}
+
 TEST(CliBadInput, UnknownCell) {
     std::printf("unknown cell: exit 2 listing the known cells\n");
     auto folder = fresh_folder("cell");

@@ -1,0 +1,90 @@
+Commands
+========
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Purpose
+   * - ``apex-drift characterize --cells inv_4,nor3_1 --corner tt``
+     - write the Liberty library of the chosen cells that meet the kit median and the unseen-point bound
+   * - ``apex-drift grid CELL``
+     - refine the cell's table grid and write ``tests/cases/grids/CELL.toml``
+   * - ``apex-drift unseen``
+     - check the written tables at unseen points against direct runs (``--lib FILE``, default ``build/lib/tt_025C_1v80.lib``; ``--gate`` exits 1 on a miss)
+   * - ``apex-drift kit-report``
+     - break ``signoff``'s comparison with the kit down by cell and arc class into ``build/lib/kit_error.md`` (``--csv FILE``, ``--lib FILE``; ``--gate`` exits 1 on a written cell over 10 %)
+   * - ``apex-drift truth CELL``
+     - print a cell's function and its arc groups with their side states
+   * - ``apex-drift header``
+     - print what is read from the kit's tt Liberty header
+   * - ``apex-drift idvg --corner tt``
+     - sweep the Id-Vg tables of the six devices into ``build/idvg/CORNER/`` (``--devices LIST`` for some)
+   * - ``apex-drift delta-id DEVICE --bias V --shift V``
+     - print the current step that a threshold shift takes at a sensing bias, from the table
+   * - ``apex-drift mcf --corner tt``
+     - draw the defect traces of every case and write their MCF per window to ``build/mcf/CORNER/`` (``--cases FILE``)
+   * - ``apex-drift mcf-guards``
+     - print the MCF step's guard figures, as the ``mcf_guards`` bench does
+   * - ``apex-drift fit --corner tt``
+     - fit the counts and the shift law back from ``build/mcf/`` and judge every count against W
+   * - ``apex-drift mcf-figures``
+     - print the MCF stage's figures from ``build/mcf/``, as the ``mcf`` bench does
+   * - ``make netlists``
+     - copy ``signoff extract`` netlists to ``build/netlist/tt/``
+   * - ``make grids``
+     - refine the grids of the characterized cells
+   * - ``make samples``
+     - refresh the committed sample ``lib/tt_025C_1v80.lib``
+   * - ``make paths``, ``make paths-test``
+     - map ``tests/cases/paths/adder4_parity.v`` onto the written library (or ``LIB=FILE``) and time it, or run the mapping driver's failure cases
+   * - ``apex-drift paths``
+     - time the mapped adder's longest sensitized path of each output edge with OpenSTA and with ngspice (``--lib FILE``, ``--design FILE`` for other constraints, ``--gate`` exits 1 over 10 %); ``make timed-paths`` runs it
+   * - ``make reports``
+     - copy the short reports of the last ``make check`` to ``reports/`` (library, kit error, mapping and timed paths, Id-Vg and MCF)
+   * - ``make bench-mcf``, ``make bench-fit``
+     - time the MCF stage or the fit on one core, median of three runs, with its peak memory
+   * - ``make bench-runner``
+     - time the inv_4 decks raw through ngspice against the bench with an empty cache
+
+Every command takes ``--settings FILE``, a TOML file with any of the keys below, and the options ``--kit``,
+``--corner``, ``--temp``, ``--model-entry``, ``--jobs`` and ``--no-cache`` over it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Default
+     - Meaning
+   * - ``kit``
+     - ``sky130hd``
+     - process kit
+   * - ``model_entry``
+     - ``continuous``
+     - ``continuous`` loads ``combined/continuous/sky130.lib.spice``, ``combined`` loads ``combined/sky130.lib.spice``
+   * - ``corner``
+     - ``tt``
+     - tt, ss, ff, sf or fs
+   * - ``temp``
+     - 25
+     - temperature in C, from -40 to 125
+   * - ``vdd``
+     - 1.8
+     - supply in V
+   * - ``reltol``, ``gmin``, ``method``
+     - 1e-4, 1e-15, trap
+     - ngspice options written into every deck
+   * - ``jobs``
+     - nproc
+     - ngspice workers, one thread each
+   * - ``cache``
+     - ``build/cache``
+     - run cache, also set by ``$APEX_DRIFT_CACHE``
+
+A gmin of 1e-15 is the default because 1e-12 puts a conductance across every junction that dominates the
+leakage of a cell. For inv_4 with its input low, the ``arcs`` check of ``signoff run`` reported 13.78 pW at a gmin of
+1e-12 and 0.83 pW at 1e-15. ``signoff/apex-drift.toml`` passes the
+same options to ``signoff``.
+
+Bad input exits 2 with a message that names the problem and writes nothing. A failed ngspice run exits 1 and
+names the deck and its log in ``build/runs/PID-WORKER/``.

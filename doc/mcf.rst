@@ -1,0 +1,139 @@
+Id-Vg tables, defect traces and MCF
+===================================
+
+Id-Vg tables
+------------
+
+The MCF step turns each threshold shift into a drain-current step through an Id-Vg table of its device. ``apex-drift idvg`` sweeps \|Vg\| of each device from 0 to its nominal \|Vgs\| in 1 mV steps at \|Vds\| = 0.1 V, with source and bulk
+at ground, and writes ``build/idvg/CORNER/DEVICE.csv`` (gate voltage and drain current magnitudes). The corner,
+temperature and the ngspice options come from the settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Nominal \|Vgs\| (V)
+   * - sky130_fd_pr__nfet_01v8
+     - 0.65
+     - 0.15
+     - 1.8
+   * - sky130_fd_pr__nfet_01v8_lvt
+     - 0.42
+     - 0.15
+     - 1.8
+   * - sky130_fd_pr__pfet_01v8
+     - 0.42
+     - 0.15
+     - 1.8
+   * - sky130_fd_pr__pfet_01v8_hvt
+     - 1.00
+     - 0.15
+     - 1.8
+   * - sky130_fd_pr__pfet_01v8_lvt
+     - 0.42
+     - 0.35
+     - 1.8
+   * - sky130_fd_pr__nfet_g5v0d10v5
+     - 0.42
+     - 0.50
+     - 5.0
+
+Vth is extrapolated to zero current along the tangent at the point of maximum gm, with gm taken by central
+differences on the table. The three sensing biases are Vth + 0.1 V (near_threshold), the nominal \|Vgs\| (nominal)
+and their midpoint. Between table points the current and gm come from a monotone cubic (Boost's PCHIP) whose end
+slopes use the three end points, so gm at Vdd carries no half-step bias. A shift ΔV at sensing bias Vs takes
+ΔId = \|Id\|(Vs) − \|Id\|(Vs − ΔV), on magnitudes for both polarities. A bias above the nominal \|Vgs\| is refused.
+
+A shift enters a netlist as a voltage source in series with the gate. For an nfet it lowers the gate drive by ΔV,
+and for a pfet it raises the gate voltage by ΔV, so \|Id\| falls for both.
+
+The ``mcf_guards`` bench checks the tables against direct operating points of every device and bias. It compares
+ΔId from the table at ΔV = 10 mV with a run through such a source (``delta_id_vs_direct_pct``), gm at the midpoint
+and nominal biases with two runs a millivolt apart (``gm_vs_direct_pct``), and the table's own \|Id\| with a plain run
+(``id_vs_direct_pct``). All three must stay within 1 %. A table records the corner, temperature, model entry,
+options, \|Vds\|, step and size that made it, and it is refused under other settings or when a row is missing. The
+planted fault ``tests/faults/idvg_at_vdd.patch`` reads the table at the nominal \|Vgs\| instead of the sensing bias,
+and ``signoff`` must see the row ``mcf_table_vs_direct`` fail with it.
+
+``build/idvg/report.md`` lists Vth, the biases, Id and gm at each bias and gm at Vdd for every device. A run of some
+devices (``--devices``) leaves it alone. ``reports/idvg_tt.md`` is a committed copy, which ``make reports`` refreshes.
+
+Defect traces and MCF
+---------------------
+
+``apex-drift mcf`` draws the drain-current traces of use case 1 from the true laws in ``tests/cases/mcf/default.toml``,
+one case per device and sensing bias. The file cites the source of every value. Each case draws 500 device
+instances. An instance gets a Poisson count of defects with mean N0, and each defect a threshold shift from
+equation 5 of the first document, an activation time 10^(μN + σN z) with z standard normal, and a start state
+that is occupied with probability one half. A defect changes state at its activation and then with exponential
+dwells of mean a/10. Its state is drawn only at the 1 ms sampling instants, with the exact probability
+(1 − e^(−2Δt/τ))/2 of a differing state between two samples, so a fast defect costs no more than one draw a
+sample. The trace is \|Id\| at the sensing bias less the steps of the occupied defects, each step mapped through
+the Id-Vg table, plus Gaussian noise of 0.2 times the step of the lower mode's median shift. CMAXC, CMINC and MCF
+follow equations 1 to 3 at the end of the 0.01, 0.1, 1, 10 and 50 s windows. Every random stream is seeded from
+the base seed and its stage, device, bias and instance, so an instance is the same alone or within its case.
+
+A window of w seconds spans w / dt + 1 samples, so the 0.01 s window holds 11. The samples (MCF, active count and
+summed steps per instance and window) go to ``build/mcf/CORNER/`` and never to git, beside each device's noise
+estimate and two-level step, which the fit reads. ``build/mcf/report.md`` gives, for every case and window, the
+mean active count from equation 6 and as drawn, the mean summed step, the mean MCF and their difference, the gap
+that equation 4 leaves out. The gap is split into a defect part (the summed step less the MCF of the same trace
+without noise) and a noise part. In the run of ``make check`` the noise part dominates and is negative, because the
+noise widens the range. The defect part is small and positive: a defect that stays in one state through a short
+window adds its step to the sum but not to the range.
+
+The ``mcf_guards`` bench also prints the MCF of ``tests/cases/mcf/hand_trace.csv`` (``hand_trace_mcf_na``, 9.25 nA by
+hand, held within 0.01 nA) and the Kolmogorov–Smirnov distance of 100,000 shifts drawn with the first case's law
+from equation 5 with the default constants, over its critical value at α = 0.001 (``amplitude_ks_over_critical``, at
+most 1). A wrong value in the case file therefore fails it as a wrong sampler would. The planted faults
+``tests/faults/mcf_final_minus_initial.patch`` and ``tests/faults/amplitude_k_zero.patch`` must make those rows fail.
+
+The stage also resamples the third document's width: over 1000 repeated tests of X devices, each with a Poisson
+count of mean Nt and exponential shifts, the width is the 95th percentile of \|μ̂/μ − 1\|. ``build/mcf/width.csv``
+holds the reference point at X = 40 and Nt = 10, which the ``mcf`` bench prints as ``width_40dut_nt10_pct`` and the row
+``mcf_width_reproduced`` holds between 13 % and 15 % (the document quotes ±14 %), and W at 500 devices and the true
+mean count of every case and window.
+
+Fit of the MCF distributions
+----------------------------
+
+``apex-drift fit`` recovers, for every device and bias, the mean active count of each window and one equation 5
+law shared by the windows, from the devices' MCF samples and trace readings alone. The true laws are read only to
+judge the result. The noise sigma comes from each trace's successive differences: their Gaussian core, clipped at
+three sigmas and iterated until it settles, starting from the lowest quarter of the differences. A case takes the
+tenth percentile of its devices' estimates, because a device with a defect faster than the sampling period has
+steps in most of its differences. Start values of the shift law come from the traces whose first second shows
+exactly two levels at least five noise sigmas apart, before most defects are active and their levels merge, and a
+start value of K is clipped to 0.02 to 0.98.
+
+The model of a window's MCF is the range, over the window's w / dt + 1 sampling instants, of the current of its
+active defects plus noise. A draw holds a Poisson count of defects, shifts from equation 5 mapped through the same
+Id-Vg table, activation times below the window's end from equation 6, and each defect's changes of state by the
+generator's own code. The noise enters through the largest and smallest normal of the instants that each set of
+occupied defects holds, drawn once. Each window takes 2000 draws with fixed random numbers, and a draw keeps the
+slots that half again the round's count could include, so that a round whose counts outgrow them is planned
+again. Levenberg–Marquardt
+(Eigen) minimizes the Cramér–von Mises distances summed over the windows, in log counts, logit K, the two μ and log
+sigmas, with a forward-difference Jacobian of fixed steps because the model moves in jumps of single draws.
+Equation 6 (N0, μN, σN) is then fitted to the recovered counts, and sets the activation times of the next of three
+rounds.
+
+Each recovered count is judged by ``n_error_over_width`` = \|N̂/N − 1\| / W, with N the true mean count and W the
+resampled width at 500 devices, and the row ``mcf_n_within_width`` holds all 90 values to at most 1. A miss stands
+in ``signoff/pending`` as ``mcf:n:DEVICE/BIAS/WINDOW`` with its numbers, and CI fails when that list and the run's
+misses (``build/mcf/fit_pending``) differ. The shift-law parameters have no bound, because no width has been
+measured for them. The report puts the true and recovered laws side by side in the layout of the first document's
+Table I, and ``build/mcf/plots/`` holds the devices' MCF cdfs with the fitted model for every device at the nominal
+bias. To see one, run ``make fit`` and open ``build/mcf/plots/pfet_01v8.png``.
+
+In the run that ``reports/mcf_tt.md`` records, with its command and commit, 80 of the 90 recovered counts lie within
+W. The 10 misses, from 1.02 to 1.64 times W, all over-count or under-count the longer windows of nominal or
+midpoint biases, and stand in ``signoff/pending``. The report's notes give each case's optimizer status and any
+bound that equation 6 reached.
+
+``make bench-mcf`` timed all 18 cases on one core at a median of 43.4 s (runs of 47.7, 43.4 and 40.4 s) with a peak
+memory of 12 MB, against a goal of 60 s. ``make bench-fit`` timed the fit of all 18 cases on one core at a median of
+1437 s (runs of 1357, 1465 and 1437 s, while other jobs used the remaining cores) with a peak memory of 484 MB.
+On 8 threads the fit takes about 280 s and peaks near 2 GB.

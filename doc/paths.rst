@@ -1,0 +1,221 @@
+Mapping and timed paths
+=======================
+
+Yosys mapping
+-------------
+
+``make paths`` maps the 4-bit adder with sum parity of ``tests/cases/paths/adder4_parity.v`` onto the written
+library with Yosys (``read_liberty -lib``, ``read_verilog``, ``synth -noabc``, ``abc -liberty``), proves the mapped
+netlist equivalent to the RTL with a SAT miter over every input, and times it with OpenSTA (``read_liberty``,
+``read_verilog``, ``link_design``, ``report_checks``) against a 5 ns virtual clock, with the inputs driven by inv_4 and
+5 fF on every output. A missing tool or design file, a tool line that begins with a warning or error, a netlist
+that uses no cell or a cell that the library lacks, a failed proof, a report with no path or no slack, or a tool
+that runs past ``PATHS_TIMEOUT`` (300 s) fails the step. The report ``build/paths/report.md`` lists all five cells,
+with the instances of each, how many of them have a pin tied to a constant and how many have two pins on one net,
+and the worst path. A cell that the library lacks is marked so.
+
+ABC's ``&nf`` mapper needs a buffer and a two-input NAND or NOR, and it never ties pins of a wider cell together, so
+on the five cells alone it crashes (status 11) before it maps anything. The kit's own Liberty trimmed to the same
+five cells crashes in the same way. ``tests/cases/paths/views.awk`` therefore adds two views of the written cells to
+the copy of the library that ABC reads: a two-input NOR or NAND from the first of nor3_1 (C = 0), a21oi_2
+(A2 = 1) and mux2i_1 (A0 = 0), and a buffer from two inv_4. ``techmap`` with ``views_map.v`` expands each view back
+into its cells, so the written netlist, the proof and OpenSTA see the written library alone. This departs from
+mapping onto the written library alone and stands in ``signoff/pending`` as ``todo:paths:abc-views``. Giving ABC the
+views as a second file (``abc -liberty LIB -liberty VIEWS``) maps the five cells but fails on a two-cell library,
+because ABC refuses a file with two cell classes.
+
+Each view ties its spare pin to the constant that leaves the two-input function, and Yosys writes the tie as
+``1'h0`` or ``1'h1``. A pin tied to another input would load that input's driver twice, and OpenSTA would time the
+two pins as if they switched one at a time. A constant tie also leaves the cell in the side state that its table
+holds for the remaining arcs.
+
+Yosys runs with a short ``TMPDIR`` of its own, because with ``TERM`` unset it hangs once the path of its ABC script
+grows past 80 columns, and because it caches a Liberty file under ``TMPDIR`` by path and a one-second modification
+time.
+
+``make paths-test`` runs 42 cases of the driver on copies of the committed sample in ``build/paths-test/``. They map
+and prove the sample and libraries of inv_4 with each of the three two-input views, where the view's cell must
+carry a constant pin. Each view, expanded alone, is proved against its two-input function on all four input
+vectors. The cases require a failure for a missing, truncated or malformed library, for an inverter alone, for a
+view tied to the wrong constant (nor3_1 C = 1, in the proof of the adder and in the view's own vectors), for a
+planted edit that leaves the file unchanged, for a NAND offered as a NOR, for a missing design file or tool, for
+stub tools that warn, time out or print no path or no slack, and for an output folder that holds the library, the
+cases or the repository. A library rewritten at the same path must be read afresh, and the driver must run under
+``env -i`` with an empty ``HOME``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Instances
+     - With a constant pin
+     - With tied pins
+   * - sky130_fd_sc_hd__inv_4
+     - 6
+     - 0
+     - 0
+   * - sky130_fd_sc_hd__nor3_1
+     - 4
+     - 4 (C = 0)
+     - 0
+   * - sky130_fd_sc_hd__a21oi_2
+     - 4
+     - 0
+     - 0
+   * - sky130_fd_sc_hd__mux2i_1
+     - 0
+     - 0
+     - 0
+   * - sky130_fd_sc_hd__xor2_1
+     - 11
+     - 0
+     - 0
+
+The worst path of this report runs from ``b[0]`` to ``parity`` and arrives at 1.4845 ns, with inv_4 driving every
+input. These figures come from ``make paths`` in ``make check`` on a clean clone of commit 542350a. The mapping uses
+no mux2i_1, so this path does not exercise its tables. That path is false (see "Timed paths"), and the timed paths
+are judged against ngspice below.
+
+Timed paths
+-----------
+
+``make timed-paths`` runs ``apex-drift paths --corner tt --gate``, which times the mapped adder with OpenSTA and
+simulates the same paths with every cell at transistor level. The row ``timed_path_error`` of ``signoff`` holds the
+worst error to 10 %. It is an accuracy gate, so a miss fails CI and never stands in ``signoff/pending``.
+
+The design's constraints are in ``tests/cases/paths/adder4_parity.toml``: one input transition of 0.1 ns (20 % to
+80 %) on every input and 5 fF on every output. ``sta/paths.tcl`` reads the written library and the mapped netlist,
+sets the transition with ``set_input_transition`` and no driving cell, so that ngspice can apply the ramp of the
+characterization decks, and reports every path to each output with each edge, longest first. The report is read
+line by line, and a line of any form that the reader does not know fails the run with its line number.
+
+A path is sensitized when, with every other input held, the start input switches with the path's edge, every net
+of the path switches with its stage's edge, and every other input of each cell on the path holds. An input tied to
+the pin that the path enters by switches with it and is not held. The bench evaluates the netlist from the cells'
+Liberty functions over all 2^9 input vectors. For each output and edge it times the longest path that some vector
+sensitizes and names the longer ones as false. Among the sensitizing vectors it prefers one that gives every
+stage the side state that the stage's table holds at the stage's transition and load (the slowest one, found by
+running the table deck at that point in each side state), then the one with the most such stages. Ties go to the
+lowest vector, whose bit k is the k-th input bit in declaration order, each bus from bit 0. The report names the
+rule that chose each vector.
+
+One deck per path (``decks/path.sp``) instantiates the 25 cells from ``build/netlist/tt/``, ties a pin on ``1'h0`` to
+``vgnd`` and one on ``1'h1`` to ``vpwr``, holds the inputs at the vector's levels and ramps the start input from its DC
+level. The delay runs from the start's 50 % point to the last 50 % crossing of the endpoint in its edge, so a
+glitch before the final edge is passed. Each path net must start and end within 2 % of its levels, and the endpoint must reach 98 % or 2 % of its
+rail, or the deck runs once more four times as long. The report gives each stage's delay and 20 % to 80 % slew
+beside STA's. The error of a path is \|STA − ngspice\| / ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - End
+     - Edges
+     - Stages
+     - STA (ns)
+     - ngspice (ns)
+     - Error
+   * - b[0]
+     - carry_out
+     - rise to rise
+     - 9
+     - 1.3630
+     - 1.4085
+     - 3.23 %
+   * - a[0]
+     - carry_out
+     - fall to fall
+     - 9
+     - 1.0273
+     - 1.0374
+     - 0.98 %
+   * - b[0]
+     - parity
+     - rise to rise
+     - 7
+     - 1.3559
+     - 1.3801
+     - 1.75 %
+   * - b[0]
+     - parity
+     - rise to fall
+     - 7
+     - 1.2599
+     - 1.2677
+     - 0.61 %
+   * - a[0]
+     - sum[0]
+     - fall to rise
+     - 2
+     - 0.5572
+     - 0.5667
+     - 1.67 %
+   * - a[0]
+     - sum[0]
+     - fall to fall
+     - 2
+     - 0.4360
+     - 0.4323
+     - 0.86 %
+   * - a[0]
+     - sum[1]
+     - fall to rise
+     - 3
+     - 0.6410
+     - 0.6541
+     - 2.00 %
+   * - b[0]
+     - sum[1]
+     - rise to fall
+     - 3
+     - 0.5652
+     - 0.5648
+     - 0.08 %
+   * - b[0]
+     - sum[2]
+     - rise to rise
+     - 5
+     - 0.9391
+     - 0.9581
+     - 1.98 %
+   * - b[0]
+     - sum[2]
+     - rise to fall
+     - 5
+     - 0.8770
+     - 0.8913
+     - 1.61 %
+   * - b[0]
+     - sum[3]
+     - rise to rise
+     - 7
+     - 1.2514
+     - 1.2883
+     - 2.86 %
+   * - b[0]
+     - sum[3]
+     - rise to fall
+     - 7
+     - 1.1893
+     - 1.2189
+     - 2.43 %
+
+These figures come from ``make check`` on a clean clone of commit 542350a, and ``reports/paths_tt.md`` holds the run's
+report with every stage. Every path's vector put each stage in its table's side state. The 31 longer paths that no
+vector sensitizes are false, among them OpenSTA's worst, a[0] fall to parity rise at 1.4858 ns, because a[0] and
+b[0] reach ``_24_`` both through A2 and through B1. STA is fast on ten of the 12 paths. On the 3.23 % path, 31.8 ps
+of the 45.5 ps come from the three nor3_1 stages. Their rising outputs are slow (0.264 to 0.267 ns in ngspice) and
+drive a21oi_2's B1. Such an edge lets more Miller charge into B1 before its 50 % point than the matching at the
+kit's middle transition holds (design review case 107), so STA's slew out of those stages is only 0.230 ns.
+
+Two figures that ``signoff`` does not simulate are checked at one point each by the unit tests. The STA arrival of
+a two-stage path of ``tests/cases/paths/three_gates.v`` is recomputed from the written tables at the report's slews
+and loads within 1 %, and the delay of one inv_4 in a path deck (``tests/cases/paths/one_stage.v``) matches the table
+deck within 1 % on both edges. Swapped tables, a swapped edge or twice the delay miss by more than 1 % in both.
+
+OpenSTA carries the worst slew of every arc into a pin, and a pin's capacitance is the largest of its side states,
+so STA runs slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone, misses
+the bound by far when both rise together (``tests/cases/paths/tied_nor.v``, 53.2 %). It stands in ``signoff/pending``
+as ``paths:tied_nor``. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
+timed stages are nor3_1 cells with C = 0, and the report counts them.

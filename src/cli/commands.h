@@ -1,0 +1,29 @@
+// Commands of every stage
+#pragma once
+
+#include "cli/common.h"
+
+namespace apex::cli {
+
+// Cells and library
+int command_characterize(const Arguments& arguments);
+int command_kit_report(const Arguments& arguments);
+int command_grid(const Arguments& arguments);
+int command_unseen(const Arguments& arguments);
+int command_truth(const Arguments& arguments);
+int command_header(const Arguments& arguments);
+
+// Timed paths
+int command_paths(const Arguments& arguments);
+
+// Devices
+int command_idvg(const Arguments& arguments);
+int command_delta_id(const Arguments& arguments);
+
+// Defect traces and the MCF fit
+int command_mcf(const Arguments& arguments);
+int command_fit(const Arguments& arguments);
+int command_mcf_figures(const Arguments& arguments);
+int command_mcf_guards(const Arguments& arguments);
+
+}  // namespace apex::cli
