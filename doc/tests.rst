@@ -1,18 +1,19 @@
 Tests
 =====
 
-``make check`` is the test command. The unit tests (GoogleTest, ``tests/unit/``) cover the runner and its cache, the
-Liberty reader, writer and lookup, the truth tables and arc groups of all five cells with xor2_1's side state per
-sense, the arc groups that the sample holds for each cell, the two model entries, the grid refinement, the
+``make check`` is the test command. The unit tests (GoogleTest, ``tests/unit/``) cover the runner and its cache,
+the Liberty reader, writer and lookup, the truth tables and arc groups of all five cells with xor2_1's side state
+per sense, the arc groups that the sample holds for each cell, the two model entries, the grid refinement, the
 unseen-point check (including its miss on the kit's axes), the kit median and the cells left out, the kit-error
 breakdown, the Id-Vg threshold, interpolation, mapping, gate-series sources and table files, the defect laws, the
 flip law against an event simulation, equations 1 to 3 on hand traces, the case file and the seeds, the noise
-estimate of every default law, the resampled width against its closed form, the fit's distance, model and
-recovery of generator-drawn cases and its start law, the STA report reader, the netlist reader, the vector
-search, constant pins in the path deck and the report, the bound and the worst path of the timed paths, and bad
-input at the command line. After the unit tests ``make check`` builds
+estimate of every default law, the resampled width against its closed form, the fit's distance, model and recovery
+of generator-drawn cases and its start law, the STA report reader, the netlist reader, the vector search, constant
+pins in the path deck and the report, the bound and the worst path of the timed paths, the pin capacitance methods
+with a hand integration and a made-up 2 fF cell, the bad-input messages of every stage reader
+(``tests/unit/readers_test.cpp``), and bad input at the command line. After the unit tests ``make check`` builds
 the library, maps and proves the adder, times its paths against ngspice and runs the mapping driver's failure
-cases, builds the Id-Vg tables, the
-MCF samples and the fit, runs ``signoff`` and the kit-error breakdown, and fails when ``signoff/pending`` holds an
-accuracy gate or lists other fit misses or other cells left out than the run found. Each step prints its wall
-time. ``tests/cases/`` holds inputs that the project writes, ``tests/fixtures/`` files from elsewhere.
+cases, builds the Id-Vg tables, the MCF samples and the fit, runs ``signoff`` and the kit-error breakdown, and
+fails when ``signoff/pending`` holds an accuracy gate or lists other fit misses or other cells left out than the
+run found. Each step prints its wall time. ``tests/cases/`` holds inputs that the project writes,
+``tests/fixtures/`` files from elsewhere.

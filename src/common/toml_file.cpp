@@ -14,6 +14,9 @@ std::string at_line(const std::string& file, const toml::node& node) {
 }  // namespace
 
 toml::table parse_toml_file(const std::filesystem::path& path) {
+    // toml++ reads a folder as an empty table
+    if (std::filesystem::exists(path) && !std::filesystem::is_regular_file(path))
+        throw InputError(path.string() + " is not a file");
     try {
         return toml::parse_file(path.string());
     } catch (const toml::parse_error& error) {

@@ -10,6 +10,7 @@
 #include <algorithm>
 #include <cstdio>
 #include <filesystem>
+#include <map>
 
 namespace {
 
@@ -54,6 +55,28 @@ TEST(CellLogic, EvaluateLibertySyntax) {
     EXPECT_THROW(evaluate("A&", values), InputError);
     EXPECT_THROW(evaluate("A&D", values), InputError);
     EXPECT_THROW(evaluate("(A", values), InputError);
+}
+
+TEST(CellLogic, ImplicitAndBeforeAParenthesisOrANegation) {
+    std::printf("Liberty's implicit AND before '(' and '!' equals the explicit '&' on every input vector\n");
+    const std::vector<std::pair<std::string, std::string>> forms = {
+        {"A (B+C)", "A&(B+C)"}, {"A !B", "A&!B"}, {"(A+B) (B+C)", "(A+B)&(B+C)"}, {"!A !(B C)", "!A&!(B&C)"}};
+    for (const auto& [implicit, explicit_form] : forms) {
+        int differ = 0, true_rows = 0;
+        for (unsigned vector = 0; vector < 8; ++vector) {
+            std::map<std::string, int> values;
+            for (int k = 0; k < 3; ++k)
+                values[std::string(1, static_cast<char>('A' + k))] = static_cast<int>((vector >> k) & 1u);
+            bool value = evaluate(implicit, values);
+            differ += value != evaluate(explicit_form, values);
+            true_rows += value;
+        }
+        std::printf("  %-12s against %-12s: %d of 8 vectors differ, %d true\n", implicit.c_str(),
+                    explicit_form.c_str(), differ, true_rows);
+        EXPECT_EQ(differ, 0) << implicit;
+        EXPECT_GT(true_rows, 0) << implicit;
+        EXPECT_LT(true_rows, 8) << implicit;
+    }
 }
 
 TEST(CellLogic, FunctionIsMinimalAndEquivalent) {

@@ -11,6 +11,8 @@
 #include <fstream>
 #include <sys/wait.h>
 #include <unistd.h>
+#include <utility>
+#include <vector>
 
 namespace {
 
@@ -105,6 +107,26 @@ TEST(CliBadInput, NoOrUnknownCommandPrintsTheTable) {
     }
     EXPECT_NE(run(folder, "", "").errors.find("no command given"), std::string::npos);
     EXPECT_NE(run(folder, "", "characterise").errors.find("unknown command 'characterise'"), std::string::npos);
+    expect_nothing_written(folder, 0);
+}
+
+TEST(CliBadInput, CommandArgumentsMustBeWhole) {
+    std::printf("an option without its value, an empty list, and a command short of its names each exit 2\n");
+    auto folder = fresh_folder("arguments");
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"characterize --cells", "option --cells needs a value"},
+        {"characterize --cells ''", "--cells names no cell"},
+        {"truth", "truth takes one cell name"},
+        {"idvg --devices ''", "--devices names no device"},
+        {"delta-id", "delta-id takes one device name"},
+        {"delta-id nfet_01v8 --bias 0.9", "delta-id needs --bias V and --shift V"},
+    };
+    for (const auto& [arguments, part] : cases) {
+        auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), arguments);
+        std::printf("  %s: %s", arguments.c_str(), outcome.errors.c_str());
+        EXPECT_EQ(outcome.status, 2) << arguments;
+        EXPECT_NE(outcome.errors.find(part), std::string::npos) << arguments << ": " << outcome.errors;
+    }
     expect_nothing_written(folder, 0);
 }
 
@@ -421,6 +443,52 @@ TEST(CliBadInput, McfFiguresMatchTheFitToTheCaseFile) {
     outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("is older than"), std::string::npos) << outcome.errors;
+    fs::remove_all(folder);
+}
+
+TEST(CliBadInput, McfFiguresRefuseGarbledWidthAndFitFiles) {
+    std::printf("mcf-figures: a wrong header or field count in either file, a missing fit or sample file, and a fit "
+                "short of a window each exit 2 naming the file and line\n");
+    auto folder = fresh_folder("mcf-garbled");
+    std::ofstream(folder / "cases.toml")
+        << "devices = 5\nwindows_s = [0.01, 0.1]\nsampling_s = 0.001\nseed = 1\n[[case]]\n"
+           "device = \"sky130_fd_pr__pfet_01v8\"\nbias = \"nominal\"\nK = 0.8\nmu_l = -2.8\nsigma_l = 0.1\n"
+           "mu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\nnoise_share = 0.2\n";
+    fs::create_directories(folder / "build/mcf/tt");
+    std::string width_head = "case,window_s,true_count,devices,width\n";
+    std::string widths = "reference,0,10,40,0.139\nsky130_fd_pr__pfet_01v8/nominal,0.01,0.678,5,0.5\n"
+                         "sky130_fd_pr__pfet_01v8/nominal,0.1,1.728,5,0.4\n";
+    std::string fit_head = "device,bias,window_s,true_count,recovered_count,width,n_error_over_width\n";
+    std::string first = "sky130_fd_pr__pfet_01v8,nominal,0.01,0.678,0.7,0.5,0.06\n";
+    std::string second = "sky130_fd_pr__pfet_01v8,nominal,0.1,1.728,1.8,0.4,0.1\n";
+    auto figures = [&](const std::string& width, const std::string& fit, bool samples, const std::string& part) {
+        std::ofstream(folder / "build/mcf/width.csv", std::ios::trunc) << width;
+        fs::remove(folder / "build/mcf/fit.csv");
+        fs::remove(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv");
+        if (samples)
+            std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
+        if (!fit.empty())
+            std::ofstream(folder / "build/mcf/fit.csv") << fit;
+        auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
+        std::printf("  %s", outcome.errors.c_str());
+        EXPECT_EQ(outcome.status, part.empty() ? 0 : 2) << outcome.errors;
+        if (!part.empty()) {
+            EXPECT_NE(outcome.errors.find(part), std::string::npos) << outcome.errors;
+        }
+    };
+    figures(width_head + widths, fit_head + first + second, true, "");
+    figures("case,window,true_count,devices,width\n" + widths, fit_head + first + second, true,
+            "build/mcf/width.csv:1: expected the header case,window_s,true_count,devices,width");
+    figures(width_head + "reference,0,10,40\n", fit_head + first + second, true, "build/mcf/width.csv:2: expected five "
+                                                                                "fields");
+    figures(width_head + widths, "", true, "build/mcf/fit.csv is missing");
+    figures(width_head + widths, fit_head + first + second, false, "sky130_fd_pr__pfet_01v8.nominal.csv is missing");
+    figures(width_head + widths, "device,bias,window_s\n" + first + second, true,
+            "build/mcf/fit.csv:1: expected the header device,bias,window_s,true_count,recovered_count,width,"
+            "n_error_over_width");
+    figures(width_head + widths, fit_head + "sky130_fd_pr__pfet_01v8,nominal,0.01,0.678,0.7,0.5\n" + second, true,
+            "build/mcf/fit.csv:2: expected seven fields");
+    figures(width_head + widths, fit_head + second, true, "1 recovered counts where the case file needs 2");
     fs::remove_all(folder);
 }
 

@@ -657,3 +657,35 @@ TEST(DefectFit, StartLawSpreadsCloseModesByAFifthOfADecade) {
     EXPECT_NEAR(wide.mu_upper, lowest + 0.6 * 36 / 39, 1e-9);
     EXPECT_GT(wide.mu_upper, wide.mu_lower + 0.2);
 }
+
+TEST(DefectFit, SampleRowOfAnUnknownWindowIsRefused) {
+    std::printf("a sample row whose window is none of the case file's is refused, just past the last window too\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    settings.devices = 2;
+    settings.windows_s = {0.1, 1};
+    McfCase entry = settings.cases.at(0);
+    auto table = synthetic_table(entry.device, 1.8);
+    auto folder = temporary_folder("fit-window");
+    std::string stem = (folder / (entry.device + "." + entry.bias)).string();
+    std::ofstream(stem + ".traces.csv") << "instance,noise_a,two_level_step_a\n0,1e-9,0\n1,1e-9,0\n";
+
+    // Rows of the two windows read back; a third window, above and below the list, names its line
+    auto samples = [&](const std::string& rows) {
+        std::ofstream(stem + ".csv") << "instance,window_s,mcf_a,active,step_sum_a\n" << rows;
+    };
+    samples("0,0.1,1e-8,1,0\n1,0.1,2e-8,1,0\n0,1,3e-8,1,0\n1,1,4e-8,1,0\n");
+    auto input = read_fit_input(folder, settings, entry, table);
+    ASSERT_EQ(input.mcf_a.size(), 2u);
+    EXPECT_EQ(input.mcf_a[1], (std::vector<double>{3e-8, 4e-8}));
+    for (const char* window : {"10", "0.01"}) {
+        samples(std::string("0,0.1,1e-8,1,0\n1,0.1,2e-8,1,0\n0,1,3e-8,1,0\n1,") + window + ",4e-8,1,0\n");
+        try {
+            read_fit_input(folder, settings, entry, table);
+            ADD_FAILURE() << "window " << window << " was read";
+        } catch (const InputError& error) {
+            std::printf("  %s\n", error.what());
+            EXPECT_NE(std::string(error.what()).find(".csv:5: window"), std::string::npos) << error.what();
+            EXPECT_NE(std::string(error.what()).find("is not one of the case file's"), std::string::npos);
+        }
+    }
+}
