@@ -23,8 +23,9 @@ fourth reading of the plan, taken from the specification's own review after a de
 missed the timed-path bound at e2291b1. Cases 105 to 107 were found while building the pin capacitance methods and
 their single-stage checks, and cases 108 to 113 come from a review of that stage against its requirements, with
 ngspice probes of its decks and planted single-line faults. Case 114 was found by timing the two further designs of
-the timed-path issue before their scripts were built. A case whose part is not built yet has its rule in the part's
-row of ``signoff/pending`` and says here which stage must cover it.
+the timed-path issue before their scripts were built. Case 115 comes from a sweep of single-line faults at review,
+and case 116 from a coverage build run through the tests. A case whose part is not built yet has its rule in the
+part's row of ``signoff/pending`` and says here which stage must cover it.
 
 .. list-table::
    :header-rows: 1
@@ -922,6 +923,43 @@ row of ``signoff/pending`` and says here which stage must cover it.
        library's structure and what the STA figure means, so it needs its own design and review before the
        three designs can be gated.
      - Not built. The rule and the figures stand in ``todo:paths:designs``.
+
+   * - 115
+     - A random sweep of single-line faults in ``src/`` (12 faults, two fixed seeds, each judged by a whole
+       ``make check`` on a copy of 151a087) left four that nothing caught. Three were missing tests: a sample row
+       of a window that the case file lacks read past the list in ``read_fit_input``, Liberty's implicit AND
+       before a parenthesis or a negation was never parsed, and the characterization's deck count was never
+       compared. The fourth, ``: 0.0`` changed to ``: 2`` for ``y11`` in ``Table2::lookup``
+       (``src/liberty/table.cpp``), changes nothing. ``y11`` is weighted by ``d1 * d2``, and the fraction of an
+       axis of one point is 0, so the corner value that the change sets is always multiplied by 0.
+     - medium
+     - A test for each of the three. The fourth cannot be caught by any test, because the changed line has no
+       effect on any result.
+     - ``DefectFit.SampleRowOfAnUnknownWindowIsRefused``, ``CellLogic.ImplicitAndBeforeAParenthesisOrANegation``
+       and the deck count in ``UnseenCheck.KitAxesMissAndTheWorstIsNamed``.
+
+   * - 116
+     - Most bad-input branches were never reached by a test. A build with gcc's ``--coverage`` (not in CI), run
+       through the unit tests and the CLI tests at 29a9ce9, reached 106 of the 228 ``throw InputError`` sites
+       in ``src/``: cell 23 of 34, cli 10 of 24, common 17 of 32, defect 12 of 35, device 9 of 12, liberty 10
+       of 29, paths 20 of 50 and spice 5 of 12. A settings path that named a folder was read as an empty table.
+     - medium
+     - A test reaches every site of the stage readers with a missing, garbled or out-of-range input and checks
+       its message, with a case just inside and just past each bound. ``parse_toml_file`` refuses a folder. The
+       same build at 13f8908 reached 190 of 229 sites: cell 33 of 34, cli 23 of 24, common 32 of 33, defect 35
+       of 35, device 11 of 12, liberty 29 of 29, paths 20 of 50 and spice 7 of 12. The sites left unreached
+       are these. Thirty in ``src/paths/`` check the mapped netlist and its paths in the timed-path bench,
+       which reads what Yosys writes; they are left for the timed-path repair. ``logic.cpp`` (a side state
+       without a value) and ``idvg.cpp`` (columns of unequal length) guard states that their callers cannot
+       build from a file. Two rethrow an input error from a pool worker (``cli/common.cpp``,
+       ``spice/runner.cpp``). The toml++ catch and ``expand.cpp``'s failed ``stat`` are for read failures that
+       the library and the preceding existence check already turn into other errors. ``runner.cpp`` also
+       refuses ngspice missing from the ``PATH`` and two malformed jobs that only the bench's own code builds.
+       The readers that pick a worst, least or greatest value (``slowest``, ``worst_entry``, ``worst_path``,
+       ``largest_over_states``, ``worst_check`` and the kit error's worst entry) already had unequal values in
+       both orders.
+     - ``tests/unit/readers_test.cpp`` (13 tests), ``CliBadInput.McfFiguresRefuseGarbledWidthAndFitFiles`` and
+       ``CliBadInput.CommandArgumentsMustBeWhole``.
 
 Notes on cases 13 to 15
 -----------------------
