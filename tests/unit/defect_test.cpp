@@ -7,6 +7,7 @@
 #include "defect/measure.h"
 #include "defect/traces.h"
 #include "defect/width.h"
+#include "idvg_support.h"
 
 #include <gtest/gtest.h>
 
@@ -29,18 +30,7 @@ std::filesystem::path temporary_folder(const std::string& name) {
     return folder;
 }
 
-// A smooth Id-Vg table in the shape of a short-channel nfet: square law with mobility loss above threshold
-device::IdvgTable synthetic_table(const std::string& name = "sky130_fd_pr__nfet_01v8", double nominal = 1.8) {
-    device::IdvgTable table{name, {}, {}};
-    int points = static_cast<int>(std::lround(nominal / 1e-3));
-    for (int k = 0; k <= points; ++k) {
-        double vg = k * 1e-3;
-        double overdrive = 0.05 * std::log1p(std::exp((vg - 0.6) / 0.05));
-        table.vg.push_back(vg);
-        table.id.push_back(1e-4 * overdrive * overdrive / (1 + 2 * overdrive) + 1e-12);
-    }
-    return table;
-}
+using device::testing::synthetic_table;
 
 // What the fit reads of a case drawn in memory, as the MCF stage would have written it
 FitInput fit_input_of(const McfSettings& settings, const McfCase& entry, const device::IdvgTable& table,

@@ -19,6 +19,7 @@
 #include "liberty/library.h"
 #include "spice/expand.h"
 #include "spice/runner.h"
+#include "idvg_support.h"
 
 #include <gtest/gtest.h>
 
@@ -56,18 +57,7 @@ void write(const std::filesystem::path& path, const std::string& text) {
     std::ofstream(path, std::ios::trunc) << text;
 }
 
-// A smooth Id-Vg table in 1 mV steps from 0 to nominal
-device::IdvgTable smooth_table(const std::string& name, double nominal) {
-    device::IdvgTable table{name, {}, {}};
-    int points = static_cast<int>(std::lround(nominal / 1e-3));
-    for (int k = 0; k <= points; ++k) {
-        double vg = k * 1e-3;
-        double overdrive = 0.05 * std::log1p(std::exp((vg - 0.6) / 0.05));
-        table.vg.push_back(vg);
-        table.id.push_back(1e-4 * overdrive * overdrive / (1 + 2 * overdrive) + 1e-12);
-    }
-    return table;
-}
+using device::testing::synthetic_table;
 
 }  // namespace
 
@@ -173,7 +163,7 @@ TEST(Readers, FitInputRefusesMissingAndGarbledFiles) {
     settings.devices = 2;
     settings.windows_s = {0.1, 1};
     defect::McfCase entry = settings.cases.at(0);
-    auto table = smooth_table(entry.device, 1.8);
+    auto table = synthetic_table(entry.device, 1.8);
     auto folder = scratch("fit-input");
     std::string stem = (folder / (entry.device + "." + entry.bias)).string();
     std::string good = "instance,window_s,mcf_a,active,step_sum_a\n0,0.1,1e-8,1,0\n1,0.1,2e-8,1,0\n0,1,3e-8,1,0\n"
@@ -227,7 +217,7 @@ TEST(Readers, IdvgTableRefusesPointsOffTheSweep) {
     std::printf("Id-Vg table file: a negative current and a gate voltage off the 1 mV sweep are refused\n");
     Settings settings;
     const auto& device = device::find_device("sky130_fd_pr__nfet_01v8");
-    auto table = smooth_table(device.name, device.nominal_vgs);
+    auto table = synthetic_table(device.name, device.nominal_vgs);
     auto folder = scratch("idvg");
     auto file = folder / "table.csv";
     std::string text = device::idvg_csv(table, "unit test", device::idvg_conditions(settings, device));
