@@ -94,6 +94,14 @@ transients, the timed paths 17 s, and the steps of ``make check`` 547 s in all. 
 run alone from their filled files under ``taskset -c 0,1``, two at a time, took 17.7 s for matching and 33.3 s for
 the checks, 51.1 s together.
 
+Moving the commands into ``src/cli/`` (commit 29a9ce9) adds translation units to the build. Two clean builds of
+each of 29a9ce9 and 6b55026 with ``make -j8 all``, taken in turn on this machine with nothing else running, gave
+a median of 73.2 s against 68.2 s (``farm-bench``, ratio 1.074), so the build step grew by 5 s and no other step
+changed. That is well inside the run-to-run spread of the whole check, whose fit step alone took 251 s to 334 s
+across this session's clean-clone runs. A clean clone of commit 5ac2bf1, with the reader and survivor tests,
+passed 238 checks on 8 cores with the build at 88 s and the 186 unit tests at 184 s, while a stopped run of the
+same commit still held cores for its first minutes, so those two figures are not a clean timing.
+
 The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2. The fit is the longest step on both, close
 to half of the run, and the unit tests and the table transients come next. On a fresh machine the packages add
 the time that ``apt-get`` takes to fetch and install them.
