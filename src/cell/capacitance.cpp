@@ -466,18 +466,23 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
     if (measured.size() != records.size())
         throw RunError("pin capacitance needs the table points of every cell");
 
-    // Drivers, from their own truth decks
+    // Drivers from the records already prepared, and the truth decks of those that are not
     std::vector<DriverPin> wanted = check_drivers;
     wanted.push_back(match_driver);
-    std::vector<std::string> driver_cells;
+    std::vector<std::string> missing;
+    auto prepared = [&](const std::string& cell) {
+        return std::any_of(records.begin(), records.end(),
+                           [&](const CellRecord& record) { return record.netlist.name == cell; });
+    };
     for (const auto& driver : wanted)
-        if (std::find(driver_cells.begin(), driver_cells.end(), driver.cell) == driver_cells.end())
-            driver_cells.push_back(driver.cell);
-    auto driver_records = prepare_cells(settings, driver_cells, runner);
+        if (!prepared(driver.cell) && std::find(missing.begin(), missing.end(), driver.cell) == missing.end())
+            missing.push_back(driver.cell);
+    auto driver_records = missing.empty() ? std::vector<CellRecord>{} : prepare_cells(settings, missing, runner);
     auto driver_named = [&](const DriverPin& driver) {
-        for (const auto& record : driver_records)
-            if (record.netlist.name == driver.cell)
-                return driver_of(record, driver.pin);
+        for (const auto* list : {&records, &driver_records})
+            for (const auto& record : *list)
+                if (record.netlist.name == driver.cell)
+                    return driver_of(record, driver.pin);
         throw RunError("no driver record of " + driver.cell);
     };
     std::vector<Driver> checkers;

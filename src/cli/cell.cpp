@@ -175,11 +175,7 @@ int command_kit_report(const Arguments& arguments) {
 int command_grid(const Arguments& arguments) {
     auto start = std::chrono::steady_clock::now();
     Settings settings = settings_from(arguments);
-    if (arguments.positional.size() != 1)
-        throw InputError("grid takes one cell name");
-    Arguments named = arguments;
-    named.options["--cells"] = arguments.positional[0];
-    auto cells = cell_list(named);
+    std::vector<std::string> cells = {one_cell(arguments, "grid")};
     settings.model_lib();
     settings.netlist(cells[0]);
     auto header = liberty::read_kit_header(settings.kit_liberty(), cells);
@@ -246,11 +242,7 @@ int command_unseen(const Arguments& arguments) {
 
 int command_truth(const Arguments& arguments) {
     Settings settings = settings_from(arguments);
-    if (arguments.positional.size() != 1)
-        throw InputError("truth takes one cell name");
-    Arguments named = arguments;
-    named.options["--cells"] = arguments.positional[0];
-    auto cells = cell_list(named);
+    std::vector<std::string> cells = {one_cell(arguments, "truth")};
     auto path = settings.netlist(cells[0]);
     settings.model_lib();
     auto netlist = cell::read_netlist(path, cells[0]);

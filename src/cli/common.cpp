@@ -127,6 +127,14 @@ std::vector<std::string> cell_list(const Arguments& arguments) {
     return cells;
 }
 
+std::string one_cell(const Arguments& arguments, const std::string& command) {
+    if (arguments.positional.size() != 1)
+        throw InputError(command + " takes one cell name");
+    Arguments named = arguments;
+    named.options["--cells"] = arguments.positional[0];
+    return cell_list(named).front();
+}
+
 spice::RunnerOptions runner_options(const Settings& settings) {
     spice::RunnerOptions options;
     options.jobs = settings.jobs;
