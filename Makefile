@@ -21,7 +21,8 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library kit-report grids idvg mcf fit reports samples netlists paths paths-test timed-paths bench-runner bench-mcf bench-fit clean
+.PHONY: all deps run check test library kit-report grids idvg mcf fit derate aged-netlists reports samples netlists paths \
+        paths-test timed-paths bench-runner bench-mcf bench-fit clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -86,6 +87,15 @@ mcf: idvg
 fit: mcf
 	build/bin/apex-drift fit --corner tt$(if $(JOBS), --jobs $(JOBS))
 
+# aged netlists from the fitted laws of build/mcf/tt/fit_laws.csv, and nothing else
+aged-netlists: build/bin/apex-drift
+	build/bin/apex-drift derate --corner tt --netlists-only
+
+# aged netlists, the aged library on the fresh grids and its report; the written library is judged at unseen points
+derate: build/bin/apex-drift
+	build/bin/apex-drift derate --corner tt$(if $(JOBS), --jobs $(JOBS))
+	build/bin/apex-drift unseen --corner tt --aged --gate$(if $(JOBS), --jobs $(JOBS))
+
 # committed short reports, refreshed from the last make check
 reports:
 	mkdir -p reports
@@ -94,20 +104,26 @@ reports:
 	cp build/lib/report.md reports/library_tt.md
 	cp build/lib/kit_error.md reports/kit_error_tt.md
 	cp build/paths/report.md reports/paths_tt.md
+	cp build/derate/report.md reports/derate_tt.md
+	cp build/derate/library.md reports/library_tt_aged.md
 
 # refined grids of the characterized cells, written to tests/cases/grids/
 grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 	for cell in $(CELLS); do build/bin/apex-drift grid $$cell --corner tt$(if $(JOBS), --jobs $(JOBS)) || exit 1; done
 
-# committed sample that [[rebuilt]] holds against a fresh build
+# committed samples that [[rebuilt]] holds against a fresh build; the aged one needs the fit's laws
 samples: library
+	$(MAKE) --no-print-directory derate
 	cp build/lib/tt_025C_1v80.lib lib/tt_025C_1v80.lib
+	cp build/lib/tt_025C_1v80_aged.lib lib/tt_025C_1v80_aged.lib
 
 run: library fit
+	$(MAKE) --no-print-directory derate
 	$(MAKE) --no-print-directory paths
 	$(MAKE) --no-print-directory timed-paths
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
-	@echo "run: adder mapped onto it and its paths timed against ngspice, report build/paths/report.md"
+	@echo "run: aged netlists build/netlist/tt_aged/, aged library build/lib/tt_025C_1v80_aged.lib, report build/derate/report.md"
+	@echo "run: adder mapped onto it and its paths timed against ngspice with both libraries, report build/paths/report.md"
 	@echo "run: Id-Vg tables build/idvg/tt/, report build/idvg/report.md"
 	@echo "run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/"
 
@@ -121,9 +137,10 @@ check: all
 paths:
 	bash tests/paths.sh $(LIB)
 
-# longest sensitized path of each output edge timed by OpenSTA and by ngspice of the whole netlist; over 10 % fails
+# longest sensitized path of each output edge timed by OpenSTA and by ngspice of the whole netlist, on the fresh
+# library and on the aged one with the aged netlists; over 10 % on either fails
 timed-paths: build/bin/apex-drift
-	build/bin/apex-drift paths --corner tt --gate$(if $(JOBS), --jobs $(JOBS))
+	build/bin/apex-drift paths --corner tt --with-aged --gate$(if $(JOBS), --jobs $(JOBS))
 
 # failure cases of the paths driver, on copies of the same library
 paths-test:

@@ -27,28 +27,38 @@ Commands
    * - ``apex-drift mcf-guards``
      - print the MCF step's guard figures, as the ``mcf_guards`` bench does
    * - ``apex-drift fit --corner tt``
-     - fit the counts and the shift law back from ``build/mcf/`` and judge every count against W
+     - fit the counts and the shift law back from ``build/mcf/CORNER/``, write ``fit.csv``, ``fit_laws.csv`` and
+       ``fit_pending`` there, and judge every count against W
    * - ``apex-drift mcf-figures``
-     - print the MCF stage's figures from ``build/mcf/``, as the ``mcf`` bench does
+     - print the MCF stage's figures from ``build/mcf/CORNER/``, as the ``mcf`` bench does
    * - ``make netlists``
      - copy ``signoff extract`` netlists to ``build/netlist/tt/``
    * - ``make grids``
      - refine the grids of the characterized cells
    * - ``make samples``
-     - refresh the committed sample ``lib/tt_025C_1v80.lib``
+     - refresh the committed samples ``lib/tt_025C_1v80.lib`` and ``lib/tt_025C_1v80_aged.lib``
+   * - ``apex-drift derate --corner tt``
+     - write the aged netlists ``build/netlist/tt_aged/`` from ``build/mcf/tt/fit_laws.csv``, characterize and judge
+       them into ``build/lib/tt_025C_1v80_aged.lib``, and write ``build/derate/report.md`` (``--cells LIST``,
+       ``--netlists-only`` for the netlists alone); ``make derate`` runs it and the unseen-point gate of the aged
+       library, and ``make aged-netlists`` writes the netlists alone
+   * - ``apex-drift derate-figures --corner tt``
+     - print every shift ratio of the aged netlists and of the fitted laws, as the ``derate`` bench does
    * - ``make paths``, ``make paths-test``
      - map ``tests/cases/paths/adder4_parity.v`` onto the written library (or ``LIB=FILE``) and time it, or run the mapping driver's failure cases
    * - ``apex-drift paths``
-     - time the mapped adder's longest sensitized path of each output edge with OpenSTA and with ngspice (``--lib FILE``, ``--design FILE`` for other constraints, ``--gate`` exits 1 over 10 %); ``make timed-paths`` runs it
+     - time the mapped adder's longest sensitized path of each output edge with OpenSTA and with ngspice (``--lib FILE``, ``--design FILE`` for other constraints, ``--with-aged`` for the aged library on the aged netlists too, ``--gate`` exits 1 over 10 %); ``make timed-paths`` runs it with both libraries
    * - ``make reports``
-     - copy the short reports of the last ``make check`` to ``reports/`` (library, kit error, mapping and timed paths, Id-Vg and MCF)
+     - copy the short reports of the last ``make check`` to ``reports/`` (library, kit error, mapping and timed paths, Id-Vg and MCF, derate and the aged library)
    * - ``make bench-mcf``, ``make bench-fit``
      - time the MCF stage or the fit on one core, median of three runs, with its peak memory
    * - ``make bench-runner``
      - time the inv_4 decks raw through ngspice against the bench with an empty cache
 
 Every command takes ``--settings FILE``, a TOML file with any of the keys below, and the options ``--kit``,
-``--corner``, ``--temp``, ``--model-entry``, ``--jobs`` and ``--no-cache`` over it.
+``--corner``, ``--temp``, ``--model-entry``, ``--jobs`` and ``--no-cache`` over it. With ``--aged``,
+``characterize``, ``unseen`` and ``paths`` take the aged netlists of ``build/netlist/CORNER_aged/`` and the aged
+library (``build/lib/tt_025C_1v80_aged.lib``) with the models of the corner.
 
 .. list-table::
    :header-rows: 1

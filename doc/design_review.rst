@@ -24,7 +24,9 @@ missed the timed-path bound at e2291b1. Cases 105 to 107 were found while buildi
 their single-stage checks, and cases 108 to 113 come from a review of that stage against its requirements, with
 ngspice probes of its decks and planted single-line faults. Case 114 was found by timing the two further designs of
 the timed-path issue before their scripts were built. Case 115 comes from a sweep of single-line faults at review,
-and case 116 from a coverage build run through the tests. A case whose part is not built yet has its rule in the
+and case 116 from a coverage build run through the tests. Cases 117 to 125 come from a review of the first derate
+part against its requirements, with ngspice probes of aged cells, a ``signoff`` run at tt_aged on a scratch
+project and a two-goal Makefile. A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
 .. list-table::
@@ -460,8 +462,8 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        the row count of it, not its rows against the case file or its age against the samples.
      - low
      - ``mcf-figures`` takes every case and window of the case file exactly once and refuses a fit older than the
-       samples. The paths still carry no corner.
-     - ``CliBadInput.McfFiguresMatchTheFitToTheCaseFile``.
+       samples. The fit's files are written under ``build/mcf/CORNER/`` beside the samples that they come from.
+     - ``CliBadInput.McfFiguresMatchTheFitToTheCaseFile``, whose files stand in ``build/mcf/tt/``.
 
    * - 57
      - A refined table kept the kit's template ``del_1_7_7`` while its own index held 13 values, and ABC's Liberty
@@ -655,8 +657,11 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        no fault present.
      - medium
      - Two rows: the netlist's shifts against the fitted law within 1 %, and the fitted law against the true law
-       within 0.67 to 1.5, which still catches a factor of 2.
-     - Not built. The rule stands in ``todo:derate:fitted-shift``.
+       within 0.67 to 1.5, which still catches a factor of 2. The bench prints every transistor's and every
+       device's ratio under its row, so no choice of one worst value can hide another past a bound.
+     - ``derate_netlist_shift_ratio`` and ``derate_fitted_shift_ratio`` of ``signoff run``, with the planted
+       doubling ``tests/faults/aged_shift_doubled.patch`` caught by the first.
+       ``CellAged.FiguresPrintEveryRatioUnderItsRow``.
    * - 84
      - ``signoff`` copies the project with its build, so a print-only watch bench in the copy of the
        length-doubled fault reported the clean run's 0 and the fault went uncaught.
@@ -667,9 +672,11 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - The fitted laws had three names in the plan and the issues, so a later move would leave the derate reading
        a stale file or none.
      - medium
-     - One name, ``build/mcf/tt/fit_laws.csv``. The first derate part moves the fit's files there and updates
-       every reader.
-     - Not built. The rule stands in ``todo:derate:aged`` and ``todo:mcf:fit:review``.
+     - One name, ``build/mcf/tt/fit_laws.csv``. The fit writes ``fit.csv``, ``fit_laws.csv`` and ``fit_pending``,
+       and the MCF stage ``width.csv``, under ``build/mcf/CORNER/``, and ``mcf-figures``, the derate and the
+       pending check read them there.
+     - ``CellAged.FiguresPrintEveryRatioUnderItsRow`` (a missing ``build/mcf/tt/fit_laws.csv`` is named),
+       ``CliBadInput.McfFiguresNeedTheirFile``; a clean-clone run of ``make check``.
    * - 86
      - OpenSTA's worst path of an output edge is often false on the mapped adder. a[0] and b[0] reach ``_24_``
        through A2 and through B1, so no vector holds B1, and 9 of the 12 worst paths (among them the worst,
@@ -960,6 +967,94 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        both orders.
      - ``tests/unit/readers_test.cpp`` (13 tests), ``CliBadInput.McfFiguresRefuseGarbledWidthAndFitFiles`` and
        ``CliBadInput.CommandArgumentsMustBeWhole``.
+   * - 117
+     - ``make derate`` was to depend on ``fit`` and the library, which are phony, so the derate step of
+       ``make check`` would have drawn the MCF traces and run the whole fit again (786 s on 2 cores), and so would
+       ``make samples``.
+     - high
+     - ``derate`` and ``aged-netlists`` depend on the binary alone, and ``apex-drift derate`` fails with a message
+       naming ``build/mcf/tt/fit_laws.csv`` when the fit has not run.
+     - ``CellAged.FiguresPrintEveryRatioUnderItsRow`` (the missing law file is named); the derate step of a
+       clean-clone ``make check``.
+   * - 118
+     - The fault's build ``make build/bin/apex-drift aged-netlists`` runs its goals in parallel under the
+       Makefile's ``--jobs``. A probe with a two-goal Makefile ran the second goal on the old file, so an
+       ``aged-netlists`` target that did not depend on the binary would write clean netlists with the clean binary
+       in ``signoff``'s copy, and the doubled shift would go uncaught.
+     - high
+     - ``aged-netlists`` depends on ``build/bin/apex-drift``.
+     - The ``aged_shift_doubled`` fault of ``signoff run``, caught by ``derate_netlist_shift_ratio`` at 2.
+   * - 119
+     - The change from fresh to aged lies mostly inside the 5 % or 2 ps bound, so neither ``signoff``'s arcs
+       check nor the aged unseen-point gate can tell the aged library from a wrong one. A probe on a scratch
+       project with the fresh tables under the aged name failed 4 of 120 delay and slew items at tt_aged, each
+       at most 2 points past 5 %, and a library made on netlists of half the shift failed none. A stale library
+       is easy to get, because ``make aged-netlists`` after a new fit rewrites the netlists and not the library.
+     - high
+     - The aged library's header names the SHA-256 of each aged netlist that it was characterized from, and
+       ``unseen --aged``, ``paths --with-aged`` and ``derate-figures`` refuse a library whose netlists have
+       changed since. The derate report also gives, at the unseen points that both checks draw, the change of
+       the aged table over the change of the direct runs where the latter is at least 2 ps. That figure has no
+       bound in the specification, so it is reported and gates nothing. A writer that put fresh tables into the
+       aged library from the aged netlists of the same run would still pass every gate and show in that figure
+       only.
+     - ``CellAged.LibraryMustComeFromTheNetlistsNow``, ``CellAged.ChangeRatiosAtSharedPoints``; the change
+       figure of ``reports/derate_tt.md``.
+   * - 120
+     - Both shift rows took the law through the same reader and the same moments, so a wrong row of the fit's
+       file (another bias, or the true law) gave fitted ratios of 0.877 to 1.204, and the count active by 50 s in
+       place of N0 gave 0.672 and 0.693. All of these pass 0.67 to 1.5, and the netlist row stays at 1.
+     - medium
+     - A test takes the law from six rows whose N0 differ and requires the recovered nominal one, and the
+       moments are checked against a hand calculation of the case file's pfet law to 1e-8 relative.
+     - ``CellAged.LawOfTheRecoveredNominalRow``, ``CellAged.MomentsOfOneLawByHand``.
+   * - 121
+     - The read-back trusted the aged netlist alone. A writer that dropped a transistor, hung a source from the
+       wrong net, or gave a pfet source the sign of an nfet's would pass the netlist row, because the library is
+       characterized from the same netlist.
+     - medium
+     - The read-back walks the extracted netlist. Every transistor must stand in the aged netlist with the same
+       terminals, model and sizes, with its gate on a node of its own that exactly one source drives from the
+       extracted gate net, and the shift is signed by the device type. Any miss reads 0, with its reason, and
+       so does a transistor that only the aged netlist holds.
+     - ``CellAged.ShiftsReadBackFromTheWrittenNetlist`` (seven broken netlists and a doubled source).
+   * - 122
+     - The aged library pays for its 4,786 table transients and its 1,868 unseen-point transients, which the
+       fresh library takes from the unit tests' cache, so the 9-minute 2-core allotment was at risk, with no room
+       left for aged grid refinement in CI.
+     - medium
+     - Measured under ``taskset -c 0,1`` and entered in ``doc/ci_time.rst``. Aged grids are checked offline
+       with ``apex-drift grid CELL --check --aged``, never in CI.
+     - The derate, timed-path and ``signoff`` rows of ``doc/ci_time.rst``.
+   * - 123
+     - The aged corner used the fresh grids, and nothing applied the grid rule (half the bound, 2.5 % or 1 ps,
+       between points) to the aged tables.
+     - medium
+     - ``apex-drift grid CELL --check --aged`` simulates the test points of a committed grid on the aged
+       netlists and compares them with the rule, with no refinement. A cell that misses gets its own aged grid
+       by the same command under the same rule.
+     - ``apex-drift grid CELL --check --aged --corner tt`` on each cell's committed grid, run once outside CI on
+       the aged netlists of this part: 0 misses in all five, worst 0.837 (inv_4), 0.938 (nor3_1), 0.865
+       (a21oi_2), 0.901 (mux2i_1) and 0.984 (xor2_1) times the rule's bound, 17,094 transients. So the aged
+       corner keeps the fresh grid files.
+   * - 124
+     - A cell left out of the aged library broke two steps. The pending check read only the fresh list of cells
+       left out, and an ``aged_unseen_error`` row in ``signoff/pending`` would have turned the gate's miss into
+       SIGNOFF OPEN. The timed paths of a design mapped onto the fresh library would have failed in OpenSTA's
+       link with no clear message.
+     - medium
+     - ``tests/check_pending.sh`` reads the fresh and the aged lists together and refuses an ``aged_unseen``
+       row. ``paths --with-aged`` names the cell that the aged library lacks before it times anything.
+     - ``CliBadInput.AccuracyGateMayNotStandPending``, ``CellAged.PathsNameACellThatTheAgedLibraryLacks``.
+   * - 125
+     - ``unseen`` wrote its CSV and report section beside its library, so the aged check would have overwritten
+       ``build/lib/unseen.csv`` and the Unseen section of ``build/lib/report.md``, and the row bounds of the
+       two shift rows were never tested, so a typo in them would pass every test.
+     - low
+     - The aged check writes ``build/derate/unseen.csv`` and the Unseen section of ``build/derate/library.md``.
+       A test reads both shift rows from ``signoff/apex-drift.toml`` and requires 0.989 and 1.011 outside the
+       first and 0.991 and 1.009 inside, and 0.66 and 1.51 outside the second and 0.68 and 1.49 inside.
+     - ``CellAged.ShiftRowsOfTheConfigurationSeparateTheCases``.
 
 Notes on cases 13 to 15
 -----------------------

@@ -91,7 +91,7 @@ most 1). A wrong value in the case file therefore fails it as a wrong sampler wo
 ``tests/faults/mcf_final_minus_initial.patch`` and ``tests/faults/amplitude_k_zero.patch`` must make those rows fail.
 
 The stage also resamples the third document's width: over 1000 repeated tests of X devices, each with a Poisson
-count of mean Nt and exponential shifts, the width is the 95th percentile of \|μ̂/μ − 1\|. ``build/mcf/width.csv``
+count of mean Nt and exponential shifts, the width is the 95th percentile of \|μ̂/μ − 1\|. ``build/mcf/tt/width.csv``
 holds the reference point at X = 40 and Nt = 10, which the ``mcf`` bench prints as ``width_40dut_nt10_pct`` and the row
 ``mcf_width_reproduced`` holds between 13 % and 15 % (the document quotes ±14 %), and W at 500 devices and the true
 mean count of every case and window.
@@ -123,7 +123,7 @@ rounds.
 Each recovered count is judged by ``n_error_over_width`` = \|N̂/N − 1\| / W, with N the true mean count and W the
 resampled width at 500 devices, and the row ``mcf_n_within_width`` holds all 90 values to at most 1. A miss stands
 in ``signoff/pending`` as ``mcf:n:DEVICE/BIAS/WINDOW`` with its numbers, and CI fails when that list and the run's
-misses (``build/mcf/fit_pending``) differ. The shift-law parameters have no bound, because no width has been
+misses (``build/mcf/tt/fit_pending``) differ. The shift-law parameters have no bound, because no width has been
 measured for them. The report puts the true and recovered laws side by side in the layout of the first document's
 Table I, and ``build/mcf/plots/`` holds the devices' MCF cdfs with the fitted model for every device at the nominal
 bias. To see one, run ``make fit`` and open ``build/mcf/plots/pfet_01v8.png``.

@@ -79,9 +79,12 @@ are judged against ngspice below.
 Timed paths
 -----------
 
-``make timed-paths`` runs ``apex-drift paths --corner tt --gate``, which times the mapped adder with OpenSTA and
-simulates the same paths with every cell at transistor level. The row ``timed_path_error`` of ``signoff`` holds the
-worst error to 10 %. It is an accuracy gate, so a miss fails CI and never stands in ``signoff/pending``.
+``make timed-paths`` runs ``apex-drift paths --corner tt --with-aged --gate``, which times the mapped adder with
+OpenSTA and simulates the same paths with every cell at transistor level, once with the fresh library on
+``build/netlist/tt/`` and once with the aged library on ``build/netlist/tt_aged/``. The row ``timed_path_error`` of
+``signoff`` holds the worse of the two worst errors to 10 %. It is an accuracy gate, so a miss fails CI and never
+stands in ``signoff/pending``. The design stays mapped onto the fresh library, and a cell that the aged library
+lacks stops the run with its name before anything is timed.
 
 The design's constraints are in ``tests/cases/paths/adder4_parity.toml``: one input transition of 0.1 ns (20 % to
 80 %) on every input and 5 fF on every output. ``sta/paths.tcl`` reads the written library and the mapped netlist,
@@ -99,7 +102,7 @@ running the table deck at that point in each side state), then the one with the 
 lowest vector, whose bit k is the k-th input bit in declaration order, each bus from bit 0. The report names the
 rule that chose each vector.
 
-One deck per path (``decks/path.sp``) instantiates the 25 cells from ``build/netlist/tt/``, ties a pin on ``1'h0`` to
+One deck per path (``decks/path.sp``) instantiates the 25 cells from ``build/netlist/tt/`` (or ``tt_aged``), ties a pin on ``1'h0`` to
 ``vgnd`` and one on ``1'h1`` to ``vpwr``, holds the inputs at the vector's levels and ramps the start input from its DC
 level. The delay runs from the start's 50 % point to the last 50 % crossing of the endpoint in its edge, so a
 glitch before the final edge is passed. Each path net must start and end within 2 % of its levels, and the endpoint must reach 98 % or 2 % of its

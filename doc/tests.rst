@@ -11,9 +11,14 @@ estimate of every default law, the resampled width against its closed form, the 
 of generator-drawn cases and its start law, the STA report reader, the netlist reader, the vector search, constant
 pins in the path deck and the report, the bound and the worst path of the timed paths, the pin capacitance methods
 with a hand integration and a made-up 2 fF cell, the bad-input messages of every stage reader
-(``tests/unit/readers_test.cpp``), and bad input at the command line. After the unit tests ``make check`` builds
-the library, maps and proves the adder, times its paths against ngspice and runs the mapping driver's failure
-cases, builds the Id-Vg tables, the MCF samples and the fit, runs ``signoff`` and the kit-error breakdown, and
-fails when ``signoff/pending`` holds an accuracy gate or lists other fit misses or other cells left out than the
-run found. Each step prints its wall time. ``tests/cases/`` holds inputs that the project writes,
+(``tests/unit/readers_test.cpp``), bad input at the command line, and the derate
+(``tests/unit/cell_aged_test.cpp``): the moments of a law by hand, area scaling at s = 2, a made-up cell's aged
+netlist against literal gate voltages in ngspice, the read-back of the sources against broken netlists, the law
+of the recovered nominal row, the aged library's netlist hashes, the changes from fresh to aged and the shift
+figures that the ``derate`` bench prints. After the unit tests ``make check`` builds the library, maps and proves
+the adder and runs the mapping driver's failure cases, builds the Id-Vg tables, the MCF samples and the fit,
+writes the aged netlists and library and checks the latter at unseen points, times the adder's paths against
+ngspice with the fresh and the aged library, runs ``signoff`` and the kit-error breakdown, and fails when
+``signoff/pending`` holds an accuracy gate or lists other fit misses or other cells left out of either library
+than the run found. Each step prints its wall time. ``tests/cases/`` holds inputs that the project writes,
 ``tests/fixtures/`` files from elsewhere.

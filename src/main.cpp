@@ -37,6 +37,10 @@ const Command commands[] = {
      cli::command_mcf_figures},
     {"mcf-guards", "mcf-guards", "check the MCF step's parts: hand trace, shift law, mapping against direct runs",
      cli::command_mcf_guards},
+    {"derate", "derate", "write the aged netlists from the fitted laws, and the aged library and its report",
+     cli::command_derate},
+    {"derate-figures", "derate-figures", "print the shift ratios of the aged netlists and the fitted laws",
+     cli::command_derate_figures},
     {"paths", "paths", "time the mapped design's worst paths with OpenSTA and with ngspice", cli::command_paths},
     {"header", "header", "print what is read from the kit's tt Liberty header", cli::command_header},
 };

@@ -66,11 +66,6 @@ echo "check: mapping adder4_parity onto the written library"
 make --no-print-directory paths 2>&1 | tee build/check/paths.log | grep '^paths:'
 record paths "${PIPESTATUS[0]}"
 
-# longest sensitized paths of the mapped adder, OpenSTA against ngspice of the whole netlist
-echo "check: timing the adder's paths against ngspice"
-make --no-print-directory timed-paths 2>&1 | tee build/check/timed-paths.log | grep -E '^paths:|^error_pct'
-record timed-paths "${PIPESTATUS[0]}"
-
 # failure cases of the mapping driver, counted one by one
 echo "check: failure cases of the mapping driver"
 make --no-print-directory paths-test > build/check/paths-test.log 2>&1
@@ -97,6 +92,17 @@ echo "check: fitting the MCF distributions"
 make --no-print-directory fit 2>&1 | tee build/check/fit.log | grep -E '^fit:'
 record fit "${PIPESTATUS[0]}"
 
+# aged netlists and library from the fitted laws, judged at unseen points
+echo "check: ageing derate"
+make --no-print-directory derate 2>&1 | tee build/check/derate.log | grep -E '^derate:|^characterize:|^unseen:|^error_over_bound'
+record derate "${PIPESTATUS[0]}"
+
+# longest sensitized paths of the mapped adder on the fresh and the aged library, OpenSTA against ngspice of the
+# whole netlist
+echo "check: timing the adder's paths against ngspice"
+make --no-print-directory timed-paths 2>&1 | tee build/check/timed-paths.log | grep -E '^paths:|^error_pct'
+record timed-paths "${PIPESTATUS[0]}"
+
 # sign-off, whole
 echo "check: signoff run signoff/apex-drift.toml"
 signoff run signoff/apex-drift.toml -v > build/check/signoff.log 2>&1
@@ -118,7 +124,8 @@ echo "check: signoff/pending, every figure not yet met"
 if [ -f signoff/pending ]; then
     cat signoff/pending
 fi
-bash tests/check_pending.sh signoff/pending build/mcf/fit_pending build/lib/tt_025C_1v80.left_out
+bash tests/check_pending.sh signoff/pending build/mcf/tt/fit_pending build/lib/tt_025C_1v80.left_out \
+    build/lib/tt_025C_1v80_aged.left_out
 record pending $?
 
 echo "check: $passed passed, $failed failed"

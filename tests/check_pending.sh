@@ -8,7 +8,7 @@ if [ ! -f "$file" ]; then
 fi
 
 # refuse rows that would hold an accuracy gate open; those must fail CI when missed
-gates=$(awk '!/^[[:space:]]*(#|$)/ { print $1 }' "$file" | grep -E '^[^:]+:(reference|spec:(fresh_unseen|timed_path|paths))' || true)
+gates=$(awk '!/^[[:space:]]*(#|$)/ { print $1 }' "$file" | grep -E '^[^:]+:(reference|spec:(fresh_unseen|aged_unseen|timed_path|paths))' || true)
 if [ -n "$gates" ]; then
     echo "pending: accuracy gates may not stand in $file:"
     echo "$gates"
@@ -47,8 +47,18 @@ if [ -n "${2:-}" ]; then
     same_rows '^mcf:n:' "$2" "mcf:n" "apex-drift fit" || exit 1
 fi
 
-# every cell left out of the library stands by name, and no other
+# every cell left out of a library stands by name, and no other; each later argument is one library's list
 if [ -n "${3:-}" ]; then
-    same_rows '^[^:]+:liberty:[^/]+/[^/]+/present$' "$3" "cell present" "apex-drift characterize" || exit 1
+    shift 2
+    combined=$(mktemp)
+    trap 'rm -f "$combined"' EXIT
+    for written in "$@"; do
+        if [ ! -f "$written" ]; then
+            echo "pending: $written is missing; apex-drift characterize or derate writes it"
+            exit 1
+        fi
+        cat "$written" >> "$combined"
+    done
+    same_rows '^[^:]+:liberty:[^/]+/[^/]+/present$' "$combined" "cell present" "apex-drift characterize" || exit 1
 fi
 exit 0

@@ -160,6 +160,92 @@ std::vector<Miss> compare_tests(const Grid& grid, const std::vector<std::vector<
     return misses;
 }
 
+namespace {
+
+// Values of every arc group at each simulated point, kept across rounds
+using KnownValues = std::map<std::pair<double, double>, std::vector<ArcValues>>;
+
+std::pair<double, double> point_key(const Point& p) {
+    return std::make_pair(p.slew_ns, p.load_pf);
+}
+
+// One round on a grid: simulate its points and test points not known yet, then compare the test points with
+// bilinear interpolation
+struct RoundResult {
+    std::vector<TestPoint> tests;
+    std::vector<Miss> misses;
+    std::vector<double> worst_per_test;
+    RefineRound summary;
+    int transients = 0;
+};
+
+RoundResult evaluate_round(const Settings& settings, const liberty::KitHeader& header,
+                           const std::vector<CellRecord>& records, std::size_t cell, const Grid& grid,
+                           KnownValues& known, spice::Runner& runner, const RefineLimits& limits,
+                           const std::string& tag) {
+    const CellRecord& record = records.at(cell);
+    std::size_t groups = record.groups.size();
+    std::size_t states = 0;
+    for (const auto& group : record.groups)
+        states += group.side_states.size();
+
+    RoundResult result;
+    auto on_grid = grid_points(grid);
+    result.tests = test_points(grid);
+
+    // Simulate the points not known yet
+    std::vector<Point> wanted;
+    for (const auto& p : on_grid)
+        if (!known.count(point_key(p)))
+            wanted.push_back(p);
+    for (const auto& test : result.tests)
+        if (!known.count(point_key(test.point)))
+            wanted.push_back(test.point);
+    std::sort(wanted.begin(), wanted.end(),
+              [&](const Point& a, const Point& b) { return point_key(a) < point_key(b); });
+    wanted.erase(std::unique(wanted.begin(), wanted.end(),
+                             [&](const Point& a, const Point& b) { return point_key(a) == point_key(b); }),
+                 wanted.end());
+    if (!wanted.empty()) {
+        auto measured = run_points(settings, header, records, {{cell, wanted}}, runner, limits.chunk, tag);
+        for (std::size_t p = 0; p < wanted.size(); ++p) {
+            std::vector<ArcValues> values;
+            for (std::size_t g = 0; g < groups; ++g)
+                values.push_back(measured[0][g].slowest[p]);
+            known[point_key(wanted[p])] = values;
+        }
+        result.transients = static_cast<int>(2 * wanted.size() * states);
+    }
+
+    std::vector<std::vector<ArcValues>> at_grid(groups), at_tests(groups);
+    for (const auto& p : on_grid)
+        for (std::size_t g = 0; g < groups; ++g)
+            at_grid[g].push_back(known.at(point_key(p))[g]);
+    for (const auto& test : result.tests)
+        for (std::size_t g = 0; g < groups; ++g)
+            at_tests[g].push_back(known.at(point_key(test.point))[g]);
+
+    result.misses = compare_tests(grid, at_grid, result.tests, at_tests, limits, result.worst_per_test);
+    result.summary.slews = grid.slews_ns.size();
+    result.summary.loads = grid.loads_pf.size();
+    result.summary.tests = result.tests.size();
+    result.summary.misses = result.misses.size();
+    result.summary.simulated = wanted.size();
+    for (double error : result.worst_per_test)
+        result.summary.worst = std::max(result.summary.worst, error);
+    return result;
+}
+
+}  // namespace
+
+std::string describe_miss(const CellRecord& record, const Miss& miss, const RefineLimits& limits) {
+    return "arc " + arc_name(record.groups[miss.group]) + ", table " + miss.table + ", transition " +
+           formatted("%.6g", miss.at.point.slew_ns) + " ns, load " + formatted("%.6g", miss.at.point.load_pf) +
+           " pF: interpolated " + formatted("%.6g", miss.interpolated) + " ns, simulated " +
+           formatted("%.6g", miss.simulated) + " ns, " + formatted("%.3g", miss.ratio) + " times the bound of " +
+           formatted("%g", limits.fraction * 100) + " % or " + formatted("%g", limits.floor_ns * 1000) + " ps";
+}
+
 RefinedGrid refine_grid(const Settings& settings, const liberty::KitHeader& header,
                         const std::vector<CellRecord>& records, std::size_t cell, spice::Runner& runner,
                         const RefineLimits& limits) {
@@ -171,82 +257,27 @@ RefinedGrid refine_grid(const Settings& settings, const liberty::KitHeader& head
 
     RefinedGrid refined;
     refined.grid = Grid{axes->template_name, axes->index_1, axes->index_2};
-    std::size_t groups = record.groups.size();
-    std::size_t states = 0;
-    for (const auto& group : record.groups)
-        states += group.side_states.size();
-
-    // Values of every arc group at each simulated point, kept across rounds
-    std::map<std::pair<double, double>, std::vector<ArcValues>> known;
-    auto key = [](const Point& p) { return std::make_pair(p.slew_ns, p.load_pf); };
-
+    KnownValues known;
     auto describe = [&](const Miss& miss, const std::string& what) {
-        return "grid refinement of " + name + " " + what + ": arc " + arc_name(record.groups[miss.group]) +
-               ", table " + miss.table + ", transition " + formatted("%.6g", miss.at.point.slew_ns) + " ns, load " +
-               formatted("%.6g", miss.at.point.load_pf) + " pF: interpolated " + formatted("%.6g", miss.interpolated) +
-               " ns, simulated " + formatted("%.6g", miss.simulated) + " ns, " + formatted("%.3g", miss.ratio) +
-               " times the bound of " + formatted("%g", limits.fraction * 100) + " % or " +
-               formatted("%g", limits.floor_ns * 1000) + " ps";
+        return "grid refinement of " + name + " " + what + ": " + describe_miss(record, miss, limits);
     };
 
     for (int round = 1; round <= limits.rounds; ++round) {
         const Grid& grid = refined.grid;
-        auto on_grid = grid_points(grid);
-        auto tests = test_points(grid);
-
-        // Simulate the points not known yet
-        std::vector<Point> wanted;
-        for (const auto& p : on_grid)
-            if (!known.count(key(p)))
-                wanted.push_back(p);
-        for (const auto& test : tests) {
-            if (!known.count(key(test.point)))
-                wanted.push_back(test.point);
+        auto result = evaluate_round(settings, header, records, cell, grid, known, runner, limits,
+                                     "grid" + std::to_string(round));
+        for (const auto& test : result.tests)
             refined.tested.push_back(test.point);
-        }
-        std::sort(wanted.begin(), wanted.end(),
-                  [&](const Point& a, const Point& b) { return key(a) < key(b); });
-        wanted.erase(std::unique(wanted.begin(), wanted.end(),
-                                 [&](const Point& a, const Point& b) { return key(a) == key(b); }),
-                     wanted.end());
-        if (!wanted.empty()) {
-            auto measured = run_points(settings, header, records, {{cell, wanted}}, runner, limits.chunk,
-                                       "grid" + std::to_string(round));
-            for (std::size_t p = 0; p < wanted.size(); ++p) {
-                std::vector<ArcValues> values;
-                for (std::size_t g = 0; g < groups; ++g)
-                    values.push_back(measured[0][g].slowest[p]);
-                known[key(wanted[p])] = values;
-            }
-            refined.transients += static_cast<int>(2 * wanted.size() * states);
-        }
-
-        std::vector<std::vector<ArcValues>> at_grid(groups), at_tests(groups);
-        for (const auto& p : on_grid)
-            for (std::size_t g = 0; g < groups; ++g)
-                at_grid[g].push_back(known.at(key(p))[g]);
-        for (const auto& test : tests)
-            for (std::size_t g = 0; g < groups; ++g)
-                at_tests[g].push_back(known.at(key(test.point))[g]);
-
-        std::vector<double> worst_per_test;
-        auto misses = compare_tests(grid, at_grid, tests, at_tests, limits, worst_per_test);
-        RefineRound summary;
-        summary.slews = grid.slews_ns.size();
-        summary.loads = grid.loads_pf.size();
-        summary.tests = tests.size();
-        summary.misses = misses.size();
-        summary.simulated = wanted.size();
-        for (double error : worst_per_test)
-            summary.worst = std::max(summary.worst, error);
-        refined.rounds.push_back(summary);
+        refined.transients += result.transients;
+        refined.rounds.push_back(result.summary);
+        const auto& misses = result.misses;
         if (misses.empty())
             break;
         if (round == limits.rounds)
             throw RunError(describe(misses.front(), "still misses after " + std::to_string(round) + " rounds"));
 
         // Split the missed intervals
-        auto splits = choose_splits(grid, tests, worst_per_test);
+        auto splits = choose_splits(grid, result.tests, result.worst_per_test);
         Grid next = grid;
         for (std::size_t i : splits.slew_intervals)
             next.slews_ns.push_back(midpoint(grid.slews_ns[i], grid.slews_ns[i + 1]));
@@ -267,12 +298,20 @@ RefinedGrid refine_grid(const Settings& settings, const liberty::KitHeader& head
         bool on_slew = std::count(refined.grid.slews_ns.begin(), refined.grid.slews_ns.end(), p.slew_ns) > 0;
         bool on_load = std::count(refined.grid.loads_pf.begin(), refined.grid.loads_pf.end(), p.load_pf) > 0;
         bool seen = std::any_of(off_grid.begin(), off_grid.end(),
-                                [&](const Point& q) { return key(q) == key(p); });
+                                [&](const Point& q) { return point_key(q) == point_key(p); });
         if (!(on_slew && on_load) && !seen)
             off_grid.push_back(p);
     }
     refined.tested = off_grid;
     return refined;
+}
+
+GridCheck check_grid(const Settings& settings, const liberty::KitHeader& header,
+                     const std::vector<CellRecord>& records, std::size_t cell, const Grid& grid,
+                     spice::Runner& runner, const RefineLimits& limits) {
+    KnownValues known;
+    auto result = evaluate_round(settings, header, records, cell, grid, known, runner, limits, "grid-check");
+    return {result.summary, result.misses, result.transients};
 }
 
 std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, const std::string& command,

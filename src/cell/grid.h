@@ -77,6 +77,20 @@ RefinedGrid refine_grid(const Settings& settings, const liberty::KitHeader& head
                         const std::vector<CellRecord>& records, std::size_t cell, spice::Runner& runner,
                         const RefineLimits& limits = {});
 
+// One round of the refinement's comparison on a fixed grid, with no refinement: its points and test points
+// simulated at the settings' corner and netlists, misses worst first
+struct GridCheck {
+    RefineRound round;
+    std::vector<Miss> misses;
+    int transients = 0;
+};
+GridCheck check_grid(const Settings& settings, const liberty::KitHeader& header,
+                     const std::vector<CellRecord>& records, std::size_t cell, const Grid& grid,
+                     spice::Runner& runner, const RefineLimits& limits = {});
+
+// A miss in words: arc, table, point, values and ratio to the bound
+std::string describe_miss(const CellRecord& record, const Miss& miss, const RefineLimits& limits);
+
 // Grid file text: generated, its first lines naming the generator and command
 std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, const std::string& command,
                            const std::string& conditions);

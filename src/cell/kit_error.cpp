@@ -74,7 +74,8 @@ double median(std::vector<double> values) {
 }
 
 std::vector<CellVerdict> judge_cells(const std::vector<liberty::LibraryCell>& own,
-                                     const std::vector<liberty::LibraryCell>& kit, const UnseenResult& unseen) {
+                                     const std::vector<liberty::LibraryCell>& kit, const UnseenResult& unseen,
+                                     bool kit_bound) {
     std::vector<CellVerdict> verdicts;
     for (const auto& cell : own) {
         const liberty::LibraryCell* kit_cell = find_cell(kit, cell.name);
@@ -99,7 +100,8 @@ std::vector<CellVerdict> judge_cells(const std::vector<liberty::LibraryCell>& ow
         verdict.unseen_worst = worst_entry(mine).ratio;
         verdict.unseen_points = mine.size();
 
-        verdict.written = verdict.kit_median_pct <= kit_median_bound_pct && verdict.unseen_worst <= 1.0;
+        verdict.kit_judged = kit_bound;
+        verdict.written = (!kit_bound || verdict.kit_median_pct <= kit_median_bound_pct) && verdict.unseen_worst <= 1.0;
         verdicts.push_back(verdict);
     }
     return verdicts;
@@ -126,19 +128,24 @@ std::string left_out_rows(const std::vector<CellVerdict>& verdicts, const std::s
         if (verdict.written)
             continue;
         rows << "apex-drift:liberty:" << verdict.cell << "/" << corner << "/present    left out of the library: kit "
-             << "median " << formatted("%.2f", verdict.kit_median_pct) << " % (bound "
-             << formatted("%g", kit_median_bound_pct) << " %), worst unseen-point error "
-             << formatted("%.3f", verdict.unseen_worst) << " times the bound\n";
+             << "median " << formatted("%.2f", verdict.kit_median_pct) << " % ("
+             << (verdict.kit_judged ? "bound " + formatted("%g", kit_median_bound_pct) + " %" : "not judged")
+             << "), worst unseen-point error " << formatted("%.3f", verdict.unseen_worst) << " times the bound\n";
     }
     return rows.str();
 }
 
 std::string verdict_section(const std::vector<CellVerdict>& verdicts) {
     std::ostringstream out;
-    out << "## Cells written\n\n"
-        << "A cell is written when the median error of its delays and slews against the kit's tables is at most "
-        << formatted("%g", kit_median_bound_pct) << " % and its worst unseen-point error is at most the bound.\n\n"
-        << "| Cell | Kit median (%) | Points | Worst unseen-point error over bound | Points | Written |\n"
+    bool kit_judged = !verdicts.empty() && verdicts.front().kit_judged;
+    out << "## Cells written\n\n";
+    if (kit_judged)
+        out << "A cell is written when the median error of its delays and slews against the kit's tables is at most "
+            << formatted("%g", kit_median_bound_pct) << " % and its worst unseen-point error is at most the bound.\n\n";
+    else
+        out << "A cell is written when its worst unseen-point error is at most the bound. The corner is unlike the "
+            << "kit's by design, so its median error against the kit's tables is given and not judged.\n\n";
+    out << "| Cell | Kit median (%) | Points | Worst unseen-point error over bound | Points | Written |\n"
         << "| --- | --- | --- | --- | --- | --- |\n";
     for (const auto& verdict : verdicts)
         out << "| " << verdict.cell << " | " << formatted("%.2f", verdict.kit_median_pct) << " | " << verdict.kit_points

@@ -30,13 +30,16 @@ struct CellVerdict {
     std::string cell;
     double kit_median_pct = 0, unseen_worst = 0;
     std::size_t kit_points = 0, unseen_points = 0;
+    bool kit_judged = true;
     bool written = true;
 };
 
-// Each own cell's kit median and worst unseen-point ratio. A cell over either bound is not written. A cell that
-// the kit or the unseen check lacks is an InputError.
+// Each own cell's kit median and worst unseen-point ratio. A cell over the unseen-point bound, or over the kit
+// median bound where kit_bound is set, is not written; a corner unlike the kit (aged) reports its median unjudged.
+// A cell that the kit or the unseen check lacks is an InputError.
 std::vector<CellVerdict> judge_cells(const std::vector<liberty::LibraryCell>& own,
-                                     const std::vector<liberty::LibraryCell>& kit, const UnseenResult& unseen);
+                                     const std::vector<liberty::LibraryCell>& kit, const UnseenResult& unseen,
+                                     bool kit_bound = true);
 
 // The records of the cells written, in order; a verdict list that does not name the records in order is a
 // RunError

@@ -1,17 +1,29 @@
 // Commands of every stage
 #pragma once
 
+#include "cell/kit_error.h"
 #include "cli/common.h"
 
 namespace apex::cli {
 
 // Cells and library
+std::filesystem::path library_report(const Settings& settings, const std::filesystem::path& library);
+
+// Characterize the cells, judge them and write the library and its report; the verdicts, none with --keep-all
+std::vector<cell::CellVerdict> characterize_library(const Arguments& arguments, const Settings& settings,
+                                                    const std::vector<std::string>& cells,
+                                                    const std::filesystem::path& out);
+
 int command_characterize(const Arguments& arguments);
 int command_kit_report(const Arguments& arguments);
 int command_grid(const Arguments& arguments);
 int command_unseen(const Arguments& arguments);
 int command_truth(const Arguments& arguments);
 int command_header(const Arguments& arguments);
+
+// Ageing derate
+int command_derate(const Arguments& arguments);
+int command_derate_figures(const Arguments& arguments);
 
 // Timed paths
 int command_paths(const Arguments& arguments);

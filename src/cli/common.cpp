@@ -27,7 +27,8 @@ Arguments parse_arguments(int argc, char** argv) {
     arguments.command = argv[1];
     for (int i = 2; i < argc; ++i) {
         std::string word = argv[i];
-        if (word == "--no-cache" || word == "--kit-axes" || word == "--gate" || word == "--keep-all") {
+        if (word == "--no-cache" || word == "--kit-axes" || word == "--gate" || word == "--keep-all" ||
+            word == "--aged" || word == "--with-aged" || word == "--netlists-only" || word == "--check") {
             arguments.options[word] = "1";
         } else if (word.rfind("--", 0) == 0) {
             bool known = false;
@@ -58,7 +59,12 @@ const char* option_help() {
     "  --no-cache            simulate every deck again\n"
     "  --kit-axes            characterize on the kit's axes, not the refined grids\n"
     "  --keep-all            characterize: write every cell unjudged, and no list of cells left out\n"
-    "  --gate                unseen, kit-report, paths: exit 1 when a figure is over its bound\n"
+    "  --gate                unseen, kit-report, paths, grid --check: exit 1 when a figure is over its bound\n"
+    "  --aged                characterize, unseen, paths, grid: the aged netlists and library of the corner\n"
+    "  --with-aged           paths: time the aged library on the aged netlists too\n"
+    "  --netlists-only       derate: write the aged netlists and nothing else; derate-figures: read them without\n"
+    "                        the aged library\n"
+    "  --check               grid: compare the committed grid's test points with the rule, with no refinement\n"
     "  --out FILE            library to write (paths: the folder of its report and decks' results)\n"
     "  --lib FILE            Liberty file for header, unseen and kit-report\n"
     "  --csv FILE            kit-report: signoff's reference CSV of the corner\n"
@@ -96,8 +102,16 @@ Settings settings_from(const Arguments& arguments) {
         settings.jobs = static_cast<int>(number_option("--jobs", *jobs));
     if (option("--no-cache"))
         settings.use_cache = false;
+    if (option("--aged"))
+        settings.aged = true;
     validate(settings);
     return settings;
+}
+
+std::filesystem::path cases_file(const Arguments& arguments) {
+    auto found = arguments.options.find("--cases");
+    return found == arguments.options.end() ? std::filesystem::path("tests/cases/mcf/default.toml")
+                                            : std::filesystem::path(found->second);
 }
 
 std::vector<std::string> cell_list(const Arguments& arguments) {

@@ -38,6 +38,9 @@ double number_option(const std::string& name, const std::string& text);
 Settings settings_from(const Arguments& arguments);
 std::vector<std::string> cell_list(const Arguments& arguments);
 
+// The MCF case file, tests/cases/mcf/default.toml unless --cases names another
+std::filesystem::path cases_file(const Arguments& arguments);
+
 // The one cell that a command names as its word, by the rules of --cells; another count is an InputError
 std::string one_cell(const Arguments& arguments, const std::string& command);
 spice::RunnerOptions runner_options(const Settings& settings);

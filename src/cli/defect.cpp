@@ -8,6 +8,7 @@
 #include "common/text.h"
 #include "defect/cases.h"
 #include "defect/fit.h"
+#include "defect/fitted.h"
 #include "defect/measure.h"
 #include "defect/traces.h"
 #include "defect/width.h"
@@ -24,12 +25,6 @@
 namespace apex::cli {
 
 namespace {
-
-std::filesystem::path cases_file(const Arguments& arguments) {
-    auto found = arguments.options.find("--cases");
-    return found == arguments.options.end() ? std::filesystem::path("tests/cases/mcf/default.toml")
-                                            : std::filesystem::path(found->second);
-}
 
 // Plot of one case: the devices' MCF cdf and the fitted model's, every window
 void write_plot(const std::filesystem::path& folder, const std::string& name, const defect::FitInput& input,
@@ -97,7 +92,7 @@ int command_mcf(const Arguments& arguments) {
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 
     // Samples per case, and the report with the equation 4 gap
-    auto folder = std::filesystem::path("build/mcf") / settings.corner;
+    auto folder = defect::fit_folder(settings.corner);
     std::ostringstream report;
     report << "# MCF traces at " << settings.corner << "\n\n"
            << "Written by `" << arguments.line << "` at commit " << source_commit() << ". Each case draws "
@@ -182,7 +177,7 @@ int command_mcf(const Arguments& arguments) {
             widths << line;
         }
     }
-    write_atomic("build/mcf/width.csv", widths.str());
+    write_atomic(folder / "width.csv", widths.str());
 
     struct rusage usage {};
     ::getrusage(RUSAGE_SELF, &usage);
@@ -196,7 +191,7 @@ int command_fit(const Arguments& arguments) {
     auto start = std::chrono::steady_clock::now();
     Settings settings = settings_from(arguments);
     auto mcf = defect::read_mcf_cases(cases_file(arguments));
-    auto folder = std::filesystem::path("build/mcf") / settings.corner;
+    auto folder = defect::fit_folder(settings.corner);
 
     // Read every case's samples before any fit starts
     std::vector<defect::FitInput> inputs;
@@ -278,9 +273,9 @@ int command_fit(const Arguments& arguments) {
             report << " " << note << ";";
         report << "\n";
     }
-    write_atomic("build/mcf/fit.csv", csv.str());
-    write_atomic("build/mcf/fit_laws.csv", laws.str());
-    write_atomic("build/mcf/fit_pending", pending.str());
+    write_atomic(folder / "fit.csv", csv.str());
+    write_atomic(folder / "fit_laws.csv", laws.str());
+    write_atomic(folder / "fit_pending", pending.str());
     std::string text = std::filesystem::exists("build/mcf/report.md") ? read_file("build/mcf/report.md") : "";
     auto at = text.find("\n## Fit");
     if (at != std::string::npos)
@@ -299,15 +294,16 @@ int command_fit(const Arguments& arguments) {
     ::getrusage(RUSAGE_SELF, &usage);
     std::printf("fit: %zu cases in %.2f s on %d thread(s), peak memory %.1f MB\n", inputs.size(), seconds,
                 std::max(1, workers), usage.ru_maxrss / 1024.0);
-    std::printf("fit: %zu of %zu recovered counts lie within W; the misses are in build/mcf/fit_pending\n",
-                values - misses, values);
+    std::printf("fit: %zu of %zu recovered counts lie within W; the misses are in %s\n", values - misses, values,
+                (folder / "fit_pending").string().c_str());
     return 0;
 }
 
 int command_mcf_figures(const Arguments& arguments) {
     Settings settings = settings_from(arguments);
     auto mcf = defect::read_mcf_cases(cases_file(arguments));
-    std::filesystem::path file = "build/mcf/width.csv";
+    auto samples = defect::fit_folder(settings.corner);
+    std::filesystem::path file = samples / "width.csv";
     if (!std::filesystem::exists(file))
         throw InputError(file.string() + " is missing; `apex-drift mcf` writes it");
 
@@ -350,11 +346,10 @@ int command_mcf_figures(const Arguments& arguments) {
                          std::to_string(mcf.cases.size() * mcf.windows_s.size()));
 
     // Acceptance of every recovered count
-    std::filesystem::path fit = "build/mcf/fit.csv";
+    std::filesystem::path fit = samples / "fit.csv";
     if (!std::filesystem::exists(fit))
         throw InputError(fit.string() + " is missing; `apex-drift fit` writes it");
     // The fit must be newer than the samples that it read
-    auto samples = std::filesystem::path("build/mcf") / settings.corner;
     for (const auto& entry : mcf.cases) {
         auto file = samples / (entry.device + "." + entry.bias + ".csv");
         if (!std::filesystem::exists(file))

@@ -1,15 +1,19 @@
 // Commands of the timed paths
 #include "cli/commands.h"
 
+#include "cell/aged.h"
 #include "cli/common.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "liberty/header.h"
+#include "liberty/library.h"
+#include "paths/design.h"
 #include "paths/timed.h"
 #include "spice/runner.h"
 
 #include <chrono>
 #include <cstdio>
+#include <set>
 
 namespace apex::cli {
 
@@ -17,47 +21,96 @@ int command_paths(const Arguments& arguments) {
     auto start = std::chrono::steady_clock::now();
     Settings settings = settings_from(arguments);
     settings.model_lib();
-    auto lib = written_library(arguments, settings);
+    // The corner's library, then the aged one on the aged netlists where asked
+    std::vector<Settings> runs = {settings};
+    if (arguments.options.count("--with-aged")) {
+        if (settings.aged)
+            throw InputError("--with-aged times the fresh and the aged library; --aged alone times the aged one");
+        runs.push_back(settings);
+        runs.back().aged = true;
+    }
+
+    // Every library before any timing; --lib names the first
+    std::vector<std::filesystem::path> libraries;
+    for (const auto& run_settings : runs) {
+        std::filesystem::path lib = "build/lib/" + run_settings.corner_name() + ".lib";
+        if (libraries.empty())
+            lib = written_library(arguments, run_settings);
+        else if (!std::filesystem::exists(lib))
+            throw InputError("library " + lib.string() + " does not exist; make derate writes it");
+        libraries.push_back(lib);
+    }
+
     std::filesystem::path design = "tests/cases/paths/adder4_parity.toml";
     if (auto found = arguments.options.find("--design"); found != arguments.options.end())
         design = found->second;
-    std::filesystem::path out = "build/paths/" + settings.corner;
-    if (auto found = arguments.options.find("--out"); found != arguments.options.end())
-        out = found->second;
     auto constraints = paths::read_constraints(design);
     if (!std::filesystem::exists(constraints.netlist))
         throw InputError("mapped netlist " + constraints.netlist.string() + " does not exist; make paths writes it");
     auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
 
+    // The aged library must come from the aged netlists and hold every cell of the mapped design
+    auto design_cells = paths::read_design(constraints.netlist, constraints.top).instances;
+    for (std::size_t r = 0; r < runs.size(); ++r) {
+        if (!runs[r].aged)
+            continue;
+        cell::check_aged_sources(libraries[r], std::filesystem::path("build/netlist") / runs[r].corner_folder());
+        std::set<std::string> held;
+        for (const auto& cell : liberty::read_library_arcs(libraries[r]))
+            held.insert(cell.name);
+        for (const auto& instance : design_cells)
+            if (!held.count(instance.cell))
+                throw RunError(libraries[r].string() + " lacks " + instance.cell + ", which " +
+                               constraints.netlist.string() + " uses; the cell is left out of the aged library, so "
+                               "the design cannot be timed with it until the cell passes");
+    }
+
     spice::Runner runner(runner_options(settings));
-    auto run = paths::time_paths(settings, header, lib, constraints, "sta/paths.tcl", out, runner);
-    write_atomic(out / "paths.csv", paths::paths_csv(run.paths, run.design, arguments.line));
-    write_report_section(constraints.netlist.parent_path() / "report.md", "## Timed paths against ngspice",
-                         paths::paths_section(run, constraints, arguments.line, source_commit()));
+    std::vector<paths::TimedPath> worst;
+    for (std::size_t r = 0; r < runs.size(); ++r) {
+        const auto& run_settings = runs[r];
+        const auto& lib = libraries[r];
+        std::filesystem::path out = "build/paths/" + run_settings.corner_folder();
+        if (auto found = arguments.options.find("--out"); found != arguments.options.end())
+            out = std::filesystem::path(found->second) / (runs.size() > 1 ? run_settings.corner_folder() : "");
+        auto run = paths::time_paths(run_settings, header, lib, constraints, "sta/paths.tcl", out, runner);
+        write_atomic(out / "paths.csv", paths::paths_csv(run.paths, run.design, arguments.line));
+        std::string heading = "## Timed paths against ngspice";
+        if (run_settings.aged)
+            heading += ", aged library on the aged netlists";
+        write_report_section(constraints.netlist.parent_path() / "report.md", heading,
+                             paths::paths_section(run, constraints, arguments.line, source_commit(), heading));
+
+        std::string library = run_settings.aged ? "aged " : "";
+        for (std::size_t p = 0; p < run.paths.size(); ++p) {
+            const auto& timed = run.paths[p];
+            if (timed.timed)
+                std::printf("paths: %s%2zu %s %s to %s %s, %zu stages, STA %.4f ns, ngspice %.4f ns, error %.2f %%, %s\n",
+                            library.c_str(), p + 1, timed.path.startpoint.c_str(),
+                            paths::edge_name(timed.path.start_edge), timed.path.endpoint.c_str(),
+                            paths::edge_name(timed.path.end_edge), timed.path.stages.size(), timed.sta, timed.spice,
+                            timed.error_pct, paths::rule_name(timed.choice.rule));
+            else
+                std::printf("paths: %s%2zu %s %s to %s %s is false: no vector sensitizes it\n", library.c_str(), p + 1,
+                            timed.path.startpoint.c_str(), paths::edge_name(timed.path.start_edge),
+                            timed.path.endpoint.c_str(), paths::edge_name(timed.path.end_edge));
+        }
+        std::printf("paths: %s%zu longer paths are false\n", library.c_str(), run.false_paths.size());
+        const auto& local = paths::worst_path(run.paths);
+        std::printf("paths: %slibrary %s, worst error %.4f %%\n", library.c_str(), lib.string().c_str(),
+                    local.error_pct);
+        worst.push_back(local);
+    }
 
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    for (std::size_t p = 0; p < run.paths.size(); ++p) {
-        const auto& timed = run.paths[p];
-        if (timed.timed)
-            std::printf("paths: %2zu %s %s to %s %s, %zu stages, STA %.4f ns, ngspice %.4f ns, error %.2f %%, %s\n",
-                        p + 1, timed.path.startpoint.c_str(), paths::edge_name(timed.path.start_edge),
-                        timed.path.endpoint.c_str(), paths::edge_name(timed.path.end_edge),
-                        timed.path.stages.size(), timed.sta, timed.spice, timed.error_pct,
-                        paths::rule_name(timed.choice.rule));
-        else
-            std::printf("paths: %2zu %s %s to %s %s is false: no vector sensitizes it\n", p + 1,
-                        timed.path.startpoint.c_str(), paths::edge_name(timed.path.start_edge),
-                        timed.path.endpoint.c_str(), paths::edge_name(timed.path.end_edge));
-    }
-    std::printf("paths: %zu longer paths are false\n", run.false_paths.size());
     std::printf("paths: %d ngspice runs, %d cache hits, %d transients simulated, %.1f s\n", runner.simulations(),
                 runner.cache_hits(), runner.transients(), seconds);
-    const auto& worst = paths::worst_path(run.paths);
-    std::printf("error_pct = %.4f\n", worst.error_pct);
-    if (arguments.options.count("--gate") && !paths::within_path_bound(worst.error_pct)) {
+    const auto& overall = paths::worst_path(worst);
+    std::printf("error_pct = %.4f\n", overall.error_pct);
+    if (arguments.options.count("--gate") && !paths::within_path_bound(overall.error_pct)) {
         std::fprintf(stderr, "apex-drift: the path from %s to %s misses the bound of %g %% at %.4f %%\n",
-                     worst.path.startpoint.c_str(), worst.path.endpoint.c_str(), paths::path_error_limit_pct,
-                     worst.error_pct);
+                     overall.path.startpoint.c_str(), overall.path.endpoint.c_str(), paths::path_error_limit_pct,
+                     overall.error_pct);
         return 1;
     }
     return 0;

@@ -77,9 +77,10 @@ std::filesystem::path Settings::kit_lef() const {
 }
 
 std::filesystem::path Settings::netlist(const std::string& cell) const {
-    auto path = std::filesystem::path("build/netlist") / corner / (cell + ".spice");
+    auto path = std::filesystem::path("build/netlist") / corner_folder() / (cell + ".spice");
     if (!std::filesystem::exists(path))
-        throw InputError("netlist " + path.string() + " is missing; make netlists writes it");
+        throw InputError("netlist " + path.string() + " is missing; " +
+                         (aged ? "`apex-drift derate` writes it" : "make netlists writes it"));
     return path;
 }
 
@@ -94,7 +95,11 @@ std::string Settings::corner_name() const {
                       millivolts / 100, millivolts % 100);
         name = text;
     }
-    return name;
+    return aged ? name + "_aged" : name;
+}
+
+std::string Settings::corner_folder() const {
+    return aged ? corner + "_aged" : corner;
 }
 
 Settings load_settings(const std::filesystem::path& file) {

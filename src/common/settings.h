@@ -19,6 +19,7 @@ struct Settings {
     int jobs = 0;                              // 0: nproc
     std::filesystem::path cache_dir;           // empty: $APEX_DRIFT_CACHE or build/cache
     bool use_cache = true;
+    bool aged = false;                         // the aged netlists and library of the corner
 
     // Resolved from the environment and the kit
     std::filesystem::path pdk_root() const;
@@ -26,7 +27,8 @@ struct Settings {
     std::filesystem::path kit_liberty() const;
     std::filesystem::path kit_lef() const;
     std::filesystem::path netlist(const std::string& cell) const;
-    std::string corner_name() const;           // tt_025C_1v80
+    std::string corner_name() const;           // tt_025C_1v80, or tt_025C_1v80_aged
+    std::string corner_folder() const;         // tt, or tt_aged
 };
 
 const std::vector<std::string>& known_kits();

@@ -15,6 +15,12 @@ namespace apex::defect {
 
 namespace {
 
+// E[x^n] of a mode whose log10 x is normal (mu, sigma): 10^(n mu) exp((n sigma ln 10)^2 / 2)
+double lognormal_moment(double mu, double sigma, double n) {
+    double spread = n * sigma * std::log(10.0);
+    return std::pow(10.0, n * mu) * std::exp(spread * spread / 2);
+}
+
 std::string format(double value) {
     char text[32];
     std::snprintf(text, sizeof text, "%g", value);
@@ -72,6 +78,23 @@ double ShiftLaw::sample(Engine& engine) const {
     bool lower = uniform(engine) < k;
     double z = normal(engine);
     return std::pow(10.0, lower ? mu_lower + sigma_lower * z : mu_upper + sigma_upper * z);
+}
+
+double ShiftLaw::mean() const {
+    return k * lognormal_moment(mu_lower, sigma_lower, 1) + (1 - k) * lognormal_moment(mu_upper, sigma_upper, 1);
+}
+
+double ShiftLaw::mean_square() const {
+    return k * lognormal_moment(mu_lower, sigma_lower, 2) + (1 - k) * lognormal_moment(mu_upper, sigma_upper, 2);
+}
+
+TransistorShift transistor_shift(const ShiftLaw& law, double n0, double area_ratio) {
+    if (!(area_ratio > 0) || !std::isfinite(area_ratio))
+        throw InputError("the area ratio of a transistor must be above 0, not " + format(area_ratio));
+    TransistorShift shift;
+    shift.mean = n0 * law.mean();
+    shift.variance = n0 * law.mean_square() / area_ratio;
+    return shift;
 }
 
 void CountLaw::validate(const std::string& where) const {

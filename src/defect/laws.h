@@ -24,6 +24,10 @@ struct ShiftLaw {
     void validate(const std::string& where) const;
     double cdf(double shift_v) const;
     double sample(Engine& engine) const;
+
+    // E[dVth] and E[dVth^2] in V and V^2, from the lognormal moments of each mode
+    double mean() const;
+    double mean_square() const;
 };
 
 // Equation 6: mean active count N0 / 2 [1 + erf((log10 t - mu_N) / (sigma_N sqrt 2))], t in seconds
@@ -37,6 +41,14 @@ struct CountLaw {
     // Activation time 10^(mu_N + sigma_N z), so that the count active by t is Poisson with mean_active(t)
     double activation_time(Engine& engine) const;
 };
+
+// Threshold shift of one transistor of s times the fitted device's area: a Poisson count of mean N0 s, each shift
+// of the law scaled by 1/s, so mean = N0 E[dVth] and variance = N0 E[dVth^2] / s (V, V^2). An area ratio of 0 or
+// less is an InputError.
+struct TransistorShift {
+    double mean = 0, variance = 0;
+};
+TransistorShift transistor_shift(const ShiftLaw& law, double n0, double area_ratio);
 
 // Poisson count of a mean; a negative or non-finite mean is an InputError
 unsigned poisson(Engine& engine, double mean);

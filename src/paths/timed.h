@@ -96,7 +96,7 @@ PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, 
 
 // Report section and per-path CSV
 std::string paths_section(const PathsRun& run, const Constraints& constraints, const std::string& command,
-                          const std::string& commit);
+                          const std::string& commit, const std::string& heading = "## Timed paths against ngspice");
 std::string paths_csv(const std::vector<TimedPath>& paths, const Design& design, const std::string& command);
 
 }  // namespace apex::paths

@@ -231,6 +231,7 @@ TEST(CliBadInput, AccuracyGateMayNotStandPending) {
     EXPECT_EQ(status_of("apex-drift:reference:tt   median 11 %\n"), 1);
     EXPECT_EQ(status_of("*:spec:paths_error   4 %\n"), 1);
     EXPECT_EQ(status_of("todo:regress   not built\napex-drift:spec:timed_path_error   10.01 %\n"), 1);
+    EXPECT_EQ(status_of("apex-drift:spec:aged_unseen_error   1.02 times\n"), 1);
     fs::remove(folder / "pending");
     int raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' > /dev/null").c_str());
     EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);
@@ -287,6 +288,27 @@ TEST(CliBadInput, AccuracyGateMayNotStandPending) {
                        (folder / "misses").string() + "' '" + (folder / "left_out").string() + "' > /dev/null")
                           .c_str());
     EXPECT_EQ(WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, 1);
+
+    std::printf("the fresh and the aged list together: each row once, from either, and a missing second list fails\n");
+    std::string aged_xor2 = "apex-drift:liberty:sky130_fd_sc_hd__xor2_1/tt_aged/present    left out: unseen 1.2\n";
+    auto with_both = [&](const std::string& rows, const std::string& fresh, const std::string* aged) {
+        std::ofstream(folder / "pending") << rows;
+        std::ofstream(folder / "left_out") << fresh;
+        fs::remove(folder / "aged_left_out");
+        if (aged)
+            std::ofstream(folder / "aged_left_out") << *aged;
+        int status = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' '" +
+                                  (folder / "misses").string() + "' '" + (folder / "left_out").string() + "' '" +
+                                  (folder / "aged_left_out").string() + "' > /dev/null")
+                                     .c_str());
+        return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    };
+    std::string none;
+    EXPECT_EQ(with_both(a + xor2 + aged_xor2, xor2, &aged_xor2), 0);
+    EXPECT_EQ(with_both(a + aged_xor2, none, &aged_xor2), 0);
+    EXPECT_EQ(with_both(a + xor2, xor2, &aged_xor2), 1);
+    EXPECT_EQ(with_both(a + xor2 + aged_xor2, xor2, &none), 1);
+    EXPECT_EQ(with_both(a, none, nullptr), 1);
     fs::remove_all(folder);
 }
 
@@ -376,12 +398,12 @@ TEST(CliBadInput, McfFiguresNeedTheirFile) {
     fs::copy_file("tests/cases/mcf/default.toml", folder / "tests/cases/mcf/default.toml");
     auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures");
     EXPECT_EQ(outcome.status, 2);
-    EXPECT_NE(outcome.errors.find("build/mcf/width.csv is missing"), std::string::npos) << outcome.errors;
-    fs::create_directories(folder / "build/mcf");
-    std::ofstream(folder / "build/mcf/width.csv") << "case,window_s,true_count,devices,width\nreference,0,10,40,abc\n";
+    EXPECT_NE(outcome.errors.find("build/mcf/tt/width.csv is missing"), std::string::npos) << outcome.errors;
+    fs::create_directories(folder / "build/mcf/tt");
+    std::ofstream(folder / "build/mcf/tt/width.csv") << "case,window_s,true_count,devices,width\nreference,0,10,40,abc\n";
     outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures");
     EXPECT_EQ(outcome.status, 2);
-    std::ofstream(folder / "build/mcf/width.csv") << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n";
+    std::ofstream(folder / "build/mcf/tt/width.csv") << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n";
     outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures");
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("0 case rows"), std::string::npos) << outcome.errors;
@@ -420,24 +442,24 @@ TEST(CliBadInput, McfFiguresMatchTheFitToTheCaseFile) {
            "mu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\nnoise_share = 0.2\n";
     fs::create_directories(folder / "build/mcf/tt");
     std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
-    std::ofstream(folder / "build/mcf/width.csv")
+    std::ofstream(folder / "build/mcf/tt/width.csv")
         << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n"
            "sky130_fd_pr__pfet_01v8/nominal,0.01,0.678,5,0.5\nsky130_fd_pr__pfet_01v8/nominal,0.1,1.728,5,0.4\n";
     std::string head = "device,bias,window_s,true_count,recovered_count,width,n_error_over_width\n";
     std::string first = "sky130_fd_pr__pfet_01v8,nominal,0.01,0.678,0.7,0.5,0.06\n";
     std::string second = "sky130_fd_pr__pfet_01v8,nominal,0.1,1.728,1.8,0.4,0.1\n";
 
-    std::ofstream(folder / "build/mcf/fit.csv") << head << second << first;
+    std::ofstream(folder / "build/mcf/tt/fit.csv") << head << second << first;
     auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
     EXPECT_EQ(outcome.status, 0) << outcome.errors;
 
-    std::ofstream(folder / "build/mcf/fit.csv") << head << first << first;
+    std::ofstream(folder / "build/mcf/tt/fit.csv") << head << first << first;
     outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("comes twice"), std::string::npos) << outcome.errors;
 
-    std::ofstream(folder / "build/mcf/fit.csv") << head << first << second;
-    fs::last_write_time(folder / "build/mcf/fit.csv",
+    std::ofstream(folder / "build/mcf/tt/fit.csv") << head << first << second;
+    fs::last_write_time(folder / "build/mcf/tt/fit.csv",
                         fs::last_write_time(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") -
                             std::chrono::hours(1));
     outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
@@ -462,13 +484,13 @@ TEST(CliBadInput, McfFiguresRefuseGarbledWidthAndFitFiles) {
     std::string first = "sky130_fd_pr__pfet_01v8,nominal,0.01,0.678,0.7,0.5,0.06\n";
     std::string second = "sky130_fd_pr__pfet_01v8,nominal,0.1,1.728,1.8,0.4,0.1\n";
     auto figures = [&](const std::string& width, const std::string& fit, bool samples, const std::string& part) {
-        std::ofstream(folder / "build/mcf/width.csv", std::ios::trunc) << width;
-        fs::remove(folder / "build/mcf/fit.csv");
+        std::ofstream(folder / "build/mcf/tt/width.csv", std::ios::trunc) << width;
+        fs::remove(folder / "build/mcf/tt/fit.csv");
         fs::remove(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv");
         if (samples)
             std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
         if (!fit.empty())
-            std::ofstream(folder / "build/mcf/fit.csv") << fit;
+            std::ofstream(folder / "build/mcf/tt/fit.csv") << fit;
         auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
         std::printf("  %s", outcome.errors.c_str());
         EXPECT_EQ(outcome.status, part.empty() ? 0 : 2) << outcome.errors;
@@ -478,16 +500,16 @@ TEST(CliBadInput, McfFiguresRefuseGarbledWidthAndFitFiles) {
     };
     figures(width_head + widths, fit_head + first + second, true, "");
     figures("case,window,true_count,devices,width\n" + widths, fit_head + first + second, true,
-            "build/mcf/width.csv:1: expected the header case,window_s,true_count,devices,width");
-    figures(width_head + "reference,0,10,40\n", fit_head + first + second, true, "build/mcf/width.csv:2: expected five "
+            "build/mcf/tt/width.csv:1: expected the header case,window_s,true_count,devices,width");
+    figures(width_head + "reference,0,10,40\n", fit_head + first + second, true, "build/mcf/tt/width.csv:2: expected five "
                                                                                 "fields");
-    figures(width_head + widths, "", true, "build/mcf/fit.csv is missing");
+    figures(width_head + widths, "", true, "build/mcf/tt/fit.csv is missing");
     figures(width_head + widths, fit_head + first + second, false, "sky130_fd_pr__pfet_01v8.nominal.csv is missing");
     figures(width_head + widths, "device,bias,window_s\n" + first + second, true,
-            "build/mcf/fit.csv:1: expected the header device,bias,window_s,true_count,recovered_count,width,"
+            "build/mcf/tt/fit.csv:1: expected the header device,bias,window_s,true_count,recovered_count,width,"
             "n_error_over_width");
     figures(width_head + widths, fit_head + "sky130_fd_pr__pfet_01v8,nominal,0.01,0.678,0.7,0.5\n" + second, true,
-            "build/mcf/fit.csv:2: expected seven fields");
+            "build/mcf/tt/fit.csv:2: expected seven fields");
     figures(width_head + widths, fit_head + second, true, "1 recovered counts where the case file needs 2");
     fs::remove_all(folder);
 }

@@ -1,0 +1,103 @@
+Ageing derate
+=============
+
+The aged library assumes that every defect of equation 6 is charged, so each transistor of the five cells takes
+the saturated count N0 of its device type's fitted law at the nominal bias. The laws come from
+``build/mcf/tt/fit_laws.csv``, which ``apex-drift fit`` writes (the ``recovered`` rows). The cells hold two device
+types, nfet_01v8 (w 0.65, l 0.15) and pfet_01v8_hvt (w 1, l 0.15), both of the size that the fit models.
+
+Shift of a transistor
+---------------------
+
+A transistor of area A against the fitted device's area A0 has s = A/A0. Its defect count is Poisson with mean
+N0·s, and each shift of equation 5 is scaled by 1/s, so its shift has the mean and variance below. Both come in
+closed form from the two lognormal modes of equation 5, whose log10 is normal with (μ, σ).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Value
+   * - E[ΔVth]
+     - K·10^μl·exp((σl ln 10)²/2) + (1 − K)·10^μu·exp((σu ln 10)²/2)
+   * - E[ΔVth²]
+     - K·10^2μl·exp(2(σl ln 10)²) + (1 − K)·10^2μu·exp(2(σu ln 10)²)
+   * - mean m
+     - N0·E[ΔVth], for any s
+   * - variance v
+     - N0·E[ΔVth²]/s
+
+Every transistor of the five cells has s = 1. ``CellAged.AreaScalingAtTwiceTheArea`` checks s = 2 on a made-up
+cell, and ``CellAged.MomentsOfOneLawByHand`` checks both moments against a hand calculation.
+
+Aged netlists
+-------------
+
+``apex-drift derate`` writes ``build/netlist/tt_aged/CELL.spice`` from the extracted netlist. Each transistor's
+gate moves to an inner node behind a voltage source of its mean shift, so that V(gate) = V(net) − m for an nfet and
+V(net) + m for a pfet. Capacitors, comments and the subcircuit lines are kept as they are. A transistor of a
+device without a fitted law, a line that is neither a transistor nor a capacitor, or a transistor without its
+``w=`` or ``l=`` stops the writer with an error that names the file and line. ``make aged-netlists`` writes the
+netlists alone.
+
+``CellAged.SourceEqualsTheGateMovedInALiteralDeck`` runs a made-up cell of one nfet and one pfet through the
+writer and compares its drain currents with fresh transistors whose gate voltage is moved by m in a deck of
+literal values. Both agree to 1e-6, and the shift lowers the nfet's current by 6.6 %.
+
+Aged library
+------------
+
+``make derate`` runs ``apex-drift derate --corner tt`` and then ``apex-drift unseen --corner tt --aged --gate``.
+The first characterizes the aged netlists on the fresh grids of ``tests/cases/grids/`` with the models of tt,
+judges each cell at unseen points with the draw and bound of the fresh library, and writes
+``build/lib/tt_025C_1v80_aged.lib`` (library ``apex_drift_tt_025C_1v80_aged``) with the cells that pass. A cell
+that misses is left out and named in ``build/lib/tt_025C_1v80_aged.left_out``, whose rows must stand in
+``signoff/pending``. The median error against the kit's tables is printed but not judged, because the aged corner
+is unlike the kit by design. The second command checks the written library and fails when its worst point is over
+the bound. ``build/derate/library.md`` holds the characterization report and the unseen points, and
+``build/derate/report.md`` the shifts and the change of every arc class from the fresh library. The committed
+sample is ``lib/tt_025C_1v80_aged.lib``, which ``make samples`` refreshes.
+
+The aged tables use the fresh grids, because they meet the grid rule on the aged netlists too. ``apex-drift grid
+CELL --check --aged`` simulates every test point of the committed grid (each interval midpoint and cell centre) on
+the aged netlists and compares it with bilinear interpolation, with the refinement's bound of 2.5 % or 1 ps. Run
+once on the aged netlists of this part, it found no miss in any of the five cells, with xor2_1 the closest at 0.984
+times the bound. A cell that misses gets its own aged grid files, made by ``apex-drift grid`` under the same rule.
+The check takes 17,094 transients, so it is not part of CI.
+
+The ``--aged`` option points ``characterize``, ``unseen`` and ``paths`` at the aged netlists and library of the
+corner, and ``apex-drift paths --with-aged`` times the mapped design with both libraries.
+
+Sign-off
+--------
+
+``signoff/apex-drift.toml`` adds the corner ``tt_aged`` (process tt, 1.8 V, 25 °C, the aged library) with
+``unlike_kit``, so ``signoff``'s liberty and arcs checks simulate the aged tables on the aged netlists, and its
+reference check against the kit is left out. Three rows judge the aged part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Row
+     - Bound
+     - Figure
+   * - ``aged_unseen_error``
+     - at most 1
+     - worst \|table − direct\| / max(5 % of direct, 2 ps) of the aged library at unseen points, an accuracy gate
+   * - ``derate_netlist_shift_ratio``
+     - 0.99 to 1.01
+     - each source read back from the aged netlists over N0·E[ΔVth] of its device's fitted law
+   * - ``derate_fitted_shift_ratio``
+     - 0.67 to 1.5
+     - N0·E[ΔVth] of the fitted law over that of the true law of ``tests/cases/mcf/default.toml``, for nfet_01v8
+       and pfet_01v8_hvt at the nominal bias
+
+The ``derate`` bench (``apex-drift derate-figures``) prints every transistor's and every device's ratio under its
+row's name, and ``signoff`` judges each value, so no choice of a worst one can hide a value past a bound. The
+second row cannot be tighter, because N0 is extrapolated from the 69 % of defects active by 50 s, and the
+fitted-over-true ratio of the six devices, which share one true law, spans 0.877 to 1.258 (clean-clone run of
+151a087). The planted fault ``tests/faults/aged_shift_doubled.patch`` doubles every source in the writer. Its
+build runs ``make aged-netlists`` in ``signoff``'s copy of the project, because the bench only reads the
+netlists, and ``derate_netlist_shift_ratio`` must catch it.

@@ -1,0 +1,242 @@
+// Commands of the ageing derate
+#include "cli/commands.h"
+
+#include "cell/aged.h"
+#include "cli/common.h"
+#include "common/error.h"
+#include "common/files.h"
+#include "common/text.h"
+#include "defect/cases.h"
+#include "defect/fitted.h"
+#include "liberty/header.h"
+#include "liberty/library.h"
+#include "spice/runner.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace apex::cli {
+
+namespace {
+
+// Every cell unless --cells names some
+std::vector<std::string> derate_cells(const Arguments& arguments) {
+    return arguments.options.count("--cells") ? cell_list(arguments) : known_cells();
+}
+
+std::string short_device(const std::string& device) {
+    const std::string prefix = "sky130_fd_pr__";
+    return device.rfind(prefix, 0) == 0 ? device.substr(prefix.size()) : device;
+}
+
+// Shift figures: every transistor's source against its fitted law, and each cell device's fitted law against the
+// true one of the case file
+struct ShiftFigures {
+    std::vector<cell::ShiftRatio> netlist, fitted;
+    std::map<std::string, cell::DeviceLaw> laws;
+    std::map<std::string, defect::McfCase> truth;
+};
+
+ShiftFigures shift_figures(const Settings& settings, const std::vector<std::string>& cells,
+                           const std::filesystem::path& law_file, const std::filesystem::path& cases) {
+    Settings fresh = settings;
+    fresh.aged = false;
+    Settings aged = settings;
+    aged.aged = true;
+
+    ShiftFigures figures;
+    std::set<std::string> devices;
+    for (const auto& cell : cells)
+        for (const auto& device : cell::netlist_devices(fresh.netlist(cell)))
+            devices.insert(device);
+    figures.laws = cell::device_laws(defect::read_fitted_laws(law_file), devices, law_file);
+
+    // Netlist sources read back
+    for (const auto& cell : cells) {
+        auto path = std::filesystem::path("build/netlist") / aged.corner_folder() / (cell + ".spice");
+        for (const auto& applied : cell::read_applied_shifts(path, fresh.netlist(cell))) {
+            auto law = figures.laws.find(applied.model);
+            if (law == figures.laws.end())
+                throw InputError(path.string() + ": " + applied.transistor + " is a " + applied.model +
+                                 ", which the extracted netlists do not hold");
+            std::string what = cell + " " + applied.transistor;
+            if (!applied.problem.empty())
+                what += " (" + applied.problem + ")";
+            figures.netlist.push_back({what, applied.shift_v, law->second.n0 * law->second.shift.mean()});
+        }
+    }
+
+    // Fitted law against the case file's true law at the nominal bias
+    auto mcf = defect::read_mcf_cases(cases);
+    for (const auto& [device, law] : figures.laws) {
+        const defect::McfCase* truth = nullptr;
+        for (const auto& entry : mcf.cases)
+            if (entry.device == device && entry.bias == "nominal")
+                truth = &entry;
+        if (!truth)
+            throw InputError(cases.string() + " has no case of " + device + " at the nominal bias");
+        figures.truth[device] = *truth;
+        figures.fitted.push_back({device, law.n0 * law.shift.mean(), truth->count.n0 * truth->shift.mean()});
+    }
+    return figures;
+}
+
+std::string pct(double value) {
+    return formatted("%+.2f", value);
+}
+
+}  // namespace
+
+int command_derate(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    settings.aged = false;
+    Settings aged = settings;
+    aged.aged = true;
+    auto cells = derate_cells(arguments);
+    auto law_file = defect::fit_folder(settings.corner) / "fit_laws.csv";
+
+    // Laws of the cells' device types
+    std::set<std::string> devices;
+    for (const auto& cell : cells)
+        for (const auto& device : cell::netlist_devices(settings.netlist(cell)))
+            devices.insert(device);
+    auto laws = cell::device_laws(defect::read_fitted_laws(law_file), devices, law_file);
+    for (const auto& [device, law] : laws) {
+        auto shift = defect::transistor_shift(law.shift, law.n0, 1.0);
+        std::printf("derate: %s N0 %.3f, mean shift %.3f mV, sigma %.3f mV at the fitted size\n", device.c_str(),
+                    law.n0, shift.mean * 1e3, std::sqrt(shift.variance) * 1e3);
+    }
+
+    // Aged netlists
+    auto netlists = std::filesystem::path("build/netlist") / aged.corner_folder();
+    std::filesystem::create_directories(netlists);
+    std::vector<cell::AgedTransistor> transistors;
+    for (const auto& cell : cells) {
+        auto source = settings.netlist(cell);
+        // The note names no option, because the netlist's text is part of every deck's cache key
+        auto written = cell::aged_netlist(read_file(source), source.string(), laws,
+                                          "written by apex-drift derate from " + law_file.string());
+        write_atomic(netlists / (cell + ".spice"), written.text);
+        std::printf("derate: %s, %zu transistors\n", (netlists / (cell + ".spice")).string().c_str(),
+                    written.transistors.size());
+    }
+    if (arguments.options.count("--netlists-only"))
+        return 0;
+
+    // Aged library on the fresh grids, judged at unseen points
+    auto fresh_lib = written_library(arguments, settings);
+    auto aged_lib = std::filesystem::path("build/lib") / (aged.corner_name() + ".lib");
+    auto verdicts = characterize_library(arguments, aged, cells, aged_lib);
+
+    // Report: shifts, then the change of every arc class
+    auto figures = shift_figures(settings, cells, law_file, cases_file(arguments));
+    std::ostringstream report;
+    report << "# Ageing derate at " << aged.corner_name() << "\n\n"
+           << "Written by `" << arguments.line << "` at commit " << source_commit() << " from " << law_file.string()
+           << ". Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its "
+           << "device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in "
+           << "`build/netlist/" << aged.corner_folder() << "/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a "
+           << "transistor of the fitted size (s = 1), which every transistor of the five cells has.\n\n"
+           << "| Device | Fitted N0 | True N0 | Fitted m (mV) | True m (mV) | Fitted over true | Fitted sigma (mV) |\n"
+           << "| --- | --- | --- | --- | --- | --- | --- |\n";
+    for (const auto& [device, law] : figures.laws) {
+        const auto& truth = figures.truth.at(device);
+        auto fitted = defect::transistor_shift(law.shift, law.n0, 1.0);
+        auto real = defect::transistor_shift(truth.shift, truth.count.n0, 1.0);
+        report << "| " << short_device(device) << " | " << formatted("%.3f", law.n0) << " | "
+               << formatted("%.3f", truth.count.n0) << " | " << formatted("%.3f", fitted.mean * 1e3) << " | "
+               << formatted("%.3f", real.mean * 1e3) << " | " << formatted("%.4f", fitted.mean / real.mean) << " | "
+               << formatted("%.3f", std::sqrt(fitted.variance) * 1e3) << " |\n";
+    }
+    const auto& netlist_worst = cell::furthest_ratio(figures.netlist);
+    report << "\nOver the " << figures.netlist.size() << " transistors, the source value read back from the aged "
+           << "netlists over N0 E[dVth] of its law is furthest from 1 at " << formatted("%.6f", netlist_worst.ratio())
+           << " (" << netlist_worst.what << ").\n\n";
+
+    auto fresh_cells = liberty::read_library_arcs(fresh_lib);
+    auto aged_cells = liberty::read_library_arcs(aged_lib);
+    report << "## Fresh to aged\n\nChange of every point of each arc class's tables from `" << fresh_lib.string()
+           << "` to `" << aged_lib.string() << "`. The median is in % of the fresh value over every point. The "
+           << "worst is the change of largest magnitude, in ps over every point and in % over the points whose fresh "
+           << "value is at least 40 ps, because a delay of a few ps at a slow input and a light load changes by "
+           << "hundreds of % for a shift of a few ps.\n\n"
+           << "| Cell | Related pin | Sense | Output edge | Points | Delay median (%) | Delay worst (%) "
+           << "| Delay worst (ps) | Slew median (%) | Slew worst (%) | Slew worst (ps) |\n"
+           << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    auto percent = [](double value) { return std::isnan(value) ? std::string("none over 40 ps") : pct(value); };
+    for (const auto& change : cell::arc_changes(fresh_cells, aged_cells))
+        report << "| " << change.cell << " | " << change.related_pin << " | " << change.sense << " | " << change.edge
+               << " | " << change.points << " | " << pct(change.delay_median_pct) << " | "
+               << percent(change.delay_worst_pct) << " | " << pct(change.delay_worst_ps) << " | "
+               << pct(change.slew_median_pct) << " | " << percent(change.slew_worst_pct) << " | "
+               << pct(change.slew_worst_ps) << " |\n";
+    for (const auto& verdict : verdicts)
+        if (!verdict.written)
+            report << "\n" << verdict.cell << " is left out of the aged library, so it has no row.\n";
+
+    // Change of the tables against the change of direct runs at the unseen points of both libraries
+    auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
+    spice::Runner runner(runner_options(settings));
+    auto fresh_unseen = cell::check_unseen(settings, header, fresh_lib, runner);
+    auto aged_unseen = cell::check_unseen(aged, header, aged_lib, runner);
+    auto ratios = cell::change_ratios(fresh_unseen, aged_unseen, 0.002);
+    report << "\n## Change at unseen points\n\nAt the unseen points that the fresh and the aged check both draw, "
+           << "the change of the aged table from the fresh one over the change of the direct runs, where the direct "
+           << "change is at least 2 ps. A ratio of 1 means that the aged table moved as the cell did. No row of the "
+           << "specification bounds it, so it is reported and not judged. The direct runs came from "
+           << runner.simulations() << " ngspice runs and " << runner.cache_hits() << " cache hits.\n\n"
+           << "| Table | Points | Least | 5th percentile | Median | 95th percentile | Greatest |\n"
+           << "| --- | --- | --- | --- | --- | --- | --- |\n";
+    for (auto& [table, values] : ratios) {
+        std::sort(values.begin(), values.end());
+        auto at = [&](double share) { return values[static_cast<std::size_t>(share * (values.size() - 1) + 0.5)]; };
+        report << "| " << table << " | " << values.size() << " | " << formatted("%.3f", values.front()) << " | "
+               << formatted("%.3f", at(0.05)) << " | " << formatted("%.4f", at(0.5)) << " | "
+               << formatted("%.3f", at(0.95)) << " | " << formatted("%.3f", values.back()) << " |\n";
+    }
+    std::filesystem::create_directories("build/derate");
+    write_atomic("build/derate/report.md", report.str());
+
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::printf("derate: aged library %s, report build/derate/report.md, %.1f s\n", aged_lib.string().c_str(), seconds);
+    return 0;
+}
+
+int command_derate_figures(const Arguments& arguments) {
+    Settings settings = settings_from(arguments);
+    auto law_file = defect::fit_folder(settings.corner) / "fit_laws.csv";
+
+    // The aged library must come from the aged netlists that are read back here
+    if (!arguments.options.count("--netlists-only")) {
+        Settings aged = settings;
+        aged.aged = true;
+        cell::check_aged_sources(std::filesystem::path("build/lib") / (aged.corner_name() + ".lib"),
+                                 std::filesystem::path("build/netlist") / aged.corner_folder());
+    }
+    auto figures = shift_figures(settings, derate_cells(arguments), law_file, cases_file(arguments));
+
+    // Every value under its row's name, because signoff judges each one
+    for (const auto& entry : figures.fitted) {
+        std::printf("derate: %s N0 E[dVth] fitted %.4f mV, true %.4f mV\n", entry.what.c_str(), entry.applied_v * 1e3,
+                    entry.expected_v * 1e3);
+        std::printf("fitted_shift_ratio = %.6f\n", entry.ratio());
+    }
+    for (const auto& entry : figures.netlist) {
+        std::printf("derate: %s source %.6f mV, N0 E[dVth] %.6f mV\n", entry.what.c_str(), entry.applied_v * 1e3,
+                    entry.expected_v * 1e3);
+        std::printf("netlist_shift_ratio = %.6f\n", entry.ratio());
+    }
+    const auto& netlist = cell::furthest_ratio(figures.netlist);
+    const auto& fitted = cell::furthest_ratio(figures.fitted);
+    std::printf("derate: furthest from 1: source of %s at %.6f, fitted law of %s at %.6f\n", netlist.what.c_str(),
+                netlist.ratio(), fitted.what.c_str(), fitted.ratio());
+    return 0;
+}
+
+}  // namespace apex::cli

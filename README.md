@@ -17,7 +17,7 @@ that are missing (with `apt-get`, as root) before it builds.
 
 | Command | What it does | Last line |
 | --- | --- | --- |
-| `make run` | characterizes the five cells and judges them, sweeps the Id-Vg tables, draws and fits the MCF traces, maps the adder onto the library and times its paths against ngspice | `run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/`, after the lines that name the library and the other reports |
+| `make run` | characterizes the five cells and judges them, sweeps the Id-Vg tables, draws and fits the MCF traces, derates the cells with the fitted shifts into the aged library, maps the adder onto the library and times its paths against ngspice with both libraries | `run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/`, after the lines that name the library and the other reports |
 | `make check` | builds, runs the unit tests and every step of `make run` afresh, the mapping driver's cases, `signoff run signoff/apex-drift.toml` and the kit error, and prints `signoff/pending` | `check: N passed, N failed` |
 
 `$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys`,
@@ -75,7 +75,8 @@ The worst of the 12 timed paths of the mapped adder is 3.23 % from ngspice, agai
 | Path | What it holds |
 | --- | --- |
 | `build/lib/tt_025C_1v80.lib`, `build/lib/report.md` | the written library and its report: cells, pin capacitance, unseen points |
-| `lib/tt_025C_1v80.lib` | the committed sample of the library, which `make samples` refreshes |
+| `lib/tt_025C_1v80.lib`, `lib/tt_025C_1v80_aged.lib` | the committed samples of both libraries, which `make samples` refreshes |
+| `build/netlist/tt_aged/`, `build/lib/tt_025C_1v80_aged.lib`, `build/derate/` | the aged netlists, the aged library, its characterization report and the derate report |
 | `build/paths/report.md` | the mapped adder and its timed paths |
 | `build/idvg/report.md`, `build/mcf/report.md`, `build/mcf/plots/` | the Id-Vg tables, the MCF samples, the fit and its plots |
 | `reports/` | the short reports of the last `make check`, committed by `make reports` |
@@ -90,6 +91,7 @@ The worst of the 12 timed paths of the mapped adder is 3.23 % from ngspice, agai
 | `doc/characterization.rst` | truth tables, table decks, pin capacitance, grids and unseen points, cells left out, kit error |
 | `doc/paths.rst` | the Yosys mapping and the timed paths |
 | `doc/mcf.rst` | the Id-Vg tables, the defect traces, the MCF and its fit |
+| `doc/derate.rst` | the shift of each transistor, the aged netlists and library, and their rows |
 | `doc/tests.rst` | what `make check` runs and the tests it counts |
 | `doc/design_review.rst` | every failing case found in the design, with its fix and the test that covers it |
 | `doc/ci_time.rst` | the time of each CI step on 8 and on 2 cores |
