@@ -43,7 +43,8 @@ netlists alone.
 
 ``CellAged.SourceEqualsTheGateMovedInALiteralDeck`` runs a made-up cell of one nfet and one pfet through the
 writer and compares its drain currents with fresh transistors whose gate voltage is moved by m in a deck of
-literal values. Both agree to 1e-6, and the shift lowers the nfet's current by 6.6 %.
+literal values. Both must agree to 1e-6 relative. With the test's own law (m = 30.5 mV) they agree to the printed
+nine digits, and the shift lowers the nfet's current by 6.6 %.
 
 Aged library
 ------------
@@ -57,7 +58,9 @@ that misses is left out and named in ``build/lib/tt_025C_1v80_aged.left_out``, w
 is unlike the kit by design. The second command checks the written library and fails when its worst point is over
 the bound. ``build/derate/library.md`` holds the characterization report and the unseen points, and
 ``build/derate/report.md`` the shifts and the change of every arc class from the fresh library. The committed
-sample is ``lib/tt_025C_1v80_aged.lib``, which ``make samples`` refreshes.
+sample is ``lib/tt_025C_1v80_aged.lib``, which ``make samples`` refreshes. The library's header names the SHA-256
+of each aged netlist that it was characterized from, and ``unseen --aged`` and ``paths --with-aged`` refuse it
+once a netlist has changed, for example after ``make aged-netlists`` with a new fit.
 
 The aged tables use the fresh grids, because they meet the grid rule on the aged netlists too. ``apex-drift grid
 CELL --check --aged`` simulates every test point of the committed grid (each interval midpoint and cell centre) on

@@ -992,8 +992,9 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        is easy to get, because ``make aged-netlists`` after a new fit rewrites the netlists and not the library.
      - high
      - The aged library's header names the SHA-256 of each aged netlist that it was characterized from, and
-       ``unseen --aged``, ``paths --with-aged`` and ``derate-figures`` refuse a library whose netlists have
-       changed since. The derate report also gives, at the unseen points that both checks draw, the change of
+       ``unseen --aged`` (the ``aged_unseen`` bench) and ``paths --with-aged`` refuse a library whose netlists
+       have changed since. ``derate-figures`` does not, because the doubled-shift fault rewrites the netlists in
+       ``signoff``'s copy and its row must see the doubled values rather than a refusal. The derate report also gives, at the unseen points that both checks draw, the change of
        the aged table over the change of the direct runs where the latter is at least 2 ps. That figure has no
        bound in the specification, so it is reported and gates nothing. A writer that put fresh tables into the
        aged library from the aged netlists of the same run would still pass every gate and show in that figure

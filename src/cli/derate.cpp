@@ -212,13 +212,6 @@ int command_derate_figures(const Arguments& arguments) {
     Settings settings = settings_from(arguments);
     auto law_file = defect::fit_folder(settings.corner) / "fit_laws.csv";
 
-    // The aged library must come from the aged netlists that are read back here
-    if (!arguments.options.count("--netlists-only")) {
-        Settings aged = settings;
-        aged.aged = true;
-        cell::check_aged_sources(std::filesystem::path("build/lib") / (aged.corner_name() + ".lib"),
-                                 std::filesystem::path("build/netlist") / aged.corner_folder());
-    }
     auto figures = shift_figures(settings, derate_cells(arguments), law_file, cases_file(arguments));
 
     // Every value under its row's name, because signoff judges each one

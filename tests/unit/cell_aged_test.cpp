@@ -406,7 +406,7 @@ TEST(CellAged, FiguresPrintEveryRatioUnderItsRow) {
         << "sky130_fd_pr__pfet_01v8_hvt,nominal,recovered,0.8,-2.823909,0.1,-2.073909,0.25,15.6587,0.78,1.84,4e-09,0.3\n";
     auto written = run_binary(folder, "derate --corner tt --cells inv_4 --netlists-only");
     ASSERT_EQ(written.status, 0) << written.errors;
-    auto figures = run_binary(folder, "derate-figures --corner tt --cells inv_4 --netlists-only");
+    auto figures = run_binary(folder, "derate-figures --corner tt --cells inv_4");
     ASSERT_EQ(figures.status, 0) << figures.errors;
     EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 1.000000\n"), 3) << figures.out;
     EXPECT_EQ(count_of(figures.out, "\nfitted_shift_ratio = 0.660000\n"), 1) << figures.out;
@@ -426,7 +426,7 @@ TEST(CellAged, FiguresPrintEveryRatioUnderItsRow) {
         text.replace(value, text.find('\n', at) - value, spice::number(sign * ratio * law.count.n0 * law.shift.mean()));
     }
     std::ofstream(aged_path) << text;
-    figures = run_binary(folder, "derate-figures --corner tt --cells inv_4 --netlists-only");
+    figures = run_binary(folder, "derate-figures --corner tt --cells inv_4");
     ASSERT_EQ(figures.status, 0) << figures.errors;
     EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 0.989000\n"), 1) << figures.out;
     EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 1.011000\n"), 1) << figures.out;
@@ -434,7 +434,7 @@ TEST(CellAged, FiguresPrintEveryRatioUnderItsRow) {
 
     // No aged netlist, then no fit file
     fs::remove(aged_path);
-    figures = run_binary(folder, "derate-figures --corner tt --cells inv_4 --netlists-only");
+    figures = run_binary(folder, "derate-figures --corner tt --cells inv_4");
     EXPECT_EQ(figures.status, 2);
     EXPECT_NE(figures.errors.find("sky130_fd_sc_hd__inv_4.spice is missing"), std::string::npos) << figures.errors;
     fs::remove(folder / "build/mcf/tt/fit_laws.csv");
