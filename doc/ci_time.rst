@@ -102,7 +102,40 @@ across this session's clean-clone runs. A clean clone of commit 5ac2bf1, with th
 passed 238 checks on 8 cores with the build at 88 s and the 186 unit tests at 184 s, while a stopped run of the
 same commit still held cores for its first minutes, so those two figures are not a clean timing.
 
-The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2. The fit is the longest step on both, close
+The ageing derate (commit cd5a091) adds three pieces: the derate step, which writes the aged netlists,
+characterizes them and checks the aged library at unseen points, the aged half of the timed paths, and the
+tt_aged corner, two benches and one fault in ``signoff``. A clean clone run under ``taskset -c 0,1``, whose first
+20 minutes overlapped a 6-core run of the same commit on the other cores, gave the times below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Piece
+     - Work
+     - 2 cores (s)
+   * - derate step
+     - 4,786 table transients and 1,868 unseen-point transients of the aged cells, which no earlier step
+       caches, then the aged library's own check from the cache
+     - 422
+   * - aged timed paths
+     - the side-state decks and 42 whole-path transients on the aged netlists, run alone with ``--aged
+       --no-cache`` in the same clone (the fresh half took 43.5 s the same way)
+     - 52
+   * - ``signoff``
+     - two runs each of the whole configuration and of a copy without the aged corner, benches, rows and fault
+       (31.9 s and 32.8 s against 23.5 s and 25.7 s)
+     - 8
+   * - total
+     -
+     - 482
+
+So the part adds 8.0 minutes on 2 cores, within its allotment of 9. The whole 2-core run took 2,569 s (42.8
+minutes) from the build to the pending list, with the build at 365 s, the unit tests at 367 s, the library at
+390 s and the fit at 822 s. The 6-core run of the same commit took the derate step in 237 s and the timed paths
+in 75 s. The aged grid check of ``doc/derate.rst`` (17,094 transients) is not part of CI.
+
+The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2 before the timed paths and the derate. The fit is the longest step on both, close
 to half of the run, and the unit tests and the table transients come next. On a fresh machine the packages add
 the time that ``apt-get`` takes to fetch and install them.
 

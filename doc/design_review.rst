@@ -639,9 +639,10 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - The CI table comes from ``doc/ci_time.rst``. One vector a path is simulated, the watch stores 9 points a
        table, the fit may not get slower, and each stage has a 2-core allotment (timed paths 2, aged library 9,
        sigma 8, watch 3 minutes).
-     - Timed paths: the ``timed paths`` row of ``doc/ci_time.rst``, measured under ``taskset -c 0,1``. The other
-       stages are not built and measure themselves when they land (``todo:derate:aged``, ``todo:derate:sigma``,
-       ``todo:regress``).
+     - Timed paths: the ``timed paths`` row of ``doc/ci_time.rst``, measured under ``taskset -c 0,1``. Aged
+       library: 482 s on 2 cores (derate step 422 s, aged timed paths 52 s, ``signoff`` 8 s) in a clean clone
+       of cd5a091, within its 9 minutes (``doc/ci_time.rst``). Sigma and the watch are not built and measure
+       themselves when they land (``todo:derate:sigma``, ``todo:regress``).
    * - 82
      - Both sigma rows compared the direct sigma with a sigma recomputed in memory from the sensitivities, so a
        writer that swapped ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` (13.0 ps against 3.0 ps on inv_4 at
@@ -1026,7 +1027,7 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - medium
      - Measured under ``taskset -c 0,1`` and entered in ``doc/ci_time.rst``. Aged grids are checked offline
        with ``apex-drift grid CELL --check --aged``, never in CI.
-     - The derate, timed-path and ``signoff`` rows of ``doc/ci_time.rst``.
+     - The derate table of ``doc/ci_time.rst``: 482 s on 2 cores in a clean clone of cd5a091.
    * - 123
      - The aged corner used the fresh grids, and nothing applied the grid rule (half the bound, 2.5 % or 1 ps,
        between points) to the aged tables.

@@ -67,8 +67,23 @@ median of 2.14 % and missed the unseen-point bound, so `characterize --kit-axes`
 
 These come from `make check` on a clean clone of commit 8b1a4a6.
 
-The worst of the 12 timed paths of the mapped adder is 3.23 % from ngspice, against the bound of 10 %
-(`timed_path_error`, from `make check` on a clean clone of commit 542350a; see `doc/paths.rst`).
+The aged library carries the mean threshold shift of each device's fitted law, 10.08 mV for nfet_01v8 and
+32.16 mV for pfet_01v8_hvt, as gate-series sources in the aged netlists (see `doc/derate.rst`).
+
+| Aged cell | Worst unseen-point error over bound | Median delay change, rise / fall | Written |
+| --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | 0.336 | +4.45 % / +2.27 % | yes |
+| sky130_fd_sc_hd__nor3_1 | 0.393 | +5.46 % to +5.64 % / +1.55 % to +2.04 % | yes |
+| sky130_fd_sc_hd__a21oi_2 | 0.371 | +5.12 % to +5.19 % / +1.38 % to +2.16 % | yes |
+| sky130_fd_sc_hd__mux2i_1 | 0.375 | +5.05 % to +5.12 % / +1.17 % to +2.84 % | yes |
+| sky130_fd_sc_hd__xor2_1 | 0.474 | +4.83 % to +5.14 % / +1.20 % to +4.19 % | yes |
+
+`aged_unseen_error` is 0.474 (bound 1), every source read back from the aged netlists gives 1.000000 of N0·E[ΔVth]
+(`derate_netlist_shift_ratio`, 0.99 to 1.01), and the fitted law gives 0.877 (nfet_01v8) and 0.962 (pfet_01v8_hvt)
+of the true one (`derate_fitted_shift_ratio`, 0.67 to 1.5). The worst of the 12 timed paths of the mapped adder
+is 3.23 % from ngspice with the fresh library and 3.26 % with the aged one, against the bound of 10 %
+(`timed_path_error`). These come from `make check` on a clean clone of commit cd5a091 on 6 cores (see
+`doc/paths.rst` and `doc/derate.rst`).
 
 ## Where the results land
 

@@ -15,10 +15,10 @@ Written by `apex-drift characterize --corner tt --cells sky130_fd_sc_hd__inv_4,s
 | ngspice runs | 115 |
 | transients simulated for the tables | 4746 |
 | transients simulated to judge the cells | 0 |
-| cache hits | 93 |
+| cache hits | 90 |
 | retries after a missed crossing | 0 |
-| workers | 8 |
-| wall time (s) | 86.6 |
+| workers | 6 |
+| wall time (s) | 158.4 |
 
 ## Cells written
 

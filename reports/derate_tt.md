@@ -1,0 +1,58 @@
+# Ageing derate at tt_025C_1v80_aged
+
+Written by `apex-drift derate --corner tt` at commit cd5a09199544 from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
+
+| Device | Fitted N0 | True N0 | Fitted m (mV) | True m (mV) | Fitted over true | Fitted sigma (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | 8.936 | 10.370 | 10.077 | 11.490 | 0.8771 | 5.705 |
+| pfet_01v8_hvt | 10.713 | 10.370 | 32.162 | 33.425 | 0.9622 | 16.786 |
+
+Over the 46 transistors, the source value read back from the aged netlists over N0 E[dVth] of its law is furthest from 1 at 1.000000 (sky130_fd_sc_hd__inv_4 X2).
+
+## Fresh to aged
+
+Change of every point of each arc class's tables from `build/lib/tt_025C_1v80.lib` to `build/lib/tt_025C_1v80_aged.lib`. The median is in % of the fresh value over every point. The worst is the change of largest magnitude, in ps over every point and in % over the points whose fresh value is at least 40 ps, because a delay of a few ps at a slow input and a light load changes by hundreds of % for a shift of a few ps.
+
+| Cell | Related pin | Sense | Output edge | Points | Delay median (%) | Delay worst (%) | Delay worst (ps) | Slew median (%) | Slew worst (%) | Slew worst (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__inv_4 | A | negative_unate | rise | 195 | +4.45 | +9.23 | +67.92 | +3.36 | +4.24 | +62.17 |
+| sky130_fd_sc_hd__inv_4 | A | negative_unate | fall | 195 | +2.27 | +12.16 | +13.81 | +0.75 | +1.78 | +6.65 |
+| sky130_fd_sc_hd__nor3_1 | A | negative_unate | rise | 104 | +5.64 | +9.72 | +105.80 | +4.30 | +5.02 | +86.55 |
+| sky130_fd_sc_hd__nor3_1 | A | negative_unate | fall | 104 | +1.55 | +8.43 | +13.01 | -0.15 | -1.15 | +2.57 |
+| sky130_fd_sc_hd__nor3_1 | B | negative_unate | rise | 104 | +5.47 | +8.67 | +100.10 | +4.12 | +5.02 | +86.50 |
+| sky130_fd_sc_hd__nor3_1 | B | negative_unate | fall | 104 | +1.64 | +12.41 | +12.95 | +0.07 | +1.23 | +2.91 |
+| sky130_fd_sc_hd__nor3_1 | C | negative_unate | rise | 104 | +5.46 | +6.74 | +91.61 | +4.21 | +5.02 | +86.49 |
+| sky130_fd_sc_hd__nor3_1 | C | negative_unate | fall | 104 | +2.04 | +17.21 | +13.37 | +0.54 | +1.59 | +2.58 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | negative_unate | rise | 156 | +5.19 | +11.45 | +82.46 | +3.54 | +4.79 | +65.48 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | negative_unate | fall | 156 | +1.38 | +5.91 | +14.03 | +0.07 | -1.30 | +5.46 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | negative_unate | rise | 156 | +5.16 | +10.05 | +83.66 | +3.71 | +4.78 | +66.15 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | negative_unate | fall | 156 | +1.68 | +9.27 | +15.14 | -0.19 | -1.63 | +5.29 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate | rise | 156 | +5.12 | +7.46 | +74.04 | +3.59 | +4.78 | +66.17 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate | fall | 156 | +2.16 | +13.92 | +13.35 | +0.49 | +1.69 | +3.25 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | rise | 110 | +5.09 | +7.36 | +78.79 | +4.32 | +4.78 | +71.53 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | fall | 110 | +1.19 | +6.45 | +14.11 | +0.32 | +1.13 | +5.77 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | rise | 110 | +5.08 | +7.37 | +78.91 | +4.33 | +4.79 | +71.54 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | fall | 110 | +1.17 | +5.44 | +14.13 | +0.18 | +1.10 | +5.65 |
+| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | rise | 110 | +5.05 | +7.08 | +69.84 | +4.58 | +4.79 | +71.51 |
+| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | fall | 110 | +2.84 | +7.53 | +39.91 | +0.84 | +1.25 | +5.93 |
+| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | rise | 110 | +5.12 | +9.28 | +87.63 | +4.39 | +4.78 | +71.43 |
+| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | fall | 110 | +1.32 | +8.65 | +15.29 | +0.17 | -1.28 | +5.70 |
+| sky130_fd_sc_hd__xor2_1 | A | positive_unate | rise | 99 | +4.83 | +6.48 | +75.62 | +4.61 | +4.80 | +79.18 |
+| sky130_fd_sc_hd__xor2_1 | A | positive_unate | fall | 99 | +4.19 | +8.31 | +45.46 | +1.20 | +1.90 | +4.29 |
+| sky130_fd_sc_hd__xor2_1 | A | negative_unate | rise | 99 | +5.13 | +9.27 | +94.68 | +4.23 | +4.79 | +79.92 |
+| sky130_fd_sc_hd__xor2_1 | A | negative_unate | fall | 99 | +1.35 | +7.82 | +15.71 | +0.18 | -1.17 | +6.43 |
+| sky130_fd_sc_hd__xor2_1 | B | positive_unate | rise | 99 | +5.07 | +7.92 | +76.58 | +4.63 | +4.82 | +80.13 |
+| sky130_fd_sc_hd__xor2_1 | B | positive_unate | fall | 99 | +3.96 | +6.80 | +39.42 | +1.30 | +1.98 | +4.44 |
+| sky130_fd_sc_hd__xor2_1 | B | negative_unate | rise | 99 | +5.14 | +10.33 | +93.65 | +4.29 | +4.80 | +79.16 |
+| sky130_fd_sc_hd__xor2_1 | B | negative_unate | fall | 99 | +1.20 | +5.33 | +14.54 | +0.17 | +1.11 | +6.42 |
+
+## Change at unseen points
+
+At the unseen points that the fresh and the aged check both draw, the change of the aged table from the fresh one over the change of the direct runs, where the direct change is at least 2 ps. A ratio of 1 means that the aged table moved as the cell did. No row of the specification bounds it, so it is reported and not judged. The direct runs came from 0 ngspice runs and 162 cache hits.
+
+| Table | Points | Least | 5th percentile | Median | 95th percentile | Greatest |
+| --- | --- | --- | --- | --- | --- | --- |
+| cell_fall | 417 | 0.834 | 0.980 | 0.9988 | 1.019 | 1.162 |
+| cell_rise | 730 | 0.979 | 0.995 | 0.9999 | 1.009 | 1.066 |
+| fall_transition | 94 | 0.821 | 0.918 | 0.9942 | 1.069 | 1.519 |
+| rise_transition | 632 | 0.884 | 0.983 | 0.9999 | 1.022 | 1.581 |
