@@ -97,6 +97,8 @@ AgedNetlist aged_netlist(const std::string& text, const std::string& where,
     }
 
     // Title first, then the generator's note
+    const std::string note = "* aged: every gate behind a source of its transistor's mean threshold shift, " +
+                             generator + "\n";
     bool titled = false;
     bool inside = false;
     for (std::size_t n = 0; n < lines.size(); ++n) {
@@ -106,8 +108,7 @@ AgedNetlist aged_netlist(const std::string& text, const std::string& where,
         if (words.empty() || words[0][0] == '*') {
             out << line << "\n";
             if (!titled && !words.empty()) {
-                out << "* aged: every gate behind a source of its transistor's mean threshold shift, " << generator
-                    << "\n";
+                out << note;
                 titled = true;
             }
             continue;
@@ -115,8 +116,7 @@ AgedNetlist aged_netlist(const std::string& text, const std::string& where,
         std::string head = lower(words[0]);
         if (head == ".subckt" || head == ".ends") {
             if (!titled) {
-                out << "* aged: every gate behind a source of its transistor's mean threshold shift, " << generator
-                    << "\n";
+                out << note;
                 titled = true;
             }
             inside = head == ".subckt";

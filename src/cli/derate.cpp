@@ -34,6 +34,16 @@ std::string short_device(const std::string& device) {
     return device.rfind(prefix, 0) == 0 ? device.substr(prefix.size()) : device;
 }
 
+// Fitted law of every device type in the cells' extracted netlists
+std::map<std::string, cell::DeviceLaw> cell_laws(const Settings& fresh, const std::vector<std::string>& cells,
+                                                 const std::filesystem::path& law_file) {
+    std::set<std::string> devices;
+    for (const auto& cell : cells)
+        for (const auto& device : cell::netlist_devices(fresh.netlist(cell)))
+            devices.insert(device);
+    return cell::device_laws(defect::read_fitted_laws(law_file), devices, law_file);
+}
+
 // Shift figures: every transistor's source against its fitted law, and each cell device's fitted law against the
 // true one of the case file
 struct ShiftFigures {
@@ -50,11 +60,7 @@ ShiftFigures shift_figures(const Settings& settings, const std::vector<std::stri
     aged.aged = true;
 
     ShiftFigures figures;
-    std::set<std::string> devices;
-    for (const auto& cell : cells)
-        for (const auto& device : cell::netlist_devices(fresh.netlist(cell)))
-            devices.insert(device);
-    figures.laws = cell::device_laws(defect::read_fitted_laws(law_file), devices, law_file);
+    figures.laws = cell_laws(fresh, cells, law_file);
 
     // Netlist sources read back
     for (const auto& cell : cells) {
@@ -102,11 +108,7 @@ int command_derate(const Arguments& arguments) {
     auto law_file = defect::fit_folder(settings.corner) / "fit_laws.csv";
 
     // Laws of the cells' device types
-    std::set<std::string> devices;
-    for (const auto& cell : cells)
-        for (const auto& device : cell::netlist_devices(settings.netlist(cell)))
-            devices.insert(device);
-    auto laws = cell::device_laws(defect::read_fitted_laws(law_file), devices, law_file);
+    auto laws = cell_laws(settings, cells, law_file);
     for (const auto& [device, law] : laws) {
         auto shift = defect::transistor_shift(law.shift, law.n0, 1.0);
         std::printf("derate: %s N0 %.3f, mean shift %.3f mV, sigma %.3f mV at the fitted size\n", device.c_str(),
