@@ -72,6 +72,20 @@ The check takes 17,094 transients, so it is not part of CI.
 The ``--aged`` option points ``characterize``, ``unseen`` and ``paths`` at the aged netlists and library of the
 corner, and ``apex-drift paths --with-aged`` times the mapped design with both libraries.
 
+Shift inferred from the current step
+------------------------------------
+
+The derate report also sets beside each device's mean shift m the shift that the second document's measurement
+would infer from it (section III.A). For nfet_01v8 and pfet_01v8_hvt at each sensing bias, m is applied by a
+gate-series source at \|Vds\| = 0.1 V, and the shift is inferred as ΔId/gm at the sensing bias and at Vdd, with ΔId
+and gm from direct operating points (gm from a millivolt either side). The gm of the direct points is compared
+with the Id-Vg table at the midpoint bias. A gate-series source shifts the whole channel evenly, so the table shows
+only the part of the document's gap that comes from the curvature of Id-Vg. In a run of the working tree on top
+of commit 44b37d3, the same code as the commit that adds this section, the inferred shift lay within 5 % of m at
+every bias (30.64 mV at the pfet's near-threshold bias and 33.18 mV at
+Vdd, for m = 32.16 mV), far from the factor of 2 that the document measures on real devices, whose causes
+(localized current paths under a trap and the mobility loss from its charge) a uniform shift cannot show.
+
 Sign-off
 --------
 

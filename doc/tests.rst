@@ -14,8 +14,8 @@ with a hand integration and a made-up 2 fF cell, the bad-input messages of every
 (``tests/unit/readers_test.cpp``), bad input at the command line, and the derate
 (``tests/unit/cell_aged_test.cpp``): the moments of a law by hand, area scaling at s = 2, a made-up cell's aged
 netlist against literal gate voltages in ngspice, the read-back of the sources against broken netlists, the law
-of the recovered nominal row, the aged library's netlist hashes, the changes from fresh to aged and the shift
-figures that the ``derate`` bench prints. After the unit tests ``make check`` builds the library, maps and proves
+of the recovered nominal row, the aged library's netlist hashes, the changes from fresh to aged, the shift
+figures that the ``derate`` bench prints and the shift inferred as ΔId/gm by hand. After the unit tests ``make check`` builds the library, maps and proves
 the adder and runs the mapping driver's failure cases, builds the Id-Vg tables, the MCF samples and the fit,
 writes the aged netlists and library and checks the latter at unseen points, times the adder's paths against
 ngspice with the fresh and the aged library, runs ``signoff`` and the kit-error breakdown, and fails when

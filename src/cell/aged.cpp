@@ -378,6 +378,33 @@ std::map<std::string, std::vector<double>> change_ratios(const UnseenResult& fre
     return ratios;
 }
 
+std::vector<GapRow> gap_rows(const std::vector<device::GuardPoint>& points, double applied_v, double vdd) {
+    const device::GuardPoint* at_vdd = nullptr;
+    for (const auto& point : points) {
+        if (!point.has_gm || !(point.direct_gm > 0))
+            throw RunError(point.device + " at " + point.bias + ": the gap needs a gm above 0 at every bias");
+        if (std::fabs(point.vs - vdd) < 1e-9)
+            at_vdd = &point;
+    }
+    if (!at_vdd)
+        throw RunError("the gap needs a point at Vdd = " + spice::number(vdd) + " V");
+
+    std::vector<GapRow> rows;
+    for (const auto& point : points) {
+        GapRow row;
+        row.device = point.device;
+        row.bias = point.bias;
+        row.vs = point.vs;
+        row.applied_v = applied_v;
+        row.delta_id = point.direct_delta;
+        row.gm = point.direct_gm;
+        row.inferred_vs = point.direct_delta / point.direct_gm;
+        row.inferred_vdd = at_vdd->direct_delta / at_vdd->direct_gm;
+        rows.push_back(row);
+    }
+    return rows;
+}
+
 double largest_change(const std::vector<double>& changes) {
     if (changes.empty())
         throw RunError("no change to rank");

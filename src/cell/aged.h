@@ -4,6 +4,7 @@
 #include "cell/unseen.h"
 #include "defect/fitted.h"
 #include "defect/laws.h"
+#include "device/idvg.h"
 
 #include <filesystem>
 #include <map>
@@ -105,6 +106,19 @@ std::vector<ArcChange> arc_changes(const std::vector<liberty::LibraryCell>& fres
 // name. A check whose points the other lacks, or no point over the floor, is a RunError.
 std::map<std::string, std::vector<double>> change_ratios(const UnseenResult& fresh, const UnseenResult& aged,
                                                         double floor_ns);
+
+// The second document's gap at one sensing bias: the mean shift applied by a gate-series source, and the shift
+// inferred from the current step as dId/gm at the sensing bias and at Vdd (each step and gm at its own bias)
+struct GapRow {
+    std::string device, bias;
+    double vs = 0, applied_v = 0;
+    double delta_id = 0, gm = 0;        // A, S at vs
+    double inferred_vs = 0, inferred_vdd = 0;
+};
+
+// Rows of one device from its guard points with gm at every bias; the point at vdd gives the second inference. A
+// device without a point at vdd, or a gm of zero or less, is a RunError.
+std::vector<GapRow> gap_rows(const std::vector<device::GuardPoint>& points, double applied_v, double vdd);
 
 // The signed value of largest magnitude, the first of equals; an empty list is a RunError
 double largest_change(const std::vector<double>& changes);

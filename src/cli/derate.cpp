@@ -8,6 +8,8 @@
 #include "common/text.h"
 #include "defect/cases.h"
 #include "defect/fitted.h"
+#include "device/devices.h"
+#include "device/idvg.h"
 #include "liberty/header.h"
 #include "liberty/library.h"
 #include "spice/runner.h"
@@ -90,6 +92,56 @@ ShiftFigures shift_figures(const Settings& settings, const std::vector<std::stri
         figures.fitted.push_back({device, law.n0 * law.shift.mean(), truth->count.n0 * truth->shift.mean()});
     }
     return figures;
+}
+
+// The second document's gap: each cell device's mean shift applied at its three sensing biases, and the shift that
+// dId/gm infers, from direct operating points
+std::string gap_section(const Settings& settings, const std::map<std::string, cell::DeviceLaw>& laws) {
+    std::ostringstream out;
+    out << "\n## Shift inferred from the current step\n\nEach device's mean aged shift m is applied by a gate-series "
+        << "source at |Vds| = 0.1 V, and the shift is inferred back as dId/gm, with the current step and gm of direct "
+        << "operating points (gm from a millivolt either side) at the sensing bias Vs and at Vdd. The second "
+        << "document (section III.A) finds on measured devices that dId/gm(Vdd) is on average twice the shift "
+        << "measured at Vth. A gate-series source moves the whole channel by the same amount, so it can show only "
+        << "the part of that gap that comes from the curvature of Id-Vg, not the localized current paths under a "
+        << "trap or the mobility loss from its charge that the document gives as the causes.\n\n"
+        << "| Device | Bias | Vs (V) | m (mV) | dId (A) | gm at Vs (S) | dId/gm at Vs (mV) | dId/gm at Vdd (mV) |\n"
+        << "| --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    spice::Runner runner(runner_options(settings));
+    std::string check;
+    for (const auto& [name, law] : laws) {
+        const auto& known = device::find_device(name);
+        auto table = device::read_idvg_csv(device::idvg_folder(settings) / (name + ".csv"), known, settings);
+        device::IdvgCurve curve(table);
+        std::vector<device::GuardPoint> points;
+        for (const auto& bias : device::sensing_biases(device::extract_threshold(table), known)) {
+            device::GuardPoint point;
+            point.device = name;
+            point.bias = bias.name;
+            point.vs = bias.vg;
+            point.has_gm = true;
+            point.table_gm = curve.gm(bias.vg);
+            points.push_back(point);
+        }
+        double m = law.n0 * law.shift.mean();
+        auto result = runner.run({device::guard_job(settings, points, m)});
+        device::read_guard_result(result[0], points);
+        for (const auto& row : cell::gap_rows(points, m, known.nominal_vgs))
+            out << "| " << short_device(row.device) << " | " << row.bias << " | " << formatted("%.4f", row.vs) << " | "
+                << formatted("%.3f", row.applied_v * 1e3) << " | " << formatted("%.4g", row.delta_id) << " | "
+                << formatted("%.4g", row.gm) << " | " << formatted("%.3f", row.inferred_vs * 1e3) << " | "
+                << formatted("%.3f", row.inferred_vdd * 1e3) << " |\n";
+
+        // gm of the direct points against the Id-Vg table at the midpoint bias
+        for (const auto& point : points)
+            if (point.bias == "midpoint")
+                check += "- " + short_device(name) + " at the midpoint bias (" + formatted("%.4f", point.vs) +
+                         " V): gm " + formatted("%.6g", point.direct_gm) + " S direct, " +
+                         formatted("%.6g", point.table_gm) + " S from the Id-Vg table, " +
+                         formatted("%.3g", device::percent_error(point.table_gm, point.direct_gm)) + " % apart\n";
+    }
+    out << "\nThe gm of the direct points is checked against the Id-Vg table at one bias of each device:\n\n" << check;
+    return out.str();
 }
 
 std::string pct(double value) {
@@ -202,6 +254,7 @@ int command_derate(const Arguments& arguments) {
                << formatted("%.3f", at(0.05)) << " | " << formatted("%.4f", at(0.5)) << " | "
                << formatted("%.3f", at(0.95)) << " | " << formatted("%.3f", values.back()) << " |\n";
     }
+    report << gap_section(settings, laws);
     std::filesystem::create_directories("build/derate");
     write_atomic("build/derate/report.md", report.str());
 

@@ -586,3 +586,29 @@ TEST(CellAged, ChangeRatiosAtSharedPoints) {
     aged.entries.pop_back();
     EXPECT_THROW(change_ratios(fresh, aged, 0.002), RunError);
 }
+
+TEST(CellAged, GapInfersTheShiftAtEachBiasAndAtVdd) {
+    std::printf("dId/gm by hand at a sensing bias and at Vdd; no point at Vdd, or a gm of 0, fails\n");
+    auto point = [](const char* bias, double vs, double delta, double gm) {
+        device::GuardPoint p;
+        p.device = "sky130_fd_pr__nfet_01v8";
+        p.bias = bias;
+        p.vs = vs;
+        p.has_gm = true;
+        p.direct_delta = delta;
+        p.direct_gm = gm;
+        return p;
+    };
+    std::vector<device::GuardPoint> points = {point("near_threshold", 0.9, 1e-6, 1e-4),
+                                              point("nominal", 1.8, 4e-7, 2e-5)};
+    auto rows = gap_rows(points, 0.010, 1.8);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_NEAR(rows[0].inferred_vs, 0.010, 1e-12);
+    EXPECT_NEAR(rows[0].inferred_vdd, 0.020, 1e-12);
+    EXPECT_NEAR(rows[1].inferred_vs, 0.020, 1e-12);
+    EXPECT_EQ(rows[0].applied_v, 0.010);
+
+    EXPECT_THROW(gap_rows({points[0]}, 0.010, 1.8), RunError);
+    points[0].direct_gm = 0;
+    EXPECT_THROW(gap_rows(points, 0.010, 1.8), RunError);
+}
