@@ -133,7 +133,9 @@ tt_aged corner, two benches and one fault in ``signoff``. A clean clone run unde
 So the part adds 8.0 minutes on 2 cores, within its allotment of 9. The whole 2-core run took 2,569 s (42.8
 minutes) from the build to the pending list, with the build at 365 s, the unit tests at 367 s, the library at
 390 s and the fit at 822 s. The 6-core run of the same commit took the derate step in 237 s and the timed paths
-in 75 s. The aged grid check of ``doc/derate.rst`` (17,094 transients) is not part of CI.
+in 75 s. The aged grid check of ``doc/derate.rst`` (17,094 transients) is not part of CI. A clean clone of commit 44b37d3 on
+all 8 cores, with nothing else running, took 746 s from the build to the pending list, with the derate step at
+144 s and the timed paths at 36 s.
 
 The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2 before the timed paths and the derate. The fit is the longest step on both, close
 to half of the run, and the unit tests and the table transients come next. On a fresh machine the packages add

@@ -80,11 +80,10 @@ would infer from it (section III.A). For nfet_01v8 and pfet_01v8_hvt at each sen
 gate-series source at \|Vds\| = 0.1 V, and the shift is inferred as ΔId/gm at the sensing bias and at Vdd, with ΔId
 and gm from direct operating points (gm from a millivolt either side). The gm of the direct points is compared
 with the Id-Vg table at the midpoint bias. A gate-series source shifts the whole channel evenly, so the table shows
-only the part of the document's gap that comes from the curvature of Id-Vg. In a run of the working tree on top
-of commit 44b37d3, the same code as the commit that adds this section, the inferred shift lay within 5 % of m at
-every bias (30.64 mV at the pfet's near-threshold bias and 33.18 mV at
-Vdd, for m = 32.16 mV), far from the factor of 2 that the document measures on real devices, whose causes
-(localized current paths under a trap and the mobility loss from its charge) a uniform shift cannot show.
+only the part of the document's gap that comes from the curvature of Id-Vg. In ``make check`` on a clean clone of
+commit 4242117, the inferred shift lay within 5 % of m at every bias (30.64 mV at the pfet's near-threshold bias
+and 33.18 mV at Vdd, for m = 32.16 mV), far from the factor of 2 that the document measures on real devices, whose
+causes (localized current paths under a trap and the mobility loss from its charge) a uniform shift cannot show.
 
 Sign-off
 --------

@@ -1,6 +1,6 @@
 # Ageing derate at tt_025C_1v80_aged
 
-Written by `apex-drift derate --corner tt` at commit cd5a09199544 from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
+Written by `apex-drift derate --corner tt` at commit 42421178b0ce from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
 
 | Device | Fitted N0 | True N0 | Fitted m (mV) | True m (mV) | Fitted over true | Fitted sigma (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -56,3 +56,21 @@ At the unseen points that the fresh and the aged check both draw, the change of 
 | cell_rise | 730 | 0.979 | 0.995 | 0.9999 | 1.009 | 1.066 |
 | fall_transition | 94 | 0.821 | 0.918 | 0.9942 | 1.069 | 1.519 |
 | rise_transition | 632 | 0.884 | 0.983 | 0.9999 | 1.022 | 1.581 |
+
+## Shift inferred from the current step
+
+Each device's mean aged shift m is applied by a gate-series source at |Vds| = 0.1 V, and the shift is inferred back as dId/gm, with the current step and gm of direct operating points (gm from a millivolt either side) at the sensing bias Vs and at Vdd. The second document (section III.A) finds on measured devices that dId/gm(Vdd) is on average twice the shift measured at Vth. A gate-series source moves the whole channel by the same amount, so it can show only the part of that gap that comes from the curvature of Id-Vg, not the localized current paths under a trap or the mobility loss from its charge that the document gives as the causes.
+
+| Device | Bias | Vs (V) | m (mV) | dId (A) | gm at Vs (S) | dId/gm at Vs (mV) | dId/gm at Vdd (mV) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| nfet_01v8 | near_threshold | 0.8863 | 10.077 | 7.55e-07 | 7.607e-05 | 9.926 | 10.138 |
+| nfet_01v8 | midpoint | 1.3431 | 10.077 | 6.404e-07 | 6.321e-05 | 10.131 | 10.138 |
+| nfet_01v8 | nominal | 1.8000 | 10.077 | 3.827e-07 | 3.775e-05 | 10.138 | 10.138 |
+| pfet_01v8_hvt | near_threshold | 1.0098 | 32.162 | 7.495e-07 | 2.446e-05 | 30.640 | 33.176 |
+| pfet_01v8_hvt | midpoint | 1.4049 | 32.162 | 8.618e-07 | 2.648e-05 | 32.544 | 33.176 |
+| pfet_01v8_hvt | nominal | 1.8000 | 32.162 | 5.157e-07 | 1.554e-05 | 33.176 | 33.176 |
+
+The gm of the direct points is checked against the Id-Vg table at one bias of each device:
+
+- nfet_01v8 at the midpoint bias (1.3431 V): gm 6.32101e-05 S direct, 6.32101e-05 S from the Id-Vg table, 1.64e-05 % apart
+- pfet_01v8_hvt at the midpoint bias (1.4049 V): gm 2.64823e-05 S direct, 2.64823e-05 S from the Id-Vg table, 2.08e-05 % apart

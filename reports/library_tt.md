@@ -17,8 +17,8 @@ Written by `apex-drift characterize --corner tt --cells sky130_fd_sc_hd__inv_4,s
 | transients simulated to judge the cells | 0 |
 | cache hits | 90 |
 | retries after a missed crossing | 0 |
-| workers | 6 |
-| wall time (s) | 158.4 |
+| workers | 8 |
+| wall time (s) | 104.8 |
 
 ## Cells written
 

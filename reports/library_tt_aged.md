@@ -17,8 +17,8 @@ Written by `apex-drift derate --corner tt` with ngspice-45 : Circuit level simul
 | transients simulated to judge the cells | 1868 |
 | cache hits | 5 |
 | retries after a missed crossing | 0 |
-| workers | 6 |
-| wall time (s) | 235.6 |
+| workers | 8 |
+| wall time (s) | 138.7 |
 
 ## Cells written
 
