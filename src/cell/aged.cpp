@@ -1,6 +1,7 @@
 // Aged netlists: gate-series sources of each transistor's mean threshold shift
 #include "cell/aged.h"
 
+#include "cell/netlist.h"
 #include "common/error.h"
 #include "common/files.h"
 #include "device/devices.h"
@@ -36,21 +37,19 @@ std::string lower(std::string text) {
     return text;
 }
 
-// A size parameter in um: bare numbers are um at the kit's scale, a suffix is in metres
-double size_parameter(const std::vector<std::string>& words, const std::string& key, const std::string& where) {
-    for (std::size_t w = 6; w < words.size(); ++w) {
-        if (lower(words[w]).rfind(key + "=", 0) != 0)
-            continue;
-        const char* start = words[w].c_str() + key.size() + 1;
-        char* end = nullptr;
-        double value = std::strtod(start, &end);
-        std::string suffix = lower(end);
-        double scale = suffix.empty() || suffix == "u" ? 1.0 : suffix == "n" ? 1e-3 : suffix == "m" ? 1e3 : 0.0;
-        if (end == start || scale == 0 || !(value > 0))
-            throw InputError(where + ": cannot read the size " + words[w]);
-        return value * scale;
+// A transistor's size in um, which must be there and above 0
+double transistor_size(const std::vector<std::string>& words, const std::string& key, const std::string& where) {
+    double value = 0;
+    try {
+        value = size_um(words, key);
+    } catch (const InputError& error) {
+        throw InputError(where + ": " + error.what());
     }
-    throw InputError(where + ": the transistor has no " + key + "=");
+    if (value == 0)
+        throw InputError(where + ": the transistor has no " + key + "=");
+    if (!(value > 0))
+        throw InputError(where + ": the size " + key + " must be above 0");
+    return value;
 }
 
 // Inner gate node of a transistor, which no net of the cell may already use
@@ -145,7 +144,7 @@ AgedNetlist aged_netlist(const std::string& text, const std::string& where,
         AgedTransistor transistor;
         transistor.name = words[0];
         transistor.model = words[5];
-        double area = size_parameter(words, "w", place) * size_parameter(words, "l", place);
+        double area = transistor_size(words, "w", place) * transistor_size(words, "l", place);
         transistor.area_ratio = area / (law->second.width_um * law->second.length_um);
         auto shift = defect::transistor_shift(law->second.shift, law->second.n0, transistor.area_ratio);
         transistor.mean_v = shift.mean;
@@ -310,19 +309,6 @@ void check_aged_sources(const std::filesystem::path& library, const std::filesys
     }
     if (checked == 0)
         throw InputError(library.string() + ":1: the header names no aged netlist that the library comes from");
-}
-
-std::set<std::string> netlist_devices(const std::filesystem::path& path) {
-    if (!std::filesystem::is_regular_file(path))
-        throw InputError("netlist " + path.string() + " is missing");
-    std::istringstream in(read_file(path));
-    std::set<std::string> devices;
-    for (std::string line; std::getline(in, line);) {
-        auto words = words_of(line);
-        if (words.size() >= 6 && (head_of(words[0]) == 'X' || head_of(words[0]) == 'M'))
-            devices.insert(words[5]);
-    }
-    return devices;
 }
 
 double ShiftRatio::ratio() const {

@@ -64,9 +64,6 @@ std::vector<AppliedShift> read_applied_shifts(const std::filesystem::path& aged,
 std::string aged_sources_note(const std::vector<std::filesystem::path>& netlists);
 void check_aged_sources(const std::filesystem::path& library, const std::filesystem::path& folder);
 
-// Device types used by the transistors of an extracted netlist
-std::set<std::string> netlist_devices(const std::filesystem::path& path);
-
 // The applied shift furthest from its expected value, by |ln(applied / expected)|, as a ratio; the first of equals.
 // An expected value of 0 or less, or no entry, is a RunError. An applied shift of 0 or less gives a ratio of 0.
 struct ShiftRatio {

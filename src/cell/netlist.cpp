@@ -22,8 +22,20 @@ std::string upper(std::string text) {
     return text;
 }
 
+}  // namespace
+
+bool CellNetlist::is_supply(const std::string& port) const {
+    return supplies.count(upper(port)) > 0;
+}
+
+std::string node_of(const std::string& port) {
+    std::string node = port;
+    std::transform(node.begin(), node.end(), node.begin(), [](unsigned char c) { return std::tolower(c); });
+    return node;
+}
+
 // Size in um; a bare number is already in um (the kit's scale is 1e-6), a suffixed one is in metres
-double size_value(const std::vector<std::string>& words, const std::string& key) {
+double size_um(const std::vector<std::string>& words, const std::string& key) {
     static const std::map<std::string, double> suffixes = {
         {"", 1.0}, {"m", 1e3}, {"u", 1.0}, {"n", 1e-3}, {"p", 1e-6}, {"f", 1e-9}};
     for (const auto& word : words) {
@@ -40,18 +52,6 @@ double size_value(const std::vector<std::string>& words, const std::string& key)
         return value * found->second;
     }
     return 0;
-}
-
-}  // namespace
-
-bool CellNetlist::is_supply(const std::string& port) const {
-    return supplies.count(upper(port)) > 0;
-}
-
-std::string node_of(const std::string& port) {
-    std::string node = port;
-    std::transform(node.begin(), node.end(), node.begin(), [](unsigned char c) { return std::tolower(c); });
-    return node;
 }
 
 CellNetlist read_netlist(const std::filesystem::path& path, const std::string& cell) {
@@ -86,7 +86,7 @@ CellNetlist read_netlist(const std::filesystem::path& path, const std::string& c
             if (words.size() < 6)
                 throw InputError(path.string() + ":" + std::to_string(number) + ": transistor line is short");
             Transistor device{words[0], words[1], words[2], words[3], words[4], words[5],
-                              size_value(words, "w"), size_value(words, "l")};
+                              size_um(words, "w"), size_um(words, "l")};
             on_diffusion.insert(device.drain);
             on_diffusion.insert(device.source);
             netlist.transistors.push_back(device);

@@ -25,6 +25,10 @@ struct CellNetlist {
 // Read the flat subcircuit that signoff extract writes
 CellNetlist read_netlist(const std::filesystem::path& path, const std::string& cell);
 
+// A size parameter (key=value) of a transistor line in um: a bare number is in um at the kit's scale, a suffixed
+// one in metres. A line without the key gives 0; a value that cannot be read is an InputError naming it.
+double size_um(const std::vector<std::string>& words, const std::string& key);
+
 // Node that a testbench ties to a port
 std::string node_of(const std::string& port);
 

@@ -2,6 +2,7 @@
 #include "cli/commands.h"
 
 #include "cell/aged.h"
+#include "cell/netlist.h"
 #include "cli/common.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -41,8 +42,8 @@ std::map<std::string, cell::DeviceLaw> cell_laws(const Settings& fresh, const st
                                                  const std::filesystem::path& law_file) {
     std::set<std::string> devices;
     for (const auto& cell : cells)
-        for (const auto& device : cell::netlist_devices(fresh.netlist(cell)))
-            devices.insert(device);
+        for (const auto& transistor : cell::read_netlist(fresh.netlist(cell), cell).transistors)
+            devices.insert(transistor.model);
     return cell::device_laws(defect::read_fitted_laws(law_file), devices, law_file);
 }
 

@@ -397,7 +397,9 @@ TEST(CellAged, FiguresPrintEveryRatioUnderItsRow) {
     fs::create_directories(folder / "build/mcf/tt");
     fs::create_directories(folder / "tests/cases/mcf");
     fs::copy_file("tests/cases/mcf/default.toml", folder / "tests/cases/mcf/default.toml");
-    fs::copy_file("tests/cases/cells/aged_pair.spice", folder / "build/netlist/tt/sky130_fd_sc_hd__inv_4.spice");
+    ASSERT_TRUE(fs::exists("build/netlist/tt/sky130_fd_sc_hd__inv_4.spice")) << "make netlists writes it";
+    fs::copy_file("build/netlist/tt/sky130_fd_sc_hd__inv_4.spice",
+                  folder / "build/netlist/tt/sky130_fd_sc_hd__inv_4.spice");
 
     // The true laws of the case file with N0 scaled to 0.66 and 1.51 of the true one
     std::ofstream(folder / "build/mcf/tt/fit_laws.csv")
@@ -408,7 +410,7 @@ TEST(CellAged, FiguresPrintEveryRatioUnderItsRow) {
     ASSERT_EQ(written.status, 0) << written.errors;
     auto figures = run_binary(folder, "derate-figures --corner tt --cells inv_4");
     ASSERT_EQ(figures.status, 0) << figures.errors;
-    EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 1.000000\n"), 3) << figures.out;
+    EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 1.000000\n"), 8) << figures.out;
     EXPECT_EQ(count_of(figures.out, "\nfitted_shift_ratio = 0.660000\n"), 1) << figures.out;
     EXPECT_EQ(count_of(figures.out, "\nfitted_shift_ratio = 1.510000\n"), 1) << figures.out;
 
@@ -417,8 +419,8 @@ TEST(CellAged, FiguresPrintEveryRatioUnderItsRow) {
     auto laws = defect::read_fitted_laws(folder / "build/mcf/tt/fit_laws.csv");
     std::string text = read_file(aged_path);
     for (const auto& [name, model, ratio, sign] :
-         {std::tuple{"Vaged_X0 ", "sky130_fd_pr__nfet_01v8", 0.989, 1.0},
-          std::tuple{"Vaged_X1 ", "sky130_fd_pr__pfet_01v8_hvt", 1.011, -1.0}}) {
+         {std::tuple{"Vaged_X2 ", "sky130_fd_pr__nfet_01v8", 0.989, 1.0},
+          std::tuple{"Vaged_X0 ", "sky130_fd_pr__pfet_01v8_hvt", 1.011, -1.0}}) {
         const auto& law = defect::recovered_law(laws, model, "nominal", "fit_laws.csv");
         auto at = text.find(name);
         ASSERT_NE(at, std::string::npos);
@@ -430,7 +432,7 @@ TEST(CellAged, FiguresPrintEveryRatioUnderItsRow) {
     ASSERT_EQ(figures.status, 0) << figures.errors;
     EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 0.989000\n"), 1) << figures.out;
     EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 1.011000\n"), 1) << figures.out;
-    EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 1.000000\n"), 1) << figures.out;
+    EXPECT_EQ(count_of(figures.out, "\nnetlist_shift_ratio = 1.000000\n"), 6) << figures.out;
 
     // No aged netlist, then no fit file
     fs::remove(aged_path);

@@ -58,6 +58,14 @@ void expect_nothing_written(const fs::path& folder, std::size_t placed) {
     EXPECT_EQ(count, placed) << "something was written in " << folder;
 }
 
+// A case file of one pfet_01v8 case, five devices and two windows
+void write_one_case(const fs::path& path) {
+    std::ofstream(path) << "devices = 5\nwindows_s = [0.01, 0.1]\nsampling_s = 0.001\nseed = 1\n[[case]]\n"
+                           "device = \"sky130_fd_pr__pfet_01v8\"\nbias = \"nominal\"\nK = 0.8\nmu_l = -2.8\n"
+                           "sigma_l = 0.1\nmu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\n"
+                           "noise_share = 0.2\n";
+}
+
 std::string pdk_root() {
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr || *root == '\0')
@@ -436,10 +444,7 @@ TEST(CliBadInput, CaseFileWithUnknownDeviceOrNegativeWindow) {
 TEST(CliBadInput, McfFiguresMatchTheFitToTheCaseFile) {
     std::printf("mcf-figures: a fit with every case and window passes; a repeated row or an older fit exits 2\n");
     auto folder = fresh_folder("mcf-fit");
-    std::ofstream(folder / "cases.toml")
-        << "devices = 5\nwindows_s = [0.01, 0.1]\nsampling_s = 0.001\nseed = 1\n[[case]]\n"
-           "device = \"sky130_fd_pr__pfet_01v8\"\nbias = \"nominal\"\nK = 0.8\nmu_l = -2.8\nsigma_l = 0.1\n"
-           "mu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\nnoise_share = 0.2\n";
+    write_one_case(folder / "cases.toml");
     fs::create_directories(folder / "build/mcf/tt");
     std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
     std::ofstream(folder / "build/mcf/tt/width.csv")
@@ -472,10 +477,7 @@ TEST(CliBadInput, McfFiguresRefuseGarbledWidthAndFitFiles) {
     std::printf("mcf-figures: a wrong header or field count in either file, a missing fit or sample file, and a fit "
                 "short of a window each exit 2 naming the file and line\n");
     auto folder = fresh_folder("mcf-garbled");
-    std::ofstream(folder / "cases.toml")
-        << "devices = 5\nwindows_s = [0.01, 0.1]\nsampling_s = 0.001\nseed = 1\n[[case]]\n"
-           "device = \"sky130_fd_pr__pfet_01v8\"\nbias = \"nominal\"\nK = 0.8\nmu_l = -2.8\nsigma_l = 0.1\n"
-           "mu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\nnoise_share = 0.2\n";
+    write_one_case(folder / "cases.toml");
     fs::create_directories(folder / "build/mcf/tt");
     std::string width_head = "case,window_s,true_count,devices,width\n";
     std::string widths = "reference,0,10,40,0.139\nsky130_fd_pr__pfet_01v8/nominal,0.01,0.678,5,0.5\n"
