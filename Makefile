@@ -22,7 +22,7 @@ TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
 .PHONY: all deps run check test library kit-report grids idvg mcf fit derate aged-netlists reports samples netlists paths \
-        paths-test timed-paths bench-runner bench-mcf bench-fit clean
+        paths-aged paths-test timed-paths bench-runner bench-mcf bench-fit clean
 
 all: build/bin/apex-drift build/bin/unit_tests
 
@@ -120,10 +120,11 @@ samples: library
 run: library fit
 	$(MAKE) --no-print-directory derate
 	$(MAKE) --no-print-directory paths
+	$(MAKE) --no-print-directory paths-aged
 	$(MAKE) --no-print-directory timed-paths
 	@echo "run: library build/lib/tt_025C_1v80.lib, report build/lib/report.md"
 	@echo "run: aged netlists build/netlist/tt_aged/, aged library build/lib/tt_025C_1v80_aged.lib, report build/derate/report.md"
-	@echo "run: adder mapped onto it and its paths timed against ngspice with both libraries, report build/paths/report.md"
+	@echo "run: adder mapped onto both libraries and its paths timed against ngspice with both, report build/paths/report.md"
 	@echo "run: Id-Vg tables build/idvg/tt/, report build/idvg/report.md"
 	@echo "run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/"
 
@@ -136,6 +137,10 @@ check: all
 # small design mapped onto the written library, or LIB=..., and its worst path
 paths:
 	bash tests/paths.sh $(LIB)
+
+# the same design mapped and proved onto the aged library, as a section of the fresh library's mapping report
+paths-aged:
+	bash tests/paths.sh build/lib/tt_025C_1v80_aged.lib build/paths/aged build/paths/report.md
 
 # longest sensitized path of each output edge timed by OpenSTA and by ngspice of the whole netlist, on the fresh
 # library and on the aged one with the aged netlists; over 10 % on either fails

@@ -14,6 +14,58 @@ stop time allows 24 time constants of the output resistance on the load, and a m
 one retry with a four times longer stop time and the same step limit. A table holds the slowest side state at
 every point, with that state's own transition.
 
+Conditional timing groups
+-------------------------
+
+An arc group whose related pin switches the output in more than one side state gets, besides its default group,
+one timing group per side state with ``when`` and ``sdf_cond``. The truth table decides which arcs get them:
+a21oi_2 B1 (three states) and mux2i_1 A0 and A1 (two each). The groups come from the same table decks as the
+default, which already simulate every state at every point to find the slowest, so they cost no table transient.
+They follow their default group in truth-table order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc
+     - ``when``
+     - ``sdf_cond``
+   * - sky130_fd_sc_hd__a21oi_2
+     - B1 negative_unate
+     - ``!A1&!A2``, ``A1&!A2``, ``!A1&A2``
+     - ``A1 == 1'b0 && A2 == 1'b0`` and so on, in the same pin order
+   * - sky130_fd_sc_hd__mux2i_1
+     - A0 negative_unate
+     - ``!A1&!S``, ``A1&!S``
+     - ``A1 == 1'b0 && S == 1'b0``, ``A1 == 1'b1 && S == 1'b0``
+   * - sky130_fd_sc_hd__mux2i_1
+     - A1 negative_unate
+     - ``!A0&S``, ``A0&S``
+     - ``A0 == 1'b0 && S == 1'b1``, ``A0 == 1'b1 && S == 1'b1``
+
+The default group, with no ``when``, keeps at every point and output edge the state with the largest delay and
+that state's own transition, so it stays usable by a tool that ignores ``when``. ``characterize`` refuses to write
+a cell whose default ``cell_rise`` or ``cell_fall`` is below one of its conditional groups' at any point.
+Transitions are not compared that way, and a faster state's transition can lie above the default's (by up to
+about 40 ps on mux2i_1 A0 and A1). OpenSTA without case analysis hands on the largest transition of every group
+of an arc, so graph-based timing of a stage behind mux2i_1 is slower with the conditional groups than without. The
+library report lists each conditional group with its state, its delays at the kit's middle point, the spread
+between the states there and that transition excess.
+
+With ``set_case_analysis`` on the side pins (a port or an internal pin), OpenSTA 3.1 disables every other group of
+the arc, the default included, and times the state's own group. ``signoff``'s arcs check simulates each
+conditional group in its own state.
+
+Each conditional group is an arc group of its own for the grid rule and the unseen-point check, with its own
+draw of unseen points. A conditional group that misses the unseen-point bound is left out of the written library
+while its default group stays, and its row ``arc:CELL/CORNER/PIN/SENSE/WHEN``, with the worst point, goes to the
+library's list of groups left out. Where a state is the slowest, its group and the default share their tables, so
+a miss of the conditional group at a point where both tables give the same value is a miss of the default tables
+too, and leaves the cell out. The aged library is written by the same code and carries the same groups.
+
+Pin capacitance
+---------------
+
 Pin capacitance is written per edge by delay matching: the capacitor that gives a21oi_2, driven through A1 by a
 ramp at the kit's middle input transition, the same 50 % delay into it as into the pin, with the pin's output on
 the grid's lightest load. A pin keeps the largest value over its side states, and ``capacitance`` is the mean of the
@@ -31,7 +83,8 @@ Grids and unseen points
 The kit's seven index values per axis are too coarse for the bound of 5 % or 2 ps between points, so each cell
 reads its axes from ``tests/cases/grids/CELL.toml``, which ``apex-drift grid CELL`` writes. The refinement starts
 from the kit's tt axes. Each round simulates the midpoint of every interval on both axes and the centre of every
-grid cell, and compares them with bilinear interpolation of all four tables of every arc group. An interval whose
+grid cell, and compares them with bilinear interpolation of all four tables of every default and conditional
+group. An interval whose
 midpoint misses 2.5 % or 1 ps, half the bound, is split at that midpoint. A centre that misses alone splits the
 axis whose neighbouring midpoints miss by more. After six rounds, or past 16 points on an axis, a miss that still
 stands is an error that names the cell, arc, table and point, and no file is written. The file records the rounds
@@ -39,9 +92,12 @@ and every off-grid point that the refinement simulated. The library gives each r
 its own, named in the kit's style (``del_1_13_15``), because ABC refuses a table whose index is longer than its
 template's.
 
-``apex-drift unseen`` then checks the written library. For every cell and arc group it draws 48 points as a Latin
-hypercube in log transition and log load over the whole grid, so each axis's range holds one point in each of 48
-strata, and one more in the last interval of both axes. The draw is fixed by a base seed and the arc's name. No
+``apex-drift unseen`` then checks the written library. For every cell and timing group it draws 48 points as a
+Latin hypercube in log transition and log load over the whole grid, so each axis's range holds one point in each
+of 48 strata, and one more in the last interval of both axes. The draw is fixed by a base seed and the group's
+name (cell, related pin, sense and ``when``). A default group is compared with the slowest side state, a
+conditional group with the states that its ``when`` allows. A conditional group that the library lacks must be
+named in the library's list of groups left out, or the command fails. No
 point lies on a grid value of either axis or on a point that the refinement simulated, and a library whose axes
 differ from its grid file is refused. Fixed extra points of a cell come from ``tests/cases/unseen/CELL.toml``.
 Each point is simulated with the table deck, and the error of each of the four tables is \|table - direct\| over

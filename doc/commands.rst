@@ -11,7 +11,7 @@ Commands
    * - ``apex-drift grid CELL``
      - refine the cell's table grid and write ``tests/cases/grids/CELL.toml``
    * - ``apex-drift unseen``
-     - check the written tables at unseen points against direct runs (``--lib FILE``, default ``build/lib/tt_025C_1v80.lib``; ``--gate`` exits 1 on a miss)
+     - check the written tables of every default and conditional group at unseen points against direct runs (``--lib FILE``, default ``build/lib/tt_025C_1v80.lib``; ``--gate`` exits 1 on a miss); a conditional group that the library lacks must stand in its list of groups left out
    * - ``apex-drift kit-report``
      - break ``signoff``'s comparison with the kit down by cell and arc class into ``build/lib/kit_error.md`` (``--csv FILE``, ``--lib FILE``; ``--gate`` exits 1 on a written cell over 10 %)
    * - ``apex-drift truth CELL``
@@ -44,8 +44,8 @@ Commands
        library, and ``make aged-netlists`` writes the netlists alone
    * - ``apex-drift derate-figures --corner tt``
      - print every shift ratio of the aged netlists and of the fitted laws, as the ``derate`` bench does
-   * - ``make paths``, ``make paths-test``
-     - map ``tests/cases/paths/adder4_parity.v`` onto the written library (or ``LIB=FILE``) and time it, or run the mapping driver's failure cases
+   * - ``make paths``, ``make paths-aged``, ``make paths-test``
+     - map ``tests/cases/paths/adder4_parity.v`` onto the written library (or ``LIB=FILE``) and time it, map and prove it onto the aged library as a section of the same report, or run the mapping driver's failure cases
    * - ``apex-drift paths``
      - time the mapped adder's longest sensitized path of each output edge with OpenSTA and with ngspice (``--lib FILE``, ``--design FILE`` for other constraints, ``--with-aged`` for the aged library on the aged netlists too, ``--gate`` exits 1 over 10 %); ``make timed-paths`` runs it with both libraries
    * - ``make reports``

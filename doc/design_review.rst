@@ -26,7 +26,10 @@ ngspice probes of its decks and planted single-line faults. Case 114 was found b
 the timed-path issue before their scripts were built. Case 115 comes from a sweep of single-line faults at review,
 and case 116 from a coverage build run through the tests. Cases 117 to 125 come from a review of the first derate
 part against its requirements, with ngspice probes of aged cells, a ``signoff`` run at tt_aged on a scratch
-project and a two-goal Makefile. A case whose part is not built yet has its rule in the
+project and a two-goal Makefile. Cases 126 to 129 are the fifth reading of the plan (conditional timing groups and
+vector-timed paths), taken from the specification's own review. Cases 130 to 140 come from a review of the
+conditional timing groups against their requirements before they were built, with OpenSTA, ``signoff``, Yosys and
+the project's own table decks run on a library that held the seven groups. A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
 .. list-table::
@@ -1056,7 +1059,129 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - The aged check writes ``build/derate/unseen.csv`` and the Unseen section of ``build/derate/library.md``.
        A test reads both shift rows from ``signoff/apex-drift.toml`` and requires 0.989 and 1.011 outside the
        first and 0.991 and 1.009 inside, and 0.66 and 1.51 outside the second and 0.68 and 1.49 inside.
-     - ``CellAged.ShiftRowsOfTheConfigurationSeparateTheCases``.
+     - ``CellAged.ShiftRowsOfTheConfigurationSeparateTheCases``, which reads the rows from
+       ``signoff/apex-drift.limits.toml`` since the lock holds them.
+   * - 126
+     - Case analysis removes held arcs from OpenSTA 3.1's path search but not from its slew merging. A nor3_1
+       behind a net held at 0 keeps the held arc's 0.4141 ns output slew where its own arc gives 0.3797 ns, and
+       a21oi_2 B1 under case analysis takes its state's group for delay but hands on the slowest state's slew.
+     - high
+     - Every timing edge that OpenSTA marks disabled by a constant is also disabled with ``sta::disable_edge``.
+       Open: the vector-timed figure is not built yet and stands in ``signoff/pending`` under
+       ``todo:paths:designs``.
+     - Not built. The vector-timed paths add a two-stage test that fails when the second stage sees the slowest
+       state's slew or a held arc's slew.
+   * - 127
+     - NLDM delay can fall with input slew at light loads, so the graph-based figure can lie below the
+       vector-timed one, and a bound of one by the other would fail on a good library.
+     - medium
+     - The graph-based figure gets no bound. The library instead requires the default group to be at least
+       every conditional group's ``cell_rise`` and ``cell_fall`` at every point, and ``characterize`` refuses a
+       cell where it is not. Transitions are not held to it, because the default keeps the slowest state's own
+       transition.
+     - ``CellLogic.DefaultGroupAtLeastEveryConditionalGroupInBothOrders`` (above, equal and below at one point,
+       each table, both orders); ``CellLogic.TimingGroupValuesFromTheSameRunsInBothOrders``.
+   * - 128
+     - The CI table left the conditional groups out of the later stages (about 1,400, 750 to 1,300 and 480 more
+       transients), the derate step had grown since its last 2-core figure, and CI reached about 58 minutes on
+       2 cores.
+     - medium
+     - Conditional groups take their tables from the default group's decks. Their unseen points add
+       686 transients to each library. The whole run of a clean clone was measured under ``taskset -c 0,1`` and
+       ``doc/ci_time.rst`` rebuilt from it.
+     - ``doc/ci_time.rst``, from the clean clone named there.
+   * - 129
+     - A side net that pulses under a path's vector passes the static hold rule, and case analysis would time it
+       as a constant even if the pulse overlapped the path's edge.
+     - low
+     - The path deck checks that every side input of every path stage stays within 10 % of its rail from the
+       start's 50 % point to the endpoint's crossing. Open with the vector-timed paths (``todo:paths:designs``).
+     - Not built. The vector-timed paths add a path test with a side pulse that overlaps the edge.
+   * - 130
+     - ``signoff``'s reference CSV names a conditional group ``B1-Y@!A1&!A2``, so the kit-error reader, which
+       split the name at the dash, failed ``make kit-report`` with "no timing group 1 from B1 to Y@!A1&!A2".
+       ``signoff`` also drops the spaces of a ``when``.
+     - high
+     - The reader splits off ``@WHEN`` and matches the group whose condition holds for the same input vectors,
+       however it is spelt. The arc classes of the report carry the condition.
+     - ``KitReport.ConditionalEntriesTakeTheGroupOfTheirCondition``; ``make kit-report`` in ``make check``.
+   * - 131
+     - The committed mux2i_1 grid failed the grid rule once each state was judged on its own: A0 when
+       ``A1&!S`` missed 4 test points, worst 1.18 times the rule's bound (``cell_fall`` at 0.8629 ns and
+       4.22 fF), and A1 when ``A0&S`` 3. a21oi_2 passed at 0.994.
+     - medium
+     - The refinement and ``grid --check`` compare every conditional group as an arc group of its own, and
+       mux2i_1 was refined again: 12 x 12 in 3 rounds, 6,348 transients, worst 0.956 of the rule's bound.
+     - ``apex-drift grid CELL --check`` on a21oi_2 (0 misses, worst 0.994) and mux2i_1 (the refined grid file
+       records its last round).
+   * - 132
+     - Without case analysis OpenSTA hands on the largest transition of every group of an arc, not the default
+       group's own. On mux2i_1 A0 and A1 a faster state's transition lies above the default's by up to 49.7 %
+       (43.5 ps). In mux2i_1 driving inv_4 the inv_4 delay grew 5.6 %. The adder holds no mux2i_1 and its
+       arrival stayed 1.4845 ns.
+     - medium
+     - The default keeps the slowest state's own transition, which ``signoff`` judges against that state. The
+       library report gives each conditional group's largest transition over the default's, and the user guide
+       says that graph-based timing takes the largest transition of every group. The vector-timed paths
+       disable the other groups.
+     - The conditional section of ``reports/library_tt.md``. rotate4 is timed with both libraries by the
+       vector-timed paths (``todo:paths:designs``).
+   * - 133
+     - ``[[rebuilt]]`` fails until the committed samples carry the conditional groups, and the OpenSTA test of
+       the groups reads the sample.
+     - medium
+     - Both samples are written again by ``make samples`` in the same change.
+     - ``signoff``'s rebuilt check; ``LibertyWhenSta.CaseAnalysisPicksEachStateGroup``.
+   * - 134
+     - a21oi_2 B1 when ``A1&!A2`` is the slowest state at all 156 points on both edges, so its group and the
+       default share every table. A miss at the conditional group's own unseen points is a miss of the written
+       default tables, yet dropping only the conditional group would leave the default written and ungated.
+     - medium
+     - A conditional entry whose table value equals the default group's at its point counts against the cell's
+       default tables, so such a miss leaves the cell out.
+     - ``KitError.ConditionalGroupJustPastItsBoundIsLeftOutAlone`` (the shared and the unshared miss).
+   * - 135
+     - A conditional group dropped from the written library would pass ``unseen --gate`` and the
+       ``fresh_unseen`` bench unnoticed, and so would one lost by a writer fault.
+     - medium
+     - ``unseen`` lists every conditional group of the truth deck that the library lacks and fails unless the
+       library's list of groups left out names it.
+     - ``UnseenCheck.MissingConditionalGroupMustBeListed``.
+   * - 136
+     - ``tests/check_pending.sh`` refused every line of a list of cells left out that was not a cell row, so an
+       ``arc:`` row would have failed the pending step. No group misses today, so CI never ran that path.
+     - medium
+     - The pending check takes ``arc:CELL/CORNER/PIN/SENSE/WHEN`` rows from both libraries' lists and holds them
+       equal to ``signoff/pending``.
+     - ``CliBadInput.ConditionalGroupLeftOutMustStandPending``.
+   * - 137
+     - ``arc_changes`` paired fresh and aged groups by their place among groups of one kind, so a group dropped
+       from one library only would pair the later groups with the wrong state.
+     - medium
+     - Groups pair by output, related pin, sense and ``when``. A conditional group that one library lacks has no
+       row, and the derate report names it.
+     - ``CellAged.ConditionalGroupsPairByTheirCondition``.
+   * - 138
+     - OpenSTA takes the largest of every group whose ``when`` holds, with no warning. With ``!A1&!A2`` and
+       ``!A1`` on one arc, A1 = 0 and A2 = 0 gave 0.13556 ns for 0.11861 ns. A ``when`` that names the related
+       pin is never selected, yet its slew is merged.
+     - low
+     - The reader refuses two groups of one output and related pin whose conditions share an input vector, and
+       a ``when`` that depends on its related pin.
+     - ``LibertyCondition.GarbledOrRepeatedConditionFailsWithItsLine``.
+   * - 139
+     - Mapping the adder onto the aged library into ``build/paths`` would remove the fresh mapping, whose report is
+       committed as ``reports/paths_tt.md``.
+     - low
+     - ``make paths-aged`` maps into ``build/paths/aged`` and adds its section to the fresh mapping's report,
+       which then names both libraries.
+     - The paths-aged step of ``make check``.
+   * - 140
+     - The added unseen points (7 groups, 49 points, 2 edges, 2 libraries, 1,372 transients) and the 56 more
+       ``signoff`` arc items leave little of the 2 minutes allotted on 2 cores.
+     - low
+     - Measured under ``taskset -c 0,1`` in a clean clone and entered in ``doc/ci_time.rst``.
+     - ``doc/ci_time.rst``.
 
 Notes on cases 13 to 15
 -----------------------

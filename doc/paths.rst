@@ -33,6 +33,11 @@ Yosys runs with a short ``TMPDIR`` of its own, because with ``TERM`` unset it ha
 grows past 80 columns, and because it caches a Liberty file under ``TMPDIR`` by path and a one-second modification
 time.
 
+``make paths-aged`` maps and proves the same design onto the aged library into ``build/paths/aged/``, and adds
+its cell table and proof to ``build/paths/report.md`` under "Mapping onto tt_025C_1v80_aged.lib", so the
+mapping report names both written libraries. ``make check`` runs it after the derate. A view keeps the default
+timing groups of its cell alone, because a conditional group's ``when`` can name the pin that the view ties.
+
 ``make paths-test`` runs 42 cases of the driver on copies of the committed sample in ``build/paths-test/``. They map
 and prove the sample and libraries of inv_4 with each of the three two-input views, where the view's cell must
 carry a constant pin. Each view, expanded alone, is proved against its two-input function on all four input

@@ -2,8 +2,12 @@ Tests
 =====
 
 ``make check`` is the test command. The unit tests (GoogleTest, ``tests/unit/``) cover the runner and its cache,
-the Liberty reader, writer and lookup, the truth tables and arc groups of all five cells with xor2_1's side state
-per sense, the arc groups that the sample holds for each cell, the two model entries, the grid refinement, the
+the Liberty reader, writer and lookup, the conditions of conditional timing groups (``when`` and ``sdf_cond``, a
+round trip, and garbled, foreign, overlapping or repeated conditions refused with their line), OpenSTA's choice of
+a21oi_2 B1's group under case analysis on the sample (on the ports and on an inv_4's output, against a hand
+lookup, and on a copy with two states' ``when`` exchanged), the truth tables and arc groups of all five cells with
+xor2_1's side state per sense, the side states and conditional groups from hand truth tables, the default group
+against every conditional group, the arc groups and conditional groups that the sample holds for each cell, the two model entries, the grid refinement, the
 unseen-point check (including its miss on the kit's axes), the kit median and the cells left out, the kit-error
 breakdown, the Id-Vg threshold, interpolation, mapping, gate-series sources and table files, the defect laws, the
 flip law against an event simulation, equations 1 to 3 on hand traces, the case file and the seeds, the noise
@@ -17,8 +21,8 @@ netlist against literal gate voltages in ngspice, the read-back of the sources a
 of the recovered nominal row, the aged library's netlist hashes, the changes from fresh to aged, the shift
 figures that the ``derate`` bench prints and the shift inferred as ΔId/gm by hand. After the unit tests ``make check`` builds the library, maps and proves
 the adder and runs the mapping driver's failure cases, builds the Id-Vg tables, the MCF samples and the fit,
-writes the aged netlists and library and checks the latter at unseen points, times the adder's paths against
+writes the aged netlists and library and checks the latter at unseen points, maps and proves the adder onto the
+aged library, times the adder's paths against
 ngspice with the fresh and the aged library, runs ``signoff`` and the kit-error breakdown, and fails when
-``signoff/pending`` holds an accuracy gate or lists other fit misses or other cells left out of either library
-than the run found. Each step prints its wall time. ``tests/cases/`` holds inputs that the project writes,
+``signoff/pending`` holds an accuracy gate or lists other fit misses, or other cells or conditional groups left out of either library, than the run found. Each step prints its wall time. ``tests/cases/`` holds inputs that the project writes,
 ``tests/fixtures/`` files from elsewhere.

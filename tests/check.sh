@@ -97,6 +97,11 @@ echo "check: ageing derate"
 make --no-print-directory derate 2>&1 | tee build/check/derate.log | grep -E '^derate:|^characterize:|^unseen:|^error_over_bound'
 record derate "${PIPESTATUS[0]}"
 
+# the adder mapped and proved onto the aged library too, as a section of the mapping report
+echo "check: mapping adder4_parity onto the aged library"
+make --no-print-directory paths-aged 2>&1 | tee build/check/paths-aged.log | grep '^paths:'
+record paths-aged "${PIPESTATUS[0]}"
+
 # longest sensitized paths of the mapped adder on the fresh and the aged library, OpenSTA against ngspice of the
 # whole netlist
 echo "check: timing the adder's paths against ngspice"

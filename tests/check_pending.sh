@@ -47,7 +47,8 @@ if [ -n "${2:-}" ]; then
     same_rows '^mcf:n:' "$2" "mcf:n" "apex-drift fit" || exit 1
 fi
 
-# every cell left out of a library stands by name, and no other; each later argument is one library's list
+# every cell and conditional group left out of a library stands by name, and no other; each later argument is one
+# library's list
 if [ -n "${3:-}" ]; then
     shift 2
     combined=$(mktemp)
@@ -59,6 +60,7 @@ if [ -n "${3:-}" ]; then
         fi
         cat "$written" >> "$combined"
     done
-    same_rows '^[^:]+:liberty:[^/]+/[^/]+/present$' "$combined" "cell present" "apex-drift characterize" || exit 1
+    same_rows '^([^:]+:liberty:[^/]+/[^/]+/present|arc:[^/]+/[^/]+/[^/]+/[^/]+/[^/]+)$' "$combined" \
+        "cell present and conditional group" "apex-drift characterize" || exit 1
 fi
 exit 0

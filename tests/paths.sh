@@ -118,6 +118,30 @@ run_step() {
     return "$status"
 }
 
+# put a section into a report ahead of its first second-level heading, in place of an older one of the same heading
+merge_section() {
+    local report=$1 heading=$2 body=$3 merged
+    [ -f "$report" ] || fail "no report at $report to add '$heading' to; map onto the fresh library first"
+    merged=$(mktemp) || fail "cannot make a scratch file"
+    awk -v heading="$heading" -v body="$body" '
+        $0 == heading { skipping = 1; next }
+        skipping && /^## / { skipping = 0 }
+        skipping { next }
+        /^## / && !placed {
+            while ((getline line < body) > 0) print line
+            print ""
+            placed = 1
+        }
+        { print }
+        END {
+            if (!placed) {
+                print ""
+                while ((getline line < body) > 0) print line
+            }
+        }' "$report" > "$merged" || { rm -f "$merged"; fail "cannot add '$heading' to $report"; }
+    mv "$merged" "$report"
+}
+
 # print a path from the repository root when it lies inside it
 shown() {
     case $1 in
@@ -146,13 +170,14 @@ check_output() {
 
 main() {
     set -u
-    local root liberty out cases limit start tool file status scratch proof_start proof_time
+    local root liberty out into cases limit start tool file status scratch proof_start proof_time
     start=$(date +%s.%N)
 
     # resolve the arguments before leaving the caller's folder
     root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd -P) || fail "cannot find the repository root"
     liberty=${1:-$root/build/lib/tt_025C_1v80.lib}
     out=${2:-$root/build/paths}
+    into=${3:-}
     cases=${PATHS_CASES:-$root/tests/cases/paths}
     liberty=$(realpath -m -- "$(dirname -- "$liberty")")/$(basename -- "$liberty")
     out=$(realpath -m -- "$out")
@@ -284,6 +309,13 @@ main() {
         echo "| Slack (ns) | $slack |"
     } > "$out/report.md"
     echo "paths: report $out/report.md"
+
+    # add the mapping to another library's report as a section of its own
+    if [ -n "$into" ]; then
+        { echo "## Mapping onto $(basename "$liberty")"; echo; tail -n +3 "$out/report.md"; } > "$out/section.md"
+        merge_section "$into" "## Mapping onto $(basename "$liberty")" "$out/section.md"
+        echo "paths: section added to $(shown "$into")"
+    fi
     awk -v start="$start" -v end="$(date +%s.%N)" 'BEGIN { printf "paths: done in %.1f s\n", end - start }'
 }
 

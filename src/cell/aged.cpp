@@ -14,6 +14,8 @@
 #include <cmath>
 #include <cstdlib>
 #include <limits>
+#include <map>
+#include <set>
 #include <sstream>
 
 namespace apex::cell {
@@ -338,17 +340,25 @@ std::map<std::string, std::vector<double>> change_ratios(const UnseenResult& fre
     for (const auto& entry : aged.entries)
         aged_cells.insert(entry.cell);
     std::map<std::string, const UnseenEntry*> before;
+    std::size_t defaults = 0;
     for (const auto& entry : fresh.entries)
-        if (aged_cells.count(entry.cell))
+        if (aged_cells.count(entry.cell)) {
             before[key(entry)] = &entry;
-    if (before.size() != aged.entries.size())
-        throw RunError("the fresh check holds " + std::to_string(before.size()) + " points of the aged cells and the "
-                       "aged one " + std::to_string(aged.entries.size()));
+            defaults += entry.when.empty();
+        }
+    std::size_t aged_defaults = std::count_if(aged.entries.begin(), aged.entries.end(),
+                                              [](const UnseenEntry& entry) { return entry.when.empty(); });
+    if (defaults != aged_defaults)
+        throw RunError("the fresh check holds " + std::to_string(defaults) + " points of the aged cells' default "
+                       "groups and the aged one " + std::to_string(aged_defaults));
 
+    // A conditional group left out of one library has no points to pair in the other
     std::map<std::string, std::vector<double>> ratios;
     std::size_t counted = 0;
     for (const auto& entry : aged.entries) {
         auto found = before.find(key(entry));
+        if (found == before.end() && !entry.when.empty())
+            continue;
         if (found == before.end())
             throw RunError("the fresh check lacks the aged point " + entry.cell + " " + entry.arc + " " + entry.table +
                            " at " + spice::number(entry.point.slew_ns) + " ns and " +
@@ -401,6 +411,34 @@ double largest_change(const std::vector<double>& changes) {
     return worst;
 }
 
+std::vector<std::string> one_sided_groups(const std::vector<liberty::LibraryCell>& fresh,
+                                          const std::vector<liberty::LibraryCell>& aged) {
+    auto named = [](const std::vector<liberty::LibraryCell>& cells) {
+        std::map<std::string, std::set<std::string>> groups;
+        for (const auto& cell : cells)
+            for (const auto& arc : cell.arcs)
+                if (!arc.when.empty())
+                    groups[cell.name].insert(arc.related_pin + " " + arc.timing_sense + " when " + arc.when);
+                else
+                    groups[cell.name];
+        return groups;
+    };
+    auto before = named(fresh), after = named(aged);
+    std::vector<std::string> lonely;
+    for (const auto& [cell, groups] : before) {
+        auto other = after.find(cell);
+        if (other == after.end())
+            continue;
+        for (const auto& group : groups)
+            if (!other->second.count(group))
+                lonely.push_back(cell + " " + group + " (fresh only)");
+        for (const auto& group : other->second)
+            if (!groups.count(group))
+                lonely.push_back(cell + " " + group + " (aged only)");
+    }
+    return lonely;
+}
+
 std::vector<ArcChange> arc_changes(const std::vector<liberty::LibraryCell>& fresh,
                                    const std::vector<liberty::LibraryCell>& aged) {
     const double percent_floor_ns = 0.040;
@@ -410,7 +448,8 @@ std::vector<ArcChange> arc_changes(const std::vector<liberty::LibraryCell>& fres
         return n % 2 ? values[n / 2] : (values[n / 2 - 1] + values[n / 2]) / 2;
     };
     auto same_kind = [](const liberty::LibraryArc& a, const liberty::LibraryArc& b) {
-        return a.output == b.output && a.related_pin == b.related_pin && a.timing_sense == b.timing_sense;
+        return a.output == b.output && a.related_pin == b.related_pin && a.timing_sense == b.timing_sense &&
+               a.when == b.when;
     };
 
     std::vector<ArcChange> changes;
@@ -431,6 +470,9 @@ std::vector<ArcChange> arc_changes(const std::vector<liberty::LibraryCell>& fres
                     aged_arc = &other;
                     break;
                 }
+            // A conditional group may be left out of either library on its own
+            if (!aged_arc && !arc.when.empty())
+                continue;
             if (!aged_arc)
                 throw RunError("the aged library's " + cell.name + " has no " + arc.timing_sense + " arc from " +
                                arc.related_pin);
@@ -442,6 +484,7 @@ std::vector<ArcChange> arc_changes(const std::vector<liberty::LibraryCell>& fres
                 change.cell = cell.name;
                 change.related_pin = arc.related_pin;
                 change.sense = arc.timing_sense;
+                change.when = arc.when;
                 change.edge = edge;
                 for (bool is_delay : {true, false}) {
                     const char* table = is_delay ? delay : slew;

@@ -86,17 +86,22 @@ namespace apex::cell {
 // signed: in ps over every point, and in % over the points whose fresh value is at least 40 ps, where 5 % of it
 // reaches the 2 ps floor of the bound (NaN where no point is).
 struct ArcChange {
-    std::string cell, related_pin, sense, edge;
+    std::string cell, related_pin, sense, when, edge;
     double delay_median_pct = 0, delay_worst_pct = 0, delay_worst_ps = 0;
     double slew_median_pct = 0, slew_worst_pct = 0, slew_worst_ps = 0;
     std::size_t points = 0;
 };
 
-// Every arc class that both libraries hold, matched by output, related pin, timing sense and order. Tables of one
-// arc on other axes, a fresh value of 0 or an arc that the aged cell lacks are a RunError; a cell that the aged
-// library lacks is left out.
+// Every arc class that both libraries hold, matched by output, related pin, timing sense, condition and order.
+// Tables of one arc on other axes, a fresh value of 0 or a default group that the aged cell lacks are a RunError; a
+// cell that the aged library lacks, or a conditional group that it lacks, is left out.
 std::vector<ArcChange> arc_changes(const std::vector<liberty::LibraryCell>& fresh,
                                    const std::vector<liberty::LibraryCell>& aged);
+
+// Conditional groups of the cells in both libraries that only one library holds, as "CELL PIN SENSE when WHEN
+// (fresh only)" or "(aged only)"
+std::vector<std::string> one_sided_groups(const std::vector<liberty::LibraryCell>& fresh,
+                                          const std::vector<liberty::LibraryCell>& aged);
 
 // Change of the aged tables against the change of the direct runs from fresh to aged, at the unseen points that both
 // checks drew (same cell, arc, table and point), where the direct change is at least floor_ns: one list a table

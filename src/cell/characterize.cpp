@@ -3,6 +3,7 @@
 
 #include "cell/truth.h"
 #include "common/error.h"
+#include "common/text.h"
 #include "liberty/lef.h"
 #include "spice/fields.h"
 
@@ -11,6 +12,7 @@
 #include <algorithm>
 #include <cmath>
 #include <sstream>
+#include <tuple>
 
 namespace apex::cell {
 
@@ -43,6 +45,67 @@ std::vector<Point> grid_points(const Grid& grid) {
         for (double load : grid.loads_pf)
             points.push_back({slew, load});
     return points;
+}
+
+std::vector<TimingGroup> timing_groups(const std::vector<ArcGroup>& groups) {
+    std::vector<TimingGroup> timings;
+    for (std::size_t g = 0; g < groups.size(); ++g) {
+        timings.push_back({g, -1});
+        if (groups[g].side_states.size() > 1)
+            for (std::size_t s = 0; s < groups[g].side_states.size(); ++s)
+                timings.push_back({g, static_cast<int>(s)});
+    }
+    return timings;
+}
+
+std::string timing_group_name(const std::vector<ArcGroup>& groups, const TimingGroup& timing) {
+    const ArcGroup& group = groups.at(timing.group);
+    std::string name = group.related_pin + " " + sense_name(group.sense);
+    if (timing.state >= 0)
+        name += " when " + when_text(group.side_states.at(static_cast<std::size_t>(timing.state)));
+    return name;
+}
+
+ArcValues timing_values(const GroupPoints& values, const ArcGroup& group, int state, std::size_t p) {
+    if (state < 0)
+        return values.slowest.at(p);
+    const auto& own = values.states.at(static_cast<std::size_t>(state));
+    if (own.empty())
+        throw RunError("side state " + std::to_string(state) + " of " + group.related_pin + " was not simulated");
+    return output_edges(own.at(p), group.sense);
+}
+
+void check_default_groups(const liberty::CellModel& cell) {
+    for (const auto& pin : cell.outputs)
+        for (const auto& conditional : pin.timing) {
+            if (conditional.when.empty())
+                continue;
+            std::string name = cell.name + " " + conditional.related_pin + " " + conditional.timing_sense;
+            const liberty::TimingArc* found = nullptr;
+            for (const auto& arc : pin.timing)
+                if (arc.when.empty() && arc.related_pin == conditional.related_pin &&
+                    arc.timing_sense == conditional.timing_sense)
+                    found = &arc;
+            if (!found)
+                throw RunError(name + " when " + conditional.when + " has no default timing group");
+            for (const auto& [table, slow, own] :
+                 {std::tuple{"cell_rise", &found->cell_rise, &conditional.cell_rise},
+                  std::tuple{"cell_fall", &found->cell_fall, &conditional.cell_fall}}) {
+                if (!*slow || !*own)
+                    throw RunError(name + ": a default or conditional timing group lacks " + table);
+                const liberty::Table2& a = (*slow)->table;
+                const liberty::Table2& b = (*own)->table;
+                if (a.index_1 != b.index_1 || a.index_2 != b.index_2)
+                    throw RunError(name + " when " + conditional.when + ": " + table + " lies on other axes");
+                for (std::size_t i = 0; i < a.values.size(); ++i)
+                    for (std::size_t j = 0; j < a.values[i].size(); ++j)
+                        if (a.values[i][j] < b.values.at(i).at(j))
+                            throw RunError(name + ": default " + table + " " + liberty::format_number(a.values[i][j]) +
+                                           " ns at " + liberty::format_number(a.index_1[i]) + " ns, " +
+                                           liberty::format_number(a.index_2[j]) + " pF is below " +
+                                           liberty::format_number(b.values[i][j]) + " ns when " + conditional.when);
+            }
+        }
 }
 
 Edge slowest(const std::vector<Edge>& states) {
@@ -277,12 +340,22 @@ std::vector<std::vector<GroupPoints>> run_points(const Settings& settings, const
         if (request.group >= static_cast<int>(record.groups.size()))
             throw RunError("a point request names arc group " + std::to_string(request.group) + " of " +
                            record.netlist.name + ", which has " + std::to_string(record.groups.size()));
+        if (!request.states.empty() && request.group < 0)
+            throw RunError("a point request names side states of no one arc group of " + record.netlist.name);
         for (std::size_t g = 0; g < record.groups.size(); ++g) {
             if (request.group >= 0 && static_cast<std::size_t>(request.group) != g)
                 continue;
             const ArcGroup& group = record.groups[g];
             bool positive = group.sense == Sense::positive_unate;
+            for (std::size_t state : request.states)
+                if (state >= group.side_states.size())
+                    throw RunError("a point request names side state " + std::to_string(state) + " of " +
+                                   record.netlist.name + " " + group.related_pin + ", which has " +
+                                   std::to_string(group.side_states.size()));
             for (std::size_t s = 0; s < group.side_states.size(); ++s) {
+                if (!request.states.empty() &&
+                    std::find(request.states.begin(), request.states.end(), s) == request.states.end())
+                    continue;
                 for (std::size_t first = 0; first < request.points.size(); first += size) {
                     std::size_t last = std::min(first + size, request.points.size());
                     std::vector<Point> part(request.points.begin() + first, request.points.begin() + last);
@@ -304,7 +377,13 @@ std::vector<std::vector<GroupPoints>> run_points(const Settings& settings, const
         for (std::size_t g = 0; g < record.groups.size(); ++g) {
             bool wanted = requests[r].group < 0 || static_cast<std::size_t>(requests[r].group) == g;
             std::size_t states = wanted ? record.groups[g].side_states.size() : 0;
-            out[r].push_back({std::vector<std::vector<StateValues>>(states, std::vector<StateValues>(count)), {}});
+            GroupPoints values{std::vector<std::vector<StateValues>>(states), {}};
+            for (std::size_t s = 0; s < states; ++s) {
+                const auto& only = requests[r].states;
+                if (only.empty() || std::find(only.begin(), only.end(), s) != only.end())
+                    values.states[s].resize(count);
+            }
+            out[r].push_back(values);
         }
     }
     for (std::size_t k = 0; k < jobs.size(); ++k) {
@@ -336,6 +415,8 @@ std::vector<std::vector<GroupPoints>> run_points(const Settings& settings, const
             for (std::size_t p = 0; p < requests[r].points.size(); ++p) {
                 std::vector<Edge> rises, falls;
                 for (const auto& state : group.states) {
+                    if (state.empty())
+                        continue;
                     ArcValues edges = output_edges(state[p], record.groups[g].sense);
                     rises.push_back(edges.rise);
                     falls.push_back(edges.fall);
@@ -345,6 +426,82 @@ std::vector<std::vector<GroupPoints>> run_points(const Settings& settings, const
         }
     }
     return out;
+}
+
+std::string conditional_section(const std::vector<CellRecord>& records, const liberty::KitHeader& header) {
+    std::ostringstream out;
+    out << "## Conditional timing groups\n\n"
+        << "An arc group that more than one side state sensitizes has, besides its default group (the slowest state "
+        << "at every point), one timing group per side state under `when` and `sdf_cond`, from the same table runs. "
+        << "Delays are interpolated from the characterized tables at the kit's middle point, the middle value of each "
+        << "of the kit's axes. The spread is (slowest - fastest) / slowest over the states of one arc group. The "
+        << "default group carries the slowest state's own transition, so a faster state's transition can lie above "
+        << "it, and OpenSTA without case analysis hands on the largest transition of every group of an arc. The last "
+        << "two columns give the largest such excess over the grid's points.\n\n"
+        << "| Cell | Arc | when | sdf_cond | Middle point | cell_rise (ps) | cell_fall (ps) "
+        << "| Rise transition over the default's (ps) | Fall transition over the default's (ps) |\n"
+        << "| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    std::ostringstream spreads;
+    spreads << "| Cell | Arc | States | cell_rise spread (%) | cell_fall spread (%) |\n| --- | --- | --- | --- | --- |\n";
+    bool any = false;
+    for (const auto& record : records) {
+        const liberty::CellAxes* axes = header.find_cell(record.netlist.name);
+        if (axes == nullptr || axes->index_1.empty() || axes->index_2.empty())
+            throw RunError("kit header has no axes for " + record.netlist.name);
+        Point middle{axes->index_1[axes->index_1.size() / 2], axes->index_2[axes->index_2.size() / 2]};
+        std::string where = formatted("%.4g", middle.slew_ns) + " ns, " + formatted("%.4g", middle.load_pf) + " pF";
+        for (const auto& pin : record.model.outputs)
+            for (const auto& group : record.groups) {
+                std::string arc = group.related_pin + " " + sense_name(group.sense);
+                std::vector<double> rises, falls;
+                for (const auto& timing : pin.timing) {
+                    if (timing.when.empty() || timing.related_pin != group.related_pin ||
+                        timing.timing_sense != sense_name(group.sense))
+                        continue;
+                    double rise = timing.cell_rise->table.lookup(middle.slew_ns, middle.load_pf);
+                    double fall = timing.cell_fall->table.lookup(middle.slew_ns, middle.load_pf);
+                    rises.push_back(rise);
+                    falls.push_back(fall);
+
+                    // Largest transition above the default group's
+                    const liberty::TimingArc* base = nullptr;
+                    for (const auto& other : pin.timing)
+                        if (other.when.empty() && other.related_pin == timing.related_pin &&
+                            other.timing_sense == timing.timing_sense)
+                            base = &other;
+                    if (!base)
+                        throw RunError(record.netlist.name + " " + arc + " has no default timing group");
+                    auto excess = [](const liberty::Table2& own, const liberty::Table2& slowest) {
+                        double largest = 0;
+                        for (std::size_t i = 0; i < own.values.size(); ++i)
+                            for (std::size_t j = 0; j < own.values[i].size(); ++j)
+                                largest = std::max(largest, own.values[i][j] - slowest.values.at(i).at(j));
+                        return largest;
+                    };
+                    out << "| " << record.netlist.name << " | " << arc << " | `" << timing.when << "` | `"
+                        << timing.sdf_cond << "` | " << where << " | " << formatted("%.2f", rise * 1e3) << " | "
+                        << formatted("%.2f", fall * 1e3) << " | "
+                        << formatted("%.2f", excess(timing.rise_transition->table, base->rise_transition->table) * 1e3)
+                        << " | "
+                        << formatted("%.2f", excess(timing.fall_transition->table, base->fall_transition->table) * 1e3)
+                        << " |\n";
+                }
+                if (rises.empty())
+                    continue;
+                any = true;
+                auto spread = [](const std::vector<double>& values) {
+                    auto [low, high] = std::minmax_element(values.begin(), values.end());
+                    return (*high - *low) / *high * 100;
+                };
+                spreads << "| " << record.netlist.name << " | " << arc << " | " << rises.size() << " | "
+                        << formatted("%.1f", spread(rises)) << " | " << formatted("%.1f", spread(falls)) << " |\n";
+            }
+    }
+    if (!any)
+        return "## Conditional timing groups\n\nNo arc group of these cells is sensitized by more than one side "
+               "state.\n";
+    out << "\n" << spreads.str();
+    return out.str();
 }
 
 std::vector<CellRecord> characterize(const Settings& settings, const liberty::KitHeader& header,
@@ -392,15 +549,16 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
         output.function = record.function;
         output.max_capacitance = grid.loads_pf.back();
 
-        for (std::size_t g = 0; g < record.groups.size(); ++g) {
-            const ArcGroup& group = record.groups[g];
-            const GroupPoints& values = measured[c][g];
+        // Default groups hold the slowest side state; an arc that several states sensitize adds one group each
+        for (const TimingGroup& timing : timing_groups(record.groups)) {
+            const ArcGroup& group = record.groups[timing.group];
+            const GroupPoints& values = measured[c][timing.group];
             liberty::Table2 empty{grid.slews_ns, grid.loads_pf,
                                   std::vector<std::vector<double>>(rows, std::vector<double>(columns, 0.0))};
             liberty::Table2 rise_delay = empty, fall_delay = empty, rise_transition = empty, fall_transition = empty;
             for (std::size_t i = 0; i < rows; ++i) {
                 for (std::size_t j = 0; j < columns; ++j) {
-                    const ArcValues& kept = values.slowest[i * columns + j];
+                    ArcValues kept = timing_values(values, group, timing.state, i * columns + j);
                     rise_delay.values[i][j] = kept.rise.delay;
                     fall_delay.values[i][j] = kept.fall.delay;
                     rise_transition.values[i][j] = kept.rise.transition;
@@ -411,6 +569,11 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
             liberty::TimingArc arc;
             arc.related_pin = group.related_pin;
             arc.timing_sense = sense_name(group.sense);
+            if (timing.state >= 0) {
+                const SideState& state = group.side_states[static_cast<std::size_t>(timing.state)];
+                arc.when = when_text(state);
+                arc.sdf_cond = sdf_cond_text(state);
+            }
             arc.cell_rise = liberty::TimingTable{grid.template_name, rise_delay};
             arc.cell_fall = liberty::TimingTable{grid.template_name, fall_delay};
             arc.rise_transition = liberty::TimingTable{grid.template_name, rise_transition};
@@ -433,6 +596,7 @@ std::vector<CellRecord> characterize(const Settings& settings, const liberty::Ki
             model.inputs.push_back(pin);
         }
         model.outputs.push_back(output);
+        check_default_groups(model);
     }
     return records;
 }

@@ -73,10 +73,10 @@ struct StateValues {
 // for a positive-unate group and its fall for a negative-unate one
 ArcValues output_edges(const StateValues& values, Sense sense);
 
-// One arc group at a list of points
+// One arc group at a list of points; a side state that the request left out has no values
 struct GroupPoints {
     std::vector<std::vector<StateValues>> states;  // [side state][point]
-    std::vector<ArcValues> slowest;                 // [point]
+    std::vector<ArcValues> slowest;                 // [point], over the side states simulated
 };
 
 // Points at which to simulate every arc group and side state of one cell
@@ -84,7 +84,28 @@ struct PointRequest {
     std::size_t cell = 0;  // index into the records
     std::vector<Point> points;
     int group = -1;        // one arc group of the cell, or -1 for every one
+    std::vector<std::size_t> states = {};  // side states of that one group, or every one where empty
 };
+
+// A timing group of an arc group: its default (state -1), which holds the slowest side state at every point, or
+// the group of one side state under `when`, which an arc group that more than one side state sensitizes also gets
+struct TimingGroup {
+    std::size_t group = 0;
+    int state = -1;
+};
+
+// Every timing group of a cell, each default followed by its side states' own groups
+std::vector<TimingGroup> timing_groups(const std::vector<ArcGroup>& groups);
+
+// "B1 negative_unate", or "B1 negative_unate when !A1&!A2"
+std::string timing_group_name(const std::vector<ArcGroup>& groups, const TimingGroup& timing);
+
+// A timing group's four tables at point p of its arc group's values
+ArcValues timing_values(const GroupPoints& values, const ArcGroup& group, int state, std::size_t p);
+
+// Refuse a cell whose default group has a cell_rise or cell_fall below one of its conditional groups' at any
+// point, or a conditional group with no default group of the same related pin and sense
+void check_default_groups(const liberty::CellModel& cell);
 
 // Simulate each request's points, in decks of at most chunk points a side state (0: one deck a side state).
 // Deck names start with the cell's name and carry tag. Result: [request][arc group]; a group
@@ -124,6 +145,10 @@ struct CharacterizeStats {
 // Read each cell's netlist and run its truth deck: function, arc groups, leakage and output resistance
 std::vector<CellRecord> prepare_cells(const Settings& settings, const std::vector<std::string>& cells,
                                       spice::Runner& runner);
+
+// Report section: every conditional group with its side state, and the spread between the states' delays at the
+// kit's middle point (the middle index of each of the kit's axes), from the characterized tables
+std::string conditional_section(const std::vector<CellRecord>& records, const liberty::KitHeader& header);
 
 // Characterize cells at the settings' corner on their refined grids from grids, or on the kit's axes where grids
 // is empty; netlists come from build/netlist/CORNER/

@@ -18,10 +18,6 @@ namespace apex::cell {
 
 namespace {
 
-std::string arc_name(const ArcGroup& group) {
-    return group.related_pin + " " + sense_name(group.sense);
-}
-
 // Four tables of one arc group from its values at the grid's points, row by row
 std::map<std::string, liberty::Table2> tables_of(const Grid& grid, const std::vector<ArcValues>& values) {
     std::size_t rows = grid.slews_ns.size(), columns = grid.loads_pf.size();
@@ -152,7 +148,7 @@ std::vector<Miss> compare_tests(const Grid& grid, const std::vector<std::vector<
                 double ratio = error_over(interpolated, simulated, limits.fraction, limits.floor_ns);
                 worst_per_test[t] = std::max(worst_per_test[t], ratio);
                 if (ratio > 1)
-                    misses.push_back({tests[t], g, name, interpolated, simulated, ratio});
+                    misses.push_back({tests[t], g, -1, name, interpolated, simulated, ratio});
             }
         }
     }
@@ -184,7 +180,8 @@ RoundResult evaluate_round(const Settings& settings, const liberty::KitHeader& h
                            KnownValues& known, spice::Runner& runner, const RefineLimits& limits,
                            const std::string& tag) {
     const CellRecord& record = records.at(cell);
-    std::size_t groups = record.groups.size();
+    auto timings = timing_groups(record.groups);
+    std::size_t groups = timings.size();
     std::size_t states = 0;
     for (const auto& group : record.groups)
         states += group.side_states.size();
@@ -210,8 +207,8 @@ RoundResult evaluate_round(const Settings& settings, const liberty::KitHeader& h
         auto measured = run_points(settings, header, records, {{cell, wanted}}, runner, limits.chunk, tag);
         for (std::size_t p = 0; p < wanted.size(); ++p) {
             std::vector<ArcValues> values;
-            for (std::size_t g = 0; g < groups; ++g)
-                values.push_back(measured[0][g].slowest[p]);
+            for (const auto& timing : timings)
+                values.push_back(timing_values(measured[0][timing.group], record.groups[timing.group], timing.state, p));
             known[point_key(wanted[p])] = values;
         }
         result.transients = static_cast<int>(2 * wanted.size() * states);
@@ -226,6 +223,10 @@ RoundResult evaluate_round(const Settings& settings, const liberty::KitHeader& h
             at_tests[g].push_back(known.at(point_key(test.point))[g]);
 
     result.misses = compare_tests(grid, at_grid, result.tests, at_tests, limits, result.worst_per_test);
+    for (auto& miss : result.misses) {
+        miss.state = timings.at(miss.group).state;
+        miss.group = timings.at(miss.group).group;
+    }
     result.summary.slews = grid.slews_ns.size();
     result.summary.loads = grid.loads_pf.size();
     result.summary.tests = result.tests.size();
@@ -239,7 +240,7 @@ RoundResult evaluate_round(const Settings& settings, const liberty::KitHeader& h
 }  // namespace
 
 std::string describe_miss(const CellRecord& record, const Miss& miss, const RefineLimits& limits) {
-    return "arc " + arc_name(record.groups[miss.group]) + ", table " + miss.table + ", transition " +
+    return "arc " + timing_group_name(record.groups, {miss.group, miss.state}) + ", table " + miss.table + ", transition " +
            formatted("%.6g", miss.at.point.slew_ns) + " ns, load " + formatted("%.6g", miss.at.point.load_pf) +
            " pF: interpolated " + formatted("%.6g", miss.interpolated) + " ns, simulated " +
            formatted("%.6g", miss.simulated) + " ns, " + formatted("%.3g", miss.ratio) + " times the bound of " +

@@ -36,10 +36,11 @@ double midpoint(double low, double high);
 // Every cell centre and every interval midpoint of both axes at each value of the other axis
 std::vector<TestPoint> test_points(const Grid& grid);
 
-// One comparison that misses the refinement's bound
+// One comparison that misses the refinement's bound, in an arc group's default (state -1) or conditional group
 struct Miss {
     TestPoint at;
     std::size_t group = 0;
+    int state = -1;
     std::string table;
     double interpolated = 0, simulated = 0, ratio = 0;
 };
@@ -52,8 +53,9 @@ struct Splits {
 };
 Splits choose_splits(const Grid& grid, const std::vector<TestPoint>& tests, const std::vector<double>& errors);
 
-// Values of each arc group (slowest side state) at every grid point, row by row, and at every test point;
-// compare the test points with bilinear interpolation of all four tables. Result: misses, worst first.
+// Values of each timing group at every grid point, row by row, and at every test point; compare the test points
+// with bilinear interpolation of all four tables. Result: misses, worst first, whose group is the index into the
+// values.
 std::vector<Miss> compare_tests(const Grid& grid, const std::vector<std::vector<ArcValues>>& at_grid,
                                 const std::vector<TestPoint>& tests,
                                 const std::vector<std::vector<ArcValues>>& at_tests, const RefineLimits& limits,

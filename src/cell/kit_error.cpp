@@ -4,6 +4,7 @@
 #include "common/error.h"
 #include "common/files.h"
 #include "common/text.h"
+#include "liberty/condition.h"
 
 #include <algorithm>
 #include <cmath>
@@ -28,17 +29,26 @@ const liberty::LibraryCell* find_cell(const std::vector<liberty::LibraryCell>& c
 std::vector<KitEntry> kit_entries(const liberty::LibraryCell& own, const liberty::LibraryCell& kit) {
     std::vector<KitEntry> entries;
     for (const auto& arc : own.arcs) {
-        const liberty::LibraryArc* match = nullptr;
         std::string name = arc.related_pin + " " + arc.timing_sense;
-        for (const auto& candidate : kit.arcs)
-            if (candidate.output == arc.output && candidate.related_pin == arc.related_pin &&
-                candidate.timing_sense == arc.timing_sense) {
-                if (match)
-                    throw InputError("the kit's " + kit.name + " has two arcs " + name + " to " + arc.output);
-                match = &candidate;
-            }
+        auto find = [&](const std::string& when) {
+            const liberty::LibraryArc* match = nullptr;
+            for (const auto& candidate : kit.arcs)
+                if (candidate.output == arc.output && candidate.related_pin == arc.related_pin &&
+                    candidate.timing_sense == arc.timing_sense && candidate.when == when) {
+                    if (match)
+                        throw InputError("the kit's " + kit.name + " has two arcs " + name +
+                                         (when.empty() ? "" : " when " + when) + " to " + arc.output);
+                    match = &candidate;
+                }
+            return match;
+        };
+        const liberty::LibraryArc* match = find(arc.when);
+        if (!match && !arc.when.empty())
+            match = find("");
         if (!match)
             throw InputError("the kit's " + kit.name + " has no arc " + name + " to " + arc.output);
+        if (!arc.when.empty())
+            name += " when " + arc.when;
 
         for (const auto& [table_name, table] : arc.tables) {
             auto found = match->tables.find(table_name);
@@ -91,10 +101,13 @@ std::vector<CellVerdict> judge_cells(const std::vector<liberty::LibraryCell>& ow
         verdict.kit_median_pct = median(errors);
         verdict.kit_points = errors.size();
 
-        // Worst unseen-point ratio of the cell
+        // Worst unseen-point ratio of the cell's default tables, which a conditional group shares where its state
+        // is the slowest
         std::vector<UnseenEntry> mine;
         std::copy_if(unseen.entries.begin(), unseen.entries.end(), std::back_inserter(mine),
-                     [&](const UnseenEntry& entry) { return entry.cell == cell.name; });
+                     [&](const UnseenEntry& entry) {
+                         return entry.cell == cell.name && (entry.when.empty() || entry.default_table);
+                     });
         if (mine.empty())
             throw InputError("the unseen-point check holds no entry of " + cell.name);
         verdict.unseen_worst = worst_entry(mine).ratio;
@@ -102,6 +115,26 @@ std::vector<CellVerdict> judge_cells(const std::vector<liberty::LibraryCell>& ow
 
         verdict.kit_judged = kit_bound;
         verdict.written = (!kit_bound || verdict.kit_median_pct <= kit_median_bound_pct) && verdict.unseen_worst <= 1.0;
+
+        // Each conditional group at its own points
+        for (const auto& arc : cell.arcs) {
+            if (arc.when.empty())
+                continue;
+            GroupVerdict group{arc.related_pin, arc.timing_sense, arc.when, {}, 0, true};
+            std::vector<UnseenEntry> own;
+            std::copy_if(unseen.entries.begin(), unseen.entries.end(), std::back_inserter(own),
+                         [&](const UnseenEntry& entry) {
+                             return entry.cell == cell.name && entry.when == arc.when &&
+                                    entry.arc == arc.related_pin + " " + arc.timing_sense + " when " + arc.when;
+                         });
+            if (own.empty())
+                throw InputError("the unseen-point check holds no entry of " + cell.name + " " + arc.related_pin +
+                                 " when " + arc.when);
+            group.worst = worst_entry(own);
+            group.unseen_points = own.size();
+            group.written = group.worst.ratio <= 1.0;
+            verdict.conditional.push_back(group);
+        }
         verdicts.push_back(verdict);
     }
     return verdicts;
@@ -116,8 +149,29 @@ std::vector<CellRecord> written_records(const std::vector<CellRecord>& records,
     for (std::size_t c = 0; c < records.size(); ++c) {
         if (verdicts[c].cell != records[c].netlist.name)
             throw RunError("the verdict of " + verdicts[c].cell + " stands where " + records[c].netlist.name + " is");
-        if (verdicts[c].written)
-            written.push_back(records[c]);
+        if (!verdicts[c].written)
+            continue;
+        CellRecord kept = records[c];
+        for (const auto& group : verdicts[c].conditional) {
+            if (group.written)
+                continue;
+            std::size_t removed = 0;
+            for (auto& pin : kept.model.outputs) {
+                auto& timing = pin.timing;
+                auto before = timing.size();
+                timing.erase(std::remove_if(timing.begin(), timing.end(),
+                                            [&](const liberty::TimingArc& arc) {
+                                                return arc.related_pin == group.related_pin &&
+                                                       arc.timing_sense == group.sense && arc.when == group.when;
+                                            }),
+                             timing.end());
+                removed += before - timing.size();
+            }
+            if (removed != 1)
+                throw RunError(records[c].netlist.name + " holds " + std::to_string(removed) + " timing groups " +
+                               group.related_pin + " " + group.sense + " when " + group.when + ", not one");
+        }
+        written.push_back(kept);
     }
     return written;
 }
@@ -131,6 +185,20 @@ std::string left_out_rows(const std::vector<CellVerdict>& verdicts, const std::s
              << "median " << formatted("%.2f", verdict.kit_median_pct) << " % ("
              << (verdict.kit_judged ? "bound " + formatted("%g", kit_median_bound_pct) + " %" : "not judged")
              << "), worst unseen-point error " << formatted("%.3f", verdict.unseen_worst) << " times the bound\n";
+    }
+    for (const auto& verdict : verdicts) {
+        if (!verdict.written)
+            continue;
+        for (const auto& group : verdict.conditional) {
+            if (group.written)
+                continue;
+            const UnseenEntry& w = group.worst;
+            rows << conditional_key(verdict.cell, corner, group.related_pin, group.sense, group.when) << "    left out of the library, its default group kept: worst unseen-point error "
+                 << formatted("%.3f", w.ratio) << " times the bound, " << w.table << " at "
+                 << formatted("%.4g", w.point.slew_ns) << " ns and " << formatted("%.4g", w.point.load_pf)
+                 << " pF, table " << formatted("%.2f", w.table_ns * 1e3) << " ps against "
+                 << formatted("%.2f", w.direct_ns * 1e3) << " ps direct\n";
+        }
     }
     return rows.str();
 }
@@ -151,6 +219,25 @@ std::string verdict_section(const std::vector<CellVerdict>& verdicts) {
         out << "| " << verdict.cell << " | " << formatted("%.2f", verdict.kit_median_pct) << " | " << verdict.kit_points
             << " | " << formatted("%.3f", verdict.unseen_worst) << " | " << verdict.unseen_points << " | "
             << (verdict.written ? "yes" : "no, left out") << " |\n";
+
+    // Conditional groups of the written cells
+    bool any = false;
+    for (const auto& verdict : verdicts)
+        any |= verdict.written && !verdict.conditional.empty();
+    if (!any)
+        return out.str();
+    out << "\nA conditional timing group (one side state under `when`) is judged at its own unseen points. One over the "
+        << "bound is left out and its default group, the slowest state, is kept.\n\n"
+        << "| Cell | Arc | when | Worst unseen-point error over bound | Points | Written |\n"
+        << "| --- | --- | --- | --- | --- | --- |\n";
+    for (const auto& verdict : verdicts) {
+        if (!verdict.written)
+            continue;
+        for (const auto& group : verdict.conditional)
+            out << "| " << verdict.cell << " | " << group.related_pin << " " << group.sense << " | `" << group.when
+                << "` | " << formatted("%.3f", group.worst.ratio) << " | " << group.unseen_points << " | "
+                << (group.written ? "yes" : "no, left out") << " |\n";
+    }
     return out.str();
 }
 
@@ -197,11 +284,20 @@ std::vector<ReferenceEntry> read_reference_csv(const std::filesystem::path& csv,
             throw InputError(where + ": expected 7 fields, found " + std::to_string(fields.size()));
         ReferenceEntry entry;
         entry.cell = fields[0];
-        auto dash = fields[1].find('-');
-        if (dash == std::string::npos || dash == 0 || dash + 1 == fields[1].size())
-            throw InputError(where + ": arc '" + fields[1] + "' is not RELATED-OUTPUT");
-        entry.related_pin = fields[1].substr(0, dash);
-        entry.output = fields[1].substr(dash + 1);
+        // A conditional group's arc carries its when after '@'
+        std::string pins = fields[1];
+        auto at = pins.find('@');
+        if (at != std::string::npos) {
+            entry.when = pins.substr(at + 1);
+            pins.erase(at);
+            if (entry.when.empty())
+                throw InputError(where + ": arc '" + fields[1] + "' has an empty condition after '@'");
+        }
+        auto dash = pins.find('-');
+        if (dash == std::string::npos || dash == 0 || dash + 1 == pins.size())
+            throw InputError(where + ": arc '" + fields[1] + "' is not RELATED-OUTPUT or RELATED-OUTPUT@WHEN");
+        entry.related_pin = pins.substr(0, dash);
+        entry.output = pins.substr(dash + 1);
         entry.timing_type = fields[2];
         entry.table = fields[3];
         std::istringstream index(fields[4]);
@@ -216,19 +312,35 @@ std::vector<ReferenceEntry> read_reference_csv(const std::filesystem::path& csv,
         if (!own_ok || !kit_ok || entry.kit_ps == 0)
             throw InputError(where + ": own_ps and kit_ps must be finite numbers and kit_ps not zero");
 
-        // The n-th timing group of this pin pair holds the n-th entry of this table and point
+        // The n-th timing group of this pin pair and condition holds the n-th entry of this table and point
         const liberty::LibraryCell* cell = find_cell(library, entry.cell);
         if (!cell)
             throw InputError(where + ": the written library has no cell " + entry.cell);
+        // Conditions match by the vectors they hold, because signoff writes a when without its spaces
+        std::vector<bool> condition;
+        if (!entry.when.empty()) {
+            try {
+                condition = liberty::function_vectors(entry.when, cell->inputs);
+            } catch (const InputError& error) {
+                throw InputError(where + ": " + error.what());
+            }
+        }
+        auto same_condition = [&](const liberty::LibraryArc& candidate) {
+            if (candidate.when.empty() || entry.when.empty())
+                return candidate.when.empty() && entry.when.empty();
+            return liberty::function_vectors(candidate.when, cell->inputs) == condition;
+        };
         std::size_t wanted = occurrences[fields[0] + "," + fields[1] + "," + fields[3] + "," + fields[4]]++;
         const liberty::LibraryArc* arc = nullptr;
         std::size_t seen = 0;
         for (const auto& candidate : cell->arcs)
-            if (candidate.related_pin == entry.related_pin && candidate.output == entry.output && seen++ == wanted)
+            if (candidate.related_pin == entry.related_pin && candidate.output == entry.output &&
+                same_condition(candidate) && seen++ == wanted)
                 arc = &candidate;
         if (!arc)
             throw InputError(where + ": the written library has no timing group " + std::to_string(wanted + 1) +
-                             " from " + entry.related_pin + " to " + entry.output + " in " + entry.cell);
+                             " from " + entry.related_pin + " to " + entry.output +
+                             (entry.when.empty() ? "" : " when " + entry.when) + " in " + entry.cell);
         auto table = arc->tables.find(entry.table);
         if (table == arc->tables.end() || entry.row >= table->second.index_1.size() ||
             entry.column >= table->second.index_2.size())
@@ -238,6 +350,7 @@ std::vector<ReferenceEntry> read_reference_csv(const std::filesystem::path& csv,
             throw InputError(where + ": own_ps " + fields[5] + " differs from the written " +
                              formatted("%.4f", written_ps) + " ps");
         entry.sense = arc->timing_sense;
+        entry.when = arc->when;
         entry.slew_ns = table->second.index_1[entry.row];
         entry.load_pf = table->second.index_2[entry.column];
         entries.push_back(entry);
@@ -251,7 +364,8 @@ std::vector<ClassError> class_errors(const std::vector<ReferenceEntry>& entries)
     std::vector<std::string> order;
     std::map<std::string, std::vector<const ReferenceEntry*>> groups;
     for (const auto& entry : entries) {
-        std::string key = entry.cell + "|" + entry.related_pin + " " + entry.sense + "|" + entry.table;
+        std::string arc = entry.related_pin + " " + entry.sense + (entry.when.empty() ? "" : " when " + entry.when);
+        std::string key = entry.cell + "|" + arc + "|" + entry.table;
         if (!groups.count(key))
             order.push_back(key);
         groups[key].push_back(&entry);
@@ -262,7 +376,8 @@ std::vector<ClassError> class_errors(const std::vector<ReferenceEntry>& entries)
         const auto& members = groups[key];
         ClassError error;
         error.cell = members.front()->cell;
-        error.arc = members.front()->related_pin + " " + members.front()->sense;
+        error.arc = members.front()->related_pin + " " + members.front()->sense +
+                    (members.front()->when.empty() ? "" : " when " + members.front()->when);
         error.table = members.front()->table;
         error.count = members.size();
 

@@ -2,9 +2,9 @@
 #include "cell/logic.h"
 
 #include "common/error.h"
+#include "liberty/condition.h"
 
 #include <algorithm>
-#include <cctype>
 #include <set>
 
 namespace apex::cell {
@@ -88,110 +88,6 @@ std::vector<Implicant> smallest_cover(const std::vector<Implicant>& primes, cons
     return best;
 }
 
-// Recursive-descent parser of Liberty functions
-class Parser {
-public:
-    Parser(const std::string& text, const std::map<std::string, int>& values) : text_(text), values_(values) {}
-
-    bool parse() {
-        bool value = parse_or();
-        skip();
-        if (position_ != text_.size())
-            fail("unexpected '" + std::string(1, text_[position_]) + "'");
-        return value;
-    }
-
-private:
-    void skip() {
-        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_])))
-            ++position_;
-    }
-    bool peek(char c) {
-        skip();
-        return position_ < text_.size() && text_[position_] == c;
-    }
-    [[noreturn]] void fail(const std::string& what) {
-        throw InputError("function \"" + text_ + "\": " + what);
-    }
-
-    bool parse_or() {
-        bool value = parse_xor();
-        while (peek('|') || peek('+')) {
-            ++position_;
-            value = parse_xor() || value;
-        }
-        return value;
-    }
-    bool parse_xor() {
-        bool value = parse_and();
-        while (peek('^')) {
-            ++position_;
-            value = parse_and() != value;
-        }
-        return value;
-    }
-    bool parse_and() {
-        bool value = parse_unary();
-        while (true) {
-            if (peek('&') || peek('*')) {
-                ++position_;
-                value = parse_unary() && value;
-                continue;
-            }
-            // Juxtaposition is an AND
-            skip();
-            if (position_ < text_.size() &&
-                (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '(' ||
-                 text_[position_] == '!' || text_[position_] == '_')) {
-                value = parse_unary() && value;
-                continue;
-            }
-            return value;
-        }
-    }
-    bool parse_unary() {
-        if (peek('!')) {
-            ++position_;
-            return !parse_unary();
-        }
-        bool value = parse_primary();
-        while (position_ < text_.size() && text_[position_] == '\'') {
-            ++position_;
-            value = !value;
-        }
-        return value;
-    }
-    bool parse_primary() {
-        skip();
-        if (position_ >= text_.size())
-            fail("ends early");
-        if (text_[position_] == '(') {
-            ++position_;
-            bool value = parse_or();
-            if (!peek(')'))
-                fail("missing ')'");
-            ++position_;
-            return value;
-        }
-        std::string name;
-        while (position_ < text_.size() &&
-               (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
-            name += text_[position_++];
-        if (name.empty())
-            fail("expected a pin name at " + std::to_string(position_));
-        if (name == "0" || name == "1")
-            return name == "1";
-        auto found = values_.find(name);
-        if (found == values_.end())
-            fail("unknown pin " + name);
-        return found->second != 0;
-    }
-
-    const std::string& text_;
-    const std::map<std::string, int>& values_;
-    std::size_t position_ = 0;
-};
-
 }  // namespace
 
 std::string liberty_function(const TruthTable& table) {
@@ -231,7 +127,7 @@ std::string liberty_function(const TruthTable& table) {
 }
 
 bool evaluate(const std::string& function, const std::map<std::string, int>& values) {
-    return Parser(function, values).parse();
+    return liberty::evaluate_function(function, values);
 }
 
 unsigned vector_of(const TruthTable& table, const SideState& state, const std::string& pin, int level) {
@@ -283,6 +179,13 @@ std::string when_text(const SideState& state) {
     std::string out;
     for (const auto& [pin, value] : state)
         out += (out.empty() ? "" : "&") + (value ? pin : "!" + pin);
+    return out;
+}
+
+std::string sdf_cond_text(const SideState& state) {
+    std::string out;
+    for (const auto& [pin, value] : state)
+        out += (out.empty() ? "" : " && ") + pin + (value ? " == 1'b1" : " == 1'b0");
     return out;
 }
 

@@ -42,6 +42,9 @@ std::vector<ArcGroup> arc_groups(const TruthTable& table);
 // Liberty `when` text of a side state, "!A1&B1"
 std::string when_text(const SideState& state);
 
+// SDF condition of a side state in the same pin order, "A1 == 1'b0 && B1 == 1'b1"
+std::string sdf_cond_text(const SideState& state);
+
 // Input vector of a side state with the related pin at level
 unsigned vector_of(const TruthTable& table, const SideState& state, const std::string& pin, int level);
 

@@ -3,6 +3,7 @@
 
 #include "cell/grid.h"
 #include "common/error.h"
+#include "liberty/condition.h"
 #include "liberty/library.h"
 
 #include "common/text.h"
@@ -11,6 +12,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <set>
 #include <sstream>
 
 namespace apex::cell {
@@ -124,6 +126,42 @@ std::vector<Point> unseen_points(const std::vector<double>& slews_ns, const std:
     return points;
 }
 
+std::vector<std::size_t> allowed_states(const ArcGroup& group, const std::string& when) {
+    std::vector<std::size_t> states;
+    for (std::size_t s = 0; s < group.side_states.size(); ++s) {
+        SideState levels = group.side_states[s];
+        levels[group.related_pin] = 0;
+        if (liberty::evaluate_function(when, levels))
+            states.push_back(s);
+    }
+    if (states.empty())
+        throw RunError("when \"" + when + "\" of " + group.related_pin + " " + sense_name(group.sense) +
+                       " allows none of the side states that the truth deck finds");
+    return states;
+}
+
+std::string conditional_key(const std::string& cell, const std::string& corner, const std::string& pin,
+                            const std::string& sense, const std::string& when) {
+    return "arc:" + cell + "/" + corner + "/" + pin + "/" + sense + "/" + when;
+}
+
+std::vector<MissingGroup> unlisted_groups(const std::vector<MissingGroup>& missing, const std::string& rows,
+                                          const std::string& corner) {
+    std::set<std::string> keys;
+    std::istringstream lines(rows);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::string key;
+        if (words >> key)
+            keys.insert(key);
+    }
+    std::vector<MissingGroup> unlisted;
+    for (const auto& group : missing)
+        if (!keys.count(conditional_key(group.cell, corner, group.related_pin, group.sense, group.when)))
+            unlisted.push_back(group);
+    return unlisted;
+}
+
 std::vector<Point> probe_points(const std::string& cell, const std::filesystem::path& folder) {
     std::filesystem::path file = folder / (cell + ".toml");
     if (!std::filesystem::exists(file))
@@ -165,13 +203,23 @@ UnseenResult check_unseen(const Settings& settings, const liberty::KitHeader& he
                 if (record.groups[g].related_pin == arc.related_pin &&
                     arc.timing_sense == sense_name(record.groups[g].sense))
                     group = static_cast<int>(g);
+            std::string name = arc.related_pin + " " + arc.timing_sense;
+            if (!arc.when.empty())
+                name += " when " + arc.when;
             if (group < 0)
-                throw RunError("library arc " + arc.related_pin + " " + arc.timing_sense + " of " + cell.name +
+                throw RunError("library arc " + name + " of " + cell.name +
                                " is not an arc group that the truth deck finds");
-            if (found[group])
-                throw RunError("library holds arc " + arc.related_pin + " " + arc.timing_sense + " of " +
-                               cell.name + " twice");
-            found[group] = true;
+            const ArcGroup& truth_group = record.groups[static_cast<std::size_t>(group)];
+
+            // The side states that the group's condition allows, every one for a default group
+            std::vector<std::size_t> states;
+            if (arc.when.empty()) {
+                if (found[group])
+                    throw RunError("library holds arc " + name + " of " + cell.name + " twice");
+                found[group] = true;
+            } else {
+                states = allowed_states(truth_group, arc.when);
+            }
 
             // A refined cell's tables must sit on its grid file's axes, or the file's records do not apply
             if (grid.refined) {
@@ -190,9 +238,9 @@ UnseenResult check_unseen(const Settings& settings, const liberty::KitHeader& he
             }
 
             const liberty::Table2& axes = arc.tables.at("cell_rise");
+            std::string stream = arc.when.empty() ? arc.timing_sense : arc.timing_sense + " when " + arc.when;
             auto points = unseen_points(axes.index_1, axes.index_2, limits.count,
-                                        arc_seed(limits.seed, cell.name, arc.related_pin, arc.timing_sense),
-                                        grid.tested);
+                                        arc_seed(limits.seed, cell.name, arc.related_pin, stream), grid.tested);
             for (const auto& probe : extra) {
                 bool on_grid = std::any_of(axes.index_1.begin(), axes.index_1.end(),
                                            [&](double v) { return same(v, probe.slew_ns); }) ||
@@ -207,24 +255,41 @@ UnseenResult check_unseen(const Settings& settings, const liberty::KitHeader& he
                                    " lies on the grid or on a point that the refinement simulated");
                 points.push_back(probe);
             }
-            requests.push_back({c, points, group});
+            requests.push_back({c, points, group, states});
             planned.push_back({c, a, group});
 
             UnseenGroup summary;
             summary.cell = cell.name;
-            summary.arc = arc.related_pin + " " + arc.timing_sense;
+            summary.arc = name;
+            summary.when = arc.when;
             summary.slews = axes.index_1.size();
             summary.loads = axes.index_2.size();
             summary.points = points.size();
             summary.rounds = grid.refined ? grid.rounds : 0;
             result.groups.push_back(summary);
-            result.transients += static_cast<int>(2 * points.size() * record.groups[group].side_states.size());
+            std::size_t simulated = states.empty() ? truth_group.side_states.size() : states.size();
+            result.transients += static_cast<int>(2 * points.size() * simulated);
         }
         for (std::size_t g = 0; g < record.groups.size(); ++g)
             if (!found[g])
                 throw RunError("library lacks arc " + record.groups[g].related_pin + " " +
                                sense_name(record.groups[g].sense) + " of " + cell.name +
                                ", which the truth deck finds");
+
+        // Conditional groups of the truth deck that the library lacks, for the caller to hold against its list
+        for (const auto& timing : timing_groups(record.groups)) {
+            if (timing.state < 0)
+                continue;
+            const ArcGroup& group = record.groups[timing.group];
+            std::string when = when_text(group.side_states[static_cast<std::size_t>(timing.state)]);
+            bool held = std::any_of(cell.arcs.begin(), cell.arcs.end(), [&](const liberty::LibraryArc& arc) {
+                return !arc.when.empty() && arc.related_pin == group.related_pin &&
+                       arc.timing_sense == sense_name(group.sense) &&
+                       allowed_states(group, arc.when) == std::vector<std::size_t>{std::size_t(timing.state)};
+            });
+            if (!held)
+                result.missing.push_back({cell.name, group.related_pin, sense_name(group.sense), when});
+        }
     }
 
     // Direct runs with the table deck, slowest side state per point
@@ -233,17 +298,30 @@ UnseenResult check_unseen(const Settings& settings, const liberty::KitHeader& he
         const auto& cell = cells[planned[r].cell];
         const auto& arc = cell.arcs[planned[r].arc];
         const GroupPoints& values = measured[r][planned[r].group];
+
+        // The default group of a conditional one, whose tables it shares where its state is the slowest
+        const liberty::LibraryArc* fallback = nullptr;
+        if (!arc.when.empty())
+            for (const auto& other : cell.arcs)
+                if (other.when.empty() && other.output == arc.output && other.related_pin == arc.related_pin &&
+                    other.timing_sense == arc.timing_sense)
+                    fallback = &other;
         std::vector<UnseenEntry> group_entries;
         for (std::size_t p = 0; p < requests[r].points.size(); ++p) {
             for (const auto& name : table_names()) {
                 UnseenEntry entry;
                 entry.cell = cell.name;
-                entry.arc = arc.related_pin + " " + arc.timing_sense;
+                entry.arc = result.groups[r].arc;
+                entry.when = arc.when;
                 entry.table = name;
                 entry.point = requests[r].points[p];
                 entry.table_ns = table_at(arc.tables.at(name), entry.point);
                 entry.direct_ns = table_value(values.slowest[p], name);
                 entry.ratio = error_over_bound(entry.table_ns, entry.direct_ns, limits);
+                if (fallback) {
+                    double shared = table_at(fallback->tables.at(name), entry.point);
+                    entry.default_table = std::fabs(shared - entry.table_ns) <= 1e-9 * std::fabs(shared);
+                }
                 group_entries.push_back(entry);
             }
         }

@@ -26,10 +26,12 @@ double error_over_bound(double table_ns, double direct_ns, const UnseenLimits& l
 // The value that a table gives at a point: bilinear inside, the end interval carried on outside
 double table_at(const liberty::Table2& table, const Point& point);
 
+// arc: related pin and sense, with " when CONDITION" for a conditional group
 struct UnseenEntry {
-    std::string cell, arc, table;
+    std::string cell, arc, table, when;
     Point point;
     double table_ns = 0, direct_ns = 0, ratio = 0;
+    bool default_table = false;  // a conditional group's entry where the default group's table gives the same value
 };
 
 // The entry with the largest ratio, the first of equals; no entry is a RunError
@@ -44,26 +46,45 @@ std::vector<Point> unseen_points(const std::vector<double>& slews_ns, const std:
 std::uint64_t arc_seed(std::uint64_t base, const std::string& cell, const std::string& pin,
                        const std::string& sense);
 
+// The side states of an arc group that a `when` allows; a `when` that allows none is a RunError
+std::vector<std::size_t> allowed_states(const ArcGroup& group, const std::string& when);
+
 // Fixed extra points of a cell from FOLDER/CELL.toml (points = [[transition_ns, load_pf], ...]), if it exists
 std::vector<Point> probe_points(const std::string& cell, const std::filesystem::path& folder = "tests/cases/unseen");
 
 // Per arc group: its grid, refinement rounds, point count and worst entry
 struct UnseenGroup {
-    std::string cell, arc;
+    std::string cell, arc, when;
     std::size_t slews = 0, loads = 0, points = 0;
     int rounds = 0;  // 0: the kit's axes, not refined
     UnseenEntry worst;
 };
 
+// A conditional group that the truth deck finds and the library lacks
+struct MissingGroup {
+    std::string cell, related_pin, sense, when;
+};
+
+// Pending key of a conditional group left out of a library, "arc:CELL/CORNER/PIN/SENSE/WHEN"
+std::string conditional_key(const std::string& cell, const std::string& corner, const std::string& pin,
+                            const std::string& sense, const std::string& when);
+
+// The missing groups whose key starts no row of a library's list of groups left out
+std::vector<MissingGroup> unlisted_groups(const std::vector<MissingGroup>& missing, const std::string& rows,
+                                          const std::string& corner);
+
 struct UnseenResult {
     std::vector<UnseenEntry> entries;
     std::vector<UnseenGroup> groups;
+    std::vector<MissingGroup> missing;
     UnseenEntry worst;
     int transients = 0;
 };
 
-// Check every cell and arc group of the library at the settings' corner. An arc group of the library that the
-// truth deck does not find, or one that it finds and the library lacks, is a RunError.
+// Check every cell and timing group of the library at the settings' corner. A default group is judged against the
+// slowest side state, a conditional group against the slowest of the side states that its `when` allows, each
+// with its own draw. A default group of the library that the truth deck does not find, one that it finds and the
+// library lacks, and a `when` that allows none of its arc group's side states are RunErrors.
 // Refinement records come from grids, fixed extra points from probes.
 UnseenResult check_unseen(const Settings& settings, const liberty::KitHeader& header,
                           const std::filesystem::path& library, spice::Runner& runner,

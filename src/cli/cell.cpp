@@ -88,6 +88,11 @@ std::vector<cell::CellVerdict> characterize_library(const Arguments& arguments, 
             std::printf("characterize: %s kit median %.2f %%%s, worst unseen-point error %.3f, %s\n",
                         verdict.cell.c_str(), verdict.kit_median_pct, verdict.kit_judged ? "" : " (not judged)",
                         verdict.unseen_worst, verdict.written ? "written" : "LEFT OUT");
+        for (const auto& verdict : verdicts)
+            for (const auto& group : verdict.conditional)
+                std::printf("characterize: %s %s %s when %s, worst unseen-point error %.3f, %s\n",
+                            verdict.cell.c_str(), group.related_pin.c_str(), group.sense.c_str(), group.when.c_str(),
+                            group.worst.ratio, group.written ? "written" : "LEFT OUT, default group kept");
         kept = cell::written_records(records, verdicts);
         write_atomic(left_out_path, cell::left_out_rows(verdicts, settings.corner_folder()));
         if (kept.empty())
@@ -132,6 +137,7 @@ std::vector<cell::CellVerdict> characterize_library(const Arguments& arguments, 
     report << "| wall time (s) | " << wall << " |\n\n";
     if (!verdicts.empty())
         report << cell::verdict_section(verdicts) << "\n";
+    report << cell::conditional_section(records, header) << "\n";
     report << cell::capacitance_section(
                   records, liberty::read_library_arcs(kit_lib, std::set<std::string>(cells.begin(), cells.end())))
            << "\n";
@@ -258,6 +264,18 @@ int command_unseen(const Arguments& arguments) {
 
     spice::Runner runner(runner_options(settings));
     auto result = cell::check_unseen(settings, header, lib, runner);
+
+    // A conditional group may be missing only where the library's list of groups left out names it
+    auto list = std::filesystem::path(lib).replace_extension(".left_out");
+    std::string rows = std::filesystem::exists(list) ? read_file(list) : "";
+    auto unlisted = cell::unlisted_groups(result.missing, rows, settings.corner_folder());
+    for (const auto& group : result.missing)
+        std::printf("unseen: %s %s %s when %s is not in the library\n", group.cell.c_str(), group.related_pin.c_str(),
+                    group.sense.c_str(), group.when.c_str());
+    if (!unlisted.empty())
+        throw RunError(lib.string() + " lacks the conditional group " + unlisted[0].related_pin + " " +
+                       unlisted[0].sense + " when " + unlisted[0].when + " of " + unlisted[0].cell + ", which " +
+                       list.string() + " does not name");
     auto report = library_report(settings, lib);
     std::filesystem::create_directories(report.parent_path());
     write_atomic(report.parent_path() / "unseen.csv", cell::unseen_csv(result, arguments.line));

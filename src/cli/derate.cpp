@@ -226,7 +226,8 @@ int command_derate(const Arguments& arguments) {
            << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
     auto percent = [](double value) { return std::isnan(value) ? std::string("none over 40 ps") : pct(value); };
     for (const auto& change : cell::arc_changes(fresh_cells, aged_cells))
-        report << "| " << change.cell << " | " << change.related_pin << " | " << change.sense << " | " << change.edge
+        report << "| " << change.cell << " | " << change.related_pin << " | " << change.sense
+               << (change.when.empty() ? "" : " when `" + change.when + "`") << " | " << change.edge
                << " | " << change.points << " | " << pct(change.delay_median_pct) << " | "
                << percent(change.delay_worst_pct) << " | " << pct(change.delay_worst_ps) << " | "
                << pct(change.slew_median_pct) << " | " << percent(change.slew_worst_pct) << " | "
@@ -234,6 +235,8 @@ int command_derate(const Arguments& arguments) {
     for (const auto& verdict : verdicts)
         if (!verdict.written)
             report << "\n" << verdict.cell << " is left out of the aged library, so it has no row.\n";
+    for (const auto& group : cell::one_sided_groups(fresh_cells, aged_cells))
+        report << "\nThe conditional group " << group << " is held by one library alone, so it has no row.\n";
 
     // Change of the tables against the change of direct runs at the unseen points of both libraries
     auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());

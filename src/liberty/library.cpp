@@ -2,6 +2,7 @@
 #include "liberty/library.h"
 
 #include "common/error.h"
+#include "liberty/condition.h"
 #include "liberty/parser.h"
 
 #include <algorithm>
@@ -44,6 +45,60 @@ Table2 read_table(const Group& group, const std::string& file) {
     return table;
 }
 
+// Conditions met so far in a cell, by output and related pin
+using Conditions = std::map<std::string, std::vector<std::pair<std::vector<bool>, int>>>;
+
+// Check a timing group's conditions against the cell's inputs, and refuse one that shares a vector with a condition
+// already met for the same output and related pin, because OpenSTA would then take the larger of the two groups
+void check_conditions(const LibraryArc& arc, const std::vector<std::string>& inputs, const std::string& where,
+                      Conditions& seen) {
+    if (arc.when.empty()) {
+        if (!arc.sdf_cond.empty())
+            throw InputError(where + ": sdf_cond \"" + arc.sdf_cond + "\" without a when");
+        return;
+    }
+
+    std::vector<bool> holds;
+    try {
+        holds = function_vectors(arc.when, inputs);
+    } catch (const InputError& error) {
+        throw InputError(where + ": when: " + error.what());
+    }
+    if (std::find(holds.begin(), holds.end(), true) == holds.end())
+        throw InputError(where + ": when \"" + arc.when + "\" holds for no input vector");
+    auto related = std::find(inputs.begin(), inputs.end(), arc.related_pin);
+    if (related == inputs.end())
+        throw InputError(where + ": related_pin " + arc.related_pin + " is not an input of the cell");
+    std::size_t bit = std::size_t{1} << (related - inputs.begin());
+    for (std::size_t vector = 0; vector < holds.size(); ++vector)
+        if (holds[vector] != holds[vector ^ bit])
+            throw InputError(where + ": when \"" + arc.when + "\" depends on its related pin " + arc.related_pin);
+
+    if (!arc.sdf_cond.empty()) {
+        std::vector<bool> sdf;
+        try {
+            sdf = sdf_condition_vectors(arc.sdf_cond, inputs);
+        } catch (const InputError& error) {
+            throw InputError(where + ": " + error.what());
+        }
+        if (sdf != holds)
+            throw InputError(where + ": sdf_cond \"" + arc.sdf_cond + "\" is not the condition of when \"" +
+                             arc.when + "\"");
+    }
+
+    // Refuse the same condition however it is spelt, and any overlap
+    auto& met = seen[arc.output + "|" + arc.related_pin];
+    for (const auto& [other, line] : met) {
+        bool same = other == holds;
+        for (std::size_t vector = 0; vector < holds.size(); ++vector)
+            if (holds[vector] && other[vector])
+                throw InputError(where + ": when \"" + arc.when + "\" of " + arc.related_pin + " to " + arc.output +
+                                 (same ? " is the condition" : " overlaps the condition") +
+                                 " of the timing group on line " + std::to_string(line));
+    }
+    met.emplace_back(holds, arc.line);
+}
+
 std::vector<LibraryCell> read_arcs(const std::filesystem::path& path, const std::set<std::string>* wanted) {
     if (!std::filesystem::exists(path))
         throw InputError("library " + path.string() + " does not exist");
@@ -62,9 +117,14 @@ std::vector<LibraryCell> read_arcs(const std::filesystem::path& path, const std:
         read.name = cell->argument();
         for (const Group* pin : cell->groups_named("pin")) {
             const Attribute* direction = pin->attribute("direction");
+            if (direction && direction->text() == "input")
+                read.inputs.push_back(pin->argument());
+        }
+        Conditions conditions;
+        for (const Group* pin : cell->groups_named("pin")) {
+            const Attribute* direction = pin->attribute("direction");
             const Attribute* function = pin->attribute("function");
             if (direction && direction->text() == "input") {
-                read.inputs.push_back(pin->argument());
                 InputCapacitance& capacitance = read.capacitance[pin->argument()];
                 for (auto [name, value] : {std::pair{"capacitance", &capacitance.capacitance},
                                            std::pair{"rise_capacitance", &capacitance.rise},
@@ -84,6 +144,12 @@ std::vector<LibraryCell> read_arcs(const std::filesystem::path& path, const std:
                                      ": timing group needs related_pin and timing_sense");
                 arc.related_pin = related->text();
                 arc.timing_sense = sense->text();
+                arc.line = timing->line;
+                if (const Attribute* when = timing->attribute("when"))
+                    arc.when = when->text();
+                if (const Attribute* sdf_cond = timing->attribute("sdf_cond"))
+                    arc.sdf_cond = sdf_cond->text();
+                check_conditions(arc, read.inputs, file + ":" + std::to_string(timing->line), conditions);
                 for (const char* kind : table_kinds) {
                     auto groups = timing->groups_named(kind);
                     if (groups.size() != 1)

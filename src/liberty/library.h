@@ -11,10 +11,13 @@
 
 namespace apex::liberty {
 
-// One timing group of an output pin: its four tables by Liberty name, each with its own index
+// One timing group of an output pin: its four tables by Liberty name, each with its own index. A conditional
+// group carries its `when` and `sdf_cond`; a default group has neither.
 struct LibraryArc {
     std::string output, related_pin, timing_sense;
     std::map<std::string, Table2> tables;
+    std::string when, sdf_cond;
+    int line = 0;
 };
 
 // An input pin's capacitance (pF); an attribute that the pin lacks reads as 0
@@ -31,7 +34,9 @@ struct LibraryCell {
 };
 
 // Every cell's timing groups. A missing file, a table that is missing, empty, misshapen or holds a value that is
-// not a finite number is an InputError naming the file and line.
+// not a finite number is an InputError naming the file and line. So is a `when` or `sdf_cond` that does not parse,
+// names a pin that is not an input of the cell, depends on its own related pin or never holds, an `sdf_cond`
+// without a `when` or unlike it, and two groups of one output and related pin whose conditions share a vector.
 std::vector<LibraryCell> read_library_arcs(const std::filesystem::path& path);
 
 // The named cells alone, in the library's order, as from a kit's library; a named cell that it lacks is an

@@ -183,11 +183,16 @@ void write_cell(Out& out, const CellModel& cell, const KitHeader& header) {
         if (pin.max_capacitance)
             out.number(3, "max_capacitance", *pin.max_capacitance);
         for (const TimingArc& arc : pin.timing) {
-            std::string where = cell.name + "/" + pin.name + " from " + arc.related_pin;
+            std::string where = cell.name + "/" + pin.name + " from " + arc.related_pin +
+                                (arc.when.empty() ? "" : " when " + arc.when);
             out.open(3, "timing", "");
             out.quoted(4, "related_pin", arc.related_pin);
             out.quoted(4, "timing_sense", arc.timing_sense);
             out.quoted(4, "timing_type", arc.timing_type);
+            if (!arc.when.empty())
+                out.quoted(4, "when", arc.when);
+            if (!arc.sdf_cond.empty())
+                out.quoted(4, "sdf_cond", arc.sdf_cond);
             if (arc.cell_rise)
                 write_table(out, 4, "cell_rise", *arc.cell_rise, header, where);
             if (arc.cell_fall)

@@ -20,6 +20,7 @@ struct TimingArc {
     std::string related_pin;
     std::string timing_sense;  // positive_unate, negative_unate or non_unate
     std::string timing_type = "combinational";
+    std::string when, sdf_cond;  // empty in a default group
     std::optional<TimingTable> cell_rise, cell_fall, rise_transition, fall_transition;
 };
 

@@ -312,7 +312,7 @@ TEST(CellAged, LargestChangeInBothOrders) {
 
     // One arc of a fresh and an aged cell, every point 10 % slower but one 20 % faster
     liberty::Table2 table{{0.1, 0.2}, {0.01, 0.02}, {{0.05, 0.06}, {0.07, 0.08}}};
-    liberty::LibraryArc arc{"Y", "A", "negative_unate", {}};
+    liberty::LibraryArc arc{"Y", "A", "negative_unate", {}, "", "", 0};
     for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
         arc.tables[name] = table;
     liberty::LibraryCell fresh{"c", {arc}, {"A"}, {}, {}};
@@ -520,9 +520,9 @@ TEST(CellAged, PathsNameACellThatTheAgedLibraryLacks) {
 }
 
 TEST(CellAged, ShiftRowsOfTheConfigurationSeparateTheCases) {
-    std::printf("the two shift rows of signoff/apex-drift.toml put 0.989 and 1.011 outside and 0.991 and 1.009\n"
-                "inside, and 0.66 and 1.51 outside and 0.68 and 1.49 inside\n");
-    auto config = toml::parse_file("signoff/apex-drift.toml");
+    std::printf("the two shift rows, locked in signoff/apex-drift.limits.toml, put 0.989 and 1.011 outside and 0.991\n"
+                "and 1.009 inside, and 0.66 and 1.51 outside and 0.68 and 1.49 inside\n");
+    auto config = toml::parse_file("signoff/apex-drift.limits.toml");
     auto bounds = [&](const std::string& row) {
         std::pair<double, double> found{std::nan(""), std::nan("")};
         if (auto specs = config["spec"].as_array())
@@ -613,4 +613,61 @@ TEST(CellAged, GapInfersTheShiftAtEachBiasAndAtVdd) {
     EXPECT_THROW(gap_rows({points[0]}, 0.010, 1.8), RunError);
     points[0].direct_gm = 0;
     EXPECT_THROW(gap_rows(points, 0.010, 1.8), RunError);
+}
+
+TEST(CellAged, ConditionalGroupsPairByTheirCondition) {
+    std::printf("fresh and aged conditional groups pair by when, whatever their order; one held by a single library "
+                "is named and has no row\n");
+    liberty::Table2 table{{0.1, 0.2}, {0.01, 0.02}, {{0.05, 0.06}, {0.07, 0.08}}};
+    auto group = [&](const std::string& when, double scale) {
+        liberty::LibraryArc arc{"Y", "B1", "negative_unate", {}, when, "", 0};
+        for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+            arc.tables[name] = table;
+            for (auto& row : arc.tables[name].values)
+                for (auto& value : row)
+                    value *= scale;
+        }
+        return arc;
+    };
+    liberty::LibraryCell fresh{"c", {group("", 1.0), group("!A1", 0.8), group("A1", 0.9)}, {"A1", "B1"}, {}, {}};
+    liberty::LibraryCell aged{"c", {group("", 1.1), group("A1", 0.99), group("!A1", 0.84)}, {"A1", "B1"}, {}, {}};
+    auto changes = arc_changes({fresh}, {aged});
+    ASSERT_EQ(changes.size(), 6u);
+    EXPECT_EQ(changes[2].when, "!A1");
+    EXPECT_NEAR(changes[2].delay_median_pct, 5, 1e-9);
+    EXPECT_EQ(changes[4].when, "A1");
+    EXPECT_NEAR(changes[4].delay_median_pct, 10, 1e-9);
+    EXPECT_TRUE(one_sided_groups({fresh}, {aged}).empty());
+
+    aged.arcs.erase(aged.arcs.begin() + 2);
+    changes = arc_changes({fresh}, {aged});
+    ASSERT_EQ(changes.size(), 4u);
+    EXPECT_EQ(changes[2].when, "A1");
+    auto lonely = one_sided_groups({fresh}, {aged});
+    ASSERT_EQ(lonely.size(), 1u);
+    EXPECT_EQ(lonely[0], "c B1 negative_unate when !A1 (fresh only)");
+    EXPECT_EQ(one_sided_groups({aged}, {fresh})[0], "c B1 negative_unate when !A1 (aged only)");
+
+    std::printf("a default group that the aged library lacks is still an error\n");
+    aged.arcs.erase(aged.arcs.begin());
+    EXPECT_THROW(arc_changes({fresh}, {aged}), RunError);
+
+    std::printf("an unseen point of a conditional group that one check lacks is passed over, a default one is not\n");
+    auto entry = [](const std::string& when, double table_ns, double direct_ns) {
+        UnseenEntry e;
+        e.cell = "c";
+        e.arc = "B1 negative_unate" + (when.empty() ? "" : " when " + when);
+        e.when = when;
+        e.table = "cell_rise";
+        e.point = {0.1, 0.01};
+        e.table_ns = table_ns;
+        e.direct_ns = direct_ns;
+        return e;
+    };
+    UnseenResult before, after;
+    before.entries = {entry("", 0.100, 0.101)};
+    after.entries = {entry("", 0.110, 0.111), entry("!A1", 0.09, 0.09)};
+    EXPECT_EQ(change_ratios(before, after, 0.002).at("cell_rise").size(), 1u);
+    after.entries.erase(after.entries.begin());
+    EXPECT_THROW(change_ratios(before, after, 0.002), RunError);
 }

@@ -33,7 +33,7 @@ liberty::Table2 kit_table(double scale = 1.0) {
 }
 
 liberty::LibraryArc arc_of(const std::string& sense, const liberty::Table2& table) {
-    liberty::LibraryArc arc{"Y", "A", sense, {}};
+    liberty::LibraryArc arc{"Y", "A", sense, {}, "", "", 0};
     for (const char* name : table_names)
         arc.tables[name] = table;
     return arc;
@@ -270,7 +270,8 @@ std::vector<liberty::LibraryCell> two_sense_library() {
     table.index_1 = {0.01, 0.1};
     table.index_2 = {0.001, 0.01};
     table.values = {{0.020, 0.030}, {0.040, 0.050}};
-    liberty::LibraryArc positive{"X", "A", "positive_unate", {}}, negative{"X", "A", "negative_unate", {}};
+    liberty::LibraryArc positive{"X", "A", "positive_unate", {}, "", "", 0},
+        negative{"X", "A", "negative_unate", {}, "", "", 0};
     for (const char* name : table_names) {
         positive.tables[name] = table;
         negative.tables[name] = table;
@@ -386,4 +387,175 @@ TEST(KitReport, CellsOverTheBoundInBothOrders) {
         std::swap(cells[0], cells[1]);
     }
     EXPECT_TRUE(cells_over_bound({}).empty());
+}
+
+namespace {
+
+// cell_c with A's default group and two conditional groups, the second twice as slow as the kit
+liberty::LibraryCell conditional_cell() {
+    auto cell = scaled_cell("cell_c", 2.0);
+    for (const auto& [when, scale] : {std::pair{"B", 1.02}, std::pair{"!B", 2.0}}) {
+        auto arc = arc_of("negative_unate", kit_table(scale));
+        arc.when = when;
+        cell.arcs.push_back(arc);
+    }
+    return cell;
+}
+
+UnseenEntry unseen_entry(const std::string& arc, const std::string& when, double ratio) {
+    UnseenEntry entry;
+    entry.cell = "cell_c";
+    entry.arc = arc;
+    entry.when = when;
+    entry.ratio = ratio;
+    entry.table = "cell_fall";
+    entry.point = {0.07, 0.004};
+    entry.table_ns = 0.05;
+    entry.direct_ns = 0.06;
+    return entry;
+}
+
+}  // namespace
+
+TEST(KitError, ConditionalGroupJustPastItsBoundIsLeftOutAlone) {
+    std::printf("a conditional group at 1.001 is left out and its cell and default group kept; at 1 it is written\n");
+    auto own = conditional_cell();
+    auto kit = scaled_cell("cell_c", 0);
+    for (double ratio : {1.0, 1.001}) {
+        UnseenResult unseen;
+        unseen.entries = {unseen_entry("A negative_unate", "", 0.4),
+                          unseen_entry("A negative_unate when B", "B", 0.3),
+                          unseen_entry("A negative_unate when !B", "!B", ratio)};
+        auto verdicts = judge_cells({own}, {kit}, unseen);
+        ASSERT_EQ(verdicts.size(), 1u);
+        EXPECT_TRUE(verdicts[0].written);
+        EXPECT_DOUBLE_EQ(verdicts[0].unseen_worst, 0.4);
+        ASSERT_EQ(verdicts[0].conditional.size(), 2u);
+        EXPECT_TRUE(verdicts[0].conditional[0].written);
+        EXPECT_EQ(verdicts[0].conditional[1].written, ratio <= 1.0);
+
+        std::printf("  ratio %.3f: the written record keeps %s\n", ratio, ratio <= 1.0 ? "three groups" : "two");
+        CellRecord record;
+        record.netlist.name = "cell_c";
+        liberty::OutputPin pin;
+        pin.name = "Y";
+        for (const char* when : {"", "B", "!B"}) {
+            liberty::TimingArc arc;
+            arc.related_pin = "A";
+            arc.timing_sense = "negative_unate";
+            arc.when = when;
+            pin.timing.push_back(arc);
+        }
+        record.model.outputs.push_back(pin);
+        auto written = written_records({record}, verdicts);
+        ASSERT_EQ(written.size(), 1u);
+        const auto& timing = written[0].model.outputs[0].timing;
+        EXPECT_EQ(timing.size(), ratio <= 1.0 ? 3u : 2u);
+        EXPECT_EQ(timing.back().when, ratio <= 1.0 ? "!B" : "B");
+
+        std::string rows = left_out_rows(verdicts, "tt");
+        if (ratio <= 1.0) {
+            EXPECT_EQ(rows, "");
+        } else {
+            std::printf("  %s", rows.c_str());
+            EXPECT_EQ(rows.rfind("arc:cell_c/tt/A/negative_unate/!B    left out of the library, its default group "
+                                 "kept: worst unseen-point error 1.001 times the bound, cell_fall at 0.07 ns and "
+                                 "0.004 pF, table 50.00 ps against 60.00 ps direct\n",
+                                 0),
+                      0u)
+                << rows;
+        }
+    }
+
+    std::printf("the worst of a conditional group in both orders, and a default miss still leaves the cell out\n");
+    for (bool swapped : {false, true}) {
+        UnseenResult unseen;
+        unseen.entries = {unseen_entry("A negative_unate", "", 1.2), unseen_entry("A negative_unate when B", "B", 0.3),
+                          unseen_entry("A negative_unate when B", "B", 0.9),
+                          unseen_entry("A negative_unate when !B", "!B", 0.1)};
+        if (swapped)
+            std::swap(unseen.entries[1], unseen.entries[2]);
+        auto verdicts = judge_cells({own}, {kit}, unseen);
+        EXPECT_FALSE(verdicts[0].written);
+        EXPECT_DOUBLE_EQ(verdicts[0].conditional[0].worst.ratio, 0.9);
+        EXPECT_EQ(left_out_rows(verdicts, "tt").find("arc:"), std::string::npos);
+    }
+
+    std::printf("a conditional miss where the default group's table gives the same value leaves the cell out\n");
+    for (bool shared : {false, true}) {
+        UnseenResult unseen;
+        unseen.entries = {unseen_entry("A negative_unate", "", 0.4), unseen_entry("A negative_unate when B", "B", 0.3),
+                          unseen_entry("A negative_unate when !B", "!B", 1.001)};
+        unseen.entries[2].default_table = shared;
+        auto verdicts = judge_cells({own}, {kit}, unseen);
+        EXPECT_EQ(verdicts[0].written, !shared);
+        EXPECT_DOUBLE_EQ(verdicts[0].unseen_worst, shared ? 1.001 : 0.4);
+    }
+
+    std::printf("a conditional group that the unseen check lacks is refused\n");
+    UnseenResult partial;
+    partial.entries = {unseen_entry("A negative_unate", "", 0.4), unseen_entry("A negative_unate when B", "B", 0.3)};
+    EXPECT_THROW(judge_cells({own}, {kit}, partial), InputError);
+}
+
+TEST(KitError, ConditionalGroupComparedWithTheKitsDefault) {
+    std::printf("a conditional group against a kit with no when takes the kit's default group of its sense\n");
+    auto own = conditional_cell();
+    auto kit = scaled_cell("cell_c", 0);
+    auto entries = kit_entries(own, kit);
+    ASSERT_EQ(entries.size(), 3u * 36u);
+    EXPECT_EQ(entries[36].arc, "A negative_unate when B");
+    EXPECT_NEAR(entries[36].error_pct, 2.0, 1e-9);
+    EXPECT_NEAR(entries[72].error_pct, 100.0, 1e-9);
+
+    std::printf("a kit group of the same condition is taken before the default\n");
+    auto kit_conditional = arc_of("negative_unate", kit_table(2.0));
+    kit_conditional.when = "!B";
+    kit.arcs.push_back(kit_conditional);
+    entries = kit_entries(own, kit);
+    EXPECT_NEAR(entries[72].error_pct, 0.0, 1e-9);
+    EXPECT_NEAR(entries[36].error_pct, 2.0, 1e-9);
+}
+
+TEST(KitReport, ConditionalEntriesTakeTheGroupOfTheirCondition) {
+    std::printf("A-X@B reads the group under when B, and A-X stays the first default group\n");
+    liberty::testing::ScratchFolder folder("kit-report-conditional");
+    auto library = two_sense_library();
+    library[0].inputs = {"A", "B"};
+    auto conditional = library[0].arcs[1];
+    conditional.when = "B";
+    for (auto& [name, table] : conditional.tables)
+        for (auto& row : table.values)
+            for (double& value : row)
+                value *= 1.5;
+    library[0].arcs.push_back(conditional);
+    auto entries = read_reference_csv(write_csv(folder, "cell_x,A-X@B,combinational,cell_rise,1 0,120,100\n"
+                                                        "cell_x,A-X,combinational,cell_rise,1 0,40,50\n"),
+                                      library);
+    ASSERT_EQ(entries.size(), 2u);
+    EXPECT_EQ(entries[0].when, "B");
+    EXPECT_EQ(entries[0].sense, "negative_unate");
+    EXPECT_EQ(entries[1].when, "");
+    EXPECT_EQ(entries[1].sense, "positive_unate");
+
+    std::printf("a condition spelt otherwise, as signoff strips spaces, reads the same group\n");
+    library[0].arcs[2].when = "B & 1";
+    auto spelt = read_reference_csv(write_csv(folder, "cell_x,A-X@B,combinational,cell_rise,1 0,120,100\n"), library);
+    EXPECT_EQ(spelt[0].when, "B & 1");
+    library[0].arcs[2].when = "B";
+
+    std::printf("its class is its own, apart from the default group of the same sense\n");
+    auto classes = class_errors(entries);
+    ASSERT_EQ(classes.size(), 2u);
+    EXPECT_EQ(classes[0].arc, "A negative_unate when B");
+
+    std::printf("a condition that the library lacks, an empty one or a second group of one condition is refused\n");
+    EXPECT_THROW(read_reference_csv(write_csv(folder, "cell_x,A-X@!B,combinational,cell_rise,1 0,120,100\n"), library),
+                 InputError);
+    EXPECT_THROW(read_reference_csv(write_csv(folder, "cell_x,A-X@,combinational,cell_rise,1 0,120,100\n"), library),
+                 InputError);
+    EXPECT_THROW(read_reference_csv(write_csv(folder, "cell_x,A-X@B,combinational,cell_rise,1 0,120,100\n"
+                                                      "cell_x,A-X@B,combinational,cell_rise,1 0,120,100\n"),
+                                    library),
+                 InputError);
 }

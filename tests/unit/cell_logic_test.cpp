@@ -230,3 +230,150 @@ TEST(CellSettings, TemperatureLimitsAreLegal) {
     settings.corner = "nocorner";
     EXPECT_THROW(validate(settings), InputError);
 }
+
+TEST(CellLogic, SideStatesOfThreeCellsFromHandTruthTables) {
+    // Rows in vector order, bit k of the row number is input k
+    std::printf("a21oi_2 Y = !((A1&A2)|B1): B1 is sensitized with A1&A2 low, three side states\n");
+    TruthTable a21oi{{"A1", "A2", "B1"}, "Y", {1, 1, 1, 0, 0, 0, 0, 0}};
+    std::printf("nor3_1 Y = !(A|B|C): A is sensitized with B and C low alone\n");
+    TruthTable nor3{{"A", "B", "C"}, "Y", {1, 0, 0, 0, 0, 0, 0, 0}};
+    std::printf("xor2_1 X = A^B: A positive with B low alone\n");
+    TruthTable xor2{{"A", "B"}, "X", {0, 1, 1, 0}};
+
+    auto states_of = [](const TruthTable& table, const std::string& pin, Sense sense) {
+        for (const auto& group : arc_groups(table))
+            if (group.related_pin == pin && group.sense == sense)
+                return group.side_states.size();
+        return std::size_t{0};
+    };
+    EXPECT_EQ(states_of(a21oi, "B1", Sense::negative_unate), 3u);
+    EXPECT_EQ(states_of(nor3, "A", Sense::negative_unate), 1u);
+    EXPECT_EQ(states_of(xor2, "A", Sense::positive_unate), 1u);
+
+    std::printf("conditional groups only where more than one state sensitizes the arc\n");
+    auto conditional = [](const TruthTable& table) {
+        std::string out;
+        auto groups = arc_groups(table);
+        for (const auto& timing : timing_groups(groups))
+            if (timing.state >= 0)
+                out += "[" + timing_group_name(groups, timing) + "]";
+        return out;
+    };
+    EXPECT_EQ(conditional(a21oi), "[B1 negative_unate when !A1&!A2][B1 negative_unate when A1&!A2]"
+                                  "[B1 negative_unate when !A1&A2]");
+    EXPECT_EQ(conditional(nor3), "");
+    EXPECT_EQ(conditional(xor2), "");
+    EXPECT_EQ(timing_groups(arc_groups(a21oi)).size(), 6u);
+    EXPECT_EQ(timing_groups(arc_groups(xor2)).size(), 4u);
+}
+
+TEST(CellLogic, WhenAndSdfCondOfEachStateByHand) {
+    std::printf("a21oi_2 B1 and mux2i_1 A0: when and sdf_cond of each side state\n");
+    auto b1 = arc_groups(table_of({"A1", "A2", "B1"}, "!((A1&A2)|B1)"))[2];
+    ASSERT_EQ(b1.related_pin, "B1");
+    ASSERT_EQ(b1.side_states.size(), 3u);
+    EXPECT_EQ(when_text(b1.side_states[0]), "!A1&!A2");
+    EXPECT_EQ(sdf_cond_text(b1.side_states[0]), "A1 == 1'b0 && A2 == 1'b0");
+    EXPECT_EQ(when_text(b1.side_states[1]), "A1&!A2");
+    EXPECT_EQ(sdf_cond_text(b1.side_states[1]), "A1 == 1'b1 && A2 == 1'b0");
+    EXPECT_EQ(when_text(b1.side_states[2]), "!A1&A2");
+    EXPECT_EQ(sdf_cond_text(b1.side_states[2]), "A1 == 1'b0 && A2 == 1'b1");
+
+    auto a0 = arc_groups(table_of({"A0", "A1", "S"}, "!((A0&!S)|(A1&S))"))[0];
+    ASSERT_EQ(a0.related_pin, "A0");
+    ASSERT_EQ(a0.side_states.size(), 2u);
+    EXPECT_EQ(when_text(a0.side_states[0]), "!A1&!S");
+    EXPECT_EQ(sdf_cond_text(a0.side_states[0]), "A1 == 1'b0 && S == 1'b0");
+    EXPECT_EQ(when_text(a0.side_states[1]), "A1&!S");
+    EXPECT_EQ(sdf_cond_text(a0.side_states[1]), "A1 == 1'b1 && S == 1'b0");
+}
+
+namespace {
+
+// One output pin with a default group of B1 and one conditional group, each table a constant but one point
+liberty::CellModel two_groups(double default_value, double conditional_value, const std::string& table) {
+    liberty::Table2 flat{{0.01, 0.1}, {0.001, 0.01}, {{0.05, 0.06}, {0.07, 0.08}}};
+    auto arc = [&](const std::string& when, double value) {
+        liberty::TimingArc timing;
+        timing.related_pin = "B1";
+        timing.timing_sense = "negative_unate";
+        timing.when = when;
+        for (auto* kept : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition})
+            *kept = liberty::TimingTable{"del_1_7_7", flat};
+        auto& changed = table == "cell_rise" ? timing.cell_rise : timing.cell_fall;
+        changed->table.values[1][0] = value;
+        return timing;
+    };
+    liberty::CellModel cell;
+    cell.name = "sky130_fd_sc_hd__a21oi_2";
+    liberty::OutputPin pin;
+    pin.name = "Y";
+    pin.timing = {arc("", default_value), arc("A1&!A2", conditional_value)};
+    cell.outputs.push_back(pin);
+    return cell;
+}
+
+}  // namespace
+
+TEST(CellLogic, DefaultGroupAtLeastEveryConditionalGroupInBothOrders) {
+    for (const std::string table : {"cell_rise", "cell_fall"}) {
+        std::printf("%s: the default group above, equal to and below a conditional group at one point\n",
+                    table.c_str());
+        EXPECT_NO_THROW(check_default_groups(two_groups(0.090, 0.075, table)));
+        EXPECT_NO_THROW(check_default_groups(two_groups(0.075, 0.075, table)));
+        EXPECT_THROW(check_default_groups(two_groups(0.075, 0.090, table)), RunError);
+        EXPECT_THROW(check_default_groups(two_groups(0.0749999, 0.075, table)), RunError);
+    }
+
+    std::printf("a conditional group without its default group is refused\n");
+    auto alone = two_groups(0.09, 0.075, "cell_rise");
+    alone.outputs[0].timing.erase(alone.outputs[0].timing.begin());
+    EXPECT_THROW(check_default_groups(alone), RunError);
+
+    std::printf("transitions are not compared, because the default keeps the slowest state's own transition\n");
+    auto slow_edge = two_groups(0.09, 0.075, "cell_rise");
+    slow_edge.outputs[0].timing[1].rise_transition->table.values[0][0] = 0.5;
+    EXPECT_NO_THROW(check_default_groups(slow_edge));
+}
+
+TEST(CellLogic, TimingGroupValuesFromTheSameRunsInBothOrders) {
+    std::printf("a negative-unate group of two states: the default takes the slower state of each edge, each "
+                "conditional group its own\n");
+    ArcGroup group{"B1", Sense::negative_unate, {{{"A1", 0}}, {{"A1", 1}}}};
+    StateValues fast, slow;
+    fast.delay1 = 20e-12;     // input rise, output fall
+    fast.transition1 = 31e-12;
+    fast.delay2 = 45e-12;     // input fall, output rise
+    fast.transition2 = 52e-12;
+    slow = fast;
+    slow.delay1 = 26e-12;
+    slow.transition1 = 29e-12;
+    slow.delay2 = 41e-12;
+    slow.transition2 = 57e-12;
+    for (int order = 0; order < 2; ++order) {
+        GroupPoints values;
+        values.states = order == 0 ? std::vector<std::vector<StateValues>>{{fast}, {slow}}
+                                   : std::vector<std::vector<StateValues>>{{slow}, {fast}};
+        values.slowest = {{slowest({output_edges(values.states[0][0], group.sense).rise,
+                                    output_edges(values.states[1][0], group.sense).rise}),
+                           slowest({output_edges(values.states[0][0], group.sense).fall,
+                                    output_edges(values.states[1][0], group.sense).fall})}};
+        ArcValues kept = timing_values(values, group, -1, 0);
+        EXPECT_NEAR(kept.fall.delay, 0.026, 1e-12);
+        EXPECT_NEAR(kept.fall.transition, 0.029, 1e-12);
+        EXPECT_NEAR(kept.rise.delay, 0.045, 1e-12);
+        EXPECT_NEAR(kept.rise.transition, 0.052, 1e-12);
+        int fast_state = order == 0 ? 0 : 1;
+        ArcValues own = timing_values(values, group, fast_state, 0);
+        EXPECT_NEAR(own.fall.delay, 0.020, 1e-12);
+        EXPECT_NEAR(own.rise.delay, 0.045, 1e-12);
+        ArcValues other = timing_values(values, group, 1 - fast_state, 0);
+        EXPECT_NEAR(other.fall.delay, 0.026, 1e-12);
+        EXPECT_NEAR(other.rise.delay, 0.041, 1e-12);
+    }
+
+    std::printf("a state that was not simulated has no values\n");
+    GroupPoints partial;
+    partial.states = {{fast}, {}};
+    EXPECT_THROW(timing_values(partial, group, 1, 0), RunError);
+}

@@ -11,6 +11,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <iterator>
 #include <set>
 #include <unistd.h>
 
@@ -128,17 +129,47 @@ TEST_P(SampleArcGroups, HoldsExactlyTheGroupsOfTheTruthDeck) {
     Settings settings;
     spice::Runner runner;
     auto records = prepare_cells(settings, {name}, runner);
-    std::set<std::string> truth, groups;
-    for (const auto& group : records[0].groups)
-        truth.insert(group.related_pin + " " + sense_name(group.sense));
-    for (const auto& arc : written->arcs)
-        groups.insert(arc.related_pin + " " + arc.timing_sense);
+    std::set<std::string> truth, groups, conditional;
+    std::multiset<std::string> written_conditional;
+    std::size_t defaults = 0;
+    for (const auto& timing : timing_groups(records[0].groups)) {
+        std::string group = timing_group_name(records[0].groups, timing);
+        (timing.state < 0 ? truth : conditional).insert(group);
+    }
+    for (const auto& arc : written->arcs) {
+        std::string group = arc.related_pin + " " + arc.timing_sense;
+        if (arc.when.empty()) {
+            groups.insert(group);
+            ++defaults;
+        } else {
+            written_conditional.insert(group + " when " + arc.when);
+        }
+    }
     std::string list;
     for (const auto& group : truth)
         list += " [" + group + "]";
+    for (const auto& group : conditional)
+        list += " [" + group + "]";
     std::printf("  truth deck:%s\n", list.c_str());
     EXPECT_EQ(groups, truth);
-    EXPECT_EQ(written->arcs.size(), truth.size()) << "a group is written twice";
+    EXPECT_EQ(defaults, truth.size()) << "a default group is written twice";
+
+    // Each conditional group is written once, or stands pending by name after a miss
+    std::ifstream pending("signoff/pending");
+    std::string rows((std::istreambuf_iterator<char>(pending)), std::istreambuf_iterator<char>());
+    for (const auto& group : conditional) {
+        auto count = written_conditional.count(group);
+        std::string pin = group.substr(0, group.find(' '));
+        std::string rest = group.substr(group.find(' ') + 1);
+        std::string sense = rest.substr(0, rest.find(' '));
+        std::string when = rest.substr(rest.rfind(' ') + 1);
+        std::string key = "arc:" + name + "/tt/" + pin + "/" + sense + "/" + when;
+        bool listed = rows.find("\n" + key + " ") != std::string::npos || rows.rfind(key + " ", 0) == 0;
+        EXPECT_TRUE(count == 1 || (count == 0 && listed)) << group << " is written " << count << " times"
+                                                           << (listed ? " and pending" : "");
+    }
+    for (const auto& group : written_conditional)
+        EXPECT_TRUE(conditional.count(group)) << group << " is no side state that the truth deck finds";
 }
 
 INSTANTIATE_TEST_SUITE_P(FiveCells, SampleArcGroups, ::testing::ValuesIn(known_cells()),

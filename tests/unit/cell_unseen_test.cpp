@@ -233,3 +233,42 @@ TEST(UnseenCheck, KitAxesMissAndTheWorstIsNamed) {
     }
     std::filesystem::remove_all(folder);
 }
+
+TEST(UnseenCheck, ConditionalGroupTakesTheStatesItsWhenAllows) {
+    std::printf("a21oi_2 B1: each state's when allows that state alone, a wider when two, a false one none\n");
+    ArcGroup b1{"B1", Sense::negative_unate, {{{"A1", 0}, {"A2", 0}}, {{"A1", 1}, {"A2", 0}}, {{"A1", 0}, {"A2", 1}}}};
+    EXPECT_EQ(allowed_states(b1, "!A1&!A2"), (std::vector<std::size_t>{0}));
+    EXPECT_EQ(allowed_states(b1, "A1&!A2"), (std::vector<std::size_t>{1}));
+    EXPECT_EQ(allowed_states(b1, "!A1&A2"), (std::vector<std::size_t>{2}));
+    EXPECT_EQ(allowed_states(b1, "!A1"), (std::vector<std::size_t>{0, 2}));
+    EXPECT_THROW(allowed_states(b1, "A1&A2"), RunError);
+    EXPECT_THROW(allowed_states(b1, "A1&C"), InputError);
+
+    std::printf("a conditional group draws its own points, and the default group keeps its stream\n");
+    std::vector<double> slews = {0.01, 0.1, 1.0}, loads = {0.001, 0.01, 0.1};
+    auto base = unseen_points(slews, loads, 8, arc_seed(2026, "a21oi_2", "B1", "negative_unate"), {});
+    auto again = unseen_points(slews, loads, 8, arc_seed(2026, "a21oi_2", "B1", "negative_unate"), {});
+    auto own = unseen_points(slews, loads, 8, arc_seed(2026, "a21oi_2", "B1", "negative_unate when A1&!A2"), {});
+    auto other = unseen_points(slews, loads, 8, arc_seed(2026, "a21oi_2", "B1", "negative_unate when !A1&A2"), {});
+    EXPECT_EQ(base[0].slew_ns, again[0].slew_ns);
+    EXPECT_NE(base[0].slew_ns, own[0].slew_ns);
+    EXPECT_NE(own[0].slew_ns, other[0].slew_ns);
+}
+
+TEST(UnseenCheck, MissingConditionalGroupMustBeListed) {
+    std::printf("a conditional group that the library lacks must start a row of its list, at its own corner\n");
+    std::vector<MissingGroup> missing = {{"sky130_fd_sc_hd__mux2i_1", "A0", "negative_unate", "A1&!S"},
+                                         {"sky130_fd_sc_hd__a21oi_2", "B1", "negative_unate", "!A1&A2"}};
+    std::string rows = "apex-drift:liberty:sky130_fd_sc_hd__xor2_1/tt/present    left out\n"
+                       "arc:sky130_fd_sc_hd__mux2i_1/tt/A0/negative_unate/A1&!S    left out of the library\n";
+    auto unlisted = unlisted_groups(missing, rows, "tt");
+    ASSERT_EQ(unlisted.size(), 1u);
+    EXPECT_EQ(unlisted[0].cell, "sky130_fd_sc_hd__a21oi_2");
+    EXPECT_EQ(unlisted_groups(missing, rows, "tt_aged").size(), 2u);
+    EXPECT_EQ(unlisted_groups(missing, "", "tt").size(), 2u);
+    EXPECT_TRUE(unlisted_groups({}, "", "tt").empty());
+
+    std::printf("a key that is only the start of a longer one does not name the group\n");
+    EXPECT_EQ(unlisted_groups({{"sky130_fd_sc_hd__mux2i_1", "A0", "negative_unate", "A1"}}, rows, "tt").size(), 1u);
+    EXPECT_EQ(conditional_key("c", "tt", "B1", "negative_unate", "!A1&!A2"), "arc:c/tt/B1/negative_unate/!A1&!A2");
+}

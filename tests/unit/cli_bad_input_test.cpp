@@ -21,6 +21,7 @@ namespace fs = std::filesystem;
 struct Outcome {
     int status = -1;
     std::string errors;
+    std::string output;
 };
 
 fs::path binary() {
@@ -45,6 +46,7 @@ Outcome run(const fs::path& folder, const std::string& environment, const std::s
     Outcome outcome;
     outcome.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
     outcome.errors = apex::read_file(folder / "stderr.txt");
+    outcome.output = apex::read_file(folder / "stdout.txt");
     fs::remove(folder / "stdout.txt");
     fs::remove(folder / "stderr.txt");
     return outcome;
@@ -320,6 +322,41 @@ TEST(CliBadInput, AccuracyGateMayNotStandPending) {
     fs::remove_all(folder);
 }
 
+TEST(CliBadInput, ConditionalGroupLeftOutMustStandPending) {
+    std::printf("a conditional group left out of either library stands pending by name with its figures, and no "
+                "other\n");
+    auto folder = fresh_folder("pending-conditional");
+    auto script = fs::absolute("tests/check_pending.sh").string();
+    std::string miss = "mcf:n:nfet_01v8/nominal/1s    recovered 3.9, true 3.5\n";
+    std::ofstream(folder / "misses") << miss;
+    auto status_of = [&](const std::string& rows, const std::string& fresh, const std::string& aged) {
+        std::ofstream(folder / "pending") << miss << rows;
+        std::ofstream(folder / "left_out") << fresh;
+        std::ofstream(folder / "aged_left_out") << aged;
+        int raw = std::system(("bash '" + script + "' '" + (folder / "pending").string() + "' '" +
+                               (folder / "misses").string() + "' '" + (folder / "left_out").string() + "' '" +
+                               (folder / "aged_left_out").string() + "' > /dev/null")
+                                  .c_str());
+        return WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
+    };
+    std::string fresh = "arc:sky130_fd_sc_hd__mux2i_1/tt/A0/negative_unate/A1&!S    left out of the library, its "
+                        "default group kept: worst unseen-point error 1.042 times the bound\n";
+    std::string aged = "arc:sky130_fd_sc_hd__a21oi_2/tt_aged/B1/negative_unate/!A1&A2    left out of the library, "
+                       "its default group kept: worst unseen-point error 1.101 times the bound\n";
+    std::string cell = "apex-drift:liberty:sky130_fd_sc_hd__xor2_1/tt/present    left out: kit median 10.4 %\n";
+    EXPECT_EQ(status_of(fresh + aged, fresh, aged), 0);
+    EXPECT_EQ(status_of(aged + cell + fresh, fresh + cell, aged), 0);
+    EXPECT_EQ(status_of(fresh, fresh, aged), 1);
+    EXPECT_EQ(status_of(fresh + aged, fresh, ""), 1);
+    EXPECT_EQ(status_of(fresh + aged, "", ""), 1);
+
+    std::printf("a row with other figures, or one whose key is cut short, fails\n");
+    std::string later = "arc:sky130_fd_sc_hd__mux2i_1/tt/A0/negative_unate/A1&!S    left out of the library, its "
+                        "default group kept: worst unseen-point error 1.090 times the bound\n";
+    EXPECT_EQ(status_of(later + aged, fresh, aged), 1);
+    EXPECT_EQ(status_of(fresh + aged, fresh, "arc:sky130_fd_sc_hd__a21oi_2/tt_aged/B1    left out\n"), 1);
+}
+
 TEST(CliBadInput, UnseenGateExitsOneOnAMiss) {
     std::printf("unseen --gate on the committed sample with cell_fall 6 %% high: exit 1, the figure and point printed\n");
     auto folder = fresh_folder("gate");
@@ -470,6 +507,29 @@ TEST(CliBadInput, McfFiguresMatchTheFitToTheCaseFile) {
     outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
     EXPECT_EQ(outcome.status, 2);
     EXPECT_NE(outcome.errors.find("is older than"), std::string::npos) << outcome.errors;
+    fs::remove_all(folder);
+}
+
+TEST(CliBadInput, McfFiguresPrintEachFieldOfTheFitRow) {
+    std::printf("mcf-figures: a fit row prints its device, bias, window, recovered count, true count and W in place\n");
+    auto folder = fresh_folder("mcf-row");
+    write_one_case(folder / "cases.toml");
+    fs::create_directories(folder / "build/mcf/tt");
+    std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
+    std::ofstream(folder / "build/mcf/tt/width.csv")
+        << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n"
+           "sky130_fd_pr__pfet_01v8/nominal,0.01,0.678,5,0.5\nsky130_fd_pr__pfet_01v8/nominal,0.1,1.728,5,0.4\n";
+    // Every field differs from every other, so a field printed in another's place shows
+    std::ofstream(folder / "build/mcf/tt/fit.csv")
+        << "device,bias,window_s,true_count,recovered_count,width,n_error_over_width\n"
+           "sky130_fd_pr__pfet_01v8,nominal,0.01,0.678,0.7,0.5,0.06\n"
+           "sky130_fd_pr__pfet_01v8,nominal,0.1,1.728,1.8,0.4,0.1\n";
+    auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "mcf-figures --cases cases.toml");
+    EXPECT_EQ(outcome.status, 0) << outcome.errors;
+    std::string line = "mcf: sky130_fd_pr__pfet_01v8 nominal window 0.01 s: recovered count 0.7, true count 0.678, "
+                       "W 0.5\n";
+    std::printf("  %s", line.c_str());
+    EXPECT_NE(outcome.output.find(line), std::string::npos) << outcome.output;
     fs::remove_all(folder);
 }
 

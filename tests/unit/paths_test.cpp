@@ -382,7 +382,7 @@ TEST(PathsSta, ArrivalRecomputedFromTheWrittenTables) {
             for (const auto& cell : cells)
                 if (cell.name == stage.cell)
                     for (const auto& arc : cell.arcs)
-                        if (arc.related_pin == stage.input_pin && arc.timing_sense == sense)
+                        if (arc.related_pin == stage.input_pin && arc.timing_sense == sense && arc.when.empty())
                             found = &arc;
             EXPECT_NE(found, nullptr) << stage.cell << " " << stage.input_pin << " " << sense;
             bool rise = (stage.output_edge == Edge::rise) != swap_edges;

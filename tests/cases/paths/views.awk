@@ -59,7 +59,8 @@ function emit(source, view, dropped, logic, sense, area_scale,    i, text, depth
             held = held "\n" text
             depth += depth_change(text)
             if (depth == held_depth) {
-                keep = dropped == "" || held !~ ("related_pin : \"" dropped "\"")
+                # A view keeps default groups alone, because a conditional group's when can name the tied pin
+                keep = (dropped == "" || held !~ ("related_pin : \"" dropped "\"")) && held !~ /\n *when *:/
                 if (sense == "negative" && held ~ /positive_unate/)
                     keep = 0
                 if (sense == "positive")
