@@ -304,6 +304,27 @@ TEST(DefectCases, MissingOrGarbledCaseFileFails) {
     std::filesystem::remove_all(folder);
 }
 
+TEST(DefectCases, DevicesMayBeOneButNotZero) {
+    std::printf("a case file of one device is read; one of no devices is refused\n");
+    auto folder = temporary_folder("mcf-devices");
+    auto file = folder / "cases.toml";
+    auto write = [&](int devices) {
+        std::ofstream(file, std::ios::trunc)
+            << "devices = " << devices << "\nwindows_s = [0.01, 0.1]\nsampling_s = 0.001\nseed = 1\n[[case]]\n"
+            << "device = \"sky130_fd_pr__pfet_01v8\"\nbias = \"nominal\"\nK = 0.8\nmu_l = -2.8\nsigma_l = 0.1\n"
+            << "mu_u = -2.1\nsigma_u = 0.25\nN0 = 10\nmu_N = 0.78\nsigma_N = 1.84\nnoise_share = 0.2\n";
+    };
+    write(1);
+    try {
+        EXPECT_EQ(read_mcf_cases(file).devices, 1u);
+    } catch (const InputError& error) {
+        ADD_FAILURE() << "one device refused: " << error.what();
+    }
+    write(0);
+    EXPECT_THROW(read_mcf_cases(file), InputError);
+    std::filesystem::remove_all(folder);
+}
+
 TEST(DefectCases, DefaultsHoldTableOneAndTheDefaultLaw) {
     std::printf("the 18 default cases: Table I rows by bias, the default shift law by polarity, 500 devices\n");
     auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
