@@ -33,6 +33,16 @@ std::string side_sources(const SideState& state, double vdd) {
     return out;
 }
 
+// The default group of the arc group that a conditional group belongs to, or null
+const liberty::TimingArc* default_of(const liberty::OutputPin& pin, const liberty::TimingArc& conditional) {
+    const liberty::TimingArc* found = nullptr;
+    for (const auto& arc : pin.timing)
+        if (arc.when.empty() && arc.related_pin == conditional.related_pin &&
+            arc.timing_sense == conditional.timing_sense)
+            found = &arc;
+    return found;
+}
+
 std::string point(const std::string& name, std::size_t k) {
     return name + "_" + std::to_string(k);
 }
@@ -81,11 +91,7 @@ void check_default_groups(const liberty::CellModel& cell) {
             if (conditional.when.empty())
                 continue;
             std::string name = cell.name + " " + conditional.related_pin + " " + conditional.timing_sense;
-            const liberty::TimingArc* found = nullptr;
-            for (const auto& arc : pin.timing)
-                if (arc.when.empty() && arc.related_pin == conditional.related_pin &&
-                    arc.timing_sense == conditional.timing_sense)
-                    found = &arc;
+            const liberty::TimingArc* found = default_of(pin, conditional);
             if (!found)
                 throw RunError(name + " when " + conditional.when + " has no default timing group");
             for (const auto& [table, slow, own] :
@@ -464,11 +470,7 @@ std::string conditional_section(const std::vector<CellRecord>& records, const li
                     falls.push_back(fall);
 
                     // Largest transition above the default group's
-                    const liberty::TimingArc* base = nullptr;
-                    for (const auto& other : pin.timing)
-                        if (other.when.empty() && other.related_pin == timing.related_pin &&
-                            other.timing_sense == timing.timing_sense)
-                            base = &other;
+                    const liberty::TimingArc* base = default_of(pin, timing);
                     if (!base)
                         throw RunError(record.netlist.name + " " + arc + " has no default timing group");
                     auto excess = [](const liberty::Table2& own, const liberty::Table2& slowest) {

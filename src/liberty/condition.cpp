@@ -10,33 +10,85 @@ namespace apex::liberty {
 
 namespace {
 
-// Recursive-descent parser of Liberty functions
-class FunctionParser {
-public:
-    FunctionParser(const std::string& text, const std::map<std::string, int>& values) : text_(text), values_(values) {}
+// Text, pin values and position shared by both condition parsers
+class Scanner {
+protected:
+    Scanner(const std::string& text, const std::map<std::string, int>& values, const char* what)
+        : text_(text), values_(values), what_(what) {}
 
-    bool parse() {
-        bool value = parse_or();
+    bool finish(bool value) {
         skip();
         if (position_ != text_.size())
             fail("unexpected '" + std::string(1, text_[position_]) + "'");
         return value;
     }
-
-private:
     void skip() {
         while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_])))
             ++position_;
     }
+    bool at_name() const {
+        return position_ < text_.size() &&
+               (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_');
+    }
+    [[noreturn]] void fail(const std::string& what) {
+        throw InputError(std::string(what_) + " \"" + text_ + "\": " + what);
+    }
+
+    virtual ~Scanner() = default;
+    virtual bool parse_or() = 0;
+
+    // Read a parenthesized expression where one opens here, or return false
+    bool parenthesized(bool& value) {
+        skip();
+        if (position_ >= text_.size())
+            fail("ends early");
+        if (text_[position_] != '(')
+            return false;
+        ++position_;
+        value = parse_or();
+        skip();
+        if (position_ >= text_.size() || text_[position_] != ')')
+            fail("missing ')'");
+        ++position_;
+        return true;
+    }
+
+    // Read a pin name and return its value
+    bool pin() {
+        std::string name;
+        while (at_name())
+            name += text_[position_++];
+        if (name.empty())
+            fail("expected a pin name at " + std::to_string(position_));
+        if (name == "0" || name == "1")
+            return name == "1";
+        auto found = values_.find(name);
+        if (found == values_.end())
+            fail("unknown pin " + name);
+        return found->second != 0;
+    }
+
+    const std::string& text_;
+    const std::map<std::string, int>& values_;
+    const char* what_;
+    std::size_t position_ = 0;
+};
+
+// Recursive-descent parser of Liberty functions
+class FunctionParser : Scanner {
+public:
+    FunctionParser(const std::string& text, const std::map<std::string, int>& values)
+        : Scanner(text, values, "function") {}
+
+    bool parse() { return finish(parse_or()); }
+
+private:
     bool peek(char c) {
         skip();
         return position_ < text_.size() && text_[position_] == c;
     }
-    [[noreturn]] void fail(const std::string& what) {
-        throw InputError("function \"" + text_ + "\": " + what);
-    }
 
-    bool parse_or() {
+    bool parse_or() override {
         bool value = parse_xor();
         while (peek('|') || peek('+')) {
             ++position_;
@@ -84,55 +136,22 @@ private:
         return value;
     }
     bool parse_primary() {
-        skip();
-        if (position_ >= text_.size())
-            fail("ends early");
-        if (text_[position_] == '(') {
-            ++position_;
-            bool value = parse_or();
-            if (!peek(')'))
-                fail("missing ')'");
-            ++position_;
+        bool value;
+        if (parenthesized(value))
             return value;
-        }
-        std::string name;
-        while (position_ < text_.size() &&
-               (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
-            name += text_[position_++];
-        if (name.empty())
-            fail("expected a pin name at " + std::to_string(position_));
-        if (name == "0" || name == "1")
-            return name == "1";
-        auto found = values_.find(name);
-        if (found == values_.end())
-            fail("unknown pin " + name);
-        return found->second != 0;
+        return pin();
     }
 
-    const std::string& text_;
-    const std::map<std::string, int>& values_;
-    std::size_t position_ = 0;
 };
 
-
 // Recursive-descent parser of SDF conditions, one bit a value
-class SdfParser {
+class SdfParser : Scanner {
 public:
-    SdfParser(const std::string& text, const std::map<std::string, int>& values) : text_(text), values_(values) {}
+    SdfParser(const std::string& text, const std::map<std::string, int>& values) : Scanner(text, values, "sdf_cond") {}
 
-    bool parse() {
-        bool value = parse_or();
-        skip();
-        if (position_ != text_.size())
-            fail("unexpected '" + std::string(1, text_[position_]) + "'");
-        return value;
-    }
+    bool parse() { return finish(parse_or()); }
 
 private:
-    void skip() {
-        while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_])))
-            ++position_;
-    }
     bool take(const char* token) {
         skip();
         std::size_t length = std::char_traits<char>::length(token);
@@ -141,11 +160,8 @@ private:
         position_ += length;
         return true;
     }
-    [[noreturn]] void fail(const std::string& what) {
-        throw InputError("sdf_cond \"" + text_ + "\": " + what);
-    }
 
-    bool parse_or() {
+    bool parse_or() override {
         bool value = parse_xor();
         while (true) {
             if (take("||")) {
@@ -203,16 +219,9 @@ private:
         return parse_primary();
     }
     bool parse_primary() {
-        skip();
-        if (position_ >= text_.size())
-            fail("ends early");
-        if (text_[position_] == '(') {
-            ++position_;
-            bool value = parse_or();
-            if (!take(")"))
-                fail("missing ')'");
+        bool value;
+        if (parenthesized(value))
             return value;
-        }
 
         // Read a one-bit constant: 0, 1, 1'b0, 1'B1, 'b1
         std::size_t start = position_;
@@ -235,22 +244,8 @@ private:
                 return width == "1";
             fail("expected a one-bit constant at " + std::to_string(start));
         }
-
-        std::string name;
-        while (position_ < text_.size() &&
-               (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
-            name += text_[position_++];
-        if (name.empty())
-            fail("expected a pin name at " + std::to_string(position_));
-        auto found = values_.find(name);
-        if (found == values_.end())
-            fail("unknown pin " + name);
-        return found->second != 0;
+        return pin();
     }
-
-    const std::string& text_;
-    const std::map<std::string, int>& values_;
-    std::size_t position_ = 0;
 };
 
 template <typename Evaluate>

@@ -68,6 +68,16 @@ void write_one_case(const fs::path& path) {
                            "noise_share = 0.2\n";
 }
 
+// The case file, one MCF sample file and the widths that mcf-figures reads beside a fit
+void write_fit_inputs(const fs::path& folder) {
+    write_one_case(folder / "cases.toml");
+    fs::create_directories(folder / "build/mcf/tt");
+    std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
+    std::ofstream(folder / "build/mcf/tt/width.csv")
+        << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n"
+           "sky130_fd_pr__pfet_01v8/nominal,0.01,0.678,5,0.5\nsky130_fd_pr__pfet_01v8/nominal,0.1,1.728,5,0.4\n";
+}
+
 std::string pdk_root() {
     const char* root = std::getenv("PDK_ROOT");
     if (root == nullptr || *root == '\0')
@@ -481,12 +491,7 @@ TEST(CliBadInput, CaseFileWithUnknownDeviceOrNegativeWindow) {
 TEST(CliBadInput, McfFiguresMatchTheFitToTheCaseFile) {
     std::printf("mcf-figures: a fit with every case and window passes; a repeated row or an older fit exits 2\n");
     auto folder = fresh_folder("mcf-fit");
-    write_one_case(folder / "cases.toml");
-    fs::create_directories(folder / "build/mcf/tt");
-    std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
-    std::ofstream(folder / "build/mcf/tt/width.csv")
-        << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n"
-           "sky130_fd_pr__pfet_01v8/nominal,0.01,0.678,5,0.5\nsky130_fd_pr__pfet_01v8/nominal,0.1,1.728,5,0.4\n";
+    write_fit_inputs(folder);
     std::string head = "device,bias,window_s,true_count,recovered_count,width,n_error_over_width\n";
     std::string first = "sky130_fd_pr__pfet_01v8,nominal,0.01,0.678,0.7,0.5,0.06\n";
     std::string second = "sky130_fd_pr__pfet_01v8,nominal,0.1,1.728,1.8,0.4,0.1\n";
@@ -513,12 +518,7 @@ TEST(CliBadInput, McfFiguresMatchTheFitToTheCaseFile) {
 TEST(CliBadInput, McfFiguresPrintEachFieldOfTheFitRow) {
     std::printf("mcf-figures: a fit row prints its device, bias, window, recovered count, true count and W in place\n");
     auto folder = fresh_folder("mcf-row");
-    write_one_case(folder / "cases.toml");
-    fs::create_directories(folder / "build/mcf/tt");
-    std::ofstream(folder / "build/mcf/tt/sky130_fd_pr__pfet_01v8.nominal.csv") << "samples\n";
-    std::ofstream(folder / "build/mcf/tt/width.csv")
-        << "case,window_s,true_count,devices,width\nreference,0,10,40,0.139\n"
-           "sky130_fd_pr__pfet_01v8/nominal,0.01,0.678,5,0.5\nsky130_fd_pr__pfet_01v8/nominal,0.1,1.728,5,0.4\n";
+    write_fit_inputs(folder);
     // Every field differs from every other, so a field printed in another's place shows
     std::ofstream(folder / "build/mcf/tt/fit.csv")
         << "device,bias,window_s,true_count,recovered_count,width,n_error_over_width\n"
