@@ -29,7 +29,8 @@ part against its requirements, with ngspice probes of aged cells, a ``signoff`` 
 project and a two-goal Makefile. Cases 126 to 129 are the fifth reading of the plan (conditional timing groups and
 vector-timed paths), taken from the specification's own review. Cases 130 to 140 come from a review of the
 conditional timing groups against their requirements before they were built, with OpenSTA, ``signoff``, Yosys and
-the project's own table decks run on a library that held the seven groups. A case whose part is not built yet has its rule in the
+the project's own table decks run on a library that held the seven groups, and case 141 from the first clean-clone
+run with them. A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
 .. list-table::
@@ -1182,6 +1183,15 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - low
      - Measured under ``taskset -c 0,1`` in a clean clone and entered in ``doc/ci_time.rst``.
      - ``doc/ci_time.rst``.
+   * - 141
+     - OpenSTA reports a path once for each timing group that a stage may take, so with the conditional groups
+       the adder's queries returned 7,074 repeats of paths already seen. The clean-clone run of a148f76 listed 754
+       false paths where 31 are distinct, and a query that reached the 5,000 paths that ``sta/paths.tcl`` asks for
+       could cut a distinct path that no repeat stands in for. Found in the timed-path report of that run.
+     - low
+     - The path bench sets aside a path whose start, pins and edges repeat an earlier one (the first, longest,
+       is kept), gives the count of repeats in its report, and fails when a query reaches the count.
+     - ``PathsSta.RepeatsThroughAnotherTimingGroupAreSetAside``, ``PathsSta.QueryThatReachesTheCountIsNamed``.
 
 Notes on cases 13 to 15
 -----------------------

@@ -95,7 +95,11 @@ The design's constraints are in ``tests/cases/paths/adder4_parity.toml``: one in
 80 %) on every input and 5 fF on every output. ``sta/paths.tcl`` reads the written library and the mapped netlist,
 sets the transition with ``set_input_transition`` and no driving cell, so that ngspice can apply the ramp of the
 characterization decks, and reports every path to each output with each edge, longest first. The report is read
-line by line, and a line of any form that the reader does not know fails the run with its line number.
+line by line, and a line of any form that the reader does not know fails the run with its line number. OpenSTA
+reports a path once for each timing group that a stage may take, so a cell with conditional groups repeats its
+paths. A path whose start, pins and edges repeat an earlier one is set aside, and the first (the longest, through
+the default groups) is kept. A query that reaches the 5,000 paths that the script asks for fails the run, because
+a distinct path could then be missing.
 
 A path is sensitized when, with every other input held, the start input switches with the path's edge, every net
 of the path switches with its stage's edge, and every other input of each cell on the path holds. An input tied to

@@ -22,7 +22,8 @@ foreach port [all_outputs] {
 sta::redirect_file_begin $env(PATHS_REPORT)
 foreach output [lsort $outputs] {
     foreach edge {-rise_to -fall_to} {
-        report_checks -path_delay max $edge [get_ports $output] -group_path_count 5000 -endpoint_path_count 5000 -fields {slew cap input_pins fanout} -digits 6
+        report_checks -path_delay max $edge [get_ports $output] -group_path_count $env(PATHS_PATH_COUNT) \
+            -endpoint_path_count $env(PATHS_PATH_COUNT) -fields {slew cap input_pins fanout} -digits 6
     }
 }
 sta::redirect_file_end

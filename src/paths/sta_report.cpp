@@ -6,7 +6,9 @@
 
 #include <cmath>
 #include <cstdlib>
+#include <map>
 #include <optional>
+#include <set>
 #include <sstream>
 
 namespace apex::paths {
@@ -303,6 +305,29 @@ std::vector<StaPath> read_sta_report(const std::filesystem::path& path) {
     if (text.find_first_not_of(" \t\r\n") == std::string::npos)
         throw InputError("STA report " + path.string() + " is empty");
     return parse_sta_report(text, path.string());
+}
+
+std::vector<StaPath> distinct_paths(const std::vector<StaPath>& paths) {
+    std::set<std::string> seen;
+    std::vector<StaPath> distinct;
+    for (const auto& path : paths) {
+        std::string key = path.startpoint + " " + edge_name(path.start_edge);
+        for (const auto& stage : path.stages)
+            key += " " + stage.instance + "/" + stage.input_pin + " " + edge_name(stage.input_edge) + " " +
+                   stage.instance + "/" + stage.output_pin + " " + edge_name(stage.output_edge);
+        key += " " + path.endpoint + " " + edge_name(path.end_edge);
+        if (seen.insert(key).second)
+            distinct.push_back(path);
+    }
+    return distinct;
+}
+
+std::string capped_end(const std::vector<StaPath>& paths, std::size_t count) {
+    std::map<std::pair<std::string, Edge>, std::size_t> per_end;
+    for (const auto& path : paths)
+        if (++per_end[{path.endpoint, path.end_edge}] >= count)
+            return path.endpoint + " " + edge_name(path.end_edge);
+    return "";
 }
 
 }  // namespace apex::paths

@@ -34,4 +34,12 @@ struct StaPath {
 std::vector<StaPath> parse_sta_report(const std::string& text, const std::string& file);
 std::vector<StaPath> read_sta_report(const std::filesystem::path& path);
 
+// The paths in order without a repeat of an earlier path's start, pins and edges. OpenSTA reports a path once for
+// each timing group of a stage that it may take, so a cell with conditional groups repeats its paths, the first
+// and longest through the default group.
+std::vector<StaPath> distinct_paths(const std::vector<StaPath>& paths);
+
+// The first endpoint and edge, as "y rise", to which count paths or more are reported, or empty
+std::string capped_end(const std::vector<StaPath>& paths, std::size_t count);
+
 }  // namespace apex::paths

@@ -70,6 +70,7 @@ void run_sta(const std::filesystem::path& script, const std::filesystem::path& l
     environment["PATHS_INPUT_TRANSITION"] = formatted("%.9g", constraints.input_transition);
     environment["PATHS_OUTPUT_LOAD"] = formatted("%.9g", constraints.output_load);
     environment["PATHS_REPORT"] = std::filesystem::absolute(report).string();
+    environment["PATHS_PATH_COUNT"] = std::to_string(sta_path_count);
     int status = 0;
     try {
         bp::child child(sta, "-no_init", "-exit", std::filesystem::absolute(script).string(), environment,
@@ -385,11 +386,19 @@ PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, 
                     const Constraints& constraints, const std::filesystem::path& script,
                     const std::filesystem::path& out, spice::Runner& runner) {
     // STA's paths, longest first for each endpoint and edge
+    PathsRun run;
     run_sta(script, library, constraints, out / "sta_paths.txt", out / "sta.log");
-    auto reported = read_sta_report(out / "sta_paths.txt");
+    auto all_reported = read_sta_report(out / "sta_paths.txt");
+    auto reported = distinct_paths(all_reported);
+    run.repeated = all_reported.size() - reported.size();
+
+    // A query that reached OpenSTA's count may have cut a path that no repeat stands in for
+    std::string capped = capped_end(all_reported, sta_path_count);
+    if (!capped.empty())
+        throw RunError("OpenSTA reported " + std::to_string(sta_path_count) + " paths to " + capped +
+                       ", its count for one query, so distinct paths may be missing");
 
     // Design and cell logic from the written library
-    PathsRun run;
     run.design = read_design(constraints.netlist, constraints.top);
     Logic logic = logic_of(liberty::read_library_arcs(library));
     std::vector<std::string> used;
@@ -545,6 +554,9 @@ std::string paths_section(const PathsRun& run, const Constraints& constraints, c
         << tied << " are entered through a pin tied to another input of their cell.\n";
 
     // Longer paths that no vector sensitizes
+    if (run.repeated > 0)
+        out << "\nOpenSTA reported " << run.repeated << " further paths that repeat an earlier path's pins and edges "
+            << "through another timing group of a stage (a conditional group), so they are set aside.\n";
     if (!run.false_paths.empty()) {
         out << "\nThese " << run.false_paths.size() << " paths are longer than the timed path of their endpoint and "
             << "edge, and no input vector sensitizes them, so they are false and not timed.\n\n";

@@ -89,7 +89,11 @@ struct PathsRun {
     Design design;
     std::vector<TimedPath> paths;
     std::vector<StaPath> false_paths;  // longer than the timed path of their endpoint and edge
+    std::size_t repeated = 0;          // reports of a path already seen, through another timing group
 };
+// Paths that OpenSTA reports to each output and edge at the most; reaching it is a RunError
+constexpr std::size_t sta_path_count = 5000;
+
 PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, const std::filesystem::path& library,
                     const Constraints& constraints, const std::filesystem::path& script,
                     const std::filesystem::path& out, spice::Runner& runner);

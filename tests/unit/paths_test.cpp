@@ -687,3 +687,37 @@ TEST(PathsSpice, DelaysFromTheMeasures) {
     missing.measures.erase("v_1");
     EXPECT_ANY_THROW(path_delays(missing, path, 1.8, "hand"));
 }
+
+TEST(PathsSta, RepeatsThroughAnotherTimingGroupAreSetAside) {
+    std::printf("a path reported again through another timing group of a stage is set aside, the first kept\n");
+    auto paths = read_sta_report(three_gates_report());
+    ASSERT_GE(paths.size(), 2u);
+    StaPath slower = paths[0];
+    StaPath repeat = paths[0];
+    repeat.arrival -= 0.01;
+    repeat.stages.back().delay -= 0.01;
+    StaPath other_edge = paths[0];
+    other_edge.start_edge = other_edge.start_edge == Edge::rise ? Edge::fall : Edge::rise;
+    auto distinct = distinct_paths({slower, repeat, other_edge, paths[1]});
+    ASSERT_EQ(distinct.size(), 3u);
+    EXPECT_DOUBLE_EQ(distinct[0].arrival, slower.arrival);
+    EXPECT_EQ(distinct[1].start_edge, other_edge.start_edge);
+
+    std::printf("the same pins through another instance are a path of their own\n");
+    StaPath moved = paths[0];
+    moved.stages.front().instance += "_b";
+    EXPECT_EQ(distinct_paths({paths[0], moved}).size(), 2u);
+    EXPECT_TRUE(distinct_paths({}).empty());
+}
+
+TEST(PathsSta, QueryThatReachesTheCountIsNamed) {
+    std::printf("paths to one endpoint and edge one short of the count pass, at the count they are named\n");
+    auto paths = read_sta_report(three_gates_report());
+    ASSERT_FALSE(paths.empty());
+    std::vector<StaPath> many(4, paths[0]);
+    EXPECT_EQ(capped_end(many, 5), "");
+    many.push_back(paths[0]);
+    EXPECT_EQ(capped_end(many, 5), paths[0].endpoint + " " + edge_name(paths[0].end_edge));
+    many.back().end_edge = many.back().end_edge == Edge::rise ? Edge::fall : Edge::rise;
+    EXPECT_EQ(capped_end(many, 5), "");
+}
