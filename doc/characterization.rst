@@ -43,14 +43,14 @@ They follow their default group in truth-table order.
      - ``!A0&S``, ``A0&S``
      - ``A0 == 1'b0 && S == 1'b1``, ``A0 == 1'b1 && S == 1'b1``
 
-The default group, with no ``when``, keeps at every point and output edge the state with the largest delay and
-that state's own transition, so it stays usable by a tool that ignores ``when``. ``characterize`` refuses to write
-a cell whose default ``cell_rise`` or ``cell_fall`` is below one of its conditional groups' at any point.
-Transitions are not compared that way, and a faster state's transition can lie above the default's (by up to
-about 40 ps on mux2i_1 A0 and A1). OpenSTA without case analysis hands on the largest transition of every group
-of an arc, so graph-based timing of a stage behind mux2i_1 is slower with the conditional groups than without. The
-library report lists each conditional group with its state, its delays at the kit's middle point, the spread
-between the states there and that transition excess.
+The default group, with no ``when``, keeps at every point and output edge the state with the largest delay and that
+state's own transition, so it stays usable by a tool that ignores ``when``. ``characterize`` refuses to write a
+cell whose default ``cell_rise`` or ``cell_fall`` is below one of its conditional groups' at any point. Transitions
+are not compared that way, and a faster state's transition can lie above the default's (by up to 113 ps on mux2i_1
+A1 when ``!A0&S``, at 1.5 ns and 0.5 fF). OpenSTA without case analysis hands on the largest transition of every
+group of an arc, so graph-based timing of a stage behind mux2i_1 is slower with the conditional groups than
+without. The library report lists each conditional group with its state, its delays at the kit's middle point, the
+spread between the states there and that transition excess.
 
 With ``set_case_analysis`` on the side pins (a port or an internal pin), OpenSTA 3.1 disables every other group of
 the arc, the default included, and times the state's own group. ``signoff``'s arcs check simulates each
@@ -137,14 +137,14 @@ instead, which the tests use to show the miss that refinement removes.
      - 13 x 12
      - 3
      - 5,750
-     - 3
+     - 3, and 3 conditional
      - 49
-     - 0.379 (A1, fall_transition at 37.7 ps and 1.0 fF)
+     - 0.393 (B1 when ``!A1&A2``, cell_fall at 1.45 ns and 4.8 fF)
    * - sky130_fd_sc_hd__mux2i_1
-     - 11 x 10
+     - 12 x 12
      - 3
-     - 4,788
-     - 4
+     - 6,348
+     - 4, and 4 conditional
      - 49
      - 0.379 (A1, fall_transition at 36.8 ps and 0.6 fF)
    * - sky130_fd_sc_hd__xor2_1
@@ -155,7 +155,10 @@ instead, which the tests use to show the miss that refinement removes.
      - 49
      - 0.479 (B negative, cell_fall at 1.23 ns and 45.1 fF)
 
-The unseen-point check of all five cells runs 1,868 transients.
+The unseen-point check of all five cells runs 2,554 transients, 686 of them for the seven conditional groups.
+mux2i_1 was refined again once its conditional groups were compared on their own, because on its former 11 x 10
+grid A0 when ``A1&!S`` missed the rule by 1.18 times (``cell_fall`` at 0.8629 ns and 4.22 fF). a21oi_2 keeps its
+grid, whose worst test point is 0.994 of the rule's bound.
 
 Cells left out
 --------------
@@ -199,14 +202,20 @@ driven through one.
      - 9.15 %
      - rise_transition +17.7 % to +18.1 %, cell_rise +14.7 % to +18.2 % (three PMOS in series)
    * - sky130_fd_sc_hd__a21oi_2
-     - 3.80 %
+     - 4.54 %
      - A1 cell_fall +11.5 %
    * - sky130_fd_sc_hd__mux2i_1
-     - 4.86 %
-     - A0 and S rise tables +8 %
+     - 5.38 %
+     - A0 and S rise tables +8 %, cell_fall when ``A1&!S`` and ``A0&S`` -13.2 % and -16.3 %
    * - sky130_fd_sc_hd__xor2_1
      - 9.50 %
      - rise_transition +11.1 % to +12.2 %, cell_rise +7.6 % to +11.5 %, negative-unate cell_fall +7.9 % to +10.6 %
+
+These medians come from the clean-clone CI run of commit 009ba66 and cover every timing group. The kit has one
+group per arc, which ``signoff``'s reference check and ``kit-report`` compare with every state's group. The kit's
+mux2i_1 tables lie close to the slowest state, so the faster states' ``cell_fall`` groups read 13 % to 16 % fast,
+and the conditional groups moved the medians of a21oi_2 from 3.80 % and of mux2i_1 from 4.86 % (commit 43935db),
+mux2i_1 on its refined 12 x 12 grid.
 
 xor2_1's figure comes from its rise tables, whose pull-up runs through two pfet_01v8_hvt in series, and from the
 falls of its negative-unate arcs, which run through two nfet_01v8 in series. Its rise_transition is 10.9 % to

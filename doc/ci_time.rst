@@ -9,10 +9,11 @@ throughout. The specification allows 60 minutes.
 Steps
 -----
 
-Both columns come from clean clones of commit b3b7c4e run with an empty ``HOME`` under ``env -i``, one on all
-8 cores of this machine and one under ``taskset -c 0,1``. Every package was already installed, so the first row
-holds only the check for them. A transient is one input edge at one table point. The timed-path row comes from
-later runs, which the paragraph below the table names, and the totals leave it out.
+Both columns come from clean clones of commit a148f76 run with an empty ``HOME`` and no cache, one under
+``taskset -c 0,1`` and one under ``taskset -c 2-7``. The two ran side by side, so each shared the machine with the
+other for the 6-core run's 16 minutes, and the 2-core run also shared it with timing runs on cores 2 to 7 after
+that. Every package was already installed, so the first row holds only the check for them. A transient is one
+input edge at one table point.
 
 .. list-table::
    :header-rows: 1
@@ -20,42 +21,38 @@ later runs, which the paragraph below the table names, and the totals leave it o
 
    * - Step
      - Work
-     - 8 cores (s)
+     - 6 cores (s)
      - 2 cores (s)
    * - packages
      - ``dpkg-query`` for each package, ``apt-get`` for the missing ones
      - 1
-     - 0
+     - 1
    * - build
      - C++ build of the bench and the unit tests
-     - 78
-     - 224
+     - 110
+     - 301
    * - netlists
      - ``signoff extract`` of the five cells
-     - 4
-     - 7
+     - 2
+     - 5
    * - unit tests
-     - 138 GoogleTest cases with 2,734 transients, among them inv_4 and xor2_1 on the kit's axes, whose runs also
-       fill the cache with every deck of the library's unseen-point check
-     - 133
-     - 269
+     - 218 GoogleTest cases with 3,476 transients, among them the unseen-point check of the committed sample,
+       whose runs fill the cache with every deck of the library's own check, the conditional groups' included
+     - 194
+     - 283
    * - library
-     - 4,686 table transients of the five cells; the judgement's 1,868 unseen-point transients come from the cache
-     - 91
-     - 318
+     - 5,154 table transients of the five cells; the judgement's 2,554 unseen-point transients come from the
+       cache
+     - 103
+     - 300
    * - paths
      - Yosys and ABC mapping, SAT proof and OpenSTA
      - 0
      - 0
-   * - timed paths
-     - OpenSTA, the vector search, the side-state decks at the stages' points and one whole-path transient for
-       each of the 12 timed paths (48 transients, 15 ngspice runs)
-     - 17
-     - 35
    * - mapping cases
-     - 36 runs of the mapping driver
-     - 13
+     - 42 runs of the mapping driver
      - 11
+     - 12
    * - Id-Vg
      - six DC sweeps in 1 mV steps
      - 2
@@ -63,89 +60,90 @@ later runs, which the paragraph below the table names, and the totals leave it o
    * - MCF
      - 18 cases of 500 devices
      - 8
-     - 20
+     - 21
    * - fit
      - three rounds of the model fit for every case
-     - 326
-     - 786
+     - 252
+     - 680
+   * - derate
+     - the aged netlists, 5,194 table transients and 2,554 unseen-point transients of the aged cells, which no
+       earlier step caches, then the aged library's own check from the cache
+     - 193
+     - 443
+   * - aged mapping
+     - Yosys and ABC mapping and SAT proof onto the aged library
+     - 1
+     - 1
+   * - timed paths
+     - OpenSTA, the vector search, the side-state decks and one whole-path transient for each of the 12 timed
+       paths, with each library (90 transients, 30 ngspice runs)
+     - 55
+     - 90
    * - ``signoff run``
-     - its own simulations and the three planted faults
-     - 25
-     - 37
+     - its own simulations at tt and tt_aged (413 arc items) and the four planted faults
+     - 31
+     - 38
    * - kit error and pending list
      - no simulation
      - 0
      - 0
-   * - total
-     -
-     - 681
-     - 1,677
+   * - whole run
+     - from ``.ci/run``'s start to its last line
+     - 963
+     - 2,180
 
-The timed-path step was added after those runs. In a clean clone of commit fc5d3ba run under ``taskset -c 0,1``
-it took 35 s, within its allotment of 2 minutes, and the whole run took 1,109 s, with the fit at 466 s and the
-unit tests at 212 s. In a clean clone of commit 1476b5f on all 8 cores it took 17 s, and the whole run 450 s. The
-unit tests of the timed paths add 14 ngspice runs (15 transients) from an empty cache. In a clean clone of commit
-646497a on all 8 cores, after the views were tied to constants, the timed paths took 27 s, the 42 mapping cases
-13 s, the 158 unit tests 153 s with 2,750 transients, and the steps of ``make check`` 564 s in all.
+The 2-core run took 36.3 minutes, against 41.2 minutes for a clean clone of commit 43935db under the same
+``taskset -c 0,1`` (unit tests 350 s, library 353 s, fit 706 s, derate 531 s, timed paths 94 s, ``signoff`` 44 s).
+Its steps move by tens of seconds from run to run with the load on the other cores, which is larger than the part
+that the conditional groups add below. The fit is the longest step on both, about a third of the run, and the
+derate, the build, the library and the unit tests come next. On a fresh machine the packages add the time that
+``apt-get`` takes to fetch and install them. The timed paths of a148f76 still ran the vector search on every
+repeat of a path through another timing group (review case 141), which later commits set aside.
 
-Pin capacitance added five matching decks and five check decks to the library step, one of each per cell. In a
-clean clone of commit 542350a on all 8 cores the library took 87 s, the 168 unit tests 136 s with 2,790
-transients, the timed paths 17 s, and the steps of ``make check`` 547 s in all. The ten added decks of that commit,
-run alone from their filled files under ``taskset -c 0,1``, two at a time, took 17.7 s for matching and 33.3 s for
-the checks, 51.1 s together.
+Conditional timing groups
+-------------------------
 
-Moving the commands into ``src/cli/`` (commit 29a9ce9) adds translation units to the build. Two clean builds of
-each of 29a9ce9 and 6b55026 with ``make -j8 all``, taken in turn on this machine with nothing else running, gave
-a median of 73.2 s against 68.2 s (``farm-bench``, ratio 1.074), so the build step grew by 5 s and no other step
-changed. That is well inside the run-to-run spread of the whole check, whose fit step alone took 251 s to 334 s
-across this session's clean-clone runs. A clean clone of commit 5ac2bf1, with the reader and survivor tests,
-passed 238 checks on 8 cores with the build at 88 s and the 186 unit tests at 184 s, while a stopped run of the
-same commit still held cores for its first minutes, so those two figures are not a clean timing.
-
-The ageing derate (commit cd5a091) adds three pieces: the derate step, which writes the aged netlists,
-characterizes them and checks the aged library at unseen points, the aged half of the timed paths, and the
-tt_aged corner, two benches and one fault in ``signoff``. A clean clone run under ``taskset -c 0,1``, whose first
-20 minutes overlapped a 6-core run of the same commit on the other cores, gave the times below.
+The conditional groups take their tables from the default group's decks, so the table steps do not grow. They add
+49 unseen points to each of their seven groups in each library (686 transients a library) and 112 items to
+``signoff``'s arc check (413 against 301). Each part was timed on two cores of its own (2 and 3, 4 and 5, 6 and 7,
+while the 2-core CI run held 0 and 1), three runs of each side by side with a copy of the same library whose
+conditional groups were removed (and named in its list of groups left out), every run from an empty cache. The
+medians are whole-process wall times, and the three comparisons ran at the same time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 50 20
+   :widths: 40 15 15 15
 
-   * - Piece
-     - Work
-     - 2 cores (s)
-   * - derate step
-     - 4,786 table transients and 1,868 unseen-point transients of the aged cells, which no earlier step
-       caches, then the aged library's own check from the cache
-     - 422
-   * - aged timed paths
-     - the side-state decks and 42 whole-path transients on the aged netlists, run alone with ``--aged
-       --no-cache`` in the same clone (the fresh half took 43.5 s the same way)
-     - 52
-   * - ``signoff``
-     - two runs each of the whole configuration and of a copy without the aged corner, benches, rows and fault
-       (31.9 s and 32.8 s against 23.5 s and 25.7 s)
-     - 8
+   * - Part
+     - With the groups (s)
+     - Without (s)
+     - Added (s)
+   * - ``unseen`` of the fresh library
+     - 176.7
+     - 113.3
+     - 63.4
+   * - ``unseen --aged`` of the aged library
+     - 168.7
+     - 115.0
+     - 53.7
+   * - ``signoff run --only arcs`` at tt and tt_aged
+     - 12.8
+     - 11.0
+     - 1.8
    * - total
      -
-     - 482
+     -
+     - 118.9
 
-So the part adds 8.0 minutes on 2 cores, within its allotment of 9. The whole 2-core run took 2,569 s (42.8
-minutes) from the build to the pending list, with the build at 365 s, the unit tests at 367 s, the library at
-390 s and the fit at 822 s. The 6-core run of the same commit took the derate step in 237 s and the timed paths
-in 75 s. The aged grid check of ``doc/derate.rst`` (17,094 transients) is not part of CI. A clean clone of commit 44b37d3 on
-all 8 cores, with nothing else running, took 746 s from the build to the pending list, with the derate step at
-144 s and the timed paths at 36 s.
-
-The whole run took 11.4 minutes on 8 cores and 28.0 minutes on 2 before the timed paths and the derate. The fit is the longest step on both, close
-to half of the run, and the unit tests and the table transients come next. On a fresh machine the packages add
-the time that ``apt-get`` takes to fetch and install them.
+So the conditional groups add about 2 minutes on 2 cores, at the edge of their allotment of 2 minutes. In CI the
+fresh half falls in the unit tests, which fill the cache for the library step, and the aged half in the derate.
 
 Transients per second
 ---------------------
 
 Each cell was characterized alone with ``characterize --keep-all --jobs 1`` from an empty cache, pinned to one
-core (``taskset -c 7``) while a two-core CI run held cores 0 and 1.
+core (``taskset -c 7``) while a two-core CI run held cores 0 and 1, at commit b3b7c4e (mux2i_1 on its former
+11 x 10 grid).
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +178,6 @@ core (``taskset -c 7``) while a two-core CI run held cores 0 and 1.
      - 576.0
      - 8.1
 
-A larger cell runs fewer transients a second, because its extracted netlist holds more devices and
-capacitors. In the CI runs the same 4,686 transients ran at 14.8 a second on 2 workers (7.4 each) and at 52 a
-second on 8 workers (6.5 each).
+A larger cell runs fewer transients a second, because its extracted netlist holds more devices and capacitors. The
+unseen points of the conditional groups all fall on a21oi_2 and mux2i_1, which is why they cost more a transient
+than the check as a whole.

@@ -52,9 +52,10 @@ Aged library
 ``make derate`` runs ``apex-drift derate --corner tt`` and then ``apex-drift unseen --corner tt --aged --gate``.
 The first characterizes the aged netlists on the fresh grids of ``tests/cases/grids/`` with the models of tt,
 judges each cell at unseen points with the draw and bound of the fresh library, and writes
-``build/lib/tt_025C_1v80_aged.lib`` (library ``apex_drift_tt_025C_1v80_aged``) with the cells that pass. A cell
-that misses is left out and named in ``build/lib/tt_025C_1v80_aged.left_out``, whose rows must stand in
-``signoff/pending``. The median error against the kit's tables is printed but not judged, because the aged corner
+``build/lib/tt_025C_1v80_aged.lib`` (library ``apex_drift_tt_025C_1v80_aged``) with the cells that pass. The aged
+library carries the same conditional timing groups as the fresh one (a21oi_2 B1, mux2i_1 A0 and A1), each judged
+at its own unseen points. A cell that misses is left out, and so is a conditional group on its own, and each is
+named in ``build/lib/tt_025C_1v80_aged.left_out``, whose rows must stand in ``signoff/pending``. The median error against the kit's tables is printed but not judged, because the aged corner
 is unlike the kit by design. The second command checks the written library and fails when its worst point is over
 the bound. ``build/derate/library.md`` holds the characterization report and the unseen points, and
 ``build/derate/report.md`` the shifts and the change of every arc class from the fresh library. The committed
@@ -66,8 +67,10 @@ The aged tables use the fresh grids, because they meet the grid rule on the aged
 CELL --check --aged`` simulates every test point of the committed grid (each interval midpoint and cell centre) on
 the aged netlists and compares it with bilinear interpolation, with the refinement's bound of 2.5 % or 1 ps. Run
 once on the aged netlists of this part, it found no miss in any of the five cells, with xor2_1 the closest at 0.984
-times the bound. A cell that misses gets its own aged grid files, made by ``apex-drift grid`` under the same rule.
-The check takes 17,094 transients, so it is not part of CI.
+times the bound. With the conditional groups compared as groups of their own, and mux2i_1 on its refined
+12 x 12 grid, the same check at commit 009ba66 found no miss in a21oi_2 (worst 0.944) or mux2i_1 (worst 0.945),
+in 12,098 transients. A cell that misses gets its own aged grid files, made by ``apex-drift grid`` under the same
+rule. The check of all five cells takes 18,654 transients, so it is not part of CI.
 
 The ``--aged`` option points ``characterize``, ``unseen`` and ``paths`` at the aged netlists and library of the
 corner, and ``apex-drift paths --with-aged`` times the mapped design with both libraries.

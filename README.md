@@ -17,7 +17,7 @@ that are missing (with `apt-get`, as root) before it builds.
 
 | Command | What it does | Last line |
 | --- | --- | --- |
-| `make run` | characterizes the five cells and judges them, sweeps the Id-Vg tables, draws and fits the MCF traces, derates the cells with the fitted shifts into the aged library, maps the adder onto the library and times its paths against ngspice with both libraries | `run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/`, after the lines that name the library and the other reports |
+| `make run` | characterizes the five cells and judges them, sweeps the Id-Vg tables, draws and fits the MCF traces, derates the cells with the fitted shifts into the aged library, maps and proves the adder onto both libraries and times its paths against ngspice with both | `run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/`, after the lines that name the library and the other reports |
 | `make check` | builds, runs the unit tests and every step of `make run` afresh, the mapping driver's cases, `signoff run signoff/apex-drift.toml` and the kit error, and prints `signoff/pending` | `check: N passed, N failed` |
 
 `$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys`,
@@ -45,17 +45,24 @@ miss is left out of the library instead, and stands in `signoff/pending` by name
 | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__inv_4 | 13 x 15 | 2.96 % | 0.333 | yes |
 | sky130_fd_sc_hd__nor3_1 | 13 x 8 | 9.15 % | 0.406 | yes |
-| sky130_fd_sc_hd__a21oi_2 | 13 x 12 | 3.80 % | 0.379 | yes |
-| sky130_fd_sc_hd__mux2i_1 | 11 x 10 | 4.86 % | 0.379 | yes |
+| sky130_fd_sc_hd__a21oi_2 | 13 x 12 | 4.54 % | 0.393 | yes, with 3 conditional groups |
+| sky130_fd_sc_hd__mux2i_1 | 12 x 12 | 5.38 % | 0.379 | yes, with 4 conditional groups |
 | sky130_fd_sc_hd__xor2_1 | 11 x 9 | 9.50 % | 0.479 | yes |
-| all five | | 5.37 % (bound 10 %) | 0.479 (bound 1) | |
+| all five | | 5.51 % (bound 10 %) | 0.479 (bound 1) | |
 
-These figures come from `make check` on a clean clone of commit b3b7c4e at tt_025C_1v80. The kit median and the
-unseen-point error of each cell are the figures by which `characterize` judged it, and `apex-drift kit-report`
-gave the same kit medians from `signoff`'s per-entry comparison. The whole median is `signoff`'s figure
-`kit_median_error_tt_extracted_pct`. liberty, logic, arcs (150 of 150) and reference pass for all five cells.
-nor3_1 and xor2_1 lie closest to the kit bound (see "Kit error" in `doc/characterization.rst`). On the kit's 7 x 7 axes inv_4 gave a kit
+These figures come from `make check` on a clean clone of commit 009ba66 at tt_025C_1v80. The kit median and the
+unseen-point error of each cell are the figures by which `characterize` judged it, over every timing group, and
+`apex-drift kit-report` gave the same kit medians from `signoff`'s per-entry comparison. The whole median is
+`signoff`'s figure `kit_median_error_tt_extracted_pct` (5.37 % at 43935db, before the conditional groups).
+liberty, logic, arcs (413 of 413, both corners) and reference pass for all five cells. nor3_1 and xor2_1 lie
+closest to the kit bound (see "Kit error" in `doc/characterization.rst`). On the kit's 7 x 7 axes inv_4 gave a kit
 median of 2.14 % and missed the unseen-point bound, so `characterize --kit-axes` leaves it out.
+
+Where more than one side state sensitizes an arc (a21oi_2 B1, mux2i_1 A0 and A1), each state also has a timing
+group of its own under `when` and `sdf_cond`, beside the default group that holds the slowest state, in both
+libraries. OpenSTA times a state's own group when case analysis sets its side pins. Each conditional group is
+judged at its own unseen points (worst 0.393, a21oi_2 B1 when `!A1&A2`), and one that missed would be left out
+with its default group kept (see "Conditional timing groups" in `doc/characterization.rst`).
 
 | MCF figure | Value | Bound |
 | --- | --- | --- |
@@ -74,16 +81,16 @@ The aged library carries the mean threshold shift of each device's fitted law, 1
 | --- | --- | --- | --- |
 | sky130_fd_sc_hd__inv_4 | 0.336 | +4.45 % / +2.27 % | yes |
 | sky130_fd_sc_hd__nor3_1 | 0.393 | +5.46 % to +5.64 % / +1.55 % to +2.04 % | yes |
-| sky130_fd_sc_hd__a21oi_2 | 0.371 | +5.12 % to +5.19 % / +1.38 % to +2.16 % | yes |
-| sky130_fd_sc_hd__mux2i_1 | 0.375 | +5.05 % to +5.12 % / +1.17 % to +2.84 % | yes |
+| sky130_fd_sc_hd__a21oi_2 | 0.371 | +4.93 % to +5.19 % / +1.38 % to +2.27 % | yes, with 3 conditional groups |
+| sky130_fd_sc_hd__mux2i_1 | 0.375 | +5.00 % to +5.12 % / +1.19 % to +3.18 % | yes, with 4 conditional groups |
 | sky130_fd_sc_hd__xor2_1 | 0.474 | +4.83 % to +5.14 % / +1.20 % to +4.19 % | yes |
 
 `aged_unseen_error` is 0.474 (bound 1), every source read back from the aged netlists gives 1.000000 of N0·E[ΔVth]
 (`derate_netlist_shift_ratio`, 0.99 to 1.01), and the fitted law gives 0.877 (nfet_01v8) and 0.962 (pfet_01v8_hvt)
 of the true one (`derate_fitted_shift_ratio`, 0.67 to 1.5). The worst of the 12 timed paths of the mapped adder
 is 3.23 % from ngspice with the fresh library and 3.26 % with the aged one, against the bound of 10 %
-(`timed_path_error`). These come from `make check` on a clean clone of commit cd5a091 on 6 cores (see
-`doc/paths.rst` and `doc/derate.rst`).
+(`timed_path_error`). These come from `make check` on a clean clone of commit 009ba66 on 6 cores, which also mapped
+and proved the adder onto the aged library (see `doc/paths.rst` and `doc/derate.rst`).
 
 ## Where the results land
 
@@ -92,7 +99,7 @@ is 3.23 % from ngspice with the fresh library and 3.26 % with the aged one, agai
 | `build/lib/tt_025C_1v80.lib`, `build/lib/report.md` | the written library and its report: cells, pin capacitance, unseen points |
 | `lib/tt_025C_1v80.lib`, `lib/tt_025C_1v80_aged.lib` | the committed samples of both libraries, which `make samples` refreshes |
 | `build/netlist/tt_aged/`, `build/lib/tt_025C_1v80_aged.lib`, `build/derate/` | the aged netlists, the aged library, its characterization report and the derate report |
-| `build/paths/report.md` | the mapped adder and its timed paths |
+| `build/paths/report.md` | the adder mapped onto both libraries, and its timed paths |
 | `build/idvg/report.md`, `build/mcf/report.md`, `build/mcf/plots/` | the Id-Vg tables, the MCF samples, the fit and its plots |
 | `reports/` | the short reports of the last `make check`, committed by `make reports` |
 | `build/signoff/apex-drift/report.json` | `signoff`'s verdict, figures and items |

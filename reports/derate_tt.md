@@ -1,6 +1,6 @@
 # Ageing derate at tt_025C_1v80_aged
 
-Written by `apex-drift derate --corner tt` at commit 42421178b0ce from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
+Written by `apex-drift derate --corner tt` at commit 009ba66fd7c4 from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
 
 | Device | Fitted N0 | True N0 | Fitted m (mV) | True m (mV) | Fitted over true | Fitted sigma (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -29,14 +29,28 @@ Change of every point of each arc class's tables from `build/lib/tt_025C_1v80.li
 | sky130_fd_sc_hd__a21oi_2 | A2 | negative_unate | fall | 156 | +1.68 | +9.27 | +15.14 | -0.19 | -1.63 | +5.29 |
 | sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate | rise | 156 | +5.12 | +7.46 | +74.04 | +3.59 | +4.78 | +66.17 |
 | sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate | fall | 156 | +2.16 | +13.92 | +13.35 | +0.49 | +1.69 | +3.25 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | rise | 110 | +5.09 | +7.36 | +78.79 | +4.32 | +4.78 | +71.53 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | fall | 110 | +1.19 | +6.45 | +14.11 | +0.32 | +1.13 | +5.77 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | rise | 110 | +5.08 | +7.37 | +78.91 | +4.33 | +4.79 | +71.54 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | fall | 110 | +1.17 | +5.44 | +14.13 | +0.18 | +1.10 | +5.65 |
-| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | rise | 110 | +5.05 | +7.08 | +69.84 | +4.58 | +4.79 | +71.51 |
-| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | fall | 110 | +2.84 | +7.53 | +39.91 | +0.84 | +1.25 | +5.93 |
-| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | rise | 110 | +5.12 | +9.28 | +87.63 | +4.39 | +4.78 | +71.43 |
-| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | fall | 110 | +1.32 | +8.65 | +15.29 | +0.17 | -1.28 | +5.70 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&!A2` | rise | 156 | +4.93 | +8.25 | +56.75 | +3.46 | +4.62 | +46.92 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&!A2` | fall | 156 | +2.27 | +14.40 | +13.40 | +0.66 | +1.64 | +3.20 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `A1&!A2` | rise | 156 | +5.12 | +7.46 | +74.04 | +3.59 | +4.78 | +66.17 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `A1&!A2` | fall | 156 | +2.16 | +13.92 | +13.35 | +0.49 | +1.69 | +3.25 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&A2` | rise | 156 | +5.19 | +7.64 | +72.82 | +3.85 | +4.79 | +65.48 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&A2` | fall | 156 | +2.22 | +15.54 | +13.43 | +0.61 | +1.51 | +3.15 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | rise | 144 | +5.07 | +7.36 | +78.79 | +4.03 | +4.78 | +71.53 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | fall | 144 | +1.21 | +6.45 | +14.11 | +0.21 | +1.13 | +5.77 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `!A1&!S` | rise | 144 | +5.03 | +7.59 | +76.87 | +3.16 | +4.72 | +70.97 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `!A1&!S` | fall | 144 | +1.21 | +6.45 | +14.11 | +0.21 | +1.13 | +5.77 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `A1&!S` | rise | 144 | +5.07 | +7.36 | +78.79 | +4.03 | +4.78 | +71.53 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `A1&!S` | fall | 144 | +1.48 | +10.57 | +14.36 | +0.78 | +1.71 | +6.08 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | rise | 144 | +5.08 | +7.37 | +78.91 | +4.08 | +4.79 | +71.54 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | fall | 144 | +1.19 | +5.44 | +14.13 | +0.10 | +1.10 | +5.65 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `!A0&S` | rise | 144 | +5.00 | +7.58 | +77.02 | +2.63 | +4.70 | +71.69 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `!A0&S` | fall | 144 | +1.19 | +5.44 | +14.13 | +0.10 | +1.10 | +5.65 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `A0&S` | rise | 144 | +5.08 | +7.37 | +78.91 | +4.08 | +4.79 | +71.54 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `A0&S` | fall | 144 | +1.50 | +10.27 | +14.39 | +0.77 | +1.67 | +6.07 |
+| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | rise | 144 | +5.07 | +7.08 | +69.84 | +4.49 | +4.79 | +71.51 |
+| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | fall | 144 | +3.18 | +7.53 | +39.91 | +0.72 | +1.25 | +5.93 |
+| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | rise | 144 | +5.12 | +9.28 | +87.63 | +4.06 | +4.78 | +71.46 |
+| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | fall | 144 | +1.41 | +8.65 | +15.29 | -0.02 | -1.28 | +5.70 |
 | sky130_fd_sc_hd__xor2_1 | A | positive_unate | rise | 99 | +4.83 | +6.48 | +75.62 | +4.61 | +4.80 | +79.18 |
 | sky130_fd_sc_hd__xor2_1 | A | positive_unate | fall | 99 | +4.19 | +8.31 | +45.46 | +1.20 | +1.90 | +4.29 |
 | sky130_fd_sc_hd__xor2_1 | A | negative_unate | rise | 99 | +5.13 | +9.27 | +94.68 | +4.23 | +4.79 | +79.92 |
@@ -48,14 +62,14 @@ Change of every point of each arc class's tables from `build/lib/tt_025C_1v80.li
 
 ## Change at unseen points
 
-At the unseen points that the fresh and the aged check both draw, the change of the aged table from the fresh one over the change of the direct runs, where the direct change is at least 2 ps. A ratio of 1 means that the aged table moved as the cell did. No row of the specification bounds it, so it is reported and not judged. The direct runs came from 0 ngspice runs and 162 cache hits.
+At the unseen points that the fresh and the aged check both draw, the change of the aged table from the fresh one over the change of the direct runs, where the direct change is at least 2 ps. A ratio of 1 means that the aged table moved as the cell did. No row of the specification bounds it, so it is reported and not judged. The direct runs came from 0 ngspice runs and 218 cache hits.
 
 | Table | Points | Least | 5th percentile | Median | 95th percentile | Greatest |
 | --- | --- | --- | --- | --- | --- | --- |
-| cell_fall | 417 | 0.834 | 0.980 | 0.9988 | 1.019 | 1.162 |
-| cell_rise | 730 | 0.979 | 0.995 | 0.9999 | 1.009 | 1.066 |
-| fall_transition | 94 | 0.821 | 0.918 | 0.9942 | 1.069 | 1.519 |
-| rise_transition | 632 | 0.884 | 0.983 | 0.9999 | 1.022 | 1.581 |
+| cell_fall | 574 | 0.834 | 0.981 | 0.9984 | 1.016 | 1.162 |
+| cell_rise | 1070 | 0.979 | 0.995 | 0.9998 | 1.009 | 1.066 |
+| fall_transition | 148 | 0.778 | 0.918 | 0.9954 | 1.053 | 1.519 |
+| rise_transition | 908 | 0.821 | 0.983 | 0.9999 | 1.024 | 1.244 |
 
 ## Shift inferred from the current step
 

@@ -7,18 +7,18 @@ Written by `apex-drift characterize --corner tt --cells sky130_fd_sc_hd__inv_4,s
 | sky130_fd_sc_hd__inv_4 | (!A) | A negative_unate (1 side state) | 12 |
 | sky130_fd_sc_hd__nor3_1 | (!A&!B&!C) | A negative_unate (1 side state), B negative_unate (1 side state), C negative_unate (1 side state) | 18 |
 | sky130_fd_sc_hd__a21oi_2 | (!A1&!B1) \| (!A2&!B1) | A1 negative_unate (1 side state), A2 negative_unate (1 side state), B1 negative_unate (3 side states) | 38 |
-| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 33 |
+| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 39 |
 | sky130_fd_sc_hd__xor2_1 | (!A&B) \| (A&!B) | A positive_unate (1 side state), A negative_unate (1 side state), B positive_unate (1 side state), B negative_unate (1 side state) | 23 |
 
 | Run | Value |
 | --- | --- |
-| ngspice runs | 115 |
-| transients simulated for the tables | 4746 |
+| ngspice runs | 121 |
+| transients simulated for the tables | 5154 |
 | transients simulated to judge the cells | 0 |
-| cache hits | 90 |
+| cache hits | 118 |
 | retries after a missed crossing | 0 |
-| workers | 8 |
-| wall time (s) | 104.8 |
+| workers | 6 |
+| wall time (s) | 103.7 |
 
 ## Cells written
 
@@ -28,9 +28,41 @@ A cell is written when the median error of its delays and slews against the kit'
 | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__inv_4 | 2.96 | 780 | 0.333 | 208 | yes |
 | sky130_fd_sc_hd__nor3_1 | 9.15 | 1248 | 0.406 | 588 | yes |
-| sky130_fd_sc_hd__a21oi_2 | 3.80 | 1872 | 0.379 | 588 | yes |
-| sky130_fd_sc_hd__mux2i_1 | 4.86 | 1760 | 0.379 | 784 | yes |
+| sky130_fd_sc_hd__a21oi_2 | 4.54 | 3744 | 0.379 | 784 | yes |
+| sky130_fd_sc_hd__mux2i_1 | 5.38 | 4608 | 0.379 | 1176 | yes |
 | sky130_fd_sc_hd__xor2_1 | 9.50 | 1584 | 0.479 | 784 | yes |
+
+A conditional timing group (one side state under `when`) is judged at its own unseen points. One over the bound is left out and its default group, the slowest state, is kept.
+
+| Cell | Arc | when | Worst unseen-point error over bound | Points | Written |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `!A1&!A2` | 0.368 | 196 | yes |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `A1&!A2` | 0.334 | 196 | yes |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `!A1&A2` | 0.393 | 196 | yes |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | `!A1&!S` | 0.283 | 196 | yes |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | `A1&!S` | 0.377 | 196 | yes |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | `!A0&S` | 0.227 | 196 | yes |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | `A0&S` | 0.266 | 196 | yes |
+
+## Conditional timing groups
+
+An arc group that more than one side state sensitizes has, besides its default group (the slowest state at every point), one timing group per side state under `when` and `sdf_cond`, from the same table runs. Delays are interpolated from the characterized tables at the kit's middle point, the middle value of each of the kit's axes. The spread is (slowest - fastest) / slowest over the states of one arc group. The default group carries the slowest state's own transition, so a faster state's transition can lie above it, and OpenSTA without case analysis hands on the largest transition of every group of an arc. The last two columns give the largest such excess over the grid's points.
+
+| Cell | Arc | when | sdf_cond | Middle point | cell_rise (ps) | cell_fall (ps) | Rise transition over the default's (ps) | Fall transition over the default's (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `!A1&!A2` | `A1 == 1'b0 && A2 == 1'b0` | 0.1225 ns, 0.008006 pF | 122.03 | 58.63 | 0.00 | 0.00 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `A1&!A2` | `A1 == 1'b1 && A2 == 1'b0` | 0.1225 ns, 0.008006 pF | 163.29 | 59.42 | 0.00 | 0.00 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `!A1&A2` | `A1 == 1'b0 && A2 == 1'b1` | 0.1225 ns, 0.008006 pF | 141.71 | 59.03 | 0.00 | 0.00 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | `!A1&!S` | `A1 == 1'b0 && S == 1'b0` | 0.1225 ns, 0.00586 pF | 176.83 | 100.19 | 63.90 | 0.00 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | `A1&!S` | `A1 == 1'b1 && S == 1'b0` | 0.1225 ns, 0.00586 pF | 206.68 | 90.59 | 0.00 | 73.21 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | `!A0&S` | `A0 == 1'b0 && S == 1'b1` | 0.1225 ns, 0.00586 pF | 180.21 | 103.78 | 112.71 | 0.00 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | `A0&S` | `A0 == 1'b1 && S == 1'b1` | 0.1225 ns, 0.00586 pF | 209.72 | 91.20 | 0.00 | 69.58 |
+
+| Cell | Arc | States | cell_rise spread (%) | cell_fall spread (%) |
+| --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | 3 | 25.3 | 1.3 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | 2 | 14.4 | 9.6 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | 2 | 14.1 | 12.1 |
 
 ## Pin capacitance
 
@@ -95,7 +127,7 @@ Every pin in every side state is driven by sky130_fd_sc_hd__inv_4 (through A) an
 
 ## Unseen points
 
-Written by `apex-drift unseen --corner tt`: the written tables against direct runs of the table deck at points that neither the grid nor its refinement simulated, drawn in log transition and log load with one point in the last interval of both axes. Error is |table - direct| over 5 % of direct or 2 ps, whichever is larger; the specification holds it to at most 1. 1868 transients.
+Written by `apex-drift unseen --corner tt`: the written tables against direct runs of the table deck at points that neither the grid nor its refinement simulated, drawn in log transition and log load with one point in the last interval of both axes. Error is |table - direct| over 5 % of direct or 2 ps, whichever is larger; the specification holds it to at most 1. 2554 transients.
 
 | Cell | Arc | Grid | Refinement rounds | Points | Worst error over bound | Table | Transition (ns) | Load (pF) | Table (ps) | Direct (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -106,10 +138,17 @@ Written by `apex-drift unseen --corner tt`: the written tables against direct ru
 | sky130_fd_sc_hd__a21oi_2 | A1 negative_unate | 13 x 12 | 3 | 49 | 0.379 | fall_transition | 0.03766 | 0.001033 | 24.97 | 24.22 |
 | sky130_fd_sc_hd__a21oi_2 | A2 negative_unate | 13 x 12 | 3 | 49 | 0.257 | cell_fall | 0.3761 | 0.01144 | 147.27 | 149.19 |
 | sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | 13 x 12 | 3 | 49 | 0.340 | cell_fall | 0.3835 | 0.07134 | 262.93 | 267.48 |
-| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | 11 x 10 | 3 | 49 | 0.322 | cell_fall | 0.808 | 0.008043 | 224.86 | 228.54 |
-| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | 11 x 10 | 3 | 49 | 0.379 | fall_transition | 0.03676 | 0.0006192 | 28.37 | 27.61 |
-| sky130_fd_sc_hd__mux2i_1 | S positive_unate | 11 x 10 | 3 | 49 | 0.148 | cell_rise | 0.8019 | 0.001121 | 206.13 | 207.66 |
-| sky130_fd_sc_hd__mux2i_1 | S negative_unate | 11 x 10 | 3 | 49 | 0.321 | cell_fall | 0.8099 | 0.001419 | 130.89 | 133.03 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when !A1&!A2 | 13 x 12 | 3 | 49 | 0.368 | cell_fall | 0.3607 | 0.001915 | 43.38 | 44.19 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when A1&!A2 | 13 x 12 | 3 | 49 | 0.334 | cell_fall | 0.405 | 0.003763 | 59.61 | 60.62 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when !A1&A2 | 13 x 12 | 3 | 49 | 0.393 | cell_fall | 1.45 | 0.004831 | 40.28 | 41.09 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | 12 x 12 | 3 | 49 | 0.247 | cell_fall | 0.3638 | 0.001577 | 103.52 | 104.81 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when !A1&!S | 12 x 12 | 3 | 49 | 0.283 | cell_fall | 0.3592 | 0.007479 | 166.37 | 168.76 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when A1&!S | 12 x 12 | 3 | 49 | 0.377 | fall_transition | 0.03625 | 0.001347 | 38.46 | 37.70 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | 12 x 12 | 3 | 49 | 0.379 | fall_transition | 0.03676 | 0.0006192 | 28.37 | 27.61 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate when !A0&S | 12 x 12 | 3 | 49 | 0.227 | cell_fall | 0.3784 | 0.005088 | 153.52 | 155.28 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate when A0&S | 12 x 12 | 3 | 49 | 0.266 | cell_fall | 0.3791 | 0.001705 | 81.97 | 83.07 |
+| sky130_fd_sc_hd__mux2i_1 | S positive_unate | 12 x 12 | 3 | 49 | 0.138 | fall_transition | 1.343 | 0.0005895 | 41.97 | 41.68 |
+| sky130_fd_sc_hd__mux2i_1 | S negative_unate | 12 x 12 | 3 | 49 | 0.157 | cell_fall | 0.9302 | 0.01651 | 323.85 | 326.41 |
 | sky130_fd_sc_hd__xor2_1 | A positive_unate | 11 x 9 | 3 | 49 | 0.190 | cell_rise | 0.7948 | 0.0006863 | 189.64 | 191.46 |
 | sky130_fd_sc_hd__xor2_1 | A negative_unate | 11 x 9 | 3 | 49 | 0.387 | cell_fall | 1.29 | 0.04656 | 613.75 | 625.86 |
 | sky130_fd_sc_hd__xor2_1 | B positive_unate | 11 x 9 | 3 | 49 | 0.156 | cell_fall | 0.885 | 0.004465 | 425.72 | 429.07 |

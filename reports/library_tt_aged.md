@@ -7,18 +7,18 @@ Written by `apex-drift derate --corner tt` with ngspice-45 : Circuit level simul
 | sky130_fd_sc_hd__inv_4 | (!A) | A negative_unate (1 side state) | 12 |
 | sky130_fd_sc_hd__nor3_1 | (!A&!B&!C) | A negative_unate (1 side state), B negative_unate (1 side state), C negative_unate (1 side state) | 18 |
 | sky130_fd_sc_hd__a21oi_2 | (!A1&!B1) \| (!A2&!B1) | A1 negative_unate (1 side state), A2 negative_unate (1 side state), B1 negative_unate (3 side states) | 38 |
-| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 33 |
+| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 39 |
 | sky130_fd_sc_hd__xor2_1 | (!A&B) \| (A&!B) | A positive_unate (1 side state), A negative_unate (1 side state), B positive_unate (1 side state), B negative_unate (1 side state) | 23 |
 
 | Run | Value |
 | --- | --- |
-| ngspice runs | 200 |
-| transients simulated for the tables | 4786 |
-| transients simulated to judge the cells | 1868 |
+| ngspice runs | 234 |
+| transients simulated for the tables | 5194 |
+| transients simulated to judge the cells | 2554 |
 | cache hits | 5 |
 | retries after a missed crossing | 0 |
-| workers | 8 |
-| wall time (s) | 138.7 |
+| workers | 6 |
+| wall time (s) | 181.1 |
 
 ## Cells written
 
@@ -28,9 +28,41 @@ A cell is written when its worst unseen-point error is at most the bound. The co
 | --- | --- | --- | --- | --- | --- |
 | sky130_fd_sc_hd__inv_4 | 5.00 | 780 | 0.336 | 208 | yes |
 | sky130_fd_sc_hd__nor3_1 | 11.18 | 1248 | 0.393 | 588 | yes |
-| sky130_fd_sc_hd__a21oi_2 | 4.58 | 1872 | 0.371 | 588 | yes |
-| sky130_fd_sc_hd__mux2i_1 | 6.22 | 1760 | 0.375 | 784 | yes |
+| sky130_fd_sc_hd__a21oi_2 | 4.88 | 3744 | 0.371 | 784 | yes |
+| sky130_fd_sc_hd__mux2i_1 | 6.78 | 4608 | 0.375 | 1176 | yes |
 | sky130_fd_sc_hd__xor2_1 | 13.08 | 1584 | 0.474 | 784 | yes |
+
+A conditional timing group (one side state under `when`) is judged at its own unseen points. One over the bound is left out and its default group, the slowest state, is kept.
+
+| Cell | Arc | when | Worst unseen-point error over bound | Points | Written |
+| --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `!A1&!A2` | 0.365 | 196 | yes |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `A1&!A2` | 0.325 | 196 | yes |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `!A1&A2` | 0.358 | 196 | yes |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | `!A1&!S` | 0.282 | 196 | yes |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | `A1&!S` | 0.363 | 196 | yes |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | `!A0&S` | 0.225 | 196 | yes |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | `A0&S` | 0.262 | 196 | yes |
+
+## Conditional timing groups
+
+An arc group that more than one side state sensitizes has, besides its default group (the slowest state at every point), one timing group per side state under `when` and `sdf_cond`, from the same table runs. Delays are interpolated from the characterized tables at the kit's middle point, the middle value of each of the kit's axes. The spread is (slowest - fastest) / slowest over the states of one arc group. The default group carries the slowest state's own transition, so a faster state's transition can lie above it, and OpenSTA without case analysis hands on the largest transition of every group of an arc. The last two columns give the largest such excess over the grid's points.
+
+| Cell | Arc | when | sdf_cond | Middle point | cell_rise (ps) | cell_fall (ps) | Rise transition over the default's (ps) | Fall transition over the default's (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `!A1&!A2` | `A1 == 1'b0 && A2 == 1'b0` | 0.1225 ns, 0.008006 pF | 126.99 | 59.74 | 0.00 | 0.00 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `A1&!A2` | `A1 == 1'b1 && A2 == 1'b0` | 0.1225 ns, 0.008006 pF | 170.83 | 60.49 | 0.00 | 0.00 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | `!A1&A2` | `A1 == 1'b0 && A2 == 1'b1` | 0.1225 ns, 0.008006 pF | 148.10 | 60.12 | 0.00 | 0.00 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | `!A1&!S` | `A1 == 1'b0 && S == 1'b0` | 0.1225 ns, 0.00586 pF | 185.00 | 101.15 | 65.82 | 0.00 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | `A1&!S` | `A1 == 1'b1 && S == 1'b0` | 0.1225 ns, 0.00586 pF | 216.56 | 91.76 | 0.00 | 76.73 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | `!A0&S` | `A0 == 1'b0 && S == 1'b1` | 0.1225 ns, 0.00586 pF | 188.52 | 104.69 | 115.02 | 0.00 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | `A0&S` | `A0 == 1'b1 && S == 1'b1` | 0.1225 ns, 0.00586 pF | 219.76 | 92.39 | 0.00 | 73.60 |
+
+| Cell | Arc | States | cell_rise spread (%) | cell_fall spread (%) |
+| --- | --- | --- | --- | --- |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | 3 | 25.7 | 1.2 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | 2 | 14.6 | 9.3 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | 2 | 14.2 | 11.7 |
 
 ## Pin capacitance
 
@@ -95,7 +127,7 @@ Every pin in every side state is driven by sky130_fd_sc_hd__inv_4 (through A) an
 
 ## Unseen points
 
-Written by `apex-drift unseen --corner tt --aged`: the written tables against direct runs of the table deck at points that neither the grid nor its refinement simulated, drawn in log transition and log load with one point in the last interval of both axes. Error is |table - direct| over 5 % of direct or 2 ps, whichever is larger; the specification holds it to at most 1. 1868 transients.
+Written by `apex-drift unseen --corner tt --aged`: the written tables against direct runs of the table deck at points that neither the grid nor its refinement simulated, drawn in log transition and log load with one point in the last interval of both axes. Error is |table - direct| over 5 % of direct or 2 ps, whichever is larger; the specification holds it to at most 1. 2554 transients.
 
 | Cell | Arc | Grid | Refinement rounds | Points | Worst error over bound | Table | Transition (ns) | Load (pF) | Table (ps) | Direct (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -106,10 +138,17 @@ Written by `apex-drift unseen --corner tt --aged`: the written tables against di
 | sky130_fd_sc_hd__a21oi_2 | A1 negative_unate | 13 x 12 | 3 | 49 | 0.371 | fall_transition | 0.03766 | 0.001033 | 24.78 | 24.04 |
 | sky130_fd_sc_hd__a21oi_2 | A2 negative_unate | 13 x 12 | 3 | 49 | 0.251 | cell_fall | 0.3761 | 0.01144 | 150.58 | 152.50 |
 | sky130_fd_sc_hd__a21oi_2 | B1 negative_unate | 13 x 12 | 3 | 49 | 0.333 | cell_fall | 0.3835 | 0.07134 | 266.44 | 270.96 |
-| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | 11 x 10 | 3 | 49 | 0.320 | cell_fall | 0.808 | 0.008043 | 230.97 | 234.73 |
-| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | 11 x 10 | 3 | 49 | 0.375 | cell_fall | 0.7565 | 0.003856 | 175.59 | 178.94 |
-| sky130_fd_sc_hd__mux2i_1 | S positive_unate | 11 x 10 | 3 | 49 | 0.151 | cell_rise | 0.8019 | 0.001121 | 217.64 | 219.29 |
-| sky130_fd_sc_hd__mux2i_1 | S negative_unate | 11 x 10 | 3 | 49 | 0.319 | cell_fall | 0.8099 | 0.001419 | 137.10 | 139.32 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when !A1&!A2 | 13 x 12 | 3 | 49 | 0.365 | cell_fall | 0.3607 | 0.001915 | 45.93 | 46.78 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when A1&!A2 | 13 x 12 | 3 | 49 | 0.325 | cell_fall | 0.405 | 0.003763 | 62.56 | 63.59 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when !A1&A2 | 13 x 12 | 3 | 49 | 0.358 | cell_fall | 1.45 | 0.004831 | 47.41 | 48.27 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate | 12 x 12 | 3 | 49 | 0.248 | cell_fall | 0.3638 | 0.001577 | 105.96 | 107.29 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when !A1&!S | 12 x 12 | 3 | 49 | 0.282 | cell_fall | 0.3592 | 0.007479 | 169.28 | 171.71 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when A1&!S | 12 x 12 | 3 | 49 | 0.363 | fall_transition | 0.03625 | 0.001347 | 38.72 | 37.99 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate | 12 x 12 | 3 | 49 | 0.375 | fall_transition | 0.03676 | 0.0006192 | 28.24 | 27.49 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate when !A0&S | 12 x 12 | 3 | 49 | 0.225 | cell_fall | 0.3784 | 0.005088 | 156.35 | 158.13 |
+| sky130_fd_sc_hd__mux2i_1 | A1 negative_unate when A0&S | 12 x 12 | 3 | 49 | 0.262 | cell_fall | 1.261 | 0.003743 | 138.26 | 140.10 |
+| sky130_fd_sc_hd__mux2i_1 | S positive_unate | 12 x 12 | 3 | 49 | 0.116 | fall_transition | 0.8019 | 0.001121 | 38.55 | 38.78 |
+| sky130_fd_sc_hd__mux2i_1 | S negative_unate | 12 x 12 | 3 | 49 | 0.153 | cell_fall | 0.9302 | 0.01651 | 332.34 | 334.90 |
 | sky130_fd_sc_hd__xor2_1 | A positive_unate | 11 x 9 | 3 | 49 | 0.187 | cell_rise | 0.865 | 0.001156 | 209.10 | 211.08 |
 | sky130_fd_sc_hd__xor2_1 | A negative_unate | 11 x 9 | 3 | 49 | 0.377 | cell_fall | 1.29 | 0.04656 | 626.56 | 638.61 |
 | sky130_fd_sc_hd__xor2_1 | B positive_unate | 11 x 9 | 3 | 49 | 0.190 | fall_transition | 1.097 | 0.0473 | 233.31 | 231.12 |
