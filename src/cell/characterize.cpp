@@ -43,6 +43,21 @@ const liberty::TimingArc* default_of(const liberty::OutputPin& pin, const libert
     return found;
 }
 
+// Largest amount by which a table lies above another on the same axes
+double excess(const liberty::Table2& own, const liberty::Table2& slowest) {
+    double largest = 0;
+    for (std::size_t i = 0; i < own.values.size(); ++i)
+        for (std::size_t j = 0; j < own.values[i].size(); ++j)
+            largest = std::max(largest, own.values[i][j] - slowest.values.at(i).at(j));
+    return largest;
+}
+
+// (largest - smallest) / largest in %
+double spread(const std::vector<double>& values) {
+    auto [low, high] = std::minmax_element(values.begin(), values.end());
+    return (*high - *low) / *high * 100;
+}
+
 std::string point(const std::string& name, std::size_t k) {
     return name + "_" + std::to_string(k);
 }
@@ -448,7 +463,8 @@ std::string conditional_section(const std::vector<CellRecord>& records, const li
         << "| Rise transition over the default's (ps) | Fall transition over the default's (ps) |\n"
         << "| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
     std::ostringstream spreads;
-    spreads << "| Cell | Arc | States | cell_rise spread (%) | cell_fall spread (%) |\n| --- | --- | --- | --- | --- |\n";
+    spreads << "| Cell | Arc | States | cell_rise spread (%) | cell_fall spread (%) |\n"
+            << "| --- | --- | --- | --- | --- |\n";
     bool any = false;
     for (const auto& record : records) {
         const liberty::CellAxes* axes = header.find_cell(record.netlist.name);
@@ -473,13 +489,6 @@ std::string conditional_section(const std::vector<CellRecord>& records, const li
                     const liberty::TimingArc* base = default_of(pin, timing);
                     if (!base)
                         throw RunError(record.netlist.name + " " + arc + " has no default timing group");
-                    auto excess = [](const liberty::Table2& own, const liberty::Table2& slowest) {
-                        double largest = 0;
-                        for (std::size_t i = 0; i < own.values.size(); ++i)
-                            for (std::size_t j = 0; j < own.values[i].size(); ++j)
-                                largest = std::max(largest, own.values[i][j] - slowest.values.at(i).at(j));
-                        return largest;
-                    };
                     out << "| " << record.netlist.name << " | " << arc << " | `" << timing.when << "` | `"
                         << timing.sdf_cond << "` | " << where << " | " << formatted("%.2f", rise * 1e3) << " | "
                         << formatted("%.2f", fall * 1e3) << " | "
@@ -491,10 +500,6 @@ std::string conditional_section(const std::vector<CellRecord>& records, const li
                 if (rises.empty())
                     continue;
                 any = true;
-                auto spread = [](const std::vector<double>& values) {
-                    auto [low, high] = std::minmax_element(values.begin(), values.end());
-                    return (*high - *low) / *high * 100;
-                };
                 spreads << "| " << record.netlist.name << " | " << arc << " | " << rises.size() << " | "
                         << formatted("%.1f", spread(rises)) << " | " << formatted("%.1f", spread(falls)) << " |\n";
             }

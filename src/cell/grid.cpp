@@ -208,7 +208,8 @@ RoundResult evaluate_round(const Settings& settings, const liberty::KitHeader& h
         for (std::size_t p = 0; p < wanted.size(); ++p) {
             std::vector<ArcValues> values;
             for (const auto& timing : timings)
-                values.push_back(timing_values(measured[0][timing.group], record.groups[timing.group], timing.state, p));
+                values.push_back(
+                    timing_values(measured[0][timing.group], record.groups[timing.group], timing.state, p));
             known[point_key(wanted[p])] = values;
         }
         result.transients = static_cast<int>(2 * wanted.size() * states);
@@ -240,8 +241,9 @@ RoundResult evaluate_round(const Settings& settings, const liberty::KitHeader& h
 }  // namespace
 
 std::string describe_miss(const CellRecord& record, const Miss& miss, const RefineLimits& limits) {
-    return "arc " + timing_group_name(record.groups, {miss.group, miss.state}) + ", table " + miss.table + ", transition " +
-           formatted("%.6g", miss.at.point.slew_ns) + " ns, load " + formatted("%.6g", miss.at.point.load_pf) +
+    return "arc " + timing_group_name(record.groups, {miss.group, miss.state}) + ", table " + miss.table +
+           ", transition " + formatted("%.6g", miss.at.point.slew_ns) + " ns, load " +
+           formatted("%.6g", miss.at.point.load_pf) +
            " pF: interpolated " + formatted("%.6g", miss.interpolated) + " ns, simulated " +
            formatted("%.6g", miss.simulated) + " ns, " + formatted("%.3g", miss.ratio) + " times the bound of " +
            formatted("%g", limits.fraction * 100) + " % or " + formatted("%g", limits.floor_ns * 1000) + " ps";

@@ -193,7 +193,8 @@ std::string left_out_rows(const std::vector<CellVerdict>& verdicts, const std::s
             if (group.written)
                 continue;
             const UnseenEntry& w = group.worst;
-            rows << conditional_key(verdict.cell, corner, group.related_pin, group.sense, group.when) << "    left out of the library, its default group kept: worst unseen-point error "
+            rows << conditional_key(verdict.cell, corner, group.related_pin, group.sense, group.when)
+                 << "    left out of the library, its default group kept: worst unseen-point error "
                  << formatted("%.3f", w.ratio) << " times the bound, " << w.table << " at "
                  << formatted("%.4g", w.point.slew_ns) << " ns and " << formatted("%.4g", w.point.load_pf)
                  << " pF, table " << formatted("%.2f", w.table_ns * 1e3) << " ps against "
@@ -226,8 +227,8 @@ std::string verdict_section(const std::vector<CellVerdict>& verdicts) {
         any |= verdict.written && !verdict.conditional.empty();
     if (!any)
         return out.str();
-    out << "\nA conditional timing group (one side state under `when`) is judged at its own unseen points. One over the "
-        << "bound is left out and its default group, the slowest state, is kept.\n\n"
+    out << "\nA conditional timing group (one side state under `when`) is judged at its own unseen points. One over "
+        << "the bound is left out and its default group, the slowest state, is kept.\n\n"
         << "| Cell | Arc | when | Worst unseen-point error over bound | Points | Written |\n"
         << "| --- | --- | --- | --- | --- | --- |\n";
     for (const auto& verdict : verdicts) {

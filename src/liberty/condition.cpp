@@ -273,12 +273,15 @@ bool evaluate_sdf_condition(const std::string& condition, const std::map<std::st
 }
 
 std::vector<bool> function_vectors(const std::string& function, const std::vector<std::string>& pins) {
-    return vectors_of(pins, [&](const std::map<std::string, int>& values) { return evaluate_function(function, values); });
+    return vectors_of(pins,
+                      [&](const std::map<std::string, int>& values) { return evaluate_function(function, values); });
 }
 
 std::vector<bool> sdf_condition_vectors(const std::string& condition, const std::vector<std::string>& pins) {
     return vectors_of(pins,
-                      [&](const std::map<std::string, int>& values) { return evaluate_sdf_condition(condition, values); });
+                      [&](const std::map<std::string, int>& values) {
+                          return evaluate_sdf_condition(condition, values);
+                      });
 }
 
 }  // namespace apex::liberty
