@@ -21,7 +21,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library kit-report grids idvg mcf fit derate aged-netlists reports samples netlists paths \
+.PHONY: all deps run check test library kit-report grids idvg mcf fit derate aged-library aged-netlists reports samples netlists paths \
         paths-aged paths-test timed-paths bench-runner bench-mcf bench-fit clean
 
 all: build/bin/apex-drift build/bin/unit_tests
@@ -91,10 +91,15 @@ fit: mcf
 aged-netlists: build/bin/apex-drift
 	build/bin/apex-drift derate --corner tt --netlists-only
 
-# aged netlists, the aged library on the fresh grids and its report; the written library is judged at unseen points
-derate: build/bin/apex-drift
-	build/bin/apex-drift derate --corner tt$(if $(JOBS), --jobs $(JOBS))
+# aged netlists, the aged library on the fresh grids with its sigma tables, and its report; the written library is
+# judged at unseen points and its sigma against one deck per Monte Carlo sample (SAMPLES=200 for a full run)
+derate: aged-library
 	build/bin/apex-drift unseen --corner tt --aged --gate$(if $(JOBS), --jobs $(JOBS))
+	build/bin/apex-drift sigma-figures --corner tt --gate$(if $(SAMPLES), --samples $(SAMPLES))$(if $(JOBS), --jobs $(JOBS))
+
+# aged netlists and the aged library with its sigma tables, unjudged
+aged-library: build/bin/apex-drift
+	build/bin/apex-drift derate --corner tt$(if $(JOBS), --jobs $(JOBS))
 
 # committed short reports, refreshed from the last make check
 reports:
@@ -106,6 +111,7 @@ reports:
 	cp build/paths/report.md reports/paths_tt.md
 	cp build/derate/report.md reports/derate_tt.md
 	cp build/derate/library.md reports/library_tt_aged.md
+	cp build/derate/sigma.md reports/sigma_tt_aged.md
 
 # refined grids of the characterized cells, written to tests/cases/grids/
 grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)

@@ -40,8 +40,15 @@ Commands
    * - ``apex-drift derate --corner tt``
      - write the aged netlists ``build/netlist/tt_aged/`` from ``build/mcf/tt/fit_laws.csv``, characterize and judge
        them into ``build/lib/tt_025C_1v80_aged.lib``, and write ``build/derate/report.md`` (``--cells LIST``,
-       ``--netlists-only`` for the netlists alone); ``make derate`` runs it and the unseen-point gate of the aged
-       library, and ``make aged-netlists`` writes the netlists alone
+       ``--netlists-only`` for the netlists alone), with the sigma tables from the sensitivities and shift
+       vectors that it stores in ``build/derate/sigma/``; ``make derate`` runs it, the unseen-point gate of the
+       aged library and the sigma gate, ``make aged-library`` runs it alone, and ``make aged-netlists`` writes
+       the netlists alone
+   * - ``apex-drift sigma-figures --corner tt``
+     - judge the aged library's sigma tables against one deck per Monte Carlo sample at two points of every arc
+       group, print every figure as the ``aged_sigma`` bench does and write ``build/derate/sigma.md``
+       (``--samples N`` of the 200 vectors, default 50; ``--seed N`` for other points; ``--gate`` exits 1 past a
+       bound)
    * - ``apex-drift derate-figures --corner tt``
      - print every shift ratio of the aged netlists and of the fitted laws, as the ``derate`` bench does
    * - ``make paths``, ``make paths-aged``, ``make paths-test``
@@ -49,7 +56,7 @@ Commands
    * - ``apex-drift paths``
      - time the mapped adder's longest sensitized path of each output edge with OpenSTA and with ngspice (``--lib FILE``, ``--design FILE`` for other constraints, ``--with-aged`` for the aged library on the aged netlists too, ``--gate`` exits 1 over 10 %); ``make timed-paths`` runs it with both libraries
    * - ``make reports``
-     - copy the short reports of the last ``make check`` to ``reports/`` (library, kit error, mapping and timed paths, Id-Vg and MCF, derate and the aged library)
+     - copy the short reports of the last ``make check`` to ``reports/`` (library, kit error, mapping and timed paths, Id-Vg and MCF, derate, the aged library and its sigma)
    * - ``make bench-mcf``, ``make bench-fit``
      - time the MCF stage or the fit on one core, median of three runs, with its peak memory
    * - ``make bench-runner``

@@ -75,6 +75,81 @@ rule. The check of all five cells takes 18,654 transients, so it is not part of 
 The ``--aged`` option points ``characterize``, ``unseen`` and ``paths`` at the aged netlists and library of the
 corner, and ``apex-drift paths --with-aged`` times the mapped design with both libraries.
 
+Sigma tables
+------------
+
+The aged library also carries LVF sigma tables. Every timing group holds ``ocv_sigma_cell_rise``,
+``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with ``sigma_type :
+"early_and_late"``, on the kit's 7 x 7 axes of the cell and the template ``sigma_1_7_7``. They come from
+sensitivities, so no table needs a simulation per Monte Carlo vector, and the committed sample equals the rebuilt
+one.
+
+A symmetry group is the set of a cell's transistors with one model, size, gate net and pair of channel nets, taken
+from the extracted netlist (inv_4 has 2, nor3_1 6, a21oi_2 8, mux2i_1 10 and xor2_1 10). At each of the kit's
+points and in each side state, every group is stepped by +5 mV from the aged means, and its change over 5 mV and
+its member count gives the sensitivity of one member. A group whose gate is a side input held at its off level is
+not stepped in that state. For the side state of each cell that leaves the most groups out, every group is stepped,
+and the derate report gives the change of sigma when the left-out ones count too. It must stay under 1 %.
+
+The 200 shift vectors of each cell are drawn with a fixed seed. Each transistor's shift is a Poisson count of
+mean N0·s of shifts of equation 5, each scaled by 1/s, so a transistor with no defect has no shift at all. The
+sigma at a point is the sample standard deviation (n − 1) of the linearized value over the 200 vectors. A
+conditional group takes its own side state. The default group takes, at each point and output edge, the state
+whose delay is largest at the means, for the delay and the transition alike, as its delay tables do.
+
+``apex-drift derate`` writes the vectors to ``build/derate/sigma/vectors.csv``, the sensitivities to
+``build/derate/sigma/sensitivities.csv`` and a parametric copy of each aged netlist, whose sources take their shift
+from a parameter, to ``build/derate/sigma/CELL.spice``. One deck per cell and step runs every side state that the
+step concerns at all 49 points. These decks and the validation decks below end each transient once the output
+settles, which leaves every measure as it was, and take a time step four times finer than the table decks'
+(``span/2000``), because at ``span/500`` the crossing error moved a 5 mV step of a transition by up to half of it.
+They print every value with 12 digits.
+
+Note that ``early_and_late`` gives one sigma for both tails. The shift of a transistor is a skewed sum of a few
+defects, so the late tail is longer than the early one, and mean + 3σ falls short of the 99.865 % point of the
+delay (by about 12 ps at inv_4's slowest corner, where σ is about 18.5 ps).
+
+Validation
+----------
+
+``apex-drift sigma-figures`` reads the sigma tables back from the written library and judges them against direct
+Monte Carlo runs. Each arc group gets two points of the cell's kit axes, drawn with a fixed seed (``--seed``), one of
+them in the last interval of both axes. Its default and conditional groups share them. One deck per sample and cell
+applies that sample's shifts as gate-series sources and runs every side state of every arc group at its points.
+``make derate`` runs the first 50 of the 200 vectors (``SAMPLES=200`` runs all of them), and one more deck per cell
+runs the means.
+
+The table sigma is interpolated at the point and scaled by σ_S/σ_200, where both come from the stored sensitivities
+and σ_S uses the same first S vectors as the direct runs. The comparison so carries no sampling noise, and still
+judges the values that were written. Every written value is also compared with σ_200 recomputed from the stored
+files, to 1e-6 relative.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Figure
+     - Bound
+     - Definition
+   * - ``error_over_bound``
+     - at most 1
+     - \|σ_table − σ_direct\| / max(5 % of σ_direct, 2 ps), every timing group, table and point
+   * - ``ratio_error``
+     - at most 0.1
+     - \|σ_table/σ_direct − 1\| of ``cell_rise`` and ``cell_fall`` wherever σ_direct is at least 0.2 ps
+   * - ``transition_ratio_error``
+     - none
+     - the same ratio of the two transition tables, printed for review
+
+The report ``build/derate/sigma.md`` lists every entry with the mean of the direct runs beside the aged table, and
+names each arc class (cell, related pin and output edge) whose direct delay sigma stays under 2 ps at both points,
+because the 2 ps floor is loose there. ``make derate`` fails when an entry is past a bound or a written value
+differs from the stored files.
+
+The transition sigma is not held to the ratio bound. A transition moves by a few tens of femtoseconds for a 5 mV
+step, its sensitivity can change sign between two kit points, and bilinear interpolation of such a table misses the
+direct sigma by up to 37 % where σ is 0.3 to 0.9 ps. The first row still bounds it.
+
 Shift inferred from the current step
 ------------------------------------
 
@@ -93,7 +168,7 @@ Sign-off
 
 ``signoff/apex-drift.toml`` adds the corner ``tt_aged`` (process tt, 1.8 V, 25 °C, the aged library) with
 ``unlike_kit``, so ``signoff``'s liberty and arcs checks simulate the aged tables on the aged netlists, and its
-reference check against the kit is left out. Three rows judge the aged part.
+reference check against the kit is left out. Five rows judge the aged part.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +187,12 @@ reference check against the kit is left out. Three rows judge the aged part.
      - 0.67 to 1.5
      - N0·E[ΔVth] of the fitted law over that of the true law of ``tests/cases/mcf/default.toml``, for nfet_01v8
        and pfet_01v8_hvt at the nominal bias
+   * - ``aged_sigma_error``
+     - at most 1
+     - ``error_over_bound`` of the ``aged_sigma`` bench, an accuracy gate
+   * - ``aged_sigma_ratio_error``
+     - at most 0.1
+     - ``ratio_error`` of the ``aged_sigma`` bench, an accuracy gate
 
 The ``derate`` bench (``apex-drift derate-figures``) prints every transistor's and every device's ratio under its
 row's name, and ``signoff`` judges each value, so no choice of a worst one can hide a value past a bound. The
@@ -120,3 +201,7 @@ fitted-over-true ratio of the six devices, which share one true law, spans 0.877
 151a087). The planted fault ``tests/faults/aged_shift_doubled.patch`` doubles every source in the writer. Its
 build runs ``make aged-netlists`` in ``signoff``'s copy of the project, because the bench only reads the
 netlists, and ``derate_netlist_shift_ratio`` must catch it.
+
+The planted fault ``tests/faults/sigma_rise_fall_swapped.patch`` writes each group's ``cell_fall`` sigma under
+``ocv_sigma_cell_rise`` and the other way round. Its build runs ``make aged-library``, which writes the aged library
+again from the cache, and ``aged_sigma_ratio_error`` must catch it.

@@ -30,7 +30,9 @@ project and a two-goal Makefile. Cases 126 to 129 are the fifth reading of the p
 vector-timed paths), taken from the specification's own review. Cases 130 to 140 come from a review of the
 conditional timing groups against their requirements before they were built, with OpenSTA, ``signoff``, Yosys and
 the project's own table decks run on a library that held the seven groups, and case 141 from the first clean-clone
-run with them. A case whose part is not built yet has its rule in the
+run with them. Cases 142 to 150 come from a review of the aged sigma stage against its requirements before it was
+built, with ngspice probes of parametric copies of the aged inv_4 and nor3_1, OpenSTA and Yosys on edited copies of
+the aged sample and NumPy on the fitted laws. A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
 .. list-table::
@@ -85,8 +87,8 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - high
      - Validation points include the last interval of both axes, the figure \|sigma_table/sigma_direct - 1\| is
        held to 0.1 wherever sigma_direct is at least 0.2 ps, and arc classes that never exceed 2 ps are named.
-     - Not built. The derate stage adds ``derate.sigma_ratio_error`` and ``derate.sigma_error_over_bound``
-       (``todo:derate:validation``).
+     - ``aged_sigma_ratio_error`` and ``aged_sigma_error`` of the ``aged_sigma`` bench, on the delay tables for
+       the ratio and on all four tables for the bound; ``CellSigma.RowsJustPastTheirBoundsAndTheWorstInBothOrders``.
    * - 6
      - A cache key without ``.spiceinit`` and the files it loads misses a new ``.osdi`` of the second kit, so the
        watch would report no change from the cache.
@@ -129,7 +131,7 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - medium
      - Sigma tables always use the same 200 vectors through the sensitivities. Only the validation decks use 50
        in CI.
-     - Not built. The derate stage adds ``[[rebuilt]]`` on the committed aged library (``todo:derate:sigma``).
+     - ``[[rebuilt]]`` on the committed aged library, which holds the sigma tables.
    * - 12
      - A start value of K of exactly 0 or 1 makes the logit infinite and the fit crash, which ``signoff`` counts as
        no catch.
@@ -161,7 +163,7 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - high
      - For the comparison only, the table sigma is recomputed from the stored sensitivities with the same first S
        vectors as the direct runs. The library keeps its 200-vector tables and both bounds stay.
-     - Not built. The rule stands in ``todo:derate:sigma-same-vectors``.
+     - ``CellSigma.SameVectorsCarryNoSamplingNoise``; ``aged_sigma_ratio_error`` in CI at S = 50.
 
    * - 16
      - The plan's table deck takes both edges from one transient, so the second edge starts from wherever the first
@@ -645,8 +647,9 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        sigma 8, watch 3 minutes).
      - Timed paths: the ``timed paths`` row of ``doc/ci_time.rst``, measured under ``taskset -c 0,1``. Aged
        library: 482 s on 2 cores (derate step 422 s, aged timed paths 52 s, ``signoff`` 8 s) in a clean clone
-       of cd5a091, within its 9 minutes (``doc/ci_time.rst``). Sigma and the watch are not built and measure
-       themselves when they land (``todo:derate:sigma``, ``todo:regress``).
+       of cd5a091, within its 9 minutes (``doc/ci_time.rst``). Sigma: measured under ``taskset -c 0,1`` in
+       ``doc/ci_time.rst``, over its 8 minutes (``ci:time:sigma`` in ``signoff/pending``). The watch is not built
+       and measures itself when it lands (``todo:regress``).
    * - 82
      - Both sigma rows compared the direct sigma with a sigma recomputed in memory from the sensitivities, so a
        writer that swapped ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` (13.0 ps against 3.0 ps on inv_4 at
@@ -654,8 +657,8 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - high
      - The table sigma is read back from the written library and scaled by sigma_S/sigma_200 from the
        sensitivities.
-     - Not built. The rule stands in ``todo:derate:validation``, and the derate's second part must plant the swap
-       and catch it with ``aged_sigma_ratio_error``.
+     - The planted swap ``tests/faults/sigma_rise_fall_swapped.patch``, caught by ``aged_sigma_ratio_error``;
+       ``sigma-figures`` also compares every written value with the stored files.
    * - 83
      - The fitted-over-true ratio of N0 times the mean shift spans 0.877 to 1.258 over six devices that share one
        true law, so one row within 0.8 to 1.25 lies inside the fit's own scatter and would fail after a refit with
@@ -1192,6 +1195,79 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - The path bench sets aside a path whose start, pins and edges repeat an earlier one (the first, longest,
        is kept), gives the count of repeats in its report, and fails when a query reaches the count.
      - ``PathsSta.RepeatsThroughAnotherTimingGroupAreSetAside``, ``PathsSta.QueryThatReachesTheCountIsNamed``.
+   * - 142
+     - At the table decks' time step (``span/500``) a 5 mV step of a transition is mostly crossing error. On inv_4
+       A fall_transition at 1.5 ns and 0.563 pF the nfet group moved it by 325 fs against 605 fs converged, so the
+       linear sigma was 0.179 ps against 0.326 ps, and a direct Monte Carlo at the same step agreed with the wrong
+       table. Delays moved within 2.2 %.
+     - high
+     - The sensitivity and validation decks take ``span/2000`` and stop each transient once the output settles,
+       which leaves every measure as it was and pays for the finer step.
+     - ``CellSigma.DirectSigmaOfTenSamplesBySecondDeck`` against plain decks at ``tstop/4000``, within 1 %.
+   * - 143
+     - No figure checks the variance of the shift vectors, and every transistor of the five cells has s = 1, so a
+       draw that dropped the 1/s scale or the Poisson count would pass both sigma rows, which read the same file.
+     - high
+     - The draw is tested at s = 0.5, 1 and 2 against N0·E[ΔVth] and N0·E[ΔVth²]/s, and its share of no defect
+       against e^(−N0·s). A row over the stored vectors and a planted fault that drops 1/s are not built.
+     - ``CellSigma.VectorsFollowTheCountAndShiftLaws``; the row and its fault stand open in
+       ``todo:derate:sigma:review``.
+   * - 144
+     - ``echo $&value`` prints 6 digits, so a delay near a nanosecond changes in steps of 10 fs, as large as some
+       5 mV steps (nor3_1 X3 rise read 20 fs against 10 fs converged).
+     - low
+     - The sigma decks print every value with ``print`` under ``numdgt=12``.
+     - The sensitivities file, whose values carry 12 digits.
+   * - 145
+     - Grouping on the aged netlist would see every gate on its own ``aged_gate_Xn`` node and make inv_4 eight
+       groups. The held-off groups and the division by the member count were probed and found sound (0 ± 1 fs from
+       nor3_1's held nfets, and inv_4's four members within 1.2 % of one member).
+     - low
+     - Groups are taken from the extracted netlist.
+     - ``CellSigma.SymmetryGroupsAndTheGroupsThatConduct`` (2, 6, 8, 10 and 10 groups); the derate report's
+       left-out table (under 0.01 % in every cell at bc757f6 plus this change).
+   * - 146
+     - ``early_and_late`` gives one sigma to both tails of a skewed sum of a few defects (skewness 0.50 over inv_4's
+       four pfets), so mean + 3σ falls about 12 ps short of the late 99.865 % point at inv_4's slowest corner.
+     - medium
+     - The caveat is stated in ``doc/derate.rst``. Moment tables (``ocv_std_dev``, ``ocv_mean_shift``,
+       ``ocv_skewness``) are not written.
+     - Open in ``todo:derate:sigma:review``.
+   * - 147
+     - OpenSTA 3.1 drops a sigma group with a misspelt ``sigma_type``, or one placed at pin level, with no warning,
+       so reading the library with no warning does not show that the tables are used.
+     - medium
+     - The reader refuses a sigma table without ``sigma_type : "early_and_late"``. A check of the arrival variance
+       that OpenSTA reports under ``set_pocv_mode normal`` against the written values is not built.
+     - ``LibertyWriter.SigmaTablesReadByOpenStaAndBackInTheirSlots``; the OpenSTA read-back stands open in
+       ``todo:derate:sigma:review``.
+   * - 148
+     - The default group takes the state that is slowest at the means, and a21oi_2 B1's cell_fall leads the next
+       state by only 0.17 to 0.5 ps at small points, so the late tail of another state can be larger. The table and
+       the direct runs share the rule, so validation cannot test it.
+     - medium
+     - Each conditional group is judged on its own state. Choosing the state by mean + 3σ is not built.
+     - ``CellSigma.DefaultGroupTakesTheSlowestStateOfEachEdge``; the rule stands open in
+       ``todo:derate:sigma:review``.
+   * - 149
+     - The scaling by sigma_S/sigma_200 cannot see a writer that writes the 50-vector sigma (about 9 % off) or a
+       zero table where sigma_direct stays under 0.2 ps, and bilinear interpolation across a sign change of a
+       transition's sensitivity gives 0.41 ps against 0.03 ps on inv_4 within the 2 ps floor.
+     - medium
+     - ``sigma-figures`` compares every written value with sigma_200 from the stored files, to 1e-6, and ``make
+       derate`` fails on a difference. Transition sigma is bounded by ``aged_sigma_error`` alone and its ratio is
+       printed, because it misses by up to 0.37 where sigma is 0.3 to 0.9 ps. Sigma points by the grid rule are
+       not added.
+     - The written-value comparison of ``sigma-figures``; the grid rule for sigma stands open in
+       ``todo:derate:sigma:review``.
+   * - 150
+     - The stage as planned (19 decks of one table deck a step, 6,615 point runs, a 1.6 s model load a deck and 250
+       validation decks) would take about 20 minutes on 2 cores against its 8.
+     - high
+     - One deck per cell and step over every side state it concerns, transients that stop once the output
+       settles, and the decks longest first. A copy of the tt section with the FET models alone, which loads in
+       0.2 s, is not used, because every deck loads the kit's entry file.
+     - ``doc/ci_time.rst``; the stage's time over its allotment stands in ``ci:time:sigma``.
 
 Notes on cases 13 to 15
 -----------------------

@@ -19,9 +19,18 @@ with a hand integration and a made-up 2 fF cell, the bad-input messages of every
 (``tests/unit/cell_aged_test.cpp``): the moments of a law by hand, area scaling at s = 2, a made-up cell's aged
 netlist against literal gate voltages in ngspice, the read-back of the sources against broken netlists, the law
 of the recovered nominal row, the aged library's netlist hashes, the changes from fresh to aged, the shift
-figures that the ``derate`` bench prints and the shift inferred as ΔId/gm by hand. After the unit tests ``make check`` builds the library, maps and proves
+figures that the ``derate`` bench prints and the shift inferred as ΔId/gm by hand, and the aged sigma
+(``tests/unit/cell_sigma_test.cpp``): a sample sigma of three vectors by hand, the symmetry groups of every cell
+and the groups that a side state leaves out, the shift vectors' mean, variance and share of no defect at s = 0.5, 1
+and 2, the stored files read back and refused when missing, garbled or short, each row just past its bound with the
+worst in both orders, the same first S vectors against others and against a swapped table, the default group's
+state per point and edge, the change from left-out groups, the sign of an nfet step on inv_4 in ngspice, and one
+point's direct sigma of 10 samples against plain decks of their own. ``LibertyWriter.SigmaTablesReadByOpenStaAndBackInTheirSlots``
+writes four unequal sigma tables that OpenSTA reads with no warning and the reader puts back in their slots. After
+the unit tests ``make check`` builds the library, maps and proves
 the adder and runs the mapping driver's failure cases, builds the Id-Vg tables, the MCF samples and the fit,
-writes the aged netlists and library and checks the latter at unseen points, maps and proves the adder onto the
+writes the aged netlists and library with its sigma tables and checks the latter at unseen points and against
+one deck per Monte Carlo sample, maps and proves the adder onto the
 aged library, times the adder's paths against
 ngspice with the fresh and the aged library, runs ``signoff`` and the kit-error breakdown, and fails when
 ``signoff/pending`` holds an accuracy gate or lists other fit misses, or other cells or conditional groups left out of either library, than the run found. Each step prints its wall time. ``tests/cases/`` holds inputs that the project writes,

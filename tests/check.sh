@@ -94,7 +94,7 @@ record fit "${PIPESTATUS[0]}"
 
 # aged netlists and library from the fitted laws, judged at unseen points
 echo "check: ageing derate"
-make --no-print-directory derate 2>&1 | tee build/check/derate.log | grep -E '^derate:|^characterize:|^unseen:|^error_over_bound'
+make --no-print-directory derate 2>&1 | tee build/check/derate.log | grep -E '^derate:|^characterize:|^unseen:|^sigma: [0-9]+ entries'
 record derate "${PIPESTATUS[0]}"
 
 # the adder mapped and proved onto the aged library too, as a section of the mapping report

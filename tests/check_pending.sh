@@ -8,7 +8,7 @@ if [ ! -f "$file" ]; then
 fi
 
 # refuse rows that would hold an accuracy gate open; those must fail CI when missed
-gates=$(awk '!/^[[:space:]]*(#|$)/ { print $1 }' "$file" | grep -E '^[^:]+:(reference|spec:(fresh_unseen|aged_unseen|timed_path|paths))' || true)
+gates=$(awk '!/^[[:space:]]*(#|$)/ { print $1 }' "$file" | grep -E '^[^:]+:(reference|spec:(fresh_unseen|aged_unseen|aged_sigma|timed_path|paths))' || true)
 if [ -n "$gates" ]; then
     echo "pending: accuracy gates may not stand in $file:"
     echo "$gates"

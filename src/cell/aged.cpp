@@ -84,8 +84,13 @@ std::map<std::string, DeviceLaw> device_laws(const std::vector<defect::FittedLaw
     return out;
 }
 
+std::string shift_parameter(const std::string& transistor) {
+    return "sh_" + transistor;
+}
+
 AgedNetlist aged_netlist(const std::string& text, const std::string& where,
-                         const std::map<std::string, DeviceLaw>& laws, const std::string& generator) {
+                         const std::map<std::string, DeviceLaw>& laws, const std::string& generator,
+                         bool parametric) {
     std::istringstream in(text);
     std::ostringstream out;
     AgedNetlist aged;
@@ -98,8 +103,9 @@ AgedNetlist aged_netlist(const std::string& text, const std::string& where,
     }
 
     // Title first, then the generator's note
-    const std::string note = "* aged: every gate behind a source of its transistor's mean threshold shift, " +
-                             generator + "\n";
+    const std::string note = std::string("* aged: every gate behind a source of its transistor's ") +
+                             (parametric ? "threshold shift parameter, " : "mean threshold shift, ") + generator +
+                             "\n";
     bool titled = false;
     bool inside = false;
     for (std::size_t n = 0; n < lines.size(); ++n) {
@@ -160,7 +166,12 @@ AgedNetlist aged_netlist(const std::string& text, const std::string& where,
         for (const auto& word : words)
             moved += (moved.empty() ? "" : " ") + word;
         device::Device device{law->second.device, law->second.width_um, law->second.length_um, 0, law->second.pmos};
-        out << moved << "\n" << device::gate_series_source("aged_" + words[0], gate, node, device, shift.mean);
+        out << moved << "\n";
+        if (parametric)
+            out << "Vaged_" << words[0] << " " << gate << " " << node << " dc {" << (device.pmos ? "-" : "")
+                << shift_parameter(words[0]) << "}\n";
+        else
+            out << device::gate_series_source("aged_" + words[0], gate, node, device, shift.mean);
     }
     if (aged.transistors.empty())
         throw InputError(where + " holds no transistor");

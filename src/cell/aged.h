@@ -39,12 +39,17 @@ struct AgedNetlist {
     std::vector<AgedTransistor> transistors;
 };
 
+// Name of the parameter that holds a transistor's threshold shift in a parametric aged netlist
+std::string shift_parameter(const std::string& transistor);
+
 // The aged netlist of an extracted one. Each transistor's gate moves to an inner node behind a source of its mean
 // shift, so that V(gate) = V(net) - m for an nfet and V(net) + m for a pfet. Comments, subcircuit lines and
 // capacitors are kept. A transistor of a device without a law, or any line that cannot be placed, is an
-// InputError naming where and the line number.
+// InputError naming where and the line number. A parametric netlist takes each source's shift from the parameter
+// that shift_parameter names (positive lowers the drive for either type), which every deck that includes it sets.
 AgedNetlist aged_netlist(const std::string& text, const std::string& where,
-                         const std::map<std::string, DeviceLaw>& laws, const std::string& generator);
+                         const std::map<std::string, DeviceLaw>& laws, const std::string& generator,
+                         bool parametric = false);
 
 // Shift that each transistor's gate-series source applies, read back from an aged netlist against the extracted
 // netlist that it was written from (V, positive lowers the drive for either type). A transistor reads 0, with the

@@ -30,7 +30,7 @@ std::filesystem::path library_report(const Settings& settings, const std::filesy
 
 std::vector<cell::CellVerdict> characterize_library(const Arguments& arguments, const Settings& settings,
                                                     const std::vector<std::string>& cells,
-                                                    const std::filesystem::path& out) {
+                                                    const std::filesystem::path& out, const ExtraTables& extra) {
     auto start = std::chrono::steady_clock::now();
 
     // Check every input before anything is written
@@ -99,6 +99,9 @@ std::vector<cell::CellVerdict> characterize_library(const Arguments& arguments, 
             throw RunError("every cell misses its bounds; no library is written, and the misses stand in " +
                            left_out_path.string());
     }
+    int judge_transients = runner.transients() - characterize_transients;
+    if (extra)
+        extra(kept, header, runner);
     write_library(out, kept);
 
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
@@ -127,8 +130,7 @@ std::vector<cell::CellVerdict> characterize_library(const Arguments& arguments, 
     report << "\n| Run | Value |\n| --- | --- |\n"
            << "| ngspice runs | " << runner.simulations() << " |\n"
            << "| transients simulated for the tables | " << characterize_transients << " |\n"
-           << "| transients simulated to judge the cells | " << runner.transients() - characterize_transients
-           << " |\n"
+           << "| transients simulated to judge the cells | " << judge_transients << " |\n"
            << "| cache hits | " << runner.cache_hits() << " |\n"
            << "| retries after a missed crossing | " << runner.retries() << " |\n"
            << "| workers | " << runner.workers() << " |\n";
@@ -148,8 +150,8 @@ std::vector<cell::CellVerdict> characterize_library(const Arguments& arguments, 
 
     std::printf("characterize: %d ngspice runs, %d transients simulated for the tables and %d to judge the cells, "
                 "%d cache hits, %d retries, %.1f s\n",
-                runner.simulations(), characterize_transients, runner.transients() - characterize_transients,
-                runner.cache_hits(), runner.retries(), seconds);
+                runner.simulations(), characterize_transients, judge_transients, runner.cache_hits(), runner.retries(),
+                seconds);
     std::printf("characterize: library %s with %zu of %zu cells, report %s\n", out.string().c_str(), kept.size(),
                 records.size(), report_path.string().c_str());
     if (!verdicts.empty())

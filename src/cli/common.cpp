@@ -17,7 +17,7 @@ Arguments parse_arguments(int argc, char** argv) {
     static const std::vector<std::string> with_value = {"--settings", "--kit",  "--corner", "--temp",
                                                         "--model-entry", "--cells", "--jobs", "--out",
                                                         "--lib", "--devices", "--bias", "--shift", "--cases",
-                                                        "--csv", "--design"};
+                                                        "--csv", "--design", "--samples", "--seed"};
     Arguments arguments;
     arguments.line = "apex-drift";
     for (int i = 1; i < argc; ++i)
@@ -59,7 +59,8 @@ const char* option_help() {
     "  --no-cache            simulate every deck again\n"
     "  --kit-axes            characterize on the kit's axes, not the refined grids\n"
     "  --keep-all            characterize: write every cell unjudged, and no list of cells left out\n"
-    "  --gate                unseen, kit-report, paths, grid --check: exit 1 when a figure is over its bound\n"
+    "  --gate                unseen, kit-report, paths, grid --check, sigma-figures: exit 1 when a figure is over\n"
+    "                        its bound\n"
     "  --aged                characterize, unseen, paths, grid: the aged netlists and library of the corner\n"
     "  --with-aged           paths: time the aged library on the aged netlists too\n"
     "  --netlists-only       derate: write the aged netlists and nothing else\n"
@@ -70,7 +71,9 @@ const char* option_help() {
     "  --devices LIST        idvg: comma-separated device names (default: all six)\n"
     "  --bias V, --shift V   delta-id: sensing |Vgs| and threshold shift\n"
     "  --cases FILE          mcf: case file (default tests/cases/mcf/default.toml)\n"
-    "  --design FILE         paths: the design's constraints (default tests/cases/paths/adder4_parity.toml)\n";
+    "  --design FILE         paths: the design's constraints (default tests/cases/paths/adder4_parity.toml)\n"
+    "  --samples N           sigma-figures: Monte Carlo samples a point, the first N of 200 (default 50)\n"
+    "  --seed N              sigma-figures: seed of the validation points (default 2027)\n";
 }
 
 double number_option(const std::string& name, const std::string& text) {

@@ -3,6 +3,7 @@
 
 #include "cell/aged.h"
 #include "cell/netlist.h"
+#include "cell/sigma.h"
 #include "cli/common.h"
 #include "common/error.h"
 #include "common/files.h"
@@ -145,6 +146,38 @@ std::string gap_section(const Settings& settings, const std::map<std::string, ce
     return out.str();
 }
 
+const std::filesystem::path sigma_folder = "build/derate/sigma";
+
+// Sigma with every group stepped against the groups counted, for the side state of each cell that leaves most out
+std::string sigma_left_out_section(const std::vector<cell::StateSensitivity>& states,
+                                   const std::vector<cell::ShiftVectors>& vectors, const cell::SigmaLimits& limits) {
+    std::ostringstream out;
+    out << "\n## Groups left out of the sigma tables\n\nA symmetry group whose gate is a side input held at its off "
+        << "level is not stepped. For the side state of each cell that leaves the most groups out, every group was "
+        << "stepped, and the table gives the largest change of sigma over the kit's points and the four tables when "
+        << "the left-out groups count too, where that sigma is at least 0.2 ps. It must stay under "
+        << formatted("%g", limits.left_out_bound * 100) << " %.\n\n"
+        << "| Cell | Arc | Groups left out | Largest change (%) |\n| --- | --- | --- | --- |\n";
+    std::set<std::string> shown;
+    for (const auto& state : states) {
+        std::string left;
+        for (std::size_t g = 0; g < state.groups.size(); ++g)
+            if (!state.in_tables[g])
+                left += (left.empty() ? "" : ", ") + state.groups[g].name();
+        if (left.empty())
+            continue;
+        shown.insert(state.cell);
+        double change = cell::left_out_change(state, cell::cell_vectors(vectors, state.cell), limits.vectors,
+                                              limits.ratio_floor_ns);
+        out << "| " << state.cell << " | " << state.related_pin << " " << state.sense << " when `" << state.when
+            << "` | " << left << " | " << formatted("%.3f", change * 100) << " |\n";
+    }
+    for (const auto& entry : vectors)
+        if (!shown.count(entry.cell))
+            out << "| " << entry.cell << " | every side state | none | 0 |\n";
+    return out.str();
+}
+
 std::string pct(double value) {
     return formatted("%+.2f", value);
 }
@@ -168,26 +201,49 @@ int command_derate(const Arguments& arguments) {
                     law.n0, shift.mean * 1e3, std::sqrt(shift.variance) * 1e3);
     }
 
-    // Aged netlists
+    // Aged netlists, and the parametric copies that the sigma decks set
     auto netlists = std::filesystem::path("build/netlist") / aged.corner_folder();
     std::filesystem::create_directories(netlists);
-    std::vector<cell::AgedTransistor> transistors;
+    std::filesystem::create_directories(sigma_folder);
+    cell::SigmaLimits limits;
+    std::vector<cell::ShiftVectors> vectors;
     for (const auto& cell : cells) {
         auto source = settings.netlist(cell);
         // The note names no option, because the netlist's text is part of every deck's cache key
-        auto written = cell::aged_netlist(read_file(source), source.string(), laws,
-                                          "written by apex-drift derate from " + law_file.string());
+        std::string generator = "written by apex-drift derate from " + law_file.string();
+        auto written = cell::aged_netlist(read_file(source), source.string(), laws, generator);
         write_atomic(netlists / (cell + ".spice"), written.text);
+        write_atomic(sigma_folder / (cell + ".spice"),
+                     cell::aged_netlist(read_file(source), source.string(), laws, generator, true).text);
+        vectors.push_back(cell::draw_vectors(cell, written.transistors, laws, limits.vectors, limits.vector_seed));
         std::printf("derate: %s, %zu transistors\n", (netlists / (cell + ".spice")).string().c_str(),
                     written.transistors.size());
     }
     if (arguments.options.count("--netlists-only"))
         return 0;
+    write_atomic(sigma_folder / "vectors.csv",
+                 cell::vectors_csv(vectors, "shift vectors written by `" + arguments.line + "` at commit " +
+                                                source_commit() + " from " + law_file.string()));
 
-    // Aged library on the fresh grids, judged at unseen points
+    // Aged library on the fresh grids, judged at unseen points, with the sigma tables of the cells kept
     auto fresh_lib = written_library(arguments, settings);
     auto aged_lib = std::filesystem::path("build/lib") / (aged.corner_name() + ".lib");
-    auto verdicts = characterize_library(arguments, aged, cells, aged_lib);
+    std::vector<cell::StateSensitivity> sensitivities;
+    std::string left_out_section;
+    auto add_sigma = [&](std::vector<cell::CellRecord>& kept, liberty::KitHeader& header, spice::Runner& runner) {
+        auto sigma_start = std::chrono::steady_clock::now();
+        int before = runner.transients();
+        sensitivities = cell::run_sensitivities(aged, header, kept, vectors, sigma_folder, runner, limits);
+        write_atomic(sigma_folder / "sensitivities.csv",
+                     cell::sensitivities_csv(sensitivities, "sensitivities written by `" + arguments.line +
+                                                                "` at commit " + source_commit()));
+        cell::add_sigma_tables(kept, header, sensitivities, vectors, limits);
+        left_out_section = sigma_left_out_section(sensitivities, vectors, limits);
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - sigma_start).count();
+        std::printf("derate: sensitivities of %zu side states, %d transients, %.1f s\n", sensitivities.size(),
+                    runner.transients() - before, seconds);
+    };
+    auto verdicts = characterize_library(arguments, aged, cells, aged_lib, add_sigma);
 
     // Report: shifts, then the change of every arc class
     auto figures = shift_figures(settings, cells, law_file, cases_file(arguments));
@@ -258,7 +314,7 @@ int command_derate(const Arguments& arguments) {
                << formatted("%.3f", at(0.05)) << " | " << formatted("%.4f", at(0.5)) << " | "
                << formatted("%.3f", at(0.95)) << " | " << formatted("%.3f", values.back()) << " |\n";
     }
-    report << gap_section(settings, laws);
+    report << left_out_section << gap_section(settings, laws);
     std::filesystem::create_directories("build/derate");
     write_atomic("build/derate/report.md", report.str());
 
@@ -288,6 +344,81 @@ int command_derate_figures(const Arguments& arguments) {
     const auto& fitted = cell::furthest_ratio(figures.fitted);
     std::printf("derate: furthest from 1: source of %s at %.6f, fitted law of %s at %.6f\n", netlist.what.c_str(),
                 netlist.ratio(), fitted.what.c_str(), fitted.ratio());
+    return 0;
+}
+
+int command_sigma_figures(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    settings.aged = true;
+    cell::SigmaLimits limits;
+    std::size_t samples = 50;
+    if (auto found = arguments.options.find("--samples"); found != arguments.options.end()) {
+        double value = number_option("--samples", found->second);
+        if (value < 2 || value > static_cast<double>(limits.vectors) || value != std::floor(value))
+            throw UsageError("--samples must be a whole number from 2 to " + std::to_string(limits.vectors));
+        samples = static_cast<std::size_t>(value);
+    }
+    if (auto found = arguments.options.find("--seed"); found != arguments.options.end()) {
+        double value = number_option("--seed", found->second);
+        if (value < 0 || value != std::floor(value))
+            throw UsageError("--seed must be a whole number of 0 or more");
+        limits.point_seed = static_cast<std::uint64_t>(value);
+    }
+
+    // The written library, its netlists and the stored sensitivities and vectors
+    auto library = std::filesystem::path("build/lib") / (settings.corner_name() + ".lib");
+    cell::check_aged_sources(library, std::filesystem::path("build/netlist") / settings.corner_folder());
+    auto vectors = cell::read_vectors_csv(sigma_folder / "vectors.csv");
+    auto states = cell::read_sensitivities_csv(sigma_folder / "sensitivities.csv");
+    auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
+    spice::Runner runner(runner_options(settings));
+    auto result = cell::check_sigma(settings, header, library, states, vectors, sigma_folder, samples, runner, limits);
+
+    // Every value under its row's name, because signoff judges each one
+    for (const auto& entry : result.entries) {
+        std::printf("sigma: %s %s %s%s %s at %.5g ns, %.5g pF: table %.4f ps (read %.4f ps), direct %.4f ps over %zu "
+                    "samples, run mean %.5f ns against the aged table %.5f ns\n",
+                    entry.cell.c_str(), entry.related_pin.c_str(), entry.sense.c_str(),
+                    entry.when.empty() ? "" : (" when " + entry.when).c_str(), entry.table.c_str(),
+                    entry.point.slew_ns, entry.point.load_pf, entry.table_ns * 1e3, entry.read_ns * 1e3,
+                    entry.direct_ns * 1e3, samples, entry.mean_ns, entry.aged_ns);
+        std::printf("error_over_bound = %.6f\n", entry.error_over_bound);
+        if (cell::ratio_judged(entry))
+            std::printf("ratio_error = %.6f\n", entry.ratio_error);
+        else if (!std::isnan(entry.ratio_error))
+            std::printf("transition_ratio_error = %.6f\n", entry.ratio_error);
+    }
+    for (const auto& mismatch : result.written_mismatches)
+        std::printf("sigma: %s\n", mismatch.c_str());
+    for (const auto& name : result.loose_classes)
+        std::printf("sigma: %s stays under 2 ps at every validation point, so its error bound is loose\n",
+                    name.c_str());
+
+    std::filesystem::create_directories("build/derate");
+    write_atomic("build/derate/sigma.md", "# Aged delay sigma at " + settings.corner_name() + "\n\n" +
+                                              cell::sigma_report(result, arguments.line).substr(3));
+    const auto& worst = cell::worst_sigma_entry(result.entries);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::printf("sigma: %zu entries, worst error %.3f (%s %s %s), %d ngspice runs, %d cache hits, %d transients, "
+                "report build/derate/sigma.md, %.1f s\n",
+                result.entries.size(), worst.error_over_bound, worst.cell.c_str(), worst.related_pin.c_str(),
+                worst.table.c_str(), runner.simulations(), runner.cache_hits(), result.transients, seconds);
+
+    auto misses = cell::sigma_misses(result.entries, limits);
+    if (arguments.options.count("--gate") && !result.written_mismatches.empty()) {
+        std::fprintf(stderr, "apex-drift: %zu sigma tables of %s differ from the stored sensitivities\n",
+                     result.written_mismatches.size(), library.string().c_str());
+        return 1;
+    }
+    if (arguments.options.count("--gate") && !misses.empty()) {
+        for (const auto& miss : misses)
+            std::fprintf(stderr, "apex-drift: %s %s %s%s %s at %.5g ns, %.5g pF: error %.3f, ratio error %.4f\n",
+                         miss.cell.c_str(), miss.related_pin.c_str(), miss.sense.c_str(),
+                         miss.when.empty() ? "" : (" when " + miss.when).c_str(), miss.table.c_str(),
+                         miss.point.slew_ns, miss.point.load_pf, miss.error_over_bound, miss.ratio_error);
+        return 1;
+    }
     return 0;
 }
 

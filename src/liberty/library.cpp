@@ -13,6 +13,8 @@ namespace apex::liberty {
 namespace {
 
 const char* table_kinds[] = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+const char* sigma_kinds[] = {"ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition",
+                             "ocv_sigma_fall_transition"};
 
 std::vector<double> numbers_of(const Attribute& attribute, const std::string& file) {
     std::vector<double> numbers;
@@ -157,6 +159,20 @@ std::vector<LibraryCell> read_arcs(const std::filesystem::path& path, const std:
                                          read.name + " pin " + arc.output + " from " + arc.related_pin + " has " +
                                          std::to_string(groups.size()) + " " + kind + " tables");
                     arc.tables[kind] = read_table(*groups.front(), file);
+                }
+                for (const char* kind : sigma_kinds) {
+                    auto groups = timing->groups_named(kind);
+                    if (groups.empty())
+                        continue;
+                    std::string where = file + ":" + std::to_string(groups.front()->line);
+                    if (groups.size() != 1)
+                        throw InputError(where + ": timing group of " + read.name + " pin " + arc.output + " from " +
+                                         arc.related_pin + " has " + std::to_string(groups.size()) + " " + kind +
+                                         " tables");
+                    const Attribute* type = groups.front()->attribute("sigma_type");
+                    if (!type || type->text() != "early_and_late")
+                        throw InputError(where + ": " + kind + " needs sigma_type : \"early_and_late\"");
+                    arc.sigma[kind] = read_table(*groups.front(), file);
                 }
                 read.arcs.push_back(arc);
             }

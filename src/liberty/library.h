@@ -11,13 +11,15 @@
 
 namespace apex::liberty {
 
-// One timing group of an output pin: its four tables by Liberty name, each with its own index. A conditional
-// group carries its `when` and `sdf_cond`; a default group has neither.
+// One timing group of an output pin: its four tables by Liberty name, each with its own index, and its LVF sigma
+// tables, each of which must have sigma_type early_and_late. A conditional group carries its `when` and
+// `sdf_cond`; a default group has neither.
 struct LibraryArc {
     std::string output, related_pin, timing_sense;
     std::map<std::string, Table2> tables;
     std::string when, sdf_cond;
     int line = 0;
+    std::map<std::string, Table2> sigma;  // ocv_sigma_cell_rise and so on, where the group holds them
 };
 
 // An input pin's capacitance (pF); an attribute that the pin lacks reads as 0

@@ -111,7 +111,7 @@ void write_header(Out& out, const KitHeader& header) {
 }
 
 void write_table(Out& out, int depth, const std::string& kind, const TimingTable& timing, const KitHeader& header,
-                 const std::string& where) {
+                 const std::string& where, const std::string& sigma_type = "") {
     const TableTemplate* shape = header.find_template(timing.template_name);
     if (!shape)
         throw RunError(where + " " + kind + ": template '" + timing.template_name + "' is not in the header");
@@ -123,6 +123,8 @@ void write_table(Out& out, int depth, const std::string& kind, const TimingTable
 
     const Table2& table = timing.table;
     out.open(depth, kind, timing.template_name);
+    if (!sigma_type.empty())
+        out.quoted(depth + 1, "sigma_type", sigma_type);
     out.line(depth + 1, "index_1 (" + Out::quote(number_list(table.index_1)) + ");");
     out.line(depth + 1, "index_2 (" + Out::quote(number_list(table.index_2)) + ");");
     for (size_t i = 0; i < table.values.size(); ++i) {
@@ -201,6 +203,15 @@ void write_cell(Out& out, const CellModel& cell, const KitHeader& header) {
                 write_table(out, 4, "rise_transition", *arc.rise_transition, header, where);
             if (arc.fall_transition)
                 write_table(out, 4, "fall_transition", *arc.fall_transition, header, where);
+
+            // LVF sigma of the same edges
+            for (const auto& [kind, table] :
+                 {std::pair{"ocv_sigma_cell_rise", &arc.sigma_cell_rise},
+                  std::pair{"ocv_sigma_cell_fall", &arc.sigma_cell_fall},
+                  std::pair{"ocv_sigma_rise_transition", &arc.sigma_rise_transition},
+                  std::pair{"ocv_sigma_fall_transition", &arc.sigma_fall_transition}})
+                if (*table)
+                    write_table(out, 4, kind, **table, header, where, "early_and_late");
             out.close(3);
         }
         out.close(2);

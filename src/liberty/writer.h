@@ -22,6 +22,9 @@ struct TimingArc {
     std::string timing_type = "combinational";
     std::string when, sdf_cond;  // empty in a default group
     std::optional<TimingTable> cell_rise, cell_fall, rise_transition, fall_transition;
+
+    // LVF tables, written as ocv_sigma_cell_rise and so on with sigma_type early_and_late
+    std::optional<TimingTable> sigma_cell_rise, sigma_cell_fall, sigma_rise_transition, sigma_fall_transition;
 };
 
 struct LeakagePower {

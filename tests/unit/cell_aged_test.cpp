@@ -312,7 +312,7 @@ TEST(CellAged, LargestChangeInBothOrders) {
 
     // One arc of a fresh and an aged cell, every point 10 % slower but one 20 % faster
     liberty::Table2 table{{0.1, 0.2}, {0.01, 0.02}, {{0.05, 0.06}, {0.07, 0.08}}};
-    liberty::LibraryArc arc{"Y", "A", "negative_unate", {}, "", "", 0};
+    liberty::LibraryArc arc{"Y", "A", "negative_unate", {}, "", "", 0, {}};
     for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
         arc.tables[name] = table;
     liberty::LibraryCell fresh{"c", {arc}, {"A"}, {}, {}};
@@ -620,7 +620,7 @@ TEST(CellAged, ConditionalGroupsPairByTheirCondition) {
                 "is named and has no row\n");
     liberty::Table2 table{{0.1, 0.2}, {0.01, 0.02}, {{0.05, 0.06}, {0.07, 0.08}}};
     auto group = [&](const std::string& when, double scale) {
-        liberty::LibraryArc arc{"Y", "B1", "negative_unate", {}, when, "", 0};
+        liberty::LibraryArc arc{"Y", "B1", "negative_unate", {}, when, "", 0, {}};
         for (const char* name : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
             arc.tables[name] = table;
             for (auto& row : arc.tables[name].values)

@@ -33,7 +33,7 @@ liberty::Table2 kit_table(double scale = 1.0) {
 }
 
 liberty::LibraryArc arc_of(const std::string& sense, const liberty::Table2& table) {
-    liberty::LibraryArc arc{"Y", "A", sense, {}, "", "", 0};
+    liberty::LibraryArc arc{"Y", "A", sense, {}, "", "", 0, {}};
     for (const char* name : table_names)
         arc.tables[name] = table;
     return arc;
@@ -270,8 +270,8 @@ std::vector<liberty::LibraryCell> two_sense_library() {
     table.index_1 = {0.01, 0.1};
     table.index_2 = {0.001, 0.01};
     table.values = {{0.020, 0.030}, {0.040, 0.050}};
-    liberty::LibraryArc positive{"X", "A", "positive_unate", {}, "", "", 0},
-        negative{"X", "A", "negative_unate", {}, "", "", 0};
+    liberty::LibraryArc positive{"X", "A", "positive_unate", {}, "", "", 0, {}},
+        negative{"X", "A", "negative_unate", {}, "", "", 0, {}};
     for (const char* name : table_names) {
         positive.tables[name] = table;
         negative.tables[name] = table;

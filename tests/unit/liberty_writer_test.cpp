@@ -1,5 +1,6 @@
 // Liberty writer tests
 #include "liberty/header.h"
+#include "liberty/library.h"
 #include "liberty/parser.h"
 #include "liberty/writer.h"
 #include "liberty_support.h"
@@ -198,5 +199,65 @@ TEST(LibertyWriter, NumbersRoundTrip) {
     for (double value : {0.0, 1.0, -0.0537422, 1.234567891234e-7, 0.5630590000001, 12345.6789012345}) {
         double back = std::stod(format_number(value));
         EXPECT_LE(std::fabs(back - value), 1e-9 * std::fabs(value)) << format_number(value);
+    }
+}
+
+TEST(LibertyWriter, SigmaTablesReadByOpenStaAndBackInTheirSlots) {
+    std::filesystem::path kit = kit_liberty();
+    ASSERT_FALSE(kit.empty()) << "PDK_ROOT is not set";
+    ASSERT_TRUE(on_path("sta")) << "sta is not on PATH";
+
+    report("write the one-cell library with four unequal ocv_sigma tables on a template of their own");
+    KitHeader header = read_kit_header(kit, {"sky130_fd_sc_hd__inv_4"});
+    const TableTemplate* base = header.find_template("del_1_7_7");
+    ASSERT_NE(base, nullptr);
+    TableTemplate sigma_shape = *base;
+    sigma_shape.name = "sigma_1_8_7";
+    sigma_shape.indexes = {{1, 2, 3, 4, 5, 6, 7, 8}, {1, 2, 3, 4, 5, 6, 7}};
+    header.templates.push_back(sigma_shape);
+    LibraryModel library = one_cell_library(header);
+    TimingArc& arc = library.cells[0].outputs[0].timing[0];
+    arc.sigma_cell_rise = TimingTable{"sigma_1_8_7", synthetic(0.0031, 0.011)};
+    arc.sigma_cell_fall = TimingTable{"sigma_1_8_7", synthetic(0.0012, 0.004)};
+    arc.sigma_rise_transition = TimingTable{"sigma_1_8_7", synthetic(0.0027, 0.009)};
+    arc.sigma_fall_transition = TimingTable{"sigma_1_8_7", synthetic(0.0009, 0.003)};
+
+    ScratchFolder scratch("writer-sigma");
+    std::filesystem::path lib = scratch.path / "apex_sigma_test.lib";
+    write_liberty_file(lib, library);
+    std::string text = apex::read_file(lib);
+    EXPECT_EQ(lines_with(text, "sigma_type : \"early_and_late\";").size(), 4u);
+
+    report("OpenSTA reads it with no warning");
+    apex::write_atomic(scratch.path / "read.tcl", "read_liberty apex_sigma_test.lib\n");
+    CommandResult sta = run_command("cd '" + scratch.path.string() + "' && sta -no_init -no_splash -exit read.tcl");
+    EXPECT_EQ(sta.status, 0) << sta.output;
+    EXPECT_TRUE(lines_with(sta.output, "Warning").empty()) << sta.output;
+    EXPECT_TRUE(lines_with(sta.output, "Error").empty()) << sta.output;
+
+    report("the reader puts each table back in its own slot, off the grid and in the last interval alike");
+    auto cells = read_library_arcs(lib);
+    ASSERT_EQ(cells.size(), 1u);
+    const auto& read = cells[0].arcs.at(0);
+    ASSERT_EQ(read.sigma.size(), 4u);
+    for (const auto& [name, table] : {std::pair{"ocv_sigma_cell_rise", &arc.sigma_cell_rise},
+                                      std::pair{"ocv_sigma_cell_fall", &arc.sigma_cell_fall},
+                                      std::pair{"ocv_sigma_rise_transition", &arc.sigma_rise_transition},
+                                      std::pair{"ocv_sigma_fall_transition", &arc.sigma_fall_transition}})
+        for (auto [x1, x2] : {std::pair{0.07, 0.03}, std::pair{1.2, 0.4}})
+            expect_close(read.sigma.at(name).lookup(x1, x2), (*table)->table.lookup(x1, x2), 1e-9, name);
+    EXPECT_EQ(read.tables.size(), 4u);
+
+    report("an ocv_sigma table without sigma_type is refused with its line");
+    std::string garbled = text;
+    auto at = garbled.find("sigma_type : \"early_and_late\";");
+    garbled.erase(at, std::string("sigma_type : \"early_and_late\";").size());
+    apex::write_atomic(scratch.path / "garbled.lib", garbled);
+    try {
+        read_library_arcs(scratch.path / "garbled.lib");
+        ADD_FAILURE() << "a sigma table without sigma_type was read";
+    } catch (const apex::InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("garbled.lib:"), std::string::npos) << error.what();
+        EXPECT_NE(std::string(error.what()).find("sigma_type"), std::string::npos) << error.what();
     }
 }
