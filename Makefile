@@ -21,7 +21,7 @@ LIBRARY_OBJECTS = $(LIBRARY_SOURCES:%.cpp=build/obj/%.o)
 TEST_SOURCES = $(wildcard tests/unit/*.cpp)
 TEST_OBJECTS = $(TEST_SOURCES:%.cpp=build/obj/%.o)
 
-.PHONY: all deps run check test library kit-report grids idvg mcf fit derate aged-library aged-netlists reports samples netlists paths \
+.PHONY: all deps run check test library kit-report grids sigma-grids idvg mcf fit derate aged-library aged-netlists reports samples netlists paths \
         paths-aged paths-test timed-paths bench-runner bench-mcf bench-fit clean
 
 all: build/bin/apex-drift build/bin/unit_tests
@@ -116,6 +116,11 @@ reports:
 # refined grids of the characterized cells, written to tests/cases/grids/
 grids: build/bin/apex-drift $(CELLS:%=build/netlist/tt/%.spice)
 	for cell in $(CELLS); do build/bin/apex-drift grid $$cell --corner tt$(if $(JOBS), --jobs $(JOBS)) || exit 1; done
+
+# refined sigma grids of the characterized cells, written to tests/cases/grids/sigma/, from the shift vectors and
+# parametric netlists that make aged-library wrote
+sigma-grids: build/bin/apex-drift
+	for cell in $(CELLS); do build/bin/apex-drift sigma-grid $$cell --corner tt$(if $(JOBS), --jobs $(JOBS)) || exit 1; done
 
 # committed samples that [[rebuilt]] holds against a fresh build; the aged one needs the fit's laws
 samples: library

@@ -35,6 +35,9 @@ Commands
      - copy ``signoff extract`` netlists to ``build/netlist/tt/``
    * - ``make grids``
      - refine the grids of the characterized cells
+   * - ``apex-drift sigma-grid CELL``
+     - refine a cell's sigma grid by the grid rule and write ``tests/cases/grids/sigma/CELL.toml`` (``--check``
+       compares the committed grid alone, ``--gate`` exits 1 on a miss); ``make sigma-grids`` refines every cell
    * - ``make samples``
      - refresh the committed samples ``lib/tt_025C_1v80.lib`` and ``lib/tt_025C_1v80_aged.lib``
    * - ``apex-drift derate --corner tt``
@@ -78,7 +81,8 @@ library (``build/lib/tt_025C_1v80_aged.lib``) with the models of the corner.
      - process kit
    * - ``model_entry``
      - ``continuous``
-     - ``continuous`` loads ``combined/continuous/sky130.lib.spice``, ``combined`` loads ``combined/sky130.lib.spice``
+     - ``continuous`` loads ``combined/continuous/sky130.lib.spice``, ``combined`` loads ``combined/sky130.lib.spice``;
+       the sigma decks load a copy of its corner's section alone
    * - ``corner``
      - ``tt``
      - tt, ss, ff, sf or fs

@@ -80,13 +80,13 @@ Sigma tables
 
 The aged library also carries LVF sigma tables. Every timing group holds ``ocv_sigma_cell_rise``,
 ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with ``sigma_type :
-"early_and_late"``, on the kit's 7 x 7 axes of the cell and the template ``sigma_1_7_7``. They come from
-sensitivities, so no table needs a simulation per Monte Carlo vector, and the committed sample equals the rebuilt
-one.
+"early_and_late"``, on the cell's sigma grid and a template of its size (``sigma_1_9_12`` for inv_4). They come
+from sensitivities, so no table needs a simulation per Monte Carlo vector, and the committed sample equals the
+rebuilt one.
 
 A symmetry group is the set of a cell's transistors with one model, size, gate net and pair of channel nets, taken
-from the extracted netlist (inv_4 has 2, nor3_1 6, a21oi_2 8, mux2i_1 10 and xor2_1 10). At each of the kit's
-points and in each side state, every group is stepped by +5 mV from the aged means, and its change over 5 mV and
+from the extracted netlist (inv_4 has 2, nor3_1 6, a21oi_2 8, mux2i_1 10 and xor2_1 10). At each point of the sigma
+grid and in each side state, every group is stepped by +5 mV from the aged means, and its change over 5 mV and
 its member count gives the sensitivity of one member. A group whose gate is a side input held at its off level is
 not stepped in that state. For the side state of each cell that leaves the most groups out, every group is stepped,
 and the derate report gives the change of sigma when the left-out ones count too. It must stay under 1 %.
@@ -100,10 +100,59 @@ whose delay is largest at the means, for the delay and the transition alike, as 
 ``apex-drift derate`` writes the vectors to ``build/derate/sigma/vectors.csv``, the sensitivities to
 ``build/derate/sigma/sensitivities.csv`` and a parametric copy of each aged netlist, whose sources take their shift
 from a parameter, to ``build/derate/sigma/CELL.spice``. One deck per cell and step runs every side state that the
-step concerns at all 49 points. These decks and the validation decks below end each transient once the output
-settles, which leaves every measure as it was, and take a time step four times finer than the table decks'
-(``span/2000``), because at ``span/500`` the crossing error moved a 5 mV step of a transition by up to half of it.
-They print every value with 12 digits.
+step concerns at every grid point. These decks and the validation decks below end each transient once the output
+settles, which leaves every measure as it was. They take a finer time step than the table decks' ``span/500``,
+because there the crossing error moved a 5 mV step of a transition by up to half of it: ``span/1000`` for the
+sensitivities, within 13 % of the converged step of that transition and 1 % of a delay's, and ``span/2000`` for
+the direct runs that judge them.
+They print every value with ``print``, which keeps the 7 significant digits of ``meas`` where ``echo`` gives 6.
+They load the corner's section of the entry from a copy in ``build/models/``, named by its text, because ngspice
+opens the includes of every section of an entry that it reads, and the section alone loads in 0.2 s against
+2.2 s. ``ModelEntry.CornerSectionGivesTheEntrysCurrents`` holds each copy equal to its entry for every corner and
+both entries.
+
+Sigma grid
+----------
+
+Bilinear interpolation of sigma between the kit's 7 x 7 points missed the direct sigma by up to 11 % (inv_4
+cell_rise at 1.12 ns and 0.229 pF), past the ratio row's 10 %, because the sensitivities are far from bilinear
+there. Each cell's sigma grid is therefore refined from the kit's axes by the grid rule, made tighter than the
+rows as the table grids' rule is: at every interval midpoint and cell centre, the simulated delay sigma of every
+timing group must lie within 6 % or 0.15 ps of the interpolated one, and the transition sigma within 3 % or
+1.5 ps. An interval that misses gains its midpoint, for at most six rounds and 16 points an axis, as the table grids.
+``apex-drift sigma-grid CELL`` runs the refinement from the shift vectors and parametric netlists of the last
+``make aged-library`` and writes ``tests/cases/grids/sigma/CELL.toml``, whose comments give each round, and
+``make sigma-grids`` refines every cell. ``apex-drift sigma-grid CELL --check`` compares the committed grid alone,
+and ``--rounds N`` stops after N rounds and writes the grid with the misses that stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Cell
+     - Sigma grid
+     - Refinement
+   * - sky130_fd_sc_hd__inv_4
+     - 9 x 12
+     - 4 rounds, no miss
+   * - sky130_fd_sc_hd__nor3_1
+     - 11 x 10
+     - 4 rounds, no miss
+   * - sky130_fd_sc_hd__a21oi_2
+     - 11 x 10
+     - stopped after round 2 with 6 misses, worst 1.31 times the rule (15 x 15 after 6 rounds has none)
+   * - sky130_fd_sc_hd__mux2i_1
+     - 9 x 9
+     - stopped after round 2 with 7 misses, worst 1.71 times the rule (15 x 13 after 6 rounds has none)
+   * - sky130_fd_sc_hd__xor2_1
+     - 10 x 8
+     - 2 rounds, no miss
+
+The full grids of a21oi_2 and mux2i_1 would take their sensitivities alone to about 19 minutes on 2 cores, which
+would carry CI past its 60 minutes, so both stop after round 2 and stand in ``signoff/pending`` with their worst
+miss. On these grids the delay ratio of the validation was at most 0.049 with the committed draw of points, and
+0.063, 0.047 and 0.051 with seeds 1, 2 and 3 (``sigma-figures --seed``), where the kit's 7 x 7 axes had given
+0.094 and, with seed 2, 0.112.
 
 Note that ``early_and_late`` gives one sigma for both tails. The shift of a transistor is a skewed sum of a few
 defects, so the late tail is longer than the early one, and mean + 3σ falls short of the 99.865 % point of the

@@ -32,7 +32,9 @@ conditional timing groups against their requirements before they were built, wit
 the project's own table decks run on a library that held the seven groups, and case 141 from the first clean-clone
 run with them. Cases 142 to 150 come from a review of the aged sigma stage against its requirements before it was
 built, with ngspice probes of parametric copies of the aged inv_4 and nor3_1, OpenSTA and Yosys on edited copies of
-the aged sample and NumPy on the fitted laws. A case whose part is not built yet has its rule in the
+the aged sample and NumPy on the fitted laws, and cases 151 to 153 from a review of the sigma decks' model copy,
+with strace, timed loads and broken copies. Case 154 was found by drawing the validation points with other seeds.
+A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
 .. list-table::
@@ -1201,8 +1203,9 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        linear sigma was 0.179 ps against 0.326 ps, and a direct Monte Carlo at the same step agreed with the wrong
        table. Delays moved within 2.2 %.
      - high
-     - The sensitivity and validation decks take ``span/2000`` and stop each transient once the output settles,
-       which leaves every measure as it was and pays for the finer step.
+     - The sensitivity decks take ``span/1000`` (within 13 % of the converged step of that transition and 1 % of a
+       delay's) and the direct runs that judge them ``span/2000``. Both stop each transient once the output
+       settles, which leaves every measure as it was and pays for most of the finer step.
      - ``CellSigma.DirectSigmaOfTenSamplesBySecondDeck`` against plain decks at ``tstop/4000``, within 1 %.
    * - 143
      - No figure checks the variance of the shift vectors, and every transistor of the five cells has s = 1, so a
@@ -1216,8 +1219,9 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - ``echo $&value`` prints 6 digits, so a delay near a nanosecond changes in steps of 10 fs, as large as some
        5 mV steps (nor3_1 X3 rise read 20 fs against 10 fs converged).
      - low
-     - The sigma decks print every value with ``print`` under ``numdgt=12``.
-     - The sensitivities file, whose values carry 12 digits.
+     - The sigma decks print every value with ``print`` under ``numdgt=12``. ``meas`` itself keeps 7 significant
+       digits, so a nanosecond delay now moves in steps of 1 fs.
+     - The sensitivities file (for example 2.846851000000e-10 s).
    * - 145
      - Grouping on the aged netlist would see every gate on its own ``aged_gate_Xn`` node and make inv_4 eight
        groups. The held-off groups and the division by the member count were probed and found sound (0 ± 1 fs from
@@ -1237,10 +1241,11 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - OpenSTA 3.1 drops a sigma group with a misspelt ``sigma_type``, or one placed at pin level, with no warning,
        so reading the library with no warning does not show that the tables are used.
      - medium
-     - The reader refuses a sigma table without ``sigma_type : "early_and_late"``. A check of the arrival variance
-       that OpenSTA reports under ``set_pocv_mode normal`` against the written values is not built.
-     - ``LibertyWriter.SigmaTablesReadByOpenStaAndBackInTheirSlots``; the OpenSTA read-back stands open in
-       ``todo:derate:sigma:review``.
+     - The reader refuses a sigma table without ``sigma_type : "early_and_late"``, and a test reads the written
+       sigma back through OpenSTA's POCV arrival variance and 3-sigma slews. A conditional group is not read back
+       so.
+     - ``LibertyWriter.SigmaTablesReadByOpenStaAndBackInTheirSlots`` (both arrival sigmas and both slews equal the
+       written tables' lookups to 1e-6).
    * - 148
      - The default group takes the state that is slowest at the means, and a21oi_2 B1's cell_fall leads the next
        state by only 0.17 to 0.5 ps at small points, so the late tail of another state can be larger. The table and
@@ -1256,18 +1261,55 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - medium
      - ``sigma-figures`` compares every written value with sigma_200 from the stored files, to 1e-6, and ``make
        derate`` fails on a difference. Transition sigma is bounded by ``aged_sigma_error`` alone and its ratio is
-       printed, because it misses by up to 0.37 where sigma is 0.3 to 0.9 ps. Sigma points by the grid rule are
-       not added.
-     - The written-value comparison of ``sigma-figures``; the grid rule for sigma stands open in
-       ``todo:derate:sigma:review``.
+       printed, because on the kit's axes it missed by up to 0.37 where sigma is 0.3 to 0.9 ps. The sigma grid
+       gains points by the grid rule (case 154).
+     - The written-value comparison of ``sigma-figures``.
    * - 150
      - The stage as planned (19 decks of one table deck a step, 6,615 point runs, a 1.6 s model load a deck and 250
        validation decks) would take about 20 minutes on 2 cores against its 8.
      - high
      - One deck per cell and step over every side state it concerns, transients that stop once the output
-       settles, and the decks longest first. A copy of the tt section with the FET models alone, which loads in
-       0.2 s, is not used, because every deck loads the kit's entry file.
-     - ``doc/ci_time.rst``; the stage's time over its allotment stands in ``ci:time:sigma``.
+       settles, and the decks longest first. The sigma decks load the entry's corner section copied alone, which
+       loads in 0.2 s against 2.2 s (case 151).
+     - ``ModelEntry.CornerSectionGivesTheEntrysCurrents``; ``doc/ci_time.rst``, where the stage's time over its
+       allotment stands in ``ci:time:sigma``.
+   * - 151
+     - A copy of the entry's tt section that dropped the bipolar, diode, resistor and capacitor model files loaded
+       in 0.2 s against 2.2 s, but the saving came from reading one section alone, because ngspice opens the
+       includes of every section of an entry that it reads (``models_fet.spice`` 19 times). The drops were the only
+       way that the copy could differ silently, and a copy without ``parameters_cap_nom.spice`` gave the same
+       currents. Found by the review of the copy, with strace and timed loads.
+     - medium
+     - The corner's section is copied whole, with every file made absolute.
+     - ``ModelEntry.CornerSectionGivesTheEntrysCurrents``.
+   * - 152
+     - The copy was tested at tt with the continuous entry alone, and ``signoff`` cannot see a wrong copy, because
+       both sigmas of ``aged_sigma`` come from decks that load it.
+     - medium
+     - The copy is compared with its entry for all five corners and both entries, with no cache.
+     - ``ModelEntry.CornerSectionGivesTheEntrysCurrents`` (10 pairs, six devices at three biases, equal to every
+       printed digit).
+   * - 153
+     - The copy's name held only the entry and corner, so two processes with other kits or entries would write
+       over each other's copy between building their decks and running them.
+     - medium
+     - The copy is named by the SHA-256 of its text and taken from the absolute entry path.
+     - ``ModelEntry.CornerSectionGivesTheEntrysCurrents`` (the two entries give two files).
+
+   * - 154
+     - On the kit's 7 x 7 axes the delay ratio held at 0.094 with the committed draw of validation points, but the
+       draws of seeds 1 and 2 gave up to 0.112 (inv_4 cell_rise at 1.12 ns and 0.229 pF, table 9.97 ps against
+       8.97 ps direct). Sensitivities simulated at a21oi_2's worst point gave a linear sigma within 0.3 % of the
+       direct one, so the miss is bilinear interpolation between kit points. Found by ``sigma-figures --seed``.
+     - high
+     - Each cell's sigma grid is refined by the grid rule (delay sigma within 6 % or 0.15 ps at every interval
+       midpoint and cell centre, transition sigma within 3 % or 1.5 ps) and committed in
+       ``tests/cases/grids/sigma/``. a21oi_2 and mux2i_1 stop after round 2, because their full grids (15 x 15
+       and 15 x 13) would carry CI past 60 minutes on 2 cores, and stand in ``signoff/pending`` with their worst
+       miss.
+     - ``CellSigma.SigmaGridRuleJustPastItsBoundsAndItsFile``; ``sigma-figures`` with the committed draw (worst
+       delay ratio 0.049) and seeds 1, 2 and 3 (0.063, 0.047 and 0.051).
+
 
 Notes on cases 13 to 15
 -----------------------

@@ -24,9 +24,12 @@ figures that the ``derate`` bench prints and the shift inferred as ΔId/gm by ha
 and the groups that a side state leaves out, the shift vectors' mean, variance and share of no defect at s = 0.5, 1
 and 2, the stored files read back and refused when missing, garbled or short, each row just past its bound with the
 worst in both orders, the same first S vectors against others and against a swapped table, the default group's
-state per point and edge, the change from left-out groups, the sign of an nfet step on inv_4 in ngspice, and one
-point's direct sigma of 10 samples against plain decks of their own. ``LibertyWriter.SigmaTablesReadByOpenStaAndBackInTheirSlots``
-writes four unequal sigma tables that OpenSTA reads with no warning and the reader puts back in their slots. After
+state per point and edge, the change from left-out groups, the sign of an nfet step on inv_4 in ngspice, one
+point's direct sigma of 10 samples against plain decks of their own, and the sigma grid rule just past each of its
+bounds with the grid file's reading. ``ModelEntry.CornerSectionGivesTheEntrysCurrents`` holds the sigma decks'
+copy of the corner's section equal to its entry for every corner and both entries. ``LibertyWriter.SigmaTablesReadByOpenStaAndBackInTheirSlots``
+writes four unequal sigma tables that OpenSTA reads with no warning and reports back as POCV arrival sigma and
+3-sigma slews, and that the reader puts back in their slots. After
 the unit tests ``make check`` builds the library, maps and proves
 the adder and runs the mapping driver's failure cases, builds the Id-Vg tables, the MCF samples and the fit,
 writes the aged netlists and library with its sigma tables and checks the latter at unseen points and against

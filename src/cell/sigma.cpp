@@ -396,6 +396,17 @@ double linear_sigma(const StateSensitivity& state, std::size_t table, std::size_
     return sample_sigma(values);
 }
 
+double group_sigma(const std::vector<const StateSensitivity*>& states, int state, const ShiftVectors& vectors,
+                   std::size_t samples, std::size_t table, std::size_t point) {
+    std::size_t delay = table % 2;
+    std::size_t chosen = state < 0 ? 0 : static_cast<std::size_t>(state);
+    if (state < 0)
+        for (std::size_t s = 1; s < states.size(); ++s)
+            if (states[s]->base[delay].at(point) > states[chosen]->base[delay].at(point))
+                chosen = s;
+    return linear_sigma(*states.at(chosen), table, point, vectors, samples);
+}
+
 std::array<liberty::Table2, 4> sigma_tables(const std::vector<const StateSensitivity*>& states, int state,
                                             const ShiftVectors& vectors, std::size_t samples) {
     if (states.empty())
@@ -416,18 +427,8 @@ std::array<liberty::Table2, 4> sigma_tables(const std::vector<const StateSensiti
     }
     for (std::size_t p = 0; p < first.points(); ++p) {
         std::size_t i = p / first.loads_pf.size(), j = p % first.loads_pf.size();
-
-        // Each edge's delay and transition from the state that its delay names
-        for (std::size_t edge = 0; edge < 2; ++edge) {
-            std::size_t delay = edge, transition = edge + 2;
-            std::size_t chosen = state < 0 ? 0 : static_cast<std::size_t>(state);
-            if (state < 0)
-                for (std::size_t s = 1; s < states.size(); ++s)
-                    if (states[s]->base[delay][p] > states[chosen]->base[delay][p])
-                        chosen = s;
-            for (std::size_t t : {delay, transition})
-                tables[t].values[i][j] = linear_sigma(*states[chosen], t, p, vectors, samples);
-        }
+        for (std::size_t t = 0; t < 4; ++t)
+            tables[t].values[i][j] = group_sigma(states, state, vectors, samples, t, p);
     }
     return tables;
 }
@@ -446,11 +447,25 @@ double left_out_change(const StateSensitivity& state, const ShiftVectors& vector
     return largest;
 }
 
+Grid sigma_grid(const liberty::KitHeader& header, const std::string& cell, const std::filesystem::path& folder) {
+    if (!folder.empty() && std::filesystem::exists(folder / (cell + ".toml")))
+        return cell_grid(header, cell, folder);
+    return cell_grid(header, cell, "");
+}
+
 std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const liberty::KitHeader& header,
                                                 const std::vector<CellRecord>& records,
                                                 const std::vector<ShiftVectors>& vectors,
                                                 const std::filesystem::path& folder, spice::Runner& runner,
-                                                const SigmaLimits& limits) {
+                                                const SigmaLimits& limits,
+                                                const std::map<std::string, Grid>& grids,
+                                                const std::map<std::string, std::vector<Point>>& extra) {
+    auto grid_of = [&](const std::string& cell) {
+        auto found = grids.find(cell);
+        if (found == grids.end())
+            throw RunError("no sigma grid of " + cell);
+        return found->second;
+    };
     Settings fresh = settings;
     fresh.aged = false;
 
@@ -494,7 +509,7 @@ std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const 
             }
     }
 
-    // One deck a cell and step (the means, then one group stepped) over the kit's points of every side state that
+    // One deck a cell and step (the means, then one group stepped) over the grid's points of every side state that
     // the step concerns
     struct Deck {
         std::size_t record = 0, step = 0;  // step 0 is the means, k + 1 the cell's group k
@@ -508,7 +523,9 @@ std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const 
         const CellRecord& record = records[r];
         const std::string& cell = record.netlist.name;
         const ShiftVectors& cell_shifts = cell_vectors(vectors, cell);
-        auto kit = grid_points(cell_grid(header, cell, ""));
+        auto kit = grid_points(grid_of(cell));
+        if (auto more = extra.find(cell); more != extra.end())
+            kit.insert(kit.end(), more->second.begin(), more->second.end());
         points[r].assign(record.groups.size(), kit);
         for (std::size_t step = 0; step <= cell_groups[r].size(); ++step) {
             Deck deck{r, step, {}, {}};
@@ -535,7 +552,7 @@ std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const 
             jobs.push_back(shift_job(settings, header, record, deck.runs, points[r], cell_shifts.transistors, shifts,
                                      folder / (cell + ".spice"),
                                      cell + ".sensitivity." + (step == 0 ? "means" : "step" + std::to_string(step)),
-                                     title));
+                                     title, sensitivity_steps_per_span));
             decks.push_back(deck);
         }
     }
@@ -575,9 +592,9 @@ std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const 
         state.related_pin = group.related_pin;
         state.sense = sense_name(group.sense);
         state.when = when_text(group.side_states[plan.state]);
-        Grid kit = cell_grid(header, state.cell, "");
-        state.slews_ns = kit.slews_ns;
-        state.loads_pf = kit.loads_pf;
+        Grid grid = grid_of(state.cell);
+        state.slews_ns = grid.slews_ns;
+        state.loads_pf = grid.loads_pf;
         for (std::size_t k : plan.groups)
             state.groups.push_back(cell_groups[plan.record][k]);
         state.in_tables = plan.in_tables;
@@ -611,8 +628,13 @@ void add_sigma_tables(std::vector<CellRecord>& records, liberty::KitHeader& head
         if (axes == nullptr)
             throw RunError("kit header has no axes for " + cell);
 
-        // Template of the kit's size, named for the sigma tables alone
-        std::string name = "sigma_1_" + std::to_string(axes->index_1.size()) + "_" + std::to_string(axes->index_2.size());
+        // Template of the sigma grid's size, named for the sigma tables alone
+        auto first = std::find_if(states.begin(), states.end(),
+                                  [&](const StateSensitivity& state) { return state.cell == cell; });
+        if (first == states.end())
+            throw RunError("no sensitivities of " + cell);
+        std::size_t rows = first->slews_ns.size(), columns = first->loads_pf.size();
+        std::string name = "sigma_1_" + std::to_string(rows) + "_" + std::to_string(columns);
         if (!header.find_template(name)) {
             const liberty::TableTemplate* base = header.find_template(axes->template_name);
             if (base == nullptr || base->variables.size() != 2)
@@ -620,9 +642,9 @@ void add_sigma_tables(std::vector<CellRecord>& records, liberty::KitHeader& head
             liberty::TableTemplate shape = *base;
             shape.name = name;
             shape.indexes = {{}, {}};
-            for (std::size_t i = 1; i <= axes->index_1.size(); ++i)
+            for (std::size_t i = 1; i <= rows; ++i)
                 shape.indexes[0].push_back(static_cast<double>(i));
-            for (std::size_t j = 1; j <= axes->index_2.size(); ++j)
+            for (std::size_t j = 1; j <= columns; ++j)
                 shape.indexes[1].push_back(static_cast<double>(j));
             header.templates.push_back(shape);
         }
@@ -660,6 +682,132 @@ void add_sigma_tables(std::vector<CellRecord>& records, liberty::KitHeader& head
     }
 }
 
+double sigma_grid_error(double interpolated, double simulated, std::size_t table, const SigmaRefineLimits& refine) {
+    bool delay = table < 2;
+    double bound = std::max((delay ? refine.delay_fraction : refine.transition_fraction) * std::fabs(simulated),
+                            delay ? refine.delay_floor_ns : refine.transition_floor_ns);
+    double error = std::fabs(interpolated - simulated) / bound;
+    if (!std::isfinite(error))
+        throw RunError("a sigma grid comparison is not a finite number");
+    return error;
+}
+
+SigmaGridResult refine_sigma_grid(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
+                                  const std::vector<ShiftVectors>& vectors, const std::filesystem::path& folder,
+                                  spice::Runner& runner, Grid grid, bool check_only,
+                                  const SigmaRefineLimits& refine, const SigmaLimits& limits) {
+    const std::string& cell = record.netlist.name;
+    const ShiftVectors& cell_shifts = cell_vectors(vectors, cell);
+    SigmaGridResult result;
+    int before = runner.transients();
+    for (int round = 1;; ++round) {
+        auto tests = test_points(grid);
+        std::vector<Point> extra;
+        for (const auto& test : tests)
+            extra.push_back(test.point);
+        auto states = run_sensitivities(settings, header, {record}, vectors, folder, runner, limits, {{cell, grid}},
+                                        {{cell, extra}});
+        std::size_t on_grid = grid.slews_ns.size() * grid.loads_pf.size();
+
+        // Every timing group's four tables against the sigma simulated at each test point
+        std::vector<double> errors(tests.size(), 0);
+        std::string worst;
+        double largest = -1;
+        for (const auto& group : record.groups) {
+            std::vector<const StateSensitivity*> own;
+            for (const auto& state : group.side_states)
+                for (const auto& entry : states)
+                    if (entry.related_pin == group.related_pin && entry.sense == sense_name(group.sense) &&
+                        entry.when == when_text(state))
+                        own.push_back(&entry);
+            std::vector<int> timings = {-1};
+            for (std::size_t s = 0; group.side_states.size() > 1 && s < group.side_states.size(); ++s)
+                timings.push_back(static_cast<int>(s));
+            for (int timing : timings)
+                for (std::size_t t = 0; t < 4; ++t) {
+                    liberty::Table2 table;
+                    table.index_1 = grid.slews_ns;
+                    table.index_2 = grid.loads_pf;
+                    table.values.assign(grid.slews_ns.size(), std::vector<double>(grid.loads_pf.size()));
+                    for (std::size_t p = 0; p < on_grid; ++p)
+                        table.values[p / grid.loads_pf.size()][p % grid.loads_pf.size()] =
+                            group_sigma(own, timing, cell_shifts, limits.vectors, t, p);
+                    for (std::size_t k = 0; k < tests.size(); ++k) {
+                        double simulated = group_sigma(own, timing, cell_shifts, limits.vectors, t, on_grid + k);
+                        double interpolated = table.lookup(tests[k].point.slew_ns, tests[k].point.load_pf);
+                        double error = sigma_grid_error(interpolated, simulated, t, refine);
+                        errors[k] = std::max(errors[k], error);
+                        if (error > largest) {
+                            largest = error;
+                            worst = group.related_pin + " " + sense_name(group.sense) +
+                                    (timing < 0 ? "" : " when " + when_text(group.side_states[timing])) + " " +
+                                    table_names()[t] + " at " + formatted("%.4g", tests[k].point.slew_ns) + " ns, " +
+                                    formatted("%.4g", tests[k].point.load_pf) + " pF: interpolated " +
+                                    formatted("%.4f", interpolated * 1e3) + " ps, simulated " +
+                                    formatted("%.4f", simulated * 1e3) + " ps, " + formatted("%.3g", error) +
+                                    " times the bound";
+                        }
+                    }
+                }
+        }
+        RefineRound summary;
+        summary.slews = grid.slews_ns.size();
+        summary.loads = grid.loads_pf.size();
+        summary.tests = tests.size();
+        summary.simulated = on_grid + tests.size();
+        summary.misses = static_cast<std::size_t>(std::count_if(errors.begin(), errors.end(), [](double e) { return e > 1; }));
+        summary.worst = largest;
+        result.rounds.push_back(summary);
+        result.worst.push_back(worst);
+        result.grid = grid;
+        if (summary.misses == 0 || check_only || round == refine.rounds)
+            break;
+
+        // Split the missed intervals
+        auto splits = choose_splits(grid, tests, errors);
+        Grid next = grid;
+        for (std::size_t i : splits.slew_intervals)
+            next.slews_ns.push_back(midpoint(grid.slews_ns[i], grid.slews_ns[i + 1]));
+        for (std::size_t j : splits.load_intervals)
+            next.loads_pf.push_back(midpoint(grid.loads_pf[j], grid.loads_pf[j + 1]));
+        std::sort(next.slews_ns.begin(), next.slews_ns.end());
+        std::sort(next.loads_pf.begin(), next.loads_pf.end());
+        if (next.slews_ns.size() > refine.points_per_axis || next.loads_pf.size() > refine.points_per_axis)
+            break;
+        grid = next;
+    }
+    result.transients = runner.transients() - before;
+    return result;
+}
+
+std::string sigma_grid_text(const std::string& cell, const SigmaGridResult& result, const std::string& command,
+                            const std::string& conditions) {
+    std::ostringstream out;
+    out << "# Generated by `" << command << "` (src/cell/sigma.cpp); do not edit.\n"
+        << "# Sigma grid refinement from the kit's axes by the rule that bilinear interpolation of every timing\n"
+        << "# group's delay sigma come within 6 % or 0.15 ps, and of its transition sigma within 3 % or 1.5 ps, of\n"
+        << "# the sigma simulated at every interval midpoint and cell centre. The last round below gives the misses\n"
+        << "# that stand on this grid.\n"
+        << "# " << conditions << "\n";
+    for (std::size_t r = 0; r < result.rounds.size(); ++r) {
+        const RefineRound& round = result.rounds[r];
+        out << "# round " << r + 1 << ": " << round.slews << " x " << round.loads << " grid, " << round.tests
+            << " test points, " << round.misses << " misses, worst " << result.worst[r] << "\n";
+    }
+    out << "cell = \"" << cell << "\"\n"
+        << "rounds = " << result.rounds.size() << "\n"
+        << "transients = " << result.transients << "\n";
+    auto axis = [&](const char* key, const std::vector<double>& values) {
+        out << key << " = [";
+        for (std::size_t k = 0; k < values.size(); ++k)
+            out << (k ? ", " : "") << formatted("%.12g", values[k]);
+        out << "]\n";
+    };
+    axis("input_transition_ns", result.grid.slews_ns);
+    axis("output_load_pf", result.grid.loads_pf);
+    return out.str();
+}
+
 double sigma_error_over_bound(double table_ns, double direct_ns, const SigmaLimits& limits) {
     return std::fabs(table_ns - direct_ns) / std::max(limits.fraction * std::fabs(direct_ns), limits.floor_ns);
 }
@@ -672,13 +820,10 @@ double sigma_ratio_error(double table_ns, double direct_ns) {
 
 namespace {
 
-// Time steps a run's span, finer than the table decks' 500, because a 5 mV step moves a transition by less than
-// the crossing error of the coarser step
-constexpr int steps_per_span = 2000;
 
 // The .control block of one run, both edges
 std::string run_block(const CellRecord& record, const liberty::KitHeader& header, const Settings& settings,
-                      const SampleRun& run, const Point& point, std::size_t index) {
+                      const SampleRun& run, const Point& point, std::size_t index, int steps_per_span) {
     const ArcGroup& group = record.groups[run.group];
     const SideState& state = group.side_states[run.state];
     const liberty::Thresholds& thresholds = header.thresholds;
@@ -743,7 +888,8 @@ std::string run_block(const CellRecord& record, const liberty::KitHeader& header
 spice::Job shift_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
                      const std::vector<SampleRun>& runs, const std::vector<std::vector<Point>>& points,
                      const std::vector<std::string>& transistors, const std::vector<double>& shifts_v,
-                     const std::filesystem::path& netlist, const std::string& name, const std::string& title) {
+                     const std::filesystem::path& netlist, const std::string& name, const std::string& title,
+                     int steps_per_span) {
     if (transistors.size() != shifts_v.size())
         throw RunError(name + ": " + std::to_string(shifts_v.size()) + " shifts for " +
                        std::to_string(transistors.size()) + " transistors");
@@ -752,7 +898,7 @@ spice::Job shift_job(const Settings& settings, const liberty::KitHeader& header,
     spice::Job job;
     job.name = name;
     job.template_name = "shift_runs.sp";
-    job.fields = spice::simulation_fields(settings);
+    job.fields = spice::section_simulation_fields(settings);
     job.fields["CELL"] = record.netlist.name;
     job.fields["TITLE"] = title;
     job.fields["NETLIST"] = std::filesystem::absolute(netlist).string();
@@ -772,7 +918,7 @@ spice::Job shift_job(const Settings& settings, const liberty::KitHeader& header,
     job.fields["SHIFTS"] = shifts;
     std::string blocks;
     for (std::size_t r = 0; r < runs.size(); ++r) {
-        blocks += run_block(record, header, settings, runs[r], points[runs[r].group][runs[r].point], r);
+        blocks += run_block(record, header, settings, runs[r], points[runs[r].group][runs[r].point], r, steps_per_span);
         for (const char* measure : {"delay1", "delay2", "transition1", "transition2"})
             job.measures.push_back(std::string(measure) + "_" + std::to_string(r));
     }
@@ -789,7 +935,8 @@ spice::Job sample_job(const Settings& settings, const liberty::KitHeader& header
     const auto& shifts = sample < 0 ? vectors.means : vectors.shifts.at(static_cast<std::size_t>(sample));
     return shift_job(settings, header, record, runs, points, vectors.transistors, shifts, netlist,
                      record.netlist.name + ".sigma." + (sample < 0 ? std::string("mean") : std::to_string(sample)),
-                     sample < 0 ? "shifts at their means" : "shift sample " + std::to_string(sample));
+                     sample < 0 ? "shifts at their means" : "shift sample " + std::to_string(sample),
+                     direct_steps_per_span);
 }
 
 ArcValues sample_run_values(const spice::Result& result, std::size_t run, Sense sense) {
@@ -907,7 +1054,7 @@ SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& head
                 const auto& expected = tables_all[t];
                 if (written->second.index_1 != expected.index_1 || written->second.index_2 != expected.index_2) {
                     result.written_mismatches.push_back(group_name + " ocv_sigma_" + table_names()[t] +
-                                                        " lies on other axes than the kit's");
+                                                        " lies on other axes than its sigma grid");
                     continue;
                 }
                 double largest = 0;
@@ -1022,16 +1169,16 @@ const SigmaEntry& worst_ratio_entry(const std::vector<SigmaEntry>& entries) {
 
 std::string sigma_report(const SigmaResult& result, const std::string& command) {
     std::ostringstream out;
-    out << "## Aged delay sigma\n\nWritten by `" << command << "` with " << result.samples
+    out << "Written by `" << command << "` with " << result.samples
         << " Monte Carlo samples a point, one deck a sample and cell, " << result.transients
         << " transients simulated (the rest from the cache). The table sigma is read back from the library at the "
            "point and scaled by sigma_S / sigma_200 of the stored sensitivities, so that it compares with the same "
            "vectors as the direct runs. Error is |table - direct| / max(5 % of direct, 2 ps), and the ratio "
            "|table / direct - 1| is given where the direct sigma is at least 0.2 ps. The mean of the runs is set "
-           "beside the aged table.\n\n"
+           "beside the aged table, with its standard error (direct sigma over the square root of the sample count).\n\n"
         << "| Cell | Arc | Table | Transition (ns) | Load (pF) | Read (ps) | Table (ps) | Direct (ps) | Error | Ratio "
-           "error | Run mean (ns) | Aged table (ns) | Mean off (%) |\n"
-        << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
+           "error | Run mean (ns) | Aged table (ns) | Mean off (%) | Standard error (%) |\n"
+        << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
     for (const auto& entry : result.entries)
         out << "| " << entry.cell << " | " << entry.related_pin << " " << entry.sense
             << (entry.when.empty() ? "" : " when `" + entry.when + "`") << " | " << entry.table << " | "
@@ -1040,7 +1187,9 @@ std::string sigma_report(const SigmaResult& result, const std::string& command) 
             << formatted("%.3f", entry.direct_ns * 1e3) << " | " << formatted("%.3f", entry.error_over_bound) << " | "
             << (std::isnan(entry.ratio_error) ? std::string("under 0.2 ps") : formatted("%.3f", entry.ratio_error))
             << " | " << formatted("%.5f", entry.mean_ns) << " | " << formatted("%.5f", entry.aged_ns) << " | "
-            << formatted("%+.2f", (entry.mean_ns / entry.aged_ns - 1) * 100) << " |\n";
+            << formatted("%+.2f", (entry.mean_ns / entry.aged_ns - 1) * 100) << " | "
+            << formatted("%.2f", entry.direct_ns / std::sqrt(static_cast<double>(result.samples)) / entry.aged_ns * 100)
+            << " |\n";
     const auto& worst = worst_sigma_entry(result.entries);
     out << "\nWorst error " << formatted("%.3f", worst.error_over_bound) << " (" << worst.cell << " "
         << worst.related_pin << " " << worst.table << ").";

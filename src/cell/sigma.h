@@ -3,6 +3,7 @@
 
 #include "cell/aged.h"
 #include "cell/characterize.h"
+#include "cell/grid.h"
 #include "liberty/library.h"
 
 #include <array>
@@ -62,8 +63,8 @@ std::string vectors_csv(const std::vector<ShiftVectors>& vectors, const std::str
 std::vector<ShiftVectors> read_vectors_csv(const std::filesystem::path& path);
 const ShiftVectors& cell_vectors(const std::vector<ShiftVectors>& vectors, const std::string& cell);
 
-// One side state of an arc group at the kit's points: its values with every shift at its mean, and the change of
-// each value per volt of one member's shift for each stepped group. Points run row by row, i * loads + j.
+// One side state of an arc group at its cell's sigma grid points: its values with every shift at its mean, and the
+// change of each value per volt of one member's shift for each stepped group. Points run row by row, i * loads + j.
 struct StateSensitivity {
     std::string cell, related_pin, sense, when;
     std::vector<double> slews_ns, loads_pf;
@@ -87,7 +88,7 @@ double sample_sigma(const std::vector<double>& values);
 double linear_sigma(const StateSensitivity& state, std::size_t table, std::size_t point, const ShiftVectors& vectors,
                     std::size_t samples, bool every_group = false);
 
-// The four sigma tables (ns, in table_names() order) of a timing group on the kit's axes. A conditional group takes
+// The four sigma tables (ns, in table_names() order) of a timing group on its states' grid. A conditional group takes
 // its own state; the default group (state -1) takes at each point the state whose delay of that edge is largest
 // at the means, for the edge's delay and transition alike, as its delay tables do.
 std::array<liberty::Table2, 4> sigma_tables(const std::vector<const StateSensitivity*>& states, int state,
@@ -98,32 +99,79 @@ std::array<liberty::Table2, 4> sigma_tables(const std::vector<const StateSensiti
 double left_out_change(const StateSensitivity& state, const ShiftVectors& vectors, std::size_t samples,
                        double floor_ns);
 
-// Run the sensitivity decks of every arc group and side state of the records on the kit's axes, one deck a cell and
-// step, on each cell's parametric aged netlist folder/CELL.spice. The state with the most groups left out in each
-// cell steps every group.
+// The sigma grid of a cell: FOLDER/CELL.toml where apex-drift sigma-grid wrote one, else the kit's axes
+Grid sigma_grid(const liberty::KitHeader& header, const std::string& cell,
+                const std::filesystem::path& folder = "tests/cases/grids/sigma");
+
+// Run the sensitivity decks of every arc group and side state of the records at their cell's grid points, then at
+// its extra points, one deck a cell and step, on each cell's parametric aged netlist folder/CELL.spice. A state's
+// values run over the grid row by row and then over the extra points. The state with the most groups left out in
+// each cell steps every group.
 std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const liberty::KitHeader& header,
                                                 const std::vector<CellRecord>& records,
                                                 const std::vector<ShiftVectors>& vectors,
                                                 const std::filesystem::path& folder, spice::Runner& runner,
-                                                const SigmaLimits& limits = {});
+                                                const SigmaLimits& limits,
+                                                const std::map<std::string, Grid>& grids,
+                                                const std::map<std::string, std::vector<Point>>& extra = {});
 
-// Add the sigma tables to every timing group of the records' models, on a template of the kit's size
+// Sigma of a timing group at one point index of its states' values, by the rule of sigma_tables
+double group_sigma(const std::vector<const StateSensitivity*>& states, int state, const ShiftVectors& vectors,
+                   std::size_t samples, std::size_t table, std::size_t point);
+
+// Add the sigma tables to every timing group of the records' models, on a template of the sigma grid's size
 void add_sigma_tables(std::vector<CellRecord>& records, liberty::KitHeader& header,
                       const std::vector<StateSensitivity>& states, const std::vector<ShiftVectors>& vectors,
                       const SigmaLimits& limits = {});
+
+// The grid rule on sigma, tighter than each row's bound as the table grids' 3 % or 1.5 ps is tighter than 5 % or
+// 2 ps: delay sigma within 6 % or 0.15 ps, transition sigma within 3 % or 1.5 ps, of the sigma simulated at every
+// interval midpoint and cell centre
+struct SigmaRefineLimits {
+    int rounds = 6;
+    std::size_t points_per_axis = 16;
+    double delay_fraction = 0.06, delay_floor_ns = 0.00015;
+    double transition_fraction = 0.03, transition_floor_ns = 0.0015;
+};
+
+// Error of an interpolated sigma over the rule's bound for one table
+double sigma_grid_error(double interpolated, double simulated, std::size_t table, const SigmaRefineLimits& refine);
+
+struct SigmaGridResult {
+    Grid grid;
+    std::vector<RefineRound> rounds;
+    std::vector<std::string> worst;  // the worst test point of each round, in words
+    int transients = 0;
+};
+
+// Refine one prepared cell's sigma grid from grid by the rule, or with check_only compare grid alone. Refinement
+// stops at the round count or where an axis would pass its point count, and its last round's misses then stand.
+SigmaGridResult refine_sigma_grid(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
+                                  const std::vector<ShiftVectors>& vectors, const std::filesystem::path& folder,
+                                  spice::Runner& runner, Grid grid, bool check_only,
+                                  const SigmaRefineLimits& refine = {}, const SigmaLimits& limits = {});
+
+// Sigma grid file text, its first lines naming the generator and command
+std::string sigma_grid_text(const std::string& cell, const SigmaGridResult& result, const std::string& command,
+                            const std::string& conditions);
 
 // One validation run: a side state of an arc group at one of the group's points
 struct SampleRun {
     std::size_t group = 0, state = 0, point = 0;
 };
 
+// Time steps of a run's span: the table decks take 500, which moves a 5 mV step of a transition by up to half of
+// it; the sensitivities take 1000 and the direct Monte Carlo runs, which judge them, 2000
+constexpr int sensitivity_steps_per_span = 1000;
+constexpr int direct_steps_per_span = 2000;
+
 // Deck of a cell's parametric aged netlist with the given threshold shift of each transistor, at every run, with
-// points[group][point]. Each run ends once the output settles, with a time step four times finer than the table
-// decks'.
+// points[group][point]. Each run ends once the output settles.
 spice::Job shift_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
                      const std::vector<SampleRun>& runs, const std::vector<std::vector<Point>>& points,
                      const std::vector<std::string>& transistors, const std::vector<double>& shifts_v,
-                     const std::filesystem::path& netlist, const std::string& name, const std::string& title);
+                     const std::filesystem::path& netlist, const std::string& name, const std::string& title,
+                     int steps_per_span);
 
 // Deck of one sample of a cell, or of the means where sample is -1
 spice::Job sample_job(const Settings& settings, const liberty::KitHeader& header, const CellRecord& record,
@@ -176,7 +224,7 @@ std::vector<SigmaEntry> sigma_misses(const std::vector<SigmaEntry>& entries, con
 const SigmaEntry& worst_sigma_entry(const std::vector<SigmaEntry>& entries);
 const SigmaEntry& worst_ratio_entry(const std::vector<SigmaEntry>& entries);
 
-// Report of the validation
+// Report of the validation, with no heading
 std::string sigma_report(const SigmaResult& result, const std::string& command);
 
 }  // namespace apex::cell

@@ -31,6 +31,7 @@ int command_header(const Arguments& arguments);
 int command_derate(const Arguments& arguments);
 int command_derate_figures(const Arguments& arguments);
 int command_sigma_figures(const Arguments& arguments);
+int command_sigma_grid(const Arguments& arguments);
 
 // Timed paths
 int command_paths(const Arguments& arguments);

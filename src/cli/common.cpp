@@ -17,7 +17,7 @@ Arguments parse_arguments(int argc, char** argv) {
     static const std::vector<std::string> with_value = {"--settings", "--kit",  "--corner", "--temp",
                                                         "--model-entry", "--cells", "--jobs", "--out",
                                                         "--lib", "--devices", "--bias", "--shift", "--cases",
-                                                        "--csv", "--design", "--samples", "--seed"};
+                                                        "--csv", "--design", "--samples", "--seed", "--rounds"};
     Arguments arguments;
     arguments.line = "apex-drift";
     for (int i = 1; i < argc; ++i)
@@ -64,7 +64,8 @@ const char* option_help() {
     "  --aged                characterize, unseen, paths, grid: the aged netlists and library of the corner\n"
     "  --with-aged           paths: time the aged library on the aged netlists too\n"
     "  --netlists-only       derate: write the aged netlists and nothing else\n"
-    "  --check               grid: compare the committed grid's test points with the rule, with no refinement\n"
+    "  --check               grid, sigma-grid: compare the committed grid's test points with the rule, with no\n"
+    "                        refinement\n"
     "  --out FILE            library to write (paths: the folder of its report and decks' results)\n"
     "  --lib FILE            Liberty file for header, unseen and kit-report\n"
     "  --csv FILE            kit-report: signoff's reference CSV of the corner\n"
@@ -73,7 +74,8 @@ const char* option_help() {
     "  --cases FILE          mcf: case file (default tests/cases/mcf/default.toml)\n"
     "  --design FILE         paths: the design's constraints (default tests/cases/paths/adder4_parity.toml)\n"
     "  --samples N           sigma-figures: Monte Carlo samples a point, the first N of 200 (default 50)\n"
-    "  --seed N              sigma-figures: seed of the validation points (default 2027)\n";
+    "  --seed N              sigma-figures: seed of the validation points (default 2027)\n"
+    "  --rounds N            sigma-grid: stop after N rounds and write the grid with the misses that stand\n";
 }
 
 double number_option(const std::string& name, const std::string& text) {

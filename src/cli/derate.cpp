@@ -14,6 +14,7 @@
 #include "device/idvg.h"
 #include "liberty/header.h"
 #include "liberty/library.h"
+#include "spice/deck.h"
 #include "spice/runner.h"
 
 #include <algorithm>
@@ -233,7 +234,10 @@ int command_derate(const Arguments& arguments) {
     auto add_sigma = [&](std::vector<cell::CellRecord>& kept, liberty::KitHeader& header, spice::Runner& runner) {
         auto sigma_start = std::chrono::steady_clock::now();
         int before = runner.transients();
-        sensitivities = cell::run_sensitivities(aged, header, kept, vectors, sigma_folder, runner, limits);
+        std::map<std::string, cell::Grid> grids;
+        for (const auto& record : kept)
+            grids[record.netlist.name] = cell::sigma_grid(header, record.netlist.name);
+        sensitivities = cell::run_sensitivities(aged, header, kept, vectors, sigma_folder, runner, limits, grids);
         write_atomic(sigma_folder / "sensitivities.csv",
                      cell::sensitivities_csv(sensitivities, "sensitivities written by `" + arguments.line +
                                                                 "` at commit " + source_commit()));
@@ -397,7 +401,7 @@ int command_sigma_figures(const Arguments& arguments) {
 
     std::filesystem::create_directories("build/derate");
     write_atomic("build/derate/sigma.md", "# Aged delay sigma at " + settings.corner_name() + "\n\n" +
-                                              cell::sigma_report(result, arguments.line).substr(3));
+                                              cell::sigma_report(result, arguments.line));
     const auto& worst = cell::worst_sigma_entry(result.entries);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::printf("sigma: %zu entries, worst error %.3f (%s %s %s), %d ngspice runs, %d cache hits, %d transients, "
@@ -419,6 +423,60 @@ int command_sigma_figures(const Arguments& arguments) {
                          miss.point.slew_ns, miss.point.load_pf, miss.error_over_bound, miss.ratio_error);
         return 1;
     }
+    return 0;
+}
+
+int command_sigma_grid(const Arguments& arguments) {
+    auto start = std::chrono::steady_clock::now();
+    Settings settings = settings_from(arguments);
+    settings.aged = true;
+    std::string cell = one_cell(arguments, "sigma-grid");
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {cell});
+    std::filesystem::path out = std::filesystem::path("tests/cases/grids/sigma") / (cell + ".toml");
+    if (auto found = arguments.options.find("--out"); found != arguments.options.end())
+        out = found->second;
+    auto vectors = cell::read_vectors_csv(sigma_folder / "vectors.csv");
+    spice::Runner runner(runner_options(settings));
+    auto records = cell::prepare_cells(settings, {cell}, runner);
+
+    // The committed grid alone, or a refinement from the kit's axes
+    bool check = arguments.options.count("--check") > 0;
+    auto grid = check ? cell::sigma_grid(header, cell) : cell::cell_grid(header, cell, "");
+    cell::SigmaRefineLimits refine;
+    bool capped = false;
+    if (auto found = arguments.options.find("--rounds"); found != arguments.options.end()) {
+        double value = number_option("--rounds", found->second);
+        if (value < 1 || value > refine.rounds || value != std::floor(value))
+            throw UsageError("--rounds must be a whole number from 1 to " + std::to_string(refine.rounds));
+        refine.rounds = static_cast<int>(value);
+        capped = true;
+    }
+    auto result = cell::refine_sigma_grid(settings, header, records[0], vectors, sigma_folder, runner, grid, check,
+                                          refine);
+    for (std::size_t r = 0; r < result.rounds.size(); ++r) {
+        const auto& round = result.rounds[r];
+        std::printf("sigma-grid: round %zu: %zu x %zu, %zu test points, %zu misses, worst %s\n", r + 1, round.slews,
+                    round.loads, round.tests, round.misses, result.worst[r].c_str());
+    }
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::printf("sigma-grid: %s %zu x %zu, %d transients, %d ngspice runs, %d cache hits, %.1f s\n", cell.c_str(),
+                result.grid.slews_ns.size(), result.grid.loads_pf.size(), result.transients, runner.simulations(),
+                runner.cache_hits(), seconds);
+    if (check)
+        return arguments.options.count("--gate") && result.rounds.back().misses > 0 ? 1 : 0;
+    if (result.rounds.back().misses > 0 && !capped)
+        throw RunError(cell + " sigma " + result.worst.back() + ", still after the rounds or points allowed");
+
+    std::string version = spice::ngspice_version();
+    version.erase(0, version.find_first_not_of("* "));
+    version = version.substr(0, version.find(" :"));
+    std::string conditions = version + ", corner " + settings.corner + ", " + spice::number(settings.temp) +
+                             " C, aged netlists, model entry " + settings.model_entry + ", reltol " +
+                             spice::number(settings.reltol) + ", gmin " + spice::number(settings.gmin) +
+                             ", method " + settings.method;
+    std::filesystem::create_directories(out.parent_path());
+    write_atomic(out, cell::sigma_grid_text(cell, result, arguments.line, conditions));
+    std::printf("sigma-grid: wrote %s\n", out.string().c_str());
     return 0;
 }
 

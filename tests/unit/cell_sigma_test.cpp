@@ -7,6 +7,7 @@
 #include "device/devices.h"
 #include "liberty/header.h"
 #include "spice/deck.h"
+#include "spice/fields.h"
 #include "spice/runner.h"
 
 #include "liberty_support.h"
@@ -387,7 +388,8 @@ TEST(CellSigma, PositiveNfetShiftSlowsTheFallingOutput) {
     auto aged = aged_netlist(fresh, inv_4, laws, "unit test");
     write_atomic(folder / (inv_4 + ".spice"), aged_netlist(fresh, inv_4, laws, "unit test", true).text);
     auto vectors = draw_vectors(inv_4, aged.transistors, laws, 10, 3);
-    auto states = run_sensitivities(settings, header, records, {vectors}, folder, runner);
+    auto states = run_sensitivities(settings, header, records, {vectors}, folder, runner, {},
+                                    {{inv_4, cell_grid(header, inv_4, "")}});
     ASSERT_EQ(states.size(), 1u);
     const auto& state = states[0];
     ASSERT_EQ(state.groups.size(), 2u);
@@ -448,7 +450,7 @@ TEST(CellSigma, DirectSigmaOfTenSamplesBySecondDeck) {
         write_atomic(folder / (name + ".spice"), text);
         std::ostringstream deck;
         deck << "* inv_4 shift sample " << sample << " by a plain transient\n"
-             << ".lib \"" << settings.model_lib().string() << "\" tt\n"
+             << ".lib \"" << spice::corner_section(settings).string() << "\" tt\n"
              << ".include \"" << name << ".spice\"\n.temp 25\n.option reltol=1e-4 gmin=1e-15 method=trap\n"
              << "Vvpwr vpwr 0 1.8\nVvpb vpb 0 1.8\nVvgnd vgnd 0 0\nVvnb vnb 0 0\n"
              << "Vin a 0 pwl(0 0 20p 0 " << spice::number(20e-12 + tramp) << " 1.8 " << spice::number(fall_at) << " 1.8 "
@@ -485,5 +487,36 @@ TEST(CellSigma, DirectSigmaOfTenSamplesBySecondDeck) {
             EXPECT_NEAR(a, b, 0.01 * b);
         }
     }
+    fs::remove_all(folder);
+}
+
+TEST(CellSigma, SigmaGridRuleJustPastItsBoundsAndItsFile) {
+    SigmaRefineLimits refine;
+    std::printf("delay sigma: 6 %% of 10 ps or 0.15 ps; transition sigma: 3 %% of 100 ps or 1.5 ps\n");
+    EXPECT_GT(sigma_grid_error(0.010601, 0.01, 0, refine), 1);
+    EXPECT_LT(sigma_grid_error(0.010599, 0.01, 1, refine), 1);
+    EXPECT_GT(sigma_grid_error(0.00115001, 0.001, 1, refine), 1);
+    EXPECT_LT(sigma_grid_error(0.00114999, 0.001, 0, refine), 1);
+    EXPECT_GT(sigma_grid_error(0.10301, 0.1, 2, refine), 1);
+    EXPECT_LT(sigma_grid_error(0.10299, 0.1, 3, refine), 1);
+    EXPECT_GT(sigma_grid_error(0.0025001, 0.001, 3, refine), 1);
+    EXPECT_LT(sigma_grid_error(0.0024999, 0.001, 2, refine), 1);
+    EXPECT_THROW(sigma_grid_error(std::nan(""), 0.001, 0, refine), RunError);
+
+    std::printf("a cell with no sigma grid file takes the kit's axes; a file gives its own, and a garbled one fails\n");
+    Settings settings;
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
+    auto folder = fresh_folder("sigma-grid");
+    auto kit = sigma_grid(header, inv_4, folder);
+    EXPECT_EQ(kit.slews_ns, header.cells.at(0).index_1);
+    write_atomic(folder / (inv_4 + ".toml"), "cell = \"" + inv_4 +
+                                                 "\"\ninput_transition_ns = [0.01, 0.5, 1.5]\n"
+                                                 "output_load_pf = [0.0005, 0.1, 0.3, 0.563059]\n");
+    auto own = sigma_grid(header, inv_4, folder);
+    EXPECT_EQ(own.slews_ns, (std::vector<double>{0.01, 0.5, 1.5}));
+    EXPECT_EQ(own.loads_pf.size(), 4u);
+    write_atomic(folder / (inv_4 + ".toml"), "cell = \"" + inv_4 + "\"\ninput_transition_ns = [0.5, 0.01]\n"
+                                                                   "output_load_pf = [0.0005, 0.1]\n");
+    EXPECT_THROW(sigma_grid(header, inv_4, folder), InputError);
     fs::remove_all(folder);
 }

@@ -12,6 +12,7 @@
 
 #include <cmath>
 #include <fstream>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -234,6 +235,40 @@ TEST(LibertyWriter, SigmaTablesReadByOpenStaAndBackInTheirSlots) {
     EXPECT_EQ(sta.status, 0) << sta.output;
     EXPECT_TRUE(lines_with(sta.output, "Warning").empty()) << sta.output;
     EXPECT_TRUE(lines_with(sta.output, "Error").empty()) << sta.output;
+
+    report("OpenSTA's POCV arrival sigma and 3-sigma slews at (0.07 ns, 0.03 pF) are the written tables' lookups");
+    apex::write_atomic(scratch.path / "top.v",
+                       "module top (in, out);\n  input in;\n  output out;\n"
+                       "  apex_test_inv u1 (.A(in), .Y(out));\nendmodule\n");
+    apex::write_atomic(scratch.path / "pocv.tcl",
+                       "read_liberty apex_sigma_test.lib\nread_verilog top.v\nlink_design top\n"
+                       "create_clock -name clock -period 10\nset_input_delay 0 -clock clock [get_ports in]\n"
+                       "set_output_delay 0 -clock clock [get_ports out]\nset_input_transition 0.07 [get_ports in]\n"
+                       "set_load 0.03 [get_ports out]\nsta::set_pocv_mode normal\nsta::set_pocv_quantile 3.0\n"
+                       "report_arrival -report_variance -digits 8 out\n"
+                       "report_checks -fields {slew} -digits 8 -rise_to [get_ports out]\n"
+                       "report_checks -fields {slew} -digits 8 -fall_to [get_ports out]\n");
+    CommandResult pocv = run_command("cd '" + scratch.path.string() + "' && sta -no_init -no_splash -exit pocv.tcl");
+    EXPECT_EQ(pocv.status, 0) << pocv.output;
+    std::smatch arrival;
+    ASSERT_TRUE(std::regex_search(pocv.output, arrival,
+                                  std::regex(R"(r ([0-9.]+)\[([0-9.]+)\]:[0-9.\[\]]+ f ([0-9.]+)\[([0-9.]+)\])")))
+        << pocv.output;
+    expect_close(std::stod(arrival[1]), arc.cell_rise->table.lookup(0.07, 0.03), 1e-6, "rise arrival");
+    expect_close(std::stod(arrival[2]), arc.sigma_cell_rise->table.lookup(0.07, 0.03), 1e-6, "rise arrival sigma");
+    expect_close(std::stod(arrival[3]), arc.cell_fall->table.lookup(0.07, 0.03), 1e-6, "fall arrival");
+    expect_close(std::stod(arrival[4]), arc.sigma_cell_fall->table.lookup(0.07, 0.03), 1e-6, "fall arrival sigma");
+    std::smatch slews;
+    std::string text_after = pocv.output;
+    std::vector<double> out_slews;
+    for (std::regex pattern(R"(\n\s+([0-9.]+)\s+[0-9.]+\s+[0-9.]+ [v^] u1/Y)");
+         std::regex_search(text_after, slews, pattern); text_after = slews.suffix())
+        out_slews.push_back(std::stod(slews[1]));
+    ASSERT_EQ(out_slews.size(), 2u) << pocv.output;
+    expect_close(out_slews[0], arc.rise_transition->table.lookup(0.07, 0.03) +
+                                   3 * arc.sigma_rise_transition->table.lookup(0.07, 0.03), 1e-6, "rise slew");
+    expect_close(out_slews[1], arc.fall_transition->table.lookup(0.07, 0.03) +
+                                   3 * arc.sigma_fall_transition->table.lookup(0.07, 0.03), 1e-6, "fall slew");
 
     report("the reader puts each table back in its own slot, off the grid and in the last interval alike");
     auto cells = read_library_arcs(lib);

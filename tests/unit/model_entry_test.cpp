@@ -1,4 +1,6 @@
 // Model entry equivalence
+#include "common/error.h"
+#include "common/files.h"
 #include "common/settings.h"
 #include "device/devices.h"
 #include "spice/fields.h"
@@ -81,4 +83,51 @@ TEST(ModelEntry, ContinuousAndCombinedGiveEqualCurrents) {
             EXPECT_LE(std::fabs(a - c), 1e-9 * std::fabs(a)) << name;
         }
     }
+}
+
+TEST(ModelEntry, CornerSectionGivesTheEntrysCurrents) {
+    std::printf("model entry: six devices at three biases through each entry and its corner's section alone, every "
+                "corner\n");
+    spice::RunnerOptions options;
+    options.use_cache = false;
+    spice::Runner runner(options);
+    std::vector<spice::Job> jobs;
+    std::vector<std::string> names;
+    for (const char* entry : {"continuous", "combined"})
+        for (const char* corner : {"tt", "ss", "ff", "sf", "fs"}) {
+            Settings settings;
+            settings.model_entry = entry;
+            settings.corner = corner;
+            auto section = spice::corner_section(settings);
+            std::string text = read_file(section);
+            EXPECT_NE(text.find(".lib " + std::string(corner)), std::string::npos) << section;
+            EXPECT_EQ(text.find(".lib " + std::string(std::string(corner) == "tt" ? "ss" : "tt") + "\n"),
+                      std::string::npos)
+                << section;
+            auto whole = bias_job(settings);
+            whole.name = std::string("model_entry.") + entry + "." + corner;
+            auto alone = whole;
+            alone.name += ".section";
+            alone.fields["MODEL_LIB"] = section.string();
+            jobs.push_back(whole);
+            jobs.push_back(alone);
+            names.push_back(std::string(entry) + " " + corner);
+        }
+    auto results = runner.run(jobs);
+    for (std::size_t n = 0; n < names.size(); ++n) {
+        std::printf("  %s: %s at nominal, %.9e A\n", names[n].c_str(), device::devices()[0].name.c_str(),
+                    results[2 * n].at("id_0_2"));
+        for (std::size_t k = 0; k < device::devices().size(); ++k)
+            for (std::size_t b = 0; b < 3; ++b) {
+                std::string name = "id_" + std::to_string(k) + "_" + std::to_string(b);
+                EXPECT_EQ(results[2 * n].at(name), results[2 * n + 1].at(name)) << names[n] << " " << name;
+            }
+    }
+
+    std::printf("two entries never share a copy, and an entry without the corner's section is refused\n");
+    Settings continuous, combined;
+    combined.model_entry = "combined";
+    EXPECT_NE(spice::corner_section(continuous), spice::corner_section(combined));
+    continuous.corner = "nokit";
+    EXPECT_THROW(spice::corner_section(continuous), InputError);
 }
