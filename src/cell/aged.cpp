@@ -4,6 +4,7 @@
 #include "cell/netlist.h"
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 #include "device/devices.h"
 #include "device/idvg.h"
 #include "liberty/library.h"
@@ -22,21 +23,8 @@ namespace apex::cell {
 
 namespace {
 
-std::vector<std::string> words_of(const std::string& line) {
-    std::istringstream in(line);
-    std::vector<std::string> words;
-    for (std::string word; in >> word;)
-        words.push_back(word);
-    return words;
-}
-
 char head_of(const std::string& word) {
     return static_cast<char>(std::toupper(static_cast<unsigned char>(word[0])));
-}
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
 }
 
 // A transistor's size in um, which must be there and above 0
@@ -120,7 +108,7 @@ AgedNetlist aged_netlist(const std::string& text, const std::string& where,
             }
             continue;
         }
-        std::string head = lower(words[0]);
+        std::string head = lowercase(words[0]);
         if (head == ".subckt" || head == ".ends") {
             if (!titled) {
                 out << note;
@@ -208,7 +196,7 @@ NetlistLines read_lines(const std::filesystem::path& path, const std::string& wh
         char kind = head_of(words[0]);
         if (kind == 'V') {
             // Vname outer inner dc value
-            if (words.size() != 5 || lower(words[3]) != "dc")
+            if (words.size() != 5 || lowercase(words[3]) != "dc")
                 throw InputError(place + ": expected 'Vname net gate dc value', not '" + line + "'");
             const char* start = words[4].c_str();
             char* end = nullptr;

@@ -317,6 +317,13 @@ GridCheck check_grid(const Settings& settings, const liberty::KitHeader& header,
     return {result.summary, result.misses, result.transients};
 }
 
+std::string axis_line(const std::string& key, const std::vector<double>& values) {
+    std::string line = key + " = [";
+    for (std::size_t k = 0; k < values.size(); ++k)
+        line += (k ? ", " : "") + formatted("%.12g", values[k]);
+    return line + "]\n";
+}
+
 std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, const std::string& command,
                            const std::string& conditions) {
     std::ostringstream out;
@@ -333,14 +340,8 @@ std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, 
     out << "cell = \"" << cell << "\"\n"
         << "rounds = " << refined.rounds.size() << "\n"
         << "transients = " << refined.transients << "\n";
-    auto axis = [&](const char* key, const std::vector<double>& values) {
-        out << key << " = [";
-        for (std::size_t k = 0; k < values.size(); ++k)
-            out << (k ? ", " : "") << formatted("%.12g", values[k]);
-        out << "]\n";
-    };
-    axis("input_transition_ns", refined.grid.slews_ns);
-    axis("output_load_pf", refined.grid.loads_pf);
+    out << axis_line("input_transition_ns", refined.grid.slews_ns)
+        << axis_line("output_load_pf", refined.grid.loads_pf);
     out << "\n# Off-grid points that the refinement simulated, [transition_ns, load_pf]; the unseen-point check\n"
         << "# keeps away from them\ntested = [\n";
     for (const auto& p : refined.tested)

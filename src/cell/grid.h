@@ -93,6 +93,9 @@ GridCheck check_grid(const Settings& settings, const liberty::KitHeader& header,
 // A miss in words: arc, table, point, values and ratio to the bound
 std::string describe_miss(const CellRecord& record, const Miss& miss, const RefineLimits& limits);
 
+// One axis of a grid file, "key = [v1, v2, ...]" with 12 digits
+std::string axis_line(const std::string& key, const std::vector<double>& values);
+
 // Grid file text: generated, its first lines naming the generator and command
 std::string grid_file_text(const std::string& cell, const RefinedGrid& refined, const std::string& command,
                            const std::string& conditions);

@@ -797,14 +797,7 @@ std::string sigma_grid_text(const std::string& cell, const SigmaGridResult& resu
     out << "cell = \"" << cell << "\"\n"
         << "rounds = " << result.rounds.size() << "\n"
         << "transients = " << result.transients << "\n";
-    auto axis = [&](const char* key, const std::vector<double>& values) {
-        out << key << " = [";
-        for (std::size_t k = 0; k < values.size(); ++k)
-            out << (k ? ", " : "") << formatted("%.12g", values[k]);
-        out << "]\n";
-    };
-    axis("input_transition_ns", result.grid.slews_ns);
-    axis("output_load_pf", result.grid.loads_pf);
+    out << axis_line("input_transition_ns", result.grid.slews_ns) << axis_line("output_load_pf", result.grid.loads_pf);
     return out.str();
 }
 

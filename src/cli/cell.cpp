@@ -233,14 +233,7 @@ int command_grid(const Arguments& arguments) {
 
     auto refined = cell::refine_grid(settings, header, records, 0, runner);
 
-    std::string version = spice::ngspice_version();
-    version.erase(0, version.find_first_not_of("* "));
-    version = version.substr(0, version.find(" :"));
-    std::string conditions = version + ", corner " + settings.corner + ", " + spice::number(settings.temp) +
-                             " C, model entry " + settings.model_entry + ", reltol " +
-                             spice::number(settings.reltol) + ", gmin " + spice::number(settings.gmin) +
-                             ", method " + settings.method;
-    write_atomic(out, cell::grid_file_text(cells[0], refined, arguments.line, conditions));
+    write_atomic(out, cell::grid_file_text(cells[0], refined, arguments.line, simulation_conditions(settings)));
 
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     for (std::size_t r = 0; r < refined.rounds.size(); ++r) {

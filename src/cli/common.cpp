@@ -3,6 +3,7 @@
 
 #include "common/cores.h"
 #include "common/files.h"
+#include "spice/deck.h"
 
 #include <atomic>
 #include <cstdio>
@@ -224,6 +225,15 @@ void run_pool(std::size_t count, int jobs, const std::function<void(std::size_t)
         throw InputError(failure);
     if (!failure.empty())
         throw RunError(failure);
+}
+
+std::string simulation_conditions(const Settings& settings) {
+    std::string version = spice::ngspice_version();
+    version.erase(0, version.find_first_not_of("* "));
+    version = version.substr(0, version.find(" :"));
+    return version + ", corner " + settings.corner + ", " + spice::number(settings.temp) + " C, " +
+           (settings.aged ? "aged netlists, " : "") + "model entry " + settings.model_entry + ", reltol " +
+           spice::number(settings.reltol) + ", gmin " + spice::number(settings.gmin) + ", method " + settings.method;
 }
 
 }  // namespace apex::cli

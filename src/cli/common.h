@@ -35,6 +35,9 @@ const char* option_help();
 // A number option's value; text that is not a number is an InputError naming the option
 double number_option(const std::string& name, const std::string& text);
 
+// ngspice version, corner, temperature, netlists, model entry and options, as a grid file records them
+std::string simulation_conditions(const Settings& settings);
+
 Settings settings_from(const Arguments& arguments);
 std::vector<std::string> cell_list(const Arguments& arguments);
 

@@ -401,7 +401,8 @@ int command_sigma_figures(const Arguments& arguments) {
 
     std::filesystem::create_directories("build/derate");
     write_atomic("build/derate/sigma.md", "# Aged delay sigma at " + settings.corner_name() + "\n\n" +
-                                              cell::sigma_report(result, arguments.line));
+                                              cell::sigma_report(result, arguments.line + "` at commit `" +
+                                                                             source_commit()));
     const auto& worst = cell::worst_sigma_entry(result.entries);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     std::printf("sigma: %zu entries, worst error %.3f (%s %s %s), %d ngspice runs, %d cache hits, %d transients, "
@@ -467,15 +468,8 @@ int command_sigma_grid(const Arguments& arguments) {
     if (result.rounds.back().misses > 0 && !capped)
         throw RunError(cell + " sigma " + result.worst.back() + ", still after the rounds or points allowed");
 
-    std::string version = spice::ngspice_version();
-    version.erase(0, version.find_first_not_of("* "));
-    version = version.substr(0, version.find(" :"));
-    std::string conditions = version + ", corner " + settings.corner + ", " + spice::number(settings.temp) +
-                             " C, aged netlists, model entry " + settings.model_entry + ", reltol " +
-                             spice::number(settings.reltol) + ", gmin " + spice::number(settings.gmin) +
-                             ", method " + settings.method;
     std::filesystem::create_directories(out.parent_path());
-    write_atomic(out, cell::sigma_grid_text(cell, result, arguments.line, conditions));
+    write_atomic(out, cell::sigma_grid_text(cell, result, arguments.line, simulation_conditions(settings)));
     std::printf("sigma-grid: wrote %s\n", out.string().c_str());
     return 0;
 }

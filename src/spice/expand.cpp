@@ -3,6 +3,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -17,11 +18,6 @@
 namespace apex::spice {
 
 namespace {
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
 
 std::vector<std::string> words(const std::string& line) {
     std::vector<std::string> out;
@@ -103,14 +99,14 @@ private:
     static std::optional<std::pair<std::string, std::string>> load_of(const std::string& line) {
         std::string trimmed = line;
         trimmed.erase(0, trimmed.find_first_not_of(" \t"));
-        std::string head = lower(trimmed.substr(0, trimmed.find_first_of(" \t")));
+        std::string head = lowercase(trimmed.substr(0, trimmed.find_first_of(" \t")));
         if (head != ".include" && head != ".inc" && head != ".lib")
             return std::nullopt;
         auto parts = words(trimmed);
         if (head == ".lib") {
             if (parts.size() < 3)
                 return std::nullopt;
-            return std::make_pair(parts[1], lower(parts[2]));
+            return std::make_pair(parts[1], lowercase(parts[2]));
         }
         if (parts.size() < 2)
             throw InputError("an .include without a file: " + line);
@@ -169,8 +165,8 @@ private:
         bool inside = false;
         while (std::getline(in, line)) {
             auto parts = words(line);
-            std::string head = parts.empty() ? "" : lower(parts[0]);
-            if (!inside && head == ".lib" && parts.size() == 2 && lower(parts[1]) == section) {
+            std::string head = parts.empty() ? "" : lowercase(parts[0]);
+            if (!inside && head == ".lib" && parts.size() == 2 && lowercase(parts[1]) == section) {
                 inside = true;
                 continue;
             }

@@ -3,6 +3,7 @@
 
 #include "common/error.h"
 #include "common/files.h"
+#include "common/text.h"
 
 #include <algorithm>
 #include <cctype>
@@ -22,23 +23,6 @@ Fields simulation_fields(const Settings& settings) {
     };
 }
 
-namespace {
-
-std::string lowered(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::vector<std::string> words_of(const std::string& line) {
-    std::istringstream in(line);
-    std::vector<std::string> words;
-    for (std::string word; in >> word;)
-        words.push_back(word);
-    return words;
-}
-
-}  // namespace
-
 std::filesystem::path corner_section(const Settings& settings, const std::filesystem::path& folder) {
     auto entry = std::filesystem::absolute(settings.model_lib());
     auto base = entry.parent_path();
@@ -48,9 +32,9 @@ std::filesystem::path corner_section(const Settings& settings, const std::filesy
     bool inside = false, found = false;
     for (std::string line; std::getline(in, line);) {
         auto words = words_of(line);
-        std::string head = words.empty() ? "" : lowered(words[0]);
+        std::string head = words.empty() ? "" : lowercase(words[0]);
         if (!inside) {
-            if (head == ".lib" && words.size() == 2 && lowered(words[1]) == lowered(settings.corner)) {
+            if (head == ".lib" && words.size() == 2 && lowercase(words[1]) == lowercase(settings.corner)) {
                 inside = found = true;
                 out << line << "\n";
             }

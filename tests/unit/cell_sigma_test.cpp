@@ -12,6 +12,8 @@
 
 #include "liberty_support.h"
 
+#include "aged_support.h"
+
 #include <gtest/gtest.h>
 
 #include <array>
@@ -30,41 +32,12 @@ using liberty::testing::run_command;
 
 const std::string inv_4 = "sky130_fd_sc_hd__inv_4";
 
-// log10 modes at 1 mV and 10 mV
-defect::ShiftLaw hand_law() {
-    defect::ShiftLaw law;
-    law.k = 0.8;
-    law.mu_lower = -3;
-    law.sigma_lower = 0.1;
-    law.mu_upper = -2;
-    law.sigma_upper = 0.2;
-    return law;
-}
-
-std::map<std::string, DeviceLaw> pair_laws(double n0) {
-    std::map<std::string, DeviceLaw> laws;
-    for (const char* name : {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}) {
-        const auto& device = device::find_device(name);
-        laws[name] = {name, hand_law(), n0, device.width_um, device.length_um, device.pmos};
-    }
-    return laws;
-}
+using apex::cell::testing::hand_law;
+using apex::cell::testing::input_error;
+using apex::cell::testing::pair_laws;
 
 fs::path fresh_folder(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("apex-drift-sigma-" + std::to_string(::getpid()) + "-" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
-
-template <typename Call>
-std::string input_error(Call call) {
-    try {
-        call();
-    } catch (const InputError& error) {
-        return error.what();
-    }
-    return "no InputError";
+    return apex::cell::testing::fresh_folder("sigma", name);
 }
 
 // A side state of one point and two groups, X1 alone and X2 with X3, with per-member sensitivities in ns per V
