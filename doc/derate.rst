@@ -151,8 +151,8 @@ and ``--rounds N`` stops after N rounds and writes the grid with the misses that
 The full grids of a21oi_2 and mux2i_1 would take their sensitivities alone to about 19 minutes on 2 cores, which
 would carry CI past its 60 minutes, so both stop after round 2 and stand in ``signoff/pending`` with their worst
 miss. On these grids the delay ratio of the validation was at most 0.049 with the committed draw of points, and
-0.063, 0.047 and 0.051 with seeds 1, 2 and 3 (``sigma-figures --seed``), where the kit's 7 x 7 axes had given
-0.094 and, with seed 2, 0.112.
+0.063, 0.047 and 0.051 with seeds 1, 2 and 3 (``sigma-figures --seed`` on the build of commit 39bc988), where the
+kit's 7 x 7 axes had given 0.094 and, with seed 2, 0.112.
 
 Note that ``early_and_late`` gives one sigma for both tails. The shift of a transistor is a skewed sum of a few
 defects, so the late tail is longer than the early one, and mean + 3σ falls short of the 99.865 % point of the
@@ -196,8 +196,9 @@ because the 2 ps floor is loose there. ``make derate`` fails when an entry is pa
 differs from the stored files.
 
 The transition sigma is not held to the ratio bound. A transition moves by a few tens of femtoseconds for a 5 mV
-step, its sensitivity can change sign between two kit points, and bilinear interpolation of such a table misses the
-direct sigma by up to 37 % where σ is 0.3 to 0.9 ps. The first row still bounds it.
+step, its sensitivity can change sign between two grid points, and bilinear interpolation of such a table missed the
+direct sigma by up to 32 % where σ is 0.3 to 0.9 ps (``make check`` on a clean clone of 39bc988). The first row
+still bounds it.
 
 Shift inferred from the current step
 ------------------------------------

@@ -92,13 +92,19 @@ is 3.23 % from ngspice with the fresh library and 3.26 % with the aged one, agai
 (`timed_path_error`). These come from `make check` on a clean clone of commit 009ba66 on 6 cores, which also mapped
 and proved the adder onto the aged library (see `doc/paths.rst` and `doc/derate.rst`).
 
+Every timing group of the aged library also carries LVF sigma tables (`ocv_sigma_cell_rise` and the other three),
+from 5 mV sensitivities of each symmetry group and 200 drawn shift vectors, on sigma grids refined by the grid
+rule. Against one ngspice deck per Monte Carlo sample (the first 50 vectors) at two points of every arc group, the
+worst `aged_sigma_error` is 0.576 (bound 1) and the worst delay `aged_sigma_ratio_error` is 0.0487 (bound 0.1), in
+`make check` on a clean clone of commit 39bc988 on 6 cores (see "Sigma tables" in `doc/derate.rst`).
+
 ## Where the results land
 
 | Path | What it holds |
 | --- | --- |
 | `build/lib/tt_025C_1v80.lib`, `build/lib/report.md` | the written library and its report: cells, pin capacitance, unseen points |
 | `lib/tt_025C_1v80.lib`, `lib/tt_025C_1v80_aged.lib` | the committed samples of both libraries, which `make samples` refreshes |
-| `build/netlist/tt_aged/`, `build/lib/tt_025C_1v80_aged.lib`, `build/derate/` | the aged netlists, the aged library, its characterization report and the derate report |
+| `build/netlist/tt_aged/`, `build/lib/tt_025C_1v80_aged.lib`, `build/derate/` | the aged netlists, the aged library, its characterization report, the derate report and the sigma report `sigma.md`, and under `sigma/` the shift vectors and sensitivities |
 | `build/paths/report.md` | the adder mapped onto both libraries, and its timed paths |
 | `build/idvg/report.md`, `build/mcf/report.md`, `build/mcf/plots/` | the Id-Vg tables, the MCF samples, the fit and its plots |
 | `reports/` | the short reports of the last `make check`, committed by `make reports` |
@@ -113,7 +119,7 @@ and proved the adder onto the aged library (see `doc/paths.rst` and `doc/derate.
 | `doc/characterization.rst` | truth tables, table decks, pin capacitance, grids and unseen points, cells left out, kit error |
 | `doc/paths.rst` | the Yosys mapping and the timed paths |
 | `doc/mcf.rst` | the Id-Vg tables, the defect traces, the MCF and its fit |
-| `doc/derate.rst` | the shift of each transistor, the aged netlists and library, and their rows |
+| `doc/derate.rst` | the shift of each transistor, the aged netlists and library, the sigma tables and their validation, and their rows |
 | `doc/tests.rst` | what `make check` runs and the tests it counts |
 | `doc/design_review.rst` | every failing case found in the design, with its fix and the test that covers it |
 | `doc/ci_time.rst` | the time of each CI step on 8 and on 2 cores |

@@ -1,6 +1,6 @@
 # Ageing derate at tt_025C_1v80_aged
 
-Written by `apex-drift derate --corner tt` at commit 009ba66fd7c4 from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
+Written by `apex-drift derate --corner tt` at commit 39bc98896eee from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
 
 | Device | Fitted N0 | True N0 | Fitted m (mV) | True m (mV) | Fitted over true | Fitted sigma (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -70,6 +70,18 @@ At the unseen points that the fresh and the aged check both draw, the change of 
 | cell_rise | 1070 | 0.979 | 0.995 | 0.9998 | 1.009 | 1.066 |
 | fall_transition | 148 | 0.778 | 0.918 | 0.9954 | 1.053 | 1.519 |
 | rise_transition | 908 | 0.821 | 0.983 | 0.9999 | 1.024 | 1.244 |
+
+## Groups left out of the sigma tables
+
+A symmetry group whose gate is a side input held at its off level is not stepped. For the side state of each cell that leaves the most groups out, every group was stepped, and the table gives the largest change of sigma over the kit's points and the four tables when the left-out groups count too, where that sigma is at least 0.2 ps. It must stay under 1 %.
+
+| Cell | Arc | Groups left out | Largest change (%) |
+| --- | --- | --- | --- |
+| sky130_fd_sc_hd__nor3_1 | A negative_unate when `!B&!C` | X2, X5 | 0.006 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when `!A1&!A2` | X0, X2, X3, X10 | 0.048 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when `!A1&!S` | X1, X3, X8 | 0.004 |
+| sky130_fd_sc_hd__xor2_1 | A positive_unate when `!B` | X1, X2 | 0.023 |
+| sky130_fd_sc_hd__inv_4 | every side state | none | 0 |
 
 ## Shift inferred from the current step
 

@@ -1,6 +1,6 @@
 # Id-Vg tables at tt, 25 C
 
-Written by `apex-drift idvg --corner tt` at commit 009ba66fd7c4 with ngspice-45. Each table sweeps |Vg| from 0 to the nominal |Vgs| in 1 mV steps at |Vds| = 0.1 V. Vth is extrapolated to zero current along the tangent at the point of maximum gm. Currents are in uA and gm in uS.
+Written by `apex-drift idvg --corner tt` at commit 39bc98896eee with ngspice-45. Each table sweeps |Vg| from 0 to the nominal |Vgs| in 1 mV steps at |Vds| = 0.1 V. Vth is extrapolated to zero current along the tangent at the point of maximum gm. Currents are in uA and gm in uS.
 
 | Device | W/L (um) | Vth (V) | Bias | Vg (V) | Id | gm | gm at Vdd |
 | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -18,7 +18,7 @@ Written by `apex-drift characterize --corner tt --cells sky130_fd_sc_hd__inv_4,s
 | cache hits | 118 |
 | retries after a missed crossing | 0 |
 | workers | 6 |
-| wall time (s) | 103.7 |
+| wall time (s) | 183.9 |
 
 ## Cells written
 

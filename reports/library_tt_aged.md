@@ -12,13 +12,13 @@ Written by `apex-drift derate --corner tt` with ngspice-45 : Circuit level simul
 
 | Run | Value |
 | --- | --- |
-| ngspice runs | 234 |
+| ngspice runs | 275 |
 | transients simulated for the tables | 5194 |
 | transients simulated to judge the cells | 2554 |
 | cache hits | 5 |
 | retries after a missed crossing | 0 |
 | workers | 6 |
-| wall time (s) | 181.1 |
+| wall time (s) | 329.7 |
 
 ## Cells written
 
