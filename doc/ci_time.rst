@@ -9,11 +9,11 @@ throughout. The specification allows 60 minutes.
 Steps
 -----
 
-Both columns come from clean clones of commit a148f76 run with an empty ``HOME`` and no cache, one under
-``taskset -c 0,1`` and one under ``taskset -c 2-7``. The two ran side by side, so each shared the machine with the
-other for the 6-core run's 16 minutes, and the 2-core run also shared it with timing runs on cores 2 to 7 after
-that. Every package was already installed, so the first row holds only the check for them. A transient is one
-input edge at one table point.
+Both columns come from clean clones of commit 39bc988 run with an empty ``HOME`` and no cache, one under
+``taskset -c 0,1`` and one under ``taskset -c 2-7``. The two started together, so the 2-core run shared the machine
+with the 6-core one for its first 22 minutes (build to fit), and with the final check run of commit 4c2c638 on
+cores 2 to 7 from its derate step on. Every package was already installed, so the first row holds only the check
+for them. A transient is one input edge at one table point.
 
 .. list-table::
    :header-rows: 1
@@ -25,80 +25,111 @@ input edge at one table point.
      - 2 cores (s)
    * - packages
      - ``dpkg-query`` for each package, ``apt-get`` for the missing ones
-     - 1
-     - 1
+     - 0
+     - 0
    * - build
      - C++ build of the bench and the unit tests
-     - 110
-     - 301
+     - 127
+     - 350
    * - netlists
      - ``signoff extract`` of the five cells
-     - 2
-     - 5
+     - 3
+     - 7
    * - unit tests
-     - 218 GoogleTest cases with 3,476 transients, among them the unseen-point check of the committed sample,
-       whose runs fill the cache with every deck of the library's own check, the conditional groups' included
-     - 194
-     - 283
+     - 233 GoogleTest cases with 3,520 transients, among them the unseen-point check of the committed sample,
+       whose runs fill the cache with every deck of the library's own check
+     - 220
+     - 458
    * - library
-     - 5,154 table transients of the five cells; the judgement's 2,554 unseen-point transients come from the
-       cache
-     - 103
-     - 300
+     - the table transients of the five cells; the judgement's unseen-point transients come from the cache
+     - 184
+     - 261
    * - paths
      - Yosys and ABC mapping, SAT proof and OpenSTA
-     - 0
-     - 0
+     - 1
+     - 1
    * - mapping cases
      - 42 runs of the mapping driver
-     - 11
+     - 14
      - 12
    * - Id-Vg
      - six DC sweeps in 1 mV steps
-     - 2
-     - 5
+     - 4
+     - 4
    * - MCF
      - 18 cases of 500 devices
-     - 8
-     - 21
+     - 9
+     - 17
    * - fit
      - three rounds of the model fit for every case
-     - 252
-     - 680
+     - 284
+     - 635
    * - derate
-     - the aged netlists, 5,194 table transients and 2,554 unseen-point transients of the aged cells, which no
-       earlier step caches, then the aged library's own check from the cache
-     - 193
-     - 443
+     - the aged netlists, the aged library's table and unseen-point transients, the sensitivities (26,754
+       transients) and the sigma validation (3,876 transients in 255 decks), then the aged library's own check
+       from the cache
+     - 377
+     - 1,312
    * - aged mapping
      - Yosys and ABC mapping and SAT proof onto the aged library
      - 1
-     - 1
+     - 0
    * - timed paths
      - OpenSTA, the vector search, the side-state decks and one whole-path transient for each of the 12 timed
-       paths, with each library (90 transients, 30 ngspice runs)
+       paths, with each library
      - 55
-     - 90
+     - 140
    * - ``signoff run``
-     - its own simulations at tt and tt_aged (413 arc items) and the four planted faults
-     - 31
-     - 38
+     - its own simulations at tt and tt_aged and the five planted faults, among them the sigma swap, whose build
+       writes the aged library again from the cache
+     - 44
+     - 85
    * - kit error and pending list
      - no simulation
      - 0
      - 0
    * - whole run
      - from ``.ci/run``'s start to its last line
-     - 963
-     - 2,180
+     - 1,323
+     - 3,278
 
-The 2-core run took 36.3 minutes, against 41.2 minutes for a clean clone of commit 43935db under the same
-``taskset -c 0,1`` (unit tests 350 s, library 353 s, fit 706 s, derate 531 s, timed paths 94 s, ``signoff`` 44 s).
-Its steps move by tens of seconds from run to run with the load on the other cores, which is larger than the part
-that the conditional groups add below. The fit is the longest step on both, about a third of the run, and the
-derate, the build, the library and the unit tests come next. On a fresh machine the packages add the time that
-``apt-get`` takes to fetch and install them. The timed paths of a148f76 still ran the vector search on every
-repeat of a path through another timing group (review case 141), which later commits set aside.
+The 2-core run took 54.6 minutes of the specification's 60, against 36.3 minutes for a148f76 before the sigma
+stage. The derate step is now the longest, and the sigma stage within it is most of what it added.
+
+Aged sigma
+----------
+
+The stage's allotment is 8 minutes on 2 cores (design review case 81). In the 2-core run above it took
+770 s, 12.8 minutes, so it stands in ``signoff/pending`` as ``ci:time:sigma``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Part
+     - Work
+     - 6 cores (s)
+     - 2 cores (s)
+   * - sensitivities
+     - 41 decks of a cell and step, 13,377 points of both edges at ``span/1000``
+     - 168
+     - 604
+   * - validation
+     - one deck per sample and cell, 50 samples, and one at the means, at ``span/2000``
+     - 44
+     - 166
+
+Three changes, measured on the cells' decks before this run, brought the stage down from about 20 minutes on
+2 cores. Each transient stops once the output settles, which halved an xor2_1 deck of 49 points (6.98 s to 3.78 s
+with the kit's entry). The decks load the corner's section alone, in 0.2 s against 2.2 s, which matters most for
+the 255 short validation decks. One deck per cell and step holds every side state, so the 143 decks of one state
+and step became 41. The sensitivities' step of ``span/1000`` costs about 1.35 times the table decks'
+``span/500`` (18.3 s against 13.6 s of CPU for one xor2_1 deck of 196 points) and 0.55 times ``span/2000``.
+
+The sigma grids set most of the cost. On the kit's 7 x 7 axes the sensitivities held 7,154 points, and the full
+refinement of a21oi_2 (15 x 15) and mux2i_1 (15 x 13) would have held 23,444, about 21 minutes on 2 cores alone,
+which would carry CI past 60 minutes. Those two cells stop after round 2 of their refinement (see "Sigma grid" in
+``doc/derate.rst``).
 
 Conditional timing groups
 -------------------------
