@@ -523,18 +523,19 @@ std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const 
         const CellRecord& record = records[r];
         const std::string& cell = record.netlist.name;
         const ShiftVectors& cell_shifts = cell_vectors(vectors, cell);
-        auto kit = grid_points(grid_of(cell));
+        auto cell_points = grid_points(grid_of(cell));
         if (auto more = extra.find(cell); more != extra.end())
-            kit.insert(kit.end(), more->second.begin(), more->second.end());
-        points[r].assign(record.groups.size(), kit);
+            cell_points.insert(cell_points.end(), more->second.begin(), more->second.end());
+        points[r].assign(record.groups.size(), cell_points);
         for (std::size_t step = 0; step <= cell_groups[r].size(); ++step) {
             Deck deck{r, step, {}, {}};
             for (std::size_t n = 0; n < planned.size(); ++n) {
                 const Planned& plan = planned[n];
-                bool stepped = step == 0 || std::find(plan.groups.begin(), plan.groups.end(), step - 1) != plan.groups.end();
+                bool stepped =
+                    step == 0 || std::find(plan.groups.begin(), plan.groups.end(), step - 1) != plan.groups.end();
                 if (plan.record != r || !stepped)
                     continue;
-                for (std::size_t p = 0; p < kit.size(); ++p) {
+                for (std::size_t p = 0; p < cell_points.size(); ++p) {
                     deck.runs.push_back({plan.group, plan.state, p});
                     deck.plans.push_back(n);
                 }
