@@ -1214,7 +1214,7 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - The draw is tested at s = 0.5, 1 and 2 against N0·E[ΔVth] and N0·E[ΔVth²]/s, and its share of no defect
        against e^(−N0·s). A row over the stored vectors and a planted fault that drops 1/s are not built.
      - ``CellSigma.VectorsFollowTheCountAndShiftLaws``; the row and its fault stand open in
-       ``todo:derate:sigma:review``.
+       ``todo:sigma:review``.
    * - 144
      - ``echo $&value`` prints 6 digits, so a delay near a nanosecond changes in steps of 10 fs, as large as some
        5 mV steps (nor3_1 X3 rise read 20 fs against 10 fs converged).
@@ -1236,7 +1236,7 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - medium
      - The caveat is stated in ``doc/derate.rst``. Moment tables (``ocv_std_dev``, ``ocv_mean_shift``,
        ``ocv_skewness``) are not written.
-     - Open in ``todo:derate:sigma:review``.
+     - Open in ``todo:sigma:review``.
    * - 147
      - OpenSTA 3.1 drops a sigma group with a misspelt ``sigma_type``, or one placed at pin level, with no warning,
        so reading the library with no warning does not show that the tables are used.
@@ -1253,7 +1253,7 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - medium
      - Each conditional group is judged on its own state. Choosing the state by mean + 3σ is not built.
      - ``CellSigma.DefaultGroupTakesTheSlowestStateOfEachEdge``; the rule stands open in
-       ``todo:derate:sigma:review``.
+       ``todo:sigma:review``.
    * - 149
      - The scaling by sigma_S/sigma_200 cannot see a writer that writes the 50-vector sigma (about 9 % off) or a
        zero table where sigma_direct stays under 0.2 ps, and bilinear interpolation across a sign change of a
