@@ -33,6 +33,8 @@ const Command commands[] = {
     {"mcf", "mcf", "draw the defect traces of every case and their MCF per window into build/mcf/",
      cli::command_mcf},
     {"fit", "fit", "fit the counts and the shift law back from the MCF samples of every case", cli::command_fit},
+    {"fit-study", "fit-study DEV/BIAS", "refit one case under controlled changes (--runs) against its true counts",
+     cli::command_fit_study},
     {"mcf-figures", "mcf-figures", "print the MCF stage's figures from what mcf and fit wrote",
      cli::command_mcf_figures},
     {"mcf-guards", "mcf-guards", "check the MCF step's parts: hand trace, shift law, mapping against direct runs",

@@ -43,6 +43,7 @@ int command_delta_id(const Arguments& arguments);
 // Defect traces and the MCF fit
 int command_mcf(const Arguments& arguments);
 int command_fit(const Arguments& arguments);
+int command_fit_study(const Arguments& arguments);
 int command_mcf_figures(const Arguments& arguments);
 int command_mcf_guards(const Arguments& arguments);
 

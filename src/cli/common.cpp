@@ -18,7 +18,8 @@ Arguments parse_arguments(int argc, char** argv) {
     static const std::vector<std::string> with_value = {"--settings", "--kit",  "--corner", "--temp",
                                                         "--model-entry", "--cells", "--jobs", "--out",
                                                         "--lib", "--devices", "--bias", "--shift", "--cases",
-                                                        "--csv", "--design", "--samples", "--seed", "--rounds"};
+                                                        "--csv", "--design", "--samples", "--seed", "--rounds",
+                                                        "--runs", "--seeds"};
     Arguments arguments;
     arguments.line = "apex-drift";
     for (int i = 1; i < argc; ++i)
@@ -76,7 +77,12 @@ const char* option_help() {
     "  --design FILE         paths: the design's constraints (default tests/cases/paths/adder4_parity.toml)\n"
     "  --samples N           sigma-figures: Monte Carlo samples a point, the first N of 200 (default 50)\n"
     "  --seed N              sigma-figures: seed of the validation points (default 2027)\n"
-    "  --rounds N            sigma-grid: stop after N rounds and write the grid with the misses that stand\n";
+    "  --rounds N            sigma-grid: stop after N rounds and write the grid with the misses that stand\n"
+    "  --runs LIST           fit-study: runs, comma-separated; a run joins changes with + (as_is, method,\n"
+    "                        drawn_sigma, no_noise, held_sigma, fitted_sigma, true_activation, true_shift_law, strata,\n"
+    "                        no_strata, scatter, two_level, no_two_level, fine_steps, draws_N,\n"
+    "                        draws_short_N (windows up to 1 s), seed_N, data_seed_N)\n"
+    "  --seeds N             fit-study: model seeds a run (default 1)\n";
 }
 
 double number_option(const std::string& name, const std::string& text) {

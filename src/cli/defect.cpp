@@ -15,8 +15,10 @@
 #include "device/idvg.h"
 
 #include <sys/resource.h>
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
+#include <map>
 #include <set>
 #include <sstream>
 #include <string>
@@ -223,8 +225,11 @@ int command_fit(const Arguments& arguments) {
            << "| Device | Bias | Law | K | mu_l | sigma_l | mu_u | sigma_u | N0 | mu_N | sigma_N |\n"
            << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
     std::ostringstream counts;
-    counts << "\n| Device | Bias | Window (s) | True count | Recovered count | W (%) | Error over W |\n"
-           << "| --- | --- | --- | --- | --- | --- | --- |\n";
+    counts << "\nThe seed scatter is the standard deviation of a count over " << defect::FitOptions{}.scatter_replicates
+           << " refits of the last round on the model's draws taken again with replacement; it stands for what "
+           << "another seed of the model's draws would move the count by.\n\n"
+           << "| Device | Bias | Window (s) | True count | Recovered count | Seed scatter | W (%) | Error over W |\n"
+           << "| --- | --- | --- | --- | --- | --- | --- | --- |\n";
     std::size_t misses = 0, values = 0;
     char line[512];
     for (std::size_t c = 0; c < inputs.size(); ++c) {
@@ -250,15 +255,18 @@ int command_fit(const Arguments& arguments) {
             std::snprintf(line, sizeof line, "%s,%s,%g,%.9g,%.9g,%.9g,%.9g\n", entry.device.c_str(),
                           entry.bias.c_str(), mcf.windows_s[w], truth, result.counts[w], width, ratio);
             csv << line;
-            std::snprintf(line, sizeof line, "| %s | %s | %g | %.3f | %.3f | %.2f | %.2f |\n", entry.device.c_str(),
-                          entry.bias.c_str(), mcf.windows_s[w], truth, result.counts[w], width * 100, ratio);
+            double scatter = result.count_scatter.at(w);
+            std::snprintf(line, sizeof line, "| %s | %s | %g | %.3f | %.3f | %.3f | %.2f | %.2f |\n",
+                          entry.device.c_str(), entry.bias.c_str(), mcf.windows_s[w], truth, result.counts[w],
+                          scatter, width * 100, ratio);
             counts << line;
             if (ratio > 1) {
                 ++misses;
                 std::string device = entry.device.substr(std::string("sky130_fd_pr__").size());
                 std::snprintf(line, sizeof line,
-                              "mcf:n:%s/%s/%gs    recovered count %.3f, true count %.3f, W %.2f %% (%.2f times W)\n",
-                              device.c_str(), entry.bias.c_str(), mcf.windows_s[w], result.counts[w], truth,
+                              "mcf:n:%s/%s/%gs    recovered count %.3f (seed scatter %.3f), true count %.3f, W %.2f "
+                              "%% (%.2f times W)\n",
+                              device.c_str(), entry.bias.c_str(), mcf.windows_s[w], result.counts[w], scatter, truth,
                               width * 100, ratio);
                 pending << line;
             }
@@ -267,7 +275,7 @@ int command_fit(const Arguments& arguments) {
     report << counts.str() << "\n### Notes of the fit\n\n";
     for (std::size_t c = 0; c < inputs.size(); ++c) {
         report << "- " << inputs[c].device << " " << inputs[c].bias << ": noise " << results[c].noise_a * 1e9
-               << " nA, " << results[c].two_level_traces << " two-level traces, Cramér–von Mises distance "
+               << " nA estimated, " << results[c].fitted_noise_a * 1e9 << " nA fitted, " << results[c].two_level_traces << " two-level traces, Cramér–von Mises distance "
                << results[c].distance << ";";
         for (const auto& note : results[c].notes)
             report << " " << note << ";";
@@ -296,6 +304,268 @@ int command_fit(const Arguments& arguments) {
                 std::max(1, workers), usage.ru_maxrss / 1024.0);
     std::printf("fit: %zu of %zu recovered counts lie within W; the misses are in %s\n", values - misses, values,
                 (folder / "fit_pending").string().c_str());
+    return 0;
+}
+
+int command_fit_study(const Arguments& arguments) {
+    Settings settings = settings_from(arguments);
+    auto mcf = defect::read_mcf_cases(cases_file(arguments));
+    if (arguments.positional.size() != 1)
+        throw UsageError("fit-study takes one case, DEVICE/BIAS (pfet_01v8_hvt/nominal)");
+    std::string name = arguments.positional[0];
+    auto slash = name.find('/');
+    if (slash == std::string::npos)
+        throw InputError("fit-study: " + name + " is not DEVICE/BIAS");
+    std::string device = name.substr(0, slash), bias = name.substr(slash + 1);
+    if (device.rfind("sky130_fd_pr__", 0) != 0)
+        device = "sky130_fd_pr__" + device;
+    const defect::McfCase* entry = nullptr;
+    for (const auto& known : mcf.cases)
+        if (known.device == device && known.bias == bias)
+            entry = &known;
+    if (!entry)
+        throw InputError("fit-study: the case file has no case " + device + " " + bias);
+
+    std::size_t seeds = 1;
+    if (auto found = arguments.options.find("--seeds"); found != arguments.options.end()) {
+        double value = number_option("--seeds", found->second);
+        if (!(value >= 1 && value <= 100 && value == std::floor(value)))
+            throw InputError("--seeds takes a whole number from 1 to 100");
+        seeds = static_cast<std::size_t>(value);
+    }
+
+    // A run is one change or several joined by +; each is fitted with --seeds model seeds (the case's first). Runs
+    // start from the fit as it stood at 89eada9 (as_is: no count strata, no seed scatter); the change `method`
+    // takes the fit as it is now, with its seed scatter.
+    const std::vector<std::string> changes = {"as_is",          "method",       "drawn_sigma", "no_noise",   "held_sigma",
+                                              "fitted_sigma",   "true_activation", "true_shift_law", "strata",
+                                              "no_strata",      "scatter", "two_level", "no_two_level", "fine_steps"};
+    std::vector<std::string> runs = {"as_is",  "drawn_sigma", "no_noise",        "draws_20000",
+                                     "seed_1", "seed_2",      "seed_3",          "true_activation",
+                                     "true_shift_law", "data_seed_1", "data_seed_2", "data_seed_3"};
+    if (auto found = arguments.options.find("--runs"); found != arguments.options.end())
+        runs = split_fields(found->second);
+    auto whole = [](const std::string& text, const std::string& what) {
+        if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos || text.size() > 6)
+            throw InputError("fit-study: " + what + " needs a whole number, not '" + text + "'");
+        return static_cast<std::size_t>(std::stoul(text));
+    };
+    struct Plan {
+        defect::FitOptions options;
+        std::size_t data_seed = 0, model_seed = 0;
+        bool clean = false;
+    };
+    std::vector<Plan> plans;
+    for (const auto& run : runs) {
+        Plan plan;
+        plan.options.fit_noise = false;
+        plan.options.stratified_counts = false;
+        plan.options.scatter_replicates = 0;
+        plan.options.two_level_term = false;
+        for (const auto& part : split_fields(run, '+')) {
+            if (part == "method")
+                plan.options = defect::FitOptions{};
+            if (part.rfind("draws_short_", 0) == 0)
+                plan.options.short_window_samples = whole(part.substr(12), part);
+            else if (part.rfind("draws_", 0) == 0)
+                plan.options.model_samples = whole(part.substr(6), part);
+            else if (part.rfind("seed_", 0) == 0)
+                plan.model_seed = whole(part.substr(5), part);
+            else if (part.rfind("data_seed_", 0) == 0)
+                plan.data_seed = whole(part.substr(10), part);
+            else if (std::find(changes.begin(), changes.end(), part) == changes.end())
+                throw InputError("fit-study: unknown change " + part + " in run " + run);
+            if (part == "drawn_sigma" || part == "no_noise")
+                plan.options.fit_noise = false;
+            if (part == "held_sigma")
+                plan.options.fit_noise = false;
+            if (part == "fitted_sigma")
+                plan.options.fit_noise = true;
+            if (part == "no_noise")
+                plan.clean = true;
+            if (part == "strata")
+                plan.options.stratified_counts = true;
+            if (part == "fine_steps") {
+                plan.options.xtol = 1e-7;
+                plan.options.evaluations = 600;
+            }
+            if (part == "two_level")
+                plan.options.two_level_term = true;
+            if (part == "no_two_level")
+                plan.options.two_level_term = false;
+            if (part == "scatter")
+                plan.options.scatter_replicates = defect::FitOptions{}.scatter_replicates;
+            if (part == "no_strata")
+                plan.options.stratified_counts = false;
+            if (part == "true_activation")
+                plan.options.activation = entry->count;
+            if (part == "true_shift_law")
+                plan.options.shift_law = entry->shift;
+        }
+        plans.push_back(plan);
+    }
+
+    // The case's devices drawn again in memory, as `apex-drift mcf` draws them, with the trace without noise beside
+    // each; a data seed draws other devices of the same laws
+    const auto& known = device::find_device(device);
+    auto table = device::read_idvg_csv(device::idvg_folder(settings) / (known.name + ".csv"), known, settings);
+    struct Drawn {
+        defect::FitInput noisy, clean;
+        double noise_a = 0;
+    };
+    auto draw_case = [&](std::uint64_t seed) {
+        defect::McfSettings reseeded = mcf;
+        reseeded.seed = seed;
+        auto drawn = defect::run_case(reseeded, *entry, table);
+        Drawn out;
+        out.noise_a = drawn.sensing.noise_a;
+        out.noisy = defect::fit_input_frame(reseeded, *entry, table);
+        out.noisy.seed = mcf.seed;  // the model's draws stay those of the case file's seed
+        out.clean = out.noisy;
+        for (std::size_t i = 0; i < drawn.instances.size(); ++i) {
+            for (std::size_t w = 0; w < mcf.windows_s.size(); ++w) {
+                out.noisy.mcf_a[w].push_back(drawn.instances[i][w].mcf_a);
+                out.clean.mcf_a[w].push_back(drawn.instances[i][w].clean_mcf_a);
+            }
+            out.noisy.noise_a.push_back(drawn.readings[i].noise_a);
+            if (drawn.readings[i].two_level_step_a > 0)
+                out.noisy.two_level_steps_a.push_back(drawn.readings[i].two_level_step_a);
+        }
+        out.clean.noise_a = out.noisy.noise_a;
+        out.clean.two_level_steps_a = out.noisy.two_level_steps_a;
+        return out;
+    };
+    std::map<std::size_t, Drawn> drawn;
+    drawn[0] = draw_case(mcf.seed);  // the case's own devices, whose noise and distance the table gives
+    for (const auto& plan : plans)
+        if (!drawn.count(plan.data_seed))
+            drawn[plan.data_seed] = draw_case(plan.data_seed == 0 ? mcf.seed : mcf.seed + 100 + plan.data_seed);
+
+    // Every run with every model seed, on a pool of threads
+    std::vector<defect::FitResult> results(runs.size() * seeds);
+    std::vector<double> seconds(results.size());
+    run_pool(
+        results.size(), settings.jobs,
+        [&](std::size_t job) {
+            auto begin = std::chrono::steady_clock::now();
+            const Plan& plan = plans[job / seeds];
+            const Drawn& data = drawn.at(plan.data_seed);
+            defect::FitOptions options = plan.options;
+            std::size_t model_seed = plan.model_seed + job % seeds;
+            if (model_seed > 0)
+                options.model_seed = mcf.seed + model_seed;
+            if (plan.clean)
+                options.noise_a = 0.0;
+            else if (runs[job / seeds].find("drawn_sigma") != std::string::npos)
+                options.noise_a = data.noise_a;
+            results[job] = defect::fit_case(plan.clean ? data.clean : data.noisy, options);
+            seconds[job] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+            std::string counts;
+            for (double count : results[job].counts)
+                counts += " " + spice::number(count);
+            if (!results[job].count_scatter.empty()) {
+                counts += ", scatter";
+                for (double value : results[job].count_scatter)
+                    counts += " " + spice::number(value);
+            }
+            std::fprintf(stderr, "fit-study: %s model seed %zu done in %.0f s, noise %.4g A, counts%s\n",
+                         runs[job / seeds].c_str(), model_seed, seconds[job], results[job].fitted_noise_a,
+                         counts.c_str());
+        },
+        [&](std::size_t job) { return runs[job / seeds]; });
+
+    // One row a run: each window's recovered count and its signed error over W, the mean over the model seeds with
+    // their standard deviation beside it when there are several
+    std::ostringstream table_text;
+    table_text << "Written by `" << arguments.line << "` at commit " << source_commit() << ". " << device << " at "
+               << bias << ", " << mcf.devices << " devices, " << seeds << " model seed(s) a run. Each cell is the "
+               << "recovered count and, in brackets, its signed error over the resampled width W"
+               << (seeds > 1 ? "; with several seeds, their mean count and mean error, then the standard deviation "
+                               "of the error over the seeds" : "")
+               << ". Noise is the sigma at the end of the fit (drawn " << spice::number(drawn.at(0).noise_a * 1e9)
+               << " nA).\n\n| Run | Noise (nA) |";
+    for (double window : mcf.windows_s)
+        table_text << " " << window << " s |";
+    table_text << " Seconds |\n| --- | --- |";
+    for (std::size_t w = 0; w < mcf.windows_s.size(); ++w)
+        table_text << " --- |";
+    table_text << " --- |\n| truth | " << spice::number(drawn.at(0).noise_a * 1e9) << " |";
+    std::vector<double> widths;
+    for (double window : mcf.windows_s) {
+        double truth = entry->count.mean_active(window);
+        widths.push_back(defect::resampled_width(truth, mcf.devices, 1000, mcf.seed));
+        char cell[96];
+        std::snprintf(cell, sizeof cell, " %.3f (W %.2f %%) |", truth, widths.back() * 100);
+        table_text << cell;
+    }
+    table_text << " |\n";
+    for (std::size_t r = 0; r < runs.size(); ++r) {
+        double noise = 0, time = 0;
+        for (std::size_t k = 0; k < seeds; ++k) {
+            noise += results[r * seeds + k].fitted_noise_a / static_cast<double>(seeds);
+            time += seconds[r * seeds + k] / static_cast<double>(seeds);
+        }
+        char cell[128];
+        std::snprintf(cell, sizeof cell, "| %s | %.4f |", runs[r].c_str(), noise * 1e9);
+        table_text << cell;
+        for (std::size_t w = 0; w < mcf.windows_s.size(); ++w) {
+            double truth = entry->count.mean_active(mcf.windows_s[w]);
+            double count = 0, error = 0, square = 0;
+            for (std::size_t k = 0; k < seeds; ++k) {
+                double value = results[r * seeds + k].counts[w];
+                double over = (value / truth - 1) / widths[w];
+                count += value / static_cast<double>(seeds);
+                error += over / static_cast<double>(seeds);
+                square += over * over / static_cast<double>(seeds);
+            }
+            if (seeds > 1) {
+                double spread = std::sqrt(std::max(0.0, (square - error * error) * static_cast<double>(seeds) /
+                                                            static_cast<double>(seeds - 1)));
+                std::snprintf(cell, sizeof cell, " %.3f (%+.2f, sd %.2f) |", count, error, spread);
+            } else {
+                std::snprintf(cell, sizeof cell, " %.3f (%+.2f) |", count, error);
+            }
+            table_text << cell;
+        }
+        std::snprintf(cell, sizeof cell, " %.0f |\n", time);
+        table_text << cell;
+    }
+    // The distance at the true laws, beside the fits' own: a fit whose distance is larger stopped short of a better
+    // point, and one whose distance is smaller is a point that the data prefer to the truth
+    {
+        const Drawn& data = drawn.at(0);
+        std::vector<double> truth;
+        for (double window : mcf.windows_s)
+            truth.push_back(entry->count.mean_active(window));
+        table_text << "\nCramér–von Mises distance, summed over the windows, with the model's draws of the case's seed:"
+                   << "\n\n| Point | Noise (nA) | Distance |\n| --- | --- | --- |\n";
+        for (double sigma : {defect::case_noise_sigma(data.noisy.noise_a), data.noise_a}) {
+            auto model = defect::model_mcf(data.noisy, truth, entry->shift, entry->count, sigma);
+            double distance = 0;
+            for (std::size_t w = 0; w < mcf.windows_s.size(); ++w) {
+                auto sorted = data.noisy.mcf_a[w];
+                std::sort(sorted.begin(), sorted.end());
+                std::vector<double> cdf;
+                for (double value : sorted)
+                    cdf.push_back(defect::model_cdf(model[w], value));
+                distance += defect::cramer_von_mises(cdf, sorted);
+            }
+            table_text << "| true laws and counts | " << spice::number(sigma * 1e9) << " | " << spice::number(distance)
+                       << " |\n";
+        }
+        for (std::size_t r = 0; r < runs.size(); ++r)
+            if (plans[r].data_seed == 0 && !plans[r].clean)
+                table_text << "| " << runs[r] << ", model seed " << plans[r].model_seed << " | "
+                       << spice::number(results[r * seeds].fitted_noise_a * 1e9) << " | "
+                       << spice::number(results[r * seeds].distance) << " |\n";
+    }
+
+    auto folder = std::filesystem::path("build/mcf/study");
+    std::filesystem::create_directories(folder);
+    auto out = folder / (known.name + "." + bias + ".md");
+    write_atomic(out, table_text.str());
+    std::printf("%s", table_text.str().c_str());
+    std::printf("fit-study: table in %s\n", out.string().c_str());
     return 0;
 }
 

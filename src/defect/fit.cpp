@@ -13,12 +13,16 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <unordered_map>
 
 namespace apex::defect {
 
 namespace {
+
+// Bounds of the fit of equation 6: sigma_N, mu_N within decades of the windows, N0 up to a share of the largest count
+constexpr double lowest_sigma_n = 0.3, highest_sigma_n = 5, mu_decades = 3, highest_n0_share = 100;
 
 double normal_quantile(double p) {
     p = std::min(std::max(p, 1e-300), 1.0 - 1e-16);
@@ -47,43 +51,48 @@ using MaskCounts = std::vector<std::pair<std::uint64_t, std::size_t>>;
 
 MaskCounts occupancy_masks(const std::vector<Defect>& defects, double dt, std::size_t instants,
                            std::vector<Engine>& engines) {
-    // Every slot's changes, merged in time
-    std::vector<std::pair<std::size_t, unsigned>> events;
+    // The slots whose state changes at each instant; a slot's changes fall on distinct instants
+    thread_local std::vector<std::uint64_t> toggles;
+    toggles.assign(instants, 0);
     std::uint64_t mask = 0;
     for (unsigned d = 0; d < defects.size(); ++d) {
         if (defects[d].occupied)
             mask |= std::uint64_t{1} << d;
         for (std::size_t change : changes(defects[d], dt, instants, engines[d]))
-            events.push_back({change, d});
+            toggles[change] ^= std::uint64_t{1} << d;
     }
-    std::sort(events.begin(), events.end());
 
-    // Instants between changes belong to the mask in force
-    std::unordered_map<std::uint64_t, std::size_t> held;
-    std::size_t from = 0;
-    for (std::size_t e = 0; e < events.size();) {
-        std::size_t at = events[e].first;
-        if (at > from)
-            held[mask] += at - from;
-        for (; e < events.size() && events[e].first == at; ++e)
-            mask ^= std::uint64_t{1} << events[e].second;
-        from = at;
+    // Each instant belongs to the mask in force after its changes. Up to 20 slots, the counts are kept in a flat
+    // table indexed by the mask, with the masks met listed in order to read it back; above, in a hash map.
+    MaskCounts counts;
+    if (defects.size() <= 20) {
+        thread_local std::vector<std::uint32_t> held;
+        thread_local std::vector<std::uint64_t> met;
+        held.assign(std::size_t{1} << defects.size(), 0);
+        met.clear();
+        for (std::size_t k = 0; k < instants; ++k) {
+            mask ^= toggles[k];
+            if (held[mask]++ == 0)
+                met.push_back(mask);
+        }
+        std::sort(met.begin(), met.end());
+        for (std::uint64_t entry : met)
+            counts.push_back({entry, held[entry]});
+    } else {
+        std::unordered_map<std::uint64_t, std::size_t> held;
+        for (std::size_t k = 0; k < instants; ++k) {
+            mask ^= toggles[k];
+            ++held[mask];
+        }
+        counts.assign(held.begin(), held.end());
+        std::sort(counts.begin(), counts.end());
     }
-    if (instants > from)
-        held[mask] += instants - from;
-    MaskCounts counts(held.begin(), held.end());
-    std::sort(counts.begin(), counts.end());
     return counts;
 }
 
 // Standardized noise extremes of every occupancy mask of a draw: the largest and smallest of the normals at the
 // mask's instants. Instants of the same mask within the active slots merge by taking the larger largest and the
 // smaller smallest, so a model evaluation needs no new draw.
-struct MaskNoise {
-    std::uint64_t mask = 0;
-    float high = 0, low = 0;  // standardized, so single precision is ample and halves the model's memory
-};
-
 std::vector<MaskNoise> mask_noise(const MaskCounts& masks, std::uint64_t noise_key) {
     std::vector<MaskNoise> out;
     for (const auto& [mask, count] : masks) {
@@ -96,38 +105,26 @@ std::vector<MaskNoise> mask_noise(const MaskCounts& masks, std::uint64_t noise_k
     return out;
 }
 
-// MCF of a draw whose first `included` slots are active
-double range_of_masks(const std::vector<MaskNoise>& masks, const std::vector<double>& steps, unsigned included,
-                      double sigma) {
-    std::uint64_t prefix = included >= 64 ? ~std::uint64_t{0} : (std::uint64_t{1} << included) - 1;
-    double top = -std::numeric_limits<double>::infinity(), bottom = std::numeric_limits<double>::infinity();
-    for (const auto& entry : masks) {
-        double level = 0;
-        for (std::uint64_t bits = entry.mask & prefix; bits != 0; bits &= bits - 1)
-            level -= steps[static_cast<unsigned>(__builtin_ctzll(bits))];
-        top = std::max(top, level + sigma * entry.high);
-        bottom = std::min(bottom, level + sigma * entry.low);
-    }
-    return top - bottom;
-}
-
 // Fixed random numbers of one model draw of a window
 struct Draw {
     double u_count = 0;
     std::vector<double> z_shift, u_mode, u_activation, u_start;
     std::uint64_t noise_key = 0;
     unsigned slots = 0;  // slots whose changes the masks hold
-    std::vector<MaskNoise> masks;
+    DrawExtremes extremes;
 };
 
 struct Model {
     const FitInput* input = nullptr;
     const device::Device* device = nullptr;
     device::IdvgCurve* curve = nullptr;
-    double vs = 0, sigma = 0;
+    double vs = 0;
+    std::uint64_t seed = 0;  // of the model's draws and changes
     unsigned max_defects = 32;
     std::vector<std::vector<Draw>> draws;        // [window][draw]
+    std::vector<std::vector<std::size_t>> chosen; // [window] draws that a resampled model takes; empty: every draw
     std::vector<std::vector<double>> data;       // [window] sorted MCF of the devices
+    std::vector<std::vector<double>> empirical;  // [window] their empirical cdf, ties sharing their block's mean
     int evaluations = 0;
 
     // Activation times below each window's end from a count law, then every draw's occupancy masks
@@ -149,22 +146,24 @@ struct Model {
                     defects[d].activation_s = std::min(std::pow(10.0, law.mu_n + law.sigma_n * z), window);
                     defects[d].tau_s = defects[d].activation_s / 10;
                     defects[d].occupied = draw.u_start[d] < 0.5;
-                    engines.push_back(stream(input->seed, "fit/changes/" + input->device + "/" + input->bias + "/" +
+                    engines.push_back(stream(seed, "fit/changes/" + input->device + "/" + input->bias + "/" +
                                                               std::to_string(w) + "/" + std::to_string(m) + "/" +
                                                               std::to_string(d)));
                 }
-                draw.masks = mask_noise(occupancy_masks(defects, dt, instants, engines), draw.noise_key);
+                draw.extremes = prune_masks(mask_noise(occupancy_masks(defects, dt, instants, engines), draw.noise_key));
             }
         }
     }
 
-    // Sorted model MCF of every window for counts and a shift law
-    std::vector<std::vector<double>> sample(const std::vector<double>& counts, const ShiftLaw& law) {
+    // Sorted model MCF of every window for counts, a shift law and a noise sigma
+    std::vector<std::vector<double>> sample(const std::vector<double>& counts, const ShiftLaw& law, double sigma) {
         ++evaluations;
         std::vector<std::vector<double>> out(draws.size());
         std::vector<double> steps(max_defects);
         for (std::size_t w = 0; w < draws.size(); ++w) {
-            for (const Draw& draw : draws[w]) {
+            std::size_t count = chosen.empty() ? draws[w].size() : chosen[w].size();
+            for (std::size_t m = 0; m < count; ++m) {
+                const Draw& draw = draws[w][chosen.empty() ? m : chosen[w][m]];
                 unsigned included = std::min(draw.slots, poisson_quantile(draw.u_count, counts[w]));
                 for (unsigned d = 0; d < included; ++d) {
                     bool lower = draw.u_mode[d] < law.k;
@@ -172,8 +171,11 @@ struct Model {
                                              : law.mu_upper + law.sigma_upper * draw.z_shift[d];
                     double shift = std::min(std::pow(10.0, log_shift), vs - curve->low());
                     steps[d] = device::delta_id(*curve, *device, vs, shift);
+                    if (!(steps[d] >= 0))
+                        throw RunError(input->device + " " + input->bias + ": a shift of " + std::to_string(shift) +
+                                       " V gives a current step below 0, which the pruned masks cannot hold");
                 }
-                out[w].push_back(range_of_masks(draw.masks, steps, included, sigma));
+                out[w].push_back(range_of_extremes(draw.extremes, steps, included, sigma));
             }
             std::sort(out[w].begin(), out[w].end());
         }
@@ -181,22 +183,30 @@ struct Model {
     }
 };
 
+// Model draws of a window: more in the windows up to short_window_s when short_window_samples says so
+std::size_t window_samples(const FitOptions& options, double window_s) {
+    return options.short_window_samples > 0 && window_s <= options.short_window_s ? options.short_window_samples
+                                                                                   : options.model_samples;
+}
+
 // Model of a case with its fixed random numbers and the devices' sorted samples
 void prepare_model(Model& model, const FitInput& input, const FitOptions& options, const device::Device& device,
-                   device::IdvgCurve& curve, double vs, double sigma) {
+                   device::IdvgCurve& curve, double vs) {
     std::size_t windows = input.windows_s.size();
     model.input = &input;
     model.device = &device;
     model.curve = &curve;
     model.vs = vs;
-    model.sigma = sigma;
+    model.seed = options.model_seed.value_or(input.seed);
     model.max_defects = options.max_defects;
     model.draws.resize(windows);
     for (std::size_t w = 0; w < windows; ++w) {
         model.data.push_back(input.mcf_a[w]);
         std::sort(model.data.back().begin(), model.data.back().end());
-        Engine engine = stream(input.seed, "fit/draws/" + input.device + "/" + input.bias + "/" + std::to_string(w));
-        for (std::size_t m = 0; m < options.model_samples; ++m) {
+        model.empirical.push_back(empirical_cdf(model.data.back()));
+        Engine engine = stream(model.seed, "fit/draws/" + input.device + "/" + input.bias + "/" + std::to_string(w));
+        std::size_t samples = window_samples(options, input.windows_s[w]);
+        for (std::size_t m = 0; m < samples; ++m) {
             Draw draw;
             draw.u_count = uniform(engine);
             for (unsigned d = 0; d < options.max_defects; ++d) {
@@ -207,6 +217,20 @@ void prepare_model(Model& model, const FitInput& input, const FitOptions& option
             }
             draw.noise_key = engine();
             model.draws[w].push_back(std::move(draw));
+        }
+
+        // Count strata: draw m takes its count from the m-th of as many equal slices of (0, 1) in an order of a
+        // stream of its own, so that the counts of a window's draws follow the Poisson law to one draw in M
+        if (options.stratified_counts) {
+            Engine order = stream(model.seed, "fit/strata/" + input.device + "/" + input.bias + "/" + std::to_string(w));
+            std::vector<std::size_t> slice(samples);
+            for (std::size_t m = 0; m < slice.size(); ++m)
+                slice[m] = m;
+            for (std::size_t m = slice.size(); m > 1; --m)
+                std::swap(slice[m - 1], slice[std::min(m - 1, static_cast<std::size_t>(uniform(order) * m))]);
+            double slices = static_cast<double>(slice.size());
+            for (std::size_t m = 0; m < slice.size(); ++m)
+                model.draws[w][m].u_count = (static_cast<double>(slice[m]) + model.draws[w][m].u_count) / slices;
         }
     }
 }
@@ -219,32 +243,53 @@ double sensing_bias(const FitInput& input, const device::Device& device) {
     throw InputError("no sensing bias named " + input.bias);
 }
 
-// Parameters of the fit: log counts, logit K, mu_l, log sigma_l, mu_u, log sigma_u
+// Parameters of the fit: log counts, then logit K, mu_l, log sigma_l, mu_u, log sigma_u unless the shift law is
+// held, then log noise sigma unless the noise is held
+struct Layout {
+    std::size_t windows = 0;
+    std::optional<ShiftLaw> held_law;
+    std::optional<double> held_noise;
+
+    int size() const { return static_cast<int>(windows + (held_law ? 0 : 5) + (held_noise ? 0 : 1)); }
+    std::size_t noise_index() const { return windows + (held_law ? 0 : 5); }
+};
+
 struct Unpacked {
     std::vector<double> counts;
     ShiftLaw law;
+    double noise_a = 0;
 };
 
-Unpacked unpack(const Eigen::VectorXd& x, std::size_t windows) {
+Unpacked unpack(const Eigen::VectorXd& x, const Layout& layout) {
     Unpacked out;
+    std::size_t windows = layout.windows;
     for (std::size_t w = 0; w < windows; ++w)
         out.counts.push_back(std::exp(std::min(x[w], 6.0)));
-    double k = 1 / (1 + std::exp(-x[windows]));
-    out.law = ShiftLaw{k, x[windows + 1], std::exp(x[windows + 2]), x[windows + 3], std::exp(x[windows + 4])};
+    if (layout.held_law) {
+        out.law = *layout.held_law;
+    } else {
+        double k = 1 / (1 + std::exp(-x[windows]));
+        out.law = ShiftLaw{k, x[windows + 1], std::exp(x[windows + 2]), x[windows + 3], std::exp(x[windows + 4])};
+    }
+    out.noise_a = layout.held_noise ? *layout.held_noise : std::exp(x[layout.noise_index()]);
     return out;
 }
 
-Eigen::VectorXd pack(const std::vector<double>& counts, const ShiftLaw& law) {
+Eigen::VectorXd pack(const std::vector<double>& counts, const ShiftLaw& law, double noise_a, const Layout& layout) {
     std::size_t windows = counts.size();
-    Eigen::VectorXd x(windows + 5);
+    Eigen::VectorXd x(layout.size());
     for (std::size_t w = 0; w < windows; ++w)
         x[w] = std::log(std::max(counts[w], 1e-3));
-    double k = std::min(std::max(law.k, 0.02), 0.98);
-    x[windows] = std::log(k / (1 - k));
-    x[windows + 1] = law.mu_lower;
-    x[windows + 2] = std::log(law.sigma_lower);
-    x[windows + 3] = law.mu_upper;
-    x[windows + 4] = std::log(law.sigma_upper);
+    if (!layout.held_law) {
+        double k = std::min(std::max(law.k, 0.02), 0.98);
+        x[windows] = std::log(k / (1 - k));
+        x[windows + 1] = law.mu_lower;
+        x[windows + 2] = std::log(law.sigma_lower);
+        x[windows + 3] = law.mu_upper;
+        x[windows + 4] = std::log(law.sigma_upper);
+    }
+    if (!layout.held_noise)
+        x[layout.noise_index()] = std::log(noise_a);
     return x;
 }
 
@@ -256,7 +301,13 @@ struct CdfResiduals {
     enum { InputsAtCompileTime = Eigen::Dynamic, ValuesAtCompileTime = Eigen::Dynamic };
 
     Model* model = nullptr;
+    Layout layout;
     int parameters = 0, residuals = 0;
+
+    // Shifts of the two-level traces at or above the reader's 5 sigma, sorted, with their empirical cdf: compared
+    // with the shift law cut at the same shift, as the traces' reading cuts it
+    std::vector<double> two_level_shifts, two_level_empirical;
+    double cut_shift = 0;
 
     int inputs() const { return parameters; }
     int values() const { return residuals; }
@@ -268,7 +319,8 @@ struct CdfResiduals {
         (*this)(x, base);
         std::size_t windows = model->data.size();
         for (int p = 0; p < parameters; ++p) {
-            double step = static_cast<std::size_t>(p) < windows ? 0.05 : static_cast<std::size_t>(p) == windows ? 0.2 : 0.03;
+            std::size_t at = static_cast<std::size_t>(p);
+            double step = at < windows ? 0.05 : at == windows && !layout.held_law ? 0.2 : 0.03;
             Eigen::VectorXd shifted = x;
             shifted[p] += step;
             (*this)(shifted, moved);
@@ -278,14 +330,19 @@ struct CdfResiduals {
     }
 
     int operator()(const Eigen::VectorXd& x, Eigen::VectorXd& out) const {
-        auto unpacked = unpack(x, model->data.size());
-        auto sampled = model->sample(unpacked.counts, unpacked.law);
+        auto unpacked = unpack(x, layout);
+        auto sampled = model->sample(unpacked.counts, unpacked.law, unpacked.noise_a);
         int r = 0;
         for (std::size_t w = 0; w < model->data.size(); ++w) {
             const auto& data = model->data[w];
-            double n = static_cast<double>(data.size());
             for (std::size_t i = 0; i < data.size(); ++i)
-                out[r++] = model_cdf(sampled[w], data[i]) - (static_cast<double>(i) + 0.5) / n;
+                out[r++] = model_cdf(sampled[w], data[i]) - model->empirical[w][i];
+        }
+        if (!two_level_shifts.empty()) {
+            double below = unpacked.law.cdf(cut_shift);
+            double above = std::max(1 - below, 1e-12);
+            for (std::size_t i = 0; i < two_level_shifts.size(); ++i)
+                out[r++] = (unpacked.law.cdf(two_level_shifts[i]) - below) / above - two_level_empirical[i];
         }
         return 0;
     }
@@ -303,9 +360,10 @@ struct CountResiduals {
     // N0 from the largest count to 100 times it, mu_N within three decades of the windows, sigma_N 0.3 to 5
     CountLaw bounded(const Eigen::VectorXd& x) const {
         double largest = *std::max_element(counts.begin(), counts.end());
-        double n0 = std::min(std::max(std::exp(x[0]), largest), 100 * largest);
-        double mu = std::min(std::max(x[1], std::log10(windows.front()) - 3), std::log10(windows.back()) + 3);
-        double sigma = std::min(std::max(std::exp(x[2]), 0.3), 5.0);
+        double n0 = std::min(std::max(std::exp(x[0]), largest), highest_n0_share * largest);
+        double mu = std::min(std::max(x[1], std::log10(windows.front()) - mu_decades),
+                             std::log10(windows.back()) + mu_decades);
+        double sigma = std::min(std::max(std::exp(x[2]), lowest_sigma_n), highest_sigma_n);
         return CountLaw{n0, mu, sigma};
     }
 
@@ -337,13 +395,32 @@ double shift_of_step(const device::IdvgCurve& curve, const device::Device& devic
 
 }  // namespace
 
-double cramer_von_mises(const std::vector<double>& model_cdf_at_sorted_data) {
-    if (model_cdf_at_sorted_data.empty())
-        throw RunError("a Cramér-von Mises distance needs data");
-    double n = static_cast<double>(model_cdf_at_sorted_data.size());
+std::vector<double> empirical_cdf(const std::vector<double>& sorted_data) {
+    if (sorted_data.empty())
+        throw RunError("an empirical cdf needs data");
+    double n = static_cast<double>(sorted_data.size());
+    std::vector<double> out(sorted_data.size());
+    for (std::size_t from = 0; from < sorted_data.size();) {
+        if (from > 0 && sorted_data[from] < sorted_data[from - 1])
+            throw RunError("an empirical cdf needs sorted data");
+        std::size_t to = from;
+        while (to < sorted_data.size() && sorted_data[to] == sorted_data[from])
+            ++to;
+        for (std::size_t i = from; i < to; ++i)
+            out[i] = 0.5 * static_cast<double>(from + to) / n;
+        from = to;
+    }
+    return out;
+}
+
+double cramer_von_mises(const std::vector<double>& model_cdf_at_sorted_data, const std::vector<double>& sorted_data) {
+    if (model_cdf_at_sorted_data.empty() || model_cdf_at_sorted_data.size() != sorted_data.size())
+        throw RunError("a Cramér-von Mises distance needs a model cdf at every data point");
+    auto empirical = empirical_cdf(sorted_data);
+    double n = static_cast<double>(sorted_data.size());
     double sum = 1 / (12 * n);
-    for (std::size_t i = 0; i < model_cdf_at_sorted_data.size(); ++i) {
-        double gap = model_cdf_at_sorted_data[i] - (2 * static_cast<double>(i) + 1) / (2 * n);
+    for (std::size_t i = 0; i < sorted_data.size(); ++i) {
+        double gap = model_cdf_at_sorted_data[i] - empirical[i];
         sum += gap * gap;
     }
     return sum;
@@ -355,10 +432,13 @@ double model_cdf(const std::vector<double>& sorted_model, double x) {
     double m = static_cast<double>(sorted_model.size());
     if (x < sorted_model.front())
         return 0;
-    if (x >= sorted_model.back())
+    if (x > sorted_model.back())
         return 1;
-    std::size_t hi = static_cast<std::size_t>(std::upper_bound(sorted_model.begin(), sorted_model.end(), x) -
-                                              sorted_model.begin());
+    auto lower = std::lower_bound(sorted_model.begin(), sorted_model.end(), x);
+    auto upper = std::upper_bound(lower, sorted_model.end(), x);
+    if (upper != lower)
+        return 0.5 * static_cast<double>((lower - sorted_model.begin()) + (upper - sorted_model.begin())) / m;
+    std::size_t hi = static_cast<std::size_t>(upper - sorted_model.begin());
     std::size_t lo = hi - 1;
     double share = (x - sorted_model[lo]) / (sorted_model[hi] - sorted_model[lo]);
     return (static_cast<double>(lo) + 0.5 + share) / m;
@@ -401,6 +481,75 @@ double window_range(const std::vector<double>& levels, const std::vector<std::si
     return top - bottom;
 }
 
+DrawExtremes prune_masks(const std::vector<MaskNoise>& masks) {
+    DrawExtremes out;
+    std::vector<const MaskNoise*> order;
+    for (const auto& entry : masks)
+        order.push_back(&entry);
+    auto bits = [](const MaskNoise* entry) { return __builtin_popcountll(entry->mask); };
+
+    // Tops from the highest down: a mask is left out when a kept mask within it is as high; of equal highs the
+    // mask with fewer slots comes first, so that it is the one kept
+    std::sort(order.begin(), order.end(), [&](const MaskNoise* a, const MaskNoise* b) {
+        if (a->high != b->high)
+            return a->high > b->high;
+        if (bits(a) != bits(b))
+            return bits(a) < bits(b);
+        return a->mask < b->mask;
+    });
+    for (const MaskNoise* entry : order) {
+        bool within = false;
+        for (const auto& kept : out.tops)
+            if ((kept.mask & ~entry->mask) == 0) {
+                within = true;
+                break;
+            }
+        if (!within)
+            out.tops.push_back({entry->mask, entry->high});
+    }
+
+    // Bottoms from the lowest up: a mask is left out when a kept mask that holds it is as low
+    std::sort(order.begin(), order.end(), [&](const MaskNoise* a, const MaskNoise* b) {
+        if (a->low != b->low)
+            return a->low < b->low;
+        if (bits(a) != bits(b))
+            return bits(a) > bits(b);
+        return a->mask < b->mask;
+    });
+    for (const MaskNoise* entry : order) {
+        bool held = false;
+        for (const auto& kept : out.bottoms)
+            if ((entry->mask & ~kept.mask) == 0) {
+                held = true;
+                break;
+            }
+        if (!held)
+            out.bottoms.push_back({entry->mask, entry->low});
+    }
+    return out;
+}
+
+double range_of_extremes(const DrawExtremes& extremes, const std::vector<double>& steps, unsigned included,
+                         double sigma) {
+    if (extremes.tops.empty() || extremes.bottoms.empty())
+        throw RunError("a model draw's range needs at least one mask");
+    if (!(sigma >= 0))
+        throw RunError("a model draw's noise sigma must be 0 or more");
+    std::uint64_t prefix = included >= 64 ? ~std::uint64_t{0} : (std::uint64_t{1} << included) - 1;
+    auto level = [&](std::uint64_t mask) {
+        double sum = 0;
+        for (std::uint64_t bits = mask & prefix; bits != 0; bits &= bits - 1)
+            sum -= steps[static_cast<unsigned>(__builtin_ctzll(bits))];
+        return sum;
+    };
+    double top = -std::numeric_limits<double>::infinity(), bottom = std::numeric_limits<double>::infinity();
+    for (const auto& entry : extremes.tops)
+        top = std::max(top, level(entry.mask) + sigma * entry.value);
+    for (const auto& entry : extremes.bottoms)
+        bottom = std::min(bottom, level(entry.mask) + sigma * entry.value);
+    return top - bottom;
+}
+
 double model_range(const std::vector<Defect>& defects, double dt, std::size_t instants, double sigma,
                    std::vector<Engine>& engines, std::uint64_t noise_key) {
     if (defects.size() > 64 || engines.size() != defects.size())
@@ -408,8 +557,8 @@ double model_range(const std::vector<Defect>& defects, double dt, std::size_t in
     std::vector<double> steps;
     for (const auto& defect : defects)
         steps.push_back(defect.step_a);
-    auto masks = mask_noise(occupancy_masks(defects, dt, instants, engines), noise_key);
-    return range_of_masks(masks, steps, static_cast<unsigned>(defects.size()), sigma);
+    auto extremes = prune_masks(mask_noise(occupancy_masks(defects, dt, instants, engines), noise_key));
+    return range_of_extremes(extremes, steps, static_cast<unsigned>(defects.size()), sigma);
 }
 
 std::vector<std::vector<double>> model_mcf(const FitInput& input, const std::vector<double>& counts,
@@ -418,9 +567,38 @@ std::vector<std::vector<double>> model_mcf(const FitInput& input, const std::vec
     const device::Device& device = device::find_device(input.device);
     device::IdvgCurve curve(input.table);
     Model model;
-    prepare_model(model, input, options, device, curve, sensing_bias(input, device), sigma);
+    prepare_model(model, input, options, device, curve, sensing_bias(input, device));
     model.plan(activation, counts);
-    return model.sample(counts, law);
+    return model.sample(counts, law, sigma);
+}
+
+std::vector<std::string> count_law_bounds(const CountLaw& law, const std::vector<double>& windows_s,
+                                          const std::vector<double>& counts) {
+    if (windows_s.empty() || counts.empty())
+        throw RunError("the bounds of equation 6 need its windows and counts");
+    double largest = *std::max_element(counts.begin(), counts.end());
+    double lowest_mu = std::log10(windows_s.front()) - mu_decades;
+    double highest_mu = std::log10(windows_s.back()) + mu_decades;
+    std::vector<std::string> out;
+    auto note = [&](const char* name, double value, const char* side, double bound) {
+        char line[160];
+        std::snprintf(line, sizeof line, "equation 6 stopped at a bound: %s %.6g at its %s bound %.6g", name, value,
+                      side, bound);
+        out.push_back(line);
+    };
+    if (law.sigma_n <= lowest_sigma_n)
+        note("sigma_N", law.sigma_n, "lower", lowest_sigma_n);
+    if (law.sigma_n >= highest_sigma_n)
+        note("sigma_N", law.sigma_n, "upper", highest_sigma_n);
+    if (law.mu_n <= lowest_mu)
+        note("mu_N", law.mu_n, "lower", lowest_mu);
+    if (law.mu_n >= highest_mu)
+        note("mu_N", law.mu_n, "upper", highest_mu);
+    if (law.n0 <= largest)
+        note("N0", law.n0, "lower", largest);
+    if (law.n0 >= highest_n0_share * largest)
+        note("N0", law.n0, "upper", highest_n0_share * largest);
+    return out;
 }
 
 CountLaw fit_count_law(const std::vector<double>& windows_s, const std::vector<double>& counts) {
@@ -467,7 +645,9 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
     double vs = sensing_bias(input, device);
 
     FitResult result;
-    result.noise_a = case_noise_sigma(input.noise_a);
+    result.noise_a = options.noise_a ? *options.noise_a : case_noise_sigma(input.noise_a);
+    if (!(result.noise_a >= 0) || !std::isfinite(result.noise_a))
+        throw RunError(input.device + " " + input.bias + ": a noise sigma must be 0 or more");
     result.two_level_traces = input.two_level_steps_a.size();
 
     // Start shift law from the two-level traces, split at the middle of their log shifts
@@ -489,7 +669,7 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
 
     // Model with fixed random numbers
     Model model;
-    prepare_model(model, input, options, device, curve, vs, result.noise_a);
+    prepare_model(model, input, options, device, curve, vs);
 
     // Start counts from the mean MCF less the mean noise range, over the step of the start law's median shift
     double typical_step = device::delta_id(curve, device, vs, std::pow(10.0, start.mu_lower));
@@ -517,26 +697,48 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
 
     // Rounds: activation times from equation 6, then the counts and the shift law
     std::vector<double> counts = result.start_counts;
-    ShiftLaw law = start;
-    CountLaw activation = fit_count_law(input.windows_s, counts);
+    ShiftLaw law = options.shift_law.value_or(start);
+    CountLaw activation = options.activation ? *options.activation : fit_count_law(input.windows_s, counts);
+    double noise_a = result.noise_a;
     CdfResiduals residuals;
     residuals.model = &model;
-    residuals.parameters = static_cast<int>(windows + 5);
+    residuals.layout.windows = windows;
+    residuals.layout.held_law = options.shift_law;
+    if (options.noise_a || !options.fit_noise || !(noise_a > 0))
+        residuals.layout.held_noise = noise_a;
+    residuals.parameters = residuals.layout.size();
     for (const auto& sample : input.mcf_a)
         residuals.residuals += static_cast<int>(sample.size());
+    if (options.two_level_term && !residuals.layout.held_law) {
+        double cut_step = 5 * result.noise_a;
+        residuals.cut_shift = shift_of_step(curve, device, vs, cut_step);
+        for (double step : input.two_level_steps_a)
+            if (step >= cut_step)
+                residuals.two_level_shifts.push_back(shift_of_step(curve, device, vs, step));
+        std::sort(residuals.two_level_shifts.begin(), residuals.two_level_shifts.end());
+        if (residuals.two_level_shifts.size() >= 10) {
+            residuals.two_level_empirical = empirical_cdf(residuals.two_level_shifts);
+            residuals.residuals += static_cast<int>(residuals.two_level_shifts.size());
+        } else {
+            residuals.two_level_shifts.clear();
+        }
+        result.two_level_term = residuals.two_level_shifts.size();
+    }
     for (int round = 0, replans = 0; round < options.outer_rounds; ++round) {
         model.plan(activation, counts);
         std::vector<double> planned = counts;
-        Eigen::VectorXd x = pack(counts, law);
+        Eigen::VectorXd x = pack(counts, law, noise_a, residuals.layout);
         Eigen::LevenbergMarquardt<CdfResiduals> solver(residuals);
-        solver.parameters.maxfev = 150;
-        solver.parameters.xtol = 1e-4;
+        solver.parameters.maxfev = options.evaluations;
+        solver.parameters.xtol = options.xtol;
         solver.parameters.ftol = 1e-6;
         int status = solver.minimize(x);
-        auto unpacked = unpack(x, windows);
+        auto unpacked = unpack(x, residuals.layout);
         counts = unpacked.counts;
         law = unpacked.law;
-        activation = fit_count_law(input.windows_s, counts);
+        noise_a = unpacked.noise_a;
+        if (!options.activation)
+            activation = fit_count_law(input.windows_s, counts);
         result.notes.push_back("round " + std::to_string(round + 1) + ": Levenberg-Marquardt status " +
                                std::to_string(status) + " after " + std::to_string(solver.nfev) + " evaluations");
 
@@ -550,10 +752,44 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
             result.notes.push_back("a count outgrew its planned slots; the round was planned again");
         }
     }
-    const double lowest_mu = std::log10(input.windows_s.front()) - 3, highest_mu = std::log10(input.windows_s.back()) + 3;
-    if (activation.sigma_n <= 0.3 || activation.sigma_n >= 5 || activation.mu_n <= lowest_mu ||
-        activation.mu_n >= highest_mu)
-        result.notes.push_back("equation 6 stopped at a bound of sigma_N or mu_N");
+    if (options.outer_rounds <= 0)
+        model.plan(activation, counts);  // no round planned the model: the start values are the result
+
+    // Scatter of each count over the model's draws: the last round refitted from its end on draws taken again with
+    // replacement from the planned ones, which stand in for other model seeds without planning again
+    if (options.scatter_replicates > 0) {
+        std::vector<std::vector<double>> replicate_counts;
+        for (int replicate = 0; replicate < options.scatter_replicates; ++replicate) {
+            model.chosen.assign(windows, {});
+            for (std::size_t w = 0; w < windows; ++w) {
+                Engine engine = stream(model.seed, "fit/scatter/" + input.device + "/" + input.bias + "/" +
+                                                       std::to_string(replicate) + "/" + std::to_string(w));
+                std::size_t m = model.draws[w].size();
+                for (std::size_t k = 0; k < m; ++k)
+                    model.chosen[w].push_back(std::min(m - 1, static_cast<std::size_t>(uniform(engine) * m)));
+            }
+            Eigen::VectorXd x = pack(counts, law, noise_a, residuals.layout);
+            Eigen::LevenbergMarquardt<CdfResiduals> solver(residuals);
+            solver.parameters.maxfev = options.evaluations;
+            solver.parameters.xtol = options.xtol;
+            solver.parameters.ftol = 1e-6;
+            solver.minimize(x);
+            replicate_counts.push_back(unpack(x, residuals.layout).counts);
+        }
+        model.chosen.clear();
+        for (std::size_t w = 0; w < windows; ++w) {
+            double mean = 0, square = 0, n = static_cast<double>(replicate_counts.size());
+            for (const auto& values : replicate_counts)
+                mean += values[w] / n;
+            for (const auto& values : replicate_counts)
+                square += (values[w] - mean) * (values[w] - mean);
+            result.count_scatter.push_back(n > 1 ? std::sqrt(square / (n - 1)) : 0.0);
+        }
+    }
+
+    if (!options.activation)
+        for (const auto& note : count_law_bounds(activation, input.windows_s, counts))
+            result.notes.push_back(note);
 
     // Name the lower mode the one with the smaller mu
     if (law.mu_lower > law.mu_upper) {
@@ -564,13 +800,14 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
     result.counts = counts;
     result.shift = law;
     result.count = activation;
-    result.model_mcf_a = model.sample(counts, law);
+    result.fitted_noise_a = noise_a;
+    result.model_mcf_a = model.sample(counts, law, noise_a);
     result.evaluations = model.evaluations;
     for (std::size_t w = 0; w < windows; ++w) {
         std::vector<double> cdf;
         for (double value : model.data[w])
             cdf.push_back(model_cdf(result.model_mcf_a[w], value));
-        result.distance += cramer_von_mises(cdf);
+        result.distance += cramer_von_mises(cdf, model.data[w]);
     }
     return result;
 }

@@ -12,12 +12,13 @@ namespace apex::defect {
 
 namespace {
 
-// Samples until the next change, at least 1; the largest size_t where the state never changes
-std::size_t geometric_gap(Engine& engine, double p) {
+// Samples until the next change, at least 1, for a change probability p a sample whose log1p(-p) is log_stay; the
+// largest size_t where the state never changes
+std::size_t geometric_gap(Engine& engine, double p, double log_stay) {
     double u = 1.0 - uniform(engine);
     if (!(p > 0))
         return std::numeric_limits<std::size_t>::max();
-    double gap = 1.0 + std::floor(std::log(u) / std::log1p(-p));
+    double gap = 1.0 + std::floor(std::log(u) / log_stay);
     if (!(gap < 1e18))
         return std::numeric_limits<std::size_t>::max();
     return static_cast<std::size_t>(gap);
@@ -50,9 +51,9 @@ std::vector<std::size_t> changes(const Defect& defect, double dt, std::size_t sa
         out.push_back(k);
 
     // Geometric gaps between later changes
-    double p = flip_probability(dt, defect.tau_s);
+    double p = flip_probability(dt, defect.tau_s), log_stay = std::log1p(-p);
     while (true) {
-        std::size_t gap = geometric_gap(engine, p);
+        std::size_t gap = geometric_gap(engine, p, log_stay);
         if (gap >= samples - k)
             break;
         k += gap;

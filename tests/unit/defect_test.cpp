@@ -1,5 +1,7 @@
 // Defect laws, traces and MCF
 #include "common/error.h"
+#include "common/files.h"
+#include "common/settings.h"
 #include "defect/cases.h"
 #include "defect/fit.h"
 #include "defect/laws.h"
@@ -512,15 +514,26 @@ TEST(DefectFit, ResampledWidthAgainstTheClosedForm) {
 
 TEST(DefectFit, DistanceCdfAndQuantilesByHand) {
     std::printf("Cramer-von Mises on four points by hand: 1/48 + 0.0075 = 0.0283333\n");
-    EXPECT_NEAR(cramer_von_mises({0.1, 0.3, 0.6, 0.9}), 1.0 / 48 + 0.0075, 1e-12);
-    EXPECT_THROW(cramer_von_mises({}), RunError);
+    EXPECT_NEAR(cramer_von_mises({0.1, 0.3, 0.6, 0.9}, {1, 2, 3, 4}), 1.0 / 48 + 0.0075, 1e-12);
+    EXPECT_THROW(cramer_von_mises({}, {}), RunError);
+    EXPECT_THROW(cramer_von_mises({0.5}, {1, 2}), RunError);
 
-    std::printf("model cdf between order statistics, and at and past both ends\n");
+    std::printf("three tied points share the mean of 1/8, 3/8 and 5/8; the fourth keeps 7/8\n");
+    auto tied = empirical_cdf({0, 0, 0, 1});
+    EXPECT_EQ(tied, (std::vector<double>{0.375, 0.375, 0.375, 0.875}));
+    EXPECT_NEAR(cramer_von_mises({0.375, 0.375, 0.375, 0.875}, {0, 0, 0, 1}), 1.0 / 48, 1e-12);
+    EXPECT_THROW(empirical_cdf({}), RunError);
+    EXPECT_THROW(empirical_cdf({1, 0}), RunError);
+
+    std::printf("model cdf between order statistics, at a block of equal draws, and at and past both ends\n");
     std::vector<double> model = {1, 2, 3, 4};
     EXPECT_NEAR(model_cdf(model, 2.5), 0.5, 1e-12);
     EXPECT_NEAR(model_cdf(model, 1.0), 0.125, 1e-12);
     EXPECT_EQ(model_cdf(model, 0.5), 0.0);
-    EXPECT_EQ(model_cdf(model, 4.0), 1.0);
+    EXPECT_NEAR(model_cdf(model, 4.0), 0.875, 1e-12);
+    EXPECT_EQ(model_cdf(model, 4.5), 1.0);
+    EXPECT_NEAR(model_cdf({0, 0, 1, 2}, 0.0), 0.25, 1e-12);
+    EXPECT_NEAR(model_cdf({0, 0, 0, 0}, 0.0), 0.5, 1e-12);
     EXPECT_THROW(model_cdf({}, 1.0), RunError);
 
     std::printf("Poisson quantiles at a mean of 1: cdf 0.3679 at 0 and 0.7358 at 1\n");
@@ -699,4 +712,275 @@ TEST(DefectFit, SampleRowOfAnUnknownWindowIsRefused) {
             EXPECT_NE(std::string(error.what()).find("is not one of the case file's"), std::string::npos);
         }
     }
+}
+
+TEST(DefectFit, PrunedMasksGiveTheRangeOfAllMasks) {
+    std::printf("pruned masks against every mask: the same range for 2000 draws of steps, active slots and sigma\n");
+    Engine engine = stream(7, "prune");
+    std::size_t kept = 0, all = 0;
+    for (int trial = 0; trial < 200; ++trial) {
+        // Masks of 10 slots with noise extremes; some share a high or a low, so that ties are met
+        std::vector<MaskNoise> masks;
+        for (std::uint64_t mask = 0; mask < 1024; ++mask) {
+            if (uniform(engine) < 0.7)
+                continue;
+            float high = static_cast<float>(std::round(4 * normal(engine)) / 4);
+            float low = std::min(high, static_cast<float>(std::round(-4 * std::fabs(normal(engine))) / 4));
+            masks.push_back({mask, high, low});
+        }
+        auto pruned = prune_masks(masks);
+        kept += pruned.tops.size() + pruned.bottoms.size();
+        all += 2 * masks.size();
+        for (int draw = 0; draw < 10; ++draw) {
+            std::vector<double> steps(10);
+            for (auto& step : steps)
+                step = uniform(engine) < 0.2 ? 0.0 : uniform(engine);
+            unsigned included = static_cast<unsigned>(11 * uniform(engine));
+            double sigma = draw == 0 ? 0.0 : 2 * uniform(engine);
+            std::uint64_t prefix = (std::uint64_t{1} << included) - 1;
+            double top = -1e300, bottom = 1e300;
+            for (const auto& entry : masks) {
+                double level = 0;
+                for (unsigned d = 0; d < 10; ++d)
+                    if ((entry.mask & prefix) >> d & 1)
+                        level -= steps[d];
+                top = std::max(top, level + sigma * entry.high);
+                bottom = std::min(bottom, level + sigma * entry.low);
+            }
+            ASSERT_NEAR(range_of_extremes(pruned, steps, included, sigma), top - bottom, 1e-12)
+                << "trial " << trial << " draw " << draw;
+        }
+    }
+    std::printf("  %zu of %zu extremes kept\n", kept, all);
+    EXPECT_LT(kept, all / 2);
+
+    std::printf("a mask within another and as high leaves out the other's high, whichever comes first\n");
+    for (bool reversed : {false, true}) {
+        std::vector<MaskNoise> masks = {{0b01, 1.0f, -1.0f}, {0b11, 1.0f, -2.0f}};
+        if (reversed)
+            std::swap(masks[0], masks[1]);
+        auto pruned = prune_masks(masks);
+        ASSERT_EQ(pruned.tops.size(), 1u);
+        EXPECT_EQ(pruned.tops[0].mask, 0b01u);
+        ASSERT_EQ(pruned.bottoms.size(), 1u);
+        EXPECT_EQ(pruned.bottoms[0].mask, 0b11u);
+    }
+    std::printf("just higher, the larger mask's high stays\n");
+    auto both = prune_masks({{0b01, 1.0f, -1.0f}, {0b11, std::nextafter(1.0f, 2.0f), -2.0f}});
+    EXPECT_EQ(both.tops.size(), 2u);
+
+    std::printf("no mask, or a sigma below 0, is refused\n");
+    EXPECT_THROW(range_of_extremes({}, {1.0}, 1, 1.0), RunError);
+    EXPECT_THROW(range_of_extremes(both, {1.0, 1.0}, 2, -1e-12), RunError);
+}
+
+namespace {
+
+// A small case drawn by the generator: pfet_01v8 at nominal, 200 devices, three windows, and its fit's input
+struct SmallCase {
+    McfSettings settings;
+    McfCase entry;
+    device::IdvgTable table;
+    CaseResult drawn;
+    FitInput input;
+};
+
+SmallCase small_case() {
+    SmallCase out;
+    out.settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    out.settings.devices = 200;
+    out.settings.windows_s = {0.1, 1, 10};
+    out.entry = out.settings.cases[8];  // pfet_01v8 at nominal
+    out.entry.count = CountLaw{6.0, 0.0, 1.5};
+    out.table = synthetic_table(out.entry.device, 1.8);
+    out.drawn = run_case(out.settings, out.entry, out.table);
+    out.input = fit_input_of(out.settings, out.entry, out.table, out.drawn);
+    return out;
+}
+
+}  // namespace
+
+TEST(DefectFit, SeedScatterAgainstTheSpreadOfSeparateRuns) {
+    std::printf("the seed scatter of a small case against the spread of six runs with other model seeds, within a "
+                "factor of 2 pooled over the windows\n");
+    auto small = small_case();
+    FitOptions options;
+    options.model_samples = 500;
+    options.outer_rounds = 2;
+    options.scatter_replicates = 6;
+    std::vector<FitResult> runs;
+    for (std::uint64_t seed = 1; seed <= 6; ++seed) {
+        options.model_seed = seed;
+        runs.push_back(fit_case(small.input, options));
+        ASSERT_EQ(runs.back().count_scatter.size(), small.settings.windows_s.size());
+    }
+    double scatter_square = 0, spread_square = 0;
+    for (std::size_t w = 0; w < small.settings.windows_s.size(); ++w) {
+        double mean = 0, square = 0, scatter = 0;
+        for (const auto& run : runs) {
+            mean += run.counts[w] / runs.size();
+            scatter += run.count_scatter[w] * run.count_scatter[w] / runs.size();
+        }
+        for (const auto& run : runs)
+            square += (run.counts[w] - mean) * (run.counts[w] - mean) / (runs.size() - 1);
+        std::printf("  window %g s: counts' spread %.4f, printed scatter %.4f (root mean square)\n",
+                    small.settings.windows_s[w], std::sqrt(square), std::sqrt(scatter));
+        scatter_square += scatter;
+        spread_square += square;
+    }
+    double ratio = std::sqrt(scatter_square / spread_square);
+    std::printf("  pooled scatter over spread %.3f\n", ratio);
+    EXPECT_GT(ratio, 0.5);
+    EXPECT_LT(ratio, 2.0);
+
+    std::printf("no replicate gives no scatter; one gives 0\n");
+    options.scatter_replicates = 0;
+    EXPECT_TRUE(fit_case(small.input, options).count_scatter.empty());
+    options.scatter_replicates = 1;
+    for (double value : fit_case(small.input, options).count_scatter)
+        EXPECT_EQ(value, 0.0);
+}
+
+TEST(DefectFit, FittedNoiseSigmaOnTheGenerator) {
+    std::printf("the noise sigma fitted on a small case drawn by the generator, within 5 %% of the drawn one\n");
+    auto small = small_case();
+    FitOptions options;
+    options.model_samples = 500;
+    options.outer_rounds = 2;
+    options.scatter_replicates = 0;
+    options.fit_noise = true;
+    auto result = fit_case(small.input, options);
+    std::printf("  drawn %.5g A, case estimate %.5g A, fitted %.5g A\n", small.drawn.sensing.noise_a, result.noise_a,
+                result.fitted_noise_a);
+    EXPECT_NEAR(result.fitted_noise_a, small.drawn.sensing.noise_a, 0.05 * small.drawn.sensing.noise_a);
+
+    std::printf("a noise sigma given is held, and one below 0 is refused\n");
+    options.noise_a = 0.9 * small.drawn.sensing.noise_a;
+    EXPECT_EQ(fit_case(small.input, options).fitted_noise_a, *options.noise_a);
+    options.noise_a = -1e-15;
+    EXPECT_THROW(fit_case(small.input, options), RunError);
+}
+
+TEST(DefectFit, BoundsOfEquationSixAreNoted) {
+    std::printf("each bound of equation 6 is noted at the bound and not just inside it\n");
+    const std::vector<double> windows = {0.01, 1, 50}, counts = {1, 3, 4};
+    const CountLaw inside{10, 0, 1};
+    EXPECT_TRUE(count_law_bounds(inside, windows, counts).empty());
+    struct Bound {
+        double CountLaw::*field;
+        double at, just_inside;
+        const char* text;
+    };
+    const double low_mu = std::log10(0.01) - 3, high_mu = std::log10(50.0) + 3;
+    for (const Bound& bound : {Bound{&CountLaw::sigma_n, 0.3, 0.30001, "sigma_N 0.3 at its lower bound 0.3"},
+                               Bound{&CountLaw::sigma_n, 5.0, 4.9999, "sigma_N 5 at its upper bound 5"},
+                               Bound{&CountLaw::mu_n, low_mu, low_mu + 1e-4, "mu_N -5 at its lower bound -5"},
+                               Bound{&CountLaw::mu_n, high_mu, high_mu - 1e-4, "at its upper bound 4.69897"},
+                               Bound{&CountLaw::n0, 4.0, 4.0001, "N0 4 at its lower bound 4"},
+                               Bound{&CountLaw::n0, 400.0, 399.99, "N0 400 at its upper bound 400"}}) {
+        CountLaw law = inside;
+        law.*bound.field = bound.at;
+        auto notes = count_law_bounds(law, windows, counts);
+        ASSERT_EQ(notes.size(), 1u) << bound.text;
+        EXPECT_NE(notes[0].find(bound.text), std::string::npos) << notes[0];
+        law.*bound.field = bound.just_inside;
+        EXPECT_TRUE(count_law_bounds(law, windows, counts).empty()) << bound.text;
+    }
+    EXPECT_THROW(count_law_bounds(inside, {}, counts), RunError);
+
+    std::printf("counts that fall with the window force a bound, and the fit's notes hold it\n");
+    auto small = small_case();
+    FitInput falling = small.input;
+    std::reverse(falling.mcf_a.begin(), falling.mcf_a.end());
+    FitOptions options;
+    options.model_samples = 300;
+    options.outer_rounds = 1;
+    options.scatter_replicates = 0;
+    auto result = fit_case(falling, options);
+    bool noted = false;
+    for (const auto& note : result.notes) {
+        std::printf("  note: %s\n", note.c_str());
+        noted |= note.rfind("equation 6 stopped at a bound", 0) == 0;
+    }
+    EXPECT_TRUE(noted);
+}
+
+TEST(DefectFit, MissingOrGarbledFitInputFails) {
+    std::printf("a missing sample or trace file, a garbled number or a short trace file stops the fit's reader\n");
+    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    settings.devices = 2;
+    settings.windows_s = {0.1, 1};
+    McfCase entry = settings.cases.at(0);
+    auto table = synthetic_table(entry.device, 1.8);
+    auto folder = temporary_folder("fit-input");
+    std::string stem = (folder / (entry.device + "." + entry.bias)).string();
+    const std::string samples = "instance,window_s,mcf_a,active,step_sum_a\n0,0.1,1e-8,1,0\n1,0.1,2e-8,1,0\n"
+                                "0,1,3e-8,1,0\n1,1,4e-8,1,0\n";
+    const std::string traces = "instance,noise_a,two_level_step_a\n0,1e-9,0\n1,1e-9,0\n";
+    auto expect_refused = [&](const std::string& sample_text, const std::string& trace_text, const std::string& text) {
+        std::filesystem::remove(stem + ".csv");
+        std::filesystem::remove(stem + ".traces.csv");
+        if (!sample_text.empty())
+            std::ofstream(stem + ".csv") << sample_text;
+        if (!trace_text.empty())
+            std::ofstream(stem + ".traces.csv") << trace_text;
+        try {
+            read_fit_input(folder, settings, entry, table);
+            ADD_FAILURE() << "read: " << text;
+        } catch (const InputError& error) {
+            std::printf("  %s\n", error.what());
+            EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
+        }
+    };
+    std::ofstream(stem + ".csv") << samples;
+    std::ofstream(stem + ".traces.csv") << traces;
+    EXPECT_EQ(read_fit_input(folder, settings, entry, table).noise_a.size(), 2u);
+    expect_refused("", traces, ".csv is missing");
+    expect_refused(samples, "", ".traces.csv is missing");
+    expect_refused("instance,window_s,mcf_a,active,step_sum_a\n0,0.1,1e-8,1,0\n1,0.1,two,1,0\n0,1,3e-8,1,0\n"
+                   "1,1,4e-8,1,0\n",
+                   traces, ".csv:3");
+    expect_refused(samples, "instance,noise_a,two_level_step_a\n0,1e-9,0\n", "hold 1 devices, not 2");
+    expect_refused(samples, "instance,noise_a\n0,1e-9\n1,1e-9\n", "traces.csv");
+}
+
+TEST(DefectFit, ForcedBoundStandsInTheReport) {
+    std::printf("apex-drift fit on a small case whose counts fall with the window: the report's notes name the bound\n");
+    auto small = small_case();
+    auto folder = temporary_folder("fit-bound");
+    const auto& known = device::find_device(small.entry.device);
+    ASSERT_EQ(small.table.vg.back(), known.nominal_vgs);
+    std::filesystem::create_directories(folder / "build/idvg/tt");
+    std::filesystem::create_directories(folder / "build/mcf/tt");
+    std::ofstream(folder / "build/idvg/tt" / (known.name + ".csv"))
+        << device::idvg_csv(small.table, "a test", device::idvg_conditions(Settings{}, known));
+
+    // The case file of the small case, and its samples with the windows' MCF lists reversed
+    std::ofstream(folder / "cases.toml")
+        << "devices = 200\nwindows_s = [0.1, 1, 10]\nsampling_s = 0.001\nseed = 20211\n\n[[case]]\ndevice = \""
+        << small.entry.device << "\"\nbias = \"" << small.entry.bias
+        << "\"\nK = 0.8\nmu_l = -2.823909\nsigma_l = 0.1\nmu_u = -2.073909\nsigma_u = 0.25\nN0 = 6\nmu_N = 0\n"
+           "sigma_N = 1.5\nnoise_share = 0.2\n";
+    std::string stem = (folder / "build/mcf/tt" / (small.entry.device + "." + small.entry.bias)).string();
+    std::ofstream samples(stem + ".csv");
+    samples << "instance,window_s,mcf_a,active,step_sum_a\n";
+    for (std::size_t w = 0; w < 3; ++w)
+        for (std::size_t i = 0; i < 200; ++i)
+            samples << i << "," << small.settings.windows_s[w] << "," << small.input.mcf_a[2 - w][i] << ",0,0\n";
+    samples.close();
+    std::ofstream traces(stem + ".traces.csv");
+    traces << "instance,noise_a,two_level_step_a\n";
+    for (std::size_t i = 0; i < 200; ++i)
+        traces << i << "," << small.drawn.readings[i].noise_a << "," << small.drawn.readings[i].two_level_step_a << "\n";
+    traces.close();
+
+    std::string command = "cd '" + folder.string() + "' && '" +
+                          std::filesystem::absolute("build/bin/apex-drift").string() +
+                          "' fit --cases cases.toml --jobs 1 > fit.txt 2>&1";
+    ASSERT_EQ(std::system(command.c_str()), 0) << read_file(folder / "fit.txt");
+    std::string report = read_file(folder / "build/mcf/report.md");
+    auto at = report.find("equation 6 stopped at a bound");
+    ASSERT_NE(at, std::string::npos) << report;
+    std::printf("  %s\n", report.substr(at, report.find(';', at) - at).c_str());
+    EXPECT_NE(report.find("| Seed scatter |"), std::string::npos);
 }
