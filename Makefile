@@ -105,7 +105,7 @@ aged-library: build/bin/apex-drift
 reports:
 	mkdir -p reports
 	cp build/idvg/report.md reports/idvg_tt.md
-	cp build/mcf/report.md reports/mcf_tt.md
+	cp build/mcf/tt/report.md reports/mcf_tt.md
 	cp build/lib/report.md reports/library_tt.md
 	cp build/lib/kit_error.md reports/kit_error_tt.md
 	cp build/paths/report.md reports/paths_tt.md
@@ -137,7 +137,7 @@ run: library fit
 	@echo "run: aged netlists build/netlist/tt_aged/, aged library build/lib/tt_025C_1v80_aged.lib, report build/derate/report.md"
 	@echo "run: adder mapped onto both libraries and its paths timed against ngspice with both, report build/paths/report.md"
 	@echo "run: Id-Vg tables build/idvg/tt/, report build/idvg/report.md"
-	@echo "run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/"
+	@echo "run: MCF samples build/mcf/tt/, fit and report build/mcf/tt/report.md, plots build/mcf/tt/plots/"
 
 test: all netlists
 	build/bin/unit_tests

@@ -29,6 +29,10 @@ Commands
    * - ``apex-drift fit --corner tt``
      - fit the counts and the shift law back from ``build/mcf/CORNER/``, write ``fit.csv``, ``fit_laws.csv`` and
        ``fit_pending`` there, and judge every count against W
+   * - ``apex-drift fit-study pfet_01v8_hvt/nominal --runs as_is,method --seeds 4``
+     - refit one case, drawn again in memory, under controlled changes (the noise sigma, traces without noise,
+       model draws, model and data seeds, the true activation or shift law), each with ``--seeds`` model seeds,
+       and tabulate every window's count against the truth in ``build/mcf/CORNER/study/``
    * - ``apex-drift mcf-figures``
      - print the MCF stage's figures from ``build/mcf/CORNER/``, as the ``mcf`` bench does
    * - ``make netlists``

@@ -34,6 +34,8 @@ run with them. Cases 142 to 150 come from a review of the aged sigma stage again
 built, with ngspice probes of parametric copies of the aged inv_4 and nor3_1, OpenSTA and Yosys on edited copies of
 the aged sample and NumPy on the fitted laws, and cases 151 to 153 from a review of the sigma decks' model copy,
 with strace, timed loads and broken copies. Case 154 was found by drawing the validation points with other seeds.
+Cases 155 to 158 come from the controlled runs of the fit in ``doc/fit_study.rst``, and cases 159 to 164 from a
+review of the fit repair against its requirements, with ``fit-study`` runs and probes linked against the library.
 A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
@@ -360,7 +362,7 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - medium
      - The report splits the gap into a defect part, from the trace without noise, and a noise part, and the README
        says which dominates.
-     - ``build/mcf/report.md`` of ``make check``.
+     - ``build/mcf/tt/report.md`` of ``make check``.
    * - 41
      - The shift-law guard drew from and compared with the same case-file entry, so a wrong value in the file or
        its reader could not show.
@@ -444,20 +446,30 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - Even from the true values the 50 s counts land 5 % to 8 % off. With 1000 draws another model seed moved them by
        3 %, and the case noise estimate, 2.6 % high, moves them by 3.7 %.
      - medium
-     - 2000 draws. Fitting the noise sigma as a parameter and reporting the seed scatter are not built.
-     - The remaining misses stand in ``signoff/pending``.
+     - 2000 draws, with each window's counts stratified. Each count's seed scatter (two refits of the last round
+       with models of other seeds) is printed beside it. The noise sigma stays the case estimate: fitted, it lands
+       within 1.3 % of the drawn sigma but the nominal counts lean further up (case 156). The controlled runs of
+       ``doc/fit_study.rst`` find the misses to be the scatter of one set of devices along a valley of the
+       distance (case 158), on top of a lean that the high noise estimate partly cancels (case 159).
+     - ``DefectFit.SeedScatterAgainstTheSpreadOfSeparateRuns``, ``DefectFit.FittedNoiseSigmaOnTheGenerator``; the
+       remaining misses stand in ``signoff/pending``.
    * - 53
      - The 50 s window held 12,595 masks a draw on average, and the run peaked at 6.6 GB on 8 threads.
      - medium
      - Slots bounded by half again the count, not twice it, and the noise extremes kept in single precision; the run
-       peaked at 1.9 GB. Pruning masks that can never be an extreme is not built.
-     - ``make bench-fit`` reports the peak memory.
+       peaked at 1.9 GB. A draw now keeps only the masks that can set its range (a high is dropped when a mask
+       within it is as high, a low when a mask that holds it is as low), and the fit of all 18 cases peaked at
+       386 MB on 8 threads and 150 MB on 2.
+     - ``DefectFit.PrunedMasksGiveTheRangeOfAllMasks`` (the same range as every mask over 2000 draws, ties in both
+       orders, a high just above kept); ``doc/mcf.rst`` gives the run.
    * - 54
      - Clamps and bounds were silent: the optimizer's status, equation 6 at a bound of μN (4.699 in four of six
        near-threshold cases, where the truth is 4.14), the slot cap.
      - medium
-     - The report's notes give every round's status, replans and a bound of equation 6.
-     - ``build/mcf/report.md``; a test that a forced bound shows is not built.
+     - The report's notes give every round's status, replans and each bound of equation 6 that was reached
+       (σN at 0.3 or 5, μN three decades outside the windows, N0 at the largest count or 100 times it).
+     - ``DefectFit.BoundsOfEquationSixAreNoted`` (each bound at and just inside it),
+       ``DefectFit.ForcedBoundStandsInTheReport`` (``apex-drift fit`` on counts that fall with the window).
    * - 55
      - The recovery test allowed 25 %, wider than the bench's worst miss, and its K = 0 check held only 0 <= K <= 1.
        The three-defect test runs the model without its planning and noise.
@@ -471,7 +483,8 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - low
      - ``mcf-figures`` takes every case and window of the case file exactly once and refuses a fit older than the
        samples. The fit's files are written under ``build/mcf/CORNER/`` beside the samples that they come from.
-     - ``CliBadInput.McfFiguresMatchTheFitToTheCaseFile``, whose files stand in ``build/mcf/tt/``.
+     - ``CliBadInput.McfFiguresMatchTheFitToTheCaseFile``, whose files stand in ``build/mcf/tt/``;
+       ``DefectFit.MissingOrGarbledFitInputFails``.
 
    * - 57
      - A refined table kept the kit's template ``del_1_7_7`` while its own index held 13 values, and ABC's Liberty
@@ -650,7 +663,8 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - Timed paths: the ``timed paths`` row of ``doc/ci_time.rst``, measured under ``taskset -c 0,1``. Aged
        library: 482 s on 2 cores (derate step 422 s, aged timed paths 52 s, ``signoff`` 8 s) in a clean clone
        of cd5a091, within its 9 minutes (``doc/ci_time.rst``). Sigma: measured under ``taskset -c 0,1`` in
-       ``doc/ci_time.rst``, over its 8 minutes (``ci:time:sigma`` in ``signoff/pending``). The watch is not built
+       ``doc/ci_time.rst``, over its 8 minutes (``ci:time:sigma`` in ``signoff/pending``). Fit: 376 s on 2 cores
+       with the fit of c752a95, against 635 s before (``doc/mcf.rst``, ``doc/ci_time.rst``). The watch is not built
        and measures itself when it lands (``todo:regress``).
    * - 82
      - Both sigma rows compared the direct sigma with a sigma recomputed in memory from the sensitivities, so a
@@ -1310,6 +1324,94 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - ``CellSigma.SigmaGridRuleJustPastItsBoundsAndItsFile``; ``sigma-figures`` with the committed draw (worst
        delay ratio 0.049) and seeds 1, 2 and 3 (0.063, 0.047 and 0.051).
 
+   * - 155
+     - Traces drawn without noise gave counts 5 to 18 W high (pfet_01v8_hvt at nominal, 13.09 against 7.17 at
+       50 s). Many of their MCFs are exactly 0, and the model's cdf at a block of equal draws took its top while
+       the tied data kept their ranks, so the distance was least with the model's share of zeros at half the
+       data's. Found by the ``no_noise`` run of ``apex-drift fit-study``.
+     - medium
+     - Tied data share the mean of their block's empirical cdf, and a model value that draws hold takes the
+       middle of their block. The runs without noise now land within 1.44 W, as those with noise do.
+     - ``DefectFit.DistanceCdfAndQuantilesByHand`` (three tied points by hand, a block of equal draws, unsorted
+       data refused); ``reports/fit_study_pfet_01v8_hvt_nominal.md``.
+   * - 156
+     - Fitted as a parameter, the noise sigma lands within 0.4 % to 1.3 % of the drawn one, where the case estimate
+       is 2.6 % to 3.05 % high. The fit of all 18 cases then held only 73 of 90 counts within W (worst 6.24 W,
+       pfet_01v8_lvt at nominal and 50 s), against 83 with the estimate held, because the counts at the nominal
+       bias rise with the lower noise.
+     - medium
+     - The noise sigma stays the case estimate. Fitting it stays an option of ``fit-study`` (``fitted_sigma``).
+     - ``DefectFit.FittedNoiseSigmaOnTheGenerator`` (within 5 % of the drawn sigma); ``doc/fit_study.rst``.
+   * - 157
+     - Comparing the shift law, cut at 5 noise sigma, with the shifts of the two-level traces held only 58 of 90
+       counts within W (pfet_01v8 at nominal 6.82 W low at 50 s). The two-level traces lack the small steps that
+       their reading cannot split from noise, as the first document warns of such step lists.
+     - low
+     - Not taken. The two-level shifts set only the start law. The term stays an option of ``fit-study``
+       (``two_level``).
+     - ``doc/fit_study.rst``.
+   * - 158
+     - The misses lean one way across a case's windows. With the true shift law held, pfet_01v8_hvt's counts land
+       within 0.76 W, and the summed distance there (0.301) differs from the fit's (0.281) by far less than its
+       own scatter, so the data cannot tell a wider lower mode with more defects from the truth. Over six other
+       sets of 500 devices the error at 50 s has a standard deviation of 1.11 W and 1.41 W (pfet_01v8_hvt and
+       nfet_01v8 at nominal), which the windows share through the one shift law.
+     - medium
+     - W is the width of directly counted defects and stays the acceptance. Each miss stands in
+       ``signoff/pending`` with its seed scatter. The lean within this valley is case 159.
+     - ``reports/fit_study_pfet_01v8_hvt_nominal.md`` and ``reports/fit_study_nfet_01v8_nominal.md``
+       (``true_shift_law``, ``method+data_seed_1`` to ``_6``).
+   * - 159
+     - The mean error of +0.19 W over six other sets of devices came from two errors that cancel. With the drawn
+       noise sigma the same six sets give +0.93 to +2.01 W a window, every window's mean positive, and on the
+       case's own devices the four-seed mean at 50 s falls from +3.04 W at 2000 draws to +0.98 W at 6000. The
+       case's noise estimate, 3.05 % high, holds the counts down by about as much as the few draws lift them.
+     - high
+     - Not fixed. An unbiased noise estimate alone would raise the misses, and the draws that would stop the lean
+       take three times the fit's time. ``todo:mcf:fit:lean`` holds it open with these numbers.
+     - ``reports/fit_study_pfet_01v8_hvt_nominal_lean.md``, ``reports/fit_study_pfet_01v8_hvt_nominal_seeds.md``.
+   * - 160
+     - The first seed scatter refitted the last round on its own draws taken again with replacement. The refits
+       barely moved, and at 10 s and 50 s the scatter was 0.36 and 0.42 of the spread of fits with other model
+       seeds. Resampling also undid the count strata.
+     - high
+     - The scatter comes from two refits of the last round, each with a model of another seed planned anew,
+       started from the fit's end.
+     - ``DefectFit.SeedScatterAgainstTheSpreadOfSeparateRuns`` (each window within a factor of 2 of the spread of
+       ten fits with other seeds; 0.61 to 1.07 measured).
+   * - 161
+     - The fitted-noise test held the fitted sigma within 5 % of the drawn one, which the case estimate already met:
+       the fit moved from 13.946 nA to 14.057 nA, away from the drawn 13.701 nA, and passed.
+     - medium
+     - The test also asks that the fitted sigma lie nearer the drawn one than the estimate. It does not, and the
+       miss stands in ``signoff/pending`` as ``test:fit:fitted_noise``, which the test requires while the miss
+       lasts and refuses after. The fitted sigma is not the fit's method (case 156).
+     - ``DefectFit.FittedNoiseSigmaOnTheGenerator``.
+   * - 162
+     - At review the pending rows were those of 89eada9, ``doc/fit_study.rst`` did not exist, and the fit's report,
+       plots and study tables were written under ``build/mcf/`` with no corner, so another corner would overwrite
+       them.
+     - medium
+     - The rows are those of the run of this commit, the study is committed with its tables in ``reports/``, and
+       the report, plots and study tables are written under ``build/mcf/CORNER/``.
+     - ``DefectFit.ForcedBoundStandsInTheReport`` reads ``build/mcf/tt/report.md``; the pending check of
+       ``make check``.
+   * - 163
+     - New limits had no case just past them: the current step below 0, the flat table's 20 slots, the two-level
+       term's 10 shifts, a noise sigma of 0 under a fitted noise, ``--seeds`` and ``draws_0`` of ``fit-study``,
+       and a report with no seed scatter, which threw.
+     - low
+     - A test at each. The option of more draws in the short windows, which nothing used, is gone, and a report
+       with no refit leaves the scatter blank.
+     - ``DefectFit.LimitsOfTheModelJustPastThem``, ``CliBadInput.FitStudyRefusesBadRunsAndSeeds``.
+   * - 164
+     - Against 2500 generator devices (five data seeds) the model at the true laws, with two seeds of 4000 draws,
+       gave a mean MCF 1 % to 6 % above the data's in every window (z from −0.7 to −2.4) and a summed distance of
+       1.8 and 2.6 where about 1.35 is expected. The two-sample test on 1000 devices cannot resolve an offset of
+       this size.
+     - low
+     - Not resolved. It stands in ``todo:mcf:fit:lean`` as the comparison over 10,000 devices that would settle it.
+     - None yet.
 
 Notes on cases 13 to 15
 -----------------------

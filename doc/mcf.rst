@@ -77,7 +77,7 @@ the base seed and its stage, device, bias and instance, so an instance is the sa
 
 A window of w seconds spans w / dt + 1 samples, so the 0.01 s window holds 11. The samples (MCF, active count and
 summed steps per instance and window) go to ``build/mcf/CORNER/`` and never to git, beside each device's noise
-estimate and two-level step, which the fit reads. ``build/mcf/report.md`` gives, for every case and window, the
+estimate and two-level step, which the fit reads. ``build/mcf/tt/report.md`` gives, for every case and window, the
 mean active count from equation 6 and as drawn, the mean summed step, the mean MCF and their difference, the gap
 that equation 4 leaves out. The gap is split into a defect part (the summed step less the MCF of the same trace
 without noise) and a noise part. In the run of ``make check`` the noise part dominates and is negative, because the
@@ -112,28 +112,51 @@ The model of a window's MCF is the range, over the window's w / dt + 1 sampling 
 active defects plus noise. A draw holds a Poisson count of defects, shifts from equation 5 mapped through the same
 Id-Vg table, activation times below the window's end from equation 6, and each defect's changes of state by the
 generator's own code. The noise enters through the largest and smallest normal of the instants that each set of
-occupied defects holds, drawn once. Each window takes 2000 draws with fixed random numbers, and a draw keeps the
-slots that half again the round's count could include, so that a round whose counts outgrow them is planned
-again. Levenberg–Marquardt
-(Eigen) minimizes the Cramér–von Mises distances summed over the windows, in log counts, logit K, the two μ and log
-sigmas, with a forward-difference Jacobian of fixed steps because the model moves in jumps of single draws.
-Equation 6 (N0, μN, σN) is then fitted to the recovered counts, and sets the activation times of the next of three
-rounds.
+occupied defects (a mask) holds, drawn once. Each window takes 2000 draws with fixed random numbers. The count of
+draw m comes from the m-th of 2000 equal slices of (0, 1), taken in an order of its own, so the draws' counts follow
+the Poisson law to one draw in 2000. A draw keeps the slots that half again the round's count could include, and a
+round whose counts outgrow them is planned again. Levenberg–Marquardt (Eigen) minimizes the Cramér–von Mises
+distances summed over the windows, in log counts, logit K, the two μ and log sigmas, with a forward-difference
+Jacobian of fixed steps because the model moves in jumps of single draws. Tied data points share the mean of their
+block's empirical cdf, and a model value that draws hold takes the middle of their block, which matters only for
+traces without noise. Equation 6 (N0, μN, σN) is then fitted to the recovered counts, and sets the activation
+times of the next of three rounds.
+
+A draw keeps only the masks that can set its range. A mask's level is minus the summed steps of its active
+defects, so a mask within another (no defect occupied that the other lacks) lies at least as high for any steps,
+active count and noise sigma. Its largest noise is dropped when a mask within it has one as large, and its
+smallest when a mask that holds it has one as small. The range is then the same as over every mask, and the test
+``DefectFit.PrunedMasksGiveTheRangeOfAllMasks`` holds it so against brute force.
+
+After the last round, the round is refitted twice from its end, each time with a model of another seed planned
+anew. The standard deviation of each count over the fit and these two refits is its seed scatter, printed beside
+the count in the report and in its ``signoff/pending`` row. On a small case, the test
+``DefectFit.SeedScatterAgainstTheSpreadOfSeparateRuns`` finds its root mean square over ten fits at 0.61 to 1.07
+times the spread of the ten fits' counts, lowest in the longest window, because the refits start where the fit
+ended.
+
+The noise sigma is held at the case estimate rather than fitted. Fitted, it lands within 0.4 % to 1.3 % of the
+drawn sigma, where the estimate is 2.6 % to 3 % high, but the recovered counts at the nominal bias then rise
+further (73 of 90 within W against 83). :doc:`fit_study` gives these runs and the others that found the cause of
+the misses.
 
 Each recovered count is judged by ``n_error_over_width`` = \|N̂/N − 1\| / W, with N the true mean count and W the
 resampled width at 500 devices, and the row ``mcf_n_within_width`` holds all 90 values to at most 1. A miss stands
 in ``signoff/pending`` as ``mcf:n:DEVICE/BIAS/WINDOW`` with its numbers, and CI fails when that list and the run's
 misses (``build/mcf/tt/fit_pending``) differ. The shift-law parameters have no bound, because no width has been
 measured for them. The report puts the true and recovered laws side by side in the layout of the first document's
-Table I, and ``build/mcf/plots/`` holds the devices' MCF cdfs with the fitted model for every device at the nominal
-bias. To see one, run ``make fit`` and open ``build/mcf/plots/pfet_01v8.png``.
+Table I, and ``build/mcf/tt/plots/`` holds the devices' MCF cdfs with the fitted model for every device at the nominal
+bias. To see one, run ``make fit`` and open ``build/mcf/tt/plots/pfet_01v8.png``. The report's notes give each case's
+noise sigma, optimizer status, replans and every bound of equation 6 that the fit reached.
 
-In the run that ``reports/mcf_tt.md`` records, with its command and commit, 80 of the 90 recovered counts lie within
-W. The 10 misses, from 1.02 to 1.64 times W, all over-count or under-count the longer windows of nominal or
-midpoint biases, and stand in ``signoff/pending``. The report's notes give each case's optimizer status and any
-bound that equation 6 reached.
+In the run that ``reports/mcf_tt.md`` records, with its command and commit, 83 of the 90 recovered counts lie within
+W. The 7 misses, from 1.04 to 2.06 times W, stand in ``signoff/pending``. Six of them over-count pfet_01v8_hvt and
+pfet_01v8_lvt at the longer windows of the nominal or midpoint bias. :doc:`fit_study` shows that the fit's error on
+other sets of 500 devices of the same laws has a mean near 0 and a standard deviation of 1.1 to 1.4 W at 50 s, so
+such misses are the scatter of one set of devices, which the windows share through their one shift law.
 
 ``make bench-mcf`` timed all 18 cases on one core at a median of 43.4 s (runs of 47.7, 43.4 and 40.4 s) with a peak
-memory of 12 MB, against a goal of 60 s. ``make bench-fit`` timed the fit of all 18 cases on one core at a median of
-1437 s (runs of 1357, 1465 and 1437 s, while other jobs used the remaining cores) with a peak memory of 484 MB.
-On 8 threads the fit takes about 280 s and peaks near 2 GB.
+memory of 12 MB, against a goal of 60 s. The fit of all 18 cases at c752a95 took 376 s on 2 threads under
+``taskset -c 0,1`` with a peak of 150 MB, and 162 s on 8 threads with a peak of 386 MB, while other jobs used the
+remaining cores (``apex-drift fit --corner tt --jobs N``). Before the masks were pruned, it took 635 s on 2 cores
+in a clean-clone CI run and peaked near 2 GB on 8 threads.

@@ -11,8 +11,11 @@ against every conditional group, the arc groups and conditional groups that the 
 unseen-point check (including its miss on the kit's axes), the kit median and the cells left out, the kit-error
 breakdown, the Id-Vg threshold, interpolation, mapping, gate-series sources and table files, the defect laws, the
 flip law against an event simulation, equations 1 to 3 on hand traces, the case file and the seeds, the noise
-estimate of every default law, the resampled width against its closed form, the fit's distance, model and recovery
-of generator-drawn cases and its start law, the STA report reader, the netlist reader, the vector search, constant
+estimate of every default law, the resampled width against its closed form, the fit's distance (with tied data), model and recovery
+of generator-drawn cases, its start law, its pruned masks against every mask, each bound of equation 6 (and a
+forced one in the report of ``apex-drift fit``), the seed scatter against ten fits with other model seeds, the model's limits just past them (20 and 21
+slots, a falling table, the two-level term's 10 shifts), a fitted noise sigma against the drawn one and its reader
+refusing missing or garbled files, the STA report reader, the netlist reader, the vector search, constant
 pins in the path deck and the report, the bound and the worst path of the timed paths, the pin capacitance methods
 with a hand integration and a made-up 2 fF cell, the bad-input messages of every stage reader
 (``tests/unit/readers_test.cpp``), bad input at the command line, and the derate

@@ -80,8 +80,8 @@ const char* option_help() {
     "  --rounds N            sigma-grid: stop after N rounds and write the grid with the misses that stand\n"
     "  --runs LIST           fit-study: runs, comma-separated; a run joins changes with + (as_is, method,\n"
     "                        drawn_sigma, no_noise, held_sigma, fitted_sigma, true_activation, true_shift_law, strata,\n"
-    "                        no_strata, scatter, two_level, no_two_level, fine_steps, draws_N,\n"
-    "                        draws_short_N (windows up to 1 s), seed_N, data_seed_N)\n"
+    "                        no_strata, scatter, no_scatter, two_level, no_two_level, fine_steps, draws_N,\n"
+    "                        seed_N, data_seed_N)\n"
     "  --seeds N             fit-study: model seeds a run (default 1)\n";
 }
 

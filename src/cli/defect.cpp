@@ -162,7 +162,7 @@ int command_mcf(const Arguments& arguments) {
         std::printf("mcf: %s %s noise sigma %.4f nA drawn, %.4f nA read from the traces\n", entry.device.c_str(),
                     entry.bias.c_str(), result.sensing.noise_a * 1e9, defect::case_noise_sigma(noise) * 1e9);
     }
-    write_atomic("build/mcf/report.md", report.str());
+    write_atomic(folder / "report.md", report.str());
 
     // Widths: the third document's reference point, then every case and window
     std::ostringstream widths;
@@ -185,7 +185,7 @@ int command_mcf(const Arguments& arguments) {
     ::getrusage(RUSAGE_SELF, &usage);
     std::printf("mcf: %zu cases of %zu devices in %.2f s on %d thread(s), peak memory %.1f MB\n", mcf.cases.size(),
                 mcf.devices, seconds, std::max(1, workers), usage.ru_maxrss / 1024.0);
-    std::printf("mcf: samples in %s, report build/mcf/report.md\n", folder.string().c_str());
+    std::printf("mcf: samples in %s, report %s\n", folder.string().c_str(), (folder / "report.md").string().c_str());
     return 0;
 }
 
@@ -225,9 +225,10 @@ int command_fit(const Arguments& arguments) {
            << "| Device | Bias | Law | K | mu_l | sigma_l | mu_u | sigma_u | N0 | mu_N | sigma_N |\n"
            << "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |\n";
     std::ostringstream counts;
-    counts << "\nThe seed scatter is the standard deviation of a count over " << defect::FitOptions{}.scatter_replicates
-           << " refits of the last round on the model's draws taken again with replacement; it stands for what "
-           << "another seed of the model's draws would move the count by.\n\n"
+    counts << "\nThe seed scatter is the standard deviation of a count over the fit and "
+           << defect::FitOptions{}.scatter_replicates
+           << " refits of its last round, each with a model of another seed planned anew, started from the fit's "
+           << "end. A blank means no refit was run.\n\n"
            << "| Device | Bias | Window (s) | True count | Recovered count | Seed scatter | W (%) | Error over W |\n"
            << "| --- | --- | --- | --- | --- | --- | --- | --- |\n";
     std::size_t misses = 0, values = 0;
@@ -255,19 +256,20 @@ int command_fit(const Arguments& arguments) {
             std::snprintf(line, sizeof line, "%s,%s,%g,%.9g,%.9g,%.9g,%.9g\n", entry.device.c_str(),
                           entry.bias.c_str(), mcf.windows_s[w], truth, result.counts[w], width, ratio);
             csv << line;
-            double scatter = result.count_scatter.at(w);
-            std::snprintf(line, sizeof line, "| %s | %s | %g | %.3f | %.3f | %.3f | %.2f | %.2f |\n",
+            std::string scatter =
+                result.count_scatter.empty() ? std::string() : formatted("%.3f", result.count_scatter[w]);
+            std::snprintf(line, sizeof line, "| %s | %s | %g | %.3f | %.3f | %s | %.2f | %.2f |\n",
                           entry.device.c_str(), entry.bias.c_str(), mcf.windows_s[w], truth, result.counts[w],
-                          scatter, width * 100, ratio);
+                          scatter.c_str(), width * 100, ratio);
             counts << line;
             if (ratio > 1) {
                 ++misses;
                 std::string device = entry.device.substr(std::string("sky130_fd_pr__").size());
                 std::snprintf(line, sizeof line,
-                              "mcf:n:%s/%s/%gs    recovered count %.3f (seed scatter %.3f), true count %.3f, W %.2f "
+                              "mcf:n:%s/%s/%gs    recovered count %.3f (seed scatter %s), true count %.3f, W %.2f "
                               "%% (%.2f times W)\n",
-                              device.c_str(), entry.bias.c_str(), mcf.windows_s[w], result.counts[w], scatter, truth,
-                              width * 100, ratio);
+                              device.c_str(), entry.bias.c_str(), mcf.windows_s[w], result.counts[w],
+                              scatter.empty() ? "not run" : scatter.c_str(), truth, width * 100, ratio);
                 pending << line;
             }
         }
@@ -284,14 +286,14 @@ int command_fit(const Arguments& arguments) {
     write_atomic(folder / "fit.csv", csv.str());
     write_atomic(folder / "fit_laws.csv", laws.str());
     write_atomic(folder / "fit_pending", pending.str());
-    std::string text = std::filesystem::exists("build/mcf/report.md") ? read_file("build/mcf/report.md") : "";
+    std::string text = std::filesystem::exists(folder / "report.md") ? read_file(folder / "report.md") : "";
     auto at = text.find("\n## Fit");
     if (at != std::string::npos)
         text.erase(at);
-    write_atomic("build/mcf/report.md", text + report.str());
+    write_atomic(folder / "report.md", text + report.str());
 
     // Plots of every device at the nominal bias
-    auto plots = std::filesystem::path("build/mcf/plots");
+    auto plots = folder / "plots";
     std::filesystem::create_directories(plots);
     for (std::size_t c = 0; c < inputs.size(); ++c)
         if (inputs[c].bias == "nominal")
@@ -339,7 +341,8 @@ int command_fit_study(const Arguments& arguments) {
     // takes the fit as it is now, with its seed scatter.
     const std::vector<std::string> changes = {"as_is",          "method",       "drawn_sigma", "no_noise",   "held_sigma",
                                               "fitted_sigma",   "true_activation", "true_shift_law", "strata",
-                                              "no_strata",      "scatter", "two_level", "no_two_level", "fine_steps"};
+                                              "no_strata",      "scatter", "no_scatter", "two_level", "no_two_level",
+                                              "fine_steps"};
     std::vector<std::string> runs = {"as_is",  "drawn_sigma", "no_noise",        "draws_20000",
                                      "seed_1", "seed_2",      "seed_3",          "true_activation",
                                      "true_shift_law", "data_seed_1", "data_seed_2", "data_seed_3"};
@@ -365,10 +368,11 @@ int command_fit_study(const Arguments& arguments) {
         for (const auto& part : split_fields(run, '+')) {
             if (part == "method")
                 plan.options = defect::FitOptions{};
-            if (part.rfind("draws_short_", 0) == 0)
-                plan.options.short_window_samples = whole(part.substr(12), part);
-            else if (part.rfind("draws_", 0) == 0)
+            if (part.rfind("draws_", 0) == 0) {
                 plan.options.model_samples = whole(part.substr(6), part);
+                if (plan.options.model_samples == 0)
+                    throw InputError("fit-study: " + part + " leaves the model no draw");
+            }
             else if (part.rfind("seed_", 0) == 0)
                 plan.model_seed = whole(part.substr(5), part);
             else if (part.rfind("data_seed_", 0) == 0)
@@ -395,6 +399,8 @@ int command_fit_study(const Arguments& arguments) {
                 plan.options.two_level_term = false;
             if (part == "scatter")
                 plan.options.scatter_replicates = defect::FitOptions{}.scatter_replicates;
+            if (part == "no_scatter")
+                plan.options.scatter_replicates = 0;
             if (part == "no_strata")
                 plan.options.stratified_counts = false;
             if (part == "true_activation")
@@ -537,8 +543,9 @@ int command_fit_study(const Arguments& arguments) {
         std::vector<double> truth;
         for (double window : mcf.windows_s)
             truth.push_back(entry->count.mean_active(window));
-        table_text << "\nCramér–von Mises distance, summed over the windows, with the model's draws of the case's seed:"
-                   << "\n\n| Point | Noise (nA) | Distance |\n| --- | --- | --- |\n";
+        table_text << "\nCramér–von Mises distance summed over the windows, at the true laws and counts with the model's "
+                   << "draws of the case's seed, and at the end of each run's first fit with its own draws:\n\n"
+                   << "| Point | Noise (nA) | Distance |\n| --- | --- | --- |\n";
         for (double sigma : {defect::case_noise_sigma(data.noisy.noise_a), data.noise_a}) {
             auto model = defect::model_mcf(data.noisy, truth, entry->shift, entry->count, sigma);
             double distance = 0;
@@ -560,7 +567,7 @@ int command_fit_study(const Arguments& arguments) {
                        << spice::number(results[r * seeds].distance) << " |\n";
     }
 
-    auto folder = std::filesystem::path("build/mcf/study");
+    auto folder = defect::fit_folder(settings.corner) / "study";
     std::filesystem::create_directories(folder);
     auto out = folder / (known.name + "." + bias + ".md");
     write_atomic(out, table_text.str());

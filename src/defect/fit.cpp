@@ -122,7 +122,6 @@ struct Model {
     std::uint64_t seed = 0;  // of the model's draws and changes
     unsigned max_defects = 32;
     std::vector<std::vector<Draw>> draws;        // [window][draw]
-    std::vector<std::vector<std::size_t>> chosen; // [window] draws that a resampled model takes; empty: every draw
     std::vector<std::vector<double>> data;       // [window] sorted MCF of the devices
     std::vector<std::vector<double>> empirical;  // [window] their empirical cdf, ties sharing their block's mean
     int evaluations = 0;
@@ -161,9 +160,7 @@ struct Model {
         std::vector<std::vector<double>> out(draws.size());
         std::vector<double> steps(max_defects);
         for (std::size_t w = 0; w < draws.size(); ++w) {
-            std::size_t count = chosen.empty() ? draws[w].size() : chosen[w].size();
-            for (std::size_t m = 0; m < count; ++m) {
-                const Draw& draw = draws[w][chosen.empty() ? m : chosen[w][m]];
+            for (const Draw& draw : draws[w]) {
                 unsigned included = std::min(draw.slots, poisson_quantile(draw.u_count, counts[w]));
                 for (unsigned d = 0; d < included; ++d) {
                     bool lower = draw.u_mode[d] < law.k;
@@ -183,12 +180,6 @@ struct Model {
     }
 };
 
-// Model draws of a window: more in the windows up to short_window_s when short_window_samples says so
-std::size_t window_samples(const FitOptions& options, double window_s) {
-    return options.short_window_samples > 0 && window_s <= options.short_window_s ? options.short_window_samples
-                                                                                   : options.model_samples;
-}
-
 // Model of a case with its fixed random numbers and the devices' sorted samples
 void prepare_model(Model& model, const FitInput& input, const FitOptions& options, const device::Device& device,
                    device::IdvgCurve& curve, double vs) {
@@ -205,7 +196,7 @@ void prepare_model(Model& model, const FitInput& input, const FitOptions& option
         std::sort(model.data.back().begin(), model.data.back().end());
         model.empirical.push_back(empirical_cdf(model.data.back()));
         Engine engine = stream(model.seed, "fit/draws/" + input.device + "/" + input.bias + "/" + std::to_string(w));
-        std::size_t samples = window_samples(options, input.windows_s[w]);
+        std::size_t samples = options.model_samples;
         for (std::size_t m = 0; m < samples; ++m) {
             Draw draw;
             draw.u_count = uniform(engine);
@@ -755,35 +746,34 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
     if (options.outer_rounds <= 0)
         model.plan(activation, counts);  // no round planned the model: the start values are the result
 
-    // Scatter of each count over the model's draws: the last round refitted from its end on draws taken again with
-    // replacement from the planned ones, which stand in for other model seeds without planning again
+    // Seed scatter: the last round refitted from its end with models of other seeds, each planned anew, and the
+    // standard deviation of each count over these fits and the fit itself
     if (options.scatter_replicates > 0) {
-        std::vector<std::vector<double>> replicate_counts;
-        for (int replicate = 0; replicate < options.scatter_replicates; ++replicate) {
-            model.chosen.assign(windows, {});
-            for (std::size_t w = 0; w < windows; ++w) {
-                Engine engine = stream(model.seed, "fit/scatter/" + input.device + "/" + input.bias + "/" +
-                                                       std::to_string(replicate) + "/" + std::to_string(w));
-                std::size_t m = model.draws[w].size();
-                for (std::size_t k = 0; k < m; ++k)
-                    model.chosen[w].push_back(std::min(m - 1, static_cast<std::size_t>(uniform(engine) * m)));
-            }
+        std::vector<std::vector<double>> fits = {counts};
+        for (int replicate = 1; replicate <= options.scatter_replicates; ++replicate) {
+            FitOptions other_options = options;
+            other_options.model_seed = model.seed + 0x9e3779b97f4a7c15ULL * static_cast<std::uint64_t>(replicate);
+            Model other;
+            prepare_model(other, input, other_options, device, curve, vs);
+            other.plan(activation, counts);
+            CdfResiduals other_residuals = residuals;
+            other_residuals.model = &other;
             Eigen::VectorXd x = pack(counts, law, noise_a, residuals.layout);
-            Eigen::LevenbergMarquardt<CdfResiduals> solver(residuals);
+            Eigen::LevenbergMarquardt<CdfResiduals> solver(other_residuals);
             solver.parameters.maxfev = options.evaluations;
             solver.parameters.xtol = options.xtol;
             solver.parameters.ftol = 1e-6;
             solver.minimize(x);
-            replicate_counts.push_back(unpack(x, residuals.layout).counts);
+            fits.push_back(unpack(x, residuals.layout).counts);
+            result.evaluations += other.evaluations;
         }
-        model.chosen.clear();
         for (std::size_t w = 0; w < windows; ++w) {
-            double mean = 0, square = 0, n = static_cast<double>(replicate_counts.size());
-            for (const auto& values : replicate_counts)
+            double mean = 0, square = 0, n = static_cast<double>(fits.size());
+            for (const auto& values : fits)
                 mean += values[w] / n;
-            for (const auto& values : replicate_counts)
+            for (const auto& values : fits)
                 square += (values[w] - mean) * (values[w] - mean);
-            result.count_scatter.push_back(n > 1 ? std::sqrt(square / (n - 1)) : 0.0);
+            result.count_scatter.push_back(std::sqrt(square / (n - 1)));
         }
     }
 
@@ -802,7 +792,7 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
     result.count = activation;
     result.fitted_noise_a = noise_a;
     result.model_mcf_a = model.sample(counts, law, noise_a);
-    result.evaluations = model.evaluations;
+    result.evaluations += model.evaluations;
     for (std::size_t w = 0; w < windows; ++w) {
         std::vector<double> cdf;
         for (double value : model.data[w])

@@ -55,14 +55,12 @@ FitInput read_fit_input(const std::filesystem::path& folder, const McfSettings& 
 
 struct FitOptions {
     std::size_t model_samples = 2000;  // model draws a window
-    std::size_t short_window_samples = 0;  // model draws of the windows up to short_window_s; 0: model_samples
-    double short_window_s = 1.0;
     unsigned max_defects = 24;         // defects a model draw can hold
     int outer_rounds = 3;              // refits of equation 6 that set the activation times
     int evaluations = 150;             // model evaluations a Levenberg-Marquardt run may take
     double xtol = 1e-4;                // its relative step at which it stops
     bool stratified_counts = true;     // each draw's count from its own slice of (0, 1)
-    int scatter_replicates = 3;        // refits on resampled draws that give each count's scatter; 0: none
+    int scatter_replicates = 2;        // refits with other model seeds that give each count's scatter; 0: none
 
     // Tried and measured in doc/fit_study.rst, and not taken: fitting the noise sigma (started from the case
     // estimate) and comparing the shift law, cut at 5 noise sigma, with the two-level shifts
@@ -80,7 +78,7 @@ struct FitOptions {
 
 struct FitResult {
     std::vector<double> counts;     // recovered mean active count a window
-    std::vector<double> count_scatter;  // standard deviation of each count over the resampled refits
+    std::vector<double> count_scatter;  // standard deviation of each count over the fit and its refits
     ShiftLaw shift;                 // recovered equation 5 law
     CountLaw count;                 // equation 6 fitted to the counts
     double noise_a = 0;             // noise sigma of the case estimate, or the one given

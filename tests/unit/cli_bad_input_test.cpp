@@ -465,6 +465,32 @@ TEST(CliBadInput, McfFiguresNeedTheirFile) {
     fs::remove_all(folder);
 }
 
+TEST(CliBadInput, FitStudyRefusesBadRunsAndSeeds) {
+    std::printf("fit-study: seeds of 0, 101 or 1.5, an unknown case or change, and a bad draw count exit 2\n");
+    auto folder = fresh_folder("fit-study");
+    fs::create_directories(folder / "tests/cases/mcf");
+    fs::copy_file("tests/cases/mcf/default.toml", folder / "tests/cases/mcf/default.toml");
+    auto expect_refused = [&](const std::string& arguments, const std::string& text) {
+        auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), "fit-study " + arguments);
+        EXPECT_EQ(outcome.status, 2) << arguments;
+        EXPECT_NE(outcome.errors.find(text), std::string::npos) << arguments << ": " << outcome.errors;
+    };
+    for (const char* seeds : {"0", "101", "1.5"})
+        expect_refused(std::string("nfet_01v8/nominal --seeds ") + seeds, "--seeds takes a whole number from 1 to 100");
+
+    // Seeds of 1 and 100 pass on to the runs, which name the bad change
+    for (const char* seeds : {"1", "100"})
+        expect_refused(std::string("nfet_01v8/nominal --runs as_is+bogus --seeds ") + seeds, "unknown change bogus");
+    expect_refused("nfet_01v8/sideways", "no case sky130_fd_pr__nfet_01v8 sideways");
+    expect_refused("nfet_01v8", "is not DEVICE/BIAS");
+    expect_refused("nfet_01v8/nominal --runs draws_2k", "draws_2k needs a whole number");
+    expect_refused("nfet_01v8/nominal --runs draws_0", "draws_0 leaves the model no draw");
+    expect_refused("nfet_01v8/nominal --runs draws_1+bogus", "unknown change bogus");
+    expect_refused("nfet_01v8/nominal --runs seed_", "seed_ needs a whole number");
+    expect_nothing_written(folder, 4);
+    fs::remove_all(folder);
+}
+
 TEST(CliBadInput, CaseFileWithUnknownDeviceOrNegativeWindow) {
     std::printf("a case file with an unknown device or a negative window exits 2 for mcf and fit\n");
     auto folder = fresh_folder("cases");

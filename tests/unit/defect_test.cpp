@@ -801,44 +801,36 @@ SmallCase small_case() {
 }  // namespace
 
 TEST(DefectFit, SeedScatterAgainstTheSpreadOfSeparateRuns) {
-    std::printf("the seed scatter of a small case against the spread of six runs with other model seeds, within a "
-                "factor of 2 pooled over the windows\n");
+    std::printf("the seed scatter of a small case against the spread of ten fits with other model seeds, each window "
+                "within a factor of 2\n");
     auto small = small_case();
     FitOptions options;
     options.model_samples = 500;
     options.outer_rounds = 2;
-    options.scatter_replicates = 6;
     std::vector<FitResult> runs;
-    for (std::uint64_t seed = 1; seed <= 6; ++seed) {
+    for (std::uint64_t seed = 1; seed <= 10; ++seed) {
         options.model_seed = seed;
         runs.push_back(fit_case(small.input, options));
         ASSERT_EQ(runs.back().count_scatter.size(), small.settings.windows_s.size());
     }
-    double scatter_square = 0, spread_square = 0;
     for (std::size_t w = 0; w < small.settings.windows_s.size(); ++w) {
-        double mean = 0, square = 0, scatter = 0;
+        double mean = 0, square = 0, scatter = 0, n = static_cast<double>(runs.size());
         for (const auto& run : runs) {
-            mean += run.counts[w] / runs.size();
-            scatter += run.count_scatter[w] * run.count_scatter[w] / runs.size();
+            mean += run.counts[w] / n;
+            scatter += run.count_scatter[w] * run.count_scatter[w] / n;
         }
         for (const auto& run : runs)
-            square += (run.counts[w] - mean) * (run.counts[w] - mean) / (runs.size() - 1);
-        std::printf("  window %g s: counts' spread %.4f, printed scatter %.4f (root mean square)\n",
-                    small.settings.windows_s[w], std::sqrt(square), std::sqrt(scatter));
-        scatter_square += scatter;
-        spread_square += square;
+            square += (run.counts[w] - mean) * (run.counts[w] - mean) / (n - 1);
+        double ratio = std::sqrt(scatter / square);
+        std::printf("  window %g s: spread of the fits %.4f, printed scatter %.4f (root mean square), ratio %.3f\n",
+                    small.settings.windows_s[w], std::sqrt(square), std::sqrt(scatter), ratio);
+        EXPECT_GT(ratio, 0.5) << small.settings.windows_s[w];
+        EXPECT_LT(ratio, 2.0) << small.settings.windows_s[w];
     }
-    double ratio = std::sqrt(scatter_square / spread_square);
-    std::printf("  pooled scatter over spread %.3f\n", ratio);
-    EXPECT_GT(ratio, 0.5);
-    EXPECT_LT(ratio, 2.0);
 
-    std::printf("no replicate gives no scatter; one gives 0\n");
+    std::printf("no refit gives no scatter\n");
     options.scatter_replicates = 0;
     EXPECT_TRUE(fit_case(small.input, options).count_scatter.empty());
-    options.scatter_replicates = 1;
-    for (double value : fit_case(small.input, options).count_scatter)
-        EXPECT_EQ(value, 0.0);
 }
 
 TEST(DefectFit, FittedNoiseSigmaOnTheGenerator) {
@@ -853,6 +845,21 @@ TEST(DefectFit, FittedNoiseSigmaOnTheGenerator) {
     std::printf("  drawn %.5g A, case estimate %.5g A, fitted %.5g A\n", small.drawn.sensing.noise_a, result.noise_a,
                 result.fitted_noise_a);
     EXPECT_NEAR(result.fitted_noise_a, small.drawn.sensing.noise_a, 0.05 * small.drawn.sensing.noise_a);
+
+    // A fit of the noise should also land nearer the drawn sigma than the estimate it starts from; while it does
+    // not, the miss stands in signoff/pending as test:fit:fitted_noise, and the row must go once it does
+    double drawn = small.drawn.sensing.noise_a;
+    bool nearer = std::fabs(result.fitted_noise_a - drawn) < std::fabs(result.noise_a - drawn);
+    std::ifstream pending("signoff/pending");
+    ASSERT_TRUE(pending) << "signoff/pending is missing";
+    bool listed = false;
+    for (std::string line; std::getline(pending, line);)
+        listed |= line.rfind("test:fit:fitted_noise ", 0) == 0;
+    std::printf("  fitted sigma %s the drawn one than the estimate; %s in signoff/pending\n",
+                nearer ? "nearer" : "no nearer", listed ? "listed" : "not listed");
+    EXPECT_NE(nearer, listed) << (nearer ? "the miss is gone; drop test:fit:fitted_noise from signoff/pending"
+                                         : "the fitted sigma lies no nearer the drawn one than the estimate, and "
+                                           "test:fit:fitted_noise does not stand in signoff/pending");
 
     std::printf("a noise sigma given is held, and one below 0 is refused\n");
     options.noise_a = 0.9 * small.drawn.sensing.noise_a;
@@ -978,9 +985,70 @@ TEST(DefectFit, ForcedBoundStandsInTheReport) {
                           std::filesystem::absolute("build/bin/apex-drift").string() +
                           "' fit --cases cases.toml --jobs 1 > fit.txt 2>&1";
     ASSERT_EQ(std::system(command.c_str()), 0) << read_file(folder / "fit.txt");
-    std::string report = read_file(folder / "build/mcf/report.md");
+    std::string report = read_file(folder / "build/mcf/tt/report.md");
     auto at = report.find("equation 6 stopped at a bound");
     ASSERT_NE(at, std::string::npos) << report;
     std::printf("  %s\n", report.substr(at, report.find(';', at) - at).c_str());
     EXPECT_NE(report.find("| Seed scatter |"), std::string::npos);
+}
+
+TEST(DefectFit, LimitsOfTheModelJustPastThem) {
+    std::printf("20 slots in the flat table and 21 in the hash map give the same range without noise\n");
+    Engine start = stream(11, "slots");
+    std::vector<Defect> defects;
+    for (int d = 0; d < 20; ++d) {
+        double activation = 1e-3 * (1 + 40 * uniform(start));
+        defects.push_back(Defect{1e-3, 1e-9 * (1 + uniform(start)), activation, activation / 10, uniform(start) < 0.5});
+    }
+    auto engines_of = [](std::size_t count) {
+        std::vector<Engine> engines;
+        for (std::size_t d = 0; d < count; ++d)
+            engines.push_back(stream(12, "slots/" + std::to_string(d)));
+        return engines;
+    };
+    auto engines = engines_of(20);
+    double flat = model_range(defects, 1e-3, 50, 0.0, engines, 5);
+    auto more = defects;
+    more.push_back(Defect{1e-3, 0.0, 1.0, 0.1, true});  // no step, and active only after the 50 samples
+    engines = engines_of(21);
+    double hashed = model_range(more, 1e-3, 50, 0.0, engines, 5);
+    std::printf("  20 slots %.6g A, 21 slots %.6g A\n", flat, hashed);
+    EXPECT_GT(flat, 0.0);
+    EXPECT_EQ(flat, hashed);
+
+    std::printf("a current step below 0 stops the fit: a table whose current falls above 1.75 V\n");
+    auto small = small_case();
+    FitInput falling = small.input;
+    for (std::size_t k = 0; k < falling.table.vg.size(); ++k)
+        if (falling.table.vg[k] > 1.75)
+            falling.table.id[k] = falling.table.id[k] - 0.5 * (falling.table.vg[k] - 1.75) * 1e-4;
+    FitOptions options;
+    options.model_samples = 50;
+    options.outer_rounds = 1;
+    options.scatter_replicates = 0;
+    try {
+        fit_case(falling, options);
+        ADD_FAILURE() << "a falling table was fitted";
+    } catch (const RunError& error) {
+        std::printf("  %s\n", error.what());
+        EXPECT_NE(std::string(error.what()).find("current step below 0"), std::string::npos) << error.what();
+    }
+
+    std::printf("the two-level term takes 10 shifts at or above 5 noise sigma, and none from 9\n");
+    options.two_level_term = true;
+    options.outer_rounds = 0;
+    FitInput few = small.input;
+    double sigma = case_noise_sigma(few.noise_a);
+    for (std::size_t keep : {9u, 10u}) {
+        few.two_level_steps_a.assign(keep, 8 * sigma);
+        few.two_level_steps_a.push_back(4.9 * sigma);  // below the cut, never counted
+        EXPECT_EQ(fit_case(few, options).two_level_term, keep == 10 ? 10u : 0u) << keep;
+    }
+
+    std::printf("a fitted noise sigma whose estimate is 0 is held at 0\n");
+    options.two_level_term = false;
+    options.fit_noise = true;
+    FitInput quiet = small.input;
+    quiet.noise_a.assign(quiet.noise_a.size(), 0.0);
+    EXPECT_EQ(fit_case(quiet, options).fitted_noise_a, 0.0);
 }

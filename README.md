@@ -17,7 +17,7 @@ that are missing (with `apt-get`, as root) before it builds.
 
 | Command | What it does | Last line |
 | --- | --- | --- |
-| `make run` | characterizes the five cells and judges them, sweeps the Id-Vg tables, draws and fits the MCF traces, derates the cells with the fitted shifts into the aged library, maps and proves the adder onto both libraries and times its paths against ngspice with both | `run: MCF samples build/mcf/tt/, fit and report build/mcf/report.md, plots build/mcf/plots/`, after the lines that name the library and the other reports |
+| `make run` | characterizes the five cells and judges them, sweeps the Id-Vg tables, draws and fits the MCF traces, derates the cells with the fitted shifts into the aged library, maps and proves the adder onto both libraries and times its paths against ngspice with both | `run: MCF samples build/mcf/tt/, fit and report build/mcf/tt/report.md, plots build/mcf/tt/plots/`, after the lines that name the library and the other reports |
 | `make check` | builds, runs the unit tests and every step of `make run` afresh, the mapping driver's cases, `signoff run signoff/apex-drift.toml` and the kit error, and prints `signoff/pending` | `check: N passed, N failed` |
 
 `$PDK_ROOT` must name the folder that holds `sky130A`. The bench also needs `ngspice`, `sta`, `yosys`,
@@ -106,7 +106,7 @@ worst `aged_sigma_error` is 0.576 (bound 1) and the worst delay `aged_sigma_rati
 | `lib/tt_025C_1v80.lib`, `lib/tt_025C_1v80_aged.lib` | the committed samples of both libraries, which `make samples` refreshes |
 | `build/netlist/tt_aged/`, `build/lib/tt_025C_1v80_aged.lib`, `build/derate/` | the aged netlists, the aged library, its characterization report, the derate report and the sigma report `sigma.md`, and under `sigma/` the shift vectors and sensitivities |
 | `build/paths/report.md` | the adder mapped onto both libraries, and its timed paths |
-| `build/idvg/report.md`, `build/mcf/report.md`, `build/mcf/plots/` | the Id-Vg tables, the MCF samples, the fit and its plots |
+| `build/idvg/report.md`, `build/mcf/tt/report.md`, `build/mcf/tt/plots/` | the Id-Vg tables, the MCF samples, the fit and its plots |
 | `reports/` | the short reports of the last `make check`, committed by `make reports` |
 | `build/signoff/apex-drift/report.json` | `signoff`'s verdict, figures and items |
 | `signoff/pending` | every row of the specification not yet built or met |

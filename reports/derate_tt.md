@@ -1,11 +1,11 @@
 # Ageing derate at tt_025C_1v80_aged
 
-Written by `apex-drift derate --corner tt` at commit 39bc98896eee from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
+Written by `apex-drift derate --corner tt --jobs 2` at commit c752a955ffe6-dirty from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
 
 | Device | Fitted N0 | True N0 | Fitted m (mV) | True m (mV) | Fitted over true | Fitted sigma (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | 8.936 | 10.370 | 10.077 | 11.490 | 0.8771 | 5.705 |
-| pfet_01v8_hvt | 10.713 | 10.370 | 32.162 | 33.425 | 0.9622 | 16.786 |
+| nfet_01v8 | 9.960 | 10.370 | 10.955 | 11.490 | 0.9534 | 5.836 |
+| pfet_01v8_hvt | 10.736 | 10.370 | 32.541 | 33.425 | 0.9736 | 16.215 |
 
 Over the 46 transistors, the source value read back from the aged netlists over N0 E[dVth] of its law is furthest from 1 at 1.000000 (sky130_fd_sc_hd__inv_4 X2).
 
@@ -15,50 +15,50 @@ Change of every point of each arc class's tables from `build/lib/tt_025C_1v80.li
 
 | Cell | Related pin | Sense | Output edge | Points | Delay median (%) | Delay worst (%) | Delay worst (ps) | Slew median (%) | Slew worst (%) | Slew worst (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | A | negative_unate | rise | 195 | +4.45 | +9.23 | +67.92 | +3.36 | +4.24 | +62.17 |
-| sky130_fd_sc_hd__inv_4 | A | negative_unate | fall | 195 | +2.27 | +12.16 | +13.81 | +0.75 | +1.78 | +6.65 |
-| sky130_fd_sc_hd__nor3_1 | A | negative_unate | rise | 104 | +5.64 | +9.72 | +105.80 | +4.30 | +5.02 | +86.55 |
-| sky130_fd_sc_hd__nor3_1 | A | negative_unate | fall | 104 | +1.55 | +8.43 | +13.01 | -0.15 | -1.15 | +2.57 |
-| sky130_fd_sc_hd__nor3_1 | B | negative_unate | rise | 104 | +5.47 | +8.67 | +100.10 | +4.12 | +5.02 | +86.50 |
-| sky130_fd_sc_hd__nor3_1 | B | negative_unate | fall | 104 | +1.64 | +12.41 | +12.95 | +0.07 | +1.23 | +2.91 |
-| sky130_fd_sc_hd__nor3_1 | C | negative_unate | rise | 104 | +5.46 | +6.74 | +91.61 | +4.21 | +5.02 | +86.49 |
-| sky130_fd_sc_hd__nor3_1 | C | negative_unate | fall | 104 | +2.04 | +17.21 | +13.37 | +0.54 | +1.59 | +2.58 |
-| sky130_fd_sc_hd__a21oi_2 | A1 | negative_unate | rise | 156 | +5.19 | +11.45 | +82.46 | +3.54 | +4.79 | +65.48 |
-| sky130_fd_sc_hd__a21oi_2 | A1 | negative_unate | fall | 156 | +1.38 | +5.91 | +14.03 | +0.07 | -1.30 | +5.46 |
-| sky130_fd_sc_hd__a21oi_2 | A2 | negative_unate | rise | 156 | +5.16 | +10.05 | +83.66 | +3.71 | +4.78 | +66.15 |
-| sky130_fd_sc_hd__a21oi_2 | A2 | negative_unate | fall | 156 | +1.68 | +9.27 | +15.14 | -0.19 | -1.63 | +5.29 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate | rise | 156 | +5.12 | +7.46 | +74.04 | +3.59 | +4.78 | +66.17 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate | fall | 156 | +2.16 | +13.92 | +13.35 | +0.49 | +1.69 | +3.25 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&!A2` | rise | 156 | +4.93 | +8.25 | +56.75 | +3.46 | +4.62 | +46.92 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&!A2` | fall | 156 | +2.27 | +14.40 | +13.40 | +0.66 | +1.64 | +3.20 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `A1&!A2` | rise | 156 | +5.12 | +7.46 | +74.04 | +3.59 | +4.78 | +66.17 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `A1&!A2` | fall | 156 | +2.16 | +13.92 | +13.35 | +0.49 | +1.69 | +3.25 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&A2` | rise | 156 | +5.19 | +7.64 | +72.82 | +3.85 | +4.79 | +65.48 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&A2` | fall | 156 | +2.22 | +15.54 | +13.43 | +0.61 | +1.51 | +3.15 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | rise | 144 | +5.07 | +7.36 | +78.79 | +4.03 | +4.78 | +71.53 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | fall | 144 | +1.21 | +6.45 | +14.11 | +0.21 | +1.13 | +5.77 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `!A1&!S` | rise | 144 | +5.03 | +7.59 | +76.87 | +3.16 | +4.72 | +70.97 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `!A1&!S` | fall | 144 | +1.21 | +6.45 | +14.11 | +0.21 | +1.13 | +5.77 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `A1&!S` | rise | 144 | +5.07 | +7.36 | +78.79 | +4.03 | +4.78 | +71.53 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `A1&!S` | fall | 144 | +1.48 | +10.57 | +14.36 | +0.78 | +1.71 | +6.08 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | rise | 144 | +5.08 | +7.37 | +78.91 | +4.08 | +4.79 | +71.54 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | fall | 144 | +1.19 | +5.44 | +14.13 | +0.10 | +1.10 | +5.65 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `!A0&S` | rise | 144 | +5.00 | +7.58 | +77.02 | +2.63 | +4.70 | +71.69 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `!A0&S` | fall | 144 | +1.19 | +5.44 | +14.13 | +0.10 | +1.10 | +5.65 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `A0&S` | rise | 144 | +5.08 | +7.37 | +78.91 | +4.08 | +4.79 | +71.54 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `A0&S` | fall | 144 | +1.50 | +10.27 | +14.39 | +0.77 | +1.67 | +6.07 |
-| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | rise | 144 | +5.07 | +7.08 | +69.84 | +4.49 | +4.79 | +71.51 |
-| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | fall | 144 | +3.18 | +7.53 | +39.91 | +0.72 | +1.25 | +5.93 |
-| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | rise | 144 | +5.12 | +9.28 | +87.63 | +4.06 | +4.78 | +71.46 |
-| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | fall | 144 | +1.41 | +8.65 | +15.29 | -0.02 | -1.28 | +5.70 |
-| sky130_fd_sc_hd__xor2_1 | A | positive_unate | rise | 99 | +4.83 | +6.48 | +75.62 | +4.61 | +4.80 | +79.18 |
-| sky130_fd_sc_hd__xor2_1 | A | positive_unate | fall | 99 | +4.19 | +8.31 | +45.46 | +1.20 | +1.90 | +4.29 |
-| sky130_fd_sc_hd__xor2_1 | A | negative_unate | rise | 99 | +5.13 | +9.27 | +94.68 | +4.23 | +4.79 | +79.92 |
-| sky130_fd_sc_hd__xor2_1 | A | negative_unate | fall | 99 | +1.35 | +7.82 | +15.71 | +0.18 | -1.17 | +6.43 |
-| sky130_fd_sc_hd__xor2_1 | B | positive_unate | rise | 99 | +5.07 | +7.92 | +76.58 | +4.63 | +4.82 | +80.13 |
-| sky130_fd_sc_hd__xor2_1 | B | positive_unate | fall | 99 | +3.96 | +6.80 | +39.42 | +1.30 | +1.98 | +4.44 |
-| sky130_fd_sc_hd__xor2_1 | B | negative_unate | rise | 99 | +5.14 | +10.33 | +93.65 | +4.29 | +4.80 | +79.16 |
-| sky130_fd_sc_hd__xor2_1 | B | negative_unate | fall | 99 | +1.20 | +5.33 | +14.54 | +0.17 | +1.11 | +6.42 |
+| sky130_fd_sc_hd__inv_4 | A | negative_unate | rise | 195 | +4.50 | +9.24 | +68.75 | +3.43 | +4.37 | +62.94 |
+| sky130_fd_sc_hd__inv_4 | A | negative_unate | fall | 195 | +2.51 | +13.95 | +15.02 | +0.77 | +1.83 | +7.21 |
+| sky130_fd_sc_hd__nor3_1 | A | negative_unate | rise | 104 | +5.71 | +9.83 | +107.10 | +4.35 | +5.09 | +87.63 |
+| sky130_fd_sc_hd__nor3_1 | A | negative_unate | fall | 104 | +1.70 | +9.60 | +14.23 | -0.15 | -1.17 | +2.80 |
+| sky130_fd_sc_hd__nor3_1 | B | negative_unate | rise | 104 | +5.54 | +8.76 | +101.33 | +4.17 | +5.08 | +87.58 |
+| sky130_fd_sc_hd__nor3_1 | B | negative_unate | fall | 104 | +1.81 | +14.21 | +14.16 | +0.08 | +1.33 | +3.14 |
+| sky130_fd_sc_hd__nor3_1 | C | negative_unate | rise | 104 | +5.54 | +6.77 | +92.71 | +4.26 | +5.08 | +87.58 |
+| sky130_fd_sc_hd__nor3_1 | C | negative_unate | fall | 104 | +2.23 | +19.38 | +14.57 | +0.55 | +1.73 | +2.79 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | negative_unate | rise | 156 | +5.25 | +11.57 | +83.47 | +3.59 | +4.85 | +66.30 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | negative_unate | fall | 156 | +1.53 | +7.28 | +15.33 | +0.09 | -1.33 | +5.94 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | negative_unate | rise | 156 | +5.22 | +10.16 | +84.68 | +3.75 | +4.84 | +66.97 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | negative_unate | fall | 156 | +1.85 | +10.54 | +16.51 | -0.16 | -1.68 | +5.77 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate | rise | 156 | +5.18 | +7.49 | +74.92 | +3.64 | +4.84 | +66.97 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate | fall | 156 | +2.36 | +15.82 | +14.55 | +0.51 | +1.75 | +3.37 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&!A2` | rise | 156 | +4.99 | +8.26 | +57.43 | +3.56 | +4.68 | +47.50 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&!A2` | fall | 156 | +2.48 | +16.44 | +14.61 | +0.70 | +1.69 | +3.47 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `A1&!A2` | rise | 156 | +5.18 | +7.49 | +74.92 | +3.64 | +4.84 | +66.97 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `A1&!A2` | fall | 156 | +2.36 | +15.82 | +14.55 | +0.51 | +1.75 | +3.37 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&A2` | rise | 156 | +5.25 | +7.66 | +73.70 | +3.90 | +4.85 | +66.30 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | negative_unate when `!A1&A2` | fall | 156 | +2.42 | +17.66 | +14.64 | +0.64 | +1.57 | +3.40 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | rise | 144 | +5.13 | +7.40 | +79.73 | +4.06 | +4.84 | +72.41 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate | fall | 144 | +1.32 | +7.65 | +15.41 | +0.24 | +1.22 | +6.28 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `!A1&!S` | rise | 144 | +5.09 | +7.61 | +77.80 | +3.20 | +4.78 | +71.86 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `!A1&!S` | fall | 144 | +1.32 | +7.65 | +15.41 | +0.24 | +1.22 | +6.28 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `A1&!S` | rise | 144 | +5.13 | +7.40 | +79.73 | +4.06 | +4.84 | +72.41 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | negative_unate when `A1&!S` | fall | 144 | +1.62 | +12.53 | +15.65 | +0.80 | +1.75 | +6.60 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | rise | 144 | +5.13 | +7.42 | +79.85 | +4.11 | +4.85 | +72.41 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate | fall | 144 | +1.30 | +6.47 | +15.43 | +0.12 | +1.20 | +6.16 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `!A0&S` | rise | 144 | +5.06 | +7.60 | +77.95 | +2.70 | +4.76 | +72.58 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `!A0&S` | fall | 144 | +1.30 | +6.47 | +15.43 | +0.12 | +1.20 | +6.16 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `A0&S` | rise | 144 | +5.13 | +7.42 | +79.85 | +4.11 | +4.85 | +72.41 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | negative_unate when `A0&S` | fall | 144 | +1.63 | +12.50 | +15.67 | +0.80 | +1.71 | +6.59 |
+| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | rise | 144 | +5.16 | +7.60 | +71.66 | +4.53 | +4.85 | +72.39 |
+| sky130_fd_sc_hd__mux2i_1 | S | positive_unate | fall | 144 | +3.27 | +7.61 | +40.71 | +0.80 | +1.34 | +6.48 |
+| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | rise | 144 | +5.18 | +9.38 | +88.69 | +4.09 | +4.84 | +72.34 |
+| sky130_fd_sc_hd__mux2i_1 | S | negative_unate | fall | 144 | +1.55 | +9.72 | +16.69 | +0.01 | -1.31 | +6.21 |
+| sky130_fd_sc_hd__xor2_1 | A | positive_unate | rise | 99 | +4.95 | +7.06 | +77.58 | +4.66 | +4.86 | +80.18 |
+| sky130_fd_sc_hd__xor2_1 | A | positive_unate | fall | 99 | +4.28 | +8.42 | +46.26 | +1.29 | +1.99 | +4.62 |
+| sky130_fd_sc_hd__xor2_1 | A | negative_unate | rise | 99 | +5.19 | +9.38 | +95.84 | +4.27 | +4.85 | +80.91 |
+| sky130_fd_sc_hd__xor2_1 | A | negative_unate | fall | 99 | +1.50 | +8.79 | +17.12 | +0.23 | -1.22 | +7.01 |
+| sky130_fd_sc_hd__xor2_1 | B | positive_unate | rise | 99 | +5.18 | +8.59 | +78.50 | +4.68 | +4.88 | +81.11 |
+| sky130_fd_sc_hd__xor2_1 | B | positive_unate | fall | 99 | +4.06 | +6.88 | +40.04 | +1.39 | +2.13 | +4.77 |
+| sky130_fd_sc_hd__xor2_1 | B | negative_unate | rise | 99 | +5.21 | +10.45 | +94.80 | +4.34 | +4.86 | +80.15 |
+| sky130_fd_sc_hd__xor2_1 | B | negative_unate | fall | 99 | +1.32 | +6.27 | +15.84 | +0.19 | +1.21 | +7.00 |
 
 ## Change at unseen points
 
@@ -66,10 +66,10 @@ At the unseen points that the fresh and the aged check both draw, the change of 
 
 | Table | Points | Least | 5th percentile | Median | 95th percentile | Greatest |
 | --- | --- | --- | --- | --- | --- | --- |
-| cell_fall | 574 | 0.834 | 0.981 | 0.9984 | 1.016 | 1.162 |
-| cell_rise | 1070 | 0.979 | 0.995 | 0.9998 | 1.009 | 1.066 |
-| fall_transition | 148 | 0.778 | 0.918 | 0.9954 | 1.053 | 1.519 |
-| rise_transition | 908 | 0.821 | 0.983 | 0.9999 | 1.024 | 1.244 |
+| cell_fall | 613 | 0.841 | 0.981 | 0.9984 | 1.017 | 1.149 |
+| cell_rise | 1072 | 0.978 | 0.995 | 0.9998 | 1.009 | 1.066 |
+| fall_transition | 167 | 0.791 | 0.942 | 0.9958 | 1.052 | 1.496 |
+| rise_transition | 911 | 0.822 | 0.983 | 0.9999 | 1.024 | 1.267 |
 
 ## Groups left out of the sigma tables
 
@@ -77,10 +77,10 @@ A symmetry group whose gate is a side input held at its off level is not stepped
 
 | Cell | Arc | Groups left out | Largest change (%) |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__nor3_1 | A negative_unate when `!B&!C` | X2, X5 | 0.006 |
-| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when `!A1&!A2` | X0, X2, X3, X10 | 0.048 |
-| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when `!A1&!S` | X1, X3, X8 | 0.004 |
-| sky130_fd_sc_hd__xor2_1 | A positive_unate when `!B` | X1, X2 | 0.023 |
+| sky130_fd_sc_hd__nor3_1 | A negative_unate when `!B&!C` | X2, X5 | 0.003 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when `!A1&!A2` | X0, X2, X3, X10 | 0.005 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when `!A1&!S` | X1, X3, X8 | 0.002 |
+| sky130_fd_sc_hd__xor2_1 | A positive_unate when `!B` | X1, X2 | 0.013 |
 | sky130_fd_sc_hd__inv_4 | every side state | none | 0 |
 
 ## Shift inferred from the current step
@@ -89,12 +89,12 @@ Each device's mean aged shift m is applied by a gate-series source at |Vds| = 0.
 
 | Device | Bias | Vs (V) | m (mV) | dId (A) | gm at Vs (S) | dId/gm at Vs (mV) | dId/gm at Vdd (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | near_threshold | 0.8863 | 10.077 | 7.55e-07 | 7.607e-05 | 9.926 | 10.138 |
-| nfet_01v8 | midpoint | 1.3431 | 10.077 | 6.404e-07 | 6.321e-05 | 10.131 | 10.138 |
-| nfet_01v8 | nominal | 1.8000 | 10.077 | 3.827e-07 | 3.775e-05 | 10.138 | 10.138 |
-| pfet_01v8_hvt | near_threshold | 1.0098 | 32.162 | 7.495e-07 | 2.446e-05 | 30.640 | 33.176 |
-| pfet_01v8_hvt | midpoint | 1.4049 | 32.162 | 8.618e-07 | 2.648e-05 | 32.544 | 33.176 |
-| pfet_01v8_hvt | nominal | 1.8000 | 32.162 | 5.157e-07 | 1.554e-05 | 33.176 | 33.176 |
+| nfet_01v8 | near_threshold | 0.8863 | 10.955 | 8.196e-07 | 7.607e-05 | 10.775 | 11.027 |
+| nfet_01v8 | midpoint | 1.3431 | 10.955 | 6.965e-07 | 6.321e-05 | 11.018 | 11.027 |
+| nfet_01v8 | nominal | 1.8000 | 10.955 | 4.162e-07 | 3.775e-05 | 11.027 | 11.027 |
+| pfet_01v8_hvt | near_threshold | 1.0098 | 32.541 | 7.578e-07 | 2.446e-05 | 30.981 | 33.580 |
+| pfet_01v8_hvt | midpoint | 1.4049 | 32.541 | 8.721e-07 | 2.648e-05 | 32.933 | 33.580 |
+| pfet_01v8_hvt | nominal | 1.8000 | 32.541 | 5.219e-07 | 1.554e-05 | 33.580 | 33.580 |
 
 The gm of the direct points is checked against the Id-Vg table at one bias of each device:
 

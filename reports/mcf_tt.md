@@ -1,6 +1,6 @@
 # MCF traces at tt
 
-Written by `apex-drift mcf --corner tt` at commit 39bc98896eee. Each case draws 500 devices sampled every 1 ms, so a window of w seconds spans w / dt + 1 samples. The gap is the mean over devices of the summed steps of the defects active by the window's end (equation 4 of the first document without its noise term) less the MCF. It splits into a defect part, the summed steps less the MCF of the same trace without noise, and a noise part, that MCF less the MCF with noise. Currents are in nA.
+Written by `apex-drift mcf --corner tt --jobs 8` at commit c752a955ffe6-dirty. Each case draws 500 devices sampled every 1 ms, so a window of w seconds spans w / dt + 1 samples. The gap is the mean over devices of the summed steps of the defects active by the window's end (equation 4 of the first document without its noise term) less the MCF. It splits into a defect part, the summed steps less the MCF of the same trace without noise, and a noise part, that MCF less the MCF with noise. Currents are in nA.
 
 | Device | Bias | Vs (V) | Window (s) | Mean active, equation 6 | Mean active, drawn | Mean step sum | Mean MCF | Gap | Defect part | Noise part |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -97,159 +97,161 @@ Written by `apex-drift mcf --corner tt` at commit 39bc98896eee. Each case draws 
 
 ## Fit
 
-Written by `apex-drift fit --corner tt` at commit 39bc98896eee. Each case is fitted from its devices' MCF samples and trace readings alone; the true laws are read only for this comparison. The recovered count of a window must lie within the resampled width W (500 devices, the true mean count) of the true count.
+Written by `apex-drift fit --corner tt --jobs 8` at commit c752a955ffe6-dirty. Each case is fitted from its devices' MCF samples and trace readings alone; the true laws are read only for this comparison. The recovered count of a window must lie within the resampled width W (500 devices, the true mean count) of the true count.
 
 The shift-law parameters have no bound yet. No width has been measured for them, as the third document gives one for the mean only, so they are reported beside the true ones and not judged.
 
 | Device | Bias | Law | K | mu_l | sigma_l | mu_u | sigma_u | N0 | mu_N | sigma_N |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | sky130_fd_pr__nfet_01v8 | near_threshold | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 9.77 | 4.14 | 2.93 |
-| sky130_fd_pr__nfet_01v8 | near_threshold | recovered | 0.757 | -3.289 | 0.107 | -2.606 | 0.261 | 12.22 | 4.70 | 3.03 |
+| sky130_fd_pr__nfet_01v8 | near_threshold | recovered | 0.754 | -3.291 | 0.113 | -2.602 | 0.277 | 12.02 | 4.70 | 3.06 |
 | sky130_fd_pr__nfet_01v8 | midpoint | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 9.85 | 1.59 | 2.14 |
-| sky130_fd_pr__nfet_01v8 | midpoint | recovered | 0.803 | -3.285 | 0.121 | -2.526 | 0.225 | 9.53 | 1.57 | 2.15 |
+| sky130_fd_pr__nfet_01v8 | midpoint | recovered | 0.780 | -3.277 | 0.130 | -2.570 | 0.247 | 9.17 | 1.54 | 2.15 |
 | sky130_fd_pr__nfet_01v8 | nominal | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 10.37 | 0.78 | 1.84 |
-| sky130_fd_pr__nfet_01v8 | nominal | recovered | 0.876 | -3.236 | 0.175 | -2.373 | 0.189 | 8.94 | 0.50 | 1.66 |
+| sky130_fd_pr__nfet_01v8 | nominal | recovered | 0.895 | -3.242 | 0.213 | -2.331 | 0.154 | 9.96 | 0.73 | 1.80 |
 | sky130_fd_pr__nfet_01v8_lvt | near_threshold | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 9.77 | 4.14 | 2.93 |
-| sky130_fd_pr__nfet_01v8_lvt | near_threshold | recovered | 0.818 | -3.269 | 0.107 | -2.545 | 0.192 | 7.51 | 3.49 | 2.73 |
+| sky130_fd_pr__nfet_01v8_lvt | near_threshold | recovered | 0.790 | -3.268 | 0.098 | -2.592 | 0.234 | 11.00 | 4.70 | 3.13 |
 | sky130_fd_pr__nfet_01v8_lvt | midpoint | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 9.85 | 1.59 | 2.14 |
-| sky130_fd_pr__nfet_01v8_lvt | midpoint | recovered | 0.850 | -3.285 | 0.132 | -2.420 | 0.188 | 10.75 | 1.73 | 2.23 |
+| sky130_fd_pr__nfet_01v8_lvt | midpoint | recovered | 0.852 | -3.278 | 0.130 | -2.424 | 0.172 | 11.65 | 1.89 | 2.25 |
 | sky130_fd_pr__nfet_01v8_lvt | nominal | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 10.37 | 0.78 | 1.84 |
-| sky130_fd_pr__nfet_01v8_lvt | nominal | recovered | 0.844 | -3.259 | 0.150 | -2.416 | 0.166 | 9.00 | 0.46 | 1.67 |
+| sky130_fd_pr__nfet_01v8_lvt | nominal | recovered | 0.845 | -3.271 | 0.157 | -2.420 | 0.172 | 9.78 | 0.61 | 1.75 |
 | sky130_fd_pr__pfet_01v8 | near_threshold | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 9.77 | 4.14 | 2.93 |
-| sky130_fd_pr__pfet_01v8 | near_threshold | recovered | 0.806 | -2.841 | 0.088 | -2.023 | 0.235 | 6.00 | 2.85 | 2.48 |
+| sky130_fd_pr__pfet_01v8 | near_threshold | recovered | 0.818 | -2.838 | 0.084 | -2.001 | 0.208 | 8.58 | 3.69 | 2.71 |
 | sky130_fd_pr__pfet_01v8 | midpoint | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 9.85 | 1.59 | 2.14 |
-| sky130_fd_pr__pfet_01v8 | midpoint | recovered | 0.728 | -2.824 | 0.066 | -2.254 | 0.380 | 10.24 | 1.67 | 2.16 |
+| sky130_fd_pr__pfet_01v8 | midpoint | recovered | 0.788 | -2.811 | 0.078 | -2.114 | 0.293 | 11.18 | 1.94 | 2.25 |
 | sky130_fd_pr__pfet_01v8 | nominal | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 10.37 | 0.78 | 1.84 |
-| sky130_fd_pr__pfet_01v8 | nominal | recovered | 0.863 | -2.796 | 0.238 | -1.903 | 0.149 | 11.32 | 1.09 | 1.98 |
+| sky130_fd_pr__pfet_01v8 | nominal | recovered | 0.837 | -2.799 | 0.169 | -1.959 | 0.190 | 10.04 | 0.76 | 1.80 |
 | sky130_fd_pr__pfet_01v8_hvt | near_threshold | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 9.77 | 4.14 | 2.93 |
-| sky130_fd_pr__pfet_01v8_hvt | near_threshold | recovered | 0.817 | -2.828 | 0.099 | -2.024 | 0.207 | 12.61 | 4.70 | 2.99 |
+| sky130_fd_pr__pfet_01v8_hvt | near_threshold | recovered | 0.778 | -2.827 | 0.091 | -2.076 | 0.270 | 11.83 | 4.70 | 3.08 |
 | sky130_fd_pr__pfet_01v8_hvt | midpoint | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 9.85 | 1.59 | 2.14 |
-| sky130_fd_pr__pfet_01v8_hvt | midpoint | recovered | 0.819 | -2.837 | 0.099 | -2.070 | 0.234 | 12.22 | 2.00 | 2.22 |
+| sky130_fd_pr__pfet_01v8_hvt | midpoint | recovered | 0.820 | -2.836 | 0.087 | -2.080 | 0.266 | 11.89 | 1.92 | 2.19 |
 | sky130_fd_pr__pfet_01v8_hvt | nominal | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 10.37 | 0.78 | 1.84 |
-| sky130_fd_pr__pfet_01v8_hvt | nominal | recovered | 0.829 | -2.856 | 0.156 | -2.046 | 0.229 | 10.71 | 0.68 | 1.74 |
+| sky130_fd_pr__pfet_01v8_hvt | nominal | recovered | 0.831 | -2.835 | 0.132 | -2.028 | 0.195 | 10.74 | 0.74 | 1.79 |
 | sky130_fd_pr__pfet_01v8_lvt | near_threshold | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 9.77 | 4.14 | 2.93 |
-| sky130_fd_pr__pfet_01v8_lvt | near_threshold | recovered | 0.852 | -2.855 | 0.091 | -2.038 | 0.195 | 6.80 | 3.00 | 2.54 |
+| sky130_fd_pr__pfet_01v8_lvt | near_threshold | recovered | 0.835 | -2.863 | 0.090 | -2.077 | 0.276 | 12.91 | 4.70 | 3.04 |
 | sky130_fd_pr__pfet_01v8_lvt | midpoint | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 9.85 | 1.59 | 2.14 |
-| sky130_fd_pr__pfet_01v8_lvt | midpoint | recovered | 0.807 | -2.799 | 0.110 | -2.076 | 0.268 | 11.47 | 1.94 | 2.22 |
+| sky130_fd_pr__pfet_01v8_lvt | midpoint | recovered | 0.793 | -2.802 | 0.107 | -2.101 | 0.282 | 10.56 | 1.79 | 2.18 |
 | sky130_fd_pr__pfet_01v8_lvt | nominal | true | 0.800 | -2.824 | 0.100 | -2.074 | 0.250 | 10.37 | 0.78 | 1.84 |
-| sky130_fd_pr__pfet_01v8_lvt | nominal | recovered | 0.821 | -2.851 | 0.153 | -2.023 | 0.225 | 10.27 | 0.62 | 1.74 |
+| sky130_fd_pr__pfet_01v8_lvt | nominal | recovered | 0.828 | -2.871 | 0.168 | -2.023 | 0.235 | 10.68 | 0.62 | 1.75 |
 | sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 9.77 | 4.14 | 2.93 |
-| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | recovered | 0.830 | -3.303 | 0.108 | -2.532 | 0.213 | 10.46 | 4.05 | 2.84 |
+| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | recovered | 0.828 | -3.291 | 0.107 | -2.529 | 0.222 | 12.47 | 4.70 | 3.09 |
 | sky130_fd_pr__nfet_g5v0d10v5 | midpoint | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 9.85 | 1.59 | 2.14 |
-| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | recovered | 0.793 | -3.293 | 0.103 | -2.524 | 0.228 | 10.29 | 1.70 | 2.16 |
+| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | recovered | 0.817 | -3.297 | 0.122 | -2.492 | 0.210 | 9.57 | 1.43 | 2.05 |
 | sky130_fd_pr__nfet_g5v0d10v5 | nominal | true | 0.800 | -3.288 | 0.100 | -2.538 | 0.250 | 10.37 | 0.78 | 1.84 |
-| sky130_fd_pr__nfet_g5v0d10v5 | nominal | recovered | 0.835 | -3.237 | 0.099 | -2.485 | 0.270 | 12.55 | 1.25 | 1.95 |
+| sky130_fd_pr__nfet_g5v0d10v5 | nominal | recovered | 0.812 | -3.229 | 0.082 | -2.528 | 0.290 | 10.38 | 0.84 | 1.80 |
 
-| Device | Bias | Window (s) | True count | Recovered count | W (%) | Error over W |
-| --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_pr__nfet_01v8 | near_threshold | 0.01 | 0.176 | 0.186 | 31.19 | 0.17 |
-| sky130_fd_pr__nfet_01v8 | near_threshold | 0.1 | 0.388 | 0.351 | 20.67 | 0.47 |
-| sky130_fd_pr__nfet_01v8 | near_threshold | 1 | 0.770 | 0.741 | 14.48 | 0.26 |
-| sky130_fd_pr__nfet_01v8 | near_threshold | 10 | 1.387 | 1.348 | 10.55 | 0.26 |
-| sky130_fd_pr__nfet_01v8 | near_threshold | 50 | 1.977 | 1.987 | 8.42 | 0.06 |
-| sky130_fd_pr__nfet_01v8 | midpoint | 0.01 | 0.460 | 0.451 | 19.09 | 0.10 |
-| sky130_fd_pr__nfet_01v8 | midpoint | 0.1 | 1.114 | 1.116 | 11.80 | 0.02 |
-| sky130_fd_pr__nfet_01v8 | midpoint | 1 | 2.253 | 2.253 | 8.00 | 0.00 |
-| sky130_fd_pr__nfet_01v8 | midpoint | 10 | 3.855 | 3.687 | 6.25 | 0.70 |
-| sky130_fd_pr__nfet_01v8 | midpoint | 50 | 5.125 | 5.028 | 5.64 | 0.34 |
-| sky130_fd_pr__nfet_01v8 | nominal | 0.01 | 0.678 | 0.612 | 15.20 | 0.65 |
-| sky130_fd_pr__nfet_01v8 | nominal | 0.1 | 1.728 | 1.606 | 9.41 | 0.75 |
-| sky130_fd_pr__nfet_01v8 | nominal | 1 | 3.482 | 3.351 | 6.62 | 0.57 |
-| sky130_fd_pr__nfet_01v8 | nominal | 10 | 5.678 | 5.703 | 5.21 | 0.08 |
-| sky130_fd_pr__nfet_01v8 | nominal | 50 | 7.168 | 6.749 | 4.67 | 1.25 |
-| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 0.01 | 0.176 | 0.172 | 31.19 | 0.08 |
-| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 0.1 | 0.388 | 0.376 | 20.67 | 0.15 |
-| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 1 | 0.770 | 0.734 | 14.48 | 0.32 |
-| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 10 | 1.387 | 1.397 | 10.55 | 0.07 |
-| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 50 | 1.977 | 1.904 | 8.42 | 0.44 |
-| sky130_fd_pr__nfet_01v8_lvt | midpoint | 0.01 | 0.460 | 0.512 | 19.09 | 0.60 |
-| sky130_fd_pr__nfet_01v8_lvt | midpoint | 0.1 | 1.114 | 1.195 | 11.80 | 0.62 |
-| sky130_fd_pr__nfet_01v8_lvt | midpoint | 1 | 2.253 | 2.298 | 8.00 | 0.25 |
-| sky130_fd_pr__nfet_01v8_lvt | midpoint | 10 | 3.855 | 4.096 | 6.25 | 1.00 |
-| sky130_fd_pr__nfet_01v8_lvt | midpoint | 50 | 5.125 | 5.279 | 5.64 | 0.53 |
-| sky130_fd_pr__nfet_01v8_lvt | nominal | 0.01 | 0.678 | 0.623 | 15.20 | 0.53 |
-| sky130_fd_pr__nfet_01v8_lvt | nominal | 0.1 | 1.728 | 1.756 | 9.41 | 0.17 |
-| sky130_fd_pr__nfet_01v8_lvt | nominal | 1 | 3.482 | 3.522 | 6.62 | 0.17 |
-| sky130_fd_pr__nfet_01v8_lvt | nominal | 10 | 5.678 | 5.598 | 5.21 | 0.27 |
-| sky130_fd_pr__nfet_01v8_lvt | nominal | 50 | 7.168 | 6.966 | 4.67 | 0.60 |
-| sky130_fd_pr__pfet_01v8 | near_threshold | 0.01 | 0.176 | 0.134 | 31.19 | 0.78 |
-| sky130_fd_pr__pfet_01v8 | near_threshold | 0.1 | 0.388 | 0.394 | 20.67 | 0.07 |
-| sky130_fd_pr__pfet_01v8 | near_threshold | 1 | 0.770 | 0.753 | 14.48 | 0.16 |
-| sky130_fd_pr__pfet_01v8 | near_threshold | 10 | 1.387 | 1.331 | 10.55 | 0.38 |
-| sky130_fd_pr__pfet_01v8 | near_threshold | 50 | 1.977 | 1.953 | 8.42 | 0.15 |
-| sky130_fd_pr__pfet_01v8 | midpoint | 0.01 | 0.460 | 0.509 | 19.09 | 0.56 |
-| sky130_fd_pr__pfet_01v8 | midpoint | 0.1 | 1.114 | 1.003 | 11.80 | 0.84 |
-| sky130_fd_pr__pfet_01v8 | midpoint | 1 | 2.253 | 2.282 | 8.00 | 0.16 |
-| sky130_fd_pr__pfet_01v8 | midpoint | 10 | 3.855 | 3.956 | 6.25 | 0.42 |
-| sky130_fd_pr__pfet_01v8 | midpoint | 50 | 5.125 | 5.109 | 5.64 | 0.05 |
-| sky130_fd_pr__pfet_01v8 | nominal | 0.01 | 0.678 | 0.667 | 15.20 | 0.11 |
-| sky130_fd_pr__pfet_01v8 | nominal | 0.1 | 1.728 | 1.680 | 9.41 | 0.30 |
-| sky130_fd_pr__pfet_01v8 | nominal | 1 | 3.482 | 3.296 | 6.62 | 0.81 |
-| sky130_fd_pr__pfet_01v8 | nominal | 10 | 5.678 | 5.450 | 5.21 | 0.77 |
-| sky130_fd_pr__pfet_01v8 | nominal | 50 | 7.168 | 7.050 | 4.67 | 0.35 |
-| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 0.01 | 0.176 | 0.154 | 31.19 | 0.41 |
-| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 0.1 | 0.388 | 0.385 | 20.67 | 0.04 |
-| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 1 | 0.770 | 0.720 | 14.48 | 0.45 |
-| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 10 | 1.387 | 1.330 | 10.55 | 0.39 |
-| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 50 | 1.977 | 2.026 | 8.42 | 0.29 |
-| sky130_fd_pr__pfet_01v8_hvt | midpoint | 0.01 | 0.460 | 0.427 | 19.09 | 0.38 |
-| sky130_fd_pr__pfet_01v8_hvt | midpoint | 0.1 | 1.114 | 1.080 | 11.80 | 0.26 |
-| sky130_fd_pr__pfet_01v8_hvt | midpoint | 1 | 2.253 | 2.277 | 8.00 | 0.13 |
-| sky130_fd_pr__pfet_01v8_hvt | midpoint | 10 | 3.855 | 3.924 | 6.25 | 0.29 |
-| sky130_fd_pr__pfet_01v8_hvt | midpoint | 50 | 5.125 | 5.486 | 5.64 | 1.25 |
-| sky130_fd_pr__pfet_01v8_hvt | nominal | 0.01 | 0.678 | 0.674 | 15.20 | 0.04 |
-| sky130_fd_pr__pfet_01v8_hvt | nominal | 0.1 | 1.728 | 1.725 | 9.41 | 0.02 |
-| sky130_fd_pr__pfet_01v8_hvt | nominal | 1 | 3.482 | 3.776 | 6.62 | 1.28 |
-| sky130_fd_pr__pfet_01v8_hvt | nominal | 10 | 5.678 | 6.107 | 5.21 | 1.45 |
-| sky130_fd_pr__pfet_01v8_hvt | nominal | 50 | 7.168 | 7.719 | 4.67 | 1.64 |
-| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 0.01 | 0.176 | 0.172 | 31.19 | 0.09 |
-| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 0.1 | 0.388 | 0.383 | 20.67 | 0.06 |
-| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 1 | 0.770 | 0.795 | 14.48 | 0.22 |
-| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 10 | 1.387 | 1.485 | 10.55 | 0.68 |
-| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 50 | 1.977 | 2.052 | 8.42 | 0.45 |
-| sky130_fd_pr__pfet_01v8_lvt | midpoint | 0.01 | 0.460 | 0.425 | 19.09 | 0.40 |
-| sky130_fd_pr__pfet_01v8_lvt | midpoint | 0.1 | 1.114 | 1.095 | 11.80 | 0.15 |
-| sky130_fd_pr__pfet_01v8_lvt | midpoint | 1 | 2.253 | 2.182 | 8.00 | 0.40 |
-| sky130_fd_pr__pfet_01v8_lvt | midpoint | 10 | 3.855 | 3.839 | 6.25 | 0.07 |
-| sky130_fd_pr__pfet_01v8_lvt | midpoint | 50 | 5.125 | 5.254 | 5.64 | 0.45 |
-| sky130_fd_pr__pfet_01v8_lvt | nominal | 0.01 | 0.678 | 0.684 | 15.20 | 0.06 |
-| sky130_fd_pr__pfet_01v8_lvt | nominal | 0.1 | 1.728 | 1.796 | 9.41 | 0.42 |
-| sky130_fd_pr__pfet_01v8_lvt | nominal | 1 | 3.482 | 3.727 | 6.62 | 1.06 |
-| sky130_fd_pr__pfet_01v8_lvt | nominal | 10 | 5.678 | 5.995 | 5.21 | 1.07 |
-| sky130_fd_pr__pfet_01v8_lvt | nominal | 50 | 7.168 | 7.522 | 4.67 | 1.06 |
-| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 0.01 | 0.176 | 0.184 | 31.19 | 0.13 |
-| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 0.1 | 0.388 | 0.384 | 20.67 | 0.05 |
-| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 1 | 0.770 | 0.780 | 14.48 | 0.08 |
-| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 10 | 1.387 | 1.527 | 10.55 | 0.96 |
-| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 50 | 1.977 | 2.105 | 8.42 | 0.77 |
-| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 0.01 | 0.460 | 0.443 | 19.09 | 0.20 |
-| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 0.1 | 1.114 | 1.103 | 11.80 | 0.08 |
-| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 1 | 2.253 | 2.131 | 8.00 | 0.68 |
-| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 10 | 3.855 | 3.939 | 6.25 | 0.35 |
-| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 50 | 5.125 | 5.086 | 5.64 | 0.13 |
-| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 0.01 | 0.678 | 0.588 | 15.20 | 0.87 |
-| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 0.1 | 1.728 | 1.562 | 9.41 | 1.02 |
-| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 1 | 3.482 | 3.419 | 6.62 | 0.28 |
-| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 10 | 5.678 | 5.421 | 5.21 | 0.87 |
-| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 50 | 7.168 | 7.535 | 4.67 | 1.10 |
+The seed scatter is the standard deviation of a count over the fit and 2 refits of its last round, each with a model of another seed planned anew, started from the fit's end. A blank means no refit was run.
+
+| Device | Bias | Window (s) | True count | Recovered count | Seed scatter | W (%) | Error over W |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| sky130_fd_pr__nfet_01v8 | near_threshold | 0.01 | 0.176 | 0.181 | 0.009 | 31.19 | 0.08 |
+| sky130_fd_pr__nfet_01v8 | near_threshold | 0.1 | 0.388 | 0.364 | 0.003 | 20.67 | 0.29 |
+| sky130_fd_pr__nfet_01v8 | near_threshold | 1 | 0.770 | 0.739 | 0.008 | 14.48 | 0.28 |
+| sky130_fd_pr__nfet_01v8 | near_threshold | 10 | 1.387 | 1.372 | 0.012 | 10.55 | 0.10 |
+| sky130_fd_pr__nfet_01v8 | near_threshold | 50 | 1.977 | 1.958 | 0.040 | 8.42 | 0.12 |
+| sky130_fd_pr__nfet_01v8 | midpoint | 0.01 | 0.460 | 0.441 | 0.011 | 19.09 | 0.22 |
+| sky130_fd_pr__nfet_01v8 | midpoint | 0.1 | 1.114 | 1.112 | 0.011 | 11.80 | 0.01 |
+| sky130_fd_pr__nfet_01v8 | midpoint | 1 | 2.253 | 2.192 | 0.008 | 8.00 | 0.34 |
+| sky130_fd_pr__nfet_01v8 | midpoint | 10 | 3.855 | 3.604 | 0.047 | 6.25 | 1.04 |
+| sky130_fd_pr__nfet_01v8 | midpoint | 50 | 5.125 | 4.892 | 0.061 | 5.64 | 0.81 |
+| sky130_fd_pr__nfet_01v8 | nominal | 0.01 | 0.678 | 0.677 | 0.002 | 15.20 | 0.01 |
+| sky130_fd_pr__nfet_01v8 | nominal | 0.1 | 1.728 | 1.635 | 0.020 | 9.41 | 0.57 |
+| sky130_fd_pr__nfet_01v8 | nominal | 1 | 3.482 | 3.340 | 0.067 | 6.62 | 0.62 |
+| sky130_fd_pr__nfet_01v8 | nominal | 10 | 5.678 | 5.804 | 0.085 | 5.21 | 0.42 |
+| sky130_fd_pr__nfet_01v8 | nominal | 50 | 7.168 | 6.912 | 0.150 | 4.67 | 0.77 |
+| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 0.01 | 0.176 | 0.177 | 0.005 | 31.19 | 0.01 |
+| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 0.1 | 0.388 | 0.394 | 0.010 | 20.67 | 0.07 |
+| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 1 | 0.770 | 0.708 | 0.016 | 14.48 | 0.55 |
+| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 10 | 1.387 | 1.334 | 0.017 | 10.55 | 0.36 |
+| sky130_fd_pr__nfet_01v8_lvt | near_threshold | 50 | 1.977 | 1.852 | 0.036 | 8.42 | 0.75 |
+| sky130_fd_pr__nfet_01v8_lvt | midpoint | 0.01 | 0.460 | 0.493 | 0.024 | 19.09 | 0.38 |
+| sky130_fd_pr__nfet_01v8_lvt | midpoint | 0.1 | 1.114 | 1.161 | 0.024 | 11.80 | 0.36 |
+| sky130_fd_pr__nfet_01v8_lvt | midpoint | 1 | 2.253 | 2.298 | 0.028 | 8.00 | 0.25 |
+| sky130_fd_pr__nfet_01v8_lvt | midpoint | 10 | 3.855 | 4.089 | 0.052 | 6.25 | 0.97 |
+| sky130_fd_pr__nfet_01v8_lvt | midpoint | 50 | 5.125 | 5.397 | 0.091 | 5.64 | 0.94 |
+| sky130_fd_pr__nfet_01v8_lvt | nominal | 0.01 | 0.678 | 0.656 | 0.018 | 15.20 | 0.22 |
+| sky130_fd_pr__nfet_01v8_lvt | nominal | 0.1 | 1.728 | 1.743 | 0.039 | 9.41 | 0.09 |
+| sky130_fd_pr__nfet_01v8_lvt | nominal | 1 | 3.482 | 3.628 | 0.154 | 6.62 | 0.63 |
+| sky130_fd_pr__nfet_01v8_lvt | nominal | 10 | 5.678 | 5.641 | 0.058 | 5.21 | 0.13 |
+| sky130_fd_pr__nfet_01v8_lvt | nominal | 50 | 7.168 | 7.240 | 0.061 | 4.67 | 0.21 |
+| sky130_fd_pr__pfet_01v8 | near_threshold | 0.01 | 0.176 | 0.140 | 0.010 | 31.19 | 0.67 |
+| sky130_fd_pr__pfet_01v8 | near_threshold | 0.1 | 0.388 | 0.391 | 0.010 | 20.67 | 0.04 |
+| sky130_fd_pr__pfet_01v8 | near_threshold | 1 | 0.770 | 0.728 | 0.014 | 14.48 | 0.38 |
+| sky130_fd_pr__pfet_01v8 | near_threshold | 10 | 1.387 | 1.370 | 0.021 | 10.55 | 0.11 |
+| sky130_fd_pr__pfet_01v8 | near_threshold | 50 | 1.977 | 1.994 | 0.025 | 8.42 | 0.10 |
+| sky130_fd_pr__pfet_01v8 | midpoint | 0.01 | 0.460 | 0.469 | 0.015 | 19.09 | 0.10 |
+| sky130_fd_pr__pfet_01v8 | midpoint | 0.1 | 1.114 | 1.017 | 0.015 | 11.80 | 0.73 |
+| sky130_fd_pr__pfet_01v8 | midpoint | 1 | 2.253 | 2.224 | 0.036 | 8.00 | 0.16 |
+| sky130_fd_pr__pfet_01v8 | midpoint | 10 | 3.855 | 3.762 | 0.033 | 6.25 | 0.38 |
+| sky130_fd_pr__pfet_01v8 | midpoint | 50 | 5.125 | 5.103 | 0.055 | 5.64 | 0.07 |
+| sky130_fd_pr__pfet_01v8 | nominal | 0.01 | 0.678 | 0.632 | 0.003 | 15.20 | 0.45 |
+| sky130_fd_pr__pfet_01v8 | nominal | 0.1 | 1.728 | 1.647 | 0.041 | 9.41 | 0.50 |
+| sky130_fd_pr__pfet_01v8 | nominal | 1 | 3.482 | 3.389 | 0.080 | 6.62 | 0.41 |
+| sky130_fd_pr__pfet_01v8 | nominal | 10 | 5.678 | 5.547 | 0.149 | 5.21 | 0.45 |
+| sky130_fd_pr__pfet_01v8 | nominal | 50 | 7.168 | 7.019 | 0.113 | 4.67 | 0.45 |
+| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 0.01 | 0.176 | 0.178 | 0.015 | 31.19 | 0.03 |
+| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 0.1 | 0.388 | 0.405 | 0.007 | 20.67 | 0.22 |
+| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 1 | 0.770 | 0.727 | 0.004 | 14.48 | 0.39 |
+| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 10 | 1.387 | 1.339 | 0.008 | 10.55 | 0.33 |
+| sky130_fd_pr__pfet_01v8_hvt | near_threshold | 50 | 1.977 | 1.987 | 0.002 | 8.42 | 0.06 |
+| sky130_fd_pr__pfet_01v8_hvt | midpoint | 0.01 | 0.460 | 0.425 | 0.005 | 19.09 | 0.40 |
+| sky130_fd_pr__pfet_01v8_hvt | midpoint | 0.1 | 1.114 | 1.102 | 0.012 | 11.80 | 0.09 |
+| sky130_fd_pr__pfet_01v8_hvt | midpoint | 1 | 2.253 | 2.297 | 0.012 | 8.00 | 0.24 |
+| sky130_fd_pr__pfet_01v8_hvt | midpoint | 10 | 3.855 | 3.941 | 0.057 | 6.25 | 0.36 |
+| sky130_fd_pr__pfet_01v8_hvt | midpoint | 50 | 5.125 | 5.512 | 0.037 | 5.64 | 1.34 |
+| sky130_fd_pr__pfet_01v8_hvt | nominal | 0.01 | 0.678 | 0.695 | 0.034 | 15.20 | 0.17 |
+| sky130_fd_pr__pfet_01v8_hvt | nominal | 0.1 | 1.728 | 1.689 | 0.050 | 9.41 | 0.24 |
+| sky130_fd_pr__pfet_01v8_hvt | nominal | 1 | 3.482 | 3.747 | 0.099 | 6.62 | 1.15 |
+| sky130_fd_pr__pfet_01v8_hvt | nominal | 10 | 5.678 | 5.908 | 0.293 | 5.21 | 0.78 |
+| sky130_fd_pr__pfet_01v8_hvt | nominal | 50 | 7.168 | 7.571 | 0.262 | 4.67 | 1.20 |
+| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 0.01 | 0.176 | 0.197 | 0.019 | 31.19 | 0.37 |
+| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 0.1 | 0.388 | 0.370 | 0.004 | 20.67 | 0.23 |
+| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 1 | 0.770 | 0.759 | 0.005 | 14.48 | 0.10 |
+| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 10 | 1.387 | 1.507 | 0.013 | 10.55 | 0.82 |
+| sky130_fd_pr__pfet_01v8_lvt | near_threshold | 50 | 1.977 | 2.053 | 0.018 | 8.42 | 0.45 |
+| sky130_fd_pr__pfet_01v8_lvt | midpoint | 0.01 | 0.460 | 0.425 | 0.009 | 19.09 | 0.40 |
+| sky130_fd_pr__pfet_01v8_lvt | midpoint | 0.1 | 1.114 | 1.090 | 0.017 | 11.80 | 0.18 |
+| sky130_fd_pr__pfet_01v8_lvt | midpoint | 1 | 2.253 | 2.157 | 0.030 | 8.00 | 0.53 |
+| sky130_fd_pr__pfet_01v8_lvt | midpoint | 10 | 3.855 | 3.788 | 0.023 | 6.25 | 0.28 |
+| sky130_fd_pr__pfet_01v8_lvt | midpoint | 50 | 5.125 | 5.113 | 0.088 | 5.64 | 0.04 |
+| sky130_fd_pr__pfet_01v8_lvt | nominal | 0.01 | 0.678 | 0.715 | 0.017 | 15.20 | 0.36 |
+| sky130_fd_pr__pfet_01v8_lvt | nominal | 0.1 | 1.728 | 1.890 | 0.019 | 9.41 | 0.99 |
+| sky130_fd_pr__pfet_01v8_lvt | nominal | 1 | 3.482 | 3.854 | 0.078 | 6.62 | 1.61 |
+| sky130_fd_pr__pfet_01v8_lvt | nominal | 10 | 5.678 | 6.287 | 0.115 | 5.21 | 2.06 |
+| sky130_fd_pr__pfet_01v8_lvt | nominal | 50 | 7.168 | 7.812 | 0.095 | 4.67 | 1.92 |
+| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 0.01 | 0.176 | 0.212 | 0.013 | 31.19 | 0.64 |
+| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 0.1 | 0.388 | 0.396 | 0.016 | 20.67 | 0.11 |
+| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 1 | 0.770 | 0.787 | 0.023 | 14.48 | 0.15 |
+| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 10 | 1.387 | 1.403 | 0.056 | 10.55 | 0.11 |
+| sky130_fd_pr__nfet_g5v0d10v5 | near_threshold | 50 | 1.977 | 2.111 | 0.057 | 8.42 | 0.80 |
+| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 0.01 | 0.460 | 0.462 | 0.004 | 19.09 | 0.02 |
+| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 0.1 | 1.114 | 1.124 | 0.015 | 11.80 | 0.08 |
+| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 1 | 2.253 | 2.293 | 0.035 | 8.00 | 0.22 |
+| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 10 | 3.855 | 4.051 | 0.062 | 6.25 | 0.81 |
+| sky130_fd_pr__nfet_g5v0d10v5 | midpoint | 50 | 5.125 | 5.245 | 0.023 | 5.64 | 0.41 |
+| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 0.01 | 0.678 | 0.584 | 0.015 | 15.20 | 0.91 |
+| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 0.1 | 1.728 | 1.572 | 0.038 | 9.41 | 0.96 |
+| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 1 | 3.482 | 3.426 | 0.043 | 6.62 | 0.24 |
+| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 10 | 5.678 | 5.400 | 0.078 | 5.21 | 0.94 |
+| sky130_fd_pr__nfet_g5v0d10v5 | nominal | 50 | 7.168 | 7.177 | 0.059 | 4.67 | 0.03 |
 
 ### Notes of the fit
 
-- sky130_fd_pr__nfet_01v8 near_threshold: noise 7.81474 nA, 82 two-level traces, Cramér–von Mises distance 0.300686; round 1: Levenberg-Marquardt status 2 after 14 evaluations; round 2: Levenberg-Marquardt status 2 after 3 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations; equation 6 stopped at a bound of sigma_N or mu_N;
-- sky130_fd_pr__nfet_01v8 midpoint: noise 6.53794 nA, 128 two-level traces, Cramér–von Mises distance 0.273444; round 1: Levenberg-Marquardt status 2 after 13 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 7 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
-- sky130_fd_pr__nfet_01v8 nominal: noise 3.99684 nA, 109 two-level traces, Cramér–von Mises distance 0.276652; round 1: Levenberg-Marquardt status 2 after 13 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 13 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
-- sky130_fd_pr__nfet_01v8_lvt near_threshold: noise 5.37608 nA, 83 two-level traces, Cramér–von Mises distance 0.230298; round 1: Levenberg-Marquardt status 2 after 11 evaluations; round 2: Levenberg-Marquardt status 2 after 5 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations;
-- sky130_fd_pr__nfet_01v8_lvt midpoint: noise 4.06111 nA, 112 two-level traces, Cramér–von Mises distance 0.292256; round 1: Levenberg-Marquardt status 2 after 10 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 17 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
-- sky130_fd_pr__nfet_01v8_lvt nominal: noise 2.23837 nA, 120 two-level traces, Cramér–von Mises distance 0.41624; round 1: Levenberg-Marquardt status 2 after 21 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 12 evaluations; round 2: Levenberg-Marquardt status 2 after 3 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations;
-- sky130_fd_pr__pfet_01v8 near_threshold: noise 2.8784 nA, 74 two-level traces, Cramér–von Mises distance 0.326699; round 1: Levenberg-Marquardt status 2 after 10 evaluations; round 2: Levenberg-Marquardt status 2 after 3 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations;
-- sky130_fd_pr__pfet_01v8 midpoint: noise 3.18365 nA, 113 two-level traces, Cramér–von Mises distance 0.42051; round 1: Levenberg-Marquardt status 2 after 13 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 10 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations;
-- sky130_fd_pr__pfet_01v8 nominal: noise 1.90869 nA, 113 two-level traces, Cramér–von Mises distance 0.438643; round 1: Levenberg-Marquardt status 2 after 25 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 10 evaluations; round 2: Levenberg-Marquardt status 2 after 5 evaluations; round 3: Levenberg-Marquardt status 2 after 5 evaluations;
-- sky130_fd_pr__pfet_01v8_hvt near_threshold: noise 7.30272 nA, 94 two-level traces, Cramér–von Mises distance 0.218232; round 1: Levenberg-Marquardt status 2 after 9 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations; equation 6 stopped at a bound of sigma_N or mu_N;
-- sky130_fd_pr__pfet_01v8_hvt midpoint: noise 7.97648 nA, 112 two-level traces, Cramér–von Mises distance 0.19833; round 1: Levenberg-Marquardt status 2 after 10 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 9 evaluations; round 2: Levenberg-Marquardt status 2 after 2 evaluations; round 3: Levenberg-Marquardt status 2 after 2 evaluations;
-- sky130_fd_pr__pfet_01v8_hvt nominal: noise 4.81243 nA, 124 two-level traces, Cramér–von Mises distance 0.285677; round 1: Levenberg-Marquardt status 2 after 16 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 23 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 8 evaluations; round 2: Levenberg-Marquardt status 2 after 5 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
-- sky130_fd_pr__pfet_01v8_lvt near_threshold: noise 1.5946 nA, 71 two-level traces, Cramér–von Mises distance 0.43127; round 1: Levenberg-Marquardt status 2 after 11 evaluations; round 2: Levenberg-Marquardt status 2 after 5 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations;
-- sky130_fd_pr__pfet_01v8_lvt midpoint: noise 2.41638 nA, 114 two-level traces, Cramér–von Mises distance 0.324182; round 1: Levenberg-Marquardt status 2 after 13 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 11 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
-- sky130_fd_pr__pfet_01v8_lvt nominal: noise 1.44431 nA, 118 two-level traces, Cramér–von Mises distance 0.290621; round 1: Levenberg-Marquardt status 2 after 11 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 12 evaluations; round 2: Levenberg-Marquardt status 2 after 8 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
-- sky130_fd_pr__nfet_g5v0d10v5 near_threshold: noise 1.01782 nA, 86 two-level traces, Cramér–von Mises distance 0.249657; round 1: Levenberg-Marquardt status 2 after 10 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 13 evaluations; round 2: Levenberg-Marquardt status 2 after 5 evaluations; round 3: Levenberg-Marquardt status 2 after 2 evaluations;
-- sky130_fd_pr__nfet_g5v0d10v5 midpoint: noise 0.500135 nA, 135 two-level traces, Cramér–von Mises distance 0.222313; round 1: Levenberg-Marquardt status 2 after 12 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 12 evaluations; round 2: Levenberg-Marquardt status 2 after 8 evaluations; round 3: Levenberg-Marquardt status 2 after 6 evaluations;
-- sky130_fd_pr__nfet_g5v0d10v5 nominal: noise 0.236377 nA, 126 two-level traces, Cramér–von Mises distance 0.308594; round 1: Levenberg-Marquardt status 2 after 11 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 14 evaluations; round 2: Levenberg-Marquardt status 2 after 18 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
+- sky130_fd_pr__nfet_01v8 near_threshold: noise 7.81474 nA estimated, 7.81474 nA fitted, 82 two-level traces, Cramér–von Mises distance 0.201317; round 1: Levenberg-Marquardt status 2 after 20 evaluations; round 2: Levenberg-Marquardt status 2 after 7 evaluations; round 3: Levenberg-Marquardt status 2 after 2 evaluations; equation 6 stopped at a bound: mu_N 4.69897 at its upper bound 4.69897;
+- sky130_fd_pr__nfet_01v8 midpoint: noise 6.53794 nA estimated, 6.53794 nA fitted, 128 two-level traces, Cramér–von Mises distance 0.264091; round 1: Levenberg-Marquardt status 2 after 19 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 8 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
+- sky130_fd_pr__nfet_01v8 nominal: noise 3.99684 nA estimated, 3.99684 nA fitted, 109 two-level traces, Cramér–von Mises distance 0.294815; round 1: Levenberg-Marquardt status 2 after 11 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 13 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 2 evaluations;
+- sky130_fd_pr__nfet_01v8_lvt near_threshold: noise 5.37608 nA estimated, 5.37608 nA fitted, 83 two-level traces, Cramér–von Mises distance 0.295259; round 1: Levenberg-Marquardt status 2 after 12 evaluations; round 2: Levenberg-Marquardt status 2 after 3 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations; equation 6 stopped at a bound: mu_N 4.69897 at its upper bound 4.69897;
+- sky130_fd_pr__nfet_01v8_lvt midpoint: noise 4.06111 nA estimated, 4.06111 nA fitted, 112 two-level traces, Cramér–von Mises distance 0.347694; round 1: Levenberg-Marquardt status 2 after 11 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 11 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 2 evaluations;
+- sky130_fd_pr__nfet_01v8_lvt nominal: noise 2.23837 nA estimated, 2.23837 nA fitted, 120 two-level traces, Cramér–von Mises distance 0.336851; round 1: Levenberg-Marquardt status 2 after 13 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 17 evaluations; round 2: Levenberg-Marquardt status 2 after 7 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
+- sky130_fd_pr__pfet_01v8 near_threshold: noise 2.8784 nA estimated, 2.8784 nA fitted, 74 two-level traces, Cramér–von Mises distance 0.346963; round 1: Levenberg-Marquardt status 2 after 10 evaluations; round 2: Levenberg-Marquardt status 2 after 3 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations;
+- sky130_fd_pr__pfet_01v8 midpoint: noise 3.18365 nA estimated, 3.18365 nA fitted, 113 two-level traces, Cramér–von Mises distance 0.319235; round 1: Levenberg-Marquardt status 2 after 17 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 7 evaluations; round 2: Levenberg-Marquardt status 2 after 5 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
+- sky130_fd_pr__pfet_01v8 nominal: noise 1.90869 nA estimated, 1.90869 nA fitted, 113 two-level traces, Cramér–von Mises distance 0.360273; round 1: Levenberg-Marquardt status 2 after 17 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 28 evaluations; round 2: Levenberg-Marquardt status 2 after 7 evaluations; round 3: Levenberg-Marquardt status 2 after 5 evaluations;
+- sky130_fd_pr__pfet_01v8_hvt near_threshold: noise 7.30272 nA estimated, 7.30272 nA fitted, 94 two-level traces, Cramér–von Mises distance 0.265953; round 1: Levenberg-Marquardt status 2 after 9 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations; equation 6 stopped at a bound: mu_N 4.69897 at its upper bound 4.69897;
+- sky130_fd_pr__pfet_01v8_hvt midpoint: noise 7.97648 nA estimated, 7.97648 nA fitted, 112 two-level traces, Cramér–von Mises distance 0.28522; round 1: Levenberg-Marquardt status 2 after 12 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 10 evaluations; round 2: Levenberg-Marquardt status 2 after 4 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
+- sky130_fd_pr__pfet_01v8_hvt nominal: noise 4.81243 nA estimated, 4.81243 nA fitted, 124 two-level traces, Cramér–von Mises distance 0.277736; round 1: Levenberg-Marquardt status 2 after 19 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 22 evaluations; round 2: Levenberg-Marquardt status 2 after 14 evaluations; round 3: Levenberg-Marquardt status 2 after 5 evaluations;
+- sky130_fd_pr__pfet_01v8_lvt near_threshold: noise 1.5946 nA estimated, 1.5946 nA fitted, 71 two-level traces, Cramér–von Mises distance 0.34877; round 1: Levenberg-Marquardt status 2 after 13 evaluations; round 2: Levenberg-Marquardt status 2 after 3 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations; equation 6 stopped at a bound: mu_N 4.69897 at its upper bound 4.69897;
+- sky130_fd_pr__pfet_01v8_lvt midpoint: noise 2.41638 nA estimated, 2.41638 nA fitted, 114 two-level traces, Cramér–von Mises distance 0.250687; round 1: Levenberg-Marquardt status 2 after 13 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 10 evaluations; round 2: Levenberg-Marquardt status 2 after 3 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations;
+- sky130_fd_pr__pfet_01v8_lvt nominal: noise 1.44431 nA estimated, 1.44431 nA fitted, 118 two-level traces, Cramér–von Mises distance 0.277777; round 1: Levenberg-Marquardt status 2 after 20 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 17 evaluations; round 2: Levenberg-Marquardt status 2 after 8 evaluations; round 3: Levenberg-Marquardt status 2 after 3 evaluations;
+- sky130_fd_pr__nfet_g5v0d10v5 near_threshold: noise 1.01782 nA estimated, 1.01782 nA fitted, 86 two-level traces, Cramér–von Mises distance 0.244871; round 1: Levenberg-Marquardt status 2 after 17 evaluations; round 2: Levenberg-Marquardt status 2 after 6 evaluations; round 3: Levenberg-Marquardt status 2 after 2 evaluations; equation 6 stopped at a bound: mu_N 4.69897 at its upper bound 4.69897;
+- sky130_fd_pr__nfet_g5v0d10v5 midpoint: noise 0.500135 nA estimated, 0.500135 nA fitted, 135 two-level traces, Cramér–von Mises distance 0.219198; round 1: Levenberg-Marquardt status 2 after 12 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 11 evaluations; round 2: Levenberg-Marquardt status 2 after 10 evaluations; round 3: Levenberg-Marquardt status 2 after 5 evaluations;
+- sky130_fd_pr__nfet_g5v0d10v5 nominal: noise 0.236377 nA estimated, 0.236377 nA fitted, 126 two-level traces, Cramér–von Mises distance 0.391304; round 1: Levenberg-Marquardt status 2 after 18 evaluations; a count outgrew its planned slots; the round was planned again; round 1: Levenberg-Marquardt status 2 after 19 evaluations; round 2: Levenberg-Marquardt status 2 after 7 evaluations; round 3: Levenberg-Marquardt status 2 after 4 evaluations;
