@@ -1363,12 +1363,12 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        (``true_shift_law``, ``method+data_seed_1`` to ``_6``).
    * - 159
      - The mean error of +0.19 W over six other sets of devices came from two errors that cancel. With the drawn
-       noise sigma the same six sets give +0.93 to +2.01 W a window, every window's mean positive, and on the
-       case's own devices the four-seed mean at 50 s falls from +3.04 W at 2000 draws to +0.98 W at 6000. The
-       case's noise estimate, 3.05 % high, holds the counts down by about as much as the few draws lift them.
+       noise sigma the same six sets give +0.93 to +2.01 W a window, every window's mean positive. The case's
+       noise estimate, 3.05 % high, holds the counts down by about as much as the lean lifts them. With 6000
+       draws one of four other sets slid to +7.69 W at 50 s, so more draws do not stop the lean.
      - high
-     - Not fixed. An unbiased noise estimate alone would raise the misses, and the draws that would stop the lean
-       take three times the fit's time. ``todo:mcf:fit:lean`` holds it open with these numbers.
+     - Not fixed. An unbiased noise estimate alone would raise the misses, and the fit has no constraint on the
+       lower mode of the law, which the runs point to. ``todo:mcf:fit:lean`` holds it open with these numbers.
      - ``reports/fit_study_pfet_01v8_hvt_nominal_lean.md``, ``reports/fit_study_pfet_01v8_hvt_nominal_seeds.md``.
    * - 160
      - The first seed scatter refitted the last round on its own draws taken again with replacement. The refits

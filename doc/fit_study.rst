@@ -21,7 +21,7 @@ beside the reports:
    * - ``reports/fit_study_pfet_01v8_hvt_nominal_seeds.md``, ``reports/fit_study_nfet_01v8_nominal_seeds.md``
      - four model seeds a run, with the mean and standard deviation of each window's error
    * - ``reports/fit_study_pfet_01v8_hvt_nominal_lean.md``
-     - six other sets of devices with the drawn noise sigma, and three with 6000 draws
+     - six other sets of devices with the drawn noise sigma, and four with 6000 draws
 
 The first four tables were written by the build of c752a95 while this page, the reports and ``signoff/pending`` were
 uncommitted, which is why their header says ``-dirty``. Their distance table says that it uses the draws of the
@@ -98,16 +98,17 @@ The runs show the following.
   and counts) gives 0.73 to 0.79, within the 0.83 to 1.04 that five windows of a correct model give on average
   (1/6 a window, or 1/6 (1 + 500/2000) against 2000 draws). The distance cannot tell these points apart: a wider
   lower mode, whose smallest steps hide in the noise, trades against a higher count.
-- Which way the law slides depends on the noise sigma and on the number of draws. The case estimate of the noise
-  is 3.05 % high for pfet_01v8_hvt and 2.64 % for nfet_01v8, and it holds the counts down: with the drawn sigma the
-  50 s counts rise by 1.8 W in both cases. More draws bring them down: the mean of four model seeds of
-  pfet_01v8_hvt at 50 s falls from +3.04 W at 2000 draws to +0.98 W at 6000, and one seed of 20,000 draws gives
-  +0.61 W.
+- Where the fit lands along this valley depends on the noise sigma, the draws, the devices and the seeds. The
+  case estimate of the noise is 3.05 % high for pfet_01v8_hvt and 2.64 % for nfet_01v8, and it holds the counts
+  down: with the drawn sigma the 50 s counts rise by 1.8 W in both cases. On the case's own devices more draws
+  bring pfet_01v8_hvt down: the mean of four model seeds at 50 s falls from +3.04 W at 2000 draws to +0.98 W at
+  6000, and one seed of 20,000 draws gives +0.61 W.
 - Over six other sets of 500 devices (``reports/fit_study_pfet_01v8_hvt_nominal_lean.md``), pfet_01v8_hvt's
   error at 50 s has a mean of +0.19 W with the fit as it is, but +2.01 W with the drawn noise sigma, every window's
-  mean positive. With 6000 draws and the held estimate, three of these sets give a mean of −0.57 W. The fit as it
-  is therefore carries two errors that partly cancel, an upward lean of the shift law at 2000 draws and a noise
-  estimate that is too high, and its mean near 0 over sets of devices comes from that cancelling.
+  mean positive. The fit as it is therefore carries two errors that partly cancel, an upward lean along the valley
+  and a noise estimate that is too high, and its mean near 0 over sets of devices comes from that cancelling. More
+  draws alone are no cure: with 6000 draws, one of four sets slid to +7.69 W at 50 s while the other three gave
+  +0.26, −1.22 and −0.76 W.
 - The scatter over sets of devices is large in any case: a standard deviation of 1.1 to 1.4 W at 50 s with the fit
   as it is, and up to 2.3 W with the drawn sigma. It keeps its sign across windows because the windows share one
   shift law.
@@ -138,17 +139,17 @@ What the runs support went into the fit, and the rest was measured and left out:
      - no
    * - 6000 draws a window
      - the four-seed standard deviation at 50 s falls from 1.19 W to 0.28 W (pfet_01v8_hvt) and from 0.47 W to
-       0.19 W (nfet_01v8), and the counts fall by 0.3 to 2 W, at three times the fit's time
-     - no, the fit would pass its 8 minutes on 2 cores
+       0.19 W (nfet_01v8), but one of four other sets of devices slides to +7.69 W, at three times the fit's time
+     - no
 
 The W of the acceptance is the 95 % width of a mean count of 500 devices whose defects are counted directly, so its
 standard deviation is about 0.51 W. A count recovered through the MCF also carries the shift law's scatter, and
 its standard deviation over sets of devices is 1.1 to 1.4 W at 50 s, so some counts of one set of devices will lie
 outside W with no fault in the fit. Each miss stands in ``signoff/pending`` with its seed scatter.
 
-The lean itself is not fixed. Removing it needs both an unbiased noise estimate and enough draws that the shift
-law stops sliding up, and at 2000 draws the fit already takes most of its time on 2 cores, so the draws cannot
-grow until the model's planning is faster. ``todo:mcf:fit:lean`` in ``signoff/pending`` holds it open with these
+The lean itself is not fixed. An unbiased noise estimate alone would raise the misses, and more draws alone do not
+stop the shift law sliding along the valley. What the runs point to is a constraint on the lower mode of the law,
+which the MCF distributions cannot pin down, and the fit has none yet. ``todo:mcf:fit:lean`` in ``signoff/pending`` holds it open with these
 numbers.
 
 The fitted noise and the two-level term stay in ``FitOptions`` (``fit_noise``, ``two_level_term``) so that

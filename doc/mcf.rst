@@ -151,9 +151,11 @@ noise sigma, optimizer status, replans and every bound of equation 6 that the fi
 
 In the run that ``reports/mcf_tt.md`` records, with its command and commit, 83 of the 90 recovered counts lie within
 W. The 7 misses, from 1.04 to 2.06 times W, stand in ``signoff/pending``. Six of them over-count pfet_01v8_hvt and
-pfet_01v8_lvt at the longer windows of the nominal or midpoint bias. :doc:`fit_study` shows that the fit's error on
-other sets of 500 devices of the same laws has a mean near 0 and a standard deviation of 1.1 to 1.4 W at 50 s, so
-such misses are the scatter of one set of devices, which the windows share through their one shift law.
+pfet_01v8_lvt at the longer windows of the nominal or midpoint bias. :doc:`fit_study` traces them to a valley of the
+distance, along which a wider lower mode of the shift law trades against more defects. On other sets of 500
+devices the fit's error at 50 s scatters with a standard deviation of 1.1 to 1.4 W, shared by the windows through
+their one shift law, and it leans up by 1 to 2 W with the drawn noise sigma, which the high noise estimate hides.
+``todo:mcf:fit:lean`` in ``signoff/pending`` holds that lean open.
 
 ``make bench-mcf`` timed all 18 cases on one core at a median of 43.4 s (runs of 47.7, 43.4 and 40.4 s) with a peak
 memory of 12 MB, against a goal of 60 s. The fit of all 18 cases at c752a95 took 376 s on 2 threads under
