@@ -682,15 +682,39 @@ TEST(DefectFit, StartLawSpreadsCloseModesByAFifthOfADecade) {
     EXPECT_GT(wide.mu_upper, wide.mu_lower + 0.2);
 }
 
+namespace {
+
+// Two devices of the first default case in two windows, and the stem of their files in a fresh folder
+struct ReaderCase {
+    McfSettings settings;
+    McfCase entry;
+    device::IdvgTable table;
+    std::filesystem::path folder;
+    std::string stem;
+};
+
+ReaderCase reader_case(const std::string& name) {
+    ReaderCase out;
+    out.settings = read_mcf_cases("tests/cases/mcf/default.toml");
+    out.settings.devices = 2;
+    out.settings.windows_s = {0.1, 1};
+    out.entry = out.settings.cases.at(0);
+    out.table = synthetic_table(out.entry.device, 1.8);
+    out.folder = temporary_folder(name);
+    out.stem = (out.folder / (out.entry.device + "." + out.entry.bias)).string();
+    return out;
+}
+
+}  // namespace
+
 TEST(DefectFit, SampleRowOfAnUnknownWindowIsRefused) {
     std::printf("a sample row whose window is none of the case file's is refused, just past the last window too\n");
-    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
-    settings.devices = 2;
-    settings.windows_s = {0.1, 1};
-    McfCase entry = settings.cases.at(0);
-    auto table = synthetic_table(entry.device, 1.8);
-    auto folder = temporary_folder("fit-window");
-    std::string stem = (folder / (entry.device + "." + entry.bias)).string();
+    auto reader = reader_case("fit-window");
+    const auto& settings = reader.settings;
+    const auto& entry = reader.entry;
+    const auto& table = reader.table;
+    const auto& folder = reader.folder;
+    const auto& stem = reader.stem;
     std::ofstream(stem + ".traces.csv") << "instance,noise_a,two_level_step_a\n0,1e-9,0\n1,1e-9,0\n";
 
     // Rows of the two windows read back; a third window, above and below the list, names its line
@@ -914,13 +938,12 @@ TEST(DefectFit, BoundsOfEquationSixAreNoted) {
 
 TEST(DefectFit, MissingOrGarbledFitInputFails) {
     std::printf("a missing sample or trace file, a garbled number or a short trace file stops the fit's reader\n");
-    auto settings = read_mcf_cases("tests/cases/mcf/default.toml");
-    settings.devices = 2;
-    settings.windows_s = {0.1, 1};
-    McfCase entry = settings.cases.at(0);
-    auto table = synthetic_table(entry.device, 1.8);
-    auto folder = temporary_folder("fit-input");
-    std::string stem = (folder / (entry.device + "." + entry.bias)).string();
+    auto reader = reader_case("fit-input");
+    const auto& settings = reader.settings;
+    const auto& entry = reader.entry;
+    const auto& table = reader.table;
+    const auto& folder = reader.folder;
+    const auto& stem = reader.stem;
     const std::string samples = "instance,window_s,mcf_a,active,step_sum_a\n0,0.1,1e-8,1,0\n1,0.1,2e-8,1,0\n"
                                 "0,1,3e-8,1,0\n1,1,4e-8,1,0\n";
     const std::string traces = "instance,noise_a,two_level_step_a\n0,1e-9,0\n1,1e-9,0\n";
