@@ -158,7 +158,8 @@ their one shift law, and it leans up by 1 to 2 W with the drawn noise sigma, whi
 ``todo:mcf:fit:lean`` in ``signoff/pending`` holds that lean open.
 
 ``make bench-mcf`` timed all 18 cases on one core at a median of 43.4 s (runs of 47.7, 43.4 and 40.4 s) with a peak
-memory of 12 MB, against a goal of 60 s. The fit of all 18 cases at c752a95 took 376 s on 2 threads under
-``taskset -c 0,1`` with a peak of 150 MB, and 162 s on 8 threads with a peak of 386 MB, while other jobs used the
-remaining cores (``apex-drift fit --corner tt --jobs N``). Before the masks were pruned, it took 635 s on 2 cores
-in a clean-clone CI run and peaked near 2 GB on 8 threads.
+memory of 12 MB, against a goal of 60 s. In the clean-clone CI run of 57b96a8 under ``taskset -c 0,1``, while six
+one-core runs held the other cores, the fit of all 18 cases took 636 s with a peak of 233 MB. On 8 threads it took
+231 s with a peak of 606 MB while other fits shared the machine (``apex-drift fit --corner tt --jobs 8``). The seed
+scatter's two refits take about a third of that time (162 s without them). Before the masks were pruned and the
+scatter added, the fit took 635 s on 2 cores (clean clone of 39bc988) and peaked near 2 GB on 8 threads.
