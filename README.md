@@ -70,33 +70,35 @@ with its default group kept (see "Conditional timing groups" in `doc/characteriz
 | `mcf_guards.hand_trace_mcf_na` | 9.25 nA | 9.24 to 9.26 nA |
 | `mcf_guards.amplitude_ks_over_critical` | 0.679 | at most 1 |
 | `mcf.width_40dut_nt10_pct` | 13.95 % | 13 % to 15 % |
-| `mcf.n_error_over_width`, 90 values | 80 within W, worst 1.64 | at most 1; the 10 misses stand in `signoff/pending` |
+| `mcf.n_error_over_width`, 90 values | 83 within W, worst 2.06 | at most 1; the 7 misses stand in `signoff/pending` |
 
-These come from `make check` on a clean clone of commit 8b1a4a6.
+These come from `make check` on a clean clone of commit 57b96a8 on 2 cores. `doc/fit_study.rst` gives the
+controlled runs that traced the misses to the fitted shift law.
 
-The aged library carries the mean threshold shift of each device's fitted law, 10.08 mV for nfet_01v8 and
-32.16 mV for pfet_01v8_hvt, as gate-series sources in the aged netlists (see `doc/derate.rst`).
+The aged library carries the mean threshold shift of each device's fitted law, 10.96 mV for nfet_01v8 and
+32.54 mV for pfet_01v8_hvt, as gate-series sources in the aged netlists (see `doc/derate.rst`).
 
 | Aged cell | Worst unseen-point error over bound | Median delay change, rise / fall | Written |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | 0.336 | +4.45 % / +2.27 % | yes |
-| sky130_fd_sc_hd__nor3_1 | 0.393 | +5.46 % to +5.64 % / +1.55 % to +2.04 % | yes |
-| sky130_fd_sc_hd__a21oi_2 | 0.371 | +4.93 % to +5.19 % / +1.38 % to +2.27 % | yes, with 3 conditional groups |
-| sky130_fd_sc_hd__mux2i_1 | 0.375 | +5.00 % to +5.12 % / +1.19 % to +3.18 % | yes, with 4 conditional groups |
-| sky130_fd_sc_hd__xor2_1 | 0.474 | +4.83 % to +5.14 % / +1.20 % to +4.19 % | yes |
+| sky130_fd_sc_hd__inv_4 | 0.335 | +4.50 % / +2.51 % | yes |
+| sky130_fd_sc_hd__nor3_1 | 0.392 | +5.54 % to +5.71 % / +1.70 % to +2.23 % | yes |
+| sky130_fd_sc_hd__a21oi_2 | 0.371 | +4.99 % to +5.25 % / +1.53 % to +2.48 % | yes, with 3 conditional groups |
+| sky130_fd_sc_hd__mux2i_1 | 0.378 | +5.06 % to +5.18 % / +1.30 % to +3.27 % | yes, with 4 conditional groups |
+| sky130_fd_sc_hd__xor2_1 | 0.473 | +4.95 % to +5.21 % / +1.32 % to +4.28 % | yes |
 
-`aged_unseen_error` is 0.474 (bound 1), every source read back from the aged netlists gives 1.000000 of N0·E[ΔVth]
-(`derate_netlist_shift_ratio`, 0.99 to 1.01), and the fitted law gives 0.877 (nfet_01v8) and 0.962 (pfet_01v8_hvt)
+`aged_unseen_error` is 0.473 (bound 1), every source read back from the aged netlists gives 1.000000 of N0·E[ΔVth]
+(`derate_netlist_shift_ratio`, 0.99 to 1.01), and the fitted law gives 0.953 (nfet_01v8) and 0.974 (pfet_01v8_hvt)
 of the true one (`derate_fitted_shift_ratio`, 0.67 to 1.5). The worst of the 12 timed paths of the mapped adder
-is 3.23 % from ngspice with the fresh library and 3.26 % with the aged one, against the bound of 10 %
-(`timed_path_error`). These come from `make check` on a clean clone of commit 009ba66 on 6 cores, which also mapped
-and proved the adder onto the aged library (see `doc/paths.rst` and `doc/derate.rst`).
+over both libraries is 3.27 % from ngspice, against the bound of 10 % (`timed_path_error`). These come from
+`make check` on a clean clone of commit 57b96a8 on 2 cores, which also mapped and proved the adder onto the aged
+library (see `doc/paths.rst` and `doc/derate.rst`).
 
 Every timing group of the aged library also carries LVF sigma tables (`ocv_sigma_cell_rise` and the other three),
 from 5 mV sensitivities of each symmetry group and 200 drawn shift vectors, on sigma grids refined by the grid
 rule. Against one ngspice deck per Monte Carlo sample (the first 50 vectors) at two points of every arc group, the
-worst `aged_sigma_error` is 0.576 (bound 1) and the worst delay `aged_sigma_ratio_error` is 0.0487 (bound 0.1), in
-`make check` on a clean clone of commit 39bc988 on 6 cores (see "Sigma tables" in `doc/derate.rst`).
+worst `aged_sigma_error` is 0.589 (bound 1) and the worst delay `aged_sigma_ratio_error` is 0.0470 (bound 0.1), in
+`make check` on a clean clone of commit 57b96a8 on 2 cores, with the laws of the repaired fit (see "Sigma tables" in
+`doc/derate.rst`).
 
 ## Where the results land
 

@@ -1,6 +1,6 @@
 # Characterization at tt_025C_1v80_aged
 
-Written by `apex-drift derate --corner tt --jobs 2` with ngspice-45 : Circuit level simulation program.
+Written by `apex-drift derate --corner tt` with ngspice-45 : Circuit level simulation program.
 
 | Cell | Function | Arc groups | Decks |
 | --- | --- | --- | --- |
@@ -18,7 +18,7 @@ Written by `apex-drift derate --corner tt --jobs 2` with ngspice-45 : Circuit le
 | cache hits | 5 |
 | retries after a missed crossing | 0 |
 | workers | 2 |
-| wall time (s) | 1565.4 |
+| wall time (s) | 1687.0 |
 
 ## Cells written
 
@@ -127,7 +127,7 @@ Every pin in every side state is driven by sky130_fd_sc_hd__inv_4 (through A) an
 
 ## Unseen points
 
-Written by `apex-drift unseen --corner tt --aged --gate --jobs 2`: the written tables against direct runs of the table deck at points that neither the grid nor its refinement simulated, drawn in log transition and log load with one point in the last interval of both axes. Error is |table - direct| over 5 % of direct or 2 ps, whichever is larger; the specification holds it to at most 1. 2554 transients.
+Written by `apex-drift unseen --corner tt --aged`: the written tables against direct runs of the table deck at points that neither the grid nor its refinement simulated, drawn in log transition and log load with one point in the last interval of both axes. Error is |table - direct| over 5 % of direct or 2 ps, whichever is larger; the specification holds it to at most 1. 2554 transients.
 
 | Cell | Arc | Grid | Refinement rounds | Points | Worst error over bound | Table | Transition (ns) | Load (pF) | Table (ps) | Direct (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # MCF traces at tt
 
-Written by `apex-drift mcf --corner tt --jobs 8` at commit c752a955ffe6-dirty. Each case draws 500 devices sampled every 1 ms, so a window of w seconds spans w / dt + 1 samples. The gap is the mean over devices of the summed steps of the defects active by the window's end (equation 4 of the first document without its noise term) less the MCF. It splits into a defect part, the summed steps less the MCF of the same trace without noise, and a noise part, that MCF less the MCF with noise. Currents are in nA.
+Written by `apex-drift mcf --corner tt` at commit 57b96a84f2e6. Each case draws 500 devices sampled every 1 ms, so a window of w seconds spans w / dt + 1 samples. The gap is the mean over devices of the summed steps of the defects active by the window's end (equation 4 of the first document without its noise term) less the MCF. It splits into a defect part, the summed steps less the MCF of the same trace without noise, and a noise part, that MCF less the MCF with noise. Currents are in nA.
 
 | Device | Bias | Vs (V) | Window (s) | Mean active, equation 6 | Mean active, drawn | Mean step sum | Mean MCF | Gap | Defect part | Noise part |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -97,7 +97,7 @@ Written by `apex-drift mcf --corner tt --jobs 8` at commit c752a955ffe6-dirty. E
 
 ## Fit
 
-Written by `apex-drift fit --corner tt --jobs 8` at commit c752a955ffe6-dirty. Each case is fitted from its devices' MCF samples and trace readings alone; the true laws are read only for this comparison. The recovered count of a window must lie within the resampled width W (500 devices, the true mean count) of the true count.
+Written by `apex-drift fit --corner tt` at commit 57b96a84f2e6. Each case is fitted from its devices' MCF samples and trace readings alone; the true laws are read only for this comparison. The recovered count of a window must lie within the resampled width W (500 devices, the true mean count) of the true count.
 
 The shift-law parameters have no bound yet. No width has been measured for them, as the third document gives one for the mean only, so they are reported beside the true ones and not judged.
 
