@@ -96,6 +96,16 @@ for them. A transient is one input edge at one table point.
 The 2-core run took 54.6 minutes of the specification's 60, against 36.3 minutes for a148f76 before the sigma
 stage. The derate step is now the longest, and the sigma stage within it is most of what it added.
 
+Fit
+---
+
+The fit may not be slower than the 635 s of the 2-core run above, and its aim is 8 minutes (design review case
+81). The clean-clone run of 57b96a8 under ``taskset -c 0,1`` took 636 s for the fit step, with a peak of 233 MB,
+while six one-core runs held cores 2 to 7 and slowed every step of that run by about 1.45 times (library 382 s,
+derate 1,935 s, timed paths 229 s, whole run 4,167 s). On 8 threads in the working tree the fit took 231 s with a
+peak of 606 MB. The masks pruned in that commit took the peak down from 1.9 GB, and the seed scatter's two refits
+of the last round (``doc/mcf.rst``) take about a third of the fit's time.
+
 Aged sigma
 ----------
 
