@@ -473,49 +473,68 @@ double window_range(const std::vector<double>& levels, const std::vector<std::si
 }
 
 DrawExtremes prune_masks(const std::vector<MaskNoise>& masks) {
+    // Sort keys: the extreme, then the slot count, then the mask, so that ties fall the same way in every order
+    struct Key {
+        float value;
+        int bits;
+        std::uint64_t mask;
+    };
+    std::vector<Key> keys(masks.size());
+    auto by_key = [](const Key& a, const Key& b) {
+        if (a.value != b.value)
+            return a.value < b.value;
+        if (a.bits != b.bits)
+            return a.bits < b.bits;
+        return a.mask < b.mask;
+    };
+
+    // Kept masks by slot count, so that only counts below a mask's own are searched for one within it
+    std::vector<std::vector<std::uint64_t>> kept(65);
     DrawExtremes out;
-    std::vector<const MaskNoise*> order;
-    for (const auto& entry : masks)
-        order.push_back(&entry);
-    auto bits = [](const MaskNoise* entry) { return __builtin_popcountll(entry->mask); };
 
     // Tops from the highest down: a mask is left out when a kept mask within it is as high; of equal highs the
     // mask with fewer slots comes first, so that it is the one kept
-    std::sort(order.begin(), order.end(), [&](const MaskNoise* a, const MaskNoise* b) {
-        if (a->high != b->high)
-            return a->high > b->high;
-        if (bits(a) != bits(b))
-            return bits(a) < bits(b);
-        return a->mask < b->mask;
-    });
-    for (const MaskNoise* entry : order) {
+    for (std::size_t m = 0; m < masks.size(); ++m) {
+        int bits = __builtin_popcountll(masks[m].mask);
+        keys[m] = {-masks[m].high, bits, masks[m].mask};
+    }
+    std::sort(keys.begin(), keys.end(), by_key);
+    for (const Key& key : keys) {
         bool within = false;
-        for (const auto& kept : out.tops)
-            if ((kept.mask & ~entry->mask) == 0) {
-                within = true;
-                break;
-            }
-        if (!within)
-            out.tops.push_back({entry->mask, entry->high});
+        for (int bits = 0; bits < key.bits && !within; ++bits)
+            for (std::uint64_t other : kept[bits])
+                if ((other & ~key.mask) == 0) {
+                    within = true;
+                    break;
+                }
+        if (!within) {
+            kept[key.bits].push_back(key.mask);
+            out.tops.push_back({key.mask, -key.value});
+        }
     }
 
-    // Bottoms from the lowest up: a mask is left out when a kept mask that holds it is as low
-    std::sort(order.begin(), order.end(), [&](const MaskNoise* a, const MaskNoise* b) {
-        if (a->low != b->low)
-            return a->low < b->low;
-        if (bits(a) != bits(b))
-            return bits(a) > bits(b);
-        return a->mask < b->mask;
-    });
-    for (const MaskNoise* entry : order) {
+    // Bottoms from the lowest up: a mask is left out when a kept mask that holds it is as low; of equal lows the
+    // mask with more slots comes first
+    for (auto& list : kept)
+        list.clear();
+    for (std::size_t m = 0; m < masks.size(); ++m) {
+        int bits = __builtin_popcountll(masks[m].mask);
+        keys[m] = {masks[m].low, 64 - bits, masks[m].mask};
+    }
+    std::sort(keys.begin(), keys.end(), by_key);
+    for (const Key& key : keys) {
+        int bits = 64 - key.bits;
         bool held = false;
-        for (const auto& kept : out.bottoms)
-            if ((entry->mask & ~kept.mask) == 0) {
-                held = true;
-                break;
-            }
-        if (!held)
-            out.bottoms.push_back({entry->mask, entry->low});
+        for (int more = bits + 1; more <= 64 && !held; ++more)
+            for (std::uint64_t other : kept[more])
+                if ((key.mask & ~other) == 0) {
+                    held = true;
+                    break;
+                }
+        if (!held) {
+            kept[bits].push_back(key.mask);
+            out.bottoms.push_back({key.mask, key.value});
+        }
     }
     return out;
 }
@@ -733,11 +752,11 @@ FitResult fit_case(const FitInput& input, const FitOptions& options) {
         result.notes.push_back("round " + std::to_string(round + 1) + ": Levenberg-Marquardt status " +
                                std::to_string(status) + " after " + std::to_string(solver.nfev) + " evaluations");
 
-        // A count that outgrew the slots of its plan is planned again and the round repeated, twice at most
+        // A count that outgrew the slots of its plan is planned again and the round repeated, up to max_replans times
         bool outgrown = false;
         for (std::size_t w = 0; w < windows; ++w)
             outgrown |= counts[w] > 1.5 * planned[w] + 1;
-        if (outgrown && replans < 2) {
+        if (outgrown && replans < options.max_replans) {
             ++replans;
             --round;
             result.notes.push_back("a count outgrew its planned slots; the round was planned again");

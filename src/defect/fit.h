@@ -57,6 +57,7 @@ struct FitOptions {
     std::size_t model_samples = 2000;  // model draws a window
     unsigned max_defects = 24;         // defects a model draw can hold
     int outer_rounds = 3;              // refits of equation 6 that set the activation times
+    int max_replans = 2;               // rounds repeated after a count outgrew its planned slots
     int evaluations = 150;             // model evaluations a Levenberg-Marquardt run may take
     double xtol = 1e-4;                // its relative step at which it stops
     bool stratified_counts = true;     // each draw's count from its own slice of (0, 1)
