@@ -472,7 +472,50 @@ double window_range(const std::vector<double>& levels, const std::vector<std::si
     return top - bottom;
 }
 
-DrawExtremes prune_masks(const std::vector<MaskNoise>& masks) {
+namespace {
+
+// Masks of up to 16 slots: the largest high over every mask within each set of slots, and the smallest low over
+// every mask that holds it, by one pass a slot over a table of all sets (a sum over subsets); a mask is left out
+// when a mask strictly within it is as high, or one that strictly holds it is as low, as the search decides
+DrawExtremes prune_small_masks(const std::vector<MaskNoise>& masks, int slots) {
+    std::size_t sets = std::size_t{1} << slots;
+    thread_local std::vector<float> highest, lowest;
+    highest.assign(sets, -std::numeric_limits<float>::infinity());
+    lowest.assign(sets, std::numeric_limits<float>::infinity());
+    for (const auto& entry : masks) {
+        highest[entry.mask] = entry.high;
+        lowest[entry.mask] = entry.low;
+    }
+    for (int bit = 0; bit < slots; ++bit) {
+        std::size_t one = std::size_t{1} << bit;
+        for (std::size_t set = 0; set < sets; ++set) {
+            if (set & one)
+                highest[set] = std::max(highest[set], highest[set ^ one]);
+            else
+                lowest[set] = std::min(lowest[set], lowest[set | one]);
+        }
+    }
+    DrawExtremes out;
+    for (const auto& entry : masks) {
+        float within = -std::numeric_limits<float>::infinity(), holding = std::numeric_limits<float>::infinity();
+        for (int bit = 0; bit < slots; ++bit) {
+            std::size_t one = std::size_t{1} << bit;
+            if (entry.mask & one)
+                within = std::max(within, highest[entry.mask ^ one]);
+            else
+                holding = std::min(holding, lowest[entry.mask | one]);
+        }
+        if (!(within >= entry.high))
+            out.tops.push_back({entry.mask, entry.high});
+        if (!(holding <= entry.low))
+            out.bottoms.push_back({entry.mask, entry.low});
+    }
+    return out;
+}
+
+}  // namespace
+
+DrawExtremes prune_masks_by_search(const std::vector<MaskNoise>& masks) {
     // Sort keys: the extreme, then the slot count, then the mask, so that ties fall the same way in every order
     struct Key {
         float value;
@@ -537,6 +580,16 @@ DrawExtremes prune_masks(const std::vector<MaskNoise>& masks) {
         }
     }
     return out;
+}
+
+DrawExtremes prune_masks(const std::vector<MaskNoise>& masks) {
+    std::uint64_t all = 0;
+    for (const auto& entry : masks)
+        all |= entry.mask;
+    int slots = all == 0 ? 0 : 64 - __builtin_clzll(all);
+    if (slots <= 16)
+        return prune_small_masks(masks, slots);
+    return prune_masks_by_search(masks);
 }
 
 double range_of_extremes(const DrawExtremes& extremes, const std::vector<double>& steps, unsigned included,

@@ -119,6 +119,9 @@ struct DrawExtremes {
 };
 DrawExtremes prune_masks(const std::vector<MaskNoise>& masks);
 
+// The same by searching the kept masks, highest high and lowest low first, which prune_masks uses above 16 slots
+DrawExtremes prune_masks_by_search(const std::vector<MaskNoise>& masks);
+
 // Range of a draw whose first `included` slots are active, with slot d's step steps[d] and noise sigma; no mask or
 // a negative sigma is a RunError
 double range_of_extremes(const DrawExtremes& extremes, const std::vector<double>& steps, unsigned included,

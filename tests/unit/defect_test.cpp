@@ -756,6 +756,18 @@ TEST(DefectFit, PrunedMasksGiveTheRangeOfAllMasks) {
         }
         auto pruned = prune_masks(masks);
         kept += pruned.tops.size() + pruned.bottoms.size();
+
+        // The table of all sets keeps exactly what the search keeps
+        auto searched = prune_masks_by_search(masks);
+        auto sorted_masks = [](std::vector<MaskExtreme> list) {
+            std::vector<std::pair<std::uint64_t, float>> out;
+            for (const auto& entry : list)
+                out.push_back({entry.mask, entry.value});
+            std::sort(out.begin(), out.end());
+            return out;
+        };
+        ASSERT_EQ(sorted_masks(pruned.tops), sorted_masks(searched.tops)) << "trial " << trial;
+        ASSERT_EQ(sorted_masks(pruned.bottoms), sorted_masks(searched.bottoms)) << "trial " << trial;
         all += 2 * masks.size();
         for (int draw = 0; draw < 10; ++draw) {
             std::vector<double> steps(10);
@@ -780,16 +792,19 @@ TEST(DefectFit, PrunedMasksGiveTheRangeOfAllMasks) {
     std::printf("  %zu of %zu extremes kept\n", kept, all);
     EXPECT_LT(kept, all / 2);
 
-    std::printf("a mask within another and as high leaves out the other's high, whichever comes first\n");
+    std::printf("a mask within another and as high leaves out the other's high, whichever comes first, and in 17 "
+                "slots as in 2\n");
     for (bool reversed : {false, true}) {
-        std::vector<MaskNoise> masks = {{0b01, 1.0f, -1.0f}, {0b11, 1.0f, -2.0f}};
-        if (reversed)
-            std::swap(masks[0], masks[1]);
-        auto pruned = prune_masks(masks);
-        ASSERT_EQ(pruned.tops.size(), 1u);
-        EXPECT_EQ(pruned.tops[0].mask, 0b01u);
-        ASSERT_EQ(pruned.bottoms.size(), 1u);
-        EXPECT_EQ(pruned.bottoms[0].mask, 0b11u);
+        for (std::uint64_t high_bit : {0ull, 1ull << 16}) {
+            std::vector<MaskNoise> masks = {{0b01 | high_bit, 1.0f, -1.0f}, {0b11 | high_bit, 1.0f, -2.0f}};
+            if (reversed)
+                std::swap(masks[0], masks[1]);
+            auto pruned = prune_masks(masks);
+            ASSERT_EQ(pruned.tops.size(), 1u);
+            EXPECT_EQ(pruned.tops[0].mask, 0b01 | high_bit);
+            ASSERT_EQ(pruned.bottoms.size(), 1u);
+            EXPECT_EQ(pruned.bottoms[0].mask, 0b11 | high_bit);
+        }
     }
     std::printf("just higher, the larger mask's high stays\n");
     auto both = prune_masks({{0b01, 1.0f, -1.0f}, {0b11, std::nextafter(1.0f, 2.0f), -2.0f}});
