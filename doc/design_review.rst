@@ -36,6 +36,7 @@ the aged sample and NumPy on the fitted laws, and cases 151 to 153 from a review
 with strace, timed loads and broken copies. Case 154 was found by drawing the validation points with other seeds.
 Cases 155 to 158 come from the controlled runs of the fit in ``doc/fit_study.rst``, and cases 159 to 164 from a
 review of the fit repair against its requirements, with ``fit-study`` runs and probes linked against the library.
+Case 165 comes from a profile of the whole fit on one core.
 A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
@@ -1412,6 +1413,20 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - low
      - Not resolved. It stands in ``todo:mcf:fit:lean`` as the comparison over 10,000 devices that would settle it.
      - None yet.
+   * - 165
+     - With the seed scatter's two refits the fit took 636 s on 2 cores (57b96a8), over its aim of 8 minutes
+       (shared design review case 28). A profile of the whole fit on one core put 30 % of the time in pruning the
+       masks (a search of the kept masks for each mask, and sorts of pointers whose comparisons counted bits),
+       34 % in the generator's changes of state, which must stay as they are, and 6 % in the model's evaluations.
+     - medium
+     - Masks of up to 16 slots that are at least half as many as the sets of their slots are pruned from a table
+       of all sets (the best high within, and the best low above, each set, one pass a slot), which keeps exactly
+       what the search keeps. Otherwise the search remains, with plain sort keys and only masks with fewer slots
+       searched. The counts are bit-identical. The table alone, for every draw of up to 16 slots, made the whole
+       fit on one core slower (median 1,216 s against 1,167 s), because a short window's few masks paid for a
+       table of up to 65,536 sets.
+     - ``DefectFit.PrunedMasksGiveTheRangeOfAllMasks`` (the table against the search on 200 sets of masks, and
+       2 and 17 slots), ``DefectFit.SmallCaseMatchesTheStoredFit``; ``doc/ci_time.rst``.
 
 Notes on cases 13 to 15
 -----------------------

@@ -14,8 +14,10 @@ flip law against an event simulation, equations 1 to 3 on hand traces, the case 
 estimate of every default law, the resampled width against its closed form, the fit's distance (with tied data), model and recovery
 of generator-drawn cases, its start law, its pruned masks against every mask, each bound of equation 6 (and a
 forced one in the report of ``apex-drift fit``), the seed scatter against ten fits with other model seeds, the model's limits just past them (20 and 21
-slots, a falling table, the two-level term's 10 shifts), a fitted noise sigma against the drawn one and its reader
-refusing missing or garbled files, the STA report reader, the netlist reader, the vector search, constant
+slots, a falling table, the two-level term's 10 shifts), a fitted noise sigma against the drawn one, its reader
+refusing missing or garbled files, a small case against the counts that the fit of 57b96a8 stored, its stopping
+rules just past their limits, its thread count against the affinity mask and the same counts on one thread and on
+eight, the STA report reader, the netlist reader, the vector search, constant
 pins in the path deck and the report, the bound and the worst path of the timed paths, the pin capacitance methods
 with a hand integration and a made-up 2 fF cell, the bad-input messages of every stage reader
 (``tests/unit/readers_test.cpp``), bad input at the command line, and the derate

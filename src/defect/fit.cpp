@@ -587,7 +587,9 @@ DrawExtremes prune_masks(const std::vector<MaskNoise>& masks) {
     for (const auto& entry : masks)
         all |= entry.mask;
     int slots = all == 0 ? 0 : 64 - __builtin_clzll(all);
-    if (slots <= 16)
+
+    // The table costs a pass a slot over every set, which pays only when the masks are about as many as the sets
+    if (slots <= 16 && (std::size_t{1} << slots) <= 2 * masks.size())
         return prune_small_masks(masks, slots);
     return prune_masks_by_search(masks);
 }

@@ -120,6 +120,7 @@ struct DrawExtremes {
 DrawExtremes prune_masks(const std::vector<MaskNoise>& masks);
 
 // The same by searching the kept masks, highest high and lowest low first, which prune_masks uses above 16 slots
+// and where the masks are fewer than half the sets of their slots
 DrawExtremes prune_masks_by_search(const std::vector<MaskNoise>& masks);
 
 // Range of a draw whose first `included` slots are active, with slot d's step steps[d] and noise sigma; no mask or

@@ -745,10 +745,12 @@ TEST(DefectFit, PrunedMasksGiveTheRangeOfAllMasks) {
     Engine engine = stream(7, "prune");
     std::size_t kept = 0, all = 0;
     for (int trial = 0; trial < 200; ++trial) {
-        // Masks of 10 slots with noise extremes; some share a high or a low, so that ties are met
+        // Masks of 10 slots with noise extremes; some share a high or a low, so that ties are met. Every other trial
+        // holds enough masks for the table of all sets, and the others are searched.
         std::vector<MaskNoise> masks;
+        double share = trial % 2 ? 0.3 : 0.6;
         for (std::uint64_t mask = 0; mask < 1024; ++mask) {
-            if (uniform(engine) < 0.7)
+            if (uniform(engine) >= share)
                 continue;
             float high = static_cast<float>(std::round(4 * normal(engine)) / 4);
             float low = std::min(high, static_cast<float>(std::round(-4 * std::fabs(normal(engine))) / 4));
