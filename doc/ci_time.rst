@@ -106,6 +106,30 @@ derate 1,935 s, timed paths 229 s, whole run 4,167 s). On 8 threads in the worki
 peak of 606 MB. The masks pruned in that commit took the peak down from 1.9 GB, and the seed scatter's two refits
 of the last round (``doc/mcf.rst``) take about a third of the fit's time.
 
+A profile of the whole fit of 57b96a8 on one core (``perf record``, 1,161 s) put its time here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Share
+   * - pruning the masks: the search 17.7 %, its sorts of pointers 12.5 %
+     - 30 %
+   * - the generator's changes of state (``changes``, ``log``, the uniforms and the engines)
+     - 34 %
+   * - counting the masks' instants (``occupancy_masks`` and the sort of the masks met)
+     - 8 %
+   * - the noise extremes' quantiles (``erf_inv``, ``normal_quantile``, ``mask_noise``, ``expm1``)
+     - 8 %
+   * - the model's evaluations (``range_of_extremes``, ``Model::sample``)
+     - 7 %
+
+The generator's part must stay as it is, so the pruning was cut (design review case 165). Three whole fits of
+57b96a8 on one core each, side by side, took 1,140, 1,167 and 1,178 s (median 1,167 s, peak 140 MB). With the
+search's plain keys alone, one such run took 1,069 s. With the table of all sets for the masks that fill it, the
+whole fit on 6 threads (cores 2 to 7) took 216 s against 273 s with the search alone, so the two together take the
+fit to about 0.72 of its time at 57b96a8. Every count is bit-identical (``DefectFit.SmallCaseMatchesTheStoredFit``).
+
 Aged sigma
 ----------
 
