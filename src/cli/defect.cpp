@@ -277,7 +277,10 @@ int command_fit(const Arguments& arguments) {
     report << counts.str() << "\n### Notes of the fit\n\n";
     for (std::size_t c = 0; c < inputs.size(); ++c) {
         report << "- " << inputs[c].device << " " << inputs[c].bias << ": noise " << results[c].noise_a * 1e9
-               << " nA estimated, " << results[c].fitted_noise_a * 1e9 << " nA fitted, " << results[c].two_level_traces << " two-level traces, Cramér–von Mises distance "
+               << " nA estimated";
+        if (results[c].fitted_noise_a != results[c].noise_a)
+            report << ", " << results[c].fitted_noise_a * 1e9 << " nA fitted";
+        report << ", " << results[c].two_level_traces << " two-level traces, Cramér–von Mises distance "
                << results[c].distance << ";";
         for (const auto& note : results[c].notes)
             report << " " << note << ";";
