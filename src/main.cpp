@@ -47,7 +47,7 @@ const Command commands[] = {
      cli::command_sigma_figures},
     {"sigma-grid", "sigma-grid CELL", "refine a cell's sigma grid and write tests/cases/grids/sigma/CELL.toml",
      cli::command_sigma_grid},
-    {"paths", "paths", "time the mapped design's worst paths with OpenSTA and with ngspice", cli::command_paths},
+    {"paths", "paths", "time the worst paths of the bench's designs with OpenSTA and with ngspice", cli::command_paths},
     {"header", "header", "print what is read from the kit's tt Liberty header", cli::command_header},
 };
 

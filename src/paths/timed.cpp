@@ -51,6 +51,28 @@ Constraints read_constraints(const std::filesystem::path& path) {
     return constraints;
 }
 
+std::vector<std::filesystem::path> read_bench(const std::filesystem::path& path) {
+    toml::table table = parse_toml_file(path);
+    std::string file = path.string();
+    for (const auto& [key, value] : table)
+        if (key != "designs")
+            throw InputError(file + ": unknown key '" + std::string(key.str()) + "'");
+    const toml::array* list = table["designs"].as_array();
+    if (list == nullptr || list->empty())
+        throw InputError(file + ": 'designs' must list the constraints file of each design");
+    std::vector<std::filesystem::path> designs;
+    for (const auto& entry : *list) {
+        auto name = entry.value<std::string>();
+        if (!name || name->empty())
+            throw InputError(file + ": every entry of 'designs' must name a constraints file");
+        std::filesystem::path design = *name;
+        if (std::find(designs.begin(), designs.end(), design) != designs.end())
+            throw InputError(file + ": 'designs' names " + *name + " twice");
+        designs.push_back(design);
+    }
+    return designs;
+}
+
 void run_sta(const std::filesystem::path& script, const std::filesystem::path& library, const Constraints& constraints,
              const std::filesystem::path& report, const std::filesystem::path& log) {
     auto sta = bp::search_path("sta");

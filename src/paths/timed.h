@@ -28,6 +28,13 @@ struct Constraints {
 // A missing or garbled file, or a value out of range, is an InputError naming the file
 Constraints read_constraints(const std::filesystem::path& path);
 
+// The designs whose timed paths the bench judges, as constraints files named from the repository root
+inline const std::filesystem::path bench_designs = "tests/cases/paths/bench.toml";
+
+// A missing or garbled file, an empty list, an entry that is no file name or names a design twice, or an unknown
+// key is an InputError naming the file
+std::vector<std::filesystem::path> read_bench(const std::filesystem::path& path);
+
 // Run OpenSTA on script with the library, netlist and constraints, writing report. A tool that is missing,
 // exits non-zero or prints a warning or error is a RunError naming log.
 void run_sta(const std::filesystem::path& script, const std::filesystem::path& library, const Constraints& constraints,

@@ -122,7 +122,7 @@ TEST(CliBadInput, NoOrUnknownCommandPrintsTheTable) {
         auto outcome = run(folder, "PDK_ROOT=" + pdk_root(), arguments);
         EXPECT_EQ(outcome.status, 2) << arguments;
         for (const char* line : {"usage: apex-drift COMMAND [options]", "  characterize   write the Liberty library",
-                                 "  paths          time the mapped design", "  --design FILE "})
+                                 "  paths          time the worst paths of the bench's designs", "  --design FILE "})
             EXPECT_NE(outcome.errors.find(line), std::string::npos) << arguments << ": " << outcome.errors;
     }
     EXPECT_NE(run(folder, "", "").errors.find("no command given"), std::string::npos);

@@ -509,6 +509,31 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
     }
 }
 
+TEST(PathsBench, ListsEveryDesignOnceAndRefusesABadList) {
+    std::printf("the bench lists the adder and the loaded nets, each a constraints file that reads\n");
+    auto designs = read_bench(bench_designs);
+    ASSERT_EQ(designs.size(), 2u);
+    EXPECT_EQ(designs[0], "tests/cases/paths/adder4_parity.toml");
+    EXPECT_EQ(designs[1], "tests/cases/paths/loaded_nets.toml");
+    for (const auto& design : designs)
+        EXPECT_NO_THROW(read_constraints(design)) << design;
+    auto loaded = read_constraints(designs[1]);
+    EXPECT_TRUE(std::filesystem::exists(loaded.netlist)) << loaded.netlist;
+
+    std::printf("a missing file, no list, an empty list, an entry that is no name, a design named twice and an "
+                "unknown key fail\n");
+    auto folder = scratch("bench");
+    EXPECT_THROW(read_bench(folder / "none.toml"), InputError);
+    for (const std::string text : {"", "designs = []\n", "designs = \"a.toml\"\n", "designs = [\"a.toml\", 3]\n",
+                                   "designs = [\"\"]\n", "designs = [\"a.toml\", \"a.toml\"]\n",
+                                   "designs = [\"a.toml\"]\nextra = 1\n", "designs = [\"a.toml\"\n"}) {
+        write_atomic(folder / "bad.toml", text);
+        EXPECT_TRUE(refused([&] { read_bench(folder / "bad.toml"); })) << "accepted: " << text;
+    }
+    write_atomic(folder / "good.toml", "designs = [\"a.toml\", \"b.toml\"]\n");
+    EXPECT_EQ(read_bench(folder / "good.toml").size(), 2u);
+}
+
 TEST(PathsSpice, StopTooShortIsRetriedOrFails) {
     std::printf("a path deck stopped before its endpoint settles is run again four times as long, or fails\n");
     OneStageBench bench;
