@@ -10,6 +10,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <sstream>
 
 namespace apex::cell {
@@ -72,31 +73,104 @@ void check_pins(const std::vector<PinState>& pins, const CellRecord& receiver) {
         throw RunError(receiver.netlist.name + " has no pin state to load a driver with");
 }
 
-// One check: driver number driver_index into a pin state on node p_pin_node, and into its pin's capacitors
-CheckRow check_row(const spice::Result& result, const CellRecord& receiver, const PinState& state,
-                   const Driver& driver, const std::vector<PinMethods>& written, const CheckSettings& check,
-                   std::size_t slew, std::size_t load, int edge, const std::string& prefix, std::size_t pin_node,
-                   std::size_t driver_index) {
-    auto found = std::find_if(written.begin(), written.end(),
-                              [&](const PinMethods& entry) { return entry.pin == state.pin; });
+// Copies of one pin state on a driver's net, and the capacitors of each method for the copies of one pin
+struct CheckNet {
+    std::size_t driver = 0, load = 0, state = 0;
+    int fanout = 1;
+};
+struct CheckCapacitors {
+    std::size_t driver = 0, pin = 0;
+    int fanout = 1;
+};
+struct CheckLayout {
+    std::vector<CheckNet> nets;
+    std::vector<CheckCapacitors> capacitors;
+};
+
+std::size_t written_index(const std::vector<PinMethods>& written, const std::string& pin, const std::string& cell) {
+    auto found = std::find_if(written.begin(), written.end(), [&](const PinMethods& entry) { return entry.pin == pin; });
     if (found == written.end())
-        throw RunError(receiver.netlist.name + " pin " + state.pin + " has no written capacitance");
-    std::string capacitor = std::to_string(driver_index * written.size() + (found - written.begin()));
+        throw RunError(cell + " pin " + pin + " has no written capacitance");
+    return static_cast<std::size_t>(found - written.begin());
+}
+
+// Every net and capacitor of the checks: one copy on each receiver load, then the heavy copies on the first
+CheckLayout check_layout(const CellRecord& receiver, const std::vector<PinState>& pins,
+                         const std::vector<Driver>& drivers, const std::vector<PinMethods>& written,
+                         const CheckSettings& check) {
+    if (!check.driver_max_loads_pf.empty() && check.driver_max_loads_pf.size() != drivers.size())
+        throw RunError("single-stage checks need one largest load a driver");
+    if (check.heavy && check.driver_max_loads_pf.empty())
+        throw RunError("heavy single-stage checks need each driver's largest load");
+    CheckLayout layout;
+    for (std::size_t d = 0; d < drivers.size(); ++d) {
+        if (!check.heavy) {
+            for (std::size_t l = 0; l < check.receiver_loads_pf.size(); ++l)
+                for (std::size_t k = 0; k < pins.size(); ++k)
+                    layout.nets.push_back({d, l, k, 1});
+            for (std::size_t q = 0; q < written.size(); ++q)
+                layout.capacitors.push_back({d, q, 1});
+            continue;
+        }
+
+        // Heavy copies by the written value of each pin
+        std::vector<int> heavy(written.size());
+        for (std::size_t q = 0; q < written.size(); ++q) {
+            heavy[q] = heavy_fanout(check.driver_max_loads_pf[d],
+                                    written[q].methods[static_cast<std::size_t>(written_method)].rise,
+                                    max_check_fanout);
+            if (heavy[q] > 1)
+                layout.capacitors.push_back({d, q, heavy[q]});
+        }
+        for (std::size_t k = 0; k < pins.size(); ++k) {
+            int fanout = heavy[written_index(written, pins[k].pin, receiver.netlist.name)];
+            if (fanout > 1)
+                layout.nets.push_back({d, 0, k, fanout});
+        }
+    }
+    if (layout.nets.empty())
+        throw RunError("single-stage checks of " + receiver.netlist.name + " hold no net");
+    return layout;
+}
+
+std::size_t capacitors_of(const CheckLayout& layout, const CheckNet& net, std::size_t pin) {
+    for (std::size_t i = 0; i < layout.capacitors.size(); ++i)
+        if (layout.capacitors[i].driver == net.driver && layout.capacitors[i].pin == pin &&
+            layout.capacitors[i].fanout == net.fanout)
+            return i;
+    throw RunError("a check net has no capacitors of its fanout");
+}
+
+constexpr const char* method_nodes = "abcd";
+
+// One check: a net of copies of a pin state, against its pin's capacitors of each method
+CheckRow check_row(const spice::Result& result, const CellRecord& receiver, const std::vector<PinState>& pins,
+                   const std::vector<Driver>& drivers, const std::vector<PinMethods>& written,
+                   const CheckSettings& check, const CheckLayout& layout, std::size_t slew, int edge,
+                   std::size_t net_index) {
+    const CheckNet& net = layout.nets.at(net_index);
+    const PinState& state = pins.at(net.state);
+    std::size_t pin = written_index(written, state.pin, receiver.netlist.name);
+    std::string capacitor = std::to_string(capacitors_of(layout, net, pin));
+    std::string prefix = std::to_string(edge) + "_" + std::to_string(slew) + "_";
 
     CheckRow row;
     row.cell = receiver.netlist.name;
     row.pin = state.pin;
     row.state = when_text(state.state);
-    row.driver = driver.cell;
+    row.driver = drivers.at(net.driver).cell;
     row.slew_ns = check.slews_ns.at(slew);
-    row.receiver_load_pf = check.receiver_loads_pf.at(load);
+    row.receiver_load_pf = check.receiver_loads_pf.at(net.load);
+    row.fanout = net.fanout;
     row.rise = edge == 1;
-    row.pin_ps = result.at("delay_p" + prefix + std::to_string(pin_node)) * 1e12;
+    row.pin_ps = result.at("delay_p" + prefix + std::to_string(net_index)) * 1e12;
     for (std::size_t m = 0; m < all_methods.size(); ++m)
-        row.capacitor_ps[m] = result.at("delay_" + std::string(1, "abc"[m]) + prefix + capacitor) * 1e12;
+        row.capacitor_ps[m] = result.at("delay_" + std::string(1, method_nodes[m]) + prefix + capacitor) * 1e12;
 
     // A delay that is not positive means a crossing before the driver's own input crossed
-    for (double delay : {row.pin_ps, row.capacitor_ps[0], row.capacitor_ps[1], row.capacitor_ps[2]})
+    std::vector<double> delays(row.capacitor_ps.begin(), row.capacitor_ps.end());
+    delays.push_back(row.pin_ps);
+    for (double delay : delays)
         if (!(delay > 0))
             throw RunError("single-stage check of " + row.cell + " pin " + row.pin + " by " + row.driver +
                            " measured a delay of " + spice::number(delay) + " ps");
@@ -141,7 +215,9 @@ const char* method_name(Method method) {
     case Method::window:
         return "window to the input's 50 % point";
     case Method::matched:
-        return "delay matching";
+        return "delay matching on one copy";
+    case Method::balanced:
+        return "delay matching balanced over fanouts";
     }
     return "";
 }
@@ -175,14 +251,33 @@ Driver driver_of(const CellRecord& record, const std::string& pin) {
     throw RunError(record.netlist.name + " has no arc from " + pin + " to drive a load with");
 }
 
+int heavy_fanout(double max_load_pf, double pin_pf, int most) {
+    if (!(max_load_pf > 0) || !(pin_pf > 0) || most < 1)
+        throw RunError("a fanout needs a positive largest load, pin capacitance and count");
+    double copies = std::floor(max_load_pf / pin_pf);
+    return static_cast<int>(std::clamp(copies, 1.0, static_cast<double>(most)));
+}
+
+namespace {
+
+// Capacitor r of a sweep about a guess (pF)
+double sweep_capacitor(const MatchSettings& match, double guess, int r) {
+    double share = static_cast<double>(r) / (match.points - 1);
+    return guess * match.low * std::pow(match.high / match.low, share);
+}
+
+}  // namespace
+
 spice::Job match_job(const Settings& settings, const CellRecord& receiver, const std::vector<PinState>& pins,
                      const std::vector<EdgePair>& guesses, const Driver& driver, const MatchSettings& match,
-                     const std::string& name) {
+                     const std::string& name, const std::vector<int>& fanouts) {
     check_pins(pins, receiver);
     if (guesses.size() != pins.size())
         throw RunError("delay matching of " + receiver.netlist.name + " needs one first guess a pin state");
-    if (!(match.factor > 1) || match.steps < 1)
-        throw RunError("delay matching needs a bracket factor over 1 and at least one step");
+    if (!fanouts.empty() && fanouts.size() != pins.size())
+        throw RunError("delay matching of " + receiver.netlist.name + " needs one fanout a pin state");
+    if (!(match.low > 0) || !(match.high > match.low) || match.points < 2)
+        throw RunError("delay matching needs a sweep of at least two capacitors from low to a higher high");
 
     spice::Job job;
     job.name = name;
@@ -196,104 +291,173 @@ spice::Job match_job(const Settings& settings, const CellRecord& receiver, const
             ? ""
             : ".include \"" + std::filesystem::absolute(driver.netlist_path).string() + "\"\n";
     job.fields["SLEW"] = spice::number(match.slew_ns * 1e-9);
-    job.fields["HALF"] = spice::number(settings.vdd / 2);
-    job.fields["STEPS"] = std::to_string(match.steps);
-    job.fields["COUNT"] = std::to_string(pins.size());
+    std::string half = spice::number(settings.vdd / 2);
+    job.fields["HALF"] = half;
     auto [start, end] = rising_input(driver, settings.vdd);
     job.fields["START1"] = start;
     job.fields["END1"] = end;
 
-    std::string params, circuits, brackets[2];
+    std::string params, circuits, sweeps[2], measures;
     double largest = 0;
     for (std::size_t k = 0; k < pins.size(); ++k) {
         std::string index = std::to_string(k);
+        int fanout = fanouts.empty() ? 1 : fanouts[k];
+        if (fanout < 1 || fanout > max_match_fanout)
+            throw RunError("delay matching of " + receiver.netlist.name + " pin " + pins[k].pin + " needs a fanout "
+                           "from 1 to " + std::to_string(max_match_fanout) + ", not " + std::to_string(fanout));
+
+        // Copies of the pin on one driver
+        circuits += "* " + std::to_string(fanout) + " of " + pins[k].pin + " with " + state_text(pins[k].state) +
+                    "\n" + instance("Xdrive_p" + index, driver.netlist, driver.pin, driver.state, "in", "p_" + index);
+        for (int copy = 0; copy < fanout; ++copy) {
+            std::string load = index + "_" + std::to_string(copy);
+            circuits += instance("Xload_" + load, receiver.netlist, pins[k].pin, pins[k].state, "p_" + index,
+                                 "y_" + load) +
+                        "Cy_" + load + " y_" + load + " 0 " + spice::number(match.receiver_load_pf * 1e-12) + "\n";
+        }
+        measures += "    meas tran arrival when v(p_" + index + ")=" + half + " cross=1\n"
+                    "    let delay = arrival - input\n"
+                    "    echo \"target{$&edge}_" + index + " = $&delay\"\n"
+                    "    echo \"copies{$&edge}_" + index + " = " + std::to_string(fanout) + "\"\n";
+
+        // The sweep of capacitors about each edge's guess
         for (int edge = 0; edge < 2; ++edge) {
             double guess = edge == 0 ? guesses[k].rise : guesses[k].fall;
             if (!(guess > 0))
                 throw RunError("delay matching of " + receiver.netlist.name + " pin " + pins[k].pin +
                                " needs a positive first guess");
-            brackets[edge] += "        let low[" + index + "] = " + spice::number(guess / match.factor * 1e-12) +
-                              "\n        let high[" + index + "] = " + spice::number(guess * match.factor * 1e-12) +
-                              "\n";
-            largest = std::max(largest, guess * match.factor);
+            for (int r = 0; r < match.points; ++r) {
+                std::string node = index + "_" + std::to_string(r);
+                double size = fanout * sweep_capacitor(match, guess, r) * 1e-12;
+                sweeps[edge] += "        let size = " + spice::number(size) + "\n        alterparam cap_" + node +
+                                " = $&size\n        echo \"cap" + std::to_string(edge + 1) + "_" + node +
+                                " = $&size\"\n";
+                largest = std::max(largest, size * 1e12);
+            }
         }
-        params += ".param cap_" + index + "=1f\n";
-        circuits += "* " + pins[k].pin + " with " + state_text(pins[k].state) + "\n" +
-                    instance("Xdrive_p" + index, driver.netlist, driver.pin, driver.state, "in", "p_" + index) +
-                    instance("Xload_" + index, receiver.netlist, pins[k].pin, pins[k].state, "p_" + index,
-                             "y_" + index) +
-                    "Cy_" + index + " y_" + index + " 0 " + spice::number(match.receiver_load_pf * 1e-12) + "\n" +
-                    instance("Xdrive_c" + index, driver.netlist, driver.pin, driver.state, "in", "c_" + index) +
-                    "Cm_" + index + " c_" + index + " 0 'cap_" + index + "'\n";
+        for (int r = 0; r < match.points; ++r) {
+            std::string node = index + "_" + std::to_string(r);
+            params += ".param cap_" + node + "=1f\n";
+            circuits += instance("Xdrive_c" + node, driver.netlist, driver.pin, driver.state, "in", "c_" + node) +
+                        "Cm_" + node + " c_" + node + " 0 'cap_" + node + "'\n";
+            measures += "    meas tran arrival when v(c_" + node + ")=" + half + " cross=1\n"
+                        "    let delay = arrival - input\n"
+                        "    echo \"delay{$&edge}_" + node + " = $&delay\"\n";
+        }
     }
-    brackets[0].pop_back();
-    brackets[1].pop_back();
+    sweeps[0].pop_back();
+    sweeps[1].pop_back();
+    measures.pop_back();
     job.fields["CAPACITOR_PARAMS"] = params;
     job.fields["CIRCUITS"] = circuits;
-    job.fields["BRACKETS1"] = brackets[0];
-    job.fields["BRACKETS2"] = brackets[1];
+    job.fields["SWEEP1"] = sweeps[0];
+    job.fields["SWEEP2"] = sweeps[1];
+    job.fields["MEASURES"] = measures;
 
-    // Stop once the driver has taken the largest bracket end past its 50 % point
+    // Stop once the driver has taken the largest capacitor past its 50 % point
     job.fields["SETTLE"] = spice::number(stop_allowance(driver.output_resistance, largest));
     job.fields["STOP_SCALE"] = "1";
     job.stop_field = "STOP_SCALE";
-    job.transients = 2 * (2 + match.steps);
+    job.transients = 2;
 
     for (int edge = 1; edge <= 2; ++edge) {
-        for (std::size_t k = 0; k < pins.size(); ++k)
-            for (const char* measure :
-                 {"target", "first_low", "first_high", "low", "high", "delay_low", "delay_high"})
-                job.measures.push_back(named(measure, edge, k));
-        job.measures.push_back("steps" + std::to_string(edge));
+        for (std::size_t k = 0; k < pins.size(); ++k) {
+            job.measures.push_back(named("target", edge, k));
+            job.measures.push_back(named("copies", edge, k));
+            for (int r = 0; r < match.points; ++r)
+                for (const char* measure : {"cap", "delay"})
+                    job.measures.push_back(named(measure, edge, k) + "_" + std::to_string(r));
+        }
     }
     return job;
+}
+
+std::vector<MatchedState> read_matched(const spice::Result& result, const CellRecord& receiver,
+                                       const std::vector<PinState>& pins, const Driver& driver,
+                                       const MatchSettings& match) {
+    std::vector<MatchedState> matched(pins.size());
+    for (int edge = 1; edge <= 2; ++edge) {
+        for (std::size_t k = 0; k < pins.size(); ++k) {
+            std::string where = receiver.netlist.name + " pin " + pins[k].pin + " with " +
+                                state_text(pins[k].state) + " " + (edge == 1 ? "rising" : "falling");
+            double target = result.at(named("target", edge, k));
+            double copies = result.at(named("copies", edge, k));
+            if (!(copies >= 1 && copies <= max_match_fanout && copies == std::floor(copies)))
+                throw RunError(where + ": the deck names " + spice::number(copies) + " copies of the pin");
+            std::vector<double> sizes, delays;
+            for (int r = 0; r < match.points; ++r) {
+                sizes.push_back(result.at(named("cap", edge, k) + "_" + std::to_string(r)));
+                delays.push_back(result.at(named("delay", edge, k) + "_" + std::to_string(r)));
+            }
+
+            // The delays must rise with the capacitor, and the pin's must lie among them
+            for (int r = 0; r < match.points; ++r)
+                if (!(sizes[r] > 0) || !(delays[r] > 0) ||
+                    (r > 0 && (!(sizes[r] > sizes[r - 1]) || !(delays[r] > delays[r - 1]))))
+                    throw RunError(where + ": " + driver.cell + "'s delays into the sweep's capacitors do not rise "
+                                   "with the capacitor at capacitor " + std::to_string(r) + " (" +
+                                   spice::number(sizes[r] * 1e15) + " fF, " + spice::number(delays[r] * 1e12) +
+                                   " ps)");
+            if (!(target >= delays.front() && target <= delays.back()))
+                throw RunError(where + ": " + driver.cell + "'s delay into it, " + spice::number(target * 1e12) +
+                               " ps, lies outside its delays into the sweep's ends, " +
+                               spice::number(delays.front() * 1e12) + " to " + spice::number(delays.back() * 1e12) +
+                               " ps");
+
+            // Log capacitance interpolated in delay between the two capacitors that hold the pin's delay
+            std::size_t r = 1;
+            while (r + 1 < delays.size() && target > delays[r])
+                ++r;
+            double share = (target - delays[r - 1]) / (delays[r] - delays[r - 1]);
+            MatchPoint point;
+            point.capacitance = sizes[r - 1] * std::pow(sizes[r] / sizes[r - 1], share) * 1e12 / copies;
+            point.elasticity = std::log(delays[r] / delays[r - 1]) / std::log(sizes[r] / sizes[r - 1]);
+            (edge == 1 ? matched[k].rise : matched[k].fall) = point;
+        }
+    }
+    return matched;
 }
 
 std::vector<EdgePair> read_match(const spice::Result& result, const CellRecord& receiver,
                                  const std::vector<PinState>& pins, const Driver& driver,
                                  const MatchSettings& match) {
-    std::vector<EdgePair> matched(pins.size());
-    for (int edge = 1; edge <= 2; ++edge) {
-        double steps = result.at("steps" + std::to_string(edge));
-        if (steps != match.steps)
-            throw RunError("delay matching of " + receiver.netlist.name + " stopped after " +
-                           spice::number(steps) + " of " + std::to_string(match.steps) + " steps");
-        for (std::size_t k = 0; k < pins.size(); ++k) {
-            std::string where = receiver.netlist.name + " pin " + pins[k].pin + " with " +
-                                state_text(pins[k].state) + " " + (edge == 1 ? "rising" : "falling");
-            double target = result.at(named("target", edge, k));
-            double first_low = result.at(named("first_low", edge, k));
-            double first_high = result.at(named("first_high", edge, k));
+    std::vector<EdgePair> capacitors;
+    for (const auto& state : read_matched(result, receiver, pins, driver, match))
+        capacitors.push_back({state.rise.capacitance, state.fall.capacitance});
+    return capacitors;
+}
 
-            // Outside the bracket, the bisection would settle on one of its ends
-            if (!(target >= first_low && target <= first_high))
-                throw RunError(where + ": " + driver.cell + "'s delay into it, " + spice::number(target * 1e12) +
-                               " ps, lies outside its delays into the bracket's ends, " +
-                               spice::number(first_low * 1e12) + " to " + spice::number(first_high * 1e12) +
-                               " ps");
-
-            // The last bracket must be the first one halved steps times, with the pin's delay inside it
-            double low = result.at(named("low", edge, k)), high = result.at(named("high", edge, k));
-            double delay_low = result.at(named("delay_low", edge, k));
-            double delay_high = result.at(named("delay_high", edge, k));
-            double ratio = std::pow(match.factor * match.factor, 1.0 / std::pow(2.0, match.steps));
-            if (!(low > 0) || !(std::fabs(high / low / ratio - 1) < 1e-4))
-                throw RunError(where + ": delay matching ended on a bracket of " + spice::number(low * 1e15) +
-                               " to " + spice::number(high * 1e15) + " fF, not the first one halved " +
-                               std::to_string(match.steps) + " times");
-            if (!(delay_high > delay_low) || !(target >= delay_low && target <= delay_high))
-                throw RunError(where + ": the delay into the pin, " + spice::number(target * 1e12) +
-                               " ps, lies outside the last bracket's " + spice::number(delay_low * 1e12) + " to " +
-                               spice::number(delay_high * 1e12) + " ps, so the delay does not rise with the "
-                               "capacitor");
-
-            // Log capacitance interpolated in delay between the last bracket's ends
-            double share = (target - delay_low) / (delay_high - delay_low);
-            double value = low * std::pow(high / low, share) * 1e12;
-            (edge == 1 ? matched[k].rise : matched[k].fall) = value;
-        }
+double balanced_capacitance(const std::vector<MatchPoint>& points) {
+    if (points.empty())
+        throw RunError("no matched point to balance a capacitor over");
+    double least = std::numeric_limits<double>::infinity(), most = 0;
+    for (const auto& point : points) {
+        if (!(point.capacitance > 0) || !std::isfinite(point.capacitance) || !(point.elasticity > 0) ||
+            !std::isfinite(point.elasticity))
+            throw RunError("a matched point needs a positive capacitor and elasticity, not " +
+                           spice::number(point.capacitance) + " pF and " + spice::number(point.elasticity));
+        least = std::min(least, point.capacitance);
+        most = std::max(most, point.capacitance);
     }
-    return matched;
+
+    // Each error rises with the capacitor, so the worst is least where the largest and smallest are opposite
+    auto balance = [&](double capacitance) {
+        double high = -std::numeric_limits<double>::infinity(), low = std::numeric_limits<double>::infinity();
+        for (const auto& point : points) {
+            double error = std::pow(capacitance / point.capacitance, point.elasticity) - 1;
+            high = std::max(high, error);
+            low = std::min(low, error);
+        }
+        return high + low;
+    };
+    if (most == least)
+        return least;
+    double low = least, high = most;
+    for (int step = 0; step < 100; ++step) {
+        double middle = std::sqrt(low * high);
+        (balance(middle) > 0 ? high : low) = middle;
+    }
+    return std::sqrt(low * high);
 }
 
 spice::Job check_job(const Settings& settings, const CellRecord& receiver, const std::vector<PinState>& pins,
@@ -306,6 +470,7 @@ spice::Job check_job(const Settings& settings, const CellRecord& receiver, const
         if (std::find_if(written.begin(), written.end(), [&](const PinMethods& pin) { return pin.pin == state.pin; }) ==
             written.end())
             throw RunError(receiver.netlist.name + " pin " + state.pin + " has no written capacitance to check");
+    CheckLayout layout = check_layout(receiver, pins, drivers, written, check);
 
     spice::Job job;
     job.name = name;
@@ -313,18 +478,13 @@ spice::Job check_job(const Settings& settings, const CellRecord& receiver, const
     job.fields = spice::simulation_fields(settings);
     job.fields["CELL"] = receiver.netlist.name;
     job.fields["NETLIST"] = std::filesystem::absolute(receiver.netlist_path).string();
-    job.fields["HALF"] = spice::number(settings.vdd / 2);
-    job.fields["DRIVERS"] = std::to_string(drivers.size());
-    job.fields["LOADS"] = std::to_string(check.receiver_loads_pf.size());
-    job.fields["STATES"] = std::to_string(pins.size());
-    job.fields["PINS"] = std::to_string(written.size());
     std::string slews;
     for (double slew : check.slews_ns)
         slews += (slews.empty() ? "" : " ") + spice::number(slew * 1e-9);
     job.fields["SLEWS"] = slews;
 
-    std::string netlists, inputs, params, circuits, edge1, edge2;
-    double resistance = 0, largest = 0;
+    // Driver inputs, each driver's ramp set by edge
+    std::string netlists, inputs, params, circuits, edge1, edge2, measures;
     for (std::size_t d = 0; d < drivers.size(); ++d) {
         const Driver& driver = drivers[d];
         std::string index = std::to_string(d);
@@ -341,60 +501,93 @@ spice::Job check_job(const Settings& settings, const CellRecord& receiver, const
                  " = " + end + "\n";
         edge2 += "            alterparam start_" + index + " = " + end + "\n            alterparam end_" + index +
                  " = " + start + "\n";
-        resistance = std::max(resistance, driver.output_resistance);
+    }
 
-        for (std::size_t l = 0; l < check.receiver_loads_pf.size(); ++l) {
-            for (std::size_t k = 0; k < pins.size(); ++k) {
-                std::string j = std::to_string((d * check.receiver_loads_pf.size() + l) * pins.size() + k);
-                double load = check.receiver_loads_pf[l];
-                circuits += "* " + driver.cell + " into " + pins[k].pin + " with " + state_text(pins[k].state) +
-                            ", output on " + spice::number(load) + " pF\n" +
-                            instance("Xdrive_p" + j, driver.netlist, driver.pin, driver.state, "in_" + index,
-                                     "p_" + j) +
-                            instance("Xload_" + j, receiver.netlist, pins[k].pin, pins[k].state, "p_" + j,
-                                     "y_" + j) +
-                            "Cy_" + j + " y_" + j + " 0 " + spice::number(load * 1e-12) + "\n";
-            }
+    // Copies of each pin state on a driver's net
+    for (std::size_t j = 0; j < layout.nets.size(); ++j) {
+        const CheckNet& net = layout.nets[j];
+        const Driver& driver = drivers[net.driver];
+        const PinState& state = pins[net.state];
+        std::string node = "p_" + std::to_string(j);
+        double load = check.receiver_loads_pf[net.load];
+        circuits += "* " + driver.cell + " into " + std::to_string(net.fanout) + " of " + state.pin + " with " +
+                    state_text(state.state) + ", each output on " + spice::number(load) + " pF\n" +
+                    instance("Xdrive_" + node, driver.netlist, driver.pin, driver.state,
+                             "in_" + std::to_string(net.driver), node);
+        for (int copy = 0; copy < net.fanout; ++copy) {
+            std::string output = std::to_string(j) + "_" + std::to_string(copy);
+            circuits += instance("Xload_" + output, receiver.netlist, state.pin, state.state, node, "y_" + output) +
+                        "Cy_" + output + " y_" + output + " 0 " + spice::number(load * 1e-12) + "\n";
         }
-        for (std::size_t q = 0; q < written.size(); ++q) {
-            std::string i = std::to_string(d * written.size() + q);
-            circuits += "* " + driver.cell + " into the capacitors of " + written[q].pin + "\n";
-            for (std::size_t m = 0; m < all_methods.size(); ++m) {
-                std::string node = std::string(1, "abc"[m]) + "_" + i;
-                std::string param = "cap_" + node;
-                circuits += instance("Xdrive_" + node, driver.netlist, driver.pin, driver.state, "in_" + index, node) +
-                            "C_" + node + " " + node + " 0 '" + param + "'\n";
-                params += ".param " + param + "=1f\n";
-                const PinCapacitance& value = written[q].methods[m];
-                edge1 += "            alterparam " + param + " = " + spice::number(value.rise * 1e-12) + "\n";
-                edge2 += "            alterparam " + param + " = " + spice::number(value.fall * 1e-12) + "\n";
-                largest = std::max({largest, value.rise, value.fall});
-            }
+    }
+
+    // Each method's capacitor for the copies of each pin
+    double settle = 0;
+    for (std::size_t i = 0; i < layout.capacitors.size(); ++i) {
+        const CheckCapacitors& group = layout.capacitors[i];
+        const Driver& driver = drivers[group.driver];
+        circuits += "* " + driver.cell + " into the capacitors of " + std::to_string(group.fanout) + " of " +
+                    written[group.pin].pin + "\n";
+        for (std::size_t m = 0; m < all_methods.size(); ++m) {
+            std::string node = std::string(1, method_nodes[m]) + "_" + std::to_string(i);
+            std::string param = "cap_" + node;
+            circuits += instance("Xdrive_" + node, driver.netlist, driver.pin, driver.state,
+                                 "in_" + std::to_string(group.driver), node) +
+                        "C_" + node + " " + node + " 0 '" + std::to_string(group.fanout) + " * " + param + "'\n";
+            params += ".param " + param + "=1f\n";
+            const PinCapacitance& value = written[group.pin].methods[m];
+            edge1 += "            alterparam " + param + " = " + spice::number(value.rise * 1e-12) + "\n";
+            edge2 += "            alterparam " + param + " = " + spice::number(value.fall * 1e-12) + "\n";
+            settle = std::max(settle, stop_allowance(driver.output_resistance,
+                                                     group.fanout * std::max(value.rise, value.fall)));
         }
+    }
+
+    // Delays of every net and capacitor from its driver's input
+    std::string half = spice::number(settings.vdd / 2);
+    for (std::size_t d = 0; d < drivers.size(); ++d) {
+        measures += "        meas tran input when v(in_" + std::to_string(d) + ")=" + half + " cross=1\n";
+        auto delay = [&](const std::string& node, const std::string& measure) {
+            measures += "        meas tran arrival when v(" + node + ")=" + half + " cross=1\n"
+                        "        let delay = arrival - input\n"
+                        "        echo \"" + measure + "{$&edge}_{$&s}_" + node.substr(node.find('_') + 1) +
+                        " = $&delay\"\n";
+        };
+        for (std::size_t j = 0; j < layout.nets.size(); ++j)
+            if (layout.nets[j].driver == d)
+                delay("p_" + std::to_string(j), "delay_p");
+        for (std::size_t i = 0; i < layout.capacitors.size(); ++i)
+            if (layout.capacitors[i].driver == d)
+                for (std::size_t m = 0; m < all_methods.size(); ++m)
+                    delay(std::string(1, method_nodes[m]) + "_" + std::to_string(i),
+                          "delay_" + std::string(1, method_nodes[m]));
     }
     edge1.pop_back();
     edge2.pop_back();
+    measures.pop_back();
     job.fields["DRIVER_NETLISTS"] = netlists;
     job.fields["PARAMS"] = params;
     job.fields["INPUTS"] = inputs;
     job.fields["CIRCUITS"] = circuits;
     job.fields["EDGE1"] = edge1;
     job.fields["EDGE2"] = edge2;
+    job.fields["MEASURES"] = measures;
 
-    // Stop once the weakest driver has taken the largest capacitor past its 50 % point
-    job.fields["SETTLE"] = spice::number(stop_allowance(resistance, largest));
+    // Stop once every driver has taken its largest capacitor past its 50 % point
+    job.fields["SETTLE"] = spice::number(settle);
     job.fields["STOP_SCALE"] = "1";
     job.stop_field = "STOP_SCALE";
     job.transients = static_cast<int>(2 * check.slews_ns.size());
+    job.fields["TMAX_DIVISOR"] = check.heavy ? "10" : "40";
 
     for (std::size_t s = 0; s < check.slews_ns.size(); ++s) {
         for (int edge = 1; edge <= 2; ++edge) {
             std::string prefix = std::to_string(edge) + "_" + std::to_string(s) + "_";
-            for (std::size_t j = 0; j < drivers.size() * check.receiver_loads_pf.size() * pins.size(); ++j)
+            for (std::size_t j = 0; j < layout.nets.size(); ++j)
                 job.measures.push_back("delay_p" + prefix + std::to_string(j));
-            for (std::size_t i = 0; i < drivers.size() * written.size(); ++i)
-                for (const char* node : {"a", "b", "c"})
-                    job.measures.push_back("delay_" + std::string(node) + prefix + std::to_string(i));
+            for (std::size_t i = 0; i < layout.capacitors.size(); ++i)
+                for (std::size_t m = 0; m < all_methods.size(); ++m)
+                    job.measures.push_back("delay_" + std::string(1, method_nodes[m]) + prefix + std::to_string(i));
         }
     }
     return job;
@@ -403,20 +596,12 @@ spice::Job check_job(const Settings& settings, const CellRecord& receiver, const
 std::vector<CheckRow> read_check(const spice::Result& result, const CellRecord& receiver,
                                  const std::vector<PinState>& pins, const std::vector<Driver>& drivers,
                                  const std::vector<PinMethods>& written, const CheckSettings& check) {
+    CheckLayout layout = check_layout(receiver, pins, drivers, written, check);
     std::vector<CheckRow> rows;
-    for (std::size_t s = 0; s < check.slews_ns.size(); ++s) {
-        for (int edge = 1; edge <= 2; ++edge) {
-            std::string prefix = std::to_string(edge) + "_" + std::to_string(s) + "_";
-            for (std::size_t d = 0; d < drivers.size(); ++d) {
-                for (std::size_t l = 0; l < check.receiver_loads_pf.size(); ++l) {
-                    for (std::size_t k = 0; k < pins.size(); ++k)
-                        rows.push_back(check_row(result, receiver, pins[k], drivers[d], written, check, s, l, edge,
-                                                 prefix, (d * check.receiver_loads_pf.size() + l) * pins.size() + k,
-                                                 d));
-                }
-            }
-        }
-    }
+    for (std::size_t s = 0; s < check.slews_ns.size(); ++s)
+        for (int edge = 1; edge <= 2; ++edge)
+            for (std::size_t j = 0; j < layout.nets.size(); ++j)
+                rows.push_back(check_row(result, receiver, pins, drivers, written, check, layout, s, edge, j));
     return rows;
 }
 
@@ -461,6 +646,13 @@ PinPoints pin_points(const liberty::KitHeader& header, const CellRecord& record)
     return points;
 }
 
+double driver_max_load(const liberty::KitHeader& header, const std::string& cell) {
+    const liberty::CellAxes* kit = header.find_cell(cell);
+    if (kit == nullptr || kit->index_2.empty() || !(kit->index_2.back() > 0))
+        throw RunError("kit header has no load axis for the driver " + cell);
+    return kit->index_2.back();
+}
+
 void measure_pins(const Settings& settings, const liberty::KitHeader& header, std::vector<CellRecord>& records,
                   const std::vector<std::vector<GroupPoints>>& measured, spice::Runner& runner) {
     if (measured.size() != records.size())
@@ -492,11 +684,12 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
 
     // Whole swing and window of every pin state at the charge point, and the window at the sweep's points
     double vdd = settings.vdd;
+    constexpr std::size_t matched = static_cast<std::size_t>(Method::matched);
+    constexpr std::size_t balanced = static_cast<std::size_t>(Method::balanced);
     std::vector<std::vector<PinState>> pins(records.size());
-    std::vector<std::vector<std::array<EdgePair, 3>>> values(records.size());
+    std::vector<std::vector<std::array<EdgePair, all_methods.size()>>> values(records.size());
     std::vector<std::vector<std::vector<EdgePair>>> sweeps(records.size());  // [cell][pin state][sweep point]
     std::vector<PinPoints> points;
-    std::vector<spice::Job> jobs;
     for (std::size_t c = 0; c < records.size(); ++c) {
         const CellRecord& record = records[c];
         points.push_back(pin_points(header, record));
@@ -511,29 +704,45 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
                     const auto& state = measured[c][g].states[s];
                     auto [whole, window] = state_capacitance(state.at(points.back().charge_point), vdd);
                     pins[c].push_back({input, group.side_states[s]});
-                    values[c].push_back({whole, window, EdgePair{}});
+                    values[c].push_back({whole, window, EdgePair{}, EdgePair{}});
                     sweeps[c].emplace_back();
                     for (std::size_t point : points.back().sweep_points)
                         sweeps[c].back().push_back(state_capacitance(state.at(point), vdd)[1]);
                 }
             }
         }
-        std::vector<EdgePair> guesses;
-        for (const auto& value : values[c])
-            guesses.push_back(value[1]);
-        jobs.push_back(match_job(settings, record, pins[c], guesses, matcher, points.back().match,
-                                 record.netlist.name + ".match"));
     }
 
-    // Delay matching, one deck a cell
-    auto matched = runner.run(jobs);
+    // Delay matching into one copy, a middle count and the copies that load the driver fully, a deck each
+    double match_load = driver_max_load(header, match_driver.cell);
+    std::vector<spice::Job> jobs;
+    std::vector<std::vector<std::vector<int>>> fanouts(records.size());  // [cell][level][pin state]
+    const std::array<const char*, 3> levels = {"match", "match_middle", "match_heavy"};
     for (std::size_t c = 0; c < records.size(); ++c) {
-        auto capacitors = read_match(matched[c], records[c], pins[c], matcher, points[c].match);
+        std::vector<EdgePair> guesses;
+        std::vector<int> one, middle, heavy;
+        for (const auto& value : values[c]) {
+            guesses.push_back(value[1]);
+            one.push_back(1);
+            heavy.push_back(heavy_fanout(match_load, value[1].rise, max_match_fanout));
+            middle.push_back(std::max(1, static_cast<int>(std::lround(std::sqrt(heavy.back())))));
+        }
+        fanouts[c] = {one, middle, heavy};
+        for (std::size_t level = 0; level < levels.size(); ++level)
+            jobs.push_back(match_job(settings, records[c], pins[c], guesses, matcher, points[c].match,
+                                     records[c].netlist.name + "." + levels[level], fanouts[c][level]));
+    }
+    auto matched_runs = runner.run(jobs);
+    std::vector<std::vector<std::vector<MatchedState>>> states(records.size());  // [cell][level][pin state]
+    for (std::size_t c = 0; c < records.size(); ++c) {
+        for (std::size_t level = 0; level < levels.size(); ++level)
+            states[c].push_back(read_matched(matched_runs[c * levels.size() + level], records[c], pins[c], matcher,
+                                             points[c].match));
         for (std::size_t k = 0; k < pins[c].size(); ++k)
-            values[c][k][2] = capacitors[k];
+            values[c][k][matched] = {states[c][0][k].rise.capacitance, states[c][0][k].fall.capacitance};
     }
 
-    // Each method's written value, the largest over a pin's side states
+    // Each method's written value: the largest over a pin's side states, or balanced over states and fanouts
     jobs.clear();
     for (std::size_t c = 0; c < records.size(); ++c) {
         CellRecord& record = records[c];
@@ -542,30 +751,54 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
         for (const auto& input : record.netlist.inputs) {
             PinMethods pin{input, {}, {}};
             auto largest = [&](auto&& value_of) {
-                std::vector<EdgePair> states;
+                std::vector<EdgePair> found;
                 for (std::size_t k = 0; k < pins[c].size(); ++k)
                     if (pins[c][k].pin == input)
-                        states.push_back(value_of(k));
-                if (states.empty())
+                        found.push_back(value_of(k));
+                if (found.empty())
                     throw RunError("cell " + record.netlist.name + " input " + input + " switches no arc");
-                return largest_over_states(states);
+                return largest_over_states(found);
             };
             for (std::size_t m = 0; m < all_methods.size(); ++m)
-                pin.methods[m] = largest([&](std::size_t k) { return values[c][k][m]; });
+                if (m != balanced)
+                    pin.methods[m] = largest([&](std::size_t k) { return values[c][k][m]; });
+            std::vector<MatchPoint> rise, fall;
+            for (const auto& level : states[c])
+                for (std::size_t k = 0; k < pins[c].size(); ++k)
+                    if (pins[c][k].pin == input) {
+                        rise.push_back(level[k].rise);
+                        fall.push_back(level[k].fall);
+                    }
+            PinCapacitance& written = pin.methods[balanced];
+            written.rise = balanced_capacitance(rise);
+            written.fall = balanced_capacitance(fall);
+            written.mean = 0.5 * (written.rise + written.fall);
             for (std::size_t p = 0; p < points[c].sweep_points.size(); ++p)
                 pin.window_by_slew.push_back({grid.slews_ns.at(points[c].sweep_points[p] / grid.loads_pf.size()),
                                               largest([&](std::size_t k) { return sweeps[c][k][p]; })});
             record.pins.push_back(pin);
         }
+        for (const auto& driver : check_drivers)
+            points[c].check.driver_max_loads_pf.push_back(driver_max_load(header, driver.cell));
+        CheckSettings heavy = points[c].check;
+        heavy.heavy = true;
         jobs.push_back(check_job(settings, record, pins[c], checkers, record.pins, points[c].check,
                                  record.netlist.name + ".check"));
-        record.decks += 2;
+        jobs.push_back(check_job(settings, record, pins[c], checkers, record.pins, heavy,
+                                 record.netlist.name + ".check_heavy"));
+        record.decks += static_cast<int>(levels.size()) + 2;
     }
 
-    // Single-stage checks, one deck a cell
+    // Single-stage checks, one copy and heavy copies, a deck each a cell
     auto checked = runner.run(jobs);
-    for (std::size_t c = 0; c < records.size(); ++c)
-        records[c].checks = read_check(checked[c], records[c], pins[c], checkers, records[c].pins, points[c].check);
+    for (std::size_t c = 0; c < records.size(); ++c) {
+        CheckSettings heavy = points[c].check;
+        heavy.heavy = true;
+        records[c].checks = read_check(checked[2 * c], records[c], pins[c], checkers, records[c].pins,
+                                       points[c].check);
+        auto more = read_check(checked[2 * c + 1], records[c], pins[c], checkers, records[c].pins, heavy);
+        records[c].checks.insert(records[c].checks.end(), more.begin(), more.end());
+    }
 }
 
 std::string capacitance_section(const std::vector<CellRecord>& records, const std::vector<liberty::LibraryCell>& kit) {
@@ -573,14 +806,17 @@ std::string capacitance_section(const std::vector<CellRecord>& records, const st
     std::size_t written = static_cast<std::size_t>(written_method);
     out << "## Pin capacitance\n\n"
         << "`rise_capacitance` and `fall_capacitance` are written by the " << method_name(written_method)
-        << ", the largest over the pin's side states, and `capacitance` is their mean. Each value is in fF as "
-        << "rise / fall. The whole swing is the charge from DC to DC over the supply. The window is the charge "
-        << "from the start of the input ramp to its 50 % point over half the supply. Both are taken at the kit's "
-        << "middle input transition with the output on the grid's lightest load. Delay matching is the capacitor "
-        << "that gives " << match_driver.cell << " (through " << match_driver.pin << ") at the same transition "
-        << "the same 50 % delay as the pin. The kit's shipped values are shown for comparison only.\n\n"
-        << "| Cell | Pin | Whole swing | Window | Delay matching | Written | Shipped |\n"
-        << "| --- | --- | --- | --- | --- | --- | --- |\n";
+        << ", and `capacitance` is their mean. Each value is in fF as rise / fall. The whole swing is the charge "
+        << "from DC to DC over the supply. The window is the charge from the start of the input ramp to its 50 % "
+        << "point over half the supply. Both are taken at the kit's middle input transition with the output on the "
+        << "grid's lightest load. Delay matching is the capacitor that gives " << match_driver.cell << " (through "
+        << match_driver.pin << ") at the same transition the same 50 % delay as copies of the pin, each copy's "
+        << "output on the lightest load. On one copy it is the largest over the pin's side states. Balanced, it is "
+        << "matched on one copy, on a middle count and on as many copies as load the driver to its largest table "
+        << "load (at most " << max_match_fanout << "), and the written value is the one whose worst delay error over "
+        << "every side state and count is the least. The kit's shipped values are shown for comparison only.\n\n"
+        << "| Cell | Pin | Whole swing | Window | Matched on one copy | Balanced over fanouts | Written | Shipped |\n"
+        << "| --- | --- | --- | --- | --- | --- | --- | --- |\n";
     for (const auto& record : records) {
         const std::map<std::string, liberty::InputCapacitance>* shipped = nullptr;
         for (const auto& cell : kit)
@@ -642,14 +878,18 @@ std::string capacitance_section(const std::vector<CellRecord>& records, const st
     out << "\n### Single-stage checks\n\nEvery pin in every side state is driven by ";
     for (std::size_t d = 0; d < check_drivers.size(); ++d)
         out << (d == 0 ? "" : " and ") << check_drivers[d].cell << " (through " << check_drivers[d].pin << ")";
-    out << " at input transitions of " << listed(slews, "ns") << ", rising and falling, with the pin's own output "
-        << "on " << listed(loads, "pF") << ". Error is the driver's delay into the written capacitor against its "
-        << "delay into the pin, so a negative error makes STA fast. A row gives the largest error in size over "
-        << "drivers, transitions, loads, edges and side states.\n\n"
-        << "| Cell | Pin | Whole swing (%) | Window (%) | Delay matching (%) | Worst case of the written method |\n"
-        << "| --- | --- | --- | --- | --- | --- |\n";
+    out << " at input transitions of " << listed(slews, "ns") << ", rising and falling, into one copy with the "
+        << "pin's own output on " << listed(loads, "pF") << ", and into as many copies as load the driver to its "
+        << "largest table load (at most " << max_check_fanout << ") with each output on the first of them. Error is the "
+        << "driver's delay into the written capacitors against its delay into the copies, so a negative error makes "
+        << "STA fast. A row gives the largest error in size over drivers, transitions, loads, copies, edges and side "
+        << "states.\n\n"
+        << "| Cell | Pin | Whole swing (%) | Window (%) | Matched on one copy (%) | Balanced over fanouts (%) | "
+        << "Worst case of the written method |\n"
+        << "| --- | --- | --- | --- | --- | --- | --- |\n";
     auto where = [](const CheckRow& row, std::size_t m) {
-        return row.driver + " at " + spice::number(row.slew_ns) + " ns, " + (row.rise ? "rising" : "falling") +
+        return row.driver + " at " + spice::number(row.slew_ns) + " ns into " + std::to_string(row.fanout) +
+               (row.fanout == 1 ? " copy, " : " copies, ") + (row.rise ? "rising" : "falling") +
                (row.state.empty() ? "" : ", " + row.state) + ", output on " + spice::number(row.receiver_load_pf) +
                " pF: " + spice::number(row.capacitor_ps[m]) + " ps against " + spice::number(row.pin_ps) + " ps";
     };

@@ -39,14 +39,15 @@ EdgePair charge_capacitance(double rise_charge, double fall_charge, double swing
 // The whole swing and the window of one side state's table point; edge 1 of the deck is the pin's rise
 std::array<EdgePair, 2> state_capacitance(const StateValues& values, double vdd);
 
-// The ways of turning a pin's load into one capacitor
-enum class Method { whole_swing, window, matched };
-constexpr std::array<Method, 3> all_methods = {Method::whole_swing, Method::window, Method::matched};
+// The ways of turning a pin's load into one capacitor: the charge over the whole swing, the window to the input's
+// 50 % point, the capacitor matched on one pin, and the capacitor balanced over every fanout and side state matched
+enum class Method { whole_swing, window, matched, balanced };
+constexpr std::array<Method, 4> all_methods = {Method::whole_swing, Method::window, Method::matched,
+                                               Method::balanced};
 const char* method_name(Method method);
 
-// The method written into rise_capacitance and fall_capacitance, the one whose worst single-stage check is the
-// smaller of the window's and matching's
-constexpr Method written_method = Method::matched;
+// The method written into rise_capacitance and fall_capacitance, the one with the smallest worst single-stage check
+constexpr Method written_method = Method::balanced;
 
 // An input pin held in one side state, in which it switches the output
 struct PinState {
@@ -70,39 +71,68 @@ struct Driver {
 // The driver of a prepared cell through pin, in the first side state of the pin's first arc group
 Driver driver_of(const CellRecord& record, const std::string& pin);
 
-// Delay matching: a driver at one input transition, the receiving cell's output loaded, and each pin's
-// bracket from its first guess divided and multiplied by factor, halved in log capacitance a fixed number of
-// times and then interpolated between its ends
+// Delay matching: a driver at one input transition into copies of a pin, each copy's output loaded, and into a
+// sweep of capacitors from low to high times each pin's first guess in equal steps of log capacitance; the pin's
+// capacitor is interpolated in log capacitance between the two whose delays hold the pin's
 struct MatchSettings {
     double slew_ns = 0;
     double receiver_load_pf = 0;
-    double factor = 2;
-    int steps = 6;
+    double low = 0.7, high = 1.6;
+    int points = 9;
 };
 
-// One deck that matches every pin state of a cell at once, both edges; guesses (pF) are one per pin state
+// Copies of a pin on one net at the most: matching, and the heavy single-stage checks
+constexpr int max_match_fanout = 64;
+constexpr int max_check_fanout = 16;
+
+// Copies of a pin of capacitance pin_pf that load a driver up to max_load_pf, from 1 to most
+int heavy_fanout(double max_load_pf, double pin_pf, int most);
+
+// One deck that matches every pin state of a cell at once, both edges. Guesses (pF) are one per pin state, and so
+// are fanouts, the copies of the pin on the driver's net (every state one copy when fanouts is empty); the
+// capacitor that a copy is matched with is its share of the net's.
 spice::Job match_job(const Settings& settings, const CellRecord& receiver, const std::vector<PinState>& pins,
                      const std::vector<EdgePair>& guesses, const Driver& driver, const MatchSettings& match,
-                     const std::string& name);
+                     const std::string& name, const std::vector<int>& fanouts = {});
 
-// The matched capacitor of each pin state (pF). A delay into the pin that lies outside the delays into its
-// bracket's first ends, or a run that stopped after another number of steps, is a RunError.
+// A pin's matched capacitor (pF) and the elasticity of the driver's delay in the capacitor there,
+// d ln(delay) / d ln(C), between the two capacitors of the sweep that hold it
+struct MatchPoint {
+    double capacitance = 0, elasticity = 0;
+};
+struct MatchedState {
+    MatchPoint rise, fall;
+};
+
+// The matched capacitor of each pin state. A sweep whose delays do not rise with the capacitor, or a delay into
+// the pin outside the sweep's, is a RunError.
+std::vector<MatchedState> read_matched(const spice::Result& result, const CellRecord& receiver,
+                                       const std::vector<PinState>& pins, const Driver& driver,
+                                       const MatchSettings& match);
 std::vector<EdgePair> read_match(const spice::Result& result, const CellRecord& receiver,
                                  const std::vector<PinState>& pins, const Driver& driver,
                                  const MatchSettings& match);
 
+// The capacitor whose worst relative delay error over the matched points is the least, each point's delay taken
+// as its matched delay times (C / matched C) to the power of its elasticity. No point, or one whose capacitor or
+// elasticity is not a positive number, is a RunError.
+double balanced_capacitance(const std::vector<MatchPoint>& points);
+
 // A pin's written capacitance by each method, in all_methods order, and its window at other input transitions
 struct PinMethods {
     std::string pin;
-    std::array<PinCapacitance, 3> methods;
+    std::array<PinCapacitance, all_methods.size()> methods;
     std::vector<std::pair<double, PinCapacitance>> window_by_slew;  // input transition (ns), window
 };
 
-// Single-stage checks: each driver at each input transition into every pin state, and into the capacitors that
-// each method writes for that pin
+// Single-stage checks: each driver at each input transition into one copy of every pin state with its output on
+// each receiver load, or (heavy) into as many copies as load the driver to its largest table load with their
+// outputs on the first receiver load, and into the capacitors that each method writes for those copies
 struct CheckSettings {
     std::vector<double> slews_ns;
     std::vector<double> receiver_loads_pf;
+    std::vector<double> driver_max_loads_pf;  // one per driver, for heavy checks
+    bool heavy = false;
 };
 
 spice::Job check_job(const Settings& settings, const CellRecord& receiver, const std::vector<PinState>& pins,
@@ -114,9 +144,10 @@ spice::Job check_job(const Settings& settings, const CellRecord& receiver, const
 struct CheckRow {
     std::string cell, pin, state, driver;
     double slew_ns = 0, receiver_load_pf = 0;
+    int fanout = 1;
     bool rise = true;
     double pin_ps = 0;
-    std::array<double, 3> capacitor_ps{}, error_pct{};
+    std::array<double, all_methods.size()> capacitor_ps{}, error_pct{};
 };
 
 std::vector<CheckRow> read_check(const spice::Result& result, const CellRecord& receiver,
@@ -138,7 +169,8 @@ inline const std::vector<DriverPin> check_drivers = {{"sky130_fd_sc_hd__inv_4", 
 
 // Where a cell's pins are measured: the kit's middle input transition and the grid's lightest load for the window
 // and for matching, the window also at the kit's first and last transitions, and the checks at the kit's third and
-// fifth transitions with the receiving output on the lightest and on the kit's middle load
+// fifth transitions with the receiving output on the lightest and on the kit's middle load. Matching and the heavy
+// checks load each driver up to its largest table load.
 struct PinPoints {
     std::size_t charge_point = 0;            // index into the cell's grid points
     std::vector<std::size_t> sweep_points;   // the kit's first, middle and last transitions
@@ -146,6 +178,9 @@ struct PinPoints {
     CheckSettings check;
 };
 PinPoints pin_points(const liberty::KitHeader& header, const CellRecord& record);
+
+// A driver cell's largest table load (pF), which the library writes as its max_capacitance
+double driver_max_load(const liberty::KitHeader& header, const std::string& cell);
 
 // Every input pin of the records by each method, from the table decks' charges and one matching deck a cell,
 // then the single-stage checks of each, one deck a cell; measured is [record][arc group] at the grid's points

@@ -1,4 +1,4 @@
-// Pin capacitance: the three methods on a plain capacitor, the window by hand, matching and checks
+// Pin capacitance: the methods on a plain capacitor, the window by hand, matching, balance and checks
 #include "cell/capacitance.h"
 #include "cell/characterize.h"
 #include "cell/truth.h"
@@ -203,114 +203,216 @@ TEST(PinCapacitance, WindowOfInv4MatchesAHandIntegration) {
     EXPECT_GT(std::fabs(deck.fall - to_ramp_end.fall), 0.01 * to_ramp_end.fall);
 }
 
-TEST(PinCapacitance, SampleWritesTheMatchedCapacitorOfEachEdge) {
-    std::printf("inv_4 A in the committed sample against a second matching run at the characterization's point\n");
+TEST(PinCapacitance, SampleWritesTheBalancedCapacitorOfEachEdge) {
+    std::printf("inv_4 A in the committed sample against a second matching run into 1, 4 and 14 copies, balanced by "
+                "hand from its points\n");
     Settings settings;
-    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4});
+    auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4, match_driver.cell});
     auto records = prepare_cells(settings, {inv_4, match_driver.cell}, runner());
     CellRecord& record = records.at(0);
     record.grid = cell_grid(header, inv_4);
     PinPoints points = pin_points(header, record);
     Driver driver = driver_of(records.at(1), match_driver.pin);
     auto pins = pin_states(record);
-    auto job = match_job(settings, record, pins, {{0.009, 0.0075}}, driver, points.match, "inv_4.second_match");
-    EdgePair second = read_match(runner().run({job}).at(0), record, pins, driver, points.match).at(0);
+    int heavy = heavy_fanout(driver_max_load(header, match_driver.cell), 0.0088, max_match_fanout);
+    ASSERT_EQ(heavy, 14);
+    std::vector<spice::Job> jobs;
+    for (int fanout : {1, 4, heavy})
+        jobs.push_back(match_job(settings, record, pins, {{0.0088, 0.0075}}, driver, points.match,
+                                 "inv_4.second_match_" + std::to_string(fanout), {fanout}));
+    auto results = runner().run(jobs);
+
+    // Balance each edge by hand: the worst of the largest and the smallest error, bisected
+    std::vector<MatchPoint> rise, fall;
+    for (const auto& result : results) {
+        auto state = read_matched(result, record, pins, driver, points.match).at(0);
+        rise.push_back(state.rise);
+        fall.push_back(state.fall);
+        report("into copies: rise " + spice::number(state.rise.capacitance * 1e3) + " fF (elasticity " +
+               spice::number(state.rise.elasticity) + "), fall " + spice::number(state.fall.capacitance * 1e3) +
+               " fF");
+    }
+    auto by_hand = [](const std::vector<MatchPoint>& matched) {
+        double low = 1e-6, high = 1;
+        for (int step = 0; step < 200; ++step) {
+            double middle = std::sqrt(low * high), most = -1e9, least = 1e9;
+            for (const auto& point : matched) {
+                double error = std::pow(middle / point.capacitance, point.elasticity) - 1;
+                most = std::max(most, error);
+                least = std::min(least, error);
+            }
+            (most + least > 0 ? high : low) = middle;
+        }
+        return low;
+    };
+    EdgePair second{by_hand(rise), by_hand(fall)};
 
     auto sample = liberty::read_library_arcs("lib/tt_025C_1v80.lib", {inv_4}).at(0).capacitance.at("A");
     report("sample: rise " + spice::number(sample.rise * 1e3) + " fF, fall " + spice::number(sample.fall * 1e3) +
            " fF; second run: rise " + spice::number(second.rise * 1e3) + " fF, fall " +
            spice::number(second.fall * 1e3) + " fF");
-    ASSERT_EQ(written_method, Method::matched);
+    ASSERT_EQ(written_method, Method::balanced);
     EXPECT_NEAR(sample.rise, second.rise, 0.01 * second.rise);
     EXPECT_NEAR(sample.fall, second.fall, 0.01 * second.fall);
     EXPECT_GT(std::fabs(second.rise - second.fall), 0.05 * second.fall);
+
+    std::printf("the one-copy match alone, or the heavy one alone, misses the sample's rise by more than 5 %%\n");
+    EXPECT_GT(std::fabs(rise.front().capacitance - sample.rise), 0.05 * sample.rise);
+    EXPECT_GT(std::fabs(rise.back().capacitance - sample.rise), 0.05 * sample.rise);
 }
 
-TEST(PinCapacitance, MatchingStopsByCountAndRefusesAPinOutsideItsBracket) {
-    std::printf("delay matching: exactly the set number of halvings, and a bracket that misses the pin fails\n");
+TEST(PinCapacitance, MatchingScalesTheCapacitorByTheCopies) {
+    std::printf("delay matching into 3 copies of the 2 fF cell: 2 fF a copy on both edges, and a sweep that misses "
+                "the pin fails\n");
     Settings settings;
     CellRecord record = capacitor_cell();
     auto pins = pin_states(record);
     MatchSettings match{middle_slew_ns, lightest_load_pf};
-    match.steps = 5;
 
-    // 0.4 fF times and over 2 cannot reach 2 fF
-    auto inside = match_job(settings, record, pins, {{2.5e-3, 1.5e-3}}, inv_4_driver(), match, "capacitor_cell.five");
+    // 0.4 fF times 0.7 to 1.6 cannot reach 2 fF
+    auto three = match_job(settings, record, pins, {{2.5e-3, 1.5e-3}}, inv_4_driver(), match, "capacitor_cell.three",
+                           {3});
     auto outside = match_job(settings, record, pins, {{0.4e-3, 2.5e-3}}, inv_4_driver(), match, "capacitor_cell.low");
-    auto results = runner().run({inside, outside});
+    auto results = runner().run({three, outside});
 
-    for (int edge = 1; edge <= 2; ++edge) {
-        std::string suffix = std::to_string(edge) + "_0";
-        double ratio = results[0].at("high" + suffix) / results[0].at("low" + suffix);
-        report("edge " + std::to_string(edge) + ": last bracket ratio " + spice::number(ratio) + ", " +
-               spice::number(results[0].at("steps" + std::to_string(edge))) + " steps");
-        EXPECT_NEAR(ratio, std::pow(4.0, 1.0 / 32), 1e-4);
-        EXPECT_EQ(results[0].at("steps" + std::to_string(edge)), 5);
+    auto matched = read_matched(results[0], record, pins, inv_4_driver(), match).at(0);
+    for (const auto& [name, point] : {std::pair{"rise", matched.rise}, std::pair{"fall", matched.fall}}) {
+        report(std::string(name) + ": " + spice::number(point.capacitance * 1e3) + " fF a copy, elasticity " +
+               spice::number(point.elasticity));
+        EXPECT_NEAR(point.capacitance, 0.002, 0.002 * 0.01) << name;
+        EXPECT_GT(point.elasticity, 0.1) << name;
+        EXPECT_LT(point.elasticity, 1.0) << name;
     }
-    EXPECT_NO_THROW(read_match(results[0], record, pins, inv_4_driver(), match));
 
     try {
         read_match(results[1], record, pins, inv_4_driver(), match);
-        ADD_FAILURE() << "a pin outside its bracket was matched";
+        ADD_FAILURE() << "a pin outside its sweep was matched";
     } catch (const RunError& error) {
         report(std::string("refused: ") + error.what());
         EXPECT_NE(std::string(error.what()).find("outside"), std::string::npos);
         EXPECT_NE(std::string(error.what()).find("capacitor_cell pin A"), std::string::npos);
     }
 
-    // A run that stopped after another count is refused
-    spice::Result short_run = results[0];
-    short_run.measures["steps2"] = 4;
-    EXPECT_THROW(read_match(short_run, record, pins, inv_4_driver(), match), RunError);
+    std::printf("a fanout of 0 or past the most copies is refused\n");
+    for (int fanout : {0, max_match_fanout + 1})
+        EXPECT_THROW(match_job(settings, record, pins, {{2e-3, 2e-3}}, inv_4_driver(), match, "capacitor_cell.bad",
+                               {fanout}),
+                     RunError)
+            << fanout;
+    EXPECT_NO_THROW(match_job(settings, record, pins, {{2e-3, 2e-3}}, inv_4_driver(), match, "capacitor_cell.most",
+                              {max_match_fanout}));
 }
 
-TEST(PinCapacitance, MatchingInterpolatesInLogCapacitance) {
-    std::printf("delay matching: a target a quarter of the way up the last bracket's delays reads a quarter of its "
-                "log capacitance\n");
-    CellRecord record = capacitor_cell();
-    auto pins = pin_states(record);
-    MatchSettings match;
-    match.steps = 3;
-    double ratio = std::pow(4.0, 1.0 / 8);
+namespace {
+
+// A made-up sweep of 4 capacitors (fF for all copies) and delays (ps) on both edges, the pin's delay at target
+spice::Result sweep_result(const std::vector<double>& sizes_ff, const std::vector<double>& delays_ps,
+                           double target_ps, double copies) {
     spice::Result result;
     for (const char* edge : {"1", "2"}) {
         std::string suffix = std::string(edge) + "_0";
-        result.measures["steps" + std::string(edge)] = 3;
-        result.measures["first_low" + suffix] = 5e-12;
-        result.measures["first_high" + suffix] = 40e-12;
-        result.measures["low" + suffix] = 1e-15;
-        result.measures["high" + suffix] = 1e-15 * ratio;
-        result.measures["delay_low" + suffix] = 10e-12;
-        result.measures["delay_high" + suffix] = 20e-12;
-        result.measures["target" + suffix] = 12.5e-12;
+        result.measures["target" + suffix] = target_ps * 1e-12;
+        result.measures["copies" + suffix] = copies;
+        for (std::size_t r = 0; r < sizes_ff.size(); ++r) {
+            result.measures["cap" + suffix + "_" + std::to_string(r)] = sizes_ff[r] * 1e-15;
+            result.measures["delay" + suffix + "_" + std::to_string(r)] = delays_ps[r] * 1e-12;
+        }
     }
-    auto matched = read_match(result, record, pins, inv_4_driver(), match).at(0);
-    EXPECT_NEAR(matched.rise, 1e-3 * std::pow(ratio, 0.25), 1e-12);
-    EXPECT_NEAR(matched.fall, 1e-3 * std::pow(ratio, 0.25), 1e-12);
+    return result;
+}
 
-    std::printf("a target just past either first end, or either end of the last bracket, is refused\n");
-    for (auto [name, value] : {std::pair{"target1_0", 5e-12 * (1 - 1e-6)}, std::pair{"target1_0", 40e-12 * (1 + 1e-6)},
-                               std::pair{"delay_low2_0", 12.5e-12 * (1 + 1e-6)},
-                               std::pair{"delay_high2_0", 12.5e-12 * (1 - 1e-6)}}) {
-        spice::Result past = result;
-        past.measures[name] = value;
-        EXPECT_THROW(read_match(past, record, pins, inv_4_driver(), match), RunError) << name;
+}  // namespace
+
+TEST(PinCapacitance, MatchingInterpolatesInLogCapacitance) {
+    std::printf("delay matching: a target a quarter of the way up an interval's delays reads a quarter of its log "
+                "capacitance, in the first and in the last interval, over 2 copies\n");
+    CellRecord record = capacitor_cell();
+    auto pins = pin_states(record);
+    MatchSettings match;
+    match.points = 4;
+    std::vector<double> sizes = {2, 3, 5, 8}, delays = {10, 14, 20, 30};
+    for (auto [r, target] : {std::pair{1, 11.0}, std::pair{3, 22.5}}) {
+        auto matched = read_matched(sweep_result(sizes, delays, target, 2), record, pins, inv_4_driver(), match).at(0);
+        double expected = sizes[r - 1] * std::pow(sizes[r] / sizes[r - 1], 0.25) / 2 * 1e-3;
+        double elasticity = std::log(delays[r] / delays[r - 1]) / std::log(sizes[r] / sizes[r - 1]);
+        report("target " + spice::number(target) + " ps: " + spice::number(matched.rise.capacitance * 1e3) +
+               " fF a copy, elasticity " + spice::number(matched.rise.elasticity));
+        EXPECT_NEAR(matched.rise.capacitance, expected, 1e-12);
+        EXPECT_NEAR(matched.fall.capacitance, expected, 1e-12);
+        EXPECT_NEAR(matched.rise.elasticity, elasticity, 1e-9);
     }
 
-    std::printf("a last bracket that is not the first one halved three times is refused\n");
-    for (double factor : {1 + 2e-4, 1 - 2e-4}) {
-        spice::Result off = result;
-        off.measures["high1_0"] *= factor;
-        EXPECT_THROW(read_match(off, record, pins, inv_4_driver(), match), RunError) << factor;
-    }
+    std::printf("a target just past either end of the sweep is refused, and one at either end is read\n");
+    for (double target : {10 * (1 - 1e-6), 30 * (1 + 1e-6)})
+        EXPECT_THROW(read_match(sweep_result(sizes, delays, target, 2), record, pins, inv_4_driver(), match),
+                     RunError)
+            << target;
+    EXPECT_NEAR(read_match(sweep_result(sizes, delays, 10, 2), record, pins, inv_4_driver(), match).at(0).rise,
+                1e-3, 1e-12);
+    EXPECT_NEAR(read_match(sweep_result(sizes, delays, 30, 2), record, pins, inv_4_driver(), match).at(0).rise,
+                4e-3, 1e-12);
 
-    std::printf("a missing or garbled measure is refused\n");
-    spice::Result missing = result;
-    missing.measures.erase("delay_high2_0");
+    std::printf("delays that do not rise with the capacitor, a garbled count of copies or a missing measure are "
+                "refused\n");
+    EXPECT_THROW(read_match(sweep_result(sizes, {10, 14, 14, 30}, 12, 2), record, pins, inv_4_driver(), match),
+                 RunError);
+    EXPECT_THROW(read_match(sweep_result({2, 3, 3, 8}, delays, 12, 2), record, pins, inv_4_driver(), match),
+                 RunError);
+    for (double copies : {0.0, 2.5, max_match_fanout + 1.0})
+        EXPECT_THROW(read_match(sweep_result(sizes, delays, 12, copies), record, pins, inv_4_driver(), match),
+                     RunError)
+            << copies;
+    spice::Result missing = sweep_result(sizes, delays, 12, 2);
+    missing.measures.erase("delay2_0_3");
     EXPECT_THROW(read_match(missing, record, pins, inv_4_driver(), match), RunError);
-    spice::Result garbled = result;
-    garbled.measures["low1_0"] = -1e-15;
+    spice::Result garbled = sweep_result(sizes, delays, 12, 2);
+    garbled.measures["cap1_0_0"] = -1e-15;
     EXPECT_THROW(read_match(garbled, record, pins, inv_4_driver(), match), RunError);
+}
+
+TEST(PinCapacitance, BalancedCapacitorAgainstAHandCalculation) {
+    std::printf("two points of elasticity 1 at 1 and 3 fF balance at their harmonic mean, 1.5 fF, in both orders\n");
+    std::vector<MatchPoint> points = {{0.001, 1.0}, {0.003, 1.0}};
+    for (int order = 0; order < 2; ++order) {
+        if (order == 1)
+            std::swap(points[0], points[1]);
+        EXPECT_NEAR(balanced_capacitance(points), 0.0015, 1e-12);
+    }
+
+    std::printf("1 fF at elasticity 0.5 and 4 fF at 1: sqrt(C) + C / 4 = 2 gives (2 sqrt(3) - 2)^2 fF\n");
+    double hand = std::pow(2 * std::sqrt(3.0) - 2, 2) * 1e-3;
+    points = {{0.001, 0.5}, {0.004, 1.0}};
+    for (int order = 0; order < 2; ++order) {
+        if (order == 1)
+            std::swap(points[0], points[1]);
+        double balanced = balanced_capacitance(points);
+        report("balanced " + spice::number(balanced * 1e3) + " fF, by hand " + spice::number(hand * 1e3) + " fF");
+        EXPECT_NEAR(balanced, hand, 1e-9 * hand);
+    }
+
+    std::printf("a point inside the others' range changes nothing; one point is its own value\n");
+    EXPECT_NEAR(balanced_capacitance({{0.001, 1.0}, {0.0015, 0.2}, {0.003, 1.0}}), 0.0015, 1e-12);
+    EXPECT_DOUBLE_EQ(balanced_capacitance({{0.002, 0.4}}), 0.002);
+
+    std::printf("no point, a capacitor or elasticity of 0, below 0 or not a number is refused; a small one is read\n");
+    EXPECT_THROW(balanced_capacitance({}), RunError);
+    for (MatchPoint bad : {MatchPoint{0, 1}, MatchPoint{-0.001, 1}, MatchPoint{0.001, 0}, MatchPoint{0.001, -0.1},
+                           MatchPoint{std::nan(""), 1}, MatchPoint{0.001, std::nan("")}})
+        EXPECT_THROW(balanced_capacitance({{0.002, 1.0}, bad}), RunError);
+    EXPECT_NO_THROW(balanced_capacitance({{0.002, 1.0}, {0.001, 1e-6}}));
+}
+
+TEST(PinCapacitance, HeavyFanoutFillsTheDriversLargestLoad) {
+    std::printf("copies that load a driver to its largest load: 0.128 pF over 9 fF is 14, clamped to 1 and to the "
+                "most, and refused for a load, pin or count that is not positive\n");
+    EXPECT_EQ(heavy_fanout(0.128, 0.009, max_match_fanout), 14);
+    EXPECT_EQ(heavy_fanout(0.5, 0.03125, 64), 16);
+    EXPECT_EQ(heavy_fanout(0.5 * (1 - 1e-9), 0.03125, 64), 15);
+    EXPECT_EQ(heavy_fanout(0.005, 0.009, 16), 1);
+    EXPECT_EQ(heavy_fanout(0.563, 0.002, max_check_fanout), max_check_fanout);
+    EXPECT_THROW(heavy_fanout(0, 0.009, 16), RunError);
+    EXPECT_THROW(heavy_fanout(0.128, 0, 16), RunError);
+    EXPECT_THROW(heavy_fanout(0.128, 0.009, 0), RunError);
 }
 
 TEST(PinCapacitance, EachEdgeTakesItsOwnCharge) {
@@ -329,38 +431,53 @@ TEST(PinCapacitance, EachEdgeTakesItsOwnCharge) {
 
 TEST(PinCapacitance, ChecksKeepEachEdgeAndMethodInItsColumn) {
     std::printf("single-stage checks on the 2 fF cell: the 2 fF capacitor of each edge and method matches, 6 fF "
-                "does not\n");
+                "does not, on one copy and on the 4 copies that fill an 8 fF driver\n");
     Settings settings;
     CellRecord record = capacitor_cell();
     auto pins = pin_states(record);
 
-    // Whole swing right on the rise only, window on the fall only, matching on both
+    // Whole swing right on the rise only, window on the fall only, both matchings on both
     PinMethods written{"A", {PinCapacitance{0.002, 0.006, 0.004}, PinCapacitance{0.006, 0.002, 0.004},
-                             PinCapacitance{0.002, 0.002, 0.002}}, {}};
-    CheckSettings check{{0.0531329}, {lightest_load_pf}};
-    auto job = check_job(settings, record, pins, {inv_4_driver()}, {written}, check, "capacitor_cell.check");
-    auto rows = read_check(runner().run({job}).at(0), record, pins, {inv_4_driver()}, {written}, check);
+                             PinCapacitance{0.002, 0.002, 0.002}, PinCapacitance{0.002, 0.002, 0.002}}, {}};
+    CheckSettings check{{0.0531329}, {lightest_load_pf}, {0.008}};
+    CheckSettings heavy = check;
+    heavy.heavy = true;
+    auto one = check_job(settings, record, pins, {inv_4_driver()}, {written}, check, "capacitor_cell.check");
+    auto four = check_job(settings, record, pins, {inv_4_driver()}, {written}, heavy, "capacitor_cell.heavy");
+    auto results = runner().run({one, four});
+    auto rows = read_check(results[0], record, pins, {inv_4_driver()}, {written}, check);
+    auto heavy_rows = read_check(results[1], record, pins, {inv_4_driver()}, {written}, heavy);
     ASSERT_EQ(rows.size(), 2u);
+    ASSERT_EQ(heavy_rows.size(), 2u);
+    rows.insert(rows.end(), heavy_rows.begin(), heavy_rows.end());
     for (const auto& row : rows) {
-        report(std::string(row.rise ? "rising" : "falling") + ": pin " + spice::number(row.pin_ps) +
-               " ps, errors " + spice::number(row.error_pct[0]) + " %, " + spice::number(row.error_pct[1]) + " %, " +
-               spice::number(row.error_pct[2]) + " %");
+        report(std::string(row.rise ? "rising" : "falling") + " into " + std::to_string(row.fanout) + ": pin " +
+               spice::number(row.pin_ps) + " ps, errors " + spice::number(row.error_pct[0]) + " %, " +
+               spice::number(row.error_pct[1]) + " %, " + spice::number(row.error_pct[2]) + " %, " +
+               spice::number(row.error_pct[3]) + " %");
         EXPECT_LT(std::fabs(row.error_pct[row.rise ? 0 : 1]), 1.0);
         EXPECT_GT(row.error_pct[row.rise ? 1 : 0], 10.0);
         EXPECT_LT(std::fabs(row.error_pct[2]), 1.0);
+        EXPECT_LT(std::fabs(row.error_pct[3]), 1.0);
     }
+    EXPECT_EQ(rows[0].fanout, 1);
+    EXPECT_EQ(rows[2].fanout, 4);
+    EXPECT_GT(rows[2].pin_ps, 1.2 * rows[0].pin_ps);
 
-    std::printf("a pin with no written capacitance is refused\n");
+    std::printf("a pin with no written capacitance, or heavy checks with no largest load, are refused\n");
     EXPECT_THROW(check_job(settings, record, pins, {inv_4_driver()}, {}, check, "capacitor_cell.none"), RunError);
+    heavy.driver_max_loads_pf.clear();
+    EXPECT_THROW(check_job(settings, record, pins, {inv_4_driver()}, {written}, heavy, "capacitor_cell.no_load"),
+                 RunError);
 }
 
 TEST(PinCapacitance, WorstCheckInBothOrders) {
     std::printf("the worst check is the largest error in size, whichever row comes first\n");
     CheckRow small, large;
     small.pin = "A";
-    small.error_pct = {3.0, -2.0, 0.5};
+    small.error_pct = {3.0, -2.0, 0.5, -0.7};
     large.pin = "B";
-    large.error_pct = {-5.0, 1.0, -0.6};
+    large.error_pct = {-5.0, 1.0, -0.6, 0.2};
     std::vector<CheckRow> rows = {small, large};
     for (int order = 0; order < 2; ++order) {
         if (order == 1)
@@ -368,6 +485,7 @@ TEST(PinCapacitance, WorstCheckInBothOrders) {
         EXPECT_EQ(worst_check(rows, Method::whole_swing).pin, "B");
         EXPECT_EQ(worst_check(rows, Method::window).pin, "A");
         EXPECT_EQ(worst_check(rows, Method::matched).pin, "B");
+        EXPECT_EQ(worst_check(rows, Method::balanced).pin, "A");
     }
     EXPECT_THROW(worst_check({}, Method::window), RunError);
 }
@@ -392,24 +510,26 @@ TEST(PinCapacitance, LibraryReadsBackEachEdge) {
 }
 
 TEST(PinCapacitance, ReportWritesTheChosenMethodAndNamesItsWorstCheck) {
-    std::printf("report: the written column is delay matching's, and its worst check is named\n");
+    std::printf("report: the written column is the balanced matching's, and its worst check is named\n");
     CellRecord record = capacitor_cell();
     record.pins = {{"A", {PinCapacitance{0.003, 0.0031, 0.00305}, PinCapacitance{0.002, 0.0019, 0.00195},
-                          PinCapacitance{0.0021, 0.0018, 0.00195}}, {}}};
+                          PinCapacitance{0.0021, 0.0018, 0.00195}, PinCapacitance{0.0024, 0.0017, 0.00205}}, {}}};
     CheckRow mild, worst;
     mild.cell = worst.cell = "capacitor_cell";
     mild.pin = worst.pin = "A";
     mild.driver = "driver_a";
     worst.driver = "driver_b";
     mild.slew_ns = worst.slew_ns = 0.05;
-    mild.error_pct = {5, 1, 2};
-    worst.error_pct = {4, -3, 1};
+    mild.error_pct = {5, 1, 2, 0.5};
+    worst.error_pct = {4, -3, 1, -1.5};
     worst.rise = false;
+    worst.fanout = 7;
     record.checks = {mild, worst};
     std::string text = capacitance_section({record}, {});
     report(text.substr(text.find("| capacitor_cell")));
-    EXPECT_NE(text.find("| capacitor_cell | A | 3.000 / 3.100 | 2.000 / 1.900 | 2.100 / 1.800 | 2.100 / 1.800 | "
-                        "not in the kit's library |"),
+    EXPECT_NE(text.find("| capacitor_cell | A | 3.000 / 3.100 | 2.000 / 1.900 | 2.100 / 1.800 | 2.400 / 1.700 | "
+                        "2.400 / 1.700 | not in the kit's library |"),
               std::string::npos);
-    EXPECT_NE(text.find("| +5.0 | -3.0 | +2.0 | driver_a at 0.05 ns, rising"), std::string::npos);
+    EXPECT_NE(text.find("| +5.0 | -3.0 | +2.0 | -1.5 | driver_b at 0.05 ns into 7 copies, falling"),
+              std::string::npos);
 }
