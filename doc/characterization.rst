@@ -66,16 +66,51 @@ too, and leaves the cell out. The aged library is written by the same code and c
 Pin capacitance
 ---------------
 
-Pin capacitance is written per edge by delay matching: the capacitor that gives a21oi_2, driven through A1 by a
-ramp at the kit's middle input transition, the same 50 % delay into it as into the pin, with the pin's output on
-the grid's lightest load. A pin keeps the largest value over its side states, and ``capacitance`` is the mean of the
-two edges. The library report gives two other methods for every pin as well: the charge over the whole swing, and
-the window from the start of the input ramp to its 50 % point (the window of CCS's first receiver capacitance).
-Single-stage checks choose between the window and matching, and the path figures play no part in the choice. inv_4
-and nor3_1 drive every pin state at 0.0531 ns and 0.2823 ns, with the pin's output on the lightest and on the kit's
-middle load, and their delay into the written capacitor is compared with their delay into the pin. The method with
-the smaller worst error is written: 7.0 % for matching against 7.7 % for the window and 13.0 % for the whole swing,
-in the clean-clone CI run of commit 542350a (``reports/library_tt.md``).
+Pin capacitance is written per edge by delay matching balanced over fanouts. a21oi_2, driven through A1 by a ramp
+at the kit's middle input transition, drives copies of the pin in each side state, each copy's output on the
+grid's lightest load, and the capacitor that gives the same 50 % delay is found for one copy, for a middle count
+and for as many copies as load a21oi_2 to its largest kit table load (0.128 pF, at most 64 copies). The middle
+count is the square root of the full count, rounded. Each deck sweeps 9 capacitors from 0.7 to 1.6 times the
+window's value in equal log steps, one transient per edge, and the capacitor is interpolated in log capacitance
+between the two sweep points that hold the pin's delay. Those two points also give the delay's elasticity in the
+capacitor, d ln(delay) / d ln(C).
+
+One value per edge must serve every side state and every edge rate, because a slower edge lets the receiver
+switch while its input still moves, and its gate-drain charge then loads the net. The written value is the capacitor whose worst relative delay error over
+all the pin's side states and counts is the least, each point's delay taken as its matched delay times
+(C / matched C) to the power of its elasticity. ``capacitance`` is the mean of the two edges.
+
+The library report gives three other methods for every pin as well: the charge over the whole swing, the window
+from the start of the input ramp to its 50 % point (the window of CCS's first receiver capacitance), and the
+capacitor matched on one copy, the largest over the pin's side states. Single-stage checks choose the method, and
+the path figures play no part in the choice. inv_4 and nor3_1 drive every pin state at 0.0531 ns and 0.2823 ns,
+into one copy with its output on the lightest and on the kit's middle load, and into as many copies as fill
+their own largest table load (at most 16) with each output on the lightest load. Their delay into the written
+capacitors is compared with their delay into the copies. No scalar holds every check within 10 %, because a fast
+edge into a heavy load wants the one-copy value and a slow one the full-load value. The balanced value has the
+smallest worst error of the four methods, and the report's check table gives each pin's worst case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Worst single-stage error
+     - Where
+   * - delay matching balanced over fanouts (written)
+     - +14.3 %
+     - xor2_1 B, inv_4 into 16 copies, rising
+   * - delay matching on one copy
+     - -22.7 %
+     - nor3_1 C, nor3_1 into 16 copies, rising
+   * - window to the input's 50 % point
+     - -20.7 %
+     - inv_4 A, nor3_1 into 4 copies, rising
+   * - whole swing
+     - +22.4 %
+     - nor3_1 B, nor3_1 into 16 copies, falling
+
+These figures come from ``make library`` on commit e5546ac (``reports/library_tt.md``). The whole paths of
+``doc/paths.rst`` judge the written values.
 
 Grids and unseen points
 -----------------------

@@ -61,7 +61,7 @@ Commands
    * - ``make paths``, ``make paths-aged``, ``make paths-test``
      - map ``tests/cases/paths/adder4_parity.v`` onto the written library (or ``LIB=FILE``) and time it, map and prove it onto the aged library as a section of the same report, or run the mapping driver's failure cases
    * - ``apex-drift paths``
-     - time the mapped adder's longest sensitized path of each output edge with OpenSTA and with ngspice (``--lib FILE``, ``--design FILE`` for other constraints, ``--with-aged`` for the aged library on the aged netlists too, ``--gate`` exits 1 over 10 %); ``make timed-paths`` runs it with both libraries
+     - time the longest sensitized path of each output edge of every design of ``tests/cases/paths/bench.toml`` with OpenSTA and with ngspice (``--lib FILE``, ``--design FILE`` for one design's constraints, ``--with-aged`` for the aged library on the aged netlists too, ``--gate`` exits 1 over 10 %); ``make timed-paths`` runs it with both libraries
    * - ``make reports``
      - copy the short reports of the last ``make check`` to ``reports/`` (library, kit error, mapping and timed paths, Id-Vg and MCF, derate, the aged library and its sigma)
    * - ``make bench-mcf``, ``make bench-fit``

@@ -73,7 +73,7 @@ in 12,098 transients. A cell that misses gets its own aged grid files, made by `
 rule. The check of all five cells takes 18,654 transients, so it is not part of CI.
 
 The ``--aged`` option points ``characterize``, ``unseen`` and ``paths`` at the aged netlists and library of the
-corner, and ``apex-drift paths --with-aged`` times the mapped design with both libraries.
+corner, and ``apex-drift paths --with-aged`` times every design of the bench with both libraries.
 
 Sigma tables
 ------------

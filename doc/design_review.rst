@@ -36,7 +36,8 @@ the aged sample and NumPy on the fitted laws, and cases 151 to 153 from a review
 with strace, timed loads and broken copies. Case 154 was found by drawing the validation points with other seeds.
 Cases 155 to 158 come from the controlled runs of the fit in ``doc/fit_study.rst``, and cases 159 to 164 from a
 review of the fit repair against its requirements, with ``fit-study`` runs and probes linked against the library.
-Case 165 comes from a profile of the whole fit on one core.
+Case 165 comes from a profile of the whole fit on one core. Case 166 was found by timing a design whose nets
+are loaded towards ``max_capacitance``.
 A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
@@ -838,8 +839,8 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        the project does not hold.
      - The single-stage check table of ``reports/library_tt.md``, rewritten by every ``make library``.
        ``PinCapacitance.ChecksKeepEachEdgeAndMethodInItsColumn`` plants distinct rise and fall values per
-       method on the 2 fF cell, and ``PinCapacitance.SampleWritesTheMatchedCapacitorOfEachEdge`` compares the
-       sample's inv_4 A with a second matching run (8.985 fF rise, 7.494 fF fall).
+       method on the 2 fF cell, and ``PinCapacitance.SampleWritesTheBalancedCapacitorOfEachEdge`` compares the
+       sample's inv_4 A with a second matching run balanced by hand.
    * - 102
      - One path is timed per output edge, so a mux tree with one output gives at most two timed paths, and all
        the evidence on mux2i_1 would rest on them.
@@ -873,8 +874,8 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        compared ``cap_{$&k} - input`` in the condition read a vector that does not exist and failed every step.
      - low
      - The delay is put into a vector by ``let`` first, and the condition compares that vector.
-     - ``PinCapacitance.MatchingStopsByCountAndRefusesAPinOutsideItsBracket`` ends five halvings on a bracket
-       ratio of exactly 4 to the power 1/32.
+     - The matching deck now sweeps its capacitors in one transient and no longer bisects;
+       ``PinCapacitance.MatchingScalesTheCapacitorByTheCopies`` runs it.
    * - 106
      - ngspice refuses to index a vector of length 1, so the matching deck of inv_4, whose pin has one side
        state, failed.
@@ -887,8 +888,9 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        with the matched 8.985 fF, and 7.4 % fast with the window's 8.863 fF. xor2_1's B is 7.0 % slow in the
        side state whose load is the smaller, because the larger state is written.
      - medium
-     - None within a scalar capacitance. A receiver model with two capacitances, as CCS has, would carry the
-       first. The figures stand in the check table, and the timed paths judge their effect.
+     - No scalar serves every edge. The written value is balanced over side states and counts of copies (case
+       166), a receiver model with two capacitances, as CCS has, would carry more, and the check table and the
+       timed paths give the effect.
      - The single-stage check table of ``reports/library_tt.md``.
    * - 108
      - Swapping the rise and fall window in the step that turns a table point into capacitance passed every
@@ -898,7 +900,7 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - The step is ``state_capacitance``, tested with unequal charges on both edges, and the sample's inv_4 A
        is compared per edge with a second matching run.
      - ``PinCapacitance.EachEdgeTakesItsOwnCharge`` and
-       ``PinCapacitance.SampleWritesTheMatchedCapacitorOfEachEdge``, which misses by over 16 % with the edges
+       ``PinCapacitance.SampleWritesTheBalancedCapacitorOfEachEdge``, which misses by over 16 % with the edges
        swapped.
    * - 109
      - The first checks favoured delay matching. nor3_1 was both the matching driver and a check driver, so half
@@ -927,15 +929,17 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        last bracket by clamping, and never checked that the last bracket was the first one halved the set
        number of times. A check did not require positive delays into the capacitors.
      - low
-     - Each of these is a ``RunError`` naming the pin.
+     - Each of these is a ``RunError`` naming the pin. The sweep that replaced the bisection refuses delays that
+       do not rise with the capacitor, a target outside its ends and a garbled count of copies.
      - ``PinCapacitance.MatchingInterpolatesInLogCapacitance`` feeds a case just past each limit.
    * - 113
      - A time step limit of a fifteenth of the input transition moved check delays by up to 2 % against one of
        a three-hundredth (mux2i_1 at 0.2823 ns), which is larger than the margin between the methods.
      - low
      - The check deck limits the step to a fortieth of the transition, which stays within 0.25 % of a
-       three-hundredth on the inv_4 and mux2i_1 decks.
-     - A rerun of those two decks at both limits.
+       three-hundredth on the inv_4 and mux2i_1 decks. The heavy checks, whose edges are slower, limit it to a
+       tenth, and their delays on the inv_4 and nor3_1 decks moved by at most 0.04 % against a fortieth.
+     - A rerun of those two decks at both limits, and of the heavy decks at a tenth and a fortieth.
 
    * - 114
      - A design of mostly nor3_1 and a21oi_2 misses the timed-path bound for reasons of the method, not of the
@@ -1427,6 +1431,12 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        table of up to 65,536 sets.
      - ``DefectFit.PrunedMasksGiveTheRangeOfAllMasks`` (the table against the search on 200 sets of masks, and
        2 and 17 slots), ``DefectFit.SmallCaseMatchesTheStoredFit``; ``doc/ci_time.rst``.
+   * - 166
+     - Pin capacitance matched on one copy at a fast edge put paths through nets loaded towards
+       ``max_capacitance`` 12 % to 14 % early.
+     - high
+     - Matching into one, a middle and a full load of copies, balancing the worst delay error.
+     - ``loaded_nets`` in ``make timed-paths``; ``PinCapacitance.SampleWritesTheBalancedCapacitorOfEachEdge``.
 
 Notes on cases 13 to 15
 -----------------------

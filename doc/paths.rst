@@ -76,23 +76,28 @@ cases or the repository. A library rewritten at the same path must be read afres
      - 0
      - 0
 
-The worst path of this report runs from ``b[0]`` to ``parity`` and arrives at 1.4845 ns, with inv_4 driving every
-input. These figures come from ``make paths`` in ``make check`` on a clean clone of commit 542350a. The mapping uses
+The worst path of this report runs from ``b[0]`` to ``parity`` and arrives at 1.5622 ns, with inv_4 driving every
+input. The cell counts come from ``make paths`` in ``make check`` on a clean clone of commit 542350a, and the
+arrival from ``make paths`` on commit e5546ac. The mapping uses
 no mux2i_1, so this path does not exercise its tables. That path is false (see "Timed paths"), and the timed paths
 are judged against ngspice below.
 
 Timed paths
 -----------
 
-``make timed-paths`` runs ``apex-drift paths --corner tt --with-aged --gate``, which times the mapped adder with
-OpenSTA and simulates the same paths with every cell at transistor level, once with the fresh library on
-``build/netlist/tt/`` and once with the aged library on ``build/netlist/tt_aged/``. The row ``timed_path_error`` of
-``signoff`` holds the worse of the two worst errors to 10 %. It is an accuracy gate, so a miss fails CI and never
+``make timed-paths`` runs ``apex-drift paths --corner tt --with-aged --gate``, which times every design listed in
+``tests/cases/paths/bench.toml`` with OpenSTA and simulates the same paths with every cell at transistor level, once
+with the fresh library on ``build/netlist/tt/`` and once with the aged library on ``build/netlist/tt_aged/``. The
+bench holds the adder, which ``make paths`` maps, and ``loaded_nets``, which is mapped by hand in
+``tests/cases/paths/loaded_nets.v``. Its nets are loaded by real receivers towards the drivers' ``max_capacitance``,
+so its edges reach about 1 ns. Each design's results go to ``build/paths/DESIGN/CORNER/`` and its sections to
+``build/paths/report.md``. The row ``timed_path_error`` of ``signoff`` holds the worst error over every design and
+both libraries to 10 %. It is an accuracy gate, so a miss fails CI and never
 stands in ``signoff/pending``. The design stays mapped onto the fresh library, and a cell that the aged library
 lacks stops the run with its name before anything is timed.
 
-The design's constraints are in ``tests/cases/paths/adder4_parity.toml``: one input transition of 0.1 ns (20 % to
-80 %) on every input and 5 fF on every output. ``sta/paths.tcl`` reads the written library and the mapped netlist,
+Each design's constraints are in a file of its own next to it (``adder4_parity.toml``, ``loaded_nets.toml``). Both
+set one input transition of 0.1 ns (20 % to 80 %) on every input and 5 fF on every output. ``sta/paths.tcl`` reads the written library and the mapped netlist,
 sets the transition with ``set_input_transition`` and no driving cell, so that ngspice can apply the ramp of the
 characterization decks, and reports every path to each output with each edge, longest first. The report is read
 line by line, and a line of any form that the reader does not know fails the run with its line number. OpenSTA
@@ -104,14 +109,14 @@ a distinct path could then be missing.
 A path is sensitized when, with every other input held, the start input switches with the path's edge, every net
 of the path switches with its stage's edge, and every other input of each cell on the path holds. An input tied to
 the pin that the path enters by switches with it and is not held. The bench evaluates the netlist from the cells'
-Liberty functions over all 2^9 input vectors. For each output and edge it times the longest path that some vector
+Liberty functions over every input vector (2^9 for the adder). For each output and edge it times the longest path that some vector
 sensitizes and names the longer ones as false. Among the sensitizing vectors it prefers one that gives every
 stage the side state that the stage's table holds at the stage's transition and load (the slowest one, found by
 running the table deck at that point in each side state), then the one with the most such stages. Ties go to the
 lowest vector, whose bit k is the k-th input bit in declaration order, each bus from bit 0. The report names the
 rule that chose each vector.
 
-One deck per path (``decks/path.sp``) instantiates the 25 cells from ``build/netlist/tt/`` (or ``tt_aged``), ties a pin on ``1'h0`` to
+One deck per path (``decks/path.sp``) instantiates every cell of the design from ``build/netlist/tt/`` (or ``tt_aged``), ties a pin on ``1'h0`` to
 ``vgnd`` and one on ``1'h1`` to ``vpwr``, holds the inputs at the vector's levels and ramps the start input from its DC
 level. The delay runs from the start's 50 % point to the last 50 % crossing of the endpoint in its edge, so a
 glitch before the final edge is passed. Each path net must start and end within 2 % of its levels, and the endpoint must reach 98 % or 2 % of its
@@ -132,94 +137,151 @@ beside STA's. The error of a path is \|STA − ngspice\| / ngspice.
      - carry_out
      - rise to rise
      - 9
-     - 1.3630
+     - 1.4607
      - 1.4085
-     - 3.23 %
+     - 3.70 %
    * - a[0]
      - carry_out
      - fall to fall
      - 9
-     - 1.0273
+     - 1.0576
      - 1.0374
-     - 0.98 %
+     - 1.95 %
    * - b[0]
      - parity
      - rise to rise
      - 7
-     - 1.3559
+     - 1.4017
      - 1.3801
-     - 1.75 %
+     - 1.57 %
    * - b[0]
      - parity
      - rise to fall
      - 7
-     - 1.2599
+     - 1.3059
      - 1.2677
-     - 0.61 %
+     - 3.01 %
    * - a[0]
      - sum[0]
      - fall to rise
      - 2
-     - 0.5572
+     - 0.5700
      - 0.5667
-     - 1.67 %
+     - 0.58 %
    * - a[0]
      - sum[0]
      - fall to fall
      - 2
-     - 0.4360
+     - 0.4471
      - 0.4323
-     - 0.86 %
+     - 3.42 %
    * - a[0]
      - sum[1]
      - fall to rise
      - 3
-     - 0.6410
+     - 0.6454
      - 0.6541
-     - 2.00 %
+     - 1.32 %
    * - b[0]
      - sum[1]
      - rise to fall
      - 3
-     - 0.5652
+     - 0.5766
      - 0.5648
-     - 0.08 %
+     - 2.10 %
    * - b[0]
      - sum[2]
      - rise to rise
      - 5
-     - 0.9391
+     - 0.9831
      - 0.9581
-     - 1.98 %
+     - 2.61 %
    * - b[0]
      - sum[2]
      - rise to fall
      - 5
-     - 0.8770
+     - 0.9173
      - 0.8913
-     - 1.61 %
+     - 2.92 %
    * - b[0]
      - sum[3]
      - rise to rise
      - 7
-     - 1.2514
+     - 1.3236
      - 1.2883
-     - 2.86 %
+     - 2.74 %
    * - b[0]
      - sum[3]
      - rise to fall
      - 7
-     - 1.1893
+     - 1.2578
      - 1.2189
-     - 2.43 %
+     - 3.19 %
 
-These figures come from ``make check`` on a clean clone of commit 542350a, and ``reports/paths_tt.md`` holds the run's
-report with every stage. Every path's vector put each stage in its table's side state. The 31 longer paths that no
-vector sensitizes are false, among them OpenSTA's worst, a[0] fall to parity rise at 1.4858 ns, because a[0] and
-b[0] reach ``_24_`` both through A2 and through B1. STA is fast on ten of the 12 paths. On the 3.23 % path, 31.8 ps
-of the 45.5 ps come from the three nor3_1 stages. Their rising outputs are slow (0.264 to 0.267 ns in ngspice) and
-drive a21oi_2's B1. Such an edge lets more Miller charge into B1 before its 50 % point than the matching at the
-kit's middle transition holds (design review case 107), so STA's slew out of those stages is only 0.230 ns.
+These figures come from ``make timed-paths`` on commit e5546ac, and ``reports/paths_tt.md`` holds the run's report
+with every stage, the aged library's too (worst 3.77 %). Every path's vector put each stage in its table's side
+state. The 33 longer paths that no vector sensitizes are false, among them OpenSTA's worst, b[0] rise to parity
+rise at 1.5435 ns, because a[0] and b[0] reach ``_24_`` both through A2 and through B1. STA is slow on 11 of the 12
+paths, because the written pin capacitances are balanced over slow edges as well, and the adder's edges are fast.
+
+``loaded_nets`` has three paths, each timed from both edges of its input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start
+     - Stages
+     - Edges
+     - STA (ns)
+     - ngspice (ns)
+     - Error, fresh
+     - Error, aged
+   * - a (inv_4, then four nor3_1 each driving three inv_4)
+     - 5
+     - rise to fall
+     - 2.5178
+     - 2.5831
+     - 2.53 %
+     - 2.50 %
+   * - a
+     - 5
+     - fall to rise
+     - 1.8446
+     - 1.9191
+     - 3.89 %
+     - 3.75 %
+   * - b (inv_4, a21oi_2, mux2i_1, xor2_1, inv_4)
+     - 5
+     - fall to fall
+     - 1.7401
+     - 1.7896
+     - 2.76 %
+     - 2.75 %
+   * - b
+     - 5
+     - rise to rise
+     - 1.4158
+     - 1.4324
+     - 1.16 %
+     - 0.86 %
+   * - c (four inv_4, each driving eight inv_4)
+     - 4
+     - rise to rise
+     - 0.5537
+     - 0.5889
+     - 5.98 %
+     - 5.92 %
+   * - c
+     - 4
+     - fall to fall
+     - 0.6796
+     - 0.6911
+     - 1.65 %
+     - 1.50 %
+
+STA and ngspice are given for the fresh library. STA is early on every path of ``loaded_nets``. On path c rise the
+two rising stages into nine inv_4 carry most of the error, because inv_4 A's rising capacitance is balanced
+between a fast edge into one copy and a slow one into many. These figures come from the same run.
 
 Two figures that ``signoff`` does not simulate are checked at one point each by the unit tests. The STA arrival of
 a two-stage path of ``tests/cases/paths/three_gates.v`` is recomputed from the written tables at the report's slews

@@ -88,10 +88,11 @@ The aged library carries the mean threshold shift of each device's fitted law, 1
 
 `aged_unseen_error` is 0.473 (bound 1), every source read back from the aged netlists gives 1.000000 of N0·E[ΔVth]
 (`derate_netlist_shift_ratio`, 0.99 to 1.01), and the fitted law gives 0.953 (nfet_01v8) and 0.974 (pfet_01v8_hvt)
-of the true one (`derate_fitted_shift_ratio`, 0.67 to 1.5). The worst of the 12 timed paths of the mapped adder
-over both libraries is 3.27 % from ngspice, against the bound of 10 % (`timed_path_error`). These come from
-`make check` on a clean clone of commit 57b96a8 on 2 cores, which also mapped and proved the adder onto the aged
-library (see `doc/paths.rst` and `doc/derate.rst`).
+of the true one (`derate_fitted_shift_ratio`, 0.67 to 1.5). These come from `make check` on a clean clone of
+commit 57b96a8 on 2 cores, which also mapped and proved the adder onto the aged library (see `doc/derate.rst`).
+The timed paths of the bench's two designs, the mapped adder (12 paths) and `loaded_nets` (6 paths through nets
+loaded towards `max_capacitance`), are at most 5.98 % from ngspice over both libraries, against the bound of 10 %
+(`timed_path_error`), in `make timed-paths` on commit e5546ac (see `doc/paths.rst`).
 
 Every timing group of the aged library also carries LVF sigma tables (`ocv_sigma_cell_rise` and the other three),
 from 5 mV sensitivities of each symmetry group and 200 drawn shift vectors, on sigma grids refined by the grid
@@ -107,7 +108,7 @@ worst `aged_sigma_error` is 0.589 (bound 1) and the worst delay `aged_sigma_rati
 | `build/lib/tt_025C_1v80.lib`, `build/lib/report.md` | the written library and its report: cells, pin capacitance, unseen points |
 | `lib/tt_025C_1v80.lib`, `lib/tt_025C_1v80_aged.lib` | the committed samples of both libraries, which `make samples` refreshes |
 | `build/netlist/tt_aged/`, `build/lib/tt_025C_1v80_aged.lib`, `build/derate/` | the aged netlists, the aged library, its characterization report, the derate report and the sigma report `sigma.md`, and under `sigma/` the shift vectors and sensitivities |
-| `build/paths/report.md` | the adder mapped onto both libraries, and its timed paths |
+| `build/paths/report.md` | the adder mapped onto both libraries, and the timed paths of every design of the bench |
 | `build/idvg/report.md`, `build/mcf/tt/report.md`, `build/mcf/tt/plots/` | the Id-Vg tables, the MCF samples, the fit and its plots |
 | `reports/` | the short reports of the last `make check`, committed by `make reports` |
 | `build/signoff/apex-drift/report.json` | `signoff`'s verdict, figures and items |

@@ -1,6 +1,6 @@
 # Aged delay sigma at tt_025C_1v80_aged
 
-Written by `apex-drift sigma-figures --corner tt` at commit `57b96a84f2e6` with 50 Monte Carlo samples a point, one deck a sample and cell, 0 transients simulated (the rest from the cache). The table sigma is read back from the library at the point and scaled by sigma_S / sigma_200 of the stored sensitivities, so that it compares with the same vectors as the direct runs. Error is |table - direct| / max(5 % of direct, 2 ps), and the ratio |table / direct - 1| is given where the direct sigma is at least 0.2 ps. The mean of the runs is set beside the aged table, with its standard error (direct sigma over the square root of the sample count).
+Written by `apex-drift sigma-figures --corner tt --gate` at commit `e5546acd346e` with 50 Monte Carlo samples a point, one deck a sample and cell, 0 transients simulated (the rest from the cache). The table sigma is read back from the library at the point and scaled by sigma_S / sigma_200 of the stored sensitivities, so that it compares with the same vectors as the direct runs. Error is |table - direct| / max(5 % of direct, 2 ps), and the ratio |table / direct - 1| is given where the direct sigma is at least 0.2 ps. The mean of the runs is set beside the aged table, with its standard error (direct sigma over the square root of the sample count).
 
 | Cell | Arc | Table | Transition (ns) | Load (pF) | Read (ps) | Table (ps) | Direct (ps) | Error | Ratio error | Run mean (ns) | Aged table (ns) | Mean off (%) | Standard error (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
