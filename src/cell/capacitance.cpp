@@ -714,7 +714,13 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
     }
 
     // Delay matching into one copy, a middle count and the copies that load the driver fully, a deck each
-    double match_load = driver_max_load(header, match_driver.cell);
+    // The drivers' axes come from the kit's own header, because the caller's holds only the cells it writes.
+    std::vector<std::string> driver_cells;
+    for (const auto& driver : wanted)
+        if (std::find(driver_cells.begin(), driver_cells.end(), driver.cell) == driver_cells.end())
+            driver_cells.push_back(driver.cell);
+    auto driver_header = liberty::read_kit_header(settings.kit_liberty(), driver_cells);
+    double match_load = driver_max_load(driver_header, match_driver.cell);
     std::vector<spice::Job> jobs;
     std::vector<std::vector<std::vector<int>>> fanouts(records.size());  // [cell][level][pin state]
     const std::array<const char*, 3> levels = {"match", "match_middle", "match_heavy"};
@@ -779,7 +785,7 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
             record.pins.push_back(pin);
         }
         for (const auto& driver : check_drivers)
-            points[c].check.driver_max_loads_pf.push_back(driver_max_load(header, driver.cell));
+            points[c].check.driver_max_loads_pf.push_back(driver_max_load(driver_header, driver.cell));
         CheckSettings heavy = points[c].check;
         heavy.heavy = true;
         jobs.push_back(check_job(settings, record, pins[c], checkers, record.pins, points[c].check,

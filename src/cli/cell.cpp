@@ -40,12 +40,7 @@ std::vector<cell::CellVerdict> characterize_library(const Arguments& arguments, 
     for (const auto& cell : cells)
         settings.netlist(cell);
 
-    // The header also holds the pin capacitance drivers' axes, whose largest load sets their copies
-    std::vector<std::string> header_cells = cells;
-    for (const auto& driver : {cell::match_driver, cell::check_drivers[0], cell::check_drivers[1]})
-        if (std::find(header_cells.begin(), header_cells.end(), driver.cell) == header_cells.end())
-            header_cells.push_back(driver.cell);
-    auto header = liberty::read_kit_header(kit_lib, header_cells);
+    auto header = liberty::read_kit_header(kit_lib, cells);
     std::printf("characterize: %zu cell(s) at %s, model entry %s\n", cells.size(), settings.corner_name().c_str(),
                 settings.model_entry.c_str());
 
