@@ -82,8 +82,8 @@ all the pin's side states and counts is the least, each point's delay taken as i
 
 The library report gives three other methods for every pin as well: the charge over the whole swing, the window
 from the start of the input ramp to its 50 % point (the window of CCS's first receiver capacitance), and the
-capacitor matched on one copy, the largest over the pin's side states. Single-stage checks choose the method, and
-the path figures play no part in the choice. inv_4 and nor3_1 drive every pin state at 0.0531 ns and 0.2823 ns,
+capacitor matched on one copy, the largest over the pin's side states. The written method was chosen on the
+single-stage checks, and the path figures played no part in the choice. inv_4 and nor3_1 drive every pin state at 0.0531 ns and 0.2823 ns,
 into one copy with its output on the lightest and on the kit's middle load, and into as many copies as fill
 their own largest table load (at most 16) with each output on the lightest load. Their delay into the written
 capacitors is compared with their delay into the copies. No scalar holds every check within 10 %, because a fast

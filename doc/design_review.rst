@@ -37,7 +37,9 @@ with strace, timed loads and broken copies. Case 154 was found by drawing the va
 Cases 155 to 158 come from the controlled runs of the fit in ``doc/fit_study.rst``, and cases 159 to 164 from a
 review of the fit repair against its requirements, with ``fit-study`` runs and probes linked against the library.
 Case 165 comes from a profile of the whole fit on one core. Case 166 was found by timing a design whose nets
-are loaded towards ``max_capacitance``.
+are loaded towards ``max_capacitance``, and cases 167 to 175 come from a review of its repair against its
+requirements, with four further designs timed on a patched copy of the written library and ngspice probes of
+the matching and check decks.
 A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
@@ -938,7 +940,8 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - low
      - The check deck limits the step to a fortieth of the transition, which stays within 0.25 % of a
        three-hundredth on the inv_4 and mux2i_1 decks. The heavy checks, whose edges are slower, limit it to a
-       tenth, and their delays on the inv_4 and nor3_1 decks moved by at most 0.04 % against a fortieth.
+       tenth. On the inv_4 and nor3_1 decks the report's worst rows moved by at most 0.04 % against a fortieth,
+       but the review found up to 0.74 % on other rows of nor3_1's heavy deck (case 174).
      - A rerun of those two decks at both limits, and of the heavy decks at a tenth and a fortieth.
 
    * - 114
@@ -1437,6 +1440,62 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - high
      - Matching into one, a middle and a full load of copies, balancing the worst delay error.
      - ``loaded_nets`` in ``make timed-paths``; ``PinCapacitance.SampleWritesTheBalancedCapacitorOfEachEdge``.
+   * - 167
+     - With each receiver's output loaded (path a of ``loaded_nets`` with the inv_4 outputs on 0.1 pF), STA is
+       10.60 % late (10.81 % aged), against 6.31 % with the one-copy values. Matching leaves every copy's output
+       on 0.5 fF, where the Miller charge is largest.
+     - high
+     - Not built. The receiver's output load must become an axis of the balanced points.
+     - The review's design ``rx_out``, which the bench does not hold yet.
+   * - 168
+     - Four inv_4 each driving 40 open inv_4 (0.440 pF of 0.563 pF) is 10.04 % early. In the review's sweep of
+       inv_4 A's rising value, no value passed both this design and case 167.
+     - high
+     - Not built. A scalar per edge may not serve both, and a load-dependent receiver model or tighter limits
+       need the specification's decision.
+     - The review's designs ``c40`` and ``c16`` (8.01 %), which the bench does not hold yet.
+   * - 169
+     - ``loaded_nets`` leaves its receivers' outputs open and puts at most 9 copies on an inv_4, the conditions
+       the matching uses, so its 5.98 % says little about other designs.
+     - medium
+     - Not built. The bench needs designs at the other corners (loaded receivers, full fanout on every driver).
+     - None yet.
+   * - 170
+     - The full-load count comes from the window's guess, so 14 x 10.73 fF and 55 x 2.839 fF exceed a21oi_2's
+       0.128 pF, and those nets reach 1.557 ns and 1.744 ns, past ``max_transition``.
+     - medium
+     - Not built. The count must come from the written value and stop at ``max_transition``.
+     - None yet.
+   * - 171
+     - The written method's single-stage checks reach +14.3 % (xor2_1 B) and +11.0 % (inv_4 A into one copy on
+       16.8 fF), and no limit judges them. xor_long, eight heavy xor2_1 stages, is 9.18 % early.
+     - medium
+     - Not built. A single-stage limit derived from the path bound.
+     - The report's check table.
+   * - 172
+     - OpenSTA takes xor2_1 X's fall slew from the arc of B's rise, 0.5685 ns against 0.275 ns, so xor_long
+       falls 17.88 % late (case 114's mechanism, before this change as well).
+     - medium
+     - Not built.
+     - None yet.
+   * - 173
+     - The pin stage runs 20 decks fresh and 25 aged, the largest (mux2i_1's full load) 138 s and 2.3 GB, and
+       ngspice uses 2 threads unless ``num_threads`` is set.
+     - medium
+     - Not built. A time step from the net's transition and a smaller full-load sweep.
+     - The clean-clone run in ``doc/ci_time.rst`` is not redone.
+   * - 174
+     - The heavy checks' step of a tenth of the transition moves delays by up to 0.74 % against a fortieth on
+       nor3_1's heavy deck.
+     - low
+     - Not changed. The shift is stated in case 113.
+     - The review's rerun at both limits.
+   * - 175
+     - Every measure of the check and matching decks is named ``arrival``, so a failed one leaves the last value,
+       and the runner's retry then fails the run without naming the net.
+     - low
+     - Not changed.
+     - None.
 
 Notes on cases 13 to 15
 -----------------------

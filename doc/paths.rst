@@ -288,8 +288,8 @@ a two-stage path of ``tests/cases/paths/three_gates.v`` is recomputed from the w
 and loads within 1 %, and the delay of one inv_4 in a path deck (``tests/cases/paths/one_stage.v``) matches the table
 deck within 1 % on both edges. Swapped tables, a swapped edge or twice the delay miss by more than 1 % in both.
 
-OpenSTA carries the worst slew of every arc into a pin, and a pin's capacitance is the largest of its side states,
-so STA runs slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone, misses
+OpenSTA carries the worst slew of every arc into a pin, and a pin's capacitance is balanced over its side states,
+so STA can run slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone, misses
 the bound by far when both rise together (``tests/cases/paths/tied_nor.v``, 53.2 %). It stands in ``signoff/pending``
 as ``paths:tied_nor``. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
 timed stages are nor3_1 cells with C = 0, and the report counts them.
