@@ -1494,8 +1494,9 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - Every measure of the check and matching decks is named ``arrival``, so a failed one leaves the last value,
        and the runner's retry then fails the run without naming the net.
      - low
-     - Not changed.
-     - None.
+     - Each crossing is measured under its node's name, after the delay is set to -1 s, by one helper that both
+       decks call.
+     - ``PinCapacitance.ACrossingThatFailsIsRefusedAndNeverTakesAnEarlierValue`` puts one crossing out of reach.
 
 Notes on cases 13 to 15
 -----------------------

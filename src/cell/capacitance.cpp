@@ -68,6 +68,17 @@ double stop_allowance(double output_resistance, double capacitance_pf) {
     return 100e-12 + 6 * output_resistance * capacitance_pf * 1e-12;
 }
 
+// Control lines that measure a node's 50 % crossing after the input's and echo it as echoed. Each crossing has a
+// measure named after its node and the delay starts at -1 s, so a crossing that fails echoes a negative delay,
+// which the readers refuse, and never an earlier node's.
+std::string delay_lines(const std::string& node, const std::string& half, const std::string& echoed,
+                        const std::string& indent) {
+    std::string crossing = "at_" + node;
+    return indent + "let delay = -1\n" + indent + "meas tran " + crossing + " when v(" + node + ")=" + half +
+           " cross=1\n" + indent + "let delay = " + crossing + " - input\n" + indent + "echo \"" + echoed +
+           " = $&delay\"\n";
+}
+
 void check_pins(const std::vector<PinState>& pins, const CellRecord& receiver) {
     if (pins.empty())
         throw RunError(receiver.netlist.name + " has no pin state to load a driver with");
@@ -315,9 +326,7 @@ spice::Job match_job(const Settings& settings, const CellRecord& receiver, const
                                  "y_" + load) +
                         "Cy_" + load + " y_" + load + " 0 " + spice::number(match.receiver_load_pf * 1e-12) + "\n";
         }
-        measures += "    meas tran arrival when v(p_" + index + ")=" + half + " cross=1\n"
-                    "    let delay = arrival - input\n"
-                    "    echo \"target{$&edge}_" + index + " = $&delay\"\n"
+        measures += delay_lines("p_" + index, half, "target{$&edge}_" + index, "    ") +
                     "    echo \"copies{$&edge}_" + index + " = " + std::to_string(fanout) + "\"\n";
 
         // The sweep of capacitors about each edge's guess
@@ -340,9 +349,7 @@ spice::Job match_job(const Settings& settings, const CellRecord& receiver, const
             params += ".param cap_" + node + "=1f\n";
             circuits += instance("Xdrive_c" + node, driver.netlist, driver.pin, driver.state, "in", "c_" + node) +
                         "Cm_" + node + " c_" + node + " 0 'cap_" + node + "'\n";
-            measures += "    meas tran arrival when v(c_" + node + ")=" + half + " cross=1\n"
-                        "    let delay = arrival - input\n"
-                        "    echo \"delay{$&edge}_" + node + " = $&delay\"\n";
+            measures += delay_lines("c_" + node, half, "delay{$&edge}_" + node, "    ");
         }
     }
     sweeps[0].pop_back();
@@ -548,10 +555,8 @@ spice::Job check_job(const Settings& settings, const CellRecord& receiver, const
     for (std::size_t d = 0; d < drivers.size(); ++d) {
         measures += "        meas tran input when v(in_" + std::to_string(d) + ")=" + half + " cross=1\n";
         auto delay = [&](const std::string& node, const std::string& measure) {
-            measures += "        meas tran arrival when v(" + node + ")=" + half + " cross=1\n"
-                        "        let delay = arrival - input\n"
-                        "        echo \"" + measure + "{$&edge}_{$&s}_" + node.substr(node.find('_') + 1) +
-                        " = $&delay\"\n";
+            measures += delay_lines(node, half, measure + "{$&edge}_{$&s}_" + node.substr(node.find('_') + 1),
+                                    "        ");
         };
         for (std::size_t j = 0; j < layout.nets.size(); ++j)
             if (layout.nets[j].driver == d)

@@ -303,6 +303,27 @@ TEST(PinCapacitance, MatchingScalesTheCapacitorByTheCopies) {
                               {max_match_fanout}));
 }
 
+TEST(PinCapacitance, ACrossingThatFailsIsRefusedAndNeverTakesAnEarlierValue) {
+    std::printf("delay matching on the 2 fF cell with the pin's crossing put out of reach: a RunError, not the "
+                "delay of the node measured before it\n");
+    Settings settings;
+    CellRecord record = capacitor_cell();
+    auto pins = pin_states(record);
+    MatchSettings match{middle_slew_ns, lightest_load_pf};
+    auto job = match_job(settings, record, pins, {{2e-3, 2e-3}}, inv_4_driver(), match, "capacitor_cell.stuck");
+    std::string& measures = job.fields.at("MEASURES");
+    std::string reach = "v(p_0)=" + spice::number(settings.vdd / 2);
+    ASSERT_NE(measures.find(reach), std::string::npos) << measures;
+    measures.replace(measures.find(reach), reach.size(), "v(p_0)=" + spice::number(3 * settings.vdd));
+    try {
+        auto result = runner().run({job}).at(0);
+        read_match(result, record, pins, inv_4_driver(), match);
+        ADD_FAILURE() << "a pin whose crossing failed was matched";
+    } catch (const RunError& error) {
+        report(std::string("refused: ") + error.what());
+    }
+}
+
 namespace {
 
 // A made-up sweep of 4 capacitors (fF for all copies) and delays (ps) on both edges, the pin's delay at target
