@@ -1445,15 +1445,17 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        10.60 % late (10.81 % aged), against 6.31 % with the one-copy values. Matching leaves every copy's output
        on 0.5 fF, where the Miller charge is largest.
      - high
-     - Not built. The receiver's output load must become an axis of the balanced points.
-     - The review's design ``rx_out``, which the bench does not hold yet.
+     - Not built. The receiver's output load must become an axis of the balanced points. The design stays out of
+       the bench, whose gate it would fail, and stands pending.
+     - ``tests/cases/paths/loaded_receivers.v`` in ``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss``,
+       row ``paths:loaded_receivers``.
    * - 168
      - Four inv_4 each driving 40 open inv_4 (0.440 pF of 0.563 pF) is 10.04 % early. In the review's sweep of
        inv_4 A's rising value, no value passed both this design and case 167.
      - high
      - Not built. A scalar per edge may not serve both, and a load-dependent receiver model or tighter limits
        need the specification's decision.
-     - The review's designs ``c40`` and ``c16`` (8.01 %), which the bench does not hold yet.
+     - ``tests/cases/paths/heavy_fanout.v`` (the review's ``c40``) in the same test, row ``paths:heavy_fanout``.
    * - 169
      - ``loaded_nets`` leaves its receivers' outputs open and puts at most 9 copies on an inv_4, the conditions
        the matching uses, so its 5.98 % says little about other designs.

@@ -609,6 +609,34 @@ TEST(PathsSpice, TiedNorPathStandsPendingWhenItMisses) {
     }
 }
 
+TEST(PathsRun, DesignsOutsideTheBenchStandPendingWhileTheyMiss) {
+    std::printf("heavy_fanout and loaded_receivers on the committed sample: a design over the bound must stand in "
+                "signoff/pending by name with its worst error, and one within it must not\n");
+    Settings settings;
+    auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
+    spice::Runner runner;
+    std::string pending = read_file("signoff/pending");
+    for (const std::string design : {"heavy_fanout", "loaded_receivers"}) {
+        auto folder = scratch(design);
+        auto constraints = read_constraints("tests/cases/paths/" + design + ".toml");
+        auto run = time_paths(settings, header, sample, constraints, "sta/paths.tcl", folder, runner);
+        const TimedPath& worst = worst_path(run.paths);
+        std::printf("  %s: worst %s %s to %s %s, STA %.4f ns, ngspice %.4f ns, %.2f %%\n", design.c_str(),
+                    worst.path.startpoint.c_str(), edge_name(worst.path.start_edge), worst.path.endpoint.c_str(),
+                    edge_name(worst.path.end_edge), worst.sta, worst.spice, worst.error_pct);
+        auto row = pending.find("\npaths:" + design + " ");
+        if (within_path_bound(worst.error_pct)) {
+            EXPECT_EQ(row, std::string::npos) << design << " meets the bound and its row must go";
+            continue;
+        }
+        ASSERT_NE(row, std::string::npos) << design << " misses by " << worst.error_pct
+                                          << " % and signoff/pending has no row paths:" << design;
+        std::string line = pending.substr(row + 1, pending.find('\n', row + 1) - row - 1);
+        std::string figure = formatted("(%.2f %%)", worst.error_pct);
+        EXPECT_NE(line.find(figure), std::string::npos) << "the row does not give the figure " << figure;
+    }
+}
+
 TEST(PathsRun, ThreeGatesEndToEnd) {
     std::printf("three_gates on the committed sample: both edges at y timed, every path to z false\n");
     Settings settings;
