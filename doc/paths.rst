@@ -293,6 +293,6 @@ so STA can run slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed
 the bound by far when both rise together (``tests/cases/paths/tied_nor.v``, 53.2 %). It stands in ``signoff/pending``
 as ``paths:tied_nor``. Two more hand-mapped designs miss the bound and stand pending, outside the bench:
 ``heavy_fanout.v`` (inv_4 stages each driving 40 inv_4, 10.04 % early) and ``loaded_receivers.v`` (path a of
-``loaded_nets`` with every receiver's output on 0.1 pF, 10.60 % late), in ``make check`` on commit 9111e86 with
-the committed sample. No scalar pin capacitance found so far serves both. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
+``loaded_nets`` with every receiver's output on 0.1 pF, 10.60 % late), from ``apex-drift paths --design`` at commit 9111e86 on
+the written library. No scalar pin capacitance found so far serves both. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
 timed stages are nor3_1 cells with C = 0, and the report counts them.
