@@ -1450,11 +1450,13 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - ``tests/cases/paths/loaded_receivers.v`` in ``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss``,
        row ``paths:loaded_receivers``.
    * - 168
-     - Four inv_4 each driving 40 open inv_4 (0.440 pF of 0.563 pF) is 10.04 % early. In the review's sweep of
-       inv_4 A's rising value, no value passed both this design and case 167.
+     - Four inv_4 each driving 40 open inv_4 (0.440 pF of 0.563 pF) is 10.04 % early. No rising value of inv_4 A
+       alone passed both this design and case 167, but with the falling value raised too, 10.0 / 9.0 fF and
+       10.3 / 8.5 fF kept both within 7.74 % on patched copies of the library.
      - high
-     - Not built. A scalar per edge may not serve both, and a load-dependent receiver model or tighter limits
-       need the specification's decision.
+     - Not built. The falling value must also hold the slew that the receivers' Miller charge after the 50 %
+       point slows. A probe matching the delay to a receiver's output gave 9.4 to 10.0 / 8.0 to 8.3 fF, short
+       of it.
      - ``tests/cases/paths/heavy_fanout.v`` (the review's ``c40``) in the same test, row ``paths:heavy_fanout``.
    * - 169
      - ``loaded_nets`` leaves its receivers' outputs open and puts at most 9 copies on an inv_4, the conditions

@@ -294,5 +294,7 @@ the bound by far when both rise together (``tests/cases/paths/tied_nor.v``, 53.2
 as ``paths:tied_nor``. Two more hand-mapped designs miss the bound and stand pending, outside the bench:
 ``heavy_fanout.v`` (inv_4 stages each driving 40 inv_4, 10.04 % early) and ``loaded_receivers.v`` (path a of
 ``loaded_nets`` with every receiver's output on 0.1 pF, 10.60 % late), from ``apex-drift paths --design`` at commit 9111e86 on
-the written library. No scalar pin capacitance found so far serves both. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
+the written library. A sweep of inv_4 A's two values on patched copies of that library found pairs that serve
+both and the bench's two designs (10.0 fF rising with 9.0 fF falling, or 10.3 fF with 8.5 fF, every path within
+7.74 %), which the method does not yet find. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
 timed stages are nor3_1 cells with C = 0, and the report counts them.
