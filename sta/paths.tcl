@@ -5,7 +5,7 @@ read_liberty $env(PATHS_LIBERTY)
 read_verilog $env(PATHS_NETLIST)
 link_design $env(PATHS_TOP)
 
-# drive every input with one straight ramp and load every output
+# drive every input with one straight ramp and load every output, some outputs with loads of their own
 # No driving cell is set, so that ngspice can apply the very ramp of the characterization decks.
 set_cmd_units -time ns -capacitance pF
 create_clock -name virtual_clock -period 5
@@ -13,6 +13,11 @@ set_input_transition $env(PATHS_INPUT_TRANSITION) [all_inputs]
 set_input_delay 0 -clock virtual_clock [all_inputs]
 set_output_delay 0 -clock virtual_clock [all_outputs]
 set_load $env(PATHS_OUTPUT_LOAD) [all_outputs]
+if {$env(PATHS_PORT_LOADS) ne "none"} {
+    foreach {port load} $env(PATHS_PORT_LOADS) {
+        set_load $load [get_ports $port]
+    }
+}
 
 # report every rising and every falling path to each output, longest first, outputs in name order
 set outputs {}

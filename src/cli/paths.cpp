@@ -85,16 +85,17 @@ int command_paths(const Arguments& arguments) {
         for (std::size_t r = 0; r < runs.size(); ++r) {
             const auto& run_settings = runs[r];
             const auto& lib = libraries[r];
-            std::filesystem::path out = root / design.top / run_settings.corner_folder();
+            std::string name = paths::design_name(design);
+            std::filesystem::path out = root / name / run_settings.corner_folder();
             auto run = paths::time_paths(run_settings, header, lib, design, "sta/paths.tcl", out, runner);
             write_atomic(out / "paths.csv", paths::paths_csv(run.paths, run.design, arguments.line));
-            std::string heading = "## Timed paths of " + design.top + " against ngspice";
+            std::string heading = "## Timed paths of " + name + " against ngspice";
             if (run_settings.aged)
                 heading += ", aged library on the aged netlists";
             write_report_section(root / "report.md", heading,
                                  paths::paths_section(run, design, arguments.line, source_commit(), heading));
 
-            std::string label = design.top + (run_settings.aged ? " aged" : "");
+            std::string label = name + (run_settings.aged ? " aged" : "");
             for (std::size_t p = 0; p < run.paths.size(); ++p) {
                 const auto& timed = run.paths[p];
                 if (timed.timed)

@@ -41,14 +41,36 @@ Constraints read_constraints(const std::filesystem::path& path) {
         throw InputError(file + ": 'min_paths' must be a whole number of at least 1");
     for (const auto& [key, value] : table)
         if (key != "top" && key != "netlist" && key != "input_transition_ns" && key != "output_load_pf" &&
-            key != "min_paths")
+            key != "min_paths" && key != "port_loads_pf")
             throw InputError(file + ": unknown key '" + std::string(key.str()) + "'");
+    if (auto node = table["port_loads_pf"]) {
+        const toml::table* ports = node.as_table();
+        if (ports == nullptr || ports->empty())
+            throw InputError(file + ": 'port_loads_pf' must be a table of output names and loads");
+        for (const auto& [port, value] : *ports) {
+            auto port_load = value.value<double>();
+            if (!port_load || !(*port_load >= 0) || *port_load > 1)
+                throw InputError(file + ": the load of output '" + std::string(port.str()) +
+                                 "' in 'port_loads_pf' must be a number from 0 to 1");
+            constraints.port_loads[std::string(port.str())] = *port_load;
+        }
+    }
     constraints.top = *top;
     constraints.netlist = *netlist;
     constraints.input_transition = *transition;
     constraints.output_load = *load;
     constraints.min_paths = static_cast<std::size_t>(*count);
+    constraints.name = path.stem().string();
     return constraints;
+}
+
+double load_of(const Constraints& constraints, const std::string& output) {
+    auto found = constraints.port_loads.find(output);
+    return found == constraints.port_loads.end() ? constraints.output_load : found->second;
+}
+
+std::string design_name(const Constraints& constraints) {
+    return constraints.name.empty() ? constraints.top : constraints.name;
 }
 
 std::vector<std::filesystem::path> read_bench(const std::filesystem::path& path) {
@@ -91,6 +113,11 @@ void run_sta(const std::filesystem::path& script, const std::filesystem::path& l
     environment["PATHS_TOP"] = constraints.top;
     environment["PATHS_INPUT_TRANSITION"] = formatted("%.9g", constraints.input_transition);
     environment["PATHS_OUTPUT_LOAD"] = formatted("%.9g", constraints.output_load);
+    std::string port_loads;
+    for (const auto& [port, load] : constraints.port_loads)
+        port_loads += (port_loads.empty() ? "" : " ") + port + " " + formatted("%.9g", load);
+    // An empty variable does not reach the script, so no load of its own is the word none
+    environment["PATHS_PORT_LOADS"] = port_loads.empty() ? "none" : port_loads;
     environment["PATHS_REPORT"] = std::filesystem::absolute(report).string();
     environment["PATHS_PATH_COUNT"] = std::to_string(sta_path_count);
     int status = 0;
@@ -218,7 +245,7 @@ spice::Job path_job(const Settings& settings, const liberty::Thresholds& thresho
     std::string loads;
     for (const auto& output : design.outputs)
         loads += "Cload_" + node(output) + " " + node(output) + " 0 " +
-                 spice::number(constraints.output_load * 1e-12) + "\n";
+                 spice::number(load_of(constraints, output) * 1e-12) + "\n";
     job.fields["LOADS"] = loads;
 
     // Instances in the subcircuits' port order
@@ -407,8 +434,15 @@ const TimedPath& worst_path(const std::vector<TimedPath>& paths) {
 PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, const std::filesystem::path& library,
                     const Constraints& constraints, const std::filesystem::path& script,
                     const std::filesystem::path& out, spice::Runner& runner) {
-    // STA's paths, longest first for each endpoint and edge
+    // Every output that the constraints load on its own must be one of the design's
     PathsRun run;
+    run.design = read_design(constraints.netlist, constraints.top);
+    for (const auto& [port, load] : constraints.port_loads)
+        if (std::find(run.design.outputs.begin(), run.design.outputs.end(), port) == run.design.outputs.end())
+            throw InputError("the constraints of " + design_name(constraints) + " load '" + port + "', which is no "
+                             "output of " + run.design.name);
+
+    // STA's paths, longest first for each endpoint and edge
     run_sta(script, library, constraints, out / "sta_paths.txt", out / "sta.log");
     auto all_reported = read_sta_report(out / "sta_paths.txt");
     auto reported = distinct_paths(all_reported);
@@ -420,8 +454,7 @@ PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, 
         throw RunError("OpenSTA reported " + std::to_string(sta_path_count) + " paths to " + capped +
                        ", its count for one query, so distinct paths may be missing");
 
-    // Design and cell logic from the written library
-    run.design = read_design(constraints.netlist, constraints.top);
+    // Cell logic from the written library
     Logic logic = logic_of(liberty::read_library_arcs(library));
     std::vector<std::string> used;
     for (const auto& instance : run.design.instances)
@@ -484,7 +517,7 @@ PathsRun time_paths(const Settings& settings, const liberty::KitHeader& header, 
         timed.sta = chosen[p].arrival;
         timed.table_states = states[p];
         timed.choice = choose_vector(run.design, logic, chosen[p], states[p]);
-        std::string name = run.design.name + ".path." + std::to_string(p + 1);
+        std::string name = design_name(constraints) + ".path." + std::to_string(p + 1);
         jobs.push_back(path_job(settings, header.thresholds, run.design, views, chosen[p], timed.choice.vector,
                                 constraints, name));
         timed.deck = name + ".sp";
@@ -519,6 +552,22 @@ std::string state_text(const cell::SideState& state) {
     return out.empty() ? "none" : out;
 }
 
+// The outputs' loads in words: the ones of their own by name, then every other output's
+std::string loads_text(const Constraints& constraints) {
+    std::map<double, std::vector<std::string>> by_load;
+    for (const auto& [port, load] : constraints.port_loads)
+        by_load[load].push_back(port);
+    std::string text;
+    for (const auto& [load, ports] : by_load) {
+        text += formatted("%g", load) + " pF on ";
+        for (std::size_t p = 0; p < ports.size(); ++p)
+            text += (p == 0 ? "" : p + 1 == ports.size() ? " and " : ", ") + ports[p];
+        text += ", ";
+    }
+    return text + formatted("%g", constraints.output_load) + " pF on every " +
+           (constraints.port_loads.empty() ? "" : "other ") + "output";
+}
+
 std::string edges_text(const StaPath& path) {
     return std::string(edge_name(path.start_edge)) + " to " + edge_name(path.end_edge);
 }
@@ -531,9 +580,11 @@ std::string paths_section(const PathsRun& run, const Constraints& constraints, c
     const Design& design = run.design;
     std::ostringstream out;
     out << heading << "\n\n";
-    out << "Generated by `" << command << "` at commit " << commit << ". OpenSTA timed `" << design.name << "` with a straight-ramp input "
+    out << "Generated by `" << command << "` at commit " << commit << ". OpenSTA timed `" << design.name << "`"
+        << (design_name(constraints) == design.name ? "" : " under the constraints of " + design_name(constraints))
+        << " with a straight-ramp input "
         << "transition of " << formatted("%g", constraints.input_transition) << " ns on every input and "
-        << formatted("%g", constraints.output_load) << " pF on every output, and reported every path to each "
+        << loads_text(constraints) << ", and reported every path to each "
         << "output with each edge. The longest of them that an input vector sensitizes was simulated once with "
         << "every cell at transistor level, its start input driven by the same ramp, from its 50 % point to the "
         << "endpoint's. The error is |STA - ngspice| / ngspice.\n\n";

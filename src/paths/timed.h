@@ -19,14 +19,22 @@ namespace apex::paths {
 // The design's timing constraints, which STA and the decks share
 struct Constraints {
     std::string top;
-    std::filesystem::path netlist;       // the mapped netlist
-    double input_transition = 0;         // ns, 20 % to 80 %, every input
-    double output_load = 0;              // pF, every output
-    std::size_t min_paths = 8;           // paths that STA must report
+    std::filesystem::path netlist;            // the mapped netlist
+    double input_transition = 0;              // ns, 20 % to 80 %, every input
+    double output_load = 0;                   // pF, every output not in port_loads
+    std::size_t min_paths = 8;                // paths that STA must report
+    std::map<std::string, double> port_loads{};  // pF, outputs with a load of their own
+    std::string name{};                       // the design's name in folders and reports; the top when empty
 };
 
-// A missing or garbled file, or a value out of range, is an InputError naming the file
+// A missing or garbled file, or a value out of range, is an InputError naming the file. The name is the file's stem.
 Constraints read_constraints(const std::filesystem::path& path);
+
+// The load on one output (pF)
+double load_of(const Constraints& constraints, const std::string& output);
+
+// The design's name in folders and reports
+std::string design_name(const Constraints& constraints);
 
 // The designs whose timed paths the bench judges, as constraints files named from the repository root
 inline const std::filesystem::path bench_designs = "tests/cases/paths/bench.toml";

@@ -9,6 +9,7 @@
 #include "liberty/library.h"
 #include "paths/timed.h"
 #include "spice/deck.h"
+#include "spice/fields.h"
 #include "spice/runner.h"
 
 #include <gtest/gtest.h>
@@ -487,6 +488,13 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
     write_atomic(folder / "ends.toml", "top = \"t\"\nnetlist = \"t.v\"\ninput_transition_ns = 10\n"
                                        "output_load_pf = 1\nmin_paths = 1\n");
     EXPECT_NO_THROW(read_constraints(folder / "ends.toml"));
+    write_atomic(folder / "own.toml", "top = \"t\"\nnetlist = \"t.v\"\ninput_transition_ns = 0.1\n"
+                                      "output_load_pf = 0.005\nmin_paths = 1\n[port_loads_pf]\ny = 0\nz = 1\n");
+    auto own = read_constraints(folder / "own.toml");
+    EXPECT_EQ(own.name, "own");
+    EXPECT_DOUBLE_EQ(load_of(own, "y"), 0.0);
+    EXPECT_DOUBLE_EQ(load_of(own, "z"), 1.0);
+    EXPECT_DOUBLE_EQ(load_of(own, "w"), 0.005);
 
     std::printf("a missing file, a missing key, a value out of range and an unknown key fail\n");
     EXPECT_THROW(read_constraints(folder / "none.toml"), InputError);
@@ -501,6 +509,11 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
              {"output_load_pf = 0.005", "output_load_pf = 1.001"},
              {"min_paths = 8", "min_paths = 0"},
              {"min_paths = 8\n", "min_paths = 8\nmax_paths = 9\n"},
+             {"min_paths = 8\n", "min_paths = 8\n[port_loads_pf]\n"},
+             {"min_paths = 8\n", "min_paths = 8\n[port_loads_pf]\ny = -0.001\n"},
+             {"min_paths = 8\n", "min_paths = 8\n[port_loads_pf]\ny = 1.001\n"},
+             {"min_paths = 8\n", "min_paths = 8\n[port_loads_pf]\ny = \"heavy\"\n"},
+             {"min_paths = 8\n", "min_paths = 8\nport_loads_pf = 0.1\n"},
              {"netlist = \"t.v\"", "netlist = \"t.v"}}) {
         std::string text = good;
         text.replace(text.find(from), from.size(), to);
@@ -510,15 +523,26 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
 }
 
 TEST(PathsBench, ListsEveryDesignOnceAndRefusesABadList) {
-    std::printf("the bench lists the adder and the loaded nets, each a constraints file that reads\n");
+    std::printf("the bench lists the adder and the four designs of loaded nets, each a constraints file that reads, "
+                "under names of their own\n");
     auto designs = read_bench(bench_designs);
-    ASSERT_EQ(designs.size(), 2u);
-    EXPECT_EQ(designs[0], "tests/cases/paths/adder4_parity.toml");
-    EXPECT_EQ(designs[1], "tests/cases/paths/loaded_nets.toml");
-    for (const auto& design : designs)
-        EXPECT_NO_THROW(read_constraints(design)) << design;
-    auto loaded = read_constraints(designs[1]);
-    EXPECT_TRUE(std::filesystem::exists(loaded.netlist)) << loaded.netlist;
+    const std::vector<std::string> names = {"adder4_parity", "loaded_nets", "loaded_receivers", "heavy_receivers",
+                                            "heavy_fanout"};
+    ASSERT_EQ(designs.size(), names.size());
+    for (std::size_t d = 0; d < names.size(); ++d) {
+        EXPECT_EQ(designs[d], "tests/cases/paths/" + names[d] + ".toml");
+        auto constraints = read_constraints(designs[d]);
+        EXPECT_EQ(design_name(constraints), names[d]);
+        if (d > 0) {
+            EXPECT_TRUE(std::filesystem::exists(constraints.netlist)) << constraints.netlist;
+        }
+    }
+
+    std::printf("the receivers' outputs of heavy_receivers carry 0.4 pF, under inv_4's max_capacitance, and y 5 fF, "
+                "under nor3_1's\n");
+    auto heavy = read_constraints("tests/cases/paths/heavy_receivers.toml");
+    EXPECT_DOUBLE_EQ(load_of(heavy, "r_a1_0"), 0.4);
+    EXPECT_DOUBLE_EQ(load_of(heavy, "y"), 0.005);
 
     std::printf("a missing file, no list, an empty list, an entry that is no name, a design named twice and an "
                 "unknown key fail\n");
@@ -609,31 +633,49 @@ TEST(PathsSpice, TiedNorPathStandsPendingWhenItMisses) {
     }
 }
 
-TEST(PathsRun, DesignsOutsideTheBenchStandPendingWhileTheyMiss) {
-    std::printf("heavy_fanout and loaded_receivers on the committed sample: a design over the bound must stand in "
-                "signoff/pending by name with its worst error, and one within it must not\n");
-    Settings settings;
-    auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
-    spice::Runner runner;
-    std::string pending = read_file("signoff/pending");
-    for (const std::string design : {"heavy_fanout", "loaded_receivers"}) {
-        auto folder = scratch(design);
-        auto constraints = read_constraints("tests/cases/paths/" + design + ".toml");
-        auto run = time_paths(settings, header, sample, constraints, "sta/paths.tcl", folder, runner);
-        const TimedPath& worst = worst_path(run.paths);
-        std::printf("  %s: worst %s %s to %s %s, STA %.4f ns, ngspice %.4f ns, %.2f %%\n", design.c_str(),
-                    worst.path.startpoint.c_str(), edge_name(worst.path.start_edge), worst.path.endpoint.c_str(),
-                    edge_name(worst.path.end_edge), worst.sta, worst.spice, worst.error_pct);
-        auto row = pending.find("\npaths:" + design + " ");
-        if (within_path_bound(worst.error_pct)) {
-            EXPECT_EQ(row, std::string::npos) << design << " meets the bound and its row must go";
-            continue;
-        }
-        ASSERT_NE(row, std::string::npos) << design << " misses by " << worst.error_pct
-                                          << " % and signoff/pending has no row paths:" << design;
-        std::string line = pending.substr(row + 1, pending.find('\n', row + 1) - row - 1);
-        std::string figure = formatted("(%.2f %%)", worst.error_pct);
-        EXPECT_NE(line.find(figure), std::string::npos) << "the row does not give the figure " << figure;
+TEST(PathsConstraints, PortLoadsReachStaAndTheDeck) {
+    std::printf("one_stage with 5 fF on every output but y on 50 fF: STA and the deck load y with 50 fF, as with 50 "
+                "fF on every output\n");
+    OneStageBench bench;
+    auto folder = scratch("port-loads");
+    Constraints every = bench.constraints;
+    Constraints own = bench.constraints;
+    own.output_load = 0.005;
+    own.port_loads = {{"y", 0.05}};
+    own.name = "one_stage_own_loads";
+    EXPECT_DOUBLE_EQ(load_of(own, "y"), 0.05);
+    EXPECT_DOUBLE_EQ(load_of(own, "z"), 0.005);
+    EXPECT_EQ(design_name(every), "one_stage");
+    EXPECT_EQ(design_name(own), "one_stage_own_loads");
+    run_sta("sta/paths.tcl", sample, every, folder / "every.txt", folder / "every.log");
+    run_sta("sta/paths.tcl", sample, own, folder / "own.txt", folder / "own.log");
+    auto by_every = read_sta_report(folder / "every.txt");
+    auto by_own = read_sta_report(folder / "own.txt");
+    ASSERT_EQ(by_every.size(), by_own.size());
+    ASSERT_FALSE(by_own.empty());
+    for (std::size_t p = 0; p < by_own.size(); ++p) {
+        std::printf("  %s: load %.4f pF, arrival %.4f ns\n", edge_name(by_own[p].end_edge),
+                    by_own[p].stages.back().load, by_own[p].arrival);
+        EXPECT_NEAR(by_own[p].stages.back().load, 0.05, 1e-6);
+        EXPECT_DOUBLE_EQ(by_own[p].arrival, by_every[p].arrival);
+    }
+    unsigned vector = by_own[0].start_edge == Edge::rise ? 0 : 1;
+    auto job = path_job(bench.settings, bench.header.thresholds, bench.design, bench.views, by_own[0], vector, own,
+                        "one_stage.own");
+    EXPECT_EQ(job.fields.at("LOADS"), "Cload_n_y n_y 0 " + spice::number(0.05e-12) + "\n");
+
+    std::printf("the report names y's own load and every other output's\n");
+    PathsRun run;
+    run.design = bench.design;
+    EXPECT_NE(paths_section(run, own, "c", "x").find("0.05 pF on y, 0.005 pF on every other output"),
+              std::string::npos);
+
+    std::printf("a load on a port that is no output of the design fails before STA runs\n");
+    for (const std::string port : {"a", "q"}) {
+        own.port_loads = {{port, 0.05}};
+        EXPECT_THROW(time_paths(bench.settings, bench.header, sample, own, "sta/paths.tcl", folder, bench.runner),
+                     InputError)
+            << port;
     }
 }
 

@@ -1,3 +1,7 @@
 # The designs whose timed paths the bench judges (the timed_path_error row), each by its constraints file.
-# adder4_parity is mapped by make paths; loaded_nets is mapped by hand, with nets loaded by real receivers.
-designs = ["tests/cases/paths/adder4_parity.toml", "tests/cases/paths/loaded_nets.toml"]
+# adder4_parity is mapped by make paths; the others are mapped by hand, with nets loaded by real receivers:
+# loaded_nets with open receivers, loaded_receivers and heavy_receivers with the receivers' outputs on 0.1 pF and
+# 0.4 pF, and heavy_fanout with inv_4 into 40 inv_4.
+designs = ["tests/cases/paths/adder4_parity.toml", "tests/cases/paths/loaded_nets.toml",
+           "tests/cases/paths/loaded_receivers.toml", "tests/cases/paths/heavy_receivers.toml",
+           "tests/cases/paths/heavy_fanout.toml"]
