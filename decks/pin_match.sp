@@ -1,4 +1,4 @@
-* {{CELL}} input pins: the capacitor that gives {{DRIVER}} the same 50 % delay as copies of each pin
+* {{CELL}} input pins: the capacitor that gives {{DRIVER}} and a copy behind it the same 50 % delays as copies of each pin
 .lib "{{MODEL_LIB}}" {{CORNER}}
 .include "{{NETLIST}}"
 {{DRIVER_INCLUDE}}.temp {{TEMP}}
@@ -17,8 +17,9 @@ Vvnb vnb 0 0
 * driver input: straight ramp from start to end; 20 % to 80 % takes slew
 Vin in 0 pwl(0 'start' 20p 'start' '20p+tramp' 'end')
 
-* pin k: one driver into copies of the pin in its side state (node p_k), and one into each capacitor of the pin's
-* sweep (nodes c_k_r), each capacitor its copies' total
+* pin k: one driver into each net of copies of the pin in its side state (node p_k_j, copy outputs y_k_j_i), and one
+* into each capacitor of the pin's sweep (nodes c_k_r), each capacitor its copies' total and buffered into a copy on
+* each next load (outputs z_k_r_o)
 {{CIRCUITS}}
 
 .control

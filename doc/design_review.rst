@@ -39,7 +39,9 @@ review of the fit repair against its requirements, with ``fit-study`` runs and p
 Case 165 comes from a profile of the whole fit on one core. Case 166 was found by timing a design whose nets
 are loaded towards ``max_capacitance``, and cases 167 to 175 come from a review of its repair against its
 requirements, with four further designs timed on a patched copy of the written library and ngspice probes of
-the matching and check decks.
+the matching and check decks. Case 176 was found by timing designs whose receivers drive loads of their own, and
+cases 177 to 184 come from a review of its repair against its requirements, with sixteen further designs timed by
+OpenSTA against ngspice on the repaired libraries and reruns of the matching decks.
 A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
@@ -1445,28 +1447,26 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        10.60 % late (10.81 % aged), against 6.31 % with the one-copy values. Matching leaves every copy's output
        on 0.5 fF, where the Miller charge is largest.
      - high
-     - Not built. The receiver's output load must become an axis of the balanced points. The design stays out of
-       the bench, whose gate it would fail, and stands pending.
-     - ``tests/cases/paths/loaded_receivers.v`` in ``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss``,
-       row ``paths:loaded_receivers``.
+     - The copies' outputs and the going-on copy's are matched on the lightest and on the cell's largest table
+       load (case 176).
+     - ``loaded_receivers`` and ``heavy_receivers`` in ``make timed-paths``.
    * - 168
-     - Four inv_4 each driving 40 open inv_4 (0.440 pF of 0.563 pF) is 10.04 % early. No rising value of inv_4 A
-       alone passed both this design and case 167, but with the falling value raised too, 10.0 / 9.0 fF and
-       10.3 / 8.5 fF kept both within 7.74 % on patched copies of the library.
+     - Four inv_4 each driving 40 open inv_4 (0.440 pF of 0.563 pF) is 10.04 % early. The falling value, matched
+       on the driver's delay alone, misses the slew that the receivers' Miller charge after the 50 % point slows.
      - high
-     - Not built. The falling value must also hold the slew that the receivers' Miller charge after the 50 %
-       point slows. A probe matching the delay to a receiver's output gave 9.4 to 10.0 / 8.0 to 8.3 fF, short
-       of it.
-     - ``tests/cases/paths/heavy_fanout.v`` (the review's ``c40``) in the same test, row ``paths:heavy_fanout``.
+     - Each net is also matched on the delay through a going-on copy to its output, its error scaled to the
+       driver's stage (case 176).
+     - ``heavy_fanout`` in ``make timed-paths``; ``PinCapacitance.PlainCapacitorGivesTwoFemtofaradsByEachMethod``.
    * - 169
      - ``loaded_nets`` leaves its receivers' outputs open and puts at most 9 copies on an inv_4, the conditions
        the matching uses, so its 5.98 % says little about other designs.
      - medium
-     - Not built. The bench needs designs at the other corners (loaded receivers, full fanout on every driver).
-     - None yet.
+     - The bench holds loaded receivers (0.1 pF and 0.4 pF) and inv_4 into 40 open inv_4. Full fanout on every
+       other driver is not built.
+     - ``tests/cases/paths/bench.toml``.
    * - 170
-     - The full-load count comes from the window's guess, so 14 x 10.73 fF and 55 x 2.839 fF exceed a21oi_2's
-       0.128 pF, and those nets reach 1.557 ns and 1.744 ns, past ``max_transition``.
+     - The full-load count comes from the window's guess, so 14 x 9.859 fF exceeds a21oi_2's 0.128 pF, and that
+       inv_4 net's rising edge reaches 1.539 ns, past ``max_transition``. Those points set inv_4 A's balance.
      - medium
      - Not built. The count must come from the written value and stop at ``max_transition``.
      - None yet.
@@ -1501,6 +1501,67 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - Each crossing is measured under its node's name, after the delay is set to -1 s, by one helper that both
        decks call.
      - ``PinCapacitance.ACrossingThatFailsIsRefusedAndNeverTakesAnEarlierValue`` puts one crossing out of reach.
+   * - 176
+     - Matching every copy on the lightest load, by the driver's delay alone, left heavy_receivers 13.72 % late
+       and heavy_fanout 10.04 % early, because STA cannot see a receiver's own load.
+     - high
+     - Balance over both receiver loads and the delay through a going-on copy.
+     - ``make timed-paths`` on the five designs of the bench.
+   * - 177
+     - inv_4, then nor3_1 by A into nine xor2_1 by B with A low (39.7 fF, a 1.39 ns edge) is 10.03 % early, 10.05 %
+       aged. At the full load xor2_1 B matches 5.11 to 5.26 fF with A low and 3.85 to 3.93 fF with A high, so one
+       value per edge leaves about 14.6 % of the driver's stage either way.
+     - high
+     - Not built. No scalar per edge holds both side states of xor2_1 B at slow edges. The design stands pending
+       outside the bench.
+     - ``tests/cases/paths/xor_fanout.v`` in ``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss``, row
+       ``paths:xor_fanout``.
+   * - 178
+     - The late side of the bench had under a point of margin where inv_4's receivers reach its
+       ``max_capacitance``. Path a with the receivers on 0.55 pF was 9.44 % late, 9.58 % aged, and the bench's
+       heaviest was 0.4 pF.
+     - medium
+     - ``max_receivers`` (0.56 pF) joins the bench.
+     - ``make timed-paths``.
+   * - 179
+     - The scale of a match through a going-on copy (its delay over the driver's) reaches 13.6 at an elasticity of
+       0.036, and such a flat point's sweep spans about 3 % of its delay, so a shift at another corner can put the
+       delay outside the sweep and fail the run. With every scale 1 the balance gives inv_4 A 10.03 / 8.12 fF,
+       which moved the review's path errors both ways.
+     - medium
+     - Not changed. The scale counts an error in the driver's stage, as a path does. A flat point outside its
+       sweep is a RunError that names it, never a silent value.
+     - ``PinCapacitance.MatchingInterpolatesInLogCapacitance`` refuses a delay just past either end.
+   * - 180
+     - A copy's output was measured at its first 50 % crossing, and the path decks take an endpoint's last, so a
+       glitching output would have been matched on another crossing than the one a path sees.
+     - low
+     - Copy outputs are measured at their last crossing.
+     - ``PinCapacitance.CopiesAreMeasuredAtTheirLastCrossing``.
+   * - 181
+     - The stop time allows 3 small-signal time constants of a copy into its heavy load, and a stacked output
+       (nor3_1 on 52 fF) exceeds that resistance, so a missed crossing rests on the runner's retry.
+     - low
+     - Not changed. The retry doubles the stop, and a crossing that still fails is refused by name.
+     - ``PinCapacitance.ACrossingThatFailsIsRefusedAndNeverTakesAnEarlierValue``.
+   * - 182
+     - A delay through a going-on copy shorter than the driver's own (inv_4 on 0.5 fF, 1115 ps against 1330 ps)
+       gives a scale under 1, which no test read.
+     - low
+     - A test reads one 3 ps short.
+     - ``PinCapacitance.MatchingInterpolatesInLogCapacitance``.
+   * - 183
+     - One mux2i_1 full-load deck of one pin state takes 175 s of CPU and peaks at 1.33 GB, so two at once on
+       2 cores need about 2.7 GB. The decks hold fewer copies than the three levels before.
+     - low
+     - Not changed. The 2-core time stands in the row ``ci:time:sigma``.
+     - The clean-clone run of ``doc/ci_time.rst``.
+   * - 184
+     - The heavy decks' falling edges at the pin reach only 0.44 to 0.55 ns, against up to 1.5 ns in paths. The
+       window table suggests a small effect (inv_4 A fall 7.53 to 7.64 fF), which no run measured.
+     - low
+     - Not built.
+     - None yet.
 
 Notes on cases 13 to 15
 -----------------------

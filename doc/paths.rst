@@ -88,16 +88,41 @@ Timed paths
 ``make timed-paths`` runs ``apex-drift paths --corner tt --with-aged --gate``, which times every design listed in
 ``tests/cases/paths/bench.toml`` with OpenSTA and simulates the same paths with every cell at transistor level, once
 with the fresh library on ``build/netlist/tt/`` and once with the aged library on ``build/netlist/tt_aged/``. The
-bench holds the adder, which ``make paths`` maps, and ``loaded_nets``, which is mapped by hand in
-``tests/cases/paths/loaded_nets.v``. Its nets are loaded by real receivers towards the drivers' ``max_capacitance``,
-so its edges reach about 1 ns. Each design's results go to ``build/paths/DESIGN/CORNER/`` and its sections to
+bench holds the adder, which ``make paths`` maps, and five designs mapped by hand, whose nets are loaded by real
+receivers towards the drivers' ``max_capacitance``, so that their edges reach about 1 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Netlist
+     - Receivers
+   * - ``loaded_nets``
+     - ``loaded_nets.v``
+     - three paths through every cell, the receivers' outputs open
+   * - ``loaded_receivers``
+     - ``loaded_receivers.v``
+     - path a of ``loaded_nets`` with every inv_4 receiver's output a port on 0.1 pF
+   * - ``heavy_receivers``
+     - ``loaded_receivers.v``
+     - the same with every receiver's output on 0.4 pF
+   * - ``max_receivers``
+     - ``loaded_receivers.v``
+     - the same with every receiver's output on 0.56 pF (inv_4 ``max_capacitance`` 0.563 pF)
+   * - ``heavy_fanout``
+     - ``heavy_fanout.v``
+     - four inv_4, the first three each driving 40 inv_4 (0.44 pF) with open outputs
+
+A design is named by its constraints file, so two designs can share a netlist. Each design's results go to ``build/paths/DESIGN/CORNER/`` and its sections to
 ``build/paths/report.md``. The row ``timed_path_error`` of ``signoff`` holds the worst error over every design and
 both libraries to 10 %. It is an accuracy gate, so a miss fails CI and never
 stands in ``signoff/pending``. The design stays mapped onto the fresh library, and a cell that the aged library
 lacks stops the run with its name before anything is timed.
 
-Each design's constraints are in a file of its own next to it (``adder4_parity.toml``, ``loaded_nets.toml``). Both
-set one input transition of 0.1 ns (20 % to 80 %) on every input and 5 fF on every output. ``sta/paths.tcl`` reads the written library and the mapped netlist,
+Each design's constraints are in a file of its own next to it (``adder4_parity.toml``, ``loaded_nets.toml`` and so
+on). Each sets one input transition of 0.1 ns (20 % to 80 %) on every input and one load on every output
+(``output_load_pf``), and may give named outputs loads of their own (a table ``port_loads_pf``). Every output stays
+within its driver's ``max_capacitance``. ``sta/paths.tcl`` reads the written library and the mapped netlist,
 sets the transition with ``set_input_transition`` and no driving cell, so that ngspice can apply the ramp of the
 characterization decks, and reports every path to each output with each edge, longest first. The report is read
 line by line, and a line of any form that the reader does not know fails the run with its line number. OpenSTA
@@ -137,91 +162,91 @@ beside STA's. The error of a path is \|STA − ngspice\| / ngspice.
      - carry_out
      - rise to rise
      - 9
-     - 1.4607
+     - 1.4511
      - 1.4085
-     - 3.70 %
+     - 3.03 %
    * - a[0]
      - carry_out
      - fall to fall
      - 9
-     - 1.0576
+     - 1.0673
      - 1.0374
-     - 1.95 %
+     - 2.88 %
    * - b[0]
      - parity
      - rise to rise
      - 7
-     - 1.4017
+     - 1.3951
      - 1.3801
-     - 1.57 %
+     - 1.09 %
    * - b[0]
      - parity
      - rise to fall
      - 7
-     - 1.3059
+     - 1.2988
      - 1.2677
-     - 3.01 %
+     - 2.45 %
    * - a[0]
      - sum[0]
      - fall to rise
      - 2
-     - 0.5700
+     - 0.5695
      - 0.5667
-     - 0.58 %
+     - 0.49 %
    * - a[0]
      - sum[0]
      - fall to fall
      - 2
-     - 0.4471
+     - 0.4481
      - 0.4323
-     - 3.42 %
+     - 3.67 %
    * - a[0]
      - sum[1]
      - fall to rise
      - 3
-     - 0.6454
+     - 0.6486
      - 0.6541
-     - 1.32 %
+     - 0.84 %
    * - b[0]
      - sum[1]
      - rise to fall
      - 3
-     - 0.5766
+     - 0.5784
      - 0.5648
-     - 2.10 %
+     - 2.41 %
    * - b[0]
      - sum[2]
      - rise to rise
      - 5
-     - 0.9831
+     - 0.9793
      - 0.9581
-     - 2.61 %
+     - 2.21 %
    * - b[0]
      - sum[2]
      - rise to fall
      - 5
-     - 0.9173
+     - 0.9145
      - 0.8913
-     - 2.92 %
+     - 2.60 %
    * - b[0]
      - sum[3]
      - rise to rise
      - 7
-     - 1.3236
+     - 1.3151
      - 1.2883
-     - 2.74 %
+     - 2.08 %
    * - b[0]
      - sum[3]
      - rise to fall
      - 7
-     - 1.2578
+     - 1.2503
      - 1.2189
-     - 3.19 %
+     - 2.57 %
 
-These figures come from ``make timed-paths`` on commit e5546ac, and ``reports/paths_tt.md`` holds the run's report
-with every stage, the aged library's too (worst 3.77 %). Every path's vector put each stage in its table's side
-state. The 33 longer paths that no vector sensitizes are false, among them OpenSTA's worst, b[0] rise to parity
-rise at 1.5435 ns, because a[0] and b[0] reach ``_24_`` both through A2 and through B1. STA is slow on 11 of the 12
+These figures come from ``make timed-paths`` on commit COMMIT, and ``reports/paths_tt.md`` holds the run's report
+with every stage, the aged library's too (worst 3.83 %). Every path's vector put each stage in its table's side
+state. The 33 longer paths that no vector sensitizes are false, among them OpenSTA's worst, a[0] fall to parity
+rise at 1.5502 ns, because a[0] and b[0] reach ``_24_`` both through A2 and through B1. STA is slow on 11 of the 12
 paths, because the written pin capacitances are balanced over slow edges as well, and the adder's edges are fast.
 
 ``loaded_nets`` has three paths, each timed from both edges of its input:
@@ -238,50 +263,96 @@ paths, because the written pin capacitances are balanced over slow edges as well
      - Error, aged
    * - a (inv_4, then four nor3_1 each driving three inv_4)
      - 5
-     - rise to fall
-     - 2.5178
-     - 2.5831
-     - 2.53 %
-     - 2.50 %
+     - fall to rise
+     - 1.8199
+     - 1.9191
+     - 5.17 %
+     - 5.11 %
    * - a
      - 5
-     - fall to rise
-     - 1.8446
-     - 1.9191
-     - 3.89 %
-     - 3.75 %
+     - rise to fall
+     - 2.4132
+     - 2.5831
+     - 6.58 %
+     - 6.62 %
    * - b (inv_4, a21oi_2, mux2i_1, xor2_1, inv_4)
      - 5
-     - fall to fall
-     - 1.7401
-     - 1.7896
-     - 2.76 %
-     - 2.75 %
+     - rise to rise
+     - 1.4240
+     - 1.4324
+     - 0.59 %
+     - 0.27 %
    * - b
      - 5
-     - rise to rise
-     - 1.4158
-     - 1.4324
-     - 1.16 %
-     - 0.86 %
+     - fall to fall
+     - 1.6771
+     - 1.7896
+     - 6.29 %
+     - 6.34 %
    * - c (four inv_4, each driving eight inv_4)
      - 4
      - rise to rise
-     - 0.5537
+     - 0.5613
      - 0.5889
-     - 5.98 %
-     - 5.92 %
+     - 4.70 %
+     - 4.65 %
    * - c
      - 4
      - fall to fall
-     - 0.6796
+     - 0.6586
      - 0.6911
-     - 1.65 %
-     - 1.50 %
+     - 4.70 %
+     - 4.61 %
 
-STA and ngspice are given for the fresh library. STA is early on every path of ``loaded_nets``. On path c rise the
-two rising stages into nine inv_4 carry most of the error, because inv_4 A's rising capacitance is balanced
-between a fast edge into one copy and a slow one into many. These figures come from the same run.
+STA and ngspice are given for the fresh library. STA is early on every path of ``loaded_nets``, whose receivers'
+outputs are open, so their Miller charge loads each net while its edge still moves.
+
+The worst path of each design of the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Worst path
+     - STA (ns)
+     - ngspice (ns)
+     - Error, fresh
+     - Error, aged
+   * - ``adder4_parity``
+     - a[0] fall to sum[0] fall
+     - 0.4481
+     - 0.4323
+     - 3.67 %
+     - 3.83 %
+   * - ``loaded_nets``
+     - a rise to y fall
+     - 2.4132
+     - 2.5831
+     - 6.58 %
+     - 6.62 %
+   * - ``loaded_receivers``
+     - a rise to y fall
+     - 2.4132
+     - 2.2994
+     - 4.95 %
+     - 5.09 %
+   * - ``heavy_receivers``
+     - a rise to y fall
+     - 2.4132
+     - 2.2140
+     - 9.00 %
+     - 9.14 %
+   * - ``heavy_fanout``
+     - c rise to w rise
+     - 2.1281
+     - 2.3172
+     - 8.16 %
+     - 8.10 %
+
+STA gives y the same arrival whatever its receivers drive, because it cannot see a receiver's own load, while
+ngspice spans the open receivers of ``loaded_nets`` (early) to the receivers on 0.56 pF of ``max_receivers``
+(late). One capacitance per edge must serve that whole spread, and the balanced value of
+``doc/characterization.rst`` puts it near the middle. These figures come from the same run.
 
 Two figures that ``signoff`` does not simulate are checked at one point each by the unit tests. The STA arrival of
 a two-stage path of ``tests/cases/paths/three_gates.v`` is recomputed from the written tables at the report's slews
@@ -291,10 +362,8 @@ deck within 1 % on both edges. Swapped tables, a swapped edge or twice the delay
 OpenSTA carries the worst slew of every arc into a pin, and a pin's capacitance is balanced over its side states,
 so STA can run slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone, misses
 the bound by far when both rise together (``tests/cases/paths/tied_nor.v``, 53.2 %). It stands in ``signoff/pending``
-as ``paths:tied_nor``. Two more hand-mapped designs miss the bound and stand pending, outside the bench:
-``heavy_fanout.v`` (inv_4 stages each driving 40 inv_4, 10.04 % early) and ``loaded_receivers.v`` (path a of
-``loaded_nets`` with every receiver's output on 0.1 pF, 10.60 % late), from ``apex-drift paths --design`` at commit 9111e86 on
-the written library. A sweep of inv_4 A's two values on patched copies of that library found pairs that serve
-both and the bench's two designs (10.0 fF rising with 9.0 fF falling, or 10.3 fF with 8.5 fF, every path within
-7.74 %), which the method does not yet find. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
+as ``paths:tied_nor``. A nor3_1 into nine xor2_1 entered by B with A low (``tests/cases/paths/xor_fanout.v``)
+misses early at 10.03 % (10.05 % aged, ``apex-drift paths --design`` at commit COMMIT), because xor2_1 B draws about a third more with A low than with A high under a slow edge,
+and one value per edge is balanced between the two. It stands in ``signoff/pending`` as ``paths:xor_fanout``, and
+``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss`` holds the row to the fresh figure. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
 timed stages are nor3_1 cells with C = 0, and the report counts them.

@@ -68,15 +68,15 @@ double stop_allowance(double output_resistance, double capacitance_pf) {
     return 100e-12 + 6 * output_resistance * capacitance_pf * 1e-12;
 }
 
-// Control lines that measure a node's 50 % crossing after the input's and echo it as echoed. Each crossing has a
-// measure named after its node and the delay starts at -1 s, so a crossing that fails echoes a negative delay,
-// which the readers refuse, and never an earlier node's.
+// Control lines that measure a node's 50 % crossing after the input's and echo it as echoed, its first crossing or
+// its last. Each crossing has a measure named after its node and the delay starts at -1 s, so a crossing that fails
+// echoes a negative delay, which the readers refuse, and never an earlier node's.
 std::string delay_lines(const std::string& node, const std::string& half, const std::string& echoed,
-                        const std::string& indent) {
+                        const std::string& indent, bool last = false) {
     std::string crossing = "at_" + node;
     return indent + "let delay = -1\n" + indent + "meas tran " + crossing + " when v(" + node + ")=" + half +
-           " cross=1\n" + indent + "let delay = " + crossing + " - input\n" + indent + "echo \"" + echoed +
-           " = $&delay\"\n";
+           (last ? " cross=last\n" : " cross=1\n") + indent + "let delay = " + crossing + " - input\n" + indent +
+           "echo \"" + echoed + " = $&delay\"\n";
 }
 
 void check_pins(const std::vector<PinState>& pins, const CellRecord& receiver) {
@@ -228,7 +228,7 @@ const char* method_name(Method method) {
     case Method::matched:
         return "delay matching on one copy";
     case Method::balanced:
-        return "delay matching balanced over fanouts";
+        return "delay matching balanced over fanouts and receiver loads";
     }
     return "";
 }
@@ -279,6 +279,20 @@ double sweep_capacitor(const MatchSettings& match, double guess, int r) {
 
 }  // namespace
 
+std::vector<MatchNet> match_nets(const MatchSettings& match, int fanout) {
+    if (!(match.receiver_load_pf > 0) || !(match.heavy_receiver_load_pf >= 0) ||
+        (match.heavy_receiver_load_pf > 0 && !(match.heavy_receiver_load_pf > match.receiver_load_pf)))
+        throw RunError("delay matching needs a positive lightest receiver load and a heavy one of 0 or above it");
+    if (fanout < 1)
+        throw RunError("delay matching needs at least one copy of the pin");
+    double light = match.receiver_load_pf, heavy = match.heavy_receiver_load_pf;
+    if (heavy == 0)
+        return {{light, {light}}};
+    if (fanout == 1)
+        return {{light, {light}}, {heavy, {heavy}}};
+    return {{light, {heavy, light}}, {heavy, {light, heavy}}};
+}
+
 spice::Job match_job(const Settings& settings, const CellRecord& receiver, const std::vector<PinState>& pins,
                      const std::vector<EdgePair>& guesses, const Driver& driver, const MatchSettings& match,
                      const std::string& name, const std::vector<int>& fanouts) {
@@ -310,24 +324,43 @@ spice::Job match_job(const Settings& settings, const CellRecord& receiver, const
 
     std::string params, circuits, sweeps[2], measures;
     double largest = 0;
+    std::vector<std::vector<MatchNet>> nets(pins.size());
+    std::vector<std::vector<double>> next_loads(pins.size());
     for (std::size_t k = 0; k < pins.size(); ++k) {
         std::string index = std::to_string(k);
         int fanout = fanouts.empty() ? 1 : fanouts[k];
         if (fanout < 1 || fanout > max_match_fanout)
             throw RunError("delay matching of " + receiver.netlist.name + " pin " + pins[k].pin + " needs a fanout "
                            "from 1 to " + std::to_string(max_match_fanout) + ", not " + std::to_string(fanout));
+        nets[k] = match_nets(match, fanout);
+        for (const auto& net : nets[k])
+            for (double load : net.next)
+                if (std::find(next_loads[k].begin(), next_loads[k].end(), load) == next_loads[k].end())
+                    next_loads[k].push_back(load);
 
-        // Copies of the pin on one driver
-        circuits += "* " + std::to_string(fanout) + " of " + pins[k].pin + " with " + state_text(pins[k].state) +
-                    "\n" + instance("Xdrive_p" + index, driver.netlist, driver.pin, driver.state, "in", "p_" + index);
-        for (int copy = 0; copy < fanout; ++copy) {
-            std::string load = index + "_" + std::to_string(copy);
-            circuits += instance("Xload_" + load, receiver.netlist, pins[k].pin, pins[k].state, "p_" + index,
-                                 "y_" + load) +
-                        "Cy_" + load + " y_" + load + " 0 " + spice::number(match.receiver_load_pf * 1e-12) + "\n";
+        // Each net: copies of the pin on one driver, the first ones those that a path goes on through
+        for (std::size_t j = 0; j < nets[k].size(); ++j) {
+            std::string net = index + "_" + std::to_string(j);
+            std::string next;
+            for (double load : nets[k][j].next)
+                next += (next.empty() ? "" : ", ") + spice::number(load * 1e-12) + " F";
+            circuits += "* " + std::to_string(fanout) + " of " + pins[k].pin + " with " + state_text(pins[k].state) +
+                        ", outputs on " + spice::number(nets[k][j].copies * 1e-12) + " F but the first on " + next +
+                        "\n" + instance("Xdrive_p" + net, driver.netlist, driver.pin, driver.state, "in", "p_" + net);
+            for (int copy = 0; copy < fanout; ++copy) {
+                std::string load = net + "_" + std::to_string(copy);
+                auto at = static_cast<std::size_t>(copy);
+                double pf = at < nets[k][j].next.size() ? nets[k][j].next[at] : nets[k][j].copies;
+                circuits += instance("Xload_" + load, receiver.netlist, pins[k].pin, pins[k].state, "p_" + net,
+                                     "y_" + load) +
+                            "Cy_" + load + " y_" + load + " 0 " + spice::number(pf * 1e-12) + "\n";
+            }
+            measures += delay_lines("p_" + net, half, "target{$&edge}_" + net, "    ");
+            for (std::size_t i = 0; i < nets[k][j].next.size(); ++i)
+                measures += delay_lines("y_" + net + "_" + std::to_string(i), half,
+                                        "after{$&edge}_" + net + "_" + std::to_string(i), "    ", true);
         }
-        measures += delay_lines("p_" + index, half, "target{$&edge}_" + index, "    ") +
-                    "    echo \"copies{$&edge}_" + index + " = " + std::to_string(fanout) + "\"\n";
+        measures += "    echo \"copies{$&edge}_" + index + " = " + std::to_string(fanout) + "\"\n";
 
         // The sweep of capacitors about each edge's guess
         for (int edge = 0; edge < 2; ++edge) {
@@ -344,12 +377,23 @@ spice::Job match_job(const Settings& settings, const CellRecord& receiver, const
                 largest = std::max(largest, size * 1e12);
             }
         }
+
+        // Each capacitor drives, through a unit-gain buffer that draws nothing from it, a copy on each next load
         for (int r = 0; r < match.points; ++r) {
             std::string node = index + "_" + std::to_string(r);
             params += ".param cap_" + node + "=1f\n";
             circuits += instance("Xdrive_c" + node, driver.netlist, driver.pin, driver.state, "in", "c_" + node) +
                         "Cm_" + node + " c_" + node + " 0 'cap_" + node + "'\n";
             measures += delay_lines("c_" + node, half, "delay{$&edge}_" + node, "    ");
+            for (std::size_t o = 0; o < next_loads[k].size(); ++o) {
+                std::string buffered = node + "_" + std::to_string(o);
+                circuits += "E_" + buffered + " b_" + buffered + " 0 c_" + node + " 0 1\n" +
+                            instance("Xnext_" + buffered, receiver.netlist, pins[k].pin, pins[k].state,
+                                     "b_" + buffered, "z_" + buffered) +
+                            "Cz_" + buffered + " z_" + buffered + " 0 " +
+                            spice::number(next_loads[k][o] * 1e-12) + "\n";
+                measures += delay_lines("z_" + buffered, half, "through{$&edge}_" + buffered, "    ", true);
+            }
         }
     }
     sweeps[0].pop_back();
@@ -361,23 +405,72 @@ spice::Job match_job(const Settings& settings, const CellRecord& receiver, const
     job.fields["SWEEP2"] = sweeps[1];
     job.fields["MEASURES"] = measures;
 
-    // Stop once the driver has taken the largest capacitor past its 50 % point
-    job.fields["SETTLE"] = spice::number(stop_allowance(driver.output_resistance, largest));
+    // Stop once the driver has taken the largest capacitor past its 50 % point and a copy has taken the heaviest load
+    // past its own, within 3 of its time constants, as a missed crossing still gets the runner's retry
+    double copy_resistance = std::max(receiver.output_resistance.empty()
+                                          ? 0.0
+                                          : *std::max_element(receiver.output_resistance.begin(),
+                                                              receiver.output_resistance.end()),
+                                      0.0);
+    double next_heaviest = 0;
+    for (const auto& loads : next_loads)
+        for (double load : loads)
+            next_heaviest = std::max(next_heaviest, load);
+    job.fields["SETTLE"] = spice::number(stop_allowance(driver.output_resistance, largest) +
+                                         3 * copy_resistance * next_heaviest * 1e-12);
     job.fields["STOP_SCALE"] = "1";
     job.stop_field = "STOP_SCALE";
     job.transients = 2;
 
     for (int edge = 1; edge <= 2; ++edge) {
         for (std::size_t k = 0; k < pins.size(); ++k) {
-            job.measures.push_back(named("target", edge, k));
+            for (std::size_t j = 0; j < nets[k].size(); ++j) {
+                job.measures.push_back(named("target", edge, k) + "_" + std::to_string(j));
+                for (std::size_t i = 0; i < nets[k][j].next.size(); ++i)
+                    job.measures.push_back(named("after", edge, k) + "_" + std::to_string(j) + "_" + std::to_string(i));
+            }
             job.measures.push_back(named("copies", edge, k));
-            for (int r = 0; r < match.points; ++r)
+            for (int r = 0; r < match.points; ++r) {
                 for (const char* measure : {"cap", "delay"})
                     job.measures.push_back(named(measure, edge, k) + "_" + std::to_string(r));
+                for (std::size_t o = 0; o < next_loads[k].size(); ++o)
+                    job.measures.push_back(named("through", edge, k) + "_" + std::to_string(r) + "_" +
+                                           std::to_string(o));
+            }
         }
     }
     return job;
 }
+
+namespace {
+
+// The capacitor (pF, for all copies) whose delay in a rising sweep matches target, and the elasticity there. A
+// sweep that does not rise, or a target outside it, is a RunError naming where.
+MatchPoint match_in_sweep(const std::vector<double>& sizes, const std::vector<double>& delays, double target,
+                          const std::string& where, const std::string& what) {
+    for (std::size_t r = 0; r < sizes.size(); ++r)
+        if (!(sizes[r] > 0) || !(delays[r] > 0) ||
+            (r > 0 && (!(sizes[r] > sizes[r - 1]) || !(delays[r] > delays[r - 1]))))
+            throw RunError(where + ": " + what + " into the sweep's capacitors do not rise with the capacitor at "
+                           "capacitor " + std::to_string(r) + " (" + spice::number(sizes[r] * 1e15) + " fF, " +
+                           spice::number(delays[r] * 1e12) + " ps)");
+    if (!(target >= delays.front() && target <= delays.back()))
+        throw RunError(where + ": " + what + " into the pin, " + spice::number(target * 1e12) + " ps, lies outside " +
+                       "those into the sweep's ends, " + spice::number(delays.front() * 1e12) + " to " +
+                       spice::number(delays.back() * 1e12) + " ps");
+
+    // Log capacitance interpolated in delay between the two capacitors that hold the pin's delay
+    std::size_t r = 1;
+    while (r + 1 < delays.size() && target > delays[r])
+        ++r;
+    double share = (target - delays[r - 1]) / (delays[r] - delays[r - 1]);
+    MatchPoint point;
+    point.capacitance = sizes[r - 1] * std::pow(sizes[r] / sizes[r - 1], share) * 1e12;
+    point.elasticity = std::log(delays[r] / delays[r - 1]) / std::log(sizes[r] / sizes[r - 1]);
+    return point;
+}
+
+}  // namespace
 
 std::vector<MatchedState> read_matched(const spice::Result& result, const CellRecord& receiver,
                                        const std::vector<PinState>& pins, const Driver& driver,
@@ -387,39 +480,56 @@ std::vector<MatchedState> read_matched(const spice::Result& result, const CellRe
         for (std::size_t k = 0; k < pins.size(); ++k) {
             std::string where = receiver.netlist.name + " pin " + pins[k].pin + " with " +
                                 state_text(pins[k].state) + " " + (edge == 1 ? "rising" : "falling");
-            double target = result.at(named("target", edge, k));
             double copies = result.at(named("copies", edge, k));
             if (!(copies >= 1 && copies <= max_match_fanout && copies == std::floor(copies)))
                 throw RunError(where + ": the deck names " + spice::number(copies) + " copies of the pin");
+            auto nets = match_nets(match, static_cast<int>(copies));
+            std::vector<double> next_loads;
+            for (const auto& net : nets)
+                for (double load : net.next)
+                    if (std::find(next_loads.begin(), next_loads.end(), load) == next_loads.end())
+                        next_loads.push_back(load);
             std::vector<double> sizes, delays;
+            std::vector<std::vector<double>> through_delays(next_loads.size());
             for (int r = 0; r < match.points; ++r) {
-                sizes.push_back(result.at(named("cap", edge, k) + "_" + std::to_string(r)));
-                delays.push_back(result.at(named("delay", edge, k) + "_" + std::to_string(r)));
+                std::string sweep = "_" + std::to_string(r);
+                sizes.push_back(result.at(named("cap", edge, k) + sweep));
+                delays.push_back(result.at(named("delay", edge, k) + sweep));
+                for (std::size_t o = 0; o < next_loads.size(); ++o)
+                    through_delays[o].push_back(
+                        result.at(named("through", edge, k) + sweep + "_" + std::to_string(o)));
             }
 
-            // The delays must rise with the capacitor, and the pin's must lie among them
-            for (int r = 0; r < match.points; ++r)
-                if (!(sizes[r] > 0) || !(delays[r] > 0) ||
-                    (r > 0 && (!(sizes[r] > sizes[r - 1]) || !(delays[r] > delays[r - 1]))))
-                    throw RunError(where + ": " + driver.cell + "'s delays into the sweep's capacitors do not rise "
-                                   "with the capacitor at capacitor " + std::to_string(r) + " (" +
-                                   spice::number(sizes[r] * 1e15) + " fF, " + spice::number(delays[r] * 1e12) +
-                                   " ps)");
-            if (!(target >= delays.front() && target <= delays.back()))
-                throw RunError(where + ": " + driver.cell + "'s delay into it, " + spice::number(target * 1e12) +
-                               " ps, lies outside its delays into the sweep's ends, " +
-                               spice::number(delays.front() * 1e12) + " to " + spice::number(delays.back() * 1e12) +
-                               " ps");
-
-            // Log capacitance interpolated in delay between the two capacitors that hold the pin's delay
-            std::size_t r = 1;
-            while (r + 1 < delays.size() && target > delays[r])
-                ++r;
-            double share = (target - delays[r - 1]) / (delays[r] - delays[r - 1]);
-            MatchPoint point;
-            point.capacitance = sizes[r - 1] * std::pow(sizes[r] / sizes[r - 1], share) * 1e12 / copies;
-            point.elasticity = std::log(delays[r] / delays[r - 1]) / std::log(sizes[r] / sizes[r - 1]);
-            (edge == 1 ? matched[k].rise : matched[k].fall) = point;
+            // Each net by the driver's own delay, then through each copy that a path goes on through, its error
+            // scaled to the driver's stage
+            std::vector<MatchPoint>& points = edge == 1 ? matched[k].rise_points : matched[k].fall_points;
+            for (std::size_t j = 0; j < nets.size(); ++j) {
+                std::string net = "_" + std::to_string(j);
+                double target = result.at(named("target", edge, k) + net);
+                std::string loads = " with copies on " + spice::number(nets[j].copies) + " pF";
+                if (!(target > 0))
+                    throw RunError(where + loads + ": the driver's delay into the copies, " +
+                                   spice::number(target * 1e12) + " ps, is not positive");
+                MatchPoint own = match_in_sweep(sizes, delays, target, where + loads, driver.cell + "'s delays");
+                own.capacitance /= copies;
+                points.push_back(own);
+                if (j == 0)
+                    (edge == 1 ? matched[k].rise : matched[k].fall) = own;
+                for (std::size_t i = 0; i < nets[j].next.size(); ++i) {
+                    double after = result.at(named("after", edge, k) + net + "_" + std::to_string(i));
+                    std::string next = loads + ", going on through a copy on " + spice::number(nets[j].next[i]) + " pF";
+                    if (!(after > 0))
+                        throw RunError(where + next + ": the delay through the copy, " + spice::number(after * 1e12) +
+                                       " ps, is not positive");
+                    std::size_t o = static_cast<std::size_t>(
+                        std::find(next_loads.begin(), next_loads.end(), nets[j].next[i]) - next_loads.begin());
+                    MatchPoint through = match_in_sweep(sizes, through_delays[o], after, where + next,
+                                                        "the delays through");
+                    through.capacitance /= copies;
+                    through.scale = after / target;
+                    points.push_back(through);
+                }
+            }
         }
     }
     return matched;
@@ -440,9 +550,10 @@ double balanced_capacitance(const std::vector<MatchPoint>& points) {
     double least = std::numeric_limits<double>::infinity(), most = 0;
     for (const auto& point : points) {
         if (!(point.capacitance > 0) || !std::isfinite(point.capacitance) || !(point.elasticity > 0) ||
-            !std::isfinite(point.elasticity))
-            throw RunError("a matched point needs a positive capacitor and elasticity, not " +
-                           spice::number(point.capacitance) + " pF and " + spice::number(point.elasticity));
+            !std::isfinite(point.elasticity) || !(point.scale > 0) || !std::isfinite(point.scale))
+            throw RunError("a matched point needs a positive capacitor, elasticity and scale, not " +
+                           spice::number(point.capacitance) + " pF, " + spice::number(point.elasticity) + " and " +
+                           spice::number(point.scale));
         least = std::min(least, point.capacitance);
         most = std::max(most, point.capacitance);
     }
@@ -451,7 +562,7 @@ double balanced_capacitance(const std::vector<MatchPoint>& points) {
     auto balance = [&](double capacitance) {
         double high = -std::numeric_limits<double>::infinity(), low = std::numeric_limits<double>::infinity();
         for (const auto& point : points) {
-            double error = std::pow(capacitance / point.capacitance, point.elasticity) - 1;
+            double error = point.scale * (std::pow(capacitance / point.capacitance, point.elasticity) - 1);
             high = std::max(high, error);
             low = std::min(low, error);
         }
@@ -646,6 +757,7 @@ PinPoints pin_points(const liberty::KitHeader& header, const CellRecord& record)
         points.sweep_points.push_back(row_of(slew) * grid.loads_pf.size());
     points.match.slew_ns = grid.slews_ns[middle];
     points.match.receiver_load_pf = grid.loads_pf.front();
+    points.match.heavy_receiver_load_pf = kit->index_2.back();
     points.check.slews_ns = {kit->index_1.at(2), kit->index_1.at(4)};
     points.check.receiver_loads_pf = {grid.loads_pf.front(), kit->index_2.at(kit->index_2.size() / 2)};
     return points;
@@ -718,7 +830,8 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
         }
     }
 
-    // Delay matching into one copy, a middle count and the copies that load the driver fully, a deck each
+    // Delay matching into one copy, a deck a cell, and into the copies that load the driver fully, a deck a pin
+    // state, so that no deck grows with a cell's pins and the decks share the cores.
     // The drivers' axes come from the kit's own header, because the caller's holds only the cells it writes.
     std::vector<std::string> driver_cells;
     for (const auto& driver : wanted)
@@ -727,33 +840,31 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
     auto driver_header = liberty::read_kit_header(settings.kit_liberty(), driver_cells);
     double match_load = driver_max_load(driver_header, match_driver.cell);
     std::vector<spice::Job> jobs;
-    std::vector<std::vector<std::vector<int>>> fanouts(records.size());  // [cell][level][pin state]
-    const std::array<const char*, 3> levels = {"match", "match_middle", "match_heavy"};
     for (std::size_t c = 0; c < records.size(); ++c) {
         std::vector<EdgePair> guesses;
-        std::vector<int> one, middle, heavy;
-        for (const auto& value : values[c]) {
+        for (const auto& value : values[c])
             guesses.push_back(value[1]);
-            one.push_back(1);
-            heavy.push_back(heavy_fanout(match_load, value[1].rise, max_match_fanout));
-            middle.push_back(std::max(1, static_cast<int>(std::lround(std::sqrt(heavy.back())))));
-        }
-        fanouts[c] = {one, middle, heavy};
-        for (std::size_t level = 0; level < levels.size(); ++level)
-            jobs.push_back(match_job(settings, records[c], pins[c], guesses, matcher, points[c].match,
-                                     records[c].netlist.name + "." + levels[level], fanouts[c][level]));
+        jobs.push_back(match_job(settings, records[c], pins[c], guesses, matcher, points[c].match,
+                                 records[c].netlist.name + ".match"));
+        for (std::size_t k = 0; k < pins[c].size(); ++k)
+            jobs.push_back(match_job(settings, records[c], {pins[c][k]}, {guesses[k]}, matcher, points[c].match,
+                                     records[c].netlist.name + ".match_heavy." + std::to_string(k),
+                                     {heavy_fanout(match_load, guesses[k].rise, max_match_fanout)}));
     }
     auto matched_runs = runner.run(jobs);
     std::vector<std::vector<std::vector<MatchedState>>> states(records.size());  // [cell][level][pin state]
+    std::size_t run = 0;
     for (std::size_t c = 0; c < records.size(); ++c) {
-        for (std::size_t level = 0; level < levels.size(); ++level)
-            states[c].push_back(read_matched(matched_runs[c * levels.size() + level], records[c], pins[c], matcher,
-                                             points[c].match));
+        states[c].push_back(read_matched(matched_runs[run++], records[c], pins[c], matcher, points[c].match));
+        states[c].emplace_back();
+        for (std::size_t k = 0; k < pins[c].size(); ++k)
+            states[c].back().push_back(
+                read_matched(matched_runs[run++], records[c], {pins[c][k]}, matcher, points[c].match).at(0));
         for (std::size_t k = 0; k < pins[c].size(); ++k)
             values[c][k][matched] = {states[c][0][k].rise.capacitance, states[c][0][k].fall.capacitance};
     }
 
-    // Each method's written value: the largest over a pin's side states, or balanced over states and fanouts
+    // Each method's written value: the largest over a pin's side states, or balanced over states, fanouts and loads
     jobs.clear();
     for (std::size_t c = 0; c < records.size(); ++c) {
         CellRecord& record = records[c];
@@ -777,8 +888,8 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
             for (const auto& level : states[c])
                 for (std::size_t k = 0; k < pins[c].size(); ++k)
                     if (pins[c][k].pin == input) {
-                        rise.push_back(level[k].rise);
-                        fall.push_back(level[k].fall);
+                        rise.insert(rise.end(), level[k].rise_points.begin(), level[k].rise_points.end());
+                        fall.insert(fall.end(), level[k].fall_points.begin(), level[k].fall_points.end());
                     }
             PinCapacitance& written = pin.methods[balanced];
             written.rise = balanced_capacitance(rise);
@@ -797,7 +908,7 @@ void measure_pins(const Settings& settings, const liberty::KitHeader& header, st
                                  record.netlist.name + ".check"));
         jobs.push_back(check_job(settings, record, pins[c], checkers, record.pins, heavy,
                                  record.netlist.name + ".check_heavy"));
-        record.decks += static_cast<int>(levels.size()) + 2;
+        record.decks += 1 + static_cast<int>(pins[c].size()) + 2;
     }
 
     // Single-stage checks, one copy and heavy copies, a deck each a cell
@@ -821,12 +932,17 @@ std::string capacitance_section(const std::vector<CellRecord>& records, const st
         << "from DC to DC over the supply. The window is the charge from the start of the input ramp to its 50 % "
         << "point over half the supply. Both are taken at the kit's middle input transition with the output on the "
         << "grid's lightest load. Delay matching is the capacitor that gives " << match_driver.cell << " (through "
-        << match_driver.pin << ") at the same transition the same 50 % delay as copies of the pin, each copy's "
-        << "output on the lightest load. On one copy it is the largest over the pin's side states. Balanced, it is "
-        << "matched on one copy, on a middle count and on as many copies as load the driver to its largest table "
-        << "load (at most " << max_match_fanout << "), and the written value is the one whose worst delay error over "
-        << "every side state and count is the least. The kit's shipped values are shown for comparison only.\n\n"
-        << "| Cell | Pin | Whole swing | Window | Matched on one copy | Balanced over fanouts | Written | Shipped |\n"
+        << match_driver.pin << ") at the same transition the same 50 % delay as copies of the pin. On one copy, "
+        << "its output on the lightest load, it is the largest over the pin's side states. Balanced, it is matched "
+        << "on one copy and on as many copies as load the driver to its largest table load (at most "
+        << max_match_fanout << "), with the copies' outputs on the lightest and on the cell's largest table load "
+        << "and the copy that a path goes on through on either. Each net is matched on the driver's own delay, and "
+        << "on the delay through that copy to its output, where each capacitor of the sweep drives a copy through a "
+        << "unit-gain buffer; the second error is scaled to the driver's stage delay. The written value is the one "
+        << "whose worst of these errors over every side state, count and load is the least. The kit's shipped "
+        << "values are shown for comparison only.\n\n"
+        << "| Cell | Pin | Whole swing | Window | Matched on one copy | Balanced over fanouts and loads | Written | "
+           "Shipped |\n"
         << "| --- | --- | --- | --- | --- | --- | --- | --- |\n";
     for (const auto& record : records) {
         const std::map<std::string, liberty::InputCapacitance>* shipped = nullptr;
@@ -895,7 +1011,7 @@ std::string capacitance_section(const std::vector<CellRecord>& records, const st
         << "driver's delay into the written capacitors against its delay into the copies, so a negative error makes "
         << "STA fast. A row gives the largest error in size over drivers, transitions, loads, copies, edges and side "
         << "states.\n\n"
-        << "| Cell | Pin | Whole swing (%) | Window (%) | Matched on one copy (%) | Balanced over fanouts (%) | "
+        << "| Cell | Pin | Whole swing (%) | Window (%) | Matched on one copy (%) | Balanced over fanouts and loads (%) | "
         << "Worst case of the written method |\n"
         << "| --- | --- | --- | --- | --- | --- | --- |\n";
     auto where = [](const CheckRow& row, std::size_t m) {

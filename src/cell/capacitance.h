@@ -40,7 +40,8 @@ EdgePair charge_capacitance(double rise_charge, double fall_charge, double swing
 std::array<EdgePair, 2> state_capacitance(const StateValues& values, double vdd);
 
 // The ways of turning a pin's load into one capacitor: the charge over the whole swing, the window to the input's
-// 50 % point, the capacitor matched on one pin, and the capacitor balanced over every fanout and side state matched
+// 50 % point, the capacitor matched on one pin, and the capacitor balanced over every side state, fanout and
+// receiver load matched
 enum class Method { whole_swing, window, matched, balanced };
 constexpr std::array<Method, 4> all_methods = {Method::whole_swing, Method::window, Method::matched,
                                                Method::balanced};
@@ -71,15 +72,31 @@ struct Driver {
 // The driver of a prepared cell through pin, in the first side state of the pin's first arc group
 Driver driver_of(const CellRecord& record, const std::string& pin);
 
-// Delay matching: a driver at one input transition into copies of a pin, each copy's output loaded, and into a
-// sweep of capacitors from low to high times each pin's first guess in equal steps of log capacitance; the pin's
-// capacitor is interpolated in log capacitance between the two whose delays hold the pin's
+// Delay matching: a driver at one input transition into copies of a pin and into a sweep of capacitors from low to
+// high times each pin's first guess in equal steps of log capacitance. One copy, the one that a path goes on
+// through, and each capacitor of the sweep through a unit-gain buffer, drive a further copy's output load, so that a
+// capacitor is matched both on the driver's own delay and on the delay through that copy to its output. A match is
+// interpolated in log capacitance between the two capacitors whose delays hold the pin's.
 struct MatchSettings {
     double slew_ns = 0;
-    double receiver_load_pf = 0;
+    double receiver_load_pf = 0;        // the lightest output load of a copy
+    double heavy_receiver_load_pf = 0;  // the receiver's largest table load, or 0 for the lightest load alone
     double low = 0.7, high = 1.6;
     int points = 9;
 };
+
+// The output loads of one matching net (pF): copy i carries next[i], the copy that a path goes on through with that
+// load, and every other copy carries copies
+struct MatchNet {
+    double copies = 0;
+    std::vector<double> next;
+};
+
+// The nets of one fanout. Without a heavy load: every copy on the lightest. With one, on one copy: the copy on the
+// lightest, and on the heavy. On more: every copy on the lightest but copy 0 on the heavy, and every copy on the heavy
+// but copy 0 on the lightest, each net going on through copy 0 and through copy 1, so that the four mixes of the
+// copies' load and the next one's are matched on two nets.
+std::vector<MatchNet> match_nets(const MatchSettings& match, int fanout);
 
 // Copies of a pin on one net at the most: matching, and the heavy single-stage checks
 constexpr int max_match_fanout = 64;
@@ -95,17 +112,22 @@ spice::Job match_job(const Settings& settings, const CellRecord& receiver, const
                      const std::vector<EdgePair>& guesses, const Driver& driver, const MatchSettings& match,
                      const std::string& name, const std::vector<int>& fanouts = {});
 
-// A pin's matched capacitor (pF) and the elasticity of the driver's delay in the capacitor there,
-// d ln(delay) / d ln(C), between the two capacitors of the sweep that hold it
+// A pin's matched capacitor (pF), the elasticity of the matched delay in the capacitor there, d ln(delay) / d ln(C),
+// between the two capacitors of the sweep that hold it, and the matched delay over the driver's own delay into the
+// copies, which turns a relative error of the matched delay into one of the driver's stage
 struct MatchPoint {
-    double capacitance = 0, elasticity = 0;
-};
-struct MatchedState {
-    MatchPoint rise, fall;
+    double capacitance = 0, elasticity = 0, scale = 1;
 };
 
-// The matched capacitor of each pin state. A sweep whose delays do not rise with the capacitor, or a delay into
-// the pin outside the sweep's, is a RunError.
+// One pin state's matches on each edge: by the driver's own delay into copies on the lightest load, and every match
+// of the deck's nets, by the driver's own delay and through the copy that the path goes on through
+struct MatchedState {
+    MatchPoint rise, fall;
+    std::vector<MatchPoint> rise_points, fall_points;
+};
+
+// The matched capacitors of each pin state. A sweep whose delays do not rise with the capacitor, a delay into the pin
+// outside the sweep's, or a measure that is missing or not a number is a RunError.
 std::vector<MatchedState> read_matched(const spice::Result& result, const CellRecord& receiver,
                                        const std::vector<PinState>& pins, const Driver& driver,
                                        const MatchSettings& match);
@@ -113,9 +135,9 @@ std::vector<EdgePair> read_match(const spice::Result& result, const CellRecord& 
                                  const std::vector<PinState>& pins, const Driver& driver,
                                  const MatchSettings& match);
 
-// The capacitor whose worst relative delay error over the matched points is the least, each point's delay taken
-// as its matched delay times (C / matched C) to the power of its elasticity. No point, or one whose capacitor or
-// elasticity is not a positive number, is a RunError.
+// The capacitor whose worst error in the driver's stage delay over the matched points is the least, each point's
+// error taken as its scale times ((C / matched C) to the power of its elasticity, less 1). No point, or one whose
+// capacitor, elasticity or scale is not a positive number, is a RunError.
 double balanced_capacitance(const std::vector<MatchPoint>& points);
 
 // A pin's written capacitance by each method, in all_methods order, and its window at other input transitions
@@ -169,8 +191,9 @@ inline const std::vector<DriverPin> check_drivers = {{"sky130_fd_sc_hd__inv_4", 
 
 // Where a cell's pins are measured: the kit's middle input transition and the grid's lightest load for the window
 // and for matching, the window also at the kit's first and last transitions, and the checks at the kit's third and
-// fifth transitions with the receiving output on the lightest and on the kit's middle load. Matching and the heavy
-// checks load each driver up to its largest table load.
+// fifth transitions with the receiving output on the lightest and on the kit's middle load. Matching also loads the
+// receivers' outputs with the cell's largest table load, and it and the heavy checks load each driver up to its
+// largest table load.
 struct PinPoints {
     std::size_t charge_point = 0;            // index into the cell's grid points
     std::vector<std::size_t> sweep_points;   // the kit's first, middle and last transitions

@@ -15,6 +15,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <limits>
 #include <unistd.h>
 
 namespace {
@@ -142,7 +143,10 @@ TEST(PinCapacitance, PlainCapacitorGivesTwoFemtofaradsByEachMethod) {
     auto pins = pin_states(record);
     MatchSettings match{middle_slew_ns, lightest_load_pf};
     auto matching = match_job(settings, record, pins, {{1.5e-3, 1.5e-3}}, inv_4_driver(), match, "capacitor_cell.match");
-    auto results = runner().run({table, matching});
+    MatchSettings loaded{middle_slew_ns, lightest_load_pf, 0.05};
+    auto three = match_job(settings, record, pins, {{1.5e-3, 1.5e-3}}, inv_4_driver(), loaded, "capacitor_cell.loaded",
+                           {3});
+    auto results = runner().run({table, matching, three});
 
     EdgePair whole = charge_capacitance(results[0].at("charge1_0"), results[0].at("charge2_0"), settings.vdd);
     EdgePair window = charge_capacitance(results[0].at("window1_0"), results[0].at("window2_0"), settings.vdd / 2);
@@ -154,6 +158,49 @@ TEST(PinCapacitance, PlainCapacitorGivesTwoFemtofaradsByEachMethod) {
         EXPECT_NEAR(value.rise, 0.002, 0.002 * 0.01) << name;
         EXPECT_NEAR(value.fall, 0.002, 0.002 * 0.01) << name;
     }
+
+    std::printf("three copies on 0.5 fF and 50 fF outputs, going on through a copy on each: every match on the "
+                "driver's delay and through a copy is 2 fF a copy within 1 %%\n");
+    auto state = read_matched(results[2], record, pins, inv_4_driver(), loaded).at(0);
+    ASSERT_EQ(state.rise_points.size(), 6u);
+    ASSERT_EQ(state.fall_points.size(), 6u);
+    for (const auto* points : {&state.rise_points, &state.fall_points})
+        for (std::size_t p = 0; p < points->size(); ++p) {
+            const MatchPoint& point = (*points)[p];
+            report(std::string(points == &state.rise_points ? "rise" : "fall") + " point " + std::to_string(p) + ": " +
+                   spice::number(point.capacitance * 1e3) + " fF, scale " + spice::number(point.scale));
+            EXPECT_NEAR(point.capacitance, 0.002, 0.002 * 0.01) << p;
+        }
+}
+
+TEST(PinCapacitance, MatchNetsOfEachFanout) {
+    std::printf("the lightest load alone without a heavy one; with one, both ends on one copy, and on more two nets "
+                "that go on through a copy on each load\n");
+    MatchSettings match{middle_slew_ns, 0.0005, 0};
+    auto light = match_nets(match, 5);
+    ASSERT_EQ(light.size(), 1u);
+    EXPECT_DOUBLE_EQ(light[0].copies, 0.0005);
+    EXPECT_EQ(light[0].next, std::vector<double>{0.0005});
+    match.heavy_receiver_load_pf = 0.5;
+    auto one = match_nets(match, 1);
+    ASSERT_EQ(one.size(), 2u);
+    EXPECT_DOUBLE_EQ(one[0].copies, 0.0005);
+    EXPECT_EQ(one[0].next, std::vector<double>{0.0005});
+    EXPECT_DOUBLE_EQ(one[1].copies, 0.5);
+    EXPECT_EQ(one[1].next, std::vector<double>{0.5});
+    auto many = match_nets(match, 2);
+    ASSERT_EQ(many.size(), 2u);
+    EXPECT_DOUBLE_EQ(many[0].copies, 0.0005);
+    EXPECT_EQ(many[0].next, (std::vector<double>{0.5, 0.0005}));
+    EXPECT_DOUBLE_EQ(many[1].copies, 0.5);
+    EXPECT_EQ(many[1].next, (std::vector<double>{0.0005, 0.5}));
+
+    std::printf("no copy, no lightest load, or a heavy load at or below the lightest is refused\n");
+    EXPECT_THROW(match_nets(match, 0), RunError);
+    for (auto [light_pf, heavy_pf] : {std::pair{0.0, 0.5}, std::pair{0.0005, 0.0005}, std::pair{0.0005, 0.0004},
+                                      std::pair{0.0005, -0.1}})
+        EXPECT_THROW(match_nets(MatchSettings{middle_slew_ns, light_pf, heavy_pf}, 2), RunError)
+            << light_pf << " " << heavy_pf;
 }
 
 TEST(PinCapacitance, WindowOfInv4MatchesAHandIntegration) {
@@ -204,8 +251,8 @@ TEST(PinCapacitance, WindowOfInv4MatchesAHandIntegration) {
 }
 
 TEST(PinCapacitance, SampleWritesTheBalancedCapacitorOfEachEdge) {
-    std::printf("inv_4 A in the committed sample against a second matching run into 1, 4 and 14 copies, balanced by "
-                "hand from its points\n");
+    std::printf("inv_4 A in the committed sample against a second matching run into 1 and 14 copies on the lightest "
+                "and largest loads, balanced by hand from its points\n");
     Settings settings;
     auto header = liberty::read_kit_header(settings.kit_liberty(), {inv_4, match_driver.cell});
     auto records = prepare_cells(settings, {inv_4, match_driver.cell}, runner());
@@ -217,27 +264,32 @@ TEST(PinCapacitance, SampleWritesTheBalancedCapacitorOfEachEdge) {
     int heavy = heavy_fanout(driver_max_load(header, match_driver.cell), 0.0088, max_match_fanout);
     ASSERT_EQ(heavy, 14);
     std::vector<spice::Job> jobs;
-    for (int fanout : {1, 4, heavy})
+    for (int fanout : {1, heavy})
         jobs.push_back(match_job(settings, record, pins, {{0.0088, 0.0075}}, driver, points.match,
                                  "inv_4.second_match_" + std::to_string(fanout), {fanout}));
     auto results = runner().run(jobs);
 
     // Balance each edge by hand: the worst of the largest and the smallest error, bisected
-    std::vector<MatchPoint> rise, fall;
+    ASSERT_DOUBLE_EQ(points.match.heavy_receiver_load_pf, header.find_cell(inv_4)->index_2.back());
+    std::vector<MatchPoint> rise, fall, light_rise;
     for (const auto& result : results) {
         auto state = read_matched(result, record, pins, driver, points.match).at(0);
-        rise.push_back(state.rise);
-        fall.push_back(state.fall);
-        report("into copies: rise " + spice::number(state.rise.capacitance * 1e3) + " fF (elasticity " +
-               spice::number(state.rise.elasticity) + "), fall " + spice::number(state.fall.capacitance * 1e3) +
-               " fF");
+        rise.insert(rise.end(), state.rise_points.begin(), state.rise_points.end());
+        fall.insert(fall.end(), state.fall_points.begin(), state.fall_points.end());
+        light_rise.push_back(state.rise);
+        for (std::size_t p = 0; p < state.rise_points.size(); ++p)
+            report("rise point " + std::to_string(p) + ": " + spice::number(state.rise_points[p].capacitance * 1e3) +
+                   " fF (elasticity " + spice::number(state.rise_points[p].elasticity) + ", scale " +
+                   spice::number(state.rise_points[p].scale) + "); fall " +
+                   spice::number(state.fall_points[p].capacitance * 1e3) + " fF");
     }
+    ASSERT_EQ(rise.size(), 2u * 2 + 2u * 3);
     auto by_hand = [](const std::vector<MatchPoint>& matched) {
         double low = 1e-6, high = 1;
         for (int step = 0; step < 200; ++step) {
             double middle = std::sqrt(low * high), most = -1e9, least = 1e9;
             for (const auto& point : matched) {
-                double error = std::pow(middle / point.capacitance, point.elasticity) - 1;
+                double error = point.scale * (std::pow(middle / point.capacitance, point.elasticity) - 1);
                 most = std::max(most, error);
                 least = std::min(least, error);
             }
@@ -256,9 +308,14 @@ TEST(PinCapacitance, SampleWritesTheBalancedCapacitorOfEachEdge) {
     EXPECT_NEAR(sample.fall, second.fall, 0.01 * second.fall);
     EXPECT_GT(std::fabs(second.rise - second.fall), 0.05 * second.fall);
 
-    std::printf("the one-copy match alone, or the heavy one alone, misses the sample's rise by more than 5 %%\n");
-    EXPECT_GT(std::fabs(rise.front().capacitance - sample.rise), 0.05 * sample.rise);
-    EXPECT_GT(std::fabs(rise.back().capacitance - sample.rise), 0.05 * sample.rise);
+    std::printf("the heavy match on the lightest load alone misses the sample's rise by more than 5 %%, and the points "
+                "without their scales by more than the 1 %% that the second run is held to\n");
+    EXPECT_GT(std::fabs(light_rise.back().capacitance - sample.rise), 0.05 * sample.rise);
+    std::vector<MatchPoint> unscaled = rise;
+    for (auto& point : unscaled)
+        point.scale = 1;
+    report("without the scale: rise " + spice::number(by_hand(unscaled) * 1e3) + " fF");
+    EXPECT_GT(std::fabs(by_hand(unscaled) - sample.rise), 0.01 * sample.rise);
 }
 
 TEST(PinCapacitance, MatchingScalesTheCapacitorByTheCopies) {
@@ -303,6 +360,24 @@ TEST(PinCapacitance, MatchingScalesTheCapacitorByTheCopies) {
                               {max_match_fanout}));
 }
 
+TEST(PinCapacitance, CopiesAreMeasuredAtTheirLastCrossing) {
+    std::printf("the matching deck measures the driver's nets at their first 50 %% crossing and every copy's output at "
+                "its last, as the path decks measure an endpoint\n");
+    Settings settings;
+    CellRecord record = capacitor_cell();
+    auto pins = pin_states(record);
+    MatchSettings match{middle_slew_ns, lightest_load_pf, 0.05};
+    auto job = match_job(settings, record, pins, {{2e-3, 2e-3}}, inv_4_driver(), match, "capacitor_cell.crossings",
+                         {3});
+    const std::string& measures = job.fields.at("MEASURES");
+    std::string half = spice::number(settings.vdd / 2);
+    for (const std::string node : {"p_0_0", "p_0_1", "c_0_0", "c_0_8"})
+        EXPECT_NE(measures.find("when v(" + node + ")=" + half + " cross=1\n"), std::string::npos) << node;
+    for (const std::string node : {"y_0_0_0", "y_0_0_1", "y_0_1_0", "y_0_1_1", "z_0_0_0", "z_0_8_1"})
+        EXPECT_NE(measures.find("when v(" + node + ")=" + half + " cross=last\n"), std::string::npos) << node;
+    EXPECT_EQ(measures.find("v(y_0_0_2)"), std::string::npos);
+}
+
 TEST(PinCapacitance, ACrossingThatFailsIsRefusedAndNeverTakesAnEarlierValue) {
     std::printf("delay matching on the 2 fF cell with the pin's crossing put out of reach: a RunError, not the "
                 "delay of the node measured before it\n");
@@ -312,9 +387,9 @@ TEST(PinCapacitance, ACrossingThatFailsIsRefusedAndNeverTakesAnEarlierValue) {
     MatchSettings match{middle_slew_ns, lightest_load_pf};
     auto job = match_job(settings, record, pins, {{2e-3, 2e-3}}, inv_4_driver(), match, "capacitor_cell.stuck");
     std::string& measures = job.fields.at("MEASURES");
-    std::string reach = "v(p_0)=" + spice::number(settings.vdd / 2);
+    std::string reach = "v(p_0_0)=" + spice::number(settings.vdd / 2);
     ASSERT_NE(measures.find(reach), std::string::npos) << measures;
-    measures.replace(measures.find(reach), reach.size(), "v(p_0)=" + spice::number(3 * settings.vdd));
+    measures.replace(measures.find(reach), reach.size(), "v(p_0_0)=" + spice::number(3 * settings.vdd));
     try {
         auto result = runner().run({job}).at(0);
         read_match(result, record, pins, inv_4_driver(), match);
@@ -326,17 +401,20 @@ TEST(PinCapacitance, ACrossingThatFailsIsRefusedAndNeverTakesAnEarlierValue) {
 
 namespace {
 
-// A made-up sweep of 4 capacitors (fF for all copies) and delays (ps) on both edges, the pin's delay at target
+// A made-up sweep of 4 capacitors (fF for all copies) and delays (ps) on both edges, the pin's delay at target; the
+// delays through the next copy are the same plus after_ps, into the pin and into each capacitor
 spice::Result sweep_result(const std::vector<double>& sizes_ff, const std::vector<double>& delays_ps,
-                           double target_ps, double copies) {
+                           double target_ps, double copies, double after_ps = 5) {
     spice::Result result;
     for (const char* edge : {"1", "2"}) {
         std::string suffix = std::string(edge) + "_0";
-        result.measures["target" + suffix] = target_ps * 1e-12;
+        result.measures["target" + suffix + "_0"] = target_ps * 1e-12;
+        result.measures["after" + suffix + "_0_0"] = (target_ps + after_ps) * 1e-12;
         result.measures["copies" + suffix] = copies;
         for (std::size_t r = 0; r < sizes_ff.size(); ++r) {
             result.measures["cap" + suffix + "_" + std::to_string(r)] = sizes_ff[r] * 1e-15;
             result.measures["delay" + suffix + "_" + std::to_string(r)] = delays_ps[r] * 1e-12;
+            result.measures["through" + suffix + "_" + std::to_string(r) + "_0"] = (delays_ps[r] + after_ps) * 1e-12;
         }
     }
     return result;
@@ -350,6 +428,7 @@ TEST(PinCapacitance, MatchingInterpolatesInLogCapacitance) {
     CellRecord record = capacitor_cell();
     auto pins = pin_states(record);
     MatchSettings match;
+    match.receiver_load_pf = lightest_load_pf;
     match.points = 4;
     std::vector<double> sizes = {2, 3, 5, 8}, delays = {10, 14, 20, 30};
     for (auto [r, target] : {std::pair{1, 11.0}, std::pair{3, 22.5}}) {
@@ -361,7 +440,35 @@ TEST(PinCapacitance, MatchingInterpolatesInLogCapacitance) {
         EXPECT_NEAR(matched.rise.capacitance, expected, 1e-12);
         EXPECT_NEAR(matched.fall.capacitance, expected, 1e-12);
         EXPECT_NEAR(matched.rise.elasticity, elasticity, 1e-9);
+
+        // The delays through the next copy sit 5 ps later, so they read the same capacitor, at a lower elasticity,
+        // and a scale of the delay through over the driver's own
+        ASSERT_EQ(matched.rise_points.size(), 2u);
+        const MatchPoint& through = matched.rise_points[1];
+        double through_elasticity = std::log((delays[r] + 5) / (delays[r - 1] + 5)) / std::log(sizes[r] / sizes[r - 1]);
+        report("  through the next copy: " + spice::number(through.capacitance * 1e3) + " fF, elasticity " +
+               spice::number(through.elasticity) + ", scale " + spice::number(through.scale));
+        EXPECT_NEAR(through.capacitance, expected, 1e-12);
+        EXPECT_NEAR(through.elasticity, through_elasticity, 1e-9);
+        EXPECT_NEAR(through.scale, (target + 5) / target, 1e-9);
+        EXPECT_NEAR(matched.rise_points[0].capacitance, expected, 1e-12);
+        EXPECT_DOUBLE_EQ(matched.rise_points[0].scale, 1.0);
     }
+
+    std::printf("a delay through the next copy 3 ps short of the driver's own is read at a scale under 1\n");
+    auto shorter = read_matched(sweep_result(sizes, delays, 22.5, 2, -3), record, pins, inv_4_driver(), match).at(0);
+    double quarter = sizes[2] * std::pow(sizes[3] / sizes[2], 0.25) / 2 * 1e-3;
+    EXPECT_NEAR(shorter.rise_points[1].capacitance, quarter, 1e-12);
+    EXPECT_NEAR(shorter.rise_points[1].scale, 19.5 / 22.5, 1e-9);
+
+    std::printf("a later delay through the next copy reads a larger capacitor: 1 ps later in the first interval is "
+                "half of the way up instead of a quarter\n");
+    auto later = read_matched(sweep_result(sizes, delays, 11, 2, 5), record, pins, inv_4_driver(), match).at(0);
+    spice::Result shifted = sweep_result(sizes, delays, 11, 2, 5);
+    shifted.measures["after1_0_0_0"] = (11 + 5 + 1) * 1e-12;
+    auto more = read_matched(shifted, record, pins, inv_4_driver(), match).at(0);
+    EXPECT_NEAR(more.rise_points[1].capacitance, sizes[0] * std::pow(sizes[1] / sizes[0], 0.5) / 2 * 1e-3, 1e-12);
+    EXPECT_NEAR(more.rise_points[0].capacitance, later.rise_points[0].capacitance, 1e-15);
 
     std::printf("a target just past either end of the sweep is refused, and one at either end is read\n");
     for (double target : {10 * (1 - 1e-6), 30 * (1 + 1e-6)})
@@ -389,6 +496,20 @@ TEST(PinCapacitance, MatchingInterpolatesInLogCapacitance) {
     spice::Result garbled = sweep_result(sizes, delays, 12, 2);
     garbled.measures["cap1_0_0"] = -1e-15;
     EXPECT_THROW(read_match(garbled, record, pins, inv_4_driver(), match), RunError);
+
+    std::printf("a missing or falling delay through the next copy, or one into the pin outside its sweep, is refused\n");
+    spice::Result no_through = sweep_result(sizes, delays, 12, 2);
+    no_through.measures.erase("through2_0_2_0");
+    EXPECT_THROW(read_match(no_through, record, pins, inv_4_driver(), match), RunError);
+    spice::Result falling = sweep_result(sizes, delays, 12, 2);
+    falling.measures["through1_0_2_0"] = 18e-12;
+    EXPECT_THROW(read_match(falling, record, pins, inv_4_driver(), match), RunError);
+    spice::Result past = sweep_result(sizes, delays, 12, 2);
+    past.measures["after2_0_0_0"] = 36e-12;
+    EXPECT_THROW(read_match(past, record, pins, inv_4_driver(), match), RunError);
+    spice::Result negative = sweep_result(sizes, delays, 12, 2);
+    negative.measures["after1_0_0_0"] = -1e-12;
+    EXPECT_THROW(read_match(negative, record, pins, inv_4_driver(), match), RunError);
 }
 
 TEST(PinCapacitance, BalancedCapacitorAgainstAHandCalculation) {
@@ -411,6 +532,15 @@ TEST(PinCapacitance, BalancedCapacitorAgainstAHandCalculation) {
         EXPECT_NEAR(balanced, hand, 1e-9 * hand);
     }
 
+    std::printf("1 fF at scale 1 and 3 fF at scale 3, both of elasticity 1: C - 1 = 3 - C gives 2 fF, in both "
+                "orders, where no scale gives 1.5 fF\n");
+    points = {{0.001, 1.0, 1.0}, {0.003, 1.0, 3.0}};
+    for (int order = 0; order < 2; ++order) {
+        if (order == 1)
+            std::swap(points[0], points[1]);
+        EXPECT_NEAR(balanced_capacitance(points), 0.002, 1e-12);
+    }
+
     std::printf("a point inside the others' range changes nothing; one point is its own value\n");
     EXPECT_NEAR(balanced_capacitance({{0.001, 1.0}, {0.0015, 0.2}, {0.003, 1.0}}), 0.0015, 1e-12);
     EXPECT_DOUBLE_EQ(balanced_capacitance({{0.002, 0.4}}), 0.002);
@@ -421,6 +551,8 @@ TEST(PinCapacitance, BalancedCapacitorAgainstAHandCalculation) {
                            MatchPoint{std::nan(""), 1}, MatchPoint{0.001, std::nan("")}})
         EXPECT_THROW(balanced_capacitance({{0.002, 1.0}, bad}), RunError);
     EXPECT_NO_THROW(balanced_capacitance({{0.002, 1.0}, {0.001, 1e-6}}));
+    for (double scale : {0.0, -1.0, std::nan(""), std::numeric_limits<double>::infinity()})
+        EXPECT_THROW(balanced_capacitance({{0.002, 1.0}, {0.001, 1.0, scale}}), RunError) << scale;
 }
 
 TEST(PinCapacitance, HeavyFanoutFillsTheDriversLargestLoad) {

@@ -184,9 +184,10 @@ TEST(UnseenCheck, KitAxesMissAndTheWorstIsNamed) {
     // Characterize on the kit's axes
     auto records = characterize(settings, header, {inv_4}, runner, "");
 
-    // One truth deck, three table decks of at most 24 of the 49 points, three matching and two check decks
-    std::printf("  %d decks, against 1 + 3 + 3 + 2 by hand\n", records[0].decks);
-    EXPECT_EQ(records[0].decks, 9);
+    // One truth deck, three table decks of at most 24 of the 49 points, a matching deck for one copy and one for the
+    // full load of A's one pin state, and two check decks
+    std::printf("  %d decks, against 1 + 3 + 2 + 2 by hand\n", records[0].decks);
+    EXPECT_EQ(records[0].decks, 8);
     liberty::LibraryModel library;
     library.header = header;
     library.generator = "unit test";

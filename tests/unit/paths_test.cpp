@@ -523,11 +523,11 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
 }
 
 TEST(PathsBench, ListsEveryDesignOnceAndRefusesABadList) {
-    std::printf("the bench lists the adder and the four designs of loaded nets, each a constraints file that reads, "
+    std::printf("the bench lists the adder and the five designs of loaded nets, each a constraints file that reads, "
                 "under names of their own\n");
     auto designs = read_bench(bench_designs);
     const std::vector<std::string> names = {"adder4_parity", "loaded_nets", "loaded_receivers", "heavy_receivers",
-                                            "heavy_fanout"};
+                                            "max_receivers", "heavy_fanout"};
     ASSERT_EQ(designs.size(), names.size());
     for (std::size_t d = 0; d < names.size(); ++d) {
         EXPECT_EQ(designs[d], "tests/cases/paths/" + names[d] + ".toml");
@@ -538,11 +538,14 @@ TEST(PathsBench, ListsEveryDesignOnceAndRefusesABadList) {
         }
     }
 
-    std::printf("the receivers' outputs of heavy_receivers carry 0.4 pF, under inv_4's max_capacitance, and y 5 fF, "
-                "under nor3_1's\n");
+    std::printf("the receivers' outputs of heavy_receivers carry 0.4 pF and those of max_receivers 0.56 pF, under "
+                "inv_4's max_capacitance, and y 5 fF, under nor3_1's\n");
     auto heavy = read_constraints("tests/cases/paths/heavy_receivers.toml");
     EXPECT_DOUBLE_EQ(load_of(heavy, "r_a1_0"), 0.4);
     EXPECT_DOUBLE_EQ(load_of(heavy, "y"), 0.005);
+    auto most = read_constraints("tests/cases/paths/max_receivers.toml");
+    EXPECT_DOUBLE_EQ(load_of(most, "r_a3_2"), 0.56);
+    EXPECT_LT(load_of(most, "r_a3_2"), 0.563059);
 
     std::printf("a missing file, no list, an empty list, an entry that is no name, a design named twice and an "
                 "unknown key fail\n");
@@ -676,6 +679,35 @@ TEST(PathsConstraints, PortLoadsReachStaAndTheDeck) {
         EXPECT_THROW(time_paths(bench.settings, bench.header, sample, own, "sta/paths.tcl", folder, bench.runner),
                      InputError)
             << port;
+    }
+}
+
+TEST(PathsRun, DesignsOutsideTheBenchStandPendingWhileTheyMiss) {
+    std::printf("xor_fanout on the committed sample: a design over the bound must stand in signoff/pending by name "
+                "with its worst error, and one within it must not; the aged figure needs the aged netlists, which "
+                "make check writes after the unit tests\n");
+    Settings settings;
+    auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
+    spice::Runner runner;
+    std::string pending = read_file("signoff/pending");
+    for (const std::string design : {"xor_fanout"}) {
+        auto folder = scratch(design);
+        auto constraints = read_constraints("tests/cases/paths/" + design + ".toml");
+        auto run = time_paths(settings, header, sample, constraints, "sta/paths.tcl", folder, runner);
+        const TimedPath& worst = worst_path(run.paths);
+        std::printf("  %s: worst %s %s to %s %s, STA %.4f ns, ngspice %.4f ns, %.2f %%\n", design.c_str(),
+                    worst.path.startpoint.c_str(), edge_name(worst.path.start_edge), worst.path.endpoint.c_str(),
+                    edge_name(worst.path.end_edge), worst.sta, worst.spice, worst.error_pct);
+        auto row = pending.find("\npaths:" + design + " ");
+        if (within_path_bound(worst.error_pct)) {
+            EXPECT_EQ(row, std::string::npos) << design << " meets the bound and its row must go";
+            continue;
+        }
+        ASSERT_NE(row, std::string::npos) << design << " misses by " << worst.error_pct
+                                          << " % and signoff/pending has no row paths:" << design;
+        std::string line = pending.substr(row + 1, pending.find('\n', row + 1) - row - 1);
+        std::string figure = formatted("(%.2f %%", worst.error_pct);
+        EXPECT_NE(line.find(figure), std::string::npos) << "the row does not give the figure " << figure;
     }
 }
 
