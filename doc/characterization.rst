@@ -118,7 +118,7 @@ each pin's worst case.
      - +22.4 %
      - nor3_1 B, nor3_1 into 16 copies, falling
 
-These figures come from ``make library`` on commit COMMIT (``reports/library_tt.md``). The receiver loads and the
+These figures come from ``make library`` on commit f8b4958 (``reports/library_tt.md``). The receiver loads and the
 match through a going-on copy were added for the misses of the path bench (``doc/design_review.rst`` case 176),
 after a sweep of inv_4 A's two values on patched copies of the library had shown which values serve its designs.
 No value is taken from that sweep, and every written value comes from the matching decks alone. The whole paths of

@@ -76,9 +76,9 @@ cases or the repository. A library rewritten at the same path must be read afres
      - 0
      - 0
 
-The worst path of this report runs from ``b[0]`` to ``parity`` and arrives at 1.5622 ns, with inv_4 driving every
+The worst path of this report runs from ``b[0]`` to ``parity`` and arrives at 1.5508 ns, with inv_4 driving every
 input. The cell counts come from ``make paths`` in ``make check`` on a clean clone of commit 542350a, and the
-arrival from ``make paths`` on commit e5546ac. The mapping uses
+arrival from ``make paths`` on commit f8b4958. The mapping uses
 no mux2i_1, so this path does not exercise its tables. That path is false (see "Timed paths"), and the timed paths
 are judged against ngspice below.
 
@@ -243,7 +243,7 @@ beside STA's. The error of a path is \|STA − ngspice\| / ngspice.
      - 1.2189
      - 2.57 %
 
-These figures come from ``make timed-paths`` on commit COMMIT, and ``reports/paths_tt.md`` holds the run's report
+These figures come from ``make timed-paths`` on commit f8b4958, and ``reports/paths_tt.md`` holds the run's report
 with every stage, the aged library's too (worst 3.83 %). Every path's vector put each stage in its table's side
 state. The 33 longer paths that no vector sensitizes are false, among them OpenSTA's worst, a[0] fall to parity
 rise at 1.5502 ns, because a[0] and b[0] reach ``_24_`` both through A2 and through B1. STA is slow on 11 of the 12
@@ -342,6 +342,12 @@ The worst path of each design of the bench:
      - 2.2140
      - 9.00 %
      - 9.14 %
+   * - ``max_receivers``
+     - a rise to y fall
+     - 2.4132
+     - 2.2045
+     - 9.46 %
+     - 9.61 %
    * - ``heavy_fanout``
      - c rise to w rise
      - 2.1281
@@ -360,10 +366,12 @@ and loads within 1 %, and the delay of one inv_4 in a path deck (``tests/cases/p
 deck within 1 % on both edges. Swapped tables, a swapped edge or twice the delay miss by more than 1 % in both.
 
 OpenSTA carries the worst slew of every arc into a pin, and a pin's capacitance is balanced over its side states,
-so STA can run slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone, misses
-the bound by far when both rise together (``tests/cases/paths/tied_nor.v``, 53.2 %). It stands in ``signoff/pending``
-as ``paths:tied_nor``. A nor3_1 into nine xor2_1 entered by B with A low (``tests/cases/paths/xor_fanout.v``)
-misses early at 10.03 % (10.05 % aged, ``apex-drift paths --design`` at commit COMMIT), because xor2_1 B draws about a third more with A low than with A high under a slow edge,
-and one value per edge is balanced between the two. It stands in ``signoff/pending`` as ``paths:xor_fanout``, and
-``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss`` holds the row to the fresh figure. The mapping views tie spare pins to constants, so the adder holds no tied pin. 14 of its 66
-timed stages are nor3_1 cells with C = 0, and the report counts them.
+so STA can run slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone,
+misses the bound by far when both rise together (``tests/cases/paths/tied_nor.v``, 53.2 %). It stands in
+``signoff/pending`` as ``paths:tied_nor``. A nor3_1 into nine xor2_1 entered by B with A low
+(``tests/cases/paths/xor_fanout.v``) misses early at 10.03 % (10.05 % aged, ``apex-drift paths --design`` at commit
+f8b4958), because xor2_1 B draws about a third more with A low than with A high under a slow edge, and one value
+per edge is balanced between the two. It stands in ``signoff/pending`` as ``paths:xor_fanout``, and
+``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss`` holds the row to the fresh figure. The mapping views
+tie spare pins to constants, so the adder holds no tied pin. 14 of its 66 timed stages are nor3_1 cells with C = 0,
+and the report counts them.

@@ -91,8 +91,8 @@ The aged library carries the mean threshold shift of each device's fitted law, 1
 of the true one (`derate_fitted_shift_ratio`, 0.67 to 1.5). These come from `make check` on a clean clone of
 commit 57b96a8 on 2 cores, which also mapped and proved the adder onto the aged library (see `doc/derate.rst`).
 The timed paths of the bench's six designs, the mapped adder and five hand-mapped designs whose nets are loaded
-towards `max_capacitance` by receivers with open or loaded outputs, are at most 9.14 % from ngspice over both
-libraries, against the bound of 10 % (`timed_path_error`), in `make timed-paths` on commit COMMIT (see
+towards `max_capacitance` by receivers with open or loaded outputs, are at most 9.61 % from ngspice over both
+libraries, against the bound of 10 % (`timed_path_error`), in `make timed-paths` on commit f8b4958 (see
 `doc/paths.rst`).
 
 Every timing group of the aged library also carries LVF sigma tables (`ocv_sigma_cell_rise` and the other three),

@@ -4,18 +4,18 @@ Written by `apex-drift characterize --corner tt --cells sky130_fd_sc_hd__inv_4,s
 
 | Cell | Function | Arc groups | Decks |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | (!A) | A negative_unate (1 side state) | 15 |
-| sky130_fd_sc_hd__nor3_1 | (!A&!B&!C) | A negative_unate (1 side state), B negative_unate (1 side state), C negative_unate (1 side state) | 21 |
-| sky130_fd_sc_hd__a21oi_2 | (!A1&!B1) \| (!A2&!B1) | A1 negative_unate (1 side state), A2 negative_unate (1 side state), B1 negative_unate (3 side states) | 41 |
-| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 42 |
-| sky130_fd_sc_hd__xor2_1 | (!A&B) \| (A&!B) | A positive_unate (1 side state), A negative_unate (1 side state), B positive_unate (1 side state), B negative_unate (1 side state) | 26 |
+| sky130_fd_sc_hd__inv_4 | (!A) | A negative_unate (1 side state) | 14 |
+| sky130_fd_sc_hd__nor3_1 | (!A&!B&!C) | A negative_unate (1 side state), B negative_unate (1 side state), C negative_unate (1 side state) | 22 |
+| sky130_fd_sc_hd__a21oi_2 | (!A1&!B1) \| (!A2&!B1) | A1 negative_unate (1 side state), A2 negative_unate (1 side state), B1 negative_unate (3 side states) | 44 |
+| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 46 |
+| sky130_fd_sc_hd__xor2_1 | (!A&B) \| (A&!B) | A positive_unate (1 side state), A negative_unate (1 side state), B positive_unate (1 side state), B negative_unate (1 side state) | 28 |
 
 | Run | Value |
 | --- | --- |
 | ngspice runs | 0 |
 | transients simulated for the tables | 0 |
 | transients simulated to judge the cells | 0 |
-| cache hits | 254 |
+| cache hits | 263 |
 | retries after a missed crossing | 0 |
 | workers | 8 |
 | wall time (s) | 0.4 |
@@ -66,22 +66,22 @@ An arc group that more than one side state sensitizes has, besides its default g
 
 ## Pin capacitance
 
-`rise_capacitance` and `fall_capacitance` are written by the delay matching balanced over fanouts, and `capacitance` is their mean. Each value is in fF as rise / fall. The whole swing is the charge from DC to DC over the supply. The window is the charge from the start of the input ramp to its 50 % point over half the supply. Both are taken at the kit's middle input transition with the output on the grid's lightest load. Delay matching is the capacitor that gives sky130_fd_sc_hd__a21oi_2 (through A1) at the same transition the same 50 % delay as copies of the pin, each copy's output on the lightest load. On one copy it is the largest over the pin's side states. Balanced, it is matched on one copy, on a middle count and on as many copies as load the driver to its largest table load (at most 64), and the written value is the one whose worst delay error over every side state and count is the least. The kit's shipped values are shown for comparison only.
+`rise_capacitance` and `fall_capacitance` are written by the delay matching balanced over fanouts and receiver loads, and `capacitance` is their mean. Each value is in fF as rise / fall. The whole swing is the charge from DC to DC over the supply. The window is the charge from the start of the input ramp to its 50 % point over half the supply. Both are taken at the kit's middle input transition with the output on the grid's lightest load. Delay matching is the capacitor that gives sky130_fd_sc_hd__a21oi_2 (through A1) at the same transition the same 50 % delay as copies of the pin. On one copy, its output on the lightest load, it is the largest over the pin's side states. Balanced, it is matched on one copy and on as many copies as load the driver to its largest table load (at most 64), with the copies' outputs on the lightest and on the cell's largest table load and the copy that a path goes on through on either. Each net is matched on the driver's own delay, and on the delay through that copy to its output, where each capacitor of the sweep drives a copy through a unit-gain buffer; the second error is scaled to the driver's stage delay. The written value is the one whose worst of these errors over every side state, count and load is the least. The kit's shipped values are shown for comparison only.
 
-| Cell | Pin | Whole swing | Window | Matched on one copy | Balanced over fanouts | Written | Shipped |
+| Cell | Pin | Whole swing | Window | Matched on one copy | Balanced over fanouts and loads | Written | Shipped |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | A | 9.600 / 9.600 | 8.863 / 7.529 | 8.972 / 7.484 | 10.734 / 7.580 | 10.734 / 7.580 | 9.408 / 8.600 |
-| sky130_fd_sc_hd__nor3_1 | A | 2.588 / 2.607 | 2.353 / 2.069 | 2.323 / 2.074 | 2.543 / 2.084 | 2.543 / 2.084 | 2.551 / 2.331 |
-| sky130_fd_sc_hd__nor3_1 | B | 2.717 / 2.736 | 2.330 / 2.077 | 2.261 / 2.061 | 2.839 / 2.094 | 2.839 / 2.094 | 2.530 / 2.231 |
-| sky130_fd_sc_hd__nor3_1 | C | 2.510 / 2.511 | 2.197 / 1.966 | 2.099 / 1.950 | 2.663 / 1.980 | 2.663 / 1.980 | 2.495 / 2.155 |
-| sky130_fd_sc_hd__a21oi_2 | A1 | 4.648 / 4.692 | 4.303 / 3.763 | 4.246 / 3.743 | 4.640 / 3.790 | 4.640 / 3.790 | 4.606 / 4.279 |
-| sky130_fd_sc_hd__a21oi_2 | A2 | 5.054 / 5.072 | 4.729 / 4.119 | 4.667 / 4.125 | 5.139 / 4.144 | 5.139 / 4.144 | 5.052 / 4.609 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | 4.821 / 4.821 | 4.435 / 3.829 | 4.319 / 3.795 | 5.319 / 3.849 | 5.319 / 3.849 | 4.707 / 4.119 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | 2.442 / 2.442 | 2.202 / 1.952 | 2.135 / 1.928 | 2.473 / 1.969 | 2.473 / 1.969 | 2.315 / 2.099 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | 2.679 / 2.698 | 2.314 / 2.069 | 2.245 / 2.042 | 2.641 / 2.087 | 2.641 / 2.087 | 2.364 / 2.155 |
-| sky130_fd_sc_hd__mux2i_1 | S | 4.964 / 4.953 | 4.544 / 3.966 | 4.482 / 3.971 | 5.048 / 3.990 | 5.048 / 3.990 | 4.829 / 4.476 |
-| sky130_fd_sc_hd__xor2_1 | A | 4.428 / 4.428 | 4.361 / 3.795 | 4.310 / 3.797 | 4.547 / 3.810 | 4.547 / 3.810 | 4.544 / 4.210 |
-| sky130_fd_sc_hd__xor2_1 | B | 4.323 / 4.380 | 4.573 / 3.959 | 4.504 / 3.954 | 4.567 / 3.793 | 4.567 / 3.793 | 4.509 / 4.170 |
+| sky130_fd_sc_hd__inv_4 | A | 9.600 / 9.600 | 8.863 / 7.529 | 8.972 / 7.484 | 9.859 / 8.837 | 9.859 / 8.837 | 9.408 / 8.600 |
+| sky130_fd_sc_hd__nor3_1 | A | 2.588 / 2.607 | 2.353 / 2.069 | 2.323 / 2.074 | 2.646 / 2.258 | 2.646 / 2.258 | 2.551 / 2.331 |
+| sky130_fd_sc_hd__nor3_1 | B | 2.717 / 2.736 | 2.330 / 2.077 | 2.261 / 2.061 | 2.769 / 2.375 | 2.769 / 2.375 | 2.530 / 2.231 |
+| sky130_fd_sc_hd__nor3_1 | C | 2.510 / 2.511 | 2.197 / 1.966 | 2.099 / 1.950 | 2.597 / 2.198 | 2.597 / 2.198 | 2.495 / 2.155 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | 4.648 / 4.692 | 4.303 / 3.763 | 4.246 / 3.743 | 4.674 / 4.246 | 4.674 / 4.246 | 4.606 / 4.279 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | 5.054 / 5.072 | 4.729 / 4.119 | 4.667 / 4.125 | 5.264 / 4.602 | 5.264 / 4.602 | 5.052 / 4.609 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | 4.821 / 4.821 | 4.435 / 3.829 | 4.319 / 3.796 | 5.070 / 4.357 | 5.070 / 4.357 | 4.707 / 4.119 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | 2.442 / 2.442 | 2.202 / 1.952 | 2.135 / 1.928 | 2.441 / 2.194 | 2.441 / 2.194 | 2.315 / 2.099 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | 2.679 / 2.698 | 2.314 / 2.069 | 2.245 / 2.042 | 2.650 / 2.385 | 2.650 / 2.385 | 2.364 / 2.155 |
+| sky130_fd_sc_hd__mux2i_1 | S | 4.964 / 4.953 | 4.544 / 3.966 | 4.482 / 3.971 | 5.254 / 4.485 | 5.254 / 4.485 | 4.829 / 4.476 |
+| sky130_fd_sc_hd__xor2_1 | A | 4.428 / 4.428 | 4.361 / 3.795 | 4.310 / 3.797 | 4.549 / 4.042 | 4.549 / 4.042 | 4.544 / 4.210 |
+| sky130_fd_sc_hd__xor2_1 | B | 4.323 / 4.380 | 4.573 / 3.959 | 4.504 / 3.954 | 4.411 / 3.969 | 4.411 / 3.969 | 4.509 / 4.170 |
 
 The window depends on the input transition, because a slower edge lets more Miller charge in before its 50 % point. The table gives it at the kit's first, middle and last transitions, with the output on the lightest load.
 
@@ -104,27 +104,27 @@ The window depends on the input transition, because a slower edge lets more Mill
 
 Every pin in every side state is driven by sky130_fd_sc_hd__inv_4 (through A) and sky130_fd_sc_hd__nor3_1 (through A) at input transitions of 0.0531329 ns and 0.282311 ns, rising and falling, into one copy with the pin's own output on 0.0005 pF, 0.0167788 pF, 0.00510857 pF, 0.00800574 pF, 0.0058598 pF and 0.00620138 pF, and into as many copies as load the driver to its largest table load (at most 16) with each output on the first of them. Error is the driver's delay into the written capacitors against its delay into the copies, so a negative error makes STA fast. A row gives the largest error in size over drivers, transitions, loads, copies, edges and side states.
 
-| Cell | Pin | Whole swing (%) | Window (%) | Matched on one copy (%) | Balanced over fanouts (%) | Worst case of the written method |
+| Cell | Pin | Whole swing (%) | Window (%) | Matched on one copy (%) | Balanced over fanouts and loads (%) | Worst case of the written method |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | A | +21.0 | -20.7 | -19.9 | +11.0 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 1 copy, rising, output on 0.0167788 pF: 393.768 ps against 354.613 ps |
-| sky130_fd_sc_hd__nor3_1 | A | +18.3 | -8.9 | -9.9 | +5.3 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !B&!C, output on 0.0005 pF: 114.38 ps against 108.662 ps |
-| sky130_fd_sc_hd__nor3_1 | B | +22.4 | -20.4 | -22.4 | +14.2 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A&!C, output on 0.0005 pF: 123.211 ps against 107.891 ps |
-| sky130_fd_sc_hd__nor3_1 | C | +19.3 | -19.6 | -22.7 | +13.7 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A&!B, output on 0.0005 pF: 117.954 ps against 103.764 ps |
-| sky130_fd_sc_hd__a21oi_2 | A1 | +18.2 | -10.9 | -12.0 | +4.8 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A2&!B1, output on 0.0005 pF: 176.809 ps against 168.71 ps |
-| sky130_fd_sc_hd__a21oi_2 | A2 | +17.2 | -9.9 | -10.9 | +3.8 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A1&!B1, output on 0.0005 pF: 191.61 ps against 184.666 ps |
-| sky130_fd_sc_hd__a21oi_2 | B1 | +18.7 | -20.6 | -22.4 | +10.9 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A1&A2, output on 0.0005 pF: 196.938 ps against 177.516 ps |
-| sky130_fd_sc_hd__mux2i_1 | A0 | +17.3 | -13.5 | -15.7 | +8.4 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A1&!S, output on 0.0005 pF: 112.284 ps against 103.605 ps |
-| sky130_fd_sc_hd__mux2i_1 | A1 | +21.4 | -15.6 | -17.8 | +9.3 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A0&S, output on 0.0005 pF: 117.303 ps against 107.281 ps |
-| sky130_fd_sc_hd__mux2i_1 | S | +18.3 | -13.7 | -14.8 | +7.2 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A0&!A1, output on 0.0005 pF: 188.9 ps against 176.226 ps |
-| sky130_fd_sc_hd__xor2_1 | A | +12.9 | -5.7 | -6.7 | +2.7 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !B, output on 0.0005 pF: 174.036 ps against 169.526 ps |
-| sky130_fd_sc_hd__xor2_1 | B | -16.8 | +14.4 | -13.7 | +14.3 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A, output on 0.0005 pF: 174.647 ps against 152.788 ps |
+| sky130_fd_sc_hd__inv_4 | A | +21.0 | -21.3 | -20.5 | -13.6 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 5 copies, rising, output on 0.0005 pF: 1288.97 ps against 1491.98 ps |
+| sky130_fd_sc_hd__nor3_1 | A | +18.3 | -8.9 | -9.9 | +8.1 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !B&!C, output on 0.0005 pF: 117.447 ps against 108.662 ps |
+| sky130_fd_sc_hd__nor3_1 | B | +22.4 | -20.4 | -22.4 | +12.3 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A&!C, output on 0.0005 pF: 121.116 ps against 107.891 ps |
+| sky130_fd_sc_hd__nor3_1 | C | +19.3 | -19.6 | -22.7 | +11.8 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A&!B, output on 0.0005 pF: 115.964 ps against 103.764 ps |
+| sky130_fd_sc_hd__a21oi_2 | A1 | +18.2 | -10.9 | -12.0 | +9.1 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, falling, A2&!B1, output on 0.0005 pF: 192.443 ps against 176.319 ps |
+| sky130_fd_sc_hd__a21oi_2 | A2 | +16.8 | -9.3 | -10.4 | +8.3 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 9 copies, falling, A1&!B1, output on 0.0005 pF: 175.29 ps against 161.821 ps |
+| sky130_fd_sc_hd__a21oi_2 | B1 | +19.1 | -21.0 | -22.8 | -11.1 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 10 copies, rising, !A1&A2, output on 0.0005 pF: 1321.46 ps against 1486.23 ps |
+| sky130_fd_sc_hd__mux2i_1 | A0 | +17.3 | -13.5 | -15.7 | +8.3 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 16 copies, falling, !A1&!S, output on 0.0005 pF: 154.763 ps against 142.893 ps |
+| sky130_fd_sc_hd__mux2i_1 | A1 | +21.4 | -15.6 | -17.8 | +10.5 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 16 copies, falling, !A0&S, output on 0.0005 pF: 164.717 ps against 149.115 ps |
+| sky130_fd_sc_hd__mux2i_1 | S | +17.9 | -12.9 | -13.9 | +10.7 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A0&!A1, output on 0.0005 pF: 195.021 ps against 176.226 ps |
+| sky130_fd_sc_hd__xor2_1 | A | +12.9 | -5.7 | -6.7 | +5.1 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, falling, B, output on 0.0005 pF: 185.139 ps against 176.097 ps |
+| sky130_fd_sc_hd__xor2_1 | B | -16.8 | +14.4 | -13.7 | -15.3 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, rising, !A, output on 0.0005 pF: 1271.12 ps against 1500.68 ps |
 
 | Method | Worst error (%) | Where |
 | --- | --- | --- |
 | whole swing | +22.4 | B of sky130_fd_sc_hd__nor3_1, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 16 copies, falling, !A&!C, output on 0.0005 pF: 182.912 ps against 149.403 ps |
-| window to the input's 50 % point | -20.7 | A of sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 4 copies, rising, output on 0.0005 pF: 968.396 ps against 1221.86 ps |
-| delay matching on one copy | -22.7 | C of sky130_fd_sc_hd__nor3_1, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 16 copies, rising, !A&!B, output on 0.0005 pF: 925.193 ps against 1196.68 ps |
-| delay matching balanced over fanouts | +14.3 | B of sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A, output on 0.0005 pF: 174.647 ps against 152.788 ps |
+| window to the input's 50 % point | -21.3 | A of sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 5 copies, rising, output on 0.0005 pF: 1173.68 ps against 1491.98 ps |
+| delay matching on one copy | -22.8 | B1 of sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 10 copies, rising, !A1&A2, output on 0.0005 pF: 1147.7 ps against 1486.23 ps |
+| delay matching balanced over fanouts and receiver loads | -15.3 | B of sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, rising, !A, output on 0.0005 pF: 1271.12 ps against 1500.68 ps |
 
 ## Unseen points
 

@@ -4,21 +4,21 @@ Written by `apex-drift derate --corner tt` with ngspice-45 : Circuit level simul
 
 | Cell | Function | Arc groups | Decks |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | (!A) | A negative_unate (1 side state) | 15 |
-| sky130_fd_sc_hd__nor3_1 | (!A&!B&!C) | A negative_unate (1 side state), B negative_unate (1 side state), C negative_unate (1 side state) | 21 |
-| sky130_fd_sc_hd__a21oi_2 | (!A1&!B1) \| (!A2&!B1) | A1 negative_unate (1 side state), A2 negative_unate (1 side state), B1 negative_unate (3 side states) | 41 |
-| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 42 |
-| sky130_fd_sc_hd__xor2_1 | (!A&B) \| (A&!B) | A positive_unate (1 side state), A negative_unate (1 side state), B positive_unate (1 side state), B negative_unate (1 side state) | 26 |
+| sky130_fd_sc_hd__inv_4 | (!A) | A negative_unate (1 side state) | 14 |
+| sky130_fd_sc_hd__nor3_1 | (!A&!B&!C) | A negative_unate (1 side state), B negative_unate (1 side state), C negative_unate (1 side state) | 22 |
+| sky130_fd_sc_hd__a21oi_2 | (!A1&!B1) \| (!A2&!B1) | A1 negative_unate (1 side state), A2 negative_unate (1 side state), B1 negative_unate (3 side states) | 44 |
+| sky130_fd_sc_hd__mux2i_1 | (!A0&!S) \| (!A1&S) | A0 negative_unate (2 side states), A1 negative_unate (2 side states), S positive_unate (1 side state), S negative_unate (1 side state) | 46 |
+| sky130_fd_sc_hd__xor2_1 | (!A&B) \| (A&!B) | A positive_unate (1 side state), A negative_unate (1 side state), B positive_unate (1 side state), B negative_unate (1 side state) | 28 |
 
 | Run | Value |
 | --- | --- |
 | ngspice runs | 0 |
 | transients simulated for the tables | 0 |
 | transients simulated to judge the cells | 0 |
-| cache hits | 295 |
+| cache hits | 304 |
 | retries after a missed crossing | 0 |
 | workers | 8 |
-| wall time (s) | 1.2 |
+| wall time (s) | 1.6 |
 
 ## Cells written
 
@@ -66,22 +66,22 @@ An arc group that more than one side state sensitizes has, besides its default g
 
 ## Pin capacitance
 
-`rise_capacitance` and `fall_capacitance` are written by the delay matching balanced over fanouts, and `capacitance` is their mean. Each value is in fF as rise / fall. The whole swing is the charge from DC to DC over the supply. The window is the charge from the start of the input ramp to its 50 % point over half the supply. Both are taken at the kit's middle input transition with the output on the grid's lightest load. Delay matching is the capacitor that gives sky130_fd_sc_hd__a21oi_2 (through A1) at the same transition the same 50 % delay as copies of the pin, each copy's output on the lightest load. On one copy it is the largest over the pin's side states. Balanced, it is matched on one copy, on a middle count and on as many copies as load the driver to its largest table load (at most 64), and the written value is the one whose worst delay error over every side state and count is the least. The kit's shipped values are shown for comparison only.
+`rise_capacitance` and `fall_capacitance` are written by the delay matching balanced over fanouts and receiver loads, and `capacitance` is their mean. Each value is in fF as rise / fall. The whole swing is the charge from DC to DC over the supply. The window is the charge from the start of the input ramp to its 50 % point over half the supply. Both are taken at the kit's middle input transition with the output on the grid's lightest load. Delay matching is the capacitor that gives sky130_fd_sc_hd__a21oi_2 (through A1) at the same transition the same 50 % delay as copies of the pin. On one copy, its output on the lightest load, it is the largest over the pin's side states. Balanced, it is matched on one copy and on as many copies as load the driver to its largest table load (at most 64), with the copies' outputs on the lightest and on the cell's largest table load and the copy that a path goes on through on either. Each net is matched on the driver's own delay, and on the delay through that copy to its output, where each capacitor of the sweep drives a copy through a unit-gain buffer; the second error is scaled to the driver's stage delay. The written value is the one whose worst of these errors over every side state, count and load is the least. The kit's shipped values are shown for comparison only.
 
-| Cell | Pin | Whole swing | Window | Matched on one copy | Balanced over fanouts | Written | Shipped |
+| Cell | Pin | Whole swing | Window | Matched on one copy | Balanced over fanouts and loads | Written | Shipped |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | A | 9.537 / 9.538 | 8.753 / 7.464 | 8.884 / 7.410 | 10.665 / 7.507 | 10.665 / 7.507 | 9.408 / 8.600 |
-| sky130_fd_sc_hd__nor3_1 | A | 2.571 / 2.590 | 2.338 / 2.054 | 2.311 / 2.053 | 2.521 / 2.067 | 2.521 / 2.067 | 2.551 / 2.331 |
-| sky130_fd_sc_hd__nor3_1 | B | 2.701 / 2.719 | 2.314 / 2.065 | 2.250 / 2.043 | 2.814 / 2.080 | 2.814 / 2.080 | 2.530 / 2.231 |
-| sky130_fd_sc_hd__nor3_1 | C | 2.494 / 2.496 | 2.179 / 1.954 | 2.086 / 1.932 | 2.637 / 1.968 | 2.637 / 1.968 | 2.495 / 2.155 |
-| sky130_fd_sc_hd__a21oi_2 | A1 | 4.616 / 4.660 | 4.274 / 3.735 | 4.222 / 3.717 | 4.606 / 3.758 | 4.606 / 3.758 | 4.606 / 4.279 |
-| sky130_fd_sc_hd__a21oi_2 | A2 | 5.022 / 5.035 | 4.689 / 4.091 | 4.639 / 4.090 | 5.097 / 4.110 | 5.097 / 4.110 | 5.052 / 4.609 |
-| sky130_fd_sc_hd__a21oi_2 | B1 | 4.790 / 4.790 | 4.389 / 3.801 | 4.281 / 3.771 | 5.275 / 3.819 | 5.275 / 3.819 | 4.707 / 4.119 |
-| sky130_fd_sc_hd__mux2i_1 | A0 | 2.426 / 2.427 | 2.189 / 1.940 | 2.127 / 1.911 | 2.457 / 1.955 | 2.457 / 1.955 | 2.315 / 2.099 |
-| sky130_fd_sc_hd__mux2i_1 | A1 | 2.661 / 2.681 | 2.301 / 2.057 | 2.237 / 2.022 | 2.626 / 2.073 | 2.626 / 2.073 | 2.364 / 2.155 |
-| sky130_fd_sc_hd__mux2i_1 | S | 4.933 / 4.919 | 4.505 / 3.936 | 4.451 / 3.925 | 5.009 / 3.957 | 5.009 / 3.957 | 4.829 / 4.476 |
-| sky130_fd_sc_hd__xor2_1 | A | 4.397 / 4.395 | 4.326 / 3.763 | 4.280 / 3.768 | 4.511 / 3.776 | 4.511 / 3.776 | 4.544 / 4.210 |
-| sky130_fd_sc_hd__xor2_1 | B | 4.295 / 4.354 | 4.540 / 3.945 | 4.481 / 3.924 | 4.538 / 3.768 | 4.538 / 3.768 | 4.509 / 4.170 |
+| sky130_fd_sc_hd__inv_4 | A | 9.537 / 9.538 | 8.753 / 7.464 | 8.884 / 7.410 | 9.794 / 8.782 | 9.794 / 8.782 | 9.408 / 8.600 |
+| sky130_fd_sc_hd__nor3_1 | A | 2.571 / 2.590 | 2.338 / 2.054 | 2.311 / 2.053 | 2.628 / 2.242 | 2.628 / 2.242 | 2.551 / 2.331 |
+| sky130_fd_sc_hd__nor3_1 | B | 2.701 / 2.719 | 2.314 / 2.065 | 2.250 / 2.043 | 2.746 / 2.360 | 2.746 / 2.360 | 2.530 / 2.231 |
+| sky130_fd_sc_hd__nor3_1 | C | 2.494 / 2.496 | 2.179 / 1.954 | 2.086 / 1.932 | 2.575 / 2.188 | 2.575 / 2.188 | 2.495 / 2.155 |
+| sky130_fd_sc_hd__a21oi_2 | A1 | 4.616 / 4.660 | 4.274 / 3.735 | 4.222 / 3.717 | 4.635 / 4.215 | 4.635 / 4.215 | 4.606 / 4.279 |
+| sky130_fd_sc_hd__a21oi_2 | A2 | 5.022 / 5.035 | 4.689 / 4.091 | 4.639 / 4.090 | 5.220 / 4.569 | 5.220 / 4.569 | 5.052 / 4.609 |
+| sky130_fd_sc_hd__a21oi_2 | B1 | 4.790 / 4.790 | 4.389 / 3.801 | 4.281 / 3.771 | 5.032 / 4.338 | 5.032 / 4.338 | 4.707 / 4.119 |
+| sky130_fd_sc_hd__mux2i_1 | A0 | 2.426 / 2.427 | 2.189 / 1.940 | 2.127 / 1.911 | 2.422 / 2.184 | 2.422 / 2.184 | 2.315 / 2.099 |
+| sky130_fd_sc_hd__mux2i_1 | A1 | 2.661 / 2.681 | 2.301 / 2.057 | 2.237 / 2.022 | 2.631 / 2.373 | 2.631 / 2.373 | 2.364 / 2.155 |
+| sky130_fd_sc_hd__mux2i_1 | S | 4.933 / 4.919 | 4.505 / 3.936 | 4.451 / 3.925 | 5.218 / 4.455 | 5.218 / 4.455 | 4.829 / 4.476 |
+| sky130_fd_sc_hd__xor2_1 | A | 4.397 / 4.395 | 4.326 / 3.763 | 4.280 / 3.768 | 4.513 / 4.012 | 4.513 / 4.012 | 4.544 / 4.210 |
+| sky130_fd_sc_hd__xor2_1 | B | 4.295 / 4.354 | 4.540 / 3.945 | 4.481 / 3.924 | 4.384 / 3.935 | 4.384 / 3.935 | 4.509 / 4.170 |
 
 The window depends on the input transition, because a slower edge lets more Miller charge in before its 50 % point. The table gives it at the kit's first, middle and last transitions, with the output on the lightest load.
 
@@ -104,27 +104,27 @@ The window depends on the input transition, because a slower edge lets more Mill
 
 Every pin in every side state is driven by sky130_fd_sc_hd__inv_4 (through A) and sky130_fd_sc_hd__nor3_1 (through A) at input transitions of 0.0531329 ns and 0.282311 ns, rising and falling, into one copy with the pin's own output on 0.0005 pF, 0.0167788 pF, 0.00510857 pF, 0.00800574 pF, 0.0058598 pF and 0.00620138 pF, and into as many copies as load the driver to its largest table load (at most 16) with each output on the first of them. Error is the driver's delay into the written capacitors against its delay into the copies, so a negative error makes STA fast. A row gives the largest error in size over drivers, transitions, loads, copies, edges and side states.
 
-| Cell | Pin | Whole swing (%) | Window (%) | Matched on one copy (%) | Balanced over fanouts (%) | Worst case of the written method |
+| Cell | Pin | Whole swing (%) | Window (%) | Matched on one copy (%) | Balanced over fanouts and loads (%) | Worst case of the written method |
 | --- | --- | --- | --- | --- | --- | --- |
-| sky130_fd_sc_hd__inv_4 | A | +21.2 | -21.3 | -20.3 | +11.2 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 1 copy, rising, output on 0.0167788 pF: 413.552 ps against 371.792 ps |
-| sky130_fd_sc_hd__nor3_1 | A | +18.4 | -8.6 | -9.5 | +5.1 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !B&!C, output on 0.0005 pF: 118.481 ps against 112.766 ps |
-| sky130_fd_sc_hd__nor3_1 | B | +22.4 | -20.1 | -22.0 | +14.0 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A&!C, output on 0.0005 pF: 127.645 ps against 111.981 ps |
-| sky130_fd_sc_hd__nor3_1 | C | +19.3 | -19.5 | -22.4 | +13.4 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A&!B, output on 0.0005 pF: 122.098 ps against 107.662 ps |
-| sky130_fd_sc_hd__a21oi_2 | A1 | +18.3 | -11.2 | -12.1 | -5.1 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, rising, A2&!B1, output on 0.0005 pF: 1396.36 ps against 1470.81 ps |
-| sky130_fd_sc_hd__a21oi_2 | A2 | +17.2 | -9.9 | -10.8 | +3.8 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A1&!B1, output on 0.0005 pF: 198.643 ps against 191.385 ps |
-| sky130_fd_sc_hd__a21oi_2 | B1 | +18.8 | -20.9 | -22.6 | +11.2 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A1&A2, output on 0.0005 pF: 204.167 ps against 183.601 ps |
-| sky130_fd_sc_hd__mux2i_1 | A0 | +17.4 | -13.4 | -15.5 | +8.3 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A1&!S, output on 0.0005 pF: 116.474 ps against 107.528 ps |
-| sky130_fd_sc_hd__mux2i_1 | A1 | +21.4 | -15.7 | -17.7 | +9.4 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A0&S, output on 0.0005 pF: 121.762 ps against 111.308 ps |
-| sky130_fd_sc_hd__mux2i_1 | S | +18.4 | -13.9 | -14.8 | +7.3 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A0&!A1, output on 0.0005 pF: 195.904 ps against 182.593 ps |
-| sky130_fd_sc_hd__xor2_1 | A | +13.0 | -5.7 | -6.6 | +2.6 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !B, output on 0.0005 pF: 180.456 ps against 175.823 ps |
-| sky130_fd_sc_hd__xor2_1 | B | -16.9 | +14.2 | -13.7 | +14.1 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A, output on 0.0005 pF: 181.3 ps against 158.847 ps |
+| sky130_fd_sc_hd__inv_4 | A | +21.2 | -21.9 | -20.9 | -13.8 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 5 copies, rising, output on 0.0005 pF: 1354.75 ps against 1571.3 ps |
+| sky130_fd_sc_hd__nor3_1 | A | +18.4 | -8.6 | -9.5 | +8.0 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !B&!C, output on 0.0005 pF: 121.824 ps against 112.766 ps |
+| sky130_fd_sc_hd__nor3_1 | B | +22.4 | -20.1 | -22.0 | +12.1 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A&!C, output on 0.0005 pF: 125.503 ps against 111.981 ps |
+| sky130_fd_sc_hd__nor3_1 | C | +19.3 | -19.5 | -22.4 | +11.6 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, !A&!B, output on 0.0005 pF: 120.175 ps against 107.662 ps |
+| sky130_fd_sc_hd__a21oi_2 | A1 | +18.3 | -11.2 | -12.1 | +9.2 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, falling, A2&!B1, output on 0.0005 pF: 193.342 ps against 177.026 ps |
+| sky130_fd_sc_hd__a21oi_2 | A2 | +16.8 | -9.4 | -10.2 | +8.4 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 9 copies, falling, A1&!B1, output on 0.0005 pF: 176.109 ps against 162.535 ps |
+| sky130_fd_sc_hd__a21oi_2 | B1 | +19.2 | -21.3 | -23.0 | -11.2 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 10 copies, rising, !A1&A2, output on 0.0005 pF: 1387.92 ps against 1563.03 ps |
+| sky130_fd_sc_hd__mux2i_1 | A0 | +17.4 | -13.4 | -15.5 | +8.5 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 16 copies, falling, !A1&!S, output on 0.0005 pF: 155.801 ps against 143.586 ps |
+| sky130_fd_sc_hd__mux2i_1 | A1 | +21.4 | -15.7 | -17.7 | +10.6 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 16 copies, falling, !A0&S, output on 0.0005 pF: 165.755 ps against 149.877 ps |
+| sky130_fd_sc_hd__mux2i_1 | S | +18.4 | -13.9 | -14.8 | +10.8 | sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A0&!A1, output on 0.0005 pF: 202.396 ps against 182.593 ps |
+| sky130_fd_sc_hd__xor2_1 | A | +13.0 | -5.7 | -6.6 | +5.2 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, falling, B, output on 0.0005 pF: 185.998 ps against 176.855 ps |
+| sky130_fd_sc_hd__xor2_1 | B | -16.9 | +14.2 | -13.7 | -15.4 | sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, rising, !A, output on 0.0005 pF: 1336.42 ps against 1578.98 ps |
 
 | Method | Worst error (%) | Where |
 | --- | --- | --- |
 | whole swing | +22.4 | B of sky130_fd_sc_hd__nor3_1, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 16 copies, falling, !A&!C, output on 0.0005 pF: 183.921 ps against 150.213 ps |
-| window to the input's 50 % point | -21.3 | A of sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 4 copies, rising, output on 0.0005 pF: 1012.61 ps against 1286.88 ps |
-| delay matching on one copy | -22.6 | B1 of sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 9 copies, rising, !A1&A2, output on 0.0005 pF: 1098.83 ps against 1419.51 ps |
-| delay matching balanced over fanouts | +14.1 | B of sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__inv_4 at 0.0531329 ns into 16 copies, rising, A, output on 0.0005 pF: 181.3 ps against 158.847 ps |
+| window to the input's 50 % point | -21.9 | A of sky130_fd_sc_hd__inv_4, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 5 copies, rising, output on 0.0005 pF: 1227.21 ps against 1571.3 ps |
+| delay matching on one copy | -23.0 | B1 of sky130_fd_sc_hd__a21oi_2, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 10 copies, rising, !A1&A2, output on 0.0005 pF: 1203.77 ps against 1563.03 ps |
+| delay matching balanced over fanouts and receiver loads | -15.4 | B of sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__nor3_1 at 0.0531329 ns into 11 copies, rising, !A, output on 0.0005 pF: 1336.42 ps against 1578.98 ps |
 
 ## Unseen points
 
