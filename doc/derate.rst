@@ -97,7 +97,8 @@ sigma at a point is the sample standard deviation (n − 1) of the linearized va
 conditional group takes its own side state. The default group takes, at each point and output edge, the state
 whose delay is largest at the means, for the delay and the transition alike, as its delay tables do.
 
-``apex-drift derate`` writes the vectors to ``build/derate/sigma/vectors.csv``, the sensitivities to
+``apex-drift derate`` writes the vectors to ``build/derate/sigma/vectors.csv``, with each transistor's mean and law
+sigma, sqrt(N0 E[dVth^2] / s), beside its shifts, the sensitivities to
 ``build/derate/sigma/sensitivities.csv`` and a parametric copy of each aged netlist, whose sources take their shift
 from a parameter, to ``build/derate/sigma/CELL.spice``. One deck per cell and step runs every side state that the
 step concerns at every grid point. These decks and the validation decks below end each transient once the output

@@ -20,7 +20,7 @@ namespace apex::cell {
 
 namespace {
 
-const char* vectors_header = "cell,sample,transistor,mean_v,shift_v";
+const char* vectors_header = "cell,sample,transistor,mean_v,sigma_v,shift_v";
 const char* sensitivities_header =
     "cell,related_pin,sense,when,slew_ns,load_pf,table,group,in_tables,base_ns,per_member_ns_per_v";
 
@@ -100,22 +100,6 @@ std::size_t axis_index(const std::vector<double>& axis, double value) {
     return axis.size();
 }
 
-// Shift of every member of a cell's transistors beyond its mean, in one sample
-std::vector<double> deviations(const ShiftVectors& vectors, std::size_t sample) {
-    std::vector<double> out(vectors.transistors.size());
-    for (std::size_t k = 0; k < out.size(); ++k)
-        out[k] = vectors.shifts.at(sample).at(k) - vectors.means.at(k);
-    return out;
-}
-
-// Sum of a group's deviations in one sample
-double group_deviation(const SymmetryGroup& group, const ShiftVectors& vectors, const std::vector<double>& delta) {
-    double sum = 0;
-    for (const auto& member : group.members)
-        sum += delta[vectors.index(member)];
-    return sum;
-}
-
 }  // namespace
 
 std::string SymmetryGroup::name() const {
@@ -171,6 +155,7 @@ ShiftVectors draw_vectors(const std::string& cell, const std::vector<AgedTransis
     for (const auto& transistor : transistors) {
         vectors.transistors.push_back(transistor.name);
         vectors.means.push_back(transistor.mean_v);
+        vectors.sigmas.push_back(transistor.sigma_v);
     }
     vectors.shifts.assign(count, std::vector<double>(transistors.size()));
     for (std::size_t k = 0; k < transistors.size(); ++k) {
@@ -198,15 +183,16 @@ std::string vectors_csv(const std::vector<ShiftVectors>& vectors, const std::str
         for (std::size_t sample = 0; sample < cell.shifts.size(); ++sample)
             for (std::size_t k = 0; k < cell.transistors.size(); ++k)
                 out << cell.cell << "," << sample << "," << cell.transistors[k] << ","
-                    << spice::number(cell.means[k]) << "," << spice::number(cell.shifts[sample][k]) << "\n";
+                    << spice::number(cell.means[k]) << "," << spice::number(cell.sigmas.at(k)) << ","
+                    << spice::number(cell.shifts[sample][k]) << "\n";
     return out.str();
 }
 
 std::vector<ShiftVectors> read_vectors_csv(const std::filesystem::path& path) {
-    auto lines = read_csv_lines(path, vectors_header, 5);
+    auto lines = read_csv_lines(path, vectors_header, 6);
     std::vector<ShiftVectors> cells;
     std::map<std::string, std::map<std::size_t, std::map<std::string, double>>> shifts;
-    std::map<std::string, std::map<std::string, double>> means;
+    std::map<std::string, std::map<std::string, std::pair<double, double>>> laws;  // mean and sigma
     for (std::size_t r = 0; r < lines.rows.size(); ++r) {
         const auto& row = lines.rows[r];
         const std::string& place = lines.places[r];
@@ -216,17 +202,22 @@ std::vector<ShiftVectors> read_vectors_csv(const std::filesystem::path& path) {
         if (sample < 0 || sample != std::floor(sample))
             throw InputError(place + ": the sample '" + row[1] + "' is not a count");
         double mean = field_number(row[3], place);
-        double shift = field_number(row[4], place);
+        double sigma = field_number(row[4], place);
+        double shift = field_number(row[5], place);
+        if (sigma < 0)
+            throw InputError(place + ": the sigma '" + row[4] + "' is below 0");
         if (std::none_of(cells.begin(), cells.end(), [&](const ShiftVectors& cell) { return cell.cell == row[0]; }))
-            cells.push_back({row[0], {}, {}, {}});
+            cells.push_back({row[0], {}, {}, {}, {}});
         ShiftVectors& cell = *std::find_if(cells.begin(), cells.end(),
                                            [&](const ShiftVectors& entry) { return entry.cell == row[0]; });
-        if (!means[row[0]].count(row[2])) {
+        if (!laws[row[0]].count(row[2])) {
             cell.transistors.push_back(row[2]);
             cell.means.push_back(mean);
-            means[row[0]][row[2]] = mean;
-        } else if (means[row[0]][row[2]] != mean) {
-            throw InputError(place + ": " + row[2] + " of " + row[0] + " has another mean than on an earlier line");
+            cell.sigmas.push_back(sigma);
+            laws[row[0]][row[2]] = {mean, sigma};
+        } else if (laws[row[0]][row[2]] != std::make_pair(mean, sigma)) {
+            throw InputError(place + ": " + row[2] + " of " + row[0] + " has another mean or sigma than on an "
+                             "earlier line");
         }
         auto& slot = shifts[row[0]][static_cast<std::size_t>(sample)];
         if (slot.count(row[2]))
@@ -381,17 +372,43 @@ double sample_sigma(const std::vector<double>& values) {
 
 double linear_sigma(const StateSensitivity& state, std::size_t table, std::size_t point, const ShiftVectors& vectors,
                     std::size_t samples, bool every_group) {
+    // Each counted group's sensitivity and the indices of its members
+    std::vector<double> slopes;
+    std::vector<std::vector<std::size_t>> members;
+    for (std::size_t g = 0; g < state.groups.size(); ++g) {
+        if (!every_group && !state.in_tables[g])
+            continue;
+        slopes.push_back(state.per_member[table].at(point).at(g));
+        members.emplace_back();
+        for (const auto& member : state.groups[g].members)
+            members.back().push_back(vectors.index(member));
+    }
+
+    // The law's variance through the sensitivities, every transistor independent
+    if (samples == law_samples) {
+        if (vectors.sigmas.size() != vectors.transistors.size())
+            throw RunError("the shift vectors of " + vectors.cell + " hold no law sigma of every transistor");
+        double variance = 0;
+        for (std::size_t g = 0; g < slopes.size(); ++g)
+            for (std::size_t k : members[g])
+                variance += slopes[g] * slopes[g] * vectors.sigmas[k] * vectors.sigmas[k];
+        return std::sqrt(variance);
+    }
+
     if (samples > vectors.shifts.size())
         throw RunError("sigma of " + state.cell + " asks for " + std::to_string(samples) + " vectors of " +
                        std::to_string(vectors.shifts.size()));
-    std::vector<double> values;
+    std::vector<double> values(samples);
     for (std::size_t sample = 0; sample < samples; ++sample) {
-        auto delta = deviations(vectors, sample);
+        const auto& shifts = vectors.shifts[sample];
         double value = 0;
-        for (std::size_t g = 0; g < state.groups.size(); ++g)
-            if (every_group || state.in_tables[g])
-                value += state.per_member[table].at(point).at(g) * group_deviation(state.groups[g], vectors, delta);
-        values.push_back(value);
+        for (std::size_t g = 0; g < slopes.size(); ++g) {
+            double deviation = 0;
+            for (std::size_t k : members[g])
+                deviation += shifts[k] - vectors.means[k];
+            value += slopes[g] * deviation;
+        }
+        values[sample] = value;
     }
     return sample_sigma(values);
 }
@@ -946,7 +963,8 @@ ArcValues sample_run_values(const spice::Result& result, std::size_t run, Sense 
 SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& header,
                         const std::filesystem::path& library, const std::vector<StateSensitivity>& states,
                         const std::vector<ShiftVectors>& vectors, const std::filesystem::path& folder,
-                        std::size_t samples, spice::Runner& runner, const SigmaLimits& limits) {
+                        std::size_t samples, spice::Runner& runner, const SigmaLimits& limits,
+                        const std::vector<ShiftVectors>& drawn) {
     auto cells = liberty::read_library_arcs(library);
     std::vector<std::string> names;
     for (const auto& cell : cells)
@@ -1038,9 +1056,31 @@ SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& head
             auto tables_samples = sigma_tables(own, state, cell_shifts, samples);
             auto tables_all = sigma_tables(own, state, cell_shifts, limits.vectors);
 
-            // Every written value against the same sigma from the stored files
+            // Every node of every written table against the whole fresh draw
             std::string group_name = record.netlist.name + " " + arc.related_pin + " " + arc.timing_sense +
                                      (arc.when.empty() ? "" : " when " + arc.when);
+            if (!drawn.empty()) {
+                const ShiftVectors& fresh = cell_vectors(drawn, record.netlist.name);
+                auto drawn_tables = sigma_tables(own, state, fresh, fresh.shifts.size());
+                for (std::size_t t = 0; t < 4; ++t) {
+                    auto written = arc.sigma.find("ocv_sigma_" + table_names()[t]);
+                    if (written == arc.sigma.end() || written->second.index_1 != drawn_tables[t].index_1 ||
+                        written->second.index_2 != drawn_tables[t].index_2)
+                        throw RunError(group_name + " ocv_sigma_" + table_names()[t] + " is missing or lies on other "
+                                       "axes than its sigma grid, so it cannot be held to the fresh draw");
+                    for (std::size_t i = 0; i < written->second.index_1.size(); ++i)
+                        for (std::size_t j = 0; j < written->second.index_2.size(); ++j) {
+                            PopulationEntry entry{record.netlist.name, arc.related_pin, arc.timing_sense, arc.when,
+                                                  table_names()[t],
+                                                  {written->second.index_1[i], written->second.index_2[j]},
+                                                  written->second.values[i][j], drawn_tables[t].values[i][j], 0};
+                            entry.error_over_bound = sigma_error_over_bound(entry.written_ns, entry.drawn_ns, limits);
+                            result.population.push_back(entry);
+                        }
+                }
+            }
+
+            // Every written value against the same sigma from the stored files
             for (std::size_t t = 0; t < 4; ++t) {
                 auto written = arc.sigma.find("ocv_sigma_" + table_names()[t]);
                 if (written == arc.sigma.end())
@@ -1141,6 +1181,16 @@ std::vector<SigmaEntry> sigma_misses(const std::vector<SigmaEntry>& entries, con
     return misses;
 }
 
+const PopulationEntry& worst_population_entry(const std::vector<PopulationEntry>& entries) {
+    if (entries.empty())
+        throw RunError("the comparison with the fresh draw has no entry");
+    const PopulationEntry* worst = &entries.front();
+    for (const auto& entry : entries)
+        if (entry.error_over_bound > worst->error_over_bound)
+            worst = &entry;
+    return *worst;
+}
+
 const SigmaEntry& worst_sigma_entry(const std::vector<SigmaEntry>& entries) {
     if (entries.empty())
         throw RunError("the sigma check has no entry");
@@ -1160,6 +1210,52 @@ const SigmaEntry& worst_ratio_entry(const std::vector<SigmaEntry>& entries) {
         throw RunError("the sigma check has no delay entry whose direct sigma reaches the ratio floor");
     return *worst;
 }
+
+namespace {
+
+// The written tables against the fresh draw: the worst node of each timing group and table kind
+std::string population_section(const std::vector<PopulationEntry>& entries) {
+    if (entries.empty())
+        return "";
+    std::ostringstream out;
+    std::map<std::string, std::vector<const PopulationEntry*>> by_group;
+    std::vector<std::string> order;
+    std::size_t over = 0;
+    for (const auto& entry : entries) {
+        std::string group = entry.cell + " | " + entry.related_pin + " " + entry.sense +
+                            (entry.when.empty() ? "" : " when `" + entry.when + "`");
+        if (!by_group.count(group))
+            order.push_back(group);
+        by_group[group].push_back(&entry);
+        over += entry.error_over_bound > 1 ? 1 : 0;
+    }
+    const auto& worst = worst_population_entry(entries);
+    out << "\n## Against the law\n\nEvery node of every written sigma table is compared with the sigma of a fresh "
+           "draw of the fitted law through the same sensitivities, with a seed of its own and many more vectors than "
+           "the stored ones, so it shares nothing with the stored draw. Error is |written - drawn| / max(5 % of drawn, "
+           "2 ps). "
+        << over << " of " << entries.size() << " nodes lie over the bound, and the worst is "
+        << formatted("%.3f", worst.error_over_bound) << " (" << worst.cell << " " << worst.related_pin << " "
+        << worst.sense << (worst.when.empty() ? "" : " when " + worst.when) << " " << worst.table << " at "
+        << formatted("%.4g", worst.point.slew_ns) << " ns and " << formatted("%.4g", worst.point.load_pf)
+        << " pF, written " << formatted("%.3f", worst.written_ns * 1e3) << " ps, drawn "
+        << formatted("%.3f", worst.drawn_ns * 1e3) << " ps). The table gives each timing group's worst node.\n\n"
+        << "| Cell | Arc | Table | Transition (ns) | Load (pF) | Written (ps) | Drawn (ps) | Error |\n"
+        << "| --- | --- | --- | --- | --- | --- | --- | --- |\n";
+    for (const auto& group : order) {
+        const PopulationEntry* most = by_group[group].front();
+        for (const auto* entry : by_group[group])
+            if (entry->error_over_bound > most->error_over_bound)
+                most = entry;
+        out << "| " << group << " | " << most->table << " | " << formatted("%.4g", most->point.slew_ns) << " | "
+            << formatted("%.4g", most->point.load_pf) << " | " << formatted("%.3f", most->written_ns * 1e3) << " | "
+            << formatted("%.3f", most->drawn_ns * 1e3) << " | " << formatted("%.3f", most->error_over_bound)
+            << " |\n";
+    }
+    return out.str();
+}
+
+}  // namespace
 
 std::string sigma_report(const SigmaResult& result, const std::string& command) {
     std::ostringstream out;
@@ -1210,6 +1306,7 @@ std::string sigma_report(const SigmaResult& result, const std::string& command) 
         for (const auto& mismatch : result.written_mismatches)
             out << "- " << mismatch << "\n";
     }
+    out << population_section(result.population);
     if (result.loose_classes.empty())
         out << "\nEvery arc class (cell, related pin and output edge) reaches a direct delay sigma of 2 ps at one "
                "validation point or more.\n";

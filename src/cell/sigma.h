@@ -21,6 +21,8 @@ struct SigmaLimits {
     std::size_t vectors = 200;
     std::uint64_t vector_seed = 20211;
     std::uint64_t point_seed = 2027;
+    std::size_t population_vectors = 10000;  // the fresh draw that the written tables are held to
+    std::uint64_t population_seed = 4127;
     double fraction = 0.05, floor_ns = 0.002;  // the aged table bound, max(5 % of direct, 2 ps)
     double ratio_bound = 0.1, ratio_floor_ns = 0.0002;
     double left_out_bound = 0.01;  // change of sigma when every group is stepped
@@ -48,6 +50,7 @@ struct ShiftVectors {
     std::vector<std::string> transistors;
     std::vector<double> means;                  // the aged netlist's shift of each transistor
     std::vector<std::vector<double>> shifts;    // [sample][transistor]
+    std::vector<double> sigmas;                 // the law's sigma of each transistor, sqrt(N0 E[dVth^2] / s)
 
     std::size_t index(const std::string& transistor) const;  // a name that it lacks is a RunError
 };
@@ -57,8 +60,8 @@ struct ShiftVectors {
 ShiftVectors draw_vectors(const std::string& cell, const std::vector<AgedTransistor>& transistors,
                           const std::map<std::string, DeviceLaw>& laws, std::size_t count, std::uint64_t seed);
 
-// The vectors' file and its reader. A missing file, a garbled line, or a cell whose samples or transistors are
-// incomplete is an InputError naming the file and line.
+// The vectors' file and its reader. A missing file, a garbled line, a sigma below 0, or a cell whose samples or
+// transistors are incomplete is an InputError naming the file and line.
 std::string vectors_csv(const std::vector<ShiftVectors>& vectors, const std::string& generator);
 std::vector<ShiftVectors> read_vectors_csv(const std::filesystem::path& path);
 const ShiftVectors& cell_vectors(const std::vector<ShiftVectors>& vectors, const std::string& cell);
@@ -84,7 +87,9 @@ std::vector<StateSensitivity> read_sensitivities_csv(const std::filesystem::path
 double sample_sigma(const std::vector<double>& values);
 
 // Sigma over the first samples vectors of one table at one point, from the groups counted in the tables, or from
-// every stepped group
+// every stepped group. With law_samples it is the fitted law's sigma in closed form instead: the square root of the
+// sum over groups of the squared sensitivity times each member's law variance.
+constexpr std::size_t law_samples = 0;
 double linear_sigma(const StateSensitivity& state, std::size_t table, std::size_t point, const ShiftVectors& vectors,
                     std::size_t samples, bool every_group = false);
 
@@ -197,8 +202,20 @@ struct SigmaEntry {
 double sigma_error_over_bound(double table_ns, double direct_ns, const SigmaLimits& limits = {});
 double sigma_ratio_error(double table_ns, double direct_ns);
 
+// One node of a written sigma table against the sigma of a fresh draw of the law through the same sensitivities
+struct PopulationEntry {
+    std::string cell, related_pin, sense, when, table;
+    Point point;
+    double written_ns = 0, drawn_ns = 0;
+    double error_over_bound = 0;  // |written - drawn| over the aged table bound of drawn
+};
+
+// The entry of largest error, the first of equals; no entry is a RunError
+const PopulationEntry& worst_population_entry(const std::vector<PopulationEntry>& entries);
+
 struct SigmaResult {
     std::vector<SigmaEntry> entries;
+    std::vector<PopulationEntry> population;  // empty when no fresh draw was given
     std::vector<std::string> loose_classes;  // cell, related pin and edge whose direct sigma stays under 2 ps
     std::vector<std::string> written_mismatches;  // written tables unlike the sigma of the stored files
     std::size_t samples = 0;
@@ -207,11 +224,13 @@ struct SigmaResult {
 
 // Validate the library's sigma tables: two points of every arc group (one in the last interval of both axes),
 // one deck per sample and cell with that sample's shifts, and one at the means. Every written value is also
-// compared with the sigma of the stored files, to 1e-6 relative.
+// compared with the sigma of the stored files, to 1e-6 relative, and, where a fresh draw of the law is given, every
+// node of every written table with its sigma over the whole draw.
 SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& header,
                         const std::filesystem::path& library, const std::vector<StateSensitivity>& states,
                         const std::vector<ShiftVectors>& vectors, const std::filesystem::path& folder,
-                        std::size_t samples, spice::Runner& runner, const SigmaLimits& limits = {});
+                        std::size_t samples, spice::Runner& runner, const SigmaLimits& limits = {},
+                        const std::vector<ShiftVectors>& drawn = {});
 
 // Whether the ratio row judges an entry: a delay table whose direct sigma reaches the ratio floor
 bool ratio_judged(const SigmaEntry& entry);

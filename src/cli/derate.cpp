@@ -376,8 +376,26 @@ int command_sigma_figures(const Arguments& arguments) {
     auto vectors = cell::read_vectors_csv(sigma_folder / "vectors.csv");
     auto states = cell::read_sensitivities_csv(sigma_folder / "sensitivities.csv");
     auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
+
+    // A fresh draw of the fitted laws, with a seed of its own, for every cell of the stored vectors
+    Settings fresh = settings;
+    fresh.aged = false;
+    auto law_file = defect::fit_folder(settings.corner) / "fit_laws.csv";
+    std::vector<std::string> cells;
+    for (const auto& entry : vectors)
+        cells.push_back(entry.cell);
+    auto laws = cell_laws(fresh, cells, law_file);
+    std::vector<cell::ShiftVectors> drawn;
+    for (const auto& cell : cells) {
+        auto source = fresh.netlist(cell);
+        auto transistors = cell::aged_netlist(read_file(source), source.string(), laws, "").transistors;
+        drawn.push_back(cell::draw_vectors(cell, transistors, laws, limits.population_vectors,
+                                           limits.population_seed));
+    }
+
     spice::Runner runner(runner_options(settings));
-    auto result = cell::check_sigma(settings, header, library, states, vectors, sigma_folder, samples, runner, limits);
+    auto result = cell::check_sigma(settings, header, library, states, vectors, sigma_folder, samples, runner, limits,
+                                    drawn);
 
     // Every value under its row's name, because signoff judges each one
     for (const auto& entry : result.entries) {
@@ -395,6 +413,17 @@ int command_sigma_figures(const Arguments& arguments) {
     }
     for (const auto& mismatch : result.written_mismatches)
         std::printf("sigma: %s\n", mismatch.c_str());
+    const auto& population = cell::worst_population_entry(result.population);
+    std::size_t over = std::count_if(result.population.begin(), result.population.end(),
+                                     [](const cell::PopulationEntry& entry) { return entry.error_over_bound > 1; });
+    std::printf("sigma: against a fresh draw of %zu vectors, %zu of %zu table nodes over the bound, worst %s %s %s%s %s "
+                "at %.5g ns, %.5g pF: written %.4f ps, drawn %.4f ps\n",
+                limits.population_vectors, over, result.population.size(), population.cell.c_str(),
+                population.related_pin.c_str(), population.sense.c_str(),
+                population.when.empty() ? "" : (" when " + population.when).c_str(), population.table.c_str(),
+                population.point.slew_ns, population.point.load_pf, population.written_ns * 1e3,
+                population.drawn_ns * 1e3);
+    std::printf("population_sigma_error = %.6f\n", population.error_over_bound);
     for (const auto& name : result.loose_classes)
         std::printf("sigma: %s stays under 2 ps at every validation point, so its error bound is loose\n",
                     name.c_str());
@@ -411,6 +440,11 @@ int command_sigma_figures(const Arguments& arguments) {
                 worst.table.c_str(), runner.simulations(), runner.cache_hits(), result.transients, seconds);
 
     auto misses = cell::sigma_misses(result.entries, limits);
+    if (arguments.options.count("--gate") && population.error_over_bound > 1) {
+        std::fprintf(stderr, "apex-drift: %zu written sigma table nodes lie over the bound from a fresh draw of the "
+                     "fitted laws, worst %.3f\n", over, population.error_over_bound);
+        return 1;
+    }
     if (arguments.options.count("--gate") && !result.written_mismatches.empty()) {
         std::fprintf(stderr, "apex-drift: %zu sigma tables of %s differ from the stored sensitivities\n",
                      result.written_mismatches.size(), library.string().c_str());

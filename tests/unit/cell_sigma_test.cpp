@@ -66,22 +66,25 @@ ShiftVectors three_vectors() {
     vectors.cell = "made_up";
     vectors.transistors = {"X1", "X2", "X3"};
     vectors.means = {0.01, 0.02, 0.03};
+    vectors.sigmas = {0.001, 0.002, 0.003};
     vectors.shifts = {{0.012, 0.020, 0.030}, {0.010, 0.025, 0.031}, {0.007, 0.019, 0.026}};
     return vectors;
 }
 
-// Synthetic vectors of many samples, from the bench's own draw on made-up transistors
-ShiftVectors drawn_vectors(std::size_t count) {
+// Synthetic vectors of many samples, from the bench's own draw on made-up transistors of area ratio s
+ShiftVectors drawn_vectors(std::size_t count, double scale = 1, std::uint64_t seed = 7) {
     std::vector<AgedTransistor> transistors;
     for (const char* name : {"X1", "X2", "X3"}) {
         AgedTransistor transistor;
         transistor.name = name;
         transistor.model = "sky130_fd_pr__nfet_01v8";
-        auto shift = defect::transistor_shift(hand_law(), 10, 1);
+        transistor.area_ratio = scale;
+        auto shift = defect::transistor_shift(hand_law(), 10, scale);
         transistor.mean_v = shift.mean;
+        transistor.sigma_v = std::sqrt(shift.variance);
         transistors.push_back(transistor);
     }
-    auto vectors = draw_vectors("made_up", transistors, pair_laws(10), count, 7);
+    auto vectors = draw_vectors("made_up", transistors, pair_laws(10), count, seed);
     return vectors;
 }
 
@@ -103,6 +106,48 @@ TEST(CellSigma, SampleSigmaOfThreeVectorsByHand) {
 
     std::printf("more vectors than stored is refused\n");
     EXPECT_THROW(linear_sigma(state, 0, 0, three_vectors(), 4), RunError);
+}
+
+TEST(CellSigma, LawSigmaByHandAndAgainstALargeDraw) {
+    std::printf("sensitivities 2 and 3 ns/V on X1 and on X2 + X3, law sigmas 1, 2 and 3 mV: "
+                "sqrt(2^2 1 + 3^2 (4 + 9)) = 11 ps\n");
+    auto state = one_point_state(2, 3);
+    EXPECT_NEAR(linear_sigma(state, 0, 0, three_vectors(), law_samples), 0.011, 1e-12);
+    std::printf("a group left out counts only when every group is asked for\n");
+    state.in_tables = {true, false};
+    EXPECT_NEAR(linear_sigma(state, 0, 0, three_vectors(), law_samples), 0.002, 1e-12);
+    EXPECT_NEAR(linear_sigma(state, 0, 0, three_vectors(), law_samples, true), 0.011, 1e-12);
+    std::printf("vectors without a law sigma of every transistor are refused\n");
+    auto bare = three_vectors();
+    bare.sigmas.pop_back();
+    EXPECT_THROW(linear_sigma(state, 0, 0, bare, law_samples), RunError);
+
+    std::printf("at s = 1 and s = 2, the closed form against 20,000 vectors of the bench's own draw, within 3 %%; a "
+                "closed form without the 1 / s would miss at s = 2 by 41 %%\n");
+    state = one_point_state(2, 3);
+    for (double scale : {1.0, 2.0}) {
+        auto vectors = drawn_vectors(20000, scale, 13);
+        double law = linear_sigma(state, 0, 0, vectors, law_samples);
+        double drawn = linear_sigma(state, 0, 0, vectors, 20000);
+        std::printf("  s = %g: closed form %.4f ps, draw %.4f ps\n", scale, law * 1e3, drawn * 1e3);
+        EXPECT_NEAR(law, drawn, 0.03 * drawn);
+    }
+}
+
+TEST(CellSigma, PopulationWorstInBothOrders) {
+    std::printf("the worst node against the fresh draw is the largest error, whichever order the nodes come in, "
+                "and no node is refused\n");
+    PopulationEntry low, high, middle;
+    low.error_over_bound = 0.2;
+    low.table = "cell_fall";
+    high.error_over_bound = 1.0001;
+    high.table = "cell_rise";
+    middle.error_over_bound = 0.9999;
+    middle.table = "rise_transition";
+    EXPECT_EQ(worst_population_entry({low, high, middle}).table, "cell_rise");
+    EXPECT_EQ(worst_population_entry({middle, high, low}).table, "cell_rise");
+    EXPECT_EQ(worst_population_entry({middle, low}).table, "rise_transition");
+    EXPECT_THROW(worst_population_entry({}), RunError);
 }
 
 TEST(CellSigma, SymmetryGroupsAndTheGroupsThatConduct) {
@@ -188,6 +233,9 @@ TEST(CellSigma, StoredFilesRoundTripAndBadOnesFail) {
     for (std::size_t sample = 0; sample < 5; ++sample)
         for (std::size_t k = 0; k < 3; ++k)
             EXPECT_NEAR(read[0].shifts[sample][k], vectors.shifts[sample][k], 1e-12);
+    ASSERT_EQ(read[0].sigmas.size(), 3u);
+    for (std::size_t k = 0; k < 3; ++k)
+        EXPECT_NEAR(read[0].sigmas[k], vectors.sigmas[k], 1e-12 * vectors.sigmas[k]);
 
     auto state = one_point_state(2, 3);
     state.in_tables = {true, false};
@@ -213,6 +261,22 @@ TEST(CellSigma, StoredFilesRoundTripAndBadOnesFail) {
     auto short_text = text.substr(0, text.rfind("made_up,4,X3"));
     write_atomic(folder / "short.csv", short_text);
     EXPECT_NE(input_error([&] { read_vectors_csv(folder / "short.csv"); }).find("lacks X3"), std::string::npos);
+    std::printf("a sigma below 0, or one that changes between samples, fails\n");
+    std::string sigma = spice::number(vectors.sigmas[2]);
+    std::string last = "made_up,4,X3," + spice::number(vectors.means[2]) + "," + sigma + ",";
+    ASSERT_NE(text.find(last), std::string::npos);
+    auto negative = text;
+    negative.replace(negative.find(last), last.size(),
+                     "made_up,4,X3," + spice::number(vectors.means[2]) + ",-" + sigma + ",");
+    write_atomic(folder / "negative.csv", negative);
+    EXPECT_NE(input_error([&] { read_vectors_csv(folder / "negative.csv"); }).find("below 0"), std::string::npos);
+    auto changed = text;
+    changed.replace(changed.find(last), last.size(),
+                    "made_up,4,X3," + spice::number(vectors.means[2]) + "," + spice::number(2 * vectors.sigmas[2]) +
+                        ",");
+    write_atomic(folder / "changed.csv", changed);
+    EXPECT_NE(input_error([&] { read_vectors_csv(folder / "changed.csv"); }).find("another mean or sigma"),
+              std::string::npos);
 
     text = read_file(folder / "sensitivities.csv");
     garbled = text;
