@@ -91,11 +91,13 @@ its member count gives the sensitivity of one member. A group whose gate is a si
 not stepped in that state. For the side state of each cell that leaves the most groups out, every group is stepped,
 and the derate report gives the change of sigma when the left-out ones count too. It must stay under 1 %.
 
-The 200 shift vectors of each cell are drawn with a fixed seed. Each transistor's shift is a Poisson count of
-mean N0·s of shifts of equation 5, each scaled by 1/s, so a transistor with no defect has no shift at all. The
-sigma at a point is the sample standard deviation (n − 1) of the linearized value over the 200 vectors. A
-conditional group takes its own side state. The default group takes, at each point and output edge, the state
-whose delay is largest at the means, for the delay and the transition alike, as its delay tables do.
+Each transistor's shift is a Poisson count of mean N0·s of shifts of equation 5, each scaled by 1/s, so a
+transistor with no defect has no shift at all, and its variance is N0·E[ΔVth²]/s. The transistors shift
+independently, so the written sigma at a point is the law's own in closed form, the square root of the sum over the
+counted groups of the squared sensitivity of one member times the members' variances. A conditional group takes its
+own side state. The default group takes, at each point and output edge, the state whose delay is largest at the
+means, for the delay and the transition alike, as its delay tables do. 200 shift vectors of each cell are also
+drawn with a fixed seed, and the validation below runs the first of them.
 
 ``apex-drift derate`` writes the vectors to ``build/derate/sigma/vectors.csv``, with each transistor's mean and law
 sigma, sqrt(N0 E[dVth^2] / s), beside its shifts, the sensitivities to
@@ -141,19 +143,21 @@ and ``--rounds N`` stops after N rounds and writes the grid with the misses that
      - 4 rounds, no miss
    * - sky130_fd_sc_hd__a21oi_2
      - 11 x 10
-     - stopped after round 2 with 6 misses, worst 1.31 times the rule (15 x 15 after 6 rounds has none)
+     - stopped after round 2 with 6 misses, worst 1.31 times the rule (15 x 15 after 6 rounds had none)
    * - sky130_fd_sc_hd__mux2i_1
      - 9 x 9
-     - stopped after round 2 with 7 misses, worst 1.71 times the rule (15 x 13 after 6 rounds has none)
+     - stopped after round 2 with 8 misses, worst 1.72 times the rule (15 x 13 after 6 rounds had none)
    * - sky130_fd_sc_hd__xor2_1
      - 10 x 8
      - 2 rounds, no miss
 
-The full grids of a21oi_2 and mux2i_1 would take their sensitivities alone to about 19 minutes on 2 cores, which
-would carry CI past its 60 minutes, so both stop after round 2 and stand in ``signoff/pending`` with their worst
-miss. On these grids the delay ratio of the validation was at most 0.049 with the committed draw of points, and
-0.063, 0.047 and 0.051 with seeds 1, 2 and 3 (``sigma-figures --seed`` on the build of commit 39bc988), where the
-kit's 7 x 7 axes had given 0.094 and, with seed 2, 0.112.
+The grids were refined on the sigma of the stored 200 vectors. ``sigma-grid --check`` on the law's sigma at commit
+COMMIT found the misses of the table, and none in inv_4, nor3_1 or xor2_1 (worst 0.983, 0.982 and 0.787 times
+the rule). The full grids of a21oi_2 and mux2i_1 would take their sensitivities alone to about 19 minutes on 2
+cores, which would carry CI past its 60 minutes, so both stop after round 2 and stand in ``signoff/pending`` with
+their worst miss. On these grids the delay ratio of the validation was at most 0.049 with the committed draw of
+points, and 0.063, 0.047 and 0.051 with seeds 1, 2 and 3 (``sigma-figures --seed`` on the build of commit
+39bc988, with the draw's sigma written), where the kit's 7 x 7 axes had given 0.094 and, with seed 2, 0.112.
 
 Note that ``early_and_late`` gives one sigma for both tails. The shift of a transistor is a skewed sum of a few
 defects, so the late tail is longer than the early one, and mean + 3σ falls short of the 99.865 % point of the
@@ -169,10 +173,13 @@ applies that sample's shifts as gate-series sources and runs every side state of
 ``make derate`` runs the first 50 of the 200 vectors (``SAMPLES=200`` runs all of them), and one more deck per cell
 runs the means.
 
-The table sigma is interpolated at the point and scaled by σ_S/σ_200, where both come from the stored sensitivities
-and σ_S uses the same first S vectors as the direct runs. The comparison so carries no sampling noise, and still
-judges the values that were written. Every written value is also compared with σ_200 recomputed from the stored
-files, to 1e-6 relative.
+The table sigma is interpolated at the point and scaled by σ_S/σ_law, where σ_S is the sample sigma of the same
+first S vectors as the direct runs and σ_law the law's closed form, both through the stored sensitivities. The
+comparison so carries no sampling noise, and it judges the linearization and the interpolation of the written
+tables. The written values themselves are judged against the law: every node of every written table is compared
+with the sample sigma of 10,000 fresh vectors of the fitted laws, drawn with a seed of their own, through the same
+sensitivities, which shares nothing with the stored draw. Every written value is also compared with the closed form
+recomputed from the stored files, to 1e-6 relative.
 
 .. list-table::
    :header-rows: 1
@@ -190,11 +197,18 @@ files, to 1e-6 relative.
    * - ``transition_ratio_error``
      - none
      - the same ratio of the two transition tables, printed for review
+   * - ``population_sigma_error``
+     - at most 1
+     - \|σ_written − σ_drawn\| / max(5 % of σ_drawn, 2 ps) at every node of every written table, σ_drawn over
+       the 10,000 fresh vectors
 
 The report ``build/derate/sigma.md`` lists every entry with the mean of the direct runs beside the aged table, and
 names each arc class (cell, related pin and output edge) whose direct delay sigma stays under 2 ps at both points,
-because the 2 ps floor is loose there. ``make derate`` fails when an entry is past a bound or a written value
-differs from the stored files.
+because the 2 ps floor is loose there, and each timing group's worst node against the fresh draw. ``make derate``
+fails when an entry or a node is past a bound or a written value differs from the stored files. In ``make derate``
+at commit COMMIT the worst node lies at 0.332 of the bound (nor3_1 A cell_rise at 1.5 ns and 1.1 fF, written
+22.29 ps, drawn 21.63 ps), where the sigma of the stored 200 vectors had put 249 of the 8,264 nodes past it, the
+worst at 2.649 (mux2i_1 A1 cell_rise at 1.5 ns and 68.7 fF, 29.13 ps against 34.43 ps).
 
 The transition sigma is not held to the ratio bound. A transition moves by a few tens of femtoseconds for a 5 mV
 step, its sensitivity can change sign between two grid points, and bilinear interpolation of such a table missed the
@@ -219,7 +233,7 @@ Sign-off
 
 ``signoff/apex-drift.toml`` adds the corner ``tt_aged`` (process tt, 1.8 V, 25 °C, the aged library) with
 ``unlike_kit``, so ``signoff``'s liberty and arcs checks simulate the aged tables on the aged netlists, and its
-reference check against the kit is left out. Five rows judge the aged part.
+reference check against the kit is left out. Six rows judge the aged part.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +258,9 @@ reference check against the kit is left out. Five rows judge the aged part.
    * - ``aged_sigma_ratio_error``
      - at most 0.1
      - ``ratio_error`` of the ``aged_sigma`` bench, an accuracy gate
+   * - ``aged_sigma_population_error``
+     - at most 1
+     - ``population_sigma_error`` of the ``aged_sigma`` bench, an accuracy gate
 
 The ``derate`` bench (``apex-drift derate-figures``) prints every transistor's and every device's ratio under its
 row's name, and ``signoff`` judges each value, so no choice of a worst one can hide a value past a bound. The

@@ -41,7 +41,8 @@ are loaded towards ``max_capacitance``, and cases 167 to 175 come from a review 
 requirements, with four further designs timed on a patched copy of the written library and ngspice probes of
 the matching and check decks. Case 176 was found by timing designs whose receivers drive loads of their own, and
 cases 177 to 184 come from a review of its repair against its requirements, with sixteen further designs timed by
-OpenSTA against ngspice on the repaired libraries and reruns of the matching decks.
+OpenSTA against ngspice on the repaired libraries and reruns of the matching decks. Case 185 was found by a Monte
+Carlo of the fitted laws apart from the stored draw.
 A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
@@ -1236,9 +1237,10 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
        draw that dropped the 1/s scale or the Poisson count would pass both sigma rows, which read the same file.
      - high
      - The draw is tested at s = 0.5, 1 and 2 against N0·E[ΔVth] and N0·E[ΔVth²]/s, and its share of no defect
-       against e^(−N0·s). A row over the stored vectors and a planted fault that drops 1/s are not built.
-     - ``CellSigma.VectorsFollowTheCountAndShiftLaws``; the row and its fault stand open in
-       ``todo:sigma:review``.
+       against e^(−N0·s). The written sigma is the law's closed form, held to a fresh draw (case 185), and the
+       closed form to a draw at s = 2. A planted fault that drops 1/s is not built.
+     - ``CellSigma.VectorsFollowTheCountAndShiftLaws``, ``CellSigma.LawSigmaByHandAndAgainstALargeDraw``; the
+       fault stands open in ``todo:sigma:review``.
    * - 144
      - ``echo $&value`` prints 6 digits, so a delay near a nanosecond changes in steps of 10 fs, as large as some
        5 mV steps (nor3_1 X3 rise read 20 fs against 10 fs converged).
@@ -1562,6 +1564,12 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - low
      - Not built.
      - None yet.
+   * - 185
+     - The sigma tables were one draw's sample sigma of 200 vectors, and sigma-figures scaled them by that draw's
+       own sigma, so mux2i_1 A1 cell_rise sat 15 % under the fitted law's sigma, which no row saw.
+     - high
+     - Write the law's closed form; hold every node to a fresh draw.
+     - ``aged_sigma_population_error`` in ``make derate`` and ``signoff``.
 
 Notes on cases 13 to 15
 -----------------------

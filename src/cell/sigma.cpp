@@ -637,8 +637,7 @@ std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const 
 }
 
 void add_sigma_tables(std::vector<CellRecord>& records, liberty::KitHeader& header,
-                      const std::vector<StateSensitivity>& states, const std::vector<ShiftVectors>& vectors,
-                      const SigmaLimits& limits) {
+                      const std::vector<StateSensitivity>& states, const std::vector<ShiftVectors>& vectors) {
     for (auto& record : records) {
         const std::string& cell = record.netlist.name;
         const ShiftVectors& cell_shifts = cell_vectors(vectors, cell);
@@ -691,7 +690,7 @@ void add_sigma_tables(std::vector<CellRecord>& records, liberty::KitHeader& head
                 }
                 if (!arc.when.empty() && state < 0)
                     throw RunError(cell + " " + arc.related_pin + " when " + arc.when + " is no side state");
-                auto tables = sigma_tables(own, state, cell_shifts, limits.vectors);
+                auto tables = sigma_tables(own, state, cell_shifts, law_samples);
                 arc.sigma_cell_rise = liberty::TimingTable{name, tables[0]};
                 arc.sigma_cell_fall = liberty::TimingTable{name, tables[1]};
                 arc.sigma_rise_transition = liberty::TimingTable{name, tables[2]};
@@ -749,9 +748,9 @@ SigmaGridResult refine_sigma_grid(const Settings& settings, const liberty::KitHe
                     table.values.assign(grid.slews_ns.size(), std::vector<double>(grid.loads_pf.size()));
                     for (std::size_t p = 0; p < on_grid; ++p)
                         table.values[p / grid.loads_pf.size()][p % grid.loads_pf.size()] =
-                            group_sigma(own, timing, cell_shifts, limits.vectors, t, p);
+                            group_sigma(own, timing, cell_shifts, law_samples, t, p);
                     for (std::size_t k = 0; k < tests.size(); ++k) {
-                        double simulated = group_sigma(own, timing, cell_shifts, limits.vectors, t, on_grid + k);
+                        double simulated = group_sigma(own, timing, cell_shifts, law_samples, t, on_grid + k);
                         double interpolated = table.lookup(tests[k].point.slew_ns, tests[k].point.load_pf);
                         double error = sigma_grid_error(interpolated, simulated, t, refine);
                         errors[k] = std::max(errors[k], error);
@@ -1054,7 +1053,7 @@ SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& head
                 throw RunError(record.netlist.name + " when " + arc.when + " allows " + std::to_string(allowed.size()) +
                                " side states; a sigma table takes one");
             auto tables_samples = sigma_tables(own, state, cell_shifts, samples);
-            auto tables_all = sigma_tables(own, state, cell_shifts, limits.vectors);
+            auto tables_law = sigma_tables(own, state, cell_shifts, law_samples);
 
             // Every node of every written table against the whole fresh draw
             std::string group_name = record.netlist.name + " " + arc.related_pin + " " + arc.timing_sense +
@@ -1085,7 +1084,7 @@ SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& head
                 auto written = arc.sigma.find("ocv_sigma_" + table_names()[t]);
                 if (written == arc.sigma.end())
                     continue;
-                const auto& expected = tables_all[t];
+                const auto& expected = tables_law[t];
                 if (written->second.index_1 != expected.index_1 || written->second.index_2 != expected.index_2) {
                     result.written_mismatches.push_back(group_name + " ocv_sigma_" + table_names()[t] +
                                                         " lies on other axes than its sigma grid");
@@ -1099,7 +1098,7 @@ SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& head
                 if (largest > 1e-6)
                     result.written_mismatches.push_back(group_name + " ocv_sigma_" + table_names()[t] + " is up to " +
                                                         formatted("%.4g", largest * 100) +
-                                                        " % off the sigma of the stored sensitivities");
+                                                        " % off the law's sigma through the stored sensitivities");
             }
 
             for (std::size_t p = 0; p < points[r][g].size(); ++p) {
@@ -1140,8 +1139,8 @@ SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& head
                     entry.point = point;
                     entry.read_ns = table_at(sigma->second, point);
                     entry.sigma_samples_ns = table_at(tables_samples[t], point);
-                    entry.sigma_all_ns = table_at(tables_all[t], point);
-                    entry.table_ns = entry.sigma_all_ns > 0 ? entry.read_ns * entry.sigma_samples_ns / entry.sigma_all_ns
+                    entry.sigma_law_ns = table_at(tables_law[t], point);
+                    entry.table_ns = entry.sigma_law_ns > 0 ? entry.read_ns * entry.sigma_samples_ns / entry.sigma_law_ns
                                                             : entry.read_ns;
                     entry.direct_ns = sample_sigma(values);
                     double sum = 0;
@@ -1262,8 +1261,10 @@ std::string sigma_report(const SigmaResult& result, const std::string& command) 
     out << "Written by `" << command << "` with " << result.samples
         << " Monte Carlo samples a point, one deck a sample and cell, " << result.transients
         << " transients simulated (the rest from the cache). The table sigma is read back from the library at the "
-           "point and scaled by sigma_S / sigma_200 of the stored sensitivities, so that it compares with the same "
-           "vectors as the direct runs. Error is |table - direct| / max(5 % of direct, 2 ps), and the ratio "
+           "point and scaled by sigma_S / sigma_law, the sample sigma of the same S vectors over the law's closed "
+           "form, both through the stored sensitivities, so that it compares with the same vectors as the direct "
+           "runs. The validation therefore judges the linearization and the interpolation of the written tables, and "
+           "the section against the law judges the written values themselves. Error is |table - direct| / max(5 % of direct, 2 ps), and the ratio "
            "|table / direct - 1| is given where the direct sigma is at least 0.2 ps. The mean of the runs is set "
            "beside the aged table, with its standard error (direct sigma over the square root of the sample count).\n\n"
         << "| Cell | Arc | Table | Transition (ns) | Load (pF) | Read (ps) | Table (ps) | Direct (ps) | Error | Ratio "
@@ -1300,9 +1301,9 @@ std::string sigma_report(const SigmaResult& result, const std::string& command) 
             << formatted("%.3f", transition->direct_ns * 1e3) << " ps).";
     out << "\n";
     if (result.written_mismatches.empty())
-        out << "\nEvery written sigma value equals the sigma of the stored sensitivities and vectors to 1e-6.\n";
+        out << "\nEvery written sigma value equals the law's sigma through the stored sensitivities to 1e-6.\n";
     else {
-        out << "\nThese written tables differ from the sigma of the stored sensitivities and vectors:\n\n";
+        out << "\nThese written tables differ from the law's sigma through the stored sensitivities:\n\n";
         for (const auto& mismatch : result.written_mismatches)
             out << "- " << mismatch << "\n";
     }

@@ -124,10 +124,10 @@ std::vector<StateSensitivity> run_sensitivities(const Settings& settings, const 
 double group_sigma(const std::vector<const StateSensitivity*>& states, int state, const ShiftVectors& vectors,
                    std::size_t samples, std::size_t table, std::size_t point);
 
-// Add the sigma tables to every timing group of the records' models, on a template of the sigma grid's size
+// Add the sigma tables to every timing group of the records' models, on a template of the sigma grid's size, each
+// value the fitted law's sigma in closed form through the sensitivities
 void add_sigma_tables(std::vector<CellRecord>& records, liberty::KitHeader& header,
-                      const std::vector<StateSensitivity>& states, const std::vector<ShiftVectors>& vectors,
-                      const SigmaLimits& limits = {});
+                      const std::vector<StateSensitivity>& states, const std::vector<ShiftVectors>& vectors);
 
 // The grid rule on sigma, tighter than each row's bound as the table grids' 3 % or 1.5 ps is tighter than 5 % or
 // 2 ps: delay sigma within 6 % or 0.15 ps, transition sigma within 3 % or 1.5 ps, of the sigma simulated at every
@@ -190,8 +190,8 @@ ArcValues sample_run_values(const spice::Result& result, std::size_t run, Sense 
 struct SigmaEntry {
     std::string cell, related_pin, sense, when, table;
     Point point;
-    double table_ns = 0;          // read back from the library at the point, times sigma_S / sigma_200
-    double read_ns = 0, sigma_samples_ns = 0, sigma_all_ns = 0;
+    double table_ns = 0;          // read back from the library at the point, times sigma_S / sigma_law
+    double read_ns = 0, sigma_samples_ns = 0, sigma_law_ns = 0;
     double direct_ns = 0;         // over the S sampled runs
     double mean_ns = 0, aged_ns = 0;  // mean of the runs, and the aged table at the point
     double error_over_bound = 0;

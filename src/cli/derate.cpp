@@ -168,7 +168,7 @@ std::string sigma_left_out_section(const std::vector<cell::StateSensitivity>& st
         if (left.empty())
             continue;
         shown.insert(state.cell);
-        double change = cell::left_out_change(state, cell::cell_vectors(vectors, state.cell), limits.vectors,
+        double change = cell::left_out_change(state, cell::cell_vectors(vectors, state.cell), cell::law_samples,
                                               limits.ratio_floor_ns);
         out << "| " << state.cell << " | " << state.related_pin << " " << state.sense << " when `" << state.when
             << "` | " << left << " | " << formatted("%.3f", change * 100) << " |\n";
@@ -241,7 +241,7 @@ int command_derate(const Arguments& arguments) {
         write_atomic(sigma_folder / "sensitivities.csv",
                      cell::sensitivities_csv(sensitivities, "sensitivities written by `" + arguments.line +
                                                                 "` at commit " + source_commit()));
-        cell::add_sigma_tables(kept, header, sensitivities, vectors, limits);
+        cell::add_sigma_tables(kept, header, sensitivities, vectors);
         left_out_section = sigma_left_out_section(sensitivities, vectors, limits);
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - sigma_start).count();
         std::printf("derate: sensitivities of %zu side states, %d transients, %.1f s\n", sensitivities.size(),

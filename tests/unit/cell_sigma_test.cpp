@@ -332,13 +332,13 @@ TEST(CellSigma, RowsJustPastTheirBoundsAndTheWorstInBothOrders) {
 }
 
 TEST(CellSigma, SameVectorsCarryNoSamplingNoise) {
-    std::printf("a linear cell simulated with the first 50 vectors: the table scaled by sigma_50 / sigma_200 matches "
-                "it exactly, and other vectors or a swapped table do not\n");
+    std::printf("a linear cell simulated with the first 50 vectors: the law's table scaled by sigma_50 / sigma_law "
+                "matches it exactly, and other vectors or a swapped table do not\n");
     auto vectors = drawn_vectors(200);
     auto state = one_point_state(2, 3);
     for (std::size_t p = 0; p < 4; ++p)
         state.per_member[1][p] = {0.4, 0.9};
-    auto tables = sigma_tables({&state}, -1, vectors, 200);
+    auto tables = sigma_tables({&state}, -1, vectors, law_samples);
     auto first = sigma_tables({&state}, -1, vectors, 50);
     Point point{0.1, 0.01};
 

@@ -96,11 +96,12 @@ libraries, against the bound of 10 % (`timed_path_error`), in `make timed-paths`
 `doc/paths.rst`).
 
 Every timing group of the aged library also carries LVF sigma tables (`ocv_sigma_cell_rise` and the other three),
-from 5 mV sensitivities of each symmetry group and 200 drawn shift vectors, on sigma grids refined by the grid
-rule. Against one ngspice deck per Monte Carlo sample (the first 50 vectors) at two points of every arc group, the
-worst `aged_sigma_error` is 0.589 (bound 1) and the worst delay `aged_sigma_ratio_error` is 0.0470 (bound 0.1), in
-`make check` on a clean clone of commit 57b96a8 on 2 cores, with the laws of the repaired fit (see "Sigma tables" in
-`doc/derate.rst`).
+the fitted laws' sigma in closed form through 5 mV sensitivities of each symmetry group, on sigma grids refined by
+the grid rule. Against one ngspice deck per Monte Carlo sample (the first 50 of 200 stored vectors) at two points of
+every arc group, the worst `aged_sigma_error` is 0.589 (bound 1) and the worst delay `aged_sigma_ratio_error` is
+0.0470 (bound 0.1), and every node of every written table lies within 0.332 of the bound from the sigma of 10,000
+fresh vectors of the laws (`aged_sigma_population_error`), in `make derate` at commit COMMIT (see "Sigma tables"
+in `doc/derate.rst`).
 
 ## Where the results land
 
