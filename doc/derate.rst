@@ -152,7 +152,7 @@ and ``--rounds N`` stops after N rounds and writes the grid with the misses that
      - 2 rounds, no miss
 
 The grids were refined on the sigma of the stored 200 vectors. ``sigma-grid --check`` on the law's sigma at commit
-COMMIT found the misses of the table, and none in inv_4, nor3_1 or xor2_1 (worst 0.983, 0.982 and 0.787 times
+f761141 found the misses of the table, and none in inv_4, nor3_1 or xor2_1 (worst 0.983, 0.982 and 0.787 times
 the rule). The full grids of a21oi_2 and mux2i_1 would take their sensitivities alone to about 19 minutes on 2
 cores, which would carry CI past its 60 minutes, so both stop after round 2 and stand in ``signoff/pending`` with
 their worst miss. On these grids the delay ratio of the validation was at most 0.049 with the committed draw of
@@ -206,7 +206,7 @@ The report ``build/derate/sigma.md`` lists every entry with the mean of the dire
 names each arc class (cell, related pin and output edge) whose direct delay sigma stays under 2 ps at both points,
 because the 2 ps floor is loose there, and each timing group's worst node against the fresh draw. ``make derate``
 fails when an entry or a node is past a bound or a written value differs from the stored files. In ``make derate``
-at commit COMMIT the worst node lies at 0.332 of the bound (nor3_1 A cell_rise at 1.5 ns and 1.1 fF, written
+at commit f761141 the worst node lies at 0.332 of the bound (nor3_1 A cell_rise at 1.5 ns and 1.1 fF, written
 22.29 ps, drawn 21.63 ps), where the sigma of the stored 200 vectors had put 249 of the 8,264 nodes past it, the
 worst at 2.649 (mux2i_1 A1 cell_rise at 1.5 ns and 68.7 fF, 29.13 ps against 34.43 ps).
 

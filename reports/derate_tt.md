@@ -1,6 +1,6 @@
 # Ageing derate at tt_025C_1v80_aged
 
-Written by `apex-drift derate --corner tt` at commit e5546acd346e from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
+Written by `apex-drift derate --corner tt` at commit f761141f2c22 from build/mcf/tt/fit_laws.csv. Every defect of equation 6 is taken as charged, so a transistor's count is the fitted N0 of its device type at the nominal bias. The mean shift m = N0 E[dVth] is applied as a gate-series source in `build/netlist/tt_aged/`, and sigma = sqrt(N0 E[dVth^2] / s) is given for a transistor of the fitted size (s = 1), which every transistor of the five cells has.
 
 | Device | Fitted N0 | True N0 | Fitted m (mV) | True m (mV) | Fitted over true | Fitted sigma (mV) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -77,10 +77,10 @@ A symmetry group whose gate is a side input held at its off level is not stepped
 
 | Cell | Arc | Groups left out | Largest change (%) |
 | --- | --- | --- | --- |
-| sky130_fd_sc_hd__nor3_1 | A negative_unate when `!B&!C` | X2, X5 | 0.003 |
-| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when `!A1&!A2` | X0, X2, X3, X10 | 0.005 |
-| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when `!A1&!S` | X1, X3, X8 | 0.002 |
-| sky130_fd_sc_hd__xor2_1 | A positive_unate when `!B` | X1, X2 | 0.013 |
+| sky130_fd_sc_hd__nor3_1 | A negative_unate when `!B&!C` | X2, X5 | 0.000 |
+| sky130_fd_sc_hd__a21oi_2 | B1 negative_unate when `!A1&!A2` | X0, X2, X3, X10 | 0.000 |
+| sky130_fd_sc_hd__mux2i_1 | A0 negative_unate when `!A1&!S` | X1, X3, X8 | 0.000 |
+| sky130_fd_sc_hd__xor2_1 | A positive_unate when `!B` | X1, X2 | 0.000 |
 | sky130_fd_sc_hd__inv_4 | every side state | none | 0 |
 
 ## Shift inferred from the current step
