@@ -53,7 +53,8 @@ Commands
        the netlists alone
    * - ``apex-drift sigma-figures --corner tt``
      - judge the aged library's sigma tables against one deck per Monte Carlo sample at two points of every arc
-       group, print every figure as the ``aged_sigma`` bench does and write ``build/derate/sigma.md``
+       group and every node of them against 10,000 fresh vectors of the fitted laws, print every figure as the
+       ``aged_sigma`` bench does and write ``build/derate/sigma.md``
        (``--samples N`` of the 200 vectors, default 50; ``--seed N`` for other points; ``--gate`` exits 1 past a
        bound)
    * - ``apex-drift derate-figures --corner tt``
