@@ -173,13 +173,15 @@ applies that sample's shifts as gate-series sources and runs every side state of
 ``make derate`` runs the first 50 of the 200 vectors (``SAMPLES=200`` runs all of them), and one more deck per cell
 runs the means.
 
-The table sigma is interpolated at the point and scaled by σ_S/σ_law, where σ_S is the sample sigma of the same
-first S vectors as the direct runs and σ_law the law's closed form, both through the stored sensitivities. The
-comparison so carries no sampling noise, and it judges the linearization and the interpolation of the written
-tables. The written values themselves are judged against the law: every node of every written table is compared
-with the sample sigma of 10,000 fresh vectors of the fitted laws, drawn with a seed of their own, through the same
-sensitivities, which shares nothing with the stored draw. Every written value is also compared with the closed form
-recomputed from the stored files, to 1e-6 relative.
+Every node of every written table is first compared with the sample sigma of 10,000 fresh vectors of the fitted
+laws, drawn with a seed of their own, through the same sensitivities. The fresh draw shares the sensitivities, the
+law file and the drawing code with the written tables, and its transistors must carry the stored means and law
+sigmas, so vectors written from another fit are refused. The table sigma is then interpolated at each validation
+point and scaled by σ_S/σ_drawn, where σ_S is the sample sigma of the same first S stored vectors as the direct
+runs and σ_drawn that of the fresh draw, both through the stored sensitivities. The comparison so carries the
+stored draw's sampling error on both sides, and it judges the linearization, the interpolation and the written
+values up to the fresh draw's own noise (about 1 % a node). Every written value is also compared with the closed
+form recomputed from the stored files, to 1e-6 relative.
 
 .. list-table::
    :header-rows: 1
@@ -205,10 +207,13 @@ recomputed from the stored files, to 1e-6 relative.
 The report ``build/derate/sigma.md`` lists every entry with the mean of the direct runs beside the aged table, and
 names each arc class (cell, related pin and output edge) whose direct delay sigma stays under 2 ps at both points,
 because the 2 ps floor is loose there, and each timing group's worst node against the fresh draw. ``make derate``
-fails when an entry or a node is past a bound or a written value differs from the stored files. In ``make derate``
-at commit f761141 the worst node lies at 0.332 of the bound (nor3_1 A cell_rise at 1.5 ns and 1.1 fF, written
-22.29 ps, drawn 21.63 ps), where the sigma of the stored 200 vectors had put 249 of the 8,264 nodes past it, the
-worst at 2.649 (mux2i_1 A1 cell_rise at 1.5 ns and 68.7 fF, 29.13 ps against 34.43 ps).
+fails when an entry or a node is past a bound or a written value differs from the stored files, and prints every
+such failure first. In ``make derate`` at commit COMMIT the worst node lies at 0.332 of the bound (nor3_1 A
+cell_rise at 1.5 ns and 1.1 fF, written 22.29 ps, drawn 21.63 ps), where the sigma of the stored 200 vectors had
+put 249 of the 8,264 nodes past it, the worst at 2.649 (mux2i_1 A1 cell_rise at 1.5 ns and 68.7 fF, 29.13 ps
+against 34.43 ps). The planted fault ``tests/faults/law_variance_without_mean_square.patch`` writes N0·Var[ΔVth]/s
+in place of N0·E[ΔVth²]/s, 0.79 to 0.82 of the law's sigma, and ``aged_sigma_population_error`` must catch it
+(3.830 on a copy of that build, with ``aged_sigma_error`` at 2.982).
 
 The transition sigma is not held to the ratio bound. A transition moves by a few tens of femtoseconds for a 5 mV
 step, its sensitivity can change sign between two grid points, and bilinear interpolation of such a table missed the

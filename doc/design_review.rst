@@ -42,7 +42,9 @@ requirements, with four further designs timed on a patched copy of the written l
 the matching and check decks. Case 176 was found by timing designs whose receivers drive loads of their own, and
 cases 177 to 184 come from a review of its repair against its requirements, with sixteen further designs timed by
 OpenSTA against ngspice on the repaired libraries and reruns of the matching decks. Case 185 was found by a Monte
-Carlo of the fitted laws apart from the stored draw.
+Carlo of the fitted laws apart from the stored draw, and cases 186 to 191 come from a review of its repair against
+its requirements, with planted errors in copies of the vectors and the aged library, a probe of 20 fresh seeds and
+a copy of the build with the variance fault.
 A case whose part is not built yet has its rule in the
 part's row of ``signoff/pending`` and says here which stage must cover it.
 
@@ -1570,6 +1572,44 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - high
      - Write the law's closed form; hold every node to a fresh draw.
      - ``aged_sigma_population_error`` in ``make derate`` and ``signoff``.
+   * - 186
+     - With σ_S/σ_law as the validation's scale, a common error of the written law sigma cancels, so every written
+       value 1.04 times too large passed at 0.992 on the new row while the direct rows stayed at 0.589 and 0.0470.
+     - medium
+     - The validation scales by σ_S/σ_drawn, the fresh draw's sigma, so the direct rows see the written values too.
+     - The planted fault of case 187 fails both rows (3.830 and 2.982).
+   * - 187
+     - No planted fault exercised the new row. N0·Var[ΔVth] in place of N0·E[ΔVth²] gives 0.79 to 0.82 of the law's
+       sigma and, before case 186's fix, failed that row alone.
+     - medium
+     - ``tests/faults/law_variance_without_mean_square.patch`` with a ``[[fault]]`` entry on
+       ``aged_sigma_population_error``.
+     - ``signoff``'s fault run; ``CliBadInput.EveryPlantedFaultStillApplies``.
+   * - 188
+     - The fresh draw shares the sensitivities, the law file and ``draw_vectors`` with the tables, and vectors written
+       before a re-fit were caught only if off by more than about 4 %.
+     - low
+     - The fresh draw's transistors must carry the stored means and law sigmas to 1e-9, and the docs say what the
+       draw shares.
+     - ``CellSigma.AFreshDrawMustComeFromTheStoredLaws``.
+   * - 189
+     - Over 20 seeds the new row's worst node ranged from 0.14 to 0.33 of the bound (4127 the highest), so a common
+       factor of 1.045 fails and 1.04 passes, because the 2 ps floor bounds nearly every node.
+     - low
+     - Not changed. The floor is the specification's.
+     - The review's probe over 20 seeds.
+   * - 190
+     - The linearization is judged on the first 50 stored vectors only, the draw that case 185 found unrepresentative
+       (X2 of mux2i_1 at 0.726 of the law's variance), where the late tail is under-sampled.
+     - low
+     - Not built. The direct decks could run the first S fresh vectors.
+     - ``make derate SAMPLES=200`` runs all 200 stored ones.
+   * - 191
+     - ``--gate`` returned on the first kind of failure, so a population miss hid the direct misses and the written
+       mismatches.
+     - low
+     - Every failure is printed before the gate fails.
+     - The planted fault's run prints both rows.
 
 Notes on cases 13 to 15
 -----------------------

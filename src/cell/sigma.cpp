@@ -176,6 +176,18 @@ ShiftVectors draw_vectors(const std::string& cell, const std::vector<AgedTransis
     return vectors;
 }
 
+void check_same_laws(const ShiftVectors& stored, const ShiftVectors& fresh, const std::string& where) {
+    if (stored.cell != fresh.cell || stored.transistors != fresh.transistors ||
+        stored.means.size() != stored.transistors.size() || fresh.means.size() != fresh.transistors.size() ||
+        stored.sigmas.size() != stored.transistors.size() || fresh.sigmas.size() != fresh.transistors.size())
+        throw InputError(where + ": " + stored.cell + " and " + fresh.cell + " hold other transistors");
+    auto differ = [](double a, double b) { return std::fabs(a - b) > 1e-9 * std::max(std::fabs(a), std::fabs(b)); };
+    for (std::size_t k = 0; k < stored.transistors.size(); ++k)
+        if (differ(stored.means[k], fresh.means[k]) || differ(stored.sigmas[k], fresh.sigmas[k]))
+            throw InputError(where + ": " + stored.cell + " " + stored.transistors[k] + " has another mean or sigma; "
+                             "make aged-library writes the vectors again");
+}
+
 std::string vectors_csv(const std::vector<ShiftVectors>& vectors, const std::string& generator) {
     std::ostringstream out;
     out << "# " << generator << "\n" << vectors_header << "\n";
@@ -1058,9 +1070,10 @@ SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& head
             // Every node of every written table against the whole fresh draw
             std::string group_name = record.netlist.name + " " + arc.related_pin + " " + arc.timing_sense +
                                      (arc.when.empty() ? "" : " when " + arc.when);
+            std::array<liberty::Table2, 4> drawn_tables;
             if (!drawn.empty()) {
                 const ShiftVectors& fresh = cell_vectors(drawn, record.netlist.name);
-                auto drawn_tables = sigma_tables(own, state, fresh, fresh.shifts.size());
+                drawn_tables = sigma_tables(own, state, fresh, fresh.shifts.size());
                 for (std::size_t t = 0; t < 4; ++t) {
                     auto written = arc.sigma.find("ocv_sigma_" + table_names()[t]);
                     if (written == arc.sigma.end() || written->second.index_1 != drawn_tables[t].index_1 ||
@@ -1139,7 +1152,9 @@ SigmaResult check_sigma(const Settings& settings, const liberty::KitHeader& head
                     entry.point = point;
                     entry.read_ns = table_at(sigma->second, point);
                     entry.sigma_samples_ns = table_at(tables_samples[t], point);
-                    entry.sigma_law_ns = table_at(tables_law[t], point);
+                    // Scale by the fresh draw where there is one, so that a common error of the written law
+                    // sigma shows here as well
+                    entry.sigma_law_ns = table_at(drawn.empty() ? tables_law[t] : drawn_tables[t], point);
                     entry.table_ns = entry.sigma_law_ns > 0 ? entry.read_ns * entry.sigma_samples_ns / entry.sigma_law_ns
                                                             : entry.read_ns;
                     entry.direct_ns = sample_sigma(values);
@@ -1231,8 +1246,7 @@ std::string population_section(const std::vector<PopulationEntry>& entries) {
     const auto& worst = worst_population_entry(entries);
     out << "\n## Against the law\n\nEvery node of every written sigma table is compared with the sigma of a fresh "
            "draw of the fitted law through the same sensitivities, with a seed of its own and many more vectors than "
-           "the stored ones, so it shares nothing with the stored draw. Error is |written - drawn| / max(5 % of drawn, "
-           "2 ps). "
+           "the stored ones. Error is |written - drawn| / max(5 % of drawn, 2 ps). "
         << over << " of " << entries.size() << " nodes lie over the bound, and the worst is "
         << formatted("%.3f", worst.error_over_bound) << " (" << worst.cell << " " << worst.related_pin << " "
         << worst.sense << (worst.when.empty() ? "" : " when " + worst.when) << " " << worst.table << " at "
@@ -1261,10 +1275,11 @@ std::string sigma_report(const SigmaResult& result, const std::string& command) 
     out << "Written by `" << command << "` with " << result.samples
         << " Monte Carlo samples a point, one deck a sample and cell, " << result.transients
         << " transients simulated (the rest from the cache). The table sigma is read back from the library at the "
-           "point and scaled by sigma_S / sigma_law, the sample sigma of the same S vectors over the law's closed "
-           "form, both through the stored sensitivities, so that it compares with the same vectors as the direct "
-           "runs. The validation therefore judges the linearization and the interpolation of the written tables, and "
-           "the section against the law judges the written values themselves. Error is |table - direct| / max(5 % of direct, 2 ps), and the ratio "
+           "point and scaled by sigma_S / sigma_drawn, the sample sigma of the same S vectors over that of the fresh "
+           "draw below, both through the stored sensitivities, so that it compares with the same vectors as the "
+           "direct runs. The validation therefore judges the linearization and the interpolation of the written "
+           "tables, and their values up to the draw's own noise, and the section against the law judges every node "
+           "of them. Error is |table - direct| / max(5 % of direct, 2 ps), and the ratio "
            "|table / direct - 1| is given where the direct sigma is at least 0.2 ps. The mean of the runs is set "
            "beside the aged table, with its standard error (direct sigma over the square root of the sample count).\n\n"
         << "| Cell | Arc | Table | Transition (ns) | Load (pF) | Read (ps) | Table (ps) | Direct (ps) | Error | Ratio "

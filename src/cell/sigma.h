@@ -60,6 +60,10 @@ struct ShiftVectors {
 ShiftVectors draw_vectors(const std::string& cell, const std::vector<AgedTransistor>& transistors,
                           const std::map<std::string, DeviceLaw>& laws, std::size_t count, std::uint64_t seed);
 
+// Two draws of one cell must hold the same transistors with the same means and law sigmas, to 1e-9 relative, or it is
+// an InputError naming where
+void check_same_laws(const ShiftVectors& stored, const ShiftVectors& fresh, const std::string& where);
+
 // The vectors' file and its reader. A missing file, a garbled line, a sigma below 0, or a cell whose samples or
 // transistors are incomplete is an InputError naming the file and line.
 std::string vectors_csv(const std::vector<ShiftVectors>& vectors, const std::string& generator);
@@ -191,6 +195,7 @@ struct SigmaEntry {
     std::string cell, related_pin, sense, when, table;
     Point point;
     double table_ns = 0;          // read back from the library at the point, times sigma_S / sigma_law
+                                  // (the fresh draw's sample sigma where one is given, else the closed form)
     double read_ns = 0, sigma_samples_ns = 0, sigma_law_ns = 0;
     double direct_ns = 0;         // over the S sampled runs
     double mean_ns = 0, aged_ns = 0;  // mean of the runs, and the aged table at the point

@@ -391,6 +391,10 @@ int command_sigma_figures(const Arguments& arguments) {
         auto transistors = cell::aged_netlist(read_file(source), source.string(), laws, "").transistors;
         drawn.push_back(cell::draw_vectors(cell, transistors, laws, limits.population_vectors,
                                            limits.population_seed));
+
+        // The stored vectors must come from these laws, or the draw judges another fit
+        cell::check_same_laws(cell::cell_vectors(vectors, cell), drawn.back(),
+                              (sigma_folder / "vectors.csv").string() + " against " + law_file.string());
     }
 
     spice::Runner runner(runner_options(settings));
@@ -439,26 +443,22 @@ int command_sigma_figures(const Arguments& arguments) {
                 result.entries.size(), worst.error_over_bound, worst.cell.c_str(), worst.related_pin.c_str(),
                 worst.table.c_str(), runner.simulations(), runner.cache_hits(), result.transients, seconds);
 
+    // Every failure of the gate is printed before it fails
+    if (!arguments.options.count("--gate"))
+        return 0;
     auto misses = cell::sigma_misses(result.entries, limits);
-    if (arguments.options.count("--gate") && population.error_over_bound > 1) {
+    if (population.error_over_bound > 1)
         std::fprintf(stderr, "apex-drift: %zu written sigma table nodes lie over the bound from a fresh draw of the "
                      "fitted laws, worst %.3f\n", over, population.error_over_bound);
-        return 1;
-    }
-    if (arguments.options.count("--gate") && !result.written_mismatches.empty()) {
+    if (!result.written_mismatches.empty())
         std::fprintf(stderr, "apex-drift: %zu sigma tables of %s differ from the stored sensitivities\n",
                      result.written_mismatches.size(), library.string().c_str());
-        return 1;
-    }
-    if (arguments.options.count("--gate") && !misses.empty()) {
-        for (const auto& miss : misses)
-            std::fprintf(stderr, "apex-drift: %s %s %s%s %s at %.5g ns, %.5g pF: error %.3f, ratio error %.4f\n",
-                         miss.cell.c_str(), miss.related_pin.c_str(), miss.sense.c_str(),
-                         miss.when.empty() ? "" : (" when " + miss.when).c_str(), miss.table.c_str(),
-                         miss.point.slew_ns, miss.point.load_pf, miss.error_over_bound, miss.ratio_error);
-        return 1;
-    }
-    return 0;
+    for (const auto& miss : misses)
+        std::fprintf(stderr, "apex-drift: %s %s %s%s %s at %.5g ns, %.5g pF: error %.3f, ratio error %.4f\n",
+                     miss.cell.c_str(), miss.related_pin.c_str(), miss.sense.c_str(),
+                     miss.when.empty() ? "" : (" when " + miss.when).c_str(), miss.table.c_str(),
+                     miss.point.slew_ns, miss.point.load_pf, miss.error_over_bound, miss.ratio_error);
+    return population.error_over_bound > 1 || !result.written_mismatches.empty() || !misses.empty() ? 1 : 0;
 }
 
 int command_sigma_grid(const Arguments& arguments) {

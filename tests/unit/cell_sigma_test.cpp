@@ -134,6 +134,27 @@ TEST(CellSigma, LawSigmaByHandAndAgainstALargeDraw) {
     }
 }
 
+TEST(CellSigma, AFreshDrawMustComeFromTheStoredLaws) {
+    std::printf("a fresh draw of the same laws passes; a sigma or mean 1e-6 off, another transistor or a missing "
+                "sigma fails\n");
+    auto stored = drawn_vectors(5);
+    auto fresh = drawn_vectors(50, 1, 99);
+    EXPECT_NO_THROW(check_same_laws(stored, fresh, "test"));
+    auto off = fresh;
+    off.sigmas[1] *= 1 + 1e-6;
+    EXPECT_NE(input_error([&] { check_same_laws(stored, off, "test"); }).find("X2 has another mean or sigma"),
+              std::string::npos);
+    off = fresh;
+    off.means[2] *= 1 - 1e-6;
+    EXPECT_THROW(check_same_laws(stored, off, "test"), InputError);
+    off = fresh;
+    off.transistors[0] = "X9";
+    EXPECT_THROW(check_same_laws(stored, off, "test"), InputError);
+    off = fresh;
+    off.sigmas.pop_back();
+    EXPECT_THROW(check_same_laws(stored, off, "test"), InputError);
+}
+
 TEST(CellSigma, PopulationWorstInBothOrders) {
     std::printf("the worst node against the fresh draw is the largest error, whichever order the nodes come in, "
                 "and no node is refused\n");
