@@ -208,7 +208,7 @@ The report ``build/derate/sigma.md`` lists every entry with the mean of the dire
 names each arc class (cell, related pin and output edge) whose direct delay sigma stays under 2 ps at both points,
 because the 2 ps floor is loose there, and each timing group's worst node against the fresh draw. ``make derate``
 fails when an entry or a node is past a bound or a written value differs from the stored files, and prints every
-such failure first. In ``make derate`` at commit COMMIT the worst node lies at 0.332 of the bound (nor3_1 A
+such failure first. In ``make derate`` at commit a81d198 the worst node lies at 0.332 of the bound (nor3_1 A
 cell_rise at 1.5 ns and 1.1 fF, written 22.29 ps, drawn 21.63 ps), where the sigma of the stored 200 vectors had
 put 249 of the 8,264 nodes past it, the worst at 2.649 (mux2i_1 A1 cell_rise at 1.5 ns and 68.7 fF, 29.13 ps
 against 34.43 ps). The planted fault ``tests/faults/law_variance_without_mean_square.patch`` writes N0·Var[ΔVth]/s

@@ -100,7 +100,7 @@ the fitted laws' sigma in closed form through 5 mV sensitivities of each symmetr
 the grid rule. Against one ngspice deck per Monte Carlo sample (the first 50 of 200 stored vectors) at two points of
 every arc group, the worst `aged_sigma_error` is 0.492 (bound 1) and the worst delay `aged_sigma_ratio_error` is
 0.0396 (bound 0.1), and every node of every written table lies within 0.332 of the bound from the sigma of 10,000
-fresh vectors of the laws (`aged_sigma_population_error`), in `make derate` at commit COMMIT (see "Sigma tables"
+fresh vectors of the laws (`aged_sigma_population_error`), in `make derate` at commit a81d198 (see "Sigma tables"
 in `doc/derate.rst`).
 
 ## Where the results land
