@@ -96,6 +96,66 @@ for them. A transient is one input edge at one table point.
 The 2-core run took 54.6 minutes of the specification's 60, against 36.3 minutes for a148f76 before the sigma
 stage. The derate step is now the longest, and the sigma stage within it is most of what it added.
 
+Runs of 4a8ae55
+---------------
+
+After the timed-path bench grew to six designs and the pin capacitance was balanced over receiver loads, two clean
+clones of commit 4a8ae55 ran with an empty ``HOME`` and no cache, one under ``taskset -c 6,7`` and one under
+``taskset -c 0-5``, started together. Other work of the same session (unit tests, ``sigma-grid --check`` of every
+cell and cached ``make derate`` runs) shared cores 0 to 5 for most of the 6-core run, so its steps are slow by an
+unknown share. The 2-core run had its two cores to itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14
+
+   * - Step
+     - 6 cores (s)
+     - 2 cores (s)
+   * - packages
+     - 1
+     - 1
+   * - build
+     - 96
+     - 262
+   * - netlists
+     - 2
+     - 4
+   * - unit tests (255 cases)
+     - 308
+     - 497
+   * - library
+     - 338
+     - 690
+   * - paths and mapping cases
+     - 10
+     - 10
+   * - Id-Vg and MCF
+     - 10
+     - 14
+   * - fit
+     - 232
+     - 324
+   * - derate (sensitivities 147 s and 384 s, sigma validation 36 s and 105 s)
+     - 927
+     - 1,309
+   * - aged mapping
+     - 1
+     - 1
+   * - timed paths (six designs, two libraries)
+     - 216
+     - 450
+   * - ``signoff run``
+     - 25
+     - 36
+   * - whole run
+     - 2,166
+     - 3,598
+
+The 2-core run took 59.97 minutes of the specification's 60. The aged sigma stage took 489 s of its 480 s
+allotment. The later commits of issue 41 add about 2 s to the sigma validation (a fresh draw of 10,000 vectors)
+and one planted fault to ``signoff run``.
+
 Fit
 ---
 

@@ -1487,11 +1487,12 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - Not built.
      - None yet.
    * - 173
-     - The pin stage runs 20 decks fresh and 25 aged, the largest (mux2i_1's full load) 138 s and 2.3 GB, and
+     - The pin stage ran 20 decks fresh and 25 aged, the largest (mux2i_1's full load) 138 s and 2.3 GB, and
        ngspice uses 2 threads unless ``num_threads`` is set.
      - medium
-     - Not built. A time step from the net's transition and a smaller full-load sweep.
-     - The clean-clone run in ``doc/ci_time.rst`` is not redone.
+     - The full-load decks run one a pin state, and the middle count is gone (case 176). The 2-core run of
+       4a8ae55 took 690 s for the library and 1,309 s for derate.
+     - The clean-clone runs of 4a8ae55 in ``doc/ci_time.rst``.
    * - 174
      - The heavy checks' step of a tenth of the transition moves delays by up to 0.74 % against a fortieth on
        nor3_1's heavy deck.
