@@ -34,9 +34,8 @@ tran $&tmax $&tstop 0 $&tmax
 meas tran t_0 when v({{START_NODE}})={{START_LEVEL}} {{START_EDGE}}=1
 {{CROSSINGS}}
 
-* the endpoint must settle within 2 % of its rail, and every path net must end at its level, which the last
-* sample gives
-meas tran settled when v({{END_NODE}})={{SETTLE_LEVEL}} {{END_EDGE}}=last
+* every path net must settle within 2 % of its rail, and end at its level, which the last sample gives
+{{SETTLES}}
 {{FINALS}}
 .endc
 .end

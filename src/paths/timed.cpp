@@ -276,7 +276,7 @@ spice::Job path_job(const Settings& settings, const liberty::Thresholds& thresho
     job.fields["INSTANCES"] = instances;
 
     // Crossings, slew points and first and last levels of the path nets
-    std::string crossings, finals;
+    std::string crossings, settles, finals;
     for (std::size_t k = 0; k < path.stages.size(); ++k) {
         const StaStage& stage = path.stages[k];
         std::string index = std::to_string(k + 1);
@@ -289,21 +289,22 @@ spice::Job path_job(const Settings& settings, const liberty::Thresholds& thresho
                      level_text(thresholds, stage.output_edge, false, vdd) + " " + edge;
         crossings += "meas tran lo_" + index + " when v(" + net + ")=" + spice::number(vdd * lower / 100) + " " + edge;
         crossings += "meas tran hi_" + index + " when v(" + net + ")=" + spice::number(vdd * upper / 100) + " " + edge;
+        settles += "meas tran settled_" + index + " when v(" + net + ")=" +
+                   spice::number(rise ? 0.98 * vdd : 0.02 * vdd) + " " + edge;
         finals += "let u_" + index + " = v(" + net + ")[0]\n";
         finals += "let v_" + index + " = v(" + net + ")[length(time) - 1]\n";
         finals += "echo \"u_" + index + " = $&u_" + index + "\"\n";
         finals += "echo \"v_" + index + " = $&v_" + index + "\"\n";
-        for (const char* measure : {"t_", "lo_", "hi_", "u_", "v_"})
+        for (const char* measure : {"t_", "lo_", "hi_", "settled_", "u_", "v_"})
             job.measures.push_back(measure + index);
     }
     job.measures.push_back("t_0");
-    job.measures.push_back("settled");
     job.fields["CROSSINGS"] = crossings;
+    job.fields["SETTLES"] = settles;
     job.fields["FINALS"] = finals;
-    job.fields["END_NODE"] = node(path.endpoint);
-    job.fields["SETTLE_LEVEL"] = spice::number(path.end_edge == Edge::rise ? 0.98 * vdd : 0.02 * vdd);
 
-    // Stop after twice STA's arrival and the ramp, with room to settle; one retry takes four times as long
+    // Stop after twice STA's arrival and the ramp, with room to settle; a path net that has not settled by then, such
+    // as the slow tail of a nor3_1 rising into its largest load, takes the one retry, four times as long
     double ramp = constraints.input_transition * 1e-9 / 0.6;
     double stop = 20e-12 + ramp + 2 * path.arrival * 1e-9 + 200e-12;
     job.fields["STOP_BASE"] = spice::number(stop);

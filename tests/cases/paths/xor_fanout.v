@@ -1,5 +1,5 @@
 // inv_4, then nor3_1 entered by A driving nine xor2_1 by B with A low, the xor2_1 outputs open but the one that
-// drives y (39.7 fF on the nor3_1 output, under its max_capacitance of 52.2 fF)
+// drives y; the nine B pins stay under nor3_1's max_capacitance of 52.2 fF
 
 module xor_fanout (a, y);
   input a;
