@@ -1513,14 +1513,10 @@ part's row of ``signoff/pending`` and says here which stage must cover it.
      - Balance over both receiver loads and the delay through a going-on copy.
      - ``make timed-paths`` on the five designs of the bench.
    * - 177
-     - inv_4, then nor3_1 by A into nine xor2_1 by B with A low (39.7 fF, a 1.39 ns edge) is 10.03 % early, 10.05 %
-       aged. At the full load xor2_1 B matches 5.11 to 5.26 fF with A low and 3.85 to 3.93 fF with A high, so one
-       value per edge leaves about 14.6 % of the driver's stage either way.
+     - nor3_1 into nine xor2_1 B is 10.03 % early. B matches 5.25 fF with A low, 3.86 fF with A high.
      - high
-     - Not built. No scalar per edge holds both side states of xor2_1 B at slow edges. The design stands pending
-       outside the bench.
-     - ``tests/cases/paths/xor_fanout.v`` in ``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss``, row
-       ``paths:xor_fanout``.
+     - Not built. Three capacitance methods failed. No value holds both endpoint designs.
+     - ``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss``.
    * - 178
      - The late side of the bench had under a point of margin where inv_4's receivers reach its
        ``max_capacitance``. Path a with the receivers on 0.55 pF was 9.44 % late, 9.58 % aged, and the bench's

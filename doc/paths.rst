@@ -368,10 +368,18 @@ deck within 1 % on both edges. Swapped tables, a swapped edge or twice the delay
 OpenSTA carries the worst slew of every arc into a pin, and a pin's capacitance is balanced over its side states,
 so STA can run slow on stages behind an xor2_1. A nor3_1 with C tied to B, timed by STA as if B switched alone,
 misses the bound by far when both rise together (``tests/cases/paths/tied_nor.v``, 53.2 %). It stands in
-``signoff/pending`` as ``paths:tied_nor``. A nor3_1 into nine xor2_1 entered by B with A low
-(``tests/cases/paths/xor_fanout.v``) misses early at 10.03 % (10.05 % aged, ``apex-drift paths --design`` at commit
-f8b4958), because xor2_1 B draws about a third more with A low than with A high under a slow edge, and one value
-per edge is balanced between the two. It stands in ``signoff/pending`` as ``paths:xor_fanout``, and
-``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss`` holds the row to the fresh figure. The mapping views
-tie spare pins to constants, so the adder holds no tied pin. 14 of its 66 timed stages are nor3_1 cells with C = 0,
-and the report counts them.
+``signoff/pending`` as ``paths:tied_nor``. The mapping views tie spare pins to constants, so the adder holds no tied
+pin. 14 of its 66 timed stages are nor3_1 cells with C = 0, and the report counts them.
+
+When nor3_1 drives xor2_1 B pins to near its ``max_capacitance``, each pin draws about 5.25 fF with A low and
+3.86 fF with A high and its output heavily loaded, while the library holds one value per edge (4.411 fF rising).
+A path that ends on such a net misses the bound whichever value is written. ``tests/cases/paths/xor_endpoint_low.v``
+(A low) is 13.94 % early and ``xor_endpoint_high.v`` (A high, each xor2_1 output on 76.9 fF) is 11.85 % late. On
+copies of the fresh library with that one value raised to 4.55 fF they give 11.64 % and 14.84 %, and at 4.65 fF
+9.98 % and 17.00 %. A path that goes on through one of the xor2_1 cells gains that cell's own stage.
+``xor_fanout.v`` (nine receivers, A low) is 10.03 % early, 10.05 % aged, and ``xor_fanout_ten.v`` is 10.33 %.
+Three changes to the way pin capacitance is balanced were tried against them and left out, because each left
+another design of the bench over the bound (``doc/design_review.rst`` case 177). All four stand in
+``signoff/pending`` outside the bench, and
+``PathsRun.DesignsOutsideTheBenchStandPendingWhileTheyMiss`` holds each row to its fresh figure. These figures come
+from ``apex-drift paths`` on the libraries of commit f8b4958.

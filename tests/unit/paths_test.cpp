@@ -523,11 +523,11 @@ TEST(PathsConstraints, MissingOrOutOfRangeValuesFail) {
 }
 
 TEST(PathsBench, ListsEveryDesignOnceAndRefusesABadList) {
-    std::printf("the bench lists the adder and the six designs of loaded nets, each a constraints file that reads, "
+    std::printf("the bench lists the adder and the five designs of loaded nets, each a constraints file that reads, "
                 "under names of their own\n");
     auto designs = read_bench(bench_designs);
     const std::vector<std::string> names = {"adder4_parity", "loaded_nets", "loaded_receivers", "heavy_receivers",
-                                            "max_receivers", "heavy_fanout", "xor_fanout"};
+                                            "max_receivers", "heavy_fanout"};
     ASSERT_EQ(designs.size(), names.size());
     for (std::size_t d = 0; d < names.size(); ++d) {
         EXPECT_EQ(designs[d], "tests/cases/paths/" + names[d] + ".toml");
@@ -688,14 +688,15 @@ TEST(PathsConstraints, PortLoadsReachStaAndTheDeck) {
 }
 
 TEST(PathsRun, DesignsOutsideTheBenchStandPendingWhileTheyMiss) {
-    std::printf("xor_fanout_ten on the committed sample: a design over the bound must stand in signoff/pending by "
-                "name with its worst error, and one within it must not; its rising path runs past the first stop, "
-                "because nor3_1's output creeps up its last 2 %% into ten B pins\n");
+    std::printf("nor3_1 into xor2_1 B pins on the committed sample: a design over the bound must stand in "
+                "signoff/pending by name with its worst error, and one within it must not; the rising path of "
+                "xor_fanout_ten runs past the first stop, because nor3_1's output creeps up its last 2 %% into ten B "
+                "pins\n");
     Settings settings;
     auto header = liberty::read_kit_header(settings.kit_liberty(), known_cells());
     spice::Runner runner;
     std::string pending = read_file("signoff/pending");
-    for (const std::string design : {"xor_fanout_ten"}) {
+    for (const std::string design : {"xor_fanout", "xor_fanout_ten", "xor_endpoint_low", "xor_endpoint_high"}) {
         auto folder = scratch(design);
         auto constraints = read_constraints("tests/cases/paths/" + design + ".toml");
         auto run = time_paths(settings, header, sample, constraints, "sta/paths.tcl", folder, runner);
