@@ -583,10 +583,35 @@ TEST(PathsSpice, StopTooShortIsRetriedOrFails) {
     EXPECT_NEAR(again, expected, 0.01 * expected);
     EXPECT_THROW(runner.run({cut}), RunError);
 
-    std::printf("every path net, not the endpoint alone, must reach 2 %% of its rail before the deck stops\n");
-    EXPECT_EQ(normal.fields.at("SETTLES"), "meas tran settled_1 when v(n_y)=" + spice::number(0.02 * settings.vdd) +
-                                               " fall=last\n");
-    EXPECT_NE(std::find(normal.measures.begin(), normal.measures.end(), "settled_1"), normal.measures.end());
+    std::printf("a path of three_gates whose two nets move apart: both, n1 and the endpoint y, must reach 2 %% of "
+                "their own rails before the deck stops, or the run takes its retry\n");
+    auto reported = read_sta_report(three_gates_report());
+    auto differs = std::find_if(reported.begin(), reported.end(), [](const StaPath& path) {
+        return path.stages.size() == 2 && path.stages[0].output_edge != path.stages[1].output_edge;
+    });
+    ASSERT_NE(differs, reported.end()) << "three_gates has no two-stage path whose nets move apart";
+    const StaPath& two = *differs;
+    Design gates = three_gates();
+    std::map<std::string, CellView> cells;
+    for (const auto& instance : gates.instances) {
+        auto netlist = settings.netlist(instance.cell);
+        cells[instance.cell] = {cell::read_netlist(netlist, instance.cell), netlist};
+    }
+    Constraints three{"three_gates", "tests/cases/paths/three_gates.v", 0.1, 0.005, 2};
+    unsigned start = two.start_edge == Edge::rise ? 0 : 1;  // a is the vector's first bit, before its edge
+    auto job = path_job(settings, header.thresholds, gates, cells, two, start, three, "stop.two");
+    std::string settles;
+    for (std::size_t k = 0; k < two.stages.size(); ++k) {
+        bool rise = two.stages[k].output_edge == Edge::rise;
+        std::string net = k == 0 ? "n_n1" : "n_y";
+        settles += "meas tran settled_" + std::to_string(k + 1) + " when v(" + net + ")=" +
+                   spice::number((rise ? 0.98 : 0.02) * settings.vdd) + " " + edge_name(two.stages[k].output_edge) +
+                   "=last\n";
+        EXPECT_NE(std::find(job.measures.begin(), job.measures.end(), "settled_" + std::to_string(k + 1)),
+                  job.measures.end());
+    }
+    std::printf("%s", job.fields.at("SETTLES").c_str());
+    EXPECT_EQ(job.fields.at("SETTLES"), settles);
 }
 
 TEST(PathsSpice, TiedNorPathStandsPendingWhenItMisses) {
